@@ -2,38 +2,38 @@
 
 * reference diode, 64 units at 0.31 uA
 * the diode stays biased whenever iref flows, so en switches only the output and wake needs no resettling of the 70 pF gate node
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 mult=64 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * offset, 170 units, so a code step stays under 1 % at code 0
-xoffset_cell sum iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=170 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xoffset_cell sum iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=170 mult=170 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * binary lower bits, 1 2 4 8 units
 * 16 um2 units give about 140 ppm of frequency step mismatch between two rings at the 15 to 16 unit carry, one sigma, from the kit threshold mismatch alone
-xbin_cell0 bin_d0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xbin_cell1 bin_d1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xbin_cell2 bin_d2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xbin_cell3 bin_d3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=8 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xbin_cell0 bin_d0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=1 mult=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xbin_cell1 bin_d1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=2 mult=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xbin_cell2 bin_d2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 mult=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xbin_cell3 bin_d3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=8 mult=8 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xbin_switch0 sum c0 bin_d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbin_switch1 sum c1 bin_d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbin_switch2 sum c2 bin_d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbin_switch3 sum c3 bin_d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * thermometer upper bits, 16 units each
-xtherm_cell1 therm_d1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell2 therm_d2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell3 therm_d3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell4 therm_d4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell5 therm_d5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell6 therm_d6 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell7 therm_d7 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell8 therm_d8 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell9 therm_d9 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell10 therm_d10 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell11 therm_d11 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell12 therm_d12 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell13 therm_d13 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell14 therm_d14 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xtherm_cell15 therm_d15 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell1 therm_d1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell2 therm_d2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell3 therm_d3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell4 therm_d4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell5 therm_d5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell6 therm_d6 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell7 therm_d7 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell8 therm_d8 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell9 therm_d9 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell10 therm_d10 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell11 therm_d11 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell12 therm_d12 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell13 therm_d13 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell14 therm_d14 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xtherm_cell15 therm_d15 iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=16 mult=16 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * thermometer decode in the switches
 * each cell reaches sum through a series and parallel network of c7..c4 that conducts when the upper code is k or more.

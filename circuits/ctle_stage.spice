@@ -14,13 +14,13 @@ xmnp ibias en ntail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmno ntail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails
-xmtp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 ma a side at typical
-xmtn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtp sp ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 mult=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 ma a side at typical
+xmtn sn ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=15 mult=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair
 * low threshold because the sources sit near 0.25 v at the slow corner and the tails need that headroom
-xmip out_n in_p sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, a wider pair overshoots the peaking
-xmin out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmip out_n in_p sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, a wider pair overshoots the peaking
+xmin out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * degeneration
 xrs sp sn vss sky130_fd_pr__res_high_po w=2 l=2.8 $ 655 ohm, dc gain near 0 db

@@ -2,7 +2,7 @@
 
 * control diode
 * lvt keeps the control node near 1.1 V, which leaves the dac cells in saturation
-xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with each stage tail
+xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with each stage tail
 cwictl ictl vss 20f $ wire estimate, dacs to ring
 
 * start charge cancel

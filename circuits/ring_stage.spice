@@ -1,13 +1,13 @@
 .subckt ring_stage in_p in_n out_p out_n ictl vdd vss
 
 * nmos bias from the control mirror
-xbias_p vbn ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ring diode
-xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_p vbn ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ring diode
+xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starving sources
 * wide tails keep both rails within a few hundred mV of the supply at 200 uA, so frequency stays close to linear in ictl
-xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * inverters
 xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
