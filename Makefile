@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-behavioural blocks offset plots channel clean
+.PHONY: all setup build test signoff check lane lane-behavioural blocks offset plots channel crossed clean
 
 all: build
 
@@ -45,6 +45,18 @@ offset: build
 
 channel: setup
 	$(PY) -m model.channel --write benches/channel.spice
+
+# blocks at the crossed conditions, outside the sign-off (make -j4 crossed)
+CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high
+
+crossed: $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED)))
+	@for c in $(CROSSED); do echo "== $$c"; grep -E "^[a-z_0-9]+ = " build/crossed/$$c.log; done
+
+build/crossed/%.log: build
+	mkdir -p build/crossed
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=build/crossed/$* $(PY) -m benches.blocks > $@.tmp 2>&1 \
+	  || { cat $@.tmp; echo "blocks failed at $*"; exit 1; }
+	mv $@.tmp $@
 
 LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/typical
 

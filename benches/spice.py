@@ -29,6 +29,22 @@ class SimulationError(RuntimeError):
     pass
 
 
+# crossed conditions inside the specification's ranges, run outside the sign-off
+CROSSED = {
+    "slow_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "fast_hot_low": dict(process="ff", vdd=1.71, temp=110, res="low", cap="low"),
+    "slow_passives_low": dict(process="ss", vdd=1.71, temp=110, res="low", cap="low"),
+    "fast_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+}
+
+
+def conditions(name):
+    table = CORNERS if name in CORNERS else CROSSED
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}")
+    return table[name]
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "typical")
 
@@ -38,9 +54,7 @@ def corner():
     if "SIGNOFF_VDD" in os.environ:
         return dict(name=name, process=os.environ["SIGNOFF_PROCESS"],
                     vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
-    if name not in CORNERS:
-        raise SimulationError(f"unknown corner {name!r}")
-    return dict(name=name, **CORNERS[name])
+    return dict(name=name, **conditions(name))
 
 
 def seed():
@@ -62,7 +76,7 @@ def leaf_cells():
 
 def _own_header(path, name):
     # stand-alone runs only: the same model files as the sign-off's header
-    c = CORNERS[name]
+    c = conditions(name)
     p, r, k = c["process"], c["res"], c["cap"]
     rescap = {"typical": "typical", "high": "high", "low": "low"}
     # a seed switches device mismatch on, as the sign-off header does for mismatch rows
