@@ -13,7 +13,7 @@ module lane_logic_cosim #(
     wire       clk_word;
     wire       tracking;
 
-    lane_logic core (
+    slave_loop core (
         .clk250      (pins_in[0]),
         .rst_n       (pins_in[1]),
         .d           ({pins_in[9], pins_in[8], pins_in[7], pins_in[6],

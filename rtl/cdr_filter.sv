@@ -4,36 +4,78 @@ module cdr_filter #(
     parameter int ACQUIRE_PROPORTIONAL = 3,
     parameter int ACQUIRE_INTEGRAL     = 4,
     parameter int TRACK_PROPORTIONAL   = 1,
-    parameter int TRACK_INTEGRAL       = 1
+    parameter int TRACK_INTEGRAL       = 1,
+    parameter int HOLD_WORDS           = 48,
+    parameter int RUN_LIMIT            = 128,
+    parameter int GOOD_RUN             = 16,
+    parameter int DRIFT_LIMIT          = 16,
+    parameter int AVERAGE_SHIFT        = 6,
+    parameter int DELAY_WORDS          = 256
 ) (
-    input  logic       clk_word,
-    input  logic       rst_n,
-    input  logic [5:0] early,
-    input  logic [5:0] late,
-    input  logic [8:0] fine_preset,
-    input  logic [7:0] lock_count,
-    output logic [8:0] fine,
-    output logic       tracking
+    input  logic        clk_word,
+    input  logic        rst_n,
+    input  logic [5:0]  early,
+    input  logic [5:0]  late,
+    input  logic [8:0]  fine_preset,
+    input  logic        load,
+    input  logic [7:0]  lock_count,
+    input  logic        handover,
+    input  logic [12:0] handover_steps,
+    output logic [8:0]  fine,
+    output logic        tracking,
+    output logic        frozen
 );
 
     localparam int WIDTH   = 9 + FRACTION;
     localparam int TOP     = (1 << WIDTH) - 1;
     localparam int MAXCODE = 511;
     localparam int HALF    = 1 << (FRACTION - 1);
+    localparam int AVERAGE = WIDTH + AVERAGE_SHIFT;
 
-    logic [WIDTH-1:0] integral;
-    logic [WIDTH-1:0] integral_next;
-    logic [8:0]       fine_held;
-    logic [8:0]       fine_next;
-    logic             loaded;
-    logic [7:0]       words;
+    logic [WIDTH-1:0]   integral;
+    logic [WIDTH-1:0]   integral_next;
+    logic [AVERAGE-1:0] average;
+    logic [AVERAGE-1:0] average_next;
+    logic [WIDTH-1:0]   snapshot;
+    logic [WIDTH-1:0]   reference;
+    logic [WIDTH-1:0]   restored;
+    logic [8:0]         fine_held;
+    logic [8:0]         fine_next;
+    logic               loaded;
+    logic [7:0]         words;
+    logic [8:0]         delay;
+    logic               holding;
+    logic [1:0]         first_sign;
+    logic [1:0]         run_sign;
+    logic [7:0]         run;
 
     int proportional_gain;
     int integral_gain;
     int direction;
+    int shift;
     int sum;
     int code;
+    int drift;
 
+    logic reversed;
+    logic good;
+    logic trip;
+    logic release_hold;
+
+    function automatic logic [WIDTH-1:0] clamp(input int value);
+        if (value < 0)
+            return '0;
+        else if (value > TOP)
+            return WIDTH'(TOP);
+        else
+            return WIDTH'(value);
+    endfunction
+
+    function automatic logic [8:0] rounded(input logic [WIDTH-1:0] value);
+        return 9'((int'(value) + HALF) >> FRACTION);
+    endfunction
+
+    // votes and gains
     always_comb begin
         proportional_gain = tracking ? TRACK_PROPORTIONAL : ACQUIRE_PROPORTIONAL;
         integral_gain     = tracking ? TRACK_INTEGRAL : ACQUIRE_INTEGRAL;
@@ -45,13 +87,18 @@ module cdr_filter #(
         else
             direction = 0;
 
-        sum = int'(integral) + direction * integral_gain;
-        if (sum < 0)
-            integral_next = '0;
-        else if (sum > TOP)
-            integral_next = WIDTH'(TOP);
-        else
-            integral_next = WIDTH'(sum);
+        // signed handover shift, sign-extended from 13 bits
+        shift = handover ? int'($signed(handover_steps)) : 0;
+
+        release_hold = !holding || tracking
+                       || (first_sign == 2'b01 && direction < 0)
+                       || (first_sign == 2'b11 && direction > 0)
+                       || int'(words) >= HOLD_WORDS;
+
+        sum = int'(integral) + shift;
+        if (release_hold)
+            sum = sum + direction * integral_gain;
+        integral_next = clamp(sum);
 
         code = ((int'(integral_next) + HALF) >> FRACTION) + direction * proportional_gain;
         if (code < 0)
@@ -62,35 +109,119 @@ module cdr_filter #(
             fine_next = 9'(code);
     end
 
-    // The flops reset to constants and the preset reaches the output through
-    // a mux until the first word clock, so that no flop needs an asynchronous
-    // load from a port.
+    // lock guard
+    always_comb begin
+        reversed = (run_sign == 2'b01 && direction < 0) || (run_sign == 2'b11 && direction > 0);
+        good     = tracking && !frozen && int'(run) < GOOD_RUN;
+        drift    = int'(integral) - int'(reference);
+        trip     = tracking && !frozen
+                   && (int'(run) >= RUN_LIMIT || drift > (DRIFT_LIMIT << FRACTION)
+                       || -drift > (DRIFT_LIMIT << FRACTION));
+        restored = clamp(int'(reference) + shift);
+
+        // slow average, scaled by 2^AVERAGE_SHIFT
+        average_next = AVERAGE'(int'(average) + shift * (1 << AVERAGE_SHIFT));
+        if (good)
+            average_next = AVERAGE'(int'(average_next) + int'(integral)
+                                    - (int'(average) >> AVERAGE_SHIFT));
+    end
+
+    // The flops reset to constants and the preset reaches the output through a mux until the
+    // first word clock, so no flop needs an asynchronous load from a port.
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
-            loaded    <= 1'b0;
-            integral  <= '0;
-            fine_held <= '0;
-        end else if (!loaded) begin
-            loaded    <= 1'b1;
-            integral  <= {fine_preset, {FRACTION{1'b0}}};
-            fine_held <= fine_preset;
+            loaded     <= 1'b0;
+            integral   <= '0;
+            fine_held  <= '0;
+            words      <= '0;
+            tracking   <= 1'b0;
+            holding    <= 1'b1;
+            first_sign <= 2'b00;
+            frozen     <= 1'b0;
+            run        <= '0;
+            run_sign   <= 2'b00;
+            average    <= '0;
+            snapshot   <= '0;
+            reference  <= '0;
+            delay      <= '0;
+        end else if (!loaded || load) begin
+            loaded     <= 1'b1;
+            integral   <= {fine_preset, {FRACTION{1'b0}}};
+            fine_held  <= fine_preset;
+            average    <= {fine_preset, {(FRACTION + AVERAGE_SHIFT){1'b0}}};
+            snapshot   <= {fine_preset, {FRACTION{1'b0}}};
+            reference  <= {fine_preset, {FRACTION{1'b0}}};
+            words      <= 8'd1;
+            tracking   <= lock_count <= 8'd1;
+            holding    <= 1'b1;
+            first_sign <= 2'b00;
+            frozen     <= 1'b0;
+            run        <= '0;
+            run_sign   <= 2'b00;
+            delay      <= '0;
+        end else if (frozen && reversed) begin
+            // votes reversed, so reacquire from the restored value
+            integral   <= restored;
+            fine_held  <= rounded(restored);
+            average    <= average_next;
+            snapshot   <= clamp(int'(snapshot) + shift);
+            reference  <= restored;
+            words      <= 8'd1;
+            tracking   <= lock_count <= 8'd1;
+            holding    <= 1'b1;
+            first_sign <= 2'b00;
+            frozen     <= 1'b0;
+            run        <= '0;
+            run_sign   <= 2'b00;
+            delay      <= '0;
+        end else if (frozen || trip) begin
+            // hold the restored value, handovers still applied
+            frozen    <= 1'b1;
+            integral  <= restored;
+            fine_held <= rounded(restored);
+            average   <= average_next;
+            snapshot  <= clamp(int'(snapshot) + shift);
+            reference <= restored;
+            if (direction != 0)
+                run_sign <= direction > 0 ? 2'b01 : 2'b11;
         end else begin
             integral  <= integral_next;
             fine_held <= fine_next;
+            average   <= average_next;
+
+            // acquisition
+            if (!tracking) begin
+                words    <= words + 8'd1;
+                tracking <= (words + 8'd1) >= lock_count;
+            end
+            if (release_hold)
+                holding <= 1'b0;
+            if (first_sign == 2'b00 && direction != 0)
+                first_sign <= direction > 0 ? 2'b01 : 2'b11;
+
+            // one-sided run
+            if (direction != 0) begin
+                run_sign <= direction > 0 ? 2'b01 : 2'b11;
+                if (reversed || run_sign == 2'b00)
+                    run <= 8'd1;
+                else if (int'(run) < RUN_LIMIT)
+                    run <= run + 8'd1;
+            end
+
+            // delayed copy of the average while lock is good
+            if (good && int'(delay) == DELAY_WORDS - 1) begin
+                delay     <= '0;
+                reference <= clamp(int'(snapshot) + shift);
+                snapshot  <= clamp((int'(average_next) + (1 << (AVERAGE_SHIFT - 1))) >> AVERAGE_SHIFT);
+            end else begin
+                if (good)
+                    delay <= delay + 9'd1;
+                reference <= clamp(int'(reference) + shift);
+                snapshot  <= clamp(int'(snapshot) + shift);
+            end
         end
     end
 
     assign fine = loaded ? fine_held : fine_preset;
-
-    // tracking gains from lock_count word clocks after reset
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) begin
-            words    <= '0;
-            tracking <= 1'b0;
-        end else if (!tracking) begin
-            words    <= words + 8'd1;
-            tracking <= (words + 8'd1) >= lock_count;
-        end
-    end
 
 endmodule

@@ -3,13 +3,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import logic_cosim, spice
+from model.cdr_filter import CdrFilter
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-RTL = ["deser8to32.sv", "bbpd.sv", "cdr_filter.sv", "lane_logic.sv"]
+RTL = ["deser8to32.sv", "bbpd.sv", "cdr_filter.sv", "slave_loop.sv"]
 TALLY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
@@ -84,8 +86,112 @@ def test_cosim_smoke(tmp_path):
     figures = logic_cosim.smoke(tmp_path)
     assert figures["code_reset"] == logic_cosim.PRESET
     assert figures["code_loaded"] == logic_cosim.PRESET
-    # late votes only: +3 on the first decision, then 1/4 step a word
+    # late votes only: +3 on the first decision, integral held while the votes never reverse
     assert figures["code_first"] == logic_cosim.PRESET + 3
-    assert figures["code_end"] == logic_cosim.PRESET + 6
+    assert figures["code_end"] == logic_cosim.PRESET + 3
     assert 40.9e-9 < figures["first_move"] < 41.6e-9
     assert figures["cpu_s_per_ns"] > 0
+
+
+def filter_votes(seed, preset=301, lock_count=32):
+    """Votes of a crude closed loop through acquisition, handovers, signal loss, return and a load."""
+    rng = np.random.default_rng(seed)
+    twin = CdrFilter(preset, lock_count)
+    lag, ppm, rows = 0.3, 250.0, []
+    for word in range(2600):
+        silent = 1200 <= word < 1500
+        if word in (500, 900):
+            ppm += 150.0 if word == 500 else -300.0
+        step = {500: 72, 900: -40, 1700: 23}.get(word)
+        load = word == 2000
+        new_preset = 200 if word >= 2000 else preset
+        if silent:
+            early, late = 32, 0
+        elif word >= 2300:
+            early, late = (int(v) for v in rng.integers(0, 40, 2) % 33)
+        else:
+            transitions = int(rng.integers(10, 20))
+            share = min(max(0.5 + 4.0 * lag, 0.0), 1.0)
+            late = int(rng.binomial(transitions, share))
+            early = transitions - late
+        rows.append((early, late, int(load), int(step is not None), step or 0, new_preset))
+        twin.word(early, late, load=load, handover_steps=step, preset=new_preset)
+        lag += ppm * 32e-6 - (twin.fine - (new_preset if word < 2000 else 200)) * 0.0058
+        lag -= round(lag)
+    return rows
+
+
+def run_filter(folder, rows, preset=301, lock_count=32, source=ROOT / "rtl/cdr_filter.sv"):
+    target = folder / "tb_filter.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_filter",
+                    str(ROOT / "tests/rtl/tb_filter.sv"), str(source)],
+                   check=True, capture_output=True, text=True)
+    votes = folder / "votes.txt"
+    codes = folder / "codes.txt"
+    lines = [f"{preset} {lock_count}"] + [" ".join(str(v) for v in row) for row in rows]
+    votes.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["vvp", "-n", str(target), f"+votes={votes}", f"+codes={codes}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [tuple(int(v) for v in line.split()) for line in codes.read_text().splitlines()]
+
+
+def twin_codes(rows, preset=301, lock_count=32):
+    twin = CdrFilter(preset, lock_count)
+    codes = [(twin.fine, int(twin.tracking), int(twin.frozen))]
+    for early, late, load, handover, steps, new_preset in rows:
+        twin.word(early, late, load=bool(load), handover_steps=steps if handover else None,
+                  preset=new_preset)
+        codes.append((twin.fine, int(twin.tracking), int(twin.frozen)))
+    return codes
+
+
+def test_filter_twin_matches_rtl(tmp_path):
+    rows = filter_votes(5)
+    rtl = run_filter(tmp_path, rows)
+    twin = twin_codes(rows)
+    assert len(rtl) == len(twin) == len(rows) + 1
+    mismatches = [k for k in range(len(rtl)) if rtl[k] != twin[k]]
+    assert not mismatches, f"first mismatch at word {mismatches[0]}: rtl {rtl[mismatches[0]]}, twin {twin[mismatches[0]]}"
+    # the sequence reaches tracking, freezes on the silent stretch and recovers
+    states = {(t, f) for _, t, f in rtl}
+    assert (1, 1) in states and (1, 0) in states and (0, 0) in states
+
+
+def test_filter_twin_catches_changed_gain(tmp_path):
+    rows = filter_votes(5)
+    source = (ROOT / "rtl/cdr_filter.sv").read_text()
+    changed = source.replace("ACQUIRE_PROPORTIONAL = 3", "ACQUIRE_PROPORTIONAL = 2")
+    assert changed != source
+    (tmp_path / "cdr_filter.sv").write_text(changed)
+    assert run_filter(tmp_path, rows, source=tmp_path / "cdr_filter.sv") != twin_codes(rows)
+
+
+def test_twin_holds_integral_until_reversal():
+    twin = CdrFilter(300, lock_count=200)
+    codes = [twin.word(0, 20) for _ in range(10)]
+    # the first word clock after reset loads the preset
+    assert codes == [300] + [303] * 9
+    assert twin.word(20, 0) == 297
+    assert twin.word(0, 20) == 303 + 0  # 300 + 1/4 step, rounded, + 3
+
+
+def test_twin_guard_restores_reference():
+    twin = CdrFilter(300, lock_count=2)
+    for _ in range(20):
+        twin.word(10, 11)
+        twin.word(11, 10)
+    start = twin.integral
+    for _ in range(200):
+        twin.word(32, 0)
+    assert twin.frozen
+    assert abs(twin.integral - start) <= 16
+    assert twin.word(0, 32) == twin.fine and not twin.frozen
+
+
+def test_twin_refuses_bad_votes():
+    twin = CdrFilter(300)
+    with pytest.raises(ValueError):
+        twin.word(64, 0)
+    with pytest.raises(ValueError):
+        twin.word(0, 0, handover_steps=5000)

@@ -1,4 +1,4 @@
-module lane_logic (
+module slave_loop (
     input  logic       clk250,
     input  logic       rst_n,
     input  logic [7:0] d,
@@ -47,14 +47,18 @@ module lane_logic (
     );
 
     cdr_filter filter (
-        .clk_word    (clk_word),
-        .rst_n       (rst_sync_n),
-        .early       (early),
-        .late        (late),
-        .fine_preset (fine_preset),
-        .lock_count  (lock_count),
-        .fine        (fine),
-        .tracking    (tracking)
+        .clk_word       (clk_word),
+        .rst_n          (rst_sync_n),
+        .early          (early),
+        .late           (late),
+        .fine_preset    (fine_preset),
+        .load           (1'b0),
+        .lock_count     (lock_count),
+        .handover       (1'b0),
+        .handover_steps ('0),
+        .fine           (fine),
+        .tracking       (tracking),
+        .frozen         ()
     );
 
 endmodule
