@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-behavioural blocks offset plots channel clean
+.PHONY: all setup build test signoff check lane lane-behavioural blocks offset logic plant-cases plots channel clean
 
 all: build
 
@@ -42,6 +42,17 @@ blocks: build
 
 offset: build
 	signoff sim signoff/lane.toml offset --corner typical --samples 8
+
+logic: build
+	signoff sim signoff/lane.toml logic --corner typical
+
+# the logic bench's plant parameters, from ring and sampler block runs at each corner
+PLANT_CORNERS := typical slow fast
+
+plant-cases: build
+	for corner in $(PLANT_CORNERS); do \
+	  SIGNOFF_CORNER=$$corner $(PY) -m benches.plant_cases $$corner tests/cases/plant_$$corner.json || exit 1; \
+	done
 
 channel: setup
 	$(PY) -m model.channel --write benches/channel.spice

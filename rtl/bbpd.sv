@@ -11,28 +11,21 @@ module bbpd (
     logic        last_edge;
     logic [32:0] bits;
     logic [31:0] samples;
+    logic [31:0] crossing;
+    logic [31:0] first_side;
 
     // the last edge of the previous word sits before data[0]
     assign bits    = {data, last_data};
     assign samples = {edges[30:0], last_edge};
 
-    // Alexander votes. Over a transition between bits[k] and bits[k+1], an
-    // edge sample equal to bits[k] was taken before the transition, so the
-    // clock is early and the ring must slow down (fine code down). An edge
-    // sample equal to bits[k+1] means the clock is late and the ring must
-    // speed up (fine code up).
-    always_comb begin
-        early = '0;
-        late  = '0;
-        for (int k = 0; k < 32; k++) begin
-            if (bits[k] != bits[k+1]) begin
-                if (samples[k] == bits[k])
-                    early = early + 6'd1;
-                else
-                    late = late + 6'd1;
-            end
-        end
-    end
+    // Alexander votes. Over a transition between bits[k] and bits[k+1], an edge sample equal
+    // to bits[k] was taken before the transition, so the clock is early and the ring must slow
+    // down (fine code down). An edge sample equal to bits[k+1] means the clock is late and the
+    // ring must speed up (fine code up).
+    assign crossing   = bits[32:1] ^ bits[31:0];
+    assign first_side = ~(samples ^ bits[31:0]);
+    assign early      = 6'($countones(crossing & first_side));
+    assign late       = 6'($countones(crossing & ~first_side));
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin

@@ -49,15 +49,13 @@ def test_testbench_passes(tmp_path):
 
 
 def test_testbench_catches_swapped_votes(tmp_path):
+    (tmp_path / "rtl").mkdir()
     for name in RTL:
-        shutil.copy(ROOT / "rtl" / name, tmp_path / name)
-    detector = tmp_path / "bbpd.sv"
-    text = detector.read_text()
-    swapped = text.replace("early = early + 6'd1", "EARLY").replace(
-        "late = late + 6'd1", "early = early + 6'd1").replace("EARLY", "late = late + 6'd1")
-    assert swapped != text
-    detector.write_text(swapped)
-    code, output = run_testbench(tmp_path, tmp_path)
+        shutil.copy(ROOT / "rtl" / name, tmp_path / "rtl" / name)
+    patch = ROOT / "tests/faults/bbpd_votes_swapped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    assert (tmp_path / "rtl/bbpd.sv").read_text() != (ROOT / "rtl/bbpd.sv").read_text()
+    code, output = run_testbench(tmp_path, tmp_path / "rtl")
     passed, failed = tally(output)
     assert code != 0
     assert failed >= 10

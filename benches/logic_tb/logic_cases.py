@@ -1,0 +1,583 @@
+"""Cases of the logic bench: the lane logic closed around the word-level plant."""
+
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadWrite, RisingEdge, Timer
+
+from model import plant
+from model.cdr_filter import CdrFilter
+
+RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
+REF_PS = 16000
+FLL_TARGET = 390
+SILENT_WORDS = 62500
+
+# sequencer states
+IDLE, REF_CHECK, FLL, FEED, CALIBRATE, PRESET, ACQUIRE, TRACK, RELOCK = range(9)
+
+# registers and control bits
+CONTROL, LOCK_COUNT, STATUS, RAIL, TIMEOUTS, COARSE, FINE = range(7)
+TRIMS = (7, 8, 9, 10)
+PRBS_ERRORS, FLL_COUNT, FINE_GAIN = 11, 12, 13
+START, RELOCK_REQUEST, PRBS_CLEAR = 1, 2, 4
+FROZEN_BIT = 1 << 6
+RELOCK_TIMEOUT_BIT = 1 << 5
+
+# idle line read through residual offsets of +-2 mV: data 1010, edges 0101
+IDLE_LINE = (0x55555555, 0xAAAAAAAA)
+
+
+def record(name, ok, detail):
+    results = json.loads(RESULTS.read_text()) if RESULTS.exists() else []
+    results.append(dict(name=name, ok=bool(ok), detail=detail))
+    RESULTS.write_text(json.dumps(results, indent=1))
+    cocotb.log.info(f"{name} {'pass' if ok else 'FAIL'}  {detail}")
+
+
+def even_fs(period_s):
+    return 2 * int(round(period_s * 1e15 / 2))
+
+
+class Lane:
+    """The logic, its clocks and the plant that closes its loops."""
+
+    def __init__(self, dut, corner, seed=1):
+        self.dut = dut
+        self.corner = corner
+        self.parameters = plant.load(corner)
+        self.rings = plant.Rings(self.parameters)
+        self.samplers = plant.Samplers(self.parameters, seed=seed)
+        self.data = plant.Data(seed=seed + 1)
+        self.mode = "quiet"
+        self.quiet_words = (0, 0)
+        self.follow_slave = True
+        self.twin = None
+        self.twin_pending = False
+        self.twin_words = 0
+        self.twin_misses = 0
+        self.watch = None
+        self.ramp = 0.0
+        self.ramp_words = 0
+        self.first_miss = None
+        self.retime = Event()
+        self.wake = Event()
+        self.clocks = {}
+        self.periods = {}
+        self.starts = {}
+        self.stopped = False
+
+    # clocks
+    def _clock(self, name, period_fs):
+        if self.periods.get(name) == period_fs:
+            return
+        if name in self.clocks:
+            self.clocks[name].stop()
+        self.clocks[name] = Clock(getattr(self.dut, name), period_fs, unit="fs", impl="gpi")
+        self.clocks[name].start(start_high=False)
+        self.periods[name] = period_fs
+        self.starts[name] = cocotb.simtime.get_sim_time("fs")
+
+    def slave_hz(self):
+        return self.rings.slave_hz(int(self.dut.slave_coarse.value), int(self.dut.fine.value))
+
+    def master_hz(self):
+        return self.rings.master_hz(int(self.dut.master_coarse.value))
+
+    def set_clocks(self):
+        self._clock("clk_master", even_fs(8 / self.master_hz()))
+        if self.follow_slave:
+            self._clock("clk250", even_fs(2 / self.slave_hz()))
+
+    async def follow(self):
+        while not self.stopped:
+            triggers = [self.dut.master_coarse.value_change, self.retime.wait()]
+            if self.follow_slave:
+                triggers += [self.dut.slave_coarse.value_change, self.dut.fine.value_change]
+            await First(*triggers)
+            self.retime.clear()
+            self.set_clocks()
+
+    # plant, one word at each fall of the word clock
+    def idle_word(self):
+        trims = int(self.dut.trim.value)
+        codes = [(trims >> (6 * k)) & 63 for k in range(8)]
+        data = edges = 0
+        for byte in range(4):
+            d, e = self.samplers.idle_bytes(codes)
+            data |= d << (8 * byte)
+            edges |= e << (8 * byte)
+        return data, edges
+
+    def data_word(self):
+        slave = self.slave_hz()
+        data = edges = 0
+        for byte in range(4):
+            d, e = self.data.byte(slave)
+            data |= d << (8 * byte)
+            edges |= e << (8 * byte)
+        return data, edges
+
+    def check_twin(self):
+        dut = self.dut
+        load = bool(int(dut.snap_load.value))
+        if self.twin_pending and load:
+            # the twin starts at a load, where its state is the RTL's
+            self.twin = CdrFilter(int(dut.snap_preset.value))
+            self.twin_pending = False
+        if self.twin is None:
+            return
+        if int(dut.snap_fine.value) != self.twin.fine:
+            self.twin_misses += 1
+            if self.first_miss is None:
+                self.first_miss = (self.twin_words, int(dut.snap_fine.value), self.twin.fine)
+        self.twin.lock_count = int(dut.snap_lock_count.value)
+        steps = dut.snap_steps.value.to_signed() if int(dut.snap_handover.value) else None
+        self.twin.word(int(dut.snap_early.value), int(dut.snap_late.value), load=load,
+                       handover_steps=steps, preset=int(dut.snap_preset.value))
+        self.twin_words += 1
+
+    async def drive(self):
+        while not self.stopped:
+            if self.mode == "quiet":
+                self.dut.next_data.value, self.dut.next_edges.value = self.quiet_words
+                self.twin = None
+                await self.wake.wait()
+                continue
+            await FallingEdge(self.dut.clk_word)
+            self.check_twin()
+            if self.watch:
+                self.watch()
+            if self.ramp:
+                # both rings drift a little every word, and the master clock follows every 64
+                self.rings.scale *= 1 + self.ramp
+                self.ramp_words += 1
+                if self.ramp_words % 64 == 0:
+                    self.retime.set()
+            data, edges = self.idle_word() if self.mode == "idle" else self.data_word()
+            self.dut.next_data.value = data
+            self.dut.next_edges.value = edges
+
+    def set_mode(self, mode, words=(0, 0)):
+        self.mode = mode
+        self.quiet_words = words
+        wake, self.wake = self.wake, Event()
+        wake.set()
+
+    async def start(self, ref_delay_ps=1000):
+        dut = self.dut
+        dut.rst_n.value = 1
+        dut.reg_write.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.next_data.value = 0
+        dut.next_edges.value = 0
+        self._clock("clk250", even_fs(2 / self.rings.slave_hz(0, 256)))
+        self._clock("clk_master", even_fs(8 / self.rings.master_hz(0)))
+        await Timer(ref_delay_ps, unit="ps")
+        self._clock("clk_ref", REF_PS * 1000)
+        await Timer(10, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(40, unit="ns")
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.follow())
+        cocotb.start_soon(self.drive())
+        await ClockCycles(dut.clk_word, 4)
+
+    async def stop(self):
+        """Let the plant's tasks end, then stop the clocks for the next case's lane."""
+        self.stopped = True
+        self.retime.set()
+        self.wake.set()
+        await ClockCycles(self.dut.clk_word, 2)
+        for clock in self.clocks.values():
+            clock.stop()
+
+    # register access on the word clock
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.clk_word)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = value
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk_word)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_word)
+        dut.reg_address.value = address
+        await RisingEdge(dut.clk_word)
+        return int(dut.reg_read_data.value)
+
+    async def state(self):
+        return await self.read(STATUS) & 15
+
+    def now_words(self):
+        return cocotb.simtime.get_sim_time("ps") / REF_PS
+
+    async def wait_state(self, wanted, words):
+        """Wait for the sequencer to reach one of the wanted states within a number of words."""
+        state = self.dut.dut.state
+        deadline = self.now_words() + words
+        while int(state.value) not in wanted:
+            remaining = deadline - self.now_words()
+            if remaining <= 0:
+                return False
+            await First(state.value_change, Timer(int(remaining * REF_PS) + 1, unit="ps"))
+        return True
+
+    async def relock(self):
+        """Request a relock and return the words from the request to tracking, or None."""
+        start = self.now_words()
+        await self.write(CONTROL, RELOCK_REQUEST)
+        if not await self.wait_state((RELOCK,), 16) or not await self.wait_state((TRACK,), 300):
+            return None
+        return self.now_words() - start
+
+    async def run_words(self, words):
+        """Run with data for some words; return the slips and the lag range over them."""
+        self.data.slips()
+        await ClockCycles(self.dut.clk_word, words)
+        low, high = self.data.low, self.data.high
+        return self.data.slips(), low, high
+
+    async def preset_quietly(self):
+        """The preset's long windows run with fixed words and the slave clock following its code."""
+        self.follow_slave = True
+        self.retime.set()
+        self.set_mode("quiet", (0, 0))
+        ok = await self.wait_state((ACQUIRE, TRACK), 100000)
+        self.follow_slave = False
+        return ok
+
+    async def train(self, start_lag):
+        """Reset to tracking, with the partner idle until acquisition."""
+        await self.write(CONTROL, START)
+        if not await self.wait_state((CALIBRATE,), 20000):
+            return False
+        self.set_mode("idle")
+        if not await self.wait_state((PRESET,), 2000):
+            return False
+        if not await self.preset_quietly():
+            return False
+        self.data.lag = start_lag
+        self.set_mode("data")
+        return True
+
+    def fll_code(self):
+        """Master code whose 400-cycle count is nearest the FLL's target."""
+        counts = [400 * REF_PS * 1e-12 * self.rings.master_hz(c) / 8 for c in range(256)]
+        return min(range(256), key=lambda c: abs(counts[c] - FLL_TARGET))
+
+    async def trims(self):
+        codes = []
+        for address in TRIMS:
+            value = await self.read(address)
+            codes += [value & 63, (value >> 8) & 63]
+        return codes
+
+
+async def training(dut, corner, start_lag, offsets=None):
+    """Train on a corner's plant and record the case; returns the lane and its start figures."""
+    lane = Lane(dut, corner, seed=3)
+    if offsets is not None:
+        lane.samplers.offsets[:] = offsets
+    await lane.start()
+    trained = await lane.train(start_lag)
+
+    best = lane.fll_code()
+    codes = await lane.read(COARSE)
+    master, slave_coarse = codes & 255, codes >> 8
+    rails = await lane.read(RAIL)
+    trims = await lane.trims()
+    residual = lane.samplers.residual(trims)
+    step = (lane.samplers.high - lane.samplers.low) / 63
+    in_range = all(abs(residual[k]) <= step for k in range(8) if not (rails >> k) & 1)
+    preset = int(dut.dut.preset_code.value)
+    error_ppm = (lane.rings.slave_hz(slave_coarse, preset) / 500e6 - 1) * 1e6
+    fine_ppm = (lane.rings.slave_hz(slave_coarse, preset + 1) / lane.rings.slave_hz(slave_coarse, preset) - 1) * 1e6
+
+    # the lane's own start, judged over its last 128 bits
+    start_slips, _, _ = await lane.run_words(12)
+    _, start_low, start_high = await lane.run_words(4)
+    slips, low, high = await lane.run_words(1000)
+    await lane.write(CONTROL, PRBS_CLEAR)
+    await ClockCycles(dut.clk_word, 64)
+    errors = await lane.read(PRBS_ERRORS)
+    state = await lane.state()
+
+    # the preset counts windows of 8192 words, which a window started just after a code
+    # change reads a few reference cycles of the old code into
+    ok = (trained and state == TRACK and abs(master - best) <= 1 and slave_coarse == master and in_range
+          and abs(error_ppm) <= 122 + fine_ppm / 2 + 35 and slips == 0 and errors == 0)
+    record(f"train_{corner}", ok,
+           f"master coarse {master} (nearest {best}), slave coarse {slave_coarse}, trims {trims}, "
+           f"rail flags {rails:#04x}, preset {preset} at {error_ppm:+.0f} ppm, slips {slips}, "
+           f"lag {low:+.3f} to {high:+.3f} UI, prbs errors {errors}")
+    start = (start_slips == 0 and max(abs(start_low), abs(start_high)) <= 0.1,
+             f"{corner} from {start_lag:+.2f} UI: {start_low:+.3f} to {start_high:+.3f} UI over words 12 to 16")
+    return lane, start, rails
+
+
+STARTS = []
+
+
+@cocotb.test()
+async def typical_sequence(dut):
+    lane, start, _ = await training(dut, "typical", 0.15)
+    STARTS.append(start)
+
+    # the filter twin follows the RTL filter's ports from the load of a relock on
+    lane.twin_pending = True
+    words = await lane.relock()
+    record("relock_in_lock", words is not None and words <= 125,
+           f"relock request with the partner sending, tracking after {words} words")
+
+    # tracking +-300 ppm
+    for ppm in (300.0, -300.0):
+        lane.data.ppm = ppm
+        slips, _, _ = await lane.run_words(2000)
+        settled, low, high = await lane.run_words(1000)
+        record(f"track_{'plus' if ppm > 0 else 'minus'}_300", slips + settled == 0 and high - low <= 0.1,
+               f"slips {slips + settled}, dither {high - low:.3f} UI p-p over the last 1000 words, "
+               f"fine {int(dut.fine.value)}")
+    lane.data.ppm = 0.0
+
+    # handover at the worst boundary: the specification's largest coarse step above the
+    # slave's code, 100 ppm wider on the slave, crossed by a warm-up of both rings
+    rings = lane.rings
+    coarse = int(dut.slave_coarse.value)
+    lock_fine = int(dut.fine.value)
+    rings.widen_step(coarse, 1.0, 100.0)
+    lane.retime.set()
+    seen = {}
+
+    def watch():
+        now = (int(dut.slave_coarse.value), int(dut.dut.filter.integral.value) / 16)
+        if "last" in seen and now[0] != seen["last"][0] and "moved" not in seen:
+            seen["moved"] = (seen["last"], now)
+        seen["last"] = now
+
+    lane.watch = watch
+    lane.ramp_words = 0
+    lane.ramp = -2e-6
+    slips = 0
+    for _ in range(60):
+        moved, _, _ = await lane.run_words(256)
+        slips += moved
+        if int(dut.dut.measuring.value):
+            break
+    lane.ramp = 0.0
+    for _ in range(200):
+        if "moved" in seen:
+            break
+        moved, _, _ = await lane.run_words(256)
+        slips += moved
+    moved, low, high = await lane.run_words(1000)
+    slips += moved
+    lane.watch = None
+    residual_ppm = float("nan")
+    if "moved" in seen:
+        (c0, f0), (c1, f1) = seen["moved"]
+        residual_ppm = (rings.slave_hz(c1, f1) / rings.slave_hz(c0, f0) - 1) * 1e6
+    record("handover_worst", "moved" in seen and int(dut.slave_coarse.value) == coarse + 1
+           and abs(residual_ppm) <= 400 and slips == 0,
+           f"slave coarse {coarse} to {int(dut.slave_coarse.value)} across a 1 % step with 100 ppm more "
+           f"on the slave, after a warm-up of {(1 - rings.scale) * 100:.2f} %, residual {residual_ppm:+.0f} ppm, "
+           f"slips {slips}, lag {low:+.3f} to {high:+.3f} UI after it")
+
+    record("filter_twin", lane.twin_words >= 5000 and lane.twin_misses == 0,
+           f"{lane.twin_words} words compared between the RTL filter and model.cdr_filter, "
+           f"{lane.twin_misses} differ, first (word, rtl, twin) {lane.first_miss}")
+
+    # the partner falls silent for 1 ms with residual offsets of +-2 mV; a handover may
+    # complete meanwhile, so the held code is judged by the slave frequency it gives
+    before = int(dut.dut.filter.integral.value) / 16
+    before_hz = rings.slave_hz(int(dut.slave_coarse.value), before)
+    lane.set_mode("quiet", IDLE_LINE)
+    await ClockCycles(dut.clk_word, SILENT_WORDS)
+    status = await lane.read(STATUS)
+    held = int(dut.fine.value)
+    held_ppm = (rings.slave_hz(int(dut.slave_coarse.value), held) / before_hz - 1) * 1e6
+    record("silent_partner_1ms", bool(status & FROZEN_BIT) and abs(held_ppm) <= 700 and 0 < held < 511,
+           f"fine {before:.1f} before, {held} after {SILENT_WORDS} silent words ({held_ppm:+.0f} ppm), "
+           f"frozen {bool(status & FROZEN_BIT)}")
+
+    # return, by itself and then through a wake's relock
+    lane.data.lag = 0.35
+    lane.set_mode("data")
+    await lane.run_words(600)
+    lane.data.recentre()
+    slips, low, high = await lane.run_words(600)
+    status = await lane.read(STATUS)
+    lane.set_mode("quiet", IDLE_LINE)
+    await ClockCycles(dut.clk_word, 200)
+    lane.data.lag = -0.2
+    lane.set_mode("data")
+    words = await lane.relock()
+    lane.data.recentre()
+    relock_slips, relock_low, relock_high = await lane.run_words(600)
+    record("warmup_loss_return", slips == 0 and not status & FROZEN_BIT and max(abs(low), abs(high)) <= 0.1
+           and words is not None and relock_slips == 0,
+           f"fine {lock_fine} at lock, {before:.1f} after the warm-up and handover, {held} held while silent; "
+           f"back from +0.35 UI: lag {low:+.3f} to {high:+.3f} UI; wake relock from -0.2 UI in {words} words, "
+           f"lag {relock_low:+.3f} to {relock_high:+.3f} UI after it")
+
+    # preset left 488 ppm fast with the data 300 ppm slow
+    now = lane.slave_hz()
+    rings.scale *= 500e6 * (1 + 488e-6) / now
+    lane.data.ppm = -300.0
+    lane.data.lag = 0.15
+    await lane.relock()
+    slips, _, _ = await lane.run_words(1000)
+    settled, low, high = await lane.run_words(128)
+    record("preset_488_data_minus_300", slips + settled == 0 and max(abs(low), abs(high)) <= 0.1,
+           f"slips {slips + settled}, last 128 words {low:+.3f} to {high:+.3f} UI")
+    lane.data.ppm = 0.0
+
+    # registers, read against the ports at the same word clock
+    await lane.write(LOCK_COUNT, 0x1A5)
+    lock_count = await lane.read(LOCK_COUNT)
+    readings = {}
+    for name, address, port in (("codes", COARSE, None), ("fine", FINE, dut.fine), ("status", STATUS, None),
+                                ("unused", 15, None), ("gain", FINE_GAIN, None), ("count", FLL_COUNT, None)):
+        readings[name] = await lane.read(address)
+        if name == "codes":
+            readings["codes_port"] = int(dut.slave_coarse.value) << 8 | int(dut.master_coarse.value)
+        if port is not None:
+            readings[name + "_port"] = int(port.value)
+    ok = (lock_count == 0xA5 and readings["codes"] == readings["codes_port"]
+          and readings["fine"] == readings["fine_port"] and readings["status"] & 15 == TRACK
+          and readings["unused"] == 0 and readings["gain"] > 0 and abs(readings["count"] - FLL_TARGET) <= 3)
+    record("register_access", ok, f"lock count {lock_count:#x} after writing 0x1a5, " + ", ".join(
+        f"{name} {value}" for name, value in readings.items()))
+    await lane.write(LOCK_COUNT, 32)
+
+    # a change of 1 % while idle, beyond acquisition, so the relock times out
+    lane.set_mode("quiet", IDLE_LINE)
+    await ClockCycles(dut.clk_word, 200)
+    rings.scale *= 0.99
+    lane.retime.set()
+    lane.data.lag = 0.1
+    await lane.write(CONTROL, RELOCK_REQUEST)
+    lane.set_mode("data")
+    recovered = await lane.wait_state((PRESET,), 2000)
+    recovered = recovered and await lane.preset_quietly()
+    lane.data.lag = 0.15
+    lane.data.recentre()
+    lane.set_mode("data")
+    await ClockCycles(dut.clk_word, 200)
+    slips, low, high = await lane.run_words(1000)
+    timeouts = await lane.read(TIMEOUTS)
+    state = await lane.state()
+    codes = await lane.read(COARSE)
+    error_ppm = (lane.slave_hz() / 500e6 - 1) * 1e6
+    record("relock_timeout_recovery", recovered and bool(timeouts & RELOCK_TIMEOUT_BIT) and state == TRACK and slips == 0,
+           f"time-outs {timeouts:#04x}, state {state}, slips {slips}, lag {low:+.3f} to {high:+.3f} UI, "
+           f"codes {codes:#06x}, preset {int(dut.dut.preset_code.value)}, fine {int(dut.fine.value)}, "
+           f"slave {error_ppm:+.0f} ppm")
+    await lane.stop()
+
+
+@cocotb.test()
+async def slow_training(dut):
+    parameters = plant.load("slow")
+    offsets = list(parameters["offsets_mv"])
+
+    # sampler 5 beyond the top of its trim range
+    offsets[5] = parameters["trim_high_mv"] + 40.0
+    lane, start, rails = await training(dut, "slow", -0.15, offsets)
+    STARTS.append(start)
+    state = await lane.state()
+    record("calibration_out_of_range", rails == 1 << 5 and state == TRACK,
+           f"sampler 5 at {offsets[5]:.0f} mV against a range to {parameters['trim_high_mv']:.0f} mV: "
+           f"rail flags {rails:#04x}, trim {(await lane.trims())[5]}, state {state}")
+    await lane.stop()
+
+
+@cocotb.test()
+async def fast_training(dut):
+    lane, start, _ = await training(dut, "fast", 0.15)
+    STARTS.append(start)
+    record("start_0p15_ui", all(ok for ok, _ in STARTS), "; ".join(detail for _, detail in STARTS))
+    await lane.stop()
+
+
+@cocotb.test()
+async def window_crossing(dut):
+    """FLL search with every synchroniser input that changes within 0.5 ns of its capturing
+    edge resolved at random, as a metastable flop may resolve either way."""
+    lane = Lane(dut, "typical", seed=5)
+    await lane.start(ref_delay_ps=200)
+    rng = random.Random(9)
+    counter = dut.dut.master_counter
+    window = 500 * 1000
+    accepted = []
+    randomised = [0]
+    last = {"word": (-1, 0, 0), "ref": (-1, 0, 0)}
+
+    def master_edge(time_fs):
+        """Signed distance from time_fs to the nearest rising edge of the master clock."""
+        period = lane.periods["clk_master"]
+        phase = (time_fs - lane.starts["clk_master"] - period // 2) % period
+        return -phase if phase < period / 2 else period - phase
+
+    async def reference_side():
+        toggle = 0
+        while not lane.stopped:
+            await RisingEdge(dut.clk_ref)
+            now = cocotb.simtime.get_sim_time("fs")
+            await ReadWrite()
+
+            # Gray count from the master clock
+            distance = master_edge(now)
+            if abs(distance) < window and rng.random() < 0.5:
+                value = int(counter.source_count.value)
+                other = (value + (1 if distance > 0 else -1)) & 0x7FFF
+                counter.gray_capture.value = other ^ (other >> 1)
+                randomised[0] += 1
+
+            # restart toggle from the word domain
+            time, old, new = last["word"]
+            if old != new and 0 <= now - time < window and rng.random() < 0.5:
+                counter.request_sync.capture.value = old
+                randomised[0] += 1
+
+            value = int(counter.result_toggle.value)
+            last["ref"] = (now, toggle, value)
+            toggle = value
+
+    async def word_side():
+        request = 0
+        while not lane.stopped:
+            await RisingEdge(dut.clk_word)
+            now = cocotb.simtime.get_sim_time("fs")
+            await ReadWrite()
+
+            # window result toggle from the reference domain
+            time, old, new = last["ref"]
+            if old != new and 0 <= now - time < window and rng.random() < 0.5:
+                counter.result_sync.capture.value = old
+                randomised[0] += 1
+
+            value = int(counter.request.value)
+            last["word"] = (now, request, value)
+            request = value
+            if int(dut.dut.master_valid.value) and not int(dut.dut.measuring.value):
+                accepted.append(int(dut.dut.master_count.value))
+
+    cocotb.start_soon(reference_side())
+    cocotb.start_soon(word_side())
+    await lane.write(CONTROL, START)
+    found = await lane.wait_state((CALIBRATE, PRESET), 20000)
+    best = lane.fll_code()
+    code = int(dut.master_coarse.value)
+    record("window_crossing", found and abs(code - best) <= 1 and randomised[0] > 0 and len(accepted) >= 8,
+           f"{randomised[0]} captures resolved at random, counts accepted {accepted}, "
+           f"master coarse {code} (nearest {best})")
+    await lane.stop()

@@ -1,0 +1,158 @@
+"""Word-level plant of the lane logic: rings, samplers and data, from a corner's parameter set."""
+
+import json
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+
+from model import prbs
+
+CASES = Path(__file__).resolve().parent.parent / "tests/cases"
+REQUIRED = ("corner", "master_hz", "slave_hz", "fine_codes", "fine_ratio", "trim_low_mv",
+            "trim_high_mv", "mismatch_pct", "dnl_code", "dnl_lsb", "offsets_mv", "data_ppm", "start_ui")
+SLAVE_HZ = 500e6
+BITS_PER_SLAVE_PERIOD = 4
+# share of a UI around a data crossing in which a sample reads at random
+JITTER_UI = 0.02
+
+
+class PlantError(ValueError):
+    pass
+
+
+def load(corner, folder=CASES):
+    """Parameter set of one corner from folder/plant_CORNER.json."""
+    path = Path(folder) / f"plant_{corner}.json"
+    if not path.is_file():
+        raise PlantError(f"{path}: no such file")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise PlantError(f"{path}: {error}") from None
+    missing = [key for key in REQUIRED if key not in parameters]
+    if missing:
+        raise PlantError(f"{path}: missing {', '.join(missing)}")
+    if len(parameters["master_hz"]) != 256 or len(parameters["slave_hz"]) != 256:
+        raise PlantError(f"{path}: coarse curves need 256 codes")
+    if len(parameters["offsets_mv"]) != 8:
+        raise PlantError(f"{path}: need 8 sampler offsets")
+    if len(parameters["fine_codes"]) != len(parameters["fine_ratio"]) or np.any(np.diff(parameters["fine_ratio"]) <= 0):
+        raise PlantError(f"{path}: fine curve must rise with the code")
+    for key in ("master_hz", "slave_hz"):
+        if not all(np.isfinite(parameters[key])) or min(parameters[key]) <= 0:
+            raise PlantError(f"{path}: {key} holds a value that is not a positive number")
+    return parameters
+
+
+class Rings:
+    """Master and slave frequencies at their codes. `scale` stands for a temperature drift of both."""
+
+    def __init__(self, parameters):
+        self.master = np.asarray(parameters["master_hz"], dtype=float) * (1 + parameters["mismatch_pct"] / 100)
+        self.slave = np.asarray(parameters["slave_hz"], dtype=float)
+        self.fine_codes = np.asarray(parameters["fine_codes"], dtype=float)
+        self.fine_ratio = np.asarray(parameters["fine_ratio"], dtype=float)
+        self.dnl_code = parameters["dnl_code"]
+        self.dnl_lsb = parameters["dnl_lsb"]
+        self.scale = 1.0
+        self.ratios = {}
+
+    def ratio(self, fine):
+        if fine not in self.ratios:
+            # the carry at dnl_code moves every code above it by dnl_lsb
+            position = fine + (self.dnl_lsb if fine >= self.dnl_code else 0.0)
+            self.ratios[fine] = float(np.interp(position, self.fine_codes, self.fine_ratio))
+        return self.ratios[fine]
+
+    def master_hz(self, coarse):
+        return self.scale * self.master[coarse]
+
+    def slave_hz(self, coarse, fine):
+        return self.scale * self.slave[coarse] * self.ratio(fine)
+
+    def widen_step(self, boundary, step_pct, mismatch_ppm):
+        """Make the step from boundary to boundary + 1 step_pct on the master and mismatch_ppm more
+        on the slave, by scaling every code above the boundary."""
+        master_factor = (1 + step_pct / 100) * self.master[boundary] / self.master[boundary + 1]
+        slave_factor = (1 + step_pct / 100) * (1 + mismatch_ppm * 1e-6) * self.slave[boundary] / self.slave[boundary + 1]
+        self.master[boundary + 1:] *= master_factor
+        self.slave[boundary + 1:] *= slave_factor
+
+
+class Samplers:
+    """Offsets, trims and decisions of the four data and four edge samplers at zero differential."""
+
+    def __init__(self, parameters, noise_mv=1.0, seed=1):
+        self.offsets = np.asarray(parameters["offsets_mv"], dtype=float)
+        self.low = parameters["trim_low_mv"]
+        self.high = parameters["trim_high_mv"]
+        self.noise_mv = noise_mv
+        self.rng = np.random.default_rng(seed)
+
+    def trim_mv(self, code):
+        return self.low + code * (self.high - self.low) / 63
+
+    def residual(self, trims):
+        return np.array([self.offsets[k] - self.trim_mv(trims[k]) for k in range(8)])
+
+    def idle_bytes(self, trims):
+        """One clk250 byte of data and edge decisions with the pad at zero differential."""
+        level = self.residual(trims)
+        noisy = level[np.arange(16) % 4 + 4 * (np.arange(16) >= 8)] + self.rng.normal(0, self.noise_mv, 16)
+        bits = (noisy > 0).astype(int)
+        return int(np.dot(bits[:8], 1 << np.arange(8))), int(np.dot(bits[8:], 1 << np.arange(8)))
+
+
+class Data:
+    """PRBS7 from the partner and the sampling phase of the slave against it.
+
+    lag is the sampling instant less the eye centre in UI, positive when the clock is late.
+    """
+
+    def __init__(self, ppm=0.0, lag=0.0, seed=2):
+        self.pattern = prbs.bits(prbs.PERIOD)
+        self.ppm = ppm
+        self.lag = lag
+        self.bit = 0
+        self.rng = random.Random(seed)
+        self.low = 0.0
+        self.high = 0.0
+
+    def sent(self, m):
+        return self.pattern[m % prbs.PERIOD]
+
+    def decide(self, x):
+        m = math.floor(x)
+        fraction = x - m
+        if fraction < JITTER_UI and self.sent(m - 1) != self.sent(m):
+            return self.rng.getrandbits(1)
+        if fraction > 1 - JITTER_UI and self.sent(m) != self.sent(m + 1):
+            return self.rng.getrandbits(1)
+        return self.sent(m)
+
+    def byte(self, slave_hz):
+        """Eight data and eight edge decisions, the lag moving by the rate difference each bit."""
+        drift = self.ppm * 1e-6 - (slave_hz / SLAVE_HZ - 1)
+        data = edges = 0
+        decide = self.decide
+        for k in range(8):
+            data |= decide(self.bit + 0.5 + self.lag) << k
+            edges |= decide(self.bit + 1.0 + self.lag) << k
+            self.lag += drift
+            self.bit += 1
+        self.low = min(self.low, self.lag)
+        self.high = max(self.high, self.lag)
+        return data, edges
+
+    def slips(self):
+        """Whole UI that the phase has moved since the last call, which a locked loop never does."""
+        moved = math.floor(self.high + 0.5) - math.floor(self.low + 0.5)
+        self.low = self.high = self.lag
+        return moved
+
+    def recentre(self):
+        """Count the lag from the nearest eye, as after a loss of signal any eye will do."""
+        self.lag -= math.floor(self.lag + 0.5)
+        self.low = self.high = self.lag
