@@ -13,7 +13,6 @@ CASES = Path(__file__).resolve().parent.parent / "tests/cases"
 REQUIRED = ("corner", "master_hz", "slave_hz", "fine_codes", "fine_ratio", "trim_low_mv",
             "trim_high_mv", "mismatch_pct", "dnl_code", "dnl_lsb", "offsets_mv", "data_ppm", "start_ui")
 SLAVE_HZ = 500e6
-BITS_PER_SLAVE_PERIOD = 4
 # share of a UI around a data crossing in which a sample reads at random
 JITTER_UI = 0.02
 

@@ -35,17 +35,21 @@ module coarse_lpf #(
     logic [5:0]  bits_left;
     int          above;
     int          target;
-    int          difference;
-    int          scale;
-    longint      numerator;
+    logic [14:0] difference;
+    logic signed [22:0] offset;
+    logic [21:0] scale;
+    logic [36:0] product;
+    logic [39:0] numerator;
 
     always_comb begin
         above      = int'(average) - (int'(slave_coarse) << 4);
-        difference = int'(count) - int'(low_count);
+        difference = count > low_count ? count - low_count : '0;
 
         // fine steps per coarse step, scaled by the slave's offset from mid code
-        scale     = (1 << 20) + int'(gain) * (int'(fine) - 256);
-        numerator = 64'(16) * 64'(difference < 0 ? 0 : difference) * 64'(scale < 0 ? 0 : scale);
+        offset    = $signed({1'b0, gain}) * $signed({1'b0, fine} - 10'sd256);
+        scale     = 22'((1 << 20) + int'(offset));
+        product   = difference * scale;
+        numerator = 40'(product) << 4;
         shifted   = {partial[26:0], dividend[39]};
 
         target         = quotient > 40'd4095 ? 4095 : int'(quotient);
@@ -113,9 +117,9 @@ module coarse_lpf #(
                 HIGH: begin
                     if (valid) begin
                         measuring <= 1'b0;
-                        dividend  <= 40'(numerator);
+                        dividend  <= numerator;
                         partial   <= '0;
-                        divisor   <= 27'(int'(low_count) * int'(gain));
+                        divisor   <= low_count * gain;
                         quotient  <= '0;
                         bits_left <= 6'd40;
                         if (low_count == '0 || gain == '0)

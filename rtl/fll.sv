@@ -37,12 +37,10 @@ module fll #(
                 searching <= 1'b1;
                 locked    <= 1'b0;
                 restart   <= 1'b1;
-            end else if (pause) begin
-                // master code lent to a handover measurement
-            end else if (paused) begin
-                // the window in flight saw the handover's codes
+            end else if (!pause && paused) begin
+                // the window in flight saw a handover's measurement codes
                 restart <= 1'b1;
-            end else if (valid && searching) begin
+            end else if (!pause && valid && searching) begin
                 if (int'(count) > TARGET)
                     coarse <= (coarse & ~trial_bit) | (trial_bit >> 1);
                 else
@@ -55,7 +53,7 @@ module fll #(
                     searching <= 1'b0;
                     locked    <= 1'b1;
                 end
-            end else if (valid && locked) begin
+            end else if (!pause && valid && locked) begin
                 // one code a window
                 if (int'(count) > TARGET + DEADBAND && coarse != 8'h00) begin
                     coarse  <= coarse - 8'd1;

@@ -237,7 +237,7 @@ class Lane:
         await self.write(CONTROL, RELOCK_REQUEST)
         if not await self.wait_state((RELOCK,), 16) or not await self.wait_state((TRACK,), 300):
             return None
-        return self.now_words() - start
+        return round(self.now_words() - start)
 
     async def run_words(self, words):
         """Run with data for some words; return the slips and the lag range over them."""
@@ -290,6 +290,10 @@ async def training(dut, corner, start_lag, offsets=None):
     await lane.start()
     trained = await lane.train(start_lag)
 
+    # the lane's own start, judged over the last 128 of its first 512 bits
+    start_slips, _, _ = await lane.run_words(12)
+    _, start_low, start_high = await lane.run_words(4)
+
     best = lane.fll_code()
     codes = await lane.read(COARSE)
     master, slave_coarse = codes & 255, codes >> 8
@@ -302,19 +306,15 @@ async def training(dut, corner, start_lag, offsets=None):
     error_ppm = (lane.rings.slave_hz(slave_coarse, preset) / 500e6 - 1) * 1e6
     fine_ppm = (lane.rings.slave_hz(slave_coarse, preset + 1) / lane.rings.slave_hz(slave_coarse, preset) - 1) * 1e6
 
-    # the lane's own start, judged over its last 128 bits
-    start_slips, _, _ = await lane.run_words(12)
-    _, start_low, start_high = await lane.run_words(4)
-    slips, low, high = await lane.run_words(1000)
+    slips, low, high = await lane.run_words(500)
     await lane.write(CONTROL, PRBS_CLEAR)
     await ClockCycles(dut.clk_word, 64)
     errors = await lane.read(PRBS_ERRORS)
     state = await lane.state()
 
-    # the preset counts windows of 8192 words, which a window started just after a code
-    # change reads a few reference cycles of the old code into
+    # preset residual within one count of 8192 and half a fine step
     ok = (trained and state == TRACK and abs(master - best) <= 1 and slave_coarse == master and in_range
-          and abs(error_ppm) <= 122 + fine_ppm / 2 + 35 and slips == 0 and errors == 0)
+          and abs(error_ppm) <= 122 + fine_ppm / 2 and slips == 0 and errors == 0)
     record(f"train_{corner}", ok,
            f"master coarse {master} (nearest {best}), slave coarse {slave_coarse}, trims {trims}, "
            f"rail flags {rails:#04x}, preset {preset} at {error_ppm:+.0f} ppm, slips {slips}, "
@@ -341,10 +341,10 @@ async def typical_sequence(dut):
     # tracking +-300 ppm
     for ppm in (300.0, -300.0):
         lane.data.ppm = ppm
-        slips, _, _ = await lane.run_words(2000)
-        settled, low, high = await lane.run_words(1000)
+        slips, _, _ = await lane.run_words(1500)
+        settled, low, high = await lane.run_words(500)
         record(f"track_{'plus' if ppm > 0 else 'minus'}_300", slips + settled == 0 and high - low <= 0.1,
-               f"slips {slips + settled}, dither {high - low:.3f} UI p-p over the last 1000 words, "
+               f"slips {slips + settled}, dither {high - low:.3f} UI p-p over the last 500 words, "
                f"fine {int(dut.fine.value)}")
     lane.data.ppm = 0.0
 
@@ -365,7 +365,7 @@ async def typical_sequence(dut):
 
     lane.watch = watch
     lane.ramp_words = 0
-    lane.ramp = -2e-6
+    lane.ramp = -4e-6
     slips = 0
     for _ in range(60):
         moved, _, _ = await lane.run_words(256)
@@ -378,7 +378,7 @@ async def typical_sequence(dut):
             break
         moved, _, _ = await lane.run_words(256)
         slips += moved
-    moved, low, high = await lane.run_words(1000)
+    moved, low, high = await lane.run_words(500)
     slips += moved
     lane.watch = None
     residual_ppm = float("nan")
@@ -411,9 +411,9 @@ async def typical_sequence(dut):
     # return, by itself and then through a wake's relock
     lane.data.lag = 0.35
     lane.set_mode("data")
-    await lane.run_words(600)
+    await lane.run_words(400)
     lane.data.recentre()
-    slips, low, high = await lane.run_words(600)
+    slips, low, high = await lane.run_words(400)
     status = await lane.read(STATUS)
     lane.set_mode("quiet", IDLE_LINE)
     await ClockCycles(dut.clk_word, 200)
@@ -421,7 +421,7 @@ async def typical_sequence(dut):
     lane.set_mode("data")
     words = await lane.relock()
     lane.data.recentre()
-    relock_slips, relock_low, relock_high = await lane.run_words(600)
+    relock_slips, relock_low, relock_high = await lane.run_words(400)
     record("warmup_loss_return", slips == 0 and not status & FROZEN_BIT and max(abs(low), abs(high)) <= 0.1
            and words is not None and relock_slips == 0,
            f"fine {lock_fine} at lock, {before:.1f} after the warm-up and handover, {held} held while silent; "
@@ -434,7 +434,7 @@ async def typical_sequence(dut):
     lane.data.ppm = -300.0
     lane.data.lag = 0.15
     await lane.relock()
-    slips, _, _ = await lane.run_words(1000)
+    slips, _, _ = await lane.run_words(600)
     settled, low, high = await lane.run_words(128)
     record("preset_488_data_minus_300", slips + settled == 0 and max(abs(low), abs(high)) <= 0.1,
            f"slips {slips + settled}, last 128 words {low:+.3f} to {high:+.3f} UI")
@@ -472,7 +472,7 @@ async def typical_sequence(dut):
     lane.data.recentre()
     lane.set_mode("data")
     await ClockCycles(dut.clk_word, 200)
-    slips, low, high = await lane.run_words(1000)
+    slips, low, high = await lane.run_words(500)
     timeouts = await lane.read(TIMEOUTS)
     state = await lane.state()
     codes = await lane.read(COARSE)

@@ -56,7 +56,31 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench at the typical corner, `make offset` the mismatch bench of the samplers, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make channel` regenerates the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make channel` regenerates the channel netlist and `make plots` the plots in `doc/img/`.
+
+## Lane logic
+
+The logic under `rtl/` runs on the word clock (clk250 divided by 4), with the FLL's counters on master/8 and the reference. The top is `lane_logic`, and `slave_loop` is the deserialiser, detector and filter alone, which the transistor lane co-simulates. Training runs in this order: reference check, FLL, coarse feed-forward, sampler calibration with the partner in electrical idle, fine preset, acquisition and tracking. Every state has a time-out. A relock request restarts acquisition from the held fine code, and a relock that times out loads the FLL's coarse code, reruns the preset and acquires again.
+
+The registers are read and written on the word clock, with a 4-bit address and 16-bit data. A read returns the addressed register combinationally, and a write takes effect at the next word clock.
+
+| address | register | access | contents |
+|---|---|---|---|
+| 0 | control | write | bit 0 starts training, bit 1 requests a relock, bit 2 clears the PRBS error count; each is a one-word pulse |
+| 1 | lock count | read and write | bits 7:0, words at acquisition gain before tracking; 32 after reset |
+| 2 | status | read | bits 3:0 sequencer state, 4 FLL locked, 5 tracking gains, 6 lock guard frozen, 7 calibration done, 8 trained |
+| 3 | calibration rails | read | bit k set when sampler k ended at a trim rail and still leans past it |
+| 4 | time-outs | read | bit 0 reference, 1 FLL, 2 calibration, 3 preset, 4 acquisition, 5 relock, 6 partner silent for 65536 words; cleared by a start |
+| 5 | coarse codes | read | bits 7:0 master, 15:8 slave |
+| 6 | fine code | read | bits 8:0 |
+| 7 to 10 | trims | read | sampler 2n in bits 5:0 and sampler 2n + 1 in bits 13:8, with n the address less 7 |
+| 11 | PRBS errors | read | bits 15:0, saturating |
+| 12 | FLL count | read | bits 14:0, master/8 cycles in the last 400-cycle window (390 on target) |
+| 13 | fine gain | read | bits 11:0, word clocks per 8192 reference cycles between the preset's first two trials, 128 codes apart |
+
+The sequencer states are 0 idle, 1 reference check, 2 FLL, 3 feed-forward, 4 calibration, 5 preset, 6 acquisition, 7 tracking and 8 relock. Samplers 0 to 3 are the data samplers and 4 to 7 the edge samplers, and sampler k gives bits k, k + 4, k + 8 and so on of its 32-bit word.
+
+The logic bench (`make logic`) closes the loops around the word-level plant in `model/plant.py` under cocotb on Icarus, and runs a separate Icarus reset test. The plant reads each corner's ring curves and trim range from `tests/cases/plant_CORNER.json`, which `make plant-cases` writes from ring and sampler block runs.
 
 ## Layout of the project
 

@@ -19,3 +19,23 @@ The fine code read 13 instead of 301 at reset, because a `let` continued with `+
 ## Smoke pattern blind to bit order
 
 The first data and edge pattern alternated on every bit, which votes late whatever the bit order, so it could not catch a reversed bus. The pattern is now four zeros and four ones with edge samples equal to the later bit, which votes early if the d or e pins are reversed or swapped (checked by reversing them in a copy of the deck).
+
+## Detector too slow for the logic bench
+
+The Alexander detector first counted its votes in a procedural loop that added to `early` and `late` one transition at a time. Icarus took 2.9 s for 200 µs of word clocks with the detector alone (found by timing it with random words), and the whole lane logic took 7.3 s, which put the logic bench far beyond its 2 minutes. The counts are now population counts of two 32-bit masks, which take 0.21 s. The PRBS checker and the calibration's ones counts were rewritten the same way.
+
+## Combinational loop through the relock preset
+
+A relock loads the filter with its own code, and the first top level fed `fine` straight back into the filter's preset port. Because `fine` passes the preset port through a mux until the first word clock after reset, this closed a combinational loop, which Yosys reported on `synth -top lane_logic`. The relock now loads a register that holds the code of the word before.
+
+## Stale done flags skipped the preset
+
+On a relock time-out the sequencer reran the preset, but the preset's `done` from the first training was still set when the state was entered, so the sequencer left the state in the next word with the preset code at 256. The slave ran 22436 ppm slow and slipped 708 UI in 1000 words (found by the relock time-out case of the logic bench). The sequencer now reads a block's done or lock flag only from the third word of a state, once the start pulse has reached the block.
+
+## Feed-forward lost during a handover measurement
+
+The coarse feed-forward of a relock recovery only took effect while the coarse low-pass was idle. A handover measurement still in progress (two windows of 16384 reference cycles) would then finish after the preset and move the slave's coarse code under it. A feed-forward now abandons any handover in progress and releases the master code.
+
+## Plant ramp in steps slipped the loop
+
+The first handover case cooled both rings by 0.1 % every 400 words. Each change is a 1000 ppm frequency step, far beyond the 400 ppm that a handover may leave, and the loop slipped 61 UI before the handover came. The plant now drifts the rings by 4 ppm every word, well within the 13.6 ppm a word that the tracking integral can follow, and the master clock follows every 64 words.
