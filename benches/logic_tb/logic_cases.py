@@ -168,7 +168,7 @@ class Lane:
         wake, self.wake = self.wake, Event()
         wake.set()
 
-    async def start(self, ref_delay_ps=1000):
+    async def start(self, ref_delay_ps=1000, reference=True):
         dut = self.dut
         dut.rst_n.value = 1
         dut.reg_write.value = 0
@@ -179,7 +179,8 @@ class Lane:
         self._clock("clk250", even_fs(2 / self.rings.slave_hz(0, 256)))
         self._clock("clk_master", even_fs(8 / self.rings.master_hz(0)))
         await Timer(ref_delay_ps, unit="ps")
-        self._clock("clk_ref", REF_PS * 1000)
+        if reference:
+            self._clock("clk_ref", REF_PS * 1000)
         await Timer(10, unit="ns")
         dut.rst_n.value = 0
         await Timer(40, unit="ns")
@@ -580,4 +581,20 @@ async def window_crossing(dut):
     record("window_crossing", found and abs(code - best) <= 1 and randomised[0] > 0 and len(accepted) >= 8,
            f"{randomised[0]} captures resolved at random, counts accepted {accepted}, "
            f"master coarse {code} (nearest {best})")
+    await lane.stop()
+
+
+@cocotb.test()
+async def missing_reference(dut):
+    lane = Lane(dut, "typical", seed=7)
+    await lane.start(reference=False)
+    await lane.write(CONTROL, START)
+    await ClockCycles(dut.clk_word, 600)
+    waiting = await lane.state()
+    timeouts = await lane.read(TIMEOUTS)
+    lane._clock("clk_ref", REF_PS * 1000)
+    moved_on = await lane.wait_state((FLL,), 600)
+    record("missing_reference", waiting == REF_CHECK and timeouts & 1 and moved_on,
+           f"state {waiting} and time-outs {timeouts:#04x} after 600 words without the reference, "
+           f"FLL {'entered' if moved_on else 'not entered'} once it runs")
     await lane.stop()
