@@ -78,9 +78,42 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 | 12 | FLL count | read | bits 14:0, master/8 cycles in the last 400-cycle window (390 on target) |
 | 13 | fine gain | read | bits 11:0, word clocks per 8192 reference cycles between the preset's first two trials, 128 codes apart |
 
+| block | setting |
+|---|---|
+| FLL | windows of 400 reference cycles, target 390 counts of master/8 (487.5 MHz), binary search then one code a window outside 389 to 391 |
+| coarse low-pass | average of the master code over 4 windows; after lock a handover when it is more than 1.5 codes from the slave code |
+| handover | master counted at both codes of the boundary over 16384 reference cycles each, fine move scaled by the slave's offset from code 256 |
+| preset | windows of 8192 reference cycles, 9-bit binary search, one more trial beside the result, nearest of all trials kept |
+| calibration | 64 words (512 samples a sampler) a trial after 4 words of settling, 6-bit binary search, rail flag beyond 3/4 or 1/4 ones at a rail code |
+| slave filter, acquisition | 3 steps proportional, 1/4 step integral, integral held until the votes first reverse or 48 words pass |
+| slave filter, tracking | 1 step proportional, 1/16 step integral, after the lock count |
+| lock guard | freezes after 128 one-sided words or 16 steps of drift from its restore value, and reacquires when the votes reverse |
+| restore value | the integrator averaged over 64 words while lock is good, copied every 256 words through one delay stage, moved by every handover |
+| relock | tracking, not frozen, and 16 words free of PRBS errors within 256 words, or the preset reruns |
+
 The sequencer states are 0 idle, 1 reference check, 2 FLL, 3 feed-forward, 4 calibration, 5 preset, 6 acquisition, 7 tracking and 8 relock. Samplers 0 to 3 are the data samplers and 4 to 7 the edge samplers, and sampler k gives bits k, k + 4, k + 8 and so on of its 32-bit word.
 
 The logic bench (`make logic`) closes the loops around the word-level plant in `model/plant.py` under cocotb on Icarus, and runs a separate Icarus reset test. The plant reads each corner's ring curves and trim range from `tests/cases/plant_CORNER.json`, which `make plant-cases` writes from ring and sampler block runs.
+
+### Logic bench results
+
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 93 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy and run by the same command, failed 13 of the 17 cases.
+
+| case | result |
+|---|---|
+| training, typical, slow and fast plants | FLL code equal to the one nearest 487.5 MHz, slave coarse code fed forward, preset residual +104, -125 and -174 ppm, no slip and no PRBS error |
+| lane's own start, 0.15 UI off | within +0.006 to +0.058 (typical), -0.016 to +0.036 (slow) and -0.016 to +0.043 UI (fast) over words 12 to 16 |
+| tracking +300 and -300 ppm | no slip, dither 0.081 and 0.079 UI peak to peak |
+| handover at a 1 % boundary, slave step 100 ppm wider | no slip, residual -332 ppm |
+| RTL filter against `model/cdr_filter.py` | 42420 words, no difference |
+| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 107 ppm from the code before the loss |
+| warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip, last 128 words within -0.038 to +0.040 UI |
+| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -216 ppm |
+| calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
+| window results crossing near the capturing edge | 100 captures resolved at random, FLL code unchanged |
+| missing reference | time-out flagged, training went on once the reference ran |
+| register access | lock count, codes, status, fine gain and FLL count read back |
 
 ## Layout of the project
 

@@ -39,3 +39,7 @@ The coarse feed-forward of a relock recovery only took effect while the coarse l
 ## Plant ramp in steps slipped the loop
 
 The first handover case cooled both rings by 0.1 % every 400 words. Each change is a 1000 ppm frequency step, far beyond the 400 ppm that a handover may leave, and the loop slipped 61 UI before the handover came. The plant now drifts the rings by 4 ppm every word, well within the 13.6 ppm a word that the tracking integral can follow, and the master clock follows every 64 words.
+
+## Handover residual near its budget
+
+The logic bench's handover case crosses a boundary widened to the largest coarse step (1 %), with the slave's step 100 ppm wider than the master's, after a warm-up of about 2 %. It leaves a residual of -332 ppm, against 400 ppm. Besides the 100 ppm of ring mismatch, most of it comes from the fine gain. That gain is the secant that the preset measures between codes 256 and 384, and the handover scales it up with the slave's offset from code 256, as a fine DAC whose unit follows the coarse current would need. The ring runs of `tests/cases/plant_typical.json` instead rise about 4 % faster per code near code 356 than that secant. The residual at other fine offsets and corners has not been run.
