@@ -170,8 +170,9 @@ def test_twin_holds_integral_until_reversal():
     codes = [twin.word(0, 20) for _ in range(10)]
     # the first word clock after reset loads the preset
     assert codes == [300] + [303] * 9
+    # the reversal releases the integral: 300 - 1/4 rounds to 300, less 3
     assert twin.word(20, 0) == 297
-    assert twin.word(0, 20) == 303 + 0  # 300 + 1/4 step, rounded, + 3
+    assert twin.word(0, 20) == 303
 
 
 def test_twin_guard_restores_reference():

@@ -62,6 +62,8 @@ make check
 
 The logic under `rtl/` runs on the word clock (clk250 divided by 4), with the FLL's counters on master/8 and the reference. The top is `lane_logic`, and `slave_loop` is the deserialiser, detector and filter alone, which the transistor lane co-simulates. Training runs in this order: reference check, FLL, coarse feed-forward, sampler calibration with the partner in electrical idle, fine preset, acquisition and tracking. Every state has a time-out. A relock request restarts acquisition from the held fine code, and a relock that times out loads the FLL's coarse code, reruns the preset and acquires again.
 
+Three clocks meet in the logic. The FLL counts master/8 and the preset counts the word clock, each in a free-running Gray counter that the reference domain samples through two flops. A window result crosses into the word domain as a held value with a toggle that passes two flops, and a window restart crosses the other way in the same manner, so the held values are stable for many cycles when they are read. These crossings need a maximum-delay constraint of one period of the receiving clock in the flow, and the path from the deserialiser's word register through the detector into the filter is a two-cycle path of clk250.
+
 The registers are read and written on the word clock, with a 4-bit address and 16-bit data. A read returns the addressed register combinationally, and a write takes effect at the next word clock.
 
 | address | register | access | contents |
