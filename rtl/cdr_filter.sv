@@ -96,11 +96,17 @@ module cdr_filter #(
                        || int'(words) >= HOLD_WORDS;
 
         sum = int'(integral) + shift;
-        if (release_hold)
-            sum = sum + direction * integral_gain;
+        if (release_hold && direction > 0)
+            sum = sum + integral_gain;
+        else if (release_hold && direction < 0)
+            sum = sum - integral_gain;
         integral_next = clamp(sum);
 
-        code = ((int'(integral_next) + HALF) >> FRACTION) + direction * proportional_gain;
+        code = (int'(integral_next) + HALF) >> FRACTION;
+        if (direction > 0)
+            code = code + proportional_gain;
+        else if (direction < 0)
+            code = code - proportional_gain;
         if (code < 0)
             fine_next = 9'd0;
         else if (code > MAXCODE)
