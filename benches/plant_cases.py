@@ -12,9 +12,10 @@ from benches import clockpath, measure, rings, spice
 FINE_POINTS = (0, 128, 256, 384, 511)
 SAMPLER_FIGURES = ("sampler_trim_step_mv", "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
 
-# case values that no block run gives yet: the specification's mismatch limit with a sign
-# per corner, the fine DAC budget's worst DNL at the middle carry, sampler offsets spread over
-# the raw range seen by the offset bench, and the data offset and start phase of the cases
+# Case values that no block run gives yet: a master-to-slave mismatch of 1 to 1.5 % (the
+# specification's limit) with a sign per corner, the fine DAC budget's worst DNL at the middle
+# carry, sampler offsets within the raw range seen by the offset bench, and the data offset and
+# start phase of the cases.
 ASSUMED = {
     "typical": dict(mismatch_pct=1.0, offsets_mv=[12.0, -20.5, 4.0, 33.0, -8.0, 0.5, -41.0, 22.0]),
     "slow": dict(mismatch_pct=-1.5, offsets_mv=[-15.0, 9.0, 38.0, -3.5, 27.0, -30.0, 1.0, -12.0]),

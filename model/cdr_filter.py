@@ -12,7 +12,7 @@ class Gains:
     acquire_integral: int = 4
     track_proportional: int = 1
     track_integral: int = 1
-    hold_words: int = 48
+    hold_words: int = 8
     run_limit: int = 128
     good_run: int = 16
     drift_limit: int = 16

@@ -5,7 +5,7 @@ module cdr_filter #(
     parameter int ACQUIRE_INTEGRAL     = 4,
     parameter int TRACK_PROPORTIONAL   = 1,
     parameter int TRACK_INTEGRAL       = 1,
-    parameter int HOLD_WORDS           = 48,
+    parameter int HOLD_WORDS           = 8,
     parameter int RUN_LIMIT            = 128,
     parameter int GOOD_RUN             = 16,
     parameter int DRIFT_LIMIT          = 16,

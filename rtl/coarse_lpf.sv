@@ -21,7 +21,7 @@ module coarse_lpf #(
     output logic [12:0] handover_steps
 );
 
-    typedef enum logic [2:0] {WATCH, LOW, HIGH, DIVIDE, APPLY} step_t;
+    typedef enum logic [2:0] {WATCH, LOW, HIGH, SCALE, PRODUCT, DIVIDE, APPLY} step_t;
 
     step_t       step;
     logic [11:0] average;
@@ -33,24 +33,22 @@ module coarse_lpf #(
     logic [26:0] divisor;
     logic [39:0] quotient;
     logic [5:0]  bits_left;
+    logic        below;
+    logic [36:0] multiplicand;
+    logic [14:0] multiplier;
+    logic [36:0] product;
+    logic [26:0] divisor_part;
+    logic [14:0] divisor_bits;
+    logic [21:0] scale;
     int          above;
     int          target;
-    logic [14:0] difference;
-    logic signed [22:0] offset;
-    logic [21:0] scale;
-    logic [36:0] product;
-    logic [39:0] numerator;
 
     always_comb begin
-        above      = int'(average) - (int'(slave_coarse) << 4);
-        difference = count > low_count ? count - low_count : '0;
+        above   = int'(average) - (int'(slave_coarse) << 4);
+        shifted = {partial[26:0], dividend[39]};
 
         // fine steps per coarse step, scaled by the slave's offset from mid code
-        offset    = $signed({1'b0, gain}) * $signed({1'b0, fine} - 10'sd256);
-        scale     = 22'((1 << 20) + int'(offset));
-        product   = difference * scale;
-        numerator = 40'(product) << 4;
-        shifted   = {partial[26:0], dividend[39]};
+        scale = below ? 22'((1 << 20) - int'(product)) : 22'((1 << 20) + int'(product));
 
         target         = quotient > 40'd4095 ? 4095 : int'(quotient);
         handover       = step == APPLY;
@@ -66,6 +64,12 @@ module coarse_lpf #(
             low_count       <= '0;
             dividend        <= '0;
             partial         <= '0;
+            below           <= 1'b0;
+            multiplicand    <= '0;
+            multiplier      <= '0;
+            product         <= '0;
+            divisor_part    <= '0;
+            divisor_bits    <= '0;
             divisor         <= '0;
             quotient        <= '0;
             bits_left       <= '0;
@@ -116,16 +120,53 @@ module coarse_lpf #(
 
                 HIGH: begin
                     if (valid) begin
-                        measuring <= 1'b0;
-                        dividend  <= numerator;
-                        partial   <= '0;
-                        divisor   <= low_count * gain;
-                        quotient  <= '0;
-                        bits_left <= 6'd40;
+                        measuring    <= 1'b0;
+                        below        <= fine < 9'd256;
+                        multiplicand <= 37'(gain);
+                        multiplier   <= 15'(fine < 9'd256 ? 9'd256 - fine : fine - 9'd256);
+                        product      <= '0;
+                        divisor_part <= 27'(gain);
+                        divisor_bits <= low_count;
+                        divisor      <= '0;
+                        low_count    <= count > low_count ? count - low_count : '0;
                         if (low_count == '0 || gain == '0)
                             step <= WATCH;
                         else
-                            step <= DIVIDE;
+                            step <= SCALE;
+                    end
+                end
+
+                // shift-and-add products, one bit a word, with low_count now holding the count difference
+                SCALE: begin
+                    if (multiplier == '0) begin
+                        multiplicand <= 37'(scale);
+                        multiplier   <= low_count;
+                        product      <= '0;
+                        step         <= PRODUCT;
+                    end else begin
+                        if (multiplier[0])
+                            product <= product + multiplicand;
+                        multiplicand <= multiplicand << 1;
+                        multiplier   <= multiplier >> 1;
+                    end
+                end
+
+                PRODUCT: begin
+                    if (multiplier == '0 && divisor_bits == '0) begin
+                        dividend  <= 40'(product) << 4;
+                        partial   <= '0;
+                        quotient  <= '0;
+                        bits_left <= 6'd40;
+                        step      <= DIVIDE;
+                    end else begin
+                        if (multiplier[0])
+                            product <= product + multiplicand;
+                        if (divisor_bits[0])
+                            divisor <= divisor + divisor_part;
+                        multiplicand <= multiplicand << 1;
+                        multiplier   <= multiplier >> 1;
+                        divisor_part <= divisor_part << 1;
+                        divisor_bits <= divisor_bits >> 1;
                     end
                 end
 

@@ -84,9 +84,10 @@ def test_cosim_smoke(tmp_path):
     figures = logic_cosim.smoke(tmp_path)
     assert figures["code_reset"] == logic_cosim.PRESET
     assert figures["code_loaded"] == logic_cosim.PRESET
-    # late votes only: +3 on the first decision, integral held while the votes never reverse
+    # late votes only: +3 on the first decision, then the integral held for 8 words
+    # and 1/4 step a word after, which rounds to one step more by 198 ns
     assert figures["code_first"] == logic_cosim.PRESET + 3
-    assert figures["code_end"] == logic_cosim.PRESET + 3
+    assert figures["code_end"] == logic_cosim.PRESET + 4
     assert 40.9e-9 < figures["first_move"] < 41.6e-9
     assert figures["cpu_s_per_ns"] > 0
 
@@ -167,9 +168,9 @@ def test_filter_twin_catches_changed_gain(tmp_path):
 
 def test_twin_holds_integral_until_reversal():
     twin = CdrFilter(300, lock_count=200)
-    codes = [twin.word(0, 20) for _ in range(10)]
-    # the first word clock after reset loads the preset
-    assert codes == [300] + [303] * 9
+    codes = [twin.word(0, 20) for _ in range(7)]
+    # the first word clock after reset loads the preset, and the hold lasts 8 words
+    assert codes == [300] + [303] * 6
     # the reversal releases the integral: 300 - 1/4 rounds to 300, less 3
     assert twin.word(20, 0) == 297
     assert twin.word(0, 20) == 303

@@ -240,10 +240,14 @@ class Lane:
             return None
         return round(self.now_words() - start)
 
+    async def wait_words(self, words):
+        # a timer, not a callback a word, while the slave clock holds its period
+        await Timer(words * 4 * self.periods["clk250"], unit="fs")
+
     async def run_words(self, words):
         """Run with data for some words; return the slips and the lag range over them."""
         self.data.slips()
-        await ClockCycles(self.dut.clk_word, words)
+        await self.wait_words(words)
         low, high = self.data.low, self.data.high
         return self.data.slips(), low, high
 
@@ -401,7 +405,7 @@ async def typical_sequence(dut):
     before = int(dut.dut.filter.integral.value) / 16
     before_hz = rings.slave_hz(int(dut.slave_coarse.value), before)
     lane.set_mode("quiet", IDLE_LINE)
-    await ClockCycles(dut.clk_word, SILENT_WORDS)
+    await lane.wait_words(SILENT_WORDS)
     status = await lane.read(STATUS)
     held = int(dut.fine.value)
     held_ppm = (rings.slave_hz(int(dut.slave_coarse.value), held) / before_hz - 1) * 1e6
@@ -417,7 +421,7 @@ async def typical_sequence(dut):
     slips, low, high = await lane.run_words(400)
     status = await lane.read(STATUS)
     lane.set_mode("quiet", IDLE_LINE)
-    await ClockCycles(dut.clk_word, 200)
+    await lane.wait_words(200)
     lane.data.lag = -0.2
     lane.set_mode("data")
     words = await lane.relock()
@@ -429,16 +433,20 @@ async def typical_sequence(dut):
            f"back from +0.35 UI: lag {low:+.3f} to {high:+.3f} UI; wake relock from -0.2 UI in {words} words, "
            f"lag {relock_low:+.3f} to {relock_high:+.3f} UI after it")
 
-    # preset left 488 ppm fast with the data 300 ppm slow
-    now = lane.slave_hz()
-    rings.scale *= 500e6 * (1 + 488e-6) / now
-    lane.data.ppm = -300.0
-    lane.data.lag = 0.15
-    await lane.relock()
-    slips, _, _ = await lane.run_words(600)
-    settled, low, high = await lane.run_words(128)
-    record("preset_488_data_minus_300", slips + settled == 0 and max(abs(low), abs(high)) <= 0.1,
-           f"slips {slips + settled}, last 128 words {low:+.3f} to {high:+.3f} UI")
+    # preset left 488 ppm fast with the data 300 ppm slow, from either side of the eye
+    results = []
+    for lag in (0.15, -0.15):
+        now = lane.slave_hz()
+        rings.scale *= 500e6 * (1 + 488e-6) / now
+        lane.data.ppm = -300.0
+        lane.data.lag = lag
+        await lane.relock()
+        slips, _, _ = await lane.run_words(400)
+        settled, low, high = await lane.run_words(128)
+        results.append((slips + settled, low, high))
+    record("preset_488_data_minus_300", all(s == 0 and max(abs(l), abs(h)) <= 0.1 for s, l, h in results),
+           "; ".join(f"from {lag:+.2f} UI: slips {s}, last 128 words {l:+.3f} to {h:+.3f} UI"
+                     for lag, (s, l, h) in zip((0.15, -0.15), results)))
     lane.data.ppm = 0.0
 
     # registers, read against the ports at the same word clock
@@ -461,7 +469,7 @@ async def typical_sequence(dut):
 
     # a change of 1 % while idle, beyond acquisition, so the relock times out
     lane.set_mode("quiet", IDLE_LINE)
-    await ClockCycles(dut.clk_word, 200)
+    await lane.wait_words(200)
     rings.scale *= 0.99
     lane.retime.set()
     lane.data.lag = 0.1
@@ -472,7 +480,7 @@ async def typical_sequence(dut):
     lane.data.lag = 0.15
     lane.data.recentre()
     lane.set_mode("data")
-    await ClockCycles(dut.clk_word, 200)
+    await lane.wait_words(200)
     slips, low, high = await lane.run_words(500)
     timeouts = await lane.read(TIMEOUTS)
     state = await lane.state()

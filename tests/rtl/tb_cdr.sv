@@ -223,9 +223,9 @@ module tb_cdr;
         verdict("preset", fine == 9'(PRESET) && !tracking, $sformatf("fine %0d at release", fine));
         run_words(1);
 
-        // one-sided votes hold the acquisition integral until word 48
-        vote_case("vote_late", 0.25, 255, 3, 6);
-        vote_case("vote_early", -0.25, 255, -3, -6);
+        // one-sided votes hold the acquisition integral until word 8
+        vote_case("vote_late", 0.25, 255, 3, 16);
+        vote_case("vote_early", -0.25, 255, -3, -16);
         vote_case("vote_late_tracking", 0.25, 1, 1, 4);
         vote_case("vote_early_tracking", -0.25, 1, -1, -4);
 

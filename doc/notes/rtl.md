@@ -43,3 +43,7 @@ The first handover case cooled both rings by 0.1 % every 400 words. Each change 
 ## Handover residual near its budget
 
 The logic bench's handover case crosses a boundary widened to the largest coarse step (1 %), with the slave's step 100 ppm wider than the master's, after a warm-up of about 2 %. It leaves a residual of -332 ppm, against 400 ppm. Besides the 100 ppm of ring mismatch, most of it comes from the fine gain. That gain is the secant that the preset measures between codes 256 and 384, and the handover scales it up with the slave's offset from code 256, as a fine DAC whose unit follows the coarse current would need. The ring runs of `tests/cases/plant_typical.json` instead rise about 4 % faster per code near code 356 than that secant. The residual at other fine offsets and corners has not been run.
+
+## Acquisition hold outlasted the lock count
+
+The acquisition hold first ended after 48 words at the latest, but the lock count of 32 words switches to tracking gains before that. With the slave 488 ppm fast and the data 300 ppm slow, and the clock starting 0.15 UI early, the votes never reversed, so the integral got no acquisition gain at all. The proportional term of 3 steps could not hold the 788 ppm, the phase ran past half a UI by word 40, and the loop slipped continuously at tracking gain (found by relocking the typical plant from both sides of the eye in the logic bench). The hold now ends after 8 words at the latest, which is where a start 0.15 UI off reaches lock anyway, so the integral gets at least 24 words at 1/4 step before the lock count.
