@@ -99,19 +99,19 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 93 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy and run by the same command, failed 13 of the 17 cases.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 95.5 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy of the tree and run by the same command, failed 13 of the 17 cases in 130.6 s of CPU.
 
 | case | result |
 |---|---|
 | training, typical, slow and fast plants | FLL code equal to the one nearest 487.5 MHz, slave coarse code fed forward, preset residual +104, -125 and -174 ppm, no slip and no PRBS error |
-| lane's own start, 0.15 UI off | within +0.006 to +0.058 (typical), -0.016 to +0.036 (slow) and -0.016 to +0.043 UI (fast) over words 12 to 16 |
+| lane's own start, 0.15 UI off | within +0.006 to +0.058 (typical), -0.029 to +0.036 (slow) and -0.032 to +0.048 UI (fast) over words 12 to 16 |
 | tracking +300 and -300 ppm | no slip, dither 0.081 and 0.079 UI peak to peak |
 | handover at a 1 % boundary, slave step 100 ppm wider | no slip, residual -332 ppm |
 | RTL filter against `model/cdr_filter.py` | 42420 words, no difference |
-| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 107 ppm from the code before the loss |
+| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 54 ppm from the code before the loss |
 | warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
-| acquisition from 488 ppm fast with data at -300 ppm | no slip, last 128 words within -0.038 to +0.040 UI |
-| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -216 ppm |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.044 to +0.038 UI |
+| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -217 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
 | window results crossing near the capturing edge | 100 captures resolved at random, FLL code unchanged |
 | missing reference | time-out flagged, training went on once the reference ran |
