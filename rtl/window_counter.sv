@@ -56,9 +56,8 @@ module window_counter #(
         end
     end
 
-    always_comb begin
-        for (int i = 0; i < WIDTH; i++)
-            seen[i] = ^(gray_seen >> i);
+    for (genvar i = 0; i < WIDTH; i++) begin : gray_to_binary
+        assign seen[i] = ^gray_seen[WIDTH-1:i];
     end
 
     sync_bit request_sync (

@@ -378,8 +378,10 @@ async def typical_sequence(dut):
         if int(dut.dut.measuring.value):
             break
     lane.ramp = 0.0
-    for _ in range(200):
-        if "moved" in seen:
+
+    # the measurement takes two windows of 16384 reference cycles, and the division 70 words
+    for _ in range(140):
+        if "moved" in seen or int(dut.dut.feed_forward.step.value) == 0:
             break
         moved, _, _ = await lane.run_words(256)
         slips += moved

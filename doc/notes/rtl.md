@@ -22,7 +22,7 @@ The first data and edge pattern alternated on every bit, which votes late whatev
 
 ## Detector too slow for the logic bench
 
-The Alexander detector first counted its votes in a procedural loop that added to `early` and `late` one transition at a time. Icarus took 2.9 s for 200 µs of word clocks with the detector alone (found by timing it with random words), and the whole lane logic took 7.3 s, which put the logic bench far beyond its 2 minutes. The counts are now population counts of two 32-bit masks, which take 0.21 s. The PRBS checker and the calibration's ones counts were rewritten the same way.
+The Alexander detector first counted its votes in a procedural loop that added to `early` and `late` one transition at a time. Icarus took 2.9 s for 200 µs of word clocks with the detector alone (found by timing it with random words), and the whole lane logic took 7.3 s, which put the logic bench far beyond its 2 minutes. The counts are now population counts of two 32-bit masks, which take 0.21 s. The PRBS checker and the calibration's ones counts were rewritten the same way. The Gray-to-binary conversion of the window counters, a procedural loop evaluated at every reference edge, cost as much again in a run with the logic idle (2.15 s against 0.82 s for 200 µs), and is now one continuous assignment a bit. The logic bench went from 96 to 72 s of CPU.
 
 ## Combinational loop through the relock preset
 
