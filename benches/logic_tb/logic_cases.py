@@ -287,9 +287,11 @@ class Lane:
         return codes
 
 
-async def training(dut, corner, start_lag, offsets=None):
-    """Train on a corner's plant and record the case; returns the lane and its start figures."""
+async def training(dut, corner, side, offsets=None):
+    """Train on a corner's plant and record the case; returns the lane and its start figures.
+    The data starts the corner's start phase early (side -1) or late (side +1)."""
     lane = Lane(dut, corner, seed=3)
+    start_lag = side * lane.parameters["start_ui"]
     if offsets is not None:
         lane.samplers.offsets[:] = offsets
     await lane.start()
@@ -334,7 +336,8 @@ STARTS = []
 
 @cocotb.test()
 async def typical_sequence(dut):
-    lane, start, _ = await training(dut, "typical", 0.15)
+    lane, start, _ = await training(dut, "typical", 1)
+    offset_ppm = lane.parameters["data_ppm"]
     STARTS.append(start)
 
     # the filter twin follows the RTL filter's ports from the load of a relock on
@@ -344,11 +347,11 @@ async def typical_sequence(dut):
            f"relock request with the partner sending, tracking after {words} words")
 
     # tracking +-300 ppm
-    for ppm in (300.0, -300.0):
+    for ppm in (offset_ppm, -offset_ppm):
         lane.data.ppm = ppm
         slips, _, _ = await lane.run_words(1500)
         settled, low, high = await lane.run_words(500)
-        record(f"track_{'plus' if ppm > 0 else 'minus'}_300", slips + settled == 0 and high - low <= 0.1,
+        record(f"track_{'plus' if ppm > 0 else 'minus'}_{offset_ppm:.0f}", slips + settled == 0 and high - low <= 0.1,
                f"slips {slips + settled}, dither {high - low:.3f} UI p-p over the last 500 words, "
                f"fine {int(dut.fine.value)}")
     lane.data.ppm = 0.0
@@ -437,10 +440,11 @@ async def typical_sequence(dut):
 
     # preset left 488 ppm fast with the data 300 ppm slow, from either side of the eye
     results = []
-    for lag in (0.15, -0.15):
+    sides = (lane.parameters["start_ui"], -lane.parameters["start_ui"])
+    for lag in sides:
         now = lane.slave_hz()
         rings.scale *= 500e6 * (1 + 488e-6) / now
-        lane.data.ppm = -300.0
+        lane.data.ppm = -offset_ppm
         lane.data.lag = lag
         await lane.relock()
         slips, _, _ = await lane.run_words(400)
@@ -448,7 +452,7 @@ async def typical_sequence(dut):
         results.append((slips + settled, low, high))
     record("preset_488_data_minus_300", all(s == 0 and max(abs(l), abs(h)) <= 0.1 for s, l, h in results),
            "; ".join(f"from {lag:+.2f} UI: slips {s}, last 128 words {l:+.3f} to {h:+.3f} UI"
-                     for lag, (s, l, h) in zip((0.15, -0.15), results)))
+                     for lag, (s, l, h) in zip(sides, results)))
     lane.data.ppm = 0.0
 
     # registers, read against the ports at the same word clock
@@ -479,7 +483,7 @@ async def typical_sequence(dut):
     lane.set_mode("data")
     recovered = await lane.wait_state((PRESET,), 2000)
     recovered = recovered and await lane.preset_quietly()
-    lane.data.lag = 0.15
+    lane.data.lag = lane.parameters["start_ui"]
     lane.data.recentre()
     lane.set_mode("data")
     await lane.wait_words(200)
@@ -502,7 +506,7 @@ async def slow_training(dut):
 
     # sampler 5 beyond the top of its trim range
     offsets[5] = parameters["trim_high_mv"] + 40.0
-    lane, start, rails = await training(dut, "slow", -0.15, offsets)
+    lane, start, rails = await training(dut, "slow", -1, offsets)
     STARTS.append(start)
     state = await lane.state()
     record("calibration_out_of_range", rails == 1 << 5 and state == TRACK,
@@ -513,7 +517,7 @@ async def slow_training(dut):
 
 @cocotb.test()
 async def fast_training(dut):
-    lane, start, _ = await training(dut, "fast", 0.15)
+    lane, start, _ = await training(dut, "fast", 1)
     STARTS.append(start)
     record("start_0p15_ui", all(ok for ok, _ in STARTS), "; ".join(detail for _, detail in STARTS))
     await lane.stop()

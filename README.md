@@ -99,7 +99,7 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 71.8 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy of the tree and run by the same command, failed 13 of the 17 cases in 130.6 s of CPU.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 71.2 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy of the tree and run by the same command, failed 13 of the 17 cases in 44.8 s of CPU.
 
 | case | result |
 |---|---|
