@@ -1,4 +1,4 @@
-# Slave-loop logic
+# Lane logic
 
 ## Tracking dither above 0.1 UI
 
@@ -38,7 +38,7 @@ The coarse feed-forward of a relock recovery only took effect while the coarse l
 
 ## Plant ramp in steps slipped the loop
 
-The first handover case cooled both rings by 0.1 % every 400 words. Each change is a 1000 ppm frequency step, far beyond the 400 ppm that a handover may leave, and the loop slipped 61 UI before the handover came. The plant now drifts the rings by 4 ppm every word, well within the 13.6 ppm a word that the tracking integral can follow, and the master clock follows every 64 words.
+The first handover case slowed both rings by 0.1 % every 400 words, as a warm-up does. Each change is a 1000 ppm frequency step, far beyond the 400 ppm that a handover may leave, and the loop slipped 61 UI before the handover came. The plant now drifts the rings by 4 ppm every word, well within the 13.6 ppm a word that the tracking integral can follow, and the master clock follows every 64 words.
 
 ## Handover residual near its budget
 
