@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from benches import clockpath, frontend, measure, rings, spice
+from benches import aperture, clockpath, frontend, measure, rings, spice
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
                    "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
@@ -24,6 +24,9 @@ def main():
     sampler.mkdir(exist_ok=True)
     figures.update(clockpath.check(spice.run(spice.ROOT / "benches/sampler.sp", sampler, "sampler",
                                              expect=SAMPLER_FIGURES), SAMPLER_FIGURES))
+    window = aperture.measure(folder / "aperture")
+    figures["sampler_aperture_delay_ps"] = window["sampler_aperture_delay_ps"]
+    figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]
 
     figures.update(rings.measure(folder / "rings"))
     figures.update(clockpath.measure(folder / "clockpath"))
