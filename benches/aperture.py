@@ -21,7 +21,7 @@ TRIALS_REFERENCE = 13
 FINISH = 1.2e-9
 
 # a coarse pass finds where the share falls, and a fine pass measures it there
-COARSE_OFFSETS = np.arange(0.0, 451e-12, 50e-12)
+COARSE_OFFSETS = np.arange(-100e-12, 451e-12, 50e-12)
 COARSE_TRIALS = 6
 COARSE_EARLY = 0.97
 COARSE_LATE = 0.03
