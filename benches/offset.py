@@ -1,5 +1,6 @@
 """Residual sampler offset after trim, eight samplers behind the CTLE, one mismatch sample a run."""
 
+import resource
 import sys
 
 from benches import spice
@@ -10,8 +11,8 @@ DECK = spice.ROOT / "benches/offset.sp"
 SAMPLERS = 8
 CODE_TOP = 63
 
-# decisions are read 1.5 ns after each rising clk, inside the 2 ns period
-HOLD = 1.5e-9
+# decisions are read 0.9 ns after each rising clk, before it falls
+HOLD = 0.9e-9
 
 
 def thresholds(path, vdd):
@@ -40,18 +41,17 @@ def main():
     zero = figures["ctle_zero_mv"]
     codes = [int(round(figures[f"trim_code_{k}"])) for k in range(SAMPLERS)]
 
-    raw = [level - zero for level in thresholds(folder / "ramp_untrimmed.txt", vdd)]
     residual = [level - zero for level in thresholds(folder / "ramp_trimmed.txt", vdd)]
 
     print("# trim codes " + " ".join(str(code) for code in codes))
-    print("# raw offsets mV " + " ".join(f"{value:.2f}" for value in raw))
     print("# residual offsets mV " + " ".join(f"{value:.2f}" for value in residual))
     railed = [k for k, code in enumerate(codes) if code in (0, CODE_TOP)]
     for k in railed:
         print(f"# sampler {k} ended at code {codes[k]}, a rail of the trim range")
     print(f"residual_mv = {worst_absolute(residual):.3f}")
-    print(f"raw_offset_mv = {worst_absolute(raw):.3f}")
     print(f"rail_count = {len(railed)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -23,21 +23,21 @@ cwctle_p ctle_p 0 20f $ wire estimate
 cwctle_n ctle_n 0 20f $ wire estimate
 
 * eight phases 250 ps apart, each through 100 ohm with 40 ps edges
-vclk0 clk_source0 0 pulse(0 {vdd} 0.5n 40p 40p 0.96n 2n)
+vclk0 clk_source0 0 pulse(0 {vdd} 0.1n 40p 40p 0.96n 2n)
 rclk0 clk_source0 clk0 100
-vclk1 clk_source1 0 pulse(0 {vdd} 0.75n 40p 40p 0.96n 2n)
+vclk1 clk_source1 0 pulse(0 {vdd} 0.35n 40p 40p 0.96n 2n)
 rclk1 clk_source1 clk1 100
-vclk2 clk_source2 0 pulse(0 {vdd} 1n 40p 40p 0.96n 2n)
+vclk2 clk_source2 0 pulse(0 {vdd} 0.6n 40p 40p 0.96n 2n)
 rclk2 clk_source2 clk2 100
-vclk3 clk_source3 0 pulse(0 {vdd} 1.25n 40p 40p 0.96n 2n)
+vclk3 clk_source3 0 pulse(0 {vdd} 0.85n 40p 40p 0.96n 2n)
 rclk3 clk_source3 clk3 100
-vclk4 clk_source4 0 pulse(0 {vdd} 1.5n 40p 40p 0.96n 2n)
+vclk4 clk_source4 0 pulse(0 {vdd} 1.1n 40p 40p 0.96n 2n)
 rclk4 clk_source4 clk4 100
-vclk5 clk_source5 0 pulse(0 {vdd} 1.75n 40p 40p 0.96n 2n)
+vclk5 clk_source5 0 pulse(0 {vdd} 1.35n 40p 40p 0.96n 2n)
 rclk5 clk_source5 clk5 100
-vclk6 clk_source6 0 pulse(0 {vdd} 2n 40p 40p 0.96n 2n)
+vclk6 clk_source6 0 pulse(0 {vdd} 1.6n 40p 40p 0.96n 2n)
 rclk6 clk_source6 clk6 100
-vclk7 clk_source7 0 pulse(0 {vdd} 2.25n 40p 40p 0.96n 2n)
+vclk7 clk_source7 0 pulse(0 {vdd} 1.85n 40p 40p 0.96n 2n)
 rclk7 clk_source7 clk7 100
 
 * trim bits, all at code 32
@@ -187,21 +187,9 @@ let ctle_zero = $ctle_zero
 let ctle_gain = ($ctle_plus - ctle_zero)/10
 echo "ctle_zero_mv = $&ctle_zero"
 echo "ctle_gain = $&ctle_gain"
-
-* untrimmed ramp, +-64 mV at the ctle output over 24 cycles
-let span = 0.064/ctle_gain
-let finish = 25*2e-9
-alter vd dc = -$&span
-alter vd pwl = [ 0 -$&span $&finish $&span ]
-tran 20p $&finish
-let ctle_diff = v(ctle_p) - v(ctle_n)
-wrdata ramp_untrimmed.txt ctle_diff v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)
-setplot const
-destroy all
 alter vd dc = 0
-alter vd pwl = [ 0 0 1 0 ]
 
-* binary search on the decisions at zero pad input, all samplers at once
+* binary search at zero pad input, all samplers at once, one clock cycle a trial
 * with no noise every decision at one code is the same, so one decision per trial gives the ones density
 let code = 0*vector(8)
 let weight = 32
@@ -213,9 +201,9 @@ while weight >= 1
       alter vt$s$b dc = $&bit
     end
   end
-  tran 20p 3.8n
+  tran 20p 2.8n
   foreach s 0 1 2 3 4 5 6 7
-    let instant = 2e-9 + 0.25e-9*$s
+    let instant = 1e-9 + 0.25e-9*$s
     meas tran decision find v(out$s) at=$&instant
     if decision > supply/2
       let code[$s] = code[$s] + weight
@@ -236,11 +224,13 @@ foreach s 0 1 2 3 4 5 6 7
   echo "trim_code_$s = $&final"
 end
 
-* trimmed ramp, +-16 mV at the ctle output over 20 cycles
-let span = 0.016/ctle_gain
-let finish = 21*2e-9
-alter vd dc = -$&span
-alter vd pwl = [ 0 -$&span $&finish $&span ]
+* trimmed ramp over 7 cycles, 2.4 mV a cycle within 6 mV of zero
+* the ends reach 40 mV so that a railed sampler reads far above the limit, not at a ramp end near it
+let outer = 0.04/ctle_gain
+let inner = 0.006/ctle_gain
+let finish = 14.8e-9
+alter vd dc = -$&outer
+alter vd pwl = [ 0 -$&outer 2.2n -$&inner 12.2n $&inner $&finish $&outer ]
 tran 20p $&finish
 let ctle_diff = v(ctle_p) - v(ctle_n)
 wrdata ramp_trimmed.txt ctle_diff v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)
