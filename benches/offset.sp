@@ -224,13 +224,13 @@ foreach s 0 1 2 3 4 5 6 7
   echo "trim_code_$s = $&final"
 end
 
-* trimmed ramp over 7 cycles, 2.4 mV a cycle within 6 mV of zero
-* the ends reach 40 mV so that a railed sampler reads far above the limit, not at a ramp end near it
-let outer = 0.04/ctle_gain
-let inner = 0.006/ctle_gain
-let finish = 14.8e-9
-alter vd dc = -$&outer
-alter vd pwl = [ 0 -$&outer 2.2n -$&inner 12.2n $&inner $&finish $&outer ]
+* trimmed ramp, -16 to +16 mV at the ctle output over 8 cycles
+* a steeper start with a slower middle was tried, and the ctle peaking turned the knee into a dip
+* that left the samplers no levels between -35 and -4 mV
+let span = 0.016/ctle_gain
+let finish = 16.8e-9
+alter vd dc = -$&span
+alter vd pwl = [ 0 -$&span $&finish $&span ]
 tran 20p $&finish
 let ctle_diff = v(ctle_p) - v(ctle_n)
 wrdata ramp_trimmed.txt ctle_diff v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7)
