@@ -14,12 +14,44 @@ With the msb capacitor drawn at 32 times the LSB length, the 31 to 32 step was n
 
 ## Offset bench too slow
 
-The first offset deck drove the 48 trim bits through buf_2 cells, ran the transient at a 5 ps step and used two decisions per search step. One sample took about 8 minutes of CPU. The buffers are now 700 ohm resistors (the small-signal output resistance of buf_2 at a low level), the step is 20 ps, every search step uses one decision, and the ramps are 24 and 20 clock cycles long. One sample now costs about 50 s at the typical corner.
+The first offset deck drove the 48 trim bits through buf_2 cells, ran the transient at a 5 ps step and used two decisions per search step. One sample took about 8 minutes of CPU. The buffers are now 700 ohm resistors (the small-signal output resistance of buf_2 at a low level), the step is 20 ps, every search step uses one decision, and the ramps were 24 and 20 clock cycles long. One sample then cost about 50 s at the typical corner.
+
+That was still above the 0.5 minute that each mismatch sample may take. Timing the parts of the deck with `rusage` showed that the six search trials took 23.6 s of analysis time, more than the 19.7 s of an 8-cycle untrimmed ramp and the operating points before it, because every trial starts with an operating point of the CTLE and eight samplers. The clocks now start 0.1 ns into each run and every decision is read 0.9 ns after its clock edge, before the clock falls, so a trial is 2.8 ns long. The untrimmed ramp is gone, so the bench no longer prints a raw offset, and the residual is read on an 8-cycle ramp from -16 to +16 mV at the CTLE output (4 mV a cycle).
+
+## Trimmed ramp with a knee
+
+To read the residual finely near zero on few cycles, the trimmed ramp was first made steep out to 40 mV at its ends and slow within 6 mV of zero. Sample 5 of the typical mismatch run then read -18.1 mV on sampler 0, which had been trimmed correctly. The CTLE's peaking answers a change of slope with a transient of several millivolts, so the level at the samplers jumped from -35 mV to +1.2 mV across the knee and then fell back, and the sampler saw no level between -35 and -4 mV. The threshold, taken as the middle of that gap, came out far too low. The ramp is linear again, and the same sample reads -4.7 mV (`SIGNOFF_SEED=5 SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/off_tt5 .venv/bin/python -m benches.offset`, schematic).
 
 ## Control-language traps
 
 In an ngspice control loop, `$ones$s` does not expand to the variable `ones0`, and `destroy` removes plots, not vectors. The search therefore updates the code vector directly from inside the transient plot, which ngspice allows for a vector of the constant plot.
 
+## Aperture too wide
+
+The aperture bench steps the input by 10 mV at a time t after the mid-rail crossing of the sampler clock and bisects the threshold with and without the step. The share of the step that the decision sees falls from 1 to 0 as t grows. The delay is where it passes 50 %, and the width is the time from 90 % to 10 %. The clock comes from `clk_buf` on ring-like phases, loaded with a demux clock input and 40 fF of wire, and the input comes through the 510 ohm CTLE loads with one eighth of their wire. A coarse pass at 50 ps steps finds the fall, and a fine pass of ten points measures it.
+
+With 0.5 x 1 um gates on both integrating nodes, the 3 um input pair and the 5 um tail, the width was 135 ps at the slow corner against the 75 ps (0.15 UI) of the timing budget. Removing the fixed gates alone gave 120 ps, and raised the worst trim step at the fast corner from 4.3 to 5.6 mV, because the trim units then make up more of the node. The trim lsb is already the smallest nfet_01v8 that the kit allows (0.42 x 0.15 um) and cannot shrink. Two other routes were tried and dropped. Halving the trim bank with a difference pair on bit 0 made that bit's step range from 1.4 to 6.5 mV across the codes, and a 12 um tail pushed the code-32 threshold above the 5 mV input of the clock-to-output test and put the msb out of step.
+
+The kept design raises the integration current and lowers the overdrive instead. The input pair is 6 um, the tail 8 um and the foot 11 um, and the fixed gates are 0.5 x 0.5 um. The wider pair lowers the threshold shift of each trim unit, which pays for the smaller fixed gates. The msb trim device moved from L = 4.9 to 5.3 um, because with the new pair the 31 to 32 step was -5.2 mV at the fast corner, and at 5.3 um it is +0.9 mV.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| aperture delay, ps | typical | 72.7 | 49.7 |
+| | slow | 100.5 | 69.9 |
+| | fast | 45.1 | 24.8 |
+| aperture width, ps | typical | 105.2 | 67.9 |
+| | slow | 135.0 | 85.8 |
+| | fast | 80.3 | 47.4 |
+| worst trim step, mV | typical | 3.7 | 3.2 |
+| | slow | 3.4 | 2.9 |
+| | fast | 4.3 | 3.7 |
+| trim range, mV | typical | -79 to +116 | -73 to +102 |
+| | slow | -75 to +110 | -66 to +92 |
+| | fast | -90 to +133 | -84 to +118 |
+| input capacitance while evaluating, fF | typical | 4.5 | 9.0 |
+
+The before column comes from `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/ap_CORNER .venv/bin/python -m benches.aperture` and from the blocks runs in the README, the after column from the sampler and aperture runs of `signoff sim signoff/lane.toml blocks --corner CORNER`, all on the schematic. The figures of the dropped variants came from the same two decks run on edited copies of the circuit, which were not kept. The slow width still misses the budget by about 11 ps and stands in the pending list. A 10 um tail gave 78.7 ps at slow but a 4.1 mV step at fast, with the msb step negative again.
+
 ## Open points
 
-The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63. The local step between codes 62 and 63 is 4.3 mV at the fast corner, above the 4 mV limit, while the low end reaches only about -52 mV at the slow corner with a 1.0 V input common mode (an earlier run with ideally driven trim bits). A trim bank on both sides, driven by the bits and their complements, would make the two ends match.
+The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63, and the worst step is always the one between codes 62 and 63. A trim bank on both sides, driven by the bits and their complements, would make the two ends match, but it needs six inverters in every sampler. The wider input pair doubles the load of the eight samplers on the CTLE output (about 72 fF while evaluating), which the lane's eye height has not been rerun with. The clock-to-output test of the sampler bench drives ±5 mV at code 32, where the threshold is now 3.6 mV (typical) to 4.2 mV (fast), so its rising figure is taken at about 1 mV of overdrive and reads long.
