@@ -10,13 +10,24 @@ Binary-weighted side transistors (gate on the trim bit, long channel for the low
 
 ## Trim msb out of step with the lower bits
 
-With the msb capacitor drawn at 32 times the LSB length, the 31 to 32 step was negative (about -3 mV at the typical corner) because the short lower bits carry edge capacitance that does not scale with length. At L = 5 um the step was +3.9 mV. L = 4.9 um gives +2.2 mV at typical and +1.7 mV at slow, found by running the sampler bench.
+With the msb capacitor drawn at 32 times the LSB length, the 31 to 32 step was negative (about -3 mV at the typical corner) because the short lower bits carry edge capacitance that does not scale with length. At L = 5 um the step was +3.9 mV. L = 4.9 um gave +2.2 mV at typical and +1.7 mV at slow with the first input pair, found by running the sampler bench.
 
 ## Offset bench too slow
 
 The first offset deck drove the 48 trim bits through buf_2 cells, ran the transient at a 5 ps step and used two decisions per search step. One sample took about 8 minutes of CPU. The buffers are now 700 ohm resistors (the small-signal output resistance of buf_2 at a low level), the step is 20 ps, every search step uses one decision, and the ramps were 24 and 20 clock cycles long. One sample then cost about 50 s at the typical corner.
 
-That was still above the 0.5 minute that each mismatch sample may take. Timing the parts of the deck with `rusage` showed that the six search trials took 23.6 s of analysis time, more than the 19.7 s of an 8-cycle untrimmed ramp and the operating points before it, because every trial starts with an operating point of the CTLE and eight samplers. The clocks now start 0.1 ns into each run and every decision is read 0.9 ns after its clock edge, before the clock falls, so a trial is 2.8 ns long. The untrimmed ramp is gone, so the bench no longer prints a raw offset, and the residual is read on an 8-cycle ramp from -16 to +16 mV at the CTLE output (4 mV a cycle).
+That was still above the 0.5 minute that each mismatch sample may take. Timing the parts of the deck with `rusage` showed that the six search trials took 23.6 s of analysis time, more than the 19.7 s of an 8-cycle untrimmed ramp and the operating points before it. The clocks now start 0.1 ns into each run and every decision is read 0.9 ns after its clock edge, before the clock falls, so a trial is 2.8 ns long. The untrimmed ramp is gone, so the bench no longer prints a raw offset, and the residual is read on an 8-cycle ramp from -16 to +16 mV at the CTLE output (4 mV a cycle). The typical mismatch run (`signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1`, schematic) gave the figures below on a fully loaded machine. Every sample is within the 10 mV limit, but every sample takes more CPU than the 0.5 minute.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| worst residual of eight samplers, mV | 3.45 | 2.99 | 2.97 | 2.59 | 4.68 | 2.39 | 2.80 | 3.37 |
+| CPU, s | 44.0 | 47.7 | 43.4 | 42.7 | 53.8 | 55.8 | 61.9 | 53.6 |
+
+No sampler ended at a rail.
+
+## Search in one paused transient
+
+To save the operating point of every trial, the search was run as one transient that paused (`stop when time`, then `resume`) while four of the eight clocks were low, and only those four samplers got their next trial code. Samples 2 and 6 of the typical mismatch run then put samplers 0 and 4 at code 15 with residuals near -15 mV. Their trim bits switched only 0.15 ns before their next clock edge. The likely cause is the kick of the switched trim capacitors on the integrating nodes, which the precharge devices could not undo in that time, and the next test agrees with it. With a 4 ns clock period and the pause 1.1 ns before every edge, the codes matched the search with separate runs, but the longer run cost about 70 s of CPU for each of those two samples, against 48 and 56 s with separate runs, which were kept.
 
 ## Trimmed ramp with a knee
 
