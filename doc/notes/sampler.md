@@ -23,7 +23,7 @@ That was still above the 0.5 minute that each mismatch sample may take. Timing t
 | worst residual of eight samplers, mV | 3.45 | 2.99 | 2.97 | 2.59 | 4.68 | 2.39 | 2.80 | 3.37 |
 | CPU, s | 44.0 | 47.7 | 43.4 | 42.7 | 53.8 | 55.8 | 61.9 | 53.6 |
 
-No sampler ended at a rail.
+No sampler ended at a rail. A 4 ns clock period during the search, which keeps the first three clocks from deciding twice in a trial, gave the same codes for samples 2 and 5 and no saving that the loaded machine could show (52.2 and 50.8 s), so the period stays at 2 ns.
 
 ## Search in one paused transient
 
