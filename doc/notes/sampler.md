@@ -61,8 +61,8 @@ The kept design raises the integration current and lowers the overdrive instead.
 | | fast | -90 to +133 | -84 to +118 |
 | input capacitance while evaluating, fF | typical | 4.5 | 9.0 |
 
-The before column comes from `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/ap_CORNER .venv/bin/python -m benches.aperture` and from the blocks runs in the README, the after column from the sampler and aperture runs of `signoff sim signoff/lane.toml blocks --corner CORNER`, all on the schematic. The figures of the dropped variants came from the same two decks run on edited copies of the circuit, which were not kept. The slow width still misses the budget by about 11 ps and stands in the pending list. A 10 um tail gave 78.7 ps at slow but a 4.1 mV step at fast, with the msb step negative again.
+The before column comes from `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/ap_CORNER .venv/bin/python -m benches.aperture` and from the blocks runs in the README (the input capacitance from a typical run of the sampler deck), the after column from the sampler and aperture runs of `signoff sim signoff/lane.toml blocks --corner CORNER`, all on the schematic. The figures of the dropped variants came from the same two decks run on edited copies of the circuit, which were not kept. The slow width still misses the budget by about 11 ps and stands in the pending list. A 10 um tail gave 78.7 ps at slow but a 4.1 mV step at fast, with the msb step negative again.
 
 ## Open points
 
-The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63, and the worst step is always the one between codes 62 and 63. A trim bank on both sides, driven by the bits and their complements, would make the two ends match, but it needs six inverters in every sampler. The wider input pair doubles the load of the eight samplers on the CTLE output (about 72 fF while evaluating), which the lane's eye height has not been rerun with. The clock-to-output test of the sampler bench drives ±5 mV at code 32, where the threshold is now 3.6 mV (typical) to 4.2 mV (fast), so its rising figure is taken at about 1 mV of overdrive and reads long.
+The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63, and at every corner the worst step is the one between codes 62 and 63. A trim bank on both sides, driven by the bits and their complements, would make the two ends match, but it needs six inverters in every sampler. The wider input pair doubles the load of the eight samplers on the CTLE output (about 72 fF while evaluating), which the lane's eye height has not been rerun with. The clock-to-output test of the sampler bench drives ±5 mV at code 32, where the threshold is now 3.6 mV (typical) to 4.2 mV (fast), so its rising figure is taken at about 1 mV of overdrive and reads long.
