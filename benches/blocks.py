@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from benches import clockpath, frontend, measure, rings, spice
+from benches import clockpath, frontend, measure, rings, spice, wake
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
                    "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
@@ -26,6 +26,7 @@ def main():
                                              expect=SAMPLER_FIGURES), SAMPLER_FIGURES))
 
     figures.update(rings.measure(folder / "rings"))
+    figures.update(wake.measure(folder / "wake", int(figures["slave_coarse"])))
     figures.update(clockpath.measure(folder / "clockpath"))
 
     # fine range with the coarse code at its top, where the fine share of the current is smallest

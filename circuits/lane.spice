@@ -16,9 +16,10 @@ cweqp eq_p vss 60f $ wire estimate, ctle to eight samplers
 cweqn eq_n vss 60f $ wire estimate, ctle to eight samplers
 
 * slave ring
-* the dac outputs follow the bias enable, so the control current has settled when the ring starts
-xcds icoarse_s cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 en_bias ictl_s vdd vss coarse_dac
-xfds ictl_s fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 en_bias ictl_s vdd vss fine_dac
+* both dacs stay enabled through idle, when the ring's own en stops only its stages.
+* the control current then keeps every gate node of the tuning path at its voltage, so wake needs no resettling.
+xcds icoarse_s cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 vdd ictl_s vdd vss coarse_dac
+xfds ictl_s fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 vdd ictl_s vdd vss fine_dac
 xrings ictl_s en_slave ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd vss ring
 
 * slave clock buffers
@@ -56,8 +57,8 @@ xdmd d0 d1 d2 d3 ck0 ck2 ck4 ck6 clk250 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 vdd vss 
 xdme e0 e1 e2 e3 ck1 ck3 ck5 ck7 clk250 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 vdd vss demux4to8
 
 * master ring with replica buffer load
-xcdm icoarse_m cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 en_bias ictl_m vdd vss coarse_dac
-xfdm ictl_m fm0 fm1 fm2 fm3 fm4 fm5 fm6 fm7 fm8 en_bias ictl_m vdd vss fine_dac
+xcdm icoarse_m cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 vdd ictl_m vdd vss coarse_dac
+xfdm ictl_m fm0 fm1 fm2 fm3 fm4 fm5 fm6 fm7 fm8 vdd ictl_m vdd vss fine_dac
 xringm ictl_m en_master pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd vss ring
 xbufm0 pm0 pm4 en_clkbuf mck0 vdd vss clk_buf
 xbufm1 pm1 pm5 en_clkbuf mck1 vdd vss clk_buf

@@ -6,17 +6,17 @@ xmni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * reference diode and nmos mirror
 * long channels keep the 20 ua copies within a few percent across the output voltages
+* the mirrors conduct whatever en does, so the coarse references hold their gate nodes through idle.
+* the ctle copy stays on as well, because a switch at its drain took pgate out of balance and left the coarse references 1 % high 0.4 us after wake.
 xmnd iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnp iref en ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmno ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnm pgate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnm pgate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos mirror outputs
-xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpo pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1 ictle pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2 icoarse_s pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3 icoarse_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 256 um2 devices at the same density as a 16 um2 mirror match each coarse reference to 0.18 % (one sigma) instead of 0.74 %
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp1 ictle pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp2 icoarse_s pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3 icoarse_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * termination tap, two thirds of vdd
 * the switched divider (40 ua) is stiff while running, and the 4 ua divider stays on in idle

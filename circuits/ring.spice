@@ -11,20 +11,22 @@ cwictl ictl vss 20f $ wire estimate, dacs to ring
 xkick ictl en sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 
 * enable inverter
-xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stages, crossed at the wrap
-xstage0 ph7 ph3 ph0 ph4 ictl vdd vss ring_stage
-xstage1 ph0 ph4 ph1 ph5 ictl vdd vss ring_stage
-xstage2 ph1 ph5 ph2 ph6 ictl vdd vss ring_stage
-xstage3 ph2 ph6 ph3 ph7 ictl vdd vss ring_stage
+xstage0 ph7 ph3 ph0 ph4 ictl en_b vdd vss ring_stage
+xstage1 ph0 ph4 ph1 ph5 ictl en_b vdd vss ring_stage
+xstage2 ph1 ph5 ph2 ph6 ictl en_b vdd vss ring_stage
+xstage3 ph2 ph6 ph3 ph7 ictl en_b vdd vss ring_stage
 
 * defined start
-* en low holds every stage at out_p low and out_n high, and only stage 0 then disagrees with its input, so it moves first when en rises.
-* the control node is left biased while held, so the ring starts at its running frequency. the dacs' own en removes the current in idle.
-* holds overpower stage 0 at 200 uA of control current
-xhold0 ph0 en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* en low cuts every stage's nmos tail and bias branch and holds each stage at out_p low and out_n high.
+* only stage 0 then disagrees with its input, so it moves first when en rises.
+* its pmos tail still pulls ph0 against hold0 in idle, about one tail current, because leaving ph0 free let both outputs of stage 0
+* sit high and some mismatch samples then stopped at a common-mode state after enable.
+* the control diode and the dacs keep conducting while held, so ictl keeps its voltage through idle.
+xhold0 ph0 en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ overpowers stage 0 at 200 uA of control current
 xhold1 ph1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xhold2 ph2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xhold3 ph3 en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

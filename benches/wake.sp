@@ -1,0 +1,48 @@
+both rings' tuning paths through a long idle and a wake
+.include header.spice
+.include cells.spice
+.include $ROOT/circuits/ring.spice
+
+vdd vdd 0 {vdd}
+ichip vdd chip_ref 20u
+
+* bias enable falls for idle and returns at wake, 100 ps edges behind 100 ohm
+vbias_en bias_source 0 $BIAS_ENABLE
+rbias_en bias_source en_bias 100
+xbias en_bias chip_ref vcm ictle iref_s iref_m vdd 0 lane_bias
+* the two ctle stages' bias diodes
+xctle_bias ictle ictle 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rings held through idle and restarted after the bias time
+vring_en ring_source 0 $RING_ENABLE
+rring_en ring_source en_ring 100
+
+* codes
+$CODES
+
+* dacs enabled throughout, as wired in the lane
+xcoarse_s iref_s cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 vdd coarse_s vdd 0 coarse_dac
+xfine_s ictl_s fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 vdd fine_s vdd 0 fine_dac
+vcoarse_sense_s ictl_s coarse_s 0
+vfine_sense_s ictl_s fine_s 0
+xring_s ictl_s en_ring ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd 0 ring
+
+xcoarse_m iref_m cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 vdd coarse_m vdd 0 coarse_dac
+xfine_m ictl_m fm0 fm1 fm2 fm3 fm4 fm5 fm6 fm7 fm8 vdd fine_m vdd 0 fine_dac
+vcoarse_sense_m ictl_m coarse_m 0
+vfine_sense_m ictl_m fine_m 0
+xring_m ictl_m en_ring pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd 0 ring
+
+* clock buffer loads
+$LOAD
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran $STEP $STOP 0 $MAX_STEP
+rusage all
+let control_s = i(vcoarse_sense_s) + i(vfine_sense_s)
+let control_m = i(vcoarse_sense_m) + i(vfine_sense_m)
+wrdata $WAVE control_s control_m v(ps0) v(ps4) v(pm0) v(pm4)
+.endc
+.end
