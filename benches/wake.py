@@ -88,6 +88,7 @@ def measure(folder, coarse):
     wave = read_wrdata(folder / "wake.txt", ["control_s", "control_m", "v(ps0)", "v(ps4)", "v(pm0)", "v(pm4)"])
     figures = {}
     errors = []
+    # the operating point before idle is the settled state. the rings stay held until the bias time has passed, as in the wake sequence.
     for ring, name in (("s", "slave"), ("m", "master")):
         current = wave[f"control_{ring}"]
         settled = window_mean(wave["time"], current, IDLE_AT - WINDOW, IDLE_AT)

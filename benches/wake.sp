@@ -40,7 +40,6 @@ $LOAD
 set wr_singlescale
 set wr_vecnames
 tran $STEP $STOP 0 $MAX_STEP
-rusage all
 let control_s = i(vcoarse_sense_s) + i(vfine_sense_s)
 let control_m = i(vcoarse_sense_m) + i(vfine_sense_m)
 wrdata $WAVE control_s control_m v(ps0) v(ps4) v(pm0) v(pm4)
