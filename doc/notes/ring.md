@@ -47,3 +47,43 @@ The phase error 30 ns after a step is now at most 0.008 UI for steps of ±1 and 
 ## Fine range at the top of the coarse range
 
 With the coarse code at 255 at the slow corner, the fine range was +3.58 % and -3.42 %, under the project's own 3.6 % although above the specification's 3 %. The ring's frequency rises more slowly than its control current at high current, so the same fine share of the current moves the frequency less there. The fine reference diode was cut from 710 to 640 units, so one unit is 1.95e-4 of the control current in place of 1.76e-4, and the range grows by about 11 % at every code and corner. The parked master code moved from 120 to 146, which keeps the master 2.5 % below the slave with the larger step.
+
+## Idle let the tuning path discharge
+
+In idle the bias enable cut `lane_bias` and both coarse DACs, and the ring's `en` only held its stages. After 20 µs of idle the coarse DAC's gate node had fallen from 0.81 to 0.46 V, and its current was 24 % of its final value 0.4 µs after wake, against a bias time of 0.4 µs in the relock budget. The fine DAC's reference node, which copies the control diode, discharged in the same way. Idle now stops the ring stages instead. Both DACs are enabled whenever the lane has supply, `lane_bias` keeps its mirrors on whatever its `en` does, and only the 40 µA termination divider still follows that `en`. The control diode, the coarse DAC and the fine DAC of each ring therefore keep conducting through idle, and every gate node of the tuning path holds its voltage. The ring's `en` opens each stage's bias branch and grounds its `vbn`, which turns the NMOS tail off.
+
+## Switches in the tails changed the ring
+
+The first way of stopping the stages put a PMOS switch between each PMOS tail and its rail and an NMOS switch between each NMOS tail and its rail. At coarse code 114 the typical ring then ran at 596 MHz instead of 490 MHz (match deck, 4.5 fF loads). With the switches left out of a ring with larger tails, it ran at 300 MHz at code 30, against about 490 MHz at code 52 with them, so the drain capacitance that a switch hides from the rail moves the frequency by tens of percent, and the coarse range no longer reached 490 MHz at code 0. No switch is now placed in either tail's current path, and the PMOS tails stay on `ictl` in idle.
+
+## Leaving ph0 free stalled the ring
+
+With the NMOS tails off, stage 0's PMOS tail still pulls `ph0` high against its hold, since stage 0 is the one stage that disagrees with its input. Removing the hold on `ph0` took that current away, but both outputs of stage 0 then sat high in idle. Two of eight mismatch samples of the match bench at the typical corner did not oscillate after enable, and the slave's `ph0` and `ph4` settled together at 1.33 V. The hold is back, and stage 0's PMOS tail draws about one tail current (about 90 µA at 500 MHz) into it through idle.
+
+## Restart takes longer
+
+With `vbn` grounded in idle, the NMOS tails restart from zero while the bias branch recharges `vbn`. At the typical corner, coarse code 114 and fine code 256, the first period after enable is 20 % long, the second 0.6 % short, and every period is within 100 ppm of the final one from 18.6 ns after enable (found by printing every period of a 60 ns transient of `benches/ring_freq.sp`). The held ring settled within 6.3 ns before. This stays inside the 50 ns restart time of the relock budget. The start is still repeatable: three enables after stops at unlike phases put the first four edges of `ph0` within 5.9 ps of each other (`benches.rings.start_repeat`, typical).
+
+## CTLE bias switch upset the coarse references
+
+A PMOS switch at the drain of the CTLE copy in `lane_bias` was tried, so that the CTLE bias would follow the bias enable. In idle that copy fell into triode, its gate charge changed, and the shared gate of the 256 µm² mirror, which settles with about 200 ns, was pulled away from its value. The wake run in `benches/wake.py` read the control current of both rings 1.13 % high 0.4 µs after wake. The CTLE copy is now left on in idle (20 µA into the CTLE's bias diodes), and the same run reads 0.00015 %.
+
+## Mismatch of the tuning path
+
+The master and slave rings were run one at a time with the kit's mismatch models on (`benches/match.py`). With the original sizes, each `lane_bias` output mirror (16 µm²) differed by 0.74 % (one sigma) from a matched device, the control diode and each tail (lvt, w = 4, l = 0.5, eight fingers) by 2.05 % at 75 µA, the half-size bias mirror by 2.9 % and the NMOS mirror of each stage by 2.4 % and 1.7 % (DC Monte Carlo of 40 diode and mirror pairs for each geometry, typical corner). The control diode dominates, because its error moves all eight tails together, while each tail moves only an eighth of the half-delays. The `lane_bias` outputs are now 256 µm² devices at the same current density, which brings them to 0.18 %.
+
+Growing the diode and the tails was tried and dropped. A diode of w = 16 and l = 2 with tails of w = 5 and l = 1 cut the diode's own error to about 0.6 %, but the fine DAC copies the control current through one diode unit of w = 4 and l = 0.5, and against the longer diode that copy rose from an eighth of the diode current to a quarter, which would double the fine step. The longer tails also ran 29 % above the diode current at the same gate voltage, the NMOS side fell into triode, and a 1.5 pF `vbn` would have needed about 55 ns to recharge at restart. That ring read a master-to-slave sigma of 2.8 % over eight samples. Reaching 0.5 % needs the control diode, the fine DAC's reference unit and the tails to grow together, with `vbn` kept small.
+
+With the sizes in this tree, `signoff sim signoff/lane.toml match --corner typical --samples 8` (schematic, 4.5 fF loads, coarse code 141, fine code 256 on both rings) gave the differences below, a sigma of 3.05 % and a worst case of 5.21 % against the project's 1.0 %. About 40 s of CPU went to each sample on a machine running other benches beside it.
+
+| sample | master, MHz | slave, MHz | master against slave, % |
+|---|---|---|---|
+| 1 | 506.89 | 493.65 | +2.68 |
+| 2 | 486.74 | 493.25 | -1.32 |
+| 3 | 491.93 | 505.32 | -2.65 |
+| 4 | 501.09 | 476.94 | +5.06 |
+| 5 | 502.63 | 477.72 | +5.21 |
+| 6 | 511.11 | 511.77 | -0.13 |
+| 7 | 513.58 | 490.47 | +4.71 |
+| 8 | 494.27 | 488.22 | +1.24 |
+
