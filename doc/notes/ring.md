@@ -58,7 +58,7 @@ The first way of stopping the stages put a PMOS switch between each PMOS tail an
 
 ## Leaving ph0 free stalled the ring
 
-With the NMOS tails off, stage 0's PMOS tail still pulls `ph0` high against its hold, since stage 0 is the one stage that disagrees with its input. Removing the hold on `ph0` took that current away, but both outputs of stage 0 then sat high in idle. Two of eight mismatch samples of the match bench at the typical corner did not oscillate after enable, and the slave's `ph0` and `ph4` settled together at 1.33 V. The hold is back, and stage 0's PMOS tail draws about one tail current (about 90 µA at 500 MHz) into it through idle.
+With the NMOS tails off, stage 0's PMOS tail still pulls `ph0` high against its hold, since stage 0 is the one stage that disagrees with its input. Removing the hold on `ph0` took that current away, but both outputs of stage 0 then sat high in idle. Two of eight mismatch samples of the match bench at the typical corner did not oscillate after enable, and the slave's `ph0` and `ph4` settled together at 1.33 V. The hold is back, and stage 0's PMOS tail draws about one tail current (about 90 µA at 500 MHz) into it through idle. With both rings held at the slave's coarse code and the bias enable low, `lane_bias`, the four DACs and the two rings draw 0.84 mA at the typical corner (operating point of the deck in `benches/wake.sp`, schematic). The disabled clock buffers on the same deck draw a further 0.18 mA from their own supply.
 
 ## Restart takes longer
 
