@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-behavioural blocks offset plots channel clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset plots channel clean
 
 all: build
 
@@ -33,6 +33,10 @@ check: test signoff
 # typical transistor lane, one run
 lane: build
 	signoff sim signoff/lane.toml lane --corner typical
+
+# clock edges of the lane's count deck at both truncation tolerances, typical corner
+lane-tolerance: build
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/lane_tolerance $(PY) -m benches.lane tolerance
 
 lane-behavioural: build
 	LANE_BEHAVIOURAL=1 $(PY) -m benches.lane

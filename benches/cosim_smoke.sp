@@ -56,6 +56,8 @@ cf7 f7 0 5f
 cf8 f8 0 5f
 
 .control
+set xtrtol=7
+save vdd f0 f1 f2 f3 f4 f5 f6 f7 f8
 tran 5p 200n 0 20p
 let half = vdd/2
 let code = (v(f0) gt half) + 2*(v(f1) gt half) + 4*(v(f2) gt half)

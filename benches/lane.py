@@ -1,9 +1,8 @@
-"""Transistor lane at one corner: codes from block runs, clock-only pre-run, then PRBS7 through the channel."""
+"""Transistor lane at one corner: codes and sampler aperture from block runs, then PRBS7 through the channel."""
 
 import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -18,17 +17,39 @@ T_ENABLE = 2e-9
 # data reaches the samplers once the slave has settled after enable
 ARRIVE_AFTER = 24e-9
 PRE_STOP = ARRIVE_AFTER + 8e-9
+TSTEP = 1e-12
 TMAX = 20e-12
+TOLERANCE = "set xtrtol=7"
 MASTER_TARGET_HZ = 487.5e6
 FINE_MID = 256
 PRESET_PROBE = 64
 SLAVE_TARGET_HZ = 500e6
+COARSE_WALK = 4
+LAG_ROOM = 24
+START_WINDOW_BITS = 64
+END_WINDOW_BITS = 128
+# one div8 period of the master after it has settled
+MASTER_PERIODS = 8
+MASTER_STOP = ARRIVE_AFTER + 10e-9
 
-# data start against the edge instants, in UI (negative: data early)
+# data start against the sampling instants, in UI (negative: data early)
 START_OFFSET_UI = {"typical": -0.15, "slow": 0.15, "fast": -0.15}
 
 DECK = spice.ROOT / "benches/lane.sp"
+MASTER_DECK = spice.ROOT / "benches/master.sp"
+LATENCY_DECK = spice.ROOT / "benches/latency.sp"
+LANE = spice.ROOT / "circuits/lane.spice"
 BEHAVIOURAL = bool(os.environ.get("LANE_BEHAVIOURAL"))
+
+# instance names of the master path in the lane top
+MASTER_PATH = ("xcdm", "xfdm", "xringm", "xbufm", "cwmck", "xrepm", "xdiv8")
+# the master coarse dac stays in the lane deck as the load of its lane_bias output
+MASTER_LOAD = ("xcdm",)
+
+CLOCKS = [f"v(xlane.ck{k})" for k in range(8)]
+SAVE_DATA = ["v(pad_p)", "v(pad_n)", "v(xlane.eq_p)", "v(xlane.eq_n)", "v(clk250)", "i(vsupply)"]
+SAVE_DATA += CLOCKS + [f"v(dq{k})" for k in range(8)] + [f"v(fs{k})" for k in range(9)]
+SAVE_MASTER = ["v(xlane.mck0)", "i(vmaster)"]
 
 
 def bits_of(code, width):
@@ -58,22 +79,97 @@ def cpu_children():
     return usage.ru_utime + usage.ru_stime
 
 
-SAVE = ["v(pad_p)", "v(pad_n)", "v(xlane.eq_p)", "v(xlane.eq_n)", "v(clk250)", "i(vsupply)"]
-SAVE += [f"v(xlane.ck{k})" for k in range(8)]
-SAVE += [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)]
+class Ledger:
+    """CPU of the child processes, booked against the stage that ran them."""
+
+    def __init__(self):
+        self.start = self.mark = cpu_children()
+        self.stages = {}
+
+    def book(self, stage):
+        now = cpu_children()
+        self.stages[stage] = self.stages.get(stage, 0.0) + now - self.mark
+        self.mark = now
+        return self.stages[stage]
+
+    def total(self):
+        return cpu_children() - self.start
 
 
-def deck_text(codes, driver_lines, logic, stop):
+def statements(text):
+    """SPICE lines with their continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def instance(line):
+    fields = line.split()
+    return fields[0].lower() if fields else ""
+
+
+def lane_without_master(text):
+    """The lane top with the master path taken out, all but the load that it puts on the lane bias."""
+    kept = [line for line in statements(text)
+            if not (instance(line).startswith(MASTER_PATH) and not instance(line).startswith(MASTER_LOAD))]
+    return "\n".join(kept) + "\n"
+
+
+def master_path(text):
+    """The lane bias and the master path of the lane top as subcircuit lane_master.
+
+    The master's devices move to a supply port of their own, vdd_master, appended to the
+    lane's ports, so that its current can be added to that of the lane deck.
+    """
+    kept = []
+    for line in statements(text):
+        name = instance(line)
+        body = line.split("$", 1)[0]
+        if name == ".subckt":
+            kept.append(body.replace(".subckt lane ", ".subckt lane_master ", 1).rstrip() + " vdd_master")
+        elif name == ".ends":
+            kept.append(".ends lane_master")
+        elif name == "xbias":
+            kept.append(body)
+        elif name.startswith(MASTER_PATH):
+            kept.append(" ".join("vdd_master" if field == "vdd" else field for field in body.split()))
+    if not kept or not kept[0].startswith(".subckt lane_master") or not any(
+            instance(line).startswith("xringm") for line in kept):
+        raise spice.SimulationError("lane top: no master ring found to split off")
+    return "\n".join(kept) + "\n"
+
+
+def write_netlists(folder):
+    """Derived tops and the levels above the cells, one copy for every run of this bench."""
+    (folder / "parents.spice").write_text("".join((spice.ROOT / "circuits" / name).read_text()
+                                                  for name in ("ctle.spice", "ring.spice")))
+    text = LANE.read_text()
+    (folder / "lane_slave.spice").write_text(lane_without_master(text))
+    (folder / "lane_master.spice").write_text(master_path(text))
+
+
+def substitute(template, pairs):
+    for key, value in pairs:
+        template = template.replace(key, value)
+    return template
+
+
+def cells():
+    return "$ROOT/benches/behavioural.spice" if BEHAVIOURAL else "cells.spice"
+
+
+def deck_text(codes, driver_lines, logic, stop, save, tolerance=TOLERANCE):
     parents = "" if BEHAVIOURAL else ".include parents.spice"
-    cells = "$ROOT/benches/behavioural.spice" if BEHAVIOURAL else "cells.spice"
-    text = DECK.read_text()
-    for key, value in (("$PARENTS", parents), ("$CELLS", cells), ("$DRIVER", driver_lines),
-                       ("$TIES", TIES), ("$LOGIC", logic), ("$PORT_CODES", port_codes(codes)),
-                       ("$T_ENABLE", f"{T_ENABLE:.4e}"), ("$TSTEP", "1p"), ("$TMAX", f"{TMAX:.3e}"),
-                       ("$TSTOP", f"{stop:.4e}"), ("$SAVE", " ".join(SAVE)),
-                       ("$VDD", f"{spice.corner()['vdd']:g}")):
-        text = text.replace(key, value)
-    return text
+    return substitute(DECK.read_text(), (
+        ("$PARENTS", parents), ("$CELLS", cells()), ("$DRIVER", driver_lines), ("$TIES", TIES),
+        ("$LOGIC", logic), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
+        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{stop:.4e}"),
+        ("$SAVE", " ".join(save)), ("$VDD", f"{spice.corner()['vdd']:g}"),
+        ("$TOLERANCE", tolerance)))
 
 
 def idle_driver():
@@ -85,14 +181,19 @@ def data_driver(bits, start):
     return driver.sources(bits, start) + "xdrv drive_p drive_n far_p far_n 0 driver"
 
 
-def latency(folder, codes, logic):
-    """Driver boundary to crossing of the equaliser output, from a 1010 pattern after idle."""
+def latency(folder):
+    """Driver boundary to crossing of the equaliser output, from a 1010 pattern, in a run of the front end alone."""
+    folder.mkdir(exist_ok=True)
+    spice.prepare(folder)
     pattern = [0] * 4 + [1, 0] * 16
-    start = PRE_STOP - (len(pattern) + 4) * UI - 7e-9
-    text = deck_text(codes, data_driver(pattern, start), logic, PRE_STOP)
+    start = 1e-9
+    stop = start + (len(pattern) + 4) * UI + 8e-9
+    text = substitute(LATENCY_DECK.read_text(), (
+        ("$CELLS", cells()), ("$DRIVER", data_driver(pattern, start)), ("$TSTOP", f"{stop:.4e}"),
+        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}")))
     spice.run(text, folder, "latency")
-    wave = measure.read_wrdata(folder / "lane.txt", ["v(xlane.eq_p)", "v(xlane.eq_n)", "v(xlane.ck0)"])
-    diff = wave["v(xlane.eq_p)"] - wave["v(xlane.eq_n)"]
+    wave = measure.read_wrdata(folder / "latency.txt", ["v(eq_p)", "v(eq_n)"])
+    diff = wave["v(eq_p)"] - wave["v(eq_n)"]
     first = start + 4 * UI
     band = 0.3 * float(np.max(np.abs(diff)))
     rising = measure.transitions(wave["time"], diff, 0.0, band, "rise")
@@ -102,7 +203,7 @@ def latency(folder, codes, logic):
     coarse = rising[0] - first
     # later crossings, folded on to the 0-to-1 boundaries of the pattern (every second bit)
     boundaries = first + 2 * UI * np.round((rising[4:] - first - coarse) / (2 * UI))
-    return coarse + float(np.mean(rising[4:] - boundaries - coarse)), slave_frequency(wave)
+    return coarse + float(np.mean(rising[4:] - boundaries - coarse))
 
 
 def slave_frequency(wave, periods=6):
@@ -114,39 +215,38 @@ def slave_frequency(wave, periods=6):
     return measure.frequency(wave["time"], wave["v(xlane.ck0)"], vdd / 2, periods, skip=rising.size - periods - 1)
 
 
-def prerun(folder, codes, logic, name="prerun"):
-    text = deck_text(codes, idle_driver(), logic, PRE_STOP)
-    spice.run(text, folder, name)
-    names = [f"v(xlane.ck{k})" for k in range(8)]
-    wave = measure.read_wrdata(folder / "lane.txt", names)
-    t = wave["time"]
+def clock_edges(wave, phases):
+    """Mid-rail rising crossings of the given slave clock phases, merged and sorted."""
     vdd = spice.corner()["vdd"]
-    edges = np.sort(np.concatenate([measure.crossings(t, wave[f"v(xlane.ck{k})"], vdd / 2, "rise")
-                                    for k in (1, 3, 5, 7)]))
-    return edges, slave_frequency(wave)
+    return np.sort(np.concatenate([measure.crossings(wave["time"], wave[f"v(xlane.ck{k})"], vdd / 2, "rise")
+                                   for k in phases]))
 
 
-def received_bits(wave, vdd):
+def prerun(folder, codes, logic, name, tolerance=TOLERANCE):
+    """Clock-only run of the lane deck: edge-clock crossings and slave frequency."""
+    text = deck_text(codes, idle_driver(), logic, PRE_STOP, CLOCKS, tolerance)
+    spice.run(text, folder, name)
+    wave = measure.read_wrdata(folder / "lane.txt", CLOCKS)
+    return wave, clock_edges(wave, (1, 3, 5, 7)), slave_frequency(wave)
+
+
+def master_run(folder, codes):
+    """The master path with its lane bias, same codes and enables: frequency and supply current."""
+    vdd = spice.corner()["vdd"]
+    text = substitute(MASTER_DECK.read_text(), (
+        ("$CELLS", cells()), ("$PARENTS", "" if BEHAVIOURAL else ".include parents.spice"),
+        ("$TIES", TIES), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
+        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{MASTER_STOP:.4e}"),
+        ("$SAVE", " ".join(SAVE_MASTER)), ("$VDD", f"{vdd:g}")))
+    spice.run(text, folder, "master")
+    wave = measure.read_wrdata(folder / "master.txt", SAVE_MASTER)
     t = wave["time"]
-    instants = measure.crossings(t, wave["v(clk250)"], vdd / 2, "rise") - 20e-12
-    instants = instants[instants > t[0]]
-    words = [measure.sample(t, wave[f"v(dq{k})"], instants) > vdd / 2 for k in range(8)]
-    return instants, np.array(words, dtype=np.int8).T.reshape(-1)
-
-
-def phase_ui(t, diff, edges, t_start, t_stop):
-    """Mean edge-clock instant minus data crossing, in UI: positive when the clock is late."""
-    inside = (t > t_start) & (t < t_stop)
-    band = 0.3 * float(np.max(np.abs(diff[inside])))
-    cross = np.sort(np.concatenate([measure.transitions(t, diff, 0.0, band, "rise"),
-                                    measure.transitions(t, diff, 0.0, band, "fall")]))
-    cross = cross[(cross > t_start) & (cross < t_stop)]
-    if cross.size < 8:
-        raise spice.SimulationError("too few data crossings to measure the phase")
-    nearest = edges[np.clip(np.searchsorted(edges, cross), 1, edges.size - 1)]
-    before = edges[np.clip(np.searchsorted(edges, cross) - 1, 0, edges.size - 1)]
-    pick = np.where(np.abs(nearest - cross) < np.abs(before - cross), nearest, before)
-    return float(np.mean(pick - cross) / UI)
+    rising = measure.crossings(t, wave["v(xlane.mck0)"], vdd / 2, "rise")
+    if rising.size < MASTER_PERIODS + 3:
+        raise spice.SimulationError("the master ring gave too few clock edges")
+    window = rising[-MASTER_PERIODS - 1], rising[-1]
+    _, current = measure.energy_per_bit(t, -wave["i(vmaster)"], vdd, window[0], window[1], UI)
+    return MASTER_PERIODS / (window[1] - window[0]), current
 
 
 def cosim_logic(folder, preset):
@@ -176,6 +276,37 @@ def trim_codes(folder):
     return [int(round(figures[f"trim_code_{k}"])) for k in range(8)]
 
 
+def coarse_code(folder):
+    """Master coarse code nearest the FLL's aim with the master's fine DAC parked.
+
+    The pick comes from the DC current sweep and the ring curve. Transient runs of the ring in
+    its clock-buffer load then walk from it until two adjacent codes bracket the aim, and the
+    nearer one is taken. Returns the code and the transient frequencies.
+    """
+    model, _ = rings.code_frequencies(folder, (rings.MASTER_FINE,))[rings.MASTER_FINE]
+    top = rings.COARSE_CODES - 1
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            measured[code] = rings.ring_run(folder, code, rings.MASTER_FINE, f"coarse{code}",
+                                            guess_hz=model[code], buffers=True)["frequency"]
+        return measured[code]
+
+    code = int(np.argmin(np.abs(model - MASTER_TARGET_HZ)))
+    for _ in range(COARSE_WALK):
+        below = at(code) < MASTER_TARGET_HZ
+        neighbour = min(max(code + (1 if below else -1), 0), top)
+        if neighbour == code or (at(neighbour) < MASTER_TARGET_HZ) != below:
+            break
+        code = neighbour
+    else:
+        raise measure.MeasureError(f"coarse search: no two codes bracket {MASTER_TARGET_HZ / 1e6:g} MHz "
+                                   f"within {COARSE_WALK} steps of the curve's pick")
+    best = min(measured, key=lambda c: abs(np.log(measured[c] / MASTER_TARGET_HZ)))
+    return best, measured
+
+
 def lane_codes(folder):
     """Static codes: fixed for the behavioural lane, else from block runs at this corner."""
     if BEHAVIOURAL:
@@ -186,12 +317,49 @@ def lane_codes(folder):
     sub.mkdir(exist_ok=True)
     spice.prepare(sub)
     trims = trim_codes(sub)
-    coarse = rings.find_coarse(sub, MASTER_TARGET_HZ / 1e6, rings.MASTER_FINE)
+    coarse, measured = coarse_code(sub)
+    print("# master ring at coarse codes " + " ".join(f"{code}: {hz / 1e6:.3f} MHz"
+                                                     for code, hz in sorted(measured.items())))
     codes = {"cs": coarse, "cm": coarse, "fm": rings.MASTER_FINE}
     for k in range(4):
         codes[f"td{k}_"] = trims[k]
         codes[f"te{k}_"] = trims[4 + k]
     return codes
+
+
+def sampler_aperture(folder):
+    """Aperture delay and width of the sampler at this corner, in seconds."""
+    if BEHAVIOURAL:
+        # the behavioural sampler decides at its clock crossing
+        return 0.0, 0.0
+    from benches import aperture
+
+    figures = aperture.measure(folder / "aperture")
+    delay, width = float(figures["delay_s"]), float(figures["width_s"])
+    if not (np.isfinite(delay) and np.isfinite(width)) or not 0 <= delay < 2 * UI:
+        raise measure.MeasureError(f"sampler aperture delay {delay:g} s is not usable")
+    return delay, width
+
+
+def fine_preset(folder, codes, count_hz):
+    """Fine code that moves the counted slave on to its target, stepping by the ring's fine gain."""
+    if BEHAVIOURAL:
+        return FINE_MID
+    sub = folder / "codes"
+    low = rings.ring_run(sub, codes["cs"], FINE_MID, "fine_mid")["frequency"]
+    high = rings.ring_run(sub, codes["cs"], FINE_MID + PRESET_PROBE, "fine_probe")["frequency"]
+    gain = np.log(high / low) / PRESET_PROBE
+    print(f"# fine gain {100 * gain:.5f} % per step")
+    steps = np.log(SLAVE_TARGET_HZ / count_hz) / gain
+    return int(min(max(FINE_MID + round(steps), 0), 511))
+
+
+def received_bits(wave, vdd):
+    t = wave["time"]
+    instants = measure.crossings(t, wave["v(clk250)"], vdd / 2, "rise") - 20e-12
+    instants = instants[instants > t[0]]
+    words = [measure.sample(t, wave[f"v(dq{k})"], instants) > vdd / 2 for k in range(8)]
+    return instants, np.array(words, dtype=np.int8).T.reshape(-1)
 
 
 def write_eye(path, t, diff, instants, window):
@@ -208,75 +376,113 @@ def write_eye(path, t, diff, instants, window):
     np.savetxt(path, table, fmt="%.2f", delimiter=",", header="phase_ps,diff_mv", comments="")
 
 
+def compare_tolerance():
+    """Clock edges of the count deck at xtrtol=7 and at the tolerance that ngspice picks for XSPICE devices."""
+    folder = spice.run_dir()
+    spice.prepare(folder)
+    write_netlists(folder)
+    vdd = spice.corner()["vdd"]
+    codes = lane_codes(folder)
+    logic = cosim_logic(folder, FINE_MID)
+    ledger = Ledger()
+    runs = {}
+    for name, tolerance in (("xtrtol7", TOLERANCE), ("trtol1", "")):
+        wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
+        edges = [measure.crossings(wave["time"], wave[clock], vdd / 2, "rise") for clock in CLOCKS]
+        runs[name] = edges, hz
+        print(f"time_points_{name} = {wave['time'].size}")
+        print(f"slave_mhz_{name} = {hz / 1e6:.4f}")
+        print(f"cpu_s_{name} = {ledger.book(name):.1f}")
+    shifts = []
+    for loose, tight in zip(runs["xtrtol7"][0], runs["trtol1"][0]):
+        if loose.size != tight.size or loose.size == 0:
+            raise measure.MeasureError(f"the two runs give {loose.size} and {tight.size} edges on one phase")
+        shifts.append(loose - tight)
+    shifts = np.concatenate(shifts)
+    print(f"edge_shift_max_ps = {np.max(np.abs(shifts)) * 1e12:.3f}")
+    print(f"edge_shift_mean_ps = {np.mean(shifts) * 1e12:.3f}")
+    print(f"slave_shift_ppm = {(runs['xtrtol7'][1] / runs['trtol1'][1] - 1) * 1e6:.1f}")
+
+
 def main():
     folder = spice.run_dir()
     spice.prepare(folder)
-    # one copy of the levels above the cells, so that every run of this bench sees the same
-    (folder / "parents.spice").write_text("".join((spice.ROOT / "circuits" / name).read_text()
-                                                  for name in ("ctle.spice", "ring.spice")))
+    write_netlists(folder)
     corner = spice.corner()
     vdd = corner["vdd"]
+    ledger = Ledger()
 
-    cpu = cpu_children()
+    # block runs
     codes = lane_codes(folder)
-    print("* static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
+    print("# static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
+    print(f"cpu_s_codes = {ledger.book('codes'):.1f}")
 
-    # slave preset: count the slave in the lane at the mid fine code, then step by the fine gain
-    fine = FINE_MID
-    logic = cosim_logic(folder, fine)
-    delay, slave_hz = latency(folder, codes, logic(hold=True))
+    aperture_delay, aperture_width = sampler_aperture(folder)
+    print(f"sampler_aperture_delay_ps = {aperture_delay * 1e12:.2f}")
+    print(f"sampler_aperture_width_ps = {aperture_width * 1e12:.2f}")
+    print(f"cpu_s_aperture = {ledger.book('aperture'):.1f}")
+
+    delay = latency(folder / "latency")
     print(f"latency_ns = {delay * 1e9:.4f}")
-    if not BEHAVIOURAL:
-        # fine step from two block runs of the ring, the same in percent with the lane's own load
-        sub = folder / "codes"
-        low = rings.ring_run(sub, codes["cs"], FINE_MID, "fine_mid")["frequency"]
-        high = rings.ring_run(sub, codes["cs"], FINE_MID + PRESET_PROBE, "fine_probe")["frequency"]
-        steps = np.log(SLAVE_TARGET_HZ / slave_hz) / (np.log(high / low) / PRESET_PROBE)
-        fine = int(min(max(FINE_MID + round(steps), 0), 511))
-        print(f"# slave at fine {FINE_MID}: {slave_hz / 1e6:.4f} MHz, "
-              f"{100 * np.log(high / low) / PRESET_PROBE:.5f} % per fine step")
-        logic = cosim_logic(folder, fine)
-    print(f"slave_fine_code = {fine}")
+    print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
 
-    edges, slave_hz = prerun(folder, codes, logic(hold=True))
+    # slave count at the mid fine code, then the preset
+    logic = cosim_logic(folder, FINE_MID)
+    _, _, count_hz = prerun(folder, codes, logic(hold=True), "count")
+    print(f"slave_count_mhz = {count_hz / 1e6:.4f}")
+    print(f"cpu_s_count = {ledger.book('count'):.1f}")
+    fine = fine_preset(folder, codes, count_hz)
+    print(f"slave_fine_code = {fine}")
+    print(f"cpu_s_preset = {ledger.book('preset'):.1f}")
+
+    # clock-only pre-run at the preset
+    logic = cosim_logic(folder, fine)
+    _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")
     print(f"slave_mhz = {slave_hz / 1e6:.4f}")
     print(f"slave_target_mhz = {SLAVE_TARGET_HZ / 1e6:.4f}")
     print(f"slave_error_ppm = {(slave_hz / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
+    print(f"cpu_s_prerun = {ledger.book('prerun'):.1f}")
 
-    # data boundaries on the edge instants, shifted by the start offset
-    offset = START_OFFSET_UI.get(corner["name"], 0.0)
-    usable = edges[(edges + offset * UI > ARRIVE_AFTER) & (edges < PRE_STOP - 2e-9)]
+    # master path in its own deck
+    master_hz, master_current = master_run(folder, codes)
+    print(f"master_mhz = {master_hz / 1e6:.4f}")
+    print(f"master_offset_pct = {100 * (master_hz / slave_hz - 1):.3f}")
+    print(f"master_ma = {master_current * 1e3:.3f}")
+    print(f"cpu_s_master = {ledger.book('master'):.1f}")
+
+    # data boundaries on the edge samplers' instants, shifted by the start offset
+    offset_ui = START_OFFSET_UI.get(corner["name"], 0.0)
+    instants = edges + aperture_delay
+    usable = instants[(instants + offset_ui * UI > ARRIVE_AFTER) & (instants < PRE_STOP - 2e-9)]
     if usable.size == 0:
         raise spice.SimulationError("pre-run too short for the data start")
-    arrival = usable[0] + offset * UI
+    arrival = usable[0] + offset_ui * UI
     start = arrival - delay
     sent = prbs.bits(BITS)
-    lag_room = 24
-    stop = arrival + (BITS + lag_room) * UI + 4e-9
-    print(f"start_offset_ui = {offset:.3f}")
+    stop = arrival + (BITS + LAG_ROOM) * UI + 4e-9
+    print(f"start_offset_ui = {offset_ui:.3f}")
 
-    before = cpu_children()
-    text = deck_text(codes, data_driver(sent, start), logic(hold=False, release=arrival), stop)
+    text = deck_text(codes, data_driver(sent, start), logic(hold=False, release=arrival), stop, SAVE_DATA)
     spice.run(text, folder, "data")
-    cpu_data = cpu_children() - before
+    cpu_data = ledger.book("data")
+    print(f"cpu_s_data = {cpu_data:.1f}")
 
-    wave = measure.read_wrdata(folder / "lane.txt", SAVE)
+    wave = measure.read_wrdata(folder / "lane.txt", SAVE_DATA)
     t = wave["time"]
 
     # bits
-    instants, received = received_bits(wave, vdd)
-    received = received[np.repeat(instants > arrival, 8)]
+    words, received = received_bits(wave, vdd)
+    received = received[np.repeat(words > arrival, 8)]
     lag, compared, errors = measure.align_and_count(received[SETTLE_BITS:], sent[SETTLE_BITS:],
-                                                     lag_room, count=COUNTED_BITS)
+                                                     LAG_ROOM, count=COUNTED_BITS)
     print(f"bits = {compared}")
     print(f"errors = {errors}")
     print(f"lag_bits = {lag}")
 
-    # eye at the sampler input, data clocks of the counted window
+    # eye at the sampler input, data samplers of the counted window
     diff = wave["v(xlane.eq_p)"] - wave["v(xlane.eq_n)"]
     window = (arrival + SETTLE_BITS * UI, arrival + BITS * UI)
-    data_instants = np.sort(np.concatenate([measure.crossings(t, wave[f"v(xlane.ck{k})"], vdd / 2, "rise")
-                                            for k in (0, 2, 4, 6)]))
+    data_instants = clock_edges(wave, (0, 2, 4, 6)) + aperture_delay
     data_instants = data_instants[(data_instants > window[0]) & (data_instants < window[1])]
     index = np.floor((data_instants - arrival) / UI).astype(int)
     bits_at = np.asarray(sent)[index]
@@ -288,29 +494,48 @@ def main():
     print(f"margin_early_ps = {early * 1e12:.1f}")
     print(f"margin_late_ps = {late * 1e12:.1f}")
 
-    # phase pulled in by the loop
-    edge_instants = np.sort(np.concatenate([measure.crossings(t, wave[f"v(xlane.ck{k})"], vdd / 2, "rise")
-                                            for k in (1, 3, 5, 7)]))
-    phase_start = phase_ui(t, diff, edge_instants, arrival, arrival + 64 * UI)
-    phase_end = phase_ui(t, diff, edge_instants, arrival + (BITS - 128) * UI, arrival + BITS * UI)
+    # phase pulled in by the loop, against a frozen fine code at the pre-run frequency
+    edge_instants = clock_edges(wave, (1, 3, 5, 7)) + aperture_delay
+    phase_start, centre_start = measure.phase_error(t, diff, edge_instants, arrival,
+                                                    arrival + START_WINDOW_BITS * UI, UI)
+    phase_end, centre_end = measure.phase_error(t, diff, edge_instants, arrival + (BITS - END_WINDOW_BITS) * UI,
+                                                arrival + BITS * UI, UI)
+    drift = measure.frozen_drift(slave_hz, SLAVE_TARGET_HZ, (centre_end - centre_start) / UI)
     print(f"phase_start_ui = {phase_start:.4f}")
     print(f"phase_end_ui = {phase_end:.4f}")
     print(f"phase_end_abs_ui = {abs(phase_end):.4f}")
-    print(f"phase_pulled_ui = {abs(phase_start) - abs(phase_end):.4f}")
+    print(f"phase_frozen_drift_ui = {drift:.4f}")
+    print(f"phase_frozen_end_ui = {phase_start + drift:.4f}")
+    print(f"phase_pulled_ui = {measure.pulled_phase(phase_start, phase_end, drift):.4f}")
 
-    # supply and input
+    # fine code from the release on, read a word-clock cycle apart
+    fine_codes = measure.decode_code(t, [wave[f"v(fs{k})"] for k in range(9)], words, vdd / 2)
+    travel = fine_codes[words > arrival] - fine
+    print("# fine code by word " + " ".join(str(code) for code in fine_codes[words > arrival][::4]))
+    np.savetxt(folder / "fine.csv", np.column_stack([(words - arrival) / UI, fine_codes]), fmt="%.1f %d",
+               header="bits_after_arrival fine_code", comments="")
+    print(f"fine_travel_min = {travel.min()}")
+    print(f"fine_travel_max = {travel.max()}")
+    print(f"fine_travel_end = {travel[-1]}")
+
+    # supply and input, the master deck's current added
     energy, current = measure.energy_per_bit(t, -wave["i(vsupply)"], vdd, window[0], window[1], UI)
-    print(f"energy_pj = {energy * 1e12:.3f}")
-    print(f"supply_ma = {current * 1e3:.3f}")
+    energy_master = master_current * vdd * UI
+    print(f"energy_pj = {(energy + energy_master) * 1e12:.3f}")
+    print(f"energy_master_pj = {energy_master * 1e12:.3f}")
+    print(f"supply_ma = {(current + master_current) * 1e3:.3f}")
     mean_in = measure.mean_differential(t, wave["v(pad_p)"], wave["v(pad_n)"], window[0], window[1])
     print(f"mean_input_mv = {mean_in * 1e3:.3f}")
     print(f"cpu_s_per_bit = {cpu_data / (stop / UI):.4f}")
-    print(f"cpu_s_total = {cpu_children() - cpu:.1f}")
+    print(f"cpu_s_total = {ledger.total():.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        if sys.argv[1:] == ["tolerance"]:
+            compare_tolerance()
+        else:
+            main()
+    except (spice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

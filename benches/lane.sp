@@ -3,7 +3,7 @@ receive lane, driver to demux outputs
 .include $CELLS
 $PARENTS
 .include $STDCELLS
-.include $ROOT/circuits/lane.spice
+.include lane_slave.spice
 .include $ROOT/benches/channel.spice
 .include $ROOT/benches/driver.spice
 
@@ -39,6 +39,8 @@ xlane pad_p pad_n iref hi hi hi en en en rst_n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+$TOLERANCE
+save $SAVE
 run
 wrdata lane.txt $SAVE
 .endc

@@ -286,3 +286,66 @@ def mean_differential(t, vp, vn, t_start, t_stop):
     # ngspice steps are uneven, so a plain mean of the samples would be biased
     times, difference = _window(t, vp - vn, t_start, t_stop)
     return _integral(times, difference) / (t_stop - t_start)
+
+
+def phase_error(t, v, instants, t_start, t_stop, unit_interval, band=0.3):
+    """Mean of each data crossing's nearest sampling instant minus that crossing, in unit intervals.
+
+    Positive when the instants are late. Crossings are full transitions of v through zero,
+    with a hysteresis of `band` times the largest swing inside the window. Returns
+    (phase, mean crossing time) so that a drift can be scaled between two windows.
+    """
+    t, v = _waveform(t, v)
+    instants = np.sort(np.asarray(instants, dtype=float))
+    if instants.size < 2:
+        raise MeasureError(f"{instants.size} sampling instants, need at least 2")
+    if unit_interval <= 0:
+        raise MeasureError(f"unit interval must be positive, got {unit_interval}")
+    inside = (t > t_start) & (t < t_stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples between {t_start:g} and {t_stop:g} s")
+    swing = float(np.max(np.abs(v[inside])))
+    if swing <= 0:
+        raise MeasureError("flat waveform, no data crossings")
+    cross = np.sort(np.concatenate([transitions(t, v, 0.0, band * swing, "rise"),
+                                    transitions(t, v, 0.0, band * swing, "fall")]))
+    cross = cross[(cross > t_start) & (cross < t_stop)]
+    if cross.size < 8:
+        raise MeasureError(f"{cross.size} data crossings in the window, need at least 8")
+    after = np.clip(np.searchsorted(instants, cross), 1, instants.size - 1)
+    later, earlier = instants[after], instants[after - 1]
+    nearest = np.where(np.abs(later - cross) < np.abs(earlier - cross), later, earlier)
+    return float(np.mean(nearest - cross) / unit_interval), float(np.mean(cross))
+
+
+def frozen_drift(frequency, target, bits):
+    """Phase in unit intervals that a clock at `frequency` gains on data at `target` over `bits`.
+
+    Negative when the clock is fast, in the sign of phase_error.
+    """
+    if frequency <= 0 or target <= 0:
+        raise MeasureError(f"frequencies must be positive, got {frequency} and {target}")
+    return bits * (target / frequency - 1.0)
+
+
+def pulled_phase(start, end, drift):
+    """Phase error that the loop removed, in unit intervals.
+
+    The error at the end is set against the smaller of the start error and the error that
+    a frozen code would have drifted to, so drift towards lock earns nothing, and a dead
+    or inverted loop gives zero or less.
+    """
+    values = np.array([start, end, drift], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"phase figures must be finite, got {start}, {end} and {drift}")
+    return float(min(abs(start), abs(start + drift)) - abs(end))
+
+
+def decode_code(t, bit_waves, instants, level):
+    """Binary code at each instant from one waveform a bit, least significant first."""
+    if len(bit_waves) == 0:
+        raise MeasureError("no bit waveforms")
+    code = np.zeros(np.asarray(instants).shape, dtype=int)
+    for weight, wave in enumerate(bit_waves):
+        code += (sample(t, wave, instants) > level).astype(int) << weight
+    return code

@@ -119,7 +119,7 @@ def curve(folder, currents):
         current = currents[index]
         name = f"curve{index}"
         sweep = (f"alter isink dc = {current:.6g}\n"
-                 f"tran 2p {_stop(_guess(current)):.4g} 0 5p\n"
+                 f"tran 1p {_stop(_guess(current)):.4g} 0 20p\n"
                  f"wrdata {name}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vdd)")
         spice.run(BENCHES / "ring_curve.sp", folder, name, extra={"LOAD": _load(), "SWEEP": sweep})
         return _figures(folder / f"{name}.txt")["frequency"]

@@ -10,8 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import (MeasureError, align_and_count, crossings, energy_per_bit,  # noqa: E402
-                             eye_height, eye_margin, frequency, mean_differential, prbs7_check,
+from benches.measure import (MeasureError, align_and_count, crossings, decode_code,  # noqa: E402
+                             energy_per_bit, eye_height, eye_margin, frequency, frozen_drift,
+                             mean_differential, phase_error, prbs7_check, pulled_phase,
                              read_wrdata, sample, transitions)
 
 CASES = ROOT / "tests/cases"
@@ -405,3 +406,82 @@ def test_transitions_reject_bad_arguments():
         transitions(t, np.zeros(11), 0.0, 0.1, "up")
     with pytest.raises(MeasureError):
         transitions(t, np.zeros(10), 0.0, 0.1, "rise")
+
+
+# phase of sampling instants against data crossings
+
+def test_phase_error_sign_and_size():
+    bits = prbs7(64)
+    t, v = nrz(bits)
+    boundaries = np.arange(1, 64) * UI + 3.5e-12
+    late, centre = phase_error(t, v, boundaries + 0.12 * UI, 0.0, 64 * UI, UI)
+    early, _ = phase_error(t, v, boundaries - 0.2 * UI, 0.0, 64 * UI, UI)
+    assert late == near(0.12, rel=1e-9)
+    assert early == near(-0.2, rel=1e-9)
+    crossings_at = boundaries[np.diff(bits) != 0]
+    assert centre == near(float(np.mean(crossings_at)), rel=1e-9)
+
+
+def test_phase_error_picks_the_nearer_instant():
+    t, v = nrz(prbs7(64))
+    boundaries = np.arange(1, 64) * UI + 3.5e-12
+    # two instants a bit, 0.1 UI after and 0.4 UI before every boundary
+    instants = np.concatenate([boundaries + 0.1 * UI, boundaries - 0.4 * UI])
+    assert phase_error(t, v, instants, 0.0, 64 * UI, UI)[0] == near(0.1, rel=1e-9)
+    assert phase_error(t, v, instants[::-1], 0.0, 64 * UI, UI)[0] == near(0.1, rel=1e-9)
+
+
+def test_phase_error_bad_input_raises():
+    t, v = nrz(prbs7(64))
+    with pytest.raises(MeasureError, match="crossings"):
+        phase_error(t, v, [1e-9, 2e-9], 0.0, 6 * UI, UI)
+    with pytest.raises(MeasureError, match="instants"):
+        phase_error(t, v, [1e-9], 0.0, 64 * UI, UI)
+    with pytest.raises(MeasureError, match="flat"):
+        phase_error(t, np.zeros_like(v), [1e-9, 2e-9], 0.0, 64 * UI, UI)
+    with pytest.raises(MeasureError, match="no samples"):
+        phase_error(t, v, [1e-9, 2e-9], 1.0, 2.0, UI)
+
+
+def test_frozen_drift_of_a_fast_clock_is_negative():
+    assert frozen_drift(500.05e6, 500e6, 400) == near(400 * (500 / 500.05 - 1), rel=1e-9)
+    assert frozen_drift(500.05e6, 500e6, 400) == near(-0.04, rel=1e-3)
+    assert frozen_drift(499.95e6, 500e6, 400) == near(0.04, rel=1e-3)
+    with pytest.raises(MeasureError):
+        frozen_drift(0.0, 500e6, 400)
+
+
+@pytest.mark.parametrize("start, end, drift, pulled", [
+    (0.15, 0.02, 0.0, 0.13),
+    (-0.15, -0.02, 0.0, 0.13),
+    (0.15, 0.02, -0.05, 0.08),
+    (0.15, 0.02, 0.05, 0.13),
+    (-0.15, 0.10, 0.05, 0.0),
+    (0.15, 0.13, -0.02, 0.0),
+    (0.15, 0.25, 0.0, -0.10),
+])
+def test_pulled_phase_takes_the_smaller_start(start, end, drift, pulled):
+    assert pulled_phase(start, end, drift) == pytest.approx(pulled, abs=1e-12)
+
+
+def test_pulled_phase_rejects_missing_figures():
+    with pytest.raises(MeasureError, match="finite"):
+        pulled_phase(0.15, float("nan"), 0.0)
+
+
+def test_decode_code_least_significant_first():
+    t = np.array([0.0, 1e-9, 2e-9])
+    high, low = np.full(3, 1.8), np.zeros(3)
+    rising = np.array([0.0, 0.0, 1.8])
+    codes = decode_code(t, [high, low, rising], [0.5e-9, 1.9e-9], 0.9)
+    assert list(codes) == [1, 5]
+    assert list(decode_code(t, [low, high, high], [0.2e-9], 0.9)) == [6]
+    assert list(decode_code(t, [high, high, low], [0.2e-9], 0.9)) == [3]
+
+
+def test_decode_code_bad_input_raises():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(MeasureError, match="no bit"):
+        decode_code(t, [], [0.5e-9], 0.9)
+    with pytest.raises(MeasureError, match="outside"):
+        decode_code(t, [np.zeros(2)], [2e-9], 0.9)

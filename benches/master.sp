@@ -1,0 +1,37 @@
+master path of the lane, with the lane bias that feeds it
+.include header.spice
+.include $CELLS
+$PARENTS
+.include $STDCELLS
+.include lane_master.spice
+
+* supplies and reference, the master path on its own source
+vsupply vdda 0 {vdd}
+vmaster vddm 0 {vdd}
+vlogic vddl 0 {vdd}
+iref vdda iref 20u
+
+* enables and resets through standard-cell buffers, as in the lane deck
+ven en_src 0 pulse(0 $VDD $T_ENABLE 100p 100p 1 2)
+vrst rst_src 0 pulse(0 $VDD $T_ENABLE 100p 100p 1 2)
+xben en_src 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vddl vddl rst_n sky130_fd_sc_hd__buf_2
+
+* static codes
+$TIES
+
+xlane pad_p pad_n iref hi hi hi en en en rst_n
++ $PORT_CODES
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 mdiv8 vdda 0 vddm lane_master
+
+.options klu
+.tran $TSTEP $TSTOP 0 $TMAX
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save $SAVE
+run
+wrdata master.txt $SAVE
+.endc
+.end

@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, spice  # noqa: E402
+
+TOP = """.subckt lane a b en_bias en_master
++ vdd vss
+xbias en_bias iref vcm ictle ics icm vdd vss lane_bias
+xcds ics en_bias ictl_s vdd vss coarse_dac
+xcdm icm en_bias ictl_m vdd vss coarse_dac $ master coarse
+xringm ictl_m en_master pm0 vdd vss ring
+cwmck0 mck0 vss 40f $ wire
+xdiv8 mck0 a b vdd vss div8
+.ends lane
+"""
+
+
+def test_lane_without_master_keeps_the_bias_load_only():
+    names = [lane.instance(line) for line in lane.lane_without_master(TOP).splitlines()]
+    assert names == [".subckt", "xbias", "xcds", "xcdm", ".ends"]
+
+
+def test_master_path_moves_the_master_to_its_own_supply():
+    lines = lane.master_path(TOP).splitlines()
+    assert lines[0] == ".subckt lane_master a b en_bias en_master vdd vss vdd_master"
+    assert lines[1] == "xbias en_bias iref vcm ictle ics icm vdd vss lane_bias"
+    assert "xcdm icm en_bias ictl_m vdd_master vss coarse_dac" in lines
+    assert "xdiv8 mck0 a b vdd_master vss div8" in lines
+    assert not any(line.startswith("xcds") for line in lines)
+    assert lines[-1] == ".ends lane_master"
+
+
+def test_master_path_of_a_top_without_master_raises():
+    with pytest.raises(spice.SimulationError, match="master"):
+        lane.master_path(TOP.replace("xringm", "xrings"))
+
+
+def test_the_lane_top_splits():
+    text = (ROOT / "circuits/lane.spice").read_text()
+    slave = lane.lane_without_master(text)
+    assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
+    assert "xringm " in lane.master_path(text)
