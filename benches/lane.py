@@ -162,10 +162,13 @@ def cells():
     return "$ROOT/benches/behavioural.spice" if BEHAVIOURAL else "cells.spice"
 
 
+def parents():
+    return "" if BEHAVIOURAL else ".include parents.spice"
+
+
 def deck_text(codes, driver_lines, logic, stop, save, tolerance=TOLERANCE):
-    parents = "" if BEHAVIOURAL else ".include parents.spice"
     return substitute(DECK.read_text(), (
-        ("$PARENTS", parents), ("$CELLS", cells()), ("$DRIVER", driver_lines), ("$TIES", TIES),
+        ("$PARENTS", parents()), ("$CELLS", cells()), ("$DRIVER", driver_lines), ("$TIES", TIES),
         ("$LOGIC", logic), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
         ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{stop:.4e}"),
         ("$SAVE", " ".join(save)), ("$VDD", f"{spice.corner()['vdd']:g}"),
@@ -183,14 +186,12 @@ def data_driver(bits, start):
 
 def latency(folder):
     """Driver boundary to crossing of the equaliser output, from a 1010 pattern, in a run of the front end alone."""
-    folder.mkdir(exist_ok=True)
-    spice.prepare(folder)
     pattern = [0] * 4 + [1, 0] * 16
     start = 1e-9
     stop = start + (len(pattern) + 4) * UI + 8e-9
     text = substitute(LATENCY_DECK.read_text(), (
-        ("$CELLS", cells()), ("$DRIVER", data_driver(pattern, start)), ("$TSTOP", f"{stop:.4e}"),
-        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}")))
+        ("$CELLS", cells()), ("$PARENTS", parents()), ("$DRIVER", data_driver(pattern, start)),
+        ("$TSTOP", f"{stop:.4e}"), ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}")))
     spice.run(text, folder, "latency")
     wave = measure.read_wrdata(folder / "latency.txt", ["v(eq_p)", "v(eq_n)"])
     diff = wave["v(eq_p)"] - wave["v(eq_n)"]
@@ -234,7 +235,7 @@ def master_run(folder, codes):
     """The master path with its lane bias, same codes and enables: frequency and supply current."""
     vdd = spice.corner()["vdd"]
     text = substitute(MASTER_DECK.read_text(), (
-        ("$CELLS", cells()), ("$PARENTS", "" if BEHAVIOURAL else ".include parents.spice"),
+        ("$CELLS", cells()), ("$PARENTS", parents()),
         ("$TIES", TIES), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
         ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{MASTER_STOP:.4e}"),
         ("$SAVE", " ".join(SAVE_MASTER)), ("$VDD", f"{vdd:g}")))
@@ -279,9 +280,9 @@ def trim_codes(folder):
 def coarse_code(folder):
     """Master coarse code nearest the FLL's aim with the master's fine DAC parked.
 
-    The pick comes from the DC current sweep and the ring curve. Transient runs of the ring in
-    its clock-buffer load then walk from it until two adjacent codes bracket the aim, and the
-    nearer one is taken. Returns the code and the transient frequencies.
+    The pick comes from the DC current sweep and the ring curve. Transient runs of the ring
+    then walk from it until two adjacent codes bracket the aim, and the nearer one is taken.
+    Returns the code and the transient frequencies.
     """
     model, _ = rings.code_frequencies(folder, (rings.MASTER_FINE,))[rings.MASTER_FINE]
     top = rings.COARSE_CODES - 1
@@ -290,7 +291,7 @@ def coarse_code(folder):
     def at(code):
         if code not in measured:
             measured[code] = rings.ring_run(folder, code, rings.MASTER_FINE, f"coarse{code}",
-                                            guess_hz=model[code], buffers=True)["frequency"]
+                                            guess_hz=model[code])["frequency"]
         return measured[code]
 
     code = int(np.argmin(np.abs(model - MASTER_TARGET_HZ)))
@@ -422,7 +423,7 @@ def main():
     print(f"sampler_aperture_width_ps = {aperture_width * 1e12:.2f}")
     print(f"cpu_s_aperture = {ledger.book('aperture'):.1f}")
 
-    delay = latency(folder / "latency")
+    delay = latency(folder)
     print(f"latency_ns = {delay * 1e9:.4f}")
     print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
 

@@ -1,7 +1,7 @@
 channel and equaliser latency, far-end driver to ctle output with eight samplers as load
 .include header.spice
-.include cells.spice
-.include $ROOT/circuits/ctle.spice
+.include $CELLS
+$PARENTS
 .include $ROOT/benches/channel.spice
 .include $ROOT/benches/driver.spice
 
