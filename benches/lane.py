@@ -16,9 +16,9 @@ COUNTED_BITS = BITS - SETTLE_BITS
 T_ENABLE = 2e-9
 # data reaches the samplers once the slave has settled after enable
 ARRIVE_AFTER = 24e-9
-PRE_STOP = ARRIVE_AFTER + 8e-9
+PRE_STOP = rings.stop_time(ARRIVE_AFTER + 8e-9)
 TSTEP = 1e-12
-TMAX = 20e-12
+TMAX = rings.LARGEST_STEP
 TOLERANCE = "set xtrtol=7"
 MASTER_TARGET_HZ = 487.5e6
 FINE_MID = 256
@@ -30,7 +30,7 @@ START_WINDOW_BITS = 64
 END_WINDOW_BITS = 128
 # one div8 period of the master after it has settled
 MASTER_PERIODS = 8
-MASTER_STOP = ARRIVE_AFTER + 10e-9
+MASTER_STOP = rings.stop_time(ARRIVE_AFTER + 10e-9)
 
 # data start against the sampling instants, in UI (negative: data early)
 START_OFFSET_UI = {"typical": -0.15, "slow": 0.15, "fast": -0.15}
@@ -170,7 +170,7 @@ def deck_text(codes, driver_lines, logic, stop, save, tolerance=TOLERANCE):
     return substitute(DECK.read_text(), (
         ("$PARENTS", parents()), ("$CELLS", cells()), ("$DRIVER", driver_lines), ("$TIES", TIES),
         ("$LOGIC", logic), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
-        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{stop:.4e}"),
+        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{stop:.7e}"),
         ("$SAVE", " ".join(save)), ("$VDD", f"{spice.corner()['vdd']:g}"),
         ("$TOLERANCE", tolerance)))
 
@@ -188,10 +188,10 @@ def latency(folder):
     """Driver boundary to crossing of the equaliser output, from a 1010 pattern, in a run of the front end alone."""
     pattern = [0] * 4 + [1, 0] * 16
     start = 1e-9
-    stop = start + (len(pattern) + 4) * UI + 8e-9
+    stop = rings.stop_time(start + (len(pattern) + 4) * UI + 8e-9)
     text = substitute(LATENCY_DECK.read_text(), (
         ("$CELLS", cells()), ("$PARENTS", parents()), ("$DRIVER", data_driver(pattern, start)),
-        ("$TSTOP", f"{stop:.4e}"), ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}")))
+        ("$TSTOP", f"{stop:.7e}"), ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}")))
     spice.run(text, folder, "latency")
     wave = measure.read_wrdata(folder / "latency.txt", ["v(eq_p)", "v(eq_n)"])
     diff = wave["v(eq_p)"] - wave["v(eq_n)"]
@@ -237,7 +237,7 @@ def master_run(folder, codes):
     text = substitute(MASTER_DECK.read_text(), (
         ("$CELLS", cells()), ("$PARENTS", parents()),
         ("$TIES", TIES), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
-        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{MASTER_STOP:.4e}"),
+        ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{MASTER_STOP:.7e}"),
         ("$SAVE", " ".join(SAVE_MASTER)), ("$VDD", f"{vdd:g}")))
     spice.run(text, folder, "master")
     wave = measure.read_wrdata(folder / "master.txt", SAVE_MASTER)
@@ -460,7 +460,7 @@ def main():
     arrival = usable[0] + offset_ui * UI
     start = arrival - delay
     sent = prbs.bits(BITS)
-    stop = arrival + (BITS + LAG_ROOM) * UI + 4e-9
+    stop = rings.stop_time(arrival + (BITS + LAG_ROOM) * UI + 4e-9)
     print(f"start_offset_ui = {offset_ui:.3f}")
 
     text = deck_text(codes, data_driver(sent, start), logic(hold=False, release=arrival), stop, SAVE_DATA)

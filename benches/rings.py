@@ -20,6 +20,8 @@ FINE_CODES = 512
 
 SKIP = 2
 PERIODS = 8
+# the lane's largest step, shared by every deck whose ring frequency feeds another
+LARGEST_STEP = 20e-12
 ENABLE_AT = 0.5e-9
 CURVE_POINTS = 4
 # every code a search tries runs above this
@@ -57,8 +59,17 @@ def _load(buffers=False):
     return "\n".join(f"cload{k} ph{k} 0 {LOAD_FF}f" for k in range(8))
 
 
+def stop_time(seconds):
+    """A stop time half a largest step off the grid of largest steps.
+
+    ngspice 45 ended runs whose stop fell on that grid with a step too small or a repeated
+    last time point, because steps limited by the largest step land on it.
+    """
+    return (np.floor(seconds / LARGEST_STEP) + 0.5) * LARGEST_STEP
+
+
 def _stop(guess_hz, periods=PERIODS, skip=SKIP):
-    return ENABLE_AT + (skip + periods + 2) / (0.85 * guess_hz)
+    return stop_time(ENABLE_AT + (skip + periods + 2) / (0.85 * guess_hz))
 
 
 def _guess(current):
@@ -96,7 +107,7 @@ def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False):
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(coarse, fine, vdd), "LOAD": _load(buffers), "WAVE": wave,
-             "STOP": f"{_stop(guess_hz):.4g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "STOP": f"{_stop(guess_hz):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(BENCHES / "ring_freq.sp", folder, name, extra=extra)
     return _figures(folder / wave)
 
@@ -119,7 +130,7 @@ def curve(folder, currents):
         current = currents[index]
         name = f"curve{index}"
         sweep = (f"alter isink dc = {current:.6g}\n"
-                 f"tran 1p {_stop(_guess(current)):.4g} 0 20p\n"
+                 f"tran 1p {_stop(_guess(current)):.6g} 0 {LARGEST_STEP:g}\n"
                  f"wrdata {name}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vdd)")
         spice.run(BENCHES / "ring_curve.sp", folder, name, extra={"LOAD": _load(), "SWEEP": sweep})
         return _figures(folder / f"{name}.txt")["frequency"]

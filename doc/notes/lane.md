@@ -18,4 +18,4 @@ The first transistor lane cost about 20 s of CPU per simulated nanosecond, ten t
 
 ## Edge votes that never change sign
 
-In the typical and slow lane runs the edge demux output equalled the data stream advanced by exactly one bit, so every transition voted "late" from the first word to the last, although the rising edges of ck1, ck3, ck5 and ck7 lay within 20 ps of the equaliser's zero crossings. The StrongARM does not decide at its clock edge. Its integrating nodes carry fixed gate capacitance, and it weighs the input over a window that ends a few hundred picoseconds later, when the data after a crossing has already settled to the next bit. The slave loop therefore speeds the ring up until the clock edge sits one aperture delay before the crossing, which is the right lock point, but the data start and the phase rows of the lane bench take the clock edge as the sampling instant. At the slow corner the loop moved the clock edge from 0.11 UI to 0.34 UI before the crossings and reached no lock within the 510 bits, so the rows on the phase pulled in and on the end phase fail there. The sampler's aperture delay must be measured at each corner by a block run and added to the clock edges wherever the lane bench takes a sampling instant (the data start, the eye, the margin and the phase). This is not done yet, and the two phase rows stand in the pending list.
+In the typical and slow lane runs the edge demux output equalled the data stream advanced by exactly one bit, so every transition voted "late" from the first word to the last, although the rising edges of ck1, ck3, ck5 and ck7 lay within 20 ps of the equaliser's zero crossings. The StrongARM does not decide at its clock edge. Its integrating nodes carry fixed gate capacitance, and it weighs the input over a window that ends a few hundred picoseconds later, when the data after a crossing has already settled to the next bit. The slave loop therefore speeds the ring up until the clock edge sits one aperture delay before the crossing, which is the right lock point, but the data start and the phase rows of the lane bench take the clock edge as the sampling instant. At the slow corner the loop moved the clock edge from 0.11 UI to 0.34 UI before the crossings and reached no lock within the 510 bits, so the rows on the phase pulled in and on the end phase fail there. The sampler's aperture delay is now measured at each corner by the aperture block run, and the lane bench adds it to the clock's mid-rail crossings wherever it takes a sampling instant: the data start, the bit labels and height of the eye, the margin and the phase.
