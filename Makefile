@@ -55,6 +55,7 @@ LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/typical
 plots: setup
 	$(PY) -m model.plots channel doc/img/channel_loss.png
 	$(PY) -m model.plots eye doc/img/eye_typical.png --run $(LANE_RUN)
+	$(PY) -m model.plots fine doc/img/fine_typical.png --run $(LANE_RUN)
 
 clean:
 	rm -rf build spec

@@ -308,7 +308,7 @@ def coarse_code(folder):
     return best, measured
 
 
-def lane_codes(folder):
+def lane_codes(folder, ledger):
     """Static codes: fixed for the behavioural lane, else from block runs at this corner."""
     if BEHAVIOURAL:
         codes = {"cs": 128, "cm": 128, "fm": 117}
@@ -318,7 +318,9 @@ def lane_codes(folder):
     sub.mkdir(exist_ok=True)
     spice.prepare(sub)
     trims = trim_codes(sub)
+    print(f"cpu_s_trims = {ledger.book('trims'):.1f}")
     coarse, measured = coarse_code(sub)
+    print(f"cpu_s_coarse = {ledger.book('coarse'):.1f}")
     print("# master ring at coarse codes " + " ".join(f"{code}: {hz / 1e6:.3f} MHz"
                                                      for code, hz in sorted(measured.items())))
     codes = {"cs": coarse, "cm": coarse, "fm": rings.MASTER_FINE}
@@ -383,9 +385,9 @@ def compare_tolerance():
     spice.prepare(folder)
     write_netlists(folder)
     vdd = spice.corner()["vdd"]
-    codes = lane_codes(folder)
-    logic = cosim_logic(folder, FINE_MID)
     ledger = Ledger()
+    codes = lane_codes(folder, ledger)
+    logic = cosim_logic(folder, FINE_MID)
     runs = {}
     for name, tolerance in (("xtrtol7", TOLERANCE), ("trtol1", "")):
         wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
@@ -414,9 +416,8 @@ def main():
     ledger = Ledger()
 
     # block runs
-    codes = lane_codes(folder)
+    codes = lane_codes(folder, ledger)
     print("# static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
-    print(f"cpu_s_codes = {ledger.book('codes'):.1f}")
 
     aperture_delay, aperture_width = sampler_aperture(folder)
     print(f"sampler_aperture_delay_ps = {aperture_delay * 1e12:.2f}")

@@ -81,21 +81,39 @@ def eye(output, run, corner="typical"):
     plt.close(figure)
 
 
-PLOTS = {"channel": channel_loss, "eye": eye}
+def fine(output, run, corner="typical"):
+    """Fine code driven by the co-simulated slave loop, against bits after the data arrived."""
+    table = np.loadtxt(Path(run) / "fine.csv", skiprows=1, ndmin=2)
+    if table.shape[0] < 8 or table.shape[1] != 2:
+        raise ValueError(f"{run}/fine.csv holds no fine code")
+    after = table[:, 0] >= 0
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.step(table[after, 0], table[after, 1], where="post", color="tab:blue")
+    axes.axvline(256, color="grey", linewidth=0.8)
+    axes.set_xlabel("bits after the data reached the samplers")
+    axes.set_ylabel("fine code")
+    axes.set_title(f"transistor lane, {corner} corner, slave loop from the preset", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+PLOTS = {"channel": channel_loss, "eye": eye, "fine": fine}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.plots")
     parser.add_argument("name", choices=sorted(PLOTS))
     parser.add_argument("output", type=Path)
-    parser.add_argument("--run", type=Path, help="lane run folder, for the eye")
-    parser.add_argument("--corner", default="typical", help="corner of that run, for the eye's title")
+    parser.add_argument("--run", type=Path, help="lane run folder, for the eye and the fine code")
+    parser.add_argument("--corner", default="typical", help="corner of that run, for the title")
     arguments = parser.parse_args(argv)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    if arguments.name == "eye":
+    if arguments.name in ("eye", "fine"):
         if arguments.run is None:
-            parser.error("the eye needs --run")
-        eye(arguments.output, arguments.run, arguments.corner)
+            parser.error(f"the {arguments.name} plot needs --run")
+        PLOTS[arguments.name](arguments.output, arguments.run, arguments.corner)
     else:
         PLOTS[arguments.name](arguments.output)
     return 0

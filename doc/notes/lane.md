@@ -19,3 +19,11 @@ The first transistor lane cost about 20 s of CPU per simulated nanosecond, ten t
 ## Edge votes that never change sign
 
 In the typical and slow lane runs the edge demux output equalled the data stream advanced by exactly one bit, so every transition voted "late" from the first word to the last, although the rising edges of ck1, ck3, ck5 and ck7 lay within 20 ps of the equaliser's zero crossings. The StrongARM does not decide at its clock edge. Its integrating nodes carry fixed gate capacitance, and it weighs the input over a window that ends a few hundred picoseconds later, when the data after a crossing has already settled to the next bit. The slave loop therefore speeds the ring up until the clock edge sits one aperture delay before the crossing, which is the right lock point, but the data start and the phase rows of the lane bench take the clock edge as the sampling instant. At the slow corner the loop moved the clock edge from 0.11 UI to 0.34 UI before the crossings and reached no lock within the 510 bits, so the rows on the phase pulled in and on the end phase fail there. The sampler's aperture delay is now measured at each corner by the aperture block run, and the lane bench adds it to the clock's mid-rail crossings wherever it takes a sampling instant: the data start, the bit labels and height of the eye, the margin and the phase.
+
+## Master ring held instead of removed
+
+The master path (its ring, DACs, replica buffers and div8) is a third of the lane's devices and carries no data, so the first attempt to cut the lane's CPU held the master ring stopped in the lane deck with its enable tied low. A 32 ns clock-only pre-run at the typical corner took 115 s of CPU with the master held and 114 s with it running (found by running the pre-run deck of the lane bench both ways), because ngspice evaluates every device at every Newton iteration whether it switches or not. The master path is now taken out of the lane deck and run in a deck of its own, and the same pre-run without it took 79 s. The master's coarse DAC stays in the lane deck, because its reference diode and unit gates are the load on the `lane_bias` output that the two paths share.
+
+## Runs that stopped on the step grid
+
+With the largest step raised to 20 ps in the ring decks, a ring run at coarse code 121 stopped with "timestep too small" exactly at its stop time of 29.44 ns, and a ring curve run at the fast corner wrote its last time point twice, which the wave reader rejects. Both stop times were whole multiples of 20 ps. Where the step is limited by the largest step, the time points land on that grid, and the rounding of the last one leaves a final step of almost nothing. Every stop time of the ring and lane decks is now placed half a largest step off the grid (`stop_time` in the ring bench).
