@@ -27,3 +27,17 @@ The master path (its ring, DACs, replica buffers and div8) is a third of the lan
 ## Runs that stopped on the step grid
 
 With the largest step raised to 20 ps in the ring decks, a ring run at coarse code 121 stopped with "timestep too small" exactly at its stop time of 29.44 ns, and a ring curve run at the fast corner wrote its last time point twice, which the wave reader rejects. Both stop times were whole multiples of 20 ps. Where the step is limited by the largest step, the time points land on that grid, and the rounding of the last one leaves a final step of almost nothing. Every stop time of the ring and lane decks is now placed half a largest step off the grid (`stop_time` in the ring bench).
+
+## Truncation tolerance of the co-simulated decks
+
+The XSPICE bridges and `d_cosim` of the slave-loop logic make ngspice cut the truncation tolerance to 1 for the whole lane deck, seven times tighter than in the ring decks, which have no XSPICE devices and keep the default of 7. The ring frequency moves with the tolerance, so the slave count and the pre-run did not measure the ring that the ring runs had measured. Every co-simulated deck now sets `xtrtol=7`, and the ring curves, the ring runs, the slave count, the pre-run and the data run share one tolerance and one largest step of 20 ps.
+
+The clock-only count deck of the lane (master path in its own deck, coarse code 121, fine code 256, typical corner) was run at both settings by `make lane-tolerance`.
+
+| figure | `xtrtol=7` | trtol 1 |
+|---|---|---|
+| time points in 32 ns | 1624 | 2554 |
+| CPU, s | 93.3 | 206.6 |
+| slave frequency over the last six periods, MHz | 499.6619 | 499.6255 |
+
+The rising edges of the eight phases differ by at most 1.15 ps over the 32 ns (mean -0.06 ps), and the frequency by 73 ppm, which is within what a 1 ps edge shift gives over six periods.
