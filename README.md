@@ -16,13 +16,18 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors in the bits compared (transistor lane) | 0 in 254 | 0 in 254 | ran past 45 min | 0, at least 254 bits | lane |
-| eye height at the sampler input, mVppd | 563 | 226 | | at least 80 at slow | lane |
-| horizontal margin at the sampler input, early + late, ps | 90 + 272 | 24 + 386 | | | lane |
-| energy per bit, both rings and all buffers, pJ | 7.19 | 6.10 | | at most 36 at typical | lane |
-| slave frequency error after the fine preset, ppm | -14 | -29 | +40 | | lane |
-| edge-clock phase at start and end, UI | +0.17, -0.26 | -0.12, -0.39 | | project rows, pending | lane |
-| CPU of the lane bench, s | 2126 | 1691 | over 2700 | | lane |
+| PRBS7 errors in the bits compared (transistor lane) | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | lane |
+| eye height at the sampler input, mVppd | 548 | 730 | 418 | at least 80 at slow | lane |
+| horizontal margin at the sampler input, early + late, ps | 152 + 272 | 180 + 250 | 114 + 306 | | lane |
+| energy per bit, both rings and all buffers, pJ | 7.28 | 6.18 | 8.51 | at most 36 at typical | lane |
+| of which the master path, from its own deck, pJ | 1.18 | 1.08 | 1.28 | | lane |
+| slave frequency error after the fine preset, ppm | -58 | -136 | +22 | | lane |
+| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.9 / 47.4 | | lane |
+| phase of the edge samplers at start and end, UI | +0.154, -0.149 | -0.135, -0.065 | +0.138, -0.225 | end: project row, at most 0.1 | lane |
+| phase pulled in, against a frozen fine code, UI | 0.005 | 0.014 | -0.096 | project row, at least 0.08 | lane |
+| fine code travel from the preset, least, most and at the end | -2, +5, 0 | -5, 0, -3 | -2, +5, 0 | | lane |
+| mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | lane |
+| CPU of the lane bench, s | 1560 | 1466 | 1913 | | lane |
 | slave fine range above and below the coarse setting, % | +5.73 / -5.24 | +4.79 / -4.46 | +6.62 / -5.97 | at least 3 (project: 3.6) | blocks |
 | fine range with the coarse code at 255, % | +4.94 / -4.59 | +3.98 / -3.77 | +5.80 / -5.30 | project: at least 3.6 | blocks |
 | master ring at coarse code 0 and 255, MHz | 316 / 641 | 324 / 608 | 320 / 677 | at most 490 / at least 510 | blocks |
@@ -35,13 +40,32 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 | clock buffer duty and phase spacing error | 49.5 %, 1.3 ps | | | | blocks |
 | residual offset after trim, worst of 8 samplers, 8 mismatch samples, mV | 4.35 (raw up to 61.6) | | | at most 10 | offset |
 
-The lane columns come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 914d402, which differs from this tree only in the pending list and this page. The fast lane ran past the bench's 45 minutes and gave no figure, so its rows stand in the pending list. The eye plot was drawn from an earlier typical run (`SIGNOFF_DIR=build/dev/lane_tt2 .venv/bin/python -m benches.lane`, 10 ps step, 40 ns of settling, before the fine DAC's unit grew by 11 %), which gave the same error count, eye height and energy. The phase figures are measured from the rising edge of the edge clock, which lies one sampler aperture delay ahead of the instant at which the StrongARM decides (see `doc/notes/lane.md`).
+The typical and slow lane columns were made by `signoff sim signoff/lane.toml lane --corner typical` (and `--corner slow`) on commit ff79e64. The fast column was made by `SIGNOFF_CORNER=fast SIGNOFF_DIR=build/dev/lane2_fast .venv/bin/python -m benches.lane` on the same tree, because the sign-off's own run at the fast corner (commit 0403121, before the sampler's present sizing) stopped at the bench's 45 minutes of wall time inside its data run, with the machine shared by other runs. The CPU figures were taken on that loaded machine, where the same deck cost up to a fifth more than in an earlier run of this bench (the typical slave count took 82 s there and 99 s here). The eye and the fine code plots were drawn from the typical run by `.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine` and `doc/img/fine_typical.png`.
+
+Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner. This holds for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that the fine preset left to drift in at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less.
+
+The lane deck runs without the master path (its ring, fine DAC, clock buffers, replica loads and div8). The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share. The master path runs with the lane bias in a deck of its own (`benches/master.sp`), with the same corner, codes, enables and step, and its supply current over one div8 period is added to the lane deck's, so the energy row includes both rings and all clock buffers. The same deck gives the master's frequency in its real load (488.2 MHz at typical, 489.2 at slow, 484.9 at fast, against the 487.5 MHz that the coarse search aims at).
+
+| CPU of the lane bench by deck, s | typical | slow | fast |
+|---|---|---|---|
+| trim search, offset deck at DC | 53 | 49 | 72 |
+| coarse search, DC current sweep, ring curve and two ring runs | 74 | 73 | 251 |
+| sampler aperture | 60 | 63 | 70 |
+| channel and CTLE latency | 25 | 24 | 24 |
+| slave count at the middle fine code | 99 | 95 | 127 |
+| fine gain, two ring runs | 34 | 34 | 30 |
+| clock-only pre-run at the preset | 105 | 97 | 131 |
+| master path | 40 | 37 | 43 |
+| data, 510 bits | 1071 | 994 | 1164 |
+| total | 1560 | 1466 | 1913 |
+
+The lane therefore still needs more than the 15 minutes of CPU a corner that the plan budgets. Most of it is the data deck, at 1.7 to 1.8 s of CPU per simulated bit.
 
 The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
 
 Each figure names the run that made it. "Schematic" means the transistor netlists in `circuits/` with junction areas and estimated wire loads, simulated in ngspice 45 on the kit's models. No figure comes from a drawn layout yet, and the model of the lane is not built yet.
 
-The static codes of the transistor lane (master coarse code, trims) and the slave's fine preset come from block runs at the same corner: the master's coarse code by a binary search of the master ring with its fine DAC parked, the trims by the calibration search with the pad at zero differential, and the fine preset by counting the slave once in the lane deck at the middle fine code and stepping by the fine gain that two block runs of the ring give. They will come from the logic running on the model once the FLL, the preset and the calibration logic exist.
+The static codes of the transistor lane (master coarse code, trims) and the slave's fine preset come from block runs at the same corner: the master's coarse code from one DC sweep of the coarse DAC's current and a ring curve of four transient runs, confirmed by transient runs of the ring at the picked code and its neighbour, with the master's fine DAC parked, the trims by the calibration search with the pad at zero differential, and the fine preset by counting the slave once in the lane deck at the middle fine code and stepping by the fine gain that two block runs of the ring give. They will come from the logic running on the model once the FLL, the preset and the calibration logic exist.
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient.
 
@@ -70,6 +94,6 @@ make check
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The eye of the typical lane run above is `doc/img/eye_typical.png`, and the channel's insertion loss is `doc/img/channel_loss.png`.
+The eye of the typical lane run above is `doc/img/eye_typical.png`, the fine code that its slave loop drove is `doc/img/fine_typical.png`, and the channel's insertion loss is `doc/img/channel_loss.png`.
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.

@@ -41,3 +41,11 @@ The clock-only count deck of the lane (master path in its own deck, coarse code 
 | slave frequency over the last six periods, MHz | 499.6619 | 499.6255 |
 
 The rising edges of the eight phases differ by at most 1.15 ps over the 32 ns (mean -0.06 ps), and the frequency by 73 ppm, which is within what a 1 ps edge shift gives over six periods.
+
+## CPU of the lane bench
+
+With `xtrtol=7`, saved vectors only, the master path in its own deck, the latency from a front-end run and the coarse code from a DC sweep and a ring curve, the lane bench took 1560 s of CPU at the typical corner, 1466 s at the slow corner and 1913 s at the fast corner, against 2126 s, 1691 s and more than 2700 s before (see the README for each deck). The data deck alone took 1071 s, 994 s and 1164 s, at 1.7 to 2.0 s per simulated bit, so the plan's 15 minutes a corner is not reached. The figures were taken with eleven runs sharing eight cores, and an earlier run of the same bench took 982 s and 875 s for the data deck.
+
+## Operating points of the coarse sweep at the fast corner
+
+At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). The cause is not found yet.
