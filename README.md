@@ -42,7 +42,7 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 
 The typical and slow lane columns were made by `signoff sim signoff/lane.toml lane --corner typical` (and `--corner slow`) on commit ff79e64. The fast column was made by `SIGNOFF_CORNER=fast SIGNOFF_DIR=build/dev/lane2_fast .venv/bin/python -m benches.lane` on the same tree, because the sign-off's own run at the fast corner (commit 0403121, before the sampler's present sizing) stopped at the bench's 45 minutes of wall time inside its data run, with the machine shared by other runs. The CPU figures were taken on that loaded machine, where the same deck cost up to a fifth more than in an earlier run of this bench (the typical slave count took 82 s there and 99 s here). The eye and the fine code plots were drawn from the typical run by `.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine` and `doc/img/fine_typical.png`.
 
-Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner. This holds for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that the fine preset left to drift in at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less.
+Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner. This holds for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less.
 
 The lane deck runs without the master path (its ring, fine DAC, clock buffers, replica loads and div8). The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share. The master path runs with the lane bias in a deck of its own (`benches/master.sp`), with the same corner, codes, enables and step, and its supply current over one div8 period is added to the lane deck's, so the energy row includes both rings and all clock buffers. The same deck gives the master's frequency in its real load (488.2 MHz at typical, 489.2 at slow, 484.9 at fast, against the 487.5 MHz that the coarse search aims at).
 
@@ -59,7 +59,7 @@ The lane deck runs without the master path (its ring, fine DAC, clock buffers, r
 | data, 510 bits | 1071 | 994 | 1164 |
 | total | 1560 | 1466 | 1913 |
 
-The lane therefore still needs more than the 15 minutes of CPU a corner that the plan budgets. Most of it is the data deck, at 1.7 to 1.8 s of CPU per simulated bit.
+The lane therefore still needs more than the 15 minutes of CPU a corner budgeted for the lane bench. Most of it is the data deck, at 1.7 to 2.0 s of CPU per simulated bit.
 
 The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
 
