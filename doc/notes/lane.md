@@ -18,4 +18,34 @@ The first transistor lane cost about 20 s of CPU per simulated nanosecond, ten t
 
 ## Edge votes that never change sign
 
-In the typical and slow lane runs the edge demux output equalled the data stream advanced by exactly one bit, so every transition voted "late" from the first word to the last, although the rising edges of ck1, ck3, ck5 and ck7 lay within 20 ps of the equaliser's zero crossings. The StrongARM does not decide at its clock edge. Its integrating nodes carry fixed gate capacitance, and it weighs the input over a window that ends a few hundred picoseconds later, when the data after a crossing has already settled to the next bit. The slave loop therefore speeds the ring up until the clock edge sits one aperture delay before the crossing, which is the right lock point, but the data start and the phase rows of the lane bench take the clock edge as the sampling instant. At the slow corner the loop moved the clock edge from 0.11 UI to 0.34 UI before the crossings and reached no lock within the 510 bits, so the rows on the phase pulled in and on the end phase fail there. The sampler's aperture delay must be measured at each corner by a block run and added to the clock edges wherever the lane bench takes a sampling instant (the data start, the eye, the margin and the phase). This is not done yet, and the two phase rows stand in the pending list.
+In the typical and slow lane runs the edge demux output equalled the data stream advanced by exactly one bit, so every transition voted "late" from the first word to the last, although the rising edges of ck1, ck3, ck5 and ck7 lay within 20 ps of the equaliser's zero crossings. The StrongARM does not decide at its clock edge. Its integrating nodes carry fixed gate capacitance, and it weighs the input over a window that ends a few hundred picoseconds later, when the data after a crossing has already settled to the next bit. The slave loop therefore speeds the ring up until the clock edge sits one aperture delay before the crossing, which is the right lock point, but the data start and the phase rows of the lane bench take the clock edge as the sampling instant. At the slow corner the loop moved the clock edge from 0.11 UI to 0.34 UI before the crossings and reached no lock within the 510 bits, so the rows on the phase pulled in and on the end phase fail there. The sampler's aperture delay is now measured at each corner by the aperture block run, and the lane bench adds it to the clock's mid-rail crossings wherever it takes a sampling instant: the data start, the bit labels and height of the eye, the margin and the phase.
+
+## Master ring held instead of removed
+
+The master path (its ring, DACs, replica buffers and div8) is a third of the lane's devices and carries no data, so the first attempt to cut the lane's CPU held the master ring stopped in the lane deck with its enable tied low. A 32 ns clock-only pre-run at the typical corner took 115 s of CPU with the master held and 114 s with it running (found by running the pre-run deck of the lane bench both ways), because ngspice evaluates every device at every Newton iteration whether it switches or not. The master path is now taken out of the lane deck and run in a deck of its own, and the same pre-run without it took 79 s. The master's coarse DAC stays in the lane deck, because its reference diode and unit gates are the load on the `lane_bias` output that the two paths share.
+
+## Runs that stopped on the step grid
+
+With the largest step raised to 20 ps in the ring decks, a ring run at coarse code 121 stopped with "timestep too small" exactly at its stop time of 29.44 ns, and a ring curve run at the fast corner wrote its last time point twice, which the wave reader rejects. Both stop times were whole multiples of 20 ps. Where the step is limited by the largest step, the time points land on that grid, and the rounding of the last one leaves a final step of almost nothing. Every stop time of the ring and lane decks is now placed half a largest step off the grid (`stop_time` in the ring bench).
+
+## Truncation tolerance of the co-simulated decks
+
+The XSPICE bridges and `d_cosim` of the slave-loop logic make ngspice cut the truncation tolerance to 1 for the whole lane deck, seven times tighter than in the ring decks, which have no XSPICE devices and keep the default of 7. The ring frequency moves with the tolerance, so the slave count and the pre-run did not measure the ring that the ring runs had measured. Every co-simulated deck now sets `xtrtol=7`, and the ring curves, the ring runs, the slave count, the pre-run and the data run share one tolerance and one largest step of 20 ps.
+
+The clock-only count deck of the lane (master path in its own deck, coarse code 121, fine code 256, typical corner) was run at both settings by `make lane-tolerance`.
+
+| figure | `xtrtol=7` | trtol 1 |
+|---|---|---|
+| time points in 32 ns | 1624 | 2554 |
+| CPU, s | 93.3 | 206.6 |
+| slave frequency over the last six periods, MHz | 499.6619 | 499.6255 |
+
+The rising edges of the eight phases differ by at most 1.15 ps over the 32 ns (mean -0.06 ps), and the frequency by 73 ppm, which is within what a 1 ps edge shift gives over six periods.
+
+## CPU of the lane bench
+
+With `xtrtol=7`, saved vectors only, the master path in its own deck, the latency from a front-end run and the coarse code from a DC sweep and a ring curve, the lane bench took 1560 s of CPU at the typical corner, 1466 s at the slow corner and 1913 s at the fast corner, against 2126 s, 1691 s and more than 2700 s before (see the README for each deck). The data deck alone took 1071 s, 994 s and 1164 s, at 1.7 to 2.0 s per simulated bit, so the plan's 15 minutes a corner is not reached. The figures were taken with eleven runs sharing eight cores, and an earlier run of the same bench took 982 s and 875 s for the data deck.
+
+## Operating points of the coarse sweep at the fast corner
+
+At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). The cause is not found yet.
