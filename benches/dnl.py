@@ -1,0 +1,93 @@
+"""Fine DAC DNL at DC into the ring's control diode, one mismatch sample a run."""
+
+import re
+import resource
+import sys
+
+from benches import spice
+from benches.measure import MeasureError
+from benches.measure_dnl import dnl, read_code_sweep, worst
+
+DECK = spice.ROOT / "benches/dnl.sp"
+RING = spice.ROOT / "circuits/ring.spice"
+FIRST = 127
+LAST = 384
+MIDDLE = 256
+BINARY_BITS = 5
+
+# coarse code that puts the slave near 500 MHz with the fine DAC at mid code (slave_coarse of the blocks bench)
+SLAVE_COARSE = {"typical": 121, "slow": 130, "fast": 104}
+
+
+def gray_path(first, last, bits=BINARY_BITS):
+    """Every code from first to last once, with the binary bits in reflected Gray order inside each segment.
+
+    A step then moves one binary cell or one thermometer cell, and the operating point of the
+    last code is a close start for the next.
+    """
+    size = 1 << bits
+    path = []
+    low = first % size
+    for segment in range(first // size, last // size + 1):
+        for step in range(size):
+            code = segment * size + ((step ^ (step >> 1)) ^ low)
+            if first <= code <= last:
+                path.append(code)
+        low = path[-1] % size
+    return path
+
+
+def control_diode():
+    """The ring's control diode as its own netlist draws it, joined to ictl of the deck."""
+    text = RING.read_text()
+    match = re.search(r"^(xdiode\s+ictl\s+ictl\s+vdd\s+vdd\s+.*?)(\$.*)?$", text, re.M)
+    if not match:
+        raise MeasureError(f"{RING}: no control diode 'xdiode ictl ictl vdd vdd'")
+    return match.group(1).strip()
+
+
+def code_sources(name, code, width, vdd):
+    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd * ((code >> k) & 1)}" for k in range(width))
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    folder = spice.run_dir()
+    spice.prepare(folder)
+    vdd = spice.corner()["vdd"]
+    coarse = SLAVE_COARSE[spice.corner_name()]
+
+    path = gray_path(FIRST, LAST)
+    extra = {"COARSE": code_sources("c", coarse, 8, vdd), "VDD": str(vdd), "WAVE": "dnl.txt",
+             "PATH": ", ".join(f"{index},{code}" for index, code in enumerate(path)),
+             "LAST": str(len(path) - 1), "DIODE": control_diode()}
+    spice.run(DECK, folder, "dnl", extra=extra)
+
+    codes = list(range(FIRST, LAST + 1))
+    sweep = read_code_sweep(folder / "dnl.txt", codes, ["fine", "control"])
+    values, lsb = dnl(sweep["fine"])
+    (low, low_code), (high, high_code) = worst(codes[1:], values)
+    middle = codes.index(MIDDLE)
+
+    print(f"# coarse code {coarse}, steps from code {FIRST} to {LAST}")
+    print(f"# worst negative DNL at the step to code {low_code}, worst positive at the step to code {high_code}")
+    print(f"fine_dnl_min_lsb = {low:.4f}")
+    print(f"fine_dnl_max_lsb = {high:.4f}")
+    print(f"fine_dnl_min_code = {low_code}")
+    print(f"fine_lsb_na = {lsb * 1e9:.4f}")
+    print(f"fine_mid_ua = {sweep['fine'][middle] * 1e6:.4f}")
+    print(f"fine_lsb_ppm = {1e6 * lsb / sweep['control'][middle]:.3f}")
+    print(f"control_ua = {sweep['control'][middle] * 1e6:.3f}")
+    print(f"cpu_s = {cpu_children():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError, KeyError) as error:
+        print(f"dnl bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+fine dac output current at dc, codes in the order of a reflected gray path, into the ring's control diode
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+ichip vdd chip_ref 20u
+xbias vdd chip_ref vcm ictle iref iref_spare vdd 0 lane_bias
+ven en 0 {vdd}
+
+* coarse code of the slave near 500 mhz
+$COARSE
+
+* fine code, one code a sweep point
+vindex index 0 0
+bcode code 0 v = pwl(v(index), $PATH)
+bf0 f0 0 v = $VDD*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+bf1 f1 0 v = $VDD*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bf2 f2 0 v = $VDD*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bf3 f3 0 v = $VDD*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bf4 f4 0 v = $VDD*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bf5 f5 0 v = $VDD*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bf6 f6 0 v = $VDD*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+bf7 f7 0 v = $VDD*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+bf8 f8 0 v = $VDD*(floor((v(code)+0.5)/256) - 2*floor((v(code)+0.5)/512))
+
+* dacs into the ring's own control diode
+* the held ring adds no dc load on ictl beyond this diode, and its other devices only cost time.
+xcoarse iref c0 c1 c2 c3 c4 c5 c6 c7 en coarse_out vdd 0 coarse_dac
+xfine ictl f0 f1 f2 f3 f4 f5 f6 f7 f8 en fine_out vdd 0 fine_dac
+vcoarse_sense ictl coarse_out 0
+vfine_sense ictl fine_out 0
+$DIODE
+
+* warm start
+* in hs compatibility every dc point starts cold, but a sweep with an event-driven instance starts each point from the last.
+.model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
+awarm [en] [en_digital] warm_bridge
+
+* device bypass and klu take a third off the sweep and move no step by more than 1e-4 lsb
+.option bypass=1 klu
+.control
+set wr_singlescale
+set wr_vecnames
+dc vindex 0 $LAST 1
+let fine = i(vfine_sense)
+let control = i(vcoarse_sense) + i(vfine_sense)
+wrdata $WAVE v(code) fine control
+.endc
+.end
