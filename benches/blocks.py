@@ -3,7 +3,9 @@
 import resource
 import sys
 
-from benches import clockpath, frontend, measure, rings, spice
+from benches import clockpath, frontend, lane_model, measure, rings, spice
+from model.cdr import ModelError
+from model.pulse import PulseError
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
                    "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
@@ -37,6 +39,8 @@ def main():
     figures["fine_up_top_pct"] = 100.0 * (up["frequency"] / centre["frequency"] - 1.0)
     figures["fine_down_top_pct"] = 100.0 * (1.0 - down["frequency"] / centre["frequency"])
 
+    figures.update(lane_model.measure(folder / "model", figures))
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_children():.1f}")
@@ -45,6 +49,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, PulseError, ModelError, OSError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,248 @@
+"""Lane model at the present corner, parameterised from block runs of the same corner."""
+
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import rings, spice
+from benches.lane import TMAX
+from benches.measure import MeasureError, read_wrdata
+from model import cdr, driver, eye, loops, pulse
+
+BENCHES = Path(__file__).resolve().parent
+UI = pulse.UNIT_INTERVAL
+
+# pulse deck: a stream of zeros in both copies, one bit of one in copy b
+LEAD_BITS = 6
+TAIL_BITS = 42
+FIRST_EDGE = 0.2e-9
+PULSE_TMAX = 10e-12
+WIRE_FF = 60.0
+
+# Stated figures until their own benches exist. The aperture width is the budget's ceiling at the
+# slow corner. The sampler noise is input-referred. The ring jitter is the random part that the
+# slave loop does not follow, from a ring figure of merit of -160 dBc/Hz at about 7 mW and a
+# tracking bandwidth near 1 MHz.
+APERTURE_WIDTH = 75e-12
+SAMPLER_NOISE = 1.5e-3
+RING_JITTER = 1.5e-12
+
+# fine DAC nonlinearity: random steps with the sigma that puts the worst of codes 128 to 384 near
+# -0.5 LSB, and the 255 to 256 carry held at that floor, where the slave dithers
+FINE_DNL_SIGMA = 0.17
+CARRY_DNL = -0.5
+FINE_SEED = 7
+
+# coarse step mismatch between the rings, one sigma, and the error of the fine gain that the
+# handover logic applies
+STEP_MISMATCH = 100e-6
+GAIN_ERROR = 0.01
+COARSE_SEED = 5
+
+LATENCY_WORDS = 3
+START_UI = 0.15
+OFFSET_PPM = 300.0
+PRESET_COUNT_PPM = 122.0
+TRACK_BITS = 500_000
+SETTLE_WORDS = 64
+TRACK_FROM_WORDS = 256
+RAMP = dict(low=-1.0, high=2.0, rate=1 / 1600, cycles=2, start_word=256)
+RAMP_TAIL_WORDS = 1024
+PHASE_SKIP = 4
+PHASE_PERIODS = 8
+
+
+def pulse_run(folder, sampler_load):
+    """Pulse response at the CTLE output from the transistor front end."""
+    count = LEAD_BITS + 1 + TAIL_BITS
+    quiet = [0] * count
+    pulsed = [0] * count
+    pulsed[LEAD_BITS] = 1
+    sources = (driver.sources(quiet, FIRST_EDGE, nodes=("a_p", "a_n"))
+               + driver.sources(pulsed, FIRST_EDGE, nodes=("b_p", "b_n")))
+    extra = {"SOURCES": sources, "SAMPLER_LOAD": f"{sampler_load:.4g}f", "WAVE": "pulse.txt",
+             "STOP": f"{FIRST_EDGE + count * UI:.4e}", "TMAX": f"{PULSE_TMAX:.3e}"}
+    spice.run(BENCHES / "pulse.sp", folder, "pulse", extra=extra)
+    names = ["v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)"]
+    wave = read_wrdata(folder / "pulse.txt", names)
+    return pulse.from_runs(wave["time"], wave["v(outa_p)"] - wave["v(outa_n)"],
+                           wave["v(outb_p)"] - wave["v(outb_n)"], FIRST_EDGE + LEAD_BITS * UI)
+
+
+def noise_run(folder, sampler_load, aperture_width):
+    """RMS differential noise at the CTLE output, seen through the sampler's gaussian aperture."""
+    spice.run(BENCHES / "noise.sp", folder, "noise",
+              extra={"SAMPLER_LOAD": f"{sampler_load:.4g}f", "WAVE": "noise.txt"})
+    return integrated_noise(folder / "noise.txt", aperture_width)
+
+
+def integrated_noise(path, aperture_width):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 8 or table.shape[1] < 2:
+        raise MeasureError(f"{path}: no noise spectrum")
+    frequency, density = table[:, 0], table[:, 1]
+    if not (np.all(np.isfinite(table)) and np.all(np.diff(frequency) > 0) and np.all(density >= 0)):
+        raise MeasureError(f"{path}: noise spectrum not finite, not positive or out of order")
+    sigma = aperture_width / pulse.TEN_NINETY_SIGMAS
+    weight = np.exp(-(2 * np.pi * frequency * sigma) ** 2)
+    return float(np.sqrt(np.trapezoid(density**2 * weight, frequency)))
+
+
+def ring_lane_run(folder, coarse, fine, name, guess_hz=500e6):
+    """Ring with its eight clock buffers, at the lane deck's largest step."""
+    deck = (BENCHES / "ring_freq.sp").read_text()
+    tran = "tran 2p $STOP 0 5p"
+    if tran not in deck:
+        raise spice.SimulationError("ring deck no longer has the transient line that the model replaces")
+    deck = deck.replace(tran, f"tran 1p $STOP 0 {TMAX * 1e12:g}p")
+    vdd = spice.corner()["vdd"]
+    stop = rings._stop(guess_hz, periods=PHASE_PERIODS, skip=PHASE_SKIP)
+    extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(buffers=True),
+             "WAVE": f"{name}.txt", "STOP": f"{stop:.4g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+    spice.run(deck, folder, name, extra=extra)
+    return rings._figures(folder / f"{name}.txt", skip=PHASE_SKIP, periods=PHASE_PERIODS)
+
+
+def ring_parameters(folder, blocks):
+    """Slave at its coarse code and mid fine code with the clock buffers on its phases, against the
+    blocks' run of the same codes with the equivalent capacitance."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.prepare(folder)
+    loaded = ring_lane_run(folder, int(blocks["slave_coarse"]), cdr.FINE_MID, "slave_buffers")
+    return {
+        "slave_hz": loaded["frequency"],
+        "load_error": blocks["slave_mhz"] * 1e6 / loaded["frequency"] - 1.0,
+        "fine_gain": blocks["fine_step_pct"] / 100,
+        "coarse_step": blocks["coarse_step_pct"] / 100,
+        "spacing": loaded["spacing_error"],
+    }
+
+
+def loop_runs(sampling, slave, coarse, anchor, spacing):
+    """Tracking at +-300 ppm and handovers over a temperature ramp, each started 0.15 UI off lock."""
+    preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
+    track_words = int(np.ceil(TRACK_BITS / cdr.BITS_PER_WORD))
+    ramp = cdr.Ramp(**RAMP)
+    runs = []
+    for sign in (1, -1):
+        # the preset residual adds to the data offset, and the start lies on the side it drifts to
+        runs.append(cdr.Run(sign * OFFSET_PPM, sign * START_UI, -sign * preset * 1e6, track_words))
+        runs.append(cdr.Run(sign * OFFSET_PPM, sign * START_UI, -sign * preset * 1e6,
+                            ramp.words() + RAMP_TAIL_WORDS, ramp=ramp))
+    # the latency runs from the middle of the word that votes, and the model counts it from the word's end
+    latency_bits = int(round((LATENCY_WORDS - 0.5) * cdr.BITS_PER_WORD))
+    return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing)
+
+
+def measure(folder, blocks):
+    """Model figures from its own runs and the block figures of this corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.prepare(folder)
+    figures = {}
+    started = _cpu()
+    sampler_load = 8 * blocks["sampler_cin_ff"]
+
+    # front end
+    response = pulse_run(folder, sampler_load)
+    seen = response.weighted(APERTURE_WIDTH)
+    front_noise = noise_run(folder, sampler_load, APERTURE_WIDTH)
+    noise = float(np.hypot(front_noise, SAMPLER_NOISE))
+    figures["model_pulse_peak_mv"] = seen.at(seen.peak_time) * 1e3
+    figures["model_pulse_delay_ns"] = seen.peak_time * 1e9
+    figures["model_aperture_width_ps"] = APERTURE_WIDTH * 1e12
+    figures["model_ctle_noise_mv_rms"] = front_noise * 1e3
+    figures["model_sampler_noise_mv_rms"] = SAMPLER_NOISE * 1e3
+    figures["model_noise_mv_rms"] = noise * 1e3
+    figures["model_jitter_ps_rms"] = RING_JITTER * 1e12
+
+    # rings with their buffers
+    ring = ring_parameters(folder / "rings", blocks)
+    figures["model_slave_mhz"] = ring["slave_hz"] / 1e6
+    figures["model_load_error_ppm"] = ring["load_error"] * 1e6
+    figures["model_fine_gain_ppm"] = ring["fine_gain"] * 1e6
+    figures["model_coarse_step_pct"] = ring["coarse_step"] * 100
+    figures["model_spacing_ps"] = ring["spacing"] * 1e12
+
+    # loops, linear
+    linear = loops.SlaveLoop(ring["fine_gain"], LATENCY_WORDS)
+    master = loops.MasterLoop(ring["coarse_step"], cdr.MASTER_TARGET_HZ)
+    preset = PRESET_COUNT_PPM * 1e-6 + ring["fine_gain"] / 2
+    figures["model_latency_words"] = LATENCY_WORDS
+    figures["model_phase_per_step_ui"] = linear.phase_per_step
+    figures["model_dither_ui_pp"] = linear.dither()
+    figures["model_hold_ppm"] = linear.hold() * 1e6
+    figures["model_acquire_hold_ppm"] = linear.hold(tracking=False) * 1e6
+    figures["model_integral_ppm_per_word"] = linear.integral_slew() * 1e6
+    figures["model_pull_in_words"] = linear.pull_in(START_UI, OFFSET_PPM * 1e-6 + preset)
+    figures["model_stability_ratio"] = linear.stability()
+    figures["model_fll_resolution_ppm"] = master.resolution * 1e6
+    figures["model_fll_slew_pct_per_ms"] = master.slew * 100 * 1e-3
+    figures["model_fll_search_us"] = master.search_s * 1e6
+
+    # word-level loop
+    slave = cdr.Slave(ring["fine_gain"], cdr.fine_positions(FINE_DNL_SIGMA, FINE_SEED, carry_dnl=CARRY_DNL))
+    coarse = cdr.Coarse.from_draw(ring["coarse_step"], STEP_MISMATCH, COARSE_SEED, gain_error=GAIN_ERROR)
+    sampling = cdr.Sampling(seen, noise, RING_JITTER)
+    spacing = ring["spacing"] / UI
+    anchor = cdr.lock_phase(sampling, spacing)
+    runs = loop_runs(sampling, slave, coarse, anchor, spacing)
+    tracking = [run for run in runs if run.ramp is None]
+    ramps = [run for run in runs if run.ramp is not None]
+    figures.update(loop_figures(tracking, ramps, anchor, coarse))
+
+    # eyes: dither taken from the tracking runs after lock, and the phase spacing on both sides
+    settled = np.concatenate([_wrapped(run.phase[TRACK_FROM_WORDS:] - anchor) for run in tracking])
+    offsets = np.add.outer(settled[::16] * UI, np.array([-0.5, 0.5]) * ring["spacing"]).ravel()
+    statistical = eye.statistical_eye(seen, noise, RING_JITTER, offsets=offsets)
+    height, width, best = eye.pattern_eye(seen)
+    figures["model_eye_width_ui"] = statistical.width() / UI
+    figures["model_eye_height_mv"] = statistical.height() * 1e3
+    figures["model_pattern_eye_height_mv"] = height * 1e3
+    figures["model_pattern_eye_width_ui"] = width / UI
+    figures["model_lock_phase_ui"] = anchor - statistical.best_phase() / UI
+    figures["model_cpu_s"] = _cpu() - started
+    return figures
+
+
+def _cpu():
+    """Own and children's CPU seconds."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def _wrapped(phase):
+    """Phase from the nearest lock point, so that a slip leaves the dither histogram as it was."""
+    return phase - np.round(phase)
+
+
+def loop_figures(tracking, ramps, anchor, coarse):
+    figures = {}
+    slips = [cdr.count_slips(run.phase, anchor) for run in tracking]
+    figures["model_slips"] = sum(slips)
+    figures["model_track_bits"] = sum(run.words for run in tracking) * cdr.BITS_PER_WORD
+    after = [np.abs(run.phase[SETTLE_WORDS:] - anchor) for run in tracking]
+    figures["model_track_peak_ui"] = max(float(np.max(path)) for path in after)
+    figures["model_track_dither_ui_pp"] = max(float(np.ptp(run.phase[TRACK_FROM_WORDS:])) for run in tracking)
+    figures["model_pull_end_ui"] = max(abs(run.phase[16] - anchor) for run in tracking)
+
+    worst = [h for run in ramps for h in run.handovers if min(h[1], h[2]) == 0]
+    figures["model_handover_slips"] = sum(cdr.count_slips(run.phase, anchor) for run in ramps)
+    figures["model_handovers"] = len(worst)
+    figures["model_handovers_up"] = sum(1 for h in worst if h[2] > h[1])
+    figures["model_handovers_down"] = sum(1 for h in worst if h[2] < h[1])
+    figures["model_handover_mismatch_ppm"] = coarse.worst * 1e6
+    figures["model_handover_residual_ppm"] = max((abs(h[3]) * 1e6 for h in worst), default=float("nan"))
+    figures["model_handover_peak_ui"] = max(float(np.max(np.abs(run.phase[SETTLE_WORDS:] - anchor)))
+                                            for run in ramps)
+    figures["model_loop_bits"] = sum(run.words for run in tracking + ramps) * cdr.BITS_PER_WORD
+    return figures
+
