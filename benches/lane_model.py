@@ -82,6 +82,9 @@ def integrated_noise(path, aperture_width):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise MeasureError(f"{path}: not a noise spectrum written by wrdata")
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:

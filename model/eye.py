@@ -134,7 +134,7 @@ def statistical_eye(pulse, noise_rms, jitter_rms, offsets=(), resolution=0.5e-3,
         raise PulseError("noise and jitter must not be negative")
     unit = pulse.unit_interval
     if phase_step is None:
-        phase_step = unit / 1024 if jitter_rms == 0 else min(unit / 256, max(jitter_rms / 3, unit / 1024))
+        phase_step = unit / 256 if jitter_rms == 0 else min(unit / 256, max(jitter_rms / 3, unit / 1024))
     kernel, mean_offset = _jitter_kernel(phase_step, jitter_rms, offsets)
     reach = span * unit + (kernel.size // 2) * phase_step
     fine = np.arange(-reach, reach + phase_step / 2, phase_step)

@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import lane_model
+from benches.measure import MeasureError
+from model import cdr, loops
+from model.pulse import PulseResponse
+
+UI = 500e-12
+GAIN = 227e-6
+
+
+def pulse(main=0.1, post=0.0):
+    time = np.arange(0.0, 8e-9, 1e-12)
+    value = main * np.clip(1 - np.abs(time - 2e-9) / UI, 0, None)
+    value += post * np.clip(1 - np.abs(time - 2e-9 - UI) / UI, 0, None)
+    return PulseResponse(time, value)
+
+
+# slip counting
+
+def test_slips_of_a_ramp_both_ways():
+    assert cdr.count_slips(np.linspace(0.0, 3.2, 400), 0.0) == 3
+    assert cdr.count_slips(np.linspace(0.0, -2.5, 400), 0.0) == 2
+
+
+def test_no_slip_inside_a_unit_interval():
+    wobble = 0.9 * np.sin(np.linspace(0, 20, 500))
+    assert cdr.count_slips(wobble + 0.3, 0.3) == 0
+
+
+def test_slip_and_return_count_twice():
+    path = np.concatenate([np.linspace(0, 1.02, 50), np.full(50, 1.0), np.linspace(1.0, -0.05, 50)])
+    assert cdr.count_slips(path, 0.0) == 2
+
+
+def test_slips_refuse_garbled_paths():
+    for bad in ([], [0.1, np.nan], [[0.0, 1.0]]):
+        with pytest.raises(cdr.ModelError):
+            cdr.count_slips(bad, 0.0)
+
+
+# votes and samples
+
+def test_votes_early_and_late():
+    data = np.array([[0, 0, 1, 1, 0, 0] + [0] * 26], dtype=bool)
+    edges = data.copy()
+    # edges after bit 1 and bit 3 sit on the transitions: equal to the bit before means early
+    early, late = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0]) == (2, 0)
+    edges[0, 1], edges[0, 3] = True, False
+    early, late = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0]) == (0, 2)
+
+
+def test_votes_use_the_previous_word():
+    data = np.ones((1, 32), dtype=bool)
+    early, late = cdr.votes(data, data, np.array([False]), np.array([True]))
+    assert (early[0], late[0]) == (0, 1)
+
+
+def test_samples_see_the_post_cursor_of_the_bit_before():
+    sampling = cdr.Sampling(pulse(0.1, 0.02))
+    bits = np.arange(5, 40)
+    sent = 2.0 * sampling.sent(bits) - 1
+    before = 2.0 * sampling.sent(bits - 1) - 1
+    assert sampling(bits, quiet=True) == pytest.approx(0.1 * sent + 0.02 * before, abs=2e-4)
+
+
+def test_lock_phase_of_a_triangle_is_its_peak():
+    assert cdr.lock_phase(cdr.Sampling(pulse())) == pytest.approx(0.0, abs=0.01)
+
+
+# ring and handover pieces
+
+def test_fine_positions_hold_the_carry_and_the_ends():
+    positions = cdr.fine_positions(0.0, 1, carry_dnl=-0.5)
+    assert positions[0] == 0 and positions[-1] == pytest.approx(511)
+    assert positions[256] - positions[255] == pytest.approx(0.5 * 511 / 510.5)
+
+
+def test_coarse_factor_with_mismatch_at_the_worst_boundary():
+    coarse = cdr.Coarse(0.005, np.array([0.0, 0.0, 3e-4, 0.0]))
+    assert coarse.worst == pytest.approx(3e-4)
+    assert coarse.factor(1) == pytest.approx(1.0053)
+    assert coarse.factor(-1) == pytest.approx(1 / 1.005)
+    with pytest.raises(cdr.ModelError):
+        coarse.factor(3)
+
+
+def test_handover_steps_sign_and_size():
+    class Middle:
+        def random(self):
+            return 0.5
+
+    coarse = cdr.Coarse(0.005, np.zeros(4))
+    up = cdr.handover_steps(coarse, 1, cdr.FINE_MID, GAIN, Middle())
+    down = cdr.handover_steps(coarse, -1, cdr.FINE_MID, GAIN, Middle())
+    assert up == pytest.approx(-16 * 0.005 / 1.005 / GAIN, abs=2)
+    assert down == pytest.approx(16 * 0.005 / GAIN, abs=2)
+
+
+def test_ramp_sweeps_up_and_back():
+    ramp = cdr.Ramp(low=-1.0, high=2.0, rate=0.01, cycles=1, start_word=10)
+    assert ramp.position(10) == pytest.approx(-1.0)
+    assert ramp.position(110) == pytest.approx(0.0)
+    assert ramp.position(310) == pytest.approx(2.0)
+    assert ramp.position(410) == pytest.approx(1.0)
+    assert ramp.position(2000) == pytest.approx(-1.0)
+    assert ramp.words() == 610
+
+
+# closed loop
+
+@pytest.mark.parametrize("offset", [300.0, -300.0])
+def test_loop_tracks_and_a_dead_loop_slips(offset):
+    sampling = cdr.Sampling(pulse(), noise_rms=2e-3, seed=2)
+    anchor = cdr.lock_phase(sampling)
+    good = cdr.simulate([cdr.Run(offset, 0.1, 0.0, 600)], sampling, cdr.Slave(GAIN), 80, anchor)[0]
+    assert cdr.count_slips(good.phase, anchor) == 0
+    assert abs(good.phase[-1] - anchor) < 0.1
+    # a ring that does not answer the fine code drifts 0.0096 UI a word
+    dead = cdr.simulate([cdr.Run(offset, 0.1, 0.0, 600)], sampling, cdr.Slave(GAIN * 1e-9), 80, anchor)[0]
+    assert cdr.count_slips(dead.phase, anchor) == 5
+
+
+# linear figures
+
+def test_slave_loop_figures():
+    loop = loops.SlaveLoop(GAIN, 3)
+    assert loop.phase_per_step == pytest.approx(32 * GAIN)
+    assert loop.dither() == pytest.approx(2 * 32 * GAIN * 3.5)
+    assert loop.hold() == pytest.approx(GAIN)
+    assert loop.hold(tracking=False) == pytest.approx(3 * GAIN)
+    assert loop.integral_slew() == pytest.approx(GAIN / 16)
+    assert loop.pull_in(0.15, 500e-6) == pytest.approx(0.15 / (32 * (3 * GAIN - 500e-6)) + 3)
+    assert math.isinf(loop.pull_in(0.15, 700e-6))
+    with pytest.raises(ValueError):
+        loops.SlaveLoop(-GAIN, 3)
+
+
+def test_master_loop_figures():
+    master = loops.MasterLoop(0.005, 487.5e6)
+    assert master.window_s == pytest.approx(6.4e-6)
+    assert master.resolution == pytest.approx(1 / 390)
+    assert master.slew == pytest.approx(0.005 / 6.4e-6)
+    assert master.search_s == pytest.approx(51.2e-6)
+
+
+# noise spectrum
+
+def write_spectrum(path, frequency, density, header=" frequency         onoise_spectrum  "):
+    rows = "\n".join(f" {f:.10e}  {d:.10e} " for f, d in zip(frequency, density))
+    path.write_text(header + "\n" + rows + "\n")
+
+
+def test_noise_of_a_flat_spectrum_through_the_aperture(tmp_path):
+    frequency = np.logspace(3, 12, 2000)
+    write_spectrum(tmp_path / "noise.txt", frequency, np.full(frequency.size, 1e-8))
+    width = 75e-12
+    sigma = width / 2.5631
+    expected = 1e-8 * math.sqrt(math.sqrt(math.pi) / (2 * 2 * math.pi * sigma))
+    assert lane_model.integrated_noise(tmp_path / "noise.txt", width) == pytest.approx(expected, rel=0.01)
+    half = lane_model.integrated_noise(tmp_path / "noise.txt", width / 4)
+    assert half == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_noise_refuses_garbled_spectra(tmp_path):
+    with pytest.raises(MeasureError):
+        lane_model.integrated_noise(tmp_path / "none.txt", 75e-12)
+    frequency = np.logspace(6, 10, 20)
+    write_spectrum(tmp_path / "reversed.txt", frequency[::-1], np.full(20, 1e-8))
+    write_spectrum(tmp_path / "header.txt", frequency, np.full(20, 1e-8), header="time v(out)")
+    (tmp_path / "words.txt").write_text(" frequency onoise_spectrum\n 1e6 lots\n")
+    for name in ("reversed.txt", "header.txt", "words.txt"):
+        with pytest.raises(MeasureError):
+            lane_model.integrated_noise(tmp_path / name, 75e-12)
