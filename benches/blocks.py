@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from benches import clockpath, frontend, lane_model, measure, rings, spice
+from benches import aperture, clockpath, frontend, lane_model, measure, rings, spice
 from model.cdr import ModelError
 from model.pulse import PulseError
 
@@ -26,6 +26,9 @@ def main():
     sampler.mkdir(exist_ok=True)
     figures.update(clockpath.check(spice.run(spice.ROOT / "benches/sampler.sp", sampler, "sampler",
                                              expect=SAMPLER_FIGURES), SAMPLER_FIGURES))
+    window = aperture.measure(folder / "aperture")
+    figures["sampler_aperture_delay_ps"] = window["sampler_aperture_delay_ps"]
+    figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]
 
     figures.update(rings.measure(folder / "rings"))
     figures.update(clockpath.measure(folder / "clockpath"))
