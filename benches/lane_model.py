@@ -21,11 +21,9 @@ FIRST_EDGE = 0.2e-9
 PULSE_TMAX = 10e-12
 WIRE_FF = 60.0
 
-# Stated figures until their own benches exist. The aperture width is the budget's ceiling at the
-# slow corner. The sampler noise is input-referred. The ring jitter is the random part that the
-# slave loop does not follow, from a ring figure of merit of -160 dBc/Hz at about 7 mW and a
-# tracking bandwidth near 1 MHz.
-APERTURE_WIDTH = 75e-12
+# Stated figures until their own benches exist. The sampler noise is input-referred. The ring
+# jitter is the random part that the slave loop does not follow, from a ring figure of merit of
+# -160 dBc/Hz at about 7 mW and a tracking bandwidth near 1 MHz.
 SAMPLER_NOISE = 1.5e-3
 RING_JITTER = 1.5e-12
 
@@ -155,13 +153,13 @@ def measure(folder, blocks):
     sampler_load = 8 * blocks["sampler_cin_ff"]
 
     # front end
+    aperture = blocks["sampler_aperture_width_ps"] * 1e-12
     response = pulse_run(folder, sampler_load)
-    seen = response.weighted(APERTURE_WIDTH)
-    front_noise = noise_run(folder, sampler_load, APERTURE_WIDTH)
+    seen = response.weighted(aperture)
+    front_noise = noise_run(folder, sampler_load, aperture)
     noise = float(np.hypot(front_noise, SAMPLER_NOISE))
     figures["model_pulse_peak_mv"] = seen.at(seen.peak_time) * 1e3
     figures["model_pulse_delay_ns"] = seen.peak_time * 1e9
-    figures["model_aperture_width_ps"] = APERTURE_WIDTH * 1e12
     figures["model_ctle_noise_mv_rms"] = front_noise * 1e3
     figures["model_sampler_noise_mv_rms"] = SAMPLER_NOISE * 1e3
     figures["model_noise_mv_rms"] = noise * 1e3
