@@ -19,7 +19,6 @@ LEAD_BITS = 6
 TAIL_BITS = 42
 FIRST_EDGE = 0.2e-9
 PULSE_TMAX = 10e-12
-WIRE_FF = 60.0
 
 # Stated figures until their own benches exist. The sampler noise is input-referred. The ring
 # jitter is the random part that the slave loop does not follow, from a ring figure of merit of
@@ -46,6 +45,8 @@ PRESET_COUNT_PPM = 122.0
 TRACK_BITS = 500_000
 SETTLE_WORDS = 64
 TRACK_FROM_WORDS = 256
+# the lane counts 510 bits after its data start
+PULL_WORDS = 16
 RAMP = dict(low=-1.0, high=2.0, rate=1 / 1600, cycles=2, start_word=256)
 RAMP_TAIL_WORDS = 1024
 PHASE_SKIP = 4
@@ -143,6 +144,15 @@ def loop_runs(sampling, slave, coarse, anchor, spacing):
     return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing)
 
 
+def pull_runs(sampling, slave, anchor, spacing):
+    """The lane's case: data on the reference, preset residual at its budget, start 0.15 UI off."""
+    preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
+    runs = [cdr.Run(0.0, sign * START_UI, -sign * preset * 1e6, PULL_WORDS) for sign in (1, -1)]
+    latency_bits = int(round((LATENCY_WORDS - 0.5) * cdr.BITS_PER_WORD))
+    cdr.simulate(runs, sampling, slave, latency_bits, anchor, spacing=spacing)
+    return max(abs(run.phase[-1] - anchor) for run in runs)
+
+
 def measure(folder, blocks):
     """Model figures from its own runs and the block figures of this corner."""
     folder = Path(folder)
@@ -196,6 +206,7 @@ def measure(folder, blocks):
     spacing = ring["spacing"] / UI
     anchor = cdr.lock_phase(sampling, spacing)
     runs = loop_runs(sampling, slave, coarse, anchor, spacing)
+    figures["model_pull_end_ui"] = pull_runs(sampling, slave, anchor, spacing)
     tracking = [run for run in runs if run.ramp is None]
     ramps = [run for run in runs if run.ramp is not None]
     figures.update(loop_figures(tracking, ramps, anchor, coarse))
@@ -233,7 +244,7 @@ def loop_figures(tracking, ramps, anchor, coarse):
     after = [np.abs(run.phase[SETTLE_WORDS:] - anchor) for run in tracking]
     figures["model_track_peak_ui"] = max(float(np.max(path)) for path in after)
     figures["model_track_dither_ui_pp"] = max(float(np.ptp(run.phase[TRACK_FROM_WORDS:])) for run in tracking)
-    figures["model_pull_end_ui"] = max(abs(run.phase[16] - anchor) for run in tracking)
+    figures["model_track_pull_end_ui"] = max(abs(run.phase[PULL_WORDS - 1] - anchor) for run in tracking)
 
     worst = [h for run in ramps for h in run.handovers if min(h[1], h[2]) == 0]
     figures["model_handover_slips"] = sum(cdr.count_slips(run.phase, anchor) for run in ramps)
