@@ -5,7 +5,7 @@ module cdr_filter #(
     parameter int ACQUIRE_INTEGRAL     = 4,
     parameter int TRACK_PROPORTIONAL   = 1,
     parameter int TRACK_INTEGRAL       = 1,
-    parameter int HOLD_WORDS           = 48,
+    parameter int HOLD_WORDS           = 8,
     parameter int RUN_LIMIT            = 128,
     parameter int GOOD_RUN             = 16,
     parameter int DRIFT_LIMIT          = 16,
@@ -96,11 +96,17 @@ module cdr_filter #(
                        || int'(words) >= HOLD_WORDS;
 
         sum = int'(integral) + shift;
-        if (release_hold)
-            sum = sum + direction * integral_gain;
+        if (release_hold && direction > 0)
+            sum = sum + integral_gain;
+        else if (release_hold && direction < 0)
+            sum = sum - integral_gain;
         integral_next = clamp(sum);
 
-        code = ((int'(integral_next) + HALF) >> FRACTION) + direction * proportional_gain;
+        code = (int'(integral_next) + HALF) >> FRACTION;
+        if (direction > 0)
+            code = code + proportional_gain;
+        else if (direction < 0)
+            code = code - proportional_gain;
         if (code < 0)
             fine_next = 9'd0;
         else if (code > MAXCODE)

@@ -49,15 +49,13 @@ def test_testbench_passes(tmp_path):
 
 
 def test_testbench_catches_swapped_votes(tmp_path):
+    (tmp_path / "rtl").mkdir()
     for name in RTL:
-        shutil.copy(ROOT / "rtl" / name, tmp_path / name)
-    detector = tmp_path / "bbpd.sv"
-    text = detector.read_text()
-    swapped = text.replace("early = early + 6'd1", "EARLY").replace(
-        "late = late + 6'd1", "early = early + 6'd1").replace("EARLY", "late = late + 6'd1")
-    assert swapped != text
-    detector.write_text(swapped)
-    code, output = run_testbench(tmp_path, tmp_path)
+        shutil.copy(ROOT / "rtl" / name, tmp_path / "rtl" / name)
+    patch = ROOT / "tests/faults/bbpd_votes_swapped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    assert (tmp_path / "rtl/bbpd.sv").read_text() != (ROOT / "rtl/bbpd.sv").read_text()
+    code, output = run_testbench(tmp_path, tmp_path / "rtl")
     passed, failed = tally(output)
     assert code != 0
     assert failed >= 10
@@ -86,9 +84,10 @@ def test_cosim_smoke(tmp_path):
     figures = logic_cosim.smoke(tmp_path)
     assert figures["code_reset"] == logic_cosim.PRESET
     assert figures["code_loaded"] == logic_cosim.PRESET
-    # late votes only: +3 on the first decision, integral held while the votes never reverse
+    # late votes only: +3 on the first decision, then the integral held for 8 words
+    # and 1/4 step a word after, which rounds to one step more by 198 ns
     assert figures["code_first"] == logic_cosim.PRESET + 3
-    assert figures["code_end"] == logic_cosim.PRESET + 3
+    assert figures["code_end"] == logic_cosim.PRESET + 4
     assert 40.9e-9 < figures["first_move"] < 41.6e-9
     assert figures["cpu_s_per_ns"] > 0
 
@@ -169,11 +168,12 @@ def test_filter_twin_catches_changed_gain(tmp_path):
 
 def test_twin_holds_integral_until_reversal():
     twin = CdrFilter(300, lock_count=200)
-    codes = [twin.word(0, 20) for _ in range(10)]
-    # the first word clock after reset loads the preset
-    assert codes == [300] + [303] * 9
+    codes = [twin.word(0, 20) for _ in range(7)]
+    # the first word clock after reset loads the preset, and the hold lasts 8 words
+    assert codes == [300] + [303] * 6
+    # the reversal releases the integral: 300 - 1/4 rounds to 300, less 3
     assert twin.word(20, 0) == 297
-    assert twin.word(0, 20) == 303 + 0  # 300 + 1/4 step, rounded, + 3
+    assert twin.word(0, 20) == 303
 
 
 def test_twin_guard_restores_reference():

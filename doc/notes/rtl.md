@@ -1,4 +1,4 @@
-# Slave-loop logic
+# Lane logic
 
 ## Tracking dither above 0.1 UI
 
@@ -19,3 +19,31 @@ The fine code read 13 instead of 301 at reset, because a `let` continued with `+
 ## Smoke pattern blind to bit order
 
 The first data and edge pattern alternated on every bit, which votes late whatever the bit order, so it could not catch a reversed bus. The pattern is now four zeros and four ones with edge samples equal to the later bit, which votes early if the d or e pins are reversed or swapped (checked by reversing them in a copy of the deck).
+
+## Detector too slow for the logic bench
+
+The Alexander detector first counted its votes in a procedural loop that added to `early` and `late` one transition at a time. Icarus took 2.9 s for 200 µs of word clocks with the detector alone (found by timing it with random words), and the whole lane logic took 7.3 s, which put the logic bench far beyond its 2 minutes. The counts are now population counts of two 32-bit masks, which take 0.21 s. The PRBS checker and the calibration's ones counts were rewritten the same way. The Gray-to-binary conversion of the window counters, a procedural loop evaluated at every reference edge, cost as much again in a run with the logic idle (2.15 s against 0.82 s for 200 µs), and is now one continuous assignment a bit. The logic bench went from 96 to 72 s of CPU.
+
+## Combinational loop through the relock preset
+
+A relock loads the filter with its own code, and the first top level fed `fine` straight back into the filter's preset port. Because `fine` passes the preset port through a mux until the first word clock after reset, this closed a combinational loop, which Yosys reported on `synth -top lane_logic`. The relock now loads a register that holds the code of the word before.
+
+## Stale done flags skipped the preset
+
+On a relock time-out the sequencer reran the preset, but the preset's `done` from the first training was still set when the state was entered, so the sequencer left the state in the next word with the preset code at 256. The slave ran 22436 ppm slow and slipped 708 UI in 1000 words (found by the relock time-out case of the logic bench). The sequencer now reads a block's done or lock flag only from the third word of a state, once the start pulse has reached the block.
+
+## Feed-forward lost during a handover measurement
+
+The coarse feed-forward of a relock recovery only took effect while the coarse low-pass was idle. A handover measurement still in progress (two windows of 16384 reference cycles) would then finish after the preset and move the slave's coarse code under it. A feed-forward now abandons any handover in progress and releases the master code.
+
+## Plant ramp in steps slipped the loop
+
+The first handover case slowed both rings by 0.1 % every 400 words, as a warm-up does. Each change is a 1000 ppm frequency step, far beyond the 400 ppm that a handover may leave, and the loop slipped 61 UI before the handover came. The plant now drifts the rings by 4 ppm every word, well within the 13.6 ppm a word that the tracking integral can follow, and the master clock follows every 64 words.
+
+## Handover residual near its budget
+
+The logic bench's handover case crosses a boundary widened to the largest coarse step (1 %), with the slave's step 100 ppm wider than the master's, after a warm-up of about 2 %. It leaves a residual of -332 ppm, against 400 ppm. Besides the 100 ppm of ring mismatch, most of it comes from the fine gain. That gain is the secant that the preset measures between codes 256 and 384, and the handover scales it up with the slave's offset from code 256, as a fine DAC whose unit follows the coarse current would need. The ring runs of `tests/cases/plant_typical.json` instead rise about 4 % faster per code near code 356 than that secant. The residual at other fine offsets and corners has not been run.
+
+## Acquisition hold outlasted the lock count
+
+The acquisition hold first ended after 48 words at the latest, but the lock count of 32 words switches to tracking gains before that. With the slave 488 ppm fast and the data 300 ppm slow, and the clock starting 0.15 UI early, the votes never reversed, so the integral got no acquisition gain at all. The proportional term of 3 steps could not hold the 788 ppm, the phase ran past half a UI by word 40, and the loop slipped continuously at tracking gain (found by relocking the typical plant from both sides of the eye in the logic bench). The hold now ends after 8 words at the latest, which is where a start 0.15 UI off reaches lock anyway, so the integral gets at least 24 words at 1/4 step before the lock count.
