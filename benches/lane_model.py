@@ -47,7 +47,7 @@ SETTLE_WORDS = 64
 TRACK_FROM_WORDS = 256
 # the lane counts 510 bits after its data start
 PULL_WORDS = 16
-RAMP = dict(low=-1.0, high=2.0, rate=1 / 1600, cycles=2, start_word=256)
+RAMP = dict(low=-2.5, high=3.5, rate=1 / 1600, cycles=2, start_word=256)
 RAMP_TAIL_WORDS = 1024
 PHASE_SKIP = 4
 PHASE_PERIODS = 8

@@ -15,9 +15,10 @@ WINDOW_WORDS = 400
 STEP_COUNT_CYCLES = 16384
 MASTER_TARGET_HZ = 487.5e6
 REFERENCE_HZ = 62.5e6
-# coarse low-pass: average of the master code over windows, and the hysteresis beyond half a code
-LOWPASS_SHIFT = 3
-HYSTERESIS_CODES = 0.25
+# coarse low-pass as in the RTL: the master code averaged over 4 windows, and a handover once the
+# average is more than 2.5 codes from the slave's
+LOWPASS_SHIFT = 2
+HANDOVER_CODES = 2.5
 
 
 class ModelError(ValueError):
@@ -304,8 +305,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
                 if word > 0:
                     master[i] += int(cycles < target) - int(cycles > target)
                 average[i] += (master[i] - average[i]) / (1 << LOWPASS_SHIFT)
-                move = int(average[i] > level[i] + 0.5 + HYSTERESIS_CODES) - int(
-                    average[i] < level[i] - 0.5 - HYSTERESIS_CODES)
+                move = int(average[i] > level[i] + HANDOVER_CODES) - int(average[i] < level[i] - HANDOVER_CODES)
                 if move:
                     shifts[i] = handover_steps(coarse, move, filters[i].fine, slave.fine_gain, rng)
                     held = filters[i].integral
