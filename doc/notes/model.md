@@ -1,6 +1,6 @@
 # Lane model
 
-The model is run by the `blocks` bench at each corner, after the block runs, and takes its parameters from them. It has four parts.
+The model is run by the `blocks` bench at each corner, after the block runs, and takes its parameters from them.
 
 The pulse response comes from a transistor run of the bench driver, the channel, `rx_term`, `lane_bias` and the CTLE, loaded with eight sampler inputs (the sampler bench's input capacitance) and 60 fF of wire a side (`benches/pulse.sp`). Two copies of the front end run in one deck. Both send a stream of zeros, and one of them sends a single one in the middle, so half the difference of their outputs is the response to one bit around the lane's own operating point. The response is then convolved with a gaussian aperture whose 10-90 % width is the one that the aperture bench measured at the same corner. The aperture delay is left out, because the loop takes it up, and every caller that names a sampling instant adds it.
 
@@ -40,7 +40,7 @@ The statistical eye is the error probability at each phase and threshold with th
 
 ## Results
 
-The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/blocks_CORNER3 .venv/bin/python -m benches.blocks`. The same bench under `signoff sim signoff/lane.toml blocks --corner CORNER` was stopped by its 10-minute time-out at typical and slow before the model ran, with the machine shared by other runs, so no figure here comes from the sign-off tool.
+The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=FOLDER .venv/bin/python -m benches.blocks`. The same bench under `signoff sim signoff/lane.toml blocks --corner CORNER` was stopped by its 10-minute time-out at typical and slow before the model ran, with the machine shared by other runs, so no figure here comes from the sign-off tool.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
