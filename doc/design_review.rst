@@ -16,7 +16,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - A coarse handover leaves a frequency step of 1000 ppm or more (ratio from a 400-cycle count, a binary carry that differs between rings by 0.2 LSB, fine step scaled by the slave's offset), which slips the tracking loop.
      - blocks the no-slip rows
      - Thermometer-coded upper coarse bits sized for 100 ppm step mismatch. Step measured on the master at the boundary about to be crossed over 16384 reference cycles and scaled by the slave's fine offset. Residual budget 400 ppm.
-     - Coarse DAC segmentation is built (``coarse_dac``). The handover case of the model is not built yet (rows handover_slips and handover_count).
+     - Coarse DAC segmentation is built (``coarse_dac``). ``blocks`` runs the model's temperature ramp with handovers at the boundary of largest step mismatch (rows handover_slips and handover_count, project row on the handover residual). The logic bench runs a handover at a 1 % boundary on the RTL.
    * - R2
      - Rings in one cell couple by 0.1 % to 3 % of node capacitance, so the slave is pulled by the master (Adler range up to 0.6 %), and a match bench with both rings running reads pulled frequencies.
      - blocks the PRBS and no-slip rows
@@ -31,7 +31,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - A noiseless PRBS7 transient eye is 14 % to 35 % larger than a statistical eye at 1e-12, so comparing the two fails a perfect model.
      - blocks the agreement rows
      - Agreement figures superpose the model's pulse response on the same bits, window and phase as the transistor run, noise off. The statistical eye is used for eye width only.
-     - Not built yet (model, ``lane`` comparison rows).
+     - ``blocks`` prints the model's pattern eye with noise off beside its statistical eye. The model's comparison function takes a transistor run's bits, window and instants, but ``lane`` does not call it yet (agreement rows pending).
    * - R5
      - Coupling capacitors of 100 nF with 100 ohm hold the first bit for 10 us, so a driver that starts at +400 mV reads every bit as 0.
      - blocks the PRBS rows
@@ -41,12 +41,12 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Idle-line samples with legal residual offsets vote one way, the fine integrator runs to a rail in about 130 us and idle holds it, so relock from 5400 ppm misses 2 us.
      - blocks relock
      - Loss-of-lock detection freezes the loop and restores the value at lock, held through idle.
-     - Not built yet (loss-of-lock logic and its logic case).
+     - Logic bench case with legal residual offsets and the partner silent for 1 ms (the guard freezes and holds the code within 54 ppm).
    * - R7
      - A ring that does not start or a missing reference freezes the sequencer and its time-outs, and the status cannot be read.
      - blocks time-outs
      - Asynchronous reset on every code and enable, reference-domain watchdog with retry and an alarm, reference-activity check in the word domain.
-     - Not built yet (watchdog, sequencer, logic cases, Icarus reset test).
+     - Asynchronous resets, the sequencer's time-outs, the logic case of a missing reference and the Icarus reset test are built (rows logic_failures and logic_reset_unknowns). The watchdog and the dead-ring case are not built yet.
    * - R8
      - A ring that stops within a period of the buffer enables falling leaves the retimed disable unclocked, buffers sit at mid-rail and runts reach the code registers.
      - degrades idle power, risks held codes
@@ -56,12 +56,12 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Window counts in Gray code can be read from 320 to 447 when a capture straddles a change, sending the search to a rail.
      - degrades training
      - Window results cross as held data with a toggle handshake. Only free-running counters are Gray-coded.
-     - Not built yet (FLL and its logic case).
+     - Logic bench case that changes window results within 0.5 ns of the capturing edge.
    * - R10
      - Preset windows of 2048 cycles leave 488 ppm, which needs acquisition gain 3 for 65 words, and a shared lock count pushes relock to 2.7 us.
      - blocks relock
      - Preset windows of 8192 cycles (122 ppm), a wake lock count of 32 words or fewer, relock budget 0.4 + 0.05 + 0.6 + 0.5 us.
-     - Not built yet (preset logic, model relock row).
+     - Logic bench case with the preset at +488 ppm and the data at -300 ppm. The model's relock row is not built yet.
    * - R11
      - Faults rerun their row at every corner, so a fault caught by the lane row takes CI to 55 minutes.
      - misses the CI time aim
@@ -86,9 +86,89 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - A temperature change of 1 % in idle leaves the slave 10000 ppm off at wake, which neither acquisition nor a handover corrects.
      - blocks relock
      - On a relock time-out after wake the sequencer must load the FLL's coarse code, rerun the fine preset and reacquire.
-     - Not built yet (sequencer and its logic case with a 1 % change during idle).
+     - Logic bench case with a 1 % ring change during idle (the relock time-out reruns the preset). The idle sequence itself is not built yet.
    * - S3
      - The loss-of-signal guard restores the fine code saved at lock, which temperature tracking or a handover has since made wrong by up to 8000 ppm.
      - blocks relock
      - While lock is good the saved value must follow a delayed slow average of the integrator and move with each handover, and drift must be measured from it.
-     - Not built yet (loss-of-lock logic and its logic case of warm-up, signal loss, idle and wake in sequence).
+     - Logic bench case of warm-up, signal loss and return in sequence.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane (schematic, typical and slow carrying PRBS7 with no error) was read in full with short block runs where a question needed one. Each finding changed the design or the benches as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bench took the clock buffer's mid-rail crossing as the sampling instant, but the StrongARM decides up to 0.39 UI later at the slow corner, so the eye, margin, data start and phase were read at the wrong instant and a dead loop passed.
+     - makes the eye, margin and agreement figures meaningless
+     - Aperture delay and width measured per corner by a block run (threshold shift of a small input step against its time). Every sampling instant of the lane bench is the clock crossing plus that delay. Fixed integrating-node gates halved.
+     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, with the project row on the slow width. ``lane`` takes its instants from the same measurement and prints the fine code's travel.
+   * - L2
+     - Binary fine-DAC units in subthreshold mismatch by 18.6 % each, so the 255 to 256 carry has a DNL of about 4.2 LSB one sigma at the code where the slave runs.
+     - breaks "never slip" in a large fraction of parts
+     - Upper fine bits thermometer-coded, units sized from their mismatch.
+     - ``dnl`` bench, 8 mismatch samples, project row ``fine_dnl`` (worst DNL over codes 128 to 384 at least -0.5 LSB).
+   * - L3
+     - ``m=`` on an X line does not set the kit's ``mult``, so an ``m=8`` device mismatched like one unit in every mismatch bench.
+     - blocks the match row and the model's mismatch parameters
+     - Every ``m=`` device carries the same ``mult=``.
+     - ``tests/test_netlists.py`` reads ``circuits/`` and fails on any device without it. ``offset`` rerun with 8 samples.
+   * - L4
+     - ``en_bias`` cut the coarse references, and after 20 us of idle the coarse DAC's current was 24 % of final 0.4 us after wake.
+     - blocks relock within 2 us
+     - Superseded by N2: idle cuts the ring stages' tails and leaves the whole control current flowing.
+     - Wake run of ``blocks`` (project row ``wake_ictl_error``).
+   * - L5
+     - The XSPICE bridges cut the truncation tolerance to 1 for the whole lane deck, which also stored every node. The fast lane ran past 45 minutes.
+     - blocks the every-corner rows and CI
+     - ``set xtrtol=7`` in every co-simulated deck, saved vectors only, the same largest step in every ring deck, latency from a front-end run, the master path in its own deck.
+     - ``lane`` prints the CPU of each deck at every corner. The pre-run clock edges at both tolerances are compared in the lane notes.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first lane (sampling instant, fine DAC, idle references, CPU, the logic finding the codes on the model) and was read again against the specification with a word-level model of the RTL's votes and gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The model's ring runs loaded each phase with 4.5 fF for the clock buffers, which puts the model's slave 0.15 % or more off the transistor slave, and 1500 ppm started 0.15 UI off slips.
+     - blocks the PRBS rows at every corner
+     - Ring curves with the real clock-buffer loads at the lane's step and tolerance. A short count of the slave in the lane deck scales the model's slave, and the preset runs again on it. The pre-run slave must lie within 100 ppm of the model's.
+     - The model's slave run carries its eight clock buffers at the lane's step. The training of the lane on the model and the project row on the pre-run error are not built into ``lane`` yet (pending).
+   * - N2
+     - With the DAC outputs off in idle, the fine DAC's reference node discharges and takes 0.7 to 2.6 us to recharge, so 4 of 68 start phases slip at slow.
+     - blocks relock
+     - Idle cuts the ring stages' tails, not the control current. The control diodes and all four DACs keep conducting.
+     - Wake run of ``blocks`` at every corner, project row ``wake_control_current`` (at most 0.02 % 0.4 us after wake).
+   * - N3
+     - At the old table's own figures the benches took 119 minutes of CPU and the fault reruns 41 more.
+     - makes the 3-hour CI and a 2-core machine impossible
+     - A table of every run of one CI with its count and budget. Latency from the front-end runs, trim search and DNL at DC, every bench prints its CPU.
+     - The README's CPU table, measured. The lane and blocks benches are still over their budgets (pending list).
+   * - N4
+     - The loop wound up about 2 steps of integral in acquisition, which tracking gain cannot unwind, and a frozen code pulled 0.105 UI by drift alone.
+     - the phase rows cannot show a working loop
+     - Acquisition holds the integral until the votes first reverse or a word limit passes. The pull is judged against the drift of a frozen code at the pre-run frequency, and the fine code's travel is printed.
+     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. The phase rows still miss at typical and fast (pending).
+   * - N5
+     - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
+     - blocks ``ring_mismatch``
+     - Tuning path sized for 0.5 % sigma on the schematic first.
+     - Schematic ``match`` bench, 8 samples, project row ``ring_mismatch_schematic`` (at most 1.0 %). The ``lane_bias`` outputs were enlarged (0.18 % sigma each), but the control diode still dominates and the row misses (pending).
