@@ -101,14 +101,12 @@ def integrated_noise(path, aperture_width):
 def ring_lane_run(folder, coarse, fine, name, guess_hz=500e6):
     """Ring with its eight clock buffers, at the lane deck's largest step."""
     deck = (BENCHES / "ring_freq.sp").read_text()
-    tran = "tran 2p $STOP 0 5p"
-    if tran not in deck:
-        raise spice.SimulationError("ring deck no longer has the transient line that the model replaces")
-    deck = deck.replace(tran, f"tran 1p $STOP 0 {TMAX * 1e12:g}p")
+    if f"tran 1p $STOP 0 {TMAX * 1e12:g}p" not in deck:
+        raise spice.SimulationError("ring deck does not run at the lane deck's largest step")
     vdd = spice.corner()["vdd"]
     stop = rings._stop(guess_hz, periods=PHASE_PERIODS, skip=PHASE_SKIP)
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(buffers=True),
-             "WAVE": f"{name}.txt", "STOP": f"{stop:.4g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "WAVE": f"{name}.txt", "STOP": f"{stop:.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(deck, folder, name, extra=extra)
     return rings._figures(folder / f"{name}.txt", skip=PHASE_SKIP, periods=PHASE_PERIODS)
 
