@@ -15,8 +15,9 @@ LAST = 384
 MIDDLE = 256
 BINARY_BITS = 5
 
-# coarse code that puts the slave near 500 MHz with the fine DAC at mid code (slave_coarse of the blocks bench)
-SLAVE_COARSE = {"typical": 121, "slow": 130, "fast": 104}
+# coarse code of the slave near 500 MHz with the fine DAC at mid code, where a few codes either way move the
+# control current by under 2 %
+SLAVE_COARSE = {"typical": 125, "slow": 130, "fast": 104}
 
 
 def gray_path(first, last, bits=BINARY_BITS):

@@ -28,6 +28,7 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 | master ring at coarse code 0 and 255, MHz | 316 / 641 | 324 / 608 | 320 / 677 | at most 490 / at least 510 | blocks |
 | largest and smallest coarse step, % | 0.484 / 0.166 | 0.444 / 0.140 | 0.499 / 0.182 | at most 1 / at least 0.1 | blocks |
 | fine step, % per code | 0.0227 | 0.0189 | 0.0262 | | blocks |
+| fine DAC DNL over codes 127 to 384, worst of 8 mismatch samples, LSB | -0.262 | -0.211 | FAST_DNL | at least -0.5 (project) | dnl |
 | CTLE gain at DC and at 1 GHz, dB | 0.59 / 13.98 | 1.79 / 14.92 | 0.07 / 12.05 | | blocks |
 | CTLE output common mode, V | 1.22 | 1.13 | 1.32 | | blocks |
 | sampler clock to output, ps | 411 | 550 | 308 | | blocks |
@@ -36,6 +37,8 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 | residual offset after trim, worst of 8 samplers, 8 mismatch samples, mV | 4.35 (raw up to 61.6) | | | at most 10 | offset |
 
 The lane columns come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 914d402, which differs from this tree only in the pending list and this page. The fast lane ran past the bench's 45 minutes and gave no figure, so its rows stand in the pending list. The eye plot was drawn from an earlier typical run (`SIGNOFF_DIR=build/dev/lane_tt2 .venv/bin/python -m benches.lane`, 10 ps step, 40 ns of settling, before the fine DAC's unit grew by 11 %), which gave the same error count, eye height and energy. The phase figures are measured from the rising edge of the edge clock, which lies one sampler aperture delay ahead of the instant at which the StrongARM decides (see `doc/notes/lane.md`).
+
+The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC, except where the notes give newer figures.
 
 The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
 
