@@ -47,11 +47,12 @@ def read_code_sweep(path, codes, names):
     return {name: data[order, header.index(name.lower())] for name in names}
 
 
-def dnl(currents):
+def dnl(currents, bound=64):
     """DNL in LSB of each step of a list of currents at consecutive codes, and the mean step.
 
     The LSB is the mean step over the list, so a list that falls with code is refused rather
-    than read as a monotonic DAC of the other sign.
+    than read as a monotonic DAC of the other sign. A step that departs from the LSB by more
+    than bound LSB cannot come from cell mismatch and is refused as a failed operating point.
     """
     currents = np.asarray(currents, dtype=float)
     if currents.ndim != 1 or len(currents) < 3:
@@ -62,7 +63,12 @@ def dnl(currents):
     lsb = steps.mean()
     if lsb <= 0:
         raise MeasureError("output current does not rise with code")
-    return steps / lsb - 1.0, lsb
+    values = steps / lsb - 1.0
+    if np.any(np.abs(values) > bound):
+        index = int(np.argmax(np.abs(values)))
+        raise MeasureError(f"step {index + 1} departs by {values[index]:.4g} LSB, beyond {bound}: "
+                           f"the simulator landed on another operating point there")
+    return values, lsb
 
 
 def worst(codes, values):

@@ -51,6 +51,17 @@ def test_gap_and_reversal_are_found_in_either_order(gap, reversal):
     assert high_code == CODES[1 + gap]
 
 
+def test_a_point_off_the_curve_fails():
+    currents = 2.5e-6 + LSB * (CODES - 127)
+    currents[72] = 60e-3
+    with pytest.raises(MeasureError):
+        dnl(currents)
+    currents[72] = 2.5e-6 + LSB * (72 - 40)
+    values, lsb = dnl(currents)
+    assert values.min() == pytest.approx(-40.0, abs=0.1)
+    assert values.max() == pytest.approx(40.0, abs=0.1)
+
+
 def test_output_that_falls_with_code_fails():
     with pytest.raises(MeasureError):
         dnl(5e-6 - LSB * (CODES - 127))

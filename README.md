@@ -28,7 +28,7 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 | master ring at coarse code 0 and 255, MHz | 316 / 641 | 324 / 608 | 320 / 677 | at most 490 / at least 510 | blocks |
 | largest and smallest coarse step, % | 0.484 / 0.166 | 0.444 / 0.140 | 0.499 / 0.182 | at most 1 / at least 0.1 | blocks |
 | fine step, % per code | 0.0227 | 0.0189 | 0.0262 | | blocks |
-| fine DAC DNL over codes 127 to 384, worst of 8 mismatch samples, LSB | -0.262 | -0.211 | FAST_DNL | at least -0.5 (project) | dnl |
+| fine DAC DNL over codes 127 to 384, worst of 8 mismatch samples, LSB | -0.262 | -0.211 | -0.218 in 7 samples, pending | at least -0.5 (project) | dnl |
 | CTLE gain at DC and at 1 GHz, dB | 0.59 / 13.98 | 1.79 / 14.92 | 0.07 / 12.05 | | blocks |
 | CTLE output common mode, V | 1.22 | 1.13 | 1.32 | | blocks |
 | sampler clock to output, ps | 411 | 550 | 308 | | blocks |

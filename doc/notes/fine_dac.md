@@ -59,4 +59,12 @@ The DAC with 20 µm devices had no operating point at the slow corner, in the DN
 
 The first sweep of the DNL deck took 78 s of CPU at the typical corner, against 15 s a sample. In HSPICE compatibility (`ngbehavior=hsa`, which the benches set) ngspice starts every point of a DC sweep cold, with a full operating point. The deck now carries an `adc_bridge` on the enable net, whose output is used nowhere, because a sweep with an event-driven instance starts each point from the last one. The codes are visited in reflected Gray order inside each 32-code segment, so a step moves one cell, and the deck uses device bypass and KLU, which move no step by more than 1e-4 LSB. The ring's control diode alone takes the place of the held ring, since the ring adds no DC load on `ictl`. The sweep then takes 8 to 15 s of CPU a sample at the typical corner and about 9 s at the slow corner.
 
-At the fast corner the same sweep still takes about 24 s. Newton fails at about 24 of the 258 points and ngspice falls back to gmin stepping. Neither a node shunt of 1e-12 S, a larger gmin, more iterations a point, a repeated point per code nor a half-rail step between codes removed those failures. This is not solved, and the fast corner of the bench runs over its CPU budget.
+At the fast corner the same sweep still takes 21 to 43 s a sample (`signoff sim signoff/lane.toml dnl --corner fast --samples 8`). Newton fails at about 24 of the 258 points and ngspice falls back to gmin stepping. Neither a node shunt of 1e-12 S, a larger gmin, more iterations a point, a repeated point per code nor a half-rail step between codes removed those failures. This is not solved, and the fast corner of the bench runs over its CPU budget.
+
+### Ring transients slowed down
+
+With the new DAC in place, the blocks bench took 1419 s of CPU at the typical corner and 1362 s at the slow corner (`SIGNOFF_CORNER=C .venv/bin/python -m benches.blocks`, 640-unit reference, on a machine with every core busy), against the 4 minutes that the bench may take. Each transient of the ring with both DACs took 1.5 to 3 minutes of wall time, where the ring notes give about 11 s for the earlier DAC, and each DC sweep of the coarse code took about 2 minutes. The DAC has about three times the devices of the earlier one, and the sweep deck of the ring bench starts every point cold. This is not solved. The lane deck, which carries two fine DACs, will slow down in the same way.
+
+### False operating point at the fast corner
+
+In the fast run of eight samples, sample 7 read 60 mA of fine and control current at code 199, a DNL of -1.8e6 LSB, between two ordinary neighbours. The sweep had landed on a false operating point, most likely in one of the gmin-stepping fallbacks. The measurement now refuses any step more than 64 LSB from the mean, so such a sweep fails the bench in place of printing a figure. The other seven fast samples gave -0.094 to -0.218 LSB. The cause is not solved, and the row stands in the pending list.
