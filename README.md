@@ -38,7 +38,7 @@ Figures from the transistor netlists ("schematic": kit devices with junction are
 
 The lane columns come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 914d402, which differs from this tree only in the pending list and this page. The fast lane ran past the bench's 45 minutes and gave no figure, so its rows stand in the pending list. The eye plot was drawn from an earlier typical run (`SIGNOFF_DIR=build/dev/lane_tt2 .venv/bin/python -m benches.lane`, 10 ps step, 40 ns of settling, before the fine DAC's unit grew by 11 %), which gave the same error count, eye height and energy. The phase figures are measured from the rising edge of the edge clock, which lies one sampler aperture delay ahead of the instant at which the StrongARM decides (see `doc/notes/lane.md`).
 
-The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC, except where the notes give newer figures.
+The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC. With the new design the slow corner gives +5.05 % and -4.84 %, and +3.44 % and -3.56 % with the coarse code at 255 (`SIGNOFF_CORNER=slow .venv/bin/python -m benches.blocks`), so the top rows are pending.
 
 The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
 

@@ -49,7 +49,7 @@ A first version with two 0.42 by 20 µm devices in series gave a worst DNL of -0
 
 ### Fine range lost with the long units
 
-With the 640-unit reference of the earlier design, the blocks bench (`SIGNOFF_CORNER=C .venv/bin/python -m benches.blocks`, schematic) gave a fine range of +4.78 % and -4.43 % at the typical corner and +3.92 % and -3.71 % at the slow corner, and only +2.98 % and -2.99 % at the slow corner with the coarse code at 255, below the project's 3.6 %. The earlier cells of 1 µm length drew about 20 % more than the reference diode through their output conductance, because their drains sat about 0.5 V above the diode's, and the long cells do not. Operating points at the slow corner gave a full-scale current of 13.4 µA for the earlier cells and 11.0 µA for the long cells. The reference diode now has 480 units in place of 640, which raises every cell's current by a third.
+With the 640-unit reference of the earlier design, the blocks bench (`SIGNOFF_CORNER=C .venv/bin/python -m benches.blocks`, schematic) gave a fine range of +4.78 % and -4.43 % at the typical corner and +3.92 % and -3.71 % at the slow corner, and only +2.98 % and -2.99 % at the slow corner with the coarse code at 255, below the project's 3.6 %. The earlier cells of 1 µm length drew about 20 % more than the reference diode through their output conductance, because their drains sat about 0.5 V above the diode's, and the long cells do not. Operating points at the slow corner gave a full-scale current of 13.4 µA for the earlier cells and 11.0 µA for the long cells. The reference diode now has 480 units in place of 640, which raises every cell's current by a third. At the slow corner the blocks bench then gave +5.05 % and -4.84 % at the slave's code (129), a step of 0.0203 %, and +3.44 % and -3.56 % with the coarse code at 255, still under 3.6 % because the ring's frequency rises more slowly than its current at the top of the coarse range. The typical and fast corners were not rerun with 480 units, and the top rows stand in the pending list.
 
 ### Operating point at the slow corner
 
