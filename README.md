@@ -62,7 +62,7 @@ The lane deck runs without the master path (its ring, fine DAC, clock buffers, r
 
 The lane therefore still needs more than the 15 minutes of CPU a corner budgeted for the lane bench. Most of it is the data deck, at 1.7 to 2.0 s of CPU per simulated bit.
 
-The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC, except where the notes give newer figures.
+The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC. With the new design the slow corner gives +5.05 % and -4.84 %, and +3.44 % and -3.56 % with the coarse code at 255 (`SIGNOFF_CORNER=slow .venv/bin/python -m benches.blocks`), so the top rows are pending.
 
 The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
 
