@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-behavioural blocks offset logic plant-cases plots channel clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic plant-cases plots channel clean
 
 all: build
 
@@ -34,6 +34,10 @@ check: test signoff
 lane: build
 	signoff sim signoff/lane.toml lane --corner typical
 
+# clock edges of the lane's count deck at both truncation tolerances, typical corner
+lane-tolerance: build
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/lane_tolerance $(PY) -m benches.lane tolerance
+
 lane-behavioural: build
 	LANE_BEHAVIOURAL=1 $(PY) -m benches.lane
 
@@ -62,6 +66,7 @@ LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/typical
 plots: setup
 	$(PY) -m model.plots channel doc/img/channel_loss.png
 	$(PY) -m model.plots eye doc/img/eye_typical.png --run $(LANE_RUN)
+	$(PY) -m model.plots fine doc/img/fine_typical.png --run $(LANE_RUN)
 
 clean:
 	rm -rf build spec
