@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic plant-cases plots channel clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel clean
 
 all: build
 
@@ -49,6 +49,10 @@ offset: build
 
 logic: build
 	signoff sim signoff/lane.toml logic --corner typical
+
+# the logic trained on the model of the typical corner, as the lane bench trains it
+training: build
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/training $(PY) -m benches.training
 
 # the logic bench's plant parameters, from ring and sampler block runs at each corner
 PLANT_CORNERS := typical slow fast

@@ -21,6 +21,38 @@ class PlantError(ValueError):
     pass
 
 
+def check(parameters, where="parameter set"):
+    """The parameter set itself, once every key is there with usable values."""
+    if not isinstance(parameters, dict):
+        raise PlantError(f"{where}: not a table of parameters")
+    missing = [key for key in REQUIRED if key not in parameters]
+    if missing:
+        raise PlantError(f"{where}: missing {', '.join(missing)}")
+    try:
+        if len(parameters["master_hz"]) != 256 or len(parameters["slave_hz"]) != 256:
+            raise PlantError(f"{where}: coarse curves need 256 codes")
+        if len(parameters["offsets_mv"]) != 8:
+            raise PlantError(f"{where}: need 8 sampler offsets")
+        fine_codes = np.asarray(parameters["fine_codes"], dtype=float)
+        fine_ratio = np.asarray(parameters["fine_ratio"], dtype=float)
+        if fine_codes.shape != fine_ratio.shape or np.any(np.diff(fine_ratio) <= 0) or np.any(np.diff(fine_codes) <= 0):
+            raise PlantError(f"{where}: fine curve must rise with the code")
+        for key in ("master_hz", "slave_hz"):
+            curve = np.asarray(parameters[key], dtype=float)
+            if not np.all(np.isfinite(curve)) or curve.min() <= 0:
+                raise PlantError(f"{where}: {key} holds a value that is not a positive number")
+        numbers = [parameters[key] for key in ("trim_low_mv", "trim_high_mv", "mismatch_pct", "dnl_lsb",
+                                               "data_ppm", "start_ui")]
+        numbers += list(parameters["offsets_mv"]) + list(fine_ratio)
+        if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
+            raise PlantError(f"{where}: a figure is not a finite number")
+    except (TypeError, ValueError) as error:
+        raise PlantError(f"{where}: {error}") from None
+    if parameters["trim_high_mv"] <= parameters["trim_low_mv"]:
+        raise PlantError(f"{where}: trim range must rise with the code")
+    return parameters
+
+
 def load(corner, folder=CASES):
     """Parameter set of one corner from folder/plant_CORNER.json."""
     path = Path(folder) / f"plant_{corner}.json"
@@ -30,19 +62,15 @@ def load(corner, folder=CASES):
         parameters = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise PlantError(f"{path}: {error}") from None
-    missing = [key for key in REQUIRED if key not in parameters]
-    if missing:
-        raise PlantError(f"{path}: missing {', '.join(missing)}")
-    if len(parameters["master_hz"]) != 256 or len(parameters["slave_hz"]) != 256:
-        raise PlantError(f"{path}: coarse curves need 256 codes")
-    if len(parameters["offsets_mv"]) != 8:
-        raise PlantError(f"{path}: need 8 sampler offsets")
-    if len(parameters["fine_codes"]) != len(parameters["fine_ratio"]) or np.any(np.diff(parameters["fine_ratio"]) <= 0):
-        raise PlantError(f"{path}: fine curve must rise with the code")
-    for key in ("master_hz", "slave_hz"):
-        if not all(np.isfinite(parameters[key])) or min(parameters[key]) <= 0:
-            raise PlantError(f"{path}: {key} holds a value that is not a positive number")
-    return parameters
+    return check(parameters, path)
+
+
+def slave_scaled(parameters, ratio):
+    """The parameter set with the slave ring faster by `ratio` at every code, as a count of the
+    transistor slave against the model's at the same codes asks."""
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and 0.5 < ratio < 2.0):
+        raise PlantError(f"slave scale {ratio!r} is not a usable ratio")
+    return dict(parameters, slave_hz=[float(hz) * ratio for hz in parameters["slave_hz"]])
 
 
 class Rings:

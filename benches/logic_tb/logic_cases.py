@@ -46,10 +46,10 @@ def even_fs(period_s):
 class Lane:
     """The logic, its clocks and the plant that closes its loops."""
 
-    def __init__(self, dut, corner, seed=1):
+    def __init__(self, dut, corner, seed=1, parameters=None):
         self.dut = dut
         self.corner = corner
-        self.parameters = plant.load(corner)
+        self.parameters = plant.load(corner) if parameters is None else parameters
         self.rings = plant.Rings(self.parameters)
         self.samplers = plant.Samplers(self.parameters, seed=seed)
         self.data = plant.Data(seed=seed + 1)

@@ -1,0 +1,40 @@
+control current at one coarse code and every so many fine codes
+.include header.spice
+.include cells.spice
+.include $ROOT/circuits/ring.spice
+
+vdd vdd 0 {vdd}
+* reference through the lane's own bias block, as in the frequency deck
+ichip vdd chip_ref 20u
+xbias vdd chip_ref vcm ictle iref iref_spare vdd 0 lane_bias
+ven en 0 {vdd}
+* ring held, as in the coarse sweep, so both sweeps read the same control diode
+vring_en ring_en 0 0
+
+* fine code from one swept source, the sweep's last point held at the top code
+vcode code 0 0
+bf0 f0 0 v = $VDD*(floor((min(v(code), 511)+0.5)/1) - 2*floor((min(v(code), 511)+0.5)/2))
+bf1 f1 0 v = $VDD*(floor((min(v(code), 511)+0.5)/2) - 2*floor((min(v(code), 511)+0.5)/4))
+bf2 f2 0 v = $VDD*(floor((min(v(code), 511)+0.5)/4) - 2*floor((min(v(code), 511)+0.5)/8))
+bf3 f3 0 v = $VDD*(floor((min(v(code), 511)+0.5)/8) - 2*floor((min(v(code), 511)+0.5)/16))
+bf4 f4 0 v = $VDD*(floor((min(v(code), 511)+0.5)/16) - 2*floor((min(v(code), 511)+0.5)/32))
+bf5 f5 0 v = $VDD*(floor((min(v(code), 511)+0.5)/32) - 2*floor((min(v(code), 511)+0.5)/64))
+bf6 f6 0 v = $VDD*(floor((min(v(code), 511)+0.5)/64) - 2*floor((min(v(code), 511)+0.5)/128))
+bf7 f7 0 v = $VDD*(floor((min(v(code), 511)+0.5)/128) - 2*floor((min(v(code), 511)+0.5)/256))
+bf8 f8 0 v = $VDD*(floor((min(v(code), 511)+0.5)/256) - 2*floor((min(v(code), 511)+0.5)/512))
+$CODES
+
+xcoarse iref c0 c1 c2 c3 c4 c5 c6 c7 en coarse_out vdd 0 coarse_dac
+xfine ictl f0 f1 f2 f3 f4 f5 f6 f7 f8 en fine_out vdd 0 fine_dac
+vcoarse_sense ictl coarse_out 0
+vfine_sense ictl fine_out 0
+xring ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 $TOP $STEP
+let total = i(vcoarse_sense) + i(vfine_sense)
+wrdata $WAVE total
+.endc
+.end
