@@ -127,11 +127,12 @@ def parameters(folder):
     share = np.interp(rings.MASTER_FINE, FINE_POINTS, fine_current) / fine_current[FINE_POINTS.index(rings.FINE_MID)]
     master = curve(slave_current * share)
 
-    # both rings with the lane's clock buffers on every phase, the slave at its code and the master
-    # at the code nearest the FLL's aim once the buffers' load is known
-    slave_run = rings.ring_run(folder, coarse, rings.FINE_MID, "slave_buffered", guess_hz=slave[coarse],
-                               buffers=True)["frequency"]
-    master_coarse = nearest(master * slave_run / slave[coarse], MASTER_TARGET_HZ)
+    # both rings with eight clock buffers on every phase, the slave at the code where the curve puts
+    # the FLL and the master at the code nearest the FLL's aim once the buffers' load is known
+    slave_coarse = nearest(master, MASTER_TARGET_HZ)
+    slave_run = rings.ring_run(folder, slave_coarse, rings.FINE_MID, "slave_buffered",
+                               guess_hz=slave[slave_coarse], buffers=True)["frequency"]
+    master_coarse = nearest(master * slave_run / slave[slave_coarse], MASTER_TARGET_HZ)
     master_run = rings.ring_run(folder, master_coarse, rings.MASTER_FINE, "master_buffered",
                                 guess_hz=master[master_coarse], buffers=True)["frequency"]
 
@@ -144,7 +145,7 @@ def parameters(folder):
     return plant.check({
         "corner": spice.corner_name(),
         "master_hz": [float(hz) for hz in master * master_run / master[master_coarse]],
-        "slave_hz": [float(hz) for hz in slave * slave_run / slave[coarse]],
+        "slave_hz": [float(hz) for hz in slave * slave_run / slave[slave_coarse]],
         "fine_codes": list(FINE_POINTS),
         "fine_ratio": [float(ratio) for ratio in fine_ratio],
         "trim_low_mv": trim_low,
@@ -155,9 +156,9 @@ def parameters(folder):
         "offsets_mv": trim_offsets(trims, trim_low, trim_high),
         "data_ppm": 0.0,
         "start_ui": START_UI,
-        "buffered_slave_code": coarse,
+        "buffered_slave_code": slave_coarse,
         "buffered_slave_hz": slave_run,
-        "curve_slave_hz": float(slave[coarse]),
+        "curve_slave_hz": float(slave[slave_coarse]),
         "buffered_master_code": master_coarse,
         "buffered_master_hz": master_run,
         "curve_master_hz": float(master[master_coarse]),
