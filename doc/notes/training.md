@@ -27,4 +27,4 @@ The DC sweep of the control current at every coarse code costs 23 to 36 s of CPU
 
 ## Short count read a creeping slave
 
-The first count ran the lane deck to 22 ns, 20 ns after enable, against 32 ns for the pre-run, and read the slave over its last six periods as the pre-run does. At the typical corner it read 499.4305 MHz at fine code 270, 1166 ppm under the model. The retrained preset of 275 then gave 500.3608 MHz in the pre-run, 789 ppm above the model's figure (`SIGNOFF_CORNER=typical .venv/bin/python -m benches.lane` with that count, schematic). Five fine steps account for about 1100 ppm, so the slave ran about 760 ppm faster in the pre-run's periods than in the count's for the same code. In the lane deck the slave still creeps by several hundred ppm between 8 and 30 ns after enable, far more than the ring bench shows after its own enable. The count is now the pre-run deck itself, with the same stop time and the same periods. At the typical corner it then read 499.8468 MHz, 333 ppm under the model, the preset moved from 270 to 272, and the pre-run read 17 ppm under the model's figure.
+The first count ran the lane deck to 22 ns, 20 ns after enable, against 32 ns for the pre-run, and read the slave over its last six periods as the pre-run does. At the typical corner it read 499.4305 MHz at fine code 270, 1166 ppm under the model. The retrained preset of 275 then gave 500.3608 MHz in the pre-run, 789 ppm above the model's figure (`SIGNOFF_CORNER=typical .venv/bin/python -m benches.lane` with that count, schematic). A count of the full length at the same code read 499.8468 MHz, so the slave in the lane deck still runs 834 ppm slower 8 to 20 ns after enable than 18 to 30 ns after it, far more than the ring bench shows after its own enable. The count is now the pre-run deck itself, with the same stop time and the same periods. At the typical corner the preset then moved from 270 to 272, and the pre-run read 17 ppm under the model's figure.
