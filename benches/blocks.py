@@ -3,7 +3,9 @@
 import resource
 import sys
 
-from benches import aperture, clockpath, frontend, measure, rings, spice
+from benches import aperture, clockpath, frontend, lane_model, measure, rings, spice, wake
+from model.cdr import ModelError
+from model.pulse import PulseError
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
                    "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
@@ -29,6 +31,7 @@ def main():
     figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]
 
     figures.update(rings.measure(folder / "rings"))
+    figures.update(wake.measure(folder / "wake", int(figures["slave_coarse"])))
     figures.update(clockpath.measure(folder / "clockpath"))
 
     # fine range with the coarse code at its top, where the fine share of the current is smallest
@@ -40,6 +43,8 @@ def main():
     figures["fine_up_top_pct"] = 100.0 * (up["frequency"] / centre["frequency"] - 1.0)
     figures["fine_down_top_pct"] = 100.0 * (1.0 - down["frequency"] / centre["frequency"])
 
+    figures.update(lane_model.measure(folder / "model", figures))
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_children():.1f}")
@@ -48,6 +53,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, PulseError, ModelError, OSError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         sys.exit(1)
