@@ -1,4 +1,5 @@
-"""Transistor lane at one corner: codes and sampler aperture from block runs, then PRBS7 through the channel."""
+"""Transistor lane at one corner: codes from the logic trained on the model, sampler aperture from block runs,
+then PRBS7 through the channel."""
 
 import os
 import resource
@@ -6,8 +7,8 @@ import sys
 
 import numpy as np
 
-from benches import logic_cosim, measure, offset, rings, spice
-from model import driver, prbs
+from benches import logic_cosim, measure, rings, spice, training
+from model import driver, plant, prbs
 
 UI = 500e-12
 BITS = 510
@@ -20,11 +21,8 @@ PRE_STOP = rings.stop_time(ARRIVE_AFTER + 8e-9)
 TSTEP = 1e-12
 TMAX = rings.LARGEST_STEP
 TOLERANCE = "set xtrtol=7"
-MASTER_TARGET_HZ = 487.5e6
 FINE_MID = 256
-PRESET_PROBE = 64
 SLAVE_TARGET_HZ = 500e6
-COARSE_WALK = 4
 LAG_ROOM = 24
 START_WINDOW_BITS = 64
 END_WINDOW_BITS = 128
@@ -271,63 +269,23 @@ def cosim_logic(folder, preset):
     return logic
 
 
-def trim_codes(folder):
-    """Calibration search of the eight trims with the pad at zero differential."""
-    figures = spice.run(offset.DECK, folder, "offset", expect=[f"trim_code_{k}" for k in range(8)])
-    return [int(round(figures[f"trim_code_{k}"])) for k in range(8)]
-
-
-def coarse_code(folder):
-    """Master coarse code nearest the FLL's aim with the master's fine DAC parked.
-
-    The pick comes from the DC current sweep and the ring curve. Transient runs of the ring
-    then walk from it until two adjacent codes bracket the aim, and the nearer one is taken.
-    Returns the code and the transient frequencies.
-    """
-    model, _ = rings.code_frequencies(folder, (rings.MASTER_FINE,))[rings.MASTER_FINE]
-    top = rings.COARSE_CODES - 1
-    measured = {}
-
-    def at(code):
-        if code not in measured:
-            measured[code] = rings.ring_run(folder, code, rings.MASTER_FINE, f"coarse{code}",
-                                            guess_hz=model[code])["frequency"]
-        return measured[code]
-
-    code = int(np.argmin(np.abs(model - MASTER_TARGET_HZ)))
-    for _ in range(COARSE_WALK):
-        below = at(code) < MASTER_TARGET_HZ
-        neighbour = min(max(code + (1 if below else -1), 0), top)
-        if neighbour == code or (at(neighbour) < MASTER_TARGET_HZ) != below:
-            break
-        code = neighbour
-    else:
-        raise measure.MeasureError(f"coarse search: no two codes bracket {MASTER_TARGET_HZ / 1e6:g} MHz "
-                                   f"within {COARSE_WALK} steps of the curve's pick")
-    best = min(measured, key=lambda c: abs(np.log(measured[c] / MASTER_TARGET_HZ)))
-    return best, measured
-
-
 def lane_codes(folder, ledger):
-    """Static codes: fixed for the behavioural lane, else from block runs at this corner."""
+    """Static codes and the first fine preset, fixed for the behavioural lane and otherwise found by the
+    training logic on this corner's model. Returns the codes, the model's parameters and the first training."""
     if BEHAVIOURAL:
         codes = {"cs": 128, "cm": 128, "fm": 117}
         codes.update({f"t{group}{k}_": 32 for group in "de" for k in range(4)})
-        return codes
-    sub = folder / "codes"
-    sub.mkdir(exist_ok=True)
-    spice.prepare(sub)
-    trims = trim_codes(sub)
-    print(f"cpu_s_trims = {ledger.book('trims'):.1f}")
-    coarse, measured = coarse_code(sub)
-    print(f"cpu_s_coarse = {ledger.book('coarse'):.1f}")
-    print("# master ring at coarse codes " + " ".join(f"{code}: {hz / 1e6:.3f} MHz"
-                                                     for code, hz in sorted(measured.items())))
-    codes = {"cs": coarse, "cm": coarse, "fm": rings.MASTER_FINE}
+        return codes, None, {"fine": FINE_MID}
+    sub = folder / "training"
+    model = training.parameters(sub)
+    print(f"cpu_s_parameters = {ledger.book('parameters'):.1f}")
+    first = training.train(sub, model)
+    print(f"cpu_s_train = {ledger.book('train'):.1f}")
+    codes = {"cs": first["slave_coarse"], "cm": first["master_coarse"], "fm": rings.MASTER_FINE}
     for k in range(4):
-        codes[f"td{k}_"] = trims[k]
-        codes[f"te{k}_"] = trims[4 + k]
-    return codes
+        codes[f"td{k}_"] = first["trims"][k]
+        codes[f"te{k}_"] = first["trims"][4 + k]
+    return codes, model, first
 
 
 def sampler_aperture(folder):
@@ -342,19 +300,6 @@ def sampler_aperture(folder):
     if not (np.isfinite(delay) and np.isfinite(width)) or not 0 <= delay < 2 * UI:
         raise measure.MeasureError(f"sampler aperture delay {delay:g} s is not usable")
     return delay, width
-
-
-def fine_preset(folder, codes, count_hz):
-    """Fine code that moves the counted slave on to its target, stepping by the ring's fine gain."""
-    if BEHAVIOURAL:
-        return FINE_MID
-    sub = folder / "codes"
-    low = rings.ring_run(sub, codes["cs"], FINE_MID, "fine_mid")["frequency"]
-    high = rings.ring_run(sub, codes["cs"], FINE_MID + PRESET_PROBE, "fine_probe")["frequency"]
-    gain = np.log(high / low) / PRESET_PROBE
-    print(f"# fine gain {100 * gain:.5f} % per step")
-    steps = np.log(SLAVE_TARGET_HZ / count_hz) / gain
-    return int(min(max(FINE_MID + round(steps), 0), 511))
 
 
 def received_bits(wave, vdd):
@@ -386,8 +331,8 @@ def compare_tolerance():
     write_netlists(folder)
     vdd = spice.corner()["vdd"]
     ledger = Ledger()
-    codes = lane_codes(folder, ledger)
-    logic = cosim_logic(folder, FINE_MID)
+    codes, _, first = lane_codes(folder, ledger)
+    logic = cosim_logic(folder, first["fine"])
     runs = {}
     for name, tolerance in (("xtrtol7", TOLERANCE), ("trtol1", "")):
         wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
@@ -415,9 +360,15 @@ def main():
     vdd = corner["vdd"]
     ledger = Ledger()
 
-    # block runs
-    codes = lane_codes(folder, ledger)
+    # codes from the logic trained on the model
+    codes, model, first = lane_codes(folder, ledger)
     print("# static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
+    print(f"master_coarse = {codes['cm']}")
+    print(f"slave_coarse = {codes['cs']}")
+    for k in range(4):
+        print(f"trim_data_{k} = {codes[f'td{k}_']}")
+        print(f"trim_edge_{k} = {codes[f'te{k}_']}")
+    print(f"slave_fine_first = {first['fine']}")
 
     aperture_delay, aperture_width = sampler_aperture(folder)
     print(f"sampler_aperture_delay_ps = {aperture_delay * 1e12:.2f}")
@@ -428,21 +379,37 @@ def main():
     print(f"latency_ns = {delay * 1e9:.4f}")
     print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
 
-    # slave count at the mid fine code, then the preset
-    logic = cosim_logic(folder, FINE_MID)
-    _, _, count_hz = prerun(folder, codes, logic(hold=True), "count")
+    # slave count at the first codes, then the preset again on the scaled model
+    # the count is the pre-run deck itself, with its stop and periods, because the slave still creeps
+    # by several hundred ppm in the first 20 ns after enable and a shorter count misreads it.
+    logic = cosim_logic(folder, first["fine"])
+    _, edges, count_hz = prerun(folder, codes, logic(hold=True), "count")
     print(f"slave_count_mhz = {count_hz / 1e6:.4f}")
     print(f"cpu_s_count = {ledger.book('count'):.1f}")
-    fine = fine_preset(folder, codes, count_hz)
+    fine, slave_hz, model_hz = first["fine"], count_hz, None
+    if not BEHAVIOURAL:
+        print(f"slave_count_model_mhz = {first['slave_hz'] / 1e6:.4f}")
+        again = training.retrain(folder / "training", model, count_hz, first)
+        fine, model_hz = again["fine"], again["slave_hz"]
+        print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
+        print(f"cpu_s_retrain = {ledger.book('retrain'):.1f}")
     print(f"slave_fine_code = {fine}")
-    print(f"cpu_s_preset = {ledger.book('preset'):.1f}")
 
-    # clock-only pre-run at the preset
-    logic = cosim_logic(folder, fine)
-    _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")
+    # clock-only pre-run at the final codes, which is the count when the preset stayed
+    if fine != first["fine"]:
+        logic = cosim_logic(folder, fine)
+        _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")
+    else:
+        print("# the preset stayed at the counted code, so the count is the pre-run")
     print(f"slave_mhz = {slave_hz / 1e6:.4f}")
     print(f"slave_target_mhz = {SLAVE_TARGET_HZ / 1e6:.4f}")
     print(f"slave_error_ppm = {(slave_hz / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
+    if model_hz is not None:
+        error_ppm = (slave_hz / model_hz - 1) * 1e6
+        print(f"slave_model_mhz = {model_hz / 1e6:.4f}")
+        print(f"slave_prerun_mhz = {slave_hz / 1e6:.4f}")
+        print(f"prerun_error_ppm = {error_ppm:.1f}")
+        print(f"prerun_error_abs_ppm = {abs(error_ppm):.1f}")
     print(f"cpu_s_prerun = {ledger.book('prerun'):.1f}")
 
     # master path in its own deck
@@ -538,6 +505,7 @@ if __name__ == "__main__":
             compare_tolerance()
         else:
             main()
-    except (spice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+    except (spice.SimulationError, measure.MeasureError, training.TrainingError, plant.PlantError, OSError,
+            KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)
