@@ -205,7 +205,7 @@ def read_results(path):
         raise TrainingError(f"{path}: not a training result")
     if not results["trained"] or results["timeouts"]:
         raise TrainingError(f"{path}: training ended in state {results.get('state')} "
-                            f"with time-outs {results['timeouts']:#04x}")
+                            f"with time-outs {results['timeouts']!r}")
     if len(results["trims"]) != SAMPLERS or not math.isfinite(results["slave_hz"]) or results["slave_hz"] <= 0:
         raise TrainingError(f"{path}: garbled codes or slave frequency")
     return results
@@ -263,7 +263,7 @@ def main():
     print(f"rail_flags = {codes['rails']}")
     print(f"master_model_mhz = {codes['master_hz'] / 1e6:.4f}")
     print(f"slave_model_mhz = {codes['slave_hz'] / 1e6:.4f}")
-    print(f"slave_model_error_ppm = {(codes['slave_hz'] / 500e6 - 1) * 1e6:.1f}")
+    print(f"slave_model_error_ppm = {(codes['slave_hz'] / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
     print(f"cpu_s_parameters = {cpu_parameters:.1f}")
     print(f"cpu_s_train = {cpu_train:.1f}")
     print(f"cpu_s = {cpu_children() - start:.1f}")
