@@ -166,7 +166,7 @@ def parameters(folder):
     })
 
 
-def _run(folder, parameters):
+def _run(folder, parameters, slave_scale=1.0):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / "training_parameters.json"
@@ -183,7 +183,8 @@ def _run(folder, parameters):
         if path not in sys.path:
             sys.path.insert(0, path)
     xml = runner.test(test_module=TEST_MODULE, hdl_toplevel="tb_lane", build_dir=build, test_dir=folder,
-                      extra_env={"TRAINING_PARAMETERS": str(source), "TRAINING_RESULTS": str(results)},
+                      extra_env={"TRAINING_PARAMETERS": str(source), "TRAINING_RESULTS": str(results),
+                                 "TRAINING_SLAVE_SCALE": repr(float(slave_scale))},
                       log_file=folder / "training.log")
     tests, failed = get_results(xml)
     if tests != 1 or failed:
@@ -224,14 +225,19 @@ def slave_ratio(measured_hz, model_hz):
 
 
 def retrain(folder, parameters, measured_slave_hz, at_codes):
-    """The training again on the plant whose slave is scaled to the count at the first codes.
+    """The preset again, on the plant whose slave is scaled to the count at the first codes.
 
-    Only the preset can move, because the master and the samplers are as before, so any other
-    code that changes is refused.
+    The run repeats the first training, which must end on the same codes, then scales the slave
+    and reruns the preset alone through a relock that times out, so the FLL's code and the trims
+    stay as they were.
     """
     model_hz = plant.Rings(parameters).slave_hz(at_codes["slave_coarse"], at_codes["fine"])
     ratio = slave_ratio(measured_slave_hz, model_hz)
-    results = _run(Path(folder) / "retrain", plant.slave_scaled(parameters, ratio))
+    results = _run(Path(folder) / "retrain", parameters, ratio)
+    first = results.get("first", {})
+    for key in ("master_coarse", "slave_coarse", "fine", "trims"):
+        if first.get(key) != at_codes[key]:
+            raise TrainingError(f"the repeated training ended on {key} {first.get(key)}, not {at_codes[key]}")
     for key in ("master_coarse", "slave_coarse", "trims"):
         if results[key] != at_codes[key]:
             raise TrainingError(f"retraining moved {key} from {at_codes[key]} to {results[key]}")
