@@ -11,11 +11,11 @@ The static codes of the transistor lane are the codes that the lane logic settle
 | sampler offsets | half a trim step above the code that the offset deck's search finds for each sampler, mismatch off |
 | trim range | the sampler bench's thresholds at codes 0 and 63 |
 
-The preset windows of 8192 reference cycles (131 µs) cannot run on the transistor lane, so the lane bench counts the slave in the lane deck at the codes of the first training, scales the plant's slave by the ratio of that count to the model's figure at the same codes, and trains again. Only the preset moves in the second training, since the master and the samplers are unchanged. The slave's frequency in the clock-only pre-run at the final codes is then compared with the model's.
+The preset windows of 8192 reference cycles (131 µs) cannot run on the transistor lane, so the lane bench counts the slave in the lane deck at the codes of the first training and scales the plant's slave by the ratio of that count to the model's figure at the same codes. A second run repeats the first training, which must end on the same codes, then scales the slave and reruns the preset alone through a relock that times out, as the sequencer does after a change in idle. The slave's frequency in the clock-only pre-run at the final codes is then compared with the model's.
 
 ## Ring curve under the wrong load
 
-The first plant took its coarse curves from the ring bench's interpolated curve, whose phases carry 4.5 fF in place of the two clock-buffer inputs. Ring runs with the real buffers at the code nearest the aim put the curve 0.07 % (slave) and 0.05 % (master) low at the typical corner, 0.37 % and 0.36 % low at the slow corner, and 0.65 % and 0.68 % high at the fast corner (`SIGNOFF_CORNER=CORNER .venv/bin/python -m benches.training`, schematic). At the fast corner that moved the master code that the FLL finds by two codes. Each curve is now scaled to one ring run with eight `clk_buf` loads. At the same code the master's buffered run and the lane bench's master deck differ by 8 ppm at the typical corner and 11 ppm at the fast corner (codes 121 and 110, schematic).
+The first plant took its coarse curves from the ring bench's interpolated curve, whose phases carry 4.5 fF in place of the two clock-buffer inputs. Ring runs with the real buffers at the code nearest the aim put the curve 0.07 % (slave) and 0.05 % (master) low at the typical corner, 0.37 % and 0.36 % low at the slow corner, and 0.65 % and 0.68 % high at the fast corner (`SIGNOFF_CORNER=CORNER .venv/bin/python -m benches.training`, schematic, on the circuits before the thermometer fine DAC and the ring's idle change). At the fast corner that moved the master code that the FLL finds by two codes. Each curve is now scaled to one ring run with eight `clk_buf` loads. At the same code the master's buffered run and the lane bench's master deck differ by 8 ppm at the typical corner and 11 ppm at the fast corner (codes 121 and 110, schematic).
 
 ## Fine curve by operating points
 
@@ -28,3 +28,11 @@ The DC sweep of the control current at every coarse code costs 23 to 36 s of CPU
 ## Short count read a creeping slave
 
 The first count ran the lane deck to 22 ns, 20 ns after enable, against 32 ns for the pre-run, and read the slave over its last six periods as the pre-run does. At the typical corner it read 499.4305 MHz at fine code 270, 1166 ppm under the model. The retrained preset of 275 then gave 500.3608 MHz in the pre-run, 789 ppm above the model's figure (`SIGNOFF_CORNER=typical .venv/bin/python -m benches.lane` with that count, schematic). A count of the full length at the same code read 499.8468 MHz, so the slave in the lane deck still runs 834 ppm slower 8 to 20 ns after enable than 18 to 30 ns after it, far more than the ring bench shows after its own enable. The count is now the pre-run deck itself, with the same stop time and the same periods. At the typical corner the preset then moved from 270 to 272, and the pre-run read 17 ppm under the model's figure.
+
+## Second training moved the FLL
+
+The retraining first ran the whole training again from reset on the scaled plant. At the typical and slow corners the FLL then ended one code lower than in the first training (139 against 138, 144 against 143), and the lane bench stopped, because the count had been made at the first code (`signoff sim signoff/lane.toml lane --corner typical`, and `slow`). The FLL's counts of master/8 in a window move by one with the phase of the window against the master clock, and the window restart comes from the word domain, whose clock is the slave's. With both codes inside the FLL's band of 389 to 391 counts, a slave scaled by 0.3 % was enough to end the search on the other one. The second run now repeats the first training unchanged, checks that it ends on the same codes, and only then scales the slave and requests a relock with the idle line at the samplers. The relock times out, the sequencer takes the FLL's code again and reruns the preset, and the coarse codes and trims stay as they were.
+
+## Lane slave slower than the buffered ring runs
+
+In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 20 fine steps, and any error in its slope reaches the pre-run comparison.
