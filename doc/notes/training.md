@@ -31,7 +31,7 @@ The first count ran the lane deck to 22 ns, 20 ns after enable, against 32 ns fo
 
 ## Second training moved the FLL
 
-The retraining first ran the whole training again from reset on the scaled plant. At the typical and slow corners the FLL then ended one code lower than in the first training (139 against 138, 144 against 143), and the lane bench stopped, because the count had been made at the first code (`signoff sim signoff/lane.toml lane --corner typical`, and `slow`). The FLL's counts of master/8 in a window move by one with the phase of the window against the master clock, and the window restart comes from the word domain, whose clock is the slave's. With both codes inside the FLL's band of 389 to 391 counts, a slave scaled by 0.3 % was enough to end the search on the other one. The second run now repeats the first training unchanged, checks that it ends on the same codes, and only then scales the slave and requests a relock with the idle line at the samplers. The relock times out, the sequencer takes the FLL's code again and reruns the preset, and the coarse codes and trims stay as they were.
+The retraining first ran the whole training again from reset on the scaled plant. At the typical and slow corners the FLL then ended one code lower than in the first training (138 against 139 at the typical corner, 143 against 144 at the slow corner), and the lane bench stopped, because the count had been made at the first code (`signoff sim signoff/lane.toml lane --corner typical`, and `slow`). The FLL's counts of master/8 in a window move by one with the phase of the window against the master clock, and the window restart comes from the word domain, whose clock is the slave's. With both codes inside the FLL's band of 389 to 391 counts, a slave scaled by 0.3 % was enough to end the search on the other one. The second run now repeats the first training unchanged, checks that it ends on the same codes, and only then scales the slave and requests a relock with the idle line at the samplers. The relock times out, the sequencer takes the FLL's code again and reruns the preset, and the coarse codes and trims stay as they were.
 
 ## Lane slave slower than the buffered ring runs
 
