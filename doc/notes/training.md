@@ -35,8 +35,8 @@ The retraining first ran the whole training again from reset on the scaled plant
 
 ## Lane slave slower than the buffered ring runs
 
-In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 20 fine steps, and any error in its slope reaches the pre-run comparison.
+In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, and the rerun with the relock gave the same counts and 3909 ppm at the fast corner, which comes from ring runs with eight clock buffers on every phase. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
 
 ## Model's fine gain above the lane's
 
-With the retraining on the scaled plant, the pre-run slave read 456 ppm under the model's figure at the typical corner and 201 ppm under it at the slow corner, against the 100 ppm of the project row (`signoff sim signoff/lane.toml lane --corner typical`, and `slow`, schematic against the model). The count had put the lane's slave 3920 and 2951 ppm under the model's at the first codes, so the preset moved from 249 to 266 and from 268 to 284. Over those steps the lane's slave rose by 211 and 175 ppm a code, while the model's fine curve, read from DC control currents on the ring curve, gives 239 and 187 ppm a code, 13 % and 7 % more. The row stays in the pending list. A second count at the retrained code, or a fine curve from ring runs with the clock buffers, would take the slope error out, at the cost of one more deck of the lane or one more buffered ring run a corner. Neither has been run.
+With the retraining on the scaled plant, the pre-run slave read 456, 201 and 445 ppm under the model's figure at the typical, slow and fast corners, against the 100 ppm of the project row (`signoff sim signoff/lane.toml lane --corner CORNER`, schematic against the model). The count had put the lane's slave 3920, 2951 and 3909 ppm under the model's at the first codes, so the preset moved from 249 to 266, from 268 to 284 and from 234 to 249. Over those steps the lane's slave rose by 211, 175 and 241 ppm a code, while the model's fine curve, read from DC control currents on the ring curve, gives 239, 187 and 271 ppm a code, 13 %, 7 % and 12 % more. The row stays in the pending list. A second count at the retrained code, or a fine curve from ring runs with the clock buffers, would take the slope error out, at the cost of one more deck of the lane or one more buffered ring run a corner. Neither has been run.
