@@ -35,7 +35,7 @@ The retraining first ran the whole training again from reset on the scaled plant
 
 ## Lane slave slower than the buffered ring runs
 
-In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, and the rerun with the relock gave the same counts and 3909 ppm at the fast corner, which comes from ring runs with eight clock buffers on every phase. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
+In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. The runs with the relock gave the same counts, and 3909 ppm at the fast corner. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
 
 ## Model's fine gain above the lane's
 
