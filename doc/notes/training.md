@@ -15,7 +15,7 @@ The preset windows of 8192 reference cycles (131 µs) cannot run on the transist
 
 ## Ring curve under the wrong load
 
-The first plant took its coarse curves from the ring bench's interpolated curve, whose phases carry 4.5 fF in place of the two clock-buffer inputs. Ring runs with the real buffers at the code nearest the aim put the curve 0.07 % (slave) and 0.05 % (master) low at the typical corner, 0.37 % and 0.36 % low at the slow corner, and 0.65 % and 0.68 % high at the fast corner (`SIGNOFF_CORNER=CORNER .venv/bin/python -m benches.training`, schematic, on the circuits before the thermometer fine DAC and the ring's idle change). At the fast corner that moved the master code that the FLL finds by two codes. Each curve is now scaled to one ring run with eight `clk_buf` loads. At the same code the master's buffered run and the lane bench's master deck differ by 8 ppm at the typical corner and 11 ppm at the fast corner (codes 121 and 110, schematic).
+The first plant took its coarse curves from the ring bench's interpolated curve, whose phases carry 4.5 fF in place of the two clock-buffer inputs. Ring runs with the real buffers at the code nearest the aim put the curve 0.07 % (slave) and 0.05 % (master) low at the typical corner, 0.37 % and 0.36 % low at the slow corner, and 0.65 % and 0.68 % high at the fast corner (`SIGNOFF_CORNER=CORNER .venv/bin/python -m benches.training`, schematic, on the circuits before the thermometer fine DAC and the ring's idle change). At the fast corner that moved the master code that the FLL finds by two codes. Each curve is now scaled to one ring run with eight `clk_buf` loads. On those circuits the master's buffered run and the lane bench's master deck differed by 8 ppm at the typical corner and 11 ppm at the fast corner at the same code (codes 121 and 110, schematic). On the present circuits the master deck reads 285, 303 and 140 ppm under the model's master at the trained codes at the typical, slow and fast corners (`signoff sim signoff/lane.toml lane --corner CORNER`).
 
 ## Fine curve by operating points
 
@@ -35,7 +35,7 @@ The retraining first ran the whole training again from reset on the scaled plant
 
 ## Lane slave slower than the buffered ring runs
 
-In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. The runs with the relock gave the same counts, and 3909 ppm at the fast corner. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
+In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. The runs with the relock gave the same counts, and 3909 ppm at the fast corner. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The master path, which runs in its own deck at the same corner and codes, reads within 0.03 % of the model, so the difference lies on the slave's side of the lane deck, which the ring run with buffers does not reproduce. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
 
 ## Model's fine gain above the lane's
 
