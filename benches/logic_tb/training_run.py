@@ -48,7 +48,7 @@ async def training(dut):
     lane.set_mode("quiet", (0, 0))
     results = await codes(lane, trained)
 
-    # The preset alone reruns on the scaled slave, through a relock that times out. A second
+    # the preset alone reruns on the scaled slave, through a relock that times out. a second
     # training from reset would rerun the FLL, whose counts move by one with the word clock's
     # phase and can end a code away.
     if SCALE != 1.0:
