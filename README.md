@@ -65,7 +65,7 @@ The block columns were made with the master's fine DAC parked at code 120. The t
 
 Each figure names the run that made it. "Schematic" means the transistor netlists in `circuits/` with junction areas and estimated wire loads, simulated in ngspice 45 on the kit's models. No figure comes from a drawn layout yet, and the model of the lane is not built yet.
 
-The static codes of the transistor lane (master and slave coarse codes, trims) and the slave's fine preset are the codes that the lane logic settles on when it trains on the word-level plant under cocotb in Icarus, with the plant built from ring, offset and sampler block runs at the same corner and its rings scaled to ring runs with the real clock buffers (`benches/training.py`, `make training`). Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count and the logic trains again. The clock-only pre-run at the final codes must then put the slave within 100 ppm of the model's figure (project row `lane_prerun_error`). The design notes on the training are in `doc/notes/training.md`.
+The static codes of the transistor lane (master and slave coarse codes, trims) and the slave's fine preset are the codes that the lane logic settles on when it trains on the word-level plant under cocotb in Icarus, with the plant built from ring, offset and sampler block runs at the same corner and its rings scaled to ring runs with the real clock buffers (`benches/training.py`, `make training`). Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. The clock-only pre-run at the final codes must then put the slave within 100 ppm of the model's figure (project row `lane_prerun_error`). The design notes on the training are in `doc/notes/training.md`.
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient.
 
