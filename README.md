@@ -12,65 +12,106 @@ master ring <- coarse DAC + fine DAC (parked) -> replica buffers -> div8 -> FLL 
 
 ## Results
 
-Figures from the transistor netlists ("schematic": kit devices with junction areas and estimated wire loads) in ngspice 45. The block and offset columns were made by `signoff sim signoff/lane.toml BENCH --corner CORNER` (`make blocks` and `make offset` run the typical ones), the lane columns by the sign-off run described below the table, and the sign-off run of `make check` repeats them all. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C).
+Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure comes from a drawn layout yet. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench.
 
-| figure | typical | slow | fast | limit | bench |
+### Transistor lane
+
+Made by `signoff sim signoff/lane.toml lane --corner CORNER` on commit c0686e7, whose circuits and benches are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner.
+
+| figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
-| PRBS7 errors in the bits compared (transistor lane) | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | lane |
-| eye height at the sampler input, mVppd | 548 | 730 | 418 | at least 80 at slow | lane |
-| horizontal margin at the sampler input, early + late, ps | 152 + 272 | 180 + 250 | 114 + 306 | | lane |
-| energy per bit, both rings and all buffers, pJ | 7.28 | 6.18 | 8.51 | at most 36 at typical | lane |
-| of which the master path, from its own deck, pJ | 1.18 | 1.08 | 1.28 | | lane |
-| slave frequency error after the fine preset, ppm | -58 | -136 | +22 | | lane |
-| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.9 / 47.4 | | lane |
-| phase of the edge samplers at start and end, UI | +0.154, -0.149 | -0.135, -0.065 | +0.138, -0.225 | end: project row, at most 0.1 | lane |
-| phase pulled in, against a frozen fine code, UI | 0.005 | 0.014 | -0.096 | project row, at least 0.08 | lane |
-| fine code travel from the preset, least, most and at the end | -2, +5, 0 | -5, 0, -3 | -2, +5, 0 | | lane |
-| mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | lane |
-| CPU of the lane bench, s | 1560 | 1466 | 1913 | | lane |
-| slave fine range above and below the coarse setting, % | +5.73 / -5.24 | +4.79 / -4.46 | +6.62 / -5.97 | at least 3 (project: 3.6) | blocks |
-| fine range with the coarse code at 255, % | +4.94 / -4.59 | +3.98 / -3.77 | +5.80 / -5.30 | project: at least 3.6 | blocks |
-| master ring at coarse code 0 and 255, MHz | 316 / 641 | 324 / 608 | 320 / 677 | at most 490 / at least 510 | blocks |
-| largest and smallest coarse step, % | 0.484 / 0.166 | 0.444 / 0.140 | 0.499 / 0.182 | at most 1 / at least 0.1 | blocks |
-| fine step, % per code | 0.0227 | 0.0189 | 0.0262 | | blocks |
-| fine DAC DNL over codes 127 to 384, worst of 8 mismatch samples, LSB | -0.262 | -0.211 | -0.218 in 7 samples, pending | at least -0.5 (project) | dnl |
-| CTLE gain at DC and at 1 GHz, dB | 0.59 / 13.98 | 1.79 / 14.92 | 0.07 / 12.05 | | blocks |
-| CTLE output common mode, V | 1.22 | 1.13 | 1.32 | | blocks |
-| sampler clock to output, ps | 411 | 550 | 308 | | blocks |
-| sampler trim step (worst) and range, mV | 3.7, -79 to +116 | 3.4, -75 to +110 | 4.3, -90 to +133 | | blocks |
-| clock buffer duty and phase spacing error | 49.5 %, 1.3 ps | | | | blocks |
-| residual offset after trim, worst of 8 samplers, 8 mismatch samples, mV | 4.35 (raw up to 61.6) | | | at most 10 | offset |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
+| eye height at the sampler input, mVppd | 548 | 728 | 415 | at least 80 at slow | schematic |
+| horizontal margin at the sampler input, early + late, ps | 248 + 170 | 184 + 240 | 212 + 190 | | schematic |
+| energy per bit, both rings and all buffers, pJ | 7.25 | 6.16 | 8.47 | at most 36 at typical | schematic |
+| of which the master path, from its own deck, pJ | 1.17 | 1.07 | 1.27 | | schematic |
+| trained codes: master and slave coarse, fine preset, trims | 139, 139, 266, 30 | 144, 144, 284, 31 | 131, 131, 249, 25 | | model |
+| slave in the pre-run against the model's slave, ppm | -456 | -201 | -445 | project: within 100 | schematic against model |
+| slave in the pre-run against 500 MHz, ppm | -409 | -204 | -419 | | schematic |
+| master in its real load, MHz | 487.66 | 488.23 | 488.12 | aim 487.5 | schematic |
+| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.9 / 47.4 | | schematic |
+| phase of the edge samplers at start and end, UI | +0.173, +0.051 | -0.123, -0.068 | +0.160, -0.009 | end, project: within 0.1 | schematic |
+| phase pulled in, against a frozen fine code, UI | 0.121 | -0.029 | 0.151 | project: at least 0.08 | schematic |
+| fine code travel from the preset, least, most and at the end | 0, +3, +2 | -3, +3, -1 | 0, +3, +2 | | schematic |
+| mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
+| CPU of the lane bench, s | 1789 | 1683 | 2134 | budget 900 | |
 
-The typical and slow lane columns were made by `signoff sim signoff/lane.toml lane --corner typical` (and `--corner slow`) on commit ff79e64. The fast column was made by `SIGNOFF_CORNER=fast SIGNOFF_DIR=build/dev/lane2_fast .venv/bin/python -m benches.lane` on the same tree, because the sign-off's own run at the fast corner (commit 0403121, before the sampler's present sizing) stopped at the bench's 45 minutes of wall time inside its data run, with the machine shared by other runs. The CPU figures were taken on that loaded machine, where the same deck cost up to a fifth more than in an earlier run of this bench (the typical slave count took 82 s there and 99 s here). The eye and the fine code plots were drawn from the typical run by `.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine` and `doc/img/fine_typical.png`.
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow a frozen code would have drifted to -0.039 UI, nearer than the loop's end phase, so that row misses there.
 
-Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner. This holds for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less.
+The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. The lane's slave counted 3920, 2951 and 3909 ppm under the model's at the first codes, and the model's fine curve is 7 to 13 % steeper than the lane's, which leaves the pre-run 201 to 456 ppm off the model (`doc/notes/training.md`).
 
-The lane deck runs without the master path (its ring, fine DAC, clock buffers, replica loads and div8). The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share. The master path runs with the lane bias in a deck of its own (`benches/master.sp`), with the same corner, codes, enables and step, and its supply current over one div8 period is added to the lane deck's, so the energy row includes both rings and all clock buffers. The same deck gives the master's frequency in its real load (488.2 MHz at typical, 489.2 at slow, 484.9 at fast, against the 487.5 MHz that the coarse search aims at).
+The lane deck runs without the master path. The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| trim search, offset deck at DC | 53 | 49 | 72 |
-| coarse search, DC current sweep, ring curve and two ring runs | 74 | 73 | 251 |
-| sampler aperture | 60 | 63 | 70 |
-| channel and CTLE latency | 25 | 24 | 24 |
-| slave count at the middle fine code | 99 | 95 | 127 |
-| fine gain, two ring runs | 34 | 34 | 30 |
-| clock-only pre-run at the preset | 105 | 97 | 131 |
-| master path | 40 | 37 | 43 |
-| data, 510 bits | 1071 | 994 | 1164 |
-| total | 1560 | 1466 | 1913 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 330 | 296 | 478 |
+| training and retraining on the model | 25 | 27 | 28 |
+| sampler aperture | 64 | 66 | 59 |
+| channel and CTLE latency | 23 | 21 | 22 |
+| slave count at the first trained codes | 104 | 103 | 131 |
+| clock-only pre-run at the final codes | 103 | 101 | 141 |
+| master path | 47 | 43 | 49 |
+| data, 510 bits | 1094 | 1026 | 1226 |
+| total | 1789 | 1683 | 2134 |
 
-The lane therefore still needs more than the 15 minutes of CPU a corner budgeted for the lane bench. Most of it is the data deck, at 1.7 to 2.0 s of CPU per simulated bit.
+The lane still needs about twice the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.1 s of CPU per simulated bit. These runs shared the machine with five others, which costs up to a fifth more CPU than an idle machine. The eye and fine code plots in `doc/img/` were drawn from an earlier typical lane run on block-search codes (`.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine`).
 
-The fine DAC was redesigned after the block columns were made, with a thermometer-coded upper segment and long units (`doc/notes/fine_dac.md`). Its DNL row comes from `signoff sim signoff/lane.toml dnl --corner CORNER --samples 8` on the new design. The fine range and step rows above are those of the earlier fine DAC. With the new design the slow corner gives +5.05 % and -4.84 %, and +3.44 % and -3.56 % with the coarse code at 255 (`SIGNOFF_CORNER=slow .venv/bin/python -m benches.blocks`), so the top rows are pending.
+A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
-The block columns were made with the master's fine DAC parked at code 120. The tree now parks it at 146, which keeps the master 2.5 % below the slave with the present fine step and raises the master's coarse-range figures by about 0.3 %.
+### Blocks and model
 
-Each figure names the run that made it. "Schematic" means the transistor netlists in `circuits/` with junction areas and estimated wire loads, simulated in ngspice 45 on the kit's models. No figure comes from a drawn layout yet, and the model of the lane is not built yet.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER` on commit 3605280 (schematic), whose circuits are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
-The static codes of the transistor lane (master and slave coarse codes, trims) and the slave's fine preset are the codes that the lane logic settles on when it trains on the word-level plant under cocotb in Icarus, with the plant built from ring, offset and sampler block runs at the same corner and its rings scaled to ring runs with the real clock buffers (`benches/training.py`, `make training`). Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. The clock-only pre-run at the final codes must then put the slave within 100 ppm of the model's figure (project row `lane_prerun_error`). The design notes on the training are in `doc/notes/training.md`.
+| figure | typical | slow | fast | limit | kind |
+|---|---|---|---|---|---|
+| master ring at coarse code 0 and 255, MHz | 302.5 / 615.6 | 312.5 / 587.2 | 305.2 / 645.8 | at most 490 / at least 510 | schematic |
+| largest and smallest coarse step, % | 0.486 / 0.166 | 0.451 / 0.137 | 0.498 / 0.182 | at most 1 / at least 0.1 | schematic |
+| slave fine range above and below the coarse setting, % | +6.42 / -5.81 | +4.87 / -4.74 | +7.37 / -6.55 | at least 3 (project: 3.6) | schematic |
+| fine range with the coarse code at 255, % | +5.59 / -5.17 | +3.48 / -3.60 | +6.60 / -5.95 | project: at least 3.6 | schematic |
+| fine step, % per code | 0.0254 | 0.0197 | 0.0291 | | schematic |
+| master parked below the slave at equal codes, % | -2.57 | -2.06 | -2.91 | | schematic |
+| control current error 0.4 us after a 20 us idle, % | 0.0023 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
+| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.8 / 47.4 | width at slow, project: at most 75 | schematic |
+| sampler trim step (worst) and range, mV | 3.22, -72.8 to +102.1 | 2.93, -65.9 to +92.3 | 3.71, -83.9 to +118.1 | | schematic |
+| CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 | | schematic |
+| slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
+| slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
+| handover residual, ppm | 328 | 481 | 430 | project: at most 400 | model |
+| tracking dither, UI peak to peak | 0.123 | 0.099 | 0.129 | project: at most 0.1 | model |
+| phase 16 words after a start 0.15 UI off, UI | 0.060 | 0.071 | 0.100 | project: at most 0.1 | model |
+| eye width at 1e-12 (noise, jitter assumed), UI | 0.738 (2.0 mV, 1.5 ps rms) | 0.726 (2.1 mV, 1.5 ps) | 0.759 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
+| pattern eye with noise off, height mV and width UI | 565, 0.92 | 740, 0.89 | 431, 0.95 | | model |
+| CPU of the blocks bench, s | 820 | 753 | 1086 | budget 240 | |
 
-A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient.
+The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
+
+### Mismatch benches, typical corner, 8 samples
+
+| figure | samples | limit | command |
+|---|---|---|---|
+| residual offset after trim, worst of 8 samplers, mV | 2.07 to 3.59 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
+| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.26 to -0.10 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
+| master to slave frequency at equal codes, one ring at a time, % | 0.50, 0.56, 0.95, 0.93, 0.68, 4.42, 0.19, 0.26 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+
+The match bench is schematic. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet.
+
+### CPU of one sign-off run
+
+The architecture budgets the CPU of every run of one CI, one thread each. The measured figures are from the runs named above, on a machine shared with five other runs.
+
+| run | runs | budget each | measured each, s | command |
+|---|---|---|---|---|
+| `lane` | 3 corners | 15 min | 1789, 1683, 2134 | `signoff sim signoff/lane.toml lane --corner C` |
+| `blocks`, every block and the model | 3 | 4 min | 820, 753, 1086 | `signoff sim signoff/lane.toml blocks --corner C` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 34 to 50 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 8 to 14 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 90 to 105 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| `logic` and the reset test | 1 | 2 min | 71 | `signoff sim signoff/lane.toml logic --corner typical` |
+| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
+| unit tests and build | 1 | 3 min | 76 | `make test` |
+| `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
+
+The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets, and the first two stand in the pending list (`cpu-lane`, `cpu-blocks`).
 
 ## Using it
 
@@ -83,7 +124,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make channel` regenerates the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, and passives against transistors), `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 
@@ -151,7 +192,7 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `circuits/` | one block a file, hand-written SPICE subcircuits; `lane.spice` is the top |
 | `rtl/` | synthesisable SystemVerilog of the lane logic |
 | `benches/` | ngspice decks and the scripts that run and measure them |
-| `model/` | channel model, PRBS source and bench driver in Python |
+| `model/` | channel model, PRBS source, bench driver, the lane model (pulse response, eyes, loops, word-level CDR), the logic bench's plant and the filter's twin, in Python |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
