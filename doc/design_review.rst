@@ -111,7 +111,7 @@ The first lane (schematic, typical and slow carrying PRBS7 with no error) was re
      - The bench took the clock buffer's mid-rail crossing as the sampling instant, but the StrongARM decides up to 0.39 UI later at the slow corner, so the eye, margin, data start and phase were read at the wrong instant and a dead loop passed.
      - makes the eye, margin and agreement figures meaningless
      - Aperture delay and width measured per corner by a block run (threshold shift of a small input step against its time). Every sampling instant of the lane bench is the clock crossing plus that delay. Fixed integrating-node gates halved.
-     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, with the project row on the slow width. ``lane`` takes its instants from the same measurement and prints the fine code's travel.
+     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, with the project row on the slow width (85.8 ps against 75, pending). ``lane`` takes its instants from the same measurement and prints the fine code's travel. The end phase is within 0.1 UI at every corner on the trained codes, and the pull misses at slow (pending).
    * - L2
      - Binary fine-DAC units in subthreshold mismatch by 18.6 % each, so the 255 to 256 carry has a DNL of about 4.2 LSB one sigma at the code where the slave runs.
      - breaks "never slip" in a large fraction of parts
@@ -151,7 +151,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - The model's ring runs loaded each phase with 4.5 fF for the clock buffers, which puts the model's slave 0.15 % or more off the transistor slave, and 1500 ppm started 0.15 UI off slips.
      - blocks the PRBS rows at every corner
      - Ring curves with the real clock-buffer loads at the lane's step and tolerance. A short count of the slave in the lane deck scales the model's slave, and the preset runs again on it. The pre-run slave must lie within 100 ppm of the model's.
-     - The model's slave run carries its eight clock buffers at the lane's step. The training of the lane on the model and the project row on the pre-run error are not built into ``lane`` yet (pending).
+     - ``lane`` trains the logic on the model with rings scaled to runs with the real clock buffers, counts the slave in the lane deck and reruns the preset on the scaled model. The project row ``lane_prerun_error`` misses at every corner (201 to 456 ppm, the model's fine curve steeper than the lane's) and stands in the pending list.
    * - N2
      - With the DAC outputs off in idle, the fine DAC's reference node discharges and takes 0.7 to 2.6 us to recharge, so 4 of 68 start phases slip at slow.
      - blocks relock
@@ -166,7 +166,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - The loop wound up about 2 steps of integral in acquisition, which tracking gain cannot unwind, and a frozen code pulled 0.105 UI by drift alone.
      - the phase rows cannot show a working loop
      - Acquisition holds the integral until the votes first reverse or a word limit passes. The pull is judged against the drift of a frozen code at the pre-run frequency, and the fine code's travel is printed.
-     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. The phase rows still miss at typical and fast (pending).
+     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. On the trained codes the end phase is met at every corner and the pull at typical and fast, and the pull misses at slow (pending).
    * - N5
      - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
      - blocks ``ring_mismatch``
