@@ -197,6 +197,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The eye of the typical lane run above is `doc/img/eye_typical.png`, the fine code that its slave loop drove is `doc/img/fine_typical.png`, and the channel's insertion loss is `doc/img/channel_loss.png`.
+The eye at the typical corner is `doc/img/eye_typical.png` and the fine code that the slave loop drove is `doc/img/fine_typical.png`, both from the earlier typical lane run on block-search codes named under the lane results (schematic). The channel's insertion loss is `doc/img/channel_loss.png` (channel model).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.
