@@ -26,6 +26,9 @@ signoff: build
 	  signoff run $$config || status=$$?; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	for config in $(CONFIGS); do \
+	  $(PY) -m benches.cpu_report build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
 	exit $$status
 
 check: test signoff
