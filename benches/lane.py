@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from benches import logic_cosim, measure, rings, spice, training
-from model import driver, plant, prbs
+from model import driver, eye, plant, prbs
+from model.pulse import PulseError
 
 UI = 500e-12
 BITS = 510
@@ -302,6 +303,29 @@ def sampler_aperture(folder):
     return delay, width
 
 
+def sampler_load(folder):
+    """Input capacitance of the eight samplers, in fF, from the sampler run that the training's parameters made."""
+    log = folder / "training" / "sampler.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no sampler run to take the input capacitance from")
+    cin = spice.parse_figures(log.read_text()).get("sampler_cin_ff")
+    if cin is None or not np.isfinite(cin) or cin <= 0:
+        raise measure.MeasureError(f"{log}: no usable sampler_cin_ff")
+    return 8 * cin
+
+
+def model_agreement(folder, aperture_width, sent, start, instants, expected):
+    """The model's eye on the data run's bits, start and sampling instants, noise off, through the pulse
+    response of the front end at this corner weighted by the sampler's aperture."""
+    from benches import lane_model
+
+    sub = folder / "pulse"
+    sub.mkdir(parents=True, exist_ok=True)
+    spice.prepare(sub)
+    response = lane_model.pulse_run(sub, sampler_load(folder))
+    return eye.lane_figures(response.weighted(aperture_width), sent, start, instants, expected)
+
+
 def received_bits(wave, vdd):
     t = wave["time"]
     instants = measure.crossings(t, wave["v(clk250)"], vdd / 2, "rise") - 20e-12
@@ -463,6 +487,20 @@ def main():
     print(f"margin_early_ps = {early * 1e12:.1f}")
     print(f"margin_late_ps = {late * 1e12:.1f}")
 
+    # model on the same bits, window and instants
+    if BEHAVIOURAL:
+        print("# no model agreement on the behavioural lane")
+    else:
+        agreement = model_agreement(folder, aperture_width, sent, start, data_instants, bits_at)
+        height = measure.eye_height(values, bits_at)
+        print(f"eye_height_model_mv = {agreement['eye_height'] * 1e3:.3f}")
+        print(f"margin_model_ps = {agreement['margin'] * 1e12:.1f}")
+        print(f"margin_model_early_ps = {agreement['margin_early'] * 1e12:.1f}")
+        print(f"margin_model_late_ps = {agreement['margin_late'] * 1e12:.1f}")
+        print(f"eye_height_error_pct = {eye.error_pct(agreement['eye_height'], height):.2f}")
+        print(f"margin_error_pct = {eye.error_pct(agreement['margin'], total):.2f}")
+        print(f"cpu_s_pulse = {ledger.book('pulse'):.1f}")
+
     # phase pulled in by the loop, against a frozen fine code at the pre-run frequency
     edge_instants = clock_edges(wave, (1, 3, 5, 7)) + aperture_delay
     phase_start, centre_start = measure.phase_error(t, diff, edge_instants, arrival,
@@ -506,6 +544,6 @@ if __name__ == "__main__":
         else:
             main()
     except (spice.SimulationError, measure.MeasureError, training.TrainingError, plant.PlantError, OSError,
-            KeyError) as error:
+            KeyError, PulseError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,3 +45,21 @@ def test_the_lane_top_splits():
     slave = lane.lane_without_master(text)
     assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
     assert "xringm " in lane.master_path(text)
+
+
+def sampler_log(tmp_path, case):
+    (tmp_path / "training").mkdir()
+    (tmp_path / "training" / "sampler.log").write_text((ROOT / "tests/cases" / case).read_text())
+    return tmp_path
+
+
+def test_sampler_load_is_eight_precharge_inputs(tmp_path):
+    # the evaluate-phase figure in the same log is twice as large and must not be taken
+    assert lane.sampler_load(sampler_log(tmp_path, "sampler_cin.log")) == pytest.approx(8 * 4.49806)
+
+
+def test_sampler_load_refuses_a_garbled_or_missing_log(tmp_path):
+    with pytest.raises(lane.measure.MeasureError):
+        lane.sampler_load(tmp_path)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.sampler_load(sampler_log(tmp_path, "sampler_cin_garbled.log"))

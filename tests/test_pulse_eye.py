@@ -154,3 +154,22 @@ def test_error_pct_both_orders_and_bad_input():
     for transistor in (0.0, float("nan"), -3.0):
         with pytest.raises(PulseError):
             eye.error_pct(1.0, transistor)
+
+
+def test_lane_figures_split_the_margin_by_the_instants_offset():
+    pulse = triangle(0.1)
+    bits = prbs.bits(64)
+    start = 1e-9
+    late = 60e-12
+    instants = start + 2e-9 + late + np.arange(10, 60) * UI
+    expected = np.array(bits[10:60])
+    figures = eye.lane_figures(pulse, bits, start, instants, expected, step=2e-12)
+    assert figures["margin_early"] == pytest.approx(UI / 2 + late, abs=4e-12)
+    assert figures["margin_late"] == pytest.approx(UI / 2 - late, abs=4e-12)
+    # the next bit reaches late / UI of the peak against the main cursor's 1 - late / UI
+    assert figures["eye_height"] == pytest.approx(0.2 * (1 - 2 * late / UI), rel=1e-3)
+
+
+def test_lane_figures_refuse_garbled_bits():
+    with pytest.raises(PulseError):
+        eye.lane_figures(triangle(), [1, 2, 0], 0.0, [1e-9, 2e-9], [1, 0])
