@@ -322,8 +322,8 @@ def model_agreement(folder, aperture_width, sent, start, instants, expected):
     sub = folder / "pulse"
     sub.mkdir(parents=True, exist_ok=True)
     spice.prepare(sub)
-    response = lane_model.pulse_run(sub, sampler_load(folder))
-    return eye.lane_figures(response.weighted(aperture_width), sent, start, instants, expected)
+    response = lane_model.pulse_run(sub, sampler_load(folder)).weighted(aperture_width)
+    return response, eye.lane_figures(response, sent, start, instants, expected)
 
 
 def received_bits(wave, vdd):
@@ -491,8 +491,10 @@ def main():
     if BEHAVIOURAL:
         print("# no model agreement on the behavioural lane")
     else:
-        agreement = model_agreement(folder, aperture_width, sent, start, data_instants, bits_at)
+        response, agreement = model_agreement(folder, aperture_width, sent, start, data_instants, bits_at)
         height = measure.eye_height(values, bits_at)
+        grid = np.arange(window[0], window[1], 5e-12)
+        write_eye(folder / "eye_model.csv", grid, response.superpose(sent, start, grid), data_instants, window)
         print(f"eye_height_model_mv = {agreement['eye_height'] * 1e3:.3f}")
         print(f"margin_model_ps = {agreement['margin'] * 1e12:.1f}")
         print(f"margin_model_early_ps = {agreement['margin_early'] * 1e12:.1f}")
