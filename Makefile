@@ -77,12 +77,18 @@ build/crossed/%.log: build
 	  || { cat $@.tmp; echo "blocks failed at $*"; exit 1; }
 	mv $@.tmp $@
 
-LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/typical
+# lane runs as signoff sim signoff/lane.toml lane --corner typical,slow,fast leaves them, one folder a corner
+LANE_RUNS ?= $(addprefix build/signoff/lane.sim.lane/spec/lane/,typical slow fast)
+BLOCKS_RUN ?= build/signoff/lane.sim.blocks/spec/blocks/typical
 
 plots: setup
 	$(PY) -m model.plots channel doc/img/channel_loss.png
-	$(PY) -m model.plots eye doc/img/eye_typical.png --run $(LANE_RUN)
-	$(PY) -m model.plots fine doc/img/fine_typical.png --run $(LANE_RUN)
+	for run in $(LANE_RUNS); do \
+	  corner=$$(basename $$run); \
+	  $(PY) -m model.plots eye doc/img/eye_$$corner.png --run $$run || exit 1; \
+	  $(PY) -m model.plots fine doc/img/fine_$$corner.png --run $$run || exit 1; \
+	done
+	$(PY) -m model.plots bathtub doc/img/bathtub_$(notdir $(BLOCKS_RUN)).png --run $(BLOCKS_RUN)
 
 clean:
 	rm -rf build spec

@@ -64,8 +64,13 @@ def pulse_run(folder, sampler_load):
     extra = {"SOURCES": sources, "SAMPLER_LOAD": f"{sampler_load:.4g}f", "WAVE": "pulse.txt",
              "STOP": f"{FIRST_EDGE + count * UI:.4e}", "TMAX": f"{PULSE_TMAX:.3e}"}
     spice.run(BENCHES / "pulse.sp", folder, "pulse", extra=extra)
+    return read_pulse(folder / "pulse.txt")
+
+
+def read_pulse(path):
+    """Pulse response from the waveforms that pulse_run wrote."""
     names = ["v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)"]
-    wave = read_wrdata(folder / "pulse.txt", names)
+    wave = read_wrdata(path, names)
     return pulse.from_runs(wave["time"], wave["v(outa_p)"] - wave["v(outa_n)"],
                            wave["v(outb_p)"] - wave["v(outb_n)"], FIRST_EDGE + LEAD_BITS * UI)
 

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,3 +64,24 @@ def test_sampler_load_refuses_a_garbled_or_missing_log(tmp_path):
         lane.sampler_load(tmp_path)
     with pytest.raises(lane.measure.MeasureError):
         lane.sampler_load(sampler_log(tmp_path, "sampler_cin_garbled.log"))
+
+
+def test_read_pulse_halves_the_difference_from_the_bit_start(tmp_path):
+    from benches import lane_model
+
+    time = np.arange(0, 8e-9, 10e-12)
+    bit = lane_model.FIRST_EDGE + lane_model.LEAD_BITS * lane.UI
+    bump = 0.4 * ((time > bit + 1e-9) & (time < bit + 1.5e-9))
+    columns = [time, 1.2 + 0 * time, 1.2 + 0 * time, 1.2 + bump, 1.2 - bump]
+    header = "time v(outa_p) v(outa_n) v(outb_p) v(outb_n)"
+    np.savetxt(tmp_path / "pulse.txt", np.column_stack(columns), header=header, comments="")
+    response = lane_model.read_pulse(tmp_path / "pulse.txt")
+    assert response.at(response.peak_time) == pytest.approx(0.4)
+    assert 1e-9 < response.peak_time < 1.5e-9
+
+
+def test_read_pulse_refuses_a_garbled_file():
+    from benches import lane_model
+
+    with pytest.raises(lane.measure.MeasureError):
+        lane_model.read_pulse(ROOT / "tests/cases/wrdata_garbled.txt")
