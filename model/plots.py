@@ -128,7 +128,7 @@ def fine(output, run, corner=None):
                  label=f"preset on the scaled model ({codes['slave_fine_code']:.0f})")
     axes.axhline(codes["slave_fine_first"], color="tab:orange", linestyle=":", linewidth=1,
                  label=f"model's first preset ({codes['slave_fine_first']:.0f})")
-    axes.axvline(256, color="grey", linewidth=0.8)
+    axes.axvline(256, color="grey", linewidth=0.8, label="end of acquisition gain")
     axes.set_xlabel("bits after the data reached the samplers")
     axes.set_ylabel("fine code")
     axes.set_title(f"transistor lane, {corner} corner, slave loop from the preset", fontsize=9)
