@@ -166,8 +166,8 @@ def bathtub(output, run, corner=None):
     axes.set_xlabel("sampling phase from the pulse peak (UI)")
     axes.set_ylabel("bit error rate")
     axes.set_title(f"model, {corner} corner, statistical eye at the zero threshold", fontsize=9)
-    axes.text(0.5, 0.4, f"noise {noise * 1e3:.2f} mV rms, random jitter {jitter * 1e12:.1f} ps rms\n"
-              f"phase spacing {spacing * 1e12:.2f} ps, no tracking dither\n"
+    axes.text(0.5, 0.3, f"noise {noise * 1e3:.2f} mV rms\nrandom jitter {jitter * 1e12:.1f} ps rms\n"
+              f"phase spacing {spacing * 1e12:.2f} ps\nno tracking dither\n"
               f"width {width:.3f} UI at 1e-12", transform=axes.transAxes, fontsize=8, ha="center")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
