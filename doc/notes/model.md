@@ -36,7 +36,7 @@ Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each 
 
 A slip is counted each time the phase reaches a whole UI from its lock point, and the lock point then moves on by one UI. The lock point is found on the noise-free samples as the phase at which the edge votes balance on PRBS7.
 
-The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. For a comparison with the voltage eye that the lane bench reads at the sampler input, it must be given the response before the aperture weighting (`benches.lane_model.pulse_run`).
+The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. The lane bench runs the pulse deck at its own corner, with the sampler load of its training's sampler run, weights the response by the aperture width that it measured, and gives `lane_figures` the data run's sent bits, start, data instants of the counted window and expected bits. The two eyes are compared against the eye that the lane reads on the voltage at the sampler input (`eye_height_error_pct`, `margin_error_pct`).
 
 ## Results
 
@@ -64,7 +64,26 @@ The figures below are model figures on parameters from schematic block runs. Eac
 
 The tracking and handover rows of the specification hold at all three corners. The tracking phase spans more than 0.1 UI peak to peak at typical and fast, with the loop latency at its budget of 3 words, and the project's row on it stands in the pending list. The whole blocks bench takes 14 to 16 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share is about 70 to 90 s.
 
+### Agreement with the transistor lane
+
+Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1 --out build/signoff/lane_CORNER` on commit db403d9. The transistor figures are schematic, and the model's come from the pulse deck of the same run.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| eye height, transistor and model, mV | 547.6, 564.1 | 728.3, 739.3 | 415.3, 425.8 |
+| eye height error, % | 3.01 | 1.51 | 2.54 |
+| margin early + late, transistor, ps | 248 + 170 | 184 + 240 | 212 + 190 |
+| margin early + late, model, ps | 256 + 162 | 194 + 232 | 220 + 184 |
+| margin error, % | 0.00 | 0.47 | 0.50 |
+| CPU of the pulse run, s | 5.7 | 6.1 | 4.3 |
+
 ## Design notes
+
+### Model eye above the transistor eye
+
+The model's eye is 1.5 to 3 % higher than the transistor's at every corner. The difference is not an offset: over the counted window at typical the transistor's waveform less the model's has a mean of 0.19 mV and an rms of 16.1 mV, most of it on the edges (9.5 mV rms where the slope is under 0.5 mV/ps, 23.9 mV elsewhere). Delaying the model by 10 ps brings the rms down to 7.5 mV. For the response before the weighting, the residual changes little with the time since the last clock edge of any phase (17 to 21 mV rms), so the samplers' kickback is not its main part. The pulse deck loads the CTLE with the samplers' input capacitance in the precharge phase (4.5 fF each), while in evaluation it is twice that. A pulse run with the evaluation capacitance brings the rms to 11.5 mV and the model's margin to 244 + 172 ps, nearer the transistor's 248 + 170 ps, but leaves its eye height at 563.7 mV, so the load does not explain the height difference, whose cause was not found. The bench keeps the precharge capacitance, as the blocks bench's model does. These figures were read outside the bench from the typical lane run above.
+
+On the same three runs, read outside the bench, the aperture weighting lowers the model's eye height by 0.16, 0.46 and 0.03 mV at typical, slow and fast and leaves the margin unchanged. On the whole window it brings the model closer to the transistor waveform (16.1 against 17.1 mV rms at typical).
 
 ### Eye closed by a slip in the dither histogram
 
