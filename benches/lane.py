@@ -249,10 +249,21 @@ def master_run(folder, codes):
 
 
 def cosim_logic(folder, preset):
-    """The slave-loop logic in Icarus; held in reset through a pre-run, released as the data arrives."""
+    """The slave-loop logic in Icarus; held in reset through a pre-run, released as the data arrives.
+
+    The d_cosim outputs are still low at the operating point, and the fine DAC's reference node
+    settles in about 0.6 us, so a code that arrived after time zero would leave the reference at
+    code 0 for the whole deck. A standard-cell mux therefore puts the preset on the fine pins from
+    the operating point on, for as long as the logic is held in reset.
+    """
+    if not 0 <= preset < 1 << 9:
+        raise measure.MeasureError(f"fine preset {preset} does not fit 9 bits")
     logic_cosim.build(folder, lock_count=SETTLE_BITS // 32)
     vdd = spice.corner()["vdd"]
-    preset_pins = " ".join("hi" if bit else "lo" for bit in bits_of(preset, 9))
+    preset_bits = ["hi" if bit else "lo" for bit in bits_of(preset, 9)]
+    preset_pins = " ".join(preset_bits)
+    hold_muxes = [f"xhold{k} {pin} fine_logic{k} cdr_rst_n 0 0 vddl vddl fs{k} sky130_fd_sc_hd__mux2_1"
+                  for k, pin in enumerate(preset_bits)]
 
     def logic(hold=True, release=None):
         if hold:
@@ -265,7 +276,8 @@ def cosim_logic(folder, preset):
             "xbcdr cdr_src 0 0 vddl vddl cdr_rst_n sky130_fd_sc_hd__buf_2",
             "xlogic clk250 cdr_rst_n " + " ".join(f"dq{k}" for k in range(8)) + " "
             + " ".join(f"eq{k}" for k in range(8)) + " " + preset_pins + " "
-            + " ".join(f"fs{k}" for k in range(9)) + " clk_word tracking vddl 0 logic_cosim"])
+            + " ".join(f"fine_logic{k}" for k in range(9)) + " clk_word tracking vddl 0 logic_cosim",
+            *hold_muxes])
     return logic
 
 

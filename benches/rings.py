@@ -100,16 +100,16 @@ def _figures(path, skip=SKIP, periods=PERIODS):
     }
 
 
-def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False):
-    """One transient of the ring with both DACs at the given codes."""
+def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKIP, periods=PERIODS):
+    """One transient of the ring with both DACs at the given codes, measured over `periods` after `skip` edges."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(coarse, fine, vdd), "LOAD": _load(buffers), "WAVE": wave,
-             "STOP": f"{_stop(guess_hz):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "STOP": f"{_stop(guess_hz, periods, skip):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(BENCHES / "ring_freq.sp", folder, name, extra=extra)
-    return _figures(folder / wave)
+    return _figures(folder / wave, skip, periods)
 
 
 def dac_currents(folder, fine, name):

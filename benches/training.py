@@ -24,6 +24,10 @@ SAMPLERS = 8
 TRIM_TOP = 63
 TRIM_FIGURES = ("sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
 START_UI = 0.15
+# the buffered runs skip the first 12 ns after enable, which read up to 500 ppm fast at the slow
+# corner, because the lane counts its slave 24 to 30 ns after enable
+SETTLED_SKIP = 6
+SETTLED_PERIODS = 6
 TEST_MODULE = "training_run"
 
 
@@ -130,11 +134,12 @@ def parameters(folder):
     # both rings with eight clock buffers on every phase, the slave at the code where the curve puts
     # the FLL and the master at the code nearest the FLL's aim once the buffers' load is known
     slave_coarse = nearest(master, MASTER_TARGET_HZ)
+    settled = dict(buffers=True, skip=SETTLED_SKIP, periods=SETTLED_PERIODS)
     slave_run = rings.ring_run(folder, slave_coarse, rings.FINE_MID, "slave_buffered",
-                               guess_hz=slave[slave_coarse], buffers=True)["frequency"]
+                               guess_hz=slave[slave_coarse], **settled)["frequency"]
     master_coarse = nearest(master * slave_run / slave[slave_coarse], MASTER_TARGET_HZ)
     master_run = rings.ring_run(folder, master_coarse, rings.MASTER_FINE, "master_buffered",
-                                guess_hz=master[master_coarse], buffers=True)["frequency"]
+                                guess_hz=master[master_coarse], **settled)["frequency"]
 
     # samplers at zero differential, mismatch off as in the lane
     search = spice.run(offset.DECK, folder, "offset", expect=[f"trim_code_{k}" for k in range(SAMPLERS)])

@@ -45,3 +45,21 @@ def test_the_lane_top_splits():
     slave = lane.lane_without_master(text)
     assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
     assert "xringm " in lane.master_path(text)
+
+
+def test_held_logic_puts_the_preset_on_the_fine_pins(tmp_path):
+    text = lane.cosim_logic(tmp_path, 0b100000110)(hold=True)
+    muxes = [line.split() for line in text.splitlines() if line.startswith("xhold")]
+    assert [fields[1] for fields in muxes] == ["lo", "hi", "hi", "lo", "lo", "lo", "lo", "lo", "hi"]
+    assert [fields[2] for fields in muxes] == [f"fine_logic{k}" for k in range(9)]
+    assert all(fields[3] == "cdr_rst_n" for fields in muxes)
+    assert [fields[8] for fields in muxes] == [f"fs{k}" for k in range(9)]
+    logic = next(line for line in text.splitlines() if line.startswith("xlogic")).split()
+    assert logic[19:28] == ["lo", "hi", "hi", "lo", "lo", "lo", "lo", "lo", "hi"]
+    assert logic[28:37] == [f"fine_logic{k}" for k in range(9)]
+
+
+def test_fine_preset_outside_the_dac_fails(tmp_path):
+    for preset in (-1, 512):
+        with pytest.raises(lane.measure.MeasureError):
+            lane.cosim_logic(tmp_path, preset)
