@@ -38,7 +38,7 @@ Made by `signoff sim signoff/lane.toml lane --corner CORNER` on commit c0686e7, 
 
 All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow a frozen code would have drifted to -0.039 UI, nearer than the loop's end phase, so that row misses there.
 
-The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. The lane's slave counted 3920, 2951 and 3909 ppm under the model's at the first codes, and the model's fine curve is 7 to 13 % steeper than the lane's, which leaves the pre-run 201 to 456 ppm off the model (`doc/notes/training.md`).
+The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. With the preset held on the fine pins from the operating point on and the buffered ring runs read after the ring has settled, the lane's slave counted -24.6, +23.4 and -5.2 ppm against the model's at the first codes at the typical, slow and fast corners, the preset stayed at the counted code at every corner, and the pre-run is therefore the count (`signoff sim signoff/lane.toml lane --corner CORNER` on commit 00a98f2, schematic against the model; training design notes). The table above predates these changes.
 
 The lane deck runs without the master path. The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 

@@ -7,7 +7,7 @@ The static codes of the transistor lane are the codes that the lane logic settle
 | slave coarse curve, fine code 256 | DC sweep of the control current at every coarse code, read on a ring curve of four transient runs at set currents |
 | master coarse curve, fine code 146 | the same sweep with the current scaled by the share that fine code 146 takes at the slave's code |
 | fine curve | DC sweep of the control current at every 32nd fine code at the slave's code, on the same ring curve |
-| scale of both curves | one ring run of each ring with eight `clk_buf` loads, the slave at the code nearest 500 MHz and the master at the code nearest 487.5 MHz |
+| scale of both curves | one ring run of each ring with eight `clk_buf` loads, the slave at the code nearest 500 MHz and the master at the code nearest 487.5 MHz, read over six periods from about 12 ns after enable |
 | sampler offsets | half a trim step above the code that the offset deck's search finds for each sampler, mismatch off |
 | trim range | the sampler bench's thresholds at codes 0 and 63 |
 
@@ -35,8 +35,43 @@ The retraining first ran the whole training again from reset on the scaled plant
 
 ## Lane slave slower than the buffered ring runs
 
-In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. The runs with the relock gave the same counts, and 3909 ppm at the fast corner. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The master path, which runs in its own deck at the same corner and codes, reads within 0.03 % of the model, so the difference lies on the slave's side of the lane deck, which the ring run with buffers does not reproduce. The cause has not been found. The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
+In the same runs the slave in the lane deck, counted at the first trained codes, ran 3920 ppm (typical) and 2951 ppm (slow) under the model's figure at those codes, which comes from ring runs with eight clock buffers on every phase. The runs with the relock gave the same counts, and 3909 ppm at the fast corner. Before the thermometer fine DAC and the ring's idle change the same comparison gave 333 ppm at the typical corner. The master path, which runs in its own deck at the same corner and codes, reads within 0.03 % of the model, so the difference lies on the slave's side of the lane deck, which the ring run with buffers does not reproduce. The cause was found later (sections Fine code at the operating point and Buffered ring runs read during the start). The count takes it out of the model before the preset reruns, so the lane runs on the corrected preset, but the model's fine curve then has to carry the preset across 15 to 17 fine steps, and any error in its slope reaches the pre-run comparison.
 
 ## Model's fine gain above the lane's
 
-With the retraining on the scaled plant, the pre-run slave read 456, 201 and 445 ppm under the model's figure at the typical, slow and fast corners, against the 100 ppm of the project row (`signoff sim signoff/lane.toml lane --corner CORNER`, schematic against the model). The count had put the lane's slave 3920, 2951 and 3909 ppm under the model's at the first codes, so the preset moved from 249 to 266, from 268 to 284 and from 234 to 249. Over those steps the lane's slave rose by 211, 175 and 241 ppm a code, while the model's fine curve, read from DC control currents on the ring curve, gives 239, 187 and 271 ppm a code, 13 %, 7 % and 12 % more. The row stays in the pending list. A second count at the retrained code, or a fine curve from ring runs with the clock buffers, would take the slope error out, at the cost of one more deck of the lane or one more buffered ring run a corner. Neither has been run.
+With the retraining on the scaled plant, the pre-run slave read 456, 201 and 445 ppm under the model's figure at the typical, slow and fast corners, against the 100 ppm of the project row (`signoff sim signoff/lane.toml lane --corner CORNER`, schematic against the model). The count had put the lane's slave 3920, 2951 and 3909 ppm under the model's at the first codes, so the preset moved from 249 to 266, from 268 to 284 and from 234 to 249. Over those steps the lane's slave rose by 211, 175 and 241 ppm a code, while the model's fine curve, read from DC control currents on the ring curve, gives 239, 187 and 271 ppm a code, 13 %, 7 % and 12 % more. The row stays in the pending list. The slope error came from the lane decks, not from the model's fine curve (section Fine code at the operating point).
+
+## Fine code at the operating point
+
+The lane decks drive the fine pins from the co-simulated slave-loop logic through XSPICE bridges, whose outputs are still low at the operating point. Every lane deck therefore solved its operating point at fine code 0 and saw the preset about 100 ps later (`fs0` to `fs8` at 0 V at time zero in a 1 ns start of the count deck at the typical corner). The fine DAC copies an eighth of the ring's control current into its reference stack, and the gate node of that stack settles in about 0.6 us. Through the 32 ns of a count or a pre-run, and through the data deck as well, the fed-back part of the fine current stayed at its value for code 0, and only the steered part followed the code. Against a settled DAC this leaves the ring short by about (n/3840)² of its control current at code n, 0.42 % at code 249, and it shrinks a code step to (1 - n/3840)² of its settled size, 0.87 at code 249. The model's curves are DC sweeps, so they are settled. These two effects are the 3920 ppm and the 13 % of the two sections above.
+
+At the typical corner, with the codes of the first training (coarse 139, fine 249, trims 30), the count deck read 498.0060 MHz with the logic driving the fine pins and 499.7980 MHz with the fine code on tied standard-cell outputs, which the operating point sees (count deck of the lane bench run alone, schematic).
+
+While the logic is held in reset, a standard-cell mux on each fine bit now puts the preset, which is also the logic's reset value, on the fine pins, and it hands the pins to the logic on release. The count deck then read 499.7971 MHz at fine code 249 and 501.8446 MHz at fine code 266, which is 240.5 ppm a code against the model's 239.
+
+## Buffered ring runs read during the start
+
+With the fine code settled, the count still read 339 ppm under the model at the typical corner. The lane reads its slave over the last six periods of its 32 ns deck, 24 to 30 ns after enable. The buffered ring runs that scale the model's curves read eight periods from the second rising edge, about 4 to 20 ns after enable, while the ring is still settling from its start. A buffered ring run at coarse code 139 and fine code 249 read 499.9497 MHz over that window and 499.7937 MHz over six periods after the seventh edge, against 499.7971 MHz in the lane deck. The early window read 520 ppm above the settled one at the slow corner (codes 144 and 284) and 163 ppm above it at the fast corner (codes 131 and 249). With five edges skipped the slow run still read 30 ppm high, and with six 5 ppm. The buffered runs now skip six edges, about 12 ns, and read six periods, which lengthens each run from about 29 ns to 34 ns. The master's buffered run had the same error, which is why the master deck read 285, 303 and 140 ppm under the model's master.
+
+| lane bench, both changes | typical | slow | fast |
+|---|---|---|---|
+| count at the first codes against the model, ppm | -24.6 | +23.4 | -5.2 |
+| fine preset, first and retrained | 250, 250 | 271, 271 | 245, 245 |
+| pre-run against the model, ppm | 0.0 | 0.0 | 0.0 |
+| pre-run against 500 MHz, ppm | -166.9 | +47.6 | +19.5 |
+| master deck against the model's master, ppm | -1 | +151 | -43 |
+| master and slave coarse codes | 139, 139 | 144, 144 | 130, 130 |
+
+Where the preset stays at the counted code, the count is the pre-run, so the pre-run error is zero by construction, and the count against the unscaled model is the figure that shows the agreement. A run with the mux alone at the slow corner, before the window change, counted 499 ppm under the model, moved the preset from 268 to 271 and read the pre-run 21.3 ppm above the model (`signoff sim signoff/lane.toml lane --corner C`, schematic against the model).
+
+## Phase pull at the slow corner
+
+At the slow corner the data starts 0.15 UI late against the edge samplers' instants (clock crossing plus the aperture delay of 69.9 ps). Before the two changes above, the pre-run slave ran 204 ppm under 500 MHz, a frozen code would have drifted from the start phase of -0.123 UI to -0.039 UI, and the loop ended at -0.068 UI, so the pull beyond the drift was -0.029 UI. With the fine code settled, the pre-run slave runs 47.6 ppm above 500 MHz at the slow corner and a frozen code drifts 0.020 UI away from lock. The loop then starts at -0.133 UI and ends at -0.0725 UI, a pull of 0.060 UI against the 0.08 UI of the project row, so the frequency error was not what held the end phase off centre.
+
+The phase and the fine code of that run, over 32-bit windows, show the loop at work. The acquisition gain held the code 3 steps under the preset from bit 80 to bit 290, and the phase moved from -0.140 to -0.047 UI at 0.016 UI a word, so the slow loop's gain reached lock well inside the 256 acquisition bits. Once the tracking gains took over, the code rose 1 step above the integral while the phase lay between -0.046 and -0.059 UI and fell 1 step below it from -0.067 UI on, allowing for the loop's latency of about two words. The edge votes therefore balance near -0.06 UI on the bench's scale, and the late start lies only about 0.07 UI from that balance. A comparator at the bench's instants would have read the old bit at every one of the last 64 transitions. The effective sampling instant of the edge samplers on the slow corner's data is about 30 ps later than the aperture delay, while at the typical corner the loop ends at +0.0015 UI.
+
+Two contributions were found by aperture runs at the slow corner (`benches/aperture.py` with its deck altered, schematic). The aperture deck holds the sampler inputs at a common mode of 1.2 V, but the equaliser output of the slow lane sits at 1.134 V, and at 1.134 V the aperture delay is 77.7 ps and the width 96.9 ps. The share curve also falls with a long late tail, so its centroid, which is where a sampler weighs a data ramp, lies about 9 ps after its 50 % point. Together these account for about 17 ps of the 30 ps. The row stays in the pending list for the slow corner. Moving the aperture deck's input common mode to the equaliser output of each corner would change the sampler's aperture figures of the blocks bench as well, and has not been done.
+
+At the fast corner the same change moved the row the other way. The earlier fast run had a pre-run slave 419 ppm under 500 MHz, which slowed the acquisition, and the loop pulled from +0.160 to -0.009 UI. With the slave now 19.5 ppm above 500 MHz, the acquisition gain of 3 steps (873 ppm, 0.028 UI a word) held the code at 248 from bit 80 to bit 290, and the votes stayed late while the phase fell from +0.127 through zero to -0.051 UI. The loop then ended at -0.071 UI with the code 1 step under the preset, a pull of 0.063 UI from a start of +0.143 UI. As at the slow corner, the votes turn about 0.05 to 0.07 UI before the bench's zero, and at the typical corner the loop ended at +0.0015 UI.
+
+The slave in the data deck also runs faster than the pre-run at the same code, by 60 to 110 ppm in the first words at the typical and fast corners and by about 200 ppm after 250 bits (typical code 251 read +170 to +230 ppm against 500 MHz, fast code 244 read -17 to -61 ppm, where the pre-run and a step of the direct fine gain give about +57 and -237 ppm; clock period of `ck0` over eight-period windows of the data decks above). At the fast corner the phase stayed flat at -0.07 UI over the last 190 bits with the code at 244, which agrees with the faster slave. The frozen-code drift of the phase row is taken at the pre-run frequency and does not include this creep. Its cause has not been found.
