@@ -29,7 +29,9 @@ FINE_POINTS = 10
 TRIALS = 9
 
 
-def deck_values(offsets, trials, reference=None, record=RECORD):
+def deck_values(offsets, trials, common, reference=None, record=RECORD):
+    if not (np.isfinite(common) and 0.3 < common < 1.8):
+        raise MeasureError(f"input common mode {common} V is outside the sampler's range")
     lines = [f"let offsets[{k}] = {value:.6g}" for k, value in enumerate(offsets)]
     cases = range(0 if reference is None else 1, len(offsets) + 1)
     return {
@@ -44,6 +46,7 @@ def deck_values(offsets, trials, reference=None, record=RECORD):
         "TRIALS": str(trials),
         "FINISH": f"{FINISH:g}",
         "RECORD": record,
+        "COMMON": f"{common:.6g}",
     }
 
 
@@ -154,27 +157,28 @@ def fine_span(offsets, shares):
     return offsets[start], offsets[stop]
 
 
-def _pass(folder, name, offsets, trials, reference=None):
+def _pass(folder, name, offsets, trials, common, reference=None):
     record = folder / f"{name}_{RECORD}"
     record.write_text("case offset_s level_v out_p_v\n")
-    spice.run(DECK, folder, name, extra=deck_values(offsets, trials, reference, record.name),
+    spice.run(DECK, folder, name, extra=deck_values(offsets, trials, common, reference, record.name),
               expect=["aperture_crossing_ns"])
     return thresholds(read_record(record), spice.corner()["vdd"])
 
 
-def measure(folder):
-    """Aperture delay and width of the sampler at the present corner, from two deck runs."""
+def measure(folder, common):
+    """Aperture delay and width of the sampler at the present corner, from two deck runs, with the input
+    at the equaliser's output common mode (volts)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
 
-    coarse = _pass(folder, "aperture_coarse", COARSE_OFFSETS, COARSE_TRIALS)
+    coarse = _pass(folder, "aperture_coarse", COARSE_OFFSETS, COARSE_TRIALS, common)
     if 0 not in coarse:
         raise MeasureError("coarse pass has no threshold without the step")
     reference = coarse.pop(0)[1]
     start, stop = fine_span(*share_curve(coarse, reference, AMPLITUDE))
 
-    fine = _pass(folder, "aperture_fine", np.linspace(start, stop, FINE_POINTS), TRIALS, reference)
+    fine = _pass(folder, "aperture_fine", np.linspace(start, stop, FINE_POINTS), TRIALS, common, reference)
     offsets, shares = share_curve(fine, reference, AMPLITUDE)
     delay, width = aperture(offsets, shares)
     return {
@@ -188,7 +192,10 @@ def measure(folder):
 
 
 def main():
-    result = measure(spice.run_dir() / "aperture")
+    # the equaliser's output common mode in volts, as the blocks bench's front-end run prints it
+    if len(sys.argv) != 2:
+        raise MeasureError("usage: python -m benches.aperture COMMON_MODE_V")
+    result = measure(spice.run_dir() / "aperture", float(sys.argv[1]))
     for offset, share in zip(result["offsets_s"], result["shares"]):
         print(f"# step at {offset * 1e12:+.1f} ps, share {share:.3f}")
     print(f"sampler_aperture_delay_ps = {result['sampler_aperture_delay_ps']:.2f}")
@@ -200,6 +207,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, OSError) as error:
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"aperture: {error}", file=sys.stderr)
         sys.exit(1)

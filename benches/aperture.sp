@@ -18,10 +18,10 @@ xdemux_n demux_ck clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdemux_p demux_ck clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire_clk clk 0 40f
 
-* dc level plus the step, from 510 ohm ctle loads around 1.2 V
+* dc level plus the step, from 510 ohm ctle loads around the equaliser's output common mode
 vlevel base 0 dc 0
 vstep level base pwl(0 0 1 0)
-vcommon common 0 1.2
+vcommon common 0 $COMMON
 einput_p drive_p common level 0 0.5
 einput_n drive_n common level 0 -0.5
 rctle_p drive_p in_p 510

@@ -184,7 +184,8 @@ def data_driver(bits, start):
 
 
 def latency(folder):
-    """Driver boundary to crossing of the equaliser output, from a 1010 pattern, in a run of the front end alone."""
+    """Driver boundary to crossing of the equaliser output, from a 1010 pattern, in a run of the front end alone,
+    and the equaliser's output common mode over the pattern."""
     pattern = [0] * 4 + [1, 0] * 16
     start = 1e-9
     stop = rings.stop_time(start + (len(pattern) + 4) * UI + 8e-9)
@@ -203,7 +204,8 @@ def latency(folder):
     coarse = rising[0] - first
     # later crossings, folded on to the 0-to-1 boundaries of the pattern (every second bit)
     boundaries = first + 2 * UI * np.round((rising[4:] - first - coarse) / (2 * UI))
-    return coarse + float(np.mean(rising[4:] - boundaries - coarse))
+    common = measure.common_mode(wave["time"], wave["v(eq_p)"], wave["v(eq_n)"], rising[4], rising[-1])
+    return coarse + float(np.mean(rising[4:] - boundaries - coarse)), common
 
 
 def slave_frequency(wave, periods=6):
@@ -301,14 +303,14 @@ def lane_codes(folder, ledger):
     return codes, model, first
 
 
-def sampler_aperture(folder):
-    """Aperture delay and width of the sampler at this corner, in seconds."""
+def sampler_aperture(folder, common):
+    """Aperture delay and width of the sampler at this corner, in seconds, at the equaliser's common mode."""
     if BEHAVIOURAL:
         # the behavioural sampler decides at its clock crossing
         return 0.0, 0.0
     from benches import aperture
 
-    figures = aperture.measure(folder / "aperture")
+    figures = aperture.measure(folder / "aperture", common)
     delay, width = float(figures["delay_s"]), float(figures["width_s"])
     if not (np.isfinite(delay) and np.isfinite(width)) or not 0 <= delay < 2 * UI:
         raise measure.MeasureError(f"sampler aperture delay {delay:g} s is not usable")
@@ -406,14 +408,15 @@ def main():
         print(f"trim_edge_{k} = {codes[f'te{k}_']}")
     print(f"slave_fine_first = {first['fine']}")
 
-    aperture_delay, aperture_width = sampler_aperture(folder)
+    delay, common = latency(folder)
+    print(f"latency_ns = {delay * 1e9:.4f}")
+    print(f"equaliser_common_mode_v = {common:.4f}")
+    print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
+
+    aperture_delay, aperture_width = sampler_aperture(folder, common)
     print(f"sampler_aperture_delay_ps = {aperture_delay * 1e12:.2f}")
     print(f"sampler_aperture_width_ps = {aperture_width * 1e12:.2f}")
     print(f"cpu_s_aperture = {ledger.book('aperture'):.1f}")
-
-    delay = latency(folder)
-    print(f"latency_ns = {delay * 1e9:.4f}")
-    print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
 
     # slave count at the first codes, then the preset again on the scaled model
     # the count is the pre-run deck itself, with its stop and periods, because the slave still creeps

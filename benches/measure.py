@@ -288,6 +288,16 @@ def mean_differential(t, vp, vn, t_start, t_stop):
     return _integral(times, difference) / (t_stop - t_start)
 
 
+def common_mode(t, vp, vn, t_start, t_stop):
+    """Time-weighted mean of (vp + vn) / 2 over a window, in volts."""
+    vp = np.asarray(vp, dtype=float)
+    vn = np.asarray(vn, dtype=float)
+    if vp.shape != vn.shape:
+        raise MeasureError(f"vp and vn shapes differ: {vp.shape} and {vn.shape}")
+    times, average = _window(t, (vp + vn) / 2, t_start, t_stop)
+    return _integral(times, average) / (t_stop - t_start)
+
+
 def phase_error(t, v, instants, t_start, t_stop, unit_interval, band=0.3):
     """Mean of each data crossing's nearest sampling instant minus that crossing, in unit intervals.
 

@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.aperture import (aperture, fine_span, read_record, share_curve,  # noqa: E402
-                              thresholds)
+from benches.aperture import (aperture, deck_values, fine_span, read_record,  # noqa: E402
+                              share_curve, thresholds)
 from benches.measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -117,3 +117,14 @@ def test_bisection_without_a_flip_fails(tmp_path):
     path.write_text("case offset_s level_v out_p_v\n1 5e-11 0.01 1.8\n1 5e-11 0.005 1.8\n")
     with pytest.raises(MeasureError, match="case 1"):
         thresholds(read_record(path), VDD)
+
+
+def test_deck_takes_the_common_mode_given():
+    assert deck_values([0.0, 1e-11], 3, 1.134)["COMMON"] == "1.134"
+    assert deck_values([0.0], 3, 1.3227)["COMMON"] == "1.3227"
+
+
+@pytest.mark.parametrize("common", [float("nan"), 0.0, 1.9])
+def test_deck_refuses_a_common_mode_off_the_supply(common):
+    with pytest.raises(MeasureError):
+        deck_values([0.0], 3, common)

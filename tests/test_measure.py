@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.measure import (MeasureError, align_and_count, crossings, decode_code,  # noqa: E402
                              energy_per_bit, eye_height, eye_margin, frequency, frozen_drift,
-                             mean_differential, phase_error, prbs7_check, pulled_phase,
+                             mean_differential, common_mode, phase_error, prbs7_check, pulled_phase,
                              read_wrdata, sample, transitions)
 
 CASES = ROOT / "tests/cases"
@@ -366,6 +366,22 @@ def test_mean_differential_weights_by_time():
     vn = np.full_like(t, 1.20)
     assert mean_differential(t, vp, vn, 0.0, 10e-9) == pytest.approx(0.175, rel=1e-4)
     assert mean_differential(t, vn, vp, 6e-9, 10e-9) == pytest.approx(-0.25)
+
+
+def test_common_mode_weights_by_time_and_halves_the_sum():
+    t = np.concatenate((np.linspace(0, 5e-9, 1000), [5e-9 + 1e-15, 10e-9]))
+    vp = np.where(t <= 5e-9, 1.30, 1.50)
+    vn = np.full_like(t, 1.10)
+    assert common_mode(t, vp, vn, 0.0, 10e-9) == pytest.approx(1.25, rel=1e-4)
+    assert common_mode(t, vn, vp, 6e-9, 10e-9) == pytest.approx(1.30)
+
+
+def test_common_mode_bad_input_raises():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="window"):
+        common_mode(t, t, t, 0.5e-9, 0.2e-9)
+    with pytest.raises(MeasureError, match="shapes"):
+        common_mode(t, t, t[:-1], 0.0, 1e-9)
 
 
 def test_mean_differential_bad_input_raises():
