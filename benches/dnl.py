@@ -56,21 +56,25 @@ def cpu_children():
     return usage.ru_utime + usage.ru_stime
 
 
+def code_sweep(folder, coarse, name="dnl"):
+    """Fine and control currents at every code from FIRST to LAST, at DC with the coarse DAC at `coarse`."""
+    vdd = spice.corner()["vdd"]
+    path = gray_path(FIRST, LAST)
+    extra = {"COARSE": code_sources("c", coarse, 8, vdd), "VDD": str(vdd), "WAVE": f"{name}.txt",
+             "PATH": ", ".join(f"{index},{code}" for index, code in enumerate(path)),
+             "LAST": str(len(path) - 1), "DIODE": control_diode()}
+    spice.run(DECK, folder, name, extra=extra)
+    return read_code_sweep(folder / f"{name}.txt", list(range(FIRST, LAST + 1)), ["fine", "control"])
+
+
 def main():
     folder = spice.run_dir()
     spice.prepare(folder)
-    vdd = spice.corner()["vdd"]
     coarse = SLAVE_COARSE[spice.corner_name()]
 
-    path = gray_path(FIRST, LAST)
-    extra = {"COARSE": code_sources("c", coarse, 8, vdd), "VDD": str(vdd), "WAVE": "dnl.txt",
-             "PATH": ", ".join(f"{index},{code}" for index, code in enumerate(path)),
-             "LAST": str(len(path) - 1), "DIODE": control_diode()}
-    spice.run(DECK, folder, "dnl", extra=extra)
-
     codes = list(range(FIRST, LAST + 1))
-    sweep = read_code_sweep(folder / "dnl.txt", codes, ["fine", "control"])
-    values, lsb = dnl(sweep["fine"])
+    currents = code_sweep(folder, coarse)
+    values, lsb = dnl(currents["fine"])
     (low, low_code), (high, high_code) = worst(codes[1:], values)
     middle = codes.index(MIDDLE)
 
@@ -80,9 +84,9 @@ def main():
     print(f"fine_dnl_max_lsb = {high:.4f}")
     print(f"fine_dnl_min_code = {low_code}")
     print(f"fine_lsb_na = {lsb * 1e9:.4f}")
-    print(f"fine_mid_ua = {sweep['fine'][middle] * 1e6:.4f}")
-    print(f"fine_lsb_ppm = {1e6 * lsb / sweep['control'][middle]:.3f}")
-    print(f"control_ua = {sweep['control'][middle] * 1e6:.3f}")
+    print(f"fine_mid_ua = {currents['fine'][middle] * 1e6:.4f}")
+    print(f"fine_lsb_ppm = {1e6 * lsb / currents['control'][middle]:.3f}")
+    print(f"control_ua = {currents['control'][middle] * 1e6:.3f}")
     print(f"cpu_s = {cpu_children():.1f}")
 
 

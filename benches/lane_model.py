@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import rings, spice
+from benches import dnl, rings, spice
 from benches.lane import TMAX
 from benches.measure import MeasureError, read_wrdata
+from benches.measure_dnl import dnl as step_dnl, worst
 from model import cdr, driver, eye, loops, pulse
 
 BENCHES = Path(__file__).resolve().parent
@@ -26,9 +27,9 @@ PULSE_TMAX = 10e-12
 SAMPLER_NOISE = 1.5e-3
 RING_JITTER = 1.5e-12
 
-# fine DAC nonlinearity: random steps with the sigma that puts the worst of codes 128 to 384 near
-# -0.5 LSB, and the 255 to 256 carry held at that floor, where the slave dithers
-FINE_DNL_SIGMA = 0.17
+# fine DAC mismatch: one unit's current inside the DAC, one sigma, and the 255 to 256 carry held at
+# the floor of the DNL row, where the slave dithers
+UNIT_MISMATCH = 0.017
 CARRY_DNL = -0.5
 FINE_SEED = 7
 
@@ -126,6 +127,14 @@ def ring_parameters(folder, blocks):
     }
 
 
+def fine_sweep(folder, coarse):
+    """Fine DAC output and the ring's control current at DC over the codes of the DNL bench, at the slave's coarse code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.prepare(folder)
+    currents = dnl.code_sweep(folder, coarse, "fine_sweep")
+    return np.arange(dnl.FIRST, dnl.LAST + 1), currents["fine"], currents["control"]
+
+
 def loop_runs(sampling, slave, coarse, anchor, spacing):
     """Tracking at +-300 ppm and handovers over a temperature ramp, each started 0.15 UI off lock."""
     preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
@@ -197,8 +206,18 @@ def measure(folder, blocks):
     figures["model_fll_slew_pct_per_ms"] = master.slew * 100 * 1e-3
     figures["model_fll_search_us"] = master.search_s * 1e6
 
+    # fine DAC steps from its own sweep, cell mismatch drawn on top
+    codes, fine, control = fine_sweep(folder / "fine", int(blocks["slave_coarse"]))
+    values, _ = step_dnl(fine)
+    (low, low_code), (high, _) = worst(codes[1:], values)
+    figures["model_fine_dnl_min_lsb"] = low
+    figures["model_fine_dnl_min_code"] = low_code
+    figures["model_fine_dnl_max_lsb"] = high
+    positions = cdr.dac_positions(codes, control, UNIT_MISMATCH, FINE_SEED, carry_dnl=CARRY_DNL)
+    figures["model_fine_unit_mismatch_pct"] = UNIT_MISMATCH * 100
+
     # word-level loop
-    slave = cdr.Slave(ring["fine_gain"], cdr.fine_positions(FINE_DNL_SIGMA, FINE_SEED, carry_dnl=CARRY_DNL))
+    slave = cdr.Slave(ring["fine_gain"], positions)
     coarse = cdr.Coarse.from_draw(ring["coarse_step"], STEP_MISMATCH, COARSE_SEED, gain_error=GAIN_ERROR)
     sampling = cdr.Sampling(seen, noise, RING_JITTER)
     spacing = ring["spacing"] / UI
@@ -208,6 +227,9 @@ def measure(folder, blocks):
     tracking = [run for run in runs if run.ramp is None]
     ramps = [run for run in runs if run.ramp is not None]
     figures.update(loop_figures(tracking, ramps, anchor, coarse))
+    used = np.concatenate([run.fine for run in runs])
+    figures["model_fine_code_min"] = int(used.min())
+    figures["model_fine_code_max"] = int(used.max())
 
     # eyes: dither taken from the tracking runs after lock, and the phase spacing on both sides
     settled = np.concatenate([_wrapped(run.phase[TRACK_FROM_WORDS:] - anchor) for run in tracking])

@@ -10,6 +10,9 @@ from model.cdr_filter import CdrFilter
 BITS_PER_WORD = 32
 FINE_CODES = 512
 FINE_MID = 256
+# fine DAC cells: binary cells of 1 to 16 units below thermometer cells of 32
+BINARY_BITS = 5
+THERMOMETER_UNITS = 32
 # the FLL's window and the handover's count, in reference cycles (one reference cycle is one word)
 WINDOW_WORDS = 400
 STEP_COUNT_CYCLES = 16384
@@ -25,19 +28,49 @@ class ModelError(ValueError):
     pass
 
 
-def fine_positions(dnl_sigma, seed, carry_dnl=None, carry=FINE_MID):
-    """Position of every fine code in mean steps, from a seeded draw of the differential nonlinearity.
+def dac_positions(codes, control, unit_sigma, seed, carry_dnl=None, carry=FINE_MID):
+    """Position of every fine code in mean steps, from a DC sweep of the DAC and a seeded draw of cell mismatch.
 
-    carry_dnl, when given, sets the step into `carry` (the 255 to 256 carry by default).
+    codes are consecutive codes of the sweep and control the ring's control current at each.
+    Steps are taken in the log of the control current, since the ring's frequency follows a power
+    of it. Codes outside the sweep go on at one mean step a code. Every cell of n units draws an error of
+    unit_sigma * sqrt(n) units. carry_dnl, when given, replaces the mismatch of the step into
+    `carry`, which must turn on a thermometer cell, so that step is the swept one plus carry_dnl.
     """
+    codes = np.asarray(codes)
+    control = np.asarray(control, dtype=float)
+    if codes.ndim != 1 or codes.shape != control.shape or codes.size < 3:
+        raise ModelError("a fine sweep needs equal flat lists of at least three codes and currents")
+    if not (np.all(np.isfinite(control)) and np.array_equal(codes, np.arange(codes[0], codes[0] + codes.size))):
+        raise ModelError("a fine sweep must hold finite currents at consecutive codes")
+    if np.any(control <= 0):
+        raise ModelError("a control current of the fine sweep is not positive")
+    level = np.log(control)
+    first, last = int(codes[0]), int(codes[-1])
+    if first < 0 or last >= FINE_CODES or not first < carry <= last:
+        raise ModelError(f"a fine sweep from {first} to {last} must lie inside the DAC and hold code {carry}")
+    if carry % THERMOMETER_UNITS:
+        raise ModelError(f"code {carry} turns on no thermometer cell")
+    lsb = (level[-1] - level[0]) / (last - first)
+    if not lsb > 0:
+        raise ModelError("the fine sweep does not rise with the code")
+
+    # swept steps, one mean step a code beyond them
+    positions = np.arange(FINE_CODES, dtype=float)
+    positions[first:last + 1] = first + (level - level[0]) / lsb
+    positions[last + 1:] = positions[last] + np.arange(1, FINE_CODES - last)
+    positions[:first] = positions[first] - np.arange(first, 0, -1)
+
+    # cell mismatch
     rng = np.random.default_rng(seed)
-    dnl = rng.normal(0.0, dnl_sigma, FINE_CODES - 1)
+    binary = rng.normal(0.0, unit_sigma * np.sqrt(2.0 ** np.arange(BINARY_BITS)))
+    thermometer = rng.normal(0.0, unit_sigma * np.sqrt(THERMOMETER_UNITS), FINE_CODES // THERMOMETER_UNITS - 1)
+    every = np.arange(FINE_CODES)
+    bits = (every[:, None] >> np.arange(BINARY_BITS)) & 1
+    error = bits @ binary + np.concatenate([[0.0], np.cumsum(thermometer)])[every // THERMOMETER_UNITS]
     if carry_dnl is not None:
-        dnl[carry - 1] = carry_dnl
-    if np.any(dnl <= -1):
-        raise ModelError("a fine step of the draw is reversed")
-    edges = np.concatenate([[0.0], np.cumsum(1.0 + dnl)])
-    return edges * (FINE_CODES - 1) / edges[-1]
+        error[carry:] += carry_dnl - (error[carry] - error[carry - 1])
+    return positions + error
 
 
 @dataclass(frozen=True)
@@ -49,6 +82,11 @@ class Slave:
 
     def rate(self, fine):
         return self.fine_gain * (self.positions[fine] - self.positions[FINE_MID])
+
+    def rate_at(self, code):
+        """Rate at a fractional code, between the positions of the codes on either side."""
+        position = np.interp(code, np.arange(self.positions.size), self.positions)
+        return self.fine_gain * (position - self.positions[FINE_MID])
 
     def code_for(self, rate):
         """Continuous fine code at which the ring runs at 1 + rate times its mid-code frequency."""
@@ -309,8 +347,9 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
                 if move:
                     shifts[i] = handover_steps(coarse, move, filters[i].fine, slave.fine_gain, rng)
                     held = filters[i].integral
-                    residual = handover_residual(coarse, move, int(level[i]), _rounded(held),
-                                                 _rounded(held + shifts[i]), slave)
+                    scale = 1 << filters[i].gains.fraction
+                    residual = handover_residual(coarse, move, int(level[i]), _code(held, scale),
+                                                 _code(held + shifts[i], scale), slave)
                     run.handovers.append((word, int(level[i]), int(level[i] + move), residual))
                     level[i] += move
 
@@ -346,11 +385,15 @@ def handover_steps(coarse, move, fine_code, fine_gain, rng):
     return int(np.round(-move * 16 * steps))
 
 
-def _rounded(integral):
-    return int(np.clip((integral + 8) >> 4, 0, FINE_CODES - 1))
+def _code(integral, scale):
+    return float(np.clip(integral / scale, 0, FINE_CODES - 1))
 
 
 def handover_residual(coarse, move, from_level, fine_before, fine_after, slave):
-    """Slave frequency step left by one handover, as a fraction: coarse step less the fine codes' move."""
+    """Slave frequency step left by one handover, as a fraction: coarse step less the fine codes' move.
+
+    fine_before and fine_after are the integrator's values in codes, fraction kept, because the
+    proportional term dithers the code about the integrator and the ring follows their mean.
+    """
     ratio = coarse.factor(from_level + move) / coarse.factor(from_level)
-    return ratio * (1.0 + slave.rate(fine_after)) / (1.0 + slave.rate(fine_before)) - 1.0
+    return ratio * (1.0 + slave.rate_at(fine_after)) / (1.0 + slave.rate_at(fine_before)) - 1.0

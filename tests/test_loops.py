@@ -75,10 +75,79 @@ def test_lock_phase_of_a_triangle_is_its_peak():
 
 # ring and handover pieces
 
-def test_fine_positions_hold_the_carry_and_the_ends():
-    positions = cdr.fine_positions(0.0, 1, carry_dnl=-0.5)
-    assert positions[0] == 0 and positions[-1] == pytest.approx(511)
-    assert positions[256] - positions[255] == pytest.approx(0.5 * 511 / 510.5)
+SWEPT = np.arange(127, 385)
+
+
+def control(units):
+    """Control currents whose log rises by one step a unit."""
+    return 1e-4 * np.exp(2.5e-4 * np.asarray(units, dtype=float))
+
+
+def test_dac_positions_follow_the_sweep_and_hold_the_carry():
+    positions = cdr.dac_positions(SWEPT, control(SWEPT), 0.0, 1)
+    assert positions == pytest.approx(np.arange(512))
+    held = cdr.dac_positions(SWEPT, control(SWEPT), 0.0, 1, carry_dnl=-0.5)
+    steps = np.diff(held)
+    assert steps[255] == pytest.approx(0.5)
+    assert np.delete(steps, 255) == pytest.approx(np.ones(510))
+
+
+def test_dac_positions_keep_a_cell_on_the_wrong_bit():
+    units = SWEPT.astype(float)
+    units[(SWEPT >= 256) & (SWEPT < 288)] -= 32
+    steps = np.diff(cdr.dac_positions(SWEPT, control(units), 0.0, 1))
+    assert steps[255] == pytest.approx(-31)
+    assert steps[287] == pytest.approx(33)
+    assert steps[254] == pytest.approx(1) and steps[288] == pytest.approx(1)
+
+
+def test_dac_mismatch_scales_with_the_unit_sigma():
+    flat = np.arange(512)
+    small = cdr.dac_positions(SWEPT, control(SWEPT), 0.01, 3) - flat
+    large = cdr.dac_positions(SWEPT, control(SWEPT), 0.02, 3) - flat
+    assert np.abs(small).max() > 0.01
+    assert large == pytest.approx(2 * small)
+    # a carry step draws a thermometer cell against the binary cells, a code with only bit 0 set one unit
+    carries = np.diff(large)[31::32]
+    odd = np.diff(large)[0::2]
+    assert np.std(carries) > 3 * np.std(odd)
+
+
+@pytest.mark.parametrize("codes, currents", [
+    (np.array([127, 128, 130]), np.array([1.0, 2.0, 3.0])),
+    (SWEPT, np.where(SWEPT == 200, np.nan, SWEPT * 1.0)),
+    (SWEPT, 1.0 / SWEPT),
+    (SWEPT, SWEPT - 200.0),
+    (np.arange(260, 300), np.arange(260, 300) * 1.0),
+    (SWEPT, (SWEPT * 1.0)[:-1]),
+])
+def test_dac_positions_refuse_garbled_sweeps(codes, currents):
+    with pytest.raises(cdr.ModelError):
+        cdr.dac_positions(codes, currents, 0.017, 7)
+
+
+def test_dac_carry_must_turn_on_a_thermometer_cell():
+    with pytest.raises(cdr.ModelError):
+        cdr.dac_positions(SWEPT, control(SWEPT), 0.017, 7, carry_dnl=-0.5, carry=250)
+
+
+def test_rate_between_codes():
+    positions = np.arange(512.0)
+    positions[256:] -= 0.5
+    slave = cdr.Slave(GAIN, positions)
+    assert slave.rate_at(255.5) == pytest.approx(-0.25 * GAIN)
+    assert slave.rate_at(258) == pytest.approx(slave.rate(258)) and slave.rate(258) == pytest.approx(2 * GAIN)
+
+
+def test_handover_residual_from_fractional_codes():
+    coarse = cdr.Coarse(0.005, np.zeros(4))
+    slave = cdr.Slave(GAIN)
+    before = 300.0
+    # the fine move that exactly takes up one coarse step up
+    after = cdr.FINE_MID + ((1 + GAIN * (before - cdr.FINE_MID)) / 1.005 - 1) / GAIN
+    assert cdr.handover_residual(coarse, 1, 0, before, after, slave) == pytest.approx(0.0, abs=1e-12)
+    assert cdr.handover_residual(coarse, 1, 0, before, after + 0.25, slave) == pytest.approx(0.25 * GAIN * 1.005, rel=0.01)
+    assert cdr.handover_residual(coarse, 1, 0, before, after - 0.25, slave) == pytest.approx(-0.25 * GAIN * 1.005, rel=0.01)
 
 
 def test_coarse_factor_with_mismatch_at_the_worst_boundary():
