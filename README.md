@@ -60,7 +60,7 @@ A transient run proves no low error rate: the lane counts 254 bits after 256 bit
 
 ### Blocks and model
 
-Made by `signoff sim signoff/lane.toml blocks --corner CORNER` on commit 3605280 (schematic), whose circuits are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit f6a7347 (schematic), whose circuits are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
@@ -76,14 +76,15 @@ Made by `signoff sim signoff/lane.toml blocks --corner CORNER` on commit 3605280
 | CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 | | schematic |
 | slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
 | slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
-| handover residual, ppm | 328 | 481 | 430 | project: at most 400 | model |
-| tracking dither, UI peak to peak | 0.123 | 0.099 | 0.129 | project: at most 0.1 | model |
-| phase 16 words after a start 0.15 UI off, UI | 0.060 | 0.071 | 0.100 | project: at most 0.1 | model |
-| eye width at 1e-12 (noise, jitter assumed), UI | 0.738 (2.0 mV, 1.5 ps rms) | 0.726 (2.1 mV, 1.5 ps) | 0.759 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
+| handover residual, ppm | 411 | 381 | 434 | project: at most 400 | model |
+| tracking dither, UI peak to peak | 0.117 | 0.092 | 0.124 | project: at most 0.1 | model |
+| phase 16 words after a start 0.15 UI off, UI | 0.032 | 0.065 | 0.067 | project: at most 0.1 | model |
+| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 | | schematic |
+| eye width at 1e-12 (noise, jitter assumed), UI | 0.750 (2.0 mV, 1.5 ps rms) | 0.735 (2.1 mV, 1.5 ps) | 0.768 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
 | pattern eye with noise off, height mV and width UI | 565, 0.92 | 740, 0.89 | 431, 0.95 | | model |
-| CPU of the blocks bench, s | 820 | 753 | 1086 | budget 240 | |
+| CPU of the blocks bench, s | 836 | 683 | 1130 | budget 240 | |
 
-The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
+The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
 
 ### Mismatch benches, typical corner, 8 samples
 
@@ -102,7 +103,7 @@ The architecture budgets the CPU of every run of one CI, one thread each. The me
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
 | `lane` | 3 corners | 15 min | 1789, 1683, 2134 | `signoff sim signoff/lane.toml lane --corner C` |
-| `blocks`, every block and the model | 3 | 4 min | 820, 753, 1086 | `signoff sim signoff/lane.toml blocks --corner C` |
+| `blocks`, every block and the model | 3 | 4 min | 836, 683, 1130 | `signoff sim signoff/lane.toml blocks --corner C` |
 | `offset`, trim search at DC | 8 samples | 0.5 min | 34 to 50 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
 | `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 8 to 14 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
 | `match`, one ring at a time | 8 samples | 0.5 min | 90 to 105 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |

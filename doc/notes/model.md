@@ -6,7 +6,7 @@ The pulse response comes from a transistor run of the bench driver, the channel,
 
 The noise at the sampler input is the differential output noise of the same front end from a `.noise` run with the sparse solver (`benches/noise.sp`), weighted by the aperture's gaussian, plus a stated input noise of the sampler. The ring's random jitter is stated. Both are printed beside the eye.
 
-The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. Alexander votes go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and a drawn DNL. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
+The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. Alexander votes go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and the fine DAC's own steps, which come from a DC sweep of the fine DAC at the slave's coarse code with cell mismatch drawn on top. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
 
 The linear figures of both loops (`model/loops.py`) are printed beside the word-level results.
 
@@ -20,7 +20,9 @@ The linear figures of both loops (`model/loops.py`) are printed beside the word-
 | sampler input noise | 1.5 mV rms | stated |
 | ring random jitter | 1.5 ps rms | stated, from a ring figure of merit of -160 dBc/Hz at about 7 mW and a 1 MHz tracking bandwidth |
 | fine step | per corner | `fine_step_pct` of the ring bench |
-| fine DNL | 0.17 LSB rms a code, seed 7, and -0.5 LSB at the 255 to 256 carry | stated until the fine DAC's DNL bench is in the blocks bench |
+| fine DAC steps | per corner, codes 127 to 384, mean steps beyond | DC sweep of the fine DAC into the ring's control diode at the slave's coarse code (the DNL bench's deck), in steps of the log of the control current |
+| fine DAC cell mismatch | 1.7 % of a unit (one sigma), times the root of the cell's units, seed 7 | stated, the unit mismatch measured inside the DAC (fine DAC design notes) |
+| mismatch of the 255 to 256 carry | -0.5 LSB, added to the swept step | the floor of the project's DNL row, where the slave dithers |
 | coarse step | per corner | `coarse_step_pct` of the ring bench, the largest step of the master |
 | coarse step mismatch between the rings | 100 ppm rms a boundary, seed 5, the largest of 255 draws taken as the handover boundary | architecture |
 | fine gain error of the handover logic | 1 % | stated |
@@ -32,7 +34,7 @@ The phase spacing of the eight phases comes from one run of the slave ring with 
 
 ## Cases
 
-Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each starts 0.15 UI from the lock point on the side to which the offset drifts it, with the preset residual adding to the offset. The handover cases add a temperature ramp that moves the master's ideal code from 2.5 codes below the worst boundary to 3.5 above it and back, twice, at one code per 1600 words, which is far faster than a real temperature change. The FLL counts master/8 over 400-cycle windows and moves one code a window. The low-pass averages the master's code over 4 windows and moves the slave's coarse code when the average is more than 2.5 codes away, as the RTL does. Each move shifts the integrator by the step counted on the master over 16384 reference cycles, scaled by the slave's fine offset.
+Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each starts 0.15 UI from the lock point on the side to which the offset drifts it, with the preset residual adding to the offset. The handover cases add a temperature ramp that moves the master's ideal code from 2.5 codes below the worst boundary to 3.5 above it and back, twice, at one code per 1600 words, which is far faster than a real temperature change. The FLL counts master/8 over 400-cycle windows and moves one code a window. The low-pass averages the master's code over 4 windows and moves the slave's coarse code when the average is more than 2.5 codes away, as the RTL does. Each move shifts the integrator by the step counted on the master over 16384 reference cycles, scaled by the slave's fine offset. The residual of a handover is the slave's frequency step with the integrator's value before and after the move, its fraction kept, read between the positions of the fine codes on either side, because the proportional term dithers the code about the integrator.
 
 A slip is counted each time the phase reaches a whole UI from its lock point, and the lock point then moves on by one UI. The lock point is found on the noise-free samples as the phase at which the edge votes balance on PRBS7.
 
@@ -40,29 +42,31 @@ The statistical eye is the error probability at each phase and threshold with th
 
 ## Results
 
-The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=FOLDER .venv/bin/python -m benches.blocks`. The same bench under `signoff sim signoff/lane.toml blocks --corner CORNER` was stopped by its 10-minute time-out at typical and slow before the model ran, with the machine shared by other runs, so no figure here comes from the sign-off tool.
+The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, on commit f6a7347.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| sampler aperture width (aperture bench), ps | 105 | 135 | 80 |
-| pulse response peak after the aperture, mV | 408 | 530 | 303 |
-| noise at the sampler, front end and in all, mV rms | 1.21, 1.93 | 1.37, 2.03 | 1.05, 1.83 |
-| slave at mid fine code with its clock buffers, MHz | 499.79 | 501.20 | 496.71 |
-| equivalent-capacitance ring against it, ppm | -510 | -3407 | +6715 |
-| fine step, ppm a code | 227 | 189 | 262 |
+| sampler aperture width (aperture bench), ps | 67.9 | 85.8 | 47.4 |
+| pulse response peak after the aperture, mV | 407 | 531 | 302 |
+| noise at the sampler, front end and in all, mV rms | 1.31, 1.99 | 1.50, 2.12 | 1.14, 1.88 |
+| slave at mid fine code with its clock buffers, MHz | 500.65 | 501.71 | 497.44 |
+| equivalent-capacitance ring against it, ppm | -952 | -3956 | +6163 |
+| fine step, ppm a code | 254 | 197 | 291 |
+| DNL of the fine DAC's sweep at the slave's coarse code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 |
 | slips while tracking +300 and -300 ppm | 0 in 1000000 bits | 0 in 1000000 bits | 0 in 1000000 bits |
-| largest phase from lock after 64 words, UI | 0.055 | 0.263 | 0.081 |
-| tracking phase after 256 words, UI peak to peak | 0.105 | 0.095 | 0.121 |
-| linear dither at tracking gain, UI peak to peak | 0.051 | 0.042 | 0.059 |
-| phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.050 | 0.077 | 0.069 |
+| largest phase from lock after 64 words, UI | 0.062 | 0.076 | 0.073 |
+| tracking phase after 256 words, UI peak to peak | 0.117 | 0.092 | 0.124 |
+| linear dither at tracking gain, UI peak to peak | 0.057 | 0.044 | 0.065 |
+| phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.032 | 0.065 | 0.067 |
 | handovers at the worst boundary, up and down | 4 + 4 | 4 + 4 | 4 + 4 |
 | slips over the handover ramps | 0 | 0 | 0 |
-| largest handover residual, ppm | 331 | 342 | 335 |
-| statistical eye at 1e-12, width UI and height mV | 0.763, 486 | 0.727, 639 | 0.762, 359 |
-| PRBS7 pattern eye with the noise off, width UI and height mV | 0.922, 565 | 0.891, 740 | 0.945, 431 |
-| CPU of the model and of the whole blocks bench, s | 72, 828 | 71, 822 | 75, 937 |
+| largest handover residual, ppm | 411 | 381 | 434 |
+| fine codes that the loop used | 189 to 324 | 175 to 336 | 196 to 317 |
+| statistical eye at 1e-12, width UI and height mV | 0.750, 486 | 0.735, 644 | 0.768, 359 |
+| PRBS7 pattern eye with the noise off, width UI and height mV | 0.922, 565 | 0.895, 740 | 0.949, 431 |
+| CPU of the model and of the whole blocks bench, s | 97, 836 | 90, 683 | 118, 1130 |
 
-The tracking and handover rows of the specification hold at all three corners. The tracking phase spans more than 0.1 UI peak to peak at typical and fast, with the loop latency at its budget of 3 words, and the project's row on it stands in the pending list. The whole blocks bench takes 14 to 16 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share is about 70 to 90 s.
+The tracking and handover rows of the specification hold at all three corners. The project's rows on the tracking phase and the handover residual are met at slow and missed at typical and fast, and stand in the pending list. The phase 16 words after a 0.15 UI start is within 0.1 UI at every corner. The whole blocks bench takes 11 to 19 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share, the fine DAC's sweep included, is about 90 to 120 s.
 
 ## Design notes
 
@@ -84,7 +88,7 @@ With the filter's first acquisition hold, which kept the integral until the vote
 
 ### Handover residual near its budget
 
-The first handover cases, with a low-pass that handed over 0.75 code from the slave's, gave a largest residual of 570 ppm at typical and 637 ppm at slow, above the architecture's 400 ppm. The coarse step of 0.44 to 0.50 % is worth 21 to 23 fine steps, and with a DNL of 0.17 LSB a code the fine codes that a handover spans carry about 0.8 LSB (150 to 210 ppm) of random error, on top of the 277 ppm step mismatch of the draw, the count's 61 ppm and the 1 % gain error. With the RTL's low-pass the handovers happen at other fine codes and leave 331 to 342 ppm. The residual therefore depends on where the fine code stands when the slave's coarse code moves, and the project's row holds it to 400 ppm. None of the handover cases slips. The DNL is a stated figure until the fine DAC's own bench feeds the model.
+The first handover cases, with a low-pass that handed over 0.75 code from the slave's, gave a largest residual of 570 ppm at typical and 637 ppm at slow, above the architecture's 400 ppm. The coarse step of 0.44 to 0.50 % is worth 21 to 23 fine steps, and with a DNL of 0.17 LSB a code the fine codes that a handover spans carry about 0.8 LSB (150 to 210 ppm) of random error, on top of the 277 ppm step mismatch of the draw, the count's 61 ppm and the 1 % gain error. With the RTL's low-pass the handovers happen at other fine codes and leave 331 to 342 ppm. The residual therefore depends on where the fine code stands when the slave's coarse code moves, and the project's row holds it to 400 ppm. None of the handover cases slips. The DNL was then a stated figure.
 
 ### Loop model too slow
 
@@ -97,3 +101,37 @@ Three ring runs with the eight clock buffers at the lane's step cost 70 s of CPU
 ### Equivalent load of the ring off at the corners
 
 The ring bench loads each phase with 4.5 fF in place of two clock-buffer inputs, a figure set at the typical corner. Against the slave run with its eight clock buffers at the lane deck's 20 ps step, the ring bench's slave (5 ps step, same codes) reads 510 ppm low at typical, 3407 ppm low at slow and 6715 ppm high at fast (`model_load_error_ppm`, which holds both the load and the step). The model takes its slave frequency from the run with the buffers. Any use of the ring bench's frequencies for the lane's preset carries these errors, which are far above the 100 ppm that the lane's pre-run is held to.
+
+### Stated DNL overstated the handover residual
+
+The first loop model drew the fine DAC's DNL as 0.17 LSB rms at every code, independent from code to code, with the 255 to 256 carry held at -0.5 LSB. That sigma was chosen to put the worst step of codes 128 to 384 near the -0.5 LSB floor, not from the DAC. The DNL bench later gave a worst step of -0.10 to -0.26 LSB over 8 mismatch samples at typical. In a segmented DAC most steps move only the smallest binary cells, and the large errors sit at the binary and thermometer carries, so the error over the 20 or so codes that a handover spans is far smaller than a sum of 20 independent draws (about 0.8 LSB, 200 ppm). The model now takes the steps from a DC sweep of the transistor fine DAC at the slave's coarse code in the blocks bench, and draws a mismatch for each cell (1.7 % of a unit, times the root of its units) on top, with the mismatch of the 255 to 256 carry set to -0.5 LSB. The sweep's own steps enter the model, so a wiring fault of the DAC moves the loop's rows.
+
+### Fine steps taken in the fine current
+
+The first model built on the sweep took the steps of the fine current itself. These grow by about 14 % from code 127 to 384 at typical (swept DNL -0.068 to +0.072 LSB), since the DAC's reference copies the whole control current, and the handover residual rose to 497 ppm at typical. The ring follows a power of its whole control current, whose log grows by about 6 % a step over the same codes, so the steps are now taken in the log of the control current. The residual then read 411 ppm at typical. Both figures come from the model's loop rerun on the pulse, noise and ring outputs of the earlier blocks runs, with the fine sweep of the typical corner at coarse code 139.
+
+### Handover residual read at the rounded code
+
+The residual of a handover was read between the fine codes nearest the integrator before and after the move. Each rounding is worth up to half a step (127 ppm at typical), which is not a frequency step that the loop sees, because the proportional term dithers the code about the integrator and the ring follows the mean. Reading the positions at the integrator's value, fraction kept, moved the typical residual from 502 to 368 ppm with a flat swept DAC and left slow and fast within 3 ppm (model loop on the earlier block outputs).
+
+### Residual made up mostly of the step mismatch
+
+Every handover of the model leaves a residual of the sign of the worst boundary's step mismatch, 277 ppm (the largest of 255 draws at 100 ppm rms), so 123 ppm remain for the count (up to 61 ppm), the 1 % gain error (about 49 ppm), the integrator's sixteenth of a step and the cell mismatch of the codes that the move spans. Which of the eight handovers is largest depends on where the fine code stands. The handover logic scales the counted step by 1 + g (f - 256), with g the fine gain and f the fine code, as a fine DAC whose unit follows the coarse current would need. The fine DAC as drawn copies the whole control current, so a step of the coarse code moves the log of the control current equally at every fine code, and the number of fine steps a coarse step is worth falls as about 1 - (f - 256)/3584. With that scale in the model the typical residual read 469 ppm, not less, because the RTL's scale had partly offset the mismatch at those fine codes. The RTL was left as it is.
+
+### Tracking dither with a proportional gain of one step
+
+The dither exceeds 0.1 UI at typical and fast because the measured fine step (254 and 291 ppm) is 40 to 60 % above the architecture's 0.018 %, and the integrator and the rounding of its value to a code add about as much as the proportional term. The blocks bench with the swept DAC gives 0.117, 0.092 and 0.124 UI at typical, slow and fast. The attempts below were run on the model's loop with the pulse, noise and ring outputs of the earlier blocks runs:
+
+| change | fine DAC in the model | typical | slow | fast | result |
+|---|---|---|---|---|---|
+| tracking integral 1/32 step, proportional 1 step | stated DNL | 0.122 | | | no change |
+| proportional of half a step added before rounding, so the code steps between the two codes either side of the integrator | cell mismatch on a flat sweep | 0.096 | 0.090 | 0.093 | the RTL bench's 300 ppm step while tracking peaks at 0.126 UI against its 0.1 |
+| a quarter step added before rounding, integral 1/32 step | stated DNL | 0.105 | slips | 0.070 | slips at slow |
+| half a step, integral 1/8 step | cell mismatch on a flat sweep | 0.227 | 0.155 | 0.180 | worse |
+| half a step, one step after 8, 12 or 16 one-sided words | cell mismatch on a flat sweep | 0.102 to 0.114 | 0.093 | 0.092 to 0.132 | one-sided runs of that length occur in the dither too |
+
+None meets both the dither row and the RTL bench's step case, so the filter keeps one step, and the row stands in the pending list.
+
+### Circuit fault in the fine DAC
+
+The planted fault `tests/faults/fine_dac_cell_on_wrong_select.patch` gates thermometer cell 8 with the select of cell 9. Codes 256 to 287 then carry 32 units too few, and the step into code 256, where the slave dithers, is reversed by 31 LSB. With a swept DAC of that shape the model's loop slipped thousands of times in the tracking and handover cases at every corner (model loop on the earlier block outputs with a synthetic swept DAC), so the fault is judged on the specification's row on tracking slips.
