@@ -116,7 +116,17 @@ The residual of a handover was read between the fine codes nearest the integrato
 
 ### Residual made up mostly of the step mismatch
 
-Every handover of the model leaves a residual of the sign of the worst boundary's step mismatch, 277 ppm (the largest of 255 draws at 100 ppm rms), so 123 ppm remain for the count (up to 61 ppm), the 1 % gain error (about 49 ppm), the integrator's sixteenth of a step and the cell mismatch of the codes that the move spans. Which of the eight handovers is largest depends on where the fine code stands. The handover logic scales the counted step by 1 + g (f - 256), with g the fine gain and f the fine code, as a fine DAC whose unit follows the coarse current would need. The fine DAC as drawn copies the whole control current, so a step of the coarse code moves the log of the control current equally at every fine code, and the number of fine steps a coarse step is worth falls as about 1 - (f - 256)/3584. With that scale in the model the typical residual read 469 ppm, not less, because the RTL's scale had partly offset the mismatch at those fine codes. The RTL was left as it is.
+Every handover of the model leaves a residual of the sign of the worst boundary's step mismatch, 277 ppm (the largest of 255 draws at 100 ppm rms), so 123 ppm remain for the count (up to 61 ppm), the 1 % gain error (about 49 ppm), the integrator's sixteenth of a step and the cell mismatch of the codes that the move spans. Which of the eight handovers is largest depends on where the fine code stands. The handover logic scales the counted step by 1 + g (f - 256), with g the fine gain and f the fine code, as a fine DAC whose unit follows the coarse current would need. The fine DAC as drawn copies the whole control current, so a step of the coarse code moves the log of the control current equally at every fine code, and the number of fine steps a coarse step is worth falls as about 1 - (f - 256)/3584. With that scale in the model the typical residual read 469 ppm, not less, because the RTL's scale had partly offset the mismatch at those fine codes.
+
+The model's ring rate is linear in the fine positions, so its relative step shrinks by about 1.7 % at code 190 and grows by 1.6 % at code 320, which is what the RTL's scale undoes. A rate exponential in the positions, which the ring's frequency as a power of the control current suggests, was tried with the swept DAC of the blocks runs named under Results:
+
+| handover scale | typical | slow | fast |
+|---|---|---|---|
+| the RTL's, 1 + g (f - 256) | 478 | 375 | 504 |
+| 1 - (f - 256)/3584 | 405 | 473 | 412 |
+| none | 399 | 388 | 413 |
+
+No scale brings all three corners under 400 ppm. The count over 16384 reference cycles (up to 61 ppm) and the stated 1 % gain error (about 49 ppm) are the terms that a change to the handover logic could shrink, for example a longer count. Neither the RTL nor the model's rate was changed.
 
 ### Tracking dither with a proportional gain of one step
 
