@@ -109,10 +109,11 @@ The architecture budgets the CPU of every run of one CI, one thread each. The me
 | `match`, one ring at a time | 8 samples | 0.5 min | 90 to 105 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
 | `logic` and the reset test | 1 | 2 min | 71 | `signoff sim signoff/lane.toml logic --corner typical` |
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 752, 759, 1061 | `signoff sim signoff/lane.toml blocks --corner C -j 1` on a copy with the patch applied |
 | unit tests and build | 1 | 3 min | 76 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets, and the first two stand in the pending list (`cpu-lane`, `cpu-blocks`).
+The fine DAC fault (`tests/faults/fine_dac_cell_on_wrong_select.patch`) turns the specification's row on tracking slips from 0 to 6276, 3126 and 2582 slips at typical, slow and fast in those runs. The sign-off's own fault run was stopped before it reached this fault, because it first reran the lane bench clean (model design notes, section Fault check longer than the blocks reruns). The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets, and the first two stand in the pending list (`cpu-lane`, `cpu-blocks`).
 
 ## Using it
 

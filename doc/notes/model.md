@@ -144,4 +144,17 @@ None meets both the dither row and the RTL bench's step case, so the filter keep
 
 ### Circuit fault in the fine DAC
 
-The planted fault `tests/faults/fine_dac_cell_on_wrong_select.patch` gates thermometer cell 8 with the select of cell 9. Codes 256 to 287 then carry 32 units too few, and the step into code 256, where the slave dithers, is reversed by 31 LSB. With a swept DAC of that shape the model's loop slipped thousands of times in the tracking and handover cases at every corner (model loop on the earlier block outputs with a synthetic swept DAC), so the fault is judged on the specification's row on tracking slips.
+The planted fault `tests/faults/fine_dac_cell_on_wrong_select.patch` gates thermometer cell 8 with the select of cell 9. Codes 256 to 287 then carry 32 units too few, and the step into code 256, where the slave dithers, is reversed. It is judged on the specification's row on tracking slips, which the blocks bench reads from the model's loop on the fine DAC's own sweep. The patch was applied to a copy of the tree and the blocks bench run there by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`:
+
+| figure, fault applied | typical | slow | fast |
+|---|---|---|---|
+| DNL of the fine sweep at code 256, LSB | -31.7 | -31.9 | -31.7 |
+| slips while tracking +300 and -300 ppm | 6276 | 3126 | 2582 |
+| slips over the handover ramps | 16933 | 15577 | 18169 |
+| CPU of the blocks bench, s | 752 | 759 | 1061 |
+
+The same bench without the fault counts no slip at any corner.
+
+### Fault check longer than the blocks reruns
+
+`signoff run signoff/lane.toml --only faults -j 2` runs a clean copy of the specification rows (`--only =spec` with an empty item list) beside the faults, and that run began with the lane bench, about 30 minutes of CPU a corner. It was stopped after 8 minutes of wall time, before any fault of the blocks bench had run, so the sign-off's fault check of this fault has not been seen to pass. The fault's own cost is three reruns of the blocks bench, 11 to 19 minutes of CPU each.
