@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel crossed clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel crossed start-sweep clean
 
 all: build
 
@@ -66,7 +66,7 @@ channel: setup
 	$(PY) -m model.channel --write benches/channel.spice
 
 # blocks at the crossed conditions, outside the sign-off (make -j4 crossed)
-CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high sf_hot_low fs_cold_high
 
 crossed: $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED)))
 	@for c in $(CROSSED); do echo "== $$c"; grep -E "^[a-z_0-9]+ = " build/crossed/$$c.log; done
@@ -75,6 +75,23 @@ build/crossed/%.log: build
 	mkdir -p build/crossed
 	SIGNOFF_CORNER=$* SIGNOFF_DIR=build/crossed/$* $(PY) -m benches.blocks > $@.tmp 2>&1 \
 	  || { cat $@.tmp; echo "blocks failed at $*"; exit 1; }
+	mv $@.tmp $@
+
+# lane at the slow corner with the data start and the fine preset moved off the bench's own, one run each
+START_SWEEP := start_early start_late fine_low fine_high
+start_early_shift := LANE_START_SHIFT_UI=-0.25
+start_late_shift := LANE_START_SHIFT_UI=0.25
+fine_low_shift := LANE_FINE_SHIFT=-3
+fine_high_shift := LANE_FINE_SHIFT=3
+SWEEP_FIGURES := start_offset_ui|fine_shift|slave_fine_code|slave_error_ppm|errors|bits|lag_bits|phase_start_ui|phase_end_ui|phase_frozen_end_ui|phase_pulled_ui|fine_travel_min|fine_travel_max|fine_travel_end|cpu_s_total
+
+start-sweep: $(addprefix build/start_sweep/,$(addsuffix .log,$(START_SWEEP)))
+	@for c in $(START_SWEEP); do echo "== $$c"; grep -E "^($(SWEEP_FIGURES)) = " build/start_sweep/$$c.log; done
+
+build/start_sweep/%.log: build
+	mkdir -p build/start_sweep
+	$($*_shift) SIGNOFF_CORNER=slow SIGNOFF_DIR=build/start_sweep/$* $(PY) -m benches.lane > $@.tmp 2>&1 \
+	  || { cat $@.tmp; echo "lane failed at $*"; exit 1; }
 	mv $@.tmp $@
 
 LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/typical

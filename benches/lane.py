@@ -33,6 +33,10 @@ MASTER_STOP = rings.stop_time(ARRIVE_AFTER + 10e-9)
 # data start against the sampling instants, in UI (negative: data early)
 START_OFFSET_UI = {"typical": -0.15, "slow": 0.15, "fast": -0.15}
 
+# start sweep only (make start-sweep): data start and fine preset moved off the bench's own
+START_SHIFT_UI = float(os.environ.get("LANE_START_SHIFT_UI", "0"))
+FINE_SHIFT = int(os.environ.get("LANE_FINE_SHIFT", "0"))
+
 DECK = spice.ROOT / "benches/lane.sp"
 MASTER_DECK = spice.ROOT / "benches/master.sp"
 LATENCY_DECK = spice.ROOT / "benches/latency.sp"
@@ -393,6 +397,9 @@ def main():
         fine, model_hz = again["fine"], again["slave_hz"]
         print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
         print(f"cpu_s_retrain = {ledger.book('retrain'):.1f}")
+    if FINE_SHIFT:
+        fine += FINE_SHIFT
+        print(f"fine_shift = {FINE_SHIFT}")
     print(f"slave_fine_code = {fine}")
 
     # clock-only pre-run at the final codes, which is the count when the preset stayed
@@ -420,7 +427,7 @@ def main():
     print(f"cpu_s_master = {ledger.book('master'):.1f}")
 
     # data boundaries on the edge samplers' instants, shifted by the start offset
-    offset_ui = START_OFFSET_UI.get(corner["name"], 0.0)
+    offset_ui = START_OFFSET_UI.get(corner["name"], 0.0) + START_SHIFT_UI
     instants = edges + aperture_delay
     usable = instants[(instants + offset_ui * UI > ARRIVE_AFTER) & (instants < PRE_STOP - 2e-9)]
     if usable.size == 0:

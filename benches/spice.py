@@ -35,6 +35,9 @@ CROSSED = {
     "fast_hot_low": dict(process="ff", vdd=1.71, temp=110, res="low", cap="low"),
     "slow_passives_low": dict(process="ss", vdd=1.71, temp=110, res="low", cap="low"),
     "fast_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+    # skewed devices, with resistors against capacitors
+    "sf_hot_low": dict(process="sf", vdd=1.71, temp=110, res="high", cap="low"),
+    "fs_cold_high": dict(process="fs", vdd=1.89, temp=-40, res="low", cap="high"),
 }
 
 
