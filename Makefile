@@ -71,7 +71,7 @@ CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high sf_hot_lo
 crossed: $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED)))
 	@for c in $(CROSSED); do echo "== $$c"; grep -E "^[a-z_0-9]+ = " build/crossed/$$c.log; done
 
-build/crossed/%.log: build
+build/crossed/%.log: | build
 	mkdir -p build/crossed
 	SIGNOFF_CORNER=$* SIGNOFF_DIR=build/crossed/$* $(PY) -m benches.blocks > $@.tmp 2>&1 \
 	  || { cat $@.tmp; echo "blocks failed at $*"; exit 1; }
@@ -88,7 +88,7 @@ SWEEP_FIGURES := start_offset_ui|fine_shift|slave_fine_code|slave_error_ppm|erro
 start-sweep: $(addprefix build/start_sweep/,$(addsuffix .log,$(START_SWEEP)))
 	@for c in $(START_SWEEP); do echo "== $$c"; grep -E "^($(SWEEP_FIGURES)) = " build/start_sweep/$$c.log; done
 
-build/start_sweep/%.log: build
+build/start_sweep/%.log: | build
 	mkdir -p build/start_sweep
 	$($*_shift) SIGNOFF_CORNER=slow SIGNOFF_DIR=build/start_sweep/$* $(PY) -m benches.lane > $@.tmp 2>&1 \
 	  || { cat $@.tmp; echo "lane failed at $*"; exit 1; }

@@ -26,7 +26,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - The lane starts at an unpredictable ring phase, the clock path delay moves 0.2 UI over corners and 64 settling bits are too few, so a transistor run may start far from lock.
      - blocks the PRBS rows at a corner
      - Ring with a defined start, clock-only pre-run of the same deck for the edge instants and the slave frequency, data started on those instants, 256 uncounted bits at acquisition gain and 254 counted, one time step for every ring deck.
-     - ``lane`` bench at every corner. The make target with the start moved by 0.25 UI and the fine code by 3 steps at the slow corner is not built yet.
+     - ``lane`` bench at every corner. ``make start-sweep`` runs the slow lane with the start moved by -0.25 and +0.25 UI and the fine code by -3 and +3 steps: no error in 254 bits in any case, end phase beyond 0.1 UI in two of them (recorded in the lane design notes).
    * - R4
      - A noiseless PRBS7 transient eye is 14 % to 35 % larger than a statistical eye at 1e-12, so comparing the two fails a perfect model.
      - blocks the agreement rows

@@ -95,6 +95,34 @@ The noise is the CTLE's output noise from a `.noise` run of that corner, weighte
 
 The match bench is schematic. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet.
 
+### Crossed conditions
+
+The blocks bench ran once at six conditions that the specification's ranges allow beyond the locked corners (`make -j2 crossed`, schematic, the model on those block runs). The figures that missed a limit or a project goal are listed below, and the causes are in `doc/notes/corners.md`.
+
+| condition | what it is | failed or marginal figures |
+|---|---|---|
+| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | master ring 460.2 MHz at coarse code 255 and slave 479.1 MHz with every code at its top, so no code reaches 500 MHz (bench stopped in its ring curve); trim msb step 5.66 mV; aperture width 77.8 ps |
+| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | handover residual 398 ppm; tracking dither 0.122 UI |
+| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | fine range at coarse code 255 +3.49 %; aperture width 85.8 ps |
+| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | handover residual 463 ppm; tracking dither 0.146 UI |
+| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | sampler threshold +6.2 mV at trim code 32, beyond the sampler deck's ±5 mV input (bench stopped), and a 2.6 mV step back at the trim msb; tracking dither 0.110 UI |
+| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | trim msb step 5.66 mV; handover residual 403 ppm; tracking dither 0.128 UI |
+
+The ring at `slow_cold` and the sampler trim stand in the pending list (`crossed-slow-cold`, `crossed-sampler-trim`). The other misses are rows that already miss at a locked corner.
+
+### Start sweep at the slow corner
+
+The slow lane was run with its data start moved by -0.25 and +0.25 UI and its fine preset by -3 and +3 steps (`make -j3 start-sweep`, schematic, one run each).
+
+| case | data start, UI | slave against 500 MHz, ppm | errors | phase at start and end, UI | phase pulled, UI | fine travel, least, most, end |
+|---|---|---|---|---|---|---|
+| start -0.25 UI | -0.100 | -204 | 0 in 254 | +0.123, -0.025 | 0.098 | -1, +3, +1 |
+| start +0.25 UI | +0.400 | -204 | 0 in 254 | -0.377, -0.214 | 0.078 | -3, 0, -1 |
+| fine -3 | +0.150 | -748 | 0 in 254 | -0.106, +0.055 | 0.051 | -3, +4, +2 |
+| fine +3 | +0.150 | +309 | 0 in 254 | -0.142, -0.187 | -0.045 | -3, 0, -1 |
+
+Every case was free of errors. The end phase misses 0.1 UI with the data 0.40 UI late and with the fine code 3 steps high, as `doc/notes/lane.md` describes. Each run took 1573 to 1660 s of CPU.
+
 ### CPU of one sign-off run
 
 The architecture budgets the CPU of every run of one CI, one thread each. The measured figures are from the runs named above, on a machine shared with five other runs.
@@ -124,7 +152,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, and passives against transistors), `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 

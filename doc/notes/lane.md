@@ -49,3 +49,22 @@ With `xtrtol=7`, saved vectors only, the master path in its own deck, the latenc
 ## Operating points of the coarse sweep at the fast corner
 
 At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). The cause is not found yet.
+
+## Start sweep at the slow corner
+
+A transistor run starts at a ring phase and frequency that only the pre-run knows, so the lane was run at the slow corner with its data start and its fine preset moved off the bench's own (`make -j3 start-sweep`, schematic). `LANE_START_SHIFT_UI` moves the data start from the bench's +0.15 UI (late), and `LANE_FINE_SHIFT` moves the fine code of the pre-run and data decks from the trained preset (284). Every case trained to the same codes (coarse 144, trims 31) and ran in its own folder under `build/start_sweep/`.
+
+| figure | start -0.25 UI | start +0.25 UI | fine -3 | fine +3 |
+|---|---|---|---|---|
+| data start against the edge samplers' instants, UI | -0.100 | +0.400 | +0.150 | +0.150 |
+| fine code of the pre-run and data decks | 284 | 284 | 281 | 287 |
+| slave in the pre-run against 500 MHz, ppm | -204 | -204 | -748 | +309 |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
+| phase at the start and the end, UI | +0.123, -0.025 | -0.377, -0.214 | -0.106, +0.055 | -0.142, -0.187 |
+| phase that a frozen fine code would reach, UI | +0.208 | -0.293 | +0.204 | -0.270 |
+| phase pulled in, against a frozen fine code, UI | 0.098 | 0.078 | 0.051 | -0.045 |
+| fine code travel, least, most and at the end | -1, +3, +1 | -3, 0, -1 | -3, +4, +2 | -3, 0, -1 |
+| eye height, mVppd, and margin early + late, ps | 727, 202 + 202 | 719, 102 + 324 | 726, 248 + 192 | 728, 118 + 282 |
+| CPU of the lane bench, s | 1573 | 1660 | 1589 | 1631 |
+
+Every case received its 254 counted bits with no error, so the start phase and a preset 3 steps off do not break the PRBS rows at the slow corner. The phase rows are a different matter. With the data 0.40 UI late the loop was still 0.214 UI off after 510 bits, and with the fine code 3 steps high the end phase (-0.187 UI) was further off than the start (-0.142 UI), although the loop moved the code back by 3 steps and ended 0.08 UI nearer than a frozen code. The loop's constants were set on the model for a start 0.15 UI off and the preset's residual, and 16 words at these larger errors are not enough to settle. With the fine code 3 steps low the loop ended within 0.055 UI, but a frozen code would have drifted through lock, so the pulled phase reads only 0.051 UI. These cases are outside the conditions that the phase rows are defined for, and they are recorded here, not held as rows.

@@ -1,0 +1,53 @@
+# Crossed conditions
+
+The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The specification's ranges (1.71 to 1.89 V, -40 to 110 °C) and the kit's corners (devices tt, ss, ff, sf and fs, resistors and capacitors high and low, each pair crossed) allow other combinations. Six of them are in `CROSSED` in `benches/spice.py` and run the blocks bench once, outside the sign-off, with `make -j2 crossed`. Each condition runs `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks` (schematic, the model on those block runs). The locked corners were left as they are.
+
+| condition | devices | supply, V | temperature, °C | resistors | capacitors | what it crosses |
+|---|---|---|---|---|---|---|
+| `slow_cold` | ss | 1.71 | -40 | high | high | slow devices at the cold end |
+| `fast_hot_low` | ff | 1.71 | 110 | low | low | fast devices, hot, at the low supply |
+| `slow_passives_low` | ss | 1.71 | 110 | low | low | slow devices with fast passives |
+| `fast_passives_high` | ff | 1.89 | -40 | high | high | fast devices with slow passives |
+| `sf_hot_low` | sf | 1.71 | 110 | high | low | slow nfet and fast pfet, resistors against capacitors |
+| `fs_cold_high` | fs | 1.89 | -40 | low | high | fast nfet and slow pfet, resistors against capacitors |
+
+The first four conditions have no skewed devices and never cross resistors against capacitors, so the last two were added.
+
+## Results
+
+Four conditions ran to the end. `slow_cold` stopped in the ring curve, and `sf_hot_low` stopped in the sampler deck. The rest of those two was run by hand as the sections below say. Figures that miss a limit of the specification or a project goal, or come within a few percent of one, are listed here. The aperture width at `slow_cold` was worked out from the aperture records that its run left before it stopped. Every other figure stayed within its limit.
+
+| condition | failed or marginal figures | CPU of the blocks bench, s |
+|---|---|---|
+| `slow_cold` | master ring 460.2 MHz at coarse code 255 (limit at least 510), slave 479.1 MHz with every code at its top, so no code reaches 500 MHz and the lane cannot run; sampler trim step 5.66 mV at the msb against the 4 mV budget; aperture width 77.8 ps | stopped |
+| `fast_hot_low` | handover residual 398 ppm (project limit 400); tracking dither 0.122 UI (project 0.1) | 756 |
+| `slow_passives_low` | fine range at coarse code 255 +3.49 % (project 3.6 %); aperture width 85.8 ps (project 75 at slow) | 771 |
+| `fast_passives_high` | handover residual 463 ppm; tracking dither 0.146 UI | 1119 |
+| `sf_hot_low` | the sampler deck's ±5 mV input does not cross a 6.2 mV offset at the centre trim code, and the trim steps back by 2.6 mV at the msb; tracking dither 0.110 UI | stopped, 747 for the rest |
+| `fs_cold_high` | sampler trim step 5.66 mV at the msb; handover residual 403 ppm; tracking dither 0.128 UI | 899 |
+
+The handover residual, the tracking dither, the fine range at the top code and the aperture width already miss at a locked corner and stand in the pending list with those figures. The crossed conditions add no new kind of miss to these model and ring rows.
+
+## Ring too slow at ss and -40 °C
+
+At `slow_cold` the blocks bench stopped in the ring curve with "10 rising edges, need 11". The curve run at the top control current (128 µA) gave a period of 2.13 ns, where the run length had been sized from a guess of 643 MHz. The four curve points read 218, 286, 370 and 469 MHz at 50, 69, 94 and 128 µA, against 310, 393, 491 and 600 MHz at 52, 72, 98 and 135 µA at the slow corner. The coarse DAC spans about the same currents at both conditions. Ring runs at `slow_cold` with both DACs (`rings.ring_run` in `build/dev/slow_cold`) read 460.2 MHz for the master at coarse code 255 with its parked fine code 146, 465.9 MHz for the slave at coarse 255 and fine 256, and 479.1 MHz at coarse 255 and fine 511. No code of either ring reaches 500 MHz. The lane was not run there.
+
+A run of the ring alone at 100 µA (`ring_curve.sp` with the control current altered, rails and bias nodes saved) read 389 MHz at `slow_cold` and 496 MHz at slow. At -40 °C the control diode's node sits at 0.895 V instead of 1.107 V, and the stage rails stay closer to the supply and to ground (means of 1.569 and 0.121 V against 1.515 and 0.132 V), which points to the tails no longer being what limits the stage. The likely cause is the standard-threshold inverters (`nfet_01v8` and `pfet_01v8`, L = 0.15 µm), which have little overdrive at ss, 1.71 V and -40 °C. No run with other inverter devices was made.
+
+The fix needs more speed from the inverters at the same current (low-threshold inverter devices) or a coarse range that reaches further (a larger coarse reference current). Either moves every coarse frequency at the locked corners, and with it the coarse steps, the trained codes, the fine range and the ring mismatch, so it is not a small change. The condition is listed as not met in the pending list.
+
+## Sampler offset beyond the sampler deck's input at sf
+
+At `sf_hot_low` the sampler deck stopped because `out_p` never rose after the second clock. The deck decides on a ±5 mV input at trim code 32, and the sampler's threshold at that code is +6.2 mV there, so every decision came out the same. The same deck with the input at ±50 mV (`build/dev/sampler_sf`) gave the thresholds below, with a clock-to-output delay of 328 ps at ±50 mV.
+
+| trim code | 0 | 1 | 31 | 32 | 33 | 62 | 63 |
+|---|---|---|---|---|---|---|---|
+| threshold at `sf_hot_low`, mV | -72.7 | -70.9 | 8.84 | 6.20 | 8.74 | 117.5 | 121.4 |
+
+The trim range (-78.9 to +115.2 mV about code 32) still cancels that offset and the budget's ±48 mV of mismatch. The step from code 31 to 32 is negative (-2.6 mV), so the trim is not monotonic at its msb at this condition. A binary search that crosses the reversal can settle one code away from the nearest threshold. The offset bench was not run at the crossed conditions. At `slow_cold` and `fs_cold_high` the same step is +5.66 mV against the 4 mV budget. The msb capacitor's length was set at the fast corner, and the short lower bits' edge capacitance does not track it with temperature and skew. The sampler bench's input was left at ±5 mV, because its clock-to-output figure at the locked corners would move with a larger input.
+
+The rest of the blocks bench at `sf_hot_low` was run by hand, with `SIGNOFF_CORNER=sf_hot_low` and the blocks bench's `spice.run` given the ±50 mV sampler deck in place of its own. It ran to the end in 747 s of CPU. Its only miss is the model's tracking dither (0.110 UI against the project's 0.1), and the clock buffers' duty cycle was 48.7 %, the lowest of all conditions.
+
+## Demux transfer gap at ss and -40 °C
+
+The clock path runs of `slow_cold` (`clockpath.measure` in `build/dev/slow_cold`) gave no demux error in 64 bits and no clock buffer runt, with a duty cycle of 47.8 %. The gap between a change of the demux's ring-period bank and the nearest word clock edge was 42.5 ps, against 630 ps at slow and 712 to 801 ps at every other condition. The cause was not looked into, because the ring cannot reach 500 MHz at that condition in any case.
