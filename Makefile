@@ -97,7 +97,6 @@ build/start_sweep/%.log: | build
 	  || { cat $@.tmp; echo "lane failed at $*"; exit 1; }
 	mv $@.tmp $@
 
-
 # lane runs as signoff sim signoff/lane.toml lane --corner typical,slow,fast leaves them, one folder a corner
 LANE_RUNS ?= $(addprefix build/signoff/lane.sim.lane/spec/lane/,typical slow fast)
 BLOCKS_RUN ?= build/signoff/lane.sim.blocks/spec/blocks/typical
