@@ -30,6 +30,12 @@ vcoarse_sense ictl coarse_out 0
 vfine_sense ictl fine_out 0
 xring ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 
+* warm start
+* in hs compatibility every dc point starts cold, but a sweep with an event-driven instance starts each point from the last.
+.model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
+awarm [en] [en_digital] warm_bridge
+
+.option bypass=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
