@@ -123,6 +123,7 @@ ceq5 eq5 0 20f
 ceq6 eq6 0 20f
 ceq7 eq7 0 20f
 
+.options klu
 .control
 tran 20p 27n
 

@@ -26,6 +26,7 @@ xring ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 * phase loads
 $LOAD
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,6 +36,7 @@ xring_m ictl_m en_ring pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd 0 ring
 * clock buffer loads
 $LOAD
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
