@@ -25,7 +25,7 @@ def main():
     sampler = folder / "sampler"
     sampler.mkdir(exist_ok=True)
     figures.update(clockpath.check(spice.run(spice.ROOT / "benches/sampler.sp", sampler, "sampler",
-                                             expect=SAMPLER_FIGURES), SAMPLER_FIGURES))
+                                             extra={"FULL": "1"}, expect=SAMPLER_FIGURES), SAMPLER_FIGURES))
     window = aperture.measure(folder / "aperture")
     figures["sampler_aperture_delay_ps"] = window["sampler_aperture_delay_ps"]
     figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]

@@ -49,7 +49,8 @@ def measure_corner(folder):
     sampler = folder / "sampler"
     sampler.mkdir(exist_ok=True)
     spice.prepare(sampler)
-    printed = spice.run(spice.ROOT / "benches/sampler.sp", sampler, "sampler", expect=SAMPLER_FIGURES)
+    printed = spice.run(spice.ROOT / "benches/sampler.sp", sampler, "sampler", extra={"FULL": "1"},
+                        expect=SAMPLER_FIGURES)
     trim = clockpath.check(printed, SAMPLER_FIGURES)
 
     return {

@@ -42,46 +42,50 @@ cload_n out_n 0 4f
 set num_threads=1
 let supply = @vdd[dc]
 
-* input capacitance per side, precharged and then with the tail on
-ac lin 1 1g 1g
-let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
-echo "sampler_cin_ff = $&cin"
-setplot const
-destroy all
-alter vclk dc = $&supply
-ac lin 1 1g 1g
-let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
-echo "sampler_cin_evaluate_ff = $&cin"
-setplot const
-destroy all
-alter vclk dc = 0
+* the plant needs the trim range alone, from the end and middle codes
+set trim_codes = ( 0 32 63 )
+if $FULL
+  set trim_codes = ( 0 1 31 32 33 62 63 )
 
-* clk to out and supply current
-tran 2p 8.5n
-meas tran t_clk2 when v(clk)='vdd/2' rise=2
-meas tran t_rise when v(out_p)='vdd/2' rise=1 from=2.4n
-meas tran t_clk3 when v(clk)='vdd/2' rise=3
-meas tran t_fall when v(out_p)='vdd/2' fall=1 from=4.4n
-meas tran i_sup avg i(vsup) from=0.4n to=8.4n
-let rise_ps = (t_rise - t_clk2)*1e12
-let fall_ps = (t_fall - t_clk3)*1e12
-let worst_ps = rise_ps
-if fall_ps > rise_ps
-  let worst_ps = fall_ps
+  * input capacitance per side, precharged and then with the tail on
+  ac lin 1 1g 1g
+  let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
+  echo "sampler_cin_ff = $&cin"
+  setplot const
+  destroy all
+  alter vclk dc = $&supply
+  ac lin 1 1g 1g
+  let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
+  echo "sampler_cin_evaluate_ff = $&cin"
+  setplot const
+  destroy all
+  alter vclk dc = 0
+
+  * clk to out and supply current
+  tran 2p 8.5n
+  meas tran t_clk2 when v(clk)='vdd/2' rise=2
+  meas tran t_rise when v(out_p)='vdd/2' rise=1 from=2.4n
+  meas tran t_clk3 when v(clk)='vdd/2' rise=3
+  meas tran t_fall when v(out_p)='vdd/2' fall=1 from=4.4n
+  meas tran i_sup avg i(vsup) from=0.4n to=8.4n
+  let rise_ps = (t_rise - t_clk2)*1e12
+  let fall_ps = (t_fall - t_clk3)*1e12
+  let worst_ps = rise_ps
+  if fall_ps > rise_ps
+    let worst_ps = fall_ps
+  end
+  let ua = -i_sup*1e6
+  echo "sampler_clk_to_q_rise_ps = $&rise_ps"
+  echo "sampler_clk_to_q_fall_ps = $&fall_ps"
+  echo "sampler_clk_to_q_ps = $&worst_ps"
+  echo "sampler_ua = $&ua"
+  setplot const
+  destroy all
 end
-let ua = -i_sup*1e6
-echo "sampler_clk_to_q_rise_ps = $&rise_ps"
-echo "sampler_clk_to_q_fall_ps = $&fall_ps"
-echo "sampler_clk_to_q_ps = $&worst_ps"
-echo "sampler_ua = $&ua"
-setplot const
-destroy all
 
-* threshold at seven codes by bisection on a dc input, one decision per run
+* threshold at each trim code by bisection on a dc input, one decision per run
 alter vd pwl = [ 0 0 1 0 ]
-let threshold = vector(7)
-let index = 0
-foreach code 0 1 31 32 33 62 63
+foreach code $trim_codes
   let c = $code
   let level0 = supply*(floor(c/1) - 2*floor(c/2))
   let level1 = supply*(floor(c/2) - 2*floor(c/4))
@@ -113,30 +117,37 @@ foreach code 0 1 31 32 33 62 63
     end
     let step = step + 1
   end
-  let threshold[index] = (low + high)/2*1000
-  let value = threshold[index]
+  let threshold$code = (low + high)/2*1000
+  let value = threshold$code
   echo "code $code threshold $&value mV"
-  let index = index + 1
 end
 
-let range_low = threshold[0] - threshold[3]
-let range_high = threshold[6] - threshold[3]
-let step_mean = (threshold[6] - threshold[0])/63
-let step_worst = step_mean
-foreach pair 1 3 4 6
-  let step_local = threshold[$pair] - threshold[$pair - 1]
-  if step_local > step_worst
-    let step_worst = step_local
-  end
-end
-let range_worst = -range_low
-if range_high < range_worst
-  let range_worst = range_high
-end
-echo "sampler_trim_step_mv = $&step_worst"
-echo "sampler_trim_step_mean_mv = $&step_mean"
+let range_low = threshold0 - threshold32
+let range_high = threshold63 - threshold32
 echo "sampler_trim_range_low_mv = $&range_low"
 echo "sampler_trim_range_high_mv = $&range_high"
-echo "sampler_trim_range_mv = $&range_worst"
+
+* steps at the carries and the ends
+if $FULL
+  let steps = vector(4)
+  let steps[0] = threshold1 - threshold0
+  let steps[1] = threshold32 - threshold31
+  let steps[2] = threshold33 - threshold32
+  let steps[3] = threshold63 - threshold62
+  let step_mean = (threshold63 - threshold0)/63
+  let step_worst = step_mean
+  foreach k 0 1 2 3
+    if steps[$k] > step_worst
+      let step_worst = steps[$k]
+    end
+  end
+  let range_worst = -range_low
+  if range_high < range_worst
+    let range_worst = range_high
+  end
+  echo "sampler_trim_step_mv = $&step_worst"
+  echo "sampler_trim_step_mean_mv = $&step_mean"
+  echo "sampler_trim_range_mv = $&range_worst"
+end
 .endc
 .end
