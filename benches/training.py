@@ -24,6 +24,7 @@ SAMPLERS = 8
 TRIM_TOP = 63
 TRIM_FIGURES = ("sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
 START_UI = 0.15
+RAMP_MARK = "* trimmed ramp"
 TEST_MODULE = "training_run"
 
 
@@ -102,6 +103,14 @@ def trim_offsets(codes, low_mv, high_mv):
     return [low_mv + (code + 0.5) * step for code in codes]
 
 
+def trim_search(deck):
+    """The offset deck up to its final trim codes, without the trimmed ramp that only the offset bench reads."""
+    head, mark, _ = deck.partition(RAMP_MARK)
+    if not mark or "\n.control\n" not in head or "trim_code_" not in head:
+        raise spice.SimulationError("offset deck: no trim search ahead of a trimmed ramp")
+    return head + ".endc\n.end\n"
+
+
 def nearest(frequencies, target):
     return int(np.argmin(np.abs(np.log(np.asarray(frequencies) / target))))
 
@@ -137,9 +146,11 @@ def parameters(folder):
                                 guess_hz=master[master_coarse], buffers=True)["frequency"]
 
     # samplers at zero differential, mismatch off as in the lane
-    search = spice.run(offset.DECK, folder, "offset", expect=[f"trim_code_{k}" for k in range(SAMPLERS)])
+    search = spice.run(trim_search(offset.DECK.read_text()), folder, "offset",
+                       expect=[f"trim_code_{k}" for k in range(SAMPLERS)])
     trims = [int(round(search[f"trim_code_{k}"])) for k in range(SAMPLERS)]
-    sampler = spice.run(spice.ROOT / "benches/sampler.sp", folder, "sampler", expect=TRIM_FIGURES)
+    sampler = spice.run(spice.ROOT / "benches/sampler.sp", folder, "sampler", extra={"FULL": "0"},
+                        expect=TRIM_FIGURES)
     trim_low, trim_high = (sampler[name] for name in TRIM_FIGURES)
 
     return plant.check({

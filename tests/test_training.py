@@ -148,3 +148,14 @@ def test_fine_sweep_refuses_missing_short_and_garbled(tmp_path):
         path.write_text(text)
         with pytest.raises(MeasureError):
             training.read_fine_sweep(path)
+
+
+def test_trim_search_stops_before_the_ramp():
+    deck = training.offset.DECK.read_text()
+    search = training.trim_search(deck)
+    assert search.endswith(".endc\n.end\n")
+    assert "echo \"trim_code_$s = $&final\"" in search
+    assert "ramp_trimmed" not in search and "ramp_trimmed" in deck
+    for garbled in ("", deck.replace(training.RAMP_MARK, "* ramp"), deck.replace("trim_code_", "code_")):
+        with pytest.raises(training.spice.SimulationError):
+            training.trim_search(garbled)
