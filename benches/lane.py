@@ -110,10 +110,55 @@ def instance(line):
     return fields[0].lower() if fields else ""
 
 
-def lane_without_master(text):
-    """The lane top with the master path taken out, all but the load that it puts on the lane bias."""
-    kept = [line for line in statements(text)
-            if not (instance(line).startswith(MASTER_PATH) and not instance(line).startswith(MASTER_LOAD))]
+def subcircuit(text, name):
+    """Ports and statements of one subcircuit of a netlist."""
+    lines = statements(text)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if instance(line) == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if instance(inner) == ".ends":
+                    return fields[2:], body
+                body.append(inner)
+    raise spice.SimulationError(f"netlist has no complete subcircuit {name}")
+
+
+def reference_diode(cells):
+    """The coarse DAC's ports and its reference diode, the one device whose drain and gate are its input port."""
+    ports, body = subcircuit(cells, "coarse_dac")
+    if not ports:
+        raise spice.SimulationError("coarse_dac has no ports")
+    devices = [line.split("$", 1)[0].split() for line in body if instance(line).startswith("x")]
+    diodes = [fields for fields in devices if len(fields) > 5 and fields[1] == fields[2] == ports[0]]
+    if len(diodes) != 1 or any(node not in ports for node in diodes[0][1:5]):
+        raise spice.SimulationError(f"coarse_dac: {len(diodes)} devices as its reference diode, expected one on its ports")
+    return ports, diodes[0]
+
+
+def stand_in(line, ports, diode):
+    """An instance of the coarse DAC replaced by its reference diode on the same nodes."""
+    fields = line.split("$", 1)[0].split()
+    if len(fields) != len(ports) + 2:
+        raise spice.SimulationError(f"{fields[0]}: {len(fields) - 2} nodes on a coarse_dac of {len(ports)} ports")
+    nodes = dict(zip(ports, fields[1:-1]))
+    return " ".join([f"{fields[0]}_reference"] + [nodes[node] for node in diode[1:5]] + diode[5:])
+
+
+def lane_without_master(text, load=None):
+    """The lane top with the master path taken out, all but the load that it puts on the lane bias.
+
+    With load, the (ports, reference diode) of the coarse DAC, that load is the master coarse DAC's
+    reference diode alone. Its output has nowhere to go in this deck, so the DC on the lane bias is
+    the same and its cells only cost time.
+    """
+    kept = []
+    for line in statements(text):
+        name = instance(line)
+        if name.startswith(MASTER_LOAD) and load is not None:
+            kept.append(stand_in(line, *load))
+        elif not name.startswith(MASTER_PATH) or name.startswith(MASTER_LOAD):
+            kept.append(line)
     return "\n".join(kept) + "\n"
 
 
@@ -146,7 +191,8 @@ def write_netlists(folder):
     (folder / "parents.spice").write_text("".join((spice.ROOT / "circuits" / name).read_text()
                                                   for name in ("ctle.spice", "ring.spice")))
     text = LANE.read_text()
-    (folder / "lane_slave.spice").write_text(lane_without_master(text))
+    load = None if BEHAVIOURAL else reference_diode((folder / "cells.spice").read_text())
+    (folder / "lane_slave.spice").write_text(lane_without_master(text, load))
     (folder / "lane_master.spice").write_text(master_path(text))
 
 

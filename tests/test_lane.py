@@ -25,6 +25,32 @@ def test_lane_without_master_keeps_the_bias_load_only():
     assert names == [".subckt", "xbias", "xcds", "xcdm", ".ends"]
 
 
+DAC = """.subckt coarse_dac iref en iout vdd vss
+xcell sum iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 mult=4
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8
++ l=20 m=64 mult=64 $ reference
+xswitch iout en sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends coarse_dac
+"""
+
+
+def test_master_coarse_dac_stands_in_as_its_reference_diode():
+    load = lane.reference_diode(DAC)
+    lines = lane.lane_without_master(TOP, load).splitlines()
+    assert [lane.instance(line) for line in lines] == [".subckt", "xbias", "xcds", "xcdm_reference", ".ends"]
+    assert lines[3] == "xcdm_reference icm icm vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 mult=64"
+    with pytest.raises(spice.SimulationError):
+        lane.lane_without_master(TOP.replace("xcdm icm en_bias", "xcdm icm"), load)
+
+
+def test_reference_diode_must_be_one_device_on_the_ports():
+    for garbled in ("", DAC.replace(".ends coarse_dac", ""), DAC.replace("xref iref iref", "xref iref sum"),
+                    DAC.replace("xcell sum iref", "xcell iref iref"), DAC.replace("iref vss vss sky130_fd_pr__nfet_01v8 w=0.8\n",
+                                                                                  "iref inner vss sky130_fd_pr__nfet_01v8 w=0.8\n")):
+        with pytest.raises(spice.SimulationError):
+            lane.reference_diode(garbled)
+
+
 def test_master_path_moves_the_master_to_its_own_supply():
     lines = lane.master_path(TOP).splitlines()
     assert lines[0] == ".subckt lane_master a b en_bias en_master vdd vss vdd_master"
@@ -44,4 +70,8 @@ def test_the_lane_top_splits():
     text = (ROOT / "circuits/lane.spice").read_text()
     slave = lane.lane_without_master(text)
     assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
+    ports, diode = lane.reference_diode((ROOT / "circuits/coarse_dac.spice").read_text())
+    assert ports[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=64" in diode
+    slave = lane.lane_without_master(text, (ports, diode))
+    assert "xcdm " not in slave and "xcdm_reference icoarse_m icoarse_m vss vss" in slave
     assert "xringm " in lane.master_path(text)
