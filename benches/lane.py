@@ -41,7 +41,7 @@ BEHAVIOURAL = bool(os.environ.get("LANE_BEHAVIOURAL"))
 
 # instance names of the master path in the lane top
 MASTER_PATH = ("xcdm", "xfdm", "xringm", "xbufm", "cwmck", "xrepm", "xdiv8")
-# the master coarse dac stays in the lane deck as the load of its lane_bias output
+# the master coarse dac, or its reference diode, stays in the lane deck as the load of its lane_bias output
 MASTER_LOAD = ("xcdm",)
 
 CLOCKS = [f"v(xlane.ck{k})" for k in range(8)]

@@ -40,7 +40,7 @@ All eight trims come out equal at each corner because the lane runs without mism
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. The lane's slave counted 3920, 2951 and 3909 ppm under the model's at the first codes, and the model's fine curve is 7 to 13 % steeper than the lane's, which leaves the pre-run 201 to 456 ppm off the model (`doc/notes/training.md`).
 
-The lane deck runs without the master path. The master's coarse DAC stays in the lane deck as the load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
+The lane deck runs without the master path. The master's coarse DAC is represented in the lane deck by its reference diode alone, which is the DC load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|

@@ -48,4 +48,27 @@ With `xtrtol=7`, saved vectors only, the master path in its own deck, the latenc
 
 ## Operating points of the coarse sweep at the fast corner
 
-At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). The cause is not found yet.
+At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). In HSPICE compatibility every sweep point started cold. Since the sweep starts each point from the last one, 40 of the 256 points still need gmin stepping at the fast corner and the sweep takes 31 s of CPU there (`signoff sim signoff/lane.toml lane --corner fast`). Why those 40 points fail from a warm start is not found.
+
+## Device bypass moves the rings
+
+Device bypass (`.option bypass=1`), which took a third off the DNL sweep, was tried on the ring and lane decks at the typical corner. On a ring run with both DACs at coarse code 0 and fine code 146 it cut the CPU from 36.6 s to 30.0 s (both with KLU), but moved the frequency from 302.547 to 303.915 MHz (+4520 ppm) and the supply current by +2460 ppm. On the lane's count deck at the first trained codes (coarse 139, fine 249) it cut 103.7 s to 94.8 s and moved the slave from 498.0060 to 503.7098 MHz (+11450 ppm). The cause was not traced further. A bypassed device reuses its last evaluation while its terminal voltages stay within the tolerances, which is the likely source. Bypass is kept only in the DC sweeps, where it moves no current by more than 2.4 ppm (found by comparing each sweep with and without it).
+
+## CPU of the lane, blocks and match benches
+
+The decks of the three benches were timed one by one (`/usr/bin/time` around every ngspice call of `signoff sim signoff/lane.toml BENCH --corner typical`), and cut where the cut moves no figure. Each change was checked against the run before it at the typical corner.
+
+| change | CPU before and after, typical, s | what moved |
+|---|---|---|
+| coarse and fine current sweeps start each point from the last (an unused `adc_bridge`, as in the DNL deck), with bypass and KLU | 76 to 87, then 11 to 16 a coarse sweep | currents by 2.4 ppm at most |
+| KLU in the ring decks with both DACs | 43.3, then 36.6 a ring run | nothing to the printed digits |
+| KLU in the match deck | 100 and 90, then 58 and 56 a sample | nothing, both samples read 0.4983 and -0.5601 % |
+| KLU in the wake deck | 104, then 70 | the wake error from 0.0023 to 0.0010 %, the woken control currents by 20 ppm |
+| KLU in the demux deck | 35.0, then 26.4 | nothing |
+| the plant's sampler deck runs the trim codes 0, 32 and 63 alone | 44, then 17 | nothing, the range is -72.75 to +102.05 mV in both |
+| the plant's offset deck stops after the trim search | 38, then 24 | nothing, the codes are the same |
+| the master coarse DAC in the lane deck is its reference diode alone | 103.7, then 96.9 for the count deck | slave +2.8 ppm, edges by 0.08 ps at most |
+
+KLU made the sampler deck slower (111 s against 44 s) and moved its trim step from 3.223 to 3.027 mV, because a bisection decision near its threshold flipped, so the sampler and aperture decks keep the sparse solver. KLU took only 10 % off the aperture decks and was left out there for the same reason. The handover residual of the blocks bench's model moved from 328 to 297 ppm with KLU in the ring decks, although no ring figure changed in its printed digits. It is the largest of the residuals of eight handovers in the word-level model, and it moved with changes of the ring figures below their printed digits, so a few tens of ppm of it are not a property of the circuit.
+
+The count deck (32 ns, 1624 time points) takes 4.5 Newton iterations a time point, with the co-simulated logic (7317 iterations) and without it (7188 iterations in 1618 points), and device evaluation takes 66 of its 86 s of analysis (ngspice's `rusage all`). The data deck therefore costs what its devices cost, and none of the changes above reaches it beyond the master coarse DAC.
