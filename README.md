@@ -34,7 +34,7 @@ Made by `signoff sim signoff/lane.toml lane --corner CORNER` on commit c0686e7, 
 | phase pulled in, against a frozen fine code, UI | 0.121 | -0.029 | 0.151 | project: at least 0.08 | schematic |
 | fine code travel from the preset, least, most and at the end | 0, +3, +2 | -3, +3, -1 | 0, +3, +2 | | schematic |
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1789 | 1683 | 2134 | budget 900 | |
+| CPU of the lane bench, s | 1481 | 1400 | 1843 | budget 900 | |
 
 All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow a frozen code would have drifted to -0.039 UI, nearer than the loop's end phase, so that row misses there.
 
@@ -44,17 +44,17 @@ The lane deck runs without the master path. The master's coarse DAC is represent
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 330 | 296 | 478 |
-| training and retraining on the model | 25 | 27 | 28 |
-| sampler aperture | 64 | 66 | 59 |
-| channel and CTLE latency | 23 | 21 | 22 |
-| slave count at the first trained codes | 104 | 103 | 131 |
-| clock-only pre-run at the final codes | 103 | 101 | 141 |
-| master path | 47 | 43 | 49 |
-| data, 510 bits | 1094 | 1026 | 1226 |
-| total | 1789 | 1683 | 2134 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 141 | 130 | 168 |
+| training and retraining on the model | 26 | 25 | 28 |
+| sampler aperture | 49 | 60 | 65 |
+| channel and CTLE latency | 16 | 16 | 24 |
+| slave count at the first trained codes | 94 | 85 | 126 |
+| clock-only pre-run at the final codes | 101 | 95 | 128 |
+| master path | 45 | 44 | 54 |
+| data, 510 bits | 1008 | 946 | 1250 |
+| total | 1481 | 1400 | 1843 |
 
-The lane still needs about twice the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.1 s of CPU per simulated bit. These runs shared the machine with five others, which costs up to a fifth more CPU than an idle machine. The eye and fine code plots in `doc/img/` were drawn from an earlier typical lane run on block-search codes (`.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine`).
+The CPU figures come from `signoff sim signoff/lane.toml lane --corner C` on commit 5a0d39a, whose benches and circuits are those of this tree, with the machine shared with five other runs, which costs up to a fifth more CPU than an idle machine. That run found the same codes and no bit error, and its other figures differ from the table above by at most 0.001 UI in the phase rows, 0.4 mV in eye height and 8 ppm in the slave rows (the pre-run slave read -456.5, -200.8 and -437.2 ppm against the model's). The lane still needs 1.6 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.6 to 2.1 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye and fine code plots in `doc/img/` were drawn from an earlier typical lane run on block-search codes (`.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
@@ -81,7 +81,9 @@ Made by `signoff sim signoff/lane.toml blocks --corner CORNER` on commit 3605280
 | phase 16 words after a start 0.15 UI off, UI | 0.060 | 0.071 | 0.100 | project: at most 0.1 | model |
 | eye width at 1e-12 (noise, jitter assumed), UI | 0.738 (2.0 mV, 1.5 ps rms) | 0.726 (2.1 mV, 1.5 ps) | 0.759 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
 | pattern eye with noise off, height mV and width UI | 565, 0.92 | 740, 0.89 | 431, 0.95 | | model |
-| CPU of the blocks bench, s | 820 | 753 | 1086 | budget 240 | |
+| CPU of the blocks bench, s | 594 | 561 | 656 | budget 240 | |
+
+The CPU row comes from `signoff sim signoff/lane.toml blocks --corner typical,slow,fast -j 1` on commit 5a0d39a. In that run, with KLU in the ring and wake decks, the handover residual reads 297 ppm at typical and the wake error 0.0010 % at typical, and every other figure of the table is unchanged in its printed digits.
 
 The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
 
@@ -101,17 +103,17 @@ The architecture budgets the CPU of every run of one CI, one thread each. The me
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1789, 1683, 2134 | `signoff sim signoff/lane.toml lane --corner C` |
-| `blocks`, every block and the model | 3 | 4 min | 820, 753, 1086 | `signoff sim signoff/lane.toml blocks --corner C` |
+| `lane` | 3 corners | 15 min | 1481, 1400, 1843 | `signoff sim signoff/lane.toml lane --corner C` |
+| `blocks`, every block and the model | 3 | 4 min | 594, 561, 656 | `signoff sim signoff/lane.toml blocks --corner C` |
 | `offset`, trim search at DC | 8 samples | 0.5 min | 34 to 50 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
 | `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 8 to 14 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 90 to 105 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 51 to 62 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
 | `logic` and the reset test | 1 | 2 min | 71 | `signoff sim signoff/lane.toml logic --corner typical` |
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
 | unit tests and build | 1 | 3 min | 76 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets, and the first two stand in the pending list (`cpu-lane`, `cpu-blocks`).
+The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`). The lane, blocks and match figures come from runs on commit 5a0d39a (blocks with `-j 1`).
 
 ## Using it
 
