@@ -72,3 +72,5 @@ The decks of the three benches were timed one by one (`/usr/bin/time` around eve
 KLU made the sampler deck slower (111 s against 44 s) and moved its trim step from 3.223 to 3.027 mV, because a bisection decision near its threshold flipped, so the sampler and aperture decks keep the sparse solver. KLU took only 10 % off the aperture decks and was left out there for the same reason. The handover residual of the blocks bench's model moved from 328 to 297 ppm with KLU in the ring decks, although no ring figure changed in its printed digits. It is the largest of the residuals of eight handovers in the word-level model, and it moved with changes of the ring figures below their printed digits, so a few tens of ppm of it are not a property of the circuit.
 
 The count deck (32 ns, 1624 time points) takes 4.5 Newton iterations a time point, with the co-simulated logic (7317 iterations) and without it (7188 iterations in 1618 points), and device evaluation takes 66 of its 86 s of analysis (ngspice's `rusage all`). The data deck therefore costs what its devices cost, and none of the changes above reaches it beyond the master coarse DAC.
+
+With these changes the lane bench took 1481, 1400 and 1843 s of CPU at typical, slow and fast (`signoff sim signoff/lane.toml lane --corner C` on commit 5a0d39a, schematic, machine shared with five other runs), against 1764 s at typical from the same command on the tree before the cuts and 1611 and 2114 s at slow and fast from an earlier sign-off run on the same circuits. The codes, the bit count and the errors did not change. The phase rows moved by 0.001 UI at most, the eye height by 0.4 mV and the slave rows by 13 ppm at most (fast count 497.988 to 497.982 MHz). The blocks bench took 594, 561 and 656 s against 820, 753 and 1086 s, and the match bench 51 to 62 s a sample against 90 to 105 s, with the same eight values. Three attempts (device bypass, the KLU and sweep changes, the master coarse DAC's stand-in) leave the lane over its 15 minutes a corner, with 1400 s at slow as the best figure, because the data deck alone takes 946 to 1250 s.
