@@ -1,7 +1,6 @@
 """Aperture of the StrongARM sampler: the share of a small input step that its decision sees,
 against the time of the step after the clock's mid-rail crossing."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -200,8 +199,7 @@ def main():
         print(f"# step at {offset * 1e12:+.1f} ps, share {share:.3f}")
     print(f"sampler_aperture_delay_ps = {result['sampler_aperture_delay_ps']:.2f}")
     print(f"sampler_aperture_width_ps = {result['sampler_aperture_width_ps']:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Every block of the lane at the present corner, one figure a line."""
 
-import resource
 import sys
 
 from benches import aperture, clockpath, frontend, lane_model, measure, rings, spice, wake
@@ -9,11 +8,6 @@ from model.pulse import PulseError
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
                    "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def main():
     folder = spice.run_dir()
@@ -47,7 +41,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_children():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

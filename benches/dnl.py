@@ -1,7 +1,6 @@
 """Fine DAC DNL at DC into the ring's control diode, one mismatch sample a run."""
 
 import re
-import resource
 import sys
 
 from benches import spice
@@ -51,11 +50,6 @@ def code_sources(name, code, width, vdd):
     return "\n".join(f"v{name}{k} {name}{k} 0 {vdd * ((code >> k) & 1)}" for k in range(width))
 
 
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def code_sweep(folder, coarse, name="dnl"):
     """Fine and control currents at every code from FIRST to LAST, at DC with the coarse DAC at `coarse`."""
     vdd = spice.corner()["vdd"]
@@ -87,7 +81,7 @@ def main():
     print(f"fine_mid_ua = {currents['fine'][middle] * 1e6:.4f}")
     print(f"fine_lsb_ppm = {1e6 * lsb / currents['control'][middle]:.3f}")
     print(f"control_ua = {currents['control'][middle] * 1e6:.3f}")
-    print(f"cpu_s = {cpu_children():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

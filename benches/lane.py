@@ -2,7 +2,6 @@
 then PRBS7 through the channel."""
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -77,26 +76,21 @@ def port_codes(codes):
     return " ".join(names)
 
 
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 class Ledger:
     """CPU of the child processes, booked against the stage that ran them."""
 
     def __init__(self):
-        self.start = self.mark = cpu_children()
+        self.start = self.mark = spice.cpu_seconds()
         self.stages = {}
 
     def book(self, stage):
-        now = cpu_children()
+        now = spice.cpu_seconds()
         self.stages[stage] = self.stages.get(stage, 0.0) + now - self.mark
         self.mark = now
         return self.stages[stage]
 
     def total(self):
-        return cpu_children() - self.start
+        return spice.cpu_seconds() - self.start
 
 
 def statements(text):

@@ -1,7 +1,5 @@
 """Lane model at the present corner, parameterised from block runs of the same corner."""
 
-import resource
-import time
 from pathlib import Path
 
 import numpy as np
@@ -171,7 +169,7 @@ def measure(folder, blocks):
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
     figures = {}
-    started = _cpu()
+    started = spice.cpu_seconds()
     sampler_load = 8 * blocks["sampler_cin_ff"]
 
     # front end
@@ -246,14 +244,8 @@ def measure(folder, blocks):
     figures["model_pattern_eye_height_mv"] = height * 1e3
     figures["model_pattern_eye_width_ui"] = width / UI
     figures["model_lock_phase_ui"] = anchor - statistical.best_phase() / UI
-    figures["model_cpu_s"] = _cpu() - started
+    figures["model_cpu_s"] = spice.cpu_seconds() - started
     return figures
-
-
-def _cpu():
-    """Own and children's CPU seconds."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def _wrapped(phase):

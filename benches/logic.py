@@ -2,7 +2,6 @@
 
 import json
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,11 +18,6 @@ UNKNOWN = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def reset_unknowns(folder):
@@ -89,7 +83,7 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"failures = {len(misses) + failed_tests}")
     print(f"reset_unknown_outputs = {unknowns}")
-    print(f"cpu_s = {cpu_children():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

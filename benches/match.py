@@ -1,6 +1,5 @@
 """Master-to-slave free-running frequency mismatch at equal codes, one mismatch sample a run."""
 
-import resource
 import sys
 
 from benches import measure_ring, rings, spice
@@ -75,14 +74,13 @@ def main():
         raise MeasureError(f"slave at coarse code {coarse} runs at {slave / 1e6:.1f} MHz, "
                            f"more than {100 * TARGET_TOLERANCE:.0f} % from {TARGET_HZ / 1e6:.0f} MHz")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"match_coarse = {coarse}")
     print(f"match_master_mhz = {master / 1e6:.4f}")
     print(f"match_slave_mhz = {slave / 1e6:.4f}")
     difference = mismatch_percent(master, slave)
     print(f"match_difference_pct = {difference:.4f}")
     print(f"mismatch_schematic_pct = {abs(difference):.4f}")
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

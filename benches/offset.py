@@ -1,6 +1,5 @@
 """Residual sampler offset after trim, eight samplers behind the CTLE, one mismatch sample a run."""
 
-import resource
 import sys
 
 from benches import spice
@@ -50,8 +49,7 @@ def main():
         print(f"# sampler {k} ended at code {codes[k]}, a rail of the trim range")
     print(f"residual_mv = {worst_absolute(residual):.3f}")
     print(f"rail_count = {len(railed)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

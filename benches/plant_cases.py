@@ -1,7 +1,6 @@
 """Write the logic bench's plant parameters for one corner from ring and sampler block runs."""
 
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -74,8 +73,7 @@ def main(corner, target):
     parameters.update(ASSUMED[corner])
     parameters.update(dnl_code=DNL_CODE, dnl_lsb=DNL_LSB, data_ppm=DATA_PPM, start_ui=START_UI)
     Path(target).write_text(json.dumps(parameters, indent=1) + "\n")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Ring oscillator with its coarse and fine DACs at the present corner (SIGNOFF_CORNER)."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -272,8 +271,7 @@ def start_repeat(folder, coarse=128, fine=FINE_MID):
 def main():
     folder = spice.ROOT / "build/dev/ring" / spice.corner_name()
     figures = measure(folder)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["measure_cpu_s"] = used.ru_utime + used.ru_stime
+    figures["measure_cpu_s"] = spice.cpu_seconds()
     figures["start_spread_ps"] = start_repeat(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

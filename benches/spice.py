@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -58,6 +60,12 @@ def corner():
         return dict(name=name, process=os.environ["SIGNOFF_PROCESS"],
                     vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
     return dict(name=name, **conditions(name))
+
+
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for, user and system."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def seed():

@@ -2,7 +2,6 @@
 
 import json
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -35,11 +34,6 @@ TEST_MODULE = "training_run"
 
 class TrainingError(RuntimeError):
     pass
-
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def ring_curve(currents, frequencies):
@@ -264,12 +258,12 @@ def retrain(folder, parameters, measured_slave_hz, at_codes):
 
 def main():
     folder = spice.run_dir().resolve()
-    start = cpu_children()
+    start = spice.cpu_seconds()
     found = parameters(folder / "parameters")
-    cpu_parameters = cpu_children() - start
+    cpu_parameters = spice.cpu_seconds() - start
     (folder / "plant.json").write_text(json.dumps(found, indent=1) + "\n")
     codes = train(folder, found)
-    cpu_train = cpu_children() - start - cpu_parameters
+    cpu_train = spice.cpu_seconds() - start - cpu_parameters
 
     print(f"slave_buffered_code = {found['buffered_slave_code']}")
     print(f"slave_buffered_mhz = {found['buffered_slave_hz'] / 1e6:.4f}")
@@ -289,7 +283,7 @@ def main():
     print(f"slave_model_error_ppm = {(codes['slave_hz'] / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
     print(f"cpu_s_parameters = {cpu_parameters:.1f}")
     print(f"cpu_s_train = {cpu_train:.1f}")
-    print(f"cpu_s = {cpu_children() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Control current of both rings after a long idle, against its value before idle."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -109,13 +108,10 @@ def measure(folder, coarse):
 
 
 def main():
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(spice.run_dir(), match.SLAVE_COARSE[spice.corner_name()])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"cpu_s = {used:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

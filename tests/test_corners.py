@@ -23,3 +23,17 @@ def test_unknown_corner_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     with pytest.raises(spice.SimulationError, match="nokit"):
         spice.corner()
+
+
+def test_cpu_seconds_counts_own_work_and_waited_children():
+    import subprocess
+    import sys
+
+    from benches.spice import cpu_seconds
+
+    before = cpu_seconds()
+    total = sum(k * k for k in range(2_000_000))
+    own = cpu_seconds()
+    assert total > 0 and own > before
+    subprocess.run([sys.executable, "-c", "sum(k * k for k in range(4_000_000))"], check=True)
+    assert cpu_seconds() - own > 0.5 * (own - before)
