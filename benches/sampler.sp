@@ -42,17 +42,19 @@ cload_n out_n 0 4f
 set num_threads=1
 let supply = @vdd[dc]
 
+* input capacitance per side, precharged, which the lane's pulse run also loads its equaliser with
+ac lin 1 1g 1g
+let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
+echo "sampler_cin_ff = $&cin"
+setplot const
+destroy all
+
 * the plant needs the trim range alone, from the end and middle codes
 set trim_codes = ( 0 32 63 )
 if $FULL
   set trim_codes = ( 0 1 31 32 33 62 63 )
 
-  * input capacitance per side, precharged and then with the tail on
-  ac lin 1 1g 1g
-  let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15
-  echo "sampler_cin_ff = $&cin"
-  setplot const
-  destroy all
+  * and with the tail on
   alter vclk dc = $&supply
   ac lin 1 1g 1g
   let cin = abs(imag(i(vsense)))/(2*pi*1e9*0.5)*1e15

@@ -31,7 +31,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - A noiseless PRBS7 transient eye is 14 % to 35 % larger than a statistical eye at 1e-12, so comparing the two fails a perfect model.
      - blocks the agreement rows
      - Agreement figures superpose the model's pulse response on the same bits, window and phase as the transistor run, noise off. The statistical eye is used for eye width only.
-     - ``blocks`` prints the model's pattern eye with noise off beside its statistical eye. The model's comparison function takes a transistor run's bits, window and instants, but ``lane`` does not call it yet (agreement rows pending).
+     - ``lane`` runs the front end's pulse deck at its corner, weights the pulse by the aperture it measured and superposes it on the data run's own bits, start and data instants, noise off (rows model_eye_height_agreement and model_margin_agreement, met at every corner). ``blocks`` prints the pattern eye beside the statistical eye, which gives the eye width alone.
    * - R5
      - Coupling capacitors of 100 nF with 100 ohm hold the first bit for 10 us, so a driver that starts at +400 mV reads every bit as 0.
      - blocks the PRBS rows
@@ -111,7 +111,7 @@ The first lane (schematic, typical and slow carrying PRBS7 with no error) was re
      - The bench took the clock buffer's mid-rail crossing as the sampling instant, but the StrongARM decides up to 0.39 UI later at the slow corner, so the eye, margin, data start and phase were read at the wrong instant and a dead loop passed.
      - makes the eye, margin and agreement figures meaningless
      - Aperture delay and width measured per corner by a block run (threshold shift of a small input step against its time). Every sampling instant of the lane bench is the clock crossing plus that delay. Fixed integrating-node gates halved.
-     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, with the project row on the slow width (85.8 ps against 75, pending). ``lane`` takes its instants from the same measurement and prints the fine code's travel. The end phase is within 0.1 UI at every corner on the trained codes, and the pull misses at slow (pending).
+     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, measured at the equaliser's output common mode of that corner, with the project row on the slow width (98.1 ps against 75, pending). ``lane`` takes its instants from its own aperture run at the common mode of its latency run and prints the fine code's travel. The end phase is within 0.1 UI at every corner on the trained codes, and the pull misses at slow and fast (pending).
    * - L2
      - Binary fine-DAC units in subthreshold mismatch by 18.6 % each, so the 255 to 256 carry has a DNL of about 4.2 LSB one sigma at the code where the slave runs.
      - breaks "never slip" in a large fraction of parts
@@ -151,7 +151,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - The model's ring runs loaded each phase with 4.5 fF for the clock buffers, which puts the model's slave 0.15 % or more off the transistor slave, and 1500 ppm started 0.15 UI off slips.
      - blocks the PRBS rows at every corner
      - Ring curves with the real clock-buffer loads at the lane's step and tolerance. A short count of the slave in the lane deck scales the model's slave, and the preset runs again on it. The pre-run slave must lie within 100 ppm of the model's.
-     - ``lane`` trains the logic on the model with rings scaled to runs with the real clock buffers, counts the slave in the lane deck and reruns the preset on the scaled model. The project row ``lane_prerun_error`` misses at every corner (201 to 456 ppm, the model's fine curve steeper than the lane's) and stands in the pending list.
+     - ``lane`` trains the logic on the model with rings scaled to buffered ring runs read after the ring has settled, holds the preset on the fine DAC's pins from the operating point on, counts the slave in the lane deck and reruns the preset on the scaled model. Project row ``lane_prerun_error``, met at every corner.
    * - N2
      - With the DAC outputs off in idle, the fine DAC's reference node discharges and takes 0.7 to 2.6 us to recharge, so 4 of 68 start phases slip at slow.
      - blocks relock
@@ -161,7 +161,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - At the old table's own figures the benches took 119 minutes of CPU and the fault reruns 41 more.
      - makes the 3-hour CI and a 2-core machine impossible
      - A table of every run of one CI with its count and budget. Latency from the front-end runs, trim search and DNL at DC, every bench prints its CPU.
-     - The README's CPU table, measured. The lane and blocks benches are still over their budgets (pending list).
+     - The README's CPU table, measured, and a stretch row for the CPU of every bench, which the sign-off prints and ``make signoff`` sums over every run and fault rerun. The lane, blocks and match benches are still over their budgets (pending list).
    * - N4
      - The loop wound up about 2 steps of integral in acquisition, which tracking gain cannot unwind, and a frozen code pulled 0.105 UI by drift alone.
      - the phase rows cannot show a working loop

@@ -63,6 +63,10 @@ The kept design raises the integration current and lowers the overdrive instead.
 
 The before column comes from `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/ap_CORNER .venv/bin/python -m benches.aperture` and from the blocks runs in the README (the input capacitance from a typical run of the sampler deck), the after column from the sampler and aperture runs of `signoff sim signoff/lane.toml blocks --corner CORNER`, all on the schematic. The figures of the dropped variants came from the same two decks run on edited copies of the circuit, which were not kept. The slow width still misses the budget by about 11 ps and stands in the pending list. A 10 um tail gave 78.7 ps at slow but a 4.1 mV step at fast, with the msb step negative again.
 
+## Aperture measured at the wrong common mode
+
+The aperture deck held the sampler's inputs at 1.2 V, but the equaliser's output sits at 1.128 V at the slow corner and 1.323 V at the fast corner (`ctle_vcm_out` of the blocks bench). The pair's overdrive, and with it the delay, follows the common mode, so at slow the lane's sampling instants were 8.7 ps early and at fast 3.9 ps late against the sampler it ran. The deck now takes the common mode as a parameter. The blocks bench passes the front end's `ctle_vcm_out`, and the lane bench the mean of the two equaliser outputs over its latency run, which therefore runs before the aperture run. With it the delay and width read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at typical, slow and fast (`signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, schematic), against 49.7 / 67.9, 69.9 / 85.8 and 24.8 / 47.4 ps at 1.2 V. The slow width moves further from the project's 75 ps.
+
 ## Open points
 
 The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63, and at every corner the worst step is the one between codes 62 and 63. A trim bank on both sides, driven by the bits and their complements, would make the two ends match, but it needs six inverters in every sampler. The wider input pair doubles the load of the eight samplers on the CTLE output (about 72 fF while evaluating), which the lane's eye height has not been rerun with. The clock-to-output test of the sampler bench drives ±5 mV at code 32, where the threshold is now 3.6 mV (typical) to 4.2 mV (fast), so its rising figure is taken at about 1 mV of overdrive and reads long.
