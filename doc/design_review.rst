@@ -166,7 +166,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - The loop wound up about 2 steps of integral in acquisition, which tracking gain cannot unwind, and a frozen code pulled 0.105 UI by drift alone.
      - the phase rows cannot show a working loop
      - Acquisition holds the integral until the votes first reverse or a word limit passes. The pull is judged against the drift of a frozen code at the pre-run frequency, and the fine code's travel is printed.
-     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. On the trained codes the end phase is met at every corner and the pull at typical and fast, and the pull misses at slow (pending).
+     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. On the trained codes the end phase is met at every corner and the pull at typical, and the pull misses at slow, where the slave's preset residual drifts a frozen code towards the instants, and at fast, where the votes balance 0.07 UI past them (pending).
    * - N5
      - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
      - blocks ``ring_mismatch``

@@ -16,51 +16,56 @@ Every figure below comes from the transistor netlists in `circuits/` ("schematic
 
 ### Transistor lane
 
-Made by `signoff sim signoff/lane.toml lane --corner CORNER` on commit c0686e7, whose circuits and benches are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner.
+Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit f05b9f2, whose circuits and benches are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
-| eye height at the sampler input, mVppd | 548 | 728 | 415 | at least 80 at slow | schematic |
-| horizontal margin at the sampler input, early + late, ps | 248 + 170 | 184 + 240 | 212 + 190 | | schematic |
+| eye height at the sampler input, mVppd | 547 | 726 | 417 | at least 80 at slow | schematic |
+| eye height of the model on the same bits and instants, mVppd, and its error | 563, 2.9 % | 739, 1.8 % | 425, 2.1 % | error at most 20 % | model against schematic |
+| horizontal margin at the sampler input, early + late, ps | 230 + 202 | 214 + 216 | 196 + 254 | | schematic |
+| margin of the model on the same bits and instants, ps, and its error | 432, 0.0 % | 432, 0.5 % | 450, 0.0 % | error at most 20 % | model against schematic |
 | energy per bit, both rings and all buffers, pJ | 7.25 | 6.16 | 8.47 | at most 36 at typical | schematic |
-| of which the master path, from its own deck, pJ | 1.17 | 1.07 | 1.27 | | schematic |
-| trained codes: master and slave coarse, fine preset, trims | 139, 139, 266, 30 | 144, 144, 284, 31 | 131, 131, 249, 25 | | model |
-| slave in the pre-run against the model's slave, ppm | -456 | -201 | -445 | project: within 100 | schematic against model |
-| slave in the pre-run against 500 MHz, ppm | -409 | -204 | -419 | | schematic |
-| master in its real load, MHz | 487.66 | 488.23 | 488.12 | aim 487.5 | schematic |
-| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.9 / 47.4 | | schematic |
-| phase of the edge samplers at start and end, UI | +0.173, +0.051 | -0.123, -0.068 | +0.160, -0.009 | end, project: within 0.1 | schematic |
-| phase pulled in, against a frozen fine code, UI | 0.121 | -0.029 | 0.151 | project: at least 0.08 | schematic |
-| fine code travel from the preset, least, most and at the end | 0, +3, +2 | -3, +3, -1 | 0, +3, +2 | | schematic |
+| of which the master path, from its own deck, pJ | 1.17 | 1.07 | 1.26 | | schematic |
+| trained codes: master and slave coarse, fine preset, trims | 139, 139, 250, 30 | 144, 144, 270, 31 | 130, 130, 245, 25 | | model |
+| slave counted in the lane deck at the first codes against the model's, ppm | -22.4 | +21.2 | +1.1 | | schematic against model |
+| slave in the pre-run against the model's slave at the final codes, ppm | 0.0 | -1.4 | 0.0 | project: within 100 | schematic against model |
+| slave in the pre-run against 500 MHz, ppm | -165 | -143 | +26 | | schematic |
+| master in its real load, MHz | 487.66 | 488.23 | 486.78 | aim 487.5 | schematic |
+| equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 48.3 / 66.0 | 1.13, 78.6 / 98.1 | 1.32, 21.0 / 43.4 | | schematic |
+| phase of the edge samplers at start and end, UI | +0.164, +0.002 | -0.126, -0.011 | +0.143, -0.079 | end, project: within 0.1 | schematic |
+| phase that a frozen fine code would reach, UI | +0.232 | -0.067 | +0.132 | | schematic |
+| phase pulled in, against a frozen fine code, UI | 0.162 | 0.056 | 0.053 | project: at least 0.08 | schematic |
+| fine code travel from the preset, least, most and at the end | 0, +3, +2 | -3, +1, -1 | -1, +3, -1 | | schematic |
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1481 | 1400 | 1843 | budget 900 | |
+| CPU of the lane bench, s | 1510 | 1512 | 1795 | budget 900 | |
 
-All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow a frozen code would have drifted to -0.039 UI, nearer than the loop's end phase, so that row misses there.
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.011 UI from the instants, but the pre-run slave runs 143 ppm slow, so a frozen code would have drifted from the late start to -0.067 UI by itself, and the row misses. At fast the phase passed the instants near bit 200 and settled about 0.07 UI beyond them over the last 250 bits (steady in 64-bit windows), so the votes balance there, and the row misses.
 
-The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. With the preset held on the fine pins from the operating point on and the buffered ring runs read after the ring has settled, the lane's slave counted -24.6, +23.4 and -5.2 ppm against the model's at the first codes at the typical, slow and fast corners, the preset stayed at the counted code at every corner, and the pre-run is therefore the count (`signoff sim signoff/lane.toml lane --corner CORNER` on commit 00a98f2, schematic against the model; training design notes). The table above predates these changes.
+The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. Where the preset stays at the counted code the pre-run is the count itself (training design notes).
 
 The lane deck runs without the master path. The master's coarse DAC is represented in the lane deck by its reference diode alone, which is the DC load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 141 | 130 | 168 |
-| training and retraining on the model | 26 | 25 | 28 |
-| sampler aperture | 49 | 60 | 65 |
-| channel and CTLE latency | 16 | 16 | 24 |
-| slave count at the first trained codes | 94 | 85 | 126 |
-| clock-only pre-run at the final codes | 101 | 95 | 128 |
-| master path | 45 | 44 | 54 |
-| data, 510 bits | 1008 | 946 | 1250 |
-| total | 1481 | 1400 | 1843 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 155 | 144 | 201 |
+| training and retraining on the model | 28 | 28 | 24 |
+| channel and CTLE latency | 20 | 22 | 23 |
+| sampler aperture | 51 | 59 | 58 |
+| slave count at the first trained codes | 90 | 93 | 125 |
+| clock-only pre-run at the final codes | 0 | 93 | 0 |
+| master path | 50 | 45 | 50 |
+| data, 510 bits | 1107 | 1022 | 1305 |
+| front-end pulse run for the model's agreement | 9 | 6 | 9 |
+| total, the bench's own process included | 1510 | 1512 | 1795 |
 
-The CPU figures come from `signoff sim signoff/lane.toml lane --corner C` on commit 5a0d39a, whose benches and circuits are those of this tree, with the machine shared with five other runs, which costs up to a fifth more CPU than an idle machine. That run found the same codes and no bit error, and its other figures differ from the table above by at most 0.001 UI in the phase rows, 0.4 mV in eye height and 8 ppm in the slave rows (the pre-run slave read -456.5, -200.8 and -437.2 ppm against the model's). The lane still needs 1.6 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.6 to 2.1 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye and fine code plots in `doc/img/` were drawn from an earlier typical lane run on block-search codes (`.venv/bin/python -m model.plots eye doc/img/eye_typical.png --run build/signoff/lane2_typical/spec/lane/typical`, and the same with `fine`).
+The CPU figures come from the same runs, three at a time with the blocks benches beside them. The lane still needs 1.7 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run below (`make plots LANE_RUNS="build/final/lane_typical/spec/lane/typical build/final/lane_slow/spec/lane/slow build/final/lane_fast/spec/lane/fast" BLOCKS_RUN=build/final/blocks_typical/spec/blocks/typical`, after the runs with `--out build/final/lane_CORNER` and `--out build/final/blocks_typical`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
 ### Blocks and model
 
-Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit f6a7347 (schematic), whose circuits are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 95fd2aa (schematic), whose circuits are those of this tree; the one later change to its benches moves the sampler deck's AC run ahead of its trim codes. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
@@ -70,21 +75,22 @@ Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit f6
 | fine range with the coarse code at 255, % | +5.59 / -5.17 | +3.48 / -3.60 | +6.60 / -5.95 | project: at least 3.6 | schematic |
 | fine step, % per code | 0.0254 | 0.0197 | 0.0291 | | schematic |
 | master parked below the slave at equal codes, % | -2.57 | -2.06 | -2.91 | | schematic |
-| control current error 0.4 us after a 20 us idle, % | 0.0023 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
-| sampler aperture delay and width, ps | 49.7 / 67.9 | 69.9 / 85.8 | 24.8 / 47.4 | width at slow, project: at most 75 | schematic |
+| control current error 0.4 us after a 20 us idle, % | 0.0010 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
+| equaliser output common mode, V | 1.218 | 1.128 | 1.323 | | schematic |
+| sampler aperture delay and width at that common mode, ps | 48.4 / 66.0 | 78.6 / 98.1 | 21.0 / 43.4 | width at slow, project: at most 75 | schematic |
 | sampler trim step (worst) and range, mV | 3.22, -72.8 to +102.1 | 2.93, -65.9 to +92.3 | 3.71, -83.9 to +118.1 | | schematic |
 | CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 | | schematic |
 | slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
 | slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
-| handover residual, ppm | 411 | 381 | 434 | project: at most 400 | model |
-| tracking dither, UI peak to peak | 0.117 | 0.092 | 0.124 | project: at most 0.1 | model |
+| handover residual, ppm | 411 | 380 | 434 | project: at most 400 | model |
+| tracking dither, UI peak to peak | 0.123 | 0.096 | 0.124 | project: at most 0.1 | model |
 | phase 16 words after a start 0.15 UI off, UI | 0.032 | 0.065 | 0.067 | project: at most 0.1 | model |
 | fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 | | schematic |
-| eye width at 1e-12 (noise, jitter assumed), UI | 0.750 (2.0 mV, 1.5 ps rms) | 0.735 (2.1 mV, 1.5 ps) | 0.768 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
+| eye width at 1e-12 (noise, jitter assumed), UI | 0.749 (2.0 mV, 1.5 ps rms) | 0.731 (2.1 mV, 1.5 ps) | 0.764 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
 | pattern eye with noise off, height mV and width UI | 565, 0.92 | 740, 0.89 | 431, 0.95 | | model |
-| CPU of the blocks bench, s | 594 | 561 | 656 | budget 240 | |
+| CPU of the blocks bench, s | 650 | 613 | 727 | budget 240 | |
 
-The CPU row comes from `signoff sim signoff/lane.toml blocks --corner typical,slow,fast -j 1` on commit 5a0d39a. In that run, with KLU in the ring and wake decks, the handover residual reads 297 ppm at typical and the wake error 0.0010 % at typical, and every other figure of the table is unchanged in its printed digits.
+Every bench counts its CPU as its own process and its waited children. Before the aperture run took the equaliser's common mode, it held the sampler's inputs at 1.2 V and read 49.7 / 67.9, 69.9 / 85.8 and 24.8 / 47.4 ps (sampler design notes).
 
 The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
 
@@ -128,22 +134,22 @@ Every case was free of errors. The end phase misses 0.1 UI with the data 0.40 UI
 
 ### CPU of one sign-off run
 
-The architecture budgets the CPU of every run of one CI, one thread each. The measured figures are from the runs named above, on a machine shared with five other runs.
+The architecture budgets the CPU of every run of one CI, one thread each. Every bench prints its CPU, its own process and its waited children, and the sign-off judges it as a stretch row against the budget (`lane_cpu`, `blocks_cpu`, `offset_cpu`, `dnl_cpu`, `match_cpu`, `logic_cpu`), so it prints every run's figure and gates nothing. After the sign-off, `make signoff` sums these rows over every run, adds the CPU that each fault rerun printed (`benches/cpu_report.py`), and prints the total, and `.ci/run` prints the CPU of the whole CI run as it ends. The measured figures below are from the runs named, on a machine shared with other runs.
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1481, 1400, 1843 | `signoff sim signoff/lane.toml lane --corner C` |
-| `blocks`, every block and the model | 3 | 4 min | 594, 561, 656 | `signoff sim signoff/lane.toml blocks --corner C` |
-| `offset`, trim search at DC | 8 samples | 0.5 min | 34 to 50 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 8 to 14 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 51 to 62 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
-| `logic` and the reset test | 1 | 2 min | 71 | `signoff sim signoff/lane.toml logic --corner typical` |
+| `lane` | 3 corners | 15 min | 1510, 1512, 1795 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 650, 613, 727 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 28 to 41 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 6 to 11 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 58 to 61 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3` |
+| `logic` and the reset test | 1 | 2 min | 59 | `signoff sim signoff/lane.toml logic --corner typical` |
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
-| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 752, 759, 1061 | `signoff sim signoff/lane.toml blocks --corner C -j 1` on a copy with the patch applied |
-| unit tests and build | 1 | 3 min | 76 | `make test` |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 752, 759, 1061 | `signoff sim signoff/lane.toml blocks --corner C -j 1` on a copy with the patch applied, commit f6a7347 |
+| unit tests and build | 1 | 3 min | about 100 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-The mismatch rows run at the typical corner only. The lane, blocks and match benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`). The lane, blocks and match figures come from runs on commit 5a0d39a (blocks with `-j 1`).
+The mismatch rows run at the typical corner only. The lane, blocks, match and offset benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`). The offset, dnl, match, logic and blocks figures come from runs on commit 95fd2aa, the lane figures from runs on commit f05b9f2.
 
 ## Using it
 
@@ -229,6 +235,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The eye at the typical corner is `doc/img/eye_typical.png` and the fine code that the slave loop drove is `doc/img/fine_typical.png`, both from the earlier typical lane run on block-search codes named under the lane results (schematic). The channel's insertion loss is `doc/img/channel_loss.png` (channel model).
+The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.

@@ -75,3 +75,7 @@ Two contributions were found by aperture runs at the slow corner (`benches/apert
 At the fast corner the same change moved the row the other way. The earlier fast run had a pre-run slave 419 ppm under 500 MHz, which slowed the acquisition, and the loop pulled from +0.160 to -0.009 UI. With the slave now 19.5 ppm above 500 MHz, the acquisition gain of 3 steps (873 ppm, 0.028 UI a word) held the code at 248 from bit 80 to bit 290, and the votes stayed late while the phase fell from +0.127 through zero to -0.051 UI. The loop then ended at -0.071 UI with the code 1 step under the preset, a pull of 0.063 UI from a start of +0.143 UI. As at the slow corner, the votes turn about 0.05 to 0.07 UI before the bench's zero, and at the typical corner the loop ended at +0.0015 UI.
 
 The slave in the data deck also runs faster than the pre-run at the same code, by 60 to 110 ppm in the first words at the typical and fast corners and by about 200 ppm after 250 bits (typical code 251 read +170 to +230 ppm against 500 MHz, fast code 244 read -17 to -61 ppm, where the pre-run and a step of the direct fine gain give about +57 and -237 ppm; clock period of `ck0` over eight-period windows of the data decks above). At the fast corner the phase stayed flat at -0.07 UI over the last 190 bits with the code at 244, which agrees with the faster slave. The frozen-code drift of the phase row is taken at the pre-run frequency and does not include this creep. Its cause has not been found.
+
+## Phase pull on the final codes
+
+With the aperture taken at the equaliser's common mode, the lane on commit f05b9f2 (`signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic) pulls 0.162, 0.056 and 0.053 UI at typical, slow and fast. At slow the loop ends 0.011 UI from the edge samplers' instants, but the preset left the slave 143 ppm slow, and a frozen code would have drifted from the late start to -0.067 UI by itself, so the row judges the pull against that drift. At fast the phase, read in 64-bit windows, passes the instants near bit 200 and stays 0.064 to 0.078 UI beyond them to the end of the run, so the edge votes balance there and not at the bench's instants. Two causes fit and neither is shown yet: the sampler's aperture has a long late tail, so the instant at which it weighs a ramp is its centroid and not its 50 % point, and the detector balances early and late votes at the median data crossing while the bench's phase is the mean crossing, which the channel's ISI pulls apart.
