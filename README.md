@@ -106,7 +106,7 @@ The match bench is schematic. The specification's row on master-to-slave mismatc
 
 ### Crossed conditions
 
-The blocks bench ran once at six conditions that the specification's ranges allow beyond the locked corners (`make -j2 crossed`, schematic, the model on those block runs). The figures that missed a limit or a project goal are listed below, and the causes are in `doc/notes/corners.md`.
+The blocks bench ran once at six conditions that the specification's ranges allow beyond the locked corners (`make -j2 crossed`, schematic, the model on those block runs, on commit 9d0067e, whose circuits are those of this tree; its aperture runs held the sampler's inputs at 1.2 V). The figures that missed a limit or a project goal are listed below, and the causes are in `doc/notes/corners.md`.
 
 | condition | what it is | failed or marginal figures |
 |---|---|---|
@@ -121,7 +121,7 @@ The ring at `slow_cold` and the sampler trim stand in the pending list (`crossed
 
 ### Start sweep at the slow corner
 
-The slow lane was run with its data start moved by -0.25 and +0.25 UI and its fine preset by -3 and +3 steps (`make -j3 start-sweep`, schematic, one run each).
+The slow lane was run with its data start moved by -0.25 and +0.25 UI and its fine preset by -3 and +3 steps (`make -j3 start-sweep`, schematic, one run each, on commit 9d0067e). That tree predates the preset held on the fine pins and the aperture at the equaliser's common mode, so its slave ran 204 ppm slow at the bench's own preset, and the sweep has not been rerun since.
 
 | case | data start, UI | slave against 500 MHz, ppm | errors | phase at start and end, UI | phase pulled, UI | fine travel, least, most, end |
 |---|---|---|---|---|---|---|

@@ -52,7 +52,7 @@ At the fast corner every one of the 256 points of the DC sweep of the coarse DAC
 
 ## Start sweep at the slow corner
 
-A transistor run starts at a ring phase and frequency that only the pre-run knows, so the lane was run at the slow corner with its data start and its fine preset moved off the bench's own (`make -j3 start-sweep`, schematic). `LANE_START_SHIFT_UI` moves the data start from the bench's +0.15 UI (late), and `LANE_FINE_SHIFT` moves the fine code of the pre-run and data decks from the trained preset (284). Every case trained to the same codes (coarse 144, trims 31) and ran in its own folder under `build/start_sweep/`.
+A transistor run starts at a ring phase and frequency that only the pre-run knows, so the lane was run at the slow corner with its data start and its fine preset moved off the bench's own (`make -j3 start-sweep`, schematic, on commit 9d0067e, before the preset was held on the fine pins and the aperture taken at the equaliser's common mode). `LANE_START_SHIFT_UI` moves the data start from the bench's +0.15 UI (late), and `LANE_FINE_SHIFT` moves the fine code of the pre-run and data decks from the trained preset (284). Every case trained to the same codes (coarse 144, trims 31) and ran in its own folder under `build/start_sweep/`.
 
 | figure | start -0.25 UI | start +0.25 UI | fine -3 | fine +3 |
 |---|---|---|---|---|
