@@ -93,3 +93,9 @@ KLU made the sampler deck slower (111 s against 44 s) and moved its trim step fr
 The count deck (32 ns, 1624 time points) takes 4.5 Newton iterations a time point, with the co-simulated logic (7317 iterations) and without it (7188 iterations in 1618 points), and device evaluation takes 66 of its 86 s of analysis (ngspice's `rusage all`). The data deck therefore costs what its devices cost, and none of the changes above reaches it beyond the master coarse DAC.
 
 With these changes the lane bench took 1481, 1400 and 1843 s of CPU at typical, slow and fast (`signoff sim signoff/lane.toml lane --corner C` on commit 5a0d39a, schematic, machine shared with five other runs), against 1764 s at typical from the same command on the tree before the cuts and 1611 and 2114 s at slow and fast from an earlier sign-off run on the same circuits. The codes, the bit count and the errors did not change. The phase rows moved by 0.001 UI at most, the eye height by 0.4 mV and the slave rows by 13 ppm at most (fast count 497.988 to 497.982 MHz). The blocks bench took 594, 561 and 656 s against 820, 753 and 1086 s, and the match bench 51 to 62 s a sample against 90 to 105 s, with the same eight values. Three attempts (device bypass, the KLU and sweep changes, the master coarse DAC's stand-in) leave the lane over its 15 minutes a corner, with 1400 s at slow as the best figure, because the data deck alone takes 946 to 1250 s.
+
+### Why 15 minutes a corner is out of reach
+
+The data run's length is fixed by the architecture's Verification section: 256 bits at acquisition gain that are not counted, then 254 compared bits, with the data arriving once the slave has settled after enable. The data deck therefore simulates 295 ns, which is 590 bit times. On commit f05b9f2 it cost 1.73 s of CPU a simulated bit at slow, 1.87 s at typical and 2.21 s at fast (`cpu_s_per_bit` of `signoff sim signoff/lane.toml lane --corner C -j 1`), so the data deck alone took 1022 to 1305 s, more than the 900 s allowed for the whole bench. The runs before it took 394, 490 and 490 s at typical, slow and fast (plant parameters 144 to 201 s, the count deck 90 to 125 s, the master deck, the aperture and latency runs, the training). To fit 900 s with those runs as they are, the data deck would need 0.69 to 0.88 s a simulated bit, about half of the best figure measured.
+
+The data deck carries 1323 transistors of the slave path (samplers 304, the two demuxes 316, the fine DAC 292 with its cells already lumped by `m=`, the clock buffers 176, the coarse DAC 75, the ring 74, the rest 86), and device evaluation takes two thirds of each time point. The cuts tried are the three attempts above. The remaining levers would change what the lane is, such as fewer bits than the architecture sets, a behavioural stand-in for a block of the slave path, or device bypass, which moved the slave by 1.1 %. The row therefore stays unmet with 1400 s at slow as its best figure (commit 5a0d39a), and its time-out stays at 60 minutes.
