@@ -15,13 +15,13 @@ BINARY_BITS = 5
 THERMOMETER_UNITS = 32
 # the FLL's window and the handover's count, in reference cycles (one reference cycle is one word)
 WINDOW_WORDS = 400
-STEP_COUNT_CYCLES = 16384
+STEP_COUNT_CYCLES = 32768
 MASTER_TARGET_HZ = 487.5e6
 REFERENCE_HZ = 62.5e6
 # coarse low-pass as in the RTL: the master code averaged over 4 windows, and a handover once the
-# average is more than 2.5 codes from the slave's
+# average is more than 1.5 codes from the slave's
 LOWPASS_SHIFT = 2
-HANDOVER_CODES = 2.5
+HANDOVER_CODES = 1.5
 
 
 class ModelError(ValueError):

@@ -12,6 +12,8 @@ class Gains:
     acquire_integral: int = 4
     track_proportional: int = 1
     track_integral: int = 1
+    track_weak: int = 8
+    strong_votes: int = 15
     hold_words: int = 8
     run_limit: int = 128
     good_run: int = 16
@@ -94,7 +96,10 @@ class CdrFilter:
                    or self.words >= g.hold_words)
         total = self.integral + shift + (direction * integral_gain if release else 0)
         integral_next = self._clamp(total)
-        code = self._rounded(integral_next) + direction * proportional
+        if self.tracking and abs(late - early) < g.strong_votes:
+            code = (integral_next + (1 << (g.fraction - 1)) + direction * g.track_weak) >> g.fraction
+        else:
+            code = self._rounded(integral_next) + direction * proportional
         fine_next = min(max(code, 0), FINE_MAX)
 
         # lock guard

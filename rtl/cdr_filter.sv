@@ -5,6 +5,10 @@ module cdr_filter #(
     parameter int ACQUIRE_INTEGRAL     = 4,
     parameter int TRACK_PROPORTIONAL   = 1,
     parameter int TRACK_INTEGRAL       = 1,
+    // a tracking word with fewer than STRONG_VOTES more votes one way than the other adds
+    // TRACK_WEAK before rounding, in place of the proportional step
+    parameter int TRACK_WEAK           = 8,
+    parameter int STRONG_VOTES         = 15,
     parameter int HOLD_WORDS           = 8,
     parameter int RUN_LIMIT            = 128,
     parameter int GOOD_RUN             = 16,
@@ -52,6 +56,7 @@ module cdr_filter #(
     int proportional_gain;
     int integral_gain;
     int direction;
+    int margin;
     int shift;
     int sum;
     int code;
@@ -86,6 +91,7 @@ module cdr_filter #(
             direction = -1;
         else
             direction = 0;
+        margin = late > early ? int'(late) - int'(early) : int'(early) - int'(late);
 
         // signed handover shift, sign-extended from 13 bits
         shift = handover ? int'($signed(handover_steps)) : 0;
@@ -102,11 +108,12 @@ module cdr_filter #(
             sum = sum - integral_gain;
         integral_next = clamp(sum);
 
-        code = (int'(integral_next) + HALF) >> FRACTION;
-        if (direction > 0)
-            code = code + proportional_gain;
-        else if (direction < 0)
-            code = code - proportional_gain;
+        // A weak word in tracking only steps to the code on its side of the integrator, which
+        // keeps the dither small, while a strong word still gets the whole proportional step.
+        if (tracking && margin < STRONG_VOTES)
+            code = (int'(integral_next) + HALF + direction * TRACK_WEAK) >> FRACTION;
+        else
+            code = ((int'(integral_next) + HALF) >> FRACTION) + direction * proportional_gain;
         if (code < 0)
             fine_next = 9'd0;
         else if (code > MAXCODE)

@@ -1,7 +1,7 @@
 module coarse_lpf #(
     // average over 2^SHIFT windows, in 1/16 codes
     parameter int SHIFT      = 2,
-    parameter int HYSTERESIS = 24
+    parameter int HYSTERESIS = 8
 ) (
     input  logic        clk_word,
     input  logic        rst_n,
@@ -126,7 +126,9 @@ module coarse_lpf #(
                         multiplier   <= 15'(fine < 9'd256 ? 9'd256 - fine : fine - 9'd256);
                         product      <= '0;
                         divisor_part <= 27'(gain);
-                        divisor_bits <= low_count;
+                        // an upward move divides by the higher count, so the fine move is
+                        // exactly the step over 1 + step
+                        divisor_bits <= upward ? count : low_count;
                         divisor      <= '0;
                         low_count    <= count > low_count ? count - low_count : '0;
                         if (low_count == '0 || gain == '0)

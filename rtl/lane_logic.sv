@@ -137,9 +137,12 @@ module lane_logic (
     );
 
     // master loop
+    // The long count is about 31950 at the target, and its 15 bits leave 2.5 % of headroom. A
+    // handover overrides the master to codes within about 1.6 codes (1.6 % at a 1 % step) of its
+    // locked code.
     window_counter #(
         .SHORT_WINDOW (400),
-        .LONG_WINDOW  (16384)
+        .LONG_WINDOW  (32768)
     ) master_counter (
         .clk_source   (clk_master),
         .rst_source_n (rst_master_n),

@@ -176,6 +176,17 @@ def test_twin_holds_integral_until_reversal():
     assert twin.word(0, 20) == 303
 
 
+def test_twin_weak_votes_step_beside_integral():
+    twin = CdrFilter(300, lock_count=1)
+    twin.word(0, 0)
+    assert twin.tracking
+    # weak words reach the codes either side of the integrator, strong ones a whole step
+    assert twin.word(5, 10) == 301
+    assert twin.word(10, 5) == 300
+    assert twin.word(0, 20) == 301
+    assert twin.word(20, 0) == 299
+
+
 def test_twin_guard_restores_reference():
     twin = CdrFilter(300, lock_count=2)
     for _ in range(20):

@@ -382,8 +382,8 @@ async def typical_sequence(dut):
             break
     lane.ramp = 0.0
 
-    # the measurement takes two windows of 16384 reference cycles, and the division 70 words
-    for _ in range(140):
+    # the measurement takes two windows of 32768 reference cycles, and the division 70 words
+    for _ in range(280):
         if "moved" in seen or int(dut.dut.feed_forward.step.value) == 0:
             break
         moved, _, _ = await lane.run_words(256)

@@ -190,11 +190,11 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 |---|---|
 | FLL | windows of 400 reference cycles, target 390 counts of master/8 (487.5 MHz), binary search then one code a window outside 389 to 391 |
 | coarse low-pass | average of the master code over 4 windows; after lock a handover when it is more than 1.5 codes from the slave code |
-| handover | master counted at both codes of the boundary over 16384 reference cycles each, fine move scaled by the slave's offset from code 256 |
+| handover | master counted at both codes of the boundary over 32768 reference cycles each, fine move scaled by the slave's offset from code 256, divided by the higher count for an upward move |
 | preset | windows of 8192 reference cycles, 9-bit binary search, one more trial beside the result, nearest of all trials kept |
 | calibration | 64 words (512 samples a sampler) a trial after 4 words of settling, 6-bit binary search, rail flag beyond 3/4 or 1/4 ones at a rail code |
 | slave filter, acquisition | 3 steps proportional, 1/4 step integral, integral held until the votes first reverse or 8 words pass |
-| slave filter, tracking | 1 step proportional, 1/16 step integral, after the lock count |
+| slave filter, tracking | 1/16 step integral after the lock count; 1 step proportional on a word with 15 or more votes to spare, otherwise the code on that side of the integrator |
 | lock guard | freezes after 128 one-sided words or 16 steps of drift from its restore value, and reacquires when the votes reverse |
 | restore value | the integrator averaged over 64 words while lock is good, copied every 256 words through one delay stage, moved by every handover |
 | relock | tracking, not frozen, and 16 words free of PRBS errors within 256 words, or the preset reruns |
