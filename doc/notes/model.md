@@ -34,7 +34,7 @@ The phase spacing of the eight phases comes from one run of the slave ring with 
 
 ## Cases
 
-Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each starts 0.15 UI from the lock point on the side to which the offset drifts it, with the preset residual adding to the offset. The handover cases add a temperature ramp that moves the master's ideal code from 2.5 codes below the worst boundary to 3.5 above it and back, twice, at one code per 1600 words, which is far faster than a real temperature change. The FLL counts master/8 over 400-cycle windows and moves one code a window. The low-pass averages the master's code over 4 windows and moves the slave's coarse code when the average is more than 2.5 codes away, as the RTL does. Each move shifts the integrator by the step counted on the master over 16384 reference cycles, scaled by the slave's fine offset. The residual of a handover is the slave's frequency step with the integrator's value before and after the move, its fraction kept, read between the positions of the fine codes on either side, because the proportional term dithers the code about the integrator.
+Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each starts 0.15 UI from the lock point on the side to which the offset drifts it, with the preset residual adding to the offset. The handover cases add a temperature ramp that moves the master's ideal code from 2.5 codes below the worst boundary to 3.5 above it and back, twice, at one code per 1600 words, which is far faster than a real temperature change. The FLL counts master/8 over 400-cycle windows and moves one code a window. The low-pass averages the master's code over 4 windows and moves the slave's coarse code when the average is more than 1.5 codes away, as the RTL does. Each move shifts the integrator by the step counted on the master over 32768 reference cycles, scaled by the slave's fine offset. The residual of a handover is the slave's frequency step with the integrator's value before and after the move, its fraction kept, read between the positions of the fine codes on either side, because the proportional term dithers the code about the integrator.
 
 A slip is counted each time the phase reaches a whole UI from its lock point, and the lock point then moves on by one UI. The lock point is found on the noise-free samples as the phase at which the edge votes balance on PRBS7.
 
@@ -42,31 +42,31 @@ The statistical eye is the error probability at each phase and threshold with th
 
 ## Results
 
-The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, on commit f6a7347.
+The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1 --out build/l5/blocks_CORNER`, on the tree committed as 03827a9.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| sampler aperture width (aperture bench), ps | 67.9 | 85.8 | 47.4 |
-| pulse response peak after the aperture, mV | 407 | 531 | 302 |
-| noise at the sampler, front end and in all, mV rms | 1.31, 1.99 | 1.50, 2.12 | 1.14, 1.88 |
+| sampler aperture width (aperture bench), ps | 66.0 | 98.1 | 43.4 |
+| pulse response peak after the aperture, mV | 408 | 529 | 302 |
+| noise at the sampler, front end and in all, mV rms | 1.31, 1.99 | 1.45, 2.09 | 1.16, 1.90 |
 | slave at mid fine code with its clock buffers, MHz | 500.65 | 501.71 | 497.44 |
 | equivalent-capacitance ring against it, ppm | -952 | -3956 | +6163 |
 | fine step, ppm a code | 254 | 197 | 291 |
 | DNL of the fine DAC's sweep at the slave's coarse code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 |
 | slips while tracking +300 and -300 ppm | 0 in 1000000 bits | 0 in 1000000 bits | 0 in 1000000 bits |
-| largest phase from lock after 64 words, UI | 0.062 | 0.076 | 0.073 |
-| tracking phase after 256 words, UI peak to peak | 0.117 | 0.092 | 0.124 |
-| linear dither at tracking gain, UI peak to peak | 0.057 | 0.044 | 0.065 |
+| largest phase from lock after 64 words, UI | 0.062 | 0.062 | 0.057 |
+| tracking phase after 256 words, UI peak to peak | 0.084 | 0.094 | 0.099 |
+| linear dither at the whole tracking step, UI peak to peak | 0.057 | 0.044 | 0.065 |
 | phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.032 | 0.065 | 0.067 |
 | handovers at the worst boundary, up and down | 4 + 4 | 4 + 4 | 4 + 4 |
 | slips over the handover ramps | 0 | 0 | 0 |
-| largest handover residual, ppm | 411 | 381 | 434 |
-| fine codes that the loop used | 189 to 324 | 175 to 336 | 196 to 317 |
-| statistical eye at 1e-12, width UI and height mV | 0.750, 486 | 0.735, 644 | 0.768, 359 |
-| PRBS7 pattern eye with the noise off, width UI and height mV | 0.922, 565 | 0.895, 740 | 0.949, 431 |
-| CPU of the model and of the whole blocks bench, s | 97, 836 | 90, 683 | 118, 1130 |
+| largest handover residual, ppm | 368 | 330 | 355 |
+| fine codes that the loop used | 203 to 305 | 191 to 313 | 208 to 300 |
+| statistical eye at 1e-12, width UI and height mV | 0.785, 486 | 0.733, 642 | 0.802, 359 |
+| PRBS7 pattern eye with the noise off, width UI and height mV | 0.922, 565 | 0.891, 740 | 0.945, 431 |
+| CPU of the model and of the whole blocks bench, s | 62, 434 | 76, 468 | 88, 670 |
 
-The tracking and handover rows of the specification hold at all three corners. The project's rows on the tracking phase and the handover residual are met at slow and missed at typical and fast, and stand in the pending list. The phase 16 words after a 0.15 UI start is within 0.1 UI at every corner. The whole blocks bench takes 11 to 19 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share, the fine DAC's sweep included, is about 90 to 120 s.
+The tracking and handover rows of the specification hold at all three corners, and so do the project's rows on the tracking phase (at most 0.1 UI) and the handover residual (at most 400 ppm). The tracking phase at fast is 0.0994 UI, close to its limit. The largest peak to peak over two runs of 15625 words is an extreme of the dither, and it moves by about 0.01 UI with small changes to the parameters. The model's loop, rerun on the outputs of the fast run above with the fine step scaled by 1 ± 1e-6 to 1 ± 3e-6, read 0.087 to 0.094 UI, and 0.088 UI with the printed fine step. The phase 16 words after a 0.15 UI start is within 0.1 UI at every corner. The whole blocks bench takes 7 to 11 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share, the fine DAC's sweep included, is about 60 to 90 s.
 
 ### Agreement with the transistor lane
 
@@ -145,7 +145,7 @@ The model's ring rate is linear in the fine positions, so its relative step shri
 | 1 - (f - 256)/3584 | 405 | 473 | 412 |
 | none | 399 | 388 | 413 |
 
-No scale brings all three corners under 400 ppm. The count over 16384 reference cycles (up to 61 ppm) and the stated 1 % gain error (about 49 ppm) are the terms that a change to the handover logic could shrink, for example a longer count. Neither the RTL nor the model's rate was changed.
+No scale brings all three corners under 400 ppm. The count over 16384 reference cycles (up to 61 ppm) and the stated 1 % gain error (about 49 ppm) are the terms that a change to the handover logic could shrink, for example a longer count. Neither the RTL nor the model's rate was changed then. The count and the hysteresis were changed later (section Handover residual with a longer count and a narrower hysteresis).
 
 ### Tracking dither with a proportional gain of one step
 
@@ -159,7 +159,58 @@ The dither exceeds 0.1 UI at typical and fast because the measured fine step (25
 | half a step, integral 1/8 step | cell mismatch on a flat sweep | 0.227 | 0.155 | 0.180 | worse |
 | half a step, one step after 8, 12 or 16 one-sided words | cell mismatch on a flat sweep | 0.102 to 0.114 | 0.093 | 0.092 to 0.132 | one-sided runs of that length occur in the dither too |
 
-None meets both the dither row and the RTL bench's step case, so the filter keeps one step, and the row stands in the pending list.
+None met both the dither row and the RTL bench's step case, so the filter kept one step until the change in section Weak words stepping beside the integrator.
+
+### Handover residual with a longer count and a narrower hysteresis
+
+With the count made exact and the gain error set to zero, neither of which a design can do, the typical residual still read -352 ppm on the down moves and +197 ppm on the up moves, against the 277 ppm mismatch. The up moves took the fine code from about 320 to 300 and the down moves from about 192 to 211. Over those spans the swept positions were 1.5 % wider and 1.5 % narrower than the mean step that the handover assumes (5001 against 4925 ppm and 4712 against 4782 ppm), so about 75 ppm came from the fine DAC's own curvature. That term grows with the fine code's distance from code 256, which the low-pass's 2.5 codes of hysteresis set. The low-pass now hands over beyond 1.5 codes, and the handovers at typical then span codes 295 to 276 and 214 to 237. The count runs over 32768 reference cycles (up to 31 ppm) and an upward move divides by the higher count, as the model always did (RTL design notes, section Handover count, direction and hysteresis). The gain error stays at its stated 1 %.
+
+The model's loop was rerun on the pulse, noise, ring and fine sweep outputs of the blocks runs that gave 411, 380 and 434 ppm, with nothing else changed. The rows marked as not a design change only show the size of a term.
+
+| change | typical | slow | fast |
+|---|---|---|---|
+| none (16384 cycles, 2.5 codes) | 411 | 380 | 434 |
+| count over 32768 cycles | 384 | 345 | 434 |
+| count over 65536 cycles | 384 | 332 | 415 |
+| no gain error, not a design change | 363 | 332 | 379 |
+| exact count and no gain error, not a design change | 352 | 271 | 343 |
+| 2.0 codes, count over 65536 cycles | 395 | 341 | 416 |
+| 1.5 codes, count over 16384 cycles | 399 | 392 | 391 |
+| 1.5 codes, count over 32768 cycles (kept) | 367 | 330 | 355 |
+| 1.5 codes, count over 65536 cycles | 362 | 355 | 355 |
+
+The longer count alone leaves fast above 400 ppm, because its worst handover is set by the curvature and the gain error, not the count. The narrower hysteresis gives 22 handovers in the ramp cases in place of 8, still 4 up and 4 down at the worst boundary, and none of them slips. A count over 65536 cycles would need a 16-bit count and gains little once the hysteresis is narrower, so 32768 was kept. The blocks bench with the change reads 368, 330 and 355 ppm at typical, slow and fast (Results).
+
+### Weak words stepping beside the integrator
+
+The dither attempts below were run on the model's loop with the same block outputs as the handover table above, and with the handover changes in place, which leave the dither as it was. The first row is the filter before the change. The margin is the difference between the early and late votes of a word, and the testbench's 300 ppm step while tracking was run only on the kept change.
+
+| change | typical | slow | fast | result |
+|---|---|---|---|---|
+| none | 0.116 | 0.094 | 0.125 | |
+| no vote below a margin of 2 | 0.108 | 0.088 | 0.120 | fast missed |
+| no vote below a margin of 3 | 0.101 | 0.090 | 0.121 | fast missed |
+| no vote below a margin of 4 | 0.095 | 0.090 | 0.119 | 67011 slips over the slow handover ramps |
+| integrator rounded to a code with a hysteresis of 0.25 step | 0.114 | | 0.125 | no change |
+| the same with 0.5 step | 0.108 | | 0.123 | fast missed |
+| latency of 2 words in place of 3, not a design change | 0.095 | | 0.097 | |
+| half a step before rounding below a margin of 3, one step above | 0.093 | | 0.122 | fast missed |
+| the same below a margin of 5 | 0.081 | | 0.118 | fast missed |
+| the same below a margin of 8 | 0.079 | | 0.113 | fast missed |
+| the same below a margin of 12 | | 0.093 | 0.100 | fast at the limit |
+| the same below a margin of 14 | 0.084 | 0.094 | 0.091 | met |
+| the same below a margin of 15 (kept) | 0.084 | 0.094 | 0.088 | met |
+| the same below a margin of 16 | 0.085 | 0.095 | 0.088 | met |
+| the same below a margin of 17 | 0.085 | 0.094 | 0.092 | met |
+| the same below a margin of 18 | 0.088 | 0.095 | 0.089 | met, track peak 0.102 UI at slow |
+| the same below a margin of 20 | 0.097 | 0.095 | 0.099 | track peak 0.121 UI at slow |
+| half a step below a margin of half the word's votes | 0.079 | 0.088 | 0.108 | fast missed |
+| half a step below a margin of 3/4 of the word's votes | 0.078 | 0.094 | 0.101 | fast missed |
+| a quarter step below a margin of 8 | 0.080 | | 0.114 | fast missed |
+| a quarter step below a margin of 12 | 0.085 | | 0.105 | fast missed |
+| half a step on every word | | 0.092 | 0.091 | track peak 0.127 UI at slow |
+
+At fast the phase moves 0.0093 UI a word for each fine step, and with 3 words of latency the limit cycle of a whole step alone is 0.065 UI. Vote noise and the rounding of the integrator add about as much again, which neither a dead zone nor a rounding hysteresis removed. A half step halves the limit cycle, but on every word it also halves what the proportional path can hold against a frequency step. With the half step only on words whose margin is under 15, a phase near the crossings dithers at the half step, and a phase far enough off to turn nearly every vote gets the whole step. On these outputs margins of 14 to 18 all met the row at the three corners, so the kept value of 15 is not at an edge of that range. The RTL's testbench step case peaks at 0.067 UI with the change (RTL design notes, section Weak words step beside the integrator). The linear figure `model_dither_ui_pp` is still that of the whole step. The blocks bench with the change reads 0.084, 0.094 and 0.0994 UI at typical, slow and fast (Results), where fast is near the limit because the figure is an extreme of the dither.
 
 ### Circuit fault in the fine DAC
 

@@ -47,3 +47,22 @@ The logic bench's handover case crosses a boundary widened to the largest coarse
 ## Acquisition hold outlasted the lock count
 
 The acquisition hold first ended after 48 words at the latest, but the lock count of 32 words switches to tracking gains before that. With the slave 488 ppm fast and the data 300 ppm slow, and the clock starting 0.15 UI early, the votes never reversed, so the integral got no acquisition gain at all. The proportional term of 3 steps could not hold the 788 ppm, the phase ran past half a UI by word 40, and the loop slipped continuously at tracking gain (found by relocking the typical plant from both sides of the eye in the logic bench). The hold now ends after 8 words at the latest, which is where a start 0.15 UI off reaches lock anyway, so the integral gets at least 24 words at 1/4 step before the lock count.
+
+## Handover count, direction and hysteresis
+
+The handover divided the master's count difference by the lower of its two counts in both directions. For an upward move the fine code must take out the step over 1 + step, so every upward handover was left with the square of the coarse step (24 ppm at 0.49 %, 100 ppm at 1 %). An upward move now divides by the higher count, as the model always did. The step is counted over 32768 reference cycles in place of 16384, which halves the count's quantisation to about 31 ppm. The count of master/8 at the target is then about 31950, inside the 15-bit counter with 2.5 % to spare, and a handover overrides the master to codes within about 1.6 codes of its locked code. The low-pass hands over beyond 1.5 codes in place of 2.5, so the fine code at a handover sits nearer code 256, where the fine gain that the handover assumes is closest to the local step (model design notes, section Handover residual with a longer count and a narrower hysteresis). With these changes the logic bench's handover case left -88 ppm in place of -332 ppm, and with the tracking change below as well -102 ppm (`signoff sim signoff/lane.toml logic --corner typical`). The measurement now takes two windows of 32768 reference cycles, and the case waits up to 280 runs of 256 words for it.
+
+## Weak words step beside the integrator
+
+In tracking, a word whose votes differ by fewer than 15 (`STRONG_VOTES`) moves the code only to the code on its side of the integrator, by adding half a step (`TRACK_WEAK`, 8 sixteenths) before rounding. A word with 15 or more votes to spare still adds the whole proportional step to the rounded integrator. PRBS7 carries about 16 transitions a word, so only a phase well away from the crossings reaches the strong path. Near lock this halves the step of the limit cycle, while a frequency step still meets the whole proportional step. An earlier half-step proportional on every word had let the testbench's 300 ppm step while tracking peak at 0.126 UI. The figures below are from the testbench of `tests/test_rtl.py` (`tests/rtl/tb_cdr.sv`, run with iverilog and vvp), before and after the change.
+
+| case | peak before, UI | peak after, UI | dither before, UI p-p | dither after, UI p-p |
+|---|---|---|---|---|
+| track_plus_300 | 0.044 | 0.067 | 0.080 | 0.069 |
+| track_minus_300 | 0.082 | 0.082 | 0.077 | 0.069 |
+| acquire_plus_300 | 0.041 | 0.040 | 0.078 | 0.068 |
+| handover_400 | 0.173 | 0.122 | 0.081 | 0.064 |
+| dither_zero | 0.029 | 0.029 | 0.058 | 0.058 |
+
+The logic bench's tracking cases went from 0.081 and 0.079 to 0.069 and 0.066 UI peak to peak, and its filter twin matched the RTL over 74420 words. The typical lane bench on the same tree (`signoff sim signoff/lane.toml lane --corner typical -j 1 --out build/l5/lane_typical`, schematic) read a phase pull of 0.1619 UI, an end phase of 0.0018 UI and no error in 254 bits, the same figures as its run on commit f05b9f2. Its fine code held 251 through the 8 words after the lock count. The lane bench was not run at slow and fast with the change.
+
