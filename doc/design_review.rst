@@ -15,7 +15,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
    * - R1
      - A coarse handover leaves a frequency step of 1000 ppm or more (ratio from a 400-cycle count, a binary carry that differs between rings by 0.2 LSB, fine step scaled by the slave's offset), which slips the tracking loop.
      - blocks the no-slip rows
-     - Thermometer-coded upper coarse bits sized for 100 ppm step mismatch. Step measured on the master at the boundary about to be crossed over 16384 reference cycles and scaled by the slave's fine offset. Residual budget 400 ppm.
+     - Thermometer-coded upper coarse bits sized for 100 ppm step mismatch. Step measured on the master at the boundary about to be crossed over 32768 reference cycles and scaled by the slave's fine offset. Residual budget 400 ppm.
      - Coarse DAC segmentation is built (``coarse_dac``). ``blocks`` runs the model's temperature ramp with handovers at the boundary of largest step mismatch (rows handover_slips and handover_count, project row on the handover residual). The logic bench runs a handover at a 1 % boundary on the RTL.
    * - R2
      - Rings in one cell couple by 0.1 % to 3 % of node capacitance, so the slave is pulled by the master (Adler range up to 0.6 %), and a match bench with both rings running reads pulled frequencies.
