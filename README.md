@@ -40,7 +40,7 @@ Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit f05b
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
 | CPU of the lane bench, s | 1510 | 1512 | 1795 | budget 900 | |
 
-All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.011 UI from the instants, but the pre-run slave runs 143 ppm slow, so a frozen code would have drifted from the late start to -0.067 UI by itself, and the row misses. At fast the phase passed the instants near bit 200 and settled about 0.07 UI beyond them over the last 250 bits (steady in 64-bit windows), so the votes balance there, and the row misses.
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.011 UI from the instants, but the pre-run slave runs 143 ppm slow, so a frozen code would have drifted from the late start to -0.067 UI by itself, and the row misses. At fast the phase passed the instants near bit 200 and ended 0.079 UI beyond them with the votes still early in every word, because tracking stalled on the code one step under its integral, which the slave's creep in the data deck had put within 170 ppm of the data, and the row misses (training design notes, section Why the row stays out of reach).
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. Where the preset stays at the counted code the pre-run is the count itself (training design notes).
 

@@ -79,3 +79,66 @@ The slave in the data deck also runs faster than the pre-run at the same code, b
 ## Phase pull on the final codes
 
 With the aperture taken at the equaliser's common mode, the lane on commit f05b9f2 (`signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic) pulls 0.162, 0.056 and 0.053 UI at typical, slow and fast. At slow the loop ends 0.011 UI from the edge samplers' instants, but the preset left the slave 143 ppm slow, and a frozen code would have drifted from the late start to -0.067 UI by itself, so the row judges the pull against that drift. At fast the phase, read in 64-bit windows, passes the instants near bit 200 and stays 0.064 to 0.078 UI beyond them to the end of the run, so the edge votes balance there and not at the bench's instants. Two causes fit and neither is shown yet: the sampler's aperture has a long late tail, so the instant at which it weighs a ramp is its centroid and not its 50 % point, and the detector balances early and late votes at the median data crossing while the bench's phase is the mean crossing, which the channel's ISI pulls apart.
+
+## Phase pull at the fast corner
+
+The fast lane on commit f05b9f2 was analysed from its saved data deck, without a new simulation. Neither candidate of the section above holds.
+
+| f05b9f2 lane | typical | slow | fast |
+|---|---|---|---|
+| aperture delay at 50 % share, ps | 48.26 | 78.59 | 20.99 |
+| centroid of the share's fall, ps | 48.36 | 77.92 | 20.23 |
+| phase of the last 128 bits, mean of crossings, UI | +0.0018 | -0.0028 | -0.0839 |
+| the same, median of crossings, UI | +0.0010 | -0.0013 | -0.0831 |
+
+The centroid and the 50 % point come from the lane's own fine aperture pass at the equaliser's common mode, and the late tail found at 1.2 V is gone there. The phases were read with the bench's crossing rule but one hysteresis band for the whole run (the bench reads -0.0789 at fast). In 32-bit windows the mean and the median differ by at most 0.003 UI at the fast corner.
+
+The loop had not balanced. Every one of the 100 data crossings after bit 320 lies 0.057 to 0.112 UI after the edge samplers' instants, and the fine code stayed at 244 for the last 6.5 words. That is one step under an integral of about 245, so the votes were early in every one of those words. The slave's frequency in the data deck, from the edge clocks over 32-bit windows, gives the reason.
+
+| fast lane, f05b9f2 | code | expected from the pre-run, ppm | data deck, ppm |
+|---|---|---|---|
+| acquisition, bits 88 to 280 | 248 | +899 | +854 to +966 |
+| tracking, bits 344 to 536 | 244 | -265 | -8 to -167 |
+
+The expected figure is the pre-run's +25.8 ppm at code 245 plus a fine step of 291 ppm a code. At code 244 the slave ran only 8 to 167 ppm slower than the data, so the proportional step moved the phase by about 0.002 UI a word, and the integral, at 1/16 step a word, had not reached 244.5 when the run ended. The typical and slow lanes show the same creep (typical code 251 read +163 to +264 ppm against +83, slow code 271 +149 to +208 ppm against +45), but there the code that the proportional step chose lay 160 ppm or more from the data, and the loops ended 0.002 and 0.011 UI off.
+
+The phase also overshot in acquisition. At +3 steps it moved 0.03 UI a word, passed the instants near bit 215, and the code held +3 until bit 287, when the lock count switched to the tracking gains with the votes still late. The first early word reached the filter at bit 326. With a latency of one word, the votes of bits 230 to 262 (phase -0.02 to -0.04 UI on the bench's scale) were late and those of bits 262 to 294 (-0.054 UI) early, and with two words the late votes came from phase +0.01 UI and the early ones from -0.02 to -0.04 UI. The votes therefore balance between +0.01 and -0.054 UI at the fast corner, not near -0.07 UI.
+
+The creep is not a ring settling after enable. The fast lane's count deck, run alone to 300 ns with the fine code held at 245 (ngspice on a copy of that deck with its stop time and saved nodes changed, schematic, about 18 minutes on the shared machine, CPU not recorded), read the slave at +31 to +67 ppm in every 20 ns window from 10 to 290 ns, against +25.8 ppm from the pre-run's last six periods. The control node and the fine DAC's reference node stayed within 10 µV. The data deck at the same code read +45 ppm before the data arrived, so the extra 100 to 200 ppm comes with the data or with the loop's code steps.
+
+## Preset a step from the nearest code
+
+In the slow lane on commit f05b9f2 the count at the first codes read the slave at fine code 271 at +45.4 ppm against 500 MHz, yet the preset on the scaled plant chose code 270, which the pre-run read at -142.9 ppm. The two codes lie 188 ppm apart, and a window of 8192 reference cycles resolves 122 ppm, so both counts could miss the target by one whole count, and the search then kept the code it had measured first.
+
+A final walk was tried and then removed. After the binary search the preset walked from the highest code that read slow, counting each code over four windows of 8192 reference cycles that followed one another without a restart, so that their sum carried one count of quantisation over 32768 cycles (30.5 ppm). It stepped one code towards the target until the summed count crossed it and kept the nearer of the last two codes. That took 17 to 21 windows in place of 10, so the sequencer's preset time-out had to rise from 98304 to 196608 words, with its word counter one bit wider. A testbench that fed the preset with counts of back-to-back windows at four window phases found the nearest code in every case, while the former preset chose 270 for the slow lane's figures at one of those phases. The logic bench passed all 17 cases with its training cases held to 30.5 ppm plus half a step (preset residuals +104, +54 and +75 ppm on the typical, slow and fast plants), and its reset test found no unknown bit (`signoff sim signoff/lane.toml logic --corner typical`, 77 s of CPU).
+
+On the lane the walk chose the nearer code at every corner, and the phase pull fell at the typical corner. It was therefore removed.
+
+| lane with the walk | typical | slow | fast |
+|---|---|---|---|
+| fine preset, and the pre-run against 500 MHz, ppm | 251, +83.1 | 271, +45.4 | 245, +25.8 |
+| phase at start and end, UI | +0.155, -0.081 | -0.133, -0.056 | +0.143, -0.079 |
+| phase that a frozen fine code would reach, UI | +0.120 | -0.151 | +0.132 |
+| phase pulled in, UI (f05b9f2) | 0.039 (0.162) | 0.076 (0.056) | 0.053 (0.053) |
+| PRBS errors, eye height, margin | 0 in 254, 547 mV, 430 ps | 0 in 254, 727 mV, 438 ps | 0 in 254, 417 mV, 450 ps |
+| CPU of the lane bench, s (data deck) | 1484 (1049) | 1280 (939) | 1565 (1128) |
+
+Each figure is from `signoff sim signoff/lane.toml lane --corner CORNER -j 1 --out build/p5/lane_CORNER` on this tree with the walk, schematic. The fast lane trained and ran exactly as on f05b9f2. At the typical and slow corners the end phase moved from 0.002 and 0.011 UI to 0.081 and 0.056 UI. In both, tracking settled on the code one step under the integral (typical 250, slow 270) for the last six words. In the data deck those codes ran -119 to +73 ppm and -26 to -129 ppm against 500 MHz, where the pre-run gives -165 and -143 ppm, so the loop stalled as it does at the fast corner.
+
+## Residual that the slow row needs
+
+The row takes the smaller of the start error s and the frozen-code end s + d, less the end error e, where d = -N ε for a slave ε above 500 MHz and N is the number of bits between the mean crossings of the start and end windows (414 in the f05b9f2 runs). At the slow corner the data starts late (s = -0.126 UI), so a fast slave drifts away from lock and the start error counts, whatever the residual. A slow slave drifts towards lock, and with e = -0.011 UI the row needs |s + d| of at least 0.091 UI, so the slave may run at most 85 ppm slow. The fine step at the slow corner is 188 ppm between codes 270 and 271 of the lane deck, so the nearest code lies up to 94 ppm away, or 125 ppm with a count of 30.5 ppm. The nearest code does not ensure the slow row by itself, because a slave between 85 and 125 ppm slow would still miss. At the typical and fast corners the data starts early, so there a fast slave drifts towards lock, and with e = 0.002 UI the typical row allows up to (0.164 - 0.08 - 0.002)/414 = 198 ppm fast. The residual is not what limits the row, though. The walk's run shows that a residual within half a step leaves the end error to the creep, which moves it by more than the residual gains.
+
+## Attempts on the phase pull
+
+| attempt | run | typical | slow | fast |
+|---|---|---|---|---|
+| fine code held on the pins from the operating point, buffered ring runs read after settling | section Phase pull at the slow corner | | 0.060 | 0.063 |
+| sampler aperture taken at the equaliser's output common mode | f05b9f2 | 0.162 | 0.056 | 0.053 |
+| preset's final walk over 32768 reference cycles, removed | section Preset a step from the nearest code | 0.039 | 0.076 | 0.053 |
+
+Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic, with the project row at 0.08 UI.
+
+## Why the row stays out of reach
+
+At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. The creep has not been traced to the data or to the code steps. A fine code step in the clock-only deck, timed as in the fast lane, would separate the two (the pending item `run-fine-step`).
