@@ -100,11 +100,21 @@ The loop had not balanced. Every one of the 100 data crossings after bit 320 lie
 | acquisition, bits 88 to 280 | 248 | +899 | +854 to +966 |
 | tracking, bits 344 to 536 | 244 | -265 | -8 to -167 |
 
-The expected figure is the pre-run's +25.8 ppm at code 245 plus a fine step of 291 ppm a code. At code 244 the slave ran only 8 to 167 ppm slower than the data, so the proportional step moved the phase by about 0.002 UI a word, and the integral, at 1/16 step a word, had not reached 244.5 when the run ended. The typical and slow lanes show the same creep (typical code 251 read +163 to +264 ppm against +83, slow code 271 +149 to +208 ppm against +45), but there the code that the proportional step chose lay 160 ppm or more from the data, and the loops ended 0.002 and 0.011 UI off.
+The expected figure is the pre-run's +25.8 ppm at code 245 plus a fine step of 291 ppm a code. At code 244 the slave ran only 8 to 167 ppm slower than the data, so the proportional step moved the phase by about 0.002 UI a word, and the integral, at 1/16 step a word, had not reached 244.5 when the run ended. The typical and slow lanes show the same creep (typical code 251 read +163 to +264 ppm against +83, slow code 271 +149 to +208 ppm against +45), but there the code that the proportional step chose lay about 150 ppm or more from the data, and the loops ended 0.002 and 0.011 UI off.
 
 The phase also overshot in acquisition. At +3 steps it moved 0.03 UI a word, passed the instants near bit 215, and the code held +3 until bit 287, when the lock count switched to the tracking gains with the votes still late. The first early word reached the filter at bit 326. With a latency of one word, the votes of bits 230 to 262 (phase -0.02 to -0.04 UI on the bench's scale) were late and those of bits 262 to 294 (-0.054 UI) early, and with two words the late votes came from phase +0.01 UI and the early ones from -0.02 to -0.04 UI. The votes therefore balance between +0.01 and -0.054 UI at the fast corner, not near -0.07 UI.
 
 The creep is not a ring settling after enable. The fast lane's count deck, run alone to 300 ns with the fine code held at 245 (ngspice on a copy of that deck with its stop time and saved nodes changed, schematic, about 18 minutes on the shared machine, CPU not recorded), read the slave at +31 to +67 ppm in every 20 ns window from 10 to 290 ns, against +25.8 ppm from the pre-run's last six periods. The control node and the fine DAC's reference node stayed within 10 µV. The data deck at the same code read +45 ppm before the data arrived, so the extra 100 to 200 ppm comes with the data or with the loop's code steps.
+
+A second copy of the count deck stepped the fine pins as the fast lane's loop did (245, then 248 at 58.1 ns, 246 at 169.6 ns and 244 at 185.6 ns, through the preset side of the pin muxes), still without data (schematic, about 17 minutes, CPU not recorded). Both copies are read on ck0 and ck1 over the data deck's 32-bit windows.
+
+| fast corner, ppm against 500 MHz | code 245, bits -8 to 56 | code 248, bits 88 to 280 | code 244, bits 344 to 536 |
+|---|---|---|---|
+| clock-only deck, code held at 245 | +29 to +39 | +42 to +60 | +38 to +53 |
+| clock-only deck, code stepped | +52 to +61 | +816 to +819 | -196 to -213 |
+| data deck of the f05b9f2 lane | +52 to +105 | +854 to +966 | -8 to -167 |
+
+Without data the steps are steady and about 15 % short of the static steps (about 250 ppm a step against 291 ppm between static codes), as the section Fine code at the operating point expects while the fine DAC's reference node, steady here to 10 µV, has not followed the step. That accounts for about 60 ppm at code 244. The data adds a further 40 to 200 ppm, which grows through the run, and its path from the front end into the slave has not been found.
 
 ## Preset a step from the nearest code
 
@@ -141,4 +151,4 @@ Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schemati
 
 ## Why the row stays out of reach
 
-At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. The creep has not been traced to the data or to the code steps. A fine code step in the clock-only deck, timed as in the fast lane, would separate the two (the pending item `run-fine-step`).
+At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. Of the creep at the fast corner, about 60 ppm at one step below the preset is the short dynamic step of the fine DAC, and the rest comes with the data by a path not yet found.
