@@ -7,7 +7,7 @@ from model.cdr import ModelError
 from model.pulse import PulseError
 
 SAMPLER_FIGURES = ("sampler_cin_ff", "sampler_clk_to_q_ps", "sampler_ua", "sampler_trim_step_mv",
-                   "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
+                   "sampler_trim_step_least_mv", "sampler_trim_range_low_mv", "sampler_trim_range_high_mv")
 
 def main():
     folder = spice.run_dir()

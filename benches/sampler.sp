@@ -52,7 +52,7 @@ destroy all
 * the plant needs the trim range alone, from the end and middle codes
 set trim_codes = ( 0 32 63 )
 if $FULL
-  set trim_codes = ( 0 1 31 32 33 62 63 )
+  set trim_codes = ( 0 1 2 3 4 7 8 15 16 31 32 33 62 63 )
 
   * and with the tail on
   alter vclk dc = $&supply
@@ -129,18 +129,26 @@ let range_high = threshold63 - threshold32
 echo "sampler_trim_range_low_mv = $&range_low"
 echo "sampler_trim_range_high_mv = $&range_high"
 
-* steps at the carries and the ends
+* steps at the ends and at the carries of the lower half, where int_p carries the least capacitance
 if $FULL
-  let steps = vector(4)
+  let steps = vector(8)
   let steps[0] = threshold1 - threshold0
-  let steps[1] = threshold32 - threshold31
-  let steps[2] = threshold33 - threshold32
-  let steps[3] = threshold63 - threshold62
+  let steps[1] = threshold2 - threshold1
+  let steps[2] = threshold4 - threshold3
+  let steps[3] = threshold8 - threshold7
+  let steps[4] = threshold16 - threshold15
+  let steps[5] = threshold32 - threshold31
+  let steps[6] = threshold33 - threshold32
+  let steps[7] = threshold63 - threshold62
   let step_mean = (threshold63 - threshold0)/63
   let step_worst = step_mean
-  foreach k 0 1 2 3
+  let step_least = step_mean
+  foreach k 0 1 2 3 4 5 6 7
     if steps[$k] > step_worst
       let step_worst = steps[$k]
+    end
+    if steps[$k] < step_least
+      let step_least = steps[$k]
     end
   end
   let range_worst = -range_low
@@ -149,6 +157,7 @@ if $FULL
   end
   echo "sampler_trim_step_mv = $&step_worst"
   echo "sampler_trim_step_mean_mv = $&step_mean"
+  echo "sampler_trim_step_least_mv = $&step_least"
   echo "sampler_trim_range_mv = $&range_worst"
 end
 .endc

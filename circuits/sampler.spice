@@ -1,10 +1,10 @@
 .subckt sampler in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 out_p out_n en vdd vss
 
 * input pair and clocked tail
-Xin_p int_p in_p tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low overdrive, so each trim unit moves the threshold less
-Xin_n int_n in_n tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xtail tail clk foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ integration current, sets the aperture width
-Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ wide so the enable costs little tail headroom
+Xin_p int_p in_p tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for gm at low overdrive, keeps the trim step small
+Xin_n int_n in_n tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xtail tail clk foot vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ integration current, sets the aperture width at slow
+Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide so the enable costs little tail headroom
 
 * regeneration
 Xcn_p lat_p lat_n int_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,29 +18,39 @@ Xpl_n lat_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xpi_p int_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpi_n int_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* integrating node load
-* every fixed femtofarad here widens the aperture, but without these gates the trim lsb
-* exceeds 4 mV at the fast corner, so they are kept at half their first length
-Xci_p vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xci_n vss int_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* trim drivers
+* every bit drives its capacitors from its own inverter, sized with the bit's weight, because the trim
+* net bounces while int_p falls and a shared or weak driver costs the larger bits more capacitance
+Xdn0 drive0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdp0 drive0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn1 drive1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdp1 drive1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdn2 drive2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xdp2 drive2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xdn3 drive3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xdp3 drive3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xdn4 drive4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xdp4 drive4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xdn5 drive5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+Xdp5 drive5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
-* trim dac, binary mos capacitors on the integrating nodes
-* a capacitor is on while its source and drain are low, so a low bit slows int_n and lowers the threshold
-* int_p carries a fixed 31 units plus an off copy of the msb, which centres the code at 32
-* the msb is drawn at l=5.3 rather than 4.8 because the short lower bits carry more edge capacitance
-* than their length says, found by running the sampler bench at the fast corner
-Xtn0 trim0 int_n trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn1 trim1 int_n trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn2 trim2 int_n trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn3 trim3 int_n trim3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn4 trim4 int_n trim4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn5 trim5 int_n trim5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp0 vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp1 vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp2 vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp3 vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp4 vss int_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp5 vdd int_p vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim dac, binary mos capacitors on int_p
+* a capacitor is on while its inverted bit is low, so a high bit slows int_p and raises the threshold
+* int_n carries an on copy of the msb and off copies of the rest, which centres the code at 32
+* bits 2 to 5 are 1, 2, 4 and 8 units so that their ratios hold at every corner
+* bit 1 and the unit are drawn at 0.26 and 0.47 um because the channel is about 0.04 um shorter than drawn
+Xtp0 drive0 int_p drive0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp1 drive1 int_p drive1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp2 drive2 int_p drive2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp3 drive3 int_p drive3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp4 drive4 int_p drive4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp5 drive5 int_p drive5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn0 vdd int_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn1 vdd int_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn2 vdd int_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn3 vdd int_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn4 vdd int_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn5 vss int_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch node buffers
 * the sr latch must not load lat_p and lat_n directly, because its state then shifts the next decision

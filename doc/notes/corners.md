@@ -44,9 +44,31 @@ At `sf_hot_low` the sampler deck stopped because `out_p` never rose after the se
 |---|---|---|---|---|---|---|---|
 | threshold at `sf_hot_low`, mV | -72.7 | -70.9 | 8.84 | 6.20 | 8.74 | 117.5 | 121.4 |
 
-The trim range (-78.9 to +115.2 mV about code 32) still cancels that offset and the budget's ±48 mV of mismatch. The step from code 31 to 32 is negative (-2.6 mV), so the trim is not monotonic at its msb at this condition. A binary search that crosses the reversal can settle one code away from the nearest threshold. The offset bench was not run at the crossed conditions. At `slow_cold` and `fs_cold_high` the same step is +5.66 mV against the 4 mV budget. The msb capacitor's length was set at the fast corner, and the short lower bits' edge capacitance does not track it with temperature and skew. The sampler bench's input was left at ±5 mV, because its clock-to-output figure at the locked corners would move with a larger input.
+The trim range (-78.9 to +115.2 mV about code 32) still cancels that offset and the budget's ±48 mV of mismatch. The step from code 31 to 32 is negative (-2.6 mV), so the trim is not monotonic at its msb at this condition. A binary search that crosses the reversal can settle one code away from the nearest threshold. The offset bench was not run at the crossed conditions. At `slow_cold` and `fs_cold_high` the same step is +5.66 mV against the 4 mV budget. The msb capacitor's length had been set at the fast corner to make up for the capacitance that its trim net loses while the integrating node falls, and that loss changes with the driver's strength and the edge rate, so the step moved with temperature and skew (sampler design notes, section Trim nets pulled by the integrating nodes). The sampler bench's input was left at ±5 mV, because its clock-to-output figure at the locked corners would move with a larger input.
 
 The rest of the blocks bench at `sf_hot_low` was run by hand, with `SIGNOFF_CORNER=sf_hot_low` and the blocks bench's `spice.run` given the ±50 mV sampler deck in place of its own. It ran to the end in 747 s of CPU. Its only miss is the model's tracking dither (0.110 UI against the project's 0.1), and the clock buffers' duty cycle was 48.7 %, the lowest of all conditions.
+
+## Sampler trim with local trim drivers
+
+The sampler now drives its trim capacitors from inverters of its own, sized with each bit's weight, and builds bits 2 to 5 from one unit (sampler design notes). Its deck was run alone at the three conditions that had failed, with `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed_sampler/NAME .venv/bin/python -c "from benches import spice; d = spice.run_dir(); spice.prepare(d); print(spice.run(spice.ROOT / 'benches/sampler.sp', d, 'sampler', extra={'FULL': '1'}))"` (schematic). The rest of the blocks bench was not rerun there.
+
+| condition | threshold at code 32, mV | step 31 to 32, mV | steps, smallest and largest, mV | range about code 32, mV | clock to output, ps | CPU, s |
+|---|---|---|---|---|---|---|
+| `sf_hot_low` | -1.71 | +2.15 | 1.86, 3.22 | -85.6 to +62.0 | 322 | 97 |
+| `slow_cold` | -0.34 | +1.46 | 1.17, 2.15 | -56.9 to +42.5 | 402 | 91 |
+| `fs_cold_high` | -0.34 | +1.66 | 1.27, 2.25 | -59.6 to +44.2 | 275 | 102 |
+
+The deck now runs to the end at `sf_hot_low`, every step is positive and within the 4 mV budget, and the msb step is in line with the others at every condition. The range above code 32 is 42.5 mV at `slow_cold` and 44.2 mV at `fs_cold_high`, under the budget's 48 mV. The bank sits on int_p alone, so int_p's capacitance grows with the code and the steps above code 32 are smaller than those below, and the cold conditions with slow nfets have the lowest sensitivity of all. The whole span (99 and 104 mV) would cover ±48 mV if it were centred.
+
+A narrower input pair raises I/gm and with it every step and the range. Edited copies of the circuit were run with the same deck at `slow_cold` and `sf_hot_low` and with the aperture deck at the slow corner (1.128 V), schematic.
+
+| input pair | range above code 32 at `slow_cold`, mV | worst step at `sf_hot_low`, mV | slow aperture width, ps |
+|---|---|---|---|
+| 12 um (kept) | 42.5 | 3.22 | 63.3 |
+| 10 um | 47.6 | not run | 63.7 |
+| 9 um | 50.5 | 4.00 | 64.4 |
+
+The upper side holds 43 % of the span at `slow_cold`, while the worst step lies at the lower end at `sf_hot_low`. Scaling the sensitivity by k needs 42.5 k ≥ 48 mV, so k ≥ 1.13, and the 9 um pair (k = 1.19 at `slow_cold`) already puts the `sf_hot_low` step at the 4 mV budget, so no pair width leaves a margin at both ends. The cure is the centre. Moving the code at which the two nodes balance up by about four codes (int_n's fixed copies on for bit 2 as well as the msb) would give about -51 to +48 mV at `slow_cold` with the steps unchanged, but the threshold at code 32 would then sit at -6 to -11 mV, so the sampler deck's clock-to-output test would have to drive its input about the measured threshold at code 32 instead of about zero. Neither change was made.
 
 ## Demux transfer gap at ss and -40 °C
 

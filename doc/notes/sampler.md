@@ -67,6 +67,58 @@ The before column comes from `SIGNOFF_CORNER=CORNER SIGNOFF_DIR=build/dev/ap_COR
 
 The aperture deck held the sampler's inputs at 1.2 V, but the equaliser's output sits at 1.128 V at the slow corner and 1.323 V at the fast corner (`ctle_vcm_out` of the blocks bench). The pair's overdrive, and with it the delay, follows the common mode, so at slow the lane's sampling instants were 8.7 ps early and at fast 3.9 ps late against the sampler it ran. The deck now takes the common mode as a parameter. The blocks bench passes the front end's `ctle_vcm_out`, and the lane bench the mean of the two equaliser outputs over its latency run, which therefore runs before the aperture run. With it the delay and width read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at typical, slow and fast (`signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, schematic), against 49.7 / 67.9, 69.9 / 85.8 and 24.8 / 47.4 ps at 1.2 V. The slow width moves further from the project's 75 ps.
 
+## Trim nets pulled by the integrating nodes
+
+With a 12 um input pair and a 20 um tail the msb step of the old bank fell to -9.6 mV at the fast corner and the threshold at code 32 rose to +7.1 mV, so the sampler deck's ±5 mV clock-to-output test no longer flipped the output. Bits 2 to 5 built from one unit length made the msb step worse (-12.2 mV), although the 3 to 4 step of the same bank, which swaps the same capacitances, was +2.9 mV. The cause is the drive of the trim nets. The capacitors that are on hold their net low through the driver's output resistance (a buf_2 in the sampler deck, 700 ohm in the offset deck, and one buf_2 for every low bit of all eight samplers in the lane deck). When the integrating node falls by about 0.6 V in 70 ps, an on capacitor lifts its own net, and the larger the capacitor on one driver, the larger the share of it that is lost. The same bank driven through 1 ohm read +0.05 mV at code 32 and an msb step of +3.4 mV. The msb drawn at L = 5.3 um had made up for this loss at the fast corner, which is why the step moved with skew and temperature at the crossed conditions.
+
+Each bit now drives its capacitors from an inverter inside the sampler whose width follows the bit's weight (0.42 um for the lsb up to 13.44 um for the msb), so the time constant of every trim net is about the same and every bit loses the same small share. The inversion moves the switched bank to int_p, where a high bit adds capacitance and raises the threshold, so the code keeps its sense. int_n carries an on copy of the msb and off copies of the other bits. Bits 2 to 5 are 1, 2, 4 and 8 units of 0.42 x 0.47 um. The effective channel is about 0.04 um shorter than drawn, found from the steps of a bank with 0.3 and 0.6 um devices (lsb 2.73 mV, bit 1 6.54 mV, unit 13.9 mV at the fast corner), so bit 1 is drawn at 0.26 um and the unit at 0.47 um to put the carries in step with the lsb. The inverters' gates are the only load on the trim inputs, so the driver outside the sampler no longer matters.
+
+## Aperture at the equaliser's common mode
+
+At the equaliser's output common mode the slow width was 98.1 ps against the project's 75 ps. The trim step sets the other bound. The threshold shift of one capacitor is about its share of the integrating node's capacitance times I/gm of the input pair, and most of that node is the trim bank itself, so a smaller node or a larger overdrive narrows the aperture but raises the step at the fast corner. The attempts below were run on edited copies of the circuit with the sampler deck (`benches/sampler.sp` with FULL set, the fast corner) and the aperture deck (`benches.aperture` at 1.128 V, the slow corner), schematic. The step is the largest step between adjacent codes that the deck ran: codes 0, 1, 31, 32, 33, 62 and 63 in the first eight rows, and 0 to 4, 7, 8, 15, 16, 31 to 33, 47, 48, 62 and 63 from the ninth row on.
+
+| change against the design before | slow width, ps | fast worst step, mV | what else moved |
+|---|---|---|---|
+| none (6 um pair, 8 um tail, 0.5 x 0.5 um fixed gates) | 98.1 | 3.71 | |
+| low-threshold latch nfets (Xcn) | 92.5 | 3.91 | |
+| low-threshold input pair | 81.5 | 4.88 | |
+| 12 um tail | 90.6 | 3.91 | |
+| no precharge of the integrating nodes | not measured | 3.22 | a step 100 ps before the clock was seen at 0.89 of its size, so the nodes kept a memory of the input |
+| 12 um pair and 12 um tail | 83.2 | 2.25 | trim range at the fast corner -52.7 to +72.9 mV |
+| 12 um pair, 16 um tail, no fixed gates | 72.6 | 2.73 | msb step -7.2 mV, code 32 at +5.8 mV |
+| 12 um pair, 20 um tail, no fixed gates | 65.2 | 2.93 | msb step -9.6 mV, code 32 at +7.1 mV |
+| the same with bits 2 to 5 from 0.6 um units | 69.2 | 2.93 | msb step -12.2 mV |
+| and local trim drivers with the bank on int_p | 70.0 | 4.59 | the 3 to 4 step, code 32 at -0.9 mV |
+| the same with a 16 um tail | 74.0 | 4.39 | |
+| and bit 1 at 0.26 um, unit at 0.47 um (kept) | 63.3 | 3.03 | steps 1.66 to 3.03 mV, all positive |
+| the same with a 24 um tail | 61.0 | 3.22 | |
+
+The wider pair lowers I/gm, which keeps the step down while the tail raises the current, and dropping the fixed gates takes about 2 fF off each integrating node. The kept design has a 12 um pair, a 20 um tail and a 22 um foot, no fixed gates, and the trim bank of the previous section. Its input capacitance while evaluating is 18.2 fF a side against 9.1 fF, so the eight samplers put about 145 fF on the CTLE output while evaluating, and the clock buffer drives a 20 um tail gate instead of 8 um.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| aperture delay, ps | typical | 48.4 | 31.4 |
+| | slow | 78.6 | 52.4 |
+| | fast | 21.0 | 9.8 |
+| aperture width, ps | typical | 66.0 | 51.1 |
+| | slow | 98.1 | 63.3 |
+| | fast | 43.4 | 36.1 |
+| worst trim step, mV | typical | 3.22 | 2.73 |
+| | slow | 2.93 | 2.34 |
+| | fast | 3.71 | 2.93 |
+| smallest trim step, mV | typical | | 1.56 |
+| | slow | | 1.37 |
+| | fast | | 1.66 |
+| trim range, mV | typical | -72.8 to +102.1 | -72.1 to +52.7 |
+| | slow | -65.9 to +92.3 | -66.8 to +49.6 |
+| | fast | -83.9 to +118.1 | -79.6 to +58.8 |
+| input capacitance while precharged, fF | typical | 4.5 | 8.9 |
+| supply current at 500 MHz, uA | typical | | 86.3 |
+
+The after column comes from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1 --out build/s5/blocks_CORNER` (schematic), the before column from the blocks runs of the previous design. The slow and fast runs were made before code 2 joined the sampler deck's codes, so their worst step leaves out the 1 to 2 step, which the edited-copy run above read as 3.03 mV at the fast corner. The aperture is now measured at the equaliser's common mode at every corner (1.218, 1.128 and 1.323 V).
+
+The slow lane with this sampler (`signoff sim signoff/lane.toml lane --corner slow -j 1 --out build/s5/lane_slow`, schematic) counted 0 errors in 254 bits, with an eye of 718.6 mVppd (726 before), a margin of 182 + 254 ps (214 + 216), model errors of 2.95 % on the eye and 0.92 % on the margin (1.8 and 0.5 %), 6.36 pJ a bit (6.16) and 1458 s of CPU (1512). All eight trims came out at code 32 (31 before). The loop started 0.150 UI late and ended 0.076 UI late (0.011 before), and the pre-run slave ran 53.8 ppm fast, so a frozen code would have drifted to -0.172 UI and the pull is 0.074 UI (0.056 before) against the project's 0.08.
+
 ## Open points
 
-The trim is not symmetric about code 32, because the capacitance on int_n shrinks towards code 63, and at every corner the worst step is the one between codes 62 and 63. A trim bank on both sides, driven by the bits and their complements, would make the two ends match, but it needs six inverters in every sampler. The wider input pair doubles the load of the eight samplers on the CTLE output (about 72 fF while evaluating), which the lane's eye height has not been rerun with. The clock-to-output test of the sampler bench drives ±5 mV at code 32, where the threshold is now 3.6 mV (typical) to 4.2 mV (fast), so its rising figure is taken at about 1 mV of overdrive and reads long.
+The bank sits on int_p alone, so int_p's capacitance grows with the code and the steps above code 32 are smaller than those below. At the slow corner the range is -66.8 to +49.6 mV, and at the cold crossed conditions the upper side falls under the 48 mV budget (crossed conditions design notes). A centre moved up by a few codes would balance the two sides, but it also moves the threshold at code 32 away from zero, and the sampler deck's clock-to-output test drives only ±5 mV at code 32. The eight samplers now load the CTLE output with about 145 fF while evaluating, which the lane bench carries and the CTLE's own AC bench does not.
