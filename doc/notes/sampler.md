@@ -104,8 +104,8 @@ The wider pair lowers I/gm, which keeps the step down while the tail raises the 
 | | slow | 98.1 | 63.3 |
 | | fast | 43.4 | 36.1 |
 | worst trim step, mV | typical | 3.22 | 2.73 |
-| | slow | 2.93 | 2.34 |
-| | fast | 3.71 | 2.93 |
+| | slow | 2.93 | 2.64 |
+| | fast | 3.71 | 3.03 |
 | smallest trim step, mV | typical | | 1.56 |
 | | slow | | 1.37 |
 | | fast | | 1.66 |
@@ -115,9 +115,11 @@ The wider pair lowers I/gm, which keeps the step down while the tail raises the 
 | input capacitance while precharged, fF | typical | 4.5 | 8.9 |
 | supply current at 500 MHz, uA | typical | | 86.3 |
 
-The after column comes from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1 --out build/s5/blocks_CORNER` (schematic), the before column from the blocks runs of the previous design. The slow and fast runs were made before code 2 joined the sampler deck's codes, so their worst step leaves out the 1 to 2 step, which the edited-copy run above read as 3.03 mV at the fast corner. The aperture is now measured at the equaliser's common mode at every corner (1.218, 1.128 and 1.323 V).
+The after column comes from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` (schematic, typical in `build/s5/blocks_typical`, slow and fast in `build/s5/blocks_slow2` and `build/s5/blocks_fast2`), the before column from the blocks runs of the previous design. The worst step of the previous design came from codes 0, 1, 31, 32, 33, 62 and 63 alone. Both columns take the aperture at the equaliser's common mode of each corner (1.218, 1.128 and 1.323 V).
 
 The slow lane with this sampler (`signoff sim signoff/lane.toml lane --corner slow -j 1 --out build/s5/lane_slow`, schematic) counted 0 errors in 254 bits, with an eye of 718.6 mVppd (726 before), a margin of 182 + 254 ps (214 + 216), model errors of 2.95 % on the eye and 0.92 % on the margin (1.8 and 0.5 %), 6.36 pJ a bit (6.16) and 1458 s of CPU (1512). All eight trims came out at code 32 (31 before). The loop started 0.150 UI late and ended 0.076 UI late (0.011 before), and the pre-run slave ran 53.8 ppm fast, so a frozen code would have drifted to -0.172 UI and the pull is 0.074 UI (0.056 before) against the project's 0.08.
+
+The offset bench with this sampler (`signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1 --out build/s5/offset`, schematic) read worst residuals of 3.09, 4.81, 2.95, 4.29, 4.31, 3.19, 3.21 and 1.76 mV in the eight samples, against 2.39 to 4.68 mV before, with trim codes from 23 to 50, no sampler at a rail, and 42.7 to 54.5 s of CPU a sample.
 
 ## Open points
 
