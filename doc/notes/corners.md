@@ -1,6 +1,6 @@
 # Crossed conditions
 
-The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The specification's ranges (1.71 to 1.89 V, -40 to 110 °C) and the kit's corners (devices tt, ss, ff, sf and fs, resistors and capacitors high and low, each pair crossed) allow other combinations. Six of them are in `CROSSED` in `benches/spice.py` and run the blocks bench once, outside the sign-off, with `make -j2 crossed`. Each condition runs `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks` (schematic, the model on those block runs). The runs below were made on commit 9d0067e, whose circuits are those of the present tree, with the aperture deck still holding the sampler's inputs at 1.2 V. The locked corners were left as they are.
+The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The specification's ranges (1.71 to 1.89 V, -40 to 110 °C) and the kit's corners (devices tt, ss, ff, sf and fs, resistors and capacitors high and low, each pair crossed) allow other combinations. Six of them are in `CROSSED` in `benches/spice.py` and run the blocks bench once, outside the sign-off, with `make -j2 crossed`. Each condition runs `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks` (schematic, the model on those block runs). The runs below were made on commit 9d0067e, whose circuits are those of the present tree except the sampler, with the aperture deck still holding the sampler's inputs at 1.2 V. The present sampler was run at three conditions as the last section says. The locked corners were left as they are.
 
 | condition | devices | supply, V | temperature, °C | resistors | capacitors | what it crosses |
 |---|---|---|---|---|---|---|
