@@ -49,7 +49,7 @@ A first version with two 0.42 by 20 µm devices in series gave a worst DNL of -0
 
 ### Fine range lost with the long units
 
-With the 640-unit reference of the earlier design, the blocks bench (`SIGNOFF_CORNER=C .venv/bin/python -m benches.blocks`, schematic) gave a fine range of +4.78 % and -4.43 % at the typical corner and +3.92 % and -3.71 % at the slow corner, and only +2.98 % and -2.99 % at the slow corner with the coarse code at 255, below the project's 3.6 %. The earlier cells of 1 µm length drew about 20 % more than the reference diode through their output conductance, because their drains sat about 0.5 V above the diode's, and the long cells do not. Operating points at the slow corner gave a full-scale current of 13.4 µA for the earlier cells and 11.0 µA for the long cells. The reference diode now has 480 units in place of 640, which raises every cell's current by a third. At the slow corner the blocks bench then gave +5.05 % and -4.84 % at the slave's code (129), a step of 0.0203 %, and +3.44 % and -3.56 % with the coarse code at 255, still under 3.6 % because the ring's frequency rises more slowly than its current at the top of the coarse range. The typical and fast corners were not rerun with 480 units, and the top rows stand in the pending list.
+With the 640-unit reference of the earlier design, the blocks bench (`SIGNOFF_CORNER=C .venv/bin/python -m benches.blocks`, schematic) gave a fine range of +4.78 % and -4.43 % at the typical corner and +3.92 % and -3.71 % at the slow corner, and only +2.98 % and -2.99 % at the slow corner with the coarse code at 255, below the project's 3.6 %. The earlier cells of 1 µm length drew about 20 % more than the reference diode through their output conductance, because their drains sat about 0.5 V above the diode's, and the long cells do not. Operating points at the slow corner gave a full-scale current of 13.4 µA for the earlier cells and 11.0 µA for the long cells. The reference diode now has 480 units in place of 640, which raises every cell's current by a third. At the slow corner the blocks bench then gave +5.05 % and -4.84 % at the slave's code (129), a step of 0.0203 %, and +3.44 % and -3.56 % with the coarse code at 255, still under 3.6 % because the ring's frequency rises more slowly than its current at the top of the coarse range. The typical and fast corners were not rerun with 480 units, and the top rows stand in the pending list. The cause of the rest is the reference's enable switch (ring design notes, section Fine range at the top of the coarse range).
 
 ### Operating point at the slow corner
 
@@ -68,3 +68,5 @@ With the new DAC in place, the blocks bench took 1419 s of CPU at the typical co
 ### False operating point at the fast corner
 
 In the fast run of eight samples, sample 7 read 60 mA of fine and control current at code 199, a DNL of -1.8e6 LSB, between two ordinary neighbours. The sweep had landed on a false operating point, most likely in one of the gmin-stepping fallbacks. The measurement now refuses any step more than 64 LSB from the mean, so such a sweep fails the bench in place of printing a figure. The other seven fast samples gave -0.094 to -0.218 LSB. The cause is not solved, and the row stands in the pending list.
+
+The same sweep, run by the blocks bench for the model at the fast corner with the long control diode that was tried and dropped (ring design notes, section Mismatch of the tuning path) and the slave's coarse code at 36, later landed on 132 mA of fine current at code 253. Rerun alone, the deck gave the same point with device bypass on and a clean sweep of all 258 points with bypass off, at 37 s of wall time in place of 27 s. Device bypass is still on in the DNL deck, because the blocks and DNL benches have not been run at every corner with it off on the circuit that was kept.

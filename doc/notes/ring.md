@@ -48,6 +48,23 @@ The phase error 30 ns after a step is now at most 0.008 UI for steps of ±1 and 
 
 With the coarse code at 255 at the slow corner, the fine range was +3.58 % and -3.42 %, under the project's own 3.6 % although above the specification's 3 %. The ring's frequency rises more slowly than its control current at high current, so the same fine share of the current moves the frequency less there. The fine reference diode was cut from 710 to 640 units, so one unit is 1.95e-4 of the control current in place of 1.76e-4, and the range grows by about 11 % at every code and corner. The parked master code moved from 120 to 146, which keeps the master 2.5 % below the slave with the larger step.
 
+With the 480-unit fine reference the slow corner still read +3.48 % at coarse code 255. A DC sweep of the control current over every coarse code with the fine code at 0, 256 and 511 (`rings.dac_currents`, schematic, slow) showed that the fine DAC, not the ring, lost most of it. The current at fine code 511 stood 7.78 % above that at code 256 with the coarse code at 129, but only 6.03 % above it at code 255. At code 255 the reference's 1 µm enable switch dropped 0.58 V, so `ref_s` sat at 1.34 V with `ref_d` at 0.75 V, and `xref_p` had 0.37 V across it against a saturation voltage of 0.30 V. At code 129 it still dropped 0.16 V.
+
+A 4 µm switch was tried. The same sweep then gives 8.44 % at code 129 and 8.08 % at code 255 at the slow corner, and it moves the typical and fast corners by about 1 %. The slow corner's step at the slave's code would have grown by 9 %, so the reference diode went from 480 to 522 units, which keeps the slow step and makes the typical and fast steps about 7 % smaller. The blocks bench (`signoff sim signoff/lane.toml blocks --corner C -j 1`, schematic, with device bypass off in the DNL deck) gave the figures below.
+
+| figure, schematic | typical | slow | fast |
+|---|---|---|---|
+| fine range above and below the slave's setting, % | +5.95 / -5.41 | +4.95 / -4.59 | +6.77 / -6.06 |
+| fine range with the coarse code at 255, % | +5.27 / -4.86 | +4.22 / -3.99 | +6.09 / -5.52 |
+| fine step, % per code | 0.0235 | 0.0196 | 0.0267 |
+| slave's coarse code | 141 | 148 | 128 |
+| model's tracking dither, UI | 0.111 | 0.094 | 0.110 |
+| model's handover residual, ppm | 415 | 383 | 426 |
+
+Before the change the same rows read +6.42 / -5.81, +4.87 / -4.74 and +7.37 / -6.55 % at the slave's setting, +5.59 / -5.17, +3.48 / -3.60 and +6.60 / -5.95 % at code 255, and 0.0254, 0.0197 and 0.0291 % a step, with a dither of 0.123, 0.096 and 0.124 UI and a handover residual of 411, 380 and 434 ppm. The change was not kept, because the handover residual at the typical corner, a row that already misses, rose from 411 to 415 ppm.
+
+The long control diode of the next section was tried for this row too. With a 260-unit reference it gave +3.70 and -3.42 % at code 255 at the slow corner, and with 236 units +4.10 and -3.76 % and a step of 0.0171 % (`signoff sim signoff/lane.toml blocks --corner slow -j 1`), but it was dropped for the reasons given there.
+
 ## Idle let the tuning path discharge
 
 In idle the bias enable cut `lane_bias` and both coarse DACs, and the ring's `en` only held its stages. After 20 µs of idle the coarse DAC's gate node had fallen from 0.81 to 0.46 V, and its current was 24 % of its final value 0.4 µs after wake, against a bias time of 0.4 µs in the relock budget. The fine DAC's reference node, which copies the control diode, discharged in the same way. Idle now stops the ring stages instead. Both DACs are enabled whenever the lane has supply, `lane_bias` keeps its mirrors on whatever its `en` does, and only the 40 µA termination divider still follows that `en`. The control diode, the coarse DAC and the fine DAC of each ring therefore keep conducting through idle, and every gate node of the tuning path holds its voltage. The ring's `en` opens each stage's bias branch and grounds its `vbn`, which turns the NMOS tail off.
@@ -74,16 +91,47 @@ The master and slave rings were run one at a time with the kit's mismatch models
 
 Growing the diode and the tails was tried and dropped. A diode of w = 16 and l = 2 with tails of w = 5 and l = 1 cut the diode's own error to about 0.6 %, but the fine DAC copies the control current through one diode unit of w = 4 and l = 0.5, and against the longer diode that copy rose from an eighth of the diode current to a quarter, which would double the fine step. The longer tails also ran 29 % above the diode current at the same gate voltage, the NMOS side fell into triode, and a 1.5 pF `vbn` would have needed about 55 ns to recharge at restart. That ring read a master-to-slave sigma of 2.8 % over eight samples. Reaching 0.5 % needs the control diode, the fine DAC's reference unit and the tails to grow together, with `vbn` kept small.
 
-With the sizes in this tree, `signoff sim signoff/lane.toml match --corner typical --samples 8` (schematic, 4.5 fF loads, coarse code 141, fine code 256 on both rings) gave the differences below, a sigma of 3.05 % and a worst case of 5.21 % against the project's 1.0 %. About 40 s of CPU went to each sample on a machine running other benches beside it.
+Once every `m=` device carried its `mult=`, the same bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3`, schematic, coarse code 141, fine code 256 on both rings) read 0.50, 0.56, 0.95, 0.93, 0.68, 4.42, 0.19 and 0.26 %, and sample 6 alone missed the project's 1.0 %.
 
-| sample | master, MHz | slave, MHz | master against slave, % |
-|---|---|---|---|
-| 1 | 506.89 | 493.65 | +2.68 |
-| 2 | 486.74 | 493.25 | -1.32 |
-| 3 | 491.93 | 505.32 | -2.65 |
-| 4 | 501.09 | 476.94 | +5.06 |
-| 5 | 502.63 | 477.72 | +5.21 |
-| 6 | 511.11 | 511.77 | -0.13 |
-| 7 | 513.58 | 490.47 | +4.71 |
-| 8 | 494.27 | 488.22 | +1.24 |
+### What moves sample 6
 
+The kit draws one threshold error for each device instance, in the order of the instances. A copy of the kit's FET models, with every mismatch term multiplied by an instance parameter, lets the deck of one sample keep its mismatch on one group of devices and switch it off on the rest while every draw stays in place. The deck of sample 6 with every group on gave -4.419 % (the bench's figure), and with every group off 0.000 %. The runs were made by a development script under `build/`, which is not kept in the tree.
+
+| group with mismatch on, sample 6 | master against slave, % |
+|---|---|
+| control diode | -4.784 |
+| stage bias mirror, NMOS (`xbias_n`) | +0.785 |
+| fine DAC reference unit (`xref_p`) | -0.718 |
+| stage inverters | +0.563 |
+| stage keepers | +0.501 |
+| PMOS tails | +0.224 |
+| stage bias mirror, PMOS (`xbias_p`) | -0.119 |
+| NMOS tails | +0.059 |
+| lane bias | -0.035 |
+| coarse DAC, reference, cells and switches | -0.049 |
+| fine DAC cells, reference diode, ballast and the rest | -0.010 |
+| enable, hold and dummy devices of the ring | +0.027 |
+
+The control diode's threshold draws were +4.82 mV in the master and -5.04 mV in the slave. For 16 µm² of `pfet_01v8_lvt` one sigma is 2.72 mV, and the diode ran at a gm/Id of 7.5 V⁻¹, so the 9.9 mV between the rings moved every tail by about 7.4 % and the frequency by 4.8 %. That is a diode share of about 1.9 % (one sigma) between two rings, and sample 6 is an ordinary draw of it rather than a fault. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 %, and the rest of the path cancelled most of it (-0.56, +0.93 and -0.26 % with every group on).
+
+### Attempts
+
+The first four attempts below ran the match deck of samples 1 to 8 at the typical corner and coarse code 141 with the same development script, and the last three ran the bench (`signoff sim signoff/lane.toml match --corner typical --samples 8`, schematic). The ring's frequency is that of a script run without mismatch (502.8 MHz before the attempts), or the range of the slaves in a bench run.
+
+| change | ring, MHz | samples 1 to 8, master against slave, % |
+|---|---|---|
+| diode, stage PMOS mirrors, PMOS tails, fine reference unit and dump diode all w = 8, l = 1 | 595.0 | +0.69, +1.84, +0.36, +1.24, +1.80, -3.19, -1.53, -0.48 |
+| the same devices at w = 4, l = 1 | 540.0 | +1.15, +0.32, +0.61, +0.42, +0.44, -2.09, -0.50, +0.18 |
+| the same devices at w = 4, l = 2 | 652.6 | +0.95, +1.67, -0.13, +0.51, +1.97, -0.59, -1.31, -0.19 |
+| diode (8 fingers), fine reference unit and dump diode at w = 16, l = 2, tails and stage mirrors unchanged, 4 µm reference switch | 754.4 | +1.16, +0.45, +0.83, -0.52, -0.28, +0.28, -0.26, +0.84 |
+| as above with 13 diode fingers and a 300-unit fine reference | 575.5 | none, the bench refused a slave more than 10 % from 500 MHz |
+| as above with 15 diode fingers and a 260-unit fine reference | 530 to 540 | +1.15, +1.16, +0.93, -0.36, -0.16, +0.07, -0.78, +0.94 |
+| as above with a 236-unit fine reference, at the blocks bench's slave code of 103 | 500 | +1.13, +1.31, +0.96, -0.29, -0.14, -0.06, -0.86, +0.94 |
+
+Growing the tails did not work. At w = 8 and l = 1 the tails' drain capacitance on the rails made the ring 18 % faster at the same current, and at l = 2 it ran 30 % faster, so the tails no longer set the delay alone and the inverters' and keepers' own mismatch moved several samples further. The last four rows therefore keep the tails, the PMOS bias mirrors and `vbn` as they were, and make only the control diode (15 fingers of w = 16 and l = 2, 480 µm², 0.50 mV of threshold sigma in place of 2.72 mV), the fine DAC's reference unit (one finger of the diode, a fifteenth of the control current) and the dump diode long. Sample 6 then reads close to zero, but the cancellation that had hidden the rest of the path in samples 1 and 2 is gone.
+
+The long diode was not kept. The short tails carry more current per finger than the long diode, and that ratio follows the corner, so the slave's coarse code moved from 141, 149 and 129 to 103, 171 and 36 at the typical, slow and fast corners, and the fast ring ran at 437.7 MHz at coarse code 0. The diode's higher gm/Id also cut the frequency's answer to a share of the control current, and the fine step fell to 0.0191, 0.0171 and 0.0196 % (blocks bench at each corner). The model's tracking dither then met its row at every corner (0.087, 0.092 and 0.085 UI), but the transistor lane at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1`) started 0.154 UI off, ended at -0.068 UI and pulled in only 0.029 UI against 0.162 UI before, which misses the project's 0.08 UI. Every other row of the blocks bench was met at the three corners with those sizes.
+
+### Why the row is still missed
+
+The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave +1.36, -1.01 and +1.46 %. Even a diode with no mismatch at all leaves samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
