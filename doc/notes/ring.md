@@ -130,8 +130,8 @@ The first four attempts below ran the match deck of samples 1 to 8 at the typica
 
 Growing the tails did not work. At w = 8 and l = 1 the tails' drain capacitance on the rails made the ring 18 % faster at the same current, and at l = 2 it ran 30 % faster, so the tails no longer set the delay alone and the inverters' and keepers' own mismatch moved several samples further. The last four rows therefore keep the tails, the PMOS bias mirrors and `vbn` as they were, and make only the control diode (15 fingers of w = 16 and l = 2, 480 µm², 0.50 mV of threshold sigma in place of 2.72 mV), the fine DAC's reference unit (one finger of the diode, a fifteenth of the control current) and the dump diode long. Sample 6 then reads close to zero, but the cancellation that had hidden the rest of the path in samples 1 and 2 is gone.
 
-The long diode was not kept. The short tails carry more current per finger than the long diode, and that ratio follows the corner, so the slave's coarse code moved from 141, 149 and 129 to 103, 171 and 36 at the typical, slow and fast corners, and the fast ring ran at 437.7 MHz at coarse code 0. The diode's higher gm/Id also cut the frequency's answer to a share of the control current, and the fine step fell to 0.0191, 0.0171 and 0.0196 % (blocks bench at each corner). The model's tracking dither then met its row at every corner (0.087, 0.092 and 0.085 UI), but the transistor lane at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1`) started 0.154 UI off, ended at -0.068 UI and pulled in only 0.029 UI against 0.162 UI before, which misses the project's 0.08 UI. Every other row of the blocks bench was met at the three corners with those sizes.
+The long diode was not kept. The short tails carry more current per finger than the long diode, and that ratio follows the corner, so the slave's coarse code moved from 141, 149 and 129 to 103, 171 and 36 at the typical, slow and fast corners, and the fast ring ran at 437.7 MHz at coarse code 0. The diode's higher gm/Id also cut the frequency's answer to a share of the control current, and the fine step fell to 0.0191, 0.0171 and 0.0196 % (blocks bench at each corner). The model's tracking dither then met its row at every corner (0.087, 0.092 and 0.085 UI), but the transistor lane at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1`) started 0.154 UI off, ended at -0.068 UI and pulled in only 0.029 UI against 0.162 UI before, which misses the project's 0.08 UI. No other row of the blocks bench went from met to missed at any of the three corners with those sizes.
 
 ### Why the row is still missed
 
-The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave +1.36, -1.01 and +1.46 %. Even a diode with no mismatch at all leaves samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
+The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave about +1.36, -1.01 and +1.46 %. To first order, a diode with no mismatch at all would still leave samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
