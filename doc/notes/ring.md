@@ -61,7 +61,7 @@ A 4 µm switch was tried. The same sweep then gives 8.44 % at code 129 and 8.08 
 | model's tracking dither, UI | 0.111 | 0.094 | 0.110 |
 | model's handover residual, ppm | 415 | 383 | 426 |
 
-Before the change the same rows read +6.42 / -5.81, +4.87 / -4.74 and +7.37 / -6.55 % at the slave's setting, +5.59 / -5.17, +3.48 / -3.60 and +6.60 / -5.95 % at code 255, and 0.0254, 0.0197 and 0.0291 % a step, with a dither of 0.123, 0.096 and 0.124 UI and a handover residual of 411, 380 and 434 ppm. The change was not kept, because the handover residual at the typical corner, a row that already misses, rose from 411 to 415 ppm.
+Before the change the same rows read +6.42 / -5.81, +4.87 / -4.74 and +7.37 / -6.55 % at the slave's setting, +5.59 / -5.17, +3.48 / -3.60 and +6.60 / -5.95 % at code 255, and 0.0254, 0.0197 and 0.0291 % a step, with a dither of 0.123, 0.096 and 0.124 UI and a handover residual of 411, 380 and 434 ppm. The change was first not kept, because the handover residual at the typical corner, a row that missed then, rose from 411 to 415 ppm. Once the handover was counted over 32768 reference cycles with the narrower hysteresis (model design notes), the residual read 367, 330 and 355 ppm with the 480-unit reference, and the 4 µm switch with the 522-unit reference is now the design. Its figures are those of the README's blocks table.
 
 The long control diode of the next section was tried for this row too. With a 260-unit reference it gave +3.70 and -3.42 % at code 255 at the slow corner, and with 236 units +4.10 and -3.76 % and a step of 0.0171 % (`signoff sim signoff/lane.toml blocks --corner slow -j 1`), but it was dropped for the reasons given there.
 
