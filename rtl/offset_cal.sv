@@ -77,6 +77,15 @@ module offset_cal #(
                     for (int k = 0; k < 8; k++)
                         rail[k] <= (code[k] == 6'd63 && int'(ones[k]) > SAMPLES * 3 / 4)
                                    || (code[k] == 6'd0 && int'(ones[k]) < SAMPLES / 4);
+
+                    // a search bit decided by noise next to its threshold leaves the code one step
+                    // short, which the final count still leans against, so move it back by one
+                    for (int k = 0; k < 8; k++) begin
+                        if (code[k] != 6'd63 && int'(ones[k]) > SAMPLES * 3 / 4)
+                            code[k] <= code[k] + 6'd1;
+                        else if (code[k] != 6'd0 && int'(ones[k]) < SAMPLES / 4)
+                            code[k] <= code[k] - 6'd1;
+                    end
                     busy <= 1'b0;
                     done <= 1'b1;
                 end else begin

@@ -125,13 +125,17 @@ class Lane:
     def check_twin(self):
         dut = self.dut
         load = bool(int(dut.snap_load.value))
+        created = False
         if self.twin_pending and load:
             # the twin starts at a load, where its state is the RTL's
             self.twin = CdrFilter(int(dut.snap_preset.value))
             self.twin_pending = False
+            created = True
         if self.twin is None:
             return
-        if int(dut.snap_fine.value) != self.twin.fine:
+        # the snapshot of the load word holds the fine code from before the load, which can still
+        # be the preset's last trial, so the comparison starts with the word after it
+        if not created and int(dut.snap_fine.value) != self.twin.fine:
             self.twin_misses += 1
             if self.first_miss is None:
                 self.first_miss = (self.twin_words, int(dut.snap_fine.value), self.twin.fine)

@@ -66,3 +66,11 @@ In tracking, a word whose votes differ by fewer than 15 (`STRONG_VOTES`) moves t
 
 The logic bench's tracking cases went from 0.081 and 0.079 to 0.069 and 0.066 UI peak to peak, and its filter twin matched the RTL over 74420 words. The typical lane bench on the same tree (`signoff sim signoff/lane.toml lane --corner typical -j 1 --out build/l5/lane_typical`, schematic) read a phase pull of 0.1619 UI, an end phase of 0.0018 UI and no error in 254 bits, the same figures as its run on commit f05b9f2. Its fine code held 251 through the 8 words after the lock count. The lane bench was not run at slow and fast with the change.
 
+
+## Plant cases from the present circuits
+
+The logic bench's plant parameters in `tests/cases/` had been generated before the fine DAC, the ring loads and the sampler reached their present form. Regenerated from the present circuits (`make plant-cases`), the slow sampler's trim runs from -66.8 to +49.6 mV in 1.85 mV steps, against -65.9 to +92.3 mV in 2.51 mV steps before, and the bench gave two misses (`signoff sim signoff/lane.toml logic --corner typical`).
+
+In `train_slow` sampler 0 ended at code 27 with a residual of 1.88 mV, just over one step. The calibration's binary search keeps a bit when more than half of the samples are ones, so it truncates, and a bit decided next to its threshold by the sampler's noise leaves the code one step short. The final count of the search already showed the code leaning past its threshold (about 97 % ones). The check pass now moves every code that is not at a rail by one step when its final count holds more than three quarters or fewer than a quarter ones. This rounds the search, and with 1 mV of noise the largest residual falls from one step to about 1.2 mV.
+
+In `filter_twin` the first compared word differed (RTL 306, twin 305). The testbench's snapshot of the load word holds the fine code from before the load, which is still the preset's last trial when the search rejected it, while the twin starts from the preset that the load takes. The comparison now starts with the word after the load. With both changes the bench passes all 17 cases, the twin matches over 74420 words and the reset test finds no unknown output (same command, 80.6 s of CPU).
