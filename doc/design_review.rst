@@ -110,8 +110,8 @@ The first lane (schematic, typical and slow carrying PRBS7 with no error) was re
    * - L1
      - The bench took the clock buffer's mid-rail crossing as the sampling instant, but the StrongARM decides up to 0.39 UI later at the slow corner, so the eye, margin, data start and phase were read at the wrong instant and a dead loop passed.
      - makes the eye, margin and agreement figures meaningless
-     - Aperture delay and width measured per corner by a block run (threshold shift of a small input step against its time). Every sampling instant of the lane bench is the clock crossing plus that delay. Fixed integrating-node gates halved.
-     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, measured at the equaliser's output common mode of that corner, with the project row on the slow width (98.1 ps against 75, pending). ``lane`` takes its instants from its own aperture run at the common mode of its latency run and prints the fine code's travel. The end phase is within 0.1 UI at every corner on the trained codes, and the pull misses at slow and fast (pending).
+     - Aperture delay and width measured per corner by a block run (threshold shift of a small input step against its time). Every sampling instant of the lane bench is the clock crossing plus that delay. Fixed integrating-node gates removed, a wider input pair and tail, and each trim bit driven by an inverter inside the sampler.
+     - ``blocks`` prints ``sampler_aperture_delay_ps`` and ``sampler_aperture_width_ps`` at every corner, measured at the equaliser's output common mode of that corner, with the project row on the slow width (63.3 ps against 75 with the 12 µm input pair and the sampler's own trim drivers). ``lane`` takes its instants from its own aperture run at the common mode of its latency run and prints the fine code's travel. The end phase is within 0.1 UI at every corner on the trained codes, and the pull misses at slow and fast (pending).
    * - L2
      - Binary fine-DAC units in subthreshold mismatch by 18.6 % each, so the 255 to 256 carry has a DNL of about 4.2 LSB one sigma at the code where the slave runs.
      - breaks "never slip" in a large fraction of parts

@@ -65,44 +65,44 @@ A transient run proves no low error rate: the lane counts 254 bits after 256 bit
 
 ### Blocks and model
 
-Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 95fd2aa (schematic), whose circuits are those of this tree; the one later change to its benches moves the sampler deck's AC run ahead of its trim codes. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 99c98aa (schematic), whose circuits, benches and model are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
-| master ring at coarse code 0 and 255, MHz | 302.5 / 615.6 | 312.5 / 587.2 | 305.2 / 645.8 | at most 490 / at least 510 | schematic |
-| largest and smallest coarse step, % | 0.486 / 0.166 | 0.451 / 0.137 | 0.498 / 0.182 | at most 1 / at least 0.1 | schematic |
-| slave fine range above and below the coarse setting, % | +6.42 / -5.81 | +4.87 / -4.74 | +7.37 / -6.55 | at least 3 (project: 3.6) | schematic |
-| fine range with the coarse code at 255, % | +5.59 / -5.17 | +3.48 / -3.60 | +6.60 / -5.95 | project: at least 3.6 | schematic |
-| fine step, % per code | 0.0254 | 0.0197 | 0.0291 | | schematic |
-| master parked below the slave at equal codes, % | -2.57 | -2.06 | -2.91 | | schematic |
-| control current error 0.4 us after a 20 us idle, % | 0.0010 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
-| equaliser output common mode, V | 1.218 | 1.128 | 1.323 | | schematic |
-| sampler aperture delay and width at that common mode, ps | 48.4 / 66.0 | 78.6 / 98.1 | 21.0 / 43.4 | width at slow, project: at most 75 | schematic |
-| sampler trim step (worst) and range, mV | 3.22, -72.8 to +102.1 | 2.93, -65.9 to +92.3 | 3.71, -83.9 to +118.1 | | schematic |
-| CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 | | schematic |
+| master ring at coarse code 0 and 255, MHz | 301.7 / 614.4 | 311.7 / 588.3 | 304.2 / 644.2 | at most 490 / at least 510 | schematic |
+| largest and smallest coarse step, % | 0.487 / 0.166 | 0.451 / 0.140 | 0.499 / 0.182 | at most 1 / at least 0.1 | schematic |
+| slave fine range above and below the coarse setting, % | +5.95 / -5.41 | +4.95 / -4.59 | +6.77 / -6.06 | at least 3 (project: 3.6) | schematic |
+| fine range with the coarse code at 255, % | +5.27 / -4.86 | +4.22 / -3.99 | +6.09 / -5.52 | project: at least 3.6 | schematic |
+| fine step, % per code | 0.0235 | 0.0196 | 0.0267 |  | schematic |
+| master parked below the slave at equal codes, % | -2.39 | -2.02 | -2.69 |  | schematic |
+| control current error 0.4 us after a 20 us idle, % | 0.0004 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
+| equaliser output common mode, V | 1.218 | 1.128 | 1.323 |  | schematic |
+| sampler aperture delay and width at that common mode, ps | 31.4 / 51.1 | 52.4 / 63.3 | 9.8 / 36.1 | width at slow, project: at most 75 | schematic |
+| sampler trim step (worst) and range, mV | 2.73, -72.1 to +52.7 | 2.64, -66.8 to +49.6 | 3.03, -79.6 to +58.8 |  | schematic |
+| CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 |  | schematic |
 | slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
 | slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
-| handover residual, ppm | 411 | 380 | 434 | project: at most 400 | model |
-| tracking dither, UI peak to peak | 0.123 | 0.096 | 0.124 | project: at most 0.1 | model |
-| phase 16 words after a start 0.15 UI off, UI | 0.032 | 0.065 | 0.067 | project: at most 0.1 | model |
-| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 | | schematic |
-| eye width at 1e-12 (noise, jitter assumed), UI | 0.749 (2.0 mV, 1.5 ps rms) | 0.731 (2.1 mV, 1.5 ps) | 0.764 (1.9 mV, 1.5 ps) | stretch: at least 0.3 | model |
-| pattern eye with noise off, height mV and width UI | 565, 0.92 | 740, 0.89 | 431, 0.95 | | model |
-| CPU of the blocks bench, s | 650 | 613 | 727 | budget 240 | |
+| handover residual, ppm | 367 | 381 | 369 | project: at most 400 | model |
+| tracking dither, UI peak to peak | 0.084 | 0.094 | 0.090 | project: at most 0.1 | model |
+| phase 16 words after a start 0.15 UI off, UI | 0.037 | 0.066 | 0.044 | project: at most 0.1 | model |
+| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.064 to +0.068 | -0.062 to +0.066 | -0.067 to +0.071 |  | schematic |
+| eye width at 1e-12 (noise, jitter assumed), UI | 0.785 (2.0 mV, 1.5 ps rms) | 0.732 (2.1 mV, 1.5 ps rms) | 0.797 (1.9 mV, 1.5 ps rms) | stretch: at least 0.3 | model |
+| pattern eye with noise off, height mV and width UI | 564, 0.92 | 741, 0.89 | 432, 0.95 |  | model |
+| CPU of the blocks bench, s | 640 | 593 | 748 | budget 240 |  |
 
-Every bench counts its CPU as its own process and its waited children. Before the aperture run took the equaliser's common mode, it held the sampler's inputs at 1.2 V and read 49.7 / 67.9, 69.9 / 85.8 and 24.8 / 47.4 ps (sampler design notes).
+Every bench counts its CPU as its own process and its waited children. The sampler has a 12 µm input pair, a 20 µm tail and an inverter driving each trim bit inside the cell. The earlier sampler, with a 6 µm pair and the trim bits driven from outside, read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at the same common modes, and its trim reached +92 to +118 mV above code 32 where the present one reaches +50 to +59 mV (sampler design notes).
 
-The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -952, -3956 and +6163 ppm at the three corners.
+The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The jitter is a stated 1.5 ps rms for the ring. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -942, -3957 and +6196 ppm at the three corners.
 
 ### Mismatch benches, typical corner, 8 samples
 
 | figure | samples | limit | command |
 |---|---|---|---|
-| residual offset after trim, worst of 8 samplers, mV | 2.07 to 3.59 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
-| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.26 to -0.10 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| master to slave frequency at equal codes, one ring at a time, % | 0.50, 0.56, 0.95, 0.93, 0.68, 4.42, 0.19, 0.26 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| residual offset after trim, worst of 8 samplers, mV | 1.76 to 4.81 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
+| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.27 to -0.09 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
+| master to slave frequency at equal codes, one ring at a time, % | 0.49, 0.52, 0.94, 0.94, 0.69, 4.38, 0.17, 0.27 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
 
-The match bench is schematic. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet.
+The offset figures come from commit 1aa147a, the DNL and match figures from commit 0169301, whose circuits are those of this tree. The match bench is schematic. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. Sample 6 misses the project's 1.0 % through its control diode, and seven attempts at the tuning path's sizing are recorded in the ring design notes.
 
 ### Crossed conditions
 
@@ -205,21 +205,21 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`). The figures below are from `signoff sim signoff/lane.toml logic --corner typical`, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 71.2 s of CPU on a shared machine. The swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`), applied to a copy of the tree and run by the same command, failed 13 of the 17 cases in 44.8 s of CPU.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`, regenerated on commit 99c98aa from the present circuits). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 0169301, which ran 17 cases with no failure, found no unknown output bit in the reset test, and took 80.6 s of CPU on a shared machine. The sign-off applies the swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`) to a copy of the tree and runs the same command, which must then fail `logic_failures`.
 
 | case | result |
 |---|---|
-| training, typical, slow and fast plants | FLL code equal to the one nearest 487.5 MHz, slave coarse code fed forward, preset residual +104, -125 and -174 ppm, no slip and no PRBS error |
-| lane's own start, 0.15 UI off | within +0.006 to +0.058 (typical), -0.029 to +0.036 (slow) and -0.032 to +0.048 UI (fast) over words 12 to 16 |
-| tracking +300 and -300 ppm | no slip, dither 0.081 and 0.079 UI peak to peak |
-| handover at a 1 % boundary, slave step 100 ppm wider | no slip, residual -332 ppm |
-| RTL filter against `model/cdr_filter.py` | 42420 words, no difference |
-| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 54 ppm from the code before the loss |
+| training, typical, slow and fast plants | FLL code within one of the code nearest 487.5 MHz, slave coarse code fed forward, preset residual +57, -120 and -99 ppm, no slip and no PRBS error |
+| lane's own start, 0.15 UI off | within -0.023 to +0.071 (typical), -0.029 to +0.038 (slow) and -0.039 to +0.071 UI (fast) over words 12 to 16 |
+| tracking +300 and -300 ppm | no slip, dither 0.069 and 0.069 UI peak to peak |
+| handover at a 1 % boundary, slave step 100 ppm wider | no slip, residual -9 ppm |
+| RTL filter against `model/cdr_filter.py` | 74420 words, no difference |
+| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 56 ppm from the code before the loss |
 | warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
-| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.044 to +0.038 UI |
-| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -217 ppm |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.026 to +0.044 UI |
+| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +200 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
-| window results crossing near the capturing edge | 100 captures resolved at random, FLL code unchanged |
+| window results crossing near the capturing edge | 116 captures resolved at random, FLL code unchanged |
 | missing reference | time-out flagged, training went on once the reference ran |
 | register access | lock count, codes, status, fine gain and FLL count read back |
 
