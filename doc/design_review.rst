@@ -171,4 +171,4 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
      - blocks ``ring_mismatch``
      - Tuning path sized for 0.5 % sigma on the schematic first.
-     - Schematic ``match`` bench, 8 samples, project row ``ring_mismatch_schematic`` (at most 1.0 %). The ``lane_bias`` outputs were enlarged (0.18 % sigma each), but the control diode still dominates and the row misses (pending).
+     - Schematic ``match`` bench, 8 samples, project row ``ring_mismatch_schematic`` (at most 1.0 %). The ``lane_bias`` outputs were enlarged (0.18 % sigma each). Seven of eight samples read 0.17 to 0.94 %, and sample 6 reads 4.38 % through its control diode; seven sizings of the diode, the fine reference unit and the tails are recorded in the ring design notes, and without any diode mismatch the stages still give up to 1.46 %, so the row misses (pending).
