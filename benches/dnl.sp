@@ -36,8 +36,8 @@ $DIODE
 .model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
 awarm [en] [en_digital] warm_bridge
 
-* device bypass and klu take a third off the sweep and move no step by more than 1e-4 lsb
-.option bypass=1 klu
+* no device bypass, because with it the sweep at fs, 1.89 v and -40 c settled on a false point 6e5 lsb away
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
