@@ -161,12 +161,12 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - At the old table's own figures the benches took 119 minutes of CPU and the fault reruns 41 more.
      - makes the 3-hour CI and a 2-core machine impossible
      - A table of every run of one CI with its count and budget. Latency from the front-end runs, trim search and DNL at DC, every bench prints its CPU.
-     - The README's CPU table, measured, and a stretch row for the CPU of every bench, which the sign-off prints and ``make signoff`` sums over every run and fault rerun. The lane, blocks and match benches are still over their budgets (pending list).
+     - The README's CPU table, measured, and a stretch row for the CPU of every bench, which the sign-off prints and ``make signoff`` sums over every run and fault rerun. The lane, blocks, match, offset and DNL benches are still over their budgets (pending list), and the lane's 15 minutes a corner is out of reach with the data run that the architecture fixes (lane design notes).
    * - N4
      - The loop wound up about 2 steps of integral in acquisition, which tracking gain cannot unwind, and a frozen code pulled 0.105 UI by drift alone.
      - the phase rows cannot show a working loop
      - Acquisition holds the integral until the votes first reverse or a word limit passes. The pull is judged against the drift of a frozen code at the pre-run frequency, and the fine code's travel is printed.
-     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. On the trained codes the end phase is met at every corner and the pull at typical, and the pull misses at slow, where the slave's preset residual drifts a frozen code towards the instants, and at fast, where the votes balance 0.07 UI past them (pending).
+     - ``cdr_filter`` holds the integral (8-word limit). ``lane`` prints the fine travel and the pull against a frozen code at every corner. The logic bench reruns the start 0.15 UI off, ±300 ppm and the handover. On the trained codes the end phase is met at every corner and the pull at typical (0.120 UI), and the pull misses at slow and fast (0.077 and 0.061 UI), where tracking stalls one fine step under its integral (pending, training design notes).
    * - N5
      - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
      - blocks ``ring_mismatch``

@@ -16,31 +16,31 @@ Every figure below comes from the transistor netlists in `circuits/` ("schematic
 
 ### Transistor lane
 
-Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit f05b9f2, whose circuits and benches are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
+Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit 0169301, whose circuits, benches and logic are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
-| eye height at the sampler input, mVppd | 547 | 726 | 417 | at least 80 at slow | schematic |
-| eye height of the model on the same bits and instants, mVppd, and its error | 563, 2.9 % | 739, 1.8 % | 425, 2.1 % | error at most 20 % | model against schematic |
-| horizontal margin at the sampler input, early + late, ps | 230 + 202 | 214 + 216 | 196 + 254 | | schematic |
-| margin of the model on the same bits and instants, ps, and its error | 432, 0.0 % | 432, 0.5 % | 450, 0.0 % | error at most 20 % | model against schematic |
-| energy per bit, both rings and all buffers, pJ | 7.25 | 6.16 | 8.47 | at most 36 at typical | schematic |
-| of which the master path, from its own deck, pJ | 1.17 | 1.07 | 1.26 | | schematic |
-| trained codes: master and slave coarse, fine preset, trims | 139, 139, 250, 30 | 144, 144, 270, 31 | 130, 130, 245, 25 | | model |
-| slave counted in the lane deck at the first codes against the model's, ppm | -22.4 | +21.2 | +1.1 | | schematic against model |
-| slave in the pre-run against the model's slave at the final codes, ppm | 0.0 | -1.4 | 0.0 | project: within 100 | schematic against model |
-| slave in the pre-run against 500 MHz, ppm | -165 | -143 | +26 | | schematic |
-| master in its real load, MHz | 487.66 | 488.23 | 486.78 | aim 487.5 | schematic |
-| equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 48.3 / 66.0 | 1.13, 78.6 / 98.1 | 1.32, 21.0 / 43.4 | | schematic |
-| phase of the edge samplers at start and end, UI | +0.164, +0.002 | -0.126, -0.011 | +0.143, -0.079 | end, project: within 0.1 | schematic |
-| phase that a frozen fine code would reach, UI | +0.232 | -0.067 | +0.132 | | schematic |
-| phase pulled in, against a frozen fine code, UI | 0.162 | 0.056 | 0.053 | project: at least 0.08 | schematic |
-| fine code travel from the preset, least, most and at the end | 0, +3, +2 | -3, +1, -1 | -1, +3, -1 | | schematic |
+| eye height at the sampler input, mVppd | 546 | 719 | 417 | at least 80 at slow | schematic |
+| eye height of the model on the same bits and instants, mVppd, and its error | 563, 3.2 % | 740, 2.9 % | 426, 2.3 % | error at most 20 % | model against schematic |
+| horizontal margin at the sampler input, early + late, ps | 214 + 216 | 184 + 254 | 204 + 244 |  | schematic |
+| margin of the model on the same bits and instants, ps, and its error | 430, 0.0 % | 442, 0.9 % | 450, 0.5 % | error at most 20 % | model against schematic |
+| energy per bit, both rings and all buffers, pJ | 7.46 | 6.36 | 8.68 | at most 36 at typical | schematic |
+| of which the master path, from its own deck, pJ | 1.16 | 1.07 | 1.26 |  | schematic |
+| trained codes: master and slave coarse, fine preset, trims | 140, 140, 258, 33 | 144, 144, 280, 33 | 132, 132, 243, 33 |  | model |
+| slave counted in the lane deck at the first codes against the model's, ppm | +8.2 | +17.3 | +53.3 |  | schematic against model |
+| slave in the pre-run against the model's slave at the final codes, ppm | 0.0 | 0.0 | 0.0 | project: within 100 | schematic against model |
+| slave in the pre-run against 500 MHz, ppm | -39 | +38 | +36 |  | schematic |
+| master in its real load, MHz | 487.71 | 487.67 | 488.04 | aim 487.5 | schematic |
+| equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 31.4 / 51.1 | 1.13, 52.4 / 63.3 | 1.32, 9.8 / 36.1 |  | schematic |
+| phase of the edge samplers at start and end, UI | +0.149, -0.029 | -0.150, -0.072 | +0.132, -0.056 | end, project: within 0.1 | schematic |
+| phase that a frozen fine code would reach, UI | +0.165 | -0.166 | +0.117 |  | schematic |
+| phase pulled in, against a frozen fine code, UI | 0.120 | 0.077 | 0.061 | project: at least 0.08 | schematic |
+| fine code travel from the preset, least, most and at the end | 0, +3, 0 | -3, 0, -1 | -1, +3, -1 |  | schematic |
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1510 | 1512 | 1795 | budget 900 | |
+| CPU of the lane bench, s | 1489 | 1385 | 1818 | budget 900 |  |
 
-All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.011 UI from the instants, but the pre-run slave runs 143 ppm slow, so a frozen code would have drifted from the late start to -0.067 UI by itself, and the row misses. At fast the phase passed the instants near bit 200 and ended 0.079 UI beyond them with the votes still early in every word, because tracking stalled on the code one step under its integral, which the slave's creep in the data deck had put within 170 ppm of the data, and the row misses (training design notes, section Why the row stays out of reach).
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. The preset leaves the slave within 39 ppm of 500 MHz at every corner, so a frozen code drifts away from lock and the row judges the pull against the start error. At slow and fast the loop ends 0.072 and 0.056 UI from the instants and the row misses, because tracking stalled on the code one step under its integral, which the slave's creep in the data deck had put within about 170 ppm of the data (training design notes, section Why the row stays out of reach).
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. Where the preset stays at the counted code the pre-run is the count itself (training design notes).
 
@@ -48,18 +48,18 @@ The lane deck runs without the master path. The master's coarse DAC is represent
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 155 | 144 | 201 |
-| training and retraining on the model | 28 | 28 | 24 |
-| channel and CTLE latency | 20 | 22 | 23 |
-| sampler aperture | 51 | 59 | 58 |
-| slave count at the first trained codes | 90 | 93 | 125 |
-| clock-only pre-run at the final codes | 0 | 93 | 0 |
-| master path | 50 | 45 | 50 |
-| data, 510 bits | 1107 | 1022 | 1305 |
-| front-end pulse run for the model's agreement | 9 | 6 | 9 |
-| total, the bench's own process included | 1510 | 1512 | 1795 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 158 | 145 | 201 |
+| training and retraining on the model | 25 | 22 | 20 |
+| channel and CTLE latency | 25 | 19 | 26 |
+| sampler aperture | 63 | 69 | 51 |
+| slave count at the first trained codes | 84 | 88 | 120 |
+| clock-only pre-run at the final codes | 0 | 0 | 0 |
+| master path | 36 | 36 | 41 |
+| data, 510 bits | 1092 | 996 | 1352 |
+| front-end pulse run for the model's agreement | 6 | 10 | 9 |
+| total, the bench's own process included | 1489 | 1385 | 1818 |
 
-The CPU figures come from the same runs, three at a time with the blocks benches beside them. The lane still needs 1.7 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run below (`make plots LANE_RUNS="build/final/lane_typical/spec/lane/typical build/final/lane_slow/spec/lane/slow build/final/lane_fast/spec/lane/fast" BLOCKS_RUN=build/final/blocks_typical/spec/blocks/typical`, after the runs with `--out build/final/lane_CORNER` and `--out build/final/blocks_typical`).
+The CPU figures come from the same runs, three at a time with the blocks benches beside them. The lane still needs 1.5 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.3 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run below (`make plots LANE_RUNS="build/v/lane_typical/spec/lane/typical build/v/lane_slow/spec/lane/slow build/v/lane_fast/spec/lane/fast" BLOCKS_RUN=build/v/blocks_typical/spec/blocks/typical`, after the runs with `--out build/v/lane_CORNER` and `--out build/v/blocks_typical`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
@@ -138,18 +138,18 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1510, 1512, 1795 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
-| `blocks`, every block and the model | 3 | 4 min | 650, 613, 727 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
-| `offset`, trim search at DC | 8 samples | 0.5 min | 28 to 41 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 6 to 11 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 58 to 61 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3` |
-| `logic` and the reset test | 1 | 2 min | 59 | `signoff sim signoff/lane.toml logic --corner typical` |
+| `lane` | 3 corners | 15 min | 1489, 1385, 1818 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 640, 593, 748 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 43 to 55 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 12 to 19 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 53 to 60 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
+| `logic` and the reset test | 1 | 2 min | 81 | `signoff sim signoff/lane.toml logic --corner typical` |
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
 | fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 752, 759, 1061 | `signoff sim signoff/lane.toml blocks --corner C -j 1` on a copy with the patch applied, commit f6a7347 |
 | unit tests and build | 1 | 3 min | about 100 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-The mismatch rows run at the typical corner only. The lane, blocks, match and offset benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`). The offset, dnl, match, logic and blocks figures come from runs on commit 95fd2aa, the lane figures from runs on commit f05b9f2.
+The mismatch rows run at the typical corner only. The lane, blocks, match, offset and dnl benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`). The lane, match and logic figures come from runs on commit 0169301, the blocks figures from commit 99c98aa, the offset figures from commit 1aa147a and the dnl figures from commit c0194dc, whose circuits and benches are those of this tree. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition, and takes about twice the CPU it took with it.
 
 ## Using it
 
