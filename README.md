@@ -106,18 +106,18 @@ The offset figures come from commit 1aa147a, the DNL and match figures from comm
 
 ### Crossed conditions
 
-The blocks bench ran once at six conditions that the specification's ranges allow beyond the locked corners (`make -j2 crossed`, schematic, the model on those block runs, on commit 9d0067e, whose circuits are those of this tree; its aperture runs held the sampler's inputs at 1.2 V). The figures that missed a limit or a project goal are listed below, and the causes are in `doc/notes/corners.md`.
+The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j5 crossed`, schematic, the model on those block runs, on commit 0169301; `fs_cold_high` again on commit c0194dc after its DNL sweep had settled on a false operating point with device bypass on). The figures that missed a limit or a project goal are listed below, and the causes and the first runs, on commit 9d0067e with the earlier sampler, are in `doc/notes/corners.md`.
 
 | condition | what it is | failed or marginal figures |
 |---|---|---|
-| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | master ring 460.2 MHz at coarse code 255 and slave 479.1 MHz with every code at its top, so no code reaches 500 MHz (bench stopped in its ring curve); trim msb step 5.66 mV; aperture width 77.8 ps |
-| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | handover residual 398 ppm; tracking dither 0.122 UI |
-| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | fine range at coarse code 255 +3.49 %; aperture width 85.8 ps |
-| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | handover residual 463 ppm; tracking dither 0.146 UI |
-| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | sampler threshold +6.2 mV at trim code 32, beyond the sampler deck's ±5 mV input (bench stopped), and a 2.6 mV step back at the trim msb; tracking dither 0.110 UI |
-| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | trim msb step 5.66 mV; handover residual 403 ppm; tracking dither 0.128 UI |
+| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | the bench stops in its ring curve, because no code of either ring reaches 500 MHz (master 460.2 MHz at coarse code 255, slave 479.1 MHz with every code at its top, from the first runs) |
+| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | none |
+| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | none |
+| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | tracking dither 0.120 UI (project: at most 0.1) |
+| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | none |
+| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | sampler trim range +44.2 mV above code 32, under the 48 mV budget |
 
-The ring at `slow_cold` and the sampler trim stand in the pending list (`crossed-slow-cold`, `crossed-sampler-trim`). The other misses are rows that already miss at a locked corner.
+These stand in the pending list (`crossed-slow-cold`, `crossed-fast-passives`, `crossed-sampler-trim`). The sampler deck alone gives +42.5 mV above code 32 at `slow_cold`.
 
 ### Start sweep at the slow corner
 

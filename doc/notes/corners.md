@@ -1,6 +1,6 @@
 # Crossed conditions
 
-The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The specification's ranges (1.71 to 1.89 V, -40 to 110 °C) and the kit's corners (devices tt, ss, ff, sf and fs, resistors and capacitors high and low, each pair crossed) allow other combinations. Six of them are in `CROSSED` in `benches/spice.py` and run the blocks bench once, outside the sign-off, with `make -j2 crossed`. Each condition runs `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks` (schematic, the model on those block runs). The runs below were made on commit 9d0067e, whose circuits are those of the present tree except the sampler, with the aperture deck still holding the sampler's inputs at 1.2 V. The present sampler was run at three conditions as the last section says. The locked corners were left as they are.
+The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The specification's ranges (1.71 to 1.89 V, -40 to 110 °C) and the kit's corners (devices tt, ss, ff, sf and fs, resistors and capacitors high and low, each pair crossed) allow other combinations. Six of them are in `CROSSED` in `benches/spice.py` and run the blocks bench once, outside the sign-off, with `make -j2 crossed`. Each condition runs `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks` (schematic, the model on those block runs). The first runs were made on commit 9d0067e, with the earlier sampler and fine DAC and the aperture deck still holding the sampler's inputs at 1.2 V. The runs on the present design come first below. The locked corners were left as they are.
 
 | condition | devices | supply, V | temperature, °C | resistors | capacitors | what it crosses |
 |---|---|---|---|---|---|---|
@@ -12,6 +12,21 @@ The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow
 | `fs_cold_high` | fs | 1.89 | -40 | low | high | fast nfet and slow pfet, resistors against capacitors |
 
 The first four conditions have no skewed devices and never cross resistors against capacitors, so the last two were added.
+
+## Results on the present design
+
+`make -j5 crossed` ran again on commit 0169301, whose circuits, benches and logic are those of the present tree, with the present sampler, the fine DAC's 522-unit reference, the longer handover count and the aperture at each condition's equaliser common mode (schematic, the model on those block runs). At `fs_cold_high` the DNL sweep of the blocks bench settled on a false operating point (a step 6.1e5 LSB from the mean, which the bench refuses), so the DNL deck now runs without device bypass, and that condition was run again alone on commit c0194dc with `SIGNOFF_CORNER=fs_cold_high SIGNOFF_DIR=build/crossed/fs_cold_high .venv/bin/python -m benches.blocks`.
+
+| condition | failed or marginal figures | CPU of the blocks bench, s |
+|---|---|---|
+| `slow_cold` | stopped in the ring curve ("10 rising edges, need 11"), because the ring cannot reach 500 MHz there (section Ring too slow at ss and -40 °C) | stopped |
+| `fast_hot_low` | none; dither 0.085 UI, handover residual 360 ppm, aperture width 51.1 ps | 548 |
+| `slow_passives_low` | none; fine range at coarse code 255 +4.22 / -3.99 %, aperture width 58.0 ps | 547 |
+| `fast_passives_high` | tracking dither 0.120 UI against the project's 0.1 | 648 |
+| `sf_hot_low` | none; the sampler deck now runs to the end, trim step 3.22 mV, range -85.6 to +62.0 mV | 552 |
+| `fs_cold_high` | trim range above code 32 +44.2 mV against the budget's 48 mV | 680 |
+
+Every other figure stayed within its limit. The dither at `fast_passives_high` is the one model row that misses at a crossed condition while it is met at every locked corner (0.084, 0.094 and 0.090 UI). The fast devices there run with slow passives, so the equaliser's output and the slave's fine step differ from those of the fast corner, and the cause was not looked into further. The runs below are the first ones, on commit 9d0067e.
 
 ## Results
 
