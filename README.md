@@ -65,7 +65,7 @@ A transient run proves no low error rate: the lane counts 254 bits after 256 bit
 
 ### Blocks and model
 
-Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 99c98aa (schematic), whose circuits, benches and model are those of this tree. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 99c98aa (schematic), whose circuits, benches and model are those of this tree except that its DNL deck still used device bypass, which the fine DAC notes found to move no step by more than 1e-4 LSB where it settles on the right operating point. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
