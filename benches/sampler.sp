@@ -86,7 +86,11 @@ if $FULL
 end
 
 * threshold at each trim code by bisection on a dc input, one decision per run
+* each code after the first starts from a bracket above the previous threshold, 4.5 mV a code wide,
+* and a result at either end of that bracket is searched again over the whole input range
 alter vd pwl = [ 0 0 1 0 ]
+let previous_code = -1
+let previous = 0
 foreach code $trim_codes
   let c = $code
   let level0 = supply*(floor(c/1) - 2*floor(c/2))
@@ -103,23 +107,48 @@ foreach code $trim_codes
   alter vb5 dc = $&level5
   let low = -0.2
   let high = 0.2
-  let step = 0
-  while step < 12
-    let middle = (low + high)/2
-    alter vd pwl = [ 0 $&middle 1 $&middle ]
-    tran 5p 2.45n
-    let decision = v(out_p)[length(v(out_p)) - 1]
-    set decision = "$&decision"
-    setplot const
-    destroy all
-    if $decision > supply/2
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
+  if previous_code >= 0
+    let low = previous - 0.002
+    let high = previous + (c - previous_code)*0.0045 + 0.002
   end
-  let threshold$code = (low + high)/2*1000
+  let bracket_low = low
+  let bracket_high = high
+  let searches = 0
+  while searches < 2
+    while high - low > 1e-4
+      let middle = (low + high)/2
+      alter vd pwl = [ 0 $&middle 1 $&middle ]
+      tran 5p 2.45n
+      let decision = v(out_p)[length(v(out_p)) - 1]
+      set decision = "$&decision"
+      setplot const
+      destroy all
+      if $decision > supply/2
+        let high = middle
+      else
+        let low = middle
+      end
+    end
+    let found = (low + high)/2
+    let searches = searches + 1
+    let edge = 0
+    if low - bracket_low < 2e-4
+      let edge = 1
+    end
+    if bracket_high - high < 2e-4
+      let edge = 1
+    end
+    if edge < 0.5
+      let searches = 2
+    end
+    let low = -0.2
+    let high = 0.2
+    let bracket_low = -0.2
+    let bracket_high = 0.2
+  end
+  let previous_code = c
+  let previous = found
+  let threshold$code = found*1000
   let value = threshold$code
   echo "code $code threshold $&value mV"
 end
