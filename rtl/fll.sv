@@ -15,13 +15,18 @@ module fll #(
 );
 
     logic       searching;
+    logic       tracking;
     logic [7:0] trial_bit;
     logic       paused;
+    logic       in_band;
+
+    assign in_band = int'(count) >= TARGET - DEADBAND && int'(count) <= TARGET + DEADBAND;
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             coarse    <= '0;
             searching <= 1'b0;
+            tracking  <= 1'b0;
             locked    <= 1'b0;
             trial_bit <= '0;
             paused    <= 1'b0;
@@ -35,6 +40,7 @@ module fll #(
                 coarse    <= 8'h80;
                 trial_bit <= 8'h80;
                 searching <= 1'b1;
+                tracking  <= 1'b0;
                 locked    <= 1'b0;
                 restart   <= 1'b1;
             end else if (!pause && paused) begin
@@ -47,14 +53,16 @@ module fll #(
                     coarse <= coarse | (trial_bit >> 1);
                 trial_bit <= trial_bit >> 1;
                 restart   <= 1'b1;
+                // the code that the search ends on is counted again before lock
                 if (trial_bit == 8'h01) begin
                     if (int'(count) > TARGET)
                         coarse <= coarse & ~trial_bit;
                     searching <= 1'b0;
-                    locked    <= 1'b1;
+                    tracking  <= 1'b1;
                 end
-            end else if (!pause && valid && locked) begin
-                // one code a window
+            end else if (!pause && valid && tracking) begin
+                // one code a window, locked only while the count is on target
+                locked <= in_band;
                 if (int'(count) > TARGET + DEADBAND && coarse != 8'h00) begin
                     coarse  <= coarse - 8'd1;
                     restart <= 1'b1;

@@ -52,6 +52,7 @@ module lane_logic (
     logic        preset_restart;
     logic        preset_start;
     logic        preset_done;
+    logic        preset_missed;
     logic [8:0]  preset_code;
     logic [11:0] fine_gain;
 
@@ -223,7 +224,8 @@ module lane_logic (
         .code     (preset_code),
         .gain     (fine_gain),
         .busy     (),
-        .done     (preset_done)
+        .done     (preset_done),
+        .missed   (preset_missed)
     );
 
     // calibration
@@ -278,6 +280,7 @@ module lane_logic (
         .tracking     (tracking),
         .frozen       (frozen),
         .clean_words  (clean_words),
+        .fine         (fine),
         .state        (state),
         .fll_start    (fll_start),
         .feed         (feed),
@@ -306,6 +309,7 @@ module lane_logic (
         .tracking      (tracking),
         .frozen        (frozen),
         .cal_done      (cal_done),
+        .preset_missed (preset_missed),
         .trained       (trained),
         .rail          (rail),
         .timeouts      (timeouts),

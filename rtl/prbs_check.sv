@@ -30,7 +30,9 @@ module prbs_check (
                 errors <= 16'hffff;
             else
                 errors <= errors + 16'(count);
-            if (count != '0)
+            // A word of zeros satisfies the polynomial, as the generator's locked-up state does,
+            // so it is not counted as clean and a dead input cannot pass for lock.
+            if (count != '0 || data == '0)
                 clean_words <= '0;
             else if (clean_words != 8'hff)
                 clean_words <= clean_words + 8'd1;

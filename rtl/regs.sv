@@ -14,6 +14,7 @@ module regs (
     input  logic        tracking,
     input  logic        frozen,
     input  logic        cal_done,
+    input  logic        preset_missed,
     input  logic        trained,
     input  logic [7:0]  rail,
     input  logic [6:0]  timeouts,
@@ -45,7 +46,7 @@ module regs (
     always_comb begin
         case (address)
             4'd1:    read_data = {8'h00, lock_count};
-            4'd2:    read_data = {7'h00, trained, cal_done, frozen, tracking, fll_locked, state};
+            4'd2:    read_data = {6'h00, preset_missed, trained, cal_done, frozen, tracking, fll_locked, state};
             4'd3:    read_data = {8'h00, rail};
             4'd4:    read_data = {9'h000, timeouts};
             4'd5:    read_data = {slave_coarse, master_coarse};

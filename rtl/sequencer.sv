@@ -7,7 +7,8 @@ module sequencer #(
     parameter int ACQUIRE_WORDS = 1024,
     parameter int RELOCK_WORDS  = 256,
     parameter int LOST_WORDS    = 65536,
-    parameter int CLEAN_WORDS   = 16
+    parameter int CLEAN_WORDS   = 16,
+    parameter int RAIL_MARGIN   = 4
 ) (
     input  logic       clk_word,
     input  logic       rst_n,
@@ -20,6 +21,7 @@ module sequencer #(
     input  logic       tracking,
     input  logic       frozen,
     input  logic [7:0] clean_words,
+    input  logic [8:0] fine,
     output logic [3:0] state,
     output logic       fll_start,
     output logic       feed,
@@ -46,12 +48,18 @@ module sequencer #(
     logic        beat_last;
     logic        entered;
     logic        recovering;
+    logic        acquired;
 
     assign state      = current;
     // the filter sits at the preset port until acquisition
     assign filter_hold = current != ACQUIRE && current != TRACK && current != RELOCK;
     assign relocking  = current == RELOCK;
     assign trained    = current == TRACK;
+
+    // A loop slipping once in 30 words still shows 16 clean words between slips, so a fine code
+    // against a rail, where the loop has no range left, is not taken as lock.
+    assign acquired = tracking && !frozen && int'(clean_words) >= CLEAN_WORDS
+                    && int'(fine) >= RAIL_MARGIN && int'(fine) <= 511 - RAIL_MARGIN;
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,7 +105,7 @@ module sequencer #(
                 entered    <= 1'b1;
                 recovering <= 1'b0;
                 timeouts   <= '0;
-            end else if (relock && (current == TRACK || current == RELOCK)) begin
+            end else if (relock && (current == ACQUIRE || current == TRACK || current == RELOCK)) begin
                 current <= RELOCK;
                 words   <= '0;
                 entered <= 1'b1;
@@ -117,10 +125,15 @@ module sequencer #(
                             beats       <= '0;
                         end
                     end
+                    // Without lock the search starts again, so a master that starts late is
+                    // still found, and training goes no further.
                     FLL: begin
-                        if ((fll_locked && int'(words) >= START_WORDS) || int'(words) >= FLL_WORDS) begin
-                            timeouts[1] <= timeouts[1] | !fll_locked;
-                            current     <= FEED;
+                        if (fll_locked && int'(words) >= START_WORDS) begin
+                            current <= FEED;
+                            words   <= '0;
+                            entered <= 1'b1;
+                        end else if (int'(words) >= FLL_WORDS) begin
+                            timeouts[1] <= 1'b1;
                             words       <= '0;
                             entered     <= 1'b1;
                         end
@@ -151,17 +164,27 @@ module sequencer #(
                             entered     <= 1'b1;
                         end
                     end
+                    // The clean words must fall inside the state, because the preset's
+                    // words before it are not the partner's data.
                     ACQUIRE: begin
-                        if ((tracking && int'(words) >= START_WORDS) || int'(words) >= ACQUIRE_WORDS) begin
-                            timeouts[4] <= timeouts[4] | !tracking;
-                            current     <= TRACK;
+                        if (acquired && int'(words) >= CLEAN_WORDS) begin
+                            current    <= TRACK;
+                            words      <= '0;
+                            recovering <= 1'b0;
+                        end else if (int'(words) >= ACQUIRE_WORDS) begin
+                            timeouts[4] <= 1'b1;
                             words       <= '0;
-                            recovering  <= 1'b0;
                         end
                     end
+                    // A frozen loop whose partner sends clean data again is relocked, because a
+                    // phase parked on one side of the crossing may never reverse the votes that
+                    // would release it. Frozen this long otherwise means the partner has gone.
                     TRACK: begin
-                        // frozen this long means the partner has gone
-                        if (!frozen)
+                        if (frozen && int'(clean_words) >= CLEAN_WORDS) begin
+                            current <= RELOCK;
+                            words   <= '0;
+                            entered <= 1'b1;
+                        end else if (!frozen)
                             words <= '0;
                         else if (int'(words) >= LOST_WORDS)
                             timeouts[6] <= 1'b1;
@@ -170,7 +193,7 @@ module sequencer #(
                     // preset reruns, because a change during idle may have left the
                     // slave beyond the reach of acquisition.
                     RELOCK: begin
-                        if (tracking && !frozen && int'(clean_words) >= CLEAN_WORDS && int'(words) >= START_WORDS) begin
+                        if (acquired && int'(words) >= START_WORDS) begin
                             current <= TRACK;
                             words   <= '0;
                         end else if (int'(words) >= RELOCK_WORDS) begin

@@ -1,6 +1,7 @@
 module slave_preset #(
     // word clocks in 8192 reference cycles at 500 MHz
-    parameter int TARGET = 8192
+    parameter int TARGET   = 8192,
+    parameter int MISS_MAX = 2
 ) (
     input  logic        clk_word,
     input  logic        rst_n,
@@ -11,7 +12,8 @@ module slave_preset #(
     output logic [8:0]  code,
     output logic [11:0] gain,
     output logic        busy,
-    output logic        done
+    output logic        done,
+    output logic        missed
 );
 
     logic [8:0]  trial_bit;
@@ -23,11 +25,13 @@ module slave_preset #(
     logic        second;
     logic        last_trial;
     logic [14:0] error;
+    logic [14:0] final_error;
     logic        slow;
 
     always_comb begin
-        slow  = int'(count) < TARGET;
-        error = slow ? 15'(TARGET - int'(count)) : 15'(int'(count) - TARGET);
+        slow        = int'(count) < TARGET;
+        error       = slow ? 15'(TARGET - int'(count)) : 15'(int'(count) - TARGET);
+        final_error = error < best_error ? error : best_error;
     end
 
     always_ff @(posedge clk_word or negedge rst_n) begin
@@ -44,6 +48,7 @@ module slave_preset #(
             gain        <= '0;
             busy        <= 1'b0;
             done        <= 1'b0;
+            missed      <= 1'b0;
             restart     <= 1'b0;
         end else begin
             restart <= 1'b0;
@@ -58,6 +63,7 @@ module slave_preset #(
                 last_trial <= 1'b0;
                 busy       <= 1'b1;
                 done       <= 1'b0;
+                missed     <= 1'b0;
                 restart    <= 1'b1;
             end else if (busy && valid) begin
                 restart <= 1'b1;
@@ -78,6 +84,7 @@ module slave_preset #(
                 if (last_trial) begin
                     busy    <= 1'b0;
                     done    <= 1'b1;
+                    missed  <= int'(final_error) > MISS_MAX;
                     restart <= 1'b0;
                     code    <= error < best_error ? code : best;
                 end else if (trial_bit != 9'd1) begin
@@ -91,6 +98,7 @@ module slave_preset #(
                     if (slow && code == 9'd511) begin
                         busy    <= 1'b0;
                         done    <= 1'b1;
+                        missed  <= int'(final_error) > MISS_MAX;
                         restart <= 1'b0;
                         code    <= error < best_error ? code : best;
                     end

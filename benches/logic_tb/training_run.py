@@ -48,13 +48,13 @@ async def training(dut):
     lane.set_mode("quiet", (0, 0))
     results = await codes(lane, trained)
 
-    # the preset alone reruns on the scaled slave, through a relock that times out. a second
-    # training from reset would rerun the FLL, whose counts move by one with the word clock's
-    # phase and can end a code away.
+    # the preset alone reruns on the scaled slave, through a relock from acquisition that times
+    # out. a second training from reset would rerun the FLL, whose counts move by one with the
+    # word clock's phase and can end a code away.
     if SCALE != 1.0:
         first = results
         lane.set_mode("quiet", IDLE_LINE)
-        rerun = await lane.wait_state((TRACK,), 2000)
+        rerun = await lane.wait_state((ACQUIRE, TRACK), 2000)
         lane.rings.slave *= SCALE
         lane.retime.set()
         await lane.write(CONTROL, RELOCK_REQUEST)
