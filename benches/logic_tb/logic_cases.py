@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadWrite, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, ReadWrite, RisingEdge, Timer
 
 from model import plant
 from model.cdr_filter import CdrFilter
@@ -15,17 +15,29 @@ from model.cdr_filter import CdrFilter
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 REF_PS = 16000
 FLL_TARGET = 390
+FLL_WINDOW = 400
+HANDOVER_WINDOW = 32768
 SILENT_WORDS = 62500
+FLL_WORDS = 8192
+ACQUIRE_WORDS = 1024
 
 # sequencer states
 IDLE, REF_CHECK, FLL, FEED, CALIBRATE, PRESET, ACQUIRE, TRACK, RELOCK = range(9)
+
+# handover steps of the coarse low-pass
+WATCH, LOW, HIGH, SCALE, PRODUCT, DIVIDE, APPLY = range(7)
 
 # registers and control bits
 CONTROL, LOCK_COUNT, STATUS, RAIL, TIMEOUTS, COARSE, FINE = range(7)
 TRIMS = (7, 8, 9, 10)
 PRBS_ERRORS, FLL_COUNT, FINE_GAIN = 11, 12, 13
 START, RELOCK_REQUEST, PRBS_CLEAR = 1, 2, 4
+FLL_LOCKED_BIT = 1 << 4
 FROZEN_BIT = 1 << 6
+TRAINED_BIT = 1 << 8
+PRESET_MISSED_BIT = 1 << 9
+FLL_TIMEOUT_BIT = 1 << 1
+ACQUIRE_TIMEOUT_BIT = 1 << 4
 RELOCK_TIMEOUT_BIT = 1 << 5
 
 # idle line read through residual offsets of +-2 mV: data 1010, edges 0101
@@ -41,6 +53,94 @@ def record(name, ok, detail):
 
 def even_fs(period_s):
     return 2 * int(round(period_s * 1e15 / 2))
+
+
+def handover_law(upward, low_hz, high_hz, fine, gain, slack=0.0):
+    """Integrator shift in sixteenths of a fine step that a handover should apply, from the master's
+    frequencies at the two codes of its boundary and the fine gain that the preset measured, scaled
+    for the fine code's offset from 256. Returns the shift and its least and greatest values over a
+    count of 1 + slack either way on each window."""
+    exact = [HANDOVER_WINDOW * REF_PS * 1e-12 * hz / 8 for hz in (low_hz, high_hz)]
+    offset = gain * abs(fine - 256)
+    scale = (1 << 20) - offset if fine < 256 else (1 << 20) + offset
+
+    def law(low, high):
+        shift = 16 * scale * (high - low) / (gain * (high if upward else low))
+        return -shift if upward else shift
+
+    reach = 1 + slack
+    spread = [law(exact[0] + a, exact[1] + b) for a in (-reach, reach) for b in (-reach, reach)]
+    return law(*exact), min(spread), max(spread)
+
+
+def judge_shift(move, gain):
+    """A handover's integrator shift against the law at the master clock that each window counted,
+    with one more sixteenth either way for the division's truncation. A ramp still running into the
+    first window moves its count by at most the ramp's reach over those words, while one in the second
+    window has no such bound and is refused."""
+    needed = ("fine", "steps", "low_hz", "high_hz")
+    if move is None or any(move.get(key) is None for key in needed) or gain <= 0:
+        return False, "no handover with its counts, fine code and shift seen"
+    if move["ramped_late"]:
+        return False, f"the rings moved for {move['ramped_late']} words of the second count"
+    (before, _), (after, _) = move["before"], move["after"]
+    upward = after > before
+    slack = move["ramped"] ** 2 * move["rate"]
+    ideal, least, most = handover_law(upward, move["low_hz"], move["high_hz"], move["fine"], gain, slack)
+    ok = abs(after - before) == 1 and least - 1 <= move["steps"] <= most + 1
+    return ok, (f"shift {move['steps']} sixteenths against {ideal:+.1f} ({least:+.1f} to {most:+.1f}) "
+                f"at fine {move['fine']}, gain {gain}, master/8 {move['low_hz'] / 8e6:.3f} and "
+                f"{move['high_hz'] / 8e6:.3f} MHz")
+
+
+class Handovers:
+    """Every move of the slave's coarse code, watched a word at a time while the plant sends data, with
+    the master clock of each count, the fine code that the counts were scaled for and the shift."""
+
+    def __init__(self, lane):
+        self.lane = lane
+        self.moves = []
+        self.last = None
+        self.counts = {}
+        self.ramped = 0
+        self.ramped_late = 0
+        self.rate = 0.0
+        cocotb.start_soon(self.counted())
+
+    async def counted(self):
+        """Runs on the low-pass's own events, so it also sees a handover counted while the plant is quiet."""
+        lane = self.lane
+        dut = lane.dut
+        low_pass = dut.dut.feed_forward
+        while not lane.stopped:
+            await First(RisingEdge(dut.dut.master_valid), low_pass.step.value_change)
+            await ReadOnly()
+            step = int(low_pass.step.value)
+            valid = int(dut.dut.master_valid.value)
+            if step == LOW and valid:
+                self.counts["low_hz"] = 8e15 / lane.periods["clk_master"]
+            if step == HIGH and valid:
+                self.counts["high_hz"] = 8e15 / lane.periods["clk_master"]
+                self.counts["fine"] = int(dut.fine.value)
+            if step == APPLY:
+                self.counts["steps"] = dut.dut.handover_steps.value.to_signed()
+
+    def __call__(self):
+        lane = self.lane
+        dut = lane.dut
+        step = int(dut.dut.feed_forward.step.value)
+        if lane.ramp and step == LOW:
+            self.ramped += 1
+            self.rate = max(self.rate, abs(lane.ramp))
+        elif lane.ramp and step == HIGH:
+            self.ramped_late += 1
+        now = (int(dut.slave_coarse.value), int(dut.dut.filter.integral.value) / 16)
+        if self.last is not None and now[0] != self.last[0]:
+            self.moves.append(dict(before=self.last, after=now, ramped=self.ramped, ramped_late=self.ramped_late,
+                                   rate=self.rate, **self.counts))
+            self.counts = {}
+            self.ramped = self.ramped_late = 0
+        self.last = now
 
 
 class Lane:
@@ -64,6 +164,7 @@ class Lane:
         self.ramp = 0.0
         self.ramp_words = 0
         self.first_miss = None
+        self.master_alive = True
         self.retime = Event()
         self.wake = Event()
         self.clocks = {}
@@ -89,7 +190,8 @@ class Lane:
         return self.rings.master_hz(int(self.dut.master_coarse.value))
 
     def set_clocks(self):
-        self._clock("clk_master", even_fs(8 / self.master_hz()))
+        if self.master_alive:
+            self._clock("clk_master", even_fs(8 / self.master_hz()))
         if self.follow_slave:
             self._clock("clk250", even_fs(2 / self.slave_hz()))
 
@@ -172,7 +274,7 @@ class Lane:
         wake, self.wake = self.wake, Event()
         wake.set()
 
-    async def start(self, ref_delay_ps=1000, reference=True):
+    async def start(self, ref_delay_ps=1000, reference=True, master=True):
         dut = self.dut
         dut.rst_n.value = 1
         dut.reg_write.value = 0
@@ -181,7 +283,9 @@ class Lane:
         dut.next_data.value = 0
         dut.next_edges.value = 0
         self._clock("clk250", even_fs(2 / self.rings.slave_hz(0, 256)))
-        self._clock("clk_master", even_fs(8 / self.rings.master_hz(0)))
+        self.master_alive = master
+        if master:
+            self._clock("clk_master", even_fs(8 / self.rings.master_hz(0)))
         await Timer(ref_delay_ps, unit="ps")
         if reference:
             self._clock("clk_ref", REF_PS * 1000)
@@ -224,6 +328,35 @@ class Lane:
 
     def now_words(self):
         return cocotb.simtime.get_sim_time("ps") / REF_PS
+
+    async def wait_step(self, wanted, words):
+        """Wait for the coarse low-pass to reach a handover step within a number of words."""
+        step = self.dut.dut.feed_forward.step
+        deadline = self.now_words() + words
+        while int(step.value) != wanted:
+            remaining = deadline - self.now_words()
+            if remaining <= 0:
+                return False
+            await First(step.value_change, Timer(int(remaining * REF_PS) + 1, unit="ps"))
+        return True
+
+    async def held_counts(self, runs):
+        """Accepted FLL counts during the preset, when the rings hold still, in runs at one code."""
+        dut = self.dut
+        run = None
+        while not self.stopped:
+            await RisingEdge(dut.dut.master_valid)
+            await ReadOnly()
+            code = int(dut.master_coarse.value)
+            held = (self.mode == "quiet" and not self.ramp and int(dut.dut.state.value) == PRESET
+                    and not int(dut.dut.measuring.value))
+            if not held or (run is not None and run["code"] != code):
+                run = None
+            if held:
+                if run is None:
+                    run = dict(code=code, counts=[], hz=self.master_hz())
+                    runs.append(run)
+                run["counts"].append(int(dut.dut.master_count.value))
 
     async def wait_state(self, wanted, words):
         """Wait for the sequencer to reach one of the wanted states within a number of words."""
@@ -299,11 +432,18 @@ async def training(dut, corner, side, offsets=None):
     if offsets is not None:
         lane.samplers.offsets[:] = offsets
     await lane.start()
+    runs = []
+    cocotb.start_soon(lane.held_counts(runs))
     trained = await lane.train(start_lag)
 
-    # the lane's own start, judged over the last 128 of its first 512 bits
-    start_slips, _, _ = await lane.run_words(12)
-    _, start_low, start_high = await lane.run_words(4)
+    # the lane's own start, judged over its first 16 words at tracking gain
+    lane.data.slips()
+    if not int(dut.dut.filter.tracking.value):
+        await First(RisingEdge(dut.dut.filter.tracking), Timer(300 * REF_PS, unit="ps"))
+    start_slips = lane.data.slips()
+    more, start_low, start_high = await lane.run_words(16)
+    start_slips += more
+    COUNTS.append((corner, runs))
 
     best = lane.fll_code()
     codes = await lane.read(COARSE)
@@ -321,21 +461,46 @@ async def training(dut, corner, side, offsets=None):
     await lane.write(CONTROL, PRBS_CLEAR)
     await ClockCycles(dut.clk_word, 64)
     errors = await lane.read(PRBS_ERRORS)
-    state = await lane.state()
+    status = await lane.read(STATUS)
+    timeouts = await lane.read(TIMEOUTS)
+    state = status & 15
 
     # preset residual within one count of 8192 and half a fine step
     ok = (trained and state == TRACK and abs(master - best) <= 1 and slave_coarse == master and in_range
-          and abs(error_ppm) <= 122 + fine_ppm / 2 and slips == 0 and errors == 0)
+          and abs(error_ppm) <= 122 + fine_ppm / 2 and slips == 0 and errors == 0 and timeouts == 0
+          and not status & PRESET_MISSED_BIT)
     record(f"train_{corner}", ok,
            f"master coarse {master} (nearest {best}), slave coarse {slave_coarse}, trims {trims}, "
            f"rail flags {rails:#04x}, preset {preset} at {error_ppm:+.0f} ppm, slips {slips}, "
-           f"lag {low:+.3f} to {high:+.3f} UI, prbs errors {errors}")
+           f"lag {low:+.3f} to {high:+.3f} UI, prbs errors {errors}, status {status:#05x}, "
+           f"time-outs {timeouts:#04x}")
     start = (start_slips == 0 and max(abs(start_low), abs(start_high)) <= 0.1,
-             f"{corner} from {start_lag:+.2f} UI: {start_low:+.3f} to {start_high:+.3f} UI over words 12 to 16")
+             f"{corner} from {start_lag:+.2f} UI: slips {start_slips}, {start_low:+.3f} to {start_high:+.3f} UI "
+             f"over the 16 words after the lock count")
     return lane, start, rails
 
 
 STARTS = []
+COUNTS = []
+
+
+def judge_counts(counts, least=8, limit=0.2):
+    """Mean FLL count of each run of at least `least` windows at one code against 400 f / 8 / f_ref.
+    Back-to-back windows share their edges, so the mean of n of them is within 1/n of the answer."""
+    ok = bool(counts)
+    parts = []
+    for corner, runs in counts:
+        judged = [run for run in runs if len(run["counts"]) >= least]
+        ok = ok and bool(judged)
+        for run in judged:
+            expected = FLL_WINDOW * REF_PS * 1e-12 * run["hz"] / 8
+            mean = sum(run["counts"]) / len(run["counts"])
+            ok = ok and abs(mean - expected) <= limit
+            parts.append(f"{corner} code {run['code']}: {len(run['counts'])} windows, mean {mean:.3f} "
+                         f"against {expected:.3f}")
+        if not judged:
+            parts.append(f"{corner}: no run of {least} windows at one code")
+    return ok, "; ".join(parts)
 
 
 @cocotb.test()
@@ -367,15 +532,8 @@ async def typical_sequence(dut):
     lock_fine = int(dut.fine.value)
     rings.widen_step(coarse, 1.0, 100.0)
     lane.retime.set()
-    seen = {}
-
-    def watch():
-        now = (int(dut.slave_coarse.value), int(dut.dut.filter.integral.value) / 16)
-        if "last" in seen and now[0] != seen["last"][0] and "moved" not in seen:
-            seen["moved"] = (seen["last"], now)
-        seen["last"] = now
-
-    lane.watch = watch
+    handovers = Handovers(lane)
+    lane.watch = handovers
     lane.ramp_words = 0
     lane.ramp = -4e-6
     slips = 0
@@ -388,26 +546,30 @@ async def typical_sequence(dut):
 
     # the measurement takes two windows of 32768 reference cycles, and the division 70 words
     for _ in range(280):
-        if "moved" in seen or int(dut.dut.feed_forward.step.value) == 0:
+        if handovers.moves or int(dut.dut.feed_forward.step.value) == WATCH:
             break
         moved, _, _ = await lane.run_words(256)
         slips += moved
     moved, low, high = await lane.run_words(500)
     slips += moved
-    lane.watch = None
+    up = handovers.moves[0] if handovers.moves else None
+    gain = int(dut.dut.fine_gain.value)
+    shift_ok, shift_detail = judge_shift(up, gain)
     residual_ppm = float("nan")
-    if "moved" in seen:
-        (c0, f0), (c1, f1) = seen["moved"]
+    if up is not None:
+        (c0, f0), (c1, f1) = up["before"], up["after"]
         residual_ppm = (rings.slave_hz(c1, f1) / rings.slave_hz(c0, f0) - 1) * 1e6
-    record("handover_worst", "moved" in seen and int(dut.slave_coarse.value) == coarse + 1
-           and abs(residual_ppm) <= 400 and slips == 0,
+    record("handover_worst", len(handovers.moves) == 1 and int(dut.slave_coarse.value) == coarse + 1
+           and shift_ok and abs(residual_ppm) <= 400 and slips == 0,
            f"slave coarse {coarse} to {int(dut.slave_coarse.value)} across a 1 % step with 100 ppm more "
-           f"on the slave, after a warm-up of {(1 - rings.scale) * 100:.2f} %, residual {residual_ppm:+.0f} ppm, "
-           f"slips {slips}, lag {low:+.3f} to {high:+.3f} UI after it")
+           f"on the slave, after a warm-up of {(1 - rings.scale) * 100:.2f} %, {shift_detail}, "
+           f"residual {residual_ppm:+.0f} ppm, slips {slips}, lag {low:+.3f} to {high:+.3f} UI after it")
 
     record("filter_twin", lane.twin_words >= 5000 and lane.twin_misses == 0,
            f"{lane.twin_words} words compared between the RTL filter and model.cdr_filter, "
            f"{lane.twin_misses} differ, first (word, rtl, twin) {lane.first_miss}")
+
+    lane.watch = None
 
     # the partner falls silent for 1 ms with residual offsets of +-2 mV; a handover may
     # complete meanwhile, so the held code is judged by the slave frequency it gives
@@ -441,6 +603,54 @@ async def typical_sequence(dut):
            f"fine {lock_fine} at lock, {before:.1f} after the warm-up and handover, {held} held while silent; "
            f"back from +0.35 UI: lag {low:+.3f} to {high:+.3f} UI; wake relock from -0.2 UI in {words} words, "
            f"lag {relock_low:+.3f} to {relock_high:+.3f} UI after it")
+
+    # a downward handover as the rings speed up, after any upward move still due
+    handovers.last = None
+    lane.watch = handovers
+    start_coarse = int(dut.slave_coarse.value)
+    moves = []
+    slips = 0
+    while len(moves) < 3 and not (moves and moves[-1]["after"][0] < moves[-1]["before"][0]):
+        handovers.moves.clear()
+        if int(dut.dut.feed_forward.step.value) == WATCH:
+            lane.ramp_words = 0
+            lane.ramp = 4e-6
+            for _ in range(60):
+                moved, _, _ = await lane.run_words(256)
+                slips += moved
+                if int(dut.dut.measuring.value):
+                    break
+            lane.ramp = 0.0
+
+        # the partner is quiet while the master is counted, to save two windows of plant words
+        lane.set_mode("quiet", (0, 0))
+        await lane.wait_step(SCALE, 2 * HANDOVER_WINDOW + 2000)
+        lane.set_mode("data")
+        for _ in range(4):
+            if handovers.moves or int(dut.dut.feed_forward.step.value) == WATCH:
+                break
+            moved, _, _ = await lane.run_words(64)
+            slips += moved
+        moved, low, high = await lane.run_words(500)
+        slips += moved
+        if not handovers.moves:
+            break
+        moves += handovers.moves
+    lane.watch = None
+
+    gain = int(dut.dut.fine_gain.value)
+    ok = bool(moves) and moves[-1]["after"][0] < moves[-1]["before"][0] and slips == 0
+    parts = []
+    for move in moves:
+        shift_ok, shift_detail = judge_shift(move, gain)
+        (c0, f0), (c1, f1) = move["before"], move["after"]
+        residual_ppm = (rings.slave_hz(c1, f1) / rings.slave_hz(c0, f0) - 1) * 1e6
+        ok = ok and shift_ok and abs(residual_ppm) <= 400
+        parts.append(f"{c0} to {c1}, {shift_detail}, residual {residual_ppm:+.0f} ppm")
+    record("handover_down", ok,
+           f"from slave coarse {start_coarse}: {'; '.join(parts) or 'no move'}; rings at "
+           f"{(rings.scale - 1) * 100:+.2f} %, slips {slips}, "
+           f"lag {low:+.3f} to {high:+.3f} UI after the last")
 
     # preset left 488 ppm fast with the data 300 ppm slow, from either side of the eye
     results = []
@@ -523,7 +733,10 @@ async def slow_training(dut):
 async def fast_training(dut):
     lane, start, _ = await training(dut, "fast", 1)
     STARTS.append(start)
-    record("start_0p15_ui", all(ok for ok, _ in STARTS), "; ".join(detail for _, detail in STARTS))
+    record("start_0p15_ui", len(STARTS) == 3 and all(ok for ok, _ in STARTS),
+           "; ".join(detail for _, detail in STARTS))
+    ok, detail = judge_counts(COUNTS)
+    record("fll_counts", len(COUNTS) == 3 and ok, detail)
     await lane.stop()
 
 
@@ -615,4 +828,47 @@ async def missing_reference(dut):
     record("missing_reference", waiting == REF_CHECK and timeouts & 1 and moved_on,
            f"state {waiting} and time-outs {timeouts:#04x} after 600 words without the reference, "
            f"FLL {'entered' if moved_on else 'not entered'} once it runs")
+    await lane.stop()
+
+
+@cocotb.test()
+async def dead_master(dut):
+    """No master/8 clock until the FLL has timed out, then a slave ring beyond the fine range."""
+    lane = Lane(dut, "typical", seed=11)
+    await lane.start(master=False)
+    await lane.write(CONTROL, START)
+    await ClockCycles(dut.clk_word, FLL_WORDS + 1000)
+    status = await lane.read(STATUS)
+    timeouts = await lane.read(TIMEOUTS)
+    codes = await lane.read(COARSE)
+    count = await lane.read(FLL_COUNT)
+    record("dead_master", status & 15 == FLL and timeouts & FLL_TIMEOUT_BIT and not status & FLL_LOCKED_BIT,
+           f"state {status & 15}, FLL locked {bool(status & FLL_LOCKED_BIT)}, time-outs {timeouts:#04x}, "
+           f"master coarse {codes & 255}, count {count} after {FLL_WORDS + 1000} words without master/8")
+
+    # the master starts, and the slave runs 7 % fast, more than the fine code can take out
+    lane.master_alive = True
+    lane.rings.slave *= 1.07
+    lane.retime.set()
+    found = await lane.wait_state((CALIBRATE,), 2 * FLL_WORDS + 2000)
+    lane.set_mode("idle")
+    found = found and await lane.wait_state((PRESET,), 2000)
+    found = found and await lane.preset_quietly()
+    status = await lane.read(STATUS)
+    preset = int(dut.dut.preset_code.value)
+    error_ppm = (lane.slave_hz() / 500e6 - 1) * 1e6
+    record("preset_out_of_reach", found and status & PRESET_MISSED_BIT and status & 15 == ACQUIRE,
+           f"preset {preset} at {error_ppm:+.0f} ppm, missed flag {bool(status & PRESET_MISSED_BIT)}, "
+           f"state {status & 15}, master coarse {int(dut.master_coarse.value)} (nearest {lane.fll_code()})")
+
+    # acquisition with the slave still beyond reach
+    lane.data.lag = 0.0
+    lane.set_mode("data")
+    slips, _, _ = await lane.run_words(ACQUIRE_WORDS + 64)
+    status = await lane.read(STATUS)
+    timeouts = await lane.read(TIMEOUTS)
+    record("acquisition_out_of_reach", slips > 0 and timeouts & ACQUIRE_TIMEOUT_BIT and status & 15 == ACQUIRE
+           and not status & TRAINED_BIT,
+           f"slips {slips} in {ACQUIRE_WORDS + 64} words, time-outs {timeouts:#04x}, state {status & 15}, "
+           f"trained {bool(status & TRAINED_BIT)}, fine {int(dut.fine.value)}")
     await lane.stop()
