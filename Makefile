@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel crossed start-sweep clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic logic-slips training plant-cases plots channel crossed start-sweep clean
 
 all: build
 
@@ -52,6 +52,10 @@ offset: build
 
 logic: build
 	signoff sim signoff/lane.toml logic --corner typical
+
+# the logic bench on a copy of the tree for each slip in tests/slips, one after another
+logic-slips: build
+	$(PY) -m benches.logic_slips
 
 # the logic trained on the model of the typical corner, as the lane bench trains it
 training: build
