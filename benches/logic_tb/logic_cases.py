@@ -846,9 +846,9 @@ async def dead_master(dut):
            f"state {status & 15}, FLL locked {bool(status & FLL_LOCKED_BIT)}, time-outs {timeouts:#04x}, "
            f"master coarse {codes & 255}, count {count} after {FLL_WORDS + 1000} words without master/8")
 
-    # the master starts, and the slave runs 7 % fast, more than the fine code can take out
+    # the master starts, and the slave runs 10 % fast, about twice what the fine code can take out
     lane.master_alive = True
-    lane.rings.slave *= 1.07
+    lane.rings.slave *= 1.10
     lane.retime.set()
     found = await lane.wait_state((CALIBRATE,), 2 * FLL_WORDS + 2000)
     lane.set_mode("idle")
