@@ -74,3 +74,48 @@ The logic bench's plant parameters in `tests/cases/` had been generated before t
 In `train_slow` sampler 0 ended at code 27 with a residual of 1.88 mV, just over one step. The calibration's binary search keeps a bit when more than half of the samples are ones, so it truncates, and a bit decided next to its threshold by the sampler's noise leaves the code one step short. The final count of the search already showed the code leaning past its threshold (about 97 % ones). The check pass now moves every code that is not at a rail by one step when its final count holds more than three quarters or fewer than a quarter ones. This rounds the search, and with 1 mV of noise the largest residual falls from one step to about 1.2 mV.
 
 In `filter_twin` the first compared word differed (RTL 306, twin 305). The testbench's snapshot of the load word holds the fine code from before the load, which is still the preset's last trial when the search rejected it, while the twin starts from the preset that the load takes. The comparison now starts with the word after the load. With both changes the bench passes all 17 cases, the twin matches over 74420 words and the reset test finds no unknown output (same command, 80.6 s of CPU).
+
+## Training states reported done unchecked
+
+With no master/8 clock, every window of the FLL's binary search counted 0, so the search set every bit and reported lock at code 255, and the sequencer went on into calibration. The preset set done whatever its best error was. Acquisition ended as soon as the filter switched to tracking gains, which the lock count does after at most 255 words, so the acquisition time-out of 1024 words could never fire.
+
+The FLL now counts the code that its search ends on once more, and it is locked only while its last count lies within 389 to 391. Without lock the sequencer sets time-out bit 1 after 8192 words and starts the search again, so a master that starts late is still found, and training goes no further until it is. The preset sets status bit 9 when its best error is above 2 counts of 8192 (244 ppm), and training goes on, as it does for a sampler at a trim rail. Acquisition ends when the filter is at tracking gains and not frozen, the last 16 words were free of PRBS errors and fell inside the state, and the fine code is at least 4 codes from either rail. Otherwise time-out bit 4 is set after 1024 words and the sequencer stays in acquisition. A word of zeros satisfies the PRBS7 polynomial, so it no longer counts as clean. The logic bench checks these in `dead_master`, `preset_out_of_reach` and `acquisition_out_of_reach`.
+
+A relock may now also be requested during acquisition. The lane bench's training needs this to rerun the preset on the scaled slave, because with the partner idle the sequencer no longer reaches tracking.
+
+## Acquisition passed a slipping loop
+
+The first form of the new acquisition check asked only for 16 clean words. In `acquisition_out_of_reach`, with the slave 7 % fast, the preset ended at code 0 at +944 ppm and the loop slipped 38 times in 1088 words. That is about once in 29 words, so 16 clean words still came between slips, and the sequencer reported the lane trained. The fine code sat at 0 or 1 meanwhile, which is why a fine code within 4 codes of a rail is now refused.
+
+The check does not cover every slipping loop. With the integrator's sign reversed (one of the slips below), the typical training reached tracking with its fine code away from the rails, and then slipped 21 times in 500 words and counted 41 PRBS errors in the next 64. The training cases fail on those slips and errors, but the sequencer's own status read trained. A longer run of clean words would narrow this without closing it, because a loop just beyond its pull-in slips rarely.
+
+## Frozen loop parked beside the crossing
+
+Once the FLL and acquisition changes had moved the timing of the typical sequence by a few windows, `warmup_loss_return` failed. The partner came back 0.35 UI off after 1 ms of silence, the held code gave the frequency of the code before the loss to within 1 ppm, and the lag stayed between +0.39 and +0.44 UI for 400 words. The lock guard releases a frozen loop only when the votes reverse, and a phase that does not drift across the crossing never reverses them. The case had passed before with a held code 56 ppm away, at which the phase drifts 0.7 UI in 400 words and so crosses. The sequencer now relocks a frozen loop in tracking as soon as the partner sends 16 PRBS-clean words, which loads the held code and reacquires at acquisition gain. The case then read -0.035 to +0.034 UI.
+
+## Handover shifts judged by the logic bench
+
+Every handover's integrator shift is compared with the law that `coarse_lpf` implements, evaluated at the master/8 clock that the plant ran during each of the two windows, with the fine gain that the preset measured and the fine code at the second count. A window's count is within one count of the exact one, so the shift may lie anywhere in the spread of the law over one count either way on each window, plus one sixteenth of a step for the division's truncation. The plant's warm-up ramp runs on for up to 256 words into the first window, and the master clock follows the ramp only every 64 words, so the first window's count may also be off by the square of those words times the ramp, at most 0.26 count, which widens its spread. A ramp that reaches the second window has no such bound, and the case fails then.
+
+At the 1 % boundary of `handover_worst` the spread is about 9 sixteenths around a shift of 724 sixteenths. Dividing an upward move by the lower count makes the shift 1 % larger, which gave -730 against a spread of -728.1 to -718.9, 0.9 sixteenth beyond what the truncation allows. At an ordinary boundary (0.25 % in the typical plant) that slip stays inside the spread, so only the widened boundary catches it.
+
+The downward case `handover_down` runs after the wake relock. The warm-up of `handover_worst` leaves an upward handover still due, which is judged first, and the rings are then sped up by 4 ppm a word until the low-pass hands over downward. The partner sends no data while the master is counted (two windows of 32768 reference cycles), to save CPU, and the fine code holds still over that time.
+
+## FLL counts and start judged at tracking gain
+
+During each training's preset, with the rings holding still, the bench compares the mean FLL count of every run of 8 or more windows at one code with 400 f / 8 / f_ref, where f is the master clock that the plant ran. Windows that follow one another share their edges, so the mean of n windows is within 1/n of the answer, and the limit is 0.2 count. A window of 401 cycles reads about 0.97 count high.
+
+The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock count of 32 were still at acquisition gain. It is now judged over the 16 words that follow the lock count.
+
+## Slips of the loops
+
+`make logic-slips` copies the tracked tree once for each patch in `tests/slips/`, applies it, runs the logic bench on the copy and prints the cases that fail. Each patch is a deliberate test bug of the kind that a designer makes in the loops. The run on commit e3e437e gave the results below, with no slip missed, in 344.5 s of CPU for the four bench runs.
+
+| slip | patch | cases that catch it |
+|---|---|---|
+| downward handover's sign reversed | `downward_sign_reversed.patch` | `handover_down` (shift -176 against +170.0 to +180.0 sixteenths, residual -4849 ppm, 89 slips) |
+| upward move divided by the lower count | `upward_lower_count.patch` | `handover_worst` (shift -730 against -728.1 to -718.9 sixteenths) |
+| FLL window of 401 cycles | `fll_window_401.patch` | `fll_counts` (means 0.97 count above 400 f / 8 / f_ref at every corner) |
+| integrator's sign reversed | `integrator_sign_reversed.patch` | 14 of 22 cases, among them every training, tracking and handover case, `filter_twin` and `start_0p15_ui` |
+
+The FLL slip and the upward division slip are each caught by one case only, the second by less than a sixteenth.
