@@ -119,3 +119,7 @@ The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock
 | integrator's sign reversed | `integrator_sign_reversed.patch` | 14 of 22 cases, among them every training, tracking and handover case, `filter_twin` and `start_0p15_ui` |
 
 The FLL slip and the upward division slip are each caught by one case only, the second by less than a sixteenth.
+
+## Logic bench after these changes
+
+`signoff sim signoff/lane.toml logic --corner typical -j 1` on commit bd750e5 ran 22 cases with no failure and found no unknown output in the reset test, in 110.2 s of CPU on a machine shared with other runs (load average about 6). The same command on commit 410d451, before these changes, took 92.2 s for 17 cases on the same machine earlier the same day. The new cases cost about 11 s (`dead_master`) and 6 s (the downward handover in the typical sequence). With the swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`) applied to a copy of commit bd750e5, the bench failed 14 of its 22 cases.
