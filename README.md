@@ -176,9 +176,9 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 |---|---|---|---|
 | 0 | control | write | bit 0 starts training, bit 1 requests a relock, bit 2 clears the PRBS error count; each is a one-word pulse |
 | 1 | lock count | read and write | bits 7:0, words at acquisition gain before tracking; 32 after reset |
-| 2 | status | read | bits 3:0 sequencer state, 4 FLL locked, 5 tracking gains, 6 lock guard frozen, 7 calibration done, 8 trained |
+| 2 | status | read | bits 3:0 sequencer state, 4 FLL locked (last count within 389 to 391), 5 tracking gains, 6 lock guard frozen, 7 calibration done, 8 trained, 9 preset missed its target by more than 2 counts |
 | 3 | calibration rails | read | bit k set when sampler k ended at a trim rail and still leans past it |
-| 4 | time-outs | read | bit 0 reference, 1 FLL, 2 calibration, 3 preset, 4 acquisition, 5 relock, 6 partner silent for 65536 words; cleared by a start |
+| 4 | time-outs | read | bit 0 reference, 1 FLL (8192 words without lock, the search restarts), 2 calibration, 3 preset, 4 acquisition (1024 words), 5 relock, 6 partner silent for 65536 words; cleared by a start |
 | 5 | coarse codes | read | bits 7:0 master, 15:8 slave |
 | 6 | fine code | read | bits 8:0 |
 | 7 to 10 | trims | read | sampler 2n in bits 5:0 and sampler 2n + 1 in bits 13:8, with n the address less 7 |
@@ -188,7 +188,7 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 
 | block | setting |
 |---|---|
-| FLL | windows of 400 reference cycles, target 390 counts of master/8 (487.5 MHz), binary search then one code a window outside 389 to 391 |
+| FLL | windows of 400 reference cycles, target 390 counts of master/8 (487.5 MHz), binary search, one more count at its final code, then one code a window outside 389 to 391; locked only while the last count is within 389 to 391 |
 | coarse low-pass | average of the master code over 4 windows; after lock a handover when it is more than 1.5 codes from the slave code |
 | handover | master counted at both codes of the boundary over 32768 reference cycles each, fine move scaled by the slave's offset from code 256, divided by the higher count for an upward move |
 | preset | windows of 8192 reference cycles, 9-bit binary search, one more trial beside the result, nearest of all trials kept |
@@ -197,7 +197,8 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 | slave filter, tracking | 1/16 step integral after the lock count; 1 step proportional on a word with 15 or more votes to spare, otherwise the code on that side of the integrator |
 | lock guard | freezes after 128 one-sided words or 16 steps of drift from its restore value, and reacquires when the votes reverse |
 | restore value | the integrator averaged over 64 words while lock is good, copied every 256 words through one delay stage, moved by every handover |
-| relock | tracking, not frozen, and 16 words free of PRBS errors within 256 words, or the preset reruns |
+| acquisition and relock end | tracking gains, not frozen, 16 words free of PRBS errors (an all-zero word is not clean) and the fine code at least 4 codes from either rail; a relock has 256 words, or the preset reruns, and acquisition sets its time-out after 1024 words and stays |
+| frozen loop | a loop frozen in tracking that sees 16 clean words is relocked |
 
 The sequencer states are 0 idle, 1 reference check, 2 FLL, 3 feed-forward, 4 calibration, 5 preset, 6 acquisition, 7 tracking and 8 relock. Samplers 0 to 3 are the data samplers and 4 to 7 the edge samplers, and sampler k gives bits k, k + 4, k + 8 and so on of its 32-bit word.
 
