@@ -25,6 +25,8 @@ def main():
     figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]
 
     figures.update(rings.measure(folder / "rings"))
+    kick, step_curves = rings.coarse_kick(folder / "coarse_step", int(figures["slave_coarse"]))
+    figures.update(kick)
     figures.update(wake.measure(folder / "wake", int(figures["slave_coarse"])))
     figures.update(clockpath.measure(folder / "clockpath"))
 
@@ -37,7 +39,7 @@ def main():
     figures["fine_up_top_pct"] = 100.0 * (up["frequency"] / centre["frequency"] - 1.0)
     figures["fine_down_top_pct"] = 100.0 * (1.0 - down["frequency"] / centre["frequency"])
 
-    figures.update(lane_model.measure(folder / "model", figures))
+    figures.update(lane_model.measure(folder / "model", figures, step_curves))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -136,3 +136,56 @@ def read_sweep(path, count):
     if not np.array_equal(codes, np.arange(count)) or not np.all(np.isfinite(data[:, 1])):
         raise MeasureError(f"{path}: sweep does not hold codes 0 to {count - 1} once each")
     return data[:, 1]
+
+
+def _cycles(edges, times, label):
+    """Phase in cycles of a run at the given times, counted from its first edge."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{label}: edges must be finite and rising")
+    if times.min() < edges[0] or times.max() > edges[-1]:
+        raise MeasureError(f"{label}: edges from {edges[0]:g} to {edges[-1]:g} s do not cover "
+                           f"{times.min():g} to {times.max():g} s")
+    return np.interp(times, edges, np.arange(len(edges), dtype=float))
+
+
+def step_phase_error(stepped, before, after, step_time, periods, unit_interval):
+    """Phase error of a code step against an ideal frequency step, in units of unit_interval.
+
+    stepped, before and after are the rising edges of one phase in three runs of one deck
+    started together: stepped at step_time, and held at the old and at the new code. The ideal
+    run follows the old code's phase up to step_time and the new code's phase advance after it.
+    Returns the error at each of the first `periods` edges of the stepped run after step_time,
+    positive where the stepped ring leads.
+    """
+    if periods < 1:
+        raise MeasureError(f"need periods >= 1, got {periods}")
+    stepped = np.asarray(stepped, dtype=float)
+    later = stepped[stepped > step_time]
+    if len(later) < periods:
+        raise MeasureError(f"{len(later)} edges after the step at {step_time:g} s, need {periods}")
+    later = later[:periods]
+    count = _cycles(stepped, later, "stepped")
+    start = _cycles(before, [step_time], "held at the old code")[0]
+    advance = _cycles(after, later, "held at the new code") - _cycles(after, [step_time], "held at the new code")[0]
+    window = np.asarray(after, dtype=float)
+    inside = window[(window >= step_time) & (window <= later[-1])]
+    if len(inside) < 2:
+        raise MeasureError("held run has fewer than two edges inside the window")
+    period = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return (count - start - advance) * period / unit_interval
+
+
+def worst_step(errors):
+    """(name, signed error) of the case with the largest error magnitude, from a dict of error arrays."""
+    if not errors:
+        raise MeasureError("no step cases")
+    peaks = {}
+    for name, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"step case {name}: no finite errors")
+        peaks[name] = float(values[np.argmax(np.abs(values))])
+    name = max(peaks, key=lambda key: abs(peaks[key]))
+    return name, peaks[name]

@@ -30,6 +30,11 @@ MODEL_TOLERANCE = 0.25
 # two clk_buf inputs on each phase load the typical ring near 525 MHz like 4.5 fF
 # (526.8 MHz with the buffers, 537.1 and 515.4 MHz with 4 and 5 fF)
 LOAD_FF = 4.5
+# coarse step run: the step lands two periods after enable, and the error is read over a fixed count of periods
+STEP_AT = 5e-9
+STEP_PERIODS = 6
+STEP_EDGE = 50e-12
+UNIT_INTERVAL = 500e-12
 
 
 def _bits(code, width):
@@ -219,6 +224,69 @@ def measure(folder):
         "swing_low_v": centre["low"],
         "common_mode_v": centre["common"],
     }
+
+
+def step_boundaries(slave_coarse):
+    """The two one-code steps of the step run, as (lower, upper) codes.
+
+    The first is the roll-over of the lower four bits nearest the slave's code, which turns one
+    thermometer cell on and four binary cells off, and the second starts at the slave's own code.
+    """
+    if not 0 <= slave_coarse < COARSE_CODES:
+        raise MeasureError(f"slave coarse code {slave_coarse} out of range")
+    carry = int(np.clip(16 * round(slave_coarse / 16), 16, COARSE_CODES - 16))
+    lower = slave_coarse if slave_coarse + 1 < COARSE_CODES else slave_coarse - 1
+    if lower == carry - 1:
+        lower = carry
+    return (carry - 1, carry), (lower, lower + 1)
+
+
+def _stepped_codes(start, end, fine, vdd):
+    lines = []
+    for k, (before, after) in enumerate(zip(_bits(start, 8), _bits(end, 8))):
+        lines.append(f"vc{k} c{k} 0 pwl(0 {vdd * before} {STEP_AT:.6g} {vdd * before} "
+                     f"{STEP_AT + STEP_EDGE:.6g} {vdd * after})")
+    lines += [f"vf{k} f{k} 0 {vdd * bit}" for k, bit in enumerate(_bits(fine, 9))]
+    return "\n".join(lines)
+
+
+def coarse_kick(folder, slave_coarse, fine=FINE_MID):
+    """Phase error of one-code coarse steps in the running ring against ideal steps, up and down at two boundaries.
+
+    Returns (figures, curves), where curves maps each case to (seconds after the step, error in UI).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.prepare(folder)
+    vdd = spice.corner()["vdd"]
+    stop = f"{stop_time(STEP_AT + (STEP_PERIODS + 1.5) / (0.95 * 500e6)):.6g}"
+    edges = {}
+
+    def run(start, end):
+        name = f"step{start}_{end}"
+        extra = {"CODES": _stepped_codes(start, end, fine, vdd), "LOAD": _load(), "WAVE": f"{name}.txt",
+                 "STOP": stop}
+        spice.run(BENCHES / "ring_step.sp", folder, name, extra=extra)
+        return measure_ring.phase_edges(read_wrdata(folder / f"{name}.txt", ["v(ph0)", "v(ph4)"]), 0)
+
+    boundaries = step_boundaries(slave_coarse)
+    for code in sorted({c for pair in boundaries for c in pair}):
+        edges[(code, code)] = run(code, code)
+    errors, curves = {}, {}
+    for (low, high), boundary in zip(boundaries, ("carry", "slave")):
+        for start, end, direction in ((low, high, "up"), (high, low, "down")):
+            stepped = run(start, end)
+            name = f"{boundary}_{direction}"
+            errors[name] = measure_ring.step_phase_error(stepped, edges[(start, start)], edges[(end, end)],
+                                                         STEP_AT, STEP_PERIODS, UNIT_INTERVAL)
+            later = stepped[stepped > STEP_AT][:STEP_PERIODS]
+            curves[name] = (later - STEP_AT, errors[name])
+    _, worst = measure_ring.worst_step(errors)
+    figures = {"coarse_kick_ui": abs(worst), "coarse_kick_carry_code": boundaries[0][0],
+               "coarse_kick_slave_code": boundaries[1][0]}
+    for name, values in errors.items():
+        figures[f"coarse_kick_{name}_ui"] = float(values[np.argmax(np.abs(values))])
+    return figures, curves
 
 
 def _search(width, frequency_of, target_hz):
