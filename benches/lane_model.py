@@ -138,7 +138,23 @@ def fine_sweep(folder, coarse):
     return np.arange(dnl.FIRST, dnl.LAST + 1), currents["fine"], currents["control"]
 
 
-def loop_runs(sampling, slave, coarse, anchor, spacing):
+def handover_kicks(curves):
+    """Per-bit lead after a coarse move up (+1) and down (-1), each from the worse of the measured boundaries.
+
+    curves maps each case of the step run (carry_up, slave_down and so on) to (seconds after the step,
+    lead in UI).
+    """
+    kicks = {}
+    for move, direction in ((1, "up"), (-1, "down")):
+        cases = [curve for name, curve in curves.items() if name.endswith(f"_{direction}")]
+        if not cases:
+            raise MeasureError(f"step run has no {direction} case")
+        times, errors = max(cases, key=lambda curve: float(np.max(np.abs(curve[1]))))
+        kicks[move] = cdr.step_kick(times, errors, UI)
+    return kicks
+
+
+def loop_runs(sampling, slave, coarse, anchor, spacing, kicks=None):
     """Tracking at +-300 ppm and handovers over a temperature ramp, each started 0.15 UI off lock."""
     preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
     track_words = int(np.ceil(TRACK_BITS / cdr.BITS_PER_WORD))
@@ -151,7 +167,7 @@ def loop_runs(sampling, slave, coarse, anchor, spacing):
                             ramp.words() + RAMP_TAIL_WORDS, ramp=ramp))
     # the latency runs from the middle of the word that votes, and the model counts it from the word's end
     latency_bits = int(round((LATENCY_WORDS - 0.5) * cdr.BITS_PER_WORD))
-    return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing)
+    return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing, kicks=kicks)
 
 
 def pull_runs(sampling, slave, anchor, spacing):
@@ -163,8 +179,8 @@ def pull_runs(sampling, slave, anchor, spacing):
     return max(abs(run.phase[-1] - anchor) for run in runs)
 
 
-def measure(folder, blocks):
-    """Model figures from its own runs and the block figures of this corner."""
+def measure(folder, blocks, step_curves):
+    """Model figures from its own runs, the block figures of this corner and the coarse step run's curves."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
@@ -225,7 +241,10 @@ def measure(folder, blocks):
     sampling = cdr.Sampling(seen, noise, RING_JITTER)
     spacing = ring["spacing"] / UI
     anchor = cdr.lock_phase(sampling, spacing)
-    runs = loop_runs(sampling, slave, coarse, anchor, spacing)
+    kicks = handover_kicks(step_curves)
+    figures["model_handover_kick_up_ui"] = float(kicks[1][np.argmax(np.abs(kicks[1]))])
+    figures["model_handover_kick_down_ui"] = float(kicks[-1][np.argmax(np.abs(kicks[-1]))])
+    runs = loop_runs(sampling, slave, coarse, anchor, spacing, kicks)
     figures["model_pull_end_ui"] = pull_runs(sampling, slave, anchor, spacing)
     tracking = [run for run in runs if run.ramp is None]
     ramps = [run for run in runs if run.ramp is not None]

@@ -259,11 +259,30 @@ class Ramp:
         return self.start_word + int(np.ceil(2 * (self.high - self.low) * self.cycles / self.rate))
 
 
-def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0.0, lock_count=32):
+def step_kick(times, errors, unit_interval):
+    """Lead of the ring in UI at the end of each bit after a coarse step, from a measured step run.
+
+    times are seconds after the step and errors the lead against an ideal step at those times.
+    The lead rises from zero at the step and holds its last value beyond the run.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size == 0:
+        raise ModelError("a step kick needs as many errors as times")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or times[0] <= 0 or np.any(np.diff(times) <= 0):
+        raise ModelError("step kick times must be finite, positive and rising")
+    bits = int(np.ceil(times[-1] / unit_interval))
+    ends = unit_interval * np.arange(1, bits + 1)
+    return np.interp(ends, np.append(0.0, times), np.append(0.0, errors))
+
+
+def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0.0, lock_count=32, kicks=None):
     """Run every case together, word by word. Fills phase (UI at each word end), fine and coarse codes.
 
     anchor is the lock phase in UI. Positive offset_ppm is data faster than the reference. A code
-    decided at the end of a word reaches the ring latency_bits later.
+    decided at the end of a word reaches the ring latency_bits later. kicks maps a coarse move of
+    +1 and -1 to the ring's lead in UI at each bit after it reaches the ring (step_kick), added
+    to the ideal step at every handover.
     """
     count = len(runs)
     words = max(run.words for run in runs)
@@ -312,6 +331,8 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
     last_data = np.zeros(count, dtype=bool)
     last_edge = np.zeros(count, dtype=bool)
     offset_in_word = np.arange(BITS_PER_WORD)
+    started = [[] for _ in range(count)]
+    lead = np.zeros(count)
     target = MASTER_TARGET_HZ / 8 * WINDOW_WORDS / REFERENCE_HZ
     for word in range(words):
         bits = word * BITS_PER_WORD + offset_in_word
@@ -321,6 +342,16 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         after = decided[word - 1 - lag] if word - 1 - lag >= 0 else initial
         rate = np.where(early_bits, before[:, None], after[:, None])
         path = phase[:, None] + np.cumsum((1.0 + offsets[:, None]) / (1.0 + rate) - 1.0, axis=1)
+
+        # measured departure from the ideal step after each handover, a lead of the ring being a negative phase
+        if kicks:
+            now = np.zeros((count, BITS_PER_WORD))
+            for i in range(count):
+                for start, curve in started[i]:
+                    since = bits - start
+                    now[i] += np.where(since < 0, 0.0, curve[np.clip(since, 0, len(curve) - 1)])
+            path -= now - lead[:, None]
+            lead = now[:, -1]
         phase = path[:, -1]
 
         # samples and votes
@@ -352,6 +383,9 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
                                                  _code(held + shifts[i], scale), slave)
                     run.handovers.append((word, int(level[i]), int(level[i] + move), residual))
                     level[i] += move
+                    if kicks:
+                        # the new level reaches the ring with the late bits of the word after the latency
+                        started[i].append(((word + 1 + lag) * BITS_PER_WORD + split, kicks[move]))
 
         # filters, then the ring rate that their codes will give
         for i in range(count):

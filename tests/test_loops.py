@@ -246,3 +246,55 @@ def test_noise_refuses_garbled_spectra(tmp_path):
     for name in ("reversed.txt", "header.txt", "words.txt"):
         with pytest.raises(MeasureError):
             lane_model.integrated_noise(tmp_path / name, 75e-12)
+
+
+# measured transient of a handover
+
+def test_step_kick_per_bit():
+    kick = cdr.step_kick([1e-9, 2e-9], [0.02, 0.04], UI)
+    assert kick == pytest.approx([0.01, 0.02, 0.03, 0.04])
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([1e-9, 2e-9], [0.02]),
+    ([1e-9, np.nan], [0.02, 0.04]),
+    ([2e-9, 1e-9], [0.02, 0.04]),
+    ([0.0, 1e-9], [0.0, 0.04]),
+    ([], []),
+])
+def test_step_kick_refuses_garbled_runs(times, errors):
+    with pytest.raises(cdr.ModelError):
+        cdr.step_kick(times, errors, UI)
+
+
+def test_handover_takes_the_measured_lead():
+    anchor = cdr.lock_phase(cdr.Sampling(pulse(), noise_rms=2e-3, seed=2))
+    coarse = cdr.Coarse(0.005, np.zeros(8))
+    ramp = cdr.Ramp(low=0.0, high=3.0, rate=1 / 1000, cycles=1, start_word=0)
+
+    def run(kicks):
+        case = cdr.Run(0.0, 0.0, 0.0, 2600, ramp=ramp)
+        sampling = cdr.Sampling(pulse(), noise_rms=2e-3, seed=2)
+        return cdr.simulate([case], sampling, cdr.Slave(GAIN), 80, anchor, coarse=coarse, kicks=kicks)[0]
+
+    plain = run(None)
+    kicked = run({1: np.full(8, 0.25), -1: np.full(8, -0.25)})
+    word, before, after, _ = kicked.handovers[0]
+    assert after == before + 1
+    assert plain.handovers[0][0] == word
+    # the level reaches the ring 16 bits into the word after the latency, and a lead lowers the phase
+    reached = word + 1 + 80 // cdr.BITS_PER_WORD
+    assert np.allclose(kicked.phase[:reached], plain.phase[:reached])
+    assert kicked.phase[reached] - plain.phase[reached] == pytest.approx(-0.25, abs=1e-9)
+
+
+def test_handover_kicks_take_the_worse_boundary_each_way():
+    times = np.array([1e-9, 2e-9])
+    curves = {"carry_up": (times, np.array([-0.01, -0.02])), "slave_up": (times, np.array([0.01, 0.005])),
+              "carry_down": (times, np.array([0.01, 0.01])), "slave_down": (times, np.array([0.02, 0.03]))}
+    for order in (curves, dict(reversed(list(curves.items())))):
+        kicks = lane_model.handover_kicks(order)
+        assert kicks[1][-1] == pytest.approx(-0.02)
+        assert kicks[-1][-1] == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        lane_model.handover_kicks({"carry_up": curves["carry_up"]})
