@@ -39,8 +39,10 @@ xballast dump iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=12 mult=12 ad=0.
 * every cell conducts at every code, and the code only moves its drain between iout and dump. a cell switched off at its drain
 * held that drain at ground and drew charge from the control node when it turned on, which kicked the running ring by several ui.
 * the pairs are weighted with their cells and 0.5 um long, like the fine dac's, so every cell drain sits at the same voltage on either side.
-xoffset_out iout offset_t offset_d vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoffset_dump dump offset_b offset_d vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the offset pair is 1.6 um wide so that the offset's drain sits low enough to keep the control current near the slave's
+* codes that of the unsteered dac. an 8 um pair raised it by 0.45 of a step through the output conductance of the cells.
+xoffset_out iout offset_t offset_d vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xoffset_dump dump offset_b offset_d vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsteer_out0 iout c0_t bin_d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsteer_dump0 dump c0_b bin_d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsteer_out1 iout c1_t bin_d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
