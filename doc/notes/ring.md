@@ -44,6 +44,30 @@ Every cell now conducts at every code, and its drain is steered straight to `iou
 
 The phase error 30 ns after a step is now at most 0.008 UI for steps of ±1 and ±3 codes and 0.006 UI across the 255 to 256 carry at every corner. Across 127 to 128 it is 0.012 UI at the typical corner, and across 127 to 128 and 383 to 384 it reaches 0.017 UI at the slow corner, where the dump voltage departs most from `iout`. Inside the window the error still swings by up to 0.037 UI at the 255 to 256 carry before it returns. The ring now comes within 100 ppm 6.3 ns after enable at all three corners instead of 2.3 ns at the typical corner, and the supply rises by about 10 µA.
 
+## Coarse code steps kicked the running ring
+
+Each coarse cell was first switched at its drain, through a series and parallel switch network into a summing node behind one output enable switch. A cell switched off held its drain near ground, and when it turned on it drew the charge of that drain from the control node. A one-code step from 143 to 144 at the typical corner, fine code 256, in the running ring, stepped 8 ns after enable (`benches/ring_step.sp` on the coarse DAC of commit 410d451, schematic), left the ring 0.47 UI ahead of an ideal frequency step at the first edge after the step, 1.44 UI at the second and 3.15 UI fifteen periods later, against runs held at each code.
+
+Every coarse cell now conducts at every code, and its drain is steered to `iout` or to a dump node, as in the fine DAC. The steering pairs are weighted with their cells, one 0.42 by 0.5 µm device a unit, so every cell drain sits at the same voltage. Half-width dummies on `iout`, driven by the inverted bit, return the overlap charge of a rising output gate for bits 1 to 3 and the thermometer cells. Both gates of a pair come from stages of equal strength. The thermometer cells need a complement for the dump side, so the decode moved from the switch network to the row and column predecode of the fine DAC. The dump node is held by three ring-diode units with a 12-unit ballast from the reference, which keeps it 3.6 mV above `iout` at code 144 at the typical corner. During a carry it moves by about 11 mV and settles in about 4 ns (the step deck with `dump` and `ref_d` saved, on commit 6351ac7). The output enable moved into the first driver stage, so a disabled DAC steers every cell, the offset cell included, to the dump node, and the reference diode stays biased.
+
+With 8 µm offset switches the control current rose by 0.44 of a step at code 140 and by 0.89 of a step at code 255 (`rings.dac_currents` at fine code 256, typical, commit 6351ac7 against commit 410d451), because the old enable switch, which carried the whole current, had held every cell drain lower. The slave's coarse code at the typical corner moved from 141 to 140 (blocks bench, commit 954eb04). The offset pair is now 1.6 µm wide, which lowers the offset cell's drain. The same sweep on commit 517cf84 then differs from the unsteered DAC by -0.44 of a step at code 0, +0.45 at code 255 and between -0.08 and +0.04 over codes 128 to 148 at the three corners.
+
+After the first two or three periods the error keeps growing by about 0.0005 UI a period. This is not charge from the coarse cells. The fine DAC's reference copies the control current, and its `ref_d` node follows a coarse step only over hundreds of ns. In the typical step from 143 to 144 of the same probe, `ref_d` stood 292 µV from the value of the run held at 144 before the step and still 281 µV from it 20 ns later, and the ring ran about 135 ppm slow. With the time constant of about 0.5 µs that this decay gives, the lag adds an estimated 0.1 to 0.15 UI spread over about a microsecond, which the tracking loop follows. That estimate was not simulated. The step run counts it only over its six periods, and the model holds the last measured lead.
+
+The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transients of about 21 ns with the real 4.5 fF load: the ring held at each of the four codes and stepped up and down at two boundaries, with the step 5 ns after enable. The first boundary is the roll-over of the lower four bits nearest the slave's code, and the second starts at the slave's code. The error is read at each of the six rising edges of `ph0` after the step. It adds about 130 to 165 s of CPU at each corner, and the larger coarse DAC makes each ring run about 1.6 times slower (37 s against 22 s for 40 ns at the typical corner). At the fast corner the two DC sweeps of the control current over every coarse code took about 215 s each instead of about 10 s at the typical corner, because every code now switches the DAC's decode and drivers and the sweep needs many more iterations from point to point at -40 °C. That is most of the rise of the fast blocks run from 748 s to 1443 s, and it is not solved yet.
+
+| figure, schematic | typical | slow | fast |
+|---|---|---|---|
+| worst phase error of a one-code step, UI | 0.026 | 0.030 | 0.027 |
+| carry boundary, up and down, UI | -0.016 / +0.026 | -0.019 / +0.030 | -0.014 / +0.027 |
+| slave's boundary, up and down, UI | -0.009 / +0.010 | -0.014 / +0.015 | -0.014 / +0.016 |
+| boundaries stepped | 143 to 144, 141 to 142 | 143 to 144, 148 to 149 | 127 to 128, 128 to 129 |
+| slave's coarse code | 141 | 148 | 128 |
+| model's handover residual, ppm | 358 | 383 | 367 |
+| blocks bench CPU, s | 889 | 805 | 1443 |
+
+These come from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 517cf84. The model's handovers now take the measured lead of the worse boundary in each direction on top of the ideal step, and none of the 8 handovers slipped at any corner.
+
 ## Fine range at the top of the coarse range
 
 With the coarse code at 255 at the slow corner, the fine range was +3.58 % and -3.42 %, under the project's own 3.6 % although above the specification's 3 %. The ring's frequency rises more slowly than its control current at high current, so the same fine share of the current moves the frequency less there. The fine reference diode was cut from 710 to 640 units, so one unit is 1.95e-4 of the control current in place of 1.76e-4, and the range grows by about 11 % at every code and corner. The parked master code moved from 120 to 146, which keeps the master 2.5 % below the slave with the larger step.
