@@ -54,7 +54,7 @@ With 8 µm offset switches the control current rose by 0.44 of a step at code 14
 
 After the first two or three periods the error keeps growing by about 0.0005 UI a period. This is not charge from the coarse cells. The fine DAC's reference copies the control current, and its `ref_d` node follows a coarse step only over hundreds of ns. In the typical step from 143 to 144 of the same probe, `ref_d` stood 292 µV from the value of the run held at 144 before the step and still 281 µV from it 20 ns later, and the ring ran about 135 ppm slow. With the time constant of about 0.5 µs that this decay gives, the lag adds an estimated 0.1 to 0.15 UI spread over about a microsecond, which the tracking loop follows. That estimate was not simulated. The step run counts it only over its six periods, and the model holds the last measured lead.
 
-The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transients of about 21 ns with the real 4.5 fF load: the ring held at each of the four codes and stepped up and down at two boundaries, with the step 5 ns after enable. The first boundary is the roll-over of the lower four bits nearest the slave's code, and the second starts at the slave's code. The error is read at each of the six rising edges of `ph0` after the step. It adds about 130 to 165 s of CPU at each corner, and the larger coarse DAC makes each ring run about 1.6 times slower (37 s against 22 s for 40 ns at the typical corner). At the fast corner the two DC sweeps of the control current over every coarse code took about 215 s each instead of about 10 s at the typical corner, because every code now switches the DAC's decode and drivers and the sweep needs many more iterations from point to point at -40 °C. That is most of the rise of the fast blocks run from 748 s to 1443 s, and it is not solved yet.
+The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transients of about 21 ns with the real 4.5 fF load: the ring held at each of the four codes and stepped up and down at two boundaries, with the step 5 ns after enable. The first boundary is the roll-over of the lower four bits nearest the slave's code, and the second starts at the slave's code. The error is read at each of the six rising edges of `ph0` after the step. It adds about 130 to 165 s of CPU at each corner, and the larger coarse DAC makes each ring run about 1.6 times slower (37 s against 22 s for 40 ns at the typical corner). At the fast corner the two DC sweeps of the control current over every coarse code took about 215 s each instead of about 10 s at the typical corner, because every code now switches the DAC's decode and drivers, and at -40 °C each point of the sweep fails its Newton iterations from the last point and falls back to dynamic gmin stepping (the sweep deck with `acct`, codes 0 to 40, fast). A larger `itl2` (200), `rshunt` of 1e12 Ω and a sweep without device bypass did not shorten it (282, 239 and, for codes 0 to 40, 63 against 40 s). That is most of the rise of the fast blocks run from 748 s to 1443 s, and it is not solved yet.
 
 | figure, schematic | typical | slow | fast |
 |---|---|---|---|
