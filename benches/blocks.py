@@ -2,7 +2,7 @@
 
 import sys
 
-from benches import aperture, clockpath, frontend, lane_model, measure, rings, spice, wake
+from benches import aperture, clockpath, frontend, lane_model, measure, ring_noise, rings, spice, wake
 from model.cdr import ModelError
 from model.pulse import PulseError
 
@@ -25,6 +25,7 @@ def main():
     figures["sampler_aperture_width_ps"] = window["sampler_aperture_width_ps"]
 
     figures.update(rings.measure(folder / "rings"))
+    figures.update(ring_noise.measure(folder / "ring_noise", int(figures["slave_coarse"])))
     figures.update(wake.measure(folder / "wake", int(figures["slave_coarse"])))
     figures.update(clockpath.measure(folder / "clockpath"))
 

@@ -136,3 +136,31 @@ def read_sweep(path, count):
     if not np.array_equal(codes, np.arange(count)) or not np.all(np.isfinite(data[:, 1])):
         raise MeasureError(f"{path}: sweep does not hold codes 0 to {count - 1} once each")
     return data[:, 1]
+
+
+def jitter(edges, skip, span_s):
+    """Period jitter and random walk over span_s, in seconds rms, from the rising edges of one phase.
+
+    The edges after the first skip are compared with a line through them, so the walk over n
+    periods is the spread of the time error's change over every run of n consecutive periods,
+    n being the whole number of mean periods nearest span_s.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be a flat list of finite times")
+    if skip < 0 or not span_s > 0:
+        raise MeasureError(f"need skip >= 0 and a positive span, got {skip} and {span_s}")
+    chosen = edges[skip:]
+    periods = np.diff(chosen)
+    if periods.size < 2 or np.any(periods <= 0):
+        raise MeasureError(f"{chosen.size} edges in time order after {skip}, need at least 3")
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise MeasureError("a period departs from the median by more than 20 %, a runt or a missed edge")
+    count = int(round(span_s / np.mean(periods)))
+    # at least 32 independent spans, so the walk is read to about 13 %
+    if count < 1 or periods.size < 32 * count:
+        raise MeasureError(f"{periods.size} periods cannot give the walk over {count} periods")
+    index = np.arange(chosen.size)
+    error = chosen - np.polyval(np.polyfit(index, chosen, 1), index)
+    walk = error[count:] - error[:-count]
+    return float(np.std(periods)), float(np.sqrt(np.mean(walk**2)))

@@ -1,0 +1,57 @@
+ring noise sources, ring held, with a replica stage for the noise that stays inside each stage
+.include header.spice
+.include cells.spice
+.include $ROOT/circuits/ring.spice
+
+vdd vdd 0 {vdd}
+ichip vdd chip_ref 20u
+xbias vdd chip_ref vcm ictle iref iref_spare vdd 0 lane_bias
+
+* codes
+$CODES
+
+* held ring with both dacs
+* en low stops the stages while the control diode and the dacs carry their running currents
+vring_en ring_en 0 0
+vdac_en dac_en 0 {vdd}
+xcoarse iref c0 c1 c2 c3 c4 c5 c6 c7 dac_en coarse_out vdd 0 coarse_dac
+xfine ictl f0 f1 f2 f3 f4 f5 f6 f7 f8 dac_en fine_out vdd 0 fine_dac
+vcoarse_sense ictl coarse_out 0
+vfine_sense ictl fine_out 0
+xring ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+iinject 0 ictl dc 0 ac 1
+
+* replica stage
+* its control gate follows ictl through a noiseless copy, so the replica adds only its own devices' noise.
+* both outputs are held at mid-rail, where the pull-up path feeds out_n and the pull-down path out_p.
+ecopy replica_ctl 0 ictl 0 1
+vreplica_in_p replica_in_p 0 0
+vreplica_in_n replica_in_n 0 {vdd}
+vreplica_en_b replica_en_b 0 0
+vpull_up replica_out_n_hold replica_out_n 0
+vpull_down replica_out_p_hold replica_out_p 0
+vhold_n replica_out_n_hold 0 {vdd/2}
+vhold_p replica_out_p_hold 0 {vdd/2}
+xreplica replica_in_p replica_in_n replica_out_p replica_out_n replica_ctl replica_en_b vdd 0 ring_stage
+hpull_up pull_up 0 vpull_up 1
+hpull_down pull_down 0 vpull_down 1
+
+* the sparse solver, because klu gives wrong noise in ngspice 45
+.options sparse
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let control_current = i(vcoarse_sense) + i(vfine_sense)
+print control_current
+noise v(ictl) iinject dec 10 $FIRST $LAST
+setplot noise1
+wrdata control.txt inoise_spectrum onoise_spectrum
+noise v(pull_up) iinject dec 10 $FIRST $LAST
+setplot noise3
+wrdata pull_up.txt onoise_spectrum
+noise v(pull_down) iinject dec 10 $FIRST $LAST
+setplot noise5
+wrdata pull_down.txt onoise_spectrum
+.endc
+.end

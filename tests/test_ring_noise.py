@@ -1,0 +1,145 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure_ring, ring_noise  # noqa: E402
+from benches.measure import MeasureError, read_wrdata  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+PERIOD = 2e-9
+WORD = 16e-9
+
+
+def white_frequency_edges(sigma, count=20000, seed=3):
+    """Edges whose periods are independent: the phase walks, and over n periods by sigma sqrt(n)."""
+    periods = PERIOD + np.random.default_rng(seed).normal(0.0, sigma, count)
+    return 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def white_phase_edges(sigma, count=20000, seed=3):
+    """Edges on an ideal grid, each moved on its own: no walk beyond one edge's spread."""
+    grid = 1e-9 + PERIOD * np.arange(count + 1)
+    return grid + np.random.default_rng(seed).normal(0.0, sigma, count + 1)
+
+
+# jitter and walk
+def test_white_frequency_noise_known_answer():
+    period, walk = measure_ring.jitter(white_frequency_edges(1e-12), 0, WORD)
+    assert period == pytest.approx(1e-12, rel=0.03)
+    assert walk == pytest.approx(1e-12 * np.sqrt(8), rel=0.06)
+
+
+def test_doubled_noise_doubles_both_figures():
+    single = measure_ring.jitter(white_frequency_edges(1e-12), 0, WORD)
+    double = measure_ring.jitter(white_frequency_edges(2e-12), 0, WORD)
+    assert double[0] / single[0] == pytest.approx(2.0, rel=1e-6)
+    assert double[1] / single[1] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_phase_noise_does_not_walk():
+    period, walk = measure_ring.jitter(white_phase_edges(1e-12), 0, WORD)
+    assert period == pytest.approx(np.sqrt(2) * 1e-12, rel=0.03)
+    assert walk == pytest.approx(np.sqrt(2) * 1e-12, rel=0.06)
+
+
+def test_walk_grows_with_the_span():
+    edges = white_frequency_edges(1e-12)
+    _, word = measure_ring.jitter(edges, 0, WORD)
+    _, half = measure_ring.jitter(edges, 0, WORD / 2)
+    assert word / half == pytest.approx(np.sqrt(2), rel=0.08)
+
+
+def test_frequency_offset_and_skipped_start_are_left_out():
+    edges = white_frequency_edges(1e-12) * (1 + 300e-6)
+    start = 1e-9 + 0.9 * PERIOD * np.arange(20)
+    joined = np.concatenate([start, edges + start[-1] + PERIOD])
+    period, walk = measure_ring.jitter(joined, 20, WORD)
+    assert period == pytest.approx(1e-12 * (1 + 300e-6), rel=0.03)
+    assert walk == pytest.approx(1e-12 * np.sqrt(8), rel=0.06)
+
+
+@pytest.mark.parametrize("edges", [
+    np.array([1e-9, 3e-9]),
+    white_frequency_edges(1e-12, count=200),
+    np.concatenate([white_frequency_edges(1e-12)[:100], [np.nan]]),
+    white_frequency_edges(1e-12)[::-1],
+    np.delete(white_frequency_edges(1e-12), 500),
+    white_frequency_edges(1e-12).reshape(-1, 1),
+])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        measure_ring.jitter(edges, 0, WORD)
+
+
+def test_negative_skip_or_span_fails():
+    edges = white_frequency_edges(1e-12)
+    with pytest.raises(MeasureError):
+        measure_ring.jitter(edges, -1, WORD)
+    with pytest.raises(MeasureError):
+        measure_ring.jitter(edges, 0, 0.0)
+
+
+# spectrum and its fit
+def test_fit_recovers_white_and_pole_terms():
+    frequency = np.geomspace(1e5, 2e10, 60)
+    power = 4e-23 + 3e-21 / (1 + (frequency / ring_noise.POLES_HZ[0]) ** 2)
+    white, amplitudes, worst = ring_noise.fit(frequency, np.sqrt(power), 1e6, 1e10)
+    assert white == pytest.approx(4e-23, rel=1e-3)
+    assert amplitudes[0] == pytest.approx(3e-21, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_fit_reports_a_shape_it_cannot_follow():
+    frequency = np.geomspace(1e5, 2e10, 60)
+    rising = 1e-12 * (frequency / 1e6) ** 2
+    _, _, worst = ring_noise.fit(frequency, rising, 1e6, 1e10)
+    assert worst > ring_noise.FIT_TOLERANCE
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ring_noise.read_spectrum(CASES / "ring_noise_garbled.txt", "onoise_spectrum")
+    with pytest.raises(MeasureError):
+        ring_noise.read_spectrum(tmp_path / "missing.txt", "onoise_spectrum")
+    short = tmp_path / "short.txt"
+    short.write_text(" frequency onoise_spectrum\n 1e5 1e-11\n 2e5 1e-11\n")
+    with pytest.raises(MeasureError):
+        ring_noise.read_spectrum(short, "onoise_spectrum")
+    with pytest.raises(MeasureError):
+        ring_noise.read_spectrum(CASES / "ring_noise_garbled.txt", "inoise_spectrum")
+
+
+# sources in ngspice
+SOURCE_DECK = """seeded noise current into one ohm
+{lines}
+rload node 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+setseed 5
+tran 20p 401.01n 0 20p
+wrdata {wave} v(node)
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_white_source_has_the_fitted_density(tmp_path):
+    density = 2e-11
+    lines = ring_noise.source_lines("test", "node", density**2, [])
+    (tmp_path / "source.sp").write_text(SOURCE_DECK.format(lines="\n".join(lines), wave="source.txt"))
+    subprocess.run(["ngspice", "-b", "source.sp"], cwd=tmp_path, check=True, capture_output=True)
+    wave = read_wrdata(tmp_path / "source.txt", ["v(node)"])
+    late = wave["time"] > 2 * ring_noise.START
+    held = np.std(wave["v(node)"][late])
+    expected = ring_noise.AMPLITUDE * density / np.sqrt(2 * ring_noise.STEP)
+    assert held == pytest.approx(expected, rel=0.05)
