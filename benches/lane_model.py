@@ -19,11 +19,8 @@ TAIL_BITS = 42
 FIRST_EDGE = 0.2e-9
 PULSE_TMAX = 10e-12
 
-# Stated figures until their own benches exist. The sampler noise is input-referred. The ring
-# jitter is the random part that the slave loop does not follow, from a ring figure of merit of
-# -160 dBc/Hz at about 7 mW and a tracking bandwidth near 1 MHz.
+# stated until the sampler has a noise bench of its own, input-referred
 SAMPLER_NOISE = 1.5e-3
-RING_JITTER = 1.5e-12
 
 # fine DAC mismatch: one unit's current inside the DAC, one sigma, and the 255 to 256 carry held at
 # the floor of the DNL row, where the slave dithers
@@ -138,7 +135,12 @@ def fine_sweep(folder, coarse):
     return np.arange(dnl.FIRST, dnl.LAST + 1), currents["fine"], currents["control"]
 
 
-def loop_runs(sampling, slave, coarse, anchor, spacing):
+def walk_per_bit(walk_word):
+    """Ring walk over one bit in UI rms, from its walk over one word in seconds, as a random walk."""
+    return walk_word / UI / np.sqrt(cdr.BITS_PER_WORD)
+
+
+def loop_runs(sampling, slave, coarse, anchor, spacing, walk=0.0):
     """Tracking at +-300 ppm and handovers over a temperature ramp, each started 0.15 UI off lock."""
     preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
     track_words = int(np.ceil(TRACK_BITS / cdr.BITS_PER_WORD))
@@ -151,15 +153,15 @@ def loop_runs(sampling, slave, coarse, anchor, spacing):
                             ramp.words() + RAMP_TAIL_WORDS, ramp=ramp))
     # the latency runs from the middle of the word that votes, and the model counts it from the word's end
     latency_bits = int(round((LATENCY_WORDS - 0.5) * cdr.BITS_PER_WORD))
-    return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing)
+    return cdr.simulate(runs, sampling, slave, latency_bits, anchor, coarse=coarse, spacing=spacing, walk=walk)
 
 
-def pull_runs(sampling, slave, anchor, spacing):
+def pull_runs(sampling, slave, anchor, spacing, walk=0.0):
     """The lane's case: data on the reference, preset residual at its budget, start 0.15 UI off."""
     preset = PRESET_COUNT_PPM * 1e-6 + slave.fine_gain / 2
     runs = [cdr.Run(0.0, sign * START_UI, -sign * preset * 1e6, PULL_WORDS) for sign in (1, -1)]
     latency_bits = int(round((LATENCY_WORDS - 0.5) * cdr.BITS_PER_WORD))
-    cdr.simulate(runs, sampling, slave, latency_bits, anchor, spacing=spacing)
+    cdr.simulate(runs, sampling, slave, latency_bits, anchor, spacing=spacing, walk=walk)
     return max(abs(run.phase[-1] - anchor) for run in runs)
 
 
@@ -183,7 +185,10 @@ def measure(folder, blocks):
     figures["model_ctle_noise_mv_rms"] = front_noise * 1e3
     figures["model_sampler_noise_mv_rms"] = SAMPLER_NOISE * 1e3
     figures["model_noise_mv_rms"] = noise * 1e3
-    figures["model_jitter_ps_rms"] = RING_JITTER * 1e12
+    jitter = blocks["ring_period_jitter_ps"] * 1e-12
+    walk = walk_per_bit(blocks["ring_walk_word_ps"] * 1e-12)
+    figures["model_jitter_ps_rms"] = jitter * 1e12
+    figures["model_walk_word_ps_rms"] = blocks["ring_walk_word_ps"]
 
     # rings with their buffers
     ring = ring_parameters(folder / "rings", blocks)
@@ -222,11 +227,11 @@ def measure(folder, blocks):
     # word-level loop
     slave = cdr.Slave(ring["fine_gain"], positions)
     coarse = cdr.Coarse.from_draw(ring["coarse_step"], STEP_MISMATCH, COARSE_SEED, gain_error=GAIN_ERROR)
-    sampling = cdr.Sampling(seen, noise, RING_JITTER)
+    sampling = cdr.Sampling(seen, noise, jitter)
     spacing = ring["spacing"] / UI
     anchor = cdr.lock_phase(sampling, spacing)
-    runs = loop_runs(sampling, slave, coarse, anchor, spacing)
-    figures["model_pull_end_ui"] = pull_runs(sampling, slave, anchor, spacing)
+    runs = loop_runs(sampling, slave, coarse, anchor, spacing, walk)
+    figures["model_pull_end_ui"] = pull_runs(sampling, slave, anchor, spacing, walk)
     tracking = [run for run in runs if run.ramp is None]
     ramps = [run for run in runs if run.ramp is not None]
     figures.update(loop_figures(tracking, ramps, anchor, coarse))
@@ -234,10 +239,12 @@ def measure(folder, blocks):
     figures["model_fine_code_min"] = int(used.min())
     figures["model_fine_code_max"] = int(used.max())
 
-    # eyes: dither taken from the tracking runs after lock, and the phase spacing on both sides
-    settled = np.concatenate([_wrapped(run.phase[TRACK_FROM_WORDS:] - anchor) for run in tracking])
-    offsets = np.add.outer(settled[::16] * UI, np.array([-0.5, 0.5]) * ring["spacing"]).ravel()
-    statistical = eye.statistical_eye(seen, noise, RING_JITTER, offsets=offsets)
+    # eyes: the tracked phase at every bit after lock, the phase spacing on both sides, and the
+    # ring's period jitter, which the word-level walk does not resolve
+    first = TRACK_FROM_WORDS * cdr.BITS_PER_WORD
+    settled = np.concatenate([_wrapped(run.bit_phase[first:] - anchor) for run in tracking])
+    offsets = np.add.outer(settled * UI, np.array([-0.5, 0.5]) * ring["spacing"]).ravel()
+    statistical = eye.statistical_eye(seen, noise, jitter, offsets=offsets)
     height, width, best = eye.pattern_eye(seen)
     figures["model_eye_width_ui"] = statistical.width() / UI
     figures["model_eye_height_mv"] = statistical.height() * 1e3
@@ -258,9 +265,10 @@ def loop_figures(tracking, ramps, anchor, coarse):
     slips = [cdr.count_slips(run.phase, anchor) for run in tracking]
     figures["model_slips"] = sum(slips)
     figures["model_track_bits"] = sum(run.words for run in tracking) * cdr.BITS_PER_WORD
-    after = [np.abs(run.phase[SETTLE_WORDS:] - anchor) for run in tracking]
-    figures["model_track_peak_ui"] = max(float(np.max(path)) for path in after)
-    figures["model_track_dither_ui_pp"] = max(float(np.ptp(run.phase[TRACK_FROM_WORDS:])) for run in tracking)
+    settle, first = SETTLE_WORDS * cdr.BITS_PER_WORD, TRACK_FROM_WORDS * cdr.BITS_PER_WORD
+    figures["model_track_peak_ui"] = max(float(np.max(np.abs(run.bit_phase[settle:] - anchor))) for run in tracking)
+    figures["model_track_dither_ui_pp"] = max(float(np.ptp(run.bit_phase[first:])) for run in tracking)
+    figures["model_track_rms_ps"] = max(float(np.std(run.bit_phase[first:])) for run in tracking) * UI * 1e12
     figures["model_track_pull_end_ui"] = max(abs(run.phase[PULL_WORDS - 1] - anchor) for run in tracking)
 
     worst = [h for run in ramps for h in run.handovers if min(h[1], h[2]) == 0]
@@ -270,7 +278,7 @@ def loop_figures(tracking, ramps, anchor, coarse):
     figures["model_handovers_down"] = sum(1 for h in worst if h[2] < h[1])
     figures["model_handover_mismatch_ppm"] = coarse.worst * 1e6
     figures["model_handover_residual_ppm"] = max((abs(h[3]) * 1e6 for h in worst), default=float("nan"))
-    figures["model_handover_peak_ui"] = max(float(np.max(np.abs(run.phase[SETTLE_WORDS:] - anchor)))
+    figures["model_handover_peak_ui"] = max(float(np.max(np.abs(run.bit_phase[settle:] - anchor)))
                                             for run in ramps)
     figures["model_loop_bits"] = sum(run.words for run in tracking + ramps) * cdr.BITS_PER_WORD
     return figures

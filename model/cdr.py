@@ -195,6 +195,7 @@ class Run:
     phase: np.ndarray = None
     fine: np.ndarray = None
     coarse: np.ndarray = None
+    bit_phase: np.ndarray = None
     handovers: list = field(default_factory=list)
 
 
@@ -259,12 +260,17 @@ class Ramp:
         return self.start_word + int(np.ceil(2 * (self.high - self.low) * self.cycles / self.rate))
 
 
-def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0.0, lock_count=32):
-    """Run every case together, word by word. Fills phase (UI at each word end), fine and coarse codes.
+def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0.0, lock_count=32,
+             walk=0.0, walk_seed=13):
+    """Run every case together, word by word. Fills phase (UI at each word end), bit_phase (UI at
+    every bit), fine and coarse codes.
 
     anchor is the lock phase in UI. Positive offset_ppm is data faster than the reference. A code
-    decided at the end of a word reaches the ring latency_bits later.
+    decided at the end of a word reaches the ring latency_bits later. walk is the ring's own random
+    walk in UI rms over one bit, drawn afresh for every bit of every run.
     """
+    if walk < 0:
+        raise ModelError(f"the ring's walk must not be negative, got {walk}")
     count = len(runs)
     words = max(run.words for run in runs)
     every_word = np.arange(words + 1)
@@ -294,6 +300,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
     average = np.zeros(count)
     counted = np.zeros(count)
     rng = np.random.default_rng(coarse.seed if coarse else 0)
+    ring_noise = np.random.default_rng(walk_seed)
     levels = {0: 1.0}
 
     def ring_rates(word):
@@ -306,6 +313,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
     lag, split = divmod(latency_bits, BITS_PER_WORD)
     early_bits = np.arange(BITS_PER_WORD) < split
     phases = np.empty((count, words))
+    bit_phases = np.empty((count, words * BITS_PER_WORD))
     fines = np.empty((count, words), dtype=int)
     coarses = np.empty((count, words), dtype=int)
 
@@ -320,8 +328,12 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         before = decided[word - 2 - lag] if word - 2 - lag >= 0 else initial
         after = decided[word - 1 - lag] if word - 1 - lag >= 0 else initial
         rate = np.where(early_bits, before[:, None], after[:, None])
-        path = phase[:, None] + np.cumsum((1.0 + offsets[:, None]) / (1.0 + rate) - 1.0, axis=1)
+        advance = (1.0 + offsets[:, None]) / (1.0 + rate) - 1.0
+        if walk:
+            advance = advance + ring_noise.normal(0.0, walk, advance.shape)
+        path = phase[:, None] + np.cumsum(advance, axis=1)
         phase = path[:, -1]
+        bit_phases[:, bits] = path
 
         # samples and votes
         both = sampling(np.concatenate([bits + path, bits + path + 0.5 + spacing], axis=1)) > 0
@@ -363,6 +375,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
 
     for i, run in enumerate(runs):
         run.phase = phases[i, :run.words]
+        run.bit_phase = bit_phases[i, :run.words * BITS_PER_WORD]
         run.fine = fines[i, :run.words]
         run.coarse = coarses[i, :run.words]
     return runs

@@ -195,6 +195,41 @@ def test_loop_tracks_and_a_dead_loop_slips(offset):
     assert cdr.count_slips(dead.phase, anchor) == 5
 
 
+# ring walk
+
+def test_walk_per_bit_known_answer():
+    assert lane_model.walk_per_bit(5.6e-12) == pytest.approx(5.6e-12 / UI / math.sqrt(32))
+
+
+def ring_alone(walk, words=400):
+    """A ring that does not answer the fine code, data on its frequency: only the walk moves the phase."""
+    sampling = cdr.Sampling(pulse(), seed=2)
+    run = cdr.Run(0.0, 0.0, 0.0, words)
+    return cdr.simulate([run], sampling, cdr.Slave(GAIN * 1e-12), 80, 0.0, walk=walk)[0]
+
+
+def test_walk_gives_the_bit_and_word_spread():
+    run = ring_alone(0.002)
+    steps = np.diff(run.bit_phase)
+    assert run.bit_phase.size == 400 * cdr.BITS_PER_WORD
+    assert np.std(steps) == pytest.approx(0.002, rel=0.05)
+    words = np.diff(run.bit_phase[cdr.BITS_PER_WORD - 1::cdr.BITS_PER_WORD])
+    assert np.std(words) == pytest.approx(0.002 * math.sqrt(cdr.BITS_PER_WORD), rel=0.1)
+    assert np.array_equal(run.phase, run.bit_phase[cdr.BITS_PER_WORD - 1::cdr.BITS_PER_WORD])
+
+
+def test_no_walk_leaves_the_phase_still_and_a_negative_walk_fails():
+    run = ring_alone(0.0)
+    assert np.ptp(run.bit_phase) < 1e-9
+    with pytest.raises(cdr.ModelError):
+        ring_alone(-0.001)
+
+
+def test_mid_word_extremes_reach_the_dither():
+    run = ring_alone(0.002)
+    assert np.ptp(run.bit_phase) >= np.ptp(run.phase)
+
+
 # linear figures
 
 def test_slave_loop_figures():
