@@ -4,9 +4,9 @@ The model is run by the `blocks` bench at each corner, after the block runs, and
 
 The pulse response comes from a transistor run of the bench driver, the channel, `rx_term`, `lane_bias` and the CTLE, loaded with eight sampler inputs (the sampler bench's input capacitance) and 60 fF of wire a side (`benches/pulse.sp`). Two copies of the front end run in one deck. Both send a stream of zeros, and one of them sends a single one in the middle, so half the difference of their outputs is the response to one bit around the lane's own operating point. The response is then convolved with a gaussian aperture whose 10-90 % width is the one that the aperture bench measured at the same corner. The aperture delay is left out, because the loop takes it up, and every caller that names a sampling instant adds it.
 
-The noise at the sampler input is the differential output noise of the same front end from a `.noise` run with the sparse solver (`benches/noise.sp`), weighted by the aperture's gaussian, plus a stated input noise of the sampler. The ring's random jitter is stated. Both are printed beside the eye.
+The noise at the sampler input is the differential output noise of the same front end from a `.noise` run with the sparse solver (`benches/noise.sp`), weighted by the aperture's gaussian, plus a stated input noise of the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner (ring design notes, section Noise of the running ring). Both are printed beside the eye.
 
-The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. Alexander votes go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and the fine DAC's own steps, which come from a DC sweep of the fine DAC at the slave's coarse code with cell mismatch drawn on top. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
+The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. The ring's phase takes a gaussian step at every bit on top of the fine code's rate, sized so that the walk over 32 bits is the measured walk over one word, and every figure of the phase path is read at every bit. Alexander votes go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and the fine DAC's own steps, which come from a DC sweep of the fine DAC at the slave's coarse code with cell mismatch drawn on top. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
 
 The linear figures of both loops (`model/loops.py`) are printed beside the word-level results.
 
@@ -18,7 +18,8 @@ The linear figures of both loops (`model/loops.py`) are printed beside the word-
 | aperture width | per corner | `sampler_aperture_width_ps` of the aperture bench |
 | front-end noise | per corner | `.noise` run, weighted by the aperture |
 | sampler input noise | 1.5 mV rms | stated |
-| ring random jitter | 1.5 ps rms | stated, from a ring figure of merit of -160 dBc/Hz at about 7 mW and a 1 MHz tracking bandwidth |
+| ring period jitter | per corner | `ring_period_jitter_ps` of the ring noise run, on every sample of the loop and as the eye's gaussian jitter |
+| ring walk over one word | per corner | `ring_walk_word_ps` of the ring noise run, as a random walk at every bit of the loop, seed 13 |
 | fine step | per corner | `fine_step_pct` of the ring bench |
 | fine DAC steps | per corner, codes 127 to 384, mean steps beyond | DC sweep of the fine DAC into the ring's control diode at the slave's coarse code (the DNL bench's deck), in steps of the log of the control current |
 | fine DAC cell mismatch | 1.7 % of a unit (one sigma), times the root of the cell's units, seed 7 | stated, the unit mismatch measured inside the DAC (fine DAC design notes) |
@@ -38,7 +39,7 @@ Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each 
 
 A slip is counted each time the phase reaches a whole UI from its lock point, and the lock point then moves on by one UI. The lock point is found on the noise-free samples as the phase at which the edge votes balance on PRBS7.
 
-The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. The lane bench runs the pulse deck at its own corner, with the sampler load of its training's sampler run, weights the response by the aperture width that it measured, and gives `lane_figures` the data run's sent bits, start, data instants of the counted window and expected bits. The two eyes are compared against the eye that the lane reads on the voltage at the sampler input (`eye_height_error_pct`, `margin_error_pct`).
+The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase at every bit after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. The lane bench runs the pulse deck at its own corner, with the sampler load of its training's sampler run, weights the response by the aperture width that it measured, and gives `lane_figures` the data run's sent bits, start, data instants of the counted window and expected bits. The two eyes are compared against the eye that the lane reads on the voltage at the sampler input (`eye_height_error_pct`, `margin_error_pct`).
 
 ## Results
 
