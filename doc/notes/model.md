@@ -43,31 +43,33 @@ The statistical eye is the error probability at each phase and threshold with th
 
 ## Results
 
-The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1 --out build/l5/blocks_CORNER`, on the tree committed as 03827a9.
+The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, at typical and fast on commit 61541e8 and at slow on commit b0b596b, whose benches, circuits and model are the same. A typical run on b0b596b gave the same figures apart from the CPU.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| sampler aperture width (aperture bench), ps | 66.0 | 98.1 | 43.4 |
-| pulse response peak after the aperture, mV | 408 | 529 | 302 |
-| noise at the sampler, front end and in all, mV rms | 1.31, 1.99 | 1.45, 2.09 | 1.16, 1.90 |
-| slave at mid fine code with its clock buffers, MHz | 500.65 | 501.71 | 497.44 |
-| equivalent-capacitance ring against it, ppm | -952 | -3956 | +6163 |
-| fine step, ppm a code | 254 | 197 | 291 |
-| DNL of the fine DAC's sweep at the slave's coarse code, no mismatch, LSB | -0.068 to +0.072 | -0.040 to +0.037 | -0.072 to +0.077 |
+| sampler aperture width (aperture bench), ps | 51.1 | 63.3 | 36.1 |
+| pulse response peak after the aperture, mV | 401 | 522 | 297 |
+| noise at the sampler, front end and in all, mV rms | 1.26, 1.96 | 1.45, 2.09 | 1.08, 1.85 |
+| ring period jitter and walk over one word (ring noise run), ps rms | 1.75, 5.45 | 1.57, 5.27 | 1.72, 5.89 |
+| slave at mid fine code with its clock buffers, MHz | 500.99 | 501.99 | 496.24 |
+| equivalent-capacitance ring against it, ppm | -942 | -3957 | +6196 |
+| fine step, ppm a code | 235 | 196 | 267 |
+| DNL of the fine DAC's sweep at the slave's coarse code, no mismatch, LSB | -0.064 to +0.068 | -0.062 to +0.066 | -0.067 to +0.071 |
 | slips while tracking +300 and -300 ppm | 0 in 1000000 bits | 0 in 1000000 bits | 0 in 1000000 bits |
-| largest phase from lock after 64 words, UI | 0.062 | 0.062 | 0.057 |
-| tracking phase after 256 words, UI peak to peak | 0.084 | 0.094 | 0.099 |
-| linear dither at the whole tracking step, UI peak to peak | 0.057 | 0.044 | 0.065 |
-| phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.032 | 0.065 | 0.067 |
+| largest phase from lock after 64 words, every bit, UI | 0.165 | 0.215 | 0.218 |
+| tracking phase after 256 words, every bit, UI peak to peak | 0.321 | 0.354 | 0.371 |
+| tracking phase after 256 words, ps rms | 18.2 | 19.5 | 19.6 |
+| linear dither at the whole tracking step, UI peak to peak | 0.053 | 0.044 | 0.060 |
+| phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.018 | 0.034 | 0.049 |
 | handovers at the worst boundary, up and down | 4 + 4 | 4 + 4 | 4 + 4 |
 | slips over the handover ramps | 0 | 0 | 0 |
-| largest handover residual, ppm | 368 | 330 | 355 |
-| fine codes that the loop used | 203 to 305 | 191 to 313 | 208 to 300 |
-| statistical eye at 1e-12, width UI and height mV | 0.785, 486 | 0.733, 642 | 0.802, 359 |
-| PRBS7 pattern eye with the noise off, width UI and height mV | 0.922, 565 | 0.891, 740 | 0.945, 431 |
-| CPU of the model and of the whole blocks bench, s | 62, 434 | 76, 468 | 88, 670 |
+| largest handover residual, ppm | 367 | 381 | 369 |
+| fine codes that the loop used | 199 to 309 | 192 to 315 | 204 to 304 |
+| statistical eye at 1e-12, width UI and height mV | 0.548, 485 | 0.469, 591 | 0.521, 360 |
+| PRBS7 pattern eye with the noise off, width UI and height mV | 0.918, 564 | 0.895, 741 | 0.945, 432 |
+| CPU of the ring noise run, the model and the whole blocks bench, s | 79, 81, 665 | 94, 69, 618 | 114, 104, 829 |
 
-The tracking and handover rows of the specification hold at all three corners, and so do the project's rows on the tracking phase (at most 0.1 UI) and the handover residual (at most 400 ppm). The tracking phase at fast is 0.0994 UI, close to its limit. The largest peak to peak over two runs of 15625 words is an extreme of the dither, and it moves by about 0.01 UI with small changes to the parameters. The model's loop, rerun on the outputs of the fast run above with the fine step scaled by 1 ± 1e-6 to 1 ± 3e-6, read 0.087 to 0.094 UI, and 0.088 UI with the printed fine step. The phase 16 words after a 0.15 UI start is within 0.1 UI at every corner. The whole blocks bench takes 7 to 11 minutes of CPU a corner on this machine, against 4 in the architecture's table, and the model's share, the fine DAC's sweep included, is about 60 to 90 s.
+The tracking and handover rows of the specification hold at all three corners, and so do the project's rows on the handover residual (at most 400 ppm) and the phase 16 words after a 0.15 UI start (at most 0.1 UI). The tracking phase misses the project's 0.1 UI peak to peak at every corner, once the ring's own walk is in the loop and the phase is read at every bit (section Tracking dither with the ring's own noise). The statistical eye, which now takes the tracked phase of every bit and the ring's period jitter, still meets the stretch row of 0.3 UI. The CPU figures were taken with the machine loaded by other runs, and the whole blocks bench takes 10 to 14 minutes of CPU a corner against 4 in the architecture's table.
 
 ### Agreement with the transistor lane
 
@@ -180,7 +182,7 @@ The model's loop was rerun on the pulse, noise, ring and fine sweep outputs of t
 | 1.5 codes, count over 32768 cycles (kept) | 367 | 330 | 355 |
 | 1.5 codes, count over 65536 cycles | 362 | 355 | 355 |
 
-The longer count alone leaves fast above 400 ppm, because its worst handover is set by the curvature and the gain error, not the count. The narrower hysteresis gives 22 handovers in the ramp cases in place of 8, still 4 up and 4 down at the worst boundary, and none of them slips. A count over 65536 cycles would need a 16-bit count and gains little once the hysteresis is narrower, so 32768 was kept. The blocks bench with the change reads 368, 330 and 355 ppm at typical, slow and fast (Results).
+The longer count alone leaves fast above 400 ppm, because its worst handover is set by the curvature and the gain error, not the count. The narrower hysteresis gives 22 handovers in the ramp cases in place of 8, still 4 up and 4 down at the worst boundary, and none of them slips. A count over 65536 cycles would need a 16-bit count and gains little once the hysteresis is narrower, so 32768 was kept. The blocks bench with the change read 368, 330 and 355 ppm at typical, slow and fast on commit 03827a9.
 
 ### Weak words stepping beside the integrator
 
@@ -211,7 +213,30 @@ The dither attempts below were run on the model's loop with the same block outpu
 | a quarter step below a margin of 12 | 0.085 | | 0.105 | fast missed |
 | half a step on every word | | 0.092 | 0.091 | track peak 0.127 UI at slow |
 
-At fast the phase moves 0.0093 UI a word for each fine step, and with 3 words of latency the limit cycle of a whole step alone is 0.065 UI. Vote noise and the rounding of the integrator add about as much again, which neither a dead zone nor a rounding hysteresis removed. A half step halves the limit cycle, but on every word it also halves what the proportional path can hold against a frequency step. With the half step only on words whose margin is under 15, a phase near the crossings dithers at the half step, and a phase far enough off to turn nearly every vote gets the whole step. On these outputs margins of 14 to 18 all met the row at the three corners, so the kept value of 15 is not at an edge of that range. The RTL's testbench step case peaks at 0.067 UI with the change (RTL design notes, section Weak words step beside the integrator). The linear figure `model_dither_ui_pp` is still that of the whole step. The blocks bench with the change reads 0.084, 0.094 and 0.0994 UI at typical, slow and fast (Results), where fast is near the limit because the figure is an extreme of the dither.
+At fast the phase moves 0.0093 UI a word for each fine step, and with 3 words of latency the limit cycle of a whole step alone is 0.065 UI. Vote noise and the rounding of the integrator add about as much again, which neither a dead zone nor a rounding hysteresis removed. A half step halves the limit cycle, but on every word it also halves what the proportional path can hold against a frequency step. With the half step only on words whose margin is under 15, a phase near the crossings dithers at the half step, and a phase far enough off to turn nearly every vote gets the whole step. On these outputs margins of 14 to 18 all met the row at the three corners, so the kept value of 15 is not at an edge of that range. The RTL's testbench step case peaks at 0.067 UI with the change (RTL design notes, section Weak words step beside the integrator). The linear figure `model_dither_ui_pp` is still that of the whole step. The blocks bench with the change read 0.084, 0.094 and 0.0994 UI at typical, slow and fast on commit 03827a9, at word ends and without the ring's walk, where fast is near the limit because the figure is an extreme of the dither.
+
+### Tracking dither with the ring's own noise
+
+With the ring's period jitter and walk from its noise run in the loop, the tracking phase over every bit reads 0.321, 0.354 and 0.371 UI peak to peak at typical, slow and fast, against the project's 0.1 UI, with 18.2, 19.5 and 19.6 ps rms (Results). None of those runs slips, and the handover residual, the phase 16 words after a start and the eye width still meet their rows. The blocks runs on commit 99c98aa, with a stated jitter of 1.5 ps and no walk, read 0.084, 0.094 and 0.090 UI at word ends.
+
+Changes to the loop were tried on the model's loop outside the bench, with the typical corner's pulse response, front-end noise and fine sweep from transistor runs, a fine step of 235 ppm, a phase spacing of 2 ps and the gains of the filter's twin overridden. The RTL was not changed. On those inputs the present filter reads 0.295 UI where the bench reads 0.321.
+
+| ring walk over one word and period jitter, ps | filter | tracking phase, UI peak to peak | ps rms |
+|---|---|---|---|
+| 5.45, 1.75 | present | 0.295 | 18.1 |
+| 5.45, 1.75 | weak words take the whole step | 0.289 | 18.1 |
+| 5.45, 1.75 | strong step of 2 | 0.248 | 16.2 |
+| 5.45, 1.75 | strong step of 2 from a margin of 8 | 0.265 | 17.9 |
+| 5.45, 1.75 | strong step of 2, integral 2/16, weak words the whole step | 0.288 | 19.3 |
+| 5.45, 1.75 | strong step of 3 from a margin of 4 | 0.315 | 25.7 |
+| 5.45, 1.75 | present, latency of 1 word, not a design change | 0.257 | 13.1 |
+| 2.7, 1.75 | present | 0.156 | 11.0 |
+| 2.7, 1.75 | strong step of 2 | 0.151 | 11.1 |
+| 1.9, 1.0 | present | 0.122 | 9.6 |
+| 1.3, 0.6 | present | 0.109 | 9.3 |
+| none, 1.5 | present | 0.083 | 8.3 |
+
+No change of the gains comes near the row. Even a loop that removed the whole phase error at once would leave the walk over the 3.5 words from the start of a voting word to its code reaching the ring, 5.45 ps times the root of 3.5, or 10.2 ps rms at typical, and a gaussian of that spread reaches about 85 ps (0.17 UI) peak to peak over 1e6 bits. The runs above put the walk that the present loop can carry below about 1 ps a word, where the ring gives 5.3 to 5.9 ps. The control node and the stages' own pull-down paths each give about half of the ring's jitter (ring design notes, section Noise of the running ring), so halving the walk needs both quieter. The filter was left as it was, and the row stands in the pending list.
 
 ### Circuit fault in the fine DAC
 

@@ -135,3 +135,43 @@ The long diode was not kept. The short tails carry more current per finger than 
 ### Why the row is still missed
 
 The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave about +1.36, -1.01 and +1.46 %. To first order, a diode with no mismatch at all would still leave samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
+
+## Noise of the running ring
+
+The blocks bench measures the slave ring's own noise at the slave's coarse code and fine code 256 (`benches/ring_noise.py`). A `.noise` run of the ring held by its enable, with both DACs and `lane_bias` conducting, finds the current noise that every device on the control node puts into it (control diode, both DACs with their references and the bias mirror), as the input-referred noise of a unit current injected at `ictl`. A replica `ring_stage` in the same deck has its control gate driven from `ictl` through a noiseless controlled source, its inputs held apart and both outputs held at mid-rail, and gives the noise current of its pull-up path (PMOS tail and inverter) and of its pull-down path (PMOS bias mirror, bias switch, NMOS mirror, NMOS tail and inverter), keepers included. The noise deck keeps the sparse solver, because KLU gives wrong noise in ngspice 45.
+
+Each of the three spectra is fitted from 2 MHz to 2 GHz by a white level and three first-order low-pass terms at 5, 50 and 500 MHz, and the fit must follow the spectrum within 35 %. Every term becomes a gaussian `trrandom` source held for 100 ps, filtered by its own RC where it has a pole, and turned into a current by a controlled source. One set drives `ictl`, and each of the four stages gets its own draws on its PMOS rail (pull-up) and on its NMOS rail (pull-down), reached by their flattened names (`xring.xstageK.rail_p`). `setseed 11` fixes every draw. The sources carry five times the noise amplitude and the figures are divided by five. The same transient without sources reads 0.04 ps of period jitter at typical.
+
+The transient runs the ring with an ideal sink at the control current of the held ring, the blocks bench's 4.5 fF phase loads and the lane's 20 ps largest step. The sources start 2 ns after time zero, the first 60 ns after that are skipped while the slowest filter reaches its spread, and 300 periods follow. The rising crossings of `ph0` over `ph4` give the period jitter as the rms of the periods, and the walk over one word as the rms change of the time error over every run of 8 consecutive periods, after a straight line through the edges is taken out (`measure_ring.jitter`).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| control node noise at 1 MHz and 10 MHz, nV/√Hz | 16.1, 8.3 | 16.1, 9.9 | 16.2, 6.9 |
+| worst fit of a spectrum, % | 12.1 | 15.3 | 11.2 |
+| period jitter, ps rms | 1.75 | 1.57 | 1.72 |
+| walk over one word (16 ns), ps rms | 5.45 | 5.27 | 5.89 |
+| periods measured | 301 | 301 | 301 |
+| CPU of the noise and transient runs, s | 92 | 94 | 114 |
+
+The figures come from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit b0b596b (schematic) at typical and slow and on commit 61541e8 at fast, whose benches and circuits are the same. The CPU figures were taken with the machine loaded. The walk is 1.10, 1.18 and 1.21 times the period jitter times the root of 8, so most of it is white frequency noise and the rest the flicker of the control node and the bias mirrors.
+
+The bench's transient at typical was rerun three times by a development script, which is not kept in the tree, each time with one group of sources alone. The period jitter adds as powers within 1 %, while the walk, read from about 37 words, is only good to about 12 %.
+
+| sources kept, typical | period jitter, ps rms | walk over one word, ps rms |
+|---|---|---|
+| all (the bench) | 1.75 | 5.45 |
+| control node alone | 1.23 | 3.89 |
+| pull-up paths of the four stages alone | 0.49 | 1.70 |
+| pull-down paths of the four stages alone | 1.15 | 4.68 |
+
+The control node and the stages' pull-down paths each give about half of the jitter's power. In the pull-down path the stage's own bias branch (`xbias_p` into `xbias_n`) is mirrored into the NMOS tail with a gain of two, so the noise of those two devices reaches the tail doubled, while the PMOS tail has no bias branch of its own.
+
+The sink leaves the DACs' drain capacitance off the control node in the transient, so that node filters the injected noise above about 100 MHz less than in the lane, which errs towards more jitter. The replica's mid-rail point stands for the whole of a transition, the noise of the two paths of one stage is taken as independent, and frequencies below a few MHz are not fully represented in 600 ns of ring. The architecture's budget for the walk is the loop's weak-word correction, 1.9 ps at typical (project row `ring_walk_word`), and the ring misses it by a factor of 2.8 to 3.1.
+
+### Sources from time zero stopped the run
+
+With the sources running from time zero, the first transient stopped at the enable with a time step too small on the fine DAC's sense source. While the ring is held its rails carry no current, so a current injected there has no path to take. The sources now start 2 ns after time zero, once the ring runs.
+
+### Transient too costly for the bench
+
+The first transient, with both DACs and sources held for 20 ps over 700 ns, was stopped after 11 minutes of CPU before it ended. The same ring without sources took 383 s for 705 ns with the DACs and 19 s for 200 ns with an ideal sink, so the DACs' devices took four fifths of the run. With the sink, sources held for 20 ps took 94 s for 200 ns and sources held for 100 ps took 31 s, because every new value is a breakpoint that restarts the integration with a short step. A 100 ps hold keeps the injected noise flat to about 1.5 GHz. The bench's ring noise run now takes 79 to 114 s of CPU on a loaded machine, inside the 2 minutes that it was given.
