@@ -1,12 +1,9 @@
-ring at the slaves' control current with seeded noise currents sized from the ring's noise run
+slave ring at its control current with seeded noise currents sized from its noise run
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/ring.spice
 
 vdd vdd 0 {vdd}
-ichip vdd chip_ref 20u
-xbias vdd chip_ref vcm ictle iref iref_spare vdd 0 lane_bias
-
 ven en_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 ren en_source en 100
 
