@@ -43,7 +43,7 @@ The statistical eye is the error probability at each phase and threshold with th
 
 ## Results
 
-The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, at typical and fast on commit 61541e8 and at slow on commit b0b596b, whose benches, circuits and model are the same. A typical run on b0b596b gave the same figures apart from the CPU.
+The figures below are model figures on parameters from schematic block runs. Each column was made by one run of the blocks bench, `signoff sim signoff/lane.toml blocks --corner CORNER -j 1`, on commit 246675b. Runs at typical and slow on commit b0b596b gave the same figures apart from the CPU. At fast the ring noise run on commit 61541e8, whose transient still carried an unconnected bias block, read 1.71811 ps of period jitter against 1.71838 ps, and that difference alone sent the loop along another path, which read 0.371 UI of tracking phase, 19.6 ps rms and an eye width of 0.521 UI.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -56,20 +56,20 @@ The figures below are model figures on parameters from schematic block runs. Eac
 | fine step, ppm a code | 235 | 196 | 267 |
 | DNL of the fine DAC's sweep at the slave's coarse code, no mismatch, LSB | -0.064 to +0.068 | -0.062 to +0.066 | -0.067 to +0.071 |
 | slips while tracking +300 and -300 ppm | 0 in 1000000 bits | 0 in 1000000 bits | 0 in 1000000 bits |
-| largest phase from lock after 64 words, every bit, UI | 0.165 | 0.215 | 0.218 |
-| tracking phase after 256 words, every bit, UI peak to peak | 0.321 | 0.354 | 0.371 |
-| tracking phase after 256 words, ps rms | 18.2 | 19.5 | 19.6 |
+| largest phase from lock after 64 words, every bit, UI | 0.165 | 0.215 | 0.158 |
+| tracking phase after 256 words, every bit, UI peak to peak | 0.321 | 0.354 | 0.305 |
+| tracking phase after 256 words, ps rms | 18.2 | 19.5 | 19.1 |
 | linear dither at the whole tracking step, UI peak to peak | 0.053 | 0.044 | 0.060 |
 | phase after 16 words from a 0.15 UI start, data on the reference, UI | 0.018 | 0.034 | 0.049 |
 | handovers at the worst boundary, up and down | 4 + 4 | 4 + 4 | 4 + 4 |
 | slips over the handover ramps | 0 | 0 | 0 |
 | largest handover residual, ppm | 367 | 381 | 369 |
 | fine codes that the loop used | 199 to 309 | 192 to 315 | 204 to 304 |
-| statistical eye at 1e-12, width UI and height mV | 0.548, 485 | 0.469, 591 | 0.521, 360 |
+| statistical eye at 1e-12, width UI and height mV | 0.548, 485 | 0.469, 591 | 0.583, 360 |
 | PRBS7 pattern eye with the noise off, width UI and height mV | 0.918, 564 | 0.895, 741 | 0.945, 432 |
-| CPU of the ring noise run, the model and the whole blocks bench, s | 79, 81, 665 | 94, 69, 618 | 114, 104, 829 |
+| CPU of the ring noise run, the model and the whole blocks bench, s | 73, 83, 708 | 77, 87, 712 | 82, 97, 838 |
 
-The tracking and handover rows of the specification hold at all three corners, and so do the project's rows on the handover residual (at most 400 ppm) and the phase 16 words after a 0.15 UI start (at most 0.1 UI). The tracking phase misses the project's 0.1 UI peak to peak at every corner, once the ring's own walk is in the loop and the phase is read at every bit (section Tracking dither with the ring's own noise). The statistical eye, which now takes the tracked phase of every bit and the ring's period jitter, still meets the stretch row of 0.3 UI. The CPU figures were taken with the machine loaded by other runs, and the whole blocks bench takes 10 to 14 minutes of CPU a corner against 4 in the architecture's table.
+The tracking and handover rows of the specification hold at all three corners, and so do the project's rows on the handover residual (at most 400 ppm) and the phase 16 words after a 0.15 UI start (at most 0.1 UI). The tracking phase misses the project's 0.1 UI peak to peak at every corner, once the ring's own walk is in the loop and the phase is read at every bit (section Tracking dither with the ring's own noise). Its peak to peak is an extreme over 1e6 bits and moved by about 20 % between the two draws at fast, while its rms moved by 3 %. The eye width follows it, because every offset in the histogram is far more likely than 1e-12. The statistical eye, which now takes the tracked phase of every bit and the ring's period jitter, still meets the stretch row of 0.3 UI. The CPU figures were taken with the machine loaded by other runs, and the whole blocks bench takes 10 to 14 minutes of CPU a corner against 4 in the architecture's table.
 
 ### Agreement with the transistor lane
 
@@ -217,7 +217,7 @@ At fast the phase moves 0.0093 UI a word for each fine step, and with 3 words of
 
 ### Tracking dither with the ring's own noise
 
-With the ring's period jitter and walk from its noise run in the loop, the tracking phase over every bit reads 0.321, 0.354 and 0.371 UI peak to peak at typical, slow and fast, against the project's 0.1 UI, with 18.2, 19.5 and 19.6 ps rms (Results). None of those runs slips, and the handover residual, the phase 16 words after a start and the eye width still meet their rows. The blocks runs on commit 99c98aa, with a stated jitter of 1.5 ps and no walk, read 0.084, 0.094 and 0.090 UI at word ends.
+With the ring's period jitter and walk from its noise run in the loop, the tracking phase over every bit reads 0.321, 0.354 and 0.305 UI peak to peak at typical, slow and fast, against the project's 0.1 UI, with 18.2, 19.5 and 19.1 ps rms (Results). None of those runs slips, and the handover residual, the phase 16 words after a start and the eye width still meet their rows. The blocks runs on commit 99c98aa, with a stated jitter of 1.5 ps and no walk, read 0.084, 0.094 and 0.090 UI at word ends.
 
 Changes to the loop were tried on the model's loop outside the bench, with the typical corner's pulse response, front-end noise and fine sweep from transistor runs, a fine step of 235 ppm, a phase spacing of 2 ps and the gains of the filter's twin overridden. The RTL was not changed. On those inputs the present filter reads 0.295 UI where the bench reads 0.321.
 
@@ -250,6 +250,8 @@ The planted fault `tests/faults/fine_dac_cell_on_wrong_select.patch` gates therm
 | CPU of the blocks bench, s | 752 | 759 | 1061 |
 
 The same bench without the fault counts no slip at any corner.
+
+With the ring's walk in the loop, the same check at typical on commit 61541e8 with the patch applied, whose model is that of 246675b, read 3756 slips while tracking and 19973 over the handover ramps, in 757 s of CPU. The three patches under `tests/faults/` still apply to the tree.
 
 ### Fault check longer than the blocks reruns
 

@@ -151,9 +151,9 @@ The transient runs the ring with an ideal sink at the control current of the hel
 | period jitter, ps rms | 1.75 | 1.57 | 1.72 |
 | walk over one word (16 ns), ps rms | 5.45 | 5.27 | 5.89 |
 | periods measured | 301 | 301 | 301 |
-| CPU of the noise and transient runs, s | 92 | 94 | 114 |
+| CPU of the noise and transient runs, s | 73 | 77 | 82 |
 
-The figures come from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit b0b596b (schematic) at typical and slow and on commit 61541e8 at fast, whose benches and circuits are the same. The CPU figures were taken with the machine loaded. The walk is 1.10, 1.18 and 1.21 times the period jitter times the root of 8, so most of it is white frequency noise and the rest the flicker of the control node and the bias mirrors.
+The figures come from `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 246675b (schematic), with the machine loaded. The earlier runs on commits b0b596b (typical and slow) and 61541e8 (fast), whose transient still carried an unconnected bias block, gave the same figures at typical and slow and 1.71811 and 5.88985 ps at fast, in 92, 94 and 114 s of CPU. The walk is 1.10, 1.18 and 1.21 times the period jitter times the root of 8, so most of it is white frequency noise and the rest the flicker of the control node and the bias mirrors.
 
 The bench's transient at typical was rerun three times by a development script, which is not kept in the tree, each time with one group of sources alone. The period jitter adds as powers within 1 %, while the walk, read from about 37 words, is only good to about 12 %.
 
@@ -174,4 +174,4 @@ With the sources running from time zero, the first transient stopped at the enab
 
 ### Transient too costly for the bench
 
-The first transient, with both DACs and sources held for 20 ps over 700 ns, was stopped after 11 minutes of CPU before it ended. The same ring without sources took 383 s for 705 ns with the DACs and 19 s for 200 ns with an ideal sink, so the DACs' devices took four fifths of the run. With the sink, sources held for 20 ps took 94 s for 200 ns and sources held for 100 ps took 31 s, because every new value is a breakpoint that restarts the integration with a short step. A 100 ps hold keeps the injected noise flat to about 1.5 GHz. The bench's ring noise run now takes 79 to 114 s of CPU on a loaded machine, inside the 2 minutes that it was given.
+The first transient, with both DACs and sources held for 20 ps over 700 ns, was stopped after 11 minutes of CPU before it ended. The same ring without sources took 383 s for 705 ns with the DACs and 19 s for 200 ns with an ideal sink, so the DACs' devices took four fifths of the run. With the sink, sources held for 20 ps took 94 s for 200 ns and sources held for 100 ps took 31 s, because every new value is a breakpoint that restarts the integration with a short step. A 100 ps hold keeps the injected noise flat to about 1.5 GHz. The bench's ring noise run now takes 73 to 82 s of CPU on a loaded machine, inside the 2 minutes that it was given.
