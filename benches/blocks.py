@@ -2,7 +2,7 @@
 
 import sys
 
-from benches import aperture, clockpath, frontend, lane_model, measure, rings, spice, wake
+from benches import aperture, clockpath, frontend, lane_model, measure, ring_noise, rings, spice, wake
 from model.cdr import ModelError
 from model.pulse import PulseError
 
@@ -27,6 +27,7 @@ def main():
     figures.update(rings.measure(folder / "rings"))
     kick, step_curves = rings.coarse_kick(folder / "coarse_step", int(figures["slave_coarse"]))
     figures.update(kick)
+    figures.update(ring_noise.measure(folder / "ring_noise", int(figures["slave_coarse"])))
     figures.update(wake.measure(folder / "wake", int(figures["slave_coarse"])))
     figures.update(clockpath.measure(folder / "clockpath"))
 
