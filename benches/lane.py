@@ -544,7 +544,7 @@ def main():
     values = measure.sample(t, diff, data_instants)
     print(f"eye_height_mv = {measure.eye_height(values, bits_at) * 1e3:.3f}")
     write_eye(folder / "eye.csv", t, diff, data_instants, window)
-    early, late, total = measure.eye_margin(t, diff, data_instants, bits_at, 0.0, 2e-12)
+    early, late, total = measure.eye_margin(t, diff, data_instants, bits_at, 0.0, eye.MARGIN_STEP)
     print(f"margin_ps = {total * 1e12:.1f}")
     print(f"margin_early_ps = {early * 1e12:.1f}")
     print(f"margin_late_ps = {late * 1e12:.1f}")
@@ -561,8 +561,13 @@ def main():
         print(f"margin_model_ps = {agreement['margin'] * 1e12:.1f}")
         print(f"margin_model_early_ps = {agreement['margin_early'] * 1e12:.1f}")
         print(f"margin_model_late_ps = {agreement['margin_late'] * 1e12:.1f}")
+        sides = eye.margin_agreement(agreement["margin_early"], agreement["margin_late"], early, late)
         print(f"eye_height_error_pct = {eye.error_pct(agreement['eye_height'], height):.2f}")
-        print(f"margin_error_pct = {eye.error_pct(agreement['margin'], total):.2f}")
+        print(f"margin_total_error_pct = {eye.error_pct(agreement['margin'], total):.2f}")
+        print(f"margin_early_error_pct = {sides['early_error_pct']:.2f}")
+        print(f"margin_late_error_pct = {sides['late_error_pct']:.2f}")
+        print(f"margin_centre_offset_ps = {sides['centre_offset'] * 1e12:.2f}")
+        print(f"margin_error_pct = {sides['error_pct']:.2f}")
         print(f"cpu_s_pulse = {ledger.book('pulse'):.1f}")
 
     # phase pulled in by the loop, against a frozen fine code at the pre-run frequency

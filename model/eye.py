@@ -12,6 +12,7 @@ from model.pulse import PulseError
 
 TARGET = 1e-12
 PRE_CURSORS = 2
+MARGIN_STEP = 0.5e-12
 
 
 @dataclass(frozen=True)
@@ -184,7 +185,7 @@ def pattern_eye(pulse, bits=None, phase_step=None):
     return float(heights[best]), width, float(phases[best])
 
 
-def lane_figures(pulse, bits, start, instants, expected, step=2e-12):
+def lane_figures(pulse, bits, start, instants, expected, step=MARGIN_STEP):
     """Eye height and margin of the model on the transistor run's bits, instants and window, noise off.
 
     bits are those sent from `start`, instants the sampling instants (clock crossing plus the
@@ -203,8 +204,30 @@ def lane_figures(pulse, bits, start, instants, expected, step=2e-12):
             "margin_late": late, "margin": total}
 
 
-def error_pct(model, transistor):
-    """Model against transistor in percent of the transistor figure."""
+def signed_error_pct(model, transistor):
+    """Model less transistor in percent of the transistor figure."""
     if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
         raise PulseError(f"cannot compare {model} with a transistor figure of {transistor}")
-    return 100.0 * abs(model - transistor) / transistor
+    return 100.0 * (model - transistor) / transistor
+
+
+def error_pct(model, transistor):
+    """Model against transistor in percent of the transistor figure, unsigned."""
+    return abs(signed_error_pct(model, transistor))
+
+
+def margin_agreement(model_early, model_late, transistor_early, transistor_late):
+    """Each side's model margin against the transistor margin, the worse of the two, and the centre offset.
+
+    A model eye that leads the transistor eye gains on the early side what it loses on the late
+    side, so the sides are judged apart and never summed. The centre offset (s) is the model's eye
+    centre less the transistor's, negative where the model leads.
+    """
+    margins = (model_early, model_late, transistor_early, transistor_late)
+    if not all(np.isfinite(margin) and margin >= 0 for margin in margins):
+        raise PulseError(f"margins must be finite and not negative, got {margins}")
+    early = signed_error_pct(model_early, transistor_early)
+    late = signed_error_pct(model_late, transistor_late)
+    offset = 0.5 * ((model_late - model_early) - (transistor_late - transistor_early))
+    return {"early_error_pct": early, "late_error_pct": late, "error_pct": max(abs(early), abs(late)),
+            "centre_offset": offset}

@@ -173,3 +173,58 @@ def test_lane_figures_split_the_margin_by_the_instants_offset():
 def test_lane_figures_refuse_garbled_bits():
     with pytest.raises(PulseError):
         eye.lane_figures(triangle(), [1, 2, 0], 0.0, [1e-9, 2e-9], [1, 0])
+
+
+def test_lane_figures_resolve_half_a_picosecond():
+    pulse = triangle(0.1)
+    bits = prbs.bits(64)
+    start = 1e-9
+    late = 61.25e-12
+    instants = start + 2e-9 + late + np.arange(10, 60) * UI
+    figures = eye.lane_figures(pulse, bits, start, instants, np.array(bits[10:60]))
+    assert figures["margin_early"] == pytest.approx(UI / 2 + late, abs=0.5e-12)
+    assert figures["margin_late"] == pytest.approx(UI / 2 - late, abs=0.5e-12)
+
+
+def test_margin_agreement_known_answer():
+    sides = eye.margin_agreement(220e-12, 200e-12, 210e-12, 210e-12)
+    assert sides["early_error_pct"] == pytest.approx(100 * 10 / 210)
+    assert sides["late_error_pct"] == pytest.approx(-100 * 10 / 210)
+    assert sides["error_pct"] == pytest.approx(100 * 10 / 210)
+    assert sides["centre_offset"] == pytest.approx(-10e-12)
+
+
+@pytest.mark.parametrize("lead", [8e-12, -8e-12])
+def test_margin_agreement_shows_a_lead_that_the_total_hides(lead):
+    # the model's pulse peaks `lead` before the transistor's, on the same bits and instants
+    bits = prbs.bits(64)
+    start = 1e-9
+    instants = start + 2e-9 + 20e-12 + np.arange(10, 60) * UI
+    expected = np.array(bits[10:60])
+    transistor = eye.lane_figures(triangle(0.1), bits, start, instants, expected)
+    model = eye.lane_figures(triangle(0.1, peak=2e-9 - lead), bits, start, instants, expected)
+    sides = eye.margin_agreement(model["margin_early"], model["margin_late"],
+                                 transistor["margin_early"], transistor["margin_late"])
+    assert eye.error_pct(model["margin"], transistor["margin"]) < 0.5
+    assert np.sign(sides["early_error_pct"]) == np.sign(lead)
+    assert np.sign(sides["late_error_pct"]) == -np.sign(lead)
+    assert sides["centre_offset"] == pytest.approx(-lead, abs=0.5e-12)
+    # the late side, 20 ps shorter, carries the larger error whichever way the model leads
+    assert sides["error_pct"] == pytest.approx(100 * abs(lead) / (UI / 2 - 20e-12), abs=0.3)
+
+
+def test_margin_agreement_takes_the_worse_side_in_both_orders():
+    early_worse = eye.margin_agreement(210e-12, 194e-12, 200e-12, 200e-12)
+    late_worse = eye.margin_agreement(206e-12, 190e-12, 200e-12, 200e-12)
+    assert early_worse["error_pct"] == pytest.approx(5.0)
+    assert late_worse["error_pct"] == pytest.approx(5.0)
+    assert early_worse["early_error_pct"] == pytest.approx(5.0)
+    assert late_worse["late_error_pct"] == pytest.approx(-5.0)
+
+
+def test_margin_agreement_refuses_garbled_margins():
+    for margins in ((200e-12, 200e-12, 0.0, 200e-12), (200e-12, 200e-12, 200e-12, 0.0),
+                    (float("nan"), 200e-12, 200e-12, 200e-12), (-1e-12, 200e-12, 200e-12, 200e-12),
+                    (200e-12, 200e-12, 200e-12, float("inf"))):
+        with pytest.raises(PulseError):
+            eye.margin_agreement(*margins)
