@@ -471,7 +471,11 @@ def main():
     print(f"cpu_s_count = {ledger.book('count'):.1f}")
     fine, slave_hz, model_hz = first["fine"], count_hz, None
     if not BEHAVIOURAL:
-        print(f"slave_count_model_mhz = {first['slave_hz'] / 1e6:.4f}")
+        unscaled_hz = training.model_slave_hz(model, first)
+        count_error = training.count_error_ppm(count_hz, unscaled_hz)
+        print(f"slave_count_model_mhz = {unscaled_hz / 1e6:.4f}")
+        print(f"count_error_ppm = {count_error:.1f}")
+        print(f"count_error_abs_ppm = {abs(count_error):.1f}")
         again = training.retrain(folder / "training", model, count_hz, first)
         fine, model_hz = again["fine"], again["slave_hz"]
         print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
@@ -490,12 +494,11 @@ def main():
     print(f"slave_mhz = {slave_hz / 1e6:.4f}")
     print(f"slave_target_mhz = {SLAVE_TARGET_HZ / 1e6:.4f}")
     print(f"slave_error_ppm = {(slave_hz / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
+    # the model was scaled to the count, so this is zero whenever the preset stayed
     if model_hz is not None:
-        error_ppm = (slave_hz / model_hz - 1) * 1e6
         print(f"slave_model_mhz = {model_hz / 1e6:.4f}")
         print(f"slave_prerun_mhz = {slave_hz / 1e6:.4f}")
-        print(f"prerun_error_ppm = {error_ppm:.1f}")
-        print(f"prerun_error_abs_ppm = {abs(error_ppm):.1f}")
+        print(f"prerun_error_ppm = {training.count_error_ppm(slave_hz, model_hz):.1f}")
     print(f"cpu_s_prerun = {ledger.book('prerun'):.1f}")
 
     # master path in its own deck

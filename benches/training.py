@@ -235,6 +235,16 @@ def slave_ratio(measured_hz, model_hz):
     return measured_hz / model_hz
 
 
+def model_slave_hz(parameters, codes):
+    """The unscaled model's slave at the slave coarse and fine codes of a training result."""
+    return plant.Rings(parameters).slave_hz(codes["slave_coarse"], codes["fine"])
+
+
+def count_error_ppm(measured_hz, model_hz):
+    """Counted slave against the model's slave at the same codes, positive where the count runs fast."""
+    return (slave_ratio(measured_hz, model_hz) - 1) * 1e6
+
+
 def retrain(folder, parameters, measured_slave_hz, at_codes):
     """The preset again, on the plant whose slave is scaled to the count at the first codes.
 
@@ -242,8 +252,7 @@ def retrain(folder, parameters, measured_slave_hz, at_codes):
     and reruns the preset alone through a relock that times out, so the FLL's code and the trims
     stay as they were.
     """
-    model_hz = plant.Rings(parameters).slave_hz(at_codes["slave_coarse"], at_codes["fine"])
-    ratio = slave_ratio(measured_slave_hz, model_hz)
+    ratio = slave_ratio(measured_slave_hz, model_slave_hz(parameters, at_codes))
     results = _run(Path(folder) / "retrain", parameters, ratio)
     first = results.get("first", {})
     for key in ("master_coarse", "slave_coarse", "fine", "trims"):

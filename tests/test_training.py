@@ -44,6 +44,30 @@ def test_slave_ratio_sign_and_size():
             training.slave_ratio(measured, model)
 
 
+def test_count_error_sign_and_size():
+    assert training.count_error_ppm(500e6 * (1 + 53.3e-6), 500e6) == pytest.approx(53.3, abs=1e-6)
+    assert training.count_error_ppm(500e6 * (1 - 8.2e-6), 500e6) == pytest.approx(-8.2, abs=1e-6)
+    for measured, model in ((0.0, 500e6), (500e6, 0.0), (math.nan, 500e6), (500e6, math.inf)):
+        with pytest.raises(MeasureError):
+            training.count_error_ppm(measured, model)
+
+
+def test_count_error_is_taken_at_the_counted_codes(typical):
+    rings = plant.Rings(typical)
+    first = {"slave_coarse": 140, "fine": 258}
+    assert training.model_slave_hz(typical, first) == rings.slave_hz(140, 258)
+    # a count that matches the model one fine step up is one step off at the counted codes
+    step_ppm = (rings.slave_hz(140, 259) / rings.slave_hz(140, 258) - 1) * 1e6
+    counted = rings.slave_hz(140, 259)
+    assert training.count_error_ppm(counted, training.model_slave_hz(typical, first)) == pytest.approx(step_ppm)
+    assert step_ppm > 100
+    # the model scaled to the count reads it as zero, which is why the count is judged unscaled
+    scaled = plant.slave_scaled(typical, counted / rings.slave_hz(140, 258))
+    assert training.count_error_ppm(counted, training.model_slave_hz(scaled, first)) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(KeyError):
+        training.model_slave_hz(typical, {"fine": 258})
+
+
 def test_scaled_plant_moves_the_slave_alone(typical):
     scaled = plant.slave_scaled(typical, 0.999)
     assert scaled["slave_hz"][117] == pytest.approx(typical["slave_hz"][117] * 0.999, rel=1e-12)
