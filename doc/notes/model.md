@@ -38,7 +38,7 @@ Tracking runs 15625 words (500000 bits) at +300 ppm and again at -300 ppm. Each 
 
 A slip is counted each time the phase reaches a whole UI from its lock point, and the lock point then moves on by one UI. The lock point is found on the noise-free samples as the phase at which the edge votes balance on PRBS7.
 
-The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. The lane bench runs the pulse deck at its own corner, with the sampler load of its training's sampler run, weights the response by the aperture width that it measured, and gives `lane_figures` the data run's sent bits, start, data instants of the counted window and expected bits. The two eyes are compared against the eye that the lane reads on the voltage at the sampler input (`eye_height_error_pct`, `margin_error_pct`).
+The statistical eye is the error probability at each phase and threshold with the ISI of every cursor, gaussian noise and gaussian jitter. The tracking runs' phase after 256 words, taken from the nearest lock point, and the phase spacing on both sides are further equally likely shifts of the sampling instant. Width and height are read at 1e-12. The pattern eye is PRBS7 through the same pulse response with the noise off, and `model.eye.lane_figures` gives the eye height and margin on a transistor run's bits, window and sampling instants. The lane bench runs the pulse deck at its own corner, with the sampler load of its training's sampler run, weights the response by the aperture width that it measured, and gives `lane_figures` the data run's sent bits, start, data instants of the counted window and expected bits. The two eyes are compared against the eye that the lane reads on the voltage at the sampler input (`eye_height_error_pct`, `margin_error_pct`). Both margins are searched in 0.5 ps steps, and the margin is judged on the worse of its early and late sides, because a model eye that leads the transistor eye gains on one side what it loses on the other.
 
 ## Results
 
