@@ -102,7 +102,7 @@ The data deck carries 1323 transistors of the slave path (samplers 304, the two 
 
 ## Agreement rows judged where they can fail
 
-The model's margin was compared with the transistor margin as the sum of its early and late sides, searched in 2 ps steps. A model eye that leads the transistor eye gains on its early side what it loses on its late side, so the sum hides a timing offset between the two. Recomputed in 2 ps steps from the data and pulse runs of the typical and slow lanes below, the transistors give 214 + 216 and 184 + 254 ps and the model 228 + 202 and 202 + 240 ps, the same sums as the runs on commit 0169301. The sums therefore agreed to 0.0 and 0.9 %, while the sides were off by +6.5 and -6.5 % at typical and by +9.8 and -5.5 % at slow.
+The model's margin was compared with the transistor margin as the sum of its early and late sides, searched in 2 ps steps. A model eye that leads the transistor eye gains on its early side what it loses on its late side, so the sum hides a timing offset between the two. Recomputed in 2 ps steps from the data and pulse runs of the lanes below, the transistors give 214 + 216, 184 + 254 and 204 + 244 ps at typical, slow and fast, and the model 228 + 202, 202 + 240 and 218 + 232 ps, the same sums as the runs on commit 0169301. The sums therefore agreed to 0.0, 0.9 and 0.5 %, while the sides were off by +6.5 and -6.5 %, +9.8 and -5.5 % and +6.9 and -4.9 %.
 
 The row `model_margin_agreement` now reads `margin_error_pct`, the larger of the two side errors, each the model's margin on that side against the transistor margin on the same side in percent of the latter. Both margins are searched in 0.5 ps steps. The bench prints the following beside it.
 
@@ -113,23 +113,23 @@ The row `model_margin_agreement` now reads `margin_error_pct`, the larger of the
 | `margin_centre_offset_ps` | centre of the model's open window less that of the transistors', ps (negative where the model leads) |
 | `margin_total_error_pct` | the former figure, the sums compared, %, which judges nothing |
 
-The finer search adds about 2 s of CPU to the model's superposition.
+The finer search adds about 2 s of CPU to the model's superposition (2.4 s against 0.6 s for `lane_figures` alone on 254 bits of a test pulse).
 
 The project row on the slave frequency compared the clock-only pre-run at the final codes with the model's slave after the model had been scaled to the count. Where the retrained preset stays at the counted code, the pre-run is the count itself and the scaled model equals it, so that row read 0.0 ppm at every corner and could not fail. The project row `lane_count_error` now judges `count_error_abs_ppm`, the slave counted in the lane deck at the first trained codes against the unscaled model's slave at the same codes, at most 100 ppm. It checks the model's ring curves against the lane deck before anything is scaled. `prerun_error_ppm` is still printed and judges nothing.
 
 The lane was run on commit 02a51fd (`signoff sim signoff/lane.toml lane --corner CORNER -j 1 --out build/dev/lane_CORNER`, schematic against the model). The codes, bit counts, eye heights and phase figures came out as in the runs on commit 0169301 to the digits of the README's lane table.
 
-| figure | typical | slow |
-|---|---|---|
-| transistor margin, early + late, ps | 214.0 + 217.0 | 185.0 + 254.0 |
-| model margin, early + late, ps | 228.5 + 203.0 | 203.5 + 240.0 |
-| early and late errors, % | +6.78, -6.45 | +10.00, -5.51 |
-| model eye centre against the transistors', ps | -14.25 | -16.25 |
-| margin error, the worse side, % (at most 20) | 6.78 | 10.00 |
-| sums compared, % | 0.12 | 1.03 |
-| slave counted at the first codes and the unscaled model's, MHz | 499.9804, 499.9763 | 500.0192, 500.0106 |
-| count error, ppm (project: within 100) | +8.2 | +17.3 |
-| pre-run against the scaled model, ppm | 0.0 | 0.0 |
-| CPU of the pulse run and the model's figures, s | 7.8 | 8.6 |
+| figure | typical | slow | fast |
+|---|---|---|---|
+| transistor margin, early + late, ps | 214.0 + 217.0 | 185.0 + 254.0 | 205.0 + 245.5 |
+| model margin, early + late, ps | 228.5 + 203.0 | 203.5 + 240.0 | 218.5 + 233.5 |
+| early and late errors, % | +6.78, -6.45 | +10.00, -5.51 | +6.59, -4.89 |
+| model eye centre against the transistors', ps | -14.25 | -16.25 | -12.75 |
+| margin error, the worse side, % (at most 20) | 6.78 | 10.00 | 6.59 |
+| sums compared, % | 0.12 | 1.03 | 0.33 |
+| slave counted at the first codes and the unscaled model's, MHz | 499.9804, 499.9763 | 500.0192, 500.0106 | 500.0179, 499.9912 |
+| count error, ppm (project: within 100) | +8.2 | +17.3 | +53.3 |
+| pre-run against the scaled model, ppm | 0.0 | 0.0 | 0.0 |
+| CPU of the pulse run and the model's figures, s | 7.8 | 8.6 | 13.0 |
 
-The model's eye leads the transistors' by 14 to 16 ps. With the aperture weighting taken out of the model's pulse response, the typical lead stays at 14.25 ps (recomputed from the saved runs), so it lies between the front-end pulse run and the lane deck. Its cause has not been looked into.
+The model's eye leads the transistors' by 13 to 16 ps. With the aperture weighting taken out of the model's pulse response, the typical lead stays at 14.25 ps (recomputed from the saved runs), so it lies between the front-end pulse run and the lane deck. Its cause has not been looked into.
