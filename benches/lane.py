@@ -471,7 +471,11 @@ def main():
     print(f"cpu_s_count = {ledger.book('count'):.1f}")
     fine, slave_hz, model_hz = first["fine"], count_hz, None
     if not BEHAVIOURAL:
-        print(f"slave_count_model_mhz = {first['slave_hz'] / 1e6:.4f}")
+        unscaled_hz = training.model_slave_hz(model, first)
+        count_error = training.count_error_ppm(count_hz, unscaled_hz)
+        print(f"slave_count_model_mhz = {unscaled_hz / 1e6:.4f}")
+        print(f"count_error_ppm = {count_error:.1f}")
+        print(f"count_error_abs_ppm = {abs(count_error):.1f}")
         again = training.retrain(folder / "training", model, count_hz, first)
         fine, model_hz = again["fine"], again["slave_hz"]
         print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
@@ -490,12 +494,11 @@ def main():
     print(f"slave_mhz = {slave_hz / 1e6:.4f}")
     print(f"slave_target_mhz = {SLAVE_TARGET_HZ / 1e6:.4f}")
     print(f"slave_error_ppm = {(slave_hz / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
+    # the model was scaled to the count, so this is zero whenever the preset stayed
     if model_hz is not None:
-        error_ppm = (slave_hz / model_hz - 1) * 1e6
         print(f"slave_model_mhz = {model_hz / 1e6:.4f}")
         print(f"slave_prerun_mhz = {slave_hz / 1e6:.4f}")
-        print(f"prerun_error_ppm = {error_ppm:.1f}")
-        print(f"prerun_error_abs_ppm = {abs(error_ppm):.1f}")
+        print(f"prerun_error_ppm = {training.count_error_ppm(slave_hz, model_hz):.1f}")
     print(f"cpu_s_prerun = {ledger.book('prerun'):.1f}")
 
     # master path in its own deck
@@ -544,7 +547,7 @@ def main():
     values = measure.sample(t, diff, data_instants)
     print(f"eye_height_mv = {measure.eye_height(values, bits_at) * 1e3:.3f}")
     write_eye(folder / "eye.csv", t, diff, data_instants, window)
-    early, late, total = measure.eye_margin(t, diff, data_instants, bits_at, 0.0, 2e-12)
+    early, late, total = measure.eye_margin(t, diff, data_instants, bits_at, 0.0, eye.MARGIN_STEP)
     print(f"margin_ps = {total * 1e12:.1f}")
     print(f"margin_early_ps = {early * 1e12:.1f}")
     print(f"margin_late_ps = {late * 1e12:.1f}")
@@ -561,8 +564,13 @@ def main():
         print(f"margin_model_ps = {agreement['margin'] * 1e12:.1f}")
         print(f"margin_model_early_ps = {agreement['margin_early'] * 1e12:.1f}")
         print(f"margin_model_late_ps = {agreement['margin_late'] * 1e12:.1f}")
+        sides = eye.margin_agreement(agreement["margin_early"], agreement["margin_late"], early, late)
         print(f"eye_height_error_pct = {eye.error_pct(agreement['eye_height'], height):.2f}")
-        print(f"margin_error_pct = {eye.error_pct(agreement['margin'], total):.2f}")
+        print(f"margin_total_error_pct = {eye.error_pct(agreement['margin'], total):.2f}")
+        print(f"margin_early_error_pct = {sides['early_error_pct']:.2f}")
+        print(f"margin_late_error_pct = {sides['late_error_pct']:.2f}")
+        print(f"margin_centre_offset_ps = {sides['centre_offset'] * 1e12:.2f}")
+        print(f"margin_error_pct = {sides['error_pct']:.2f}")
         print(f"cpu_s_pulse = {ledger.book('pulse'):.1f}")
 
     # phase pulled in by the loop, against a frozen fine code at the pre-run frequency
