@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel crossed start-sweep clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic training plant-cases plots channel crossed start-sweep match-sigma clean
 
 all: build
 
@@ -52,6 +52,10 @@ offset: build
 
 logic: build
 	signoff sim signoff/lane.toml logic --corner typical
+
+# each device group's share of the ring mismatch, typical corner, no mismatch draws
+match-sigma: build
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma $(PY) -m benches.match_sigma
 
 # the logic trained on the model of the typical corner, as the lane bench trains it
 training: build

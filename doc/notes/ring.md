@@ -93,6 +93,29 @@ Growing the diode and the tails was tried and dropped. A diode of w = 16 and l =
 
 Once every `m=` device carried its `mult=`, the same bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3`, schematic, coarse code 141, fine code 256 on both rings) read 0.50, 0.56, 0.95, 0.93, 0.68, 4.42, 0.19 and 0.26 %, and sample 6 alone missed the project's 1.0 %.
 
+### Group shares
+
+`make match-sigma` runs `benches.match_sigma` at the typical corner without mismatch draws. It places a source in series with the gate of every instance of one device group in one ring, set to that instance's threshold sigma from the kit's mismatch model (`sw_mm_vth0` over the root of `l*w*mult`) in the direction that weakens the device, and runs the ring with both DACs at the slave's codes with the 4.5 fF phase loads. Every instance draws its threshold on its own in each of the two rings, so the share of a group between the master and the slave is the frequency shift of the whole group times the root of 2 over the number of instances. The table below is the run on commit 410d451 (schematic, coarse code 141, fine code 256, ring at 500.5 MHz). The sign is that of the shift in the master. It took 230 s of CPU for 13 ring runs.
+
+| group, present path | sigma, mV | instances a ring | share, % |
+|---|---|---|---|
+| control diode | 2.72 | 1 | +2.325 |
+| stage PMOS mirror (`xbias_p`) | 3.85 | 4 | -0.755 |
+| PMOS tails | 2.72 | 4 | -0.622 |
+| stage NMOS mirror (`xbias_n`) | 1.68 | 4 | +0.559 |
+| fine reference unit | 7.70 | 1 | -0.424 |
+| NMOS tails | 1.19 | 4 | -0.409 |
+| inverter NMOS | 6.13 | 8 | -0.257 |
+| inverter PMOS | 7.56 | 8 | -0.222 |
+| lane bias output | 0.37 | 1 | -0.196 |
+| keeper NMOS | 13.37 | 8 | +0.188 |
+| keeper PMOS | 16.50 | 8 | +0.121 |
+| coarse reference | 0.10 | 1 | +0.080 |
+| root sum, stage devices (mirrors, inverters, keepers) | | | 1.024 |
+| root sum, every group | | | 2.690 |
+
+The root sum of 2.69 % is a linear estimate and leaves out the coarse DAC's cells and the fine DAC's cells, which follow their own references. It agrees with the eight bench samples, whose root mean square is 1.66 % with sample 6 at 4.4 %. The control diode is larger than every other group together, because its error moves every tail of its ring, and the stage bias branches come next for the same reason within each stage.
+
 ### What moves sample 6
 
 The kit draws one threshold error for each device instance, in the order of the instances. A copy of the kit's FET models, with every mismatch term multiplied by an instance parameter, lets the deck of one sample keep its mismatch on one group of devices and switch it off on the rest while every draw stays in place. The deck of sample 6 with every group on gave -4.419 % (the bench's figure), and with every group off 0.000 %. The runs were made by a development script under `build/`, which is not kept in the tree.
