@@ -73,7 +73,7 @@ def _stop(guess_hz, periods=PERIODS, skip=SKIP):
 
 def _guess(current):
     """Rough frequency at a control current, only to size a run."""
-    return 500e6 * (current / 95e-6) ** 0.85
+    return 240e6 * (current / 70e-6) ** 0.85
 
 
 def _figures(path, skip=SKIP, periods=PERIODS):

@@ -1,18 +1,18 @@
 .subckt fine_dac iref f0 f1 f2 f3 f4 f5 f6 f7 f8 en iout vdd vss
 
 * reference from the ring control node
-* iref is the gate of the ring's own control diode, so this branch copies an eighth of the total control current
+* iref is the gate of the ring's own control diode, so this branch copies a 16th of the total control current
 * and the fine step is a fixed fraction of the ring current at every corner and coarse code.
-xref_p ref_s iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one ring diode unit, 1:8 against the ring diode
+xref_p ref_s iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four ring diode units, 1:16 against the ring diode
 * en opens the reference branch, which leaves every cell and the dump node without current
 * 4 um wide because a 1 um switch dropped 0.58 V at the top coarse code at slow and starved the copy
 xref_enable ref_d en ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_upper ref_d ref_d ref_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit is 2.4e-4 of the control current, for 3.6 % at the slow corner with the coarse code at 255
-xref_middle ref_m ref_d ref_l vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xref_lower ref_l ref_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xref_upper ref_d ref_d ref_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=260 mult=260 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit is 2.4e-4 of the control current, for 3.6 % at the slow corner with the coarse code at 255
+xref_middle ref_m ref_d ref_l vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=260 mult=260 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xref_lower ref_l ref_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=260 mult=260 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * binary cells, 1 to 16 units
-* a unit is three 0.42 by 18 um devices in series, about 23 nA, mismatching by about 1.3 % where a 0.5 by 1 um device gave 19 %.
+* a unit is three 0.42 by 18 um devices in series, about 27 nA, mismatching by about 1.3 % where a 0.5 by 1 um device gave 19 %.
 * the length comes from the stack because nfet_01v8 near l = 20 has a singular operating point at the slow corner with vds near 0.
 xbinary_upper0 binary_d0 ref_d binary_m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbinary_middle0 binary_m0 ref_d binary_l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -324,7 +324,7 @@ xtherm_drive_t15_p t15_t t15_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xtherm_drive_t15_n t15_t t15_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dump node
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one ring diode unit at about the ring's current density near code 256
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring diode units at about the ring's current density near code 256
 cwiout iout vss 30f $ wire estimate, across the cell array and on to the ring
 cwdump dump vss 30f $ wire estimate, across the cell array
 cwref ref_d vss 30f $ wire estimate, across the cell array

@@ -1,9 +1,22 @@
 .subckt ring ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * control diode
-* lvt keeps the control node near 1.1 V, which leaves the dac cells in saturation
-xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with each stage tail
+* lvt keeps the control node near 1 V, which leaves the dac cells in saturation.
+* the diode moves every tail of the ring at once, so it is large, long and at a gm/id near 5.5 for its matching,
+* and it carries twice a tail's current to reach that area without wider tails, whose drain capacitance speeds the ring.
+xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cwictl ictl vss 20f $ wire estimate, dacs to ring
+
+* nmos tail bias, shared by the stages
+* the copy and the diode move every nmos tail at once, so they are built from the tail units at the tails' density
+xbias_p bias_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbias_switch vbn en_b bias_d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 m=16 mult=16 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* idle
+* en_b high opens the bias branch and grounds vbn, which cuts every nmos tail. the pmos tails stay on ictl.
+* a switch in either tail's path took the tail's drain capacitance off its rail and moved the frequency by tens of percent.
+xbias_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start charge cancel
 * the tails draw a few fc from ictl as their rails leave vdd at the start, and the fine dac reference then kept
@@ -15,13 +28,13 @@ xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stages, crossed at the wrap
-xstage0 ph7 ph3 ph0 ph4 ictl en_b vdd vss ring_stage
-xstage1 ph0 ph4 ph1 ph5 ictl en_b vdd vss ring_stage
-xstage2 ph1 ph5 ph2 ph6 ictl en_b vdd vss ring_stage
-xstage3 ph2 ph6 ph3 ph7 ictl en_b vdd vss ring_stage
+xstage0 ph7 ph3 ph0 ph4 ictl vbn vdd vss ring_stage
+xstage1 ph0 ph4 ph1 ph5 ictl vbn vdd vss ring_stage
+xstage2 ph1 ph5 ph2 ph6 ictl vbn vdd vss ring_stage
+xstage3 ph2 ph6 ph3 ph7 ictl vbn vdd vss ring_stage
 
 * defined start
-* en low cuts every stage's nmos tail and bias branch and holds each stage at out_p low and out_n high.
+* en low cuts the nmos tails and their bias branch and holds each stage at out_p low and out_n high.
 * only stage 0 then disagrees with its input, so it moves first when en rises.
 * its pmos tail still pulls ph0 against hold0 in idle, about one tail current, because leaving ph0 free let both outputs of stage 0
 * sit high and some mismatch samples then stopped at a common-mode state after enable.

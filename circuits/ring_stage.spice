@@ -1,19 +1,9 @@
-.subckt ring_stage in_p in_n out_p out_n ictl en_b vdd vss
-
-* nmos bias from the control mirror
-xbias_p bias_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ring diode
-xbias_switch vbn en_b bias_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* idle
-* en_b high opens the bias branch and grounds vbn, which cuts the nmos tail. the pmos tail stays on ictl.
-* a switch in either tail's path took the tail's drain capacitance off its rail and moved the frequency by tens of percent.
-xbias_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt ring_stage in_p in_n out_p out_n ictl vbn vdd vss
 
 * starving sources
-* wide tails keep both rails within a few hundred mV of the supply at 200 uA, so frequency stays close to linear in ictl
-xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* units of the ring's control diode and of its nmos bias diode, at the same current density
+xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=32 mult=32 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the control diode
+xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 m=8 mult=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half the nmos bias diode
 
 * inverters
 xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
