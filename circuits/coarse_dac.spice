@@ -1,8 +1,8 @@
 .subckt coarse_dac iref c0 c1 c2 c3 c4 c5 c6 c7 en iout vdd vss
 
-* reference diode, 48 units at 0.42 uA
+* reference diode, 60 units at 0.33 uA
 * the diode stays biased whenever iref flows, so en switches only the output and wake needs no resettling of the 70 pF gate node
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=48 mult=48 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=60 mult=60 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * offset, 170 units, so a code step stays under 1 % at code 0
 xoffset_cell sum iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=170 mult=170 ad=0.23 as=0.23 pd=2.18 ps=2.18
