@@ -3,7 +3,7 @@
 * reference from the ring control node
 * iref is the gate of the ring's own control diode, so this branch copies a 16th of the total control current
 * and the fine step is a fixed fraction of the ring current at every corner and coarse code.
-xref_p ref_s iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four ring diode units, 1:16 against the ring diode
+xref_p ref_s iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=4 mult=4 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ four ring diode units, 1:16 against the ring diode
 * en opens the reference branch, which leaves every cell and the dump node without current
 * 4 um wide because a 1 um switch dropped 0.58 V at the top coarse code at slow and starved the copy
 xref_enable ref_d en ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -324,7 +324,7 @@ xtherm_drive_t15_p t15_t t15_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xtherm_drive_t15_n t15_t t15_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dump node
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring diode units at about the ring's current density near code 256
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=8 mult=8 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ ring diode units at about the ring's current density near code 256
 cwiout iout vss 30f $ wire estimate, across the cell array and on to the ring
 cwdump dump vss 30f $ wire estimate, across the cell array
 cwref ref_d vss 30f $ wire estimate, across the cell array

@@ -4,14 +4,14 @@
 * lvt keeps the control node near 1 V, which leaves the dac cells in saturation.
 * the diode moves every tail of the ring at once, so it is large, long and at a gm/id near 5.5 for its matching,
 * and it carries twice a tail's current to reach that area without wider tails, whose drain capacitance speeds the ring.
-xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=64 mult=64 ad=0.609 as=0.609 pd=4.78 ps=4.78
 cwictl ictl vss 20f $ wire estimate, dacs to ring
 
 * nmos tail bias, shared by the stages
 * the copy and the diode move every nmos tail at once, so they are built from the tail units at the tails' density
-xbias_p bias_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbias_p bias_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=64 mult=64 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xbias_switch vbn en_b bias_d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 m=16 mult=16 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=3.4 m=16 mult=16 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * idle
 * en_b high opens the bias branch and grounds vbn, which cuts every nmos tail. the pmos tails stay on ictl.

@@ -2,8 +2,8 @@
 
 * starving sources
 * units of the ring's control diode and of its nmos bias diode, at the same current density
-xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=32 mult=32 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the control diode
-xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 m=8 mult=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half the nmos bias diode
+xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=32 mult=32 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the control diode
+xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=3.4 m=8 mult=8 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ half the nmos bias diode
 
 * inverters
 xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
