@@ -114,7 +114,7 @@ Once every `m=` device carried its `mult=`, the same bench (`signoff sim signoff
 | root sum, stage devices (mirrors, inverters, keepers) | | | 1.024 |
 | root sum, every group | | | 2.690 |
 
-The root sum of 2.69 % is a linear estimate and leaves out the coarse DAC's cells and the fine DAC's cells, which follow their own references. It agrees with the eight bench samples, whose root mean square is 1.66 % with sample 6 at 4.4 %. The control diode is larger than every other group together, because its error moves every tail of its ring, and the stage bias branches come next for the same reason within each stage.
+The root sum of 2.69 % is a linear estimate and leaves out the coarse DAC's cells and the fine DAC's cells, which follow their own references. The eight bench samples have a root mean square of 1.66 %, which eight draws of a 2.69 % sigma give with a probability of about 7 %, so the linear estimate may be somewhat high. The control diode is larger than every other group together, because its error moves every tail of its ring, and the stage bias branches come next for the same reason within each stage.
 
 ### What moves sample 6
 
