@@ -15,7 +15,8 @@ TARGET_TOLERANCE = 0.1
 
 ENABLE_AT = 0.5e-9
 GAP = 1e-9
-SKIP = 2
+# the control node settles for about 20 ns after enable, so the window starts after it
+SKIP = 6
 PERIODS = 4
 
 

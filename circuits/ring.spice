@@ -11,17 +11,22 @@ cwictl ictl vss 20f $ wire estimate, dacs to ring
 * the copy and the diode move every nmos tail at once, so they are built from the tail units at the tails' density
 xbias_p bias_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4.2 m=64 mult=64 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xbias_switch vbn en_b bias_d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the copy keeps conducting into ground while the ring is held. opened instead, it went from triode to saturation at
+* each start and its channel charge pulled ictl, which left the periods 5 % short for about 25 ns.
+xbias_dump bias_d en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=3.4 m=16 mult=16 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * idle
-* en_b high opens the bias branch and grounds vbn, which cuts every nmos tail. the pmos tails stay on ictl.
+* en_b high steers the bias copy to ground and grounds vbn, which cuts every nmos tail. the pmos tails stay on ictl.
 * a switch in either tail's path took the tail's drain capacitance off its rail and moved the frequency by tens of percent.
 xbias_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the copy alone took about 8 ns to charge the tails' gates from ground, so the rising en returns about that charge
+xkick_bias vbn en sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * start charge cancel
-* the tails draw a few fc from ictl as their rails leave vdd at the start, and the fine dac reference then kept
-* the ring 200 ppm fast for 15 ns. the rising en returns about the same charge through this cap.
-xkick ictl en sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* the pmos tails draw gate charge from ictl as their rails leave vdd at the start, and the slow control node then kept
+* the ring fast for tens of ns. the rising en returns about the same charge through this cap.
+xkick ictl en sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * enable inverter
 xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
