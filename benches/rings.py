@@ -17,7 +17,8 @@ MASTER_FINE = 146
 COARSE_CODES = 256
 FINE_CODES = 512
 
-SKIP = 2
+# the control node settles for about 20 ns after enable, so the window starts after it
+SKIP = 8
 PERIODS = 8
 # the lane's largest step, shared by every deck whose ring frequency feeds another
 LARGEST_STEP = 20e-12
