@@ -97,7 +97,7 @@ Once every `m=` device carried its `mult=`, the same bench (`signoff sim signoff
 
 `make match-sigma` runs `benches.match_sigma` at the typical corner without mismatch draws. It places a source in series with the gate of every instance of one device group in one ring, set to that instance's threshold sigma from the kit's mismatch model (`sw_mm_vth0` over the root of `l*w*mult`) in the direction that weakens the device, and runs the ring with both DACs at the slave's codes with the 4.5 fF phase loads. Every instance draws its threshold on its own in each of the two rings, so the share of a group between the master and the slave is the frequency shift of the whole group times the root of 2 over the number of instances. The table below is the run on commit 410d451 (schematic, coarse code 141, fine code 256, ring at 500.5 MHz). The sign is that of the shift in the master. It took 230 s of CPU for 13 ring runs.
 
-| group, present path | sigma, mV | instances a ring | share, % |
+| group, earlier path | sigma, mV | instances a ring | share, % |
 |---|---|---|---|
 | control diode | 2.72 | 1 | +2.325 |
 | stage PMOS mirror (`xbias_p`) | 3.85 | 4 | -0.755 |
@@ -158,3 +158,72 @@ The long diode was not kept. The short tails carry more current per finger than 
 ### Why the row is still missed
 
 The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave about +1.36, -1.01 and +1.46 %. To first order, a diode with no mismatch at all would still leave samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
+
+## Unit-matched tuning path
+
+The ring now has one control diode for each tail polarity. The control diode on `ictl` is 64 units of `pfet_01v8_lvt` (w = 2.1, l = 4.2), and the PMOS tail of each stage is 32 of the same units, so a tail carries half the control current. One copy of the diode (64 units) feeds a single NMOS bias diode of 16 units of `nfet_01v8` (w = 1.7, l = 3.4) on a `vbn` that the four stages share, and each NMOS tail is 8 of those units. The per-stage bias mirrors and switches are gone. The fine DAC's reference is four units of the control diode, its reference stack has 260 units so that one fine unit stays 2.4e-4 of the control current, and its dump diode is eight units. The coarse DAC's reference diode has 60 units in place of 64, so the coarse current is 1.07 times the earlier one at every code.
+
+At the slave's current every unit runs at the same density, near 3.2 µA per square for the PMOS units and 12.8 µA per square for the NMOS units, which gives a gm/Id of about 5.6 for both (DC sweep of single devices of l = 1, 2 and 4 µm at tt, 27 °C). The diode's threshold sigma is 0.46 mV, against 2.72 mV for the earlier eight fingers of w = 4 and l = 0.5.
+
+| group | devices | share of the control current |
+|---|---|---|
+| control diode | 64 units on `ictl` | 1 |
+| PMOS tail, each stage | 32 units | 1/2 |
+| NMOS bias copy | 64 units, steered to `vbn` while running and to ground while held | 1 |
+| NMOS bias diode | 16 NMOS units on `vbn` | 1 |
+| NMOS tail, each stage | 8 NMOS units | 1/2 |
+| fine DAC reference | 4 units | 1/16 |
+
+While the ring is held, `vbn` is grounded, so every NMOS tail is off, and the copy keeps conducting into ground. The control diode, both DACs and the PMOS tails keep their currents, so `ictl` holds its voltage through idle as before.
+
+### Start of the larger path
+
+The larger path brought two start problems, both found by printing every period of a 40 ns transient of the ring with both DACs (typical, coarse code 130, fine code 256). With the copy opened in idle, as the per-stage branches were, the first period after enable was 3.7 times long, because the copy alone charged the 1.6 pF of tail gates on `vbn`, and the following periods were up to 5.7 % short and still 0.6 % short 40 ns after enable. The copy went from triode to saturation at each start and the PMOS tails did the same as their rails left the supply, and the change of their channel charge pulled `ictl`, whose gate capacitance (about 13 pF, estimated from the gate area) now settles with about 20 ns. The copy is now steered to ground while held, a 24 µm by 24 µm MIM capacitor from `en` to `vbn` returns the charge of the tail gates, and the capacitor from `en` to `ictl` grew from 1.3 µm to 5.5 µm on a side. The first two periods are then 15 % long, and the following ones 8.3, 4.4, 2.4 and 1.1 % long and -0.3 to -0.8 % short from the sixth to the fourteenth period. Larger capacitors of 28 and 7 µm overshot, with the first period 21 % short and later ones 4.5 % short. The held copy adds its current (about 100 µA a ring at the slave's code) to the idle supply.
+
+The match bench now skips six periods after enable instead of two. The ring runs of the blocks bench still skip two, so their absolute frequencies read about 2 % low, while the steps, the fine ranges and the master's offset, which are ratios of runs with the same start, are affected much less.
+
+### Group shares on the new path
+
+`make match-sigma` with the coarse code at 130, the blocks bench's slave code, gave the table below on commit 27504ba (schematic, ring at 496.5 MHz, two periods skipped after enable). It took 244 s of CPU.
+
+| group, unit-matched path | sigma, mV | instances a ring | share, % |
+|---|---|---|---|
+| control diode | 0.46 | 1 | +0.357 |
+| NMOS bias copy | 0.46 | 1 | -0.281 |
+| lane bias output | 0.37 | 1 | -0.262 |
+| inverter PMOS | 7.56 | 8 | -0.250 |
+| keeper PMOS | 16.50 | 8 | +0.199 |
+| NMOS tails | 0.49 | 4 | -0.179 |
+| keeper NMOS | 13.37 | 8 | +0.166 |
+| inverter NMOS | 6.13 | 8 | -0.147 |
+| fine reference unit | 1.83 | 1 | -0.125 |
+| coarse reference | 0.11 | 1 | +0.106 |
+| PMOS tails | 0.65 | 4 | -0.093 |
+| NMOS bias diode | 0.35 | 1 | +0.062 |
+| root sum, stage devices (inverters, keepers) | | | 0.389 |
+| root sum, every group | | | 0.706 |
+
+The NMOS side sets more of the delay than the PMOS side, so the copy that feeds `vbn` weighs almost as much as the control diode, and the PMOS tails weigh least. The frequency now follows about the 1.1 power of the control current near 500 MHz instead of the 0.85 power, because the longer tails need more headroom and the swing on the rails shrinks as the current rises, so every current error moves the frequency more than before.
+
+### Sizings tried
+
+Each row was run with `benches.match_sigma` at the typical corner and the coarse code nearest 500 MHz.
+
+| sizing | coarse code | root sum, % | remark |
+|---|---|---|---|
+| earlier path, eight-finger diode and a bias branch in each stage | 141 | 2.690 | |
+| PMOS units w = 2.5, l = 2.5, NMOS units w = 2, l = 2, one-unit fine reference, 48-unit coarse reference | 120 | 0.966 | gm/Id near 7 at the slave's current, fine reference 0.38 % |
+| units w = 3, l = 3 and w = 2.4, l = 2.4, four-unit fine reference | 95 | 0.859 | |
+| as above with keepers of w = 1.68 and 0.84 at l = 0.3 | | | not run, the ring's phases came out of order at the typical corner and its period wandered by more than 20 % at the fast corner, so the keepers went back to l = 0.15 |
+| units w = 2.1, l = 4.2 and w = 1.7, l = 3.4, 60-unit coarse reference | 130 | 0.706 | the present sizes |
+
+### Match bench on the new path
+
+The bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 1`, schematic, commit d391e63, coarse code 130, fine code 256, six periods skipped) gave the figures below. Three samples were refused because the slave ran more than 10 % below 500 MHz.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| master against slave, % | +0.71 | refused | +1.97 | refused | -3.36 | -1.37 | -1.18 | refused |
+| slave, MHz | 461.9 | 441.2 | 452.4 | 424.7 | 457.7 | 468.2 | 463.5 | 440.2 |
+
+The row is missed by a wider margin than the group table predicts. The five samples that ran have a root mean square of 1.95 %, against 0.71 % from the table, and every slave ran 5 to 15 % below the 496.5 MHz of the same codes without mismatch in the blocks bench's ring deck. A shift that lowers both rings in every sample does not come from a threshold moving one way, which is what the table measures, but from an effect of second order. The likely source is the mismatch between the two halves of each stage (the inverters and keepers of `out_p` against those of `out_n`), which cancels to first order when a whole group moves together but skews the pair once the halves differ. The smaller swing of the new rails would make that worse. This was not run, and the match deck without mismatch was not run on this commit either, so the offset of the match deck itself against the ring deck is not known. A next step is a pairwise version of the table, with the two halves of each stage shifted in opposite directions, before any further sizing.
