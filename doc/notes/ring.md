@@ -180,7 +180,7 @@ While the ring is held, `vbn` is grounded, so every NMOS tail is off, and the co
 
 The larger path brought two start problems, both found by printing every period of a 40 ns transient of the ring with both DACs (typical, coarse code 130, fine code 256). With the copy opened in idle, as the per-stage branches were, the first period after enable was 3.7 times long, because the copy alone charged the 1.6 pF of tail gates on `vbn`, and the following periods were up to 5.7 % short and still 0.6 % short 40 ns after enable. The copy went from triode to saturation at each start and the PMOS tails did the same as their rails left the supply, and the change of their channel charge pulled `ictl`, whose gate capacitance (about 13 pF, estimated from the gate area) now settles with about 20 ns. The copy is now steered to ground while held, a 24 µm by 24 µm MIM capacitor from `en` to `vbn` returns the charge of the tail gates, and the capacitor from `en` to `ictl` grew from 1.3 µm to 5.5 µm on a side. The first two periods are then 15 % long, and the following ones 8.3, 4.4, 2.4 and 1.1 % long and -0.3 to -0.8 % short from the sixth to the fourteenth period. Larger capacitors of 28 and 7 µm overshot, with the first period 21 % short and later ones 4.5 % short. The held copy adds its current (about 100 µA a ring at the slave's code) to the idle supply.
 
-The match bench now skips six periods after enable instead of two. The ring runs of the blocks bench still skip two, so their absolute frequencies read about 2 % low, while the steps, the fine ranges and the master's offset, which are ratios of runs with the same start, are affected much less.
+The match bench now skips six periods after enable instead of two, the ring runs of `benches/rings.py` skip eight, and the wake run reads the restart over 30 ns instead of 20 ns. This adds about half to the CPU of each ring run.
 
 ### Group shares on the new path
 
@@ -226,4 +226,35 @@ The bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 
 | master against slave, % | +0.71 | refused | +1.97 | refused | -3.36 | -1.37 | -1.18 | refused |
 | slave, MHz | 461.9 | 441.2 | 452.4 | 424.7 | 457.7 | 468.2 | 463.5 | 440.2 |
 
-The row is missed by a wider margin than the group table predicts. The five samples that ran have a root mean square of 1.95 %, against 0.71 % from the table, and every slave ran 5 to 15 % below the 496.5 MHz of the same codes without mismatch in the blocks bench's ring deck. A shift that lowers both rings in every sample does not come from a threshold moving one way, which is what the table measures, but from an effect of second order. The likely source is the mismatch between the two halves of each stage (the inverters and keepers of `out_p` against those of `out_n`), which cancels to first order when a whole group moves together but skews the pair once the halves differ. The smaller swing of the new rails would make that worse. This was not run, and the match deck without mismatch was not run on this commit either, so the offset of the match deck itself against the ring deck is not known. A next step is a pairwise version of the table, with the two halves of each stage shifted in opposite directions, before any further sizing.
+The slaves ran low mostly because of the code. Once the ring runs measured after eight periods instead of two, the blocks bench put the slave at coarse code 155 instead of 130, so code 130 runs near 465 MHz once settled, and the match bench, which skips six periods, read it there. The differences are a separate matter. The five samples that ran have a root mean square of 1.95 %, against 0.71 % from the group table. A group table moves every device of a group the same way, so it cannot see an effect of second order, such as the mismatch between the two halves of each stage (the inverters and keepers of `out_p` against those of `out_n`), which cancels to first order but skews the pair once the halves differ, and the smaller swing of the new rails would make that worse. That effect was not run. A pairwise version of the table, with the two halves of each stage shifted in opposite directions, is the next step before any further sizing. The bench was run again at coarse code 155 (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2`, schematic, commit 7ef02ba).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| master against slave, % | +0.77 | +0.44 | +1.75 | +1.08 | -2.83 | -1.20 | -0.83 | +1.16 |
+| slave, MHz | 501.8 | 483.5 | 492.8 | 465.1 | 497.7 | 508.1 | 503.2 | 480.2 |
+
+Five samples miss the project's 1.0 %, and the worst is sample 5 at -2.83 %. The root mean square is 1.44 %, against 1.66 % for the earlier path, whose worst sample read 4.38 %, and against 0.71 % from the group table. Each sample took 81.5 to 84.9 s of CPU, against 53 to 60 s before, because of the longer window.
+
+### Range
+
+The blocks bench (`signoff sim signoff/lane.toml blocks --corner typical -j 1`, schematic, commit af26f58) and the crossed condition at ss, 1.71 V and -40 °C (`make build/crossed/slow_cold.log`, which runs `SIGNOFF_CORNER=slow_cold SIGNOFF_DIR=build/crossed/slow_cold .venv/bin/python -m benches.blocks`, schematic, same commit) gave the figures below. Both ran with the eight-period window.
+
+| figure, schematic | typical | ss, 1.71 V, -40 °C |
+|---|---|---|
+| master at coarse code 0 and 255, MHz | 228.1 / 628.4 | 206.6 / 513.4 |
+| largest and smallest coarse step, % | 0.731 / 0.205 | 0.682 / 0.175 |
+| slave's coarse code | 155 | 230 |
+| fine range above and below the slave's setting, % | +7.13 / -6.55 | +5.03 / -4.84 |
+| fine range with the coarse code at 255, % | +5.50 / -5.28 | +4.68 / -4.54 |
+| fine step, % per code | 0.0286 | 0.0203 |
+| master parked below the slave, % | -2.89 | -2.11 |
+| ring supply, mA | 0.548 | 0.574 |
+| control current at the slave's code, µA | 111.1 | 129.9 |
+| control current error 0.4 µs after a 20 µs idle, % | 0.0006 | 0.0000 |
+| model's tracking dither, UI | 0.093 | 0.101 |
+| model's handover residual, ppm | 423 | 455 |
+| CPU of the blocks bench, s | 749 | 775 |
+
+Every ring now reaches 500 MHz at ss, 1.71 V and -40 °C, and the blocks bench runs there to the end. The master reaches 513.4 MHz at code 255, which is 0.7 % above the 510 MHz row, so the margin is thin. With the eight clock buffers in place of the 4.5 fF loads the same ring read 542.4 MHz at code 255 and fine code 146 on commit 27504ba (`rings.ring_run` with two periods skipped). The steps stay inside 0.1 to 1 %. Because the frequency now follows a higher power of the control current, the coarse step is 1.5 times the earlier one and the fine step 1.2 times, and the model's handover residual rises from 367 to 423 ppm at the typical corner, which misses the project's 400 ppm.
+
+The slow and fast corners, the DNL bench and the other five crossed conditions were not run on this tree. A blocks run at the slow corner on commit e53af4a, with a 48-unit coarse reference and the two-period window, read +3.21 and -3.18 % of fine range at coarse code 255, under the project's 3.6 %, which is why the coarse reference went to 60 units. The same run and one at the typical corner (commit 27504ba, 60 units) put the master 2.36 % and 2.67 % below the slave with `MASTER_FINE` at 146, which was left as it is.
