@@ -257,4 +257,4 @@ The blocks bench (`signoff sim signoff/lane.toml blocks --corner typical -j 1`, 
 
 Every ring now reaches 500 MHz at ss, 1.71 V and -40 °C, and the blocks bench runs there to the end. The master reaches 513.4 MHz at code 255, which is 0.7 % above the 510 MHz row, so the margin is thin. With the eight clock buffers in place of the 4.5 fF loads the same ring read 542.4 MHz at code 255 and fine code 146 on commit 27504ba (`rings.ring_run` with two periods skipped). The steps stay inside 0.1 to 1 %. Because the frequency now follows a higher power of the control current, the coarse step is 1.5 times the earlier one and the fine step 1.2 times, and the model's handover residual rises from 367 to 423 ppm at the typical corner, which misses the project's 400 ppm.
 
-The slow and fast corners, the DNL bench and the other five crossed conditions were not run on this tree. A blocks run at the slow corner on commit e53af4a, with a 48-unit coarse reference and the two-period window, read +3.21 and -3.18 % of fine range at coarse code 255, under the project's 3.6 %, which is why the coarse reference went to 60 units. The same run and one at the typical corner (commit 27504ba, 60 units) put the master 2.36 % and 2.67 % below the slave with `MASTER_FINE` at 146, which was left as it is.
+The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1`, schematic, commit df05776, coarse code 155) read a most negative DNL between -0.091 and -0.261 LSB over the eight samples, against the limit of -0.5 LSB, with 7.9 to 16.8 s of CPU a sample. The fast corner and the other five crossed conditions were not run on this tree. A blocks run at the slow corner on commit e53af4a, with a 48-unit coarse reference and the two-period window, read +3.21 and -3.18 % of fine range at coarse code 255, under the project's 3.6 %, which is why the coarse reference went to 60 units. The same run and one at the typical corner (commit 27504ba, 60 units) put the master 2.36 % and 2.67 % below the slave with `MASTER_FINE` at 146, which was left as it is.
