@@ -237,24 +237,24 @@ Five samples miss the project's 1.0 %, and the worst is sample 5 at -2.83 %. The
 
 ### Range
 
-The blocks bench (`signoff sim signoff/lane.toml blocks --corner typical -j 1`, schematic, commit af26f58) and the crossed condition at ss, 1.71 V and -40 °C (`make build/crossed/slow_cold.log`, which runs `SIGNOFF_CORNER=slow_cold SIGNOFF_DIR=build/crossed/slow_cold .venv/bin/python -m benches.blocks`, schematic, same commit) gave the figures below. Both ran with the eight-period window.
+The blocks bench (`signoff sim signoff/lane.toml blocks --corner typical -j 1`, schematic, commit af26f58, and the same at the slow corner on commit 27aab63, whose circuits are the same) and the crossed condition at ss, 1.71 V and -40 °C (`make build/crossed/slow_cold.log`, which runs `SIGNOFF_CORNER=slow_cold SIGNOFF_DIR=build/crossed/slow_cold .venv/bin/python -m benches.blocks`, schematic, same commit) gave the figures below. Both ran with the eight-period window.
 
-| figure, schematic | typical | ss, 1.71 V, -40 °C |
-|---|---|---|
-| master at coarse code 0 and 255, MHz | 228.1 / 628.4 | 206.6 / 513.4 |
-| largest and smallest coarse step, % | 0.731 / 0.205 | 0.682 / 0.175 |
-| slave's coarse code | 155 | 230 |
-| fine range above and below the slave's setting, % | +7.13 / -6.55 | +5.03 / -4.84 |
-| fine range with the coarse code at 255, % | +5.50 / -5.28 | +4.68 / -4.54 |
-| fine step, % per code | 0.0286 | 0.0203 |
-| master parked below the slave, % | -2.89 | -2.11 |
-| ring supply, mA | 0.548 | 0.574 |
-| control current at the slave's code, µA | 111.1 | 129.9 |
-| control current error 0.4 µs after a 20 µs idle, % | 0.0006 | 0.0000 |
-| model's tracking dither, UI | 0.093 | 0.101 |
-| model's handover residual, ppm | 423 | 455 |
-| CPU of the blocks bench, s | 749 | 775 |
+| figure, schematic | typical | slow | ss, 1.71 V, -40 °C |
+|---|---|---|---|
+| master at coarse code 0 and 255, MHz | 228.1 / 628.4 | 262.3 / 594.1 | 206.6 / 513.4 |
+| largest and smallest coarse step, % | 0.731 / 0.205 | 0.662 / 0.131 | 0.682 / 0.175 |
+| slave's coarse code | 155 | 147 | 230 |
+| fine range above and below the slave's setting, % | +7.13 / -6.55 | +5.04 / -4.83 | +5.03 / -4.84 |
+| fine range with the coarse code at 255, % | +5.50 / -5.28 | +3.44 / -3.41 | +4.68 / -4.54 |
+| fine step, % per code | 0.0286 | 0.0203 | 0.0203 |
+| master parked below the slave, % | -2.89 | -2.10 | -2.11 |
+| ring supply, mA | 0.548 | 0.512 | 0.574 |
+| control current at the slave's code, µA | 111.1 | 106.8 | 129.9 |
+| control current error 0.4 µs after a 20 µs idle, % | 0.0006 | 0.0000 | 0.0000 |
+| model's tracking dither, UI | 0.093 | 0.091 | 0.101 |
+| model's handover residual, ppm | 423 | 437 | 455 |
+| CPU of the blocks bench, s | 749 | 718 | 775 |
 
 Every ring now reaches 500 MHz at ss, 1.71 V and -40 °C, and the blocks bench runs there to the end. The master reaches 513.4 MHz at code 255, which is 0.7 % above the 510 MHz row, so the margin is thin. With the eight clock buffers in place of the 4.5 fF loads the same ring read 542.4 MHz at code 255 and fine code 146 on commit 27504ba (`rings.ring_run` with two periods skipped). The steps stay inside 0.1 to 1 %. Because the frequency now follows a higher power of the control current, the coarse step is 1.5 times the earlier one and the fine step 1.2 times, and the model's handover residual rises from 367 to 423 ppm at the typical corner, which misses the project's 400 ppm.
 
-The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1`, schematic, commit df05776, coarse code 155) read a most negative DNL between -0.091 and -0.261 LSB over the eight samples, against the limit of -0.5 LSB, with 7.9 to 16.8 s of CPU a sample. The fast corner and the other five crossed conditions were not run on this tree. A blocks run at the slow corner on commit e53af4a, with a 48-unit coarse reference and the two-period window, read +3.21 and -3.18 % of fine range at coarse code 255, under the project's 3.6 %, which is why the coarse reference went to 60 units. The same run and one at the typical corner (commit 27504ba, 60 units) put the master 2.36 % and 2.67 % below the slave with `MASTER_FINE` at 146, which was left as it is.
+The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1`, schematic, commit df05776, coarse code 155) read a most negative DNL between -0.091 and -0.261 LSB over the eight samples, against the limit of -0.5 LSB, with 7.9 to 16.8 s of CPU a sample. The fast corner and the other five crossed conditions were not run on this tree. At the slow corner the fine range at coarse code 255 is +3.44 and -3.41 %, under the project's 3.6 % although above the specification's 3 %. A blocks run at the slow corner on commit e53af4a, with a 48-unit coarse reference and the two-period window, had read +3.21 and -3.18 % there, which is why the coarse reference went to 60 units, and the top of the slow range still sits far above what the lane needs (594 MHz). The same run and one at the typical corner (commit 27504ba, 60 units) put the master 2.36 % and 2.67 % below the slave with `MASTER_FINE` at 146, which was left as it is.
