@@ -183,6 +183,14 @@ The long diode was not kept. The short tails carry more current per finger than 
 
 The diode accounts for most of sample 6 but not for the rest of the samples. In samples 2, 4 and 8 the diode alone gave -1.92, +1.94 and -1.72 % against -0.56, +0.93 and -0.26 % for the whole path, so every other device together gave about +1.36, -1.01 and +1.46 %. To first order, a diode with no mismatch at all would still leave samples 2 and 8 above 1.0 %, and the long-diode bench run above shows the same with samples 1 and 2 at 1.13 and 1.31 %. What is left is in the ring stages themselves (in sample 6 the NMOS bias mirrors gave +0.79 %, the inverters +0.56 % and the keepers +0.50 %). Those devices set the ring's speed and the load on its rails, and growing the tails moved the ring by 7 to 30 % in the attempts above. The row cannot be met by the tuning path alone, and a next attempt has to size the stage bias mirrors, inverters and keepers for matching together with the coarse range.
 
+### Unit-matched path, tried and not kept
+
+A path of unit-matched devices was built on branch commits e53af4a to 44f7f16 and is not in this tree. It had one control diode of 64 units of `pfet_01v8_lvt` (w = 2.1, l = 4.2) on `ictl`, PMOS tails of 32 of those units, one 64-unit copy into a shared NMOS bias diode of 16 units of `nfet_01v8` (w = 1.7, l = 3.4) on `vbn`, NMOS tails of 8 of those units, no bias branch in the stages, a fine reference of four diode units and a 60-unit coarse reference. Every unit ran near a gm/Id of 5.6 at the slave's current. The group table (`make match-sigma` at coarse code 130, commit 27504ba) fell from 2.69 % to 0.71 %, with the control diode at 0.36 % and the NMOS bias copy at 0.28 %.
+
+The match bench did not follow the table. `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` (schematic, commit 7ef02ba, coarse code 155) read +0.77, +0.44, +1.75, +1.08, -2.83, -1.20, -0.83 and +1.16 %, a root mean square of 1.44 % against 1.66 % before, with five samples beyond 1.0 %. A group table moves every device of a group the same way and cannot see the mismatch between the two halves of a stage, which is the likely remainder. That was not run.
+
+The larger control node (about 13 pF of gate) settled over about 20 ns after enable, so the ring runs had to skip eight periods in place of two and every ring run cost about 50 % more CPU. The frequency followed about the 1.1 power of the control current instead of 0.85, which made the coarse step 1.5 times and the fine step 1.2 times larger. The model's handover residual went to 423 ppm at typical and 437 ppm at slow (limit 400), and the fine range at coarse code 255 fell to +3.44 / -3.41 % at slow (project 3.6 %). At ss, 1.71 V and -40 °C the master reached 513.4 MHz at code 255, which would close `crossed-slow-cold` with 0.7 % to spare (`make build/crossed/slow_cold.log`, commit af26f58). Because two rows that are met today would have been missed and the match row was still missed, the path was not kept. The next attempt has to size the stage halves for matching and keep the control node small enough for the restart window.
+
 ## Noise of the running ring
 
 The blocks bench measures the slave ring's own noise at the slave's coarse code and fine code 256 (`benches/ring_noise.py`). A `.noise` run of the ring held by its enable, with both DACs and `lane_bias` conducting, finds the current noise that every device on the control node puts into it (control diode, both DACs with their references and the bias mirror), as the input-referred noise of a unit current injected at `ictl`. A replica `ring_stage` in the same deck has its control gate driven from `ictl` through a noiseless controlled source, its inputs held apart and both outputs held at mid-rail, and gives the noise current of its pull-up path (PMOS tail and inverter) and of its pull-down path (PMOS bias mirror, bias switch, NMOS mirror, NMOS tail and inverter), keepers included. The noise deck keeps the sparse solver, because KLU gives wrong noise in ngspice 45.
