@@ -26,6 +26,7 @@ xring ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 * phase loads
 $LOAD
 
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vdd) v(ictl)
 .options klu
 .control
 set wr_singlescale
