@@ -73,7 +73,8 @@ def stop_time(seconds):
 
 
 def _stop(guess_hz, periods=PERIODS, skip=SKIP):
-    return stop_time(ENABLE_AT + (skip + periods + 2) / (0.85 * guess_hz))
+    # one period beyond the last edge read, with the guess up to 10 % high
+    return stop_time(ENABLE_AT + (skip + periods + 1) / (0.9 * guess_hz))
 
 
 def _guess(current):
