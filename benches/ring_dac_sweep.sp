@@ -34,7 +34,7 @@ xring ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 .model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
 awarm [en] [en_digital] warm_bridge
 
-.option bypass=1 klu
+.option bypass=1 klu $SWEEP_OPTIONS
 .control
 set wr_singlescale
 set wr_vecnames
