@@ -54,7 +54,7 @@ With 8 µm offset switches the control current rose by 0.44 of a step at code 14
 
 After the first two or three periods the error keeps growing by about 0.0005 UI a period. This is not charge from the coarse cells. The fine DAC's reference copies the control current, and its `ref_d` node follows a coarse step only over hundreds of ns. In the typical step from 143 to 144 of the same probe, `ref_d` stood 292 µV from the value of the run held at 144 before the step and still 281 µV from it 20 ns later, and the ring ran about 135 ppm slow. With the time constant of about 0.5 µs that this decay gives, the lag adds an estimated 0.1 to 0.15 UI spread over about a microsecond, which the tracking loop follows. That estimate was not simulated. The step run counts it only over its six periods, and the model holds the last measured lead.
 
-The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transients of about 21 ns with the real 4.5 fF load: the ring held at each of the four codes and stepped up and down at two boundaries, with the step 5 ns after enable. The first boundary is the roll-over of the lower four bits nearest the slave's code, and the second starts at the slave's code. The error is read at each of the six rising edges of `ph0` after the step. It adds about 130 to 165 s of CPU at each corner, and the larger coarse DAC makes each ring run about 1.6 times slower (37 s against 22 s for 40 ns at the typical corner). At the fast corner the two DC sweeps of the control current over every coarse code took about 215 s each instead of about 10 s at the typical corner, because every code now switches the DAC's decode and drivers, and at -40 °C each point of the sweep fails its Newton iterations from the last point and falls back to dynamic gmin stepping (the sweep deck with `acct`, codes 0 to 40, fast). A larger `itl2` (200), `rshunt` of 1e12 Ω and a sweep without device bypass did not shorten it (282, 239 and, for codes 0 to 40, 63 against 40 s). That is most of the rise of the fast blocks run from 748 s to 1443 s, and it is not solved yet.
+The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transients of about 21 ns with the real 4.5 fF load: the ring held at each of the four codes and stepped up and down at two boundaries, with the step 5 ns after enable. The first boundary is the roll-over of the lower four bits nearest the slave's code, and the second starts at the slave's code. The error is read at each of the six rising edges of `ph0` after the step. It adds about 130 to 165 s of CPU at each corner, and the larger coarse DAC makes each ring run about 1.6 times slower (37 s against 22 s for 40 ns at the typical corner). At the fast corner the two DC sweeps of the control current over every coarse code took about 215 s each instead of about 10 s at the typical corner, because every code now switches the DAC's decode and drivers, and at -40 °C each point of the sweep fails its Newton iterations from the last point and falls back to dynamic gmin stepping (the sweep deck with `acct`, codes 0 to 40, fast). A larger `itl2` (200), `rshunt` of 1e12 Ω and a sweep without device bypass did not shorten it (282, 239 and, for codes 0 to 40, 63 against 40 s). That is most of the rise of the fast blocks run from 748 s to 1443 s. The next section gives the cause and the fix.
 
 | figure, schematic | typical | slow | fast |
 |---|---|---|---|
@@ -67,6 +67,25 @@ The step run (`rings.coarse_kick`, part of the blocks bench) runs eight transien
 | blocks bench CPU, s | 889 | 805 | 1443 |
 
 These come from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 517cf84. The model's handovers now take the measured lead of the worse boundary in each direction on top of the ideal step, and none of the 8 handovers slipped at any corner.
+
+## Coarse code sweep at the cold corner
+
+The DC sweep of the control current over every coarse code (`benches/ring_dac_sweep.sp`) holds the ring and starts each code from the solution of the last one. At the fast corner (ff, 1.89 V, -40 °C) that Newton attempt fails at every code, and ngspice then tries a direct solution from a cold start, which fails too, before dynamic gmin stepping finds the point. It fails even when the code does not change. With every code repeated over three sweep points, all 123 points of codes 0 to 40 fell back to gmin stepping. At the typical and slow corners only one to five points of the 256 fall back. Which node keeps the Newton iterations from converging at -40 °C was not found.
+
+Below 0 °C the sweep now runs with `noopiter`, which skips the direct attempt and goes straight to gmin stepping. The currents at every code are the same to the last digit at the fast corner, and the sweep at fine code 256 takes 152 s of CPU instead of about 215 s. Above 0 °C the option is left out. At the typical corner it moved the currents by up to 1e-3 of a step at fine code 146, because there the direct attempt settles a few codes and gmin stepping lands them elsewhere within the tolerance.
+
+With this change, the ring frequency deck's save list and ring runs that stop one period after the last edge they read, the blocks bench took 1328 s of CPU at the fast corner against 1443 s on commit 517cf84, and every other figure it prints was unchanged at the typical, slow and fast corners (`signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 8ceb17b, machine loaded).
+
+These were tried on codes 0 to 40 at the fast corner, where the present sweep takes 40.9 s:
+
+| change to the sweep | CPU, s | note |
+|---|---|---|
+| `noopiter` | 26.7 | same currents |
+| no warm-start bridge | 30.3 | 73.6 s for the whole sweep at the typical corner, against about 10 s |
+| 1 GΩ from every logic node of the DAC to ground | 26.4 | every point still falls back, currents moved by 3e-5 of a step |
+| `gminfactor` of 100 or 1000 | 58.3, 57.1 | |
+| `itl1=20` | 47.1 | |
+| bits moved linearly between codes, four points a code | | 62.6 s for the whole sweep at the typical corner and up to 3.9e-4 of a step off, stopped after about six minutes at the fast corner |
 
 ## Fine range at the top of the coarse range
 
