@@ -151,7 +151,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - The model's ring runs loaded each phase with 4.5 fF for the clock buffers, which puts the model's slave 0.15 % or more off the transistor slave, and 1500 ppm started 0.15 UI off slips.
      - blocks the PRBS rows at every corner
      - Ring curves with the real clock-buffer loads at the lane's step and tolerance. A short count of the slave in the lane deck scales the model's slave, and the preset runs again on it. The pre-run slave must lie within 100 ppm of the model's.
-     - ``lane`` trains the logic on the model with rings scaled to buffered ring runs read after the ring has settled, holds the preset on the fine DAC's pins from the operating point on, counts the slave in the lane deck and reruns the preset on the scaled model. Project row ``lane_prerun_error``, met at every corner.
+     - ``lane`` trains the logic on the model with rings scaled to buffered ring runs read after the ring has settled, holds the preset on the fine DAC's pins from the operating point on, counts the slave in the lane deck and reruns the preset on the scaled model. Project row ``lane_count_error`` judges the count against the unscaled model (see T9).
    * - N2
      - With the DAC outputs off in idle, the fine DAC's reference node discharges and takes 0.7 to 2.6 us to recharge, so 4 of 68 start phases slip at slow.
      - blocks relock
@@ -172,3 +172,63 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - blocks ``ring_mismatch``
      - Tuning path sized for 0.5 % sigma on the schematic first.
      - Schematic ``match`` bench, 8 samples, project row ``ring_mismatch_schematic`` (at most 1.0 %). The ``lane_bias`` outputs were enlarged (0.18 % sigma each). Seven of eight samples read 0.17 to 0.94 %, and sample 6 reads 4.38 % through its control diode; seven sizings of the diode, the fine reference unit and the tails are recorded in the ring design notes, and without any diode mismatch the stages still give up to 1.46 %, so the row misses (pending).
+
+Review of the lane that trains itself
+-------------------------------------
+
+The lane that trains on the model and runs at three corners (schematic) was read again by a circuit designer, a logic and system designer and a clocking engineer, with short ring, front-end and match runs, the logic bench on copies with planted slips and a statistical eye written afresh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A one-code coarse step kicked the running ring, because a switched-off coarse cell held its drain at 0 V and drew charge from the control node when it turned on. Typical, fine 256, coarse 143 to 144: phase error against an ideal step of 3.75 UI, and every handover changes the slave's coarse code while it tracks.
+     - breaks "the slave never slips" at every handover
+     - Every coarse cell conducts at every code and is steered between ``iout`` and a dump node held near it, with weighted switch pairs, matched gate drivers and dummies, as in the fine DAC.
+     - ``blocks`` runs a one-code step up and down at the carry boundary nearest the slave's code and at the slave's own boundary against held runs at every corner, project row ``coarse_step_kick`` (at most 0.05 UI). The model's handover adds the measured lead of that run to the ideal step. The same run on the unsteered DAC read +3.15 UI after 15 periods (ring design notes, section Coarse code steps kicked the running ring).
+   * - T2
+     - The tuning path mismatches by about 2.2 % one sigma by design, with the control diode the largest share, so about half of all ring pairs miss the locked 1.5 %.
+     - blocks ``ring_mismatch``
+     - A path of unit-matched devices at a gm/Id of about 6 or less, decided from a table of each device group's share.
+     - ``make match-sigma`` prints the group table (2.69 % root sum on the present path, control diode 2.33 %). A unit-matched path was built and run (table 0.71 %, eight bench samples at 1.44 % rms with the worst at -2.83 %) and not kept, because the samples did not follow the table and the handover residual and the top fine range at slow would have been missed (ring design notes, section Unit-matched path, tried and not kept). Schematic ``match`` at 8 samples, project row ``ring_mismatch_schematic``, still missed (pending).
+   * - T3
+     - At ss, 1.71 V and -40 °C the master reached only 473.8 MHz at coarse code 255 with the real buffers, so the lane cannot lock at a legal condition.
+     - the lane cannot lock at a legal condition
+     - A smaller coarse reference, so that the range covers 500 MHz at every crossed condition.
+     - ``make crossed`` (``slow_cold``). The unit-matched path with a 60-unit reference reached 513.4 MHz there but was not kept (T2), so the present ring still misses (pending ``crossed-slow-cold``).
+   * - T4
+     - The model's ring jitter was a stated 1.5 ps rms, where the transistor ring's control node alone gives 1.09 ps of period jitter and 3.1 to 3.8 ps rms of walk over one word.
+     - makes the eye width and dither rows optimistic
+     - A ring noise run at every corner whose period jitter and walk per word the model takes in place of a constant.
+     - ``blocks`` runs the ring noise run at every corner (``.noise`` of the held ring and a replica stage with the sparse solver, seeded ``trrandom`` sources sized from it, a transient of several hundred periods) and prints ``ring_period_jitter_ps`` and ``ring_walk_word_ps``, with the project row ``ring_walk_word`` (at most 1.9 ps, the loop's weak-word correction), missed (pending). The model's eye width names the jitter it used.
+   * - T5
+     - The tracking loop is slew-limited against the ring's walk, and the model read its dither at word ends only and gave the eye one word in sixteen.
+     - the dither row passes on a figure that omits the ring's noise and mid-word extremes
+     - Model phase over every bit with the measured ring noise, every word in the eye, and a loop or control node that keeps the tracked error within 0.1 UI.
+     - ``model_track_dither`` reads every bit of 1e6 with the ring noise of T4 and misses at every corner (pending). Filter changes tried on the model (a strong step of 2, a shorter latency) stay above 0.24 UI, because the walk over the 3.5 words of the loop's latency alone is about 10 ps rms (lane model design notes, section Tracking dither with the ring's own noise). The eye width is restated with the tracked phase of every bit.
+   * - T6
+     - Training states reported done without checking their result: with no master/8 clock the FLL read locked at code 255, the acquisition time-out could never fire, and the preset set done whatever its best error.
+     - hides a dead ring or divider, breaks the time-out promise
+     - FLL locked only with its last count inside 389 to 391, else time-out bit 1 and a new search. The preset flags a best error above 2 counts (status bit 9). Acquisition ends only on tracking with 16 clean words and the fine code away from its rails, else time-out bit 4 after 1024 words.
+     - Logic bench cases ``dead_master``, ``preset_out_of_reach`` and ``acquisition_out_of_reach``, and every training case checked for no time-out and no preset miss.
+   * - T7
+     - The logic bench was blind to slips that break the loop: a reversed downward handover, an upward move divided by the lower count and a 401-cycle FLL window passed every case, and a reversed integrator passed 6 of 17.
+     - planted slips of the kind a designer makes go unseen
+     - A downward handover case, each handover's integrator shift judged against the ideal shift from the plant's rings, accepted FLL counts compared with 400·f/8/f_ref within 0.2, and the start case judged at tracking gain.
+     - ``make logic-slips`` runs the logic bench on copies with the four slips of ``tests/slips/``. Each is caught (``handover_down``, ``fll_counts``, ``handover_worst``, and 14 of 22 cases for the integrator), recorded in the RTL design notes. The upward division is caught by less than a sixteenth of a step in one case.
+   * - T8
+     - The margin agreement summed the early and late margins, which cancels a consistent lead of the model, on a 2 ps search grid.
+     - a timing offset between model and transistors cannot show
+     - The row on the larger of the two per-side errors, searched in 0.5 ps steps, with the eye-centre offset printed beside it.
+     - ``lane`` at every corner, locked row ``model_margin_agreement``, with ``margin_early_error_pct``, ``margin_late_error_pct`` and ``margin_centre_offset_ps`` printed. The model's eye leads the transistor eye by 13 to 16 ps (lane design notes).
+   * - T9
+     - The pre-run row could not fail: where the retrained preset stays at the counted code, the pre-run is the count and the model was scaled to it.
+     - the model's ring curves are not checked against the lane
+     - The project row judges the slave counted in the lane deck at the first codes against the unscaled model.
+     - ``lane`` at every corner, project row ``lane_count_error`` (at most 100 ppm). The pre-run against the scaled model is printed and judges nothing.
