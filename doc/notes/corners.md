@@ -13,6 +13,21 @@ The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow
 
 The first four conditions have no skewed devices and never cross resistors against capacitors, so the last two were added.
 
+## Results with the steered coarse DAC and the ring noise run
+
+`make -j4 crossed` ran on commit 07dd0f1 (schematic, the model on those block runs), with the coarse DAC steered, the coarse step run and the ring noise run in the blocks bench. `make crossed` stops scheduling once one condition fails, so `sf_hot_low` and `fs_cold_high` were run afterwards on the same tree with `make -j2 build/crossed/sf_hot_low.log build/crossed/fs_cold_high.log`.
+
+| condition | coarse range, MHz | coarse step kick, UI | ring walk a word, ps | tracking phase, UI pp | other failed or marginal figures | CPU, s |
+|---|---|---|---|---|---|---|
+| `slow_cold` | stopped | stopped | stopped | stopped | stopped at its first ring-curve run ("9 rising edges, need 11"), because the ring is slower there than the run's length allows, as on commit 0169301 | stopped |
+| `fast_hot_low` | 373.6 to 714.9 | 0.030 | 8.24 | 0.591 | eye width 0.282 UI (stretch 0.3); control current error 0.017 % after idle (project 0.02) | 856 |
+| `slow_passives_low` | 311.2 to 588.9 | 0.029 | 7.17 | 0.487 | handover residual 398 ppm (project 400) | 878 |
+| `fast_passives_high` | 303.5 to 644.6 | 0.027 | 5.50 | 0.348 | none besides the walk and the tracking phase | 1776 |
+| `sf_hot_low` | 313.4 to 616.3 | 0.035 | 5.77 | 0.346 | none besides the walk and the tracking phase | 922 |
+| `fs_cold_high` | 296.1 to 620.8 | 0.024 | 5.59 | 0.321 | trim range above code 32 +44.3 mV against the budget's 48 mV | 1085 |
+
+Every coarse, fine, step kick, wake and slip row is met at the five conditions that ran. The ring's walk and the tracking phase over every bit miss at every condition as at the locked corners (lane model design notes, section Tracking dither with the ring's own noise). The tracking phase is read at every bit with the ring's own noise, so the earlier word-end figure at `fast_passives_high` no longer stands apart. `slow_cold` still cannot run, and the unit-matched path that reached 513.4 MHz there was not kept (ring design notes, section Unit-matched path, tried and not kept). The CPU figures were taken with the sign-off of CI running beside them.
+
 ## Results on the present design
 
 `make -j5 crossed` ran again on commit 0169301, whose circuits, benches and logic are those of the present tree, with the present sampler, the fine DAC's 522-unit reference, the longer handover count and the aperture at each condition's equaliser common mode (schematic, the model on those block runs). At `fs_cold_high` the DNL sweep of the blocks bench settled on a false operating point (a step 6.1e5 LSB from the mean, which the bench refuses), so the DNL deck now runs without device bypass, and that condition was run again alone on commit c0194dc with `SIGNOFF_CORNER=fs_cold_high SIGNOFF_DIR=build/crossed/fs_cold_high .venv/bin/python -m benches.blocks`.
