@@ -37,7 +37,9 @@ $DIODE
 awarm [en] [en_digital] warm_bridge
 
 * no device bypass, because with it the sweep at fs, 1.89 v and -40 c settled on a false point 6e5 lsb away
-.option klu
+* the higher iteration limits let every point at -40 c converge from the last one. with the defaults one point at ff,
+* 1.89 v failed gmin and source stepping and kept an unconverged value 5.9 lsb off
+.option klu itl1=500 itl2=500 gminsteps=50 srcsteps=50
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,6 +26,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 ERROR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
                    r"could not find|unknown subckt|no such|too few|failed)", re.I)
 
+UNCONVERGED = re.compile(r"source stepping failed", re.I)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -158,6 +160,16 @@ def parse_figures(text):
     return figures
 
 
+def failures(log):
+    """Lines of an ngspice log that mean the run failed.
+
+    Source stepping is ngspice's last way to an operating point, and when it fails as well a DC
+    sweep goes on with an unconverged point, so that warning counts as a failure.
+    """
+    return [line for line in log.splitlines()
+            if (ERROR.search(line) and "warning" not in line.lower()) or UNCONVERGED.search(line)]
+
+
 def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
     """Write a deck into the folder and run it in batch mode on one thread.
 
@@ -176,7 +188,7 @@ def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
                             text=True, timeout=timeout_s)
     log = result.stdout + "\n" + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if ERROR.search(line) and "warning" not in line.lower()]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
         raise SimulationError(f"{path} failed (exit {result.returncode}):\n{tail}")

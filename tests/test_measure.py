@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import spice  # noqa: E402
 from benches.measure import (MeasureError, align_and_count, crossings, decode_code,  # noqa: E402
                              energy_per_bit, eye_height, eye_margin, frequency, frozen_drift,
                              mean_differential, common_mode, phase_error, prbs7_check, pulled_phase,
@@ -501,3 +502,18 @@ def test_decode_code_bad_input_raises():
         decode_code(t, [], [0.5e-9], 0.9)
     with pytest.raises(MeasureError, match="outside"):
         decode_code(t, [np.zeros(2)], [2e-9], 0.9)
+
+
+def test_failures_take_a_failed_source_stepping_as_a_failure():
+    log = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+    assert spice.failures(log) == ["Warning: source stepping failed"]
+
+
+def test_failures_pass_a_gmin_stepping_that_completes():
+    log = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: spice3 gmin stepping completed\n"
+    assert spice.failures(log) == []
+
+
+def test_failures_keep_plain_errors_and_skip_other_warnings():
+    log = "Error: unknown subckt ring\nWarning: singular matrix hidden in a warning\nNo. of Data Rows : 12\n"
+    assert spice.failures(log) == ["Error: unknown subckt ring"]
