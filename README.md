@@ -16,50 +16,55 @@ Every figure below comes from the transistor netlists in `circuits/` ("schematic
 
 ### Transistor lane
 
-Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit 0169301, whose circuits, benches and logic are those of this tree. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
+Made by the sign-off run of `.ci/run` on a clean clone of commit 7864a18 (`signoff run signoff/lane.toml`, whose lane bench is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`). The same bench run alone at each corner on commit 494594d, whose circuits and lane bench are those of 7864a18, gave the same figures apart from the CPU. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
-| eye height at the sampler input, mVppd | 546 | 719 | 417 | at least 80 at slow | schematic |
+| eye height at the sampler input, mVppd | 545 | 719 | 417 | at least 80 at slow | schematic |
 | eye height of the model on the same bits and instants, mVppd, and its error | 563, 3.2 % | 740, 2.9 % | 426, 2.3 % | error at most 20 % | model against schematic |
-| horizontal margin at the sampler input, early + late, ps | 214 + 216 | 184 + 254 | 204 + 244 |  | schematic |
-| margin of the model on the same bits and instants, ps, and its error | 430, 0.0 % | 442, 0.9 % | 450, 0.5 % | error at most 20 % | model against schematic |
-| energy per bit, both rings and all buffers, pJ | 7.46 | 6.36 | 8.68 | at most 36 at typical | schematic |
-| of which the master path, from its own deck, pJ | 1.16 | 1.07 | 1.26 |  | schematic |
-| trained codes: master and slave coarse, fine preset, trims | 140, 140, 258, 33 | 144, 144, 280, 33 | 132, 132, 243, 33 |  | model |
-| slave counted in the lane deck at the first codes against the model's, ppm | +8.2 | +17.3 | +53.3 |  | schematic against model |
-| slave in the pre-run against the model's slave at the final codes, ppm | 0.0 | 0.0 | 0.0 | project: within 100 | schematic against model |
-| slave in the pre-run against 500 MHz, ppm | -39 | +38 | +36 |  | schematic |
-| master in its real load, MHz | 487.71 | 487.67 | 488.04 | aim 487.5 | schematic |
+| horizontal margin at the sampler input, early + late, ps | 210.0 + 220.0 | 184.5 + 254.0 | 194.0 + 251.0 |  | schematic |
+| margin of the model on the same bits and instants, early + late, ps | 224.5 + 206.0 | 203.0 + 240.0 | 208.0 + 239.0 |  | model |
+| margin error, early and late side, % | +6.90 / -6.36 | +10.03 / -5.51 | +7.22 / -4.78 | worse side at most 20 % | model against schematic |
+| eye centre of the model against the transistors, ps | -14.25 | -16.25 | -13.00 |  | model against schematic |
+| energy per bit, both rings and all buffers, pJ | 7.53 | 6.42 | 8.76 | at most 36 at typical | schematic |
+| of which the master path, from its own deck, pJ | 1.20 | 1.10 | 1.30 |  | schematic |
+| trained codes: master and slave coarse, fine preset, trims | 140, 140, 258, 33 | 144, 144, 280, 33 | 132, 132, 244, 33 |  | model |
+| slave counted in the lane deck at the first codes against the unscaled model, ppm | +5.4 | +9.2 | +50.9 | project: within 100 | schematic against model |
+| slave in the pre-run against the scaled model at the final codes, ppm | +0.0 | +0.0 | -0.0 | printed only | schematic against model |
+| slave in the pre-run against 500 MHz, ppm | -16 | +43 | +94 |  | schematic |
+| master in its real load, MHz | 487.72 | 487.67 | 487.95 | aim 487.5 | schematic |
 | equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 31.4 / 51.1 | 1.13, 52.4 / 63.3 | 1.32, 9.8 / 36.1 |  | schematic |
-| phase of the edge samplers at start and end, UI | +0.149, -0.029 | -0.150, -0.072 | +0.132, -0.056 | end, project: within 0.1 | schematic |
-| phase that a frozen fine code would reach, UI | +0.165 | -0.166 | +0.117 |  | schematic |
-| phase pulled in, against a frozen fine code, UI | 0.120 | 0.077 | 0.061 | project: at least 0.08 | schematic |
-| fine code travel from the preset, least, most and at the end | 0, +3, 0 | -3, 0, -1 | -1, +3, -1 |  | schematic |
+| phase of the edge samplers at start and end, UI | +0.148, -0.040 | -0.150, -0.073 | +0.130, -0.083 | end, project: within 0.1 | schematic |
+| phase that a frozen fine code would reach, UI | +0.154 | -0.168 | +0.091 |  | schematic |
+| phase pulled in, against a frozen fine code, UI | 0.108 | 0.077 | 0.008 | project: at least 0.08 | schematic |
+| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -3, +0, -1 | -1, +3, -1 |  | schematic |
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1489 | 1385 | 1818 | budget 900 |  |
+| CPU of the lane bench, s | 1815 | 1678 | 2352 | budget 900 |  |
 
-All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. The preset leaves the slave within 39 ppm of 500 MHz at every corner, so a frozen code drifts away from lock and the row judges the pull against the start error. At slow and fast the loop ends 0.072 and 0.056 UI from the instants and the row misses, because tracking stalled on the code one step under its integral, which the slave's creep in the data deck had put within about 170 ppm of the data (training design notes, section Why the row stays out of reach).
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. Both margins are searched in 0.5 ps steps, and the agreement row takes the worse of the early and late errors, so the model's eye, which leads the transistor eye by 13 to 16 ps, cannot cancel its error on one side against the other. The count row compares the slave counted in the lane deck at the first trained codes with the model's slave at the same codes before any scaling, which checks the model's ring curves against the lane deck. The pre-run against the scaled model is zero whenever the retrained preset stays at the counted code, so it is printed and judges nothing.
 
-The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held. Where the preset stays at the counted code the pre-run is the count itself (training design notes).
+The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.073 UI from the instants and the row misses, because tracking stalled on the code one step under its integral (training design notes, section Why the row stays out of reach). At fast the preset leaves the slave 94 ppm fast, so a frozen code would drift from +0.130 to +0.091 UI on its own, and the loop, which ends at -0.083 UI, pulls in only 0.008 UI beyond that drift.
+
+The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held (training design notes).
 
 The lane deck runs without the master path. The master's coarse DAC is represented in the lane deck by its reference diode alone, which is the DC load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 158 | 145 | 201 |
-| training and retraining on the model | 25 | 22 | 20 |
-| channel and CTLE latency | 25 | 19 | 26 |
-| sampler aperture | 63 | 69 | 51 |
-| slave count at the first trained codes | 84 | 88 | 120 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 170 | 160 | 308 |
+| training on the model | 9 | 9 | 10 |
+| retraining on the scaled model | 16 | 13 | 16 |
+| channel and CTLE latency | 23 | 22 | 24 |
+| sampler aperture | 70 | 70 | 63 |
+| slave count at the first trained codes | 123 | 110 | 160 |
 | clock-only pre-run at the final codes | 0 | 0 | 0 |
-| master path | 36 | 36 | 41 |
-| data, 510 bits | 1092 | 996 | 1352 |
-| front-end pulse run for the model's agreement | 6 | 10 | 9 |
-| total, the bench's own process included | 1489 | 1385 | 1818 |
+| master path | 55 | 53 | 70 |
+| data, 510 bits | 1339 | 1232 | 1693 |
+| front-end pulse run for the model's agreement | 10 | 9 | 9 |
+| total, the bench's own process included | 1815 | 1678 | 2352 |
 
-The CPU figures come from the same runs, three at a time with the blocks benches beside them. The lane still needs 1.5 to 2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.3 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run below (`make plots LANE_RUNS="build/v/lane_typical/spec/lane/typical build/v/lane_slow/spec/lane/slow build/v/lane_fast/spec/lane/fast" BLOCKS_RUN=build/v/blocks_typical/spec/blocks/typical`, after the runs with `--out build/v/lane_CORNER` and `--out build/v/blocks_typical`).
+The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.9 to 2.6 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 2.1 to 2.9 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
@@ -100,24 +105,24 @@ The noise is the CTLE's output noise from a `.noise` run of that corner, weighte
 |---|---|---|---|
 | residual offset after trim, worst of 8 samplers, mV | 1.76 to 4.81 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
 | fine DAC DNL over codes 128 to 384, most negative, LSB | -0.27 to -0.09 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| master to slave frequency at equal codes, one ring at a time, % | 0.49, 0.52, 0.94, 0.94, 0.69, 4.38, 0.17, 0.27 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| master to slave frequency at equal codes, one ring at a time, % | 0.48, 2.15, 1.53, 2.06, 0.17, 1.08, 3.01, 1.61 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
 
-The offset figures come from commit 1aa147a, the DNL and match figures from commit 0169301, whose circuits are those of this tree. The match bench is schematic. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. Sample 6 misses the project's 1.0 % through its control diode, and seven attempts at the tuning path's sizing are recorded in the ring design notes.
+Every figure comes from the sign-off run of `.ci/run` on commit 7864a18 (schematic). The DNL deck has since raised its iteration limits (commit 94444ee), which moves no step at the typical corner by more than 0.002 LSB. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. The kit draws one threshold error for each device instance in the order of the instances, so the steered coarse DAC's added devices gave every sample a new draw of the tuning path. The eight samples have a root mean square of 1.74 % against 1.66 % before, which fits the path's design sigma of about 2.2 % (`make match-sigma`, ring design notes). Six samples miss the project's 1.0 %. A unit-matched tuning path was built, read 1.44 % rms with five samples beyond 1.0 %, and was not kept (ring design notes, section Unit-matched path, tried and not kept).
 
 ### Crossed conditions
 
-The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j5 crossed`, schematic, the model on those block runs, on commit 0169301; `fs_cold_high` again on commit c0194dc after its DNL sweep had settled on a false operating point with device bypass on). The figures that missed a limit or a project goal are listed below, and the causes and the first runs, on commit 9d0067e with the earlier sampler, are in `doc/notes/corners.md`.
+The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j4 crossed` on commit 07dd0f1, with `sf_hot_low` and `fs_cold_high` run after it on the same tree, schematic, the model on those block runs). The figures that missed a limit or a project goal are listed below, with the earlier runs and the causes in `doc/notes/corners.md`.
 
 | condition | what it is | failed or marginal figures |
 |---|---|---|
-| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | the bench stops in its ring curve, because no code of either ring reaches 500 MHz (master 460.2 MHz at coarse code 255, slave 479.1 MHz with every code at its top, from the first runs) |
-| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | none |
-| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | none |
-| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | tracking dither 0.120 UI (project: at most 0.1) |
-| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | none |
-| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | sampler trim range +44.2 mV above code 32, under the 48 mV budget |
+| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | the bench stops at its first ring-curve run, because the ring is too slow there (on commit 0169301 the master read 460.2 MHz at coarse code 255 and the slave 479.1 MHz with every code at its top) |
+| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | ring walk 8.24 ps a word, tracking phase 0.591 UI, eye width 0.282 UI (stretch 0.3) |
+| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | ring walk 7.17 ps, tracking phase 0.487 UI, handover residual 398 ppm (project 400) |
+| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | ring walk 5.50 ps, tracking phase 0.348 UI |
+| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | ring walk 5.77 ps, tracking phase 0.346 UI |
+| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | ring walk 5.59 ps, tracking phase 0.321 UI, sampler trim range +44.3 mV above code 32, under the 48 mV budget |
 
-These stand in the pending list (`crossed-slow-cold`, `crossed-fast-passives`, `crossed-sampler-trim`). The sampler deck alone gives +42.5 mV above code 32 at `slow_cold`.
+At the five conditions that ran, every coarse, fine, coarse step, wake and slip row is met (coarse range 296 to 715 MHz, worst coarse step kick 0.035 UI). The ring's walk and the tracking phase miss at every condition as at the locked corners. These stand in the pending list (`crossed-slow-cold`, `crossed-sampler-trim`, and the rows `ring_walk_word` and `model_track_dither`). The sampler deck alone gives +42.5 mV above code 32 at `slow_cold`.
 
 ### Start sweep at the slow corner
 
