@@ -242,7 +242,7 @@ The control node and the stages' pull-down paths each give about half of the jit
 
 The sink leaves the DACs' drain capacitance off the control node in the transient, so that node filters the injected noise above about 100 MHz less than in the lane, which errs towards more jitter. The replica's mid-rail point stands for the whole of a transition, the noise of the two paths of one stage is taken as independent, and frequencies below a few MHz are not fully represented in 600 ns of ring. The architecture's budget for the walk is the loop's weak-word correction, 1.9 ps at typical (project row `ring_walk_word`), and the ring misses it by a factor of 2.8 to 3.1.
 
-With the steered coarse DAC on the control node (sign-off run of `.ci/run` on commit 7864a18) the period jitter reads 1.82, 1.71 and 1.67 ps and the walk 7.01, 7.16 and 5.89 ps at typical, slow and fast. The dump node's diode and the cells' steering pairs add their own current noise to `ictl`, and the walk grows by about 30 % at typical and slow. The fast corner is unchanged. At the crossed conditions the walk reaches 8.24 ps at ff, 1.71 V and 110 °C (crossed conditions design notes).
+With the steered coarse DAC on the control node (sign-off run of `.ci/run` on commit 7864a18) the period jitter reads 1.82, 1.71 and 1.67 ps and the walk 7.01, 7.16 and 5.89 ps at typical, slow and fast. The walk grows by about 30 % at typical and slow and is unchanged at fast. The steered cells' switch pairs on `iout` are the likely source, but their share was not run. At the crossed conditions the walk reaches 8.24 ps at ff, 1.71 V and 110 °C (crossed conditions design notes).
 
 ### Sources from time zero stopped the run
 
