@@ -147,18 +147,18 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1489, 1385, 1818 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
-| `blocks`, every block and the model | 3 | 4 min | 640, 593, 748 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
-| `offset`, trim search at DC | 8 samples | 0.5 min | 43 to 55 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 12 to 19 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 53 to 60 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
-| `logic` and the reset test | 1 | 2 min | 81 | `signoff sim signoff/lane.toml logic --corner typical` |
-| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | about 45 each | the sign-off's fault runs |
-| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 752, 759, 1061 | `signoff sim signoff/lane.toml blocks --corner C -j 1` on a copy with the patch applied, commit f6a7347 |
-| unit tests and build | 1 | 3 min | about 100 | `make test` |
+| `lane` | 3 corners | 15 min | 1815, 1678, 2352 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 1025, 941, 1290 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 49 to 54 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 20 to 38 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 83 to 86 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
+| `logic` and the reset test | 1 | 2 min | 131 | `signoff sim signoff/lane.toml logic --corner typical` |
+| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 433 in all, 81 | the sign-off's fault runs |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2979 in all | the sign-off's fault runs |
+| unit tests and build | 1 | 3 min | about 110 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-The mismatch rows run at the typical corner only. The lane, blocks, match, offset and dnl benches are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`). The lane, match and logic figures come from runs on commit 0169301, the blocks figures from commit 99c98aa, the offset figures from commit 1aa147a and the dnl figures from commit c0194dc, whose circuits and benches are those of this tree. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition, and takes about twice the CPU it took with it.
+Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 7864a18 with HOME empty, on 8 cores, with other runs beside it for its first half hour. The sign-off's own sum was 14013 s (233.5 minutes) and the whole CI run took 81.9 minutes of wall time and 233 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The steered coarse DAC made every ring deck about 1.6 times slower, the coarse step and ring noise runs added about 220 s to each blocks run, and the blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`, `cpu-logic`). The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
@@ -171,7 +171,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with four deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 
