@@ -219,6 +219,8 @@ At fast the phase moves 0.0093 UI a word for each fine step, and with 3 words of
 
 With the ring's period jitter and walk from its noise run in the loop, the tracking phase over every bit reads 0.321, 0.354 and 0.305 UI peak to peak at typical, slow and fast, against the project's 0.1 UI, with 18.2, 19.5 and 19.1 ps rms (Results). None of those runs slips, and the handover residual, the phase 16 words after a start and the eye width still meet their rows. The blocks runs on commit 99c98aa, with a stated jitter of 1.5 ps and no walk, read 0.084, 0.094 and 0.090 UI at word ends.
 
+With the steered coarse DAC the ring's walk grew to 7.01, 7.16 and 5.89 ps a word, and the sign-off run of `.ci/run` on commit 7864a18 read 0.462, 0.463 and 0.312 UI (23.9, 27.2 and 19.2 ps rms) with no slip at any corner.
+
 Changes to the loop were tried on the model's loop outside the bench, with the typical corner's pulse response, front-end noise and fine sweep from transistor runs, a fine step of 235 ppm, a phase spacing of 2 ps and the gains of the filter's twin overridden. The RTL was not changed. On those inputs the present filter reads 0.295 UI where the bench reads 0.321.
 
 | ring walk over one word and period jitter, ps | filter | tracking phase, UI peak to peak | ps rms |
