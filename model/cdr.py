@@ -263,8 +263,8 @@ class Ramp:
 def step_kick(times, errors, unit_interval):
     """Lead of the ring in UI at the end of each bit after a coarse step, from a measured step run.
 
-    times are seconds after the step and errors the lead against an ideal step at those times.
-    The lead rises from zero at the step and holds its last value beyond the run.
+    times are seconds after the step and errors the phase lead against an ideal step at those times.
+    The phase lead rises from zero at the step and holds its last value beyond the run.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
