@@ -238,7 +238,7 @@ Changes to the loop were tried on the model's loop outside the bench, with the t
 | 1.3, 0.6 | present | 0.109 | 9.3 |
 | none, 1.5 | present | 0.083 | 8.3 |
 
-No change of the gains comes near the row. Even a loop that removed the whole phase error at once would leave the walk over the 3.5 words from the start of a voting word to its code reaching the ring, 5.45 ps times the root of 3.5, or 10.2 ps rms at typical, and a gaussian of that spread reaches about 85 ps (0.17 UI) peak to peak over 1e6 bits. The runs above put the walk that the present loop can carry below about 1 ps a word, where the ring gives 5.3 to 5.9 ps. The control node and the stages' own pull-down paths each give about half of the ring's jitter (ring design notes, section Noise of the running ring), so halving the walk needs both quieter. The filter was left as it was, and the row stands in the pending list. Quieter rings were then tried on the circuits (ring design notes, section Attempts at a quieter ring). With the ring and its tuning path scaled by 4 and by 8, which gave walks of 2.60 and 1.96 ps over 900 periods, the model reads 0.157 and 0.131 UI at typical.
+No change of the gains comes near the row. Even a loop that removed the whole phase error at once would leave the walk over the 3.5 words from the start of a voting word to its code reaching the ring, 5.45 ps times the root of 3.5, or 10.2 ps rms at typical, and a gaussian of that spread reaches about 85 ps (0.17 UI) peak to peak over 1e6 bits. The runs above put the walk that the present loop can carry below about 1 ps a word, where the ring gives 5.3 to 5.9 ps. The control node and the stages' own pull-down paths each give about half of the ring's jitter (ring design notes, section Noise of the running ring), so halving the walk needs both quieter. The filter was left as it was, and the row stands in the pending list. Quieter rings were then tried on the circuits (ring design notes, section Attempts at a quieter ring). With the ring and its tuning path scaled by 4, 8 and 10, which gave walks of 2.60, 1.96 and 1.70 ps over 900 periods, the model reads 0.157, 0.131 and 0.118 UI at typical.
 
 ### Circuit fault in the fine DAC
 

@@ -254,7 +254,8 @@ Three changes of the slave ring and its tuning path were tried against the row's
 | 1. ring and tuning path ×4, phase load unchanged | 141 | 874.9 | 2.69 | 0.55 | 3.23 | | |
 | 1. ring and tuning path ×4, phase wires and load ×4 | 141 | 494.2 | 2.58 | 0.78 | 2.38 | 2.60 | 0.157 |
 | 1. the same ×8 | 141 | 453.6 | 4.63 | 0.60 | 1.79 | | |
-| 1. the same ×8 | 175 | 493.3 | 4.94 | 0.57 | 1.75 | 1.96 | 0.131 |
+| 1. the same ×8 | 175 | 493.3 | 4.94 | 0.57 | 1.75 | 1.96, 2.11, 2.09 | 0.131 |
+| 1. the same ×10 | 200 | 496.3 | 6.08 | 0.49 | | 1.70, 1.81 | 0.118 |
 | 2. 500 Ω and 40 pF between the control diode and the stages | 141 | 501.0 | 0.718 | 1.23 | 4.43 | 4.23 | 0.283, and 0.388 with its lag |
 | 3. one shared NMOS bias node, 20 pF | 141 | 464.3 | 0.700 | 1.51 | 7.42 | 6.15 | 0.388 |
 | 3. the same, 80 pF | 141 | 464.3 | 0.700 | 1.35 | 6.23 | 5.00 | 0.316, and 0.362 with its lag |
@@ -262,11 +263,11 @@ Three changes of the slave ring and its tuning path were tried against the row's
 | 1 and 3. ×4 with one shared NMOS bias node, 80 pF | 141 | 458.2 | 2.51 | 0.68 | | 2.76 | |
 | 1 and 3. ×8 with the same | 175 | 457.3 | 4.80 | 0.53 | | 2.21 | |
 
-The period jitter and the model's figures come from the 900-period run where there is one. The model keeps the fine gain, ring frequency and phase spacing of the unchanged ring, and none of its runs slipped. A 900-period noise run took 110 to 200 s of CPU.
+The period jitter and the model's figures come from the 900-period run with the bench's seed where there is one. At ×8 and ×10 that run was repeated with the seeds 12 and 13 (×8) or 12 (×10) in place of the bench's 11, and the column gives the walk of each seed in that order. The model keeps the fine gain, ring frequency and phase spacing of the unchanged ring, and none of its runs slipped. A 900-period noise run took 110 to 200 s of CPU.
 
 **Scaled ring.** Every FET of `ring` and `ring_stage` got N times its `m` and `mult`: the control diode 8N units, the PMOS tails 8N, the NMOS tails 4N, `xbias_p` 4N, `xbias_n` 2N, and every inverter, keeper, hold, dummy, bias switch, bias-off and enable device N units of its present size. The start-charge capacitor `xkick` was N times the area. In the fine DAC, `xref_p` and `xdump` were N units and `xref_enable` 4N µm wide, and in the coarse DAC `xdump` was 3N units. `lane_bias` drove each coarse reference with `xmp2` and `xmp3` at `m=2N`, so each DAC's cells, reference diodes and steering pairs kept their sizes and carried N times the current. Where the table says so, the phase wires `cwph0` to `cwph7` and the bench's phase load (`LOAD_FF`) were N times larger as well, which stands for clock buffers with N times the input. With the present load the ×4 ring ran at 874.9 MHz at code 141, and code 0 would sit far above 500 MHz.
 
-At ×4 the walk fell by 2.6 and the period jitter by 2.3 on the 900-period runs, against 2 for the root of N, while the control node's noise at 10 MHz fell from 8.2 to 3.2 nV/√Hz. At ×8 the same coarse code ran 9 % slow, since the coarse reference's 64 long units at 8 times the current leave `xmp2` little headroom, and code 175 brought the ring to 493.3 MHz. There the walk read 1.75 ps on 300 periods and 1.96 ps on 900, so the ×8 ring sits at the row's 1.9 ps within the walk's accuracy. The slope between ×1 and ×8 (the walk falling as N to the power -0.6) puts 1.9 ps near ×9. The ×8 ring costs 4.22 mA more than today's, and with the master scaled to match, both rings add 7.6 pJ a bit to the lane's 7.53 pJ (README lane table), before the clock buffers grown for the larger phase load, which were not run. At ×9 that is about 8.6 pJ. At ×16, with the wires and load 16 times larger, code 255 gave only 464.1 MHz, and the noise run stopped on its own fit check (36 % against 35 %, with the copy's range check on the held ring's control current raised from 1 to 10 mA), so that point has no figure.
+At ×4 the walk fell by 2.6 and the period jitter by 2.3 on the 900-period runs, against 2 for the root of N, while the control node's noise at 10 MHz fell from 8.2 to 3.2 nV/√Hz. At ×8 the same coarse code ran 9 % slow, since the coarse reference's 64 long units at 8 times the current leave `xmp2` little headroom, and code 175 brought the ring to 493.3 MHz. There the walk read 1.75 ps on 300 periods, and 1.96, 2.11 and 2.09 ps on 900 periods with three seeds, just above the row. At ×10, code 200 brought the ring to 496.3 MHz, and the walk read 1.70 and 1.81 ps with two seeds, inside the row's 1.9 ps. For that point the copy's range check on the held ring's control current was raised from 1 to 10 mA, and the worst fit of a spectrum came to 34.4 % against the bench's 35 %. The ×10 ring draws 6.08 mA, 5.36 mA more than today's, and with the master scaled to match, both rings add 9.6 pJ a bit to the lane's 7.53 pJ (README lane table), before the clock buffers grown for the larger phase load, which were not run. At ×16, with the wires and load 16 times larger, code 255 gave only 464.1 MHz, and the noise run stopped on its own fit check (36 % against 35 %, with the range check raised as at ×10), so that point has no figure.
 
 **Filtered control node.** `rfilter` (500 Ω, noiseless in the noise run) was placed from `ictl` to a new node `ictl_f`, with `xcfilter`, a `cap_mim_m3_1` of 141 by 141 µm (about 40 pF), from `ictl_f` to `vdd`, and the four stages' control ports moved to `ictl_f`. The control diode, the fine DAC's reference and the noise run's control node stayed on `ictl`, and the resistor's thermal noise was injected in the transient as one more white source across it. The walk fell to 4.23 ps.
 
@@ -274,9 +275,9 @@ The lag that the filter adds to a fine step was found with the step deck, its fi
 
 **Shared NMOS bias.** The bias branch of each `ring_stage` (`xbias_p`, `xbias_switch`, `xbias_n`, `xbias_off`) was removed and `vbn` became a port. In `ring`, `xshared_p` (`pfet_01v8_lvt`, w = 4, l = 0.5, 16 units) on `ictl` fed `xshared_switch` (`pfet_01v8`, w = 8, l = 0.15) into the diode `xshared_n` (`nfet_01v8`, w = 4, l = 0.5, 8 units) on `vbn`, decoupled to `vss` by `xcshared`, a `cap_mim_m3_1` of 100 by 100 µm (about 20 pF) or 200 by 200 µm (about 80 pF). The branch carries twice the control current, as the four stage branches did together. The noise deck got a replica of the branch on the noiseless control copy, and its noise, as a current into its own node, was fitted and injected as one set of sources on `vbn` common to the four stages. With `en` on the switch and the off device, the held ring grounded `vbn`, and after enable the branch took longer than the frequency run to charge the capacitor, so the ring did not start. The branch was therefore left on while held, which leaves idle with no way to stop the NMOS tails. The ring ran 7 % slower at the same code, which was not traced.
 
-With 80 pF the walk fell to 5.00 ps, and with the shared node's sources left out it read 5.59 ps, so the two agree within the walk's accuracy and the node's own noise no longer counts. Removing the four stage branches therefore takes about a quarter to a half of the walk's power. What remains of the pull-down path's noise is in each stage's own NMOS tail and inverters, 13.2 pA/√Hz at 10 MHz against 17.7 pA/√Hz with the branch (the replica's spectra). The 80 pF node delays the NMOS tails' share of a fine step, and the same step run gave 15.9 ns more lag than the unchanged ring 76 ns after the step, still rising. With one word added to the latency the model reads 0.362 UI.
+With 80 pF the walk fell to 5.00 ps, and with the shared node's sources left out it read 5.59 ps, so the two agree within the walk's accuracy and the node's own noise no longer counts. Removing the four stage branches therefore takes about a third to a half of the walk's power. What remains of the pull-down path's noise is in each stage's own NMOS tail and inverters, 13.2 pA/√Hz at 10 MHz against 17.7 pA/√Hz with the branch (the replica's spectra). The 80 pF node delays the NMOS tails' share of a fine step, and the same step run gave 15.9 ns more lag than the unchanged ring 76 ns after the step, still rising. With one word added to the latency the model reads 0.362 UI.
 
-Only the scaled ring comes near the row, at about 9 times today's current. At ×8 the model's tracking phase still reads 0.131 UI against 0.1 UI, in line with the model notes' table, where a walk of 1.3 ps gives 0.109 UI. A ring that meets the dither row on its current alone would need a walk near 1 ps, which the same slope puts near ×25. That is about 27 pJ a bit more for both rings, which with the lane's 7.53 pJ and the larger clock buffers reaches the specification's 36 pJ. That estimate was not run, and above ×8 the coarse references would also need more area. The scaled rings with the shared node (its branch and switch scaled with the ring, 80 pF) read 2.76 and 2.21 ps at ×4 and ×8, no better than without it, likely because the same capacitor filters a node N times stiffer. None of these changes is in the product circuits.
+Only the scaled ring reaches the row, at 10 times today's current. Its model tracking phase still reads 0.118 UI against 0.1 UI, in line with the model notes' table, where a walk of 1.3 ps gives 0.109 UI. A ring that meets the dither row on its current alone would need a walk near 1 ps. The walk fell as about N to the power -0.59 between ×1 and ×10, which puts 1 ps near ×25. That is about 26 pJ a bit more for both rings, which with the lane's 7.53 pJ and the larger clock buffers reaches the specification's 36 pJ. That estimate was not run, and above ×10 the coarse references would also need more area. The scaled rings with the shared node (its branch and switch scaled with the ring, 80 pF) read 2.76 and 2.21 ps at ×4 and ×8, no better than without it, likely because the same capacitor filters a node N times stiffer. None of these changes is in the product circuits.
 
 ### Sources from time zero stopped the run
 
