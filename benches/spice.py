@@ -5,6 +5,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import time
 import tomllib
 from pathlib import Path
@@ -62,6 +63,11 @@ def corner():
         return dict(name=name, process=os.environ["SIGNOFF_PROCESS"],
                     vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
     return dict(name=name, **conditions(name))
+
+
+def _child_cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 def cpu_seconds():
@@ -184,10 +190,13 @@ def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
     path = folder / f"{name}.sp"
     path.write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    before = _child_cpu()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True, timeout=timeout_s)
+    spent = _child_cpu() - before
     log = result.stdout + "\n" + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log + f"\nrun_cpu_s {spent:.2f}\n")
+    print(f"run_cpu_s {spent:7.1f} {path}", file=sys.stderr)
     bad = failures(log)
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
