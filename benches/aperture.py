@@ -17,7 +17,8 @@ AMPLITUDE = 10e-3
 EDGE = 10e-12
 SPAN = 30e-3
 TRIALS_REFERENCE = 13
-FINISH = 1.2e-9
+# read as the clock starts to fall, since the sr latch holds the decision from there on
+FINISH = 0.85e-9
 
 # a coarse pass finds where the share falls, and a fine pass measures it there
 COARSE_OFFSETS = np.arange(-100e-12, 451e-12, 50e-12)

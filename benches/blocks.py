@@ -35,8 +35,11 @@ def main():
     top = folder / "rings_top"
     top.mkdir(exist_ok=True)
     spice.prepare(top)
-    centre, up, down = (rings.ring_run(top, rings.COARSE_CODES - 1, fine, f"top_fine{fine}", guess_hz=600e6)
-                        for fine in (rings.FINE_MID, rings.FINE_CODES - 1, 0))
+    # sized from the top code's run with the master's fine code, which lies below mid code
+    top_hz = figures["coarse_max_mhz"] * 1e6
+    centre, up, down = (rings.ring_run(top, rings.COARSE_CODES - 1, fine, f"top_fine{fine}", guess_hz=top_hz, low=low)
+                        for fine, low in ((rings.FINE_MID, rings.MODEL_LOW), (rings.FINE_CODES - 1, rings.MODEL_LOW),
+                                          (0, rings.FINE_BOTTOM_LOW * rings.MODEL_LOW)))
     figures["fine_up_top_pct"] = 100.0 * (up["frequency"] / centre["frequency"] - 1.0)
     figures["fine_down_top_pct"] = 100.0 * (1.0 - down["frequency"] / centre["frequency"])
 

@@ -99,13 +99,13 @@ def integrated_noise(path, aperture_width):
     return float(np.sqrt(np.trapezoid(density**2 * weight, frequency)))
 
 
-def ring_lane_run(folder, coarse, fine, name, guess_hz=500e6):
-    """Ring with its eight clock buffers, at the lane deck's largest step."""
+def ring_lane_run(folder, coarse, fine, name, guess_hz=500e6, low=0.9):
+    """Ring with its eight clock buffers, at the lane deck's largest step, sized for a ring as slow as low times guess_hz."""
     deck = (BENCHES / "ring_freq.sp").read_text()
     if f"tran 1p $STOP 0 {TMAX * 1e12:g}p" not in deck:
         raise spice.SimulationError("ring deck does not run at the lane deck's largest step")
     vdd = spice.corner()["vdd"]
-    stop = rings._stop(guess_hz, periods=PHASE_PERIODS, skip=PHASE_SKIP)
+    stop = rings._stop(guess_hz, periods=PHASE_PERIODS, skip=PHASE_SKIP, low=low)
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(buffers=True),
              "WAVE": f"{name}.txt", "STOP": f"{stop:.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(deck, folder, name, extra=extra)
@@ -117,7 +117,9 @@ def ring_parameters(folder, blocks):
     blocks' run of the same codes with the equivalent capacitance."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
-    loaded = ring_lane_run(folder, int(blocks["slave_coarse"]), cdr.FINE_MID, "slave_buffers")
+    # the buffers load the ring within 1 % of the equivalent capacitance
+    loaded = ring_lane_run(folder, int(blocks["slave_coarse"]), cdr.FINE_MID, "slave_buffers",
+                           guess_hz=blocks["slave_mhz"] * 1e6, low=0.95)
     return {
         "slave_hz": loaded["frequency"],
         "load_error": blocks["slave_mhz"] * 1e6 / loaded["frequency"] - 1.0,

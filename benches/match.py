@@ -20,7 +20,11 @@ PERIODS = 4
 
 
 def run_length():
-    return (SKIP + PERIODS + 2) / (0.85 * TARGET_HZ)
+    """One period beyond the last edge read, for a ring down to 0.9 of the target.
+
+    The last edge read lands less than half a period after SKIP + PERIODS periods from enable.
+    """
+    return (SKIP + PERIODS + 1) / (0.9 * TARGET_HZ)
 
 
 def enable(start, stop, vdd):

@@ -27,6 +27,7 @@ xring_s ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd 0 ring
 * phase loads, the equivalent of two clock buffers, which would double a sample's cpu
 $LOAD
 
+.save v(pm0) v(pm4) v(ps0) v(ps4)
 .options klu
 .control
 set wr_singlescale

@@ -27,6 +27,10 @@ CURVE_POINTS = 4
 SEARCH_FLOOR_HZ = 300e6
 # a transient step that departs this much from the interpolated one means the curve is too coarse
 MODEL_TOLERANCE = 0.25
+# a ring runs within 0.1 % of the frequency its interpolated curve gives, so a run sized from that
+# curve allows 2 %, and one at the lowest fine code allows the fine range below mid code to reach 10 %
+MODEL_LOW = 0.98
+FINE_BOTTOM_LOW = 0.9
 # two clk_buf inputs on each phase load the typical ring near 525 MHz like 4.5 fF
 # (526.8 MHz with the buffers, 537.1 and 515.4 MHz with 4 and 5 fF)
 LOAD_FF = 4.5
@@ -72,9 +76,13 @@ def stop_time(seconds):
     return (np.floor(seconds / LARGEST_STEP) + 0.5) * LARGEST_STEP
 
 
-def _stop(guess_hz, periods=PERIODS, skip=SKIP):
-    # one period beyond the last edge read, with the guess up to 10 % high
-    return stop_time(ENABLE_AT + (skip + periods + 1) / (0.9 * guess_hz))
+def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
+    """One period beyond the last edge read, for a ring that may run as slow as low times the guess.
+
+    The last edge read lands less than half a period later than skip + periods periods after
+    enable, because the first period is a few percent long.
+    """
+    return stop_time(ENABLE_AT + (skip + periods + 1) / (low * guess_hz))
 
 
 def _guess(current):
@@ -105,14 +113,17 @@ def _figures(path, skip=SKIP, periods=PERIODS):
     }
 
 
-def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKIP, periods=PERIODS):
-    """One transient of the ring with both DACs at the given codes, measured over `periods` after `skip` edges."""
+def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKIP, periods=PERIODS, low=0.9):
+    """One transient of the ring with both DACs at the given codes, measured over `periods` after `skip` edges.
+
+    The run stops one period after the last edge read, for a ring as slow as low times guess_hz.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(coarse, fine, vdd), "LOAD": _load(buffers), "WAVE": wave,
-             "STOP": f"{_stop(guess_hz, periods, skip):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "STOP": f"{_stop(guess_hz, periods, skip, low):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(BENCHES / "ring_freq.sp", folder, name, extra=extra)
     return _figures(folder / wave, skip, periods)
 
@@ -170,7 +181,7 @@ def _confirm(runs, folder, fine, model, code, estimate, label):
     pair = []
     for c in (code, code + 1):
         if (c, fine) not in runs:
-            runs[(c, fine)] = ring_run(folder, c, fine, f"coarse{c}_fine{fine}", guess_hz=model[c])
+            runs[(c, fine)] = ring_run(folder, c, fine, f"coarse{c}_fine{fine}", guess_hz=model[c], low=MODEL_LOW)
         pair.append(runs[(c, fine)]["frequency"])
     step = 100.0 * (pair[1] / pair[0] - 1.0)
     if abs(step - estimate) > MODEL_TOLERANCE * abs(estimate):
@@ -194,17 +205,19 @@ def measure(folder):
     least, least_estimate = measure_ring.smallest_step(model)
     for code in (0, COARSE_CODES - 1):
         runs[(code, MASTER_FINE)] = ring_run(folder, code, MASTER_FINE, f"coarse{code}_fine{MASTER_FINE}",
-                                             guess_hz=model[code])
+                                             guess_hz=model[code], low=MODEL_LOW)
     step_max = _confirm(runs, folder, MASTER_FINE, model, worst, worst_estimate, "largest")
     step_min = _confirm(runs, folder, MASTER_FINE, model, least, least_estimate, "smallest")
 
     # slave, fine around the coarse code nearest 500 MHz at mid code
     slave_model, slave_currents = models[FINE_MID]
     slave_coarse = int(np.argmin(np.abs(slave_model - 500e6)))
-    centre = ring_run(folder, slave_coarse, FINE_MID, "slave_mid")
-    up = ring_run(folder, slave_coarse, FINE_CODES - 1, "slave_up")
-    down = ring_run(folder, slave_coarse, 0, "slave_down", guess_hz=450e6)
-    parked = ring_run(folder, slave_coarse, MASTER_FINE, "master_parked", guess_hz=450e6)
+    slave_hz = slave_model[slave_coarse]
+    centre = ring_run(folder, slave_coarse, FINE_MID, "slave_mid", guess_hz=slave_hz, low=MODEL_LOW)
+    up = ring_run(folder, slave_coarse, FINE_CODES - 1, "slave_up", guess_hz=slave_hz, low=MODEL_LOW)
+    down = ring_run(folder, slave_coarse, 0, "slave_down", guess_hz=slave_hz, low=FINE_BOTTOM_LOW * MODEL_LOW)
+    parked = ring_run(folder, slave_coarse, MASTER_FINE, "master_parked", guess_hz=model[slave_coarse],
+                      low=MODEL_LOW)
 
     return {
         "coarse_min_mhz": runs[(0, MASTER_FINE)]["frequency"] / 1e6,

@@ -38,6 +38,7 @@ xdut in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 out_p out_n en vdd_sample
 cload_p out_p 0 4f
 cload_n out_n 0 4f
 
+.save v(clk) v(out_p) i(vsup) i(vsense)
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -88,6 +89,7 @@ end
 * threshold at each trim code by bisection on a dc input, one decision per run
 * each code after the first starts from a bracket above the previous threshold, 4.5 mV a code wide,
 * and a result at either end of that bracket is searched again over the whole input range
+* the run stops just before the clock falls, because the sr latch holds the decision from there on
 alter vd pwl = [ 0 0 1 0 ]
 let previous_code = -1
 let previous = 0
@@ -118,7 +120,7 @@ foreach code $trim_codes
     while high - low > 1e-4
       let middle = (low + high)/2
       alter vd pwl = [ 0 $&middle 1 $&middle ]
-      tran 5p 2.45n
+      tran 5p 1.45n
       let decision = v(out_p)[length(v(out_p)) - 1]
       set decision = "$&decision"
       setplot const

@@ -15,7 +15,8 @@ IDLE = 20e-6
 # the bias time of the relock budget, after which the rings restart
 BIAS_TIME = 0.4e-6
 WINDOW = 20e-9
-RUN = 20e-9
+# room for the edges read after restart with a ring down to 430 MHz
+RUN = 16e-9
 EDGE = 100e-12
 
 

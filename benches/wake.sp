@@ -36,6 +36,7 @@ xring_m ictl_m en_ring pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd 0 ring
 * clock buffer loads
 $LOAD
 
+.save i(vcoarse_sense_s) i(vfine_sense_s) i(vcoarse_sense_m) i(vfine_sense_m) v(ps0) v(ps4) v(pm0) v(pm4)
 .options klu
 .control
 set wr_singlescale

@@ -100,3 +100,13 @@ def test_step_boundaries(slave, boundaries):
 def test_step_boundaries_out_of_range():
     with pytest.raises(MeasureError):
         rings.step_boundaries(256)
+
+
+@pytest.mark.parametrize("low", [0.9, 0.98])
+def test_ring_run_stops_after_the_last_edge_read(low):
+    guess = 500e6
+    period = 1 / (low * guess)
+    edges = rings.SKIP + rings.PERIODS
+    stop = rings._stop(guess, low=low)
+    # the last edge read lands up to 0.47 periods late, and the crossing needs the point after it
+    assert rings.ENABLE_AT + (edges + 0.5) * period < stop < rings.ENABLE_AT + (edges + 1.05) * period

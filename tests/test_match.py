@@ -51,3 +51,26 @@ def test_mismatch_is_signed_against_the_slave(master, slave, expected):
 def test_mismatch_needs_two_frequencies(master, slave):
     with pytest.raises(MeasureError):
         match.mismatch_percent(master, slave)
+
+
+@pytest.mark.parametrize("frequency", [0.9 * match.TARGET_HZ, 1.1 * match.TARGET_HZ])
+def test_run_holds_the_edges_read_at_either_end_of_the_target_range(frequency):
+    # the first edge half a period after enable, later than any ring run has shown
+    start = match.ENABLE_AT + 0.5 / frequency
+    stop = match.ENABLE_AT + match.run_length()
+    time = np.arange(0, stop, 2e-12)
+    phase = np.sin(2 * np.pi * frequency * (time - start))
+    running = time >= start
+    wave = {"time": time, "v(pm0)": np.where(running, 0.9 + 0.8 * phase, 0.0),
+            "v(pm4)": np.where(running, 0.9 - 0.8 * phase, 1.8)}
+    assert match.ring_frequency(wave, "m", match.ENABLE_AT, stop) == pytest.approx(frequency, rel=1e-4)
+
+
+def test_run_is_too_short_for_a_ring_at_three_quarters_of_the_target():
+    frequency = 0.75 * match.TARGET_HZ
+    stop = match.ENABLE_AT + match.run_length()
+    time = np.arange(0, stop, 2e-12)
+    phase = np.sin(2 * np.pi * frequency * (time - match.ENABLE_AT))
+    wave = {"time": time, "v(pm0)": 0.9 + 0.8 * phase, "v(pm4)": 0.9 - 0.8 * phase}
+    with pytest.raises(MeasureError):
+        match.ring_frequency(wave, "m", match.ENABLE_AT, stop)
