@@ -38,7 +38,7 @@ xdut in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 out_p out_n en vdd_sample
 cload_p out_p 0 4f
 cload_n out_n 0 4f
 
-.save v(clk) v(out_p) i(vsup) i(vsense)
+.save v(clk) v(out_p) v(vdd) i(vsup) i(vsense)
 .control
 set num_threads=1
 let supply = @vdd[dc]
