@@ -133,3 +133,33 @@ The lane was run on commit 02a51fd (`signoff sim signoff/lane.toml lane --corner
 | CPU of the pulse run and the model's figures, s | 7.8 | 8.6 | 13.0 |
 
 The model's eye leads the transistors' by 13 to 16 ps. With the aperture weighting taken out of the model's pulse response, the typical lead stays at 14.25 ps (recomputed from the saved runs), so it lies between the front-end pulse run and the lane deck. Its cause has not been looked into.
+
+## Profile of the data deck
+
+The data deck of the typical lane was rerun over its first 25 ns with `rusage all` in place of its `wrdata` (the deck of the sign-off run of `.ci/run` on commit 7864a18, schematic, `ngspice -b` in a copy of its run folder, with the machine loaded by other runs). It took 79.5 s of user CPU for 1321 accepted and 18 rejected time points, 6274 Newton iterations (4.5 a time point) and 10575 equations.
+
+| part of the run | s | share |
+|---|---|---|
+| matrix load, which is device evaluation | 57.9 | 73 % |
+| matrix factor | 6.1 | 8 % |
+| matrix solve | 2.1 | 3 % |
+| truncation error | 2.1 | 3 % |
+| the rest of the analysis (co-simulated logic, breakpoints, output) | 7.0 | 9 % |
+| outside the analysis (parsing, setup) | 4.3 | 5 % |
+
+ngspice times device evaluation as a whole, not by instance. Every transistor is a BSIM4 instance of the kit's models with the same model equations, and the lane runs without device bypass, so every instance is evaluated at every iteration. The share of each block in the load time is therefore estimated by its count of transistor instances (an `m=` device counts once). The resistors, capacitors and diodes of the front end and the behavioural channel are left out of the count.
+
+| block | transistors | share of transistors | estimated share of the run |
+|---|---|---|---|
+| samplers, 8 | 384 | 22.2 % | 16 % |
+| demuxes, 2 | 316 | 18.3 % | 13 % |
+| fine DAC | 292 | 16.9 % | 12 % |
+| coarse DAC | 287 | 16.6 % | 12 % |
+| clock buffers, 8 | 176 | 10.2 % | 7 % |
+| standard cells around the co-simulated logic | 138 | 8.0 % | 6 % |
+| ring | 75 | 4.3 % | 3 % |
+| divider | 30 | 1.7 % | 1 % |
+| CTLE | 20 | 1.2 % | 1 % |
+| bias block and the master coarse DAC's reference diode, which stands in for that DAC | 11 | 0.6 % | 0.5 % |
+
+The two DACs, which hold static codes through most of the data run, take about a quarter of it, and the samplers and demuxes about 29 %. A stand-in for the DACs was not tried in the data deck, because it would change the slave's frequency, which the lane bench measures. Device bypass, which would skip their evaluation while their nodes stay put, moved the slave by 1.1 % (section Device bypass moves the rings).

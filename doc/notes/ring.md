@@ -251,3 +251,58 @@ With the sources running from time zero, the first transient stopped at the enab
 ### Transient too costly for the bench
 
 The first transient, with both DACs and sources held for 20 ps over 700 ns, was stopped after 11 minutes of CPU before it ended. The same ring without sources took 383 s for 705 ns with the DACs and 19 s for 200 ns with an ideal sink, so the DACs' devices took four fifths of the run. With the sink, sources held for 20 ps took 94 s for 200 ns and sources held for 100 ps took 31 s, because every new value is a breakpoint that restarts the integration with a short step. A 100 ps hold keeps the injected noise flat to about 1.5 GHz. The bench's ring noise run now takes 73 to 82 s of CPU on a loaded machine, inside the 2 minutes that it was given.
+
+## CPU of the blocks bench
+
+Every ngspice run of a bench now appends its own CPU, user and system time of the ngspice process, to its log as a last line `run_cpu_s N` and prints the same on stderr with the deck's path, so the share of each deck can be read from any run folder. The table gives the decks of the blocks bench grouped by the part of the bench that runs them (`signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 255bbd0, schematic, with 8 to 9 simulations sharing the 8 cores).
+
+| decks | runs | typical, s | fast, s |
+|---|---|---|---|
+| sampler, trim bisection and clock to output | 1 (113 transients) | 65.1 | 72.6 |
+| aperture, coarse and fine pass | 2 (177 transients) | 62.4 | 66.5 |
+| coarse current sweeps, fine codes 146 and 256 | 2 | 31.0 | 156.5 |
+| ring curve with an ideal sink | 4 | 7.6 | 7.2 |
+| ring with both DACs, coarse ends and step confirmation | 4 | 110.7 | 98.0 |
+| ring with both DACs, slave at mid, top and bottom fine code, master parked | 4 | 94.9 | 97.1 |
+| coarse step run | 8 (7 at fast) | 161.7 | 113.9 |
+| ring noise and jitter | 2 | 65.2 | 69.0 |
+| wake | 1 | 60.1 | 87.4 |
+| clock buffer, divider and demux | 3 | 30.2 | 42.7 |
+| ring with both DACs at the top coarse code | 3 | 52.7 | 66.0 |
+| model: pulse and noise of the front end | 2 | 5.8 | 6.8 |
+| model: slave with its clock buffers | 1 | 33.6 | 52.8 |
+| model: fine DAC sweep | 1 | 56.1 | 106.1 |
+| every ngspice run | 37 (36 at fast) | 837.8 | 1043.2 |
+| bench (`cpu_s`) | | 877.5 | 1086.3 |
+
+The 21 transients of rings with both DACs (20 at fast, where the step run's boundaries share a code) took 514 and 515 s, 59 % of the bench at typical and 47 % at fast, at 15 to 25 ms of CPU a time point for one ring. Their time points are set by the 20 ps largest step that every ring deck shares with the lane, and device evaluation of the DACs takes most of each point, so only the length of each run can be cut without moving a frequency. At the fast corner the two coarse sweeps and the fine DAC sweep take 263 s against 87 s at typical, because their points fall back to gmin stepping at -40 °C. The sampler and aperture decks are many short transients of a small circuit at a 5 ps largest step.
+
+### Cuts that move no figure
+
+Each change below was checked by running the bench before and after it at the typical, slow and fast corners and comparing every printed figure. The tolerance was zero: apart from the CPU figures, every figure printed the same digits before and after.
+
+| change | what it removes | typical, s | slow, s | fast, s |
+|---|---|---|---|---|
+| each trim decision of the sampler deck is read at 1.45 ns, just before the clock falls, instead of at 2.45 ns, since the SR latch holds it from there on | 38 % of the sampler's time points | 65.1 to 41.4 | 42.6 to 40.7 | 72.6 to 38.0 |
+| each aperture decision is read 0.85 ns after the clock crossing, as the clock starts to fall, instead of 1.2 ns | 18 % of the aperture's time points | 62.4 to 47.6 | 64.1 to 51.1 | 66.5 to 61.6 |
+| ring runs with both DACs are sized from the interpolated curve with 2 % of room, and 10 % more for fine code 0, instead of a fixed guess with 10 % of room | 8 % of the time points of 11 ring runs, from 15 % for the parked master to 4 % more for the top code at fine code 0 at slow | 258.2 to 278.6 | 274.5 to 241.8 | 261.2 to 277.6 |
+| the model's slave with its clock buffers is sized from the bench's slave frequency with 5 % of room | 5 % of its time points | 33.6 to 45.4 | 39.8 to 38.5 | 52.8 to 40.9 |
+| the wake run stops 16 ns after the restart instead of 20 ns, and the wake and sampler decks save only the vectors they read | 15 % of the wake's time points | 60.1 to 59.2 | 54.9 to 50.6 | 87.4 to 89.0 |
+| every deck that no change touched | none | 358.3 to 386.7 | 305.9 to 324.3 | 502.9 to 584.4 |
+| the bench (`cpu_s`) | | 877.5 to 907.2 | 822.1 to 779.8 | 1086.3 to 1123.0 |
+
+The figures before are from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 255bbd0 and those after from the same command on commit b577fc8, on the same machine with 8 to 9 simulations sharing its cores. The interpolated curve met the transients within 0.1 % at every corner in the sign-off run of `.ci/run` on commit 7864a18. The load changed between the runs, so the decks that no change touched took 8 %, 6 % and 16 % more at typical, slow and fast, and one unchanged ring deck read 12.8 and 23.9 s in two runs at typical. The time points removed are therefore the firm figure, and the CPU a time point of a ring deck varies by about 30 % with the load. Against the rise of the unchanged decks, the changed decks (479.4, 475.9 and 540.3 s before) were cut by about 9 %, 16 % and 19 %. The sampler and aperture cuts were first checked on the decks alone, one after the other at typical: 65.1 to 39.9 s and 62.4 to 52.3 s, with every threshold and every decision the same.
+
+A run stopped earlier keeps every time point before its stop, so the edges read from it are the same to the last digit. The stop of a ring run is one period after the last edge read for a ring as slow as the guess times the room (`rings._stop`), and the last edge read landed at most 0.47 periods after the skipped and counted periods from enable in every ring run of the blocks bench at the three corners of that sign-off run, because the first period is a few percent long. A run too short for its edges fails with a count of edges and is never read short.
+
+### What stays
+
+The coarse step run cannot lose a run. Each held run is the ideal reference after one step and the start of the step in the other direction, so it is read over the whole window of six periods, and the stepped run is the same deck up to the step. The ring noise run prints the count of periods it reads, which its length sets. Below 0 °C the coarse sweeps already skip the direct Newton attempt (section Coarse code sweep at the cold corner). The sparse solver in place of KLU did not help there: the sweep of codes 0 to 40 at fast took 24.1 s against 15.0 s with the same currents to 1.4e-10, and 33.9 s without `noopiter`, run one after the other on the deck of the fast run above. The fine DAC sweep keeps its iteration limits of 500 because a point at ff, 1.89 V failed with the defaults (DNL bench).
+
+The ring transients alone take twice the architecture's 240 s for the whole bench, so the budget is out of reach while every ring figure comes from a transient of the ring with both DACs at the lane's largest step.
+
+### Match bench
+
+The match bench runs the master from its enable and then the slave, in one transient of both rings with their DACs, and reads four periods of each after two edges. Each ring ran for 8 periods of a ring at 0.85 of 500 MHz, and now runs for 7 periods of a ring at 0.9 of 500 MHz, which holds the edges read down to 418 MHz, below the bench's 10 % limit on the slave. The deck saves only the four phases it reads. The transient went from 1989 to 1663 time points, and the two samples at the typical corner printed the same master and slave frequencies to the last digit, 0.4814 and -2.1459 %, taking 72.4 and 61.4 s before and 71.9 and 64.3 s after (`signoff sim signoff/lane.toml match --corner typical -j 1 --samples 2` on commits 255bbd0 and b577fc8, machine shared as above). The shorter run did not show in the CPU of two samples on the loaded machine.
+
+The held ring's devices cost as much a time point as the running ring's. A deck with one ring alone was not tried, because each sample must keep the mismatch draws of every device, and whether the draws survive the removal of the other ring's devices was not checked. Both rings running at once would halve the transient but let them pull each other through the shared bias block.
