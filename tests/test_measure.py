@@ -2,6 +2,7 @@ import math
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -517,3 +518,17 @@ def test_failures_pass_a_gmin_stepping_that_completes():
 def test_failures_keep_plain_errors_and_skip_other_warnings():
     log = "Error: unknown subckt ring\nWarning: singular matrix hidden in a warning\nNo. of Data Rows : 12\n"
     assert spice.failures(log) == ["Error: unknown subckt ring"]
+
+
+def test_run_logs_its_own_cpu(tmp_path, capsys):
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    start = time.perf_counter()
+    spice.run(RC_DECK, tmp_path, "rc")
+    wall = time.perf_counter() - start
+    last = (tmp_path / "rc.log").read_text().splitlines()[-1].split()
+    assert last[0] == "run_cpu_s"
+    assert 0.0 <= float(last[1]) <= wall
+    printed = capsys.readouterr().err.split()
+    assert printed[0] == "run_cpu_s" and float(printed[1]) == pytest.approx(float(last[1]), abs=0.05)
+    assert printed[2] == str(tmp_path / "rc.sp")
