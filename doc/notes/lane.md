@@ -144,8 +144,8 @@ The data deck of the typical lane was rerun over its first 25 ns with `rusage al
 | matrix factor | 6.1 | 8 % |
 | matrix solve | 2.1 | 3 % |
 | truncation error | 2.1 | 3 % |
-| the rest of the analysis (co-simulated logic, breakpoints, output) | 7.0 | 9 % |
-| outside the analysis (parsing, setup) | 4.3 | 5 % |
+| the rest of the analysis, which ngspice does not split further | 7.0 | 9 % |
+| outside the analysis, reading and setting up the deck | 4.3 | 5 % |
 
 ngspice times device evaluation as a whole, not by instance. Every transistor is a BSIM4 instance of the kit's models with the same model equations, and the lane runs without device bypass, so every instance is evaluated at every iteration. The share of each block in the load time is therefore estimated by its count of transistor instances (an `m=` device counts once). The resistors, capacitors and diodes of the front end and the behavioural channel are left out of the count.
 
