@@ -35,7 +35,8 @@ def main():
     top = folder / "rings_top"
     top.mkdir(exist_ok=True)
     spice.prepare(top)
-    centre, up, down = (rings.ring_run(top, rings.COARSE_CODES - 1, fine, f"top_fine{fine}", guess_hz=600e6)
+    guess = figures["coarse_max_mhz"] * 1e6
+    centre, up, down = (rings.ring_run(top, rings.COARSE_CODES - 1, fine, f"top_fine{fine}", guess_hz=guess)
                         for fine in (rings.FINE_MID, rings.FINE_CODES - 1, 0))
     figures["fine_up_top_pct"] = 100.0 * (up["frequency"] / centre["frequency"] - 1.0)
     figures["fine_down_top_pct"] = 100.0 * (1.0 - down["frequency"] / centre["frequency"])

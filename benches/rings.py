@@ -13,7 +13,7 @@ BENCHES = Path(__file__).resolve().parent
 
 FINE_MID = 256
 # parks the master 2.5 % below the slave at equal coarse codes
-MASTER_FINE = 146
+MASTER_FINE = 153
 COARSE_CODES = 256
 FINE_CODES = 512
 
@@ -82,6 +82,11 @@ def _guess(current):
     return 500e6 * (current / 95e-6) ** 0.85
 
 
+# at ss, 1.71 V and -40 C the ring ran 25 to 30 % below _guess, and a curve run sized from it ended
+# before its last edge, so curve runs are sized for a ring this much slower
+CURVE_GUESS = 0.65
+
+
 def _figures(path, skip=SKIP, periods=PERIODS):
     names = [f"v(ph{k})" for k in range(8)] + ["i(vdd)"]
     wave = read_wrdata(path, names)
@@ -138,7 +143,7 @@ def curve(folder, currents):
         current = currents[index]
         name = f"curve{index}"
         sweep = (f"alter isink dc = {current:.6g}\n"
-                 f"tran 1p {_stop(_guess(current)):.6g} 0 {LARGEST_STEP:g}\n"
+                 f"tran 1p {_stop(CURVE_GUESS * _guess(current)):.6g} 0 {LARGEST_STEP:g}\n"
                  f"wrdata {name}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vdd)")
         spice.run(BENCHES / "ring_curve.sp", folder, name, extra={"LOAD": _load(), "SWEEP": sweep})
         return _figures(folder / f"{name}.txt")["frequency"]

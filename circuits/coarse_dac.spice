@@ -1,11 +1,15 @@
 .subckt coarse_dac iref c0 c1 c2 c3 c4 c5 c6 c7 en iout vdd vss
 
-* reference diode, 64 units at 0.31 uA
+* reference diode, 56 units at 0.36 uA
 * the diode stays biased whenever iref flows, so en switches only the output and wake needs no resettling of the 70 pF gate node
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 mult=64 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* 56 units, not 64, so the master reaches 510 mhz at code 255 at ss, 1.71 v and -40 c. the top stays as low as that allows,
+* because the ring flattens at high current at the slow corner and takes the fine range at code 255 with it.
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=56 mult=56 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
-* offset, 170 units, so a code step stays under 1 % at code 0
-xoffset_cell offset_d iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=170 mult=170 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* offset, 186 units, so a code step stays under 1 % at code 0
+* the offset grew with the smaller reference to lift the top further without a larger step in percent at code 0,
+* and stops where the bottom at ff, 1.71 v and 110 c is still well under 490 mhz.
+xoffset_cell offset_d iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=186 mult=186 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * binary lower bits, 1 2 4 8 units
 * 16 um2 units give about 140 ppm of frequency step mismatch between two rings at the 15 to 16 unit carry, one sigma, from the kit threshold mismatch alone

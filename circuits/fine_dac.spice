@@ -7,9 +7,9 @@ xref_p ref_s iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.
 * en opens the reference branch, which leaves every cell and the dump node without current
 * 4 um wide because a 1 um switch dropped 0.58 V at the top coarse code at slow and starved the copy
 xref_enable ref_d en ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_upper ref_d ref_d ref_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit is 2.4e-4 of the control current, for 3.6 % at the slow corner with the coarse code at 255
-xref_middle ref_m ref_d ref_l vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xref_lower ref_l ref_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=522 mult=522 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xref_upper ref_d ref_d ref_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=490 mult=490 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit is 2.55e-4 of the control current, for 3.6 % at the slow corner with the coarse code at 255
+xref_middle ref_m ref_d ref_l vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=490 mult=490 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xref_lower ref_l ref_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 m=490 mult=490 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * binary cells, 1 to 16 units
 * a unit is three 0.42 by 18 um devices in series, about 23 nA, mismatching by about 1.3 % where a 0.5 by 1 um device gave 19 %.
