@@ -16,7 +16,7 @@ BINARY_BITS = 5
 
 # coarse code of the slave near 500 MHz with the fine DAC at mid code, where a few codes either way move the
 # control current by under 2 %
-SLAVE_COARSE = {"typical": 125, "slow": 130, "fast": 104}
+SLAVE_COARSE = {"typical": 85, "slow": 91, "fast": 74}
 
 
 def gray_path(first, last, bits=BINARY_BITS):

@@ -8,7 +8,7 @@ from benches.measure import MeasureError, read_wrdata
 DECK = spice.ROOT / "benches/match.sp"
 
 # slave_coarse of the blocks bench at each corner (SIGNOFF_CORNER=NAME .venv/bin/python -m benches.blocks)
-SLAVE_COARSE = {"typical": 141, "slow": 149, "fast": 129}
+SLAVE_COARSE = {"typical": 85, "slow": 91, "fast": 74}
 TARGET_HZ = 500e6
 # a code table this far off no longer compares the rings where they run
 TARGET_TOLERANCE = 0.1
