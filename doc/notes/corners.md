@@ -13,6 +13,17 @@ The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow
 
 The first four conditions have no skewed devices and never cross resistors against capacitors, so the last two were added.
 
+## Results with the wider coarse range
+
+The coarse DAC's reference went from 64 to 56 units and its offset from 170 to 186 units, with the fine reference at 490 units and the master parked at fine code 153 (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). The two conditions at the ends of the coarse range were run again on commit 7b924f7 with `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks`, the recipe of `make build/crossed/NAME.log` (schematic, the model on those block runs, machine loaded). The other four conditions were not run again.
+
+| condition | coarse range, MHz | slave's coarse code | coarse step kick, UI | ring walk a word, ps | tracking phase, UI pp | other failed or marginal figures | CPU, s |
+|---|---|---|---|---|---|---|---|
+| `slow_cold` | 266.9 to 524.8 | 215 | 0.024 | 4.51 | 0.285 | trim range above code 32 +42.4 mV against the budget's 48 mV; demux transfer gap 42.5 ps | 846 |
+| `fast_hot_low` | 442.9 to 795.4 | 26 | 0.034 | 7.74 | 0.531 | none besides the walk and the tracking phase; eye width 0.342 UI, up from 0.282 | 806 |
+
+The blocks bench now runs to the end at `slow_cold`, and every coarse, fine, step kick, wake and slip row is met at both conditions. At `slow_cold` the fine range at code 255 reads +4.09 / -4.08 %, the handover residual 340 ppm and the eye width 0.561 UI. At that condition the model's slave with its eight clock buffers runs 1.96 % faster than the blocks' 4.5 fF stand-in, against -0.09, -0.38 and +0.62 % at the three corners, so the stand-in is furthest off at that condition. The demux transfer gap at `slow_cold` is unchanged (section Demux transfer gap at ss and -40 °C), and it now matters because the lane can run there. The lane was not run at any crossed condition.
+
 ## Results with the steered coarse DAC and the ring noise run
 
 `make -j4 crossed` ran on commit 07dd0f1 (schematic, the model on those block runs), with the coarse DAC steered, the coarse step run and the ring noise run in the blocks bench. `make crossed` stops scheduling once one condition fails, so `sf_hot_low` and `fs_cold_high` were run afterwards on the same tree with `make -j2 build/crossed/sf_hot_low.log build/crossed/fs_cold_high.log`.
@@ -64,7 +75,7 @@ At `slow_cold` the blocks bench stopped in the ring curve with "10 rising edges,
 
 A run of the ring alone at 100 µA (`ring_curve.sp` with the control current altered, rails and bias nodes saved) read 389 MHz at `slow_cold` and 496 MHz at slow. At -40 °C the control diode's node sits at 0.895 V instead of 1.107 V, and the stage rails stay closer to the supply and to ground (means of 1.569 and 0.121 V against 1.515 and 0.132 V), which points to the tails no longer being what limits the stage. The likely cause is the standard-threshold inverters (`nfet_01v8` and `pfet_01v8`, L = 0.15 µm), which have little overdrive at ss, 1.71 V and -40 °C. No run with other inverter devices was made.
 
-The fix needs more speed from the inverters at the same current (low-threshold inverter devices) or a coarse range that reaches further (a larger coarse reference current). Either moves every coarse frequency at the locked corners, and with it the coarse steps, the trained codes, the fine range and the ring mismatch, so it is not a small change. The condition is listed as not met in the pending list.
+The fix needed more speed from the inverters at the same current (low-threshold inverter devices) or a coarse range that reaches further (a larger coarse reference current). The coarse range now reaches further, with a larger coarse reference current and a larger offset, and the master reads 524.8 MHz at code 255 there (section Results with the wider coarse range).
 
 ## Sampler offset beyond the sampler deck's input at sf
 
@@ -102,4 +113,4 @@ The upper side holds 43 % of the span at `slow_cold`, while the worst step lies 
 
 ## Demux transfer gap at ss and -40 °C
 
-The clock path runs of `slow_cold` (`clockpath.measure` in `build/dev/slow_cold`) gave no demux error in 64 bits and no clock buffer runt, with a duty cycle of 47.8 %. The gap between a change of the demux's ring-period bank and the nearest word clock edge was 42.5 ps, against 630 ps at slow and 712 to 801 ps at every other condition. The cause was not looked into, because the ring cannot reach 500 MHz at that condition in any case.
+The clock path runs of `slow_cold` (`clockpath.measure` in `build/dev/slow_cold`) gave no demux error in 64 bits and no clock buffer runt, with a duty cycle of 47.8 %. The gap between a change of the demux's ring-period bank and the nearest word clock edge was 42.5 ps, against 630 ps at slow and 712 to 801 ps at every other condition. The cause was not looked into while the ring could not reach 500 MHz at that condition. The blocks bench on commit 7b924f7, with the wider coarse range, reads the same 42.5 ps, and the cause is still not known.

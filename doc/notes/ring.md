@@ -108,6 +108,44 @@ Before the change the same rows read +6.42 / -5.81, +4.87 / -4.74 and +7.37 / -6
 
 The long control diode of the next section was tried for this row too. With a 260-unit reference it gave +3.70 and -3.42 % at code 255 at the slow corner, and with 236 units +4.10 and -3.76 % and a step of 0.0171 % (`signoff sim signoff/lane.toml blocks --corner slow -j 1`), but it was dropped for the reasons given there.
 
+## Coarse range at ss, 1.71 V and -40 °C
+
+At ss, 1.71 V and -40 °C the master reached only 460.2 MHz at coarse code 255 (commit 0169301), and the blocks bench stopped in its first ring-curve run (crossed conditions design notes, section Ring too slow at ss and -40 °C). The coarse DAC's reference is now 56 units in place of 64, its offset cell 186 units in place of 170, the fine DAC's reference 490 units in place of 522, and the master's parked fine code 153 in place of 146.
+
+The top of the coarse range is set by the ratio of the offset and 255 codes to the reference, and the bottom by the ratio of the offset to the reference. A smaller reference alone lifts both by the same factor, while a larger offset lifts the bottom more than the top and makes the step at code 0 smaller in percent. The reduction to 52 units lifts the top at `slow_cold` well past 510 MHz, but at the slow corner (110 °C) the ring's frequency follows its control current less and less at high current, and with the top there at about 671 MHz the fine range at code 255 fell under the project's 3.6 %. A DC sweep of both DACs at the slow corner (`rings.dac_currents` at fine codes 0, 256 and 511) showed that the fine DAC's own range at code 255 moved only from +7.39 / -6.55 % to +7.18 / -6.40 % of the control current, so the loss is in the ring, whose slope in log frequency against log current fell from about 0.57 to 0.50 there. The top was therefore lifted only as far as `slow_cold` needs with about 3 % to spare (a factor of 1.19 in current at code 255), and the fine reference was cut by 6 % to give the fine range at code 255 its margin back. The parked code keeps the master 2.5 % below the slave with the larger fine step. The offset then sets the bottom, and 186 units keep the bottom at ff, 1.71 V and 110 °C under 450 MHz.
+
+The splits were compared by ring runs with both DACs (`rings.ring_run`) on copies of the cells with the unit counts edited in the run folder, made by a development script under `build/` on commit 95d9183, which is not kept in the tree (schematic, master at fine code 146, slave at fine codes 0, 256 and 511).
+
+| coarse reference, offset, fine reference, units | master at code 255, `slow_cold`, MHz | fine range at code 255, slow, % | master at code 0, `fast_hot_low`, MHz |
+|---|---|---|---|
+| 64, 170, 522 (before) | 460.2 (commit 0169301) | +4.22 / -3.99 | 373.6 (commit 07dd0f1) |
+| 52, 170, 522 | 536.8 | +3.60 / -3.48 | not run |
+| 56, 190, 522 | 526.9 | not run | not run |
+| 56, 186, 490 (kept) | 524.2 | +3.94 / -3.79 | 442.1 |
+
+The ring-curve runs of the blocks bench had been sized from a rough frequency of the control current, which runs 25 to 30 % high at `slow_cold`, so they now run for a ring 0.65 times as fast as that estimate. This adds a few seconds of CPU. The three runs at code 255 for the fine range are sized from the master's measured frequency at code 255 instead of a fixed 600 MHz, which lies more than the 10 % that a run length allows above the ring at code 255 at `slow_cold`.
+
+The blocks bench gave the figures below on commit 7b924f7 (schematic, the model on those block runs), with `signoff sim signoff/lane.toml blocks --corner C -j 1 --out build/dev/blocks_C` at the three corners and `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks`, the recipe of `make build/crossed/NAME.log`, at the two crossed conditions. The machine was loaded with other runs. The figures before the change are those of the README's blocks table.
+
+| figure, schematic | typical | slow | fast | `slow_cold` | `fast_hot_low` |
+|---|---|---|---|---|---|
+| master at coarse code 0 and 255, MHz | 362.7 / 692.9 | 369.4 / 649.8 | 367.9 / 735.6 | 266.9 / 524.8 | 442.9 / 795.4 |
+| largest and smallest coarse step, % | 0.437 / 0.152 | 0.398 / 0.123 | 0.452 / 0.164 | 0.464 / 0.153 | 0.398 / 0.135 |
+| slave's coarse code | 85 | 91 | 74 | 215 | 26 |
+| fine range above and below the slave's setting, % | +6.37 / -5.76 | +5.30 / -4.89 | +7.26 / -6.46 | +4.51 / -4.44 | +6.64 / -5.97 |
+| fine range with the coarse code at 255, % | +5.18 / -4.80 | +3.94 / -3.79 | +6.13 / -5.57 | +4.09 / -4.08 | +4.74 / -4.45 |
+| fine step, % per code | 0.0252 | 0.0210 | 0.0287 | 0.0183 | 0.0263 |
+| master parked below the slave, % | -2.39 | -2.02 | -2.69 | -1.80 | -2.48 |
+| worst phase error of a one-code coarse step, UI | 0.033 | 0.033 | 0.027 | 0.024 | 0.034 |
+| model's handover residual, ppm | 350 | 351 | 354 | 340 | 338 |
+| model's phase 16 words after a start 0.15 UI off, UI | 0.036 | 0.016 | 0.068 | 0.048 | 0.046 |
+| ring period jitter and walk over one word, ps rms | 1.90, 7.60 | 1.69, 6.52 | 1.73, 5.73 | 1.48, 4.51 | 1.95, 7.74 |
+| model's tracking phase at every bit, UI peak to peak | 0.547 | 0.423 | 0.321 | 0.285 | 0.531 |
+| model's eye width at 1e-12, UI | 0.321 | 0.408 | 0.569 | 0.561 | 0.342 |
+| blocks bench CPU, s | 880 | 796 | 1055 | 846 | 806 |
+
+Every row that the blocks bench met before is still met at the three corners, and the coarse, fine, step kick, wake and slip rows are met at both crossed conditions. The handover residual fell at every corner (from 358, 383 and 367 ppm). In the model it is the slave's step mismatch at the worst of 255 boundaries (277 ppm, a fixed draw at 100 ppm a boundary), plus the 1 % gain error of the handover's fine move times the coarse step, the count's quantisation and the fine DAC's positions over the codes that the move spans. The coarse step it takes is the largest of the range, at code 0, which is now 1/186 of the current in place of 1/170, so the larger step at the slave's lower code (about 1.15 times the old one) does not reach it. The share of each term in the fall was not separated. The coarse step kick grew from 0.026 to 0.033 UI at typical. The eye width at typical fell from 0.403 to 0.321 UI, close to the stretch goal of 0.3, with the tracking phase up from 0.462 to 0.547 UI, the walk from 7.01 to 7.60 ps and the fine step from 0.0235 to 0.0252 %. The walk is read from about 37 words and is good to about 12 %, and at slow it fell from 7.16 to 6.52 ps, so how much of the change at typical comes from the circuit was not separated.
+
 ## Idle let the tuning path discharge
 
 In idle the bias enable cut `lane_bias` and both coarse DACs, and the ring's `en` only held its stages. After 20 µs of idle the coarse DAC's gate node had fallen from 0.81 to 0.46 V, and its current was 24 % of its final value 0.4 µs after wake, against a bias time of 0.4 µs in the relock budget. The fine DAC's reference node, which copies the control diode, discharged in the same way. Idle now stops the ring stages instead. Both DACs are enabled whenever the lane has supply, `lane_bias` keeps its mirrors on whatever its `en` does, and only the 40 µA termination divider still follows that `en`. The control diode, the coarse DAC and the fine DAC of each ring therefore keep conducting through idle, and every gate node of the tuning path holds its voltage. The ring's `en` opens each stage's bias branch and grounds its `vbn`, which turns the NMOS tail off.
