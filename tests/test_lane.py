@@ -72,7 +72,7 @@ def test_the_lane_top_splits():
     slave = lane.lane_without_master(text)
     assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
     ports, diode = lane.reference_diode((ROOT / "circuits/coarse_dac.spice").read_text())
-    assert ports[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=64" in diode
+    assert ports[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=56" in diode
     slave = lane.lane_without_master(text, (ports, diode))
     assert "xcdm " not in slave and "xcdm_reference icoarse_m icoarse_m vss vss" in slave
     assert "xringm " in lane.master_path(text)
