@@ -2,7 +2,7 @@
 
 ## Design
 
-The fine DAC steers 511 units of current between its output and a dump diode. Its reference copies an eighth of the ring's control current from the ring's own control diode through a 4 µm enable switch into a diode of 522 units, so one unit is about 2.4e-4 of the control current and the fine range in percent is nearly the same at every corner and coarse code. The five low bits (f0 to f4) drive binary cells of 1 to 16 units. The four high bits (f5 to f8) select fifteen thermometer cells of 32 units through a row and column decode inside the block. Every cell conducts at every code, and the code only moves its drain between `iout` and `dump`.
+The fine DAC steers 511 units of current between its output and a dump diode. Its reference copies an eighth of the ring's control current from the ring's own control diode through a 4 µm enable switch into a diode of 490 units, so one unit is about 2.55e-4 of the control current and the fine range in percent is nearly the same at every corner and coarse code. The five low bits (f0 to f4) drive binary cells of 1 to 16 units. The four high bits (f5 to f8) select fifteen thermometer cells of 32 units through a row and column decode inside the block. Every cell conducts at every code, and the code only moves its drain between `iout` and `dump`.
 
 A unit is three `nfet_01v8` devices of 0.42 by 18 µm in series. At about 23 nA it mismatches by roughly 1.3 to 1.7 % (one sigma), where the earlier 0.5 by 1 µm unit mismatched by 19 %. The reference node `ref_d` carries the gates of 991 units, about 80 pF by a small-signal estimate of 82 fF a unit, and the reference diode gives it a time constant of roughly 0.6 µs. A code change does not move `ref_d`, because every cell keeps its current. Only the share of a step that returns through the ring diode and the reference (about 5 % of the step near mid code) follows that time constant. This figure is a hand estimate from the unit's small-signal capacitance and transconductance, and no transient of a code step has been run on this design.
 

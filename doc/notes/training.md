@@ -5,7 +5,7 @@ The static codes of the transistor lane are the codes that the lane logic settle
 | parameter | block run |
 |---|---|
 | slave coarse curve, fine code 256 | DC sweep of the control current at every coarse code, read on a ring curve of four transient runs at set currents |
-| master coarse curve, fine code 146 | the same sweep with the current scaled by the share that fine code 146 takes at the slave's code |
+| master coarse curve, fine code 153 | the same sweep with the current scaled by the share that fine code 153 takes at the slave's code |
 | fine curve | DC sweep of the control current at every 32nd fine code at the slave's code, on the same ring curve |
 | scale of both curves | one ring run of each ring with eight `clk_buf` loads, the slave at the code nearest 500 MHz and the master at the code nearest 487.5 MHz, read over six periods from about 12 ns after enable |
 | sampler offsets | half a trim step above the code that the offset deck's search finds for each sampler, mismatch off |
