@@ -123,7 +123,7 @@ The splits were compared by ring runs with both DACs (`rings.ring_run`) on copie
 | 56, 190, 522 | 526.9 | not run | not run |
 | 56, 186, 490 (kept) | 524.2 | +3.94 / -3.79 | 442.1 |
 
-The ring-curve runs of the blocks bench had been sized from a rough frequency of the control current, which runs 25 to 30 % high at `slow_cold`, so they now run for a ring 0.65 times as fast as that estimate. This adds a few seconds of CPU. The three runs at code 255 for the fine range are sized from the master's measured frequency at code 255 instead of a fixed 600 MHz, which lies more than the 10 % that a run length allows above the ring at code 255 at `slow_cold`.
+The ring-curve runs of the blocks bench had been sized from a rough frequency of the control current, which runs 25 to 30 % high at `slow_cold`, so they now run for a ring 0.65 times as fast as that estimate. The four runs last 147 ns in place of 96 ns at the typical corner, and the run at the top current took 1.35 s of CPU against 1.12 s with the old length (the deck of the typical blocks run, timed alone). The three runs at code 255 for the fine range are sized from the master's measured frequency at code 255 instead of a fixed 600 MHz, which lies more than the 10 % that a run length allows above the ring at code 255 at `slow_cold`.
 
 The blocks bench gave the figures below on commit 7b924f7 (schematic, the model on those block runs), with `signoff sim signoff/lane.toml blocks --corner C -j 1 --out build/dev/blocks_C` at the three corners and `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks`, the recipe of `make build/crossed/NAME.log`, at the two crossed conditions. The machine was loaded with other runs. The figures before the change are those of the README's blocks table.
 
