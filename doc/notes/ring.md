@@ -148,6 +148,22 @@ Every row that the blocks bench met before is still met at the three corners, an
 
 The match and DNL benches now run at the slave's coarse codes of these runs (85, 91 and 74). At the typical corner the fine DAC's DNL over codes 128 to 384 reads -0.26 to -0.09 LSB over eight samples (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 2` on commit 25267d5), and the master against the slave reads 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03 and 1.59 % (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` on commit b502cce), within 0.04 of the samples at code 141.
 
+The transistor lane at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1 --out build/dev/lane_typical` on commit 99a4feb, schematic) met every row it met before. The figures before the change are those of the README's lane table.
+
+| figure, typical | before | wider coarse range |
+|---|---|---|
+| trained codes: master and slave coarse, fine preset | 140, 140, 258 | 84, 84, 262 |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 |
+| eye height at the sampler input, mVppd | 545 | 545.5 |
+| model's eye height error, %, and worse margin error, % | 3.2, 6.90 | 3.13, 6.53 |
+| slave counted at the first codes against the unscaled model, ppm | +5.4 | +6.2 |
+| master in its real load, MHz | 487.72 | 487.23 |
+| phase at start and end, UI | +0.148, -0.040 | +0.148, -0.034 |
+| phase pulled in against a frozen fine code, UI | 0.108 | 0.114 |
+| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -1, +3, -1 |
+| energy per bit, pJ | 7.53 | 7.57 |
+| CPU of the lane bench, s | 1815 | 1657 |
+
 ## Idle let the tuning path discharge
 
 In idle the bias enable cut `lane_bias` and both coarse DACs, and the ring's `en` only held its stages. After 20 µs of idle the coarse DAC's gate node had fallen from 0.81 to 0.46 V, and its current was 24 % of its final value 0.4 µs after wake, against a bias time of 0.4 µs in the relock budget. The fine DAC's reference node, which copies the control diode, discharged in the same way. Idle now stops the ring stages instead. Both DACs are enabled whenever the lane has supply, `lane_bias` keeps its mirrors on whatever its `en` does, and only the 40 µA termination divider still follows that `en`. The control diode, the coarse DAC and the fine DAC of each ring therefore keep conducting through idle, and every gate node of the tuning path holds its voltage. The ring's `en` opens each stage's bias branch and grounds its `vbn`, which turns the NMOS tail off.
