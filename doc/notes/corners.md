@@ -19,8 +19,8 @@ The coarse DAC's reference went from 64 to 56 units and its offset from 170 to 1
 
 | condition | coarse range, MHz | slave's coarse code | coarse step kick, UI | ring walk a word, ps | tracking phase, UI pp | other failed or marginal figures | CPU, s |
 |---|---|---|---|---|---|---|---|
-| `slow_cold` | 266.9 to 524.8 | 215 | 0.024 | 4.51 | 0.285 | trim range above code 32 +42.4 mV against the budget's 48 mV; demux transfer gap 42.5 ps | 846 |
-| `fast_hot_low` | 442.9 to 795.4 | 26 | 0.034 | 7.74 | 0.531 | none besides the walk and the tracking phase; eye width 0.342 UI, up from 0.282 | 806 |
+| `slow_cold` | 266.9 to 524.8 | 215 | 0.024 | 4.51 | 0.285 | trim range above code 32 +42.4 mV against the budget's 48 mV, and a demux transfer gap of 42.5 ps | 846 |
+| `fast_hot_low` | 442.9 to 795.4 | 26 | 0.034 | 7.74 | 0.531 | none besides the walk and the tracking phase, with the eye width up from 0.282 to 0.342 UI | 806 |
 
 The blocks bench now runs to the end at `slow_cold`, and every coarse, fine, step kick, wake and slip row is met at both conditions. At `slow_cold` the fine range at code 255 reads +4.09 / -4.08 %, the handover residual 340 ppm and the eye width 0.561 UI. At that condition the model's slave with its eight clock buffers runs 1.96 % faster than the blocks' 4.5 fF stand-in, against -0.09, -0.38 and +0.62 % at the three corners, so the stand-in is furthest off at that condition. The demux transfer gap at `slow_cold` is unchanged (section Demux transfer gap at ss and -40 °C), and it now matters because the lane can run there. The lane was not run at any crossed condition.
 

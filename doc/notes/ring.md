@@ -144,7 +144,7 @@ The blocks bench gave the figures below on commit 7b924f7 (schematic, the model 
 | model's eye width at 1e-12, UI | 0.321 | 0.408 | 0.569 | 0.561 | 0.342 |
 | blocks bench CPU, s | 880 | 796 | 1055 | 846 | 806 |
 
-Every row that the blocks bench met before is still met at the three corners, and the coarse, fine, step kick, wake and slip rows are met at both crossed conditions. The handover residual fell at every corner (from 358, 383 and 367 ppm). In the model it is the slave's step mismatch at the worst of 255 boundaries (277 ppm, a fixed draw with a sigma of 100 ppm a boundary), plus the 1 % gain error of the handover's fine move times the coarse step, the count's quantisation and the fine DAC's positions over the codes that the move spans. The coarse step it takes is the largest of the range, at code 0, which is now 1/186 of the current in place of 1/170, so the larger step at the slave's lower code (about 1.15 times the old one) does not reach it. The share of each term in the fall was not separated. The coarse step kick grew from 0.026 and 0.030 UI to 0.033 UI at typical and slow, and the model's phase 16 words after the start from 0.049 to 0.068 UI at fast, both inside their rows; their causes were not looked into. The eye width at typical fell from 0.403 to 0.321 UI, close to the stretch goal of 0.3, with the tracking phase up from 0.462 to 0.547 UI, the walk from 7.01 to 7.60 ps and the fine step from 0.0235 to 0.0252 %. The walk is read from about 37 words and is good to about 12 %, and at slow it fell from 7.16 to 6.52 ps, so how much of the change at typical comes from the circuit was not separated.
+Every row that the blocks bench met before is still met at the three corners, and the coarse, fine, step kick, wake and slip rows are met at both crossed conditions. The handover residual fell at every corner (from 358, 383 and 367 ppm). In the model it is the slave's step mismatch at the worst of 255 boundaries (277 ppm, a fixed draw with a sigma of 100 ppm a boundary), plus the 1 % gain error of the handover's fine move times the coarse step, the count's quantisation and the fine DAC's positions over the codes that the move spans. The coarse step it takes is the largest of the range, at code 0, which is now 1/186 of the current in place of 1/170, so the larger step at the slave's lower code (about 1.15 times the old one) does not reach it. The share of each term in the fall was not separated. The coarse step kick grew from 0.026 and 0.030 UI to 0.033 UI at typical and slow, and the model's phase 16 words after the start from 0.049 to 0.068 UI at fast, both inside their rows. Their causes were not looked into. The eye width at typical fell from 0.403 to 0.321 UI, close to the stretch goal of 0.3, with the tracking phase up from 0.462 to 0.547 UI, the walk from 7.01 to 7.60 ps and the fine step from 0.0235 to 0.0252 %. The walk is read from about 37 words and is good to about 12 %, and at slow it fell from 7.16 to 6.52 ps, so how much of the change at typical comes from the circuit was not separated.
 
 The match and DNL benches now run at the slave's coarse codes of these runs (85, 91 and 74). At the typical corner the fine DAC's DNL over codes 128 to 384 reads -0.26 to -0.09 LSB over eight samples (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 2` on commit 25267d5), and the master against the slave reads 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03 and 1.59 % (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` on commit b502cce), within 0.04 of the samples at code 141.
 
