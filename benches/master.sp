@@ -24,7 +24,7 @@ xlane pad_p pad_n iref hi hi hi en en en rst_n
 + $PORT_CODES
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 mdiv8 vdda 0 vddm lane_master
 
-.options klu
+.options klu $OPERATING_POINT_OPTIONS
 .tran $TSTEP $TSTOP 0 $TMAX
 .control
 set num_threads=1
