@@ -50,6 +50,10 @@ With `xtrtol=7`, saved vectors only, the master path in its own deck, the latenc
 
 At the fast corner every one of the 256 points of the DC sweep of the coarse DAC current needs ngspice's dynamic gmin stepping, and the coarse search takes 251 s of CPU there against 73 s at typical and slow, where no point does. Raising the iteration limit of a sweep point (`itl2=500`) and a 1 TΩ shunt on every node (`rshunt=1e12`) both left the gmin stepping in place (found by rerunning the sweep deck of the fast lane run with each option). In HSPICE compatibility every sweep point started cold. Since the sweep starts each point from the last one, 40 of the 256 points still need gmin stepping at the fast corner and the sweep takes 31 s of CPU there (`signoff sim signoff/lane.toml lane --corner fast`). Why those 40 points fail from a warm start is not found.
 
+## Operating point error in the master deck at the fast corner
+
+With the wider coarse range the lane bench at the fast corner stopped in the master deck (`signoff sim signoff/lane.toml lane --corner fast -j 1` on commit abbb16c, trained codes 77, 77 and 249). The transient had run to its end, but ngspice's direct Newton attempt at the operating point had first overflowed in the body of a kit resistor in `lane_bias` ("1.59069e+218, 2 out of range for ^") before dynamic gmin stepping found the point, and the bench counts that line as a failure. At -40 °C the direct attempt fails in every lane, count and master deck, as in the coarse sweep, and only its way of failing depends on the codes. The lane and master decks now run with `noopiter` below 0 °C, which goes straight to gmin stepping. The master deck of that run, rerun alone with the option, printed no error and gave the same master frequency (487.3945 MHz) and supply current to the last digit.
+
 ## Start sweep at the slow corner
 
 A transistor run starts at a ring phase and frequency that only the pre-run knows, so the lane was run at the slow corner with its data start and its fine preset moved off the bench's own (`make -j3 start-sweep`, schematic, on commit 9d0067e, before the preset was held on the fine pins and the aperture taken at the equaliser's common mode). `LANE_START_SHIFT_UI` moves the data start from the bench's +0.15 UI (late), and `LANE_FINE_SHIFT` moves the fine code of the pre-run and data decks from the trained preset (284). Every case trained to the same codes (coarse 144, trims 31) and ran in its own folder under `build/start_sweep/`.
