@@ -52,7 +52,7 @@ At the fast corner every one of the 256 points of the DC sweep of the coarse DAC
 
 ## Operating point error in the master deck at the fast corner
 
-With the wider coarse range the lane bench at the fast corner stopped in the master deck (`signoff sim signoff/lane.toml lane --corner fast -j 1` on commit abbb16c, trained codes 77, 77 and 249). The transient had run to its end, but ngspice's direct Newton attempt at the operating point had first overflowed in the body of a kit resistor in `lane_bias` ("1.59069e+218, 2 out of range for ^") before dynamic gmin stepping found the point, and the bench counts that line as a failure. At -40 °C the direct attempt fails in every lane, count and master deck, as in the coarse sweep, and only its way of failing depends on the codes. The lane and master decks now run with `noopiter` below 0 °C, which goes straight to gmin stepping. The master deck of that run, rerun alone with the option, printed no error and gave the same master frequency (487.3945 MHz) and supply current to the last digit.
+With the wider coarse range the lane bench at the fast corner stopped in the master deck (`signoff sim signoff/lane.toml lane --corner fast -j 1` on commit 6d5c661, trained codes 77, 77 and 249). The transient had run to its end, but ngspice's direct Newton attempt at the operating point had first overflowed in the body of a kit resistor in `lane_bias` ("1.59069e+218, 2 out of range for ^") before dynamic gmin stepping found the point, and the bench counts that line as a failure. At -40 °C the direct attempt fails in every lane, count and master deck, as in the coarse sweep, and only its way of failing depends on the codes. The lane and master decks now run with `noopiter` below 0 °C, which goes straight to gmin stepping. The master deck of that run, rerun alone with the option, printed no error and gave the same master frequency (487.3945 MHz) and supply current to the last digit.
 
 ## Start sweep at the slow corner
 
