@@ -323,7 +323,9 @@ xtherm_drive15_t_p t15_t t15_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xtherm_drive15_t_n t15_t t15_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dump node
-xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three ring diode units carry the dumped current at about the ring's density near the slave's codes
+* six units since the offset grew to 186: at the slave's codes (74 to 91) about 180 units are dumped, and with three
+* units dump sat below iout and a carry down kicked the running ring by 0.051 ui at sf, 1.71 v, 110 c
+xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at about the ring diode's density
 cwiout iout vss 20f $ wire estimate, dac to ring
 cwdump dump vss 20f $ wire estimate, across the cell array
 .ends coarse_dac
