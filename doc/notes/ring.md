@@ -282,6 +282,41 @@ The sink leaves the DACs' drain capacitance off the control node in the transien
 
 With the steered coarse DAC on the control node (sign-off run of `.ci/run` on commit 7864a18) the period jitter reads 1.82, 1.71 and 1.67 ps and the walk 7.01, 7.16 and 5.89 ps at typical, slow and fast. The walk grows by about 30 % at typical and slow and is unchanged at fast. The steered cells' switch pairs on `iout` are the likely source, but their share was not run. At the crossed conditions the walk reaches 8.24 ps at ff, 1.71 V and 110 °C (crossed conditions design notes).
 
+### Attempts at a quieter ring
+
+Three changes of the slave ring and its tuning path were tried against the row's 1.9 ps, each on a copy of the tree of commit 95d9183 under `build/dev/`, which is not kept. A development script, also not kept, ran two parts of the blocks bench on each copy at the typical corner (schematic, with the header the benches write for a stand-alone run): `ring_noise.measure` at the given coarse code and fine code 256, and `rings.ring_run` at the same codes with 16 periods read after 4, for the frequency and for the supply current of the deck (`lane_bias`, both DACs and the ring with its phase loads). On the unchanged copy it gave the noise figures of `signoff sim signoff/lane.toml blocks --corner typical -j 1` on commit 95d9183 to the last digit. The noise run was repeated with 900 periods in place of the bench's 300, because a walk read from the bench's 37 words is good to only about 12 %, and from about 110 words to about 7 %. The model's tracking phase comes from `lane_model.measure`, rerun by the same script on the waves of that blocks run with the period jitter, the walk and, for the filtered rings, the loop's latency replaced and every other input read back. With the bench's own jitter and walk it reads 0.464 UI where the bench printed 0.467 UI, because the figures read back are rounded to six digits and the walk's draws then land differently.
+
+| change, typical | coarse code | ring, MHz | supply, mA | period jitter, ps rms | walk over one word, 300 periods, ps rms | walk over one word, 900 periods, ps rms | model tracking phase, UI peak to peak |
+|---|---|---|---|---|---|---|---|
+| none | 141 | 500.4 | 0.717 | 1.83 | 7.01 | 6.76 | 0.458 |
+| 1. ring and tuning path ×4, phase load unchanged | 141 | 874.9 | 2.69 | 0.55 | 3.23 | | |
+| 1. ring and tuning path ×4, phase wires and load ×4 | 141 | 494.2 | 2.58 | 0.78 | 2.38 | 2.60 | 0.157 |
+| 1. the same ×8 | 141 | 453.6 | 4.63 | 0.60 | 1.79 | | |
+| 1. the same ×8 | 175 | 493.3 | 4.94 | 0.57 | 1.75 | 1.96, 2.11, 2.09 | 0.131 |
+| 1. the same ×10 | 200 | 496.3 | 6.08 | 0.49 | | 1.70, 1.81 | 0.118 |
+| 2. 500 Ω and 40 pF between the control diode and the stages | 141 | 501.0 | 0.718 | 1.23 | 4.43 | 4.23 | 0.283, and 0.388 with its lag |
+| 3. one shared NMOS bias node, 20 pF | 141 | 464.3 | 0.700 | 1.51 | 7.42 | 6.15 | 0.388 |
+| 3. the same, 80 pF | 141 | 464.3 | 0.700 | 1.35 | 6.23 | 5.00 | 0.316, and 0.362 with its lag |
+| 3. the same, its node's sources left out | 141 | | | 1.35 | 6.13 | 5.59 | |
+| 1 and 3. ×4 with one shared NMOS bias node, 80 pF | 141 | 458.2 | 2.51 | 0.68 | | 2.76 | |
+| 1 and 3. ×8 with the same | 175 | 457.3 | 4.80 | 0.53 | | 2.21 | |
+
+The period jitter and the model's figures come from the 900-period run with the bench's seed where there is one. At ×8 and ×10 that run was repeated with the seeds 12 and 13 (×8) or 12 (×10) in place of the bench's 11, and the column gives the walk of each seed in that order. The model keeps the fine gain, ring frequency and phase spacing of the unchanged ring, and none of its runs slipped. A 900-period noise run took 110 to 200 s of CPU.
+
+**Scaled ring.** Every FET of `ring` and `ring_stage` got N times its `m` and `mult`: the control diode 8N units, the PMOS tails 8N, the NMOS tails 4N, `xbias_p` 4N, `xbias_n` 2N, and every inverter, keeper, hold, dummy, bias switch, bias-off and enable device N units of its present size. The start-charge capacitor `xkick` was N times the area. In the fine DAC, `xref_p` and `xdump` were N units and `xref_enable` 4N µm wide, and in the coarse DAC `xdump` was 3N units. `lane_bias` drove each coarse reference with `xmp2` and `xmp3` at `m=2N`, so each DAC's cells, reference diodes and steering pairs kept their sizes and carried N times the current. Where the table says so, the phase wires `cwph0` to `cwph7` and the bench's phase load (`LOAD_FF`) were N times larger as well, which stands for clock buffers with N times the input. With the present load the ×4 ring ran at 874.9 MHz at code 141, and code 0 would sit far above 500 MHz.
+
+At ×4 the walk fell by 2.6 and the period jitter by 2.3 on the 900-period runs, against 2 for the root of N, while the control node's noise at 10 MHz fell from 8.2 to 3.2 nV/√Hz. At ×8 the same coarse code ran 9 % slow, since the coarse reference's 64 long units at 8 times the current leave `xmp2` little headroom, and code 175 brought the ring to 493.3 MHz. There the walk read 1.75 ps on 300 periods, and 1.96, 2.11 and 2.09 ps on 900 periods with three seeds, just above the row. At ×10, code 200 brought the ring to 496.3 MHz, and the walk read 1.70 and 1.81 ps with two seeds, inside the row's 1.9 ps. For that point the copy's range check on the held ring's control current was raised from 1 to 10 mA, and the worst fit of a spectrum came to 34.4 % against the bench's 35 %. The ×10 ring draws 6.08 mA, 5.36 mA more than today's, and with the master scaled to match, both rings add 9.6 pJ a bit to the lane's 7.53 pJ (README lane table), before the clock buffers grown for the larger phase load, which were not run. At ×16, with the wires and load 16 times larger, code 255 gave only 464.1 MHz, and the noise run stopped on its own fit check (36 % against 35 %, with the range check raised as at ×10), so that point has no figure.
+
+**Filtered control node.** `rfilter` (500 Ω, noiseless in the noise run) was placed from `ictl` to a new node `ictl_f`, with `xcfilter`, a `cap_mim_m3_1` of 141 by 141 µm (about 40 pF), from `ictl_f` to `vdd`, and the four stages' control ports moved to `ictl_f`. The control diode, the fine DAC's reference and the noise run's control node stayed on `ictl`, and the resistor's thermal noise was injected in the transient as one more white source across it. The walk fell to 4.23 ps.
+
+The lag that the filter adds to a fine step was found with the step deck, its fine bits stepped from 256 to 288 (+7140 ppm) 15 ns after time zero at coarse code 141 and compared with runs held at each code, over 36 periods. Read as the delay of an ideal step that would leave the same phase error, the unchanged ring lags by 3.5 ns at 6 ns after the step and by 7.9 ns at 70 ns, as the fine reference follows slowly. The filtered ring lags by 6.2 ns at 6 ns and by 47.5 ns at 70 ns, still rising, and the difference fits a first-order lag of about 50 ns, or 3.1 words. The model with 3.1 words added to its latency reads 0.388 UI against 0.283 UI without them, and ends the lane's pull-in case 0.088 UI off lock against 0.017 UI, close to that row's 0.1 UI. Each step run took 186 to 236 s of CPU for its three transients. A smaller resistor needs a larger capacitor for the same corner, and a larger one adds its own white noise to the tails, which the 600 ns of ring in the transient does not resolve below a few MHz.
+
+**Shared NMOS bias.** The bias branch of each `ring_stage` (`xbias_p`, `xbias_switch`, `xbias_n`, `xbias_off`) was removed and `vbn` became a port. In `ring`, `xshared_p` (`pfet_01v8_lvt`, w = 4, l = 0.5, 16 units) on `ictl` fed `xshared_switch` (`pfet_01v8`, w = 8, l = 0.15) into the diode `xshared_n` (`nfet_01v8`, w = 4, l = 0.5, 8 units) on `vbn`, decoupled to `vss` by `xcshared`, a `cap_mim_m3_1` of 100 by 100 µm (about 20 pF) or 200 by 200 µm (about 80 pF). The branch carries twice the control current, as the four stage branches did together. The noise deck got a replica of the branch on the noiseless control copy, and its noise, as a current into its own node, was fitted and injected as one set of sources on `vbn` common to the four stages. With `en` on the switch and the off device, the held ring grounded `vbn`, and after enable the branch took longer than the frequency run to charge the capacitor, so the ring did not start. The branch was therefore left on while held, which leaves idle with no way to stop the NMOS tails. The ring ran 7 % slower at the same code, which was not traced.
+
+With 80 pF the walk fell to 5.00 ps, and with the shared node's sources left out it read 5.59 ps, so the two agree within the walk's accuracy and the node's own noise no longer counts. Removing the four stage branches therefore takes about a third to a half of the walk's power. What remains of the pull-down path's noise is in each stage's own NMOS tail and inverters, 13.2 pA/√Hz at 10 MHz against 17.7 pA/√Hz with the branch (the replica's spectra). The 80 pF node delays the NMOS tails' share of a fine step, and the same step run gave 15.9 ns more lag than the unchanged ring 76 ns after the step, still rising. With one word added to the latency the model reads 0.362 UI.
+
+Only the scaled ring reaches the row, at 10 times today's current. Its model tracking phase still reads 0.118 UI against 0.1 UI, in line with the model notes' table, where a walk of 1.3 ps gives 0.109 UI. A ring that meets the dither row on its current alone would need a walk near 1 ps. The walk fell as about N to the power -0.59 between ×1 and ×10, which puts 1 ps near ×25. That is about 26 pJ a bit more for both rings, which with the lane's 7.53 pJ and the larger clock buffers reaches the specification's 36 pJ. That estimate was not run, and above ×10 the coarse references would also need more area. The scaled rings with the shared node (its branch and switch scaled with the ring, 80 pF) read 2.76 and 2.21 ps at ×4 and ×8, no better than without it, likely because the same capacitor filters a node N times stiffer. None of these changes is in the product circuits.
+
 ### Sources from time zero stopped the run
 
 With the sources running from time zero, the first transient stopped at the enable with a time step too small on the fine DAC's sense source. While the ring is held its rails carry no current, so a current injected there has no path to take. The sources now start 2 ns after time zero, once the ring runs.
@@ -289,3 +324,58 @@ With the sources running from time zero, the first transient stopped at the enab
 ### Transient too costly for the bench
 
 The first transient, with both DACs and sources held for 20 ps over 700 ns, was stopped after 11 minutes of CPU before it ended. The same ring without sources took 383 s for 705 ns with the DACs and 19 s for 200 ns with an ideal sink, so the DACs' devices took four fifths of the run. With the sink, sources held for 20 ps took 94 s for 200 ns and sources held for 100 ps took 31 s, because every new value is a breakpoint that restarts the integration with a short step. A 100 ps hold keeps the injected noise flat to about 1.5 GHz. The bench's ring noise run now takes 73 to 82 s of CPU on a loaded machine, inside the 2 minutes that it was given.
+
+## CPU of the blocks bench
+
+Every ngspice run of a bench now appends its own CPU, user and system time of the ngspice process, to its log as a last line `run_cpu_s N` and prints the same on stderr with the deck's path, so the share of each deck can be read from any run folder. The table gives the decks of the blocks bench grouped by the part of the bench that runs them (`signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 255bbd0, schematic, with 8 to 9 simulations sharing the 8 cores).
+
+| decks | runs | typical, s | fast, s |
+|---|---|---|---|
+| sampler, trim bisection and clock to output | 1 (113 transients) | 65.1 | 72.6 |
+| aperture, coarse and fine pass | 2 (177 transients) | 62.4 | 66.5 |
+| coarse current sweeps, fine codes 146 and 256 | 2 | 31.0 | 156.5 |
+| ring curve with an ideal sink | 4 | 7.6 | 7.2 |
+| ring with both DACs, coarse ends and step confirmation | 4 | 110.7 | 98.0 |
+| ring with both DACs, slave at mid, top and bottom fine code, master parked | 4 | 94.9 | 97.1 |
+| coarse step run | 8 (7 at fast) | 161.7 | 113.9 |
+| ring noise and jitter | 2 | 65.2 | 69.0 |
+| wake | 1 | 60.1 | 87.4 |
+| clock buffer, divider and demux | 3 | 30.2 | 42.7 |
+| ring with both DACs at the top coarse code | 3 | 52.7 | 66.0 |
+| model: pulse and noise of the front end | 2 | 5.8 | 6.8 |
+| model: slave with its clock buffers | 1 | 33.6 | 52.8 |
+| model: fine DAC sweep | 1 | 56.1 | 106.1 |
+| every ngspice run | 37 (36 at fast) | 837.8 | 1043.2 |
+| bench (`cpu_s`) | | 877.5 | 1086.3 |
+
+The 21 transients of rings with both DACs (20 at fast, where the step run's boundaries share a code) took 514 and 515 s, 59 % of the bench at typical and 47 % at fast, at 15 to 25 ms of CPU a time point for one ring. Their time points are set by the 20 ps largest step that every ring deck shares with the lane, and device evaluation of the DACs takes most of each point, so only the length of each run can be cut without moving a frequency. At the fast corner the two coarse sweeps and the fine DAC sweep take 263 s against 87 s at typical, because their points fall back to gmin stepping at -40 °C. The sampler and aperture decks are many short transients of a small circuit at a 5 ps largest step.
+
+### Cuts that move no figure
+
+Each change below was checked by running the bench before and after it at the typical, slow and fast corners and comparing every printed figure. The tolerance was zero: apart from the CPU figures, every figure printed the same digits before and after.
+
+| change | what it removes | typical, s | slow, s | fast, s |
+|---|---|---|---|---|
+| each trim decision of the sampler deck is read at 1.45 ns, just before the clock falls, instead of at 2.45 ns, since the SR latch holds it from there on | 38 % of the sampler's time points | 65.1 to 41.4 | 42.6 to 40.7 | 72.6 to 38.0 |
+| each aperture decision is read 0.85 ns after the clock crossing, as the clock starts to fall, instead of 1.2 ns | 18 % of the aperture's time points | 62.4 to 47.6 | 64.1 to 51.1 | 66.5 to 61.6 |
+| ring runs with both DACs are sized from the interpolated curve with 2 % of room, and 10 % more for fine code 0, instead of a fixed guess with 10 % of room | 8 % of the time points of 11 ring runs, from 15 % for the parked master to 4 % more for the top code at fine code 0 at slow | 258.2 to 278.6 | 274.5 to 241.8 | 261.2 to 277.6 |
+| the model's slave with its clock buffers is sized from the bench's slave frequency with 5 % of room | 5 % of its time points | 33.6 to 45.4 | 39.8 to 38.5 | 52.8 to 40.9 |
+| the wake run stops 16 ns after the restart instead of 20 ns, and the wake and sampler decks save only the vectors they read | 15 % of the wake's time points | 60.1 to 59.2 | 54.9 to 50.6 | 87.4 to 89.0 |
+| every deck that no change touched | none | 358.3 to 386.7 | 305.9 to 324.3 | 502.9 to 584.4 |
+| the bench (`cpu_s`) | | 877.5 to 907.2 | 822.1 to 779.8 | 1086.3 to 1123.0 |
+
+The figures before are from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit 255bbd0 and those after from the same command on commit b577fc8, on the same machine with 8 to 9 simulations sharing its cores. The interpolated curve met the transients within 0.1 % at every corner in the sign-off run of `.ci/run` on commit 7864a18. The load changed between the runs, so the decks that no change touched took 8 %, 6 % and 16 % more at typical, slow and fast, and one unchanged ring deck read 12.8 and 23.9 s in two runs at typical. The time points removed are therefore the firm figure, and the CPU a time point of a ring deck varies by about 30 % with the load. Against the rise of the unchanged decks, the changed decks (479.4, 475.9 and 540.3 s before) were cut by about 9 %, 16 % and 19 %. The sampler and aperture cuts were first checked on the decks alone, one after the other at typical: 65.1 to 39.9 s and 62.4 to 52.3 s, with every threshold and every decision the same.
+
+A run stopped earlier keeps every time point before its stop, so the edges read from it are the same to the last digit. The stop of a ring run is one period after the last edge read for a ring as slow as the guess times the room (`rings._stop`), and the last edge read landed at most 0.47 periods after the skipped and counted periods from enable in every ring run of the blocks bench at the three corners of that sign-off run, because the first period is a few percent long. A run too short for its edges fails with a count of edges and is never read short.
+
+### What stays
+
+The coarse step run cannot lose a run. Each held run is the ideal reference after one step and the start of the step in the other direction, so it is read over the whole window of six periods, and the stepped run is the same deck up to the step. The ring noise run prints the count of periods it reads, which its length sets. Below 0 °C the coarse sweeps already skip the direct Newton attempt (section Coarse code sweep at the cold corner). The sparse solver in place of KLU did not help there: the sweep of codes 0 to 40 at fast took 24.1 s against 15.0 s with the same currents to 1.4e-10, and 33.9 s without `noopiter`, run one after the other on the deck of the fast run above. The fine DAC sweep keeps its iteration limits of 500 because a point at ff, 1.89 V failed with the defaults (DNL bench).
+
+The ring transients alone take twice the architecture's 240 s for the whole bench, so the budget is out of reach while every ring figure comes from a transient of the ring with both DACs at the lane's largest step.
+
+### Match bench
+
+The match bench runs the master from its enable and then the slave, in one transient of both rings with their DACs, and reads four periods of each after two edges. Each ring ran for 8 periods of a ring at 0.85 of 500 MHz, and now runs for 7 periods of a ring at 0.9 of 500 MHz, which holds the edges read down to 418 MHz, below the bench's 10 % limit on the slave. The deck saves only the four phases it reads. The transient went from 1989 to 1663 time points, and the two samples at the typical corner printed the same master and slave frequencies to the last digit, 0.4814 and -2.1459 %, taking 72.4 and 61.4 s before and 71.9 and 64.3 s after (`signoff sim signoff/lane.toml match --corner typical -j 1 --samples 2` on commits 255bbd0 and b577fc8, machine shared as above). The shorter run did not show in the CPU of two samples on the loaded machine.
+
+The held ring's devices cost as much a time point as the running ring's. A deck with one ring alone was not tried, because each sample must keep the mismatch draws of every device, and whether the draws survive the removal of the other ring's devices was not checked. Both rings running at once would halve the transient but let them pull each other through the shared bias block.
