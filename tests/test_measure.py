@@ -528,7 +528,8 @@ def test_run_logs_its_own_cpu(tmp_path, capsys):
     wall = time.perf_counter() - start
     last = (tmp_path / "rc.log").read_text().splitlines()[-1].split()
     assert last[0] == "run_cpu_s"
-    assert 0.0 <= float(last[1]) <= wall
+    # the log rounds to 10 ms, and the kernel counts CPU in ticks, so a short run may read a tick above its wall time
+    assert 0.0 <= float(last[1]) <= wall + 0.02
     printed = capsys.readouterr().err.split()
     assert printed[0] == "run_cpu_s" and float(printed[1]) == pytest.approx(float(last[1]), abs=0.05)
     assert printed[2] == str(tmp_path / "rc.sp")
