@@ -15,14 +15,18 @@ The first four conditions have no skewed devices and never cross resistors again
 
 ## Results with the wider coarse range
 
-The coarse DAC's reference went from 64 to 56 units and its offset from 170 to 186 units, with the fine reference at 490 units and the master parked at fine code 153 (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). The two conditions at the ends of the coarse range were run again on commit 7b924f7 with `SIGNOFF_CORNER=NAME SIGNOFF_DIR=build/crossed/NAME .venv/bin/python -m benches.blocks`, the recipe of `make build/crossed/NAME.log` (schematic, the model on those block runs, machine loaded). The other four conditions were not run again.
+The coarse DAC's reference went from 64 to 56 units and its offset from 170 to 186 units, with the fine reference at 490 units and the master parked at fine code 153 (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). The first runs of `slow_cold` and `fast_hot_low` on commit 7b924f7 ran to the end, and the four other conditions on the same commit (`make -j2` of their logs) showed one new miss: at `sf_hot_low` a coarse step down across the carry from 80 to 79 led an ideal step by 0.051 UI against the project's 0.05. The coarse DAC's dump diode now has six units in place of three (ring design notes, section Carry down at sf with the larger offset). All six conditions were then run again with `make -j3 build/crossed/NAME.log` on commit 6ae85a0, which holds that fix, the wider coarse range and the blocks bench's CPU cuts (schematic, the model on those block runs, machine loaded).
 
-| condition | coarse range, MHz | slave's coarse code | coarse step kick, UI | ring walk a word, ps | tracking phase, UI pp | other failed or marginal figures | CPU, s |
-|---|---|---|---|---|---|---|---|
-| `slow_cold` | 266.9 to 524.8 | 215 | 0.024 | 4.51 | 0.285 | trim range above code 32 +42.4 mV against the budget's 48 mV, and a demux transfer gap of 42.5 ps | 846 |
-| `fast_hot_low` | 442.9 to 795.4 | 26 | 0.034 | 7.74 | 0.531 | none besides the walk and the tracking phase, with the eye width up from 0.282 to 0.342 UI | 806 |
+| condition | coarse range, MHz | slave's coarse code | fine range at code 255, % | coarse step kick, UI | handover residual, ppm | ring walk a word, ps | tracking phase, UI pp | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| `slow_cold` | 266.9 to 524.8 | 215 | +4.09 / -4.08 | 0.025 | 338 | 4.51 | 0.303 | 816 |
+| `fast_hot_low` | 442.9 to 795.4 | 26 | +4.74 / -4.45 | 0.032 | 337 | 7.74 | 0.492 | 752 |
+| `slow_passives_low` | 369.4 to 649.9 | 91 | +3.95 / -3.80 | 0.031 | 349 | 6.57 | 0.396 | 567 |
+| `fast_passives_high` | 367.9 to 735.6 | 74 | +6.12 / -5.56 | 0.026 | 356 | 5.73 | 0.345 | 853 |
+| `sf_hot_low` | 374.9 to 686.7 | 79 | +4.51 / -4.27 | 0.031 | 347 | 5.73 | 0.387 | 738 |
+| `fs_cold_high` | 358.2 to 705.6 | 85 | +5.79 / -5.29 | 0.029 | 359 | 5.42 | 0.332 | 636 |
 
-The blocks bench now runs to the end at `slow_cold`, and every coarse, fine, step kick, wake and slip row is met at both conditions. At `slow_cold` the fine range at code 255 reads +4.09 / -4.08 %, the handover residual 340 ppm and the eye width 0.561 UI. At that condition the model's slave with its eight clock buffers runs 1.96 % faster than the blocks' 4.5 fF stand-in, against -0.09, -0.38 and +0.62 % at the three corners, so the stand-in is furthest off at that condition. The demux transfer gap at `slow_cold` is unchanged (section Demux transfer gap at ss and -40 °C), and it now matters because the lane can run there. The lane was not run at any crossed condition.
+Every coarse, fine, step kick, handover, wake and slip row of the blocks bench is met at every condition, `slow_cold` included, and the eye width is at least 0.342 UI (at `fast_hot_low`). The ring's walk and the tracking phase over every bit miss at every condition as at the locked corners (pending rows `ring_walk_word` and `model_track_dither`). The trim range above code 32 is +42.4 mV at `slow_cold` and +44.3 mV at `fs_cold_high` against the budget's 48 mV (pending `crossed-sampler-trim`). At `slow_cold` the model's slave with its eight clock buffers runs 1.96 % faster than the blocks' 4.5 fF stand-in, against -0.09, -0.38 and +0.62 % at the three corners, so the stand-in is furthest off there. The demux transfer gap at `slow_cold` is unchanged (section Demux transfer gap at ss and -40 °C), and it now matters because the lane can run there. The lane was not run at any crossed condition.
 
 ## Results with the steered coarse DAC and the ring noise run
 

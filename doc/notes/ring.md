@@ -164,6 +164,21 @@ The transistor lane ran at the typical and slow corners on commit 6d5c661 (`sign
 | energy per bit, pJ | 7.53 | 7.57 | 6.42 | 6.46 |
 | CPU of the lane bench, s | 1815 | 1657 | 1678 | 1492 |
 
+## Carry down at sf with the larger offset
+
+With the 186-unit offset the slave's codes moved from about 140 down to 74 to 91, so about 180 units of the coarse DAC are steered to its dump node there instead of about 126. The dump diode still had three ring-diode units, so it ran at about twice the control diode's density and `dump` sat below `iout`. At `sf_hot_low` a step down from 80 to 79, where the 16-unit thermometer cell leaves `iout` and 15 binary units join it, then led an ideal step by 0.051 UI after six periods (`make build/crossed/sf_hot_low.log` on commit 7b924f7, schematic), against the project's 0.05. The error grew over about four periods, as a node settling does, rather than at the first edge.
+
+The dump diode now has six units. The same step, run alone with the coarse step run's deck on commit b502cce by a development script that is not kept, gave the figures below (largest error over the six periods, schematic).
+
+| dump diode units | `sf_hot_low`, 79 to 80, up / down, UI |
+|---|---|
+| 3 (before) | -0.008 / +0.051 |
+| 5 | -0.024 / +0.033 |
+| 6 (kept) | -0.027 / +0.031 |
+| 8 | -0.029 / +0.028 |
+
+With six units the same script read -0.015 / +0.026 UI at typical (79 to 80), -0.021 / +0.031 UI at slow (95 to 96), -0.019 / +0.031 UI at fast (79 to 80) and -0.022 / +0.032 UI at `fast_hot_low` (31 to 32). Each run of a boundary took 75 to 99 s of CPU. A larger dump diode balances the two directions, but part of the error is common to both, and it was not traced. The diode does not change the current into `iout`, so no DC figure moves. The blocks bench at the six crossed conditions with this change is in the crossed conditions design notes.
+
 ## Idle let the tuning path discharge
 
 In idle the bias enable cut `lane_bias` and both coarse DACs, and the ring's `en` only held its stages. After 20 µs of idle the coarse DAC's gate node had fallen from 0.81 to 0.46 V, and its current was 24 % of its final value 0.4 µs after wake, against a bias time of 0.4 µs in the relock budget. The fine DAC's reference node, which copies the control diode, discharged in the same way. Idle now stops the ring stages instead. Both DACs are enabled whenever the lane has supply, `lane_bias` keeps its mirrors on whatever its `en` does, and only the 40 µA termination divider still follows that `en`. The control diode, the coarse DAC and the fine DAC of each ring therefore keep conducting through idle, and every gate node of the tuning path holds its voltage. The ring's `en` opens each stage's bias branch and grounds its `vbn`, which turns the NMOS tail off.
