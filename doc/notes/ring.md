@@ -148,21 +148,21 @@ Every row that the blocks bench met before is still met at the three corners, an
 
 The match and DNL benches now run at the slave's coarse codes of these runs (85, 91 and 74). At the typical corner the fine DAC's DNL over codes 128 to 384 reads -0.26 to -0.09 LSB over eight samples (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 2` on commit 25267d5), and the master against the slave reads 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03 and 1.59 % (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` on commit b502cce), within 0.04 of the samples at code 141.
 
-The transistor lane ran at the typical and slow corners on commit 6d5c661 (`signoff sim signoff/lane.toml lane --corner C -j 1 --out build/dev/lane_C`, schematic, the typical run on commit 99a4feb, whose circuits and benches are the same). Every row met before is still met, and at slow the phase pulled in now meets the project's 0.08 UI. The figures before the change are those of the README's lane table.
+The transistor lane ran at the three corners (`signoff sim signoff/lane.toml lane --corner C -j 1 --out build/dev/lane_C`, schematic), at typical on commit 99a4feb, at slow on commit 6d5c661, whose circuits and benches are the same, and at fast on commit 90d687d, after its first run there stopped in the master deck (lane design notes, section Operating point error in the master deck at the fast corner). Every row met before is still met, and at slow the phase pulled in now meets the project's 0.08 UI. At fast it still misses (0.002 UI), because the preset again leaves the slave 100 ppm fast and a frozen code would drift from +0.129 to +0.088 UI by itself. The figures before the change are those of the README's lane table.
 
-| figure | typical, before | typical | slow, before | slow |
-|---|---|---|---|---|
-| trained codes: master and slave coarse, fine preset | 140, 140, 258 | 84, 84, 262 | 144, 144, 280 | 88, 88, 277 |
-| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
-| eye height at the sampler input, mVppd | 545 | 545.5 | 719 | 718.9 |
-| model's eye height error and worse margin error, % | 3.2, 6.90 | 3.13, 6.53 | 2.9, 10.03 | 2.94, 9.40 |
-| slave counted at the first codes against the unscaled model, ppm | +5.4 | +6.2 | +9.2 | +1.7 |
-| master in its real load, MHz | 487.72 | 487.23 | 487.67 | 487.81 |
-| phase at start and end, UI | +0.148, -0.040 | +0.148, -0.034 | -0.150, -0.073 | -0.148, -0.054 |
-| phase pulled in against a frozen fine code, UI | 0.108 | 0.114 | 0.077 | 0.094 |
-| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -1, +3, -1 | -3, +0, -1 | -3, +0, -1 |
-| energy per bit, pJ | 7.53 | 7.57 | 6.42 | 6.46 |
-| CPU of the lane bench, s | 1815 | 1657 | 1678 | 1492 |
+| figure | typical, before | typical | slow, before | slow | fast, before | fast |
+|---|---|---|---|---|---|---|
+| trained codes: master and slave coarse, fine preset | 140, 140, 258 | 84, 84, 262 | 144, 144, 280 | 88, 88, 277 | 132, 132, 244 | 77, 77, 249 |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 | 0 in 254 |
+| eye height at the sampler input, mVppd | 545 | 545.5 | 719 | 718.9 | 417 | 416.9 |
+| model's eye height error and worse margin error, % | 3.2, 6.90 | 3.13, 6.53 | 2.9, 10.03 | 2.94, 9.40 | 2.3, 7.22 | 2.27, 6.99 |
+| slave counted at the first codes against the unscaled model, ppm | +5.4 | +6.2 | +9.2 | +1.7 | +50.9 | +13.2 |
+| master in its real load, MHz | 487.72 | 487.23 | 487.67 | 487.81 | 487.95 | 487.39 |
+| phase at start and end, UI | +0.148, -0.040 | +0.148, -0.034 | -0.150, -0.073 | -0.148, -0.054 | +0.130, -0.083 | +0.129, -0.085 |
+| phase pulled in against a frozen fine code, UI | 0.108 | 0.114 | 0.077 | 0.094 | 0.008 | 0.002 |
+| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -1, +3, -1 | -3, +0, -1 | -3, +0, -1 | -1, +3, -1 | -1, +3, -1 |
+| energy per bit, pJ | 7.53 | 7.57 | 6.42 | 6.46 | 8.76 | 8.81 |
+| CPU of the lane bench, s | 1815 | 1657 | 1678 | 1492 | 2352 | 1905 |
 
 ## Idle let the tuning path discharge
 
