@@ -200,18 +200,18 @@ The lane that trains on the model and runs at three corners (schematic) was read
    * - T3
      - At ss, 1.71 V and -40 °C the master reached only 473.8 MHz at coarse code 255 with the real buffers, so the lane cannot lock at a legal condition.
      - the lane cannot lock at a legal condition
-     - A smaller coarse reference, so that the range covers 500 MHz at every crossed condition.
-     - ``make crossed`` (``slow_cold``). The unit-matched path with a 60-unit reference reached 513.4 MHz there but was not kept (T2), so the present ring still misses (pending ``crossed-slow-cold``).
+     - The coarse reference at 56 units in place of 64 and the offset cell at 186 units in place of 170, with the fine reference at 490 units. The review's 52 units put the fine range at code 255 at slow under the project's 3.6 %, so the top was lifted only as far as ``slow_cold`` needs and the offset sets the bottom. The coarse DAC's dump diode grew from three to six units, because the larger dumped current at the lower slave codes made a carry down at ``sf_hot_low`` lead an ideal step by 0.051 UI.
+     - ``make crossed`` at all six conditions (commit 6ae85a0, schematic): the master reaches 524.8 MHz at code 255 at ``slow_cold`` and 442.9 MHz at code 0 at ``fast_hot_low``, and every coarse, fine, step kick, handover, wake and slip row of the blocks bench is met at every condition (crossed conditions design notes, section Results with the wider coarse range). The ring's walk and the tracking phase miss there as at the locked corners (T4, T5).
    * - T4
      - The model's ring jitter was a stated 1.5 ps rms, where the transistor ring's control node alone gives 1.09 ps of period jitter and 3.1 to 3.8 ps rms of walk over one word.
      - makes the eye width and dither rows optimistic
      - A ring noise run at every corner whose period jitter and walk per word the model takes in place of a constant.
-     - ``blocks`` runs the ring noise run at every corner (``.noise`` of the held ring and a replica stage with the sparse solver, seeded ``trrandom`` sources sized from it, a transient of several hundred periods) and prints ``ring_period_jitter_ps`` and ``ring_walk_word_ps``, with the project row ``ring_walk_word`` (at most 1.9 ps, the loop's weak-word correction), missed (pending). The model's eye width names the jitter it used.
+     - ``blocks`` runs the ring noise run at every corner (``.noise`` of the held ring and a replica stage with the sparse solver, seeded ``trrandom`` sources sized from it, a transient of several hundred periods) and prints ``ring_period_jitter_ps`` and ``ring_walk_word_ps``, with the project row ``ring_walk_word`` (at most 1.9 ps, the loop's weak-word correction), missed (pending). The model's eye width names the jitter it used. Three quieter rings were run by the ring noise run alone at typical: the ring and its tuning path scaled by 10 read 1.70 and 1.81 ps over two seeds at about 9.6 pJ/bit more for both rings, a filtered control node 4.23 ps with about 50 ns of lag on a fine step, and a shared NMOS bias node 5.00 ps (ring design notes, section Attempts at a quieter ring). None of them is in the circuits.
    * - T5
      - The tracking loop is slew-limited against the ring's walk, and the model read its dither at word ends only and gave the eye one word in sixteen.
      - the dither row passes on a figure that omits the ring's noise and mid-word extremes
      - Model phase over every bit with the measured ring noise, every word in the eye, and a loop or control node that keeps the tracked error within 0.1 UI.
-     - ``model_track_dither`` reads every bit of 1e6 with the ring noise of T4 and misses at every corner (pending). Filter changes tried on the model (a strong step of 2, a shorter latency) stay above 0.24 UI, because the walk over the 3.5 words of the loop's latency alone is about 10 ps rms (lane model design notes, section Tracking dither with the ring's own noise). The eye width is restated with the tracked phase of every bit.
+     - ``model_track_dither`` reads every bit of 1e6 with the ring noise of T4 and misses at every corner (pending). Filter changes tried on the model (a strong step of 2, a shorter latency) stay above 0.24 UI, because the walk over the 3.5 words of the loop's latency alone is about 10 ps rms (lane model design notes, section Tracking dither with the ring's own noise). The eye width is restated with the tracked phase of every bit. With the quieter rings of T4 in the model, the scaled rings give 0.157, 0.131 and 0.118 UI at 4, 8 and 10 times the current, and 0.1 UI needs a walk near 1 ps (about 25 times the current, estimated).
    * - T6
      - Training states reported done without checking their result: with no master/8 clock the FLL read locked at code 255, the acquisition time-out could never fire, and the preset set done whatever its best error.
      - hides a dead ring or divider, breaks the time-out promise
