@@ -115,18 +115,18 @@ Every figure comes from the sign-off run of `.ci/run` on commit 7864a18 (schemat
 
 ### Crossed conditions
 
-The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j4 crossed` on commit 07dd0f1, with `sf_hot_low` and `fs_cold_high` run after it on the same tree, schematic, the model on those block runs). The figures that missed a limit or a project goal are listed below, with the earlier runs and the causes in `doc/notes/corners.md`.
+The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j3` of the six logs of `make crossed` on commit 6ae85a0, schematic, the model on those block runs). Every coarse, fine, step kick, handover, wake and slip row is met at every condition. The figures below are the ones nearest a limit, with the earlier runs and the causes in `doc/notes/corners.md`.
 
-| condition | what it is | failed or marginal figures |
-|---|---|---|
-| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | the bench stops at its first ring-curve run, because the ring is too slow there (on commit 0169301 the master read 460.2 MHz at coarse code 255 and the slave 479.1 MHz with every code at its top) |
-| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | ring walk 8.24 ps a word, tracking phase 0.591 UI, eye width 0.282 UI (stretch 0.3) |
-| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | ring walk 7.17 ps, tracking phase 0.487 UI, handover residual 398 ppm (project 400) |
-| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | ring walk 5.50 ps, tracking phase 0.348 UI |
-| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | ring walk 5.77 ps, tracking phase 0.346 UI |
-| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | ring walk 5.59 ps, tracking phase 0.321 UI, sampler trim range +44.3 mV above code 32, under the 48 mV budget |
+| condition | what it is | coarse range, MHz | fine range at code 255, % | coarse step kick, UI | failed or marginal figures |
+|---|---|---|---|---|---|
+| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | 266.9 to 524.8 | +4.09 / -4.08 | 0.025 | ring walk 4.51 ps a word, tracking phase 0.303 UI, trim range +42.4 mV above code 32, under the 48 mV budget |
+| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | 442.9 to 795.4 | +4.74 / -4.45 | 0.032 | ring walk 7.74 ps, tracking phase 0.492 UI |
+| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | 369.4 to 649.9 | +3.95 / -3.80 | 0.031 | ring walk 6.57 ps, tracking phase 0.396 UI, fine range at code 255 near the project's 3.6 % |
+| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | 367.9 to 735.6 | +6.12 / -5.56 | 0.026 | ring walk 5.73 ps, tracking phase 0.345 UI |
+| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | 374.9 to 686.7 | +4.51 / -4.27 | 0.031 | ring walk 5.73 ps, tracking phase 0.387 UI |
+| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | 358.2 to 705.6 | +5.79 / -5.29 | 0.029 | ring walk 5.42 ps, tracking phase 0.332 UI, trim range +44.3 mV above code 32 |
 
-At the five conditions that ran, every coarse, fine, coarse step, wake and slip row is met (coarse range 296 to 715 MHz, worst coarse step kick 0.035 UI). The ring's walk and the tracking phase miss at every condition as at the locked corners. These stand in the pending list (`crossed-slow-cold`, `crossed-sampler-trim`, and the rows `ring_walk_word` and `model_track_dither`). The sampler deck alone gives +42.5 mV above code 32 at `slow_cold`.
+The ring's walk and the tracking phase miss at every condition as at the locked corners, and stand in the pending list as the rows `ring_walk_word` and `model_track_dither`, with the trim range as `crossed-sampler-trim`. The handover residual is 337 to 359 ppm and the eye width at least 0.342 UI. The lane was not run at any crossed condition.
 
 ### Start sweep at the slow corner
 
