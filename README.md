@@ -70,34 +70,36 @@ A transient run proves no low error rate: the lane counts 254 bits after 256 bit
 
 ### Blocks and model
 
-Made by the sign-off run of `.ci/run` on commit 7864a18 at typical and slow, and by `signoff sim signoff/lane.toml blocks --corner fast -j 1` on commit 94444ee at fast, after the fine DAC's DC sweep got higher iteration limits (schematic). On 7864a18 one point of that sweep at fast had kept an unconverged value and the model's fine DNL read -5.03 to +4.90 LSB; every other figure of the two fast runs agrees within 0.001 of its value except the handover peak. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by the sign-off run of `.ci/run` on a clean clone of commit f829939 (`signoff sim signoff/lane.toml blocks --corner CORNER -j 1` is the same bench alone), schematic. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
-| master ring at coarse code 0 and 255, MHz | 301.0 / 615.0 | 311.1 / 588.8 | 303.5 / 644.7 | at most 490 / at least 510 | schematic |
-| largest and smallest coarse step, % | 0.489 / 0.167 | 0.454 / 0.140 | 0.501 / 0.181 | at most 1 / at least 0.1 | schematic |
-| phase error of a one-code coarse step in the running ring against an ideal step, worst of four, UI | 0.026 | 0.030 | 0.027 | project: at most 0.05 | schematic |
-| slave fine range above and below the coarse setting, % | +5.95 / -5.41 | +4.95 / -4.59 | +6.77 / -6.07 | at least 3 (project: 3.6) | schematic |
-| fine range with the coarse code at 255, % | +5.27 / -4.86 | +4.22 / -3.99 | +6.08 / -5.53 | project: at least 3.6 | schematic |
-| fine step, % per code | 0.0235 | 0.0196 | 0.0267 |  | schematic |
+| master ring at coarse code 0 and 255, MHz | 362.7 / 692.9 | 369.4 / 649.8 | 367.9 / 735.6 | at most 490 / at least 510 | schematic |
+| largest and smallest coarse step, % | 0.437 / 0.152 | 0.398 / 0.123 | 0.452 / 0.164 | at most 1 / at least 0.1 | schematic |
+| phase error of a one-code coarse step in the running ring against an ideal step, worst of four, UI | 0.031 | 0.031 | 0.026 | project: at most 0.05 | schematic |
+| slave fine range above and below the coarse setting, % | +6.37 / -5.76 | +5.30 / -4.89 | +7.26 / -6.46 | at least 3 (project: 3.6) | schematic |
+| fine range with the coarse code at 255, % | +5.18 / -4.80 | +3.94 / -3.79 | +6.13 / -5.57 | project: at least 3.6 | schematic |
+| fine step, % per code | 0.0252 | 0.0210 | 0.0287 |  | schematic |
 | master parked below the slave at equal codes, % | -2.39 | -2.02 | -2.69 |  | schematic |
-| control current error 0.4 us after a 20 us idle, % | 0.0007 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
-| ring period jitter and walk over one word from its own noise, ps rms | 1.82, 7.01 | 1.71, 7.16 | 1.67, 5.89 | walk, project: at most 1.9 | schematic |
+| control current error 0.4 us after a 20 us idle, % | 0.0065 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
+| ring period jitter and walk over one word from its own noise, ps rms | 1.90, 7.60 | 1.69, 6.52 | 1.73, 5.73 | walk, project: at most 1.9 | schematic |
 | equaliser output common mode, V | 1.218 | 1.128 | 1.323 |  | schematic |
 | sampler aperture delay and width at that common mode, ps | 31.4 / 51.1 | 52.4 / 63.3 | 9.8 / 36.1 | width at slow, project: at most 75 | schematic |
 | sampler trim step (worst) and range, mV | 2.75, -72.1 to +52.7 | 2.62, -66.8 to +49.5 | 3.08, -79.6 to +58.8 |  | schematic |
 | CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 |  | schematic |
 | slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
 | slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
-| handover residual, ppm | 358 | 383 | 367 | project: at most 400 | model |
-| tracking phase at every bit with the ring's noise, UI peak to peak and ps rms | 0.462, 23.9 | 0.463, 27.2 | 0.312, 19.2 | project: at most 0.1 UI | model |
-| phase 16 words after a start 0.15 UI off, UI | 0.019 | 0.023 | 0.049 | project: at most 0.1 | model |
-| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.064 to +0.068 | -0.062 to +0.066 | -0.067 to +0.071 |  | schematic |
-| eye width at 1e-12 (noise, period jitter), UI | 0.403 (2.0 mV, 1.82 ps rms) | 0.370 (2.1 mV, 1.71 ps rms) | 0.578 (1.9 mV, 1.67 ps rms) | stretch: at least 0.3 | model |
+| handover residual, ppm | 350 | 351 | 354 | project: at most 400 | model |
+| tracking phase at every bit with the ring's noise, UI peak to peak and ps rms | 0.509, 26.0 | 0.426, 23.6 | 0.317, 19.0 | project: at most 0.1 UI | model |
+| phase 16 words after a start 0.15 UI off, UI | 0.036 | 0.016 | 0.068 | project: at most 0.1 | model |
+| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.068 to +0.073 | -0.066 to +0.071 | -0.071 to +0.076 |  | schematic |
+| eye width at 1e-12 (noise, period jitter), UI | 0.360 (2.0 mV, 1.90 ps rms) | 0.392 (2.1 mV, 1.69 ps rms) | 0.573 (1.9 mV, 1.73 ps rms) | stretch: at least 0.3 | model |
 | pattern eye with noise off, height mV and width UI | 564, 0.92 | 741, 0.89 | 432, 0.95 |  | model |
-| CPU of the blocks bench, s | 1025 | 941 | 1265 | budget 240 |  |
+| CPU of the blocks bench, s | 796 | 737 | 1039 | budget 240 |  |
 
-The coarse step run steps the running ring (both DACs, the blocks' phase loads, fine code 256) by one code up and down at the carry boundary nearest the slave's code (143 to 144 at typical and slow, 127 to 128 at fast) and at the slave's own boundary, against runs held at each code, and reads the phase against an ideal frequency step over six periods. The worst case is the downward step across the carry at every corner. The model's handover adds the measured lead of the worse boundary in each direction to the ideal step.
+The coarse DAC's reference has 56 units and its offset cell 186, so the master's range covers 500 MHz at every crossed condition as well as at the three corners (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). Its dump diode has six units, so the dump node stays near `iout` at the slave's codes of 74 to 91.
+
+The coarse step run steps the running ring (both DACs, the blocks' phase loads, fine code 256) by one code up and down at the carry boundary nearest the slave's code (79 to 80 at typical and fast, 95 to 96 at slow) and at the slave's own boundary, against runs held at each code, and reads the phase against an ideal frequency step over six periods. The worst case is the downward step across the carry at every corner. The model's handover adds the measured lead of the worse boundary in each direction to the ideal step.
 
 Every bench counts its CPU as its own process and its waited children. The sampler has a 12 µm input pair, a 20 µm tail and an inverter driving each trim bit inside the cell. The earlier sampler, with a 6 µm pair and the trim bits driven from outside, read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at the same common modes, and its trim reached +92 to +118 mV above code 32 where the present one reaches +50 to +59 mV (sampler design notes).
 
