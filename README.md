@@ -16,35 +16,35 @@ Every figure below comes from the transistor netlists in `circuits/` ("schematic
 
 ### Transistor lane
 
-Made by the sign-off run of `.ci/run` on a clean clone of commit 7864a18 (`signoff run signoff/lane.toml`, whose lane bench is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`). The same bench run alone at each corner on commit 494594d, whose circuits and lane bench are those of 7864a18, gave the same figures apart from the CPU. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
+Made by the sign-off run of `.ci/run` on a clean clone of commit f829939 (`signoff run signoff/lane.toml`, whose lane bench is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`). The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
 | PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
-| eye height at the sampler input, mVppd | 545 | 719 | 417 | at least 80 at slow | schematic |
-| eye height of the model on the same bits and instants, mVppd, and its error | 563, 3.2 % | 740, 2.9 % | 426, 2.3 % | error at most 20 % | model against schematic |
-| horizontal margin at the sampler input, early + late, ps | 210.0 + 220.0 | 184.5 + 254.0 | 194.0 + 251.0 |  | schematic |
-| margin of the model on the same bits and instants, early + late, ps | 224.5 + 206.0 | 203.0 + 240.0 | 208.0 + 239.0 |  | model |
-| margin error, early and late side, % | +6.90 / -6.36 | +10.03 / -5.51 | +7.22 / -4.78 | worse side at most 20 % | model against schematic |
-| eye centre of the model against the transistors, ps | -14.25 | -16.25 | -13.00 |  | model against schematic |
-| energy per bit, both rings and all buffers, pJ | 7.53 | 6.42 | 8.76 | at most 36 at typical | schematic |
-| of which the master path, from its own deck, pJ | 1.20 | 1.10 | 1.30 |  | schematic |
-| trained codes: master and slave coarse, fine preset, trims | 140, 140, 258, 33 | 144, 144, 280, 33 | 132, 132, 244, 33 |  | model |
-| slave counted in the lane deck at the first codes against the unscaled model, ppm | +5.4 | +9.2 | +50.9 | project: within 100 | schematic against model |
-| slave in the pre-run against the scaled model at the final codes, ppm | +0.0 | +0.0 | -0.0 | printed only | schematic against model |
-| slave in the pre-run against 500 MHz, ppm | -16 | +43 | +94 |  | schematic |
-| master in its real load, MHz | 487.72 | 487.67 | 487.95 | aim 487.5 | schematic |
+| eye height at the sampler input, mVppd | 546 | 719 | 416 | at least 80 at slow | schematic |
+| eye height of the model on the same bits and instants, mVppd, and its error | 563, 3.1 % | 740, 2.9 % | 427, 2.5 % | error at most 20 % | model against schematic |
+| horizontal margin at the sampler input, early + late, ps | 213.0 + 222.0 | 191.5 + 245.0 | 224.5 + 219.0 |  | schematic |
+| margin of the model on the same bits and instants, early + late, ps | 226.5 + 207.5 | 209.5 + 231.0 | 239.0 + 207.0 |  | model |
+| margin error, early and late side, % | +6.34 / -6.53 | +9.40 / -5.71 | +6.46 / -5.48 | worse side at most 20 % | model against schematic |
+| eye centre of the model against the transistors, ps | -14.00 | -16.00 | -13.25 |  | model against schematic |
+| energy per bit, both rings and all buffers, pJ | 7.57 | 6.46 | 8.81 | at most 36 at typical | schematic |
+| of which the master path, from its own deck, pJ | 1.22 | 1.12 | 1.32 |  | schematic |
+| trained codes: master and slave coarse, fine preset, trims | 84, 84, 262, 33 | 88, 88, 277, 33 | 77, 77, 248, 33 |  | model |
+| slave counted in the lane deck at the first codes against the unscaled model, ppm | +6.1 | +1.8 | +24.7 | project: within 100 | schematic against model |
+| slave in the pre-run against the scaled model at the final codes, ppm | +0.0 | +0.0 | -23.6 | printed only | schematic against model |
+| slave in the pre-run against 500 MHz, ppm | -34 | +3 | -176 |  | schematic |
+| master in its real load, MHz | 487.23 | 487.81 | 487.39 | aim 487.5 | schematic |
 | equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 31.4 / 51.1 | 1.13, 52.4 / 63.3 | 1.32, 9.8 / 36.1 |  | schematic |
-| phase of the edge samplers at start and end, UI | +0.148, -0.040 | -0.150, -0.073 | +0.130, -0.083 | end, project: within 0.1 | schematic |
-| phase that a frozen fine code would reach, UI | +0.154 | -0.168 | +0.091 |  | schematic |
-| phase pulled in, against a frozen fine code, UI | 0.108 | 0.077 | 0.008 | project: at least 0.08 | schematic |
-| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -3, +0, -1 | -1, +3, -1 |  | schematic |
+| phase of the edge samplers at start and end, UI | +0.148, -0.034 | -0.148, -0.054 | +0.140, -0.016 | end, project: within 0.1 | schematic |
+| phase that a frozen fine code would reach, UI | +0.163 | -0.150 | +0.213 |  | schematic |
+| phase pulled in, against a frozen fine code, UI | 0.115 | 0.094 | 0.124 | project: at least 0.08 | schematic |
+| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -3, +0, -1 | +0, +3, +0 |  | schematic |
 | mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1815 | 1678 | 2352 | budget 900 |  |
+| CPU of the lane bench, s | 1546 | 1505 | 2003 | budget 900 |  |
 
 All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. Both margins are searched in 0.5 ps steps, and the agreement row takes the worse of the early and late errors, so the model's eye, which leads the transistor eye by 13 to 16 ps, cannot cancel its error on one side against the other. The count row compares the slave counted in the lane deck at the first trained codes with the model's slave at the same codes before any scaling, which checks the model's ring curves against the lane deck. The pre-run against the scaled model is zero whenever the retrained preset stays at the counted code, so it is printed and judges nothing.
 
-The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. At slow the loop ends 0.073 UI from the instants and the row misses, because tracking stalled on the code one step under its integral (training design notes, section Why the row stays out of reach). At fast the preset leaves the slave 94 ppm fast, so a frozen code would drift from +0.130 to +0.091 UI on its own, and the loop, which ends at -0.083 UI, pulls in only 0.008 UI beyond that drift.
+The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. It meets the project's 0.08 UI at every corner. At fast the preset, rerun on the model scaled to the slave's count, moved one code down from the counted code, so the pre-run ran at the final codes and left the slave 176 ppm slow, a frozen code would drift from +0.140 to +0.213 UI, and the loop ended at -0.016 UI. On commit 90d687d, with the preset one code higher, the slave ran about 100 ppm fast, a frozen code would have drifted to +0.088 UI by itself, and only 0.002 UI was pulled in beyond that (training design notes), so the fast figure hangs on which side of the data the preset leaves the slave.
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held (training design notes).
 
@@ -52,19 +52,19 @@ The lane deck runs without the master path. The master's coarse DAC is represent
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 170 | 160 | 308 |
-| training on the model | 9 | 9 | 10 |
-| retraining on the scaled model | 16 | 13 | 16 |
-| channel and CTLE latency | 23 | 22 | 24 |
-| sampler aperture | 70 | 70 | 63 |
-| slave count at the first trained codes | 123 | 110 | 160 |
-| clock-only pre-run at the final codes | 0 | 0 | 0 |
-| master path | 55 | 53 | 70 |
-| data, 510 bits | 1339 | 1232 | 1693 |
-| front-end pulse run for the model's agreement | 10 | 9 | 9 |
-| total, the bench's own process included | 1815 | 1678 | 2352 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 189 | 167 | 308 |
+| training on the model | 8 | 8 | 7 |
+| retraining on the scaled model | 17 | 11 | 13 |
+| channel and CTLE latency | 24 | 24 | 24 |
+| sampler aperture | 46 | 55 | 56 |
+| slave count at the first trained codes | 116 | 151 | 137 |
+| clock-only pre-run at the final codes | 0 | 0 | 131 |
+| master path | 48 | 47 | 51 |
+| data, 510 bits | 1087 | 1033 | 1269 |
+| front-end pulse run for the model's agreement | 10 | 9 | 7 |
+| total, the bench's own process included | 1546 | 1505 | 2003 |
 
-The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.9 to 2.6 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 2.1 to 2.9 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
+The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.7 to 2.2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 

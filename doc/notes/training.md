@@ -152,3 +152,16 @@ Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schemati
 ## Why the row stays out of reach
 
 At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. Of the creep at the fast corner, about 60 ppm at one step below the preset is the short dynamic step of the fine DAC, and the rest comes with the data by a path not yet found.
+
+## Phase pull with the wider coarse range
+
+With the wider coarse range (ring design notes, section Coarse range at ss, 1.71 V and -40 °C) the row is met at every corner in the sign-off run of `.ci/run` on commit f829939 (schematic).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| trained codes: coarse, fine preset | 84, 262 | 88, 277 | 77, 248 |
+| slave in the pre-run against 500 MHz, ppm | -34 | +3 | -176 |
+| phase at start, frozen-code end and end, UI | +0.148, +0.163, -0.034 | -0.148, -0.150, -0.054 | +0.140, +0.213, -0.016 |
+| phase pulled in, UI | 0.115 | 0.094 | 0.124 |
+
+At slow the end error fell from 0.073 to 0.054 UI, and the row is met there with the loop ending on its own integral. At fast the result hangs on the preset. On commit 90d687d (`signoff sim signoff/lane.toml lane --corner fast -j 1`), before the six-unit dump diode and the blocks bench's CPU cuts, the preset stayed at the counted code 249, the slave ran about 100 ppm fast, a frozen code would have drifted from +0.129 to +0.088 UI by itself, and the loop pulled in 0.002 UI beyond that. In the sign-off run the preset on the scaled model moved one code down to 248, the pre-run at the final codes read the slave 176 ppm slow, and the pull was judged against the start error. Which of the two runs differs first in the plant's figures was not traced. The stall of the last section is still there whenever the preset leaves the slave fast, so the fast figure is not a margin that the loop itself provides.
