@@ -110,10 +110,10 @@ The noise is the CTLE's output noise from a `.noise` run of that corner, weighte
 | figure | samples | limit | command |
 |---|---|---|---|
 | residual offset after trim, worst of 8 samplers, mV | 1.76 to 4.81 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
-| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.27 to -0.09 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| master to slave frequency at equal codes, one ring at a time, % | 0.48, 2.15, 1.53, 2.06, 0.17, 1.08, 3.01, 1.61 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.26 to -0.09 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
+| master to slave frequency at equal codes, one ring at a time, % | 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03, 1.59 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
 
-Every figure comes from the sign-off run of `.ci/run` on commit 7864a18 (schematic). The DNL deck has since raised its iteration limits (commit 94444ee), which moves no step at the typical corner by more than 0.002 LSB. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. The kit draws one threshold error for each device instance in the order of the instances, so the steered coarse DAC's added devices gave every sample a new draw of the tuning path. The eight samples have a root mean square of 1.74 % against 1.66 % before, which fits the path's design sigma of about 2.2 % (`make match-sigma`, ring design notes). Six samples miss the project's 1.0 %. A unit-matched tuning path was built, read 1.44 % rms with five samples beyond 1.0 %, and was not kept (ring design notes, section Unit-matched path, tried and not kept).
+Every figure comes from the sign-off run of `.ci/run` on commit f829939 (schematic), with the DNL and match benches at the slave's coarse code 85. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. The eight match samples have a root mean square of 1.74 % and lie within 0.04 of the draws at code 141 before the wider coarse range, which fits the path's design sigma of about 2.7 % (`make match-sigma`, ring design notes). Six samples miss the project's 1.0 %. A unit-matched tuning path was built, read 1.44 % rms with five samples beyond 1.0 %, and was not kept (ring design notes, section Unit-matched path, tried and not kept).
 
 ### Crossed conditions
 
