@@ -64,7 +64,7 @@ The lane deck runs without the master path. The master's coarse DAC is represent
 | front-end pulse run for the model's agreement | 10 | 9 | 7 |
 | total, the bench's own process included | 1546 | 1505 | 2003 |
 
-The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.7 to 2.2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
+The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.7 to 2.2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs (commit f829939) and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
