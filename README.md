@@ -217,23 +217,23 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`, regenerated on commit 07dd0f1 from the present circuits). The figures below are from the sign-off run of `.ci/run` on commit 7864a18, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 131 s of CPU beside the other benches. The sign-off applies the swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`) to a copy of the tree and runs the same bench, which must then fail `logic_failures`. `make logic-slips` runs the bench on copies with the four loop slips of `tests/slips/` and prints which cases catch each (RTL design notes).
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`, regenerated on commit 06b96a2 with the wider coarse range). The figures below are from the sign-off run of `.ci/run` on commit f829939, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 109 s of CPU.
 
 | case | result |
 |---|---|
-| training, typical, slow and fast plants | FLL code the one nearest 487.5 MHz, slave coarse code fed forward, preset residual +40, -78 and -137 ppm, no slip, no PRBS error, no time-out and no preset miss |
-| lane's own start, 0.15 UI off | within -0.036 to +0.029 (typical), -0.027 to +0.007 (slow) and +0.009 to +0.038 UI (fast) over the 16 words after the lock count |
-| tracking +300 and -300 ppm | no slip, dither 0.071 and 0.060 UI peak to peak |
-| handover up at a 1 % boundary, slave step 100 ppm wider | integrator shift -725 sixteenths against the ideal -724.8, residual -58 ppm, no slip |
-| handovers down and up in turn | every shift within its window of the ideal, residuals -71 and -46 ppm, no slip |
+| training, typical, slow and fast plants | FLL code the one nearest 487.5 MHz, slave coarse code fed forward, preset residual -82, -46 and -107 ppm, no slip, no PRBS error, no time-out and no preset miss |
+| lane's own start, 0.15 UI off | within +0.009 to +0.044 (typical), -0.056 to -0.008 (slow) and -0.067 to +0.014 UI (fast) over the 16 words after the lock count |
+| tracking +300 and -300 ppm | no slip, dither 0.076 and 0.069 UI peak to peak |
+| handover up at a 1 % boundary, slave step 100 ppm wider | integrator shift -684 sixteenths against the ideal -681.3, residual -95 ppm, no slip |
+| handovers down and up in turn | every shift within its window of the ideal, residuals -53, -74 and -98 ppm, no slip |
 | accepted FLL counts at a held code | window means within 0.003 of 400·f/8/f_ref at every corner |
 | RTL filter against `model/cdr_filter.py` | 74676 words, no difference |
-| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 28 ppm from the code before the loss |
+| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 104 ppm from the code before the loss |
 | warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
-| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.028 to +0.035 UI |
-| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +48 ppm |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.041 to +0.028 UI |
+| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -17 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
-| window results crossing near the capturing edge | 121 captures resolved at random, FLL code unchanged |
+| window results crossing near the capturing edge | 130 captures resolved at random, FLL code unchanged |
 | missing reference | time-out flagged, training went on once the reference ran |
 | dead master (no master/8 clock) | FLL not locked, time-out bit 1, sequencer held in the FLL state |
 | preset that cannot reach its target (slave 10 % fast) | preset miss flagged, training went on |
