@@ -103,7 +103,7 @@ The coarse step run steps the running ring (both DACs, the blocks' phase loads, 
 
 Every bench counts its CPU as its own process and its waited children. The sampler has a 12 µm input pair, a 20 µm tail and an inverter driving each trim bit inside the cell. The earlier sampler, with a 6 µm pair and the trim bits driven from outside, read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at the same common modes, and its trim reached +92 to +118 mV above code 32 where the present one reaches +50 to +59 mV (sampler design notes).
 
-The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner: a `.noise` run of the held ring and of a replica stage sizes seeded `trrandom` sources at the control node and at each stage's rails, and a transient of several hundred periods gives the spread of the periods and of the phase's walk over 16 ns. The model's phase takes that walk at every bit, and the dither and the eye are read at every bit. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -942, -3957 and +6196 ppm at the three corners.
+The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner: a `.noise` run of the held ring and of a replica stage sizes seeded `trrandom` sources at the control node and at each stage's rails, and a transient of several hundred periods gives the spread of the periods and of the phase's walk over 16 ns. The model's phase takes that walk at every bit, and the dither and the eye are read at every bit. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -862, -3846 and +6236 ppm at the three corners.
 
 ### Mismatch benches, typical corner, 8 samples
 
