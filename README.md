@@ -12,7 +12,7 @@ master ring <- coarse DAC + fine DAC (parked) -> replica buffers -> div8 -> FLL 
 
 ## Results
 
-Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure comes from a drawn layout yet. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench.
+Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure comes from a drawn layout yet. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
 
 ### Transistor lane
 
