@@ -149,18 +149,18 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1815, 1678, 2352 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
-| `blocks`, every block and the model | 3 | 4 min | 1025, 941, 1290 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
-| `offset`, trim search at DC | 8 samples | 0.5 min | 49 to 54 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 20 to 38 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 83 to 86 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
-| `logic` and the reset test | 1 | 2 min | 131 | `signoff sim signoff/lane.toml logic --corner typical` |
-| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 433 in all, 81 | the sign-off's fault runs |
-| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2979 in all | the sign-off's fault runs |
+| `lane` | 3 corners | 15 min | 1630, 1582, 2139 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 901, 831, 1124 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 38 to 44 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 18 to 61 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 57 to 60 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
+| `logic` and the reset test | 1 | 2 min | 116 | `signoff sim signoff/lane.toml logic --corner typical` |
+| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 348 in all, 86 | the sign-off's fault runs |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2598 in all | the sign-off's fault runs |
 | unit tests and build | 1 | 3 min | about 110 | `make test` |
 | `idle`, `flow`, ring cell | | 4, 10, 2 min | not built | |
 
-Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 7864a18 with HOME empty, on 8 cores, with other runs beside it for its first half hour. The sign-off's own sum was 14013 s (233.5 minutes) and the whole CI run took 81.9 minutes of wall time and 233 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The steered coarse DAC made every ring deck about 1.6 times slower, the coarse step and ring noise runs added about 220 s to each blocks run, and the blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`, `cpu-logic`). The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
