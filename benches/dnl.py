@@ -3,7 +3,7 @@
 import re
 import sys
 
-from benches import spice
+from benches import match, spice
 from benches.measure import MeasureError
 from benches.measure_dnl import dnl, read_code_sweep, worst
 
@@ -14,9 +14,6 @@ LAST = 384
 MIDDLE = 256
 BINARY_BITS = 5
 
-# coarse code of the slave near 500 MHz with the fine DAC at mid code, where a few codes either way move the
-# control current by under 2 %
-SLAVE_COARSE = {"typical": 85, "slow": 91, "fast": 74}
 
 
 def gray_path(first, last, bits=BINARY_BITS):
@@ -64,7 +61,7 @@ def code_sweep(folder, coarse, name="dnl"):
 def main():
     folder = spice.run_dir()
     spice.prepare(folder)
-    coarse = SLAVE_COARSE[spice.corner_name()]
+    coarse = match.SLAVE_COARSE[spice.corner_name()]
 
     codes = list(range(FIRST, LAST + 1))
     currents = code_sweep(folder, coarse)

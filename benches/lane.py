@@ -209,15 +209,9 @@ def parents():
     return "" if BEHAVIOURAL else ".include parents.spice"
 
 
-def operating_point_options():
-    # below 0 C the direct newton attempt at the operating point fails before gmin stepping finds it, and at fast
-    # with the master at coarse code 77 it overflowed in a kit resistor's body and printed an error, so it is skipped
-    return "noopiter" if spice.corner()["temp"] < 0 else ""
-
-
 def deck_text(codes, driver_lines, logic, stop, save, tolerance=TOLERANCE):
     return substitute(DECK.read_text(), (
-        ("$OPERATING_POINT_OPTIONS", operating_point_options()),
+        ("$OPERATING_POINT_OPTIONS", spice.operating_point_options()),
         ("$PARENTS", parents()), ("$CELLS", cells()), ("$DRIVER", driver_lines), ("$TIES", TIES),
         ("$LOGIC", logic), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
         ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{stop:.7e}"),
@@ -287,7 +281,7 @@ def master_run(folder, codes):
     """The master path with its lane bias, same codes and enables: frequency and supply current."""
     vdd = spice.corner()["vdd"]
     text = substitute(MASTER_DECK.read_text(), (
-        ("$OPERATING_POINT_OPTIONS", operating_point_options()), ("$CELLS", cells()), ("$PARENTS", parents()),
+        ("$OPERATING_POINT_OPTIONS", spice.operating_point_options()), ("$CELLS", cells()), ("$PARENTS", parents()),
         ("$TIES", TIES), ("$PORT_CODES", port_codes(codes)), ("$T_ENABLE", f"{T_ENABLE:.4e}"),
         ("$TSTEP", f"{TSTEP:.3e}"), ("$TMAX", f"{TMAX:.3e}"), ("$TSTOP", f"{MASTER_STOP:.7e}"),
         ("$SAVE", " ".join(SAVE_MASTER)), ("$VDD", f"{vdd:g}")))

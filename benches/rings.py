@@ -138,10 +138,8 @@ def dac_currents(folder, fine, name):
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
-    # below 0 C the direct Newton attempt failed at every code before gmin stepping found the point, so it is
-    # skipped there. at 27 C it still settles a few codes and is kept, because gmin stepping lands those elsewhere.
-    options = "noopiter" if spice.corner()["temp"] < 0 else ""
-    extra = {"CODES": _code_sources(None, fine, vdd), "VDD": str(vdd), "WAVE": wave, "SWEEP_OPTIONS": options}
+    extra = {"CODES": _code_sources(None, fine, vdd), "VDD": str(vdd), "WAVE": wave,
+             "SWEEP_OPTIONS": spice.operating_point_options()}
     spice.run(BENCHES / "ring_dac_sweep.sp", folder, name, extra=extra)
     return measure_ring.read_sweep(folder / wave, COARSE_CODES)
 

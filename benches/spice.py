@@ -72,8 +72,14 @@ def _child_cpu():
 
 def cpu_seconds():
     """CPU of this process and of every child it has waited for, user and system."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
+    return time.process_time() + _child_cpu()
+
+
+def operating_point_options():
+    # below 0 C the direct newton attempt fails before gmin stepping finds the point, and in the lane deck at fast
+    # with the master at coarse code 77 it overflowed in a kit resistor's body and printed an error, so it is skipped.
+    # at 27 C it still settles a few sweep codes, which gmin stepping lands elsewhere within tolerance, so it is kept.
+    return "noopiter" if corner()["temp"] < 0 else ""
 
 
 def seed():

@@ -1,11 +1,11 @@
-from benches import lane
+from benches import lane, spice
 
 
 def test_cold_corners_skip_the_direct_operating_point_attempt(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
-    assert lane.operating_point_options() == "noopiter"
+    assert spice.operating_point_options() == "noopiter"
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    assert lane.operating_point_options() == ""
+    assert spice.operating_point_options() == ""
 
 
 def test_lane_and_master_decks_carry_the_options_placeholder():
