@@ -1,0 +1,537 @@
+# master and slave rings as one common-centroid cell, sky130 magic device generators
+# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl
+
+# every cell is written into build/layout, where magic names it by its file name
+file mkdir build/layout
+cd build/layout
+snap internal
+drc off
+
+# grid and shapes, in um
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc at {x y half_w half_h} {
+    box values [u [expr {$x - $half_w}]] [u [expr {$y - $half_h}]] [u [expr {$x + $half_w}]] [u [expr {$y + $half_h}]]
+}
+
+# via1 with the wider enclosure along dir (v or h)
+proc via1 {x y dir} {
+    at $x $y 0.13 0.13
+    paint via1
+    if {$dir eq "v"} {
+        at $x $y 0.13 0.18
+    } else {
+        at $x $y 0.18 0.13
+    }
+    paint m1
+    paint m2
+}
+
+proc via2 {x y} {
+    at $x $y 0.14 0.14
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    at $x $y 0.16 0.16
+    sky130::via3_draw
+}
+
+proc stack {x y} {
+    via1 $x $y v
+    via2 $x $y
+    via3 $x $y
+}
+
+# tap column: diffusion, contact, li and a metal1 strip
+proc tap {kind x y1 y2} {
+    if {$kind eq "n"} {
+        set contact nsc
+        set diffusion nsd
+    } else {
+        set contact psc
+        set diffusion psd
+    }
+    rect $diffusion [expr {$x - 0.205}] [expr {$y1 - 0.12}] [expr {$x + 0.205}] [expr {$y2 + 0.12}]
+    rect $contact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    box values [u [expr {$x - 0.085}]] [u [expr {$y1 + 0.06}]] [u [expr {$x + 0.085}]] [u [expr {$y2 - 0.06}]]
+    sky130::mcon_draw vert
+}
+
+# device cells, one for each size, drawn by the kit's generators
+
+array set made {}
+
+proc device_cell {type w l nf} {
+    global made
+    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    if {![info exists made($name)]} {
+        set generator sky130_fd_pr__$type
+        set params [dict merge [sky130::${generator}_defaults] \
+            [list w $w l $l nf $nf guard 0 topc 1 botc 1]]
+        set here $::current_block
+        load $name -silent
+        box values 0 0 0 0
+        sky130::${generator}_draw $params
+        save $name
+        load $here -silent
+        set made($name) 1
+    }
+    return $name
+}
+# row of devices: each entry is {type w l nf drain source gate}
+# returns terminals as {net x y} with y at the via on the device
+proc device_row {devices x0 yc kind gap} {
+    set terminals {}
+    set x $x0
+    if {[string match p* $kind]} {
+        set gate_gap 0.32
+    } else {
+        set gate_gap 0.275
+    }
+    foreach device $devices {
+        lassign $device type w l nf drain source gate
+        if {$nf > 1 && $l < 0.185} {
+            set pitch [expr {0.185 + 0.29}]
+        } else {
+            set pitch [expr {$l + 0.29}]
+        }
+        set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set cx [expr {$x + $half}]
+        set cell [device_cell $type $w $l $nf]
+        box values [u $cx] [u $yc] [u $cx] [u $yc]
+        getcell $cell child 0 0 parent [u $cx] [u $yc]
+
+        # source and drain vias on the channel side, gate vias on the other
+        if {$kind eq "p"} {
+            set sd_y [expr {$yc + $w / 2.0 - 0.18}]
+            set gate_y [expr {$yc - $w / 2.0 - $gate_gap}]
+        } else {
+            set sd_y [expr {$yc - $w / 2.0 + 0.18}]
+            set gate_y [expr {$yc + $w / 2.0 + $gate_gap}]
+        }
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xc [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+            if {$i % 2 == 0} {set net $drain} else {set net $source}
+            via1 $xc $sd_y v
+            lappend terminals [list sd $net $xc $sd_y]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
+            via1 $xg $gate_y h
+            # the generator's own pad on the unused gate contact is under the metal1 minimum area
+            at $xg [expr {2 * $yc - $gate_y}] 0.18 0.13
+            paint m1
+            lappend terminals [list gate $gate $xg $gate_y]
+        }
+        set x [expr {$cx + $half + $gap}]
+    }
+    return [list $x $terminals]
+}
+
+# horizontal metal3 tracks of one channel; each net's track spans its own connections
+proc channel {tracks track_y terminals stripes} {
+    foreach net $tracks {
+        set y [dict get $track_y $net]
+        set xs {}
+        foreach terminal $terminals {
+            lassign $terminal tx_net tx ty
+            if {$tx_net ne $net} continue
+            rect m2 [expr {$tx - 0.13}] [expr {min($ty, $y)}] [expr {$tx + 0.13}] [expr {max($ty, $y)}]
+            via2 $tx $y
+            lappend xs $tx
+        }
+        if {[dict exists $stripes $net]} {
+            set sx [dict get $stripes $net]
+            via3 $sx $y
+            lappend xs $sx
+        }
+        if {[llength $xs] == 0} continue
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.17}]
+    }
+}
+
+set track_pitch 0.7
+set stripe_pitch 0.8
+
+# one block: nmos source-drain channel, nmos row, nmos gate channel, pmos gate channel, pmos row, pmos source-drain channel
+# spec keys: pmos nmos psd pg ng nsd stripes (nets that leave the block on metal4), width (0 to fit)
+proc block {name spec} {
+    global track_pitch stripe_pitch
+    set ::current_block $name
+    load $name -silent
+    set margin 1.6
+    set row_gap 0.9
+    set p_half 2.75
+    set n_half 2.75
+
+    # vertical plan
+    set y 0.4
+    set track_y {}
+    foreach channel_name {nsd ng pg psd} {
+        dict set track_y $channel_name {}
+    }
+    foreach net [dict get $spec nsd] {
+        dict set track_y nsd $net [expr {$y + 0.35}]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y + 0.3}]
+    set y_n [expr {$y + $n_half}]
+    set y [expr {$y_n + $n_half}]
+    foreach net [dict get $spec ng] {
+        dict set track_y ng $net [expr {$y + 0.35}]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y + 1.0}]
+    foreach net [dict get $spec pg] {
+        dict set track_y pg $net [expr {$y + 0.35}]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y + 0.3}]
+    set y_p [expr {$y + $p_half}]
+    set y [expr {$y_p + $p_half}]
+    foreach net [dict get $spec psd] {
+        dict set track_y psd $net [expr {$y + 0.35}]
+        set y [expr {$y + $track_pitch}]
+    }
+    set height [expr {$y + 0.4}]
+
+    # rows
+    lassign [device_row [dict get $spec pmos] $margin $y_p p $row_gap] p_end p_terminals
+    lassign [device_row [dict get $spec nmos] $margin $y_n n $row_gap] n_end n_terminals
+    set right [expr {max($p_end, $n_end) - $row_gap + $margin}]
+    set stripes [dict get $spec stripes]
+    set stripe_span [expr {([llength $stripes] - 1) * $stripe_pitch}]
+    if {$right < $stripe_span + 2 * $margin} {set right [expr {$stripe_span + 2 * $margin}]}
+    set width [expr {max($right, [dict get $spec width])}]
+
+    # metal4 stripes, spread over the rows
+    set stripe_x {}
+    set x [expr {($width - $stripe_span) / 2.0}]
+    foreach net $stripes {
+        dict set stripe_x $net $x
+        set x [expr {$x + $stripe_pitch}]
+    }
+    set inner {}
+    if {[dict exists $spec inner]} {set inner [dict get $spec inner]}
+    foreach net $stripes {
+        set sx [dict get $stripe_x $net]
+        if {[lsearch $inner $net] >= 0} {
+            set ys {}
+            foreach channel_name {nsd ng pg psd} {
+                if {[dict exists $track_y $channel_name $net]} {lappend ys [dict get $track_y $channel_name $net]}
+            }
+            set ys [lsort -real $ys]
+            rect m4 [expr {$sx - 0.17}] [expr {[lindex $ys 0] - 0.17}] [expr {$sx + 0.17}] [expr {[lindex $ys end] + 0.17}]
+        } else {
+            rect m4 [expr {$sx - 0.17}] 0 [expr {$sx + 0.17}] $height
+        }
+    }
+
+    # wells and taps at both ends of each row
+    set tap_left 0.8
+    set tap_right [expr {$width - 0.8}]
+    rect nwell 0.3 [expr {$y_p - 2.5}] [expr {$width - 0.3}] [expr {$y_p + 2.5}]
+    set taps_p {}
+    set taps_n {}
+    foreach tx [list $tap_left $tap_right] {
+        tap n $tx [expr {$y_p - 1.8}] [expr {$y_p + 1.8}]
+        tap p $tx [expr {$y_n - 1.8}] [expr {$y_n + 1.8}]
+        set top_y [dict get $track_y psd vdd]
+        rect m1 [expr {$tx - 0.115}] $y_p [expr {$tx + 0.115}] $top_y
+        via1 $tx $top_y v
+        lappend taps_p [list vdd $tx $top_y]
+        set bottom_y [dict get $track_y nsd vss]
+        rect m1 [expr {$tx - 0.115}] $bottom_y [expr {$tx + 0.115}] $y_n
+        via1 $tx $bottom_y v
+        lappend taps_n [list vss $tx $bottom_y]
+    }
+
+    # channels
+    set sd_p {}
+    set gate_p {}
+    foreach terminal $p_terminals {
+        lassign $terminal role net tx ty
+        if {$role eq "sd"} {lappend sd_p [list $net $tx $ty]} else {lappend gate_p [list $net $tx $ty]}
+    }
+    set sd_n {}
+    set gate_n {}
+    foreach terminal $n_terminals {
+        lassign $terminal role net tx ty
+        if {$role eq "sd"} {lappend sd_n [list $net $tx $ty]} else {lappend gate_n [list $net $tx $ty]}
+    }
+    channel [dict get $spec psd] [dict get $track_y psd] [concat $sd_p $taps_p] $stripe_x
+    channel [dict get $spec pg] [dict get $track_y pg] $gate_p $stripe_x
+    channel [dict get $spec ng] [dict get $track_y ng] $gate_n $stripe_x
+    channel [dict get $spec nsd] [dict get $track_y nsd] [concat $sd_n $taps_n] $stripe_x
+
+    box values 0 0 [u $width] [u $height]
+    property FIXED_BBOX "0 0 [u $width] [u $height]"
+    save $name
+    return [list $width $height $stripe_x $y_p]
+}
+
+# one stage of a ring with its share of the control diode, its hold and its dummies
+set stage_spec [dict create \
+    pmos {
+        {pfet_01v8_lvt 4 0.5 2 ictl vdd ictl}
+        {pfet_01v8_lvt 4 0.5 4 bias_d vdd ictl}
+        {pfet_01v8_lvt 4 0.5 8 rail_p vdd ictl}
+        {pfet_01v8 2 0.15 1 vbn bias_d en_b}
+        {pfet_01v8 4 0.15 1 out_n rail_p in_p}
+        {pfet_01v8 0.84 0.15 1 out_n rail_p out_p}
+        {pfet_01v8 0.84 0.15 1 out_p rail_p out_n}
+        {pfet_01v8 4 0.15 1 out_p rail_p in_n}
+        {pfet_01v8 3 0.15 1 out_n vdd en}
+        {pfet_01v8 3 0.15 1 out_p vdd vdd}
+    } \
+    nmos {
+        {nfet_01v8 4 0.5 2 vbn vss vbn}
+        {nfet_01v8 4 0.5 4 rail_n vss vbn}
+        {nfet_01v8 1 0.15 1 vbn vss en_b}
+        {nfet_01v8 2 0.15 1 out_n rail_n in_p}
+        {nfet_01v8 0.42 0.15 1 out_n rail_n out_p}
+        {nfet_01v8 0.42 0.15 1 out_p rail_n out_n}
+        {nfet_01v8 2 0.15 1 out_p rail_n in_n}
+        {nfet_01v8 1.5 0.15 1 out_p vss en_b}
+        {nfet_01v8 1.5 0.15 1 out_n vss vss}
+    } \
+    psd {vdd ictl bias_d vbn rail_p out_n out_p} \
+    pg {vdd en ictl en_b in_p in_n out_p out_n} \
+    ng {vss vbn en_b in_p in_n out_p out_n} \
+    nsd {vss vbn rail_n out_n out_p} \
+    stripes {vss vdd en en_b ictl vbn in_p in_n out_n out_p} \
+    inner {vbn} \
+    width 0]
+
+# array end: shorted dummies only
+set end_spec [dict create \
+    pmos {
+        {pfet_01v8_lvt 4 0.5 2 vdd vdd vdd}
+        {pfet_01v8 4 0.15 1 vdd vdd vdd}
+    } \
+    nmos {
+        {nfet_01v8 4 0.5 2 vss vss vss}
+        {nfet_01v8 2 0.15 1 vss vss vss}
+    } \
+    psd {vdd} pg {vdd} ng {vss} nsd {vss} \
+    stripes {vss vdd} \
+    width 0]
+
+# enable inverter of one ring
+set enable_spec [dict create \
+    pmos {{pfet_01v8 2 0.15 1 en_b vdd en}} \
+    nmos {{nfet_01v8 1 0.15 1 en_b vss en}} \
+    psd {vdd en_b} pg {en} ng {en} nsd {vss en_b} \
+    stripes {vss vdd en_b en ictl} \
+    width 0]
+
+lassign [block ring_slot $stage_spec] slot_w slot_h slot_x
+lassign [block ring_end $end_spec] end_w end_h end_x
+lassign [block ring_enable $enable_spec] enable_w enable_h enable_x enable_row_y
+
+# start charge cancel cap, top plate on ictl
+load ring_kick -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 1.3 l 1.3}]
+save ring_kick
+
+# top cell
+load ring_pair -silent
+set fence_w 1.6
+
+# slot order along x: end, then stage slots m s s m m s s m, then end
+set order {end {m 0} {s 0} {s 1} {m 1} {m 2} {s 2} {s 3} {m 3} end}
+set x 0
+set slot_origin {}
+set fence_x {}
+set index 0
+foreach slot $order {
+    if {$index > 0} {
+        lappend fence_x [expr {$x + $fence_w / 2.0}]
+        set x [expr {$x + $fence_w}]
+    }
+    if {$slot eq "end"} {
+        getcell ring_end child 0 0 parent [u $x] 0
+        lappend slot_origin [list end $x]
+        set x [expr {$x + $end_w}]
+    } else {
+        getcell ring_slot child 0 0 parent [u $x] 0
+        lappend slot_origin [list $slot $x]
+        set x [expr {$x + $slot_w}]
+    }
+    incr index
+}
+set array_w $x
+
+# bus channels: master above, slave below, each with a vss shield track next to the array
+set bus_nets {vss ictl en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd}
+set bus_gap 2.0
+set north_y {}
+set y [expr {$slot_h + $bus_gap}]
+foreach net $bus_nets {
+    dict set north_y $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set north_top $y
+set south_y {}
+set y [expr {-$bus_gap}]
+foreach net $bus_nets {
+    dict set south_y $net $y
+    set y [expr {$y - $track_pitch}]
+}
+set south_bottom $y
+
+# slot nets onto the ring's phases: stage k drives ph k and ph k+4 and takes ph k-1 and ph k+3
+proc stage_phase {stage net} {
+    set previous [expr {($stage + 3) % 4}]
+    switch $net {
+        out_p {return ph$stage}
+        out_n {return ph[expr {$stage + 4}]}
+        in_p {
+            if {$stage == 0} {return ph7} else {return ph$previous}
+        }
+        in_n {
+            if {$stage == 0} {return ph3} else {return ph[expr {$previous + 4}]}
+        }
+        default {return $net}
+    }
+}
+
+set reach {m {} s {}}
+proc bus_drop {bus_y net sx from_y} {
+    set y [dict get $bus_y $net]
+    rect m4 [expr {$sx - 0.17}] [expr {min($from_y, $y) - 0.17}] [expr {$sx + 0.17}] [expr {max($from_y, $y) + 0.17}]
+    via3 $sx $y
+}
+
+array set bus_x {}
+foreach entry $slot_origin {
+    lassign $entry slot x0
+    if {$slot eq "end"} {
+        foreach net {vss vdd} {
+            set sx [expr {$x0 + [dict get $end_x $net]}]
+            bus_drop $north_y $net $sx $end_h
+            lappend bus_x(m,$net) $sx
+        }
+        continue
+    }
+    lassign $slot ring stage
+    dict for {net sx_local} $slot_x {
+        if {$net eq "vbn"} continue
+        set sx [expr {$x0 + $sx_local}]
+        set bus_net [stage_phase $stage $net]
+        if {$ring eq "m"} {
+            bus_drop $north_y $bus_net $sx $slot_h
+        } else {
+            bus_drop $south_y $bus_net $sx 0
+        }
+        lappend bus_x($ring,$bus_net) $sx
+    }
+}
+
+# enable blocks, master above its bus and slave below its bus
+set enable_gap 2.0
+set enable_m_x [expr {$array_w / 2.0 - $enable_w - 4.0}]
+set enable_m_y [expr {$north_top + $enable_gap}]
+getcell ring_enable child 0 0 parent [u $enable_m_x] [u $enable_m_y]
+set enable_s_x $enable_m_x
+set enable_s_y [expr {$south_bottom - $enable_gap - $enable_h}]
+getcell ring_enable child 0 0 parent [u $enable_s_x] [u $enable_s_y]
+dict for {net sx_local} $enable_x {
+    set sx [expr {$enable_m_x + $sx_local}]
+    bus_drop $north_y $net $sx $enable_m_y
+    lappend bus_x(m,$net) $sx
+    set sx [expr {$enable_s_x + $sx_local}]
+    bus_drop $south_y $net $sx [expr {$enable_s_y + $enable_h}]
+    lappend bus_x(s,$net) $sx
+}
+
+# kick caps beside the enable blocks, level with the pmos row where the block has no metal3
+# the bottom plate takes en on a metal3 strap, the top plate takes the ictl stripe on metal4
+foreach origin [list [list $enable_m_x $enable_m_y] [list $enable_s_x $enable_s_y]] {
+    lassign $origin ex ey
+    set cy [expr {$ey + $enable_row_y}]
+    set cx [expr {$ex + $enable_w + 2.5}]
+    getcell ring_kick child 0 0 parent [u $cx] [u $cy]
+    set en_x [expr {$ex + [dict get $enable_x en]}]
+    set ictl_x [expr {$ex + [dict get $enable_x ictl]}]
+    via3 $en_x $cy
+    rect m4 [expr {$en_x - 0.17}] [expr {$cy - 0.4}] [expr {$en_x + 0.17}] [expr {$cy + 0.4}]
+    rect m3 [expr {$en_x - 0.2}] [expr {$cy - 0.2}] [expr {$cx - 1.4}] [expr {$cy + 0.2}]
+    # top plate contact centre from the generator: (-0.73, 0)
+    rect m4 [expr {$ictl_x - 0.17}] [expr {$cy - 0.2}] [expr {$cx - 0.73}] [expr {$cy + 0.2}]
+}
+
+# bus tracks, each spanning its own drops
+foreach ring {m s} {
+    if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
+    foreach net $bus_nets {
+        if {![info exists bus_x($ring,$net)]} continue
+        set xs [lsort -real $bus_x($ring,$net)]
+        set y [dict get $bus_y $net]
+        set x1 [expr {[lindex $xs 0] - 0.3}]
+        set x2 [expr {[lindex $xs end] + 0.3}]
+        if {$net eq "vss"} {
+            set x1 0
+            set x2 $array_w
+        }
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+}
+
+# vss fences between slots: substrate tap, metal1 to metal3 walls, tied to both shield tracks
+set south_vss [dict get $south_y vss]
+set north_vss [dict get $north_y vss]
+foreach fx $fence_x {
+    tap p $fx 0.3 [expr {$slot_h - 0.3}]
+    rect m1 [expr {$fx - 0.115}] 0.3 [expr {$fx + 0.115}] [expr {$slot_h - 0.3}]
+    rect m2 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $slot_h
+    rect m3 [expr {$fx - 0.25}] $south_vss [expr {$fx + 0.25}] $north_vss
+    rect m4 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $slot_h
+    foreach fy [list 1.0 [expr {$slot_h / 2.0}] [expr {$slot_h - 1.0}]] {
+        stack $fx $fy
+    }
+}
+
+# ports
+proc port_label {name layer x y index} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name center $layer
+    port make $index
+}
+set ports {}
+set index 1
+foreach {ring suffix phase} {m _m pm s _s ps} {
+    if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
+    foreach net {ictl en} {
+        set x [lindex [lsort -real $bus_x($ring,$net)] 0]
+        port_label $net$suffix m3 [expr {$x - 0.27}] [dict get $bus_y $net] $index
+        incr index
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        set x [lindex [lsort -real $bus_x($ring,ph$k)] 0]
+        port_label $phase$k m3 [expr {$x - 0.27}] [dict get $bus_y ph$k] $index
+        incr index
+    }
+}
+port_label vdd_m m3 [expr {[lindex [lsort -real $bus_x(m,vdd)] 0] - 0.27}] [dict get $north_y vdd] $index
+incr index
+port_label vdd_s m3 [expr {[lindex [lsort -real $bus_x(s,vdd)] 0] - 0.27}] [dict get $south_y vdd] $index
+incr index
+port_label vss m3 0.5 $north_vss $index
+
+select top cell
+save ring_pair
+gds write ring_pair.gds
+quit -noprompt
