@@ -2,8 +2,12 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl
 
 # every cell is written into build/layout, where magic names it by its file name
+# stale cells would be loaded and drawn over, so they go first
 file mkdir build/layout
 cd build/layout
+foreach stale [glob -nocomplain *.mag *.gds] {
+    file delete $stale
+}
 snap internal
 drc off
 
@@ -212,15 +216,18 @@ proc block {name spec} {
     set right [expr {max($p_end, $n_end) - $row_gap + $margin}]
     set stripes [dict get $spec stripes]
     set stripe_span [expr {([llength $stripes] - 1) * $stripe_pitch}]
-    if {$right < $stripe_span + 2 * $margin} {set right [expr {$stripe_span + 2 * $margin}]}
+    if {$right < $stripe_span + 2 * $margin + 2.0} {set right [expr {$stripe_span + 2 * $margin + 2.0}]}
     set width [expr {max($right, [dict get $spec width])}]
 
-    # metal4 stripes, spread over the rows
+    # metal4 stripes spread over the whole width, which keeps the phases apart
     set stripe_x {}
-    set x [expr {($width - $stripe_span) / 2.0}]
+    set first [expr {$margin + 1.0}]
+    set spread [expr {($width - 2 * $first) / ([llength $stripes] - 1)}]
+    set spread [expr {floor($spread * 20.0) / 20.0}]
+    set x $first
     foreach net $stripes {
         dict set stripe_x $net $x
-        set x [expr {$x + $stripe_pitch}]
+        set x [expr {$x + $spread}]
     }
     set inner {}
     if {[dict exists $spec inner]} {set inner [dict get $spec inner]}
@@ -348,10 +355,11 @@ save ring_kick
 
 # top cell
 load ring_pair -silent
-set fence_w 1.6
+set fence_w 3.0
 
 # slot order along x: end, then stage slots m s s m m s s m, then end
-set order {end {m 0} {s 0} {s 1} {m 1} {m 2} {s 2} {s 3} {m 3} end}
+# stages go round each ring in hops of 3 and 4 slots (master) and 1 and 4 (slave)
+set order {end {m 0} {s 0} {s 1} {m 1} {m 3} {s 3} {s 2} {m 2} end}
 set x 0
 set slot_origin {}
 set fence_x {}
@@ -377,18 +385,19 @@ set array_w $x
 # bus channels: master above, slave below, each with a vss shield track next to the array
 set bus_nets {vss ictl en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd}
 set bus_gap 2.0
+set bus_pitch 1.4
 set north_y {}
 set y [expr {$slot_h + $bus_gap}]
 foreach net $bus_nets {
     dict set north_y $net $y
-    set y [expr {$y + $track_pitch}]
+    set y [expr {$y + $bus_pitch}]
 }
 set north_top $y
 set south_y {}
 set y [expr {-$bus_gap}]
 foreach net $bus_nets {
     dict set south_y $net $y
-    set y [expr {$y - $track_pitch}]
+    set y [expr {$y - $bus_pitch}]
 }
 set south_bottom $y
 
@@ -442,10 +451,14 @@ foreach entry $slot_origin {
 
 # enable blocks, master above its bus and slave below its bus
 set enable_gap 2.0
-set enable_m_x [expr {$array_w / 2.0 - $enable_w - 4.0}]
+# each sits over slots of the other ring, where none of its own ring's stripes reach the bus
+proc fence_between {slot_origin slot_w fence_w index} {
+    return [expr {[lindex $slot_origin $index 1] + $slot_w + $fence_w / 2.0}]
+}
+set enable_m_x [expr {[fence_between $slot_origin $slot_w $fence_w 2] - $enable_w / 2.0}]
 set enable_m_y [expr {$north_top + $enable_gap}]
 getcell ring_enable child 0 0 parent [u $enable_m_x] [u $enable_m_y]
-set enable_s_x $enable_m_x
+set enable_s_x [expr {[fence_between $slot_origin $slot_w $fence_w 4] - $enable_w / 2.0}]
 set enable_s_y [expr {$south_bottom - $enable_gap - $enable_h}]
 getcell ring_enable child 0 0 parent [u $enable_s_x] [u $enable_s_y]
 dict for {net sx_local} $enable_x {
@@ -466,14 +479,24 @@ foreach origin [list [list $enable_m_x $enable_m_y] [list $enable_s_x $enable_s_
     getcell ring_kick child 0 0 parent [u $cx] [u $cy]
     set en_x [expr {$ex + [dict get $enable_x en]}]
     set ictl_x [expr {$ex + [dict get $enable_x ictl]}]
-    via3 $en_x $cy
-    rect m4 [expr {$en_x - 0.17}] [expr {$cy - 0.4}] [expr {$en_x + 0.17}] [expr {$cy + 0.4}]
-    rect m3 [expr {$en_x - 0.2}] [expr {$cy - 0.2}] [expr {$cx - 1.4}] [expr {$cy + 0.2}]
+    # strap and connector run side by side, not over each other
+    set strap_y [expr {$cy - 0.6}]
+    via3 $en_x $strap_y
+    rect m4 [expr {$en_x - 0.17}] [expr {$strap_y - 0.4}] [expr {$en_x + 0.17}] [expr {$strap_y + 0.4}]
+    rect m3 [expr {$en_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$cx - 1.4}] [expr {$strap_y + 0.2}]
     # top plate contact centre from the generator: (-0.73, 0)
-    rect m4 [expr {$ictl_x - 0.17}] [expr {$cy - 0.2}] [expr {$cx - 0.73}] [expr {$cy + 0.2}]
+    rect m4 [expr {$ictl_x - 0.17}] [expr {$cy + 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.65}]
 }
 
 # bus tracks, each spanning its own drops
+# every phase track of a ring is drawn as long as the longest, so that each stage drives the same wire
+set phase_length 0
+foreach ring {m s} {
+    for {set k 0} {$k < 8} {incr k} {
+        set xs [lsort -real $bus_x($ring,ph$k)]
+        set phase_length [expr {max($phase_length, [lindex $xs end] - [lindex $xs 0] + 0.6)}]
+    }
+}
 foreach ring {m s} {
     if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
     foreach net $bus_nets {
@@ -485,6 +508,12 @@ foreach ring {m s} {
         if {$net eq "vss"} {
             set x1 0
             set x2 $array_w
+        } elseif {[string match ph* $net]} {
+            set x2 [expr {$x1 + $phase_length}]
+            if {$x2 > $array_w} {
+                set x2 [expr {[lindex $xs end] + 0.3}]
+                set x1 [expr {$x2 - $phase_length}]
+            }
         }
         rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
