@@ -26,10 +26,10 @@ cs7 ps7 0 4.5f
 
 .save v(ps0)
 .options klu
-.tran 5p 36n 0 20p
+.tran 5p 50n 0 20p
 
-* ten periods after the start has settled
-.meas tran t_first when v(ps0)={vdd/2} rise=6
-.meas tran t_last when v(ps0)={vdd/2} rise=16
-.meas tran slave_freq_mhz param='10/(t_last-t_first)/1e6'
+* five periods after the start has settled
+.meas tran t_first when v(ps0)={vdd/2} rise=3
+.meas tran t_last when v(ps0)={vdd/2} rise=8
+.meas tran slave_freq_mhz param='5/(t_last-t_first)/1e6'
 .end

@@ -92,58 +92,56 @@ proc device_cell {type w l nf} {
     }
     return $name
 }
-# row of devices: each entry is {type w l nf drain source gate}
-# returns terminals as {net x y} with y at the via on the device
-proc device_row {devices x0 yc kind gap} {
-    set terminals {}
-    set x $x0
-    if {[string match p* $kind]} {
-        set gate_gap 0.32
-    } else {
-        set gate_gap 0.275
+proc finger_pitch {l nf} {
+    if {$nf > 1 && $l < 0.185} {
+        return [expr {0.185 + 0.29}]
     }
-    foreach device $devices {
-        lassign $device type w l nf drain source gate
-        if {$nf > 1 && $l < 0.185} {
-            set pitch [expr {0.185 + 0.29}]
-        } else {
-            set pitch [expr {$l + 0.29}]
-        }
-        set half [expr {$nf * $pitch / 2.0 + 0.145}]
-        set cx [expr {$x + $half}]
-        set cell [device_cell $type $w $l $nf]
-        box values [u $cx] [u $yc] [u $cx] [u $yc]
-        getcell $cell child 0 0 parent [u $cx] [u $yc]
+    return [expr {$l + 0.29}]
+}
 
-        # source and drain vias on the channel side, gate vias on the other
-        if {$kind eq "p"} {
-            set sd_y [expr {$yc + $w / 2.0 - 0.18}]
-            set gate_y [expr {$yc - $w / 2.0 - $gate_gap}]
-        } else {
-            set sd_y [expr {$yc - $w / 2.0 + 0.18}]
-            set gate_y [expr {$yc + $w / 2.0 + $gate_gap}]
-        }
-        for {set i 0} {$i <= $nf} {incr i} {
-            set xc [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-            if {$i % 2 == 0} {set net $drain} else {set net $source}
-            via1 $xc $sd_y v
-            lappend terminals [list sd $net $xc $sd_y]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
-            via1 $xg $gate_y h
-            # the generator's own pad on the unused gate contact is under the metal1 minimum area
-            at $xg [expr {2 * $yc - $gate_y}] 0.18 0.13
-            paint m1
-            lappend terminals [list gate $gate $xg $gate_y]
-        }
-        set x [expr {$cx + $half + $gap}]
+proc device_width {device} {
+    if {$device eq ""} {return 0}
+    lassign $device type w l nf
+    return [expr {$nf * [finger_pitch $l $nf] + 0.29}]
+}
+
+# one device centred at (cx, yc): each entry is {type w l nf drain source gate}
+# source and drain vias face the row's own channel, gate vias face the shared gate channel
+# returns terminals as {role net x y}, y at the via
+proc place_device {device cx yc kind} {
+    lassign $device type w l nf drain source gate
+    set pitch [finger_pitch $l $nf]
+    set cell [device_cell $type $w $l $nf]
+    box values [u $cx] [u $yc] [u $cx] [u $yc]
+    getcell $cell child 0 0 parent [u $cx] [u $yc]
+    if {$kind eq "p"} {
+        set sd_y [expr {$yc + $w / 2.0 - 0.18}]
+        set gate_y [expr {$yc - $w / 2.0 - 0.32}]
+    } else {
+        set sd_y [expr {$yc - $w / 2.0 + 0.18}]
+        set gate_y [expr {$yc + $w / 2.0 + 0.275}]
     }
-    return [list $x $terminals]
+    set terminals {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2 == 0} {set net $drain} else {set net $source}
+        via1 $xc $sd_y v
+        lappend terminals [list sd $net $xc $sd_y]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
+        via1 $xg $gate_y h
+        # the generator's own pad on the unused gate contact is under the metal1 minimum area
+        at $xg [expr {2 * $yc - $gate_y}] 0.18 0.13
+        paint m1
+        lappend terminals [list gate $gate $xg $gate_y]
+    }
+    return $terminals
 }
 
 # horizontal metal3 tracks of one channel; each net's track spans its own connections
-proc channel {tracks track_y terminals stripes} {
+# nets in full run the whole width of the block as shields
+proc channel {tracks track_y terminals stripes full width} {
     foreach net $tracks {
         set y [dict get $track_y $net]
         set xs {}
@@ -159,193 +157,229 @@ proc channel {tracks track_y terminals stripes} {
             via3 $sx $y
             lappend xs $sx
         }
+        if {[lsearch $full $net] >= 0} {
+            lappend xs 0.8 [expr {$width - 0.8}]
+        }
         if {[llength $xs] == 0} continue
         set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.17}]
+        set x1 [expr {[lindex $xs 0] - 0.25}]
+        set x2 [expr {[lindex $xs end] + 0.25}]
+        # metal3 minimum area
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
 }
 
 set track_pitch 0.7
-set stripe_pitch 0.8
 
-# one block: nmos source-drain channel, nmos row, nmos gate channel, pmos gate channel, pmos row, pmos source-drain channel
-# spec keys: pmos nmos psd pg ng nsd stripes (nets that leave the block on metal4), width (0 to fit)
+# one block: nmos source-drain channel, nmos row, shared gate channel, pmos row, pmos source-drain channel
+# columns hold a pmos and an nmos device centred on the same x; a shared column has the same gate net on both,
+# or a pmos gate on a track above the nmos gate's track, so the two gate verticals never meet
+# spec keys: columns, psd, gate, nsd (track nets from the bottom up), stripes (metal4 nets), inner (stripes kept inside)
 proc block {name spec} {
-    global track_pitch stripe_pitch
+    global track_pitch
     set ::current_block $name
     load $name -silent
     set margin 1.6
-    set row_gap 0.9
-    set p_half 2.75
-    set n_half 2.75
+    set column_gap 0.6
+    set row_half 2.75
 
     # vertical plan
-    set y 0.4
     set track_y {}
-    foreach channel_name {nsd ng pg psd} {
+    set y 0.4
+    foreach channel_name {nsd gate psd} {
+        if {$channel_name eq "gate"} {
+            set y [expr {$y + 0.3}]
+            set y_n [expr {$y + $row_half}]
+            set y [expr {$y_n + $row_half}]
+        }
+        if {$channel_name eq "psd"} {
+            set y [expr {$y + 0.3}]
+            set y_p [expr {$y + $row_half}]
+            set y [expr {$y_p + $row_half}]
+        }
         dict set track_y $channel_name {}
-    }
-    foreach net [dict get $spec nsd] {
-        dict set track_y nsd $net [expr {$y + 0.35}]
-        set y [expr {$y + $track_pitch}]
-    }
-    set y [expr {$y + 0.3}]
-    set y_n [expr {$y + $n_half}]
-    set y [expr {$y_n + $n_half}]
-    foreach net [dict get $spec ng] {
-        dict set track_y ng $net [expr {$y + 0.35}]
-        set y [expr {$y + $track_pitch}]
-    }
-    set y [expr {$y + 1.0}]
-    foreach net [dict get $spec pg] {
-        dict set track_y pg $net [expr {$y + 0.35}]
-        set y [expr {$y + $track_pitch}]
-    }
-    set y [expr {$y + 0.3}]
-    set y_p [expr {$y + $p_half}]
-    set y [expr {$y_p + $p_half}]
-    foreach net [dict get $spec psd] {
-        dict set track_y psd $net [expr {$y + 0.35}]
-        set y [expr {$y + $track_pitch}]
+        foreach net [dict get $spec $channel_name] {
+            dict set track_y $channel_name $net [expr {$y + 0.35}]
+            set y [expr {$y + $track_pitch}]
+        }
     }
     set height [expr {$y + 0.4}]
 
-    # rows
-    lassign [device_row [dict get $spec pmos] $margin $y_p p $row_gap] p_end p_terminals
-    lassign [device_row [dict get $spec nmos] $margin $y_n n $row_gap] n_end n_terminals
-    set right [expr {max($p_end, $n_end) - $row_gap + $margin}]
-    set stripes [dict get $spec stripes]
-    set stripe_span [expr {([llength $stripes] - 1) * $stripe_pitch}]
-    if {$right < $stripe_span + 2 * $margin + 2.0} {set right [expr {$stripe_span + 2 * $margin + 2.0}]}
-    set width [expr {max($right, [dict get $spec width])}]
-
-    # metal4 stripes spread over the whole width, which keeps the phases apart
-    set stripe_x {}
-    set first [expr {$margin + 1.0}]
-    set spread [expr {($width - 2 * $first) / ([llength $stripes] - 1)}]
-    set spread [expr {floor($spread * 20.0) / 20.0}]
-    set x $first
-    foreach net $stripes {
-        dict set stripe_x $net $x
-        set x [expr {$x + $spread}]
+    # columns
+    set terminals {}
+    set x $margin
+    foreach column [dict get $spec columns] {
+        lassign $column pmos nmos
+        set width [expr {max([device_width $pmos], [device_width $nmos])}]
+        set cx [expr {$x + $width / 2.0}]
+        if {$pmos ne ""} {set terminals [concat $terminals [place_device $pmos $cx $y_p p]]}
+        if {$nmos ne ""} {set terminals [concat $terminals [place_device $nmos $cx $y_n n]]}
+        set x [expr {$x + $width + $column_gap}]
     }
-    set inner {}
-    if {[dict exists $spec inner]} {set inner [dict get $spec inner]}
-    foreach net $stripes {
-        set sx [dict get $stripe_x $net]
-        if {[lsearch $inner $net] >= 0} {
-            set ys {}
-            foreach channel_name {nsd ng pg psd} {
-                if {[dict exists $track_y $channel_name $net]} {lappend ys [dict get $track_y $channel_name $net]}
+    set width [expr {$x - $column_gap + $margin}]
+
+    # metal4 stripes over the middle of each net's own terminals, at least a stripe pitch apart
+    set wanted {}
+    foreach net [dict get $spec stripes] {
+        set sum 0.0
+        set count 0
+        foreach terminal $terminals {
+            lassign $terminal role tx_net tx
+            if {$tx_net eq $net} {
+                set sum [expr {$sum + $tx}]
+                incr count
             }
-            set ys [lsort -real $ys]
-            rect m4 [expr {$sx - 0.17}] [expr {[lindex $ys 0] - 0.17}] [expr {$sx + 0.17}] [expr {[lindex $ys end] + 0.17}]
-        } else {
-            rect m4 [expr {$sx - 0.17}] 0 [expr {$sx + 0.17}] $height
         }
+        if {[dict exists $spec stripe_at $net]} {
+            set mean [dict get $spec stripe_at $net]
+        } elseif {$count == 0} {
+            set mean [expr {$width / 2.0}]
+        } else {
+            set mean [expr {$sum / $count}]
+        }
+        lappend wanted [list $net $mean]
+    }
+    set wanted [lsort -real -index 1 $wanted]
+    set stripe_pitch 1.8
+    set low [expr {$margin + 0.5}]
+    set high [expr {$width - $margin - 0.5}]
+    set span [expr {([llength $wanted] - 1) * $stripe_pitch}]
+    if {$span > $high - $low} {
+        set high [expr {$low + $span}]
+        set width [expr {$high + $margin + 0.5}]
+    }
+    set placed {}
+    set previous -1e9
+    foreach entry $wanted {
+        lassign $entry net mean
+        set sx [expr {max($mean, $previous + $stripe_pitch, $low)}]
+        lappend placed [list $net $sx]
+        set previous $sx
+    }
+    set excess [expr {$previous - $high}]
+    if {$excess > 0} {
+        set shifted {}
+        set next 1e9
+        foreach entry [lreverse $placed] {
+            lassign $entry net sx
+            set sx [expr {min($sx, $next - $stripe_pitch, $high)}]
+            lappend shifted [list $net $sx]
+            set next $sx
+        }
+        set placed [lreverse $shifted]
+    }
+    set stripe_x {}
+    foreach entry $placed {
+        lassign $entry net sx
+        dict set stripe_x $net [expr {round($sx * 20.0) / 20.0}]
+    }
+
+    # each stripe spans its own tracks; the level above carries it on to the bus
+    set stripe_ends {}
+    dict for {net sx} $stripe_x {
+        set ys {}
+        foreach channel_name {nsd gate psd} {
+            if {[dict exists $track_y $channel_name $net]} {lappend ys [dict get $track_y $channel_name $net]}
+        }
+        if {[llength $ys] == 0} {
+            set ys [list 0.17 [expr {$height - 0.17}]]
+        }
+        set ys [lsort -real $ys]
+        set y1 [expr {[lindex $ys 0] - 0.17}]
+        set y2 [expr {[lindex $ys end] + 0.17}]
+        rect m4 [expr {$sx - 0.17}] $y1 [expr {$sx + 0.17}] $y2
+        dict set stripe_ends $net [list $y1 $y2]
     }
 
     # wells and taps at both ends of each row
     set tap_left 0.8
     set tap_right [expr {$width - 0.8}]
     rect nwell 0.3 [expr {$y_p - 2.5}] [expr {$width - 0.3}] [expr {$y_p + 2.5}]
-    set taps_p {}
-    set taps_n {}
     foreach tx [list $tap_left $tap_right] {
         tap n $tx [expr {$y_p - 1.8}] [expr {$y_p + 1.8}]
         tap p $tx [expr {$y_n - 1.8}] [expr {$y_n + 1.8}]
         set top_y [dict get $track_y psd vdd]
         rect m1 [expr {$tx - 0.115}] $y_p [expr {$tx + 0.115}] $top_y
         via1 $tx $top_y v
-        lappend taps_p [list vdd $tx $top_y]
+        lappend terminals [list sd vdd $tx $top_y]
         set bottom_y [dict get $track_y nsd vss]
         rect m1 [expr {$tx - 0.115}] $bottom_y [expr {$tx + 0.115}] $y_n
         via1 $tx $bottom_y v
-        lappend taps_n [list vss $tx $bottom_y]
+        lappend terminals [list sd vss $tx $bottom_y]
     }
 
     # channels
     set sd_p {}
-    set gate_p {}
-    foreach terminal $p_terminals {
-        lassign $terminal role net tx ty
-        if {$role eq "sd"} {lappend sd_p [list $net $tx $ty]} else {lappend gate_p [list $net $tx $ty]}
-    }
     set sd_n {}
-    set gate_n {}
-    foreach terminal $n_terminals {
+    set gates {}
+    foreach terminal $terminals {
         lassign $terminal role net tx ty
-        if {$role eq "sd"} {lappend sd_n [list $net $tx $ty]} else {lappend gate_n [list $net $tx $ty]}
+        if {$role eq "gate"} {
+            lappend gates [list $net $tx $ty]
+        } elseif {$ty > ($y_n + $y_p) / 2.0} {
+            lappend sd_p [list $net $tx $ty]
+        } else {
+            lappend sd_n [list $net $tx $ty]
+        }
     }
-    channel [dict get $spec psd] [dict get $track_y psd] [concat $sd_p $taps_p] $stripe_x
-    channel [dict get $spec pg] [dict get $track_y pg] $gate_p $stripe_x
-    channel [dict get $spec ng] [dict get $track_y ng] $gate_n $stripe_x
-    channel [dict get $spec nsd] [dict get $track_y nsd] [concat $sd_n $taps_n] $stripe_x
+    set full {}
+    if {[dict exists $spec full]} {set full [dict get $spec full]}
+    channel [dict get $spec psd] [dict get $track_y psd] $sd_p $stripe_x $full $width
+    channel [dict get $spec gate] [dict get $track_y gate] $gates $stripe_x $full $width
+    channel [dict get $spec nsd] [dict get $track_y nsd] $sd_n $stripe_x $full $width
 
     box values 0 0 [u $width] [u $height]
     property FIXED_BBOX "0 0 [u $width] [u $height]"
     save $name
-    return [list $width $height $stripe_x $y_p]
+    return [list $width $height $stripe_x $y_p $stripe_ends]
 }
 
 # one stage of a ring with its share of the control diode, its hold and its dummies
 set stage_spec [dict create \
-    pmos {
-        {pfet_01v8_lvt 4 0.5 2 ictl vdd ictl}
-        {pfet_01v8_lvt 4 0.5 4 bias_d vdd ictl}
-        {pfet_01v8_lvt 4 0.5 8 rail_p vdd ictl}
-        {pfet_01v8 2 0.15 1 vbn bias_d en_b}
-        {pfet_01v8 4 0.15 1 out_n rail_p in_p}
-        {pfet_01v8 0.84 0.15 1 out_n rail_p out_p}
-        {pfet_01v8 0.84 0.15 1 out_p rail_p out_n}
-        {pfet_01v8 4 0.15 1 out_p rail_p in_n}
-        {pfet_01v8 3 0.15 1 out_n vdd en}
-        {pfet_01v8 3 0.15 1 out_p vdd vdd}
+    columns {
+        {{pfet_01v8_lvt 4 0.5 2 ictl vdd ictl} {nfet_01v8 4 0.5 2 vbn vss vbn}}
+        {{pfet_01v8_lvt 4 0.5 4 bias_d vdd ictl} {nfet_01v8 4 0.5 4 rail_n vss vbn}}
+        {{pfet_01v8_lvt 4 0.5 8 rail_p vdd ictl} {}}
+        {{pfet_01v8 2 0.15 1 vbn bias_d en_b} {nfet_01v8 1 0.15 1 vbn vss en_b}}
+        {{pfet_01v8 3 0.15 1 out_n vdd en} {nfet_01v8 1.5 0.15 1 out_p vss en_b}}
+        {{pfet_01v8 4 0.15 1 out_n rail_p in_p} {nfet_01v8 2 0.15 1 out_n rail_n in_p}}
+        {{pfet_01v8 0.84 0.15 1 out_n rail_p out_p} {nfet_01v8 0.42 0.15 1 out_n rail_n out_p}}
+        {{pfet_01v8 0.84 0.15 1 out_p rail_p out_n} {nfet_01v8 0.42 0.15 1 out_p rail_n out_n}}
+        {{pfet_01v8 4 0.15 1 out_p rail_p in_n} {nfet_01v8 2 0.15 1 out_p rail_n in_n}}
+        {{pfet_01v8 3 0.15 1 out_p vdd vdd} {nfet_01v8 1.5 0.15 1 out_n vss vss}}
     } \
-    nmos {
-        {nfet_01v8 4 0.5 2 vbn vss vbn}
-        {nfet_01v8 4 0.5 4 rail_n vss vbn}
-        {nfet_01v8 1 0.15 1 vbn vss en_b}
-        {nfet_01v8 2 0.15 1 out_n rail_n in_p}
-        {nfet_01v8 0.42 0.15 1 out_n rail_n out_p}
-        {nfet_01v8 0.42 0.15 1 out_p rail_n out_n}
-        {nfet_01v8 2 0.15 1 out_p rail_n in_n}
-        {nfet_01v8 1.5 0.15 1 out_p vss en_b}
-        {nfet_01v8 1.5 0.15 1 out_n vss vss}
-    } \
-    psd {vdd ictl bias_d vbn rail_p out_n out_p} \
-    pg {vdd en ictl en_b in_p in_n out_p out_n} \
-    ng {vss vbn en_b in_p in_n out_p out_n} \
+    psd {out_p out_n rail_p vbn bias_d ictl vdd vss} \
+    gate {vss vbn out_n out_p in_n in_p en_b ictl en vdd} \
     nsd {vss vbn rail_n out_n out_p} \
     stripes {vss vdd en en_b ictl vbn in_p in_n out_n out_p} \
-    inner {vbn} \
-    width 0]
+    full {vss}]
 
 # array end: shorted dummies only
 set end_spec [dict create \
-    pmos {
-        {pfet_01v8_lvt 4 0.5 2 vdd vdd vdd}
-        {pfet_01v8 4 0.15 1 vdd vdd vdd}
+    columns {
+        {{pfet_01v8_lvt 4 0.5 2 vdd vdd vdd} {nfet_01v8 4 0.5 2 vss vss vss}}
+        {{pfet_01v8 4 0.15 1 vdd vdd vdd} {nfet_01v8 2 0.15 1 vss vss vss}}
     } \
-    nmos {
-        {nfet_01v8 4 0.5 2 vss vss vss}
-        {nfet_01v8 2 0.15 1 vss vss vss}
-    } \
-    psd {vdd} pg {vdd} ng {vss} nsd {vss} \
-    stripes {vss vdd} \
-    width 0]
+    psd {vdd vss} gate {vss vdd} nsd {vss} full {vss} \
+    stripes {vss vdd}]
 
-# enable inverter of one ring
+# enable inverter of one ring; the ictl stripe, rightmost, carries the kick cap's top plate to the bus
 set enable_spec [dict create \
-    pmos {{pfet_01v8 2 0.15 1 en_b vdd en}} \
-    nmos {{nfet_01v8 1 0.15 1 en_b vss en}} \
-    psd {vdd en_b} pg {en} ng {en} nsd {vss en_b} \
+    columns {
+        {{pfet_01v8 2 0.15 1 en_b vdd en} {nfet_01v8 1 0.15 1 en_b vss en}}
+    } \
+    psd {en_b vdd} gate {en} nsd {vss en_b} \
     stripes {vss vdd en_b en ictl} \
-    width 0]
+    stripe_at {ictl 100}]
 
-lassign [block ring_slot $stage_spec] slot_w slot_h slot_x
-lassign [block ring_end $end_spec] end_w end_h end_x
-lassign [block ring_enable $enable_spec] enable_w enable_h enable_x enable_row_y
+lassign [block ring_slot $stage_spec] slot_w slot_h slot_x slot_row_y slot_ends
+lassign [block ring_end $end_spec] end_w end_h end_x end_row_y end_ends
+lassign [block ring_enable $enable_spec] enable_w enable_h enable_x enable_row_y enable_ends
 
 # start charge cancel cap, top plate on ictl
 load ring_kick -silent
@@ -383,21 +417,25 @@ foreach slot $order {
 set array_w $x
 
 # bus channels: master above, slave below, each with a vss shield track next to the array
+# phase tracks sit further apart than the rest, since their coupling loads the ring
 set bus_nets {vss ictl en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd}
-set bus_gap 2.0
-set bus_pitch 1.4
+set bus_gap 3.0
+proc bus_pitch {net} {
+    if {[string match ph* $net]} {return 2.4}
+    return 1.4
+}
 set north_y {}
 set y [expr {$slot_h + $bus_gap}]
 foreach net $bus_nets {
     dict set north_y $net $y
-    set y [expr {$y + $bus_pitch}]
+    set y [expr {$y + [bus_pitch $net]}]
 }
 set north_top $y
 set south_y {}
 set y [expr {-$bus_gap}]
 foreach net $bus_nets {
     dict set south_y $net $y
-    set y [expr {$y - $bus_pitch}]
+    set y [expr {$y - [bus_pitch $net]}]
 }
 set south_bottom $y
 
@@ -430,7 +468,7 @@ foreach entry $slot_origin {
     if {$slot eq "end"} {
         foreach net {vss vdd} {
             set sx [expr {$x0 + [dict get $end_x $net]}]
-            bus_drop $north_y $net $sx $end_h
+            bus_drop $north_y $net $sx [lindex [dict get $end_ends $net] 1]
             lappend bus_x(m,$net) $sx
         }
         continue
@@ -441,9 +479,9 @@ foreach entry $slot_origin {
         set sx [expr {$x0 + $sx_local}]
         set bus_net [stage_phase $stage $net]
         if {$ring eq "m"} {
-            bus_drop $north_y $bus_net $sx $slot_h
+            bus_drop $north_y $bus_net $sx [lindex [dict get $slot_ends $net] 1]
         } else {
-            bus_drop $south_y $bus_net $sx 0
+            bus_drop $south_y $bus_net $sx [lindex [dict get $slot_ends $net] 0]
         }
         lappend bus_x($ring,$bus_net) $sx
     }
@@ -463,10 +501,10 @@ set enable_s_y [expr {$south_bottom - $enable_gap - $enable_h}]
 getcell ring_enable child 0 0 parent [u $enable_s_x] [u $enable_s_y]
 dict for {net sx_local} $enable_x {
     set sx [expr {$enable_m_x + $sx_local}]
-    bus_drop $north_y $net $sx $enable_m_y
+    bus_drop $north_y $net $sx [expr {$enable_m_y + [lindex [dict get $enable_ends $net] 0]}]
     lappend bus_x(m,$net) $sx
     set sx [expr {$enable_s_x + $sx_local}]
-    bus_drop $south_y $net $sx [expr {$enable_s_y + $enable_h}]
+    bus_drop $south_y $net $sx [expr {$enable_s_y + [lindex [dict get $enable_ends $net] 1]}]
     lappend bus_x(s,$net) $sx
 }
 
@@ -482,7 +520,8 @@ foreach origin [list [list $enable_m_x $enable_m_y] [list $enable_s_x $enable_s_
     # strap and connector run side by side, not over each other
     set strap_y [expr {$cy - 0.6}]
     via3 $en_x $strap_y
-    rect m4 [expr {$en_x - 0.17}] [expr {$strap_y - 0.4}] [expr {$en_x + 0.17}] [expr {$strap_y + 0.4}]
+    set en_top [expr {$ey + [lindex [dict get $enable_ends en] 1]}]
+    rect m4 [expr {$en_x - 0.17}] [expr {$en_top - 0.4}] [expr {$en_x + 0.17}] [expr {$strap_y + 0.4}]
     rect m3 [expr {$en_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$cx - 1.4}] [expr {$strap_y + 0.2}]
     # top plate contact centre from the generator: (-0.73, 0)
     rect m4 [expr {$ictl_x - 0.17}] [expr {$cy + 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.65}]
