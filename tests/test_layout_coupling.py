@@ -1,0 +1,104 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests/cases/ring_pair_coupling.spice"
+
+spec = importlib.util.spec_from_file_location("coupling", ROOT / "layout/coupling.py")
+coupling = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(coupling)
+
+# the case's worst pair: 6 aF between the master's vbn (14.006 fF in all) and ictl_s (60.006 fF)
+WORST_PPM = 6e-18 / 14.006e-15 * 1e6
+
+
+def rewritten(tmp_path, edit):
+    lines = CASE.read_text().splitlines()
+    path = tmp_path / "case.spice"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def capacitor_lines_reversed(lines):
+    head = [line for line in lines if not line.startswith("Cw") and not line.startswith(".ends")]
+    capacitors = [line for line in lines if line.startswith("Cw")]
+    return head + capacitors[::-1] + [".ends ring_pair"]
+
+
+def test_known_case():
+    figures, pair = coupling.summary(CASE)
+    assert figures["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-6)
+    assert set(pair[:2]) == {"xmaster_xstage1_vbn", "ictl_s"}
+    assert figures["ictl_m_ff"] == pytest.approx(100.003, rel=1e-6)
+    assert figures["ictl_s_ff"] == pytest.approx(60.006, rel=1e-6)
+    assert figures["phase_m_min_ff"] == pytest.approx(20.0)
+    assert figures["phase_s_max_ff"] == pytest.approx(30.003, rel=1e-6)
+
+
+def test_order_of_lines_and_nodes(tmp_path):
+    reversed_path = rewritten(tmp_path, capacitor_lines_reversed)
+    assert coupling.summary(reversed_path)[0]["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-6)
+
+    def swap_nodes(lines):
+        return [line.replace("Cw6 xmaster_xstage1_vbn ictl_s", "Cw6 ictl_s xmaster_xstage1_vbn") for line in lines]
+
+    assert coupling.summary(rewritten(tmp_path, swap_nodes))[0]["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-6)
+
+
+def test_worst_is_the_larger_share_not_the_larger_capacitor(tmp_path):
+    # 9 aF onto ps3 (30 fF) is 300 ppm, below the 6 aF onto the 14 fF vbn
+    def larger_capacitor(lines):
+        return [line.replace("Cw5 ps3 ictl_m 3e-18", "Cw5 ps3 ictl_m 9e-18") for line in lines]
+
+    figures, pair = coupling.summary(rewritten(tmp_path, larger_capacitor))
+    assert figures["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-3)
+    assert set(pair[:2]) == {"xmaster_xstage1_vbn", "ictl_s"}
+
+
+def test_doubled_coupling_doubles_the_ratio(tmp_path):
+    def doubled(lines):
+        return [line.replace("ictl_s 6e-18", "ictl_s 12e-18") for line in lines]
+
+    ratio = coupling.summary(rewritten(tmp_path, doubled))[0]["coupling_ppm"]
+    assert ratio == pytest.approx(12e-18 / 14.012e-15 * 1e6, rel=1e-6)
+
+
+def test_same_ring_coupling_is_not_counted(tmp_path):
+    def master_only(lines):
+        return [line.replace("Cw6 xmaster_xstage1_vbn ictl_s", "Cw6 xmaster_xstage1_vbn ictl_m") for line in lines]
+
+    assert coupling.summary(rewritten(tmp_path, master_only))[0]["coupling_ppm"] == pytest.approx(3e-18 / 30.003e-15 * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line.replace("Cw5 ps3 ictl_m 3e-18", "Cw5 ps3 ictl_m three") for line in lines],
+    lambda lines: [line.replace("Cw5 ps3 ictl_m 3e-18", "Cw5 ps3 ictl_m") for line in lines],
+    lambda lines: [line.replace("Cw5 ps3 ictl_m", "Cw5 ps3 clock") for line in lines],
+    lambda lines: [line.replace(".subckt ring_pair", ".subckt ring") for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("Cw")],
+    lambda lines: [line for line in lines if "ictl_s" not in line or line.startswith(".subckt") or line.startswith("+")],
+    lambda lines: [line for line in lines if not line.startswith("Cw21 ")],
+])
+def test_garbled_netlist_fails(tmp_path, edit):
+    with pytest.raises(ValueError):
+        coupling.summary(rewritten(tmp_path, edit))
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout/coupling.py"), str(tmp_path / "none.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    empty = subprocess.run([sys.executable, str(ROOT / "layout/coupling.py")], capture_output=True, text=True,
+                           env={"PATH": "/usr/bin:/bin"})
+    assert empty.returncode != 0
+
+
+def test_command_prints_figures():
+    result = subprocess.run([sys.executable, str(ROOT / "layout/coupling.py"), str(CASE)],
+                            capture_output=True, text=True, check=True)
+    assert f"coupling_ppm = {WORST_PPM:.4g}" in result.stdout
+    assert "cpu_s = " in result.stdout
