@@ -359,13 +359,13 @@ set stage_spec [dict create \
     stripes {vss vdd en en_b ictl vbn in_p in_n out_n out_p} \
     full {vss}]
 
-# array end: shorted dummies only
+# array end: shorted dummies on the stage rows, which the stage's track plan puts at the same height
 set end_spec [dict create \
     columns {
         {{pfet_01v8_lvt 4 0.5 2 vdd vdd vdd} {nfet_01v8 4 0.5 2 vss vss vss}}
         {{pfet_01v8 4 0.15 1 vdd vdd vdd} {nfet_01v8 2 0.15 1 vss vss vss}}
     } \
-    psd {vdd vss} gate {vss vdd} nsd {vss} full {vss} \
+    psd [dict get $stage_spec psd] gate [dict get $stage_spec gate] nsd [dict get $stage_spec nsd] full {vss} \
     stripes {vss vdd}]
 
 # enable inverter of one ring; the ictl stripe, rightmost, carries the kick cap's top plate to the bus
