@@ -417,8 +417,9 @@ foreach slot $order {
 set array_w $x
 
 # bus channels: master above, slave below, each with a vss shield track next to the array
-# phase tracks sit further apart than the rest, since their coupling loads the ring
-set bus_nets {vss ictl en en_b ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd}
+# phase tracks sit next to the array and further apart than the rest, since their coupling loads the ring.
+# ph k and ph k+4 sit as far from the shield as ph k+1 and ph k+5 together, so every stage drives the same drops.
+set bus_nets {vss ph0 ph1 ph2 ph3 ph7 ph6 ph5 ph4 en_b en ictl vdd}
 set bus_gap 3.0
 proc bus_pitch {net} {
     if {[string match ph* $net]} {return 2.4}
