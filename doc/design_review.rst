@@ -21,7 +21,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Rings in one cell couple by 0.1 % to 3 % of node capacitance, so the slave is pulled by the master (Adler range up to 0.6 %), and a match bench with both rings running reads pulled frequencies.
      - blocks the PRBS and no-slip rows
      - Master fine DAC parked 2.5 % low with the FLL aimed at 487.5 MHz. Devices interleaved with nets shielded, own straps and taps. Mismatch measured one ring at a time.
-     - The parked master code is used by the ``lane`` bench, whose master deck reads the master 2.3 to 2.4 % below the slave. The schematic ``match`` bench runs one ring at a time. The extracted pull run is not built yet (layout).
+     - The parked master code is used by the ``lane`` bench, whose master deck reads the master 2.3 to 2.4 % below the slave. The schematic ``match`` bench runs one ring at a time. The drawn pair's largest coupling between the rings is 46 ppm of a net's wiring capacitance (project row ring_coupling in ``signoff/rings.toml``, at most 100 ppm). The extracted pull run is not built yet.
    * - R3
      - The lane starts at an unpredictable ring phase, the clock path delay moves 0.2 UI over corners and 64 settling bits are too few, so a transistor run may start far from lock.
      - blocks the PRBS rows at a corner
@@ -76,7 +76,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Kind ``models`` runs no DRC, LVS or extraction, so a drawn ring cell could pass with errors.
      - blocks the drawn-block requirement
      - A configuration of kind ``analog`` for the ring cell alone, and the lane on its extracted netlist.
-     - Not built yet (layout).
+     - ``signoff run signoff/rings.toml`` runs DRC, LVS and extraction of the drawn pair and the row slave_free_running on its extracted netlist at three corners, and the planted strap of a slave stripe on the master's supply fails LVS. The lane on the extracted netlist is not run yet.
    * - S1
      - The pre-run starts the data at lock, so 510 bits pass error-free even with a dead, shifted or inverted edge path.
      - blocks the tracking that the PRBS rows stand for
