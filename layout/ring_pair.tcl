@@ -92,6 +92,7 @@ proc device_cell {type w l nf} {
     }
     return $name
 }
+
 proc finger_pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {
         return [expr {0.185 + 0.29}]
@@ -179,7 +180,8 @@ set track_pitch 0.7
 # one block: nmos source-drain channel, nmos row, shared gate channel, pmos row, pmos source-drain channel
 # columns hold a pmos and an nmos device centred on the same x; a shared column has the same gate net on both,
 # or a pmos gate on a track above the nmos gate's track, so the two gate verticals never meet
-# spec keys: columns, psd, gate, nsd (track nets from the bottom up), stripes (metal4 nets), inner (stripes kept inside)
+# spec keys: columns, psd, gate, nsd (track nets from the bottom up), stripes (metal4 nets), full (shield tracks
+# across the whole block), stripe_at (a stripe's wanted x in place of its terminals' mean)
 proc block {name spec} {
     global track_pitch
     set ::current_block $name
@@ -456,7 +458,6 @@ proc stage_phase {stage net} {
     }
 }
 
-set reach {m {} s {}}
 proc bus_drop {bus_y net sx from_y} {
     set y [dict get $bus_y $net]
     rect m4 [expr {$sx - 0.17}] [expr {min($from_y, $y) - 0.17}] [expr {$sx + 0.17}] [expr {max($from_y, $y) + 0.17}]
@@ -559,7 +560,7 @@ foreach ring {m s} {
     }
 }
 
-# vss fences between slots: substrate tap, metal1 to metal3 walls, tied to both shield tracks
+# vss fences between slots: substrate tap, metal1 to metal4 walls, the metal3 wall tied to both shield tracks
 set south_vss [dict get $south_y vss]
 set north_vss [dict get $north_y vss]
 foreach fx $fence_x {
@@ -579,7 +580,6 @@ proc port_label {name layer x y index} {
     label $name center $layer
     port make $index
 }
-set ports {}
 set index 1
 foreach {ring suffix phase} {m _m pm s _s ps} {
     if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
