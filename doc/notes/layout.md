@@ -75,4 +75,4 @@ The frequency row holds the extracted slave between 225 and 285 MHz at every cor
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml` took 57 s of user CPU on commit e7f5e4a, with the planted fault's rerun of LVS. Each corner's frequency deck reports 9.5, 12.1 and 9.4 s of analysis time in its `run.log`, and the coupling bench 0.01 s.
+The whole `signoff run signoff/rings.toml`, with the planted fault's rerun of LVS, took 57 s of user CPU on commit e7f5e4a and 84 s on commit aa6ee24 (same geometry) with the machine shared. In the latter each corner's frequency deck reported 21.1 to 22.3 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
