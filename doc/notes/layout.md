@@ -4,7 +4,7 @@ The master and slave rings are drawn as one cell, `ring_pair`, by `layout/ring_p
 
 ## Floorplan
 
-Eight stage slots stand in one row between two end cells, in the order end, M0, S0, S1, M1, M3, S3, S2, M2, end (M for the master, S for the slave, digit for the stage). The centroid of each ring's slots is the centre of the array. Every slot is the same cell, `ring_slot`, which holds one stage's fifteen devices, two of the eight fingers of its ring's control diode, and the hold and dummy devices on the stage's two outputs. The slot's nets reach the level above only on metal4 stripes, so the same cell serves both rings.
+Eight stage slots stand in one row between two end cells, in the order end, M0, S0, S1, M1, M3, S3, S2, M2, end (M for the master, S for the slave, digit for the stage). The centroid of each ring's slots is the centre of the array. Every slot is the same cell, `ring_slot`, which holds one stage's fourteen devices, two of the eight fingers of its ring's control diode, and the hold and dummy devices on the stage's two outputs. The slot's nets reach the level above only on metal4 stripes, so the same cell serves both rings.
 
 Inside a slot the rows and channels are stacked as follows, from the bottom.
 
@@ -22,7 +22,7 @@ The end cells carry shorted dummies (every terminal on vdd_m or vss) on the same
 
 The master's bus runs above the array and the slave's below it. Each bus has a vss shield track next to the array, then the eight phase tracks at a 2.4 µm pitch in the order ph0 to ph3 and ph7 to ph4, then en_b, en, ictl and vdd at 1.4 µm. With that order every stage's two outputs sit at the same mean height. The stages go round each ring in hops of 3 and 4 slots (master) and 1 and 4 slots (slave), and every phase track of both rings is drawn as long as the longest hop, so each stage drives the same wire.
 
-Each ring's enable inverter and start-charge cap form a small block, `ring_enable`, placed beyond its own bus: the master's above its bus over the slave slots S0 and S1, and the slave's below its bus over the master slots M1 and M3, where no stripe of the same ring rises to the bus. The MIM cap's bottom plate takes en on a metal3 strap and its top plate takes the ictl stripe on metal4.
+Each ring's enable inverter and start-charge cap form a small block, `ring_enable`, placed beyond its own bus. The master's stands above its bus over the slave slots S0 and S1, and the slave's below its bus over the master slots M1 and M3, where no stripe of the same ring reaches the bus. The MIM cap's bottom plate takes en on a metal3 strap and its top plate takes the ictl stripe on metal4.
 
 ## Shields and supplies
 
@@ -49,7 +49,7 @@ The figures below come from `signoff run signoff/rings.toml` on commit e7f5e4a (
 
 The schematic figures are the same deck on the schematic (`signoff sim signoff/rings.toml ring_pair_freq --corner C --schematic`). A copy of the deck with 14.5 fF on each slave phase, the earlier 10 fF estimate beside the deck's own 4.5 fF, read 498.1 MHz on the schematic at typical, and with 37.5 fF read 255.1 MHz, so the phase wiring alone accounts for the drop. At a given control current the drawn slave runs at about half the frequency that the ring was sized for.
 
-About half of a phase's wiring lies inside the slots. A one-off Magic extraction of `ring_slot` alone on the same commit (flattened, every capacitor kept) gave 13.0 and 14.2 fF on the stage's two output nets and 2.3 fF on each input net. The rest is the bus track of about 110 µm and the metal4 drops to it. A metal3 line 100 µm long and 0.34 µm wide extracts to 8.6 fF on its own.
+About half of a phase's wiring lies inside the slots. A one-off Magic extraction of `ring_slot` alone on the same commit (flattened, every capacitor kept) gave 13.0 and 14.2 fF on the stage's two output nets and 2.3 fF on each input net. The rest is the bus track of about 110 µm and the metal4 drops to it. A metal3 line 100 µm long and 0.34 µm wide, alone in a test cell, extracts to 8.6 fF.
 
 The frequency row holds the extracted slave between 225 and 285 MHz at every corner, about 10 % either side of the three corners' figures, so a few femtofarads more or less on every phase, or a stage that stops switching, leaves the band. The coupling row holds the largest coupling between the rings at 100 ppm.
 
@@ -69,7 +69,7 @@ The frequency row holds the extracted slave between 225 and 285 MHz at every cor
 
 **Cap strap off its stripe.** Trimming each stripe to its own tracks left the en stripe short of the strap to the cap's bottom plate (LVS, an unmatched bottom plate). A metal4 link joins them.
 
-**Unequal phase loads.** The first floorplan took each ring's stages round in slot order, so one phase of each stage pair ran across the whole array: the phases carried 36 to 74 fF (commit b1663b3). The stage order now gives hops of 3 and 4 slots, every phase track is drawn to the same length, and the phase pitch is wider.
+**Unequal phase loads.** The first floorplan took each ring's stages round in slot order, so one phase of each stage pair ran across the whole array: the phases carried 36 to 74 fF (commit b1663b3). The stage order now gives hops of 3 and 4 slots (master) and 1 and 4 (slave), every phase track is drawn to the same length, and the phase pitch is wider.
 
 **Coupling between the rings above the limit.** With the supply track moved to the slot's outer edge and the stripes running the full slot height, the largest coupling reached 110 ppm (ictl_m to vdd_s). A vss shield track now runs along the slot's upper edge, the stripes end at their own tracks, and the buses stand 3 µm from the array, which gave 56 ppm and then 46 ppm.
 
