@@ -47,7 +47,7 @@ The figures below come from `signoff run signoff/rings.toml` on commit e7f5e4a (
 | largest coupling between the rings | 46 ppm (1.5 aF from pm0 to vdd_s) | below 100 ppm |
 | slave free-running at 100 µA, typical, slow, fast | 250.3, 250.5, 256.9 MHz | schematic 830.9, 804.5, 862.8 MHz |
 
-The schematic figures are the same deck on the schematic (`signoff sim signoff/rings.toml ring_pair_freq --corner C --schematic`). A copy of the deck with 14.5 fF on each slave phase, the earlier 10 fF estimate beside the deck's own 4.5 fF, read 498.1 MHz on the schematic at typical, and with 37.5 fF read 255.1 MHz, so the phase wiring alone accounts for the drop. At a given control current the drawn slave runs at about half the frequency that the ring was sized for.
+The schematic figures are the same deck on the schematic (`signoff sim signoff/rings.toml ring_pair_freq --corner C --schematic`). A copy of the deck with 14.5 fF on each slave phase, the earlier 10 fF estimate beside the deck's own 4.5 fF, read 498.1 MHz on the schematic at typical, and with 37.5 fF read 255.1 MHz, so the phase wiring alone accounts for the drop. At a given control current the drawn slave runs at about half the frequency that the ring was sized for. More current does not make it up, because the tails run out of headroom: copies of the deck with 128 and 200 µA read 301.2 and 407.9 MHz at typical and 294.9 and 379.2 MHz at slow (extracted, commit ab6af82).
 
 About half of a phase's wiring lies inside the slots. A one-off Magic extraction of `ring_slot` alone on the same commit (flattened, every capacitor kept) gave 13.0 and 14.2 fF on the stage's two output nets and 2.3 fF on each input net. The rest is the bus track of about 110 µm and the metal4 drops to it. A metal3 line 100 µm long and 0.34 µm wide, alone in a test cell, extracts to 8.6 fF.
 
