@@ -80,8 +80,17 @@ proc device_cell {type w l nf} {
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
     if {![info exists made($name)]} {
         set generator sky130_fd_pr__$type
-        set params [dict merge [sky130::${generator}_defaults] \
-            [list w $w l $l nf $nf guard 0 topc 1 botc 1]]
+        # one gate contact, on the side of the gate channel, and metal1 on a fifth of each source and drain
+        # at the end of the channel's vias, which more than halves the coupling between a drain and its source
+        if {[string match pfet* $type]} {
+            set contacts {topc 0 botc 1 viadrn -20 viasrc -20}
+        } else {
+            set contacts {topc 1 botc 0 viadrn +20 viasrc +20}
+        }
+        if {$w < 1.5} {
+            set contacts [dict merge $contacts {viadrn 100 viasrc 100}]
+        }
+        set params [dict merge [sky130::${generator}_defaults] [list w $w l $l nf $nf guard 0] $contacts]
         set here $::current_block
         load $name -silent
         box values 0 0 0 0
@@ -106,7 +115,26 @@ proc device_width {device} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29}]
 }
 
-# one device centred at (cx, yc): each entry is {type w l nf drain source gate}
+# terminals of one device centred at cx, as {role net x}, before anything is drawn
+# a single finger whose gate is its source is tied on metal2 across the device and has no gate terminal
+proc device_terminals {device cx} {
+    lassign $device type w l nf drain source gate
+    set pitch [finger_pitch $l $nf]
+    set terminals {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 0} {set net $drain} else {set net $source}
+        lappend terminals [list sd $net [expr {$cx + ($i - $nf / 2.0) * $pitch}]]
+    }
+    if {$nf == 1 && $gate eq $source} {
+        return $terminals
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terminals [list gate $gate [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]]
+    }
+    return $terminals
+}
+
+# one device centred at (cx, yc)
 # source and drain vias face the row's own channel, gate vias face the shared gate channel
 # returns terminals as {role net x y}, y at the via
 proc place_device {device cx yc kind} {
@@ -115,112 +143,141 @@ proc place_device {device cx yc kind} {
     set cell [device_cell $type $w $l $nf]
     box values [u $cx] [u $yc] [u $cx] [u $yc]
     getcell $cell child 0 0 parent [u $cx] [u $yc]
+    # on a narrow device the via goes to the far end of the contact, clear of the gate contact's metal1
+    if {$w < 1.0} {set inset 0.03} else {set inset 0.18}
     if {$kind eq "p"} {
-        set sd_y [expr {$yc + $w / 2.0 - 0.18}]
+        set sd_y [expr {$yc + $w / 2.0 - $inset}]
         set gate_y [expr {$yc - $w / 2.0 - 0.32}]
     } else {
-        set sd_y [expr {$yc - $w / 2.0 + 0.18}]
+        set sd_y [expr {$yc - $w / 2.0 + $inset}]
         set gate_y [expr {$yc + $w / 2.0 + 0.275}]
     }
     set terminals {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xc [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        if {$i % 2 == 0} {set net $drain} else {set net $source}
-        via1 $xc $sd_y v
-        lappend terminals [list sd $net $xc $sd_y]
+    foreach terminal [device_terminals $device $cx] {
+        lassign $terminal role net x
+        if {$role eq "sd"} {
+            via1 $x $sd_y v
+            lappend terminals [list sd $net $x $sd_y]
+        } else {
+            lappend terminals [list gate $net $x $gate_y]
+        }
     }
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
         via1 $xg $gate_y h
-        # the generator's own pad on the unused gate contact is under the metal1 minimum area
-        at $xg [expr {2 * $yc - $gate_y}] 0.18 0.13
-        paint m1
-        lappend terminals [list gate $gate $xg $gate_y]
+    }
+    if {$nf == 1 && $gate eq $source} {
+        set xs [expr {$cx + $pitch / 2.0}]
+        rect m2 [expr {$xs - 0.13}] [expr {min($gate_y, $sd_y) - 0.13}] [expr {$xs + 0.13}] [expr {max($gate_y, $sd_y) + 0.13}]
     }
     return $terminals
 }
 
-# horizontal metal3 tracks of one channel; each net's track spans its own connections
-# nets in full run the whole width of the block as shields
-proc channel {tracks track_y terminals stripes full width} {
-    foreach net $tracks {
-        set y [dict get $track_y $net]
-        set xs {}
+# extent of a metal3 track through the given x positions, at least the metal3 minimum area
+proc track_extent {xs} {
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    if {$x2 - $x1 < 0.8} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$middle - 0.4}]
+        set x2 [expr {$middle + 0.4}]
+    }
+    return [list $x1 $x2]
+}
+
+# horizontal metal3 tracks of one channel, each spanning the x positions in xs_of (net -> list)
+# returns {net y x1 x2} for every track drawn
+proc channel {track_y terminals xs_of stripes} {
+    set drawn {}
+    dict for {net y} $track_y {
         foreach terminal $terminals {
             lassign $terminal tx_net tx ty
             if {$tx_net ne $net} continue
             rect m2 [expr {$tx - 0.13}] [expr {min($ty, $y)}] [expr {$tx + 0.13}] [expr {max($ty, $y)}]
             via2 $tx $y
-            lappend xs $tx
         }
         if {[dict exists $stripes $net]} {
-            set sx [dict get $stripes $net]
-            via3 $sx $y
-            lappend xs $sx
+            via3 [dict get $stripes $net] $y
         }
-        if {[lsearch $full $net] >= 0} {
-            lappend xs 0.8 [expr {$width - 0.8}]
-        }
-        if {[llength $xs] == 0} continue
-        set xs [lsort -real $xs]
-        set x1 [expr {[lindex $xs 0] - 0.25}]
-        set x2 [expr {[lindex $xs end] + 0.25}]
-        # metal3 minimum area
-        if {$x2 - $x1 < 0.8} {
-            set middle [expr {($x1 + $x2) / 2.0}]
-            set x1 [expr {$middle - 0.4}]
-            set x2 [expr {$middle + 0.4}]
-        }
+        if {![dict exists $xs_of $net]} continue
+        lassign [track_extent [dict get $xs_of $net]] x1 x2
         rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+        lappend drawn [list $net $y $x1 $x2]
     }
+    return $drawn
 }
 
-set track_pitch 0.7
+# first-fit packing of nets into shared lanes, by the start of each net's track
+proc pack_lanes {nets xs_of} {
+    set spans {}
+    foreach net $nets {
+        if {![dict exists $xs_of $net]} continue
+        lappend spans [concat $net [track_extent [dict get $xs_of $net]]]
+    }
+    set lanes {}
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set placed 0
+        for {set i 0} {$i < [llength $lanes]} {incr i} {
+            if {$x1 >= [lindex $ends $i] + 0.3} {
+                lset lanes $i [concat [lindex $lanes $i] $net]
+                lset ends $i $x2
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend lanes [list $net]
+            lappend ends $x2
+        }
+    }
+    return $lanes
+}
 
 # one block: nmos source-drain channel, nmos row, shared gate channel, pmos row, pmos source-drain channel
 # columns hold a pmos and an nmos device centred on the same x; a shared column has the same gate net on both,
-# or a pmos gate on a track above the nmos gate's track, so the two gate verticals never meet
-# spec keys: columns, psd, gate, nsd (track nets from the bottom up), stripes (metal4 nets), full (shield tracks
-# across the whole block), stripe_at (a stripe's wanted x in place of its terminals' mean)
+# or a pmos gate on a track above the nmos gate's, so the two gate verticals never meet
+# spec keys: columns, psd, gate, nsd (lanes from the bottom up: a net, or {pack NET...} for nets that may share lanes),
+# stripes (metal4 nets), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
+# stripe_from (sd: a stripe stands over its net's source and drain terminals where it has any),
+# row_p and row_n (row heights), stripe_pitch, track_pitch, gate_pitch (the gate channel's)
 proc block {name spec} {
-    global track_pitch
     set ::current_block $name
     load $name -silent
     set margin 1.6
     set column_gap 0.6
-    set row_half 2.75
-
-    # vertical plan
-    set track_y {}
-    set y 0.4
-    foreach channel_name {nsd gate psd} {
-        if {$channel_name eq "gate"} {
-            set y [expr {$y + 0.3}]
-            set y_n [expr {$y + $row_half}]
-            set y [expr {$y_n + $row_half}]
-        }
-        if {$channel_name eq "psd"} {
-            set y [expr {$y + 0.3}]
-            set y_p [expr {$y + $row_half}]
-            set y [expr {$y_p + $row_half}]
-        }
-        dict set track_y $channel_name {}
-        foreach net [dict get $spec $channel_name] {
-            dict set track_y $channel_name $net [expr {$y + 0.35}]
-            set y [expr {$y + $track_pitch}]
-        }
-    }
-    set height [expr {$y + 0.4}]
+    set options [dict merge {row_p 5.5 row_n 5.5 stripe_pitch 1.8 track_pitch 0.7 stripe_from all stripe_first {} full {} stripe_at {}} $spec]
+    if {![dict exists $options gate_pitch]} {dict set options gate_pitch [dict get $options track_pitch]}
+    set row_half_p [expr {[dict get $options row_p] / 2.0}]
+    set row_half_n [expr {[dict get $options row_n] / 2.0}]
+    set track_pitch [dict get $options track_pitch]
+    set full [dict get $options full]
 
     # columns
-    set terminals {}
+    set placements {}
+    set planned {}
     set x $margin
+    set tap_x [list 0.8]
     foreach column [dict get $spec columns] {
+        if {$column eq "tap"} {
+            lappend tap_x [expr {$x + 0.4}]
+            set x [expr {$x + 0.8 + $column_gap}]
+            continue
+        }
         lassign $column pmos nmos
         set width [expr {max([device_width $pmos], [device_width $nmos])}]
         set cx [expr {$x + $width / 2.0}]
-        if {$pmos ne ""} {set terminals [concat $terminals [place_device $pmos $cx $y_p p]]}
-        if {$nmos ne ""} {set terminals [concat $terminals [place_device $nmos $cx $y_n n]]}
+        foreach device [list $pmos $nmos] kind {p n} {
+            if {$device eq ""} continue
+            lappend placements [list $device $cx $kind]
+            foreach terminal [device_terminals $device $cx] {
+                lassign $terminal role net tx
+                if {$role eq "gate"} {set where gate} else {set where ${kind}sd}
+                lappend planned [list $where $net $tx]
+            }
+        }
         set x [expr {$x + $width + $column_gap}]
     }
     set width [expr {$x - $column_gap + $margin}]
@@ -228,32 +285,39 @@ proc block {name spec} {
     # metal4 stripes over the middle of each net's own terminals, at least a stripe pitch apart
     set wanted {}
     foreach net [dict get $spec stripes] {
-        set sum 0.0
-        set count 0
-        foreach terminal $terminals {
-            lassign $terminal role tx_net tx
-            if {$tx_net eq $net} {
-                set sum [expr {$sum + $tx}]
-                incr count
-            }
+        set all {}
+        set sd {}
+        foreach terminal $planned {
+            lassign $terminal where tx_net tx
+            if {$tx_net ne $net} continue
+            lappend all $tx
+            if {$where ne "gate"} {lappend sd $tx}
         }
-        if {[dict exists $spec stripe_at $net]} {
-            set mean [dict get $spec stripe_at $net]
-        } elseif {$count == 0} {
+        if {[dict get $options stripe_from] eq "sd" && [llength $sd] > 0} {set all $sd}
+        if {[dict exists $options stripe_at $net]} {
+            set mean [dict get $options stripe_at $net]
+        } elseif {[llength $all] == 0} {
             set mean [expr {$width / 2.0}]
         } else {
-            set mean [expr {$sum / $count}]
+            set mean [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
         }
         lappend wanted [list $net $mean]
     }
     set wanted [lsort -real -index 1 $wanted]
-    set stripe_pitch 1.8
+    set stripe_pitch [dict get $options stripe_pitch]
     set low [expr {$margin + 0.5}]
     set high [expr {$width - $margin - 0.5}]
     set span [expr {([llength $wanted] - 1) * $stripe_pitch}]
     if {$span > $high - $low} {
         set high [expr {$low + $span}]
         set width [expr {$high + $margin + 0.5}]
+    }
+    # with stripe_first, those nets are placed first and every other stripe takes the free place nearest its own
+    set first [dict get $options stripe_first]
+    set later {}
+    if {[llength $first] > 0} {
+        set later [lmap entry $wanted {expr {[lindex $entry 0] in $first ? [continue] : $entry}}]
+        set wanted [lmap entry $wanted {expr {[lindex $entry 0] in $first ? $entry : [continue]}}]
     }
     set placed {}
     set previous -1e9
@@ -275,10 +339,110 @@ proc block {name spec} {
         }
         set placed [lreverse $shifted]
     }
+    foreach entry $later {
+        lassign $entry net mean
+        set best {}
+        for {set step 0} {$step < 2000 && $best eq ""} {incr step} {
+            foreach sign {1 -1} {
+                set sx [expr {$mean + $sign * $step * 0.05}]
+                if {$sx < $low || $sx > $high} continue
+                set free 1
+                foreach other $placed {
+                    if {abs([lindex $other 1] - $sx) < $stripe_pitch - 1e-6} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set best $sx
+                    break
+                }
+            }
+        }
+        if {$best eq ""} {error "$name: no place for the stripe of $net"}
+        lappend placed [list $net $best]
+    }
     set stripe_x {}
     foreach entry $placed {
         lassign $entry net sx
         dict set stripe_x $net [expr {round($sx * 20.0) / 20.0}]
+    }
+
+    # taps at both ends of each row and in tap columns, taken to the supply tracks
+    lappend tap_x [expr {$width - 0.8}]
+    foreach tx $tap_x {
+        lappend planned [list psd vdd $tx] [list nsd vss $tx]
+    }
+
+    # x positions each channel's track of a net must reach
+    set xs_of {}
+    foreach channel_name {psd gate nsd} {
+        set channel_xs {}
+        foreach terminal $planned {
+            lassign $terminal where net tx
+            if {$where eq $channel_name} {dict lappend channel_xs $net $tx}
+        }
+        set listed [dict keys $channel_xs]
+        foreach entry [dict get $spec $channel_name] {
+            if {[lindex $entry 0] ne "pack"} {lappend listed $entry}
+        }
+        foreach net [lsort -unique $listed] {
+            if {[dict exists $stripe_x $net]} {dict lappend channel_xs $net [dict get $stripe_x $net]}
+        }
+        foreach net $full {
+            if {$net in $listed} {dict lappend channel_xs $net 0.8 [expr {$width - 0.8}]}
+        }
+        dict set xs_of $channel_name $channel_xs
+    }
+
+    # lanes and vertical plan
+    set track_y {}
+    set y 0.4
+    foreach channel_name {nsd gate psd} {
+        if {$channel_name eq "gate"} {
+            set y [expr {$y + 0.3}]
+            set y_n [expr {$y + $row_half_n}]
+            set y [expr {$y_n + $row_half_n}]
+        }
+        if {$channel_name eq "psd"} {
+            set y [expr {$y + 0.3}]
+            set y_p [expr {$y + $row_half_p}]
+            set y [expr {$y_p + $row_half_p}]
+        }
+        set lanes {}
+        foreach entry [dict get $spec $channel_name] {
+            if {[lindex $entry 0] eq "pack"} {
+                set lanes [concat $lanes [pack_lanes [lrange $entry 1 end] [dict get $xs_of $channel_name]]]
+            } else {
+                lappend lanes [list $entry]
+            }
+        }
+        dict set track_y $channel_name {}
+        foreach lane $lanes {
+            foreach net $lane {
+                dict set track_y $channel_name $net [expr {$y + 0.35}]
+            }
+            if {$channel_name eq "gate"} {
+                set y [expr {$y + [dict get $options gate_pitch]}]
+            } else {
+                set y [expr {$y + $track_pitch}]
+            }
+        }
+        # a terminal with no track of its own net would be left open
+        foreach net [dict keys [dict get $xs_of $channel_name]] {
+            if {![dict exists $track_y $channel_name $net]} {
+                error "$name: net $net has terminals but no track in channel $channel_name"
+            }
+        }
+    }
+    set height [expr {$y + 0.4}]
+
+    # devices
+    set terminals {}
+    foreach placement $placements {
+        lassign $placement device cx kind
+        if {$kind eq "p"} {set row_y $y_p} else {set row_y $y_n}
+        set terminals [concat $terminals [place_device $device $cx $row_y $kind]]
     }
 
     # each stripe spans its own tracks; the level above carries it on to the bus
@@ -298,13 +462,11 @@ proc block {name spec} {
         dict set stripe_ends $net [list $y1 $y2]
     }
 
-    # wells and taps at both ends of each row
-    set tap_left 0.8
-    set tap_right [expr {$width - 0.8}]
-    rect nwell 0.3 [expr {$y_p - 2.5}] [expr {$width - 0.3}] [expr {$y_p + 2.5}]
-    foreach tx [list $tap_left $tap_right] {
-        tap n $tx [expr {$y_p - 1.8}] [expr {$y_p + 1.8}]
-        tap p $tx [expr {$y_n - 1.8}] [expr {$y_n + 1.8}]
+    # wells and taps
+    rect nwell 0.3 [expr {$y_p - $row_half_p + 0.25}] [expr {$width - 0.3}] [expr {$y_p + $row_half_p - 0.25}]
+    foreach tx $tap_x {
+        tap n $tx [expr {$y_p - $row_half_p + 0.95}] [expr {$y_p + $row_half_p - 0.95}]
+        tap p $tx [expr {$y_n - $row_half_n + 0.95}] [expr {$y_n + $row_half_n - 0.95}]
         set top_y [dict get $track_y psd vdd]
         rect m1 [expr {$tx - 0.115}] $y_p [expr {$tx + 0.115}] $top_y
         via1 $tx $top_y v
@@ -329,61 +491,96 @@ proc block {name spec} {
             lappend sd_n [list $net $tx $ty]
         }
     }
-    set full {}
-    if {[dict exists $spec full]} {set full [dict get $spec full]}
-    channel [dict get $spec psd] [dict get $track_y psd] $sd_p $stripe_x $full $width
-    channel [dict get $spec gate] [dict get $track_y gate] $gates $stripe_x $full $width
-    channel [dict get $spec nsd] [dict get $track_y nsd] $sd_n $stripe_x $full $width
+    set tracks {}
+    foreach channel_name {psd gate nsd} channel_terminals [list $sd_p $gates $sd_n] {
+        foreach track [channel [dict get $track_y $channel_name] $channel_terminals [dict get $xs_of $channel_name] $stripe_x] {
+            lappend tracks [concat $channel_name $track]
+        }
+    }
 
     box values 0 0 [u $width] [u $height]
     property FIXED_BBOX "0 0 [u $width] [u $height]"
     save $name
-    return [list $width $height $stripe_x $y_p $stripe_ends]
+    return [dict create width $width height $height stripe_x $stripe_x row_p $y_p stripe_ends $stripe_ends tracks $tracks]
 }
 
-# one stage of a ring with its share of the control diode, its hold and its dummies
-set stage_spec [dict create \
+# tuning path of one stage: two fingers of its ring's control diode, the stage's bias mirrors and switches, and its tails
+set tune_spec [dict create \
     columns {
         {{pfet_01v8_lvt 4 0.5 2 ictl vdd ictl} {nfet_01v8 4 0.5 2 vbn vss vbn}}
         {{pfet_01v8_lvt 4 0.5 4 bias_d vdd ictl} {nfet_01v8 4 0.5 4 rail_n vss vbn}}
         {{pfet_01v8_lvt 4 0.5 8 rail_p vdd ictl} {}}
         {{pfet_01v8 2 0.15 1 vbn bias_d en_b} {nfet_01v8 1 0.15 1 vbn vss en_b}}
-        {{pfet_01v8 3 0.15 1 out_n vdd en} {nfet_01v8 1.5 0.15 1 out_p vss en_b}}
-        {{pfet_01v8 4 0.15 1 out_n rail_p in_p} {nfet_01v8 2 0.15 1 out_n rail_n in_p}}
-        {{pfet_01v8 0.84 0.15 1 out_n rail_p out_p} {nfet_01v8 0.42 0.15 1 out_n rail_n out_p}}
-        {{pfet_01v8 0.84 0.15 1 out_p rail_p out_n} {nfet_01v8 0.42 0.15 1 out_p rail_n out_n}}
-        {{pfet_01v8 4 0.15 1 out_p rail_p in_n} {nfet_01v8 2 0.15 1 out_p rail_n in_n}}
-        {{pfet_01v8 3 0.15 1 out_p vdd vdd} {nfet_01v8 1.5 0.15 1 out_n vss vss}}
     } \
-    psd {out_p out_n rail_p vbn bias_d ictl vdd vss} \
-    gate {vss vbn out_n out_p in_n in_p en_b ictl en vdd} \
-    nsd {vss vbn rail_n out_n out_p} \
-    stripes {vss vdd en en_b ictl vbn in_p in_n out_n out_p} \
+    psd {rail_p vbn bias_d ictl vdd vss} \
+    gate {vbn en_b ictl} \
+    nsd {vss vbn rail_n} \
+    stripes {vss vdd en_b ictl vbn rail_p rail_n} \
     full {vss}]
 
-# array end: shorted dummies on the stage rows, which the stage's track plan puts at the same height
+# array end: shorted dummies on the tuning rows, at the same heights
 set end_spec [dict create \
     columns {
         {{pfet_01v8_lvt 4 0.5 2 vdd vdd vdd} {nfet_01v8 4 0.5 2 vss vss vss}}
         {{pfet_01v8 4 0.15 1 vdd vdd vdd} {nfet_01v8 2 0.15 1 vss vss vss}}
     } \
-    psd [dict get $stage_spec psd] gate [dict get $stage_spec gate] nsd [dict get $stage_spec nsd] full {vss} \
+    psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
     stripes {vss vdd}]
 
-# enable inverter of one ring; the ictl stripe, rightmost, carries the kick cap's top plate to the bus
-set enable_spec [dict create \
-    columns {
-        {{pfet_01v8 2 0.15 1 en_b vdd en} {nfet_01v8 1 0.15 1 en_b vss en}}
-    } \
-    psd {en_b vdd} gate {en} nsd {vss en_b} \
-    stripes {vss vdd en_b en ictl} \
-    stripe_at {ictl 100}]
+# phase-node devices of one stage, by column: inverter a, inverter b, dummy and hold of out_p, keeper b,
+# hold and dummy of out_n, keeper a; stage 0 takes its inputs crossed
+proc stage_columns {stage mirrored} {
+    set out_p ph$stage
+    set out_n ph[expr {$stage + 4}]
+    set previous [expr {($stage + 3) % 4}]
+    if {$stage == 0} {
+        set in_p ph7
+        set in_n ph3
+    } else {
+        set in_p ph$previous
+        set in_n ph[expr {$previous + 4}]
+    }
+    set rail_p rail_p$stage
+    set rail_n rail_n$stage
+    set columns [list \
+        [list "pfet_01v8 4 0.15 1 $out_n $rail_p $in_p" "nfet_01v8 2 0.15 1 $out_n $rail_n $in_p"] \
+        [list "pfet_01v8 4 0.15 1 $out_p $rail_p $in_n" "nfet_01v8 2 0.15 1 $out_p $rail_n $in_n"] \
+        [list "pfet_01v8 3 0.15 1 $out_p vdd vdd" "nfet_01v8 1.5 0.15 1 $out_p vss en_b"] \
+        [list "pfet_01v8 0.84 0.15 1 $out_p $rail_p $out_n" "nfet_01v8 0.42 0.15 1 $out_p $rail_n $out_n"] \
+        [list "pfet_01v8 3 0.15 1 $out_n vdd en" "nfet_01v8 1.5 0.15 1 $out_n vss vss"] \
+        [list "pfet_01v8 0.84 0.15 1 $out_n $rail_p $out_p" "nfet_01v8 0.42 0.15 1 $out_n $rail_n $out_p"]]
+    if {$mirrored} {
+        return [lreverse $columns]
+    }
+    return $columns
+}
 
-lassign [block ring_slot $stage_spec] slot_w slot_h slot_x slot_row_y slot_ends
-lassign [block ring_end $end_spec] end_w end_h end_x end_row_y end_ends
-lassign [block ring_enable $enable_spec] enable_w enable_h enable_x enable_row_y enable_ends
+# one ring's core: the four stages side by side in the order 0 3 1 2, every other one mirrored, which keeps
+# each phase within about two stages; a tap column in the middle and the enable inverter at the end
+set core_columns [concat [stage_columns 0 0] [stage_columns 3 1] tap [stage_columns 1 0] [stage_columns 2 1] \
+    [list {{pfet_01v8 2 0.15 1 en_b vdd en} {nfet_01v8 1 0.15 1 en_b vss en}}]]
+set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
+set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
+set rails_n {rail_n0 rail_n1 rail_n2 rail_n3}
+set core_spec [dict create \
+    columns $core_columns \
+    psd [list [concat pack $phases] [concat pack $rails_p en_b] vdd] \
+    gate [list en_b [concat pack $phases] en] \
+    nsd [list vss [concat pack $rails_n en_b] [concat pack $phases]] \
+    stripes [concat $rails_p $rails_n en en_b vdd vss $phases] \
+    stripe_from sd \
+    stripe_first $phases \
+    stripe_pitch 1.2 \
+    row_n 3.0 \
+    full {vss}]
 
-# start charge cancel cap, top plate on ictl
+set tune [block ring_tune $tune_spec]
+set end [block ring_end $end_spec]
+set core [block ring_core $core_spec]
+foreach {track} [dict get $core tracks] {puts "core track $track"}
+puts "core stripes [dict get $core stripe_x]"
+
+# start charge cancel cap: bottom plate on metal3 with a metal4 tab at (1.32, 0), top plate contact at (-0.73, 0)
 load ring_kick -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 1.3 l 1.3}]
@@ -392,9 +589,11 @@ save ring_kick
 # top cell
 load ring_pair -silent
 set fence_w 3.0
+set tune_w [dict get $tune width]
+set tune_h [dict get $tune height]
+set end_w [dict get $end width]
 
-# slot order along x: end, then stage slots m s s m m s s m, then end
-# stages go round each ring in hops of 3 and 4 slots (master) and 1 and 4 (slave)
+# tuning array along x: end, stage groups m s s m m s s m, end
 set order {end {m 0} {s 0} {s 1} {m 1} {m 3} {s 3} {s 2} {m 2} end}
 set x 0
 set slot_origin {}
@@ -410,152 +609,177 @@ foreach slot $order {
         lappend slot_origin [list end $x]
         set x [expr {$x + $end_w}]
     } else {
-        getcell ring_slot child 0 0 parent [u $x] 0
+        getcell ring_tune child 0 0 parent [u $x] 0
         lappend slot_origin [list $slot $x]
-        set x [expr {$x + $slot_w}]
+        set x [expr {$x + $tune_w}]
     }
     incr index
 }
 set array_w $x
 
-# bus channels: master above, slave below, each with a vss shield track next to the array
-# phase tracks sit next to the array and further apart than the rest, since their coupling loads the ring.
-# ph k and ph k+4 sit as far from the shield as ph k+1 and ph k+5 together, so every stage drives the same drops.
-set bus_nets {vss ph0 ph1 ph2 ph3 ph7 ph6 ph5 ph4 en_b en ictl vdd}
+# buses, master above the array and slave below, each with a vss shield track next to the array
+# ictl, which only the array takes, is nearest the array and en, which only the core takes, furthest
+set bus_nets [concat vss ictl vdd en_b $rails_p $rails_n en]
 set bus_gap 3.0
-proc bus_pitch {net} {
-    if {[string match ph* $net]} {return 2.4}
-    return 1.4
-}
+set bus_pitch 1.4
 set north_y {}
-set y [expr {$slot_h + $bus_gap}]
-foreach net $bus_nets {
-    dict set north_y $net $y
-    set y [expr {$y + [bus_pitch $net]}]
-}
-set north_top $y
 set south_y {}
-set y [expr {-$bus_gap}]
+set offset $bus_gap
 foreach net $bus_nets {
-    dict set south_y $net $y
-    set y [expr {$y - [bus_pitch $net]}]
+    dict set north_y $net [expr {$tune_h + $offset}]
+    dict set south_y $net [expr {-$offset}]
+    set offset [expr {$offset + $bus_pitch}]
 }
-set south_bottom $y
+set bus_depth [expr {$offset - $bus_pitch}]
+set north_top [expr {$tune_h + $bus_depth}]
+set south_bottom [expr {-$bus_depth}]
 
-# slot nets onto the ring's phases: stage k drives ph k and ph k+4 and takes ph k-1 and ph k+3
-proc stage_phase {stage net} {
-    set previous [expr {($stage + 3) % 4}]
-    switch $net {
-        out_p {return ph$stage}
-        out_n {return ph[expr {$stage + 4}]}
-        in_p {
-            if {$stage == 0} {return ph7} else {return ph$previous}
+# metal4 drops onto a bus, kept for the check that no two nets' drops meet
+set drops {}
+proc drop_clear {candidates} {
+    foreach candidate $candidates {
+        lassign $candidate net x y1 y2
+        foreach drop $::drops {
+            lassign $drop other ox oy1 oy2
+            if {$other eq $net} continue
+            if {abs($ox - $x) < 0.7 && $y1 < $oy2 + 0.3 && $oy1 < $y2 + 0.3} {return 0}
         }
-        in_n {
-            if {$stage == 0} {return ph3} else {return ph[expr {$previous + 4}]}
-        }
-        default {return $net}
+    }
+    return 1
+}
+proc drop_draw {candidates} {
+    foreach candidate $candidates {
+        lassign $candidate net x y1 y2 track_y
+        rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+        via3 $x $track_y
+        lappend ::drops [list $net $x $y1 $y2]
     }
 }
-
-proc bus_drop {bus_y net sx from_y} {
+# a drop from y_from onto the named track of a bus
+proc drop_to {bus_y net x y_from} {
     set y [dict get $bus_y $net]
-    rect m4 [expr {$sx - 0.17}] [expr {min($from_y, $y) - 0.17}] [expr {$sx + 0.17}] [expr {max($from_y, $y) + 0.17}]
-    via3 $sx $y
+    return [list $net $x [expr {min($y_from, $y) - 0.17}] [expr {max($y_from, $y) + 0.17}] $y]
 }
 
 array set bus_x {}
+set tune_ends [dict get $tune stripe_ends]
+set end_ends [dict get $end stripe_ends]
 foreach entry $slot_origin {
     lassign $entry slot x0
     if {$slot eq "end"} {
         foreach net {vss vdd} {
-            set sx [expr {$x0 + [dict get $end_x $net]}]
-            bus_drop $north_y $net $sx [lindex [dict get $end_ends $net] 1]
+            set sx [expr {$x0 + [dict get $end stripe_x $net]}]
+            drop_draw [list [drop_to $north_y $net $sx [lindex [dict get $end_ends $net] 1]]]
             lappend bus_x(m,$net) $sx
         }
         continue
     }
     lassign $slot ring stage
-    dict for {net sx_local} $slot_x {
+    dict for {net sx_local} [dict get $tune stripe_x] {
         if {$net eq "vbn"} continue
         set sx [expr {$x0 + $sx_local}]
-        set bus_net [stage_phase $stage $net]
+        if {$net in {rail_p rail_n}} {set bus_net $net$stage} else {set bus_net $net}
         if {$ring eq "m"} {
-            bus_drop $north_y $bus_net $sx [lindex [dict get $slot_ends $net] 1]
+            set candidate [drop_to $north_y $bus_net $sx [lindex [dict get $tune_ends $net] 1]]
         } else {
-            bus_drop $south_y $bus_net $sx [lindex [dict get $slot_ends $net] 0]
+            set candidate [drop_to $south_y $bus_net $sx [lindex [dict get $tune_ends $net] 0]]
         }
+        if {![drop_clear [list $candidate]]} {error "tuning drop of $bus_net at $sx meets another net's"}
+        drop_draw [list $candidate]
         lappend bus_x($ring,$bus_net) $sx
     }
 }
 
-# enable blocks, master above its bus and slave below its bus
-set enable_gap 2.0
-# each sits over slots of the other ring, where none of its own ring's stripes reach the bus
-proc fence_between {slot_origin slot_w fence_w index} {
-    return [expr {[lindex $slot_origin $index 1] + $slot_w + $fence_w / 2.0}]
+# cores, mirrored about the array's centre line, each over its own bus with its phase tracks on the cell's edge
+# the core slides along x from the centre until none of its drops meets one of the array's
+set core_w [dict get $core width]
+set core_h [dict get $core height]
+set core_gap 2.0
+set core_ends [dict get $core stripe_ends]
+proc core_drops {ring core_x} {
+    global core core_ends north_y south_y north_top south_bottom core_gap core_h phases
+    set candidates {}
+    dict for {net sx_local} [dict get $core stripe_x] {
+        if {$net in $phases} continue
+        set sx [expr {$core_x + $sx_local}]
+        if {$ring eq "m"} {
+            lappend candidates [drop_to $north_y $net $sx [expr {$north_top + $core_gap + [lindex [dict get $core_ends $net] 0]}]]
+        } else {
+            lappend candidates [drop_to $south_y $net $sx [expr {$south_bottom - $core_gap - [lindex [dict get $core_ends $net] 0]}]]
+        }
+    }
+    return $candidates
 }
-set enable_m_x [expr {[fence_between $slot_origin $slot_w $fence_w 2] - $enable_w / 2.0}]
-set enable_m_y [expr {$north_top + $enable_gap}]
-getcell ring_enable child 0 0 parent [u $enable_m_x] [u $enable_m_y]
-set enable_s_x [expr {[fence_between $slot_origin $slot_w $fence_w 4] - $enable_w / 2.0}]
-set enable_s_y [expr {$south_bottom - $enable_gap - $enable_h}]
-getcell ring_enable child 0 0 parent [u $enable_s_x] [u $enable_s_y]
-dict for {net sx_local} $enable_x {
-    set sx [expr {$enable_m_x + $sx_local}]
-    bus_drop $north_y $net $sx [expr {$enable_m_y + [lindex [dict get $enable_ends $net] 0]}]
-    lappend bus_x(m,$net) $sx
-    set sx [expr {$enable_s_x + $sx_local}]
-    bus_drop $south_y $net $sx [expr {$enable_s_y + [lindex [dict get $enable_ends $net] 1]}]
-    lappend bus_x(s,$net) $sx
+proc slide {make centre} {
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set x [expr {$centre + $sign * $step * 0.1}]
+            set candidates [{*}$make $x]
+            if {[drop_clear $candidates]} {return [list $x $candidates]}
+        }
+    }
+    error "no place found for $make"
+}
+set core_origin {}
+foreach ring {m s} {
+    lassign [slide [list core_drops $ring] [expr {($array_w - $core_w) / 2.0}]] core_x candidates
+    drop_draw $candidates
+    foreach candidate $candidates {
+        lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
+    }
+    if {$ring eq "m"} {
+        set core_y [expr {$north_top + $core_gap}]
+        getcell ring_core child 0 0 parent [u $core_x] [u $core_y]
+    } else {
+        set core_y [expr {$south_bottom - $core_gap}]
+        getcell ring_core v child 0 0 parent [u $core_x] [u $core_y]
+    }
+    dict set core_origin $ring [list $core_x $core_y]
 }
 
-# kick caps beside the enable blocks, level with the pmos row where the block has no metal3
-# the bottom plate takes en on a metal3 strap, the top plate takes the ictl stripe on metal4
-foreach origin [list [list $enable_m_x $enable_m_y] [list $enable_s_x $enable_s_y]] {
-    lassign $origin ex ey
-    set cy [expr {$ey + $enable_row_y}]
-    set cx [expr {$ex + $enable_w + 2.5}]
-    getcell ring_kick child 0 0 parent [u $cx] [u $cy]
-    set en_x [expr {$ex + [dict get $enable_x en]}]
-    set ictl_x [expr {$ex + [dict get $enable_x ictl]}]
-    # strap and connector run side by side, not over each other
-    set strap_y [expr {$cy - 0.6}]
-    via3 $en_x $strap_y
-    set en_top [expr {$ey + [lindex [dict get $enable_ends en] 1]}]
-    rect m4 [expr {$en_x - 0.17}] [expr {$en_top - 0.4}] [expr {$en_x + 0.17}] [expr {$strap_y + 0.4}]
-    rect m3 [expr {$en_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$cx - 1.4}] [expr {$strap_y + 0.2}]
-    # top plate contact centre from the generator: (-0.73, 0)
-    rect m4 [expr {$ictl_x - 0.17}] [expr {$cy + 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.65}]
+# kick caps left of the cores, the top plate dropped onto ictl and the bottom plate onto en
+proc cap_drops {ring cap_x} {
+    global north_y south_y north_top south_bottom core_gap
+    if {$ring eq "m"} {
+        set cap_y [expr {$north_top + $core_gap + 0.85}]
+        set bus_y $north_y
+    } else {
+        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+        set bus_y $south_y
+    }
+    return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en [expr {$cap_x + 1.32}] $cap_y]]
+}
+foreach ring {m s} {
+    lassign [dict get $core_origin $ring] core_x core_y
+    lassign [slide [list cap_drops $ring] [expr {$core_x - 3.0}]] cap_x candidates
+    if {$cap_x > $core_x - 2.0} {error "kick cap of $ring overlaps its core"}
+    drop_draw $candidates
+    foreach candidate $candidates {
+        lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
+    }
+    if {$ring eq "m"} {
+        set cap_y [expr {$north_top + $core_gap + 0.85}]
+    } else {
+        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+    }
+    getcell ring_kick child 0 0 parent [u $cap_x] [u $cap_y]
 }
 
 # bus tracks, each spanning its own drops
-# every phase track of a ring is drawn as long as the longest, so that each stage drives the same wire
-set phase_length 0
-foreach ring {m s} {
-    for {set k 0} {$k < 8} {incr k} {
-        set xs [lsort -real $bus_x($ring,ph$k)]
-        set phase_length [expr {max($phase_length, [lindex $xs end] - [lindex $xs 0] + 0.6)}]
-    }
-}
 foreach ring {m s} {
     if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
     foreach net $bus_nets {
-        if {![info exists bus_x($ring,$net)]} continue
-        set xs [lsort -real $bus_x($ring,$net)]
-        set y [dict get $bus_y $net]
-        set x1 [expr {[lindex $xs 0] - 0.3}]
-        set x2 [expr {[lindex $xs end] + 0.3}]
         if {$net eq "vss"} {
             set x1 0
             set x2 $array_w
-        } elseif {[string match ph* $net]} {
-            set x2 [expr {$x1 + $phase_length}]
-            if {$x2 > $array_w} {
-                set x2 [expr {[lindex $xs end] + 0.3}]
-                set x1 [expr {$x2 - $phase_length}]
-            }
+        } elseif {[info exists bus_x($ring,$net)]} {
+            set xs [lsort -real $bus_x($ring,$net)]
+            set x1 [expr {[lindex $xs 0] - 0.3}]
+            set x2 [expr {[lindex $xs end] + 0.3}]
+        } else {
+            error "bus net $net of $ring has no drop"
         }
+        set y [dict get $bus_y $net]
         rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
 }
@@ -564,12 +788,12 @@ foreach ring {m s} {
 set south_vss [dict get $south_y vss]
 set north_vss [dict get $north_y vss]
 foreach fx $fence_x {
-    tap p $fx 0.3 [expr {$slot_h - 0.3}]
-    rect m1 [expr {$fx - 0.115}] 0.3 [expr {$fx + 0.115}] [expr {$slot_h - 0.3}]
-    rect m2 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $slot_h
+    tap p $fx 0.3 [expr {$tune_h - 0.3}]
+    rect m1 [expr {$fx - 0.115}] 0.3 [expr {$fx + 0.115}] [expr {$tune_h - 0.3}]
+    rect m2 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $tune_h
     rect m3 [expr {$fx - 0.25}] $south_vss [expr {$fx + 0.25}] $north_vss
-    rect m4 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $slot_h
-    foreach fy [list 1.0 [expr {$slot_h / 2.0}] [expr {$slot_h - 1.0}]] {
+    rect m4 [expr {$fx - 0.25}] 0 [expr {$fx + 0.25}] $tune_h
+    foreach fy [list 1.0 [expr {$tune_h / 2.0}] [expr {$tune_h - 1.0}]] {
         stack $fx $fy
     }
 }
@@ -588,9 +812,17 @@ foreach {ring suffix phase} {m _m pm s _s ps} {
         port_label $net$suffix m3 [expr {$x - 0.27}] [dict get $bus_y $net] $index
         incr index
     }
+    lassign [dict get $core_origin $ring] core_x core_y
     for {set k 0} {$k < 8} {incr k} {
-        set x [lindex [lsort -real $bus_x($ring,ph$k)] 0]
-        port_label $phase$k m3 [expr {$x - 0.27}] [dict get $bus_y ph$k] $index
+        foreach track [dict get $core tracks] {
+            lassign $track channel_name net y x1 x2
+            if {$channel_name ne "psd" || $net ne "ph$k"} continue
+            if {$ring eq "m"} {set py [expr {$core_y + $y}]} else {set py [expr {$core_y - $y}]}
+            # the label needs a shape of the top cell, so a short pin is drawn over the core's track
+            set px [expr {$core_x + ($x1 + $x2) / 2.0}]
+            rect m3 [expr {$px - 0.3}] [expr {$py - 0.17}] [expr {$px + 0.3}] [expr {$py + 0.17}]
+            port_label $phase$k m3 $px $py $index
+        }
         incr index
     }
 }
