@@ -75,20 +75,29 @@ proc tap {kind x y1 y2} {
 
 array set made {}
 
-proc device_cell {type w l nf} {
+proc device_cell {type w l nf {inner 0} {outer_gate 0}} {
     global made
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    if {$inner} {append name _in}
+    if {$outer_gate} {append name _og}
     if {![info exists made($name)]} {
         set generator sky130_fd_pr__$type
         # one gate contact, on the side of the gate channel, and metal1 on a fifth of each source and drain
-        # at the end of the channel's vias, which more than halves the coupling between a drain and its source
+        # at the end of its via, which more than halves the coupling between a drain and its source
+        # an inner device has its drain via at the gate channel's end
         if {[string match pfet* $type]} {
             set contacts {topc 0 botc 1 viadrn -20 viasrc -20}
+            if {$inner} {dict set contacts viadrn +20}
         } else {
             set contacts {topc 1 botc 0 viadrn +20 viasrc +20}
+            if {$inner} {dict set contacts viadrn -20}
         }
         if {$w < 1.5} {
             set contacts [dict merge $contacts {viadrn 100 viasrc 100}]
+        }
+        if {$outer_gate} {
+            dict set contacts topc [expr {1 - [dict get $contacts topc]}]
+            dict set contacts botc [expr {1 - [dict get $contacts botc]}]
         }
         set params [dict merge [sky130::${generator}_defaults] [list w $w l $l nf $nf guard 0] $contacts]
         set here $::current_block
@@ -117,21 +126,105 @@ proc device_width {device} {
 
 # terminals of one device centred at cx, as {role net x}, before anything is drawn
 # a single finger whose gate is its source is tied on metal2 across the device and has no gate terminal
-proc device_terminals {device cx} {
-    lassign $device type w l nf drain source gate
+proc device_terminals {device cx {inner 0}} {
+    lassign $device type w l nf drain source gate outer
+    set outer [expr {$outer eq "outer"}]
     set pitch [finger_pitch $l $nf]
     set terminals {}
     for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2 == 0} {set net $drain} else {set net $source}
-        lappend terminals [list sd $net [expr {$cx + ($i - $nf / 2.0) * $pitch}]]
+        if {$i % 2 == 0} {set role drain; set net $drain} else {set role source; set net $source}
+        set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        if {$outer && $role eq "source"} {set x [expr {$cx + 0.43}]}
+        lappend terminals [list $role $net $x]
     }
     if {$nf == 1 && $gate eq $source} {
         return $terminals
     }
     for {set k 0} {$k < $nf} {incr k} {
-        lappend terminals [list gate $gate [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]]
+        set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
+        if {$outer} {
+            lappend terminals [list outergate $gate $xg]
+            continue
+        }
+        if {$inner} {set xg [expr {$xg + 0.3}]}
+        lappend terminals [list gate $gate $xg]
     }
     return $terminals
+}
+
+# one single-finger device of an inner block, centred at (cx, yc): the drain via sits at the gate channel's end
+# and a metal2 vertical takes it to its track there, the gate goes to its track on metal1 and steps aside by 0.3
+# to its vias, clear of the drain's metal2; the source via faces the row's own channel
+# a device marked outer has its gate contact on the row's own channel instead
+# lane_y gives each gate channel net's track; returns the terminals of the row's channel as {role net x y}
+proc place_inner {device cx yc kind lane_y} {
+    lassign $device type w l nf drain source gate outer
+    set outer [expr {$outer eq "outer"}]
+    if {$nf != 1} {error "inner block: $type has $nf fingers"}
+    set pitch [finger_pitch $l 1]
+    set cell [device_cell $type $w $l 1 1 $outer]
+    box values [u $cx] [u $yc] [u $cx] [u $yc]
+    getcell $cell child 0 0 parent [u $cx] [u $yc]
+    if {$kind eq "p"} {set out 1} else {set out -1}
+    if {$w < 1.0} {set inset 0.03} else {set inset 0.18}
+    set outer_y [expr {$yc + $out * ($w / 2.0 - $inset)}]
+    if {$kind eq "p"} {
+        set gate_y [expr {$yc - $w / 2.0 - 0.32}]
+    } else {
+        set gate_y [expr {$yc + $w / 2.0 + 0.275}]
+    }
+    set x_drain [expr {$cx - $pitch / 2.0}]
+    set x_source [expr {$cx + $pitch / 2.0}]
+
+    # drain; on a narrow device its via stays at the far end, away from the gate contact
+    set y [dict get $lane_y $drain]
+    if {$w < 1.0} {
+        set drain_y $outer_y
+        via1 $x_drain $drain_y v
+    } else {
+        set drain_y [expr {$yc - $out * ($w / 2.0 - 0.3)}]
+        via1 $x_drain $drain_y h
+    }
+    rect m2 [expr {$x_drain - 0.13}] [expr {min($drain_y, $y)}] [expr {$x_drain + 0.13}] [expr {max($drain_y, $y)}]
+    via2 $x_drain $y
+
+    # an outer gate takes the row's own channel, and the source steps aside from it on metal2
+    if {$outer} {
+        set source_y [expr {$yc + $out * ($w / 2.0 - 0.3)}]
+        via1 $x_source $source_y h
+        set x_step [expr {$cx + 0.43}]
+        rect m2 $x_source [expr {$source_y - 0.13}] [expr {$x_step + 0.13}] [expr {$source_y + 0.13}]
+        if {$kind eq "p"} {
+            set outer_gate_y [expr {$yc + $w / 2.0 + 0.275}]
+        } else {
+            set outer_gate_y [expr {$yc - $w / 2.0 - 0.32}]
+        }
+        via1 $cx $outer_gate_y v
+        return [list [list sd $source $x_step $source_y] [list outergate $gate $cx $outer_gate_y]]
+    }
+
+    # source
+    via1 $x_source $outer_y v
+
+    # gate, or a tie to the source on metal2 beside the drain's vertical
+    if {$gate eq $source} {
+        set x_tie [expr {$cx + 0.25}]
+        rect m1 [expr {$cx - 0.1}] [expr {$gate_y - 0.18}] [expr {$x_tie + 0.13}] [expr {$gate_y + 0.18}]
+        via1 $x_tie $gate_y v
+        rect m2 [expr {$x_tie - 0.13}] [expr {min($gate_y, $outer_y)}] [expr {$x_tie + 0.13}] [expr {max($gate_y, $outer_y)}]
+    } else {
+        set y [dict get $lane_y $gate]
+        set x_jog [expr {$cx + 0.3}]
+        at $cx $gate_y 0.18 0.13
+        paint m1
+        # the metal1 runs 0.15 off the gate's centre, further from the drain's metal2
+        set x_run [expr {$cx + 0.15}]
+        rect m1 [expr {$x_run - 0.115}] [expr {min($gate_y, $y)}] [expr {$x_run + 0.115}] [expr {max($gate_y, $y)}]
+        rect m1 [expr {$x_run - 0.115}] [expr {$y - 0.18}] [expr {$x_jog + 0.13}] [expr {$y + 0.18}]
+        via1 $x_jog $y v
+        via2 $x_jog $y
+    }
+    return [list [list sd $source $x_source $outer_y]]
 }
 
 # one device centred at (cx, yc)
@@ -155,7 +248,7 @@ proc place_device {device cx yc kind} {
     set terminals {}
     foreach terminal [device_terminals $device $cx] {
         lassign $terminal role net x
-        if {$role eq "sd"} {
+        if {$role ne "gate"} {
             via1 $x $sd_y v
             lappend terminals [list sd $net $x $sd_y]
         } else {
@@ -242,7 +335,7 @@ proc pack_lanes {nets xs_of} {
 # spec keys: columns, psd, gate, nsd (lanes from the bottom up: a net, or {pack NET...} for nets that may share lanes),
 # stripes (metal4 nets), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
 # stripe_from (sd: a stripe stands over its net's source and drain terminals where it has any),
-# row_p and row_n (row heights), stripe_pitch, track_pitch, gate_pitch (the gate channel's)
+# inner (drains in the gate channel, see place_inner), row_p and row_n (row heights), stripe_pitch, track_pitch, gate_pitch (the gate channel's)
 proc block {name spec} {
     set ::current_block $name
     load $name -silent
@@ -253,6 +346,7 @@ proc block {name spec} {
     set row_half_p [expr {[dict get $options row_p] / 2.0}]
     set row_half_n [expr {[dict get $options row_n] / 2.0}]
     set track_pitch [dict get $options track_pitch]
+    set inner [dict exists $options inner]
     set full [dict get $options full]
 
     # columns
@@ -272,10 +366,11 @@ proc block {name spec} {
         foreach device [list $pmos $nmos] kind {p n} {
             if {$device eq ""} continue
             lappend placements [list $device $cx $kind]
-            foreach terminal [device_terminals $device $cx] {
+            foreach terminal [device_terminals $device $cx $inner] {
                 lassign $terminal role net tx
-                if {$role eq "gate"} {set where gate} else {set where ${kind}sd}
-                lappend planned [list $where $net $tx]
+                if {$role eq "gate" || ($inner && $role eq "drain")} {set where gate} else {set where ${kind}sd}
+                if {$role in {gate outergate}} {set role gate} else {set role sd}
+                lappend planned [list $where $net $tx $role]
             }
         }
         set x [expr {$x + $width + $column_gap}]
@@ -288,10 +383,10 @@ proc block {name spec} {
         set all {}
         set sd {}
         foreach terminal $planned {
-            lassign $terminal where tx_net tx
+            lassign $terminal where tx_net tx role
             if {$tx_net ne $net} continue
             lappend all $tx
-            if {$where ne "gate"} {lappend sd $tx}
+            if {$role eq "sd"} {lappend sd $tx}
         }
         if {[dict get $options stripe_from] eq "sd" && [llength $sd] > 0} {set all $sd}
         if {[dict exists $options stripe_at $net]} {
@@ -371,7 +466,7 @@ proc block {name spec} {
     # taps at both ends of each row and in tap columns, taken to the supply tracks
     lappend tap_x [expr {$width - 0.8}]
     foreach tx $tap_x {
-        lappend planned [list psd vdd $tx] [list nsd vss $tx]
+        lappend planned [list psd vdd $tx sd] [list nsd vss $tx sd]
     }
 
     # x positions each channel's track of a net must reach
@@ -442,7 +537,11 @@ proc block {name spec} {
     foreach placement $placements {
         lassign $placement device cx kind
         if {$kind eq "p"} {set row_y $y_p} else {set row_y $y_n}
-        set terminals [concat $terminals [place_device $device $cx $row_y $kind]]
+        if {$inner} {
+            set terminals [concat $terminals [place_inner $device $cx $row_y $kind [dict get $track_y gate]]]
+        } else {
+            set terminals [concat $terminals [place_device $device $cx $row_y $kind]]
+        }
     }
 
     # each stripe spans its own tracks; the level above carries it on to the bus
@@ -527,8 +626,8 @@ set end_spec [dict create \
     psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
     stripes {vss vdd}]
 
-# phase-node devices of one stage, by column: inverter a, inverter b, dummy and hold of out_p, keeper b,
-# hold and dummy of out_n, keeper a; stage 0 takes its inputs crossed
+# phase-node devices of one stage, by column: inverters a and b, hold and dummy of out_n, keeper a,
+# dummy and hold of out_p, keeper b; stage 0 takes its inputs crossed
 proc stage_columns {stage mirrored} {
     set out_p ph$stage
     set out_n ph[expr {$stage + 4}]
@@ -545,31 +644,32 @@ proc stage_columns {stage mirrored} {
     set columns [list \
         [list "pfet_01v8 4 0.15 1 $out_n $rail_p $in_p" "nfet_01v8 2 0.15 1 $out_n $rail_n $in_p"] \
         [list "pfet_01v8 4 0.15 1 $out_p $rail_p $in_n" "nfet_01v8 2 0.15 1 $out_p $rail_n $in_n"] \
-        [list "pfet_01v8 3 0.15 1 $out_p vdd vdd" "nfet_01v8 1.5 0.15 1 $out_p vss en_b"] \
-        [list "pfet_01v8 0.84 0.15 1 $out_p $rail_p $out_n" "nfet_01v8 0.42 0.15 1 $out_p $rail_n $out_n"] \
-        [list "pfet_01v8 3 0.15 1 $out_n vdd en" "nfet_01v8 1.5 0.15 1 $out_n vss vss"] \
-        [list "pfet_01v8 0.84 0.15 1 $out_n $rail_p $out_p" "nfet_01v8 0.42 0.15 1 $out_n $rail_n $out_p"]]
+        [list "pfet_01v8 3 0.15 1 $out_n vdd en outer" "nfet_01v8 1.5 0.15 1 $out_n vss vss"] \
+        [list "pfet_01v8 0.84 0.15 1 $out_n $rail_p $out_p" "nfet_01v8 0.42 0.15 1 $out_n $rail_n $out_p"] \
+        [list "pfet_01v8 3 0.15 1 $out_p vdd vdd" "nfet_01v8 1.5 0.15 1 $out_p vss en_b outer"] \
+        [list "pfet_01v8 0.84 0.15 1 $out_p $rail_p $out_n" "nfet_01v8 0.42 0.15 1 $out_p $rail_n $out_n"]]
     if {$mirrored} {
         return [lreverse $columns]
     }
     return $columns
 }
 
-# one ring's core: the four stages side by side in the order 0 3 1 2, every other one mirrored, which keeps
-# each phase within about two stages; a tap column in the middle and the enable inverter at the end
-set core_columns [concat [stage_columns 0 0] [stage_columns 3 1] tap [stage_columns 1 0] [stage_columns 2 1] \
-    [list {{pfet_01v8 2 0.15 1 en_b vdd en} {nfet_01v8 1 0.15 1 en_b vss en}}]]
+# one ring's core: the four stages side by side in the order 0 1 3 2, the first two mirrored, which keeps every
+# phase's track within ten to fourteen columns; a tap column in the middle and the enable inverter at the end
+set core_columns [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
+    [list {{pfet_01v8 2 0.15 1 en_b vdd en outer} {nfet_01v8 1 0.15 1 en_b vss en outer}}]]
 set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
 set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
 set rails_n {rail_n0 rail_n1 rail_n2 rail_n3}
 set core_spec [dict create \
     columns $core_columns \
-    psd [list [concat pack $phases] [concat pack $rails_p en_b] vdd] \
-    gate [list en_b [concat pack $phases] en] \
-    nsd [list vss [concat pack $rails_n en_b] [concat pack $phases]] \
+    inner 1 \
+    psd [list [concat pack $rails_p] vdd en] \
+    gate [list [concat pack $phases en_b]] \
+    nsd [list vss en en_b [concat pack $rails_n]] \
     stripes [concat $rails_p $rails_n en en_b vdd vss $phases] \
     stripe_from sd \
-    stripe_first $phases \
+    stripe_first [concat $phases en_b] \
     stripe_pitch 1.2 \
     row_n 3.0 \
     full {vss}]
@@ -812,17 +912,22 @@ foreach {ring suffix phase} {m _m pm s _s ps} {
         port_label $net$suffix m3 [expr {$x - 0.27}] [dict get $bus_y $net] $index
         incr index
     }
+    # each phase's stripe runs on to the core's outer edge, where the port is
     lassign [dict get $core_origin $ring] core_x core_y
     for {set k 0} {$k < 8} {incr k} {
-        foreach track [dict get $core tracks] {
-            lassign $track channel_name net y x1 x2
-            if {$channel_name ne "psd" || $net ne "ph$k"} continue
-            if {$ring eq "m"} {set py [expr {$core_y + $y}]} else {set py [expr {$core_y - $y}]}
-            # the label needs a shape of the top cell, so a short pin is drawn over the core's track
-            set px [expr {$core_x + ($x1 + $x2) / 2.0}]
-            rect m3 [expr {$px - 0.3}] [expr {$py - 0.17}] [expr {$px + 0.3}] [expr {$py + 0.17}]
-            port_label $phase$k m3 $px $py $index
+        set px [expr {$core_x + [dict get $core stripe_x ph$k]}]
+        set from [lindex [dict get $core_ends ph$k] 1]
+        if {$ring eq "m"} {
+            set y1 [expr {$core_y + $from}]
+            set y2 [expr {$core_y + $core_h}]
+            set py [expr {$y2 - 0.2}]
+        } else {
+            set y1 [expr {$core_y - $core_h}]
+            set y2 [expr {$core_y - $from}]
+            set py [expr {$y1 + 0.2}]
         }
+        rect m4 [expr {$px - 0.17}] $y1 [expr {$px + 0.17}] $y2
+        port_label $phase$k m4 $px $py $index
         incr index
     }
 }
