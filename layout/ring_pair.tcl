@@ -479,7 +479,7 @@ proc block {name spec} {
         }
         set listed [dict keys $channel_xs]
         foreach entry [dict get $spec $channel_name] {
-            if {[lindex $entry 0] ne "pack"} {lappend listed $entry}
+            if {[lindex $entry 0] ne "pack"} {lappend listed {*}$entry}
         }
         foreach net [lsort -unique $listed] {
             if {[dict exists $stripe_x $net]} {dict lappend channel_xs $net [dict get $stripe_x $net]}
@@ -508,6 +508,10 @@ proc block {name spec} {
         foreach entry [dict get $spec $channel_name] {
             if {[lindex $entry 0] eq "pack"} {
                 set lanes [concat $lanes [pack_lanes [lrange $entry 1 end] [dict get $xs_of $channel_name]]]
+            } elseif {[llength $entry] > 1} {
+                set lane [pack_lanes $entry [dict get $xs_of $channel_name]]
+                if {[llength $lane] != 1} {error "$name: the tracks of $entry overlap"}
+                lappend lanes [lindex $lane 0]
             } else {
                 lappend lanes [list $entry]
             }
@@ -665,7 +669,7 @@ set core_spec [dict create \
     columns $core_columns \
     inner 1 \
     psd [list [concat pack $rails_p] vdd en] \
-    gate [list [concat pack $phases en_b]] \
+    gate {ph3 {ph0 ph2 en_b} ph7 {ph4 ph6} ph1 ph5} \
     nsd [list vss en en_b [concat pack $rails_n]] \
     stripes [concat $rails_p $rails_n en en_b vdd vss $phases] \
     stripe_from sd \
@@ -721,16 +725,20 @@ set array_w $x
 # ictl, which only the array takes, is nearest the array and en, which only the core takes, furthest
 set bus_nets [concat vss ictl vdd en_b $rails_p $rails_n en]
 set bus_gap 3.0
-set bus_pitch 1.4
+# ictl stands further from its neighbours, since its wiring loads the control node
+proc bus_pitch {net} {
+    if {$net in {vss ictl}} {return 2.4}
+    return 1.4
+}
 set north_y {}
 set south_y {}
 set offset $bus_gap
 foreach net $bus_nets {
     dict set north_y $net [expr {$tune_h + $offset}]
     dict set south_y $net [expr {-$offset}]
-    set offset [expr {$offset + $bus_pitch}]
+    set offset [expr {$offset + [bus_pitch $net]}]
 }
-set bus_depth [expr {$offset - $bus_pitch}]
+set bus_depth [expr {$offset - [bus_pitch en]}]
 set north_top [expr {$tune_h + $bus_depth}]
 set south_bottom [expr {-$bus_depth}]
 
