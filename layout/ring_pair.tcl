@@ -335,14 +335,13 @@ proc pack_lanes {nets xs_of} {
 # spec keys: columns, psd, gate, nsd (lanes from the bottom up: a net, or {pack NET...} for nets that may share lanes),
 # stripes (metal4 nets), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
 # stripe_from (sd: a stripe stands over its net's source and drain terminals where it has any),
-# inner (drains in the gate channel, see place_inner), row_p and row_n (row heights), stripe_pitch, track_pitch, gate_pitch (the gate channel's)
+# inner (drains in the gate channel, see place_inner), row_p and row_n (row heights), stripe_pitch, track_pitch
 proc block {name spec} {
     set ::current_block $name
     load $name -silent
     set margin 1.6
     set column_gap 0.6
     set options [dict merge {row_p 5.5 row_n 5.5 stripe_pitch 1.8 track_pitch 0.7 stripe_from all stripe_first {} full {} stripe_at {}} $spec]
-    if {![dict exists $options gate_pitch]} {dict set options gate_pitch [dict get $options track_pitch]}
     set row_half_p [expr {[dict get $options row_p] / 2.0}]
     set row_half_n [expr {[dict get $options row_n] / 2.0}]
     set track_pitch [dict get $options track_pitch]
@@ -521,11 +520,7 @@ proc block {name spec} {
             foreach net $lane {
                 dict set track_y $channel_name $net [expr {$y + 0.35}]
             }
-            if {$channel_name eq "gate"} {
-                set y [expr {$y + [dict get $options gate_pitch]}]
-            } else {
-                set y [expr {$y + $track_pitch}]
-            }
+            set y [expr {$y + $track_pitch}]
         }
         # a terminal with no track of its own net would be left open
         foreach net [dict keys [dict get $xs_of $channel_name]] {
@@ -681,8 +676,6 @@ set core_spec [dict create \
 set tune [block ring_tune $tune_spec]
 set end [block ring_end $end_spec]
 set core [block ring_core $core_spec]
-foreach {track} [dict get $core tracks] {puts "core track $track"}
-puts "core stripes [dict get $core stripe_x]"
 
 # start charge cancel cap: bottom plate on metal3 with a metal4 tab at (1.32, 0), top plate contact at (-0.73, 0)
 load ring_kick -silent
