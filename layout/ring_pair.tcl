@@ -215,10 +215,9 @@ proc place_inner {device cx yc kind lane_y} {
     } else {
         set y [dict get $lane_y $gate]
         set x_jog [expr {$cx + 0.3}]
-        at $cx $gate_y 0.18 0.13
-        paint m1
-        # the metal1 runs 0.15 off the gate's centre, further from the drain's metal2
-        set x_run [expr {$cx + 0.15}]
+        # the metal1 runs under the vias, 0.3 off the gate's centre and clear of the drain's metal2
+        set x_run [expr {$cx + 0.3}]
+        rect m1 [expr {$cx - 0.18}] [expr {$gate_y - 0.13}] [expr {$x_run + 0.115}] [expr {$gate_y + 0.13}]
         rect m1 [expr {$x_run - 0.115}] [expr {min($gate_y, $y)}] [expr {$x_run + 0.115}] [expr {max($gate_y, $y)}]
         rect m1 [expr {$x_run - 0.115}] [expr {$y - 0.18}] [expr {$x_jog + 0.13}] [expr {$y + 0.18}]
         via1 $x_jog $y v
@@ -664,7 +663,7 @@ set core_spec [dict create \
     columns $core_columns \
     inner 1 \
     psd [list [concat pack $rails_p] vdd en] \
-    gate {ph3 {ph0 ph2 en_b} ph7 {ph4 ph6} ph1 ph5} \
+    gate {ph1 {ph0 ph2 en_b} ph3 {ph4 ph6} ph5 ph7} \
     nsd [list vss en en_b [concat pack $rails_n]] \
     stripes [concat $rails_p $rails_n en en_b vdd vss $phases] \
     stripe_from sd \
