@@ -107,6 +107,9 @@ def summary(path):
             raise ValueError(f"{path} gives no capacitance on a phase of {prefix}0..{prefix}7")
         figures[f"phase_{ring}_min_ff"] = min(phases)
         figures[f"phase_{ring}_max_ff"] = max(phases)
+        figures[f"phase_{ring}_spread_ff"] = max(phases) - min(phases)
+        for k, phase in enumerate(phases):
+            figures[f"{prefix}{k}_ff"] = phase
     return figures, (first, second, value)
 
 

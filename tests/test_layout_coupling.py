@@ -39,6 +39,21 @@ def test_known_case():
     assert figures["phase_s_max_ff"] == pytest.approx(30.003, rel=1e-6)
 
 
+def test_each_phase_and_the_spread(tmp_path):
+    # pm3 at 25 fF against 20 fF on the other master phases, ps6 at 28 fF against 30 fF
+    def unequal(lines):
+        return [line.replace("Cw10 pm3 vss 2e-14", "Cw10 pm3 vss 2.5e-14").replace("Cw21 ps6 vss 3e-14", "Cw21 ps6 vss 2.8e-14")
+                for line in lines]
+
+    figures = coupling.summary(rewritten(tmp_path, unequal))[0]
+    assert figures["pm3_ff"] == pytest.approx(25.0)
+    assert figures["pm2_ff"] == pytest.approx(20.0)
+    assert figures["phase_m_spread_ff"] == pytest.approx(5.0)
+    assert figures["ps6_ff"] == pytest.approx(28.0)
+    assert figures["ps3_ff"] == pytest.approx(30.003, rel=1e-6)
+    assert figures["phase_s_spread_ff"] == pytest.approx(2.003, rel=1e-4)
+
+
 def test_order_of_lines_and_nodes(tmp_path):
     reversed_path = rewritten(tmp_path, capacitor_lines_reversed)
     assert coupling.summary(reversed_path)[0]["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-6)
@@ -101,4 +116,6 @@ def test_command_prints_figures():
     result = subprocess.run([sys.executable, str(ROOT / "layout/coupling.py"), str(CASE)],
                             capture_output=True, text=True, check=True)
     assert f"coupling_ppm = {WORST_PPM:.4g}" in result.stdout
+    assert "largest coupling: xmaster_xstage1_vbn to ictl_s, 6.000 aF" in result.stdout
+    assert "pm7_ff = 20\n" in result.stdout
     assert "cpu_s = " in result.stdout
