@@ -158,10 +158,10 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 348 in all, 86 | the sign-off's fault runs |
 | fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2598 in all | the sign-off's fault runs |
 | unit tests and build | 1 | 3 min | about 110 | `make test` |
-| ring cell: DRC, LVS, extraction, its two rows and its fault | 1 + 3 corners | 2 min | 57 to 84 in all | `signoff run signoff/rings.toml` |
+| ring cell: DRC, LVS, extraction, its two rows and its fault | 1 + 3 corners | 2 min | 77 in all | `signoff run signoff/rings.toml` |
 | `idle`, `flow` | | 4, 10 min | not built | |
 
-Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml` on commits e7f5e4a and aa6ee24 (same geometry, the second with the machine shared). The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml` on commit 221fed4 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
@@ -254,6 +254,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit e7f5e4a).
+The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit 13d486e).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.
