@@ -331,8 +331,9 @@ proc pack_lanes {nets xs_of} {
 # one block: nmos source-drain channel, nmos row, shared gate channel, pmos row, pmos source-drain channel
 # columns hold a pmos and an nmos device centred on the same x; a shared column has the same gate net on both,
 # or a pmos gate on a track above the nmos gate's, so the two gate verticals never meet
-# spec keys: columns, psd, gate, nsd (lanes from the bottom up: a net, or {pack NET...} for nets that may share lanes),
-# stripes (metal4 nets), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
+# spec keys: columns, psd, gate, nsd (lanes from the bottom up: a net, a list of nets that share one lane, or
+# {pack NET...} for nets that may share lanes), stripes (metal4 nets), stripe_first (nets whose stripes are placed
+# first), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
 # stripe_from (sd: a stripe stands over its net's source and drain terminals where it has any),
 # inner (drains in the gate channel, see place_inner), row_p and row_n (row heights), stripe_pitch, track_pitch
 proc block {name spec} {
