@@ -81,6 +81,12 @@ b6 ph6 vss v = 0.9 + 0.8*tanh(3*sin(6.283185307*(v(phi) - 6/8)))
 b7 ph7 vss v = 0.9 + 0.8*tanh(3*sin(6.283185307*(v(phi) - 7/8)))
 .ends ring
 
+.subckt ring_pair ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5
++ ps6 ps7 vdd_m vdd_s vss
+xmaster ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd_m vss ring
+xslave ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd_s vss ring
+.ends ring_pair
+
 .subckt clk_buf in_p in_n en out vdd vss
 bo o vss v = u(v(en)-0.9)*(0.9 + 0.9*tanh(30*(v(in_p) - v(in_n))))
 ro o out 100

@@ -8,7 +8,7 @@ from benches.measure import MeasureError
 from benches.measure_dnl import dnl, read_code_sweep, worst
 
 DECK = spice.ROOT / "benches/dnl.sp"
-RING = spice.ROOT / "circuits/ring.spice"
+RING = spice.ROOT / "circuits/ring_pair.spice"
 FIRST = 127
 LAST = 384
 MIDDLE = 256
@@ -35,7 +35,7 @@ def gray_path(first, last, bits=BINARY_BITS):
 
 
 def control_diode():
-    """The ring's control diode as its own netlist draws it, joined to ictl of the deck."""
+    """The ring's control diode as the schematic of the ring pair draws it, joined to ictl of the deck."""
     text = RING.read_text()
     match = re.search(r"^(xdiode\s+ictl\s+ictl\s+vdd\s+vdd\s+.*?)(\$.*)?$", text, re.M)
     if not match:

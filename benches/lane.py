@@ -42,9 +42,13 @@ MASTER_DECK = spice.ROOT / "benches/master.sp"
 LATENCY_DECK = spice.ROOT / "benches/latency.sp"
 LANE = spice.ROOT / "circuits/lane.spice"
 BEHAVIOURAL = bool(os.environ.get("LANE_BEHAVIOURAL"))
+BEHAVIOURAL_CELLS = spice.ROOT / "benches/behavioural.spice"
 
 # instance names of the master path in the lane top
-MASTER_PATH = ("xcdm", "xfdm", "xringm", "xbufm", "cwmck", "xrepm", "xdiv8")
+MASTER_PATH = ("xcdm", "xfdm", "xbufm", "cwm", "xrepm", "xdiv8")
+# the ring pair holds both rings, so each derived top keeps it with the other half held
+PAIR = "xpair"
+PAIR_PORTS = ("ictl_m", "en_m", "ictl_s", "en_s", "vdd_m", "vdd_s", "vss")
 # the master coarse dac, or its reference diode, stays in the lane deck as the load of its lane_bias output
 MASTER_LOAD = ("xcdm",)
 
@@ -144,28 +148,62 @@ def stand_in(line, ports, diode):
     return " ".join([f"{fields[0]}_reference"] + [nodes[node] for node in diode[1:5]] + diode[5:])
 
 
-def lane_without_master(text, load=None):
-    """The lane top with the master path taken out, all but the load that it puts on the lane bias.
+def pair_ports(cells):
+    """Ports of the ring pair as the cell netlist declares them."""
+    ports, _ = subcircuit(cells, "ring_pair")
+    missing = [port for port in PAIR_PORTS if port not in ports]
+    if missing:
+        raise spice.SimulationError(f"ring_pair has no port {', '.join(missing)}")
+    return ports
 
-    With load, the (ports, reference diode) of the coarse DAC, that load is the master coarse DAC's
-    reference diode alone. Its output has nowhere to go in this deck, so the DC on the lane bias is
-    the same and its cells only cost time.
+
+def hold_half(line, ports, half, supplies=None):
+    """An instance of the ring pair with one half held, its supply, enable and control node on vss.
+
+    A held half on its supply would still draw about 160 uA through its hold devices, so it is
+    held unpowered and draws nothing. supplies maps a port of the other half to the node it takes
+    in place of the instance's own.
+    """
+    fields = line.split("$", 1)[0].split()
+    if len(fields) != len(ports) + 2:
+        raise spice.SimulationError(f"{fields[0]}: {len(fields) - 2} nodes on a ring_pair of {len(ports)} ports")
+    nodes = dict(zip(ports, fields[1:-1]))
+    nodes.update(supplies or {})
+    for port in (f"vdd_{half}", f"en_{half}", f"ictl_{half}"):
+        nodes[port] = nodes["vss"]
+    return " ".join([fields[0]] + [nodes[port] for port in ports] + [fields[-1]])
+
+
+def lane_without_master(text, ports, load=None):
+    """The lane top with the master path taken out, all but the load that it puts on the lane bias,
+    and with the master half of the ring pair held.
+
+    ports are those of the ring pair. With load, the (ports, reference diode) of the coarse DAC, that
+    load is the master coarse DAC's reference diode alone. Its output has nowhere to go in this deck,
+    so the DC on the lane bias is the same and its cells only cost time.
     """
     kept = []
+    pairs = 0
     for line in statements(text):
         name = instance(line)
-        if name.startswith(MASTER_LOAD) and load is not None:
+        if name == PAIR:
+            kept.append(hold_half(line, ports, "m"))
+            pairs += 1
+        elif name.startswith(MASTER_LOAD) and load is not None:
             kept.append(stand_in(line, *load))
         elif not name.startswith(MASTER_PATH) or name.startswith(MASTER_LOAD):
             kept.append(line)
+    if pairs != 1:
+        raise spice.SimulationError(f"lane top: {pairs} ring pairs, expected one")
     return "\n".join(kept) + "\n"
 
 
-def master_path(text):
-    """The lane bias and the master path of the lane top as subcircuit lane_master.
+def master_path(text, ports):
+    """The lane bias, the master path and the ring pair of the lane top as subcircuit lane_master.
 
     The master's devices move to a supply port of their own, vdd_master, appended to the
-    lane's ports, so that its current can be added to that of the lane deck.
+    lane's ports, so that its current can be added to that of the lane deck. The slave half of
+    the ring pair is held and stays on the lane supply.
     """
     kept = []
     for line in statements(text):
@@ -177,22 +215,25 @@ def master_path(text):
             kept.append(".ends lane_master")
         elif name == "xbias":
             kept.append(body)
+        elif name == PAIR:
+            kept.append(hold_half(body, ports, "s", {"vdd_m": "vdd_master"}))
         elif name.startswith(MASTER_PATH):
             kept.append(" ".join("vdd_master" if field == "vdd" else field for field in body.split()))
-    if not kept or not kept[0].startswith(".subckt lane_master") or not any(
-            instance(line).startswith("xringm") for line in kept):
-        raise spice.SimulationError("lane top: no master ring found to split off")
+    if not kept or not kept[0].startswith(".subckt lane_master") or [
+            instance(line) for line in kept].count(PAIR) != 1:
+        raise spice.SimulationError("lane top: no ring pair found to split the master off")
     return "\n".join(kept) + "\n"
 
 
 def write_netlists(folder):
     """Derived tops and the levels above the cells, one copy for every run of this bench."""
-    (folder / "parents.spice").write_text("".join((spice.ROOT / "circuits" / name).read_text()
-                                                  for name in ("ctle.spice", "ring.spice")))
+    (folder / "parents.spice").write_text((spice.ROOT / "circuits/ctle.spice").read_text())
     text = LANE.read_text()
-    load = None if BEHAVIOURAL else reference_diode((folder / "cells.spice").read_text())
-    (folder / "lane_slave.spice").write_text(lane_without_master(text, load))
-    (folder / "lane_master.spice").write_text(master_path(text))
+    cells = (BEHAVIOURAL_CELLS if BEHAVIOURAL else folder / "cells.spice").read_text()
+    ports = pair_ports(cells)
+    load = None if BEHAVIOURAL else reference_diode(cells)
+    (folder / "lane_slave.spice").write_text(lane_without_master(text, ports, load))
+    (folder / "lane_master.spice").write_text(master_path(text, ports))
 
 
 def substitute(template, pairs):

@@ -25,7 +25,8 @@ PELGROM = {
     "sky130_fd_pr__pfet_01v8_lvt": 1.089e-2,
 }
 
-# ring_stage sits four times in each ring
+# ring_stage sits four times in each ring. both halves of the ring pair take the shift, and the
+# ring_freq deck runs the slave half alone.
 STAGES = 4
 
 # label, cell, instances
@@ -118,17 +119,16 @@ def root_sum(shares):
 
 
 def _sources():
-    cells = "\n".join((CIRCUITS / f"{cell}.spice").read_text() for cell in spice.leaf_cells()
-                      if (CIRCUITS / f"{cell}.spice").exists())
-    return {"cells": cells, "ring": (CIRCUITS / "ring.spice").read_text()}
+    return "\n".join((CIRCUITS / f"{cell}.spice").read_text() for cell in spice.leaf_cells()
+                     if (CIRCUITS / f"{cell}.spice").exists())
 
 
-def _run(folder, name, sources, coarse, fine):
-    (folder / f"{name}_cells.spice").write_text(sources["cells"])
-    (folder / f"{name}_ring.spice").write_text(sources["ring"])
+def _run(folder, name, cells, coarse, fine):
+    (folder / f"{name}_cells.spice").write_text(cells)
     deck = DECK.read_text()
+    if ".include cells.spice" not in deck:
+        raise MeasureError(f"{DECK} does not include cells.spice")
     deck = deck.replace(".include cells.spice", f".include {name}_cells.spice")
-    deck = deck.replace(".include $ROOT/circuits/ring.spice", f".include {name}_ring.spice")
     vdd = spice.corner()["vdd"]
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(), "WAVE": f"{name}.txt",
              "STOP": f"{rings._stop(500e6):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
@@ -144,10 +144,9 @@ def table(folder, coarse, fine=rings.FINE_MID):
     nominal = _run(folder, "nominal", base, coarse, fine)
     rows = []
     for label, cell, instances in GROUPS:
-        key = "ring" if cell == "ring" else "cells"
-        text, sigmas = shift(base[key], cell, instances)
+        text, sigmas = shift(base, cell, instances)
         name = "shift_" + "_".join(label.split()).lower()
-        frequency = _run(folder, name, {**base, key: text}, coarse, fine)
+        frequency = _run(folder, name, text, coarse, fine)
         draws = count(cell, instances)
         sigma_mv = 1e3 * max(sigmas.values())
         rows.append((label, sigma_mv, draws, share(nominal, frequency, draws)))

@@ -29,6 +29,11 @@ VOLTS_PER_AMP = 1e6
 # the rails float while the ring is held, so the sources start once it runs
 START = 2e-9
 
+# the replica stage is copied from the schematic, because an extracted ring pair defines no ring_stage
+SCHEMATIC = spice.ROOT / "circuits/ring_pair.spice"
+STAGE = "ring_stage"
+REPLICA = "ring_stage_replica"
+
 # transient, settled once the slowest shaped source has reached its spread
 SETTLE = 60e-9
 PERIODS = 300
@@ -96,10 +101,33 @@ def source_lines(name, node, white, amplitudes, poles=POLES_HZ):
     return lines
 
 
+def replica_stage(text):
+    """The subcircuit ring_stage of a schematic, renamed to the replica's name."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", STAGE]]
+    if len(starts) != 1:
+        raise MeasureError(f"schematic has {len(starts)} subcircuits {STAGE}, expected one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            break
+        if words[:1] == [".ends"]:
+            if words[1:] not in ([], [STAGE]):
+                break
+            if not any(inner.lower().startswith("x") for inner in body):
+                raise MeasureError(f"subcircuit {STAGE} of the schematic has no devices")
+            header = lines[starts[0]].split()
+            return "\n".join([" ".join([header[0], REPLICA] + header[2:])] + body + [f".ends {REPLICA}"]) + "\n"
+        body.append(line)
+    raise MeasureError(f"subcircuit {STAGE} of the schematic has no end of its own")
+
+
 def noise_run(folder, coarse, fine):
     """Control current and the spectra of the control node's input noise and of one stage's
     pull-up and pull-down paths."""
     vdd = spice.corner()["vdd"]
+    (folder / "replica.spice").write_text(replica_stage(SCHEMATIC.read_text()))
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "FIRST": f"{FIRST_HZ:g}", "LAST": f"{LAST_HZ:g}"}
     figures = spice.run(BENCHES / "ring_noise.sp", folder, "ring_noise", extra=extra, expect=("control_current",))
     current = abs(figures["control_current"])
@@ -125,8 +153,8 @@ def sources(spectra):
     lines = source_lines("ctl", "ictl", *fits["control"][:2])
     for k in range(STAGES):
         # the pull-up path's noise enters the pmos rail, the pull-down path's the nmos rail
-        lines += source_lines(f"up{k}", f"xring.xstage{k}.rail_p", *fits["pull_up"][:2])
-        lines += source_lines(f"down{k}", f"xring.xstage{k}.rail_n", *fits["pull_down"][:2])
+        lines += source_lines(f"up{k}", f"xpair.xslave.xstage{k}.rail_p", *fits["pull_up"][:2])
+        lines += source_lines(f"down{k}", f"xpair.xslave.xstage{k}.rail_n", *fits["pull_down"][:2])
     return lines, max(worst for _, _, worst in fits.values())
 
 

@@ -1,7 +1,7 @@
 ring noise sources, ring held, with a replica stage for the noise that stays inside each stage
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/ring.spice
+.include replica.spice
 
 vdd vdd 0 {vdd}
 ichip vdd chip_ref 20u
@@ -18,10 +18,22 @@ xcoarse iref c0 c1 c2 c3 c4 c5 c6 c7 dac_en coarse_out vdd 0 coarse_dac
 xfine ictl f0 f1 f2 f3 f4 f5 f6 f7 f8 dac_en fine_out vdd 0 fine_dac
 vcoarse_sense ictl coarse_out 0
 vfine_sense ictl fine_out 0
-xring ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+* slave half under test
+* the master half is held with its supply, enable and control node on ground, because a held half
+* on vdd still draws about 160 uA through its hold devices and the keepers of stage 0.
+xpair 0 0 held0 held1 held2 held3 held4 held5 held6 held7 ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vdd 0 ring_pair
+cwictl ictl 0 20f $ wire estimate, dacs to ring
+cwph0 ph0 0 10f $ wire estimate, ring to two clock buffers
+cwph1 ph1 0 10f $ wire estimate, ring to two clock buffers
+cwph2 ph2 0 10f $ wire estimate, ring to two clock buffers
+cwph3 ph3 0 10f $ wire estimate, ring to two clock buffers
+cwph4 ph4 0 10f $ wire estimate, ring to two clock buffers
+cwph5 ph5 0 10f $ wire estimate, ring to two clock buffers
+cwph6 ph6 0 10f $ wire estimate, ring to two clock buffers
+cwph7 ph7 0 10f $ wire estimate, ring to two clock buffers
 iinject 0 ictl dc 0 ac 1
 
-* replica stage
+* replica stage, the schematic's ring_stage under its own name
 * its control gate follows ictl through a noiseless copy, so the replica adds only its own devices' noise.
 * both outputs are held at mid-rail, where the pull-up path feeds out_n and the pull-down path out_p.
 ecopy replica_ctl 0 ictl 0 1
@@ -32,7 +44,7 @@ vpull_up replica_out_n_hold replica_out_n 0
 vpull_down replica_out_p_hold replica_out_p 0
 vhold_n replica_out_n_hold 0 {vdd/2}
 vhold_p replica_out_p_hold 0 {vdd/2}
-xreplica replica_in_p replica_in_n replica_out_p replica_out_n replica_ctl replica_en_b vdd 0 ring_stage
+xreplica replica_in_p replica_in_n replica_out_p replica_out_n replica_ctl replica_en_b vdd 0 ring_stage_replica
 hpull_up pull_up 0 vpull_up 1
 hpull_down pull_down 0 vpull_down 1
 

@@ -1,7 +1,6 @@
 ring with coarse and fine dacs, one coarse code step in the running ring
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/ring.spice
 
 vdd vdd 0 {vdd}
 * reference through the lane's own bias block, as in the frequency deck
@@ -19,7 +18,19 @@ xcoarse iref c0 c1 c2 c3 c4 c5 c6 c7 dac_en coarse_out vdd 0 coarse_dac
 xfine ictl f0 f1 f2 f3 f4 f5 f6 f7 f8 dac_en fine_out vdd 0 fine_dac
 vcoarse_sense ictl coarse_out 0
 vfine_sense ictl fine_out 0
-xring ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+* slave half under test
+* the master half is held with its supply, enable and control node on ground, because a held half
+* on vdd still draws about 160 uA through its hold devices and the keepers of stage 0.
+xpair 0 0 held0 held1 held2 held3 held4 held5 held6 held7 ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vdd 0 ring_pair
+cwictl ictl 0 20f $ wire estimate, dacs to ring
+cwph0 ph0 0 10f $ wire estimate, ring to two clock buffers
+cwph1 ph1 0 10f $ wire estimate, ring to two clock buffers
+cwph2 ph2 0 10f $ wire estimate, ring to two clock buffers
+cwph3 ph3 0 10f $ wire estimate, ring to two clock buffers
+cwph4 ph4 0 10f $ wire estimate, ring to two clock buffers
+cwph5 ph5 0 10f $ wire estimate, ring to two clock buffers
+cwph6 ph6 0 10f $ wire estimate, ring to two clock buffers
+cwph7 ph7 0 10f $ wire estimate, ring to two clock buffers
 
 * phase loads
 $LOAD

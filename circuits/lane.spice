@@ -15,12 +15,24 @@ xctle pad_p pad_n eq_p eq_n en_ctle ictle vdd vss ctle
 cweqp eq_p vss 60f $ wire estimate, ctle to eight samplers
 cweqn eq_n vss 60f $ wire estimate, ctle to eight samplers
 
-* slave ring
+* ring pair, both rings on the lane supply
+xpair ictl_m en_master pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_slave ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7
++ vdd vdd vss ring_pair
+
+* slave tuning path
 * both dacs stay enabled through idle, when the ring's own en stops only its stages.
 * the control current then keeps every gate node of the tuning path at its voltage, so wake needs no resettling.
 xcds icoarse_s cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 vdd ictl_s vdd vss coarse_dac
 xfds ictl_s fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 vdd ictl_s vdd vss fine_dac
-xrings ictl_s en_slave ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd vss ring
+cwsctl ictl_s vss 20f $ wire estimate, dacs to ring
+cwsph0 ps0 vss 10f $ wire estimate, ring to two clock buffers
+cwsph1 ps1 vss 10f $ wire estimate, ring to two clock buffers
+cwsph2 ps2 vss 10f $ wire estimate, ring to two clock buffers
+cwsph3 ps3 vss 10f $ wire estimate, ring to two clock buffers
+cwsph4 ps4 vss 10f $ wire estimate, ring to two clock buffers
+cwsph5 ps5 vss 10f $ wire estimate, ring to two clock buffers
+cwsph6 ps6 vss 10f $ wire estimate, ring to two clock buffers
+cwsph7 ps7 vss 10f $ wire estimate, ring to two clock buffers
 
 * slave clock buffers
 xbufs0 ps0 ps4 en_clkbuf ck0 vdd vss clk_buf
@@ -56,10 +68,18 @@ cwclk250 clk250 vss 60f $ wire estimate, to both demuxes and the logic
 xdmd d0 d1 d2 d3 ck0 ck2 ck4 ck6 clk250 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 vdd vss demux4to8
 xdme e0 e1 e2 e3 ck1 ck3 ck5 ck7 clk250 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 vdd vss demux4to8
 
-* master ring with replica buffer load
+* master tuning path with replica buffer load
 xcdm icoarse_m cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 vdd ictl_m vdd vss coarse_dac
 xfdm ictl_m fm0 fm1 fm2 fm3 fm4 fm5 fm6 fm7 fm8 vdd ictl_m vdd vss fine_dac
-xringm ictl_m en_master pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 vdd vss ring
+cwmctl ictl_m vss 20f $ wire estimate, dacs to ring
+cwmph0 pm0 vss 10f $ wire estimate, ring to two clock buffers
+cwmph1 pm1 vss 10f $ wire estimate, ring to two clock buffers
+cwmph2 pm2 vss 10f $ wire estimate, ring to two clock buffers
+cwmph3 pm3 vss 10f $ wire estimate, ring to two clock buffers
+cwmph4 pm4 vss 10f $ wire estimate, ring to two clock buffers
+cwmph5 pm5 vss 10f $ wire estimate, ring to two clock buffers
+cwmph6 pm6 vss 10f $ wire estimate, ring to two clock buffers
+cwmph7 pm7 vss 10f $ wire estimate, ring to two clock buffers
 xbufm0 pm0 pm4 en_clkbuf mck0 vdd vss clk_buf
 xbufm1 pm1 pm5 en_clkbuf mck1 vdd vss clk_buf
 xbufm2 pm2 pm6 en_clkbuf mck2 vdd vss clk_buf

@@ -9,21 +9,60 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lane, spice  # noqa: E402
 
-TOP = """.subckt lane a b en_bias en_master
+TOP = """.subckt lane a b en_bias en_slave en_master
 + vdd vss
 xbias en_bias iref vcm ictle ics icm vdd vss lane_bias
+xpair ictl_m en_master pm0 ictl_s en_slave ps0
++ vdd vdd vss ring_pair
 xcds ics en_bias ictl_s vdd vss coarse_dac
 xcdm icm en_bias ictl_m vdd vss coarse_dac $ master coarse
-xringm ictl_m en_master pm0 vdd vss ring
+cwmctl ictl_m vss 20f $ wire
 cwmck0 mck0 vss 40f $ wire
 xdiv8 mck0 a b vdd vss div8
 .ends lane
 """
 
+# ports of a ring pair in another order than the schematic's, as an extracted cell may declare them
+PAIR = """.subckt ring_pair vss ictl_s en_s ps0 vdd_s vdd_m ictl_m en_m pm0
+.ends ring_pair
+"""
+PORTS = ["ictl_m", "en_m", "pm0", "ictl_s", "en_s", "ps0", "vdd_m", "vdd_s", "vss"]
 
-def test_lane_without_master_keeps_the_bias_load_only():
-    names = [lane.instance(line) for line in lane.lane_without_master(TOP).splitlines()]
-    assert names == [".subckt", "xbias", "xcds", "xcdm", ".ends"]
+
+def test_lane_without_master_keeps_the_bias_load_and_the_pair_only():
+    names = [lane.instance(line) for line in lane.lane_without_master(TOP, PORTS).splitlines()]
+    assert names == [".subckt", "xbias", "xpair", "xcds", "xcdm", ".ends"]
+
+
+def test_lane_without_master_holds_the_master_half_unpowered():
+    pair = lane.lane_without_master(TOP, PORTS).splitlines()[2]
+    assert pair == "xpair vss vss pm0 ictl_s en_slave ps0 vss vdd vss ring_pair"
+
+
+def test_master_path_holds_the_slave_half_unpowered():
+    pair = next(line for line in lane.master_path(TOP, PORTS).splitlines() if line.startswith("xpair"))
+    assert pair == "xpair ictl_m en_master pm0 vss vss ps0 vdd_master vss vss ring_pair"
+
+
+def test_pair_ports_are_read_by_name():
+    ports = lane.pair_ports(PAIR)
+    assert ports == ["vss", "ictl_s", "en_s", "ps0", "vdd_s", "vdd_m", "ictl_m", "en_m", "pm0"]
+    line = "xpair gnd a_s b_s c_s supply_s supply_m a_m b_m c_m ring_pair"
+    assert lane.hold_half(line, ports, "m") == "xpair gnd a_s b_s c_s supply_s gnd gnd gnd c_m ring_pair"
+    assert lane.hold_half(line, ports, "s") == "xpair gnd gnd gnd c_s gnd supply_m a_m b_m c_m ring_pair"
+
+
+def test_a_garbled_pair_fails():
+    with pytest.raises(spice.SimulationError):
+        lane.pair_ports(PAIR.replace(" vdd_m", ""))
+    with pytest.raises(spice.SimulationError):
+        lane.pair_ports(PAIR.replace(".ends ring_pair", ""))
+    with pytest.raises(spice.SimulationError):
+        lane.hold_half("xpair a b ring_pair", PORTS, "m")
+    with pytest.raises(spice.SimulationError):
+        lane.lane_without_master(TOP.replace("xpair", "xother"), PORTS)
+    with pytest.raises(spice.SimulationError):
+        lane.lane_without_master(TOP.replace(".ends lane", "xpair a b c d e f g h i ring_pair\n.ends lane"), PORTS)
 
 
 DAC = """.subckt coarse_dac iref en iout vdd vss
@@ -37,11 +76,11 @@ xswitch iout en sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 def test_master_coarse_dac_stands_in_as_its_reference_diode():
     load = lane.reference_diode(DAC)
-    lines = lane.lane_without_master(TOP, load).splitlines()
-    assert [lane.instance(line) for line in lines] == [".subckt", "xbias", "xcds", "xcdm_reference", ".ends"]
-    assert lines[3] == "xcdm_reference icm icm vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 mult=64"
+    lines = lane.lane_without_master(TOP, PORTS, load).splitlines()
+    assert [lane.instance(line) for line in lines] == [".subckt", "xbias", "xpair", "xcds", "xcdm_reference", ".ends"]
+    assert lines[4] == "xcdm_reference icm icm vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=64 mult=64"
     with pytest.raises(spice.SimulationError):
-        lane.lane_without_master(TOP.replace("xcdm icm en_bias", "xcdm icm"), load)
+        lane.lane_without_master(TOP.replace("xcdm icm en_bias", "xcdm icm"), PORTS, load)
 
 
 def test_reference_diode_must_be_one_device_on_the_ports():
@@ -53,29 +92,39 @@ def test_reference_diode_must_be_one_device_on_the_ports():
 
 
 def test_master_path_moves_the_master_to_its_own_supply():
-    lines = lane.master_path(TOP).splitlines()
-    assert lines[0] == ".subckt lane_master a b en_bias en_master vdd vss vdd_master"
+    lines = lane.master_path(TOP, PORTS).splitlines()
+    assert lines[0] == ".subckt lane_master a b en_bias en_slave en_master vdd vss vdd_master"
     assert lines[1] == "xbias en_bias iref vcm ictle ics icm vdd vss lane_bias"
     assert "xcdm icm en_bias ictl_m vdd_master vss coarse_dac" in lines
+    assert "cwmctl ictl_m vss 20f" in lines
     assert "xdiv8 mck0 a b vdd_master vss div8" in lines
     assert not any(line.startswith("xcds") for line in lines)
     assert lines[-1] == ".ends lane_master"
 
 
-def test_master_path_of_a_top_without_master_raises():
-    with pytest.raises(spice.SimulationError, match="master"):
-        lane.master_path(TOP.replace("xringm", "xrings"))
+def test_master_path_of_a_top_without_the_pair_raises():
+    with pytest.raises(spice.SimulationError, match="ring pair"):
+        lane.master_path(TOP.replace("xpair", "xother"), PORTS)
 
 
 def test_the_lane_top_splits():
     text = (ROOT / "circuits/lane.spice").read_text()
-    slave = lane.lane_without_master(text)
-    assert "xrings " in slave and "xringm " not in slave and "xcdm " in slave
-    ports, diode = lane.reference_diode((ROOT / "circuits/coarse_dac.spice").read_text())
-    assert ports[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=56" in diode
-    slave = lane.lane_without_master(text, (ports, diode))
+    ports = lane.pair_ports((ROOT / "circuits/ring_pair.spice").read_text())
+    slave = lane.lane_without_master(text, ports)
+    assert "xcdm " in slave and "xfdm " not in slave and "cwmctl " not in slave and "cwmph0 " not in slave
+    assert "cwsctl ictl_s vss 20f" in slave and "cwsph7 ps7 vss 10f" in slave
+    assert "xpair vss vss pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_slave ps0" in slave
+    ports_dac, diode = lane.reference_diode((ROOT / "circuits/coarse_dac.spice").read_text())
+    assert ports_dac[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=56" in diode
+    slave = lane.lane_without_master(text, ports, (ports_dac, diode))
     assert "xcdm " not in slave and "xcdm_reference icoarse_m icoarse_m vss vss" in slave
-    assert "xringm " in lane.master_path(text)
+    master = lane.master_path(text, ports)
+    assert "ps6 ps7 vdd_master vss vss ring_pair" in master and "cwsctl" not in master and "cwmph7 pm7 vss 10f" in master
+
+
+def test_the_behavioural_pair_has_the_schematic_ports():
+    assert lane.pair_ports(lane.BEHAVIOURAL_CELLS.read_text()) == lane.pair_ports(
+        (ROOT / "circuits/ring_pair.spice").read_text())
 
 
 def sampler_log(tmp_path, case):

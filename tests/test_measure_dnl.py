@@ -112,7 +112,7 @@ def test_control_diode_is_taken_from_the_ring(tmp_path, monkeypatch):
     line = bench.control_diode()
     assert line.startswith("xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt")
     assert "$" not in line
-    ring = tmp_path / "ring.spice"
+    ring = tmp_path / "ring_pair.spice"
     ring.write_text(".subckt ring ictl en vdd vss\n.ends ring\n")
     monkeypatch.setattr(bench, "RING", ring)
     with pytest.raises(MeasureError):
