@@ -74,3 +74,12 @@ def test_a_garbled_device_fails():
 def test_a_dead_ring_fails():
     with pytest.raises(MeasureError):
         match_sigma.share(500e6, 0.0, 1)
+
+
+def test_every_group_is_found_in_the_leaf_cells():
+    cells = match_sigma._sources()
+    for label, cell, instances in match_sigma.GROUPS:
+        text, sigmas = match_sigma.shift(cells, cell, instances)
+        assert sorted(sigmas) == sorted(instances), label
+        sources = [line for line in text.splitlines() if line.startswith("v") and line.split()[0].endswith("_shift")]
+        assert len(sources) == len(instances), label

@@ -40,3 +40,47 @@ def test_every_m_device_carries_its_mult():
 ])
 def test_multiplier_rule(line, bad):
     assert bool(unmatched_multipliers(line)) is bad
+
+
+BENCHES = CIRCUITS.parent / "benches"
+# subcircuits that the drawn ring pair holds, which an extracted cell no longer defines
+INSIDE_PAIR = {"ring", "ring_stage"}
+
+
+def instantiated(text):
+    """Subcircuit names of the X lines of a netlist, continuation lines joined."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    names = []
+    for line in statements:
+        fields = [field for field in line.split("$", 1)[0].split() if "=" not in field]
+        if len(fields) > 1 and fields[0].lower().startswith("x"):
+            names.append(fields[-1].lower())
+    return names
+
+
+def test_no_deck_instantiates_a_subcircuit_inside_the_ring_pair():
+    decks = sorted(BENCHES.glob("*.sp")) + [CIRCUITS / "lane.spice"]
+    found = [f"{path.name}: {name}" for path in decks for name in instantiated(path.read_text())
+             if name in INSIDE_PAIR]
+    assert not found, "\n".join(found)
+    assert any("ring_pair" in instantiated(path.read_text()) for path in decks)
+
+
+def test_no_deck_reaches_into_the_pair_by_an_old_path():
+    decks = sorted(BENCHES.glob("*.sp")) + sorted(BENCHES.glob("*.py")) + [CIRCUITS / "lane.spice"]
+    found = [path.name for path in decks if re.search(r"\bxring[_a-z]*\.|circuits/ring(_stage)?\.spice", path.read_text())]
+    assert not found, found
+
+
+@pytest.mark.parametrize("text, names", [
+    ("xpair a b c ring_pair", ["ring_pair"]),
+    ("xstage a b\n+ c d ring_stage m=2 mult=2 $ comment ring", ["ring_stage"]),
+    ("* xring a b ring\nxa d g s b sky130_fd_pr__nfet_01v8 w=1 l=1", ["sky130_fd_pr__nfet_01v8"]),
+])
+def test_instantiated_reads_the_subcircuit_name(text, names):
+    assert instantiated(text) == names

@@ -143,3 +143,39 @@ def test_white_source_has_the_fitted_density(tmp_path):
     held = np.std(wave["v(node)"][late])
     expected = ring_noise.AMPLITUDE * density / np.sqrt(2 * ring_noise.STEP)
     assert held == pytest.approx(expected, rel=0.05)
+
+
+# replica stage and the nets the sources reach
+def test_replica_is_the_schematic_stage_under_its_own_name():
+    schematic = ring_noise.SCHEMATIC.read_text()
+    replica = ring_noise.replica_stage(schematic).splitlines()
+    assert replica[0] == ".subckt ring_stage_replica in_p in_n out_p out_n ictl en_b vdd vss"
+    assert replica[-1] == ".ends ring_stage_replica"
+    stage = schematic.split(".subckt ring_stage ", 1)[1].split(".ends ring_stage", 1)[0]
+    devices = [line for line in stage.splitlines() if line.startswith("x")]
+    assert len(devices) == 14
+    assert [line for line in replica if line.startswith("x")] == devices
+    assert not any(line.split()[-1] in ("ring_stage", "ring") for line in replica if line.startswith("x"))
+
+
+@pytest.mark.parametrize("garbled", [
+    ".subckt ring in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring\n",
+    ".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+    ".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.subckt ring b\n.ends ring\n",
+    ".subckt ring_stage in a\n* no devices\n.ends ring_stage\n",
+    ".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring\n",
+    ".subckt ring_stage a\nx1 a b c d m w=1\n.ends\n.subckt ring_stage a\nx1 a b c d m w=1\n.ends\n",
+])
+def test_a_schematic_without_one_whole_stage_fails(garbled):
+    with pytest.raises(MeasureError):
+        ring_noise.replica_stage(garbled)
+
+
+def test_stage_sources_reach_the_slave_rails_by_their_schematic_path():
+    frequency = np.geomspace(1e5, 2e10, 60)
+    density = np.sqrt(4e-23 + 3e-21 / (1 + (frequency / ring_noise.POLES_HZ[0]) ** 2))
+    spectra = {key: (frequency, density) for key in ("control", "pull_up", "pull_down")}
+    lines, _ = ring_noise.sources(spectra)
+    nodes = {line.split()[1] for line in lines if line.startswith("g")}
+    expected = {"ictl"} | {f"xpair.xslave.xstage{k}.rail_{rail}" for k in range(4) for rail in "pn"}
+    assert nodes == expected
