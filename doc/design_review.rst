@@ -206,7 +206,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
      - The model's ring jitter was a stated 1.5 ps rms, where the transistor ring's control node alone gives 1.09 ps of period jitter and 3.1 to 3.8 ps rms of walk over one word.
      - makes the eye width and dither rows optimistic
      - A ring noise run at every corner whose period jitter and walk per word the model takes in place of a constant.
-     - ``blocks`` runs the ring noise run at every corner (``.noise`` of the held ring and a replica stage with the sparse solver, seeded ``trrandom`` sources sized from it, a transient of several hundred periods) and prints ``ring_period_jitter_ps`` and ``ring_walk_word_ps``, with the project row ``ring_walk_word`` (at most 1.9 ps, the loop's weak-word correction), missed (pending). The model's eye width names the jitter it used. Three quieter rings were run by the ring noise run alone at typical: the ring and its tuning path scaled by 10 read 1.70 and 1.81 ps over two seeds at about 9.6 pJ/bit more for both rings, a filtered control node 4.23 ps with about 50 ns of lag on a fine step, and a shared NMOS bias node 5.00 ps (ring design notes, section Attempts at a quieter ring). None of them is in the circuits.
+     - ``blocks`` runs the ring noise run at every corner (``.noise`` of the held ring and a replica stage that the bench copies from the schematic of ``ring_stage``, with the sparse solver, seeded ``trrandom`` sources sized from it, a transient of several hundred periods) and prints ``ring_period_jitter_ps`` and ``ring_walk_word_ps``, with the project row ``ring_walk_word`` (at most 1.9 ps, the loop's weak-word correction), missed (pending). The model's eye width names the jitter it used. Three quieter rings were run by the ring noise run alone at typical: the ring and its tuning path scaled by 10 read 1.70 and 1.81 ps over two seeds at about 9.6 pJ/bit more for both rings, a filtered control node 4.23 ps with about 50 ns of lag on a fine step, and a shared NMOS bias node 5.00 ps (ring design notes, section Attempts at a quieter ring). None of them is in the circuits.
    * - T5
      - The tracking loop is slew-limited against the ring's walk, and the model read its dither at word ends only and gave the eye one word in sixteen.
      - the dither row passes on a figure that omits the ring's noise and mid-word extremes

@@ -48,7 +48,7 @@ The data start 0.15 UI early at typical and fast and 0.15 UI late at slow agains
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held (training design notes).
 
-The lane deck runs without the master path. The master's coarse DAC is represented in the lane deck by its reference diode alone, which is the DC load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Its supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
+The lane deck runs without the master path. The master's coarse DAC is represented in the lane deck by its reference diode alone, which is the DC load of the `lane_bias` output that the two paths share, and the master path runs with the lane bias in a deck of its own (`benches/master.sp`) at the same corner, codes, enables and step. Both rings are one cell (`ring_pair`), so each of the two decks carries the whole cell with the other half held unpowered, its supply, enable and control node on ground. The master's supply current is added to the lane deck's, so the energy row includes both rings and all clock buffers.
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|

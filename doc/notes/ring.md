@@ -283,9 +283,9 @@ The larger control node (about 13 pF of gate) settled over about 20 ns after ena
 
 ## Noise of the running ring
 
-The blocks bench measures the slave ring's own noise at the slave's coarse code and fine code 256 (`benches/ring_noise.py`). A `.noise` run of the ring held by its enable, with both DACs and `lane_bias` conducting, finds the current noise that every device on the control node puts into it (control diode, both DACs with their references and the bias mirror), as the input-referred noise of a unit current injected at `ictl`. A replica `ring_stage` in the same deck has its control gate driven from `ictl` through a noiseless controlled source, its inputs held apart and both outputs held at mid-rail, and gives the noise current of its pull-up path (PMOS tail and inverter) and of its pull-down path (PMOS bias mirror, bias switch, NMOS mirror, NMOS tail and inverter), keepers included. The noise deck keeps the sparse solver, because KLU gives wrong noise in ngspice 45.
+The blocks bench measures the slave ring's own noise at the slave's coarse code and fine code 256 (`benches/ring_noise.py`). A `.noise` run of the ring held by its enable, with both DACs and `lane_bias` conducting, finds the current noise that every device on the control node puts into it (control diode, both DACs with their references and the bias mirror), as the input-referred noise of a unit current injected at `ictl`. A replica stage in the same deck (`ring_stage_replica`, which the bench writes from the schematic's `ring_stage`, so the replica stays schematic once the pair is extracted) has its control gate driven from `ictl` through a noiseless controlled source, its inputs held apart and both outputs held at mid-rail, and gives the noise current of its pull-up path (PMOS tail and inverter) and of its pull-down path (PMOS bias mirror, bias switch, NMOS mirror, NMOS tail and inverter), keepers included. The noise deck keeps the sparse solver, because KLU gives wrong noise in ngspice 45.
 
-Each of the three spectra is fitted from 2 MHz to 2 GHz by a white level and three first-order low-pass terms at 5, 50 and 500 MHz, and the fit must follow the spectrum within 35 %. Every term becomes a gaussian `trrandom` source held for 100 ps, filtered by its own RC where it has a pole, and turned into a current by a controlled source. One set drives `ictl`, and each of the four stages gets its own draws on its PMOS rail (pull-up) and on its NMOS rail (pull-down), reached by their flattened names (`xring.xstageK.rail_p`). `setseed 11` fixes every draw. The sources carry five times the noise amplitude and the figures are divided by five. The same transient without sources reads 0.04 ps of period jitter at typical.
+Each of the three spectra is fitted from 2 MHz to 2 GHz by a white level and three first-order low-pass terms at 5, 50 and 500 MHz, and the fit must follow the spectrum within 35 %. Every term becomes a gaussian `trrandom` source held for 100 ps, filtered by its own RC where it has a pole, and turned into a current by a controlled source. One set drives `ictl`, and each of the four stages gets its own draws on its PMOS rail (pull-up) and on its NMOS rail (pull-down), reached by their flattened schematic names (`xpair.xslave.xstageK.rail_p`). `setseed 11` fixes every draw. The sources carry five times the noise amplitude and the figures are divided by five. The same transient without sources reads 0.04 ps of period jitter at typical.
 
 The transient runs the ring with an ideal sink at the control current of the held ring, the blocks bench's 4.5 fF phase loads and the lane's 20 ps largest step. The sources start 2 ns after time zero, the first 60 ns after that are skipped while the slowest filter reaches its spread, and 300 periods follow. The rising crossings of `ph0` over `ph4` give the period jitter as the rms of the periods, and the walk over one word as the rms change of the time error over every run of 8 consecutive periods, after a straight line through the edges is taken out (`measure_ring.jitter`).
 
@@ -412,3 +412,47 @@ The ring transients alone take twice the architecture's 240 s for the whole benc
 The match bench runs the master from its enable and then the slave, in one transient of both rings with their DACs, and reads four periods of each after two edges. Each ring ran for 8 periods of a ring at 0.85 of 500 MHz, and now runs for 7 periods of a ring at 0.9 of 500 MHz, which holds the edges read down to 418 MHz, below the bench's 10 % limit on the slave. The deck saves only the four phases it reads. The transient went from 1989 to 1663 time points, and the two samples at the typical corner printed the same master and slave frequencies to the last digit, 0.4814 and -2.1459 %, taking 72.4 and 61.4 s before and 71.9 and 64.3 s after (`signoff sim signoff/lane.toml match --corner typical -j 1 --samples 2` on commits 255bbd0 and b577fc8, machine shared as above). The shorter run did not show in the CPU of two samples on the loaded machine.
 
 The held ring's devices cost as much a time point as the running ring's. A deck with one ring alone was not tried, because each sample must keep the mismatch draws of every device, and whether the draws survive the removal of the other ring's devices was not checked. Both rings running at once would halve the transient but let them pull each other through the shared bias block.
+
+## Ring pair cell
+
+Both rings are one cell, `ring_pair` in `circuits/ring_pair.spice`, which also defines `ring_stage` and `ring`. The master is `xmaster` on `vdd_m` and the slave `xslave` on `vdd_s`, and both share `vss`. A drawn cell carries no wire estimates, so every deck that instantiates the pair places them beside it, with the values that `ring` carried before: 20 fF on each control node (dacs to ring) and 10 fF on each phase (ring to two clock buffers). In the lane top both supplies are on `vdd`.
+
+Decks instantiate `ring_pair` and nothing inside it, and reach inner nets by their schematic path (`xpair.xslave.xstage0.rail_p`), because an extracted pair is one flat subcircuit. The ring noise run writes its replica stage from the schematic's `ring_stage` under its own name (`ring_stage_replica`), so the replica stays schematic. The DNL bench copies the control diode's line from the schematic, as before. `tests/test_netlists.py` fails on a deck that instantiates `ring` or `ring_stage` or names an old path.
+
+| deck | master half | slave half |
+|---|---|---|
+| `ring_freq`, `ring_curve`, `ring_step`, `ring_jitter`, `ring_dac_sweep`, `fine_currents`, `ring_noise` | held unpowered | under test |
+| `match`, `wake` | runs | runs |
+| lane deck (`lane_slave`, derived by `benches/lane.py`) | held unpowered | runs |
+| master deck (`lane_master`) | runs | held unpowered |
+
+A half held unpowered has its supply, enable and control node on ground and draws nothing.
+
+### A held half on its supply drew 160 µA
+
+The unused half was first held with its enable low and its control node on its own supply, which turns both tails and the bias branches off. An operating point of the pair at typical with the master so held drew 161.8 µA from the master's supply, and the slave's frequency run at coarse code 85 and fine code 256 read a ring supply of 0.9043 mA against 0.7425 mA before. With `en` low every hold device is on, and stage 0 disagrees with its input (section Leaving ph0 free stalled the ring). `xhold4` then drives `ph4` high and `xhold0` drives `ph0` low, and the current flows from `ph4` to `ph0` through stage 0 on two paths that pass neither tail: `xinv_na`, `rail_n` and `xkeep_nb` (101.5 µA), and `xkeep_pa`, `rail_p` and `xinv_pb` (60.3 µA). The unused half is now held with its supply on ground as well, which draws 0 A, and the same frequency run reads 500.2607 MHz and 0.7425 mA as before the pair. The same path stays open in a held ring whose supply is on, which is the state of both rings in idle.
+
+### Figures against the separate rings
+
+The blocks, DNL and match benches were run at typical on the pair (commit 5412470) and on the commit before it (6f5c4ff), one after the other on a shared machine, and every printed figure compared. Of the 137 figures of the blocks bench (`signoff sim signoff/lane.toml blocks --corner typical -j 1`), 22 moved apart from the three CPU figures. Every figure of the front end, the sampler, the ring runs with both DACs, the DAC sweeps, the ring curve, the fine ranges and the clock path came out with the same digits. The figures that moved come from the coarse step run, the ring noise run, the wake run and the model that takes the first two, and they move at the level of the simulator's numerics, as the runs below show.
+
+| figure | before the pair | pair |
+|---|---|---|
+| `coarse_kick_ui` | 0.0305025 | 0.0305019 |
+| `ring_period_jitter_ps` | 1.89546 | 1.89559 |
+| `ring_walk_word_ps` | 7.60246 | 7.6024 |
+| `wake_ictl_error_pct` | 0.00653 | 0.00841 |
+| `wake_master_mhz`, `wake_slave_mhz` | 488.545, 500.608 | 488.492, 500.604 |
+| `model_track_dither_ui_pp` | 0.508948 | 0.503849 |
+| `model_eye_width_ui` | 0.359578 | 0.336708 |
+| `model_handover_residual_ppm` | 349.818 | 349.818 |
+
+The held half adds 400 equations to a deck of the ring alone. The noise transient of the separate ring with one more `ring` instance held unpowered in the same deck read 1.89538 and 7.60208 ps, a third pair of values as far from the other two. The wake deck of the separate rings with the two ring instances moved ahead of the DACs, with no other change, read 0.00087 % with the master at 488.512 MHz and the slave at 500.587 MHz. The wake error is therefore set by the order of the netlist at the level of 0.01 %, against its limit of 0.02 %. The model's loop figures follow their inputs chaotically. The model of `benches/lane_model.py`, rerun on the stored runs of each blocks run with the figures that the bench printed (6 significant digits) in place of its full-precision values, moved the handover peak by up to 0.03 UI and the eye width by up to 0.026 UI with no change to any circuit.
+
+The lane bench (`signoff sim signoff/lane.toml lane --corner typical -j 1`) printed every figure of the transistor lane table in the README as the sign-off run on commit f829939 did, from the trained codes (84, 84, 262, 33) and the slave count (+6.1 ppm) to the eye (546 mVppd, 213.0 + 222.0 ps), the phase pulled in (0.115 UI) and the energy (7.57 pJ, master 1.22 pJ).
+
+The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 2`) printed the same figures in both samples, since its deck has no ring. The match bench (`signoff sim signoff/lane.toml match --corner typical --samples 8`) read every master frequency to the last digit as before, and new slave frequencies. ngspice draws the mismatch of each device in the order that it expands the instances, and the master's DACs and ring still come first, but the slave's ring now comes ahead of its DACs. The eight samples read 1.39, 4.91, 3.93, 4.29, 0.91, 4.60, 4.41 and 2.10 % (3.64 % rms) against 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03 and 1.59 % (1.74 % rms) before. The sixteen samples together have 2.85 % rms, close to the path's design sigma of 2.69 % (section Group shares), so the earlier draws were low and the new ones high. The draws will change again with the extracted cell, whose devices come in the extractor's order.
+
+### CPU of the held half
+
+ngspice evaluates every device at every iteration, held or not, so the held half costs as much as a running ring. Side by side on the same machine, with the same time points and iterations, the ring noise transient took 128.3 s against 58.5 s (885 against 485 equations), the ring curve 6.1 s against 3.1 s, the slave's frequency run with both DACs 17.4 s against 17.0 s, and the lane's count deck 96.4 s against 93.7 s (10975 against 10575 equations). The blocks bench took 1037 s against 837 s for the run before the pair, of which about 100 s is the held half and the rest the load of the machine. The match and wake decks carried both rings before, and the DNL deck carries no ring, so their CPU is unchanged.
