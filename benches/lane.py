@@ -203,7 +203,7 @@ def master_path(text, ports):
 
     The master's devices move to a supply port of their own, vdd_master, appended to the
     lane's ports, so that its current can be added to that of the lane deck. The slave half of
-    the ring pair is held and stays on the lane supply.
+    the ring pair is held unpowered.
     """
     kept = []
     for line in statements(text):
