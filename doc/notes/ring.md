@@ -453,6 +453,8 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner typical -j 1`) prin
 
 The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 2`) printed the same figures in both samples, since its deck has no ring. The match bench (`signoff sim signoff/lane.toml match --corner typical --samples 8`) read every master frequency to the last digit as before, and new slave frequencies. ngspice draws the mismatch of each device in the order that it expands the instances, and the master's DACs and ring still come first, but the slave's ring now comes ahead of its DACs. The eight samples read 1.39, 4.91, 3.93, 4.29, 0.91, 4.60, 4.41 and 2.10 % (3.64 % rms) against 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03 and 1.59 % (1.74 % rms) before. The sixteen samples together have 2.85 % rms, close to the path's design sigma of 2.69 % (section Group shares), so the earlier draws were low and the new ones high. The draws will change again with the extracted cell, whose devices come in the extractor's order.
 
+`make match-sigma` printed the same group table on the pair as on commit 6f5c4ff (coarse code 85, nominal 500.2607 MHz, 2.705 % root sum, control diode +2.338 %). Both halves take each shift, and only the slave half runs.
+
 ### CPU of the held half
 
 ngspice evaluates every device at every iteration, held or not, so the held half costs as much as a running ring. Side by side on the same machine, with the same time points and iterations, the ring noise transient took 128.3 s against 58.5 s (885 against 485 equations), the ring curve 6.1 s against 3.1 s, the slave's frequency run with both DACs 17.4 s against 17.0 s, and the lane's count deck 96.4 s against 93.7 s (10975 against 10575 equations). The blocks bench took 1037 s against 837 s for the run before the pair, of which about 100 s is the held half and the rest the load of the machine. The match and wake decks carried both rings before, and the DNL deck carries no ring, so their CPU is unchanged.
