@@ -170,6 +170,6 @@ The two DACs, which hold static codes through most of the data run, take about a
 
 ## Ring pair in the lane deck
 
-Both rings are one cell (`ring_pair`), so the lane deck keeps the whole cell with its master half held unpowered (supply, enable and control node on ground), and the master deck keeps it with the slave half held the same way (`benches/lane.py`, `hold_half`). The held half adds 74 transistors and 400 equations to the lane deck. The count deck of the typical lane run took 96.4 s with it against 93.7 s without it, run side by side with the same 1627 time points and 7843 iterations, so the held half costs about 3 % of the data deck. The lane bench on the pair (`signoff sim signoff/lane.toml lane --corner typical -j 1` on commit 5412470, schematic) printed every figure of the README's lane table as the sign-off run on commit f829939, and took 1776 s of CPU on a shared machine, of which 1345 s in the data deck.
+Both rings are one cell (`ring_pair`), so the lane deck keeps the whole cell with its master half held unpowered (supply, enable and control node on ground), and the master deck keeps it with the slave half held the same way (`benches/lane.py`, `hold_half`). The held half adds 75 transistors and 400 equations to the lane deck. The count deck of the typical lane run took 96.4 s with it against 93.7 s without it, run side by side with the same 1627 time points and 7843 iterations, so the held half costs about 3 % of the data deck. The lane bench on the pair (`signoff sim signoff/lane.toml lane --corner typical -j 1` on commit 5412470, schematic) printed every figure of the README's lane table as the sign-off run on commit f829939, and took 1776 s of CPU on a shared machine, of which 1345 s in the data deck.
 
 The behavioural lane (`make lane-behavioural`) now carries the lane top's wire estimates on its behavioural rings as well, which the transistor ring carried inside itself before. Its slave count moved from 500.0002 to 499.9310 MHz, and the same count deck without the slave's estimates read 500.0002 MHz again.
