@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic logic-slips training plant-cases plots channel crossed start-sweep match-sigma clean
+.PHONY: all setup build test signoff check lane lane-tolerance lane-behavioural blocks offset logic logic-slips training plant-cases plots channel crossed start-sweep match-sigma pull clean
 
 all: build
 
@@ -60,6 +60,12 @@ logic-slips: build
 # each device group's share of the ring mismatch, typical corner, no mismatch draws
 match-sigma: build
 	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma $(PY) -m benches.match_sigma
+
+# slave phase wander from the running master, both rings on one package supply, typical corner.
+# the drawn pair is extracted first where its configuration exists, else the schematic is run
+pull: build
+	if [ -f signoff/rings.toml ]; then signoff extract signoff/rings.toml ring_pair || exit 1; fi
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/pull $(PY) -m benches.pull
 
 # the logic trained on the model of the typical corner, as the lane bench trains it
 training: build

@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure_pull, pull  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+PERIOD = 2e-9
+UI = 500e-12
+START, STOP = 100e-9, 2300e-9
+
+
+def edges(count=1300, first=0.5e-9, lag=None, period=PERIOD):
+    """Rising edges at a steady period, each delayed by lag(t) seconds, the first period 4 % long."""
+    times = first + np.arange(count) * period
+    times[1:] += 0.04 * period
+    return times + (lag(times) if lag else 0.0)
+
+
+def beat(amplitude, beat_period=2e-6):
+    return lambda t: amplitude * np.sin(2 * np.pi * t / beat_period)
+
+
+# sampled waveforms
+
+def wave_of(edge_times, stop=40e-9, step=3e-12):
+    """A differential phase that rises through zero at each given edge."""
+    time = np.arange(0, stop, step)
+    index = np.clip(np.searchsorted(edge_times, time), 1, len(edge_times) - 1)
+    previous, following = edge_times[index - 1], edge_times[index]
+    fraction = np.clip((time - previous) / (following - previous), 0, 1)
+    return {"time": time, "slave": np.sin(2 * np.pi * fraction), "master": np.zeros_like(time)}
+
+
+def test_edges_from_a_wave():
+    times = edges(count=15)
+    found = measure_pull.ring_edges(wave_of(times), "slave")
+    # the wave starts at zero, so the first edge is not a crossing
+    assert found[:11] == pytest.approx(times[1:12], abs=0.05e-12)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.ring_edges(wave_of(edges(count=15)), "ps0")
+
+
+# wander
+
+def test_wander_known_answer():
+    # 10 ps of beat each way is 20 ps peak to peak, 0.04 ui
+    assert measure_pull.wander(edges(lag=beat(10e-12)), edges(), START, STOP, UI) == pytest.approx(0.04, rel=0.01)
+
+
+def test_difference_is_positive_where_the_pulled_ring_lags():
+    difference = measure_pull.phase_difference(edges(lag=lambda t: 3e-12 + 0 * t), edges(), START, STOP)
+    assert difference == pytest.approx(3e-12)
+    difference = measure_pull.phase_difference(edges(lag=lambda t: -3e-12 + 0 * t), edges(), START, STOP)
+    assert difference == pytest.approx(-3e-12)
+
+
+def test_constant_offset_is_no_wander():
+    assert measure_pull.wander(edges(lag=lambda t: 40e-12 + 0 * t), edges(), START, STOP, UI) < 1e-9
+
+
+def test_static_shift_counts_in_wander_not_in_detrended():
+    # 50 ppm slower: the phase falls behind by 50e-6 of the elapsed time
+    slower = edges(period=PERIOD * (1 + 50e-6))
+    base = edges()
+    assert measure_pull.wander(slower, base, START, STOP, UI) == pytest.approx(50e-6 * (STOP - START) / UI, rel=0.01)
+    assert measure_pull.detrended_wander(slower, base, START, STOP, UI) < 1e-6
+    assert measure_pull.shift_ppm(slower, base, START, STOP) == pytest.approx(-50, rel=1e-3)
+    assert measure_pull.shift_ppm(base, slower, START, STOP) == pytest.approx(50, rel=1e-3)
+
+
+def test_detrended_keeps_the_beat():
+    # eleven beats in the window, so the line takes little of them
+    pulled = edges(lag=beat(10e-12, 200e-9))
+    assert measure_pull.detrended_wander(pulled, edges(), START, STOP, UI) == pytest.approx(0.04, rel=0.1)
+
+
+def test_lost_cycle_shows_as_a_period():
+    # the pulled ring falls a whole period behind over 400 ns
+    pulled = edges(lag=lambda t: PERIOD * np.clip((t - 1e-6) / 400e-9, 0, 1))
+    assert measure_pull.wander(pulled, edges(), START, STOP, UI) == pytest.approx(PERIOD / UI, rel=1e-6)
+
+
+def test_runt_in_the_window_fails():
+    pulled = np.sort(np.append(edges(), 400e-9 + 0.3e-9))
+    with pytest.raises(MeasureError):
+        measure_pull.wander(pulled, edges(), START, STOP, UI)
+
+
+def test_pulled_run_ending_early_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.wander(edges(count=900), edges(), START, STOP, UI)
+
+
+def test_reference_not_covering_the_window_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.wander(edges(), edges(count=900), START, STOP, UI)
+
+
+def test_bad_window_and_edges_fail():
+    with pytest.raises(MeasureError):
+        measure_pull.wander(edges(), edges(), STOP, START, UI)
+    with pytest.raises(MeasureError):
+        measure_pull.wander(edges()[::-1], edges(), START, STOP, UI)
+    with pytest.raises(MeasureError):
+        measure_pull.wander(edges(), edges(), START, STOP, 0)
+    broken = edges()
+    broken[700] = np.nan
+    with pytest.raises(MeasureError):
+        measure_pull.wander(broken, edges(), START, STOP, UI)
+
+
+def test_frequency_known_answer_and_empty_window():
+    assert measure_pull.frequency(edges(), START, STOP) == pytest.approx(1 / PERIOD, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure_pull.frequency(edges(), 3e-6, 4e-6)
+
+
+# worst
+
+def test_worst_in_both_orders():
+    assert measure_pull.worst({"0p1": 0.03, "2p5": 0.01}) == ("0p1", 0.03)
+    assert measure_pull.worst({"0p1": 0.01, "2p5": 0.03}) == ("2p5", 0.03)
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.worst({})
+    with pytest.raises(MeasureError):
+        measure_pull.worst({"1": float("nan"), "2p5": 0.01})
+
+
+# current search
+
+def test_current_for_a_power_law():
+    law = lambda current: 500e6 * (current / 51e-6) ** 0.8  # noqa: E731
+    tried = [49e-6, 53e-6, 60e-6]
+    found = measure_pull.current_for(497e6, tried, [law(c) for c in tried])
+    assert law(found) == pytest.approx(497e6, rel=1e-9)
+
+
+def test_current_for_falling_or_flat_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.current_for(500e6, [50e-6, 52e-6], [510e6, 500e6])
+    with pytest.raises(MeasureError):
+        measure_pull.current_for(500e6, [50e-6, 52e-6], [500e6, 500e6])
+    with pytest.raises(MeasureError):
+        measure_pull.current_for(500e6, [50e-6], [500e6])
+
+
+# bench inputs
+
+def test_ideal_supply_replaces_the_package():
+    text = pull.ideal_supply(pull.DECK.read_text())
+    assert "lbond_vdd" not in text and "rgrid_slave" not in text and "cdecouple" not in text
+    assert "vsupply_slave vdd_s 0 {vdd}" in text and "isink_slave" in text
+
+
+def test_ideal_supply_without_the_section_fails():
+    with pytest.raises(MeasureError):
+        pull.ideal_supply(pull.DECK.read_text().replace(pull.PACKAGE_START, "* supply"))
+
+
+def test_deck_states_the_package_once():
+    text = pull.DECK.read_text()
+    for line in ("lbond_vdd package_vdd bond_vdd 1n", "lbond_vss 0 bond_vss 1n", "rbond_vdd bond_vdd chip_vdd 0.1",
+                 "cdecouple chip_vdd chip_vss 100p", "rgrid_slave chip_vdd vdd_s 1", "rgrid_vss chip_vss vss 0.5"):
+        assert text.count(line) == 1
+
+
+def test_wave_without_the_slave_fails():
+    with pytest.raises(MeasureError):
+        pull.read(CASES / "pull_wave_no_slave.txt")
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(MeasureError):
+        pull.read(CASES / "pull_wave_garbled.txt")
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pull.read(tmp_path / "none.txt")
+
+
+def test_netlist_prefers_the_extracted_pair(tmp_path, monkeypatch):
+    monkeypatch.setattr(pull, "EXTRACTED", tmp_path / "ring_pair.spice")
+    assert pull.netlist() == (pull.SCHEMATIC, "schematic")
+    (tmp_path / "ring_pair.spice").write_text(".subckt ring_pair\n.ends\n")
+    assert pull.netlist() == (tmp_path / "ring_pair.spice", "extracted")
+
+
+def test_missing_schematic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pull, "EXTRACTED", tmp_path / "none.spice")
+    monkeypatch.setattr(pull, "SCHEMATIC", tmp_path / "ring_pair.spice")
+    with pytest.raises(MeasureError):
+        pull.netlist()
