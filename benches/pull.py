@@ -26,14 +26,18 @@ SEARCH_TRIES = 6
 SLAVE_TOLERANCE = 20e-6
 OFFSET_TOLERANCE = 0.02
 # f rises as about the 0.8 power of the control current near 500 mhz
-FIRST_CURRENT = 51e-6
-SECOND_STEP = 1.03
+FIRST_CURRENT = 51.25e-6
+SECOND_STEP = 1.003
 
 # long runs: the package tank has settled after five of its 20 ns time constants, and the window
-# holds 1.1 beat periods of the smallest offset
+# holds 1.05 beat periods of the smallest offset
 SETTLE = 100e-9
-WINDOW = 1.1 / (min(OFFSETS_PCT) / 100 * SLAVE_HZ)
+WINDOW = 1.05 / (min(OFFSETS_PCT) / 100 * SLAVE_HZ)
 JOBS = 2
+# the ring decks' 20 ps largest step moved the slave by -13 ppm with the master on ideal supplies and by
+# +76 ppm on the package, where 5 ps reads the -14 ppm that the supply drop gives. 0.02 ui over one beat
+# is 5 ppm, so this bench runs at 5 ps, and none of its frequencies feeds another deck
+LARGEST_STEP = 5e-12
 
 PACKAGE_START = "* package and grid"
 PACKAGE_END = "* control currents"
@@ -71,6 +75,11 @@ def ideal_supply(text):
     return text[:start] + IDEAL_SUPPLY + text[end:]
 
 
+def stop_time(seconds):
+    """Half a largest step off the grid of largest steps, as the ring decks stop."""
+    return (np.floor(seconds / LARGEST_STEP) + 0.5) * LARGEST_STEP
+
+
 def simulate(folder, name, master_a, slave_a, master_on, slave_on, stop, ideal=False):
     """One transient of the pair; returns the wrdata path."""
     vdd = spice.corner()["vdd"]
@@ -82,7 +91,7 @@ def simulate(folder, name, master_a, slave_a, master_on, slave_on, stop, ideal=F
     extra = {"NETLIST": str(path), "LOAD": loads(), "WAVE": wave,
              "MASTER_CURRENT": f"{master_a:.9g}", "SLAVE_CURRENT": f"{slave_a:.9g}",
              "MASTER_ENABLE": enable(master_on, vdd), "SLAVE_ENABLE": enable(slave_on, vdd),
-             "STOP": f"{rings.stop_time(stop):.6g}", "LARGEST": f"{rings.LARGEST_STEP:g}"}
+             "STOP": f"{stop_time(stop):.6g}", "LARGEST": f"{LARGEST_STEP:g}"}
     spice.run(text, folder, name, extra=extra)
     return folder / wave
 
@@ -161,12 +170,14 @@ def main():
     length = stop + 2 / SLAVE_HZ
     print(f"pull_window_ns = {WINDOW * 1e9:.1f}")
 
-    # long runs, the master held or running, on the package or on ideal supplies
-    runs = {("off", False): (masters[min(OFFSETS_PCT)][0], False, False),
-            ("off", True): (masters[min(OFFSETS_PCT)][0], False, True)}
+    # long runs, the master held or running on the package, and the smallest offset on ideal supplies
+    # for the simulator's own share
+    smallest = min(OFFSETS_PCT)
+    runs = {("off", False): (masters[smallest][0], False, False),
+            ("off", True): (masters[smallest][0], False, True),
+            (smallest, True): (masters[smallest][0], True, True)}
     for offset in OFFSETS_PCT:
         runs[(offset, False)] = (masters[offset][0], True, False)
-        runs[(offset, True)] = (masters[offset][0], True, True)
 
     def one(key):
         current, master_on, ideal = runs[key]
@@ -181,7 +192,6 @@ def main():
     for offset in OFFSETS_PCT:
         label = name_of(offset)
         pulled = compare(waves[(offset, False)], waves[("off", False)], start, stop)
-        floor = compare(waves[(offset, True)], waves[("off", True)], start, stop)
         wave = waves[(offset, False)]
         master_hz = measure_pull.frequency(measure_pull.ring_edges(wave, "master"), start, stop)
         slave_hz_pulled = measure_pull.frequency(measure_pull.ring_edges(wave, "slave"), start, stop)
@@ -192,11 +202,14 @@ def main():
         print(f"pull_wander_ui_{label} = {pulled['wander']:.5f}")
         print(f"pull_wander_detrended_ui_{label} = {pulled['detrended']:.5f}")
         print(f"pull_shift_ppm_{label} = {pulled['shift_ppm']:.2f}")
-        print(f"pull_floor_wander_ui_{label} = {floor['wander']:.5f}")
-        print(f"pull_floor_detrended_ui_{label} = {floor['detrended']:.5f}")
-        print(f"pull_floor_shift_ppm_{label} = {floor['shift_ppm']:.2f}")
         print(f"pull_master_pct_{label} = {100 * (master_hz / slave_hz_pulled - 1):.4f}")
         print(f"pull_supply_ripple_mv_{label} = {1e3 * ripple:.3f}")
+
+    floor = compare(waves[(smallest, True)], waves[("off", True)], start, stop)
+    label = name_of(smallest)
+    print(f"pull_floor_wander_ui_{label} = {floor['wander']:.5f}")
+    print(f"pull_floor_detrended_ui_{label} = {floor['detrended']:.5f}")
+    print(f"pull_floor_shift_ppm_{label} = {floor['shift_ppm']:.2f}")
 
     name, value = measure_pull.worst(wanders)
     print(f"pull_wander_ui_worst = {value:.5f}")
