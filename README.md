@@ -173,7 +173,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with four deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with four deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make pull` runs both rings on one package supply and reads the slave's phase wander from the running master (ring pulling design notes), `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 
