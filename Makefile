@@ -78,7 +78,7 @@ match-sigma: build
 
 # slave phase wander from the running master, both rings on one package supply, typical corner.
 # the drawn pair is extracted first where its configuration exists, else the schematic is run
-pull: build
+pull: build layout
 	if [ -f signoff/rings.toml ]; then signoff extract signoff/rings.toml ring_pair || exit 1; fi
 	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/pull $(PY) -m benches.pull
 
