@@ -165,7 +165,7 @@ Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a c
 
 ## Using it
 
-The project needs ngspice 45 (with its Icarus bridge), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, and the sign-off command `signoff`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45 (with its Icarus bridge), Icarus Verilog, Magic, Netgen and KLayout (for the drawn ring pair), the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, and the sign-off command `signoff`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first runs the transistor lane at the typical corner and prints its figures. The second runs the unit tests and the sign-off on every configuration in `signoff/`, and prints the pending list.
 
