@@ -130,6 +130,23 @@ The blocks bench ran at six conditions that the specification's ranges allow bey
 
 The ring's walk and the tracking phase miss at every condition as at the locked corners, and stand in the pending list as the rows `ring_walk_word` and `model_track_dither`, with the trim range as `crossed-sampler-trim`. The handover residual is 337 to 359 ppm and the eye width at least 0.342 UI. The lane was not run at any crossed condition.
 
+### Ring pair layout
+
+The master and slave rings are drawn as one cell, `ring_pair`, by the Magic script `layout/ring_pair.tcl` from the kit's device generators. The tuning path of both rings (control diodes, stage mirrors and tails) forms one interleaved array in the slot order M0 S0 S1 M1 M3 S3 S2 M2 with dummies at its ends and vss fences between slots. Each ring's inverters, keepers, holds and enable devices form a compact core beside its own bus, the master's above the array and the slave's below. Each ring has its own supply and well taps, and the cell has one vss. `doc/notes/layout.md` has the floorplan and the failures met while drawing it.
+
+![ring pair layout](doc/img/ring_pair_layout.png)
+
+`signoff run signoff/rings.toml` on commit e0eeacb ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched (152 devices, 23 ports), the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only).
+
+| figure | drawn pair | estimate in the schematic |
+|---|---|---|
+| wiring of each phase inside the cell | 12.3 to 14.6 fF | none (10 fF from the cell to two clock buffers, kept at the level above) |
+| wiring of each ictl | 71.0 and 71.9 fF | 20 fF |
+| largest coupling from a master net to a slave net | 54.9 ppm of the net's wiring (row at most 100 ppm) | |
+| slave at 100 µA from an ideal sink, typical, slow, fast | 435.5, 429.7, 445.8 MHz | 830.9, 804.5, 862.8 MHz |
+
+The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`).
+
 ### Start sweep at the slow corner
 
 The slow lane was run with its data start moved by -0.25 and +0.25 UI and its fine preset by -3 and +3 steps (`make -j3 start-sweep`, schematic, one run each, on commit 9d0067e). That tree predates the preset held on the fine pins and the aperture at the equaliser's common mode, so its slave ran 204 ppm slow at the bench's own preset, and the sweep has not been rerun since.
