@@ -136,7 +136,7 @@ The master and slave rings are drawn as one cell, `ring_pair`, by the Magic scri
 
 ![ring pair layout](doc/img/ring_pair_layout.png)
 
-`signoff run signoff/rings.toml` on commit e0eeacb ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched (152 devices, 23 ports), the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only).
+`signoff run signoff/rings.toml` on commit e0eeacb ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched (152 devices, 23 ports), the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
 
 | figure | drawn pair | estimate in the schematic |
 |---|---|---|
