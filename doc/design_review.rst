@@ -76,7 +76,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Kind ``models`` runs no DRC, LVS or extraction, so a drawn ring cell could pass with errors.
      - blocks the drawn-block requirement
      - A configuration of kind ``analog`` for the ring cell alone, and the lane on its extracted netlist.
-     - ``signoff run signoff/rings.toml`` runs DRC, LVS and extraction of the drawn pair and the row slave_free_running on its extracted netlist at three corners, and the planted strap of a slave stripe on the master's supply fails LVS. The lane on the extracted netlist is not run yet.
+     - ``signoff run signoff/rings.toml`` runs DRC, LVS and extraction of the drawn pair and the row slave_free_running on its extracted netlist at three corners, and the planted strap of a slave stripe on the master's supply fails LVS. The lane does not take the extracted netlist yet, because the drawn wiring slows the ring below its coarse range (pending row lane-extracted-rings, README section Ring pair layout).
    * - S1
      - The pre-run starts the data at lock, so 510 bits pass error-free even with a dead, shifted or inverted edge path.
      - blocks the tracking that the PRBS rows stand for
