@@ -232,3 +232,53 @@ The lane that trains on the model and runs at three corners (schematic) was read
      - the model's ring curves are not checked against the lane
      - The project row judges the slave counted in the lane deck at the first codes against the unscaled model.
      - ``lane`` at every corner, project row ``lane_count_error`` (at most 100 ppm). The pre-run against the scaled model is printed and judges nothing.
+
+Review of the drawn ring pair
+-----------------------------
+
+The ring pair drawn as one cell, the rings' noise and matching attempts and the lane on the schematic rings were read by a circuit designer with no part in them, who also extracted the cell, ran copies of the ring with the extracted wiring lumped to ground, and took the logic through the kit's stock OpenROAD flow at the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With its drawn phase wiring the unchanged slave needs about 185 µA for 500 MHz at typical, above the coarse DAC's top of about 168 µA, so the coarse range misses 500 MHz once the cell is extracted. Every ring device scaled by 3 is the least that covers the range at ``slow_cold`` and ``fast_hot_low``.
+     - blocks step 3 of the order of work
+     - The ring's current scaled by U3, with the drawn cell's wiring carried as the estimate on every phase and control node until the extracted cell replaces it.
+     - Not covered yet. ``coarse_covers_low`` and ``coarse_covers_high`` on the extracted pair at every corner, and ``make crossed`` on the new ring, once the lane takes the cell (pending ``lane-extracted-rings``).
+   * - U2
+     - The tuning path mismatches by 2.705 % one sigma by design (``make match-sigma``), with the control diode 2.34 % of it, against the 0.5 % that eight samples within 1.5 % need.
+     - blocks ``ring_mismatch``
+     - Control diode, tails and fine reference from one unit device at a gm/Id near 6 (a diode of about 420 µm²), ``lane_bias`` outputs of about 512 µm², one bias copy a ring into one small shared ``vbn`` in place of the stage bias branches, and two bench samples split group by group before a sizing is kept.
+     - Not covered yet. ``make match-sigma`` at most 0.5 %, the schematic ``match`` bench within the project's 1.0 % and ``ring_mismatch`` on the extracted pair within 1.5 %, 8 samples each (pending ``ring_mismatch_schematic`` and ``ring_mismatch``).
+   * - U3
+     - The ring walks 7.6 ps rms a word against the loop's weak-word correction of 1.9 ps, so the tracking loop is slew-limited and the eye width at typical falls to 0.337 UI. A control-node filter would put its lag on every coarse step.
+     - the tracking loop is slew-limited
+     - The ring's current set by the walk row, about twelve times today's control current (about 7 mA a ring, about 20 pJ/bit for the lane).
+     - Not covered yet. ``ring_walk_word`` at every corner, with ``model_track_dither`` and ``eye_width`` printed with the new walk (pending ``ring_walk_word``).
+   * - U4
+     - The rings configuration's frequency band was moved round each floorplan's figure, so its pass says nothing about whether the lane can use the cell.
+     - a sign-off row that cannot fail for a real reason
+     - One row from the requirement: the extracted slave with the lane's phase loads at the coarse DAC's top control current reaches at least 510 MHz at the slow corner.
+     - Not covered yet. The row replaces the band in ``signoff/rings.toml`` with the re-sized cell.
+   * - U5
+     - The two rings' routes are not mirrored, so the slave's rails carry up to 3.4 fF a stage more or less than the master's, which moves the slave 0.245 % fast in every sample, half the matching budget.
+     - uses half the matching budget systematically
+     - The two rings' routes drawn as mirror images, with both cores at the same x.
+     - Not covered yet. The coupling reader's master-to-slave wiring difference, project row at most 0.5 fF in ``signoff/rings.toml``, with the redrawn cell.
+   * - U6
+     - The logic misses setup by 11.2 ns at the slow corner through the stock flow, because the vote count and the filter form about 21 ns of adder chains in an 8 ns two-cycle budget, and synthesis merged the word clock's divider with a slot counter bit.
+     - blocks the six flow rows
+     - Detector and filter restructured without added loop latency, the word clock's divider kept apart, and the crossing's hold constrained.
+     - Not covered yet. The six ``flow_*`` rows with the logic bench and the loop rows unchanged (pending ``bench-flow`` and the flow rows).
+   * - Lesser
+     - Lesser points: the pulling run's wander is nearly all a static -14 ppm shift that the loop tracks; the pending row on the fine step ignored a recorded run; pending reasons named commits that never landed; each held ring passes about 160 µA through stage 0 in idle; the lane top ties ``vdd_m`` and ``vdd_s`` together; at the re-sized current, idle would hold about 2.6 mA in the tuning paths.
+     - misleading figures and idle power
+     - Wander judged after the mean frequency difference is taken out. The fine step row removed, since the ring design notes record its run (3.5 ns of lag 6 ns after the step, 7.9 ns at 70 ns). Reasons that named commits of copies that were not kept now say so. Idle current and the tuning path's hold in idle go with the idle work.
+     - The pending list (``run-fine-step`` removed, ``lane-extracted-rings`` reworded). The pulling run and idle are not covered yet (pending ``run-ring-pull`` and ``bench-idle``).
