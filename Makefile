@@ -77,10 +77,15 @@ match-sigma: build
 	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma $(PY) -m benches.match_sigma
 
 # slave phase wander from the running master, both rings on one package supply, typical corner.
-# the drawn pair is extracted first where its configuration exists, else the schematic is run
+# the drawn pair is extracted first where its configuration exists, else the schematic is run.
+# PULL_NETLIST=schematic runs the schematic and skips the extraction
+PULL_NETLIST ?=
+
 pull: build layout
-	if [ -f signoff/rings.toml ]; then signoff extract signoff/rings.toml ring_pair || exit 1; fi
-	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/pull $(PY) -m benches.pull
+	if [ "$(PULL_NETLIST)" != schematic ] && [ -f signoff/rings.toml ]; then \
+	  signoff extract signoff/rings.toml ring_pair || exit 1; \
+	fi
+	SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/pull PULL_NETLIST=$(PULL_NETLIST) $(PY) -m benches.pull
 
 # the logic trained on the model of the typical corner, as the lane bench trains it
 training: build

@@ -67,31 +67,59 @@ def wander(pulled, reference, start, stop, unit_interval):
     return float((difference.max() - difference.min()) / unit_interval)
 
 
-def _line(pulled, reference, start, stop):
+# the beat's harmonics join the line only where the window holds this many of their periods, since a shorter
+# one is hard to tell from the line itself
+LEAST_PERIODS = 0.75
+HARMONICS = 3
+
+
+def beats_in(start, stop, beat_hz):
+    """Beat periods inside the window."""
+    if not np.isfinite(beat_hz) or beat_hz < 0:
+        raise MeasureError(f"beat frequency must be finite and not negative, got {beat_hz}")
+    return (stop - start) * beat_hz
+
+
+def _trend(pulled, reference, start, stop, beat_hz):
+    """Edge time difference, its times, and the slope and intercept of the line through it.
+
+    The line is fitted together with the beat and its harmonics, so a pull that follows the beat
+    leaves the slope alone even where the window holds about one beat.
+    """
     difference = phase_difference(pulled, reference, start, stop)
     reference = np.asarray(reference, dtype=float)
     times = reference[(reference >= start) & (reference <= stop)]
     if times.size < 3:
         raise MeasureError("fewer than three reference edges inside the window")
-    slope, intercept = np.polyfit(times, difference, 1)
-    return difference, times, slope, intercept
+    span = times[-1] - times[0]
+    position = (times - times[0]) / span
+    columns = [np.ones_like(position), position]
+    for harmonic in range(1, HARMONICS + 1):
+        periods = harmonic * beats_in(times[0], times[-1], beat_hz)
+        if periods >= LEAST_PERIODS:
+            columns += [np.cos(2 * np.pi * periods * position), np.sin(2 * np.pi * periods * position)]
+    basis = np.column_stack(columns)
+    if times.size < 2 * basis.shape[1]:
+        raise MeasureError(f"{times.size} reference edges inside the window are too few for the fit")
+    (intercept, rise, *_), *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    return difference, position, rise / span, intercept, rise
 
 
-def detrended_wander(pulled, reference, start, stop, unit_interval):
-    """Peak-to-peak phase difference after its best straight line is taken out, in unit intervals.
+def detrended_wander(pulled, reference, start, stop, unit_interval, beat_hz):
+    """Peak-to-peak edge time difference after the mean frequency difference is taken out, in unit intervals.
 
-    The line is a constant frequency change of the pulled ring, which shift_ppm gives.
+    The line taken out is the constant frequency change of the pulled ring, which shift_ppm gives.
     """
     if not unit_interval > 0:
         raise MeasureError(f"unit interval must be positive, got {unit_interval}")
-    difference, times, slope, intercept = _line(pulled, reference, start, stop)
-    residual = difference - (slope * times + intercept)
+    difference, position, _, intercept, rise = _trend(pulled, reference, start, stop, beat_hz)
+    residual = difference - (intercept + rise * position)
     return float((residual.max() - residual.min()) / unit_interval)
 
 
-def shift_ppm(pulled, reference, start, stop):
-    """Frequency of the pulled ring against the reference over the window, in ppm, positive where faster."""
-    _, _, slope, _ = _line(pulled, reference, start, stop)
+def shift_ppm(pulled, reference, start, stop, beat_hz):
+    """Mean frequency of the pulled ring against the reference over the window, in ppm, positive where faster."""
+    _, _, slope, _, _ = _trend(pulled, reference, start, stop, beat_hz)
     return float(-slope * 1e6)
 
 
@@ -106,13 +134,14 @@ def worst(figures):
     return name, values[name]
 
 
-def current_for(target, currents, frequencies):
-    """Control current for the target frequency, by a line in log current against log frequency
-    through the two tried points nearest the target."""
+def _nearest(target, currents, frequencies):
+    """The two tried points nearest the target and the exponent of frequency against current between them."""
     currents = np.asarray(currents, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if currents.shape != frequencies.shape or currents.size < 2:
+    if currents.shape != frequencies.shape or currents.ndim != 1 or currents.size < 2:
         raise MeasureError("need at least two tried currents, each with its frequency")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("currents and frequencies must be finite")
     if np.any(currents <= 0) or np.any(frequencies <= 0) or not target > 0:
         raise MeasureError("currents and frequencies must be positive")
     order = np.argsort(np.abs(np.log(frequencies / target)))[:2]
@@ -122,4 +151,16 @@ def current_for(target, currents, frequencies):
     slope = np.log(f1 / f0) / np.log(i1 / i0)
     if not slope > 0:
         raise MeasureError(f"frequency falls with current (exponent {slope:.3g})")
-    return float(i0 * (target / f0) ** (1.0 / slope))
+    return i0, f0, float(slope)
+
+
+def exponent(currents, frequencies, target):
+    """Exponent of frequency against current between the two tried points nearest the target."""
+    return _nearest(target, currents, frequencies)[2]
+
+
+def current_for(target, currents, frequencies):
+    """Control current for the target frequency, by a line in log current against log frequency
+    through the two tried points nearest the target."""
+    current, hz, slope = _nearest(target, currents, frequencies)
+    return float(current * (target / hz) ** (1.0 / slope))

@@ -1,5 +1,6 @@
 """Slave phase wander from the running master, both rings of the pair on one package and grid supply."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,28 +16,28 @@ EXTRACTED = spice.ROOT / "build/extracted/ring_pair.spice"
 SLAVE_HZ = 500e6
 # master below the slave, as the parked fine code puts it
 OFFSETS_PCT = (0.1, 0.3, 1.0, 2.5)
+FLOOR_OFFSET_PCT = 1.0
 UNIT_INTERVAL = rings.UNIT_INTERVAL
 ENABLE_AT = 0.5e-9
 
-# current search: short runs of one ring with the other held
-SEARCH_START = 40e-9
-SEARCH_STOP = 140e-9
-SEARCH_TRIES = 6
-# 20 ppm on the slave, and 2 % of each offset on the master
-SLAVE_TOLERANCE = 20e-6
-OFFSET_TOLERANCE = 0.02
-# f rises as about the 0.8 power of the control current near 500 mhz
+# current search: short runs of one ring with the other held, read over 50 periods after 20
+SEARCH_START = 20 / SLAVE_HZ
+SEARCH_STOP = 70 / SLAVE_HZ
+SEARCH_TRIES = 8
+SLAVE_TOLERANCE = 100e-6
 FIRST_CURRENT = 51.25e-6
-SECOND_STEP = 1.003
+SECOND_STEP = 1.02
+# a resized ring can sit far from the first current, so one secant step moves the current by at most this factor
+LARGEST_JUMP = 4.0
 
-# long runs: the package tank has settled after five of its 20 ns time constants, and the window
-# holds 1.05 beat periods of the smallest offset
-SETTLE = 100e-9
-WINDOW = 1.05 / (min(OFFSETS_PCT) / 100 * SLAVE_HZ)
+# long runs: the package tank has settled after 50 periods (five of its 20 ns time constants), and each window
+# holds 1.05 beats of its own offset
+SETTLE = 50 / SLAVE_HZ
+WINDOW_BEATS = 1.05
 JOBS = 2
 # the ring decks' 20 ps largest step moved the slave by -13 ppm with the master on ideal supplies and by
-# +76 ppm on the package, where 5 ps reads the -14 ppm that the supply drop gives. 0.02 ui over one beat
-# is 5 ppm, so this bench runs at 5 ps, and none of its frequencies feeds another deck
+# +76 ppm on the package, and the master's edges steer the slave's time steps at the beat, so this bench runs
+# at 5 ps. none of its frequencies feeds another deck
 LARGEST_STEP = 5e-12
 
 PACKAGE_START = "* package and grid"
@@ -50,12 +51,21 @@ vground vss 0 0
 
 
 def netlist():
-    """The extracted pair where one was written, else the schematic."""
-    if EXTRACTED.is_file():
+    """The extracted pair where one was written and PULL_NETLIST does not ask for the schematic, else the schematic."""
+    choice = os.environ.get("PULL_NETLIST", "")
+    if choice not in ("", "schematic", "extracted"):
+        raise MeasureError(f"PULL_NETLIST must be schematic or extracted, not {choice!r}")
+    if choice == "extracted" and not EXTRACTED.is_file():
+        raise MeasureError(f"missing {EXTRACTED}")
+    if choice != "schematic" and EXTRACTED.is_file():
         return EXTRACTED, "extracted"
     if not SCHEMATIC.is_file():
         raise MeasureError(f"missing {SCHEMATIC}")
     return SCHEMATIC, "schematic"
+
+
+def window(offset_pct):
+    return WINDOW_BEATS / (offset_pct / 100 * SLAVE_HZ)
 
 
 def enable(on, vdd):
@@ -106,35 +116,46 @@ def alone(folder, name, ring, current, slave_a):
     path = simulate(folder, name, current if master else slave_a, slave_a if master else current,
                     master, not master, SEARCH_STOP + 2 / SLAVE_HZ)
     edges = measure_pull.ring_edges(read(path), ring)
-    return measure_pull.frequency(edges, SEARCH_START, SEARCH_STOP)
+    hz = measure_pull.frequency(edges, SEARCH_START, SEARCH_STOP)
+    print(f"{name}: {ring} at {current * 1e6:.4f} uA runs at {hz / 1e6:.4f} MHz", file=sys.stderr)
+    return hz
 
 
-def search(folder, label, ring, target, tolerance, first, slave_a=None):
-    """Control current that puts one ring within tolerance of the target, by secant steps in log-log."""
+def search(folder):
+    """Slave control current within tolerance of 500 MHz, by secant steps in log current against log frequency.
+
+    Returns the current, its frequency and the exponent of frequency against current from the two nearest tries.
+    """
     currents, frequencies = [], []
-    current = first
+    current = FIRST_CURRENT
     for attempt in range(SEARCH_TRIES):
-        hz = alone(folder, f"{label}_try{attempt}", ring, current, slave_a if slave_a else current)
+        hz = alone(folder, f"slave_try{attempt}", "slave", current, current)
         currents.append(current)
         frequencies.append(hz)
-        print(f"search {label}: {current * 1e6:.4f} uA gives {hz / 1e6:.4f} MHz", file=sys.stderr)
-        if abs(hz / target - 1) <= tolerance:
-            return current, hz
         if len(currents) == 1:
-            current = first * SECOND_STEP
-        else:
-            current = measure_pull.current_for(target, currents, frequencies)
-    raise MeasureError(f"{label}: no current within {tolerance:.2g} of {target / 1e6:.4f} MHz "
+            current *= SECOND_STEP
+            continue
+        exponent = measure_pull.exponent(currents, frequencies, SLAVE_HZ)
+        if abs(hz / SLAVE_HZ - 1) <= SLAVE_TOLERANCE:
+            return current, hz, exponent
+        following = measure_pull.current_for(SLAVE_HZ, currents, frequencies)
+        current = float(np.clip(following, current / LARGEST_JUMP, current * LARGEST_JUMP))
+    raise MeasureError(f"slave: no current within {SLAVE_TOLERANCE:.2g} of {SLAVE_HZ / 1e6:g} MHz "
                        f"after {SEARCH_TRIES} runs")
 
 
 def compare(pulled, reference, start, stop):
-    """Wander, detrended wander and static shift of the slave in one run against its reference."""
+    """Wander as judged, the mean shift taken out, and the raw wander of the slave against its reference."""
     slave = measure_pull.ring_edges(pulled, "slave")
     base = measure_pull.ring_edges(reference, "slave")
-    return {"wander": measure_pull.wander(slave, base, start, stop, UNIT_INTERVAL),
-            "detrended": measure_pull.detrended_wander(slave, base, start, stop, UNIT_INTERVAL),
-            "shift_ppm": measure_pull.shift_ppm(slave, base, start, stop)}
+    slave_hz = measure_pull.frequency(slave, start, stop)
+    master_hz = measure_pull.frequency(measure_pull.ring_edges(pulled, "master"), start, stop)
+    beat_hz = abs(slave_hz - master_hz)
+    return {"wander": measure_pull.detrended_wander(slave, base, start, stop, UNIT_INTERVAL, beat_hz),
+            "shift_ppm": measure_pull.shift_ppm(slave, base, start, stop, beat_hz),
+            "raw": measure_pull.wander(slave, base, start, stop, UNIT_INTERVAL),
+            "beats": measure_pull.beats_in(start, stop, beat_hz),
+            "master_pct": 100 * (master_hz / slave_hz - 1)}
 
 
 def name_of(offset):
@@ -148,75 +169,65 @@ def main():
     print(f"netlist {kind} {path}")
     print(f"pull_extracted = {int(kind == 'extracted')}")
 
-    # currents
-    slave_a, slave_hz = search(folder, "slave", "slave", SLAVE_HZ, SLAVE_TOLERANCE, FIRST_CURRENT)
+    # currents: the slave's search, then the master once at the slave's current, and every offset from the
+    # slave's exponent, so the rings' own mismatch is taken out of the offsets
+    slave_a, slave_hz, exponent = search(folder)
     print(f"pull_slave_ua = {slave_a * 1e6:.4f}")
     print(f"pull_slave_alone_mhz = {slave_hz / 1e6:.4f}")
-    masters = {}
-    for offset in OFFSETS_PCT:
-        target = slave_hz * (1 - offset / 100)
-        first = slave_a * (1 - offset / 100) ** 1.25
-        masters[offset] = search(folder, f"master_{name_of(offset)}", "master", target,
-                                 OFFSET_TOLERANCE * offset / 100, first, slave_a)
-        current, hz = masters[offset]
+    print(f"pull_exponent = {exponent:.4f}")
+    master_hz = alone(folder, "master_same", "master", slave_a, slave_a)
+    print(f"pull_master_alone_ppm = {1e6 * (master_hz / slave_hz - 1):.1f}")
+    masters = {offset: slave_a * (slave_hz * (1 - offset / 100) / master_hz) ** (1 / exponent)
+               for offset in OFFSETS_PCT}
+    for offset, current in masters.items():
         print(f"pull_master_ua_{name_of(offset)} = {current * 1e6:.4f}")
-        print(f"pull_master_alone_pct_{name_of(offset)} = {100 * (hz / slave_hz - 1):.4f}")
 
-    # the window must hold one beat of the smallest offset as the short runs found it
-    beat = 1 / (slave_hz - masters[min(OFFSETS_PCT)][1])
-    if not 0 < beat <= WINDOW:
-        raise MeasureError(f"beat period {beat:g} s does not fit the {WINDOW:g} s window")
-    start, stop = SETTLE, SETTLE + WINDOW
-    length = stop + 2 / SLAVE_HZ
-    print(f"pull_window_ns = {WINDOW * 1e9:.1f}")
-
-    # long runs, the master held or running on the package, and the smallest offset on ideal supplies
+    # long runs, longest first: the master held and running on the package, and one offset on ideal supplies
     # for the simulator's own share
     smallest = min(OFFSETS_PCT)
-    runs = {("off", False): (masters[smallest][0], False, False),
-            ("off", True): (masters[smallest][0], False, True),
-            (smallest, True): (masters[smallest][0], True, True)}
+    runs = {("off", False): (masters[smallest], False, False, window(smallest)),
+            ("off", True): (masters[FLOOR_OFFSET_PCT], False, True, window(FLOOR_OFFSET_PCT)),
+            (FLOOR_OFFSET_PCT, True): (masters[FLOOR_OFFSET_PCT], True, True, window(FLOOR_OFFSET_PCT))}
     for offset in OFFSETS_PCT:
-        runs[(offset, False)] = (masters[offset][0], True, False)
+        runs[(offset, False)] = (masters[offset], True, False, window(offset))
+    order = sorted(runs, key=lambda key: -runs[key][3])
 
     def one(key):
-        current, master_on, ideal = runs[key]
+        current, master_on, ideal, length = runs[key]
         label = "ideal" if ideal else "package"
         name = f"{label}_{'off' if key[0] == 'off' else name_of(key[0])}"
-        return key, read(simulate(folder, name, current, slave_a, master_on, True, length, ideal))
+        stop = SETTLE + length + 2 / SLAVE_HZ
+        return key, read(simulate(folder, name, current, slave_a, master_on, True, stop, ideal))
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        waves = dict(pool.map(one, runs))
+        waves = dict(pool.map(one, order))
 
-    wanders, detrended = {}, {}
+    judged = {}
     for offset in OFFSETS_PCT:
         label = name_of(offset)
-        pulled = compare(waves[(offset, False)], waves[("off", False)], start, stop)
+        start, stop = SETTLE, SETTLE + window(offset)
         wave = waves[(offset, False)]
-        master_hz = measure_pull.frequency(measure_pull.ring_edges(wave, "master"), start, stop)
-        slave_hz_pulled = measure_pull.frequency(measure_pull.ring_edges(wave, "slave"), start, stop)
+        pulled = compare(wave, waves[("off", False)], start, stop)
         inside = (wave["time"] >= start) & (wave["time"] <= stop)
-        ripple = np.ptp(wave["slave_supply"][inside])
-        wanders[label] = pulled["wander"]
-        detrended[label] = pulled["detrended"]
+        judged[label] = pulled["wander"]
+        print(f"pull_window_ns_{label} = {(stop - start) * 1e9:.1f}")
         print(f"pull_wander_ui_{label} = {pulled['wander']:.5f}")
-        print(f"pull_wander_detrended_ui_{label} = {pulled['detrended']:.5f}")
         print(f"pull_shift_ppm_{label} = {pulled['shift_ppm']:.2f}")
-        print(f"pull_master_pct_{label} = {100 * (master_hz / slave_hz_pulled - 1):.4f}")
-        print(f"pull_supply_ripple_mv_{label} = {1e3 * ripple:.3f}")
+        print(f"pull_wander_raw_ui_{label} = {pulled['raw']:.5f}")
+        print(f"pull_beats_{label} = {pulled['beats']:.3f}")
+        print(f"pull_master_pct_{label} = {pulled['master_pct']:.4f}")
+        print(f"pull_supply_ripple_mv_{label} = {1e3 * np.ptp(wave['slave_supply'][inside]):.3f}")
 
-    floor = compare(waves[(smallest, True)], waves[("off", True)], start, stop)
-    label = name_of(smallest)
+    label = name_of(FLOOR_OFFSET_PCT)
+    start, stop = SETTLE, SETTLE + window(FLOOR_OFFSET_PCT)
+    floor = compare(waves[(FLOOR_OFFSET_PCT, True)], waves[("off", True)], start, stop)
     print(f"pull_floor_wander_ui_{label} = {floor['wander']:.5f}")
-    print(f"pull_floor_detrended_ui_{label} = {floor['detrended']:.5f}")
     print(f"pull_floor_shift_ppm_{label} = {floor['shift_ppm']:.2f}")
+    print(f"pull_floor_wander_raw_ui_{label} = {floor['raw']:.5f}")
 
-    name, value = measure_pull.worst(wanders)
+    name, value = measure_pull.worst(judged)
     print(f"pull_wander_ui_worst = {value:.5f}")
     print(f"pull_wander_ui_worst_offset = {float(name.replace('p', '.')):g}")
-    name, value = measure_pull.worst(detrended)
-    print(f"pull_wander_detrended_ui_worst = {value:.5f}")
-    print(f"pull_wander_detrended_ui_worst_offset = {float(name.replace('p', '.')):g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

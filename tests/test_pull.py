@@ -68,20 +68,64 @@ def test_constant_offset_is_no_wander():
     assert measure_pull.wander(edges(lag=lambda t: 40e-12 + 0 * t), edges(), START, STOP, UI) < 1e-9
 
 
-def test_static_shift_counts_in_wander_not_in_detrended():
+def test_pure_frequency_offset_is_no_wander():
     # 50 ppm slower: the phase falls behind by 50e-6 of the elapsed time
     slower = edges(period=PERIOD * (1 + 50e-6))
     base = edges()
     assert measure_pull.wander(slower, base, START, STOP, UI) == pytest.approx(50e-6 * (STOP - START) / UI, rel=0.01)
-    assert measure_pull.detrended_wander(slower, base, START, STOP, UI) < 1e-6
-    assert measure_pull.shift_ppm(slower, base, START, STOP) == pytest.approx(-50, rel=1e-3)
-    assert measure_pull.shift_ppm(base, slower, START, STOP) == pytest.approx(50, rel=1e-3)
+    assert measure_pull.detrended_wander(slower, base, START, STOP, UI, BEAT_HZ) < 1e-6
+    assert measure_pull.detrended_wander(slower, base, START, STOP, UI, 0.0) < 1e-6
+    assert measure_pull.shift_ppm(slower, base, START, STOP, BEAT_HZ) == pytest.approx(-50, rel=1e-3)
+    assert measure_pull.shift_ppm(base, slower, START, STOP, BEAT_HZ) == pytest.approx(50, rel=1e-3)
 
 
-def test_detrended_keeps_the_beat():
-    # eleven beats in the window, so the line takes little of them
-    pulled = edges(lag=beat(10e-12, 200e-9))
-    assert measure_pull.detrended_wander(pulled, edges(), START, STOP, UI) == pytest.approx(0.04, rel=0.1)
+# a 14 ppm shift under a beat of 10 ps each way, 1.1 beats in the window
+BEAT_HZ = 0.5e6
+
+
+def pulled_by(amplitude, shift_ppm=-14.0):
+    return edges(lag=beat(amplitude, 1 / BEAT_HZ), period=PERIOD / (1 + shift_ppm * 1e-6))
+
+
+def test_detrended_reads_the_beat_and_the_shift():
+    pulled = pulled_by(10e-12)
+    assert measure_pull.detrended_wander(pulled, edges(), START, STOP, UI, BEAT_HZ) == pytest.approx(0.04, rel=0.02)
+    assert measure_pull.shift_ppm(pulled, edges(), START, STOP, BEAT_HZ) == pytest.approx(-14, rel=0.01)
+    faster = pulled_by(10e-12, shift_ppm=14.0)
+    assert measure_pull.shift_ppm(faster, edges(), START, STOP, BEAT_HZ) == pytest.approx(14, rel=0.01)
+
+
+def test_twice_the_beat_reads_twice():
+    once = measure_pull.detrended_wander(pulled_by(10e-12), edges(), START, STOP, UI, BEAT_HZ)
+    twice = measure_pull.detrended_wander(pulled_by(20e-12), edges(), START, STOP, UI, BEAT_HZ)
+    assert twice == pytest.approx(2 * once, rel=0.01)
+
+
+def test_beat_read_two_percent_off_still_reads_the_amplitude():
+    for beat_hz in (0.98 * BEAT_HZ, 1.02 * BEAT_HZ):
+        wander = measure_pull.detrended_wander(pulled_by(10e-12), edges(), START, STOP, UI, beat_hz)
+        assert wander == pytest.approx(0.04, rel=0.05)
+
+
+def test_short_beat_in_a_short_window():
+    # the 2.5 % case: 12.5 mhz, 1.05 beats, 42 edges
+    stop = START + 1.05 / 12.5e6
+    pulled = edges(lag=beat(10e-12, 1 / 12.5e6), period=PERIOD / (1 + 30e-6))
+    assert measure_pull.detrended_wander(pulled, edges(), START, stop, UI, 12.5e6) == pytest.approx(0.04, rel=0.02)
+    assert measure_pull.shift_ppm(pulled, edges(), START, stop, 12.5e6) == pytest.approx(30, rel=0.01)
+
+
+def test_bad_beat_fails():
+    for beat_hz in (-BEAT_HZ, float("nan")):
+        with pytest.raises(MeasureError):
+            measure_pull.detrended_wander(pulled_by(10e-12), edges(), START, STOP, UI, beat_hz)
+    with pytest.raises(MeasureError):
+        measure_pull.shift_ppm(pulled_by(10e-12), edges(), START, STOP, float("inf"))
+
+
+def test_too_few_edges_for_the_fit_fails():
+    with pytest.raises(MeasureError):
+        measure_pull.detrended_wander(pulled_by(10e-12), edges(), START, START + 14e-9, UI, 40e6)
 
 
 def test_lost_cycle_shows_as_a_period():
@@ -193,6 +237,7 @@ def test_missing_wave_fails(tmp_path):
 
 
 def test_netlist_prefers_the_extracted_pair(tmp_path, monkeypatch):
+    monkeypatch.delenv("PULL_NETLIST", raising=False)
     monkeypatch.setattr(pull, "EXTRACTED", tmp_path / "ring_pair.spice")
     assert pull.netlist() == (pull.SCHEMATIC, "schematic")
     (tmp_path / "ring_pair.spice").write_text(".subckt ring_pair\n.ends\n")
@@ -200,7 +245,36 @@ def test_netlist_prefers_the_extracted_pair(tmp_path, monkeypatch):
 
 
 def test_missing_schematic_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PULL_NETLIST", raising=False)
     monkeypatch.setattr(pull, "EXTRACTED", tmp_path / "none.spice")
     monkeypatch.setattr(pull, "SCHEMATIC", tmp_path / "ring_pair.spice")
     with pytest.raises(MeasureError):
         pull.netlist()
+
+
+def test_exponent_of_a_power_law():
+    law = lambda current: 500e6 * (current / 51e-6) ** 0.8  # noqa: E731
+    tried = [49e-6, 53e-6, 120e-6]
+    assert measure_pull.exponent(tried, [law(c) for c in tried], 500e6) == pytest.approx(0.8, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure_pull.exponent([50e-6, float("nan")], [490e6, 500e6], 500e6)
+
+
+def test_netlist_chosen_by_name(tmp_path, monkeypatch):
+    extracted = tmp_path / "ring_pair.spice"
+    monkeypatch.setattr(pull, "EXTRACTED", extracted)
+    monkeypatch.setenv("PULL_NETLIST", "extracted")
+    with pytest.raises(MeasureError):
+        pull.netlist()
+    extracted.write_text(".subckt ring_pair\n.ends\n")
+    assert pull.netlist() == (extracted, "extracted")
+    monkeypatch.setenv("PULL_NETLIST", "schematic")
+    assert pull.netlist() == (pull.SCHEMATIC, "schematic")
+    monkeypatch.setenv("PULL_NETLIST", "nokit")
+    with pytest.raises(MeasureError):
+        pull.netlist()
+
+
+def test_windows_hold_their_beats():
+    assert pull.window(0.1) == pytest.approx(2.1e-6)
+    assert pull.window(2.5) == pytest.approx(84e-9)
