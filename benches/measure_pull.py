@@ -81,7 +81,8 @@ def beats_in(start, stop, beat_hz):
 
 
 def _trend(pulled, reference, start, stop, beat_hz):
-    """Edge time difference, its times, and the slope and intercept of the line through it.
+    """Edge time difference, its position in the window from 0 to 1, and the line through it as its slope
+    in seconds a second, its intercept and its rise over the window.
 
     The line is fitted together with the beat and its harmonics, so a pull that follows the beat
     leaves the slope alone even where the window holds about one beat.

@@ -136,8 +136,9 @@ def search(folder):
             current *= SECOND_STEP
             continue
         exponent = measure_pull.exponent(currents, frequencies, SLAVE_HZ)
-        if abs(hz / SLAVE_HZ - 1) <= SLAVE_TOLERANCE:
-            return current, hz, exponent
+        best = int(np.argmin(np.abs(np.log(np.array(frequencies) / SLAVE_HZ))))
+        if abs(frequencies[best] / SLAVE_HZ - 1) <= SLAVE_TOLERANCE:
+            return currents[best], frequencies[best], exponent
         following = measure_pull.current_for(SLAVE_HZ, currents, frequencies)
         current = float(np.clip(following, current / LARGEST_JUMP, current * LARGEST_JUMP))
     raise MeasureError(f"slave: no current within {SLAVE_TOLERANCE:.2g} of {SLAVE_HZ / 1e6:g} MHz "

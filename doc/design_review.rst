@@ -21,7 +21,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Rings in one cell couple by 0.1 % to 3 % of node capacitance, so the slave is pulled by the master (Adler range up to 0.6 %), and a match bench with both rings running reads pulled frequencies.
      - blocks the PRBS and no-slip rows
      - Master fine DAC parked 2.5 % low with the FLL aimed at 487.5 MHz. Devices interleaved with nets shielded, own straps and taps. Mismatch measured one ring at a time.
-     - The parked master code is used by the ``lane`` bench, whose master deck reads the master 2.3 to 2.4 % below the slave. The ``match`` bench runs one ring at a time. The drawn pair's largest coupling between the rings is 54.9 ppm of a net's wiring capacitance (project row ring_coupling in ``signoff/rings.toml``, at most 100 ppm). ``make pull`` runs the pair on a package and grid supply with the master 0.1 to 2.5 % below the slave. On the schematic the wander against the held master is 0.051 to 0.058 UI, nearly all a constant -14 ppm shift from the shared supply, and at most 0.00046 UI follows the beat (pending, ring pulling notes).
+     - The parked master code is used by the ``lane`` bench, whose master deck reads the master 2.3 to 2.4 % below the slave. The ``match`` bench runs one ring at a time. The drawn pair's largest coupling between the rings is 54.9 ppm of a net's wiring capacitance (project row ring_coupling in ``signoff/rings.toml``, at most 100 ppm). ``make pull`` runs the pair on a package and grid supply with the master 0.1 to 2.5 % below the slave. The wander is judged after the mean frequency difference against the held master is taken out, since the lane's loop tracks a constant shift. On the schematic it is at most 0.00059 UI (at 0.1 %), beside a shift of -12 to -14 ppm from the shared supply that is printed with it (pending, ring pulling notes).
    * - R3
      - The lane starts at an unpredictable ring phase, the clock path delay moves 0.2 UI over corners and 64 settling bits are too few, so a transistor run may start far from lock.
      - blocks the PRBS rows at a corner

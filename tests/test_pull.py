@@ -278,3 +278,25 @@ def test_netlist_chosen_by_name(tmp_path, monkeypatch):
 def test_windows_hold_their_beats():
     assert pull.window(0.1) == pytest.approx(2.1e-6)
     assert pull.window(2.5) == pytest.approx(84e-9)
+
+
+def test_search_reaches_a_ring_twelve_times_larger(monkeypatch):
+    law = lambda current: 500e6 * (current / 615e-6) ** 0.8  # noqa: E731
+    tried = []
+    monkeypatch.setattr(pull, "alone", lambda folder, name, ring, current, slave_a: tried.append(current) or law(current))
+    current, hz, exponent = pull.search(None)
+    assert hz == pytest.approx(500e6, rel=pull.SLAVE_TOLERANCE)
+    assert exponent == pytest.approx(0.8, rel=1e-6)
+    assert max(b / a for a, b in zip(tried, tried[1:])) <= pull.LARGEST_JUMP * (1 + 1e-9)
+
+
+def test_search_keeps_a_first_current_that_lands(monkeypatch):
+    law = lambda current: 500e6 * (current / pull.FIRST_CURRENT) ** 0.8  # noqa: E731
+    monkeypatch.setattr(pull, "alone", lambda folder, name, ring, current, slave_a: law(current))
+    assert pull.search(None)[0] == pull.FIRST_CURRENT
+
+
+def test_search_without_a_ring_that_reaches_fails(monkeypatch):
+    monkeypatch.setattr(pull, "alone", lambda folder, name, ring, current, slave_a: 300e6 * (current / 1e-3) ** 0.05)
+    with pytest.raises(MeasureError):
+        pull.search(None)
