@@ -165,3 +165,22 @@ With the wider coarse range (ring design notes, section Coarse range at ss, 1.71
 | phase pulled in, UI | 0.115 | 0.094 | 0.124 |
 
 At slow the end error fell from 0.073 to 0.054 UI, and the row is met there with the loop ending on its own integral. At fast the result hangs on the preset. On commit 90d687d (`signoff sim signoff/lane.toml lane --corner fast -j 1`), before the six-unit dump diode and the blocks bench's CPU cuts, the preset stayed at the counted code 249, the slave ran about 100 ppm fast, a frozen code would have drifted from +0.129 to +0.088 UI by itself, and the loop pulled in 0.002 UI beyond that. In the sign-off run the preset on the scaled model moved one code down to 248, the pre-run at the final codes read the slave 176 ppm slow, and the pull was judged against the start error. Which of the two runs differs first in the plant's figures was not traced. The stall of the last section is still there whenever the preset leaves the slave fast, so the fast figure is not a margin that the loop itself provides.
+
+## Slave creep from the simulator's step
+
+The slave does not run faster with the data through a circuit path. It runs faster because the data deck integrates the ring on shorter time steps. In the clock-only decks almost every time point is set by the 20 ps largest step (2500 points in 50 ns), while in the data deck the equaliser, the samplers and the demuxes bring the mean step down to 15.8 ps (3172 points). The ring's simulated frequency rises steeply as the step falls: the clock-only deck read the slave at -32 ppm against 500 MHz with a 20 ps largest step, +520 ppm with 10 ps and +654 ppm with 5 ps, which converges as the square of the step. The count, the pre-run and the model's ring runs are all held to the same 20 ps, so they agree with one another, and only the data deck reads a faster ring.
+
+The runs were short copies of the lane bench's data deck at the typical corner (schematic, commit e38bb4d), written by the bench's own functions into folders under `build/` that are not kept. Each holds the codes of the sign-off run on commit f829939 (coarse 84, trims 33, fine preset 262), keeps the slave-loop logic in reset so that the preset stays on the fine pins for the whole run, and sends the first bits of the bench's PRBS7 through its driver and channel from 19 ns, so that the data reaches the samplers near 24.2 ns. Its twin has the idle driver and is otherwise the same deck. The slave is read from the rising edges of `ck0` to `ck7` over 32-bit windows after the arrival, and the lead is how much earlier the rising edges of `ps0` come in the data deck than in its twin. Every run is one ngspice thread.
+
+| change to both decks | bits | clock only, ppm | with data, ppm | lead at 67.3 ns, ps | CPU, clock and data, s |
+|---|---|---|---|---|---|
+| none (the lane deck with its logic held) | 256 | -34.0 to -30.2 | +42.9 to +131.4 | 5.71 | 230, 277 |
+| code ties and `en` on ideal sources | 128 | -38.8 to -36.5 | +14.3 to +41.5 | 2.79 | 150, 192 |
+| sampler enables and trims on ties of their own | 128 | -33.6 to -31.4 | +44.4 to +106.1 | 5.69 | 159, 198 |
+| ideal ties and `en`, sampler clocks from ideal copies of `ck0` to `ck7` | 128 | -39.6 to -38.5 | +3.0 to +26.8 | 2.43 | 173, 173 |
+| largest step 10 ps | 128 | +517.3 to +526.8 | +528.3 to +541.2 | 0.84 | 304, 273 |
+| largest step 5 ps | 96 | +653.7 to +655.1 | +648.8 to +652.0 | -0.11 | 657, 470 |
+
+The frequencies are the spread over the 32-bit windows from the arrival to the end of each run, and 67.3 ns lies 86 bits after the arrival. The mean step from 30 to 80 ns was 20.0 ps in the clock-only decks and 15.8 ps in the data decks of the first four rows, 9.83 and 9.28 ps with the 10 ps step, and 4.78 and 4.86 ps (30 to 70 ns) with the 5 ps step.
+
+The candidate paths were ruled out on the first pair. Over the data, the shared gate `pgate` of `lane_bias` and the slave's coarse reference `icoarse_s` moved by less than 0.1 µV, the fine DAC's reference node by less than 0.1 µV and the termination tap by 0.4 µV at most. The CTLE's bias node `ictle` moved by 4 to 6 µV, and the fine pins stayed within 8 µV of their rails. With the ties and `en` on ideal sources the lead halved at the same number of time points (3171 against 3172). The buffered `en` carries ±3.2 mV of the ring's own ripple with or without data, into the control node through the start charge cancel and into the phases through the hold devices, so it changes how far a given step moves the ring. It does not carry the data, because at a 5 ps step, with `en` and the ties buffered as in the lane, the data deck ran 1.7 to 5 ppm slower than its twin and its edges stayed within 0.11 ps of the twin's.
