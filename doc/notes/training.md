@@ -74,7 +74,7 @@ Two contributions were found by aperture runs at the slow corner (`benches/apert
 
 At the fast corner the same change moved the row the other way. The earlier fast run had a pre-run slave 419 ppm under 500 MHz, which slowed the acquisition, and the loop pulled from +0.160 to -0.009 UI. With the slave now 19.5 ppm above 500 MHz, the acquisition gain of 3 steps (873 ppm, 0.028 UI a word) held the code at 248 from bit 80 to bit 290, and the votes stayed late while the phase fell from +0.127 through zero to -0.051 UI. The loop then ended at -0.071 UI with the code 1 step under the preset, a pull of 0.063 UI from a start of +0.143 UI. As at the slow corner, the votes turn about 0.05 to 0.07 UI before the bench's zero, and at the typical corner the loop ended at +0.0015 UI.
 
-The slave in the data deck also runs faster than the pre-run at the same code, by 60 to 110 ppm in the first words at the typical and fast corners and by about 200 ppm after 250 bits (typical code 251 read +170 to +230 ppm against 500 MHz, fast code 244 read -17 to -61 ppm, where the pre-run and a step of the direct fine gain give about +57 and -237 ppm; clock period of `ck0` over eight-period windows of the data decks above). At the fast corner the phase stayed flat at -0.07 UI over the last 190 bits with the code at 244, which agrees with the faster slave. The frozen-code drift of the phase row is taken at the pre-run frequency and does not include this creep. Its cause has not been found.
+The slave in the data deck also runs faster than the pre-run at the same code, by 60 to 110 ppm in the first words at the typical and fast corners and by about 200 ppm after 250 bits (typical code 251 read +170 to +230 ppm against 500 MHz, fast code 244 read -17 to -61 ppm, where the pre-run and a step of the direct fine gain give about +57 and -237 ppm; clock period of `ck0` over eight-period windows of the data decks above). At the fast corner the phase stayed flat at -0.07 UI over the last 190 bits with the code at 244, which agrees with the faster slave. The frozen-code drift of the phase row is taken at the pre-run frequency and does not include this creep, which comes from the data deck's shorter time steps (section Slave creep from the simulator's step).
 
 ## Phase pull on the final codes
 
@@ -114,7 +114,7 @@ A second copy of the count deck stepped the fine pins as the fast lane's loop di
 | clock-only deck, code stepped | +52 to +61 | +816 to +819 | -196 to -213 |
 | data deck of the f05b9f2 lane | +52 to +105 | +854 to +966 | -8 to -167 |
 
-Without data the steps are steady and about 15 % short of the static steps (about 250 ppm a step against 291 ppm between static codes), as the section Fine code at the operating point expects while the fine DAC's reference node, steady here to 10 µV, has not followed the step. That accounts for about 60 ppm at code 244. The data adds a further 40 to 200 ppm, which grows through the run, and its path from the front end into the slave has not been found.
+Without data the steps are steady and about 15 % short of the static steps (about 250 ppm a step against 291 ppm between static codes), as the section Fine code at the operating point expects while the fine DAC's reference node, steady here to 10 µV, has not followed the step. That accounts for about 60 ppm at code 244. The data adds a further 40 to 200 ppm, which grows through the run. It comes from the shorter time steps of the data deck, not from the front end (section Slave creep from the simulator's step).
 
 ## Preset a step from the nearest code
 
@@ -146,12 +146,13 @@ The row takes the smaller of the start error s and the frozen-code end s + d, le
 | fine code held on the pins from the operating point, buffered ring runs read after settling | section Phase pull at the slow corner | | 0.060 | 0.063 |
 | sampler aperture taken at the equaliser's output common mode | f05b9f2 | 0.162 | 0.056 | 0.053 |
 | preset's final walk over 32768 reference cycles, removed | section Preset a step from the nearest code | 0.039 | 0.076 | 0.053 |
+| largest step of 10 ps in every ring deck, not kept | section Slave creep from the simulator's step | 0.104 | | 0.064 |
 
 Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic, with the project row at 0.08 UI.
 
 ## Why the row stays out of reach
 
-At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. Of the creep at the fast corner, about 60 ppm at one step below the preset is the short dynamic step of the fine DAC, and the rest comes with the data by a path not yet found.
+At the slow corner the row needs an end error of 0.053 UI or less when the preset leaves the slave fast (start error 0.133 UI), and no end error can meet it with the f05b9f2 preset, whose frozen code ends 0.067 UI off. At the fast corner it needs 0.052 UI or less against the frozen-code end of 0.132 UI, and at the typical corner with the walk 0.040 UI against 0.120 UI. Whenever the slave at the code one step under the integral runs within about 170 ppm of the data, the loop stalls there, because that code moves the phase by at most 0.005 UI a word. The integral, at 1/16 step a word, needs 8 words of one-sided votes to move the rounded code, and tracking starts near bit 290, which leaves 7 words. The acquisition overshoot (0.05 to 0.09 UI past the instants) is then still in the end window. Because the slave runs 100 to 200 ppm faster in the data deck than in the pre-run at the same code, which code stalls depends on that creep, and the preset, trained on the count of a clock-only deck, cannot allow for it. Of the creep at the fast corner, about 60 ppm at one step below the preset is the short dynamic step of the fine DAC, and the rest comes from the shorter time steps of the data deck (section Slave creep from the simulator's step).
 
 ## Phase pull with the wider coarse range
 
@@ -168,11 +169,11 @@ At slow the end error fell from 0.073 to 0.054 UI, and the row is met there with
 
 ## Slave creep from the simulator's step
 
-The slave does not run faster with the data through a circuit path. It runs faster because the data deck integrates the ring on shorter time steps. In the clock-only decks almost every time point is set by the 20 ps largest step (2500 points in 50 ns), while in the data deck the equaliser, the samplers and the demuxes bring the mean step down to 15.8 ps (3172 points). The ring's simulated frequency rises steeply as the step falls: the clock-only deck read the slave at -32 ppm against 500 MHz with a 20 ps largest step, +520 ppm with 10 ps and +654 ppm with 5 ps, which converges as the square of the step. The count, the pre-run and the model's ring runs are all held to the same 20 ps, so they agree with one another, and only the data deck reads a faster ring.
+The slave does not run faster with the data through a circuit path. It runs faster because the data deck integrates the ring on shorter time steps. In the clock-only decks almost every time point is set by the 20 ps largest step (2500 points in 50 ns), while in the data deck the data's transitions bring the mean step down to 15.8 ps (3172 points). The ring's simulated frequency rises steeply as the step falls: the clock-only deck read the slave at -32 ppm against 500 MHz with a 20 ps largest step, +520 ppm with 10 ps and +654 ppm with 5 ps, which converges as the square of the step. The count, the pre-run and the model's ring runs are all held to the same 20 ps, so they agree with one another, and only the data deck reads a faster ring.
 
 The runs were short copies of the lane bench's data deck at the typical corner (schematic, commit e38bb4d), written by the bench's own functions into folders under `build/` that are not kept. Each holds the codes of the sign-off run on commit f829939 (coarse 84, trims 33, fine preset 262), keeps the slave-loop logic in reset so that the preset stays on the fine pins for the whole run, and sends the first bits of the bench's PRBS7 through its driver and channel from 19 ns, so that the data reaches the samplers near 24.2 ns. Its twin has the idle driver and is otherwise the same deck. The slave is read from the rising edges of `ck0` to `ck7` over 32-bit windows after the arrival, and the lead is how much earlier the rising edges of `ps0` come in the data deck than in its twin. Every run is one ngspice thread.
 
-| change to both decks | bits | clock only, ppm | with data, ppm | lead at 67.3 ns, ps | CPU, clock and data, s |
+| change to both decks | bits | clock only, ppm | with data, ppm | lead near 67 ns, ps | CPU, clock and data, s |
 |---|---|---|---|---|---|
 | none (the lane deck with its logic held) | 256 | -34.0 to -30.2 | +42.9 to +131.4 | 5.71 | 230, 277 |
 | code ties and `en` on ideal sources | 128 | -38.8 to -36.5 | +14.3 to +41.5 | 2.79 | 150, 192 |
@@ -181,6 +182,25 @@ The runs were short copies of the lane bench's data deck at the typical corner (
 | largest step 10 ps | 128 | +517.3 to +526.8 | +528.3 to +541.2 | 0.84 | 304, 273 |
 | largest step 5 ps | 96 | +653.7 to +655.1 | +648.8 to +652.0 | -0.11 | 657, 470 |
 
-The frequencies are the spread over the 32-bit windows from the arrival to the end of each run, and 67.3 ns lies 86 bits after the arrival. The mean step from 30 to 80 ns was 20.0 ps in the clock-only decks and 15.8 ps in the data decks of the first four rows, 9.83 and 9.28 ps with the 10 ps step, and 4.78 and 4.86 ps (30 to 70 ns) with the 5 ps step.
+The frequencies are the spread over the 32-bit windows from the arrival to the end of each run, and 67 ns lies about 86 bits after the arrival. The mean step from 30 to 80 ns was 20.0 ps in the clock-only decks and 15.8 ps in the data decks of the first four rows, 9.83 and 9.28 ps with the 10 ps step, and 4.78 and 4.86 ps (30 to 70 ns) with the 5 ps step.
 
-The candidate paths were ruled out on the first pair. Over the data, the shared gate `pgate` of `lane_bias` and the slave's coarse reference `icoarse_s` moved by less than 0.1 µV, the fine DAC's reference node by less than 0.1 µV and the termination tap by 0.4 µV at most. The CTLE's bias node `ictle` moved by 4 to 6 µV, and the fine pins stayed within 8 µV of their rails. With the ties and `en` on ideal sources the lead halved at the same number of time points (3171 against 3172). The buffered `en` carries ±3.2 mV of the ring's own ripple with or without data, into the control node through the start charge cancel and into the phases through the hold devices, so it changes how far a given step moves the ring. It does not carry the data, because at a 5 ps step, with `en` and the ties buffered as in the lane, the data deck ran 1.7 to 5 ppm slower than its twin and its edges stayed within 0.11 ps of the twin's.
+The candidate paths were ruled out on the first pair. Over the data, the shared gate `pgate` of `lane_bias` and the slave's coarse reference `icoarse_s` moved by less than 0.1 µV, the fine DAC's reference node by less than 0.1 µV and the termination tap by 0.4 µV at most. The CTLE's bias node `ictle` moved by 4 to 6 µV, and the fine pins stayed within 8 µV of their rails. With the ties and `en` on ideal sources the lead halved at the same number of time points (3171 against 3172). The buffered `en` carries about ±3.2 mV of the ring's own ripple with or without data, into the control node through the start charge cancel and into the phases through the hold devices, so it changes how far a given step moves the ring. It does not carry the data, because at a 5 ps step, with `en` and the ties buffered as in the lane, the data deck ran 1.7 to 5 ppm slower than its twin and its edges stayed within 0.11 ps of the twin's.
+
+At the fast corner the same pair of decks (coarse 77, trims 33, fine preset 248, 96 bits) read the slave at -173 to -157 ppm without data and -141 to -131 ppm with it at the 20 ps step, a lead of 1.40 ps at 67.2 ns (CPU 157 and 176 s). At the 5 ps step it read +451.7 to +451.8 ppm without data and +446.0 to +450.2 ppm with it, a lag of 0.19 ps (CPU 612 and 471 s). The step moves the fast slave by about 615 ppm, and the data moves it by less than 6 ppm once the step is fine.
+
+No circuit file changes, because no circuit path was found. The decks whose ring frequencies feed one another take their largest step from `LARGEST_STEP` in `benches/rings.py`, which is also the lane bench's `TMAX`, and `benches/ring_freq.sp` and `benches/ring_step.sp` have the 20 ps written in them. A copy of commit e38bb4d outside git, with 10 ps in those three places, ran the lane bench at the typical and fast corners (`signoff sim signoff/lane.toml lane --corner CORNER -j 1` in the copy, schematic), and the same command on commit 8867c51, at 20 ps, ran at the typical corner beside it. The copy's stop times lie a quarter step off the grid of largest steps in place of a half (`stop_time` in `benches/rings.py`). With a half step, the first ring curve of the training stopped at 51.955 ns, on the grid that the enable's breakpoint at 0.55 ns gives the time points, and ngspice wrote its last point twice (`curve0.txt`: time does not increase).
+
+| lane bench | typical, 20 ps | typical, 10 ps | fast, 10 ps |
+|---|---|---|---|
+| fine preset, and the pre-run against 500 MHz, ppm | 262, -34.0 | 260, +35.1 | 247, +44.6 |
+| count against the model, ppm | +6.1 | -2.2 | +14.4 |
+| data deck at the preset's code in the first 64 bits, above the pre-run, ppm | +37.0 to +40.7 | +7.5 to +7.8 | +9.4 to +15.6 |
+| data deck at one code under the preset over the last words, ppm, and the static figure | -215 to -134, -286 | -174 to -165, -217 | -181 to -171, -242 |
+| mean step of the data deck, ps | 15.4 to 17.2 | 9.2 to 9.5 | 9.2 to 9.5 |
+| phase at start, frozen-code end and end, UI | +0.1485, +0.1626, -0.0340 | +0.1489, +0.1343, -0.0300 | +0.1323, +0.1138, -0.0502 |
+| phase pulled in, UI | 0.1145 | 0.1043 | 0.0636 |
+| PRBS errors, eye height, margin | 0 in 254, 546 mV, 435 ps | 0 in 254, 545 mV, 437 ps | 0 in 254, 418 mV, 453.5 ps |
+| CPU of the lane bench, s (data deck) | 893 (691) | 1228 (895) | 1457 (1040) |
+
+The data deck's figures are read from the edge clocks over 32-bit windows, as in section Phase pull at the fast corner, and the static figure is the pre-run less one fine step of the blocks bench (252 ppm at typical, 287 ppm at fast). At the 10 ps step the data deck runs within 8 to 16 ppm of the pre-run at the preset's code, and within 19 to 28 ppm after the loop has stepped back to it, and what is left one code under the preset is mostly the short dynamic step of the fine DAC (section Phase pull at the fast corner). The fast row is still missed. The preset left the slave 44.6 ppm fast, the code one step under ran 171 to 181 ppm slow, and the loop stayed on that code for the last five words and ended at -0.050 UI, the stall of section Why the row stays out of reach. With the creep gone, the data deck agrees with the count, but the fast row still hangs on the preset and the stall. The step was not changed in the project, because the typical lane bench then took 1228 s of CPU against 893 s, and its CPU row (at most 900 s) was met at 20 ps in the same hour. The slow corner was not run at 10 ps.
+
