@@ -146,7 +146,7 @@ The row takes the smaller of the start error s and the frozen-code end s + d, le
 | fine code held on the pins from the operating point, buffered ring runs read after settling | section Phase pull at the slow corner | | 0.060 | 0.063 |
 | sampler aperture taken at the equaliser's output common mode | f05b9f2 | 0.162 | 0.056 | 0.053 |
 | preset's final walk over 32768 reference cycles, removed | section Preset a step from the nearest code | 0.039 | 0.076 | 0.053 |
-| largest step of 10 ps in every ring deck, not kept | section Slave creep from the simulator's step | 0.104 | | 0.064 |
+| largest step of 10 ps in every ring deck, not kept | section Slave creep from the simulator's step | 0.104 | 0.120 | 0.064 |
 
 Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic, with the project row at 0.08 UI.
 
@@ -188,19 +188,19 @@ The candidate paths were ruled out on the first pair. Over the data, the shared 
 
 At the fast corner the same pair of decks (coarse 77, trims 33, fine preset 248, 96 bits) read the slave at -173 to -157 ppm without data and -141 to -131 ppm with it at the 20 ps step, a lead of 1.40 ps at 67.2 ns (CPU 157 and 176 s). At the 5 ps step it read +451.7 to +451.8 ppm without data and +446.0 to +450.2 ppm with it, a lag of 0.19 ps (CPU 612 and 471 s). The step moves the fast slave by about 615 ppm, and the data moves it by less than 6 ppm once the step is fine.
 
-No circuit file changes, because no circuit path was found. The decks whose ring frequencies feed one another take their largest step from `LARGEST_STEP` in `benches/rings.py`, which is also the lane bench's `TMAX`, and `benches/ring_freq.sp` and `benches/ring_step.sp` have the 20 ps written in them. A copy of commit e38bb4d outside git, with 10 ps in those three places, ran the lane bench at the typical and fast corners (`signoff sim signoff/lane.toml lane --corner CORNER -j 1` in the copy, schematic), and the same command on commit 8867c51, at 20 ps, ran at the typical corner beside it. The copy's stop times lie a quarter step off the grid of largest steps in place of a half (`stop_time` in `benches/rings.py`). With a half step, the first ring curve of the training stopped at 51.955 ns, on the grid that the enable's breakpoint at 0.55 ns gives the time points, and ngspice wrote its last point twice (`curve0.txt`: time does not increase).
+No circuit file changes, because no circuit path was found. The decks whose ring frequencies feed one another take their largest step from `LARGEST_STEP` in `benches/rings.py`, which is also the lane bench's `TMAX`, and `benches/ring_freq.sp` and `benches/ring_step.sp` have the 20 ps written in them. A copy of commit e38bb4d outside git, with 10 ps in those three places, ran the lane bench at every corner (`signoff sim signoff/lane.toml lane --corner CORNER -j 1` in the copy, schematic), and the same command on commits 8867c51 and 68fe3f0, at 20 ps, ran at the typical and fast corners beside it. The slow lane at 10 ps trained its slave to coarse code 87, one under the 20 ps lane's 88. The copy's stop times lie a quarter step off the grid of largest steps in place of a half (`stop_time` in `benches/rings.py`). With a half step, the first ring curve of the training stopped at 51.955 ns, on the grid that the enable's breakpoint at 0.55 ns gives the time points, and ngspice wrote its last point twice (`curve0.txt`: time does not increase).
 
-| lane bench | typical, 20 ps | typical, 10 ps | fast, 10 ps |
-|---|---|---|---|
-| fine preset, and the pre-run against 500 MHz, ppm | 262, -34.0 | 260, +35.1 | 247, +44.6 |
-| count against the model, ppm | +6.1 | -2.2 | +14.4 |
-| data deck at the preset's code in the first 64 bits, above the pre-run, ppm | +37.0 to +40.7 | +7.5 to +7.8 | +9.4 to +15.6 |
-| data deck at one code under the preset over the last words, ppm, and the static figure | -215 to -134, -286 | -174 to -165, -217 | -181 to -171, -242 |
-| mean step of the data deck, ps | 15.4 to 17.2 | 9.2 to 9.5 | 9.2 to 9.5 |
-| phase at start, frozen-code end and end, UI | +0.1485, +0.1626, -0.0340 | +0.1489, +0.1343, -0.0300 | +0.1323, +0.1138, -0.0502 |
-| phase pulled in, UI | 0.1145 | 0.1043 | 0.0636 |
-| PRBS errors, eye height, margin | 0 in 254, 546 mV, 435 ps | 0 in 254, 545 mV, 437 ps | 0 in 254, 418 mV, 453.5 ps |
-| CPU of the lane bench, s (data deck) | 893 (691) | 1228 (895) | 1457 (1040) |
+| lane bench | typical, 20 ps | typical, 10 ps | fast, 20 ps | fast, 10 ps | slow, 10 ps |
+|---|---|---|---|---|---|
+| fine preset, and the pre-run against 500 MHz, ppm | 262, -34.0 | 260, +35.1 | 248, -165.4 | 247, +44.6 | 286, -31.8 |
+| count against the model, ppm | +6.1 | -2.2 | +45.8 | +14.4 | +57.0 |
+| data deck at the preset's code in the first 64 bits, above the pre-run, ppm | +37.0 to +40.7 | +7.5 to +7.8 | -36.1 to -16.2 | +9.4 to +15.6 | -20.7 to -19.1 |
+| code over the last words, the data deck on it and its static figure, ppm | 261, -215 to -134, -286 | 259, -174 to -165, -217 | 249, +135 to +192, +122 | 246, -181 to -171, -242 | 286 and 287, -46 to +142, -32 and +178 |
+| mean step of the data deck, ps | 15.4 to 17.2 | 9.2 to 9.5 | 14.9 to 16.6 | 9.2 to 9.5 | 9.2 to 9.5 |
+| phase at start, frozen-code end and end, UI | +0.1485, +0.1626, -0.0340 | +0.1489, +0.1343, -0.0300 | +0.1393, +0.2079, -0.0170 | +0.1323, +0.1138, -0.0502 | -0.1419, -0.1287, -0.0086 |
+| phase pulled in, UI | 0.1145 | 0.1043 | 0.1223 | 0.0636 | 0.1201 |
+| PRBS errors, eye height, margin | 0 in 254, 546 mV, 435 ps | 0 in 254, 545 mV, 437 ps | 0 in 254, 417 mV, 443.5 ps | 0 in 254, 418 mV, 453.5 ps | 0 in 254, 716 mV, 434 ps |
+| CPU of the lane bench, s (data deck) | 893 (691) | 1228 (895) | 1057 (738) | 1457 (1040) | 1157 (884) |
 
-The data deck's figures are read from the edge clocks over 32-bit windows, as in section Phase pull at the fast corner, and the static figure is the pre-run less one fine step of the blocks bench (252 ppm at typical, 287 ppm at fast). At the 10 ps step the data deck runs within 8 to 16 ppm of the pre-run at the preset's code, and within 19 to 28 ppm after the loop has stepped back to it, and what is left one code under the preset is mostly the short dynamic step of the fine DAC (section Phase pull at the fast corner). The fast row is still missed. The preset left the slave 44.6 ppm fast, the code one step under ran 171 to 181 ppm slow, and the loop stayed on that code for the last five words and ended at -0.050 UI, the stall of section Why the row stays out of reach. With the creep gone, the data deck agrees with the count, but the fast row still hangs on the preset and the stall. The step was not changed in the project, because the typical lane bench then took 1228 s of CPU against 893 s, and its CPU row (at most 900 s) was met at 20 ps in the same hour. The slow corner was not run at 10 ps.
+The data deck's figures are read from the edge clocks over 32-bit windows, as in section Phase pull at the fast corner, and the static figure is the pre-run plus the code's distance from the preset in fine steps of the blocks bench (252, 287 and 210 ppm at typical, fast and slow). At the 10 ps step the data deck runs within 21 ppm of the pre-run at the preset's code at every corner, against 16 to 41 ppm at 20 ps, and what is left one code under the preset is mostly the short dynamic step of the fine DAC (section Phase pull at the fast corner). The slow row is met at 10 ps (0.120 UI, against 0.094 UI at 20 ps on commit f829939), with the loop ending between codes 286 and 287. The fast row is missed. The preset left the slave 44.6 ppm fast, the code one step under ran 171 to 181 ppm slow, and the loop stayed on that code for the last five words and ended at -0.050 UI, the stall of section Why the row stays out of reach. At 20 ps the same tree met the fast row with 0.122 UI, because its preset left the slave 165 ppm slow and the start error counted. With the creep gone the data deck agrees with the count, but the fast row still hangs on which side of the data the preset leaves the slave. The step was not changed in the project, because at 10 ps the fast row is lost and the typical lane bench took 1228 s of CPU against 893 s, where its CPU row (at most 900 s) was met at 20 ps in the same hour.
 
