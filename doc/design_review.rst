@@ -251,27 +251,27 @@ The ring pair drawn as one cell, the rings' noise and matching attempts and the 
      - With its drawn phase wiring the unchanged slave needs about 185 µA for 500 MHz at typical, above the coarse DAC's top of about 168 µA, so the coarse range misses 500 MHz once the cell is extracted. Every ring device scaled by 3 is the least that covers the range at ``slow_cold`` and ``fast_hot_low``.
      - blocks step 3 of the order of work
      - The ring's current scaled by U3, with the drawn cell's wiring carried as the estimate on every phase and control node until the extracted cell replaces it.
-     - Not covered yet. ``coarse_covers_low`` and ``coarse_covers_high`` on the extracted pair at every corner, and ``make crossed`` on the new ring, once the lane takes the cell (pending ``lane-extracted-rings``).
+     - Not covered yet. A ring sized by its walk with the drawn wiring as its estimate met both coverage rows at typical and slow and at ``slow_cold`` and ``fast_hot_low`` on a copy that is not kept, and the lane on its extracted pair missed the phase pull row (ring design notes, section Ring scaled for its walk, not kept). ``coarse_covers_low`` and ``coarse_covers_high`` on the extracted pair at every corner, and ``make crossed`` on the new ring, once the lane takes the cell (pending ``lane-extracted-rings``).
    * - U2
      - The tuning path mismatches by 2.705 % one sigma by design (``make match-sigma``), with the control diode 2.34 % of it, against the 0.5 % that eight samples within 1.5 % need.
      - blocks ``ring_mismatch``
      - Control diode, tails and fine reference from one unit device at a gm/Id near 6 (a diode of about 420 µm²), ``lane_bias`` outputs of about 512 µm², one bias copy a ring into one small shared ``vbn`` in place of the stage bias branches, and two bench samples split group by group before a sizing is kept.
-     - Not covered yet. ``make match-sigma`` at most 0.5 %, the schematic ``match`` bench within the project's 1.0 % and ``ring_mismatch`` on the extracted pair within 1.5 %, 8 samples each (pending ``ring_mismatch_schematic`` and ``ring_mismatch``).
+     - Not covered yet. The ring sized by its walk read 0.733 % in its group table (each stage half a group of its own) and 0.68 % rms over eight match samples on a copy that is not kept. The control diode's length, which would bring the table to 0.5 %, is held by the coarse step kick row (ring design notes, section Ring scaled for its walk, not kept). ``make match-sigma`` at most 0.5 %, the schematic ``match`` bench within the project's 1.0 % and ``ring_mismatch`` on the extracted pair within 1.5 %, 8 samples each (pending ``ring_mismatch_schematic`` and ``ring_mismatch``).
    * - U3
      - The ring walks 7.6 ps rms a word against the loop's weak-word correction of 1.9 ps, so the tracking loop is slew-limited and the eye width at typical falls to 0.337 UI. A control-node filter would put its lag on every coarse step.
      - the tracking loop is slew-limited
      - The ring's current set by the walk row, about twelve times today's control current (about 7 mA a ring, about 20 pJ/bit for the lane).
-     - Not covered yet. ``ring_walk_word`` at every corner, with ``model_track_dither`` and ``eye_width`` printed with the new walk (pending ``ring_walk_word``).
+     - Not covered yet. The ring sized by its walk read 1.30 and 1.42 ps at typical and slow, with the tracking phase at 0.117 and 0.122 UI and the eye width at 0.755 and 0.709 UI, on a copy that is not kept because the lane on it missed the phase pull row. ``ring_walk_word`` at every corner, with ``model_track_dither`` and ``eye_width`` printed with the new walk (pending ``ring_walk_word``).
    * - U4
      - The rings configuration's frequency band was moved round each floorplan's figure, so its pass says nothing about whether the lane can use the cell.
      - a sign-off row that cannot fail for a real reason
      - One row from the requirement: the extracted slave with the lane's phase loads at the coarse DAC's top control current reaches at least 510 MHz at the slow corner.
-     - Not covered yet. The row replaces the band in ``signoff/rings.toml`` with the re-sized cell.
+     - Not covered yet. The row was built and met by the cell drawn for the ring sized by its walk (656.5 MHz at slow) on a copy that is not kept, and replaces the band in ``signoff/rings.toml`` with that cell (ring pair layout notes, section Scaled ring drawn, not kept).
    * - U5
      - The two rings' routes are not mirrored, so the slave's rails carry up to 3.4 fF a stage more or less than the master's, which moves the slave 0.245 % fast in every sample, half the matching budget.
      - uses half the matching budget systematically
      - The two rings' routes drawn as mirror images, with both cores at the same x.
-     - Not covered yet. The coupling reader's master-to-slave wiring difference, project row at most 0.5 fF in ``signoff/rings.toml``, with the redrawn cell.
+     - Project row ``ring_mirror_wiring`` in ``signoff/rings.toml`` (at most 0.5 fF), from the coupling reader, which prints every master net beside its slave counterpart. The cell redrawn with both cores at one x reads 0.303 fF, on ``ictl`` (ring pair layout notes, section Mirrored routes).
    * - U6
      - The logic misses setup by 11.2 ns at the slow corner through the stock flow, because the vote count and the filter form about 21 ns of adder chains in an 8 ns two-cycle budget, and synthesis merged the word clock's divider with a slot counter bit.
      - blocks the six flow rows
@@ -281,4 +281,4 @@ The ring pair drawn as one cell, the rings' noise and matching attempts and the 
      - Lesser points: the pulling run's wander is nearly all a static -14 ppm shift that the loop tracks; the pending row on the fine step ignored a recorded run; pending reasons named commits that never landed; each held ring passes about 160 µA through stage 0 in idle; the lane top ties ``vdd_m`` and ``vdd_s`` together; at the re-sized current, idle would hold about 2.6 mA in the tuning paths.
      - misleading figures and idle power
      - Wander judged after the mean frequency difference is taken out. The fine step row removed, since the ring design notes record its run (3.5 ns of lag 6 ns after the step, 7.9 ns at 70 ns). Reasons that named commits of copies that were not kept now say so. Idle current and the tuning path's hold in idle go with the idle work.
-     - The pending list (``run-fine-step`` removed, ``lane-extracted-rings`` reworded). The pulling run and idle are not covered yet (pending ``run-ring-pull`` and ``bench-idle``).
+     - The pending list (``run-fine-step`` removed, ``lane-extracted-rings`` reworded). ``make pull`` judges the wander after the mean shift is taken out (0.00059 UI at most on the schematic, ring pulling notes). The pulling run on the extracted pair and idle are not covered yet (pending ``run-ring-pull`` and ``bench-idle``).

@@ -12,7 +12,7 @@ master ring <- coarse DAC + fine DAC (parked) -> replica buffers -> div8 -> FLL 
 
 ## Results
 
-Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure in the tables below comes from a drawn layout yet. The rings are drawn as one cell, whose DRC, LVS, extraction and two rows on the extracted cell are signed off by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
+Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure in the tables below comes from a drawn layout yet. The rings are drawn as one cell, whose DRC, LVS, extraction and three rows on the extracted cell are signed off by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
 
 ### Transistor lane
 
@@ -132,20 +132,21 @@ The ring's walk and the tracking phase miss at every condition as at the locked 
 
 ### Ring pair layout
 
-The master and slave rings are drawn as one cell, `ring_pair`, by the Magic script `layout/ring_pair.tcl` from the kit's device generators. The tuning path of both rings (control diodes, stage mirrors and tails) forms one interleaved array in the slot order M0 S0 S1 M1 M3 S3 S2 M2 with dummies at its ends and vss fences between slots. Each ring's inverters, keepers, holds and enable devices form a compact core beside its own bus, the master's above the array and the slave's below. Each ring has its own supply and well taps, and the cell has one vss. `doc/notes/layout.md` has the floorplan and the failures met while drawing it.
+The master and slave rings are drawn as one cell, `ring_pair`, by the Magic script `layout/ring_pair.tcl` from the kit's device generators, with every device size in one table at the head of the script. The tuning path of both rings (control diodes, stage mirrors and tails) forms one interleaved array in the slot order M0 S0 S1 M1 M3 S3 S2 M2 with dummies at its ends and vss fences between slots. Each ring's inverters, keepers, holds and enable devices form a compact core beside its own bus, the master's above the array and the slave's below, both at one x, so the two rings' routes are mirror images about the array's centre line. Each ring has its own supply and well taps, and the cell has one vss. `doc/notes/layout.md` has the floorplan and the failures met while drawing it.
 
 ![ring pair layout](doc/img/ring_pair_layout.png)
 
-`signoff run signoff/rings.toml` on commit e0eeacb ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched (152 devices, 23 ports), the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
+`signoff run signoff/rings.toml -j 2` on commit 44d4a93 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
 
 | figure | drawn pair | estimate in the schematic |
 |---|---|---|
 | wiring of each phase inside the cell | 12.3 to 14.6 fF | none (10 fF from the cell to two clock buffers, kept at the level above) |
-| wiring of each ictl | 71.0 and 71.9 fF | 20 fF |
-| largest coupling from a master net to a slave net | 54.9 ppm of the net's wiring (row at most 100 ppm) | |
-| slave at 100 µA from an ideal sink, typical, slow, fast | 435.5, 429.7, 445.8 MHz | 830.9, 804.5, 862.8 MHz |
+| wiring of each ictl | 77.6 and 77.9 fF | 20 fF |
+| largest difference between a master net's wiring and its slave counterpart's | 0.303 fF, on ictl (row at most 0.5 fF) | |
+| largest coupling from a master net to a slave net | 58.6 ppm of the net's wiring (row at most 100 ppm) | |
+| slave at 100 µA from an ideal sink, over typical, slow and fast | 436.3 to 454.3 MHz | 804.5 to 862.8 MHz |
 
-The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`).
+The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`). A ring re-sized for its walk, with the drawn wiring as its estimate, was drawn and run on a copy that is not kept: it met the walk row at typical and slow and its own cell's rows, and the lane on its extracted pair carried PRBS7 with no error at typical, but missed the project's phase pull row there (ring design notes, section Ring scaled for its walk, not kept).
 
 ### Start sweep at the slow corner
 
@@ -271,6 +272,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit 13d486e).
+The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit 44d4a93).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.

@@ -22,7 +22,7 @@ A slot's nets leave it only on metal4 stripes, and the level above drops each st
 
 ### Buses
 
-From the array outward each bus carries a vss shield track, ictl, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. ictl, which only the array takes, is nearest the array, and en, which only the core and the start-charge cap take, is furthest. The script keeps a list of the metal4 drops onto each bus and stops with an error when two nets' drops meet. Each core slides along x from the array's centre until none of its drops meets one of the array's.
+From the array outward each bus carries a vss shield track, ictl, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. ictl, which only the array takes, is nearest the array, and en, which only the core and the start-charge cap take, is furthest. The script keeps a list of the metal4 drops onto each bus and stops with an error when two nets' drops meet. Both cores stand at one x, the first at which neither core's drops meet the array's drops of either ring, so the two rings' routes from their slots to their cores are mirror images about the array's centre line.
 
 ### Core
 
@@ -97,3 +97,17 @@ Of ictl's 71 fF, about 28 fF are the 56 gate fingers of the control diode, the s
 ## Cost
 
 The whole `signoff run signoff/rings.toml`, with the planted fault's rerun of LVS, took 32 s of wall time and 77 s of user CPU on commit 221fed4 with the machine shared. Each corner's frequency deck reported 16.0 to 16.6 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+
+## Mirrored routes
+
+In the first split floorplan each core slid along x on its own, so the routes from the slots to the cores differed between the rings. The rails of the four stages carried 74.4 fF on the master and 81.1 fF on the slave for `rail_p` and 65.3 and 59.2 fF for `rail_n`, up to 3.4 fF in one stage, and `vdd_m` and `vdd_s` 16.2 fF apart. On the schematic slave at 150 µA those rails moved the slave 0.245 % fast in every sample, half of the matching budget. The cores now share one x, each stripe of a slot runs through the whole slot, and every bus track spans the drops of both rings, so every net of the master carries the wiring of its slave counterpart. The device sizes of every group stand in one table at the head of the script, which the drawing code reads, so a re-sized schematic is a change of that table.
+
+The coupling reader (`layout/coupling.py`) prints every net of the master beside its slave counterpart, the ports by name and the inner nets as `xmaster_*` against `xslave_*`, and gives the largest difference as `mirror_diff_ff`. A net without a counterpart in the other ring stops the reader. The project row `ring_mirror_wiring` of `signoff/rings.toml` holds that difference to 0.5 fF.
+
+`signoff run signoff/rings.toml -j 2` on the mirrored cell ended in SIGNOFF PASS (DRC clean in both decks, LVS matched, the strap fault caught). The largest difference is 0.303 fF, on `ictl` (77.59 fF on the master against 77.89 fF on the slave), every phase of the two rings agrees to the last printed digit (12.29 to 14.61 fF), the largest coupling between the rings is 58.6 ppm (4.55 aF from `ictl_m` to `vdd_s`), the cell is still 19520 µm², and the slave at 100 µA reads 436.3 to 454.3 MHz over the three corners, inside the frequency row's 385 to 490 MHz (extracted, capacitance only, with `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` after `signoff extract signoff/rings.toml ring_pair`).
+
+## Scaled ring drawn, not kept
+
+The ring sized by its walk (ring design notes, section Ring scaled for its walk, not kept) was drawn on a copy of the tree that is not kept, by the same script with that ring's sizes in its table. Each ring's bias copy, switch and NMOS bias diode were split over its four tuning slots, so `vbn` and the copy's drain run on the buses, and the slots were ordered M0 S3 S2 M1 S1 M2 M3 S0 so that each slave slot sits where the array's mirror puts its master counterpart. Long tuning units were joined in pairs, wide columns were split by tap columns against latch-up, the array's end cells were tied to vss and dropped onto both buses, and stages 0 and 3 of the core were mirrored so that every stage's inverters face the stage that drives them, which took 4 to 7 fF off most phases. Its rings configuration replaced the frequency band with a row taken from the requirement: the slave with the lane's phase loads (10 fF of wire and 4.5 fF for the clock buffers on each phase) at the coarse DAC's top control current at the slow corner, at least 510 MHz.
+
+That cell ended in SIGNOFF PASS of its rings configuration. It is 216.1 µm by 260.0 µm (56173 µm², 568 extracted devices), carries 75.8 to 91.3 fF on a phase and 307.1 and 306.8 fF on `ictl`, with the largest master-to-slave difference 0.298 fF (`rail_n` of stage 0) and 15.5 ppm of coupling between the rings, and its slave reads 656.5, 674.6 and 710.6 MHz at slow, typical and fast at the coarse DAC's top of 2.4585 mA. Two thirds of a phase's wiring sits on the device cells themselves, and the phases that hop over a whole stage (ph1, ph3, ph5, ph7) carry up to 15 fF more than the others. Stages drawn in two rows would remove the hops and were not tried. The frequency row and the cell come into this tree with the ring that they were drawn for.

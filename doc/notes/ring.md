@@ -458,3 +458,128 @@ The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 2`)
 ### CPU of the held half
 
 ngspice evaluates every device at every iteration, held or not, so the held half costs as much as a running ring. Side by side on the same machine, with the same time points and iterations, the ring noise transient took 128.3 s against 58.5 s (885 against 485 equations), the ring curve 6.1 s against 3.1 s, the slave's frequency run with both DACs 17.4 s against 17.0 s, and the lane's count deck 96.4 s against 93.7 s (10975 against 10575 equations). The blocks bench took 1037 s against 837 s for the run before the pair, of which about 100 s is the held half and the rest the load of the machine. The match and wake decks carried both rings before, and the DNL deck carries no ring, so their CPU is unchanged.
+
+## Ring scaled for its walk, not kept
+
+A ring sized by its walk, with the drawn wiring as its estimate and a unit-matched tuning path, was built and run on a copy of the tree that is not kept. Its circuits are not in this tree, because the transistor lane on it missed the project's phase pull row at the typical corner (section Lane on the scaled ring). The commits named in this section are those of that copy and are not in this tree's history. What follows describes that ring as it was run.
+
+The scaled ring carries about 1.6 mA of control current at 500 MHz at typical, seventeen times the x1 ring's 95 µA, so that its walk over one word meets the project's 1.9 ps. Each stage's PMOS tail is 16 units of `pfet_01v8_lvt` (w = 24, l = 0.55) on `ictl`, and its NMOS tail 8 units of `nfet_01v8` (w = 28, l = 1) on one shared `vbn` a ring. The four stage bias branches are gone. In their place `ring_bias` (instance `xbias` of `ring`) copies the control current through 32 PMOS units (twice the control diode) into a diode of 16 NMOS units, so every NMOS tail carries the control current. The control diode is 16 PMOS units, the fine DAC's reference two (an eighth of the control current, as before) and both dump diodes are units of the same device. Idle is as before: `en` low opens `xswitch`, `xoff` grounds `vbn` and cuts the NMOS tails, and the PMOS tails, the control diode and both DACs keep conducting, so every gate node of the tuning path holds its voltage.
+
+The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, the fine DAC's and the coarse DAC's thermometer gate drivers four times the x1 size and the coarse DAC's binary and offset drivers at the x1 size, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 48-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
+
+The figures below are from `signoff sim signoff/lane.toml blocks --corner C -j 1 --out build/dev/blocks_C` on commit 50ccaa2 (schematic, drawn wiring as estimates, the model on those block runs) at typical and slow. At `slow_cold` and `fast_hot_low` they come from the ring part of the blocks bench alone (`rings.measure` and the runs at code 255, development script, same commit). The blocks bench at the fast corner stopped (section DC sweep at the fast corner).
+
+| figure, schematic | typical | slow | `slow_cold` | `fast_hot_low` |
+|---|---|---|---|---|
+| master at coarse code 0 and 255, MHz | 380.5 / 707.9 | 384.0 / 685.8 | 289.4 / 536.0 | 484.4 / 852.7 |
+| largest and smallest coarse step, % | 0.378 / 0.160 | 0.370 / 0.138 | 0.389 / 0.155 | |
+| slave's coarse code, control current, µA | 77, 1604.9 | 77, 1594.2 | 202, 2204.5 | 2 |
+| fine range above and below the slave's setting, % | +6.73 / -6.01 | +6.15 / -5.59 | +4.47 / -4.41 | |
+| fine range with the coarse code at 255, % | +5.79 / -5.33 | +4.63 / -4.45 | +3.88 / -3.93 | +5.13 / -4.80 |
+| fine step, % per code | 0.0265 | 0.0243 | 0.0182 | |
+| master parked below the slave, % | -2.50 | -2.32 | -1.78 | |
+| worst phase error of a one-code coarse step, UI | 0.038 | 0.045 | | |
+| ring period jitter and walk over one word, ps rms | 0.395, 1.30 | 0.408, 1.42 | | |
+| ring figure of merit, dBc/Hz, and the ring's own power in the noise run, mW | 148.9, 16.4 | 149.0, 15.2 | | |
+| ring run's supply (lane bias, both DACs and the ring), mA | 10.85 | 10.60 | 10.99 | |
+| control current error 0.4 µs after a 20 µs idle, % | 0.00018 | 0.00000 | | |
+| model's tracking phase at every bit, UI peak to peak | 0.117 | 0.122 | | |
+| model's handover residual, ppm | 376 | 338 | | |
+| model's phase 16 words after a start 0.15 UI off, UI | 0.043 | 0.022 | | |
+| model's eye width at 1e-12, UI | 0.755 | 0.709 | | |
+| blocks bench CPU, s | 384 | 383 | | |
+
+Every row that the blocks bench met before is met at typical and slow, and `ring_walk_word` is now met at both. The tracking dither fell from 0.509 and 0.426 UI to 0.117 and 0.122 UI and still misses the project's 0.1 UI. The coarse and fine rows are met at both crossed conditions, with the master at code 0 at `fast_hot_low` 1.1 % under 490 MHz and the slave's code there at 2. Each ring's supply in the ring run is 10.85 mA at typical against 0.74 mA before, so both rings add about 18 pJ a bit to the lane's 7.57 pJ, about 25.7 pJ a bit in all against the specification's 36, before any change of the clock buffers. The lane was not run.
+
+### Wiring inside the pair as estimates
+
+Every deck that carries the ring pair marks the place with `$PAIR_WIRING` after its instance, and `benches/spice.run` (and `benches/lane.py` for the lane's derived netlists) expands it through `benches/wiring.py`. The table there holds one figure for each net of a ring: each phase, `ictl`, `en`, each stage's `rail_p` and `rail_n`, `vbn`, `en_b` and the bias copy's drain. The values are the extracted figures of the pair drawn at the present sizes (layout branch commit a7183d7, every capacitor on a net summed and lumped to ground, slave column): 75.8 to 91.3 fF a phase, 306.8 fF on `ictl`, 297.1 fF on `vbn` and 70.6 to 126.0 fF on a rail. They replaced the figures of the pair drawn at an earlier sizing (commit 63b04ca, 67.2 to 78.3 fF a phase), which had replaced the first estimates scaled from the x3 cell (45 fF a phase, 250 fF on `ictl`, 30 fF on each rail). The estimates go in only when the run folder's `cells.spice` defines `ring_stage`, that is, when the schematic pair is simulated. With the extracted flat pair the placeholder becomes a comment, so no wiring is counted twice. The decks keep their own 20 fF on each control node and 10 fF on each phase, the wiring of the level above. `tests/test_wiring.py` covers both cases and a garbled deck. With the drawn figures in place of the scaled estimates the ring at 1.1 mA ran at 504.1 MHz in place of 539.9 MHz (typical, ideal sink, 12 µm PMOS unit), so the drawn wiring is worth about 12 % of the current.
+
+### Noise run with the shared bias node
+
+The ring noise run needed three changes for this ring. A replica of `ring_bias` in the noise deck, held at the voltage of a second, free replica through a noiseless copy, gives the noise current of the shared bias branch, which is injected on `vbn` as one source common to the four stages. The replica stage's control gate follows `ictl` through a controlled source behind a 1 Ω, 1 F filter, because the plain controlled source carried the control node's own noise into every replica path, where the sources on `ictl` already count it once. With the filter, the pull-up path's noise at 10 MHz fell from 17.5 to 7.0 pA/√Hz (typical, first sizing). The fit has a low-pass term at 1 MHz, which follows the flicker corner of the larger control node that a 5 MHz pole missed by 56 %, and a high-pass term at 2 GHz for the rise of the control node's input-referred noise above 1 GHz. The bench now also prints `ring_fom_dbc` and `ring_noise_mw`, the figure of merit from the period jitter, the frequency and the ring's own supply power over the periods read (FoM = -10 log10(σT² f0 / 1 s) - 10 log10(P / 1 mW)).
+
+### Noise of the coarse reference
+
+At the first sizing the `lane_bias` mirror that takes the chip's 20 µA (`xmnd`, `xmnm`, 8 µm² each) gave 89 % of the control node's noise at 1 MHz, because its relative noise reaches the control current unchanged and the rest of the path now carries twelve times the current. At 128 µm² the node's noise at 1 MHz fell from 50 to 34 nV/√Hz and the walk from 2.36 to 2.29 ps, with the same mirror's white noise still about half of the node's noise from 1 to 10 MHz. The 100 kΩ resistor between the coarse reference diode and the cells' gates, whose 180 pF of gate then form a pole near 9 kHz, took the reference and the whole `lane_bias` chain out of the band: the node's noise at 1 MHz fell to 5.3 nV/√Hz and the walk to 1.83 ps (coarse code 81, 45/250/30 fF estimates). The gate node does not move with the code, and the step runs read the same kick with the resistor shorted (0.100 against 0.100 UI, typical, code 110).
+
+### Attempts
+
+Every sizing below was run at the typical corner unless stated, by development scripts under `build/dev/` that are not kept: `rings.measure` with the fine range at code 255 (the blocks bench's ring part), `ring_noise.measure` at the slave's coarse code (300 periods unless stated), `rings.coarse_kick` at the slave's code and `benches.match_sigma` at the slave's code, each on a copy of the tree of commit 1c74fa1 with the change applied. The walk read from 300 periods is good to about 12 %.
+
+| sizing | control current at the slave's code, mA | walk over one word, ps | coarse step kick, UI | group table, % | fine range at code 255 at slow, % |
+|---|---|---|---|---|---|
+| 12 by 2.2 µm PMOS unit, 14 by 1 µm NMOS unit, bias branch 1:1, 45/250/30 fF estimates, coarse code 60 | 0.98 | 2.36 | | | |
+| the same, `lane_bias` input mirror 128 µm² | 0.98 | 2.29 | | | |
+| the same, coarse gate filter, coarse code 81 | 1.02 | 1.83 | | | |
+| the same, bias branch 2:1, 900 periods | 1.02 | 1.67 | | | |
+| the same with the wiring of the first drawn pair (commit 6d9481a, blocks bench) | 1.08 | 2.04 | 0.096 | | +2.70 / -2.69 |
+| PMOS unit 24 µm wide | | | | | +3.09 / -3.04 |
+| PMOS unit 24 µm, NMOS unit 28 µm | | | | | +3.51 / -3.44 |
+| the same, inverters 12 % larger, 75-unit coarse reference | | | | | +4.56 / -4.42 |
+| the same, coarse cells 3.2 by 15 µm, inverters 25 % larger, 62-unit reference | 1.21 | 1.95 | 0.108 | 0.389 | +4.00 / -3.93 |
+| the same, gate drivers four times the x1 | | | 0.100 | | |
+| the same, PMOS unit 24 by 1.1 µm | 1.49 | 1.30 | 0.064 | 0.500 | +6.12 / -5.70 |
+| the same, every gate driver twelve times the x1 | | | 0.121 | | |
+| the same, PMOS unit 24 by 0.55 µm | 1.62 | 1.34 | 0.030 | 0.728 | |
+| the same, 52-unit reference, slow corner | 1.62 | 1.21 | 0.046 | | +5.45 / -5.09 |
+| the same, 50-unit reference and 225-unit offset, slow corner | 1.57 | 1.35 | 0.050 | | +4.84 / -4.61 |
+| the same, binary and offset drivers at the x1 size, slow corner (commit 9b9220f) | | | 0.046 | | |
+| the same with the wiring of the pair drawn at these sizes and a 48-unit reference, slow corner (commit 50ccaa2, blocks bench) | 1.59 | 1.42 | 0.045 | 0.733 (typical) | +4.63 / -4.45 |
+
+With the 12 µm PMOS unit the tails ran at about 13 µA a square, so near the top of the coarse range their drop left the rails too little room, the ring's frequency flattened against its current at the slow corner, and the fine range at code 255 fell to 2.7 % against the project's 3.6 %. The coarse step at the top code fell to 0.095 %, under the limit's 0.1 %, for the same reason. Wider tails and NMOS units kept the ring linear, and the larger inverters brought the current at 500 MHz back up for the walk.
+
+The coarse step kick grew with the gate area on `ictl`. The four PMOS tails, the control diode and the bias copy put 114 PMOS units on that node, so at the 24 by 2.2 µm unit it carried about 50 pF, which the control diode settles with a time constant of several ns, and the ring followed a one-code step by the end of the six periods that the row reads only in part. Stronger gate drivers and a shorted coarse gate filter changed the kick by under 10 %. Shorter units cut the kick in proportion (0.107, 0.064 and 0.030 UI at l = 2.2, 1.1 and 0.55 µm) and raised the group table (0.389, 0.500 and 0.728 %), because the control diode's share grows with its threshold sigma. The table's 0.5 % and the project's 0.05 UI kick cannot be met together with this structure, and the kick is a met row, so the 0.55 µm unit was kept. What is left of the kick at the slow corner is the carry step down, where the thermometer cell leaves after the binary cells arrive because it waits on its select logic. A larger dump diode (16 and 22 units) moved it by under 0.001 UI, and x1-size binary drivers took it from 0.050 to 0.046 UI.
+
+The coarse range then sets the reference and the offset. The ring's spread between ss, 1.71 V, -40 °C and ff, 1.71 V, 110 °C is wider than the x1 ring's, so the master at code 255 at `slow_cold` and at code 0 at `fast_hot_low` leave little room on both sides. The kick at the slave's code is in proportion to one unit's share of the control current, which the offset does not change, so the top was lifted by a larger offset (225 units) rather than a smaller reference.
+
+### Group table file names
+
+With the two halves of a stage as separate groups of `benches.match_sigma`, the labels carry a comma, and the run's file name built from the label split the `wrdata` line in two, so the table stopped at its first split group. The name now keeps only letters, digits and underscores.
+
+### Runs of 900 periods repeated a time point
+
+A ring noise run of 900 periods at typical stopped in `read_wrdata` with a time that did not increase, 1.4349 µs after the start. ngspice had taken steps shorter than the 11 digits that `numdgt=10` prints at that time, so two rows printed the same time. The bench's 300 periods end near 0.65 µs and did not meet it, but a longer noise run will need more digits.
+
+### Mismatch
+
+The group table (`SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma .venv/bin/python -m benches.match_sigma`, the recipe of `make match-sigma`, on the tree of commit 34b4c68, coarse code 77) reads 0.733 % against 2.705 % before and the review's 0.5 %. The two halves of each stage are separate groups now, so a shift of one half that the other would cancel is seen. The control diode gives 0.634 %, the bias copy 0.249 %, the PMOS tails 0.141 %, the fine reference unit and the `lane_bias` output 0.124 % each, and every stage half under 0.04 %. The 0.5 % needs a longer control diode, and the unit's length is held at 0.55 µm by the coarse step kick (section Attempts).
+
+The match bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3 --out build/dev/match` on commit 34b4c68, schematic, coarse code 77) read 0.12, 1.21, 0.69, 0.70, 0.52, 0.46, 0.37 and 0.81 %, a root mean square of 0.68 %, with sample 2 alone beyond the project's 1.0 %. Before, seven of eight missed and the root mean square was 3.64 %. The bench took 28.8 to 35.0 s a sample against 50 to 68 s, because the DACs' cells evaluate as before while the ring runs fewer time points. The samples were not split group by group.
+
+The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1 --out build/dev/dnl`, same commit) reads -0.160 to -0.077 LSB at its worst code over the eight samples, against the project's -0.5 LSB.
+
+### DC sweep at the fast corner
+
+At the fast corner (ff, 1.89 V, -40 °C) the DC sweep of the coarse DAC into the held ring (`benches/ring_dac_sweep.sp`) settled 18 of its 256 codes on a point with 191.14 mA of control current, while its neighbours read 1.2 to 2.5 mA, so the ring curve was sized for 35 mA, its runs read too few edges, and the blocks bench stopped (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast`, commit 50ccaa2). The same codes or others failed with the coarse gate filter at 10, 30 and 100 kΩ and shorted (7, 9, 18 and 9 codes), with the direct Newton attempt allowed (18 codes) and without KLU (22 codes). Without `bypass` the sweep read plausible currents at six sampled codes, but a full check of that sweep did not end within 300 s of CPU, three times the sweep's 100 s.
+
+The false point is not a solution of the circuit. At code 7 the deck settled with `chip_ref` at 4 mV although 20 µA is forced into its diode, `ictl` at 27 mV, the lane bias's `enb` at 0.82 V with its input at 1.89 V and 1.79 A drawn from `vdd`, which is the circuit's solution with about 5 mS from every node to ground. The same point came out of a cold start (a sweep of a dummy source with the code held at 7), so neither the warm start nor the order of the codes sets it. With `set ngdebug` the point showed dynamic gmin stepping stalling at a gmin of 9.3e-5 S. ngspice then runs true gmin stepping, which lowers each device's own gmin, and under device bypass every device whose terminal voltages have not moved keeps its last stamp with the large gmin in it, so each of the eleven steps down to 1e-12 S was accepted without moving a node.
+
+The stall comes from the held slave ring. Its hold devices fight stage 0's keepers through a path from `vdd` through `xhold4`, `xinv_na`, `xkeep_nb` and `xhold0` (`ph0` at 0.10 V and `ph4` at 1.57 V at fast). With the pair replaced by a 16-unit control diode alone, gmin stepping finished at codes 7 and 16. Pinning the eight phases cleared code 7, but with bypass 14 codes still ended on the false point, and without bypass and without the pins dynamic gmin stepping failed at nearly every code and true gmin stepping then took about 3 s a code. The coarse sweep and the fine current sweep (`benches/fine_currents.sp`) now pin `ph0` to `ph3` at ground and `ph4` to `ph7` at `vdd` through sources, and `rings.sweep_options` turns device bypass off below 0 °C. No phase carries DC current into `ictl`, so the pins leave the control current as it was. Holding the master half on `vdd` instead of ground changed nothing (21 false codes).
+
+| coarse sweep at fine code 256 | CPU, s | codes on the false point | largest change in control current |
+|---|---|---|---|
+| fast, as before (bypass, `noopiter`) | 97 | 25 | |
+| fast, phases pinned, bypass | 79 | 14 | |
+| fast, phases pinned, no bypass | 111 | 0 | 3.6e-4 of a step at the codes that read right before |
+| typical, phases pinned, bypass | 6.2 against 8.6 | 0 | 6.5e-5 of a step, at code 0 |
+| slow, phases pinned, bypass | | 0 | 4.7e-5 of a step, at code 0 |
+
+These are ngspice runs (one thread, user CPU on a loaded machine) of the sweep decks that the blocks bench wrote at each corner, with the header and cells of the same run, edited by hand. With the fix every step of the fast sweep lies between 0.998 and 1.002 of the mean step.
+
+### What was left on the copy
+
+- The fast corner's DC sweep (section above) must settle on the right point before the blocks bench, `make plant-cases` and the lane can run there.
+- The group table reads 0.733 % against 0.5 %, and one match sample of eight misses 1.0 %. A longer control diode alone would help, but a diode whose unit differs from the tails' let the slave's code wander with the corner before (section Attempts of the mismatch of the tuning path).
+- The coarse step kick at the slow corner is 0.045 UI against 0.05 UI, from the carry step down.
+- `fast_hot_low` leaves the master at code 0 1.1 % under 490 MHz, and its slave sits at code 2.
+- The restart is no longer repeatable to a few ps. `benches.rings.start_repeat` read 192 ps of spread among the first edges after three enables at typical on the first sizing (146 ps at slow), against 5.9 ps before. On the kept sizing at coarse code 77 its 36 ns deck holds only three edges after the last enable, so it gave no figure. The cause was not traced.
+- Idle keeps each ring's control current and stage 0's tail current flowing, now about 1.6 mA each, which the review's idle finding already counted against the 3 mW stretch row at a lower current.
+- `make plant-cases` was run at typical and slow only (its recipe for each corner, `SIGNOFF_CORNER=C .venv/bin/python -m benches.plant_cases C tests/cases/plant_C.json`), so `tests/cases/plant_fast.json` still holds the x1 ring. The logic bench (`signoff sim signoff/lane.toml logic --corner typical --out build/dev/logic`) then met its four rows: 0 failures in 22 cases, 0 unknown bits after reset, 45.2 s of CPU.
+- The lane bench was not run.
+
+### Lane on the scaled ring
+
+The lane bench on that copy, with `signoff/lane.toml` taking the drawn pair (extracted, the cell of the ring pair layout notes, section Scaled ring drawn) and every other block schematic, ran at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1`, 20 ps largest step). It carried PRBS7 with 0 errors in 254 bits, with an eye of 547.7 mVppd, the model's eye height within 2.90 % and its worse margin within 8.31 %, the slave counted at the first codes 88.6 ppm from the unscaled model (row at most 100 ppm), 26.2 pJ a bit (29.1 mA) and 1197 s of CPU. The trained codes were coarse 95 and fine 255, and the preset left the slave 39.9 ppm fast. The data started 0.140 UI early, a frozen fine code would have drifted to 0.124 UI, and the loop ended at -0.086 UI, so the phase pulled in read 0.038 UI against the project's 0.08 UI, a row that the present ring meets. The loop overshot the lock and stalled on the far side with the code one step under its integral, as the training design notes describe for the present ring (sections Why the row stays out of reach and Slave creep from the simulator's step).
+
+At a 10 ps largest step the ring's simulated frequency no longer depends on how busy the deck is, which removes the data deck's creep. The same lane and the blocks bench were started on that copy at 10 ps at typical and slow, with the stop of every ring run moved a quarter of a step off the grid of largest steps, since with 10 ps the enable breakpoint put the half-step stop on a time point and ngspice wrote it twice. Their figures are given below where the runs ended before this note was written.
