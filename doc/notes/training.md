@@ -171,9 +171,9 @@ At slow the end error fell from 0.073 to 0.054 UI, and the row is met there with
 
 The slave does not run faster with the data through a circuit path. It runs faster because the data deck integrates the ring on shorter time steps. In the clock-only decks almost every time point is set by the 20 ps largest step (2500 points in 50 ns), while in the data deck the data's transitions bring the mean step down to 15.8 ps (3172 points). The ring's simulated frequency rises steeply as the step falls: the clock-only deck read the slave at -32 ppm against 500 MHz with a 20 ps largest step, +520 ppm with 10 ps and +654 ppm with 5 ps, which converges as the square of the step. The count, the pre-run and the model's ring runs are all held to the same 20 ps, so they agree with one another, and only the data deck reads a faster ring.
 
-The runs were short copies of the lane bench's data deck at the typical corner (schematic, commit e38bb4d), written by the bench's own functions into folders under `build/` that are not kept. Each holds the codes of the sign-off run on commit f829939 (coarse 84, trims 33, fine preset 262), keeps the slave-loop logic in reset so that the preset stays on the fine pins for the whole run, and sends the first bits of the bench's PRBS7 through its driver and channel from 19 ns, so that the data reaches the samplers near 24.2 ns. Its twin has the idle driver and is otherwise the same deck. The slave is read from the rising edges of `ck0` to `ck7` over 32-bit windows after the arrival, and the lead is how much earlier the rising edges of `ps0` come in the data deck than in its twin. Every run is one ngspice thread.
+The runs were short copies of the lane bench's data deck at the typical corner (schematic, commit e38bb4d), written by the bench's own functions into folders under `build/` that are not kept. Each holds the codes of the sign-off run on commit f829939 (coarse 84, trims 33, fine preset 262), keeps the slave-loop logic in reset so that the preset stays on the fine pins for the whole run, and sends the first bits of the bench's PRBS7 through its driver and channel from 19 ns, so that the data reaches the samplers near 24.2 ns. Its twin has the idle driver and is otherwise the same deck. The slave is read from the rising edges of `ck0` to `ck7` over 32-bit windows after the arrival, and the advance is how much earlier the rising edges of `ps0` come in the data deck than in its twin. Every run is one ngspice thread.
 
-| change to both decks | bits | clock only, ppm | with data, ppm | lead near 67 ns, ps | CPU, clock and data, s |
+| change to both decks | bits | clock only, ppm | with data, ppm | advance near 67 ns, ps | CPU, clock and data, s |
 |---|---|---|---|---|---|
 | none (the lane deck with its logic held) | 256 | -34.0 to -30.2 | +42.9 to +131.4 | 5.71 | 230, 277 |
 | code ties and `en` on ideal sources | 128 | -38.8 to -36.5 | +14.3 to +41.5 | 2.79 | 150, 192 |
@@ -184,7 +184,7 @@ The runs were short copies of the lane bench's data deck at the typical corner (
 
 The frequencies are the spread over the 32-bit windows from the arrival to the end of each run, and 67 ns lies about 86 bits after the arrival. The mean step from 30 to 80 ns was 20.0 ps in the clock-only decks and 15.8 ps in the data decks of the first four rows, 9.83 and 9.28 ps with the 10 ps step, and 4.78 and 4.86 ps (30 to 70 ns) with the 5 ps step.
 
-The candidate paths were ruled out on the first pair. Over the data, the shared gate `pgate` of `lane_bias` and the slave's coarse reference `icoarse_s` moved by less than 0.1 µV, the fine DAC's reference node by less than 0.1 µV and the termination tap by 0.4 µV at most. The CTLE's bias node `ictle` moved by 4 to 6 µV, and the fine pins stayed within 8 µV of their rails. With the ties and `en` on ideal sources the lead halved at the same number of time points (3171 against 3172). The buffered `en` carries about ±3.2 mV of the ring's own ripple with or without data, into the control node through the start charge cancel and into the phases through the hold devices, so it changes how far a given step moves the ring. It does not carry the data, because at a 5 ps step, with `en` and the ties buffered as in the lane, the data deck ran 1.7 to 5 ppm slower than its twin and its edges stayed within 0.11 ps of the twin's.
+The candidate paths were ruled out on the first pair. Over the data, the shared gate `pgate` of `lane_bias` and the slave's coarse reference `icoarse_s` moved by less than 0.1 µV, the fine DAC's reference node by less than 0.1 µV and the termination tap by 0.4 µV at most. The CTLE's bias node `ictle` moved by 4 to 6 µV, and the fine pins stayed within 8 µV of their rails. With the ties and `en` on ideal sources the advance halved at the same number of time points (3171 against 3172). The buffered `en` carries about ±3.2 mV of the ring's own ripple with or without data, into the control node through the start charge cancel and into the phases through the hold devices, so it changes how far a given step moves the ring. It does not carry the data, because at a 5 ps step, with `en` and the ties buffered as in the lane, the data deck ran 1.7 to 5 ppm slower than its twin and its edges stayed within 0.11 ps of the twin's.
 
 At the fast corner the same pair of decks (coarse 77, trims 33, fine preset 248, 96 bits) read the slave at -173 to -157 ppm without data and -141 to -131 ppm with it at the 20 ps step, a lead of 1.40 ps at 67.2 ns (CPU 157 and 176 s). At the 5 ps step it read +451.7 to +451.8 ppm without data and +446.0 to +450.2 ppm with it, a lag of 0.19 ps (CPU 612 and 471 s). The step moves the fast slave by about 615 ppm, and the data moves it by less than 6 ppm once the step is fine.
 
