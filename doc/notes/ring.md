@@ -582,4 +582,19 @@ These are ngspice runs (one thread, user CPU on a loaded machine) of the sweep d
 
 The lane bench on that copy, with `signoff/lane.toml` taking the drawn pair (extracted, the cell of the ring pair layout notes, section Scaled ring drawn) and every other block schematic, ran at the typical corner (`signoff sim signoff/lane.toml lane --corner typical -j 1`, 20 ps largest step). It carried PRBS7 with 0 errors in 254 bits, with an eye of 547.7 mVppd, the model's eye height within 2.90 % and its worse margin within 8.31 %, the slave counted at the first codes 88.6 ppm from the unscaled model (row at most 100 ppm), 26.2 pJ a bit (29.1 mA) and 1197 s of CPU. The trained codes were coarse 95 and fine 255, and the preset left the slave 39.9 ppm fast. The data started 0.140 UI early, a frozen fine code would have drifted to 0.124 UI, and the loop ended at -0.086 UI, so the phase pulled in read 0.038 UI against the project's 0.08 UI, a row that the present ring meets. The loop overshot the lock and stalled on the far side with the code one step under its integral, as the training design notes describe for the present ring (sections Why the row stays out of reach and Slave creep from the simulator's step).
 
-At a 10 ps largest step the ring's simulated frequency no longer depends on how busy the deck is, which removes the data deck's creep. The same lane and the blocks bench were started on that copy at 10 ps at typical and slow, with the stop of every ring run moved a quarter of a step off the grid of largest steps, since with 10 ps the enable breakpoint put the half-step stop on a time point and ngspice wrote it twice. Their figures are given below where the runs ended before this note was written.
+At a 10 ps largest step the ring's simulated frequency no longer depends on how busy the deck is, which removes the data deck's creep. The same lane and the blocks bench were started on that copy at 10 ps at typical and slow, with the stop of every ring run moved a quarter of a step off the grid of largest steps, since with 10 ps the enable breakpoint put the half-step stop on a time point and ngspice wrote it twice. Both lanes ran on the extracted pair (`signoff sim signoff/lane.toml lane --corner C -j 1`, 10 ps largest step), and the blocks bench at 10 ps stopped at both corners in the operating point of the ring noise run's transient ("timestep too small"), which was not traced.
+
+| lane on the scaled ring, extracted pair, 10 ps | typical | slow |
+|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 |
+| eye height, mVppd | 546.8 | 728.9 |
+| model's eye height and worse margin error, % | 3.25, 5.92 | 3.16, 8.03 |
+| slave counted at the first codes against the unscaled model, ppm (row at most 100) | 80.1 | 160.0 |
+| preset against 500 MHz in the pre-run, ppm | -24.6 | +49.3 |
+| phase at start, frozen-code end and end, UI | +0.149, +0.159, -0.032 | -0.145, -0.166, +0.025 |
+| phase pulled in, UI (row at least 0.08) | 0.117 | 0.121 |
+| fine code travel, least, most, end | -1, +3, -1 | -3, +1, +1 |
+| energy per bit, pJ | 26.17 | 23.76 |
+| CPU of the lane bench, s | 1601 | 1565 |
+
+At 10 ps the phase pull is met at both corners, where the same ring at 20 ps read 0.038 UI at typical, so the stall at 20 ps came with the data deck's creep. The count row misses at slow, because at 10 ps the model's ring curves and the lane's count differ by 160 ppm there, and the fast corner was not run. The step moves the whole CPU of the lane by about a third (1601 against 1197 s at typical). These are the next steps for this ring: the noise run's operating point at 10 ps, the count against the model at slow, the fast corner, then the blocks, match and DNL benches on the extracted pair.
