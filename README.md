@@ -146,7 +146,7 @@ The master and slave rings are drawn as one cell, `ring_pair`, by the Magic scri
 | largest coupling from a master net to a slave net | 58.6 ppm of the net's wiring (row at most 100 ppm) | |
 | slave at 100 µA from an ideal sink, over typical, slow and fast | 436.3 to 454.3 MHz | 804.5 to 862.8 MHz |
 
-The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`). A ring re-sized for its walk, with the drawn wiring as its estimate, was drawn and run on a copy that is not kept: it met the walk row at typical and slow and its own cell's rows, and the lane on its extracted pair carried PRBS7 with no error at typical, but missed the project's phase pull row there (ring design notes, section Ring scaled for its walk, not kept).
+The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`). A ring re-sized for its walk, with the drawn wiring as its estimate, was drawn and run on a copy that is not kept: it met the walk row at typical and slow and its own cell's rows, and the lane on its extracted pair carried PRBS7 with no error at typical, but missed the project's phase pull row there at the lanes' 20 ps largest step. At 10 ps it met that row at typical and slow and missed the count row at slow, and the fast corner was not run (ring design notes, section Ring scaled for its walk, not kept).
 
 ### Start sweep at the slow corner
 
