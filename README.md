@@ -163,23 +163,22 @@ Every case was free of errors. The end phase misses 0.1 UI with the data 0.40 UI
 
 ### CPU of one sign-off run
 
-The architecture budgets the CPU of every run of one CI, one thread each. Every bench prints its CPU, its own process and its waited children, and the sign-off judges it as a stretch row against the budget (`lane_cpu`, `blocks_cpu`, `offset_cpu`, `dnl_cpu`, `match_cpu`, `logic_cpu`), so it prints every run's figure and gates nothing. After the sign-off, `make signoff` sums these rows over every run, adds the CPU that each fault rerun printed (`benches/cpu_report.py`), and prints the total, and `.ci/run` prints the CPU of the whole CI run as it ends. The measured figures below are from the runs named, on a machine shared with other runs.
+The architecture budgets the CPU of every run of one CI, one thread each. Every bench prints its CPU, its own process and its waited children, and the sign-off judges it as a stretch row against the budget (`lane_cpu`, `blocks_cpu`, `offset_cpu`, `dnl_cpu`, `match_cpu`, `logic_cpu`), so it prints every run's figure and gates nothing. After the sign-off, `make signoff` sums these rows over every run, adds the CPU that each fault rerun printed (`benches/cpu_report.py`), and prints the total, and `.ci/run` prints the CPU of the whole CI run as it ends.
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 1630, 1582, 2139 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
-| `blocks`, every block and the model | 3 | 4 min | 901, 831, 1124 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
-| `offset`, trim search at DC | 8 samples | 0.5 min | 38 to 44 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 18 to 61 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 57 to 60 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
-| `logic` and the reset test | 1 | 2 min | 116 | `signoff sim signoff/lane.toml logic --corner typical` |
-| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 348 in all, 86 | the sign-off's fault runs |
-| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2598 in all | the sign-off's fault runs |
-| unit tests and build | 1 | 3 min | about 110 | `make test` |
-| ring cell: DRC, LVS, extraction, its two rows and its fault | 1 + 3 corners | 2 min | 77 in all | `signoff run signoff/rings.toml` |
+| `lane` | 3 corners | 15 min | 860.8, 785.8, 1090.6 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 428.4, 415.9, 533.8 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `offset`, trim search at DC | 8 samples | 0.5 min | 14.2 to 16.6 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 7.4 to 16.0 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 27.8 to 35.2 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
+| `logic` and the reset test | 1 | 2 min | 47.4 | `signoff sim signoff/lane.toml logic --corner typical` |
+| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 114 in all, 27 | the sign-off's fault runs |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 1252 in all | the sign-off's fault runs |
+| ring cell: frequency deck at three corners | 3 | 2 min for the cell's checks | 12 in all | `signoff run signoff/rings.toml` |
 | `idle`, `flow` | | 4, 10 min | not built | |
 
-Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml` on commit 221fed4 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 9065c1d with HOME empty, on an idle 8-core machine. The sign-off's own sum was 6010 s (100.2 minutes) for the lane and 12 s for the ring cell, and the whole CI run took 36 minutes of wall time and 99.4 minutes of user CPU, inside the architecture's 150 minutes. Beside other runs the same benches read about twice as much (the run on commit af60492 on a shared machine summed 12404 s), so CPU is compared as a ratio within one run. The blocks bench runs six times in one CI (three corners and the fault's three reruns), and the mismatch rows run at the typical corner only. The lane at fast, the blocks bench at every corner, five of eight match samples and one DNL sample are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-dnl`). The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
