@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import logic_cosim, measure, rings, spice, training
+from benches import logic_cosim, measure, rings, spice, training, wiring
 from model import driver, eye, plant, prbs
 from model.pulse import PulseError
 
@@ -217,6 +217,8 @@ def master_path(text, ports):
             kept.append(body)
         elif name == PAIR:
             kept.append(hold_half(body, ports, "s", {"vdd_m": "vdd_master"}))
+        elif body.strip() == wiring.PLACEHOLDER:
+            kept.append(body.strip())
         elif name.startswith(MASTER_PATH):
             kept.append(" ".join("vdd_master" if field == "vdd" else field for field in body.split()))
     if not kept or not kept[0].startswith(".subckt lane_master") or [
@@ -232,8 +234,8 @@ def write_netlists(folder):
     cells = (BEHAVIOURAL_CELLS if BEHAVIOURAL else folder / "cells.spice").read_text()
     ports = pair_ports(cells)
     load = None if BEHAVIOURAL else reference_diode(cells)
-    (folder / "lane_slave.spice").write_text(lane_without_master(text, ports, load))
-    (folder / "lane_master.spice").write_text(master_path(text, ports))
+    (folder / "lane_slave.spice").write_text(wiring.expand(lane_without_master(text, ports, load), cells))
+    (folder / "lane_master.spice").write_text(wiring.expand(master_path(text, ports), cells))
 
 
 def substitute(template, pairs):

@@ -18,6 +18,7 @@ rslave_en slave_source en_s 100
 xcoarse_m iref_m c0 c1 c2 c3 c4 c5 c6 c7 vdd ictl_m vdd 0 coarse_dac
 xfine_m ictl_m f0 f1 f2 f3 f4 f5 f6 f7 f8 vdd ictl_m vdd 0 fine_dac
 xpair ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd vdd 0 ring_pair
+$PAIR_WIRING
 cwictl_m ictl_m 0 20f $ wire estimate, dacs to ring
 cwpm0 pm0 0 10f $ wire estimate, ring to two clock buffers
 cwpm1 pm1 0 10f $ wire estimate, ring to two clock buffers

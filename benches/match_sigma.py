@@ -30,16 +30,22 @@ PELGROM = {
 STAGES = 4
 
 # label, cell, instances
+# the two halves of a stage are separate groups, because a shift of both in one direction cancels
+# where their draws do not
 GROUPS = [
     ("control diode", "ring", ["xdiode"]),
     ("PMOS tails", "ring_stage", ["xtail_p"]),
     ("NMOS tails", "ring_stage", ["xtail_n"]),
-    ("stage PMOS mirror", "ring_stage", ["xbias_p"]),
-    ("stage NMOS mirror", "ring_stage", ["xbias_n"]),
-    ("inverter PMOS", "ring_stage", ["xinv_pa", "xinv_pb"]),
-    ("inverter NMOS", "ring_stage", ["xinv_na", "xinv_nb"]),
-    ("keeper PMOS", "ring_stage", ["xkeep_pa", "xkeep_pb"]),
-    ("keeper NMOS", "ring_stage", ["xkeep_na", "xkeep_nb"]),
+    ("bias copy", "ring_bias", ["xcopy"]),
+    ("NMOS bias diode", "ring_bias", ["xdiode_n"]),
+    ("inverter PMOS, out_n half", "ring_stage", ["xinv_pa"]),
+    ("inverter PMOS, out_p half", "ring_stage", ["xinv_pb"]),
+    ("inverter NMOS, out_n half", "ring_stage", ["xinv_na"]),
+    ("inverter NMOS, out_p half", "ring_stage", ["xinv_nb"]),
+    ("keeper PMOS, out_n half", "ring_stage", ["xkeep_pa"]),
+    ("keeper PMOS, out_p half", "ring_stage", ["xkeep_pb"]),
+    ("keeper NMOS, out_n half", "ring_stage", ["xkeep_na"]),
+    ("keeper NMOS, out_p half", "ring_stage", ["xkeep_nb"]),
     ("fine reference unit", "fine_dac", ["xref_p"]),
     ("coarse reference", "coarse_dac", ["xref"]),
     ("lane bias output", "lane_bias", ["xmp2"]),

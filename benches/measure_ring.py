@@ -217,3 +217,13 @@ def jitter(edges, skip, span_s):
     error = chosen - np.polyval(np.polyfit(index, chosen, 1), index)
     walk = error[count:] - error[:-count]
     return float(np.std(periods)), float(np.sqrt(np.mean(walk**2)))
+
+
+def figure_of_merit(period_jitter_s, frequency_hz, power_w):
+    """Oscillator figure of merit in dBc/Hz from period jitter, frequency and supply power.
+
+    FoM = -10 log10(sigma_T^2 f0 / 1 s) - 10 log10(P / 1 mW)
+    """
+    if not (period_jitter_s > 0 and frequency_hz > 0 and power_w > 0):
+        raise MeasureError(f"no figure of merit from {period_jitter_s} s, {frequency_hz} Hz and {power_w} W")
+    return float(-10.0 * np.log10(period_jitter_s**2 * frequency_hz) - 10.0 * np.log10(power_w / 1e-3))

@@ -30,6 +30,7 @@ ren_slave en_s_source en_s 100
 
 xpair ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd_m vdd_s vss
 + ring_pair
+$PAIR_WIRING
 
 * phase loads
 $LOAD

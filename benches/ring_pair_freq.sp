@@ -13,6 +13,7 @@ vs_en en_s 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 
 xpair ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7
 + vdd_m vdd_s 0 ring_pair
+$PAIR_WIRING
 
 * two clock buffer inputs on each slave phase
 cs0 ps0 0 4.5f

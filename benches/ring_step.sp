@@ -22,6 +22,7 @@ vfine_sense ictl fine_out 0
 * the master half is held with its supply, enable and control node on ground, because a held half
 * on vdd still draws about 160 uA from its hold devices through stage 0.
 xpair 0 0 held0 held1 held2 held3 held4 held5 held6 held7 ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vdd 0 ring_pair
+$PAIR_WIRING
 cwictl ictl 0 20f $ wire estimate, dacs to ring
 cwph0 ph0 0 10f $ wire estimate, ring to two clock buffers
 cwph1 ph1 0 10f $ wire estimate, ring to two clock buffers

@@ -85,9 +85,13 @@ def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
     return stop_time(ENABLE_AT + (skip + periods + 1) / (low * guess_hz))
 
 
+# control current of a typical ring near 500 mhz, only to size runs
+GUESS_CURRENT = 1.1e-3
+
+
 def _guess(current):
     """Rough frequency at a control current, only to size a run."""
-    return 500e6 * (current / 95e-6) ** 0.85
+    return 500e6 * (current / GUESS_CURRENT) ** 0.85
 
 
 # at ss, 1.71 V and -40 C the ring ran 25 to 30 % below _guess, and a curve run sized from it ended

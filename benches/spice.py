@@ -10,6 +10,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from benches import wiring
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
@@ -182,6 +184,11 @@ def failures(log):
             if (ERROR.search(line) and "warning" not in line.lower()) or UNCONVERGED.search(line)]
 
 
+def _cells_text(folder):
+    path = Path(folder) / "cells.spice"
+    return path.read_text() if path.is_file() else ""
+
+
 def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
     """Write a deck into the folder and run it in batch mode on one thread.
 
@@ -193,6 +200,7 @@ def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
         prepare(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = expand(text, extra)
+    text = wiring.expand(text, _cells_text(folder))
     path = folder / f"{name}.sp"
     path.write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")

@@ -21,6 +21,7 @@ $CODES
 
 * ring pair, both halves on the dacs
 xpair ictl_m en_ring pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_ring ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 vdd vdd 0 ring_pair
+$PAIR_WIRING
 
 * dacs enabled throughout, as wired in the lane
 xcoarse_s iref_s cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 vdd coarse_s vdd 0 coarse_dac

@@ -18,6 +18,7 @@ cweqn eq_n vss 60f $ wire estimate, ctle to eight samplers
 * ring pair, both rings on the lane supply
 xpair ictl_m en_master pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_slave ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7
 + vdd vdd vss ring_pair
+$PAIR_WIRING
 
 * slave tuning path
 * both dacs stay enabled through idle, when the ring's own en stops only its stages.

@@ -8,15 +8,15 @@ xmni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * long channels keep the 20 ua copies within a few percent across the output voltages
 * the mirrors conduct whatever en does, so the coarse references hold their gate nodes through idle.
 * the ctle copy stays on as well, because a switch at its drain took pgate out of balance and left the coarse references 1 % high 0.4 us after wake.
-xmnd iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnm pgate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnm pgate iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pmos mirror outputs
 * 256 um2 devices at the same density as a 16 um2 mirror match each coarse reference to 0.18 % (one sigma) instead of 0.74 %
-xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp1 ictle pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp2 icoarse_s pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp3 icoarse_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp1 ictle pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp2 icoarse_s pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3 icoarse_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=24 mult=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * termination tap, two thirds of vdd
 * the switched divider (40 ua) is stiff while running, and the 4 ua divider stays on in idle

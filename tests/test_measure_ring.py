@@ -144,3 +144,16 @@ def test_sweep_reads_in_order(tmp_path):
     rows = "\n".join(f" {k:.10e} {1e-6 * (90 + k):.10e}" for k in range(4))
     path.write_text(" v-sweep total\n" + rows + "\n")
     assert measure_ring.read_sweep(path, 4) == pytest.approx([90e-6, 91e-6, 92e-6, 93e-6])
+
+
+def test_figure_of_merit_known_answer():
+    # 1 ps at 500 MHz and 1 mW: -10 log10(1e-24 * 5e8) = 153.01 dBc/Hz
+    assert measure_ring.figure_of_merit(1e-12, 500e6, 1e-3) == pytest.approx(153.0103, abs=1e-3)
+    assert measure_ring.figure_of_merit(2e-12, 500e6, 1e-3) == pytest.approx(153.0103 - 6.0206, abs=1e-3)
+    assert measure_ring.figure_of_merit(1e-12, 500e6, 10e-3) == pytest.approx(143.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("values", [(0.0, 5e8, 1e-3), (1e-12, -5e8, 1e-3), (1e-12, 5e8, float("nan"))])
+def test_figure_of_merit_refuses_garbled_inputs(values):
+    with pytest.raises(MeasureError):
+        measure_ring.figure_of_merit(*values)

@@ -44,7 +44,7 @@ def test_multiplier_rule(line, bad):
 
 BENCHES = CIRCUITS.parent / "benches"
 # subcircuits that the drawn ring pair holds, which an extracted cell no longer defines
-INSIDE_PAIR = {"ring", "ring_stage"}
+INSIDE_PAIR = {"ring", "ring_stage", "ring_bias"}
 
 
 def instantiated(text):

@@ -96,6 +96,27 @@ def test_fit_recovers_white_and_pole_terms():
     assert worst < 1e-3
 
 
+def test_fit_recovers_a_rise_above_the_poles():
+    frequency = np.geomspace(1e5, 2e10, 60)
+    corner = ring_noise.RISES_HZ[0]
+    power = 4e-23 + 6e-23 * (frequency / corner) ** 2 / (1 + (frequency / corner) ** 2)
+    white, amplitudes, worst = ring_noise.fit(frequency, np.sqrt(power), 1e6, 1e10)
+    assert white == pytest.approx(4e-23, rel=1e-3)
+    assert amplitudes[len(ring_noise.POLES_HZ)] == pytest.approx(6e-23, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_rise_is_a_high_pass_and_pole_a_low_pass():
+    lines = ring_noise.source_lines("t", "node", 0.0, [1e-22] + [0.0] * (len(ring_noise.POLES_HZ) - 1) + [1e-22])
+    low = [line for line in lines if line.split()[0] in ("rt_pole0", "ct_pole0")]
+    high = [line for line in lines if line.split()[0].endswith(f"t_pole{len(ring_noise.POLES_HZ)}")]
+    assert low[0].split()[1:3] == ["t_pole0_raw", "t_pole0_shaped"] and low[1].split()[2] == "0"
+    rise = f"t_pole{len(ring_noise.POLES_HZ)}"
+    capacitor = [line for line in high if line.startswith("c")][0].split()
+    resistor = [line for line in high if line.startswith("r")][0].split()
+    assert capacitor[1:3] == [f"{rise}_raw", f"{rise}_shaped"] and resistor[1:3] == [f"{rise}_shaped", "0"]
+
+
 def test_fit_reports_a_shape_it_cannot_follow():
     frequency = np.geomspace(1e5, 2e10, 60)
     rising = 1e-12 * (frequency / 1e6) ** 2
@@ -146,14 +167,35 @@ def test_white_source_has_the_fitted_density(tmp_path):
 
 
 # replica stage and the nets the sources reach
+def test_bias_replica_is_the_schematic_branch_under_its_own_name():
+    schematic = ring_noise.SCHEMATIC.read_text()
+    replica = ring_noise.replicas(schematic)
+    assert ".subckt ring_bias_replica ictl en_b vbn vdd vss" in replica.splitlines()
+    assert replica.count(".subckt ") == 2
+    branch = schematic.split(".subckt ring_bias ", 1)[1].split(".ends ring_bias", 1)[0]
+    assert [line for line in branch.splitlines() if line.startswith("x")] == [
+        line for line in replica.split(".subckt ring_bias_replica", 1)[1].splitlines() if line.startswith("x")]
+
+
+def test_supply_power_is_the_mean_over_the_window():
+    time = np.linspace(0.0, 10e-9, 101)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    wave = {"time": time, "i(vdd)": current}
+    assert ring_noise.supply_power(wave, 5e-9, 10e-9, 1.8) == pytest.approx(5.4e-3)
+    assert ring_noise.supply_power(wave, 0.0, 4.9e-9, 1.8) == pytest.approx(1.8e-3)
+    with pytest.raises(MeasureError):
+        ring_noise.supply_power(wave, 11e-9, 12e-9, 1.8)
+
+
+
 def test_replica_is_the_schematic_stage_under_its_own_name():
     schematic = ring_noise.SCHEMATIC.read_text()
     replica = ring_noise.replica_stage(schematic).splitlines()
-    assert replica[0] == ".subckt ring_stage_replica in_p in_n out_p out_n ictl en_b vdd vss"
+    assert replica[0] == ".subckt ring_stage_replica in_p in_n out_p out_n ictl vbn vdd vss"
     assert replica[-1] == ".ends ring_stage_replica"
     stage = schematic.split(".subckt ring_stage ", 1)[1].split(".ends ring_stage", 1)[0]
     devices = [line for line in stage.splitlines() if line.startswith("x")]
-    assert len(devices) == 14
+    assert len(devices) == 10
     assert [line for line in replica if line.startswith("x")] == devices
     assert not any(line.split()[-1] in ("ring_stage", "ring") for line in replica if line.startswith("x"))
 
@@ -174,8 +216,8 @@ def test_a_schematic_without_one_whole_stage_fails(garbled):
 def test_stage_sources_reach_the_slave_rails_by_their_schematic_path():
     frequency = np.geomspace(1e5, 2e10, 60)
     density = np.sqrt(4e-23 + 3e-21 / (1 + (frequency / ring_noise.POLES_HZ[0]) ** 2))
-    spectra = {key: (frequency, density) for key in ("control", "pull_up", "pull_down")}
+    spectra = {key: (frequency, density) for key in ("control", "pull_up", "pull_down", "bias")}
     lines, _ = ring_noise.sources(spectra)
     nodes = {line.split()[1] for line in lines if line.startswith("g")}
-    expected = {"ictl"} | {f"xpair.xslave.xstage{k}.rail_{rail}" for k in range(4) for rail in "pn"}
+    expected = {"ictl", "xpair.xslave.vbn"} | {f"xpair.xslave.xstage{k}.rail_{rail}" for k in range(4) for rail in "pn"}
     assert nodes == expected
