@@ -217,8 +217,8 @@ def master_path(text, ports):
             kept.append(body)
         elif name == PAIR:
             kept.append(hold_half(body, ports, "s", {"vdd_m": "vdd_master"}))
-        elif body.strip() == wiring.PLACEHOLDER:
-            kept.append(body.strip())
+        elif line.strip() == wiring.PLACEHOLDER:
+            kept.append(line.strip())
         elif name.startswith(MASTER_PATH):
             kept.append(" ".join("vdd_master" if field == "vdd" else field for field in body.split()))
     if not kept or not kept[0].startswith(".subckt lane_master") or [
