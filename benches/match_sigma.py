@@ -151,7 +151,7 @@ def table(folder, coarse, fine=rings.FINE_MID):
     rows = []
     for label, cell, instances in GROUPS:
         text, sigmas = shift(base, cell, instances)
-        name = "shift_" + "_".join(label.split()).lower()
+        name = "shift_" + re.sub(r"\W+", "_", label).strip("_").lower()
         frequency = _run(folder, name, text, coarse, fine)
         draws = count(cell, instances)
         sigma_mv = 1e3 * max(sigmas.values())

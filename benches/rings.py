@@ -86,7 +86,7 @@ def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
 
 
 # control current of a typical ring near 500 mhz, only to size runs
-GUESS_CURRENT = 1.1e-3
+GUESS_CURRENT = 1.6e-3
 
 
 def _guess(current):

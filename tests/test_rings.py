@@ -2,8 +2,8 @@ import pytest
 
 from benches import rings
 
-# ring alone at ss, 1.71 V and -40 C (crossed conditions design notes), the slowest ring met
-SLOW_COLD_CURVE = [(50e-6, 218e6), (69e-6, 286e6), (94e-6, 370e6), (128e-6, 469e6)]
+# ring alone at ss, 1.71 V and -40 C with the drawn wiring as estimates (ring design notes), the slowest ring met
+SLOW_COLD_CURVE = [(863e-6, 229e6), (1166e-6, 299e6), (1575e-6, 387e6), (2128e-6, 494e6)]
 
 
 @pytest.mark.parametrize("current, frequency", SLOW_COLD_CURVE)

@@ -458,3 +458,25 @@ The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 2`)
 ### CPU of the held half
 
 ngspice evaluates every device at every iteration, held or not, so the held half costs as much as a running ring. Side by side on the same machine, with the same time points and iterations, the ring noise transient took 128.3 s against 58.5 s (885 against 485 equations), the ring curve 6.1 s against 3.1 s, the slave's frequency run with both DACs 17.4 s against 17.0 s, and the lane's count deck 96.4 s against 93.7 s (10975 against 10575 equations). The blocks bench took 1037 s against 837 s for the run before the pair, of which about 100 s is the held half and the rest the load of the machine. The match and wake decks carried both rings before, and the DNL deck carries no ring, so their CPU is unchanged.
+
+## Ring scaled for its walk
+
+The ring now carries about 1.6 mA of control current at 500 MHz at typical, seventeen times the x1 ring's 95 µA, so that its walk over one word meets the project's 1.9 ps. Each stage's PMOS tail is 16 units of `pfet_01v8_lvt` (w = 24, l = 0.55) on `ictl`, and its NMOS tail 8 units of `nfet_01v8` (w = 28, l = 1) on one shared `vbn` a ring. The four stage bias branches are gone. In their place `ring_bias` (instance `xbias` of `ring`) copies the control current through 32 PMOS units (twice the control diode) into a diode of 16 NMOS units, so every NMOS tail carries the control current. The control diode is 16 PMOS units, the fine DAC's reference two (an eighth of the control current, as before) and both dump diodes are units of the same device. Idle is as before: `en` low opens `xswitch`, `xoff` grounds `vbn` and cuts the NMOS tails, and the PMOS tails, the control diode and both DACs keep conducting, so every gate node of the tuning path holds its voltage.
+
+The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, gate drivers four times, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 50-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
+
+| figure, schematic | typical | slow | fast | `slow_cold` | `fast_hot_low` |
+|---|---|---|---|---|---|
+| FIGURES_PENDING | | | | | |
+
+### Wiring inside the pair as estimates
+
+Every deck that carries the ring pair marks the place with `$PAIR_WIRING` after its instance, and `benches/spice.run` (and `benches/lane.py` for the lane's derived netlists) expands it through `benches/wiring.py`. The table there holds one figure for each net of a ring: each phase, `ictl`, `en`, each stage's `rail_p` and `rail_n`, `vbn`, `en_b` and the bias copy's drain. The values are the extracted figures of the pair drawn at the 16:00 sizes of this work (layout branch commit 63b04ca, every capacitor on a net summed and lumped to ground, slave column), which replaced the first estimates scaled from the x3 cell (45 fF a phase, 250 fF on `ictl`, 30 fF on each rail). The estimates go in only when the run folder's `cells.spice` defines `ring_stage`, that is, when the schematic pair is simulated. With the extracted flat pair the placeholder becomes a comment, so no wiring is counted twice. The decks keep their own 20 fF on each control node and 10 fF on each phase, the wiring of the level above. `tests/test_wiring.py` covers both cases and a garbled deck. With the drawn figures in place of the scaled estimates the ring at 1.1 mA ran at 504.1 MHz in place of 539.9 MHz (typical, ideal sink, 12 µm PMOS unit), so the drawn wiring is worth about 12 % of the current.
+
+### Noise run with the shared bias node
+
+The ring noise run needed three changes for this ring. A replica of `ring_bias` in the noise deck, held at the voltage of a second, free replica through a noiseless copy, gives the noise current of the shared bias branch, which is injected on `vbn` as one source common to the four stages. The replica stage's control gate follows `ictl` through a controlled source behind a 1 Ω, 1 F filter, because the plain controlled source carried the control node's own noise into every replica path, where the sources on `ictl` already count it once. With the filter, the pull-up path's noise at 10 MHz fell from 17.5 to 7.0 pA/√Hz (typical, first sizing). The fit has a low-pass term at 1 MHz, which follows the flicker corner of the larger control node that a 5 MHz pole missed by 56 %, and a high-pass term at 2 GHz for the rise of the control node's input-referred noise above 1 GHz. The bench now also prints `ring_fom_dbc` and `ring_noise_mw`, the figure of merit from the period jitter, the frequency and the ring's own supply power over the periods read (FoM = -10 log10(σT² f0 / 1 s) - 10 log10(P / 1 mW)).
+
+### Noise of the coarse reference
+
+At the first sizing the `lane_bias` mirror that takes the chip's 20 µA (`xmnd`, `xmnm`, 8 µm² each) gave 89 % of the control node's noise at 1 MHz, because its relative noise reaches the control current unchanged and the rest of the path now carries twelve times the current. At 128 µm² the node's noise at 1 MHz fell from 50 to 34 nV/√Hz and the walk from 2.36 to 2.29 ps, with the same mirror's white noise still about half of the node's noise from 1 to 10 MHz. The 100 kΩ resistor between the coarse reference diode and the cells' gates, whose 180 pF of gate then form a pole near 9 kHz, took the reference and the whole `lane_bias` chain out of the band: the node's noise at 1 MHz fell to 5.3 nV/√Hz and the walk to 1.83 ps (coarse code 81, 45/250/30 fF estimates). The gate node does not move with the code, and the step runs read the same kick with the resistor shorted (0.100 against 0.100 UI, typical, code 110).
