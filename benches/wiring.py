@@ -6,14 +6,14 @@ subcircuit that carries its own wiring, so the placeholder expands to nothing th
 
 import re
 
-# estimates per ring, fF, from the pair drawn at these sizes (layout branch commit 63b04ca, Magic extraction,
+# estimates per ring, fF, from the pair drawn at these sizes (layout branch commit a7183d7, Magic extraction,
 # every capacitor on a net summed and lumped to ground, slave's figures)
-PHASE_FF = (69.79, 73.03, 68.87, 78.29, 67.20, 75.82, 67.75, 69.67)
-CONTROL_FF = 279.66
-ENABLE_FF = 76.67
-RAIL_FF = {"rail_p": (105.75, 79.99, 88.62, 98.99), "rail_n": (71.36, 47.06, 56.11, 63.94)}
+PHASE_FF = (75.80, 82.44, 76.17, 89.10, 79.67, 91.33, 79.09, 83.52)
+CONTROL_FF = 306.79
+ENABLE_FF = 86.46
+RAIL_FF = {"rail_p": (126.03, 114.33, 118.44, 122.51), "rail_n": (81.83, 70.59, 76.74, 78.16)}
 # inner nets of the ring, by their path below the ring's instance
-INNER_FF = {"vbn": 196.13, "en_b": 120.82, "xbias.copy_d": 136.50}
+INNER_FF = {"vbn": 297.09, "en_b": 146.85, "xbias.copy_d": 200.23}
 
 PLACEHOLDER = "$PAIR_WIRING"
 CELL = "ring_pair"

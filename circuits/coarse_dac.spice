@@ -1,12 +1,12 @@
 .subckt coarse_dac iref c0 c1 c2 c3 c4 c5 c6 c7 en iout vdd vss
 
-* reference diode, 52 units at about 5.5 uA
+* reference diode, 48 units at about 6 uA
 * the diode stays biased whenever iref flows, so en switches only the output and wake needs no resettling of the gate node
-* 52 units, so the master reaches 510 mhz at code 255 at ss, 1.71 v and -40 c. the top stays as low as that allows,
+* 48 units, so the master reaches 510 mhz at code 255 at ss, 1.71 v and -40 c. the top stays as low as that allows,
 * because the ring flattens at high current at the slow corner and takes the fine range at code 255 with it.
 * a unit is 3.2 by 15 um, twelve times the x1 unit's w/l at three times its area. the longer unit runs at a lower gm/id
 * than a 4.8 by 10 um one, which cut the cells' share of the control node's noise.
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=15 m=50 mult=50 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=15 m=48 mult=48 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * reference filter
 * the cells' gates sit behind 100 kohm, so the noise of the reference diode and of the lane bias chain that feeds it

@@ -115,7 +115,7 @@ def test_the_lane_top_splits():
     assert "cwsctl ictl_s vss 20f" in slave and "cwsph7 ps7 vss 10f" in slave
     assert "xpair vss vss pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_slave ps0" in slave
     ports_dac, diode = lane.reference_diode((ROOT / "circuits/coarse_dac.spice").read_text())
-    assert ports_dac[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=50" in diode
+    assert ports_dac[0] == "iref" and diode[1:5] == ["iref", "iref", "vss", "vss"] and "m=48" in diode
     slave = lane.lane_without_master(text, ports, (ports_dac, diode))
     assert "xcdm " not in slave and "xcdm_reference icoarse_m icoarse_m vss vss" in slave
     master = lane.master_path(text, ports)
