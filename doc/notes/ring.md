@@ -471,7 +471,7 @@ The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and 
 
 ### Wiring inside the pair as estimates
 
-Every deck that carries the ring pair marks the place with `$PAIR_WIRING` after its instance, and `benches/spice.run` (and `benches/lane.py` for the lane's derived netlists) expands it through `benches/wiring.py`. The table there holds one figure for each net of a ring: each phase, `ictl`, `en`, each stage's `rail_p` and `rail_n`, `vbn`, `en_b` and the bias copy's drain. The values are the extracted figures of the pair drawn at the 16:00 sizes of this work (layout branch commit 63b04ca, every capacitor on a net summed and lumped to ground, slave column), which replaced the first estimates scaled from the x3 cell (45 fF a phase, 250 fF on `ictl`, 30 fF on each rail). The estimates go in only when the run folder's `cells.spice` defines `ring_stage`, that is, when the schematic pair is simulated. With the extracted flat pair the placeholder becomes a comment, so no wiring is counted twice. The decks keep their own 20 fF on each control node and 10 fF on each phase, the wiring of the level above. `tests/test_wiring.py` covers both cases and a garbled deck. With the drawn figures in place of the scaled estimates the ring at 1.1 mA ran at 504.1 MHz in place of 539.9 MHz (typical, ideal sink, 12 µm PMOS unit), so the drawn wiring is worth about 12 % of the current.
+Every deck that carries the ring pair marks the place with `$PAIR_WIRING` after its instance, and `benches/spice.run` (and `benches/lane.py` for the lane's derived netlists) expands it through `benches/wiring.py`. The table there holds one figure for each net of a ring: each phase, `ictl`, `en`, each stage's `rail_p` and `rail_n`, `vbn`, `en_b` and the bias copy's drain. The values are the extracted figures of the pair drawn at the present sizes (layout branch commit a7183d7, every capacitor on a net summed and lumped to ground, slave column): 75.8 to 91.3 fF a phase, 306.8 fF on `ictl`, 297.1 fF on `vbn` and 70.6 to 126.0 fF on a rail. They replaced the figures of the pair drawn at an earlier sizing (commit 63b04ca, 67.2 to 78.3 fF a phase), which had replaced the first estimates scaled from the x3 cell (45 fF a phase, 250 fF on `ictl`, 30 fF on each rail). The estimates go in only when the run folder's `cells.spice` defines `ring_stage`, that is, when the schematic pair is simulated. With the extracted flat pair the placeholder becomes a comment, so no wiring is counted twice. The decks keep their own 20 fF on each control node and 10 fF on each phase, the wiring of the level above. `tests/test_wiring.py` covers both cases and a garbled deck. With the drawn figures in place of the scaled estimates the ring at 1.1 mA ran at 504.1 MHz in place of 539.9 MHz (typical, ideal sink, 12 µm PMOS unit), so the drawn wiring is worth about 12 % of the current.
 
 ### Noise run with the shared bias node
 
@@ -480,3 +480,40 @@ The ring noise run needed three changes for this ring. A replica of `ring_bias` 
 ### Noise of the coarse reference
 
 At the first sizing the `lane_bias` mirror that takes the chip's 20 µA (`xmnd`, `xmnm`, 8 µm² each) gave 89 % of the control node's noise at 1 MHz, because its relative noise reaches the control current unchanged and the rest of the path now carries twelve times the current. At 128 µm² the node's noise at 1 MHz fell from 50 to 34 nV/√Hz and the walk from 2.36 to 2.29 ps, with the same mirror's white noise still about half of the node's noise from 1 to 10 MHz. The 100 kΩ resistor between the coarse reference diode and the cells' gates, whose 180 pF of gate then form a pole near 9 kHz, took the reference and the whole `lane_bias` chain out of the band: the node's noise at 1 MHz fell to 5.3 nV/√Hz and the walk to 1.83 ps (coarse code 81, 45/250/30 fF estimates). The gate node does not move with the code, and the step runs read the same kick with the resistor shorted (0.100 against 0.100 UI, typical, code 110).
+
+### Attempts
+
+Every sizing below was run at the typical corner unless stated, by development scripts under `build/dev/` that are not kept: `rings.measure` with the fine range at code 255 (the blocks bench's ring part), `ring_noise.measure` at the slave's coarse code (300 periods unless stated), `rings.coarse_kick` at the slave's code and `benches.match_sigma` at the slave's code, each on a copy of the tree of commit 1c74fa1 with the change applied. The walk read from 300 periods is good to about 12 %.
+
+| sizing | control current at the slave's code, mA | walk over one word, ps | coarse step kick, UI | group table, % | fine range at code 255 at slow, % |
+|---|---|---|---|---|---|
+| 12 by 2.2 µm PMOS unit, 14 by 1 µm NMOS unit, bias branch 1:1, 45/250/30 fF estimates, coarse code 60 | 0.98 | 2.36 | | | |
+| the same, `lane_bias` input mirror 128 µm² | 0.98 | 2.29 | | | |
+| the same, coarse gate filter, coarse code 81 | 1.02 | 1.83 | | | |
+| the same, bias branch 2:1, 900 periods | 1.02 | 1.67 | | | |
+| the same with the wiring of the first drawn pair (commit 6d9481a, blocks bench) | 1.08 | 2.04 | 0.096 | | +2.70 / -2.69 |
+| PMOS unit 24 µm wide | | | | | +3.09 / -3.04 |
+| PMOS unit 24 µm, NMOS unit 28 µm | | | | | +3.51 / -3.44 |
+| the same, inverters 12 % larger, 75-unit coarse reference | | | | | +4.56 / -4.42 |
+| the same, coarse cells 3.2 by 15 µm, inverters 25 % larger, 62-unit reference | 1.21 | 1.95 | 0.108 | 0.389 | +4.00 / -3.93 |
+| the same, gate drivers four times the x1 | | | 0.100 | | |
+| the same, PMOS unit 24 by 1.1 µm | 1.49 | 1.30 | 0.064 | 0.500 | +6.12 / -5.70 |
+| the same, every gate driver twelve times the x1 | | | 0.121 | | |
+| the same, PMOS unit 24 by 0.55 µm | 1.62 | 1.34 | 0.030 | 0.728 | |
+| the same, 52-unit reference, slow corner | 1.62 | 1.21 | 0.046 | | +5.45 / -5.09 |
+| the same, 50-unit reference and 225-unit offset, slow corner | 1.57 | 1.35 | 0.050 | | +4.84 / -4.61 |
+| the same, binary and offset drivers at the x1 size, slow corner (commit 9b9220f) | | | 0.046 | | |
+
+With the 12 µm PMOS unit the tails ran at about 13 µA a square, so near the top of the coarse range their drop left the rails too little room, the ring's frequency flattened against its current at the slow corner, and the fine range at code 255 fell to 2.7 % against the project's 3.6 %. The coarse step at the top code fell to 0.095 %, under the limit's 0.1 %, for the same reason. Wider tails and NMOS units kept the ring linear, and the larger inverters brought the current at 500 MHz back up for the walk.
+
+The coarse step kick grew with the gate area on `ictl`. The four PMOS tails, the control diode and the bias copy put 114 PMOS units on that node, so at the 24 by 2.2 µm unit it carried about 50 pF, which the control diode settles with a time constant of several ns, and the ring followed a one-code step by the end of the six periods that the row reads only in part. Stronger gate drivers and a shorted coarse gate filter changed the kick by under 10 %. Shorter units cut the kick in proportion (0.107, 0.064 and 0.030 UI at l = 2.2, 1.1 and 0.55 µm) and raised the group table (0.389, 0.500 and 0.728 %), because the control diode's share grows with its threshold sigma. The table's 0.5 % and the project's 0.05 UI kick cannot be met together with this structure, and the kick is a met row, so the 0.55 µm unit was kept. What is left of the kick at the slow corner is the carry step down, where the thermometer cell leaves after the binary cells arrive because it waits on its select logic. A larger dump diode (16 and 22 units) moved it by under 0.001 UI, and x1-size binary drivers took it from 0.050 to 0.046 UI.
+
+The coarse range then sets the reference and the offset. The ring's spread between ss, 1.71 V, -40 °C and ff, 1.71 V, 110 °C is wider than the x1 ring's, so the master at code 255 at `slow_cold` and at code 0 at `fast_hot_low` leave little room on both sides. The kick at the slave's code is in proportion to one unit's share of the control current, which the offset does not change, so the top was lifted by a larger offset (225 units) rather than a smaller reference.
+
+### Group table file names
+
+With the two halves of a stage as separate groups of `benches.match_sigma`, the labels carry a comma, and the run's file name built from the label split the `wrdata` line in two, so the table stopped at its first split group. The name now keeps only letters, digits and underscores.
+
+### Runs of 900 periods repeated a time point
+
+A ring noise run of 900 periods at typical stopped in `read_wrdata` with a time that did not increase, 1.4349 µs after the start. ngspice had taken steps shorter than the 11 digits that `numdgt=10` prints at that time, so two rows printed the same time. The bench's 300 periods end near 0.65 µs and did not meet it, but a longer noise run will need more digits.
