@@ -465,9 +465,29 @@ The ring now carries about 1.6 mA of control current at 500 MHz at typical, seve
 
 The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, gate drivers four times, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 50-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
 
-| figure, schematic | typical | slow | fast | `slow_cold` | `fast_hot_low` |
-|---|---|---|---|---|---|
-| FIGURES_PENDING | | | | | |
+The figures below are from `signoff sim signoff/lane.toml blocks --corner C -j 1 --out build/dev/blocks_C` on commit 50ccaa2 (schematic, drawn wiring as estimates, the model on those block runs) at typical and slow. At `slow_cold` and `fast_hot_low` they come from the ring part of the blocks bench alone (`rings.measure` and the runs at code 255, development script, same commit). The blocks bench at the fast corner stopped (section DC sweep at the fast corner).
+
+| figure, schematic | typical | slow | `slow_cold` | `fast_hot_low` |
+|---|---|---|---|---|
+| master at coarse code 0 and 255, MHz | 380.5 / 707.9 | 384.0 / 685.8 | 289.4 / 536.0 | 484.4 / 852.7 |
+| largest and smallest coarse step, % | 0.378 / 0.160 | 0.370 / 0.138 | 0.389 / 0.155 | |
+| slave's coarse code, control current, µA | 77, 1604.9 | 77, 1594.2 | 202, 2204.5 | 2 |
+| fine range above and below the slave's setting, % | +6.73 / -6.01 | +6.15 / -5.59 | +4.47 / -4.41 | |
+| fine range with the coarse code at 255, % | +5.79 / -5.33 | +4.63 / -4.45 | +3.88 / -3.93 | +5.13 / -4.80 |
+| fine step, % per code | 0.0265 | 0.0243 | 0.0182 | |
+| master parked below the slave, % | -2.50 | -2.32 | -1.78 | |
+| worst phase error of a one-code coarse step, UI | 0.038 | 0.045 | | |
+| ring period jitter and walk over one word, ps rms | 0.395, 1.30 | 0.408, 1.42 | | |
+| ring figure of merit, dBc/Hz, and the ring's own power in the noise run, mW | 148.9, 16.4 | 149.0, 15.2 | | |
+| ring run's supply (lane bias, both DACs and the ring), mA | 10.85 | 10.60 | 10.99 | |
+| control current error 0.4 µs after a 20 µs idle, % | 0.00018 | 0.00000 | | |
+| model's tracking phase at every bit, UI peak to peak | 0.117 | 0.122 | | |
+| model's handover residual, ppm | 376 | 338 | | |
+| model's phase 16 words after a start 0.15 UI off, UI | 0.043 | 0.022 | | |
+| model's eye width at 1e-12, UI | 0.755 | 0.709 | | |
+| blocks bench CPU, s | 384 | 383 | | |
+
+Every row that the blocks bench met before is met at typical and slow, and `ring_walk_word` is now met at both. The tracking dither fell from 0.509 and 0.426 UI to 0.117 and 0.122 UI and still misses the project's 0.1 UI. The coarse and fine rows are met at both crossed conditions, with the master at code 0 at `fast_hot_low` 1.1 % under 490 MHz and the slave's code there at 2. Each ring's supply in the ring run is 10.85 mA at typical against 0.74 mA before, so both rings add about 18 pJ a bit to the lane's 7.57 pJ, about 25.7 pJ a bit in all against the specification's 36, before any change of the clock buffers. The lane was not run.
 
 ### Wiring inside the pair as estimates
 
@@ -517,3 +537,26 @@ With the two halves of a stage as separate groups of `benches.match_sigma`, the 
 ### Runs of 900 periods repeated a time point
 
 A ring noise run of 900 periods at typical stopped in `read_wrdata` with a time that did not increase, 1.4349 µs after the start. ngspice had taken steps shorter than the 11 digits that `numdgt=10` prints at that time, so two rows printed the same time. The bench's 300 periods end near 0.65 µs and did not meet it, but a longer noise run will need more digits.
+
+### Mismatch
+
+The group table (`SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma .venv/bin/python -m benches.match_sigma`, the recipe of `make match-sigma`, on commit 9b9220f with the code of the match bench, 77) reads 0.733 % against 2.705 % before and the review's 0.5 %. The two halves of each stage are separate groups now, so a shift of one half that the other would cancel is seen. The control diode gives 0.634 %, the bias copy 0.249 %, the PMOS tails 0.141 %, the fine reference unit and the `lane_bias` output 0.124 % each, and every stage half under 0.04 %. The 0.5 % needs a longer control diode, and the unit's length is held at 0.55 µm by the coarse step kick (section Attempts).
+
+The match bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3 --out build/dev/match` on commit 34b4c68, schematic, coarse code 77) read 0.12, 1.21, 0.69, 0.70, 0.52, 0.46, 0.37 and 0.81 %, a root mean square of 0.68 %, with sample 2 alone beyond the project's 1.0 %. Before, seven of eight missed and the root mean square was 3.64 %. The bench took 28.8 to 35.0 s a sample against 50 to 68 s, because the DACs' cells evaluate as before while the ring runs fewer time points. The samples were not split group by group.
+
+The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1 --out build/dev/dnl`, same commit) reads -0.160 to -0.077 LSB at its worst code over the eight samples, against the project's -0.5 LSB.
+
+### DC sweep at the fast corner
+
+At the fast corner (ff, 1.89 V, -40 °C) the DC sweep of the coarse DAC into the held ring (`benches/ring_dac_sweep.sp`) settled 18 of its 256 codes on a point with 191.14 mA of control current, while its neighbours read 1.2 to 2.5 mA, so the ring curve was sized for 35 mA, its runs read too few edges, and the blocks bench stopped (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast`, commit 50ccaa2). The same codes or others failed with the coarse gate filter at 10, 30 and 100 kΩ and shorted (7, 9, 18 and 9 codes), with the direct Newton attempt allowed (18 codes) and without KLU (22 codes). Without `bypass` the sweep read plausible currents at six sampled codes, but a full check of that sweep did not end within 300 s of CPU, three times the sweep's 100 s. The cause was not found. The fast blocks row set, the fast plant case and the lane at fast are therefore not measured on the new ring.
+
+### What is left
+
+- The fast corner's DC sweep (section above) must settle on the right point before the blocks bench, `make plant-cases` and the lane can run there.
+- The group table reads 0.733 % against 0.5 %, and one match sample of eight misses 1.0 %. A longer control diode alone would help, but a diode whose unit differs from the tails' let the slave's code wander with the corner before (section Attempts of the mismatch of the tuning path).
+- The coarse step kick at the slow corner is 0.045 UI against 0.05 UI, from the carry step down.
+- `fast_hot_low` leaves the master at code 0 1.1 % under 490 MHz, and its slave sits at code 2.
+- The restart is no longer repeatable to a few ps. `benches.rings.start_repeat` read 192 ps of spread among the first edges after three enables at typical on the first sizing (146 ps at slow), against 5.9 ps before. On the kept sizing at coarse code 77 its 36 ns deck holds only three edges after the last enable, so it gave no figure. The cause was not traced.
+- Idle keeps each ring's control current and stage 0's tail current flowing, now about 1.6 mA each, which the review's idle finding already counted against the 3 mW stretch row at a lower current.
+- `make plant-cases` was run at typical and slow only (its recipe for each corner, `SIGNOFF_CORNER=C .venv/bin/python -m benches.plant_cases C tests/cases/plant_C.json`), so `tests/cases/plant_fast.json` still holds the x1 ring. The logic bench (`signoff sim signoff/lane.toml logic --corner typical --out build/dev/logic`) then met its four rows: 0 failures in 22 cases, 0 unknown bits after reset, 45.2 s of CPU.
+- The lane bench was not run.
