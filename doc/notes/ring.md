@@ -463,7 +463,7 @@ ngspice evaluates every device at every iteration, held or not, so the held half
 
 The ring now carries about 1.6 mA of control current at 500 MHz at typical, seventeen times the x1 ring's 95 µA, so that its walk over one word meets the project's 1.9 ps. Each stage's PMOS tail is 16 units of `pfet_01v8_lvt` (w = 24, l = 0.55) on `ictl`, and its NMOS tail 8 units of `nfet_01v8` (w = 28, l = 1) on one shared `vbn` a ring. The four stage bias branches are gone. In their place `ring_bias` (instance `xbias` of `ring`) copies the control current through 32 PMOS units (twice the control diode) into a diode of 16 NMOS units, so every NMOS tail carries the control current. The control diode is 16 PMOS units, the fine DAC's reference two (an eighth of the control current, as before) and both dump diodes are units of the same device. Idle is as before: `en` low opens `xswitch`, `xoff` grounds `vbn` and cuts the NMOS tails, and the PMOS tails, the control diode and both DACs keep conducting, so every gate node of the tuning path holds its voltage.
 
-The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, gate drivers four times, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 50-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
+The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, the fine DAC's and the coarse DAC's thermometer gate drivers four times the x1 size and the coarse DAC's binary and offset drivers at the x1 size, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 48-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
 
 The figures below are from `signoff sim signoff/lane.toml blocks --corner C -j 1 --out build/dev/blocks_C` on commit 50ccaa2 (schematic, drawn wiring as estimates, the model on those block runs) at typical and slow. At `slow_cold` and `fast_hot_low` they come from the ring part of the blocks bench alone (`rings.measure` and the runs at code 255, development script, same commit). The blocks bench at the fast corner stopped (section DC sweep at the fast corner).
 
@@ -523,6 +523,7 @@ Every sizing below was run at the typical corner unless stated, by development s
 | the same, 52-unit reference, slow corner | 1.62 | 1.21 | 0.046 | | +5.45 / -5.09 |
 | the same, 50-unit reference and 225-unit offset, slow corner | 1.57 | 1.35 | 0.050 | | +4.84 / -4.61 |
 | the same, binary and offset drivers at the x1 size, slow corner (commit 9b9220f) | | | 0.046 | | |
+| the same with the wiring of the pair drawn at these sizes and a 48-unit reference, slow corner (commit 50ccaa2, blocks bench) | 1.59 | 1.42 | 0.045 | 0.733 (typical) | +4.63 / -4.45 |
 
 With the 12 µm PMOS unit the tails ran at about 13 µA a square, so near the top of the coarse range their drop left the rails too little room, the ring's frequency flattened against its current at the slow corner, and the fine range at code 255 fell to 2.7 % against the project's 3.6 %. The coarse step at the top code fell to 0.095 %, under the limit's 0.1 %, for the same reason. Wider tails and NMOS units kept the ring linear, and the larger inverters brought the current at 500 MHz back up for the walk.
 
