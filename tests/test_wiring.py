@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from benches import wiring
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PAIR = """.subckt ring_pair ictl_m en_m pm0 pm1 pm2 pm3 pm4 pm5 pm6 pm7 ictl_s en_s ps0 ps1 ps2 ps3 ps4 ps5
 + ps6 ps7 vdd_m vdd_s vss
@@ -17,8 +21,8 @@ $PAIR_WIRING
 """
 
 
-def capacitors(text):
-    return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw")}
+def capacitors(text, prefix="cw"):
+    return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith(prefix)}
 
 
 def test_schematic_pair_gets_every_estimate_once():
@@ -66,3 +70,17 @@ def test_deck_without_placeholder_is_unchanged():
 def test_garbled_deck_or_cells_fail(deck, cells):
     with pytest.raises(wiring.WiringError):
         wiring.expand(deck, cells)
+
+
+def test_both_lane_decks_carry_the_wiring_of_their_running_half():
+    from benches import lane
+
+    cells = (ROOT / "circuits/ring_pair.spice").read_text()
+    ports = lane.pair_ports(cells)
+    text = (ROOT / "circuits/lane.spice").read_text()
+    slave = capacitors(wiring.expand(lane.lane_without_master(text, ports), cells), "cwxpair")
+    master = capacitors(wiring.expand(lane.master_path(text, ports), cells), "cwxpair")
+    assert slave["ictl_s"] == master["ictl_m"] == f"{wiring.CONTROL_FF:g}f"
+    # each deck holds the other half on vss, which takes no estimate
+    assert "ictl_m" not in slave and "ictl_s" not in master
+    assert slave["ps3"] == master["pm3"] == f"{wiring.PHASE_FF[3]:g}f"
