@@ -541,7 +541,7 @@ A ring noise run of 900 periods at typical stopped in `read_wrdata` with a time 
 
 ### Mismatch
 
-The group table (`SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma .venv/bin/python -m benches.match_sigma`, the recipe of `make match-sigma`, on commit 9b9220f with the code of the match bench, 77) reads 0.733 % against 2.705 % before and the review's 0.5 %. The two halves of each stage are separate groups now, so a shift of one half that the other would cancel is seen. The control diode gives 0.634 %, the bias copy 0.249 %, the PMOS tails 0.141 %, the fine reference unit and the `lane_bias` output 0.124 % each, and every stage half under 0.04 %. The 0.5 % needs a longer control diode, and the unit's length is held at 0.55 µm by the coarse step kick (section Attempts).
+The group table (`SIGNOFF_CORNER=typical SIGNOFF_DIR=build/dev/match_sigma .venv/bin/python -m benches.match_sigma`, the recipe of `make match-sigma`, on the tree of commit 34b4c68, coarse code 77) reads 0.733 % against 2.705 % before and the review's 0.5 %. The two halves of each stage are separate groups now, so a shift of one half that the other would cancel is seen. The control diode gives 0.634 %, the bias copy 0.249 %, the PMOS tails 0.141 %, the fine reference unit and the `lane_bias` output 0.124 % each, and every stage half under 0.04 %. The 0.5 % needs a longer control diode, and the unit's length is held at 0.55 µm by the coarse step kick (section Attempts).
 
 The match bench (`signoff sim signoff/lane.toml match --corner typical --samples 8 -j 3 --out build/dev/match` on commit 34b4c68, schematic, coarse code 77) read 0.12, 1.21, 0.69, 0.70, 0.52, 0.46, 0.37 and 0.81 %, a root mean square of 0.68 %, with sample 2 alone beyond the project's 1.0 %. Before, seven of eight missed and the root mean square was 3.64 %. The bench took 28.8 to 35.0 s a sample against 50 to 68 s, because the DACs' cells evaluate as before while the ring runs fewer time points. The samples were not split group by group.
 
