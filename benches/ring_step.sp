@@ -41,7 +41,7 @@ $LOAD
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $STOP 0 20p
+tran 1p $STOP 0 10p
 wrdata $WAVE v(ph0) v(ph4) v(ictl)
 .endc
 .end

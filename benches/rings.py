@@ -20,7 +20,7 @@ FINE_CODES = 512
 SKIP = 2
 PERIODS = 8
 # the lane's largest step, shared by every deck whose ring frequency feeds another
-LARGEST_STEP = 20e-12
+LARGEST_STEP = 10e-12
 ENABLE_AT = 0.5e-9
 CURVE_POINTS = 4
 # every code a search tries runs above this
