@@ -32,6 +32,15 @@ vfine_sense ictl fine_out 0
 * on vdd still draws about 160 uA from its hold devices through stage 0.
 xpair 0 0 held0 held1 held2 held3 held4 held5 held6 held7 ictl ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vdd 0 ring_pair
 $PAIR_WIRING
+* phases pinned at their held levels, as in the coarse sweep
+vpin0 ph0 0 0
+vpin1 ph1 0 0
+vpin2 ph2 0 0
+vpin3 ph3 0 0
+vpin4 ph4 0 {vdd}
+vpin5 ph5 0 {vdd}
+vpin6 ph6 0 {vdd}
+vpin7 ph7 0 {vdd}
 cwictl ictl 0 20f $ wire estimate, dacs to ring
 cwph0 ph0 0 10f $ wire estimate, ring to two clock buffers
 cwph1 ph1 0 10f $ wire estimate, ring to two clock buffers
@@ -47,7 +56,7 @@ cwph7 ph7 0 10f $ wire estimate, ring to two clock buffers
 .model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
 awarm [en] [en_digital] warm_bridge
 
-.option bypass=1 klu
+.option klu $SWEEP_OPTIONS
 .control
 set wr_singlescale
 set wr_vecnames

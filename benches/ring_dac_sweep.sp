@@ -40,13 +40,24 @@ cwph4 ph4 0 10f $ wire estimate, ring to two clock buffers
 cwph5 ph5 0 10f $ wire estimate, ring to two clock buffers
 cwph6 ph6 0 10f $ wire estimate, ring to two clock buffers
 cwph7 ph7 0 10f $ wire estimate, ring to two clock buffers
+* phases pinned at their held levels
+* below 0 c the hold devices fighting stage 0's keepers stalled gmin stepping at a gmin near 1e-4 at scattered codes.
+* no phase carries dc current into ictl, so the pins move the control current by under 1e-4 of a step at typical and slow.
+vpin0 ph0 0 0
+vpin1 ph1 0 0
+vpin2 ph2 0 0
+vpin3 ph3 0 0
+vpin4 ph4 0 {vdd}
+vpin5 ph5 0 {vdd}
+vpin6 ph6 0 {vdd}
+vpin7 ph7 0 {vdd}
 
 * warm start
 * in hs compatibility every dc point starts cold, but a sweep with an event-driven instance starts each point from the last.
 .model warm_bridge adc_bridge(in_low=0.6 in_high=1.2)
 awarm [en] [en_digital] warm_bridge
 
-.option bypass=1 klu $SWEEP_OPTIONS
+.option klu $SWEEP_OPTIONS
 .control
 set wr_singlescale
 set wr_vecnames

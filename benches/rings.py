@@ -137,13 +137,20 @@ def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKI
     return _figures(folder / wave, skip, periods)
 
 
+def sweep_options():
+    # below 0 c a point that gmin stepping cannot finish goes on to true gmin stepping, which under device bypass
+    # keeps every bypassed device's stamp from a large gmin and ends on a false point (191 mA at fast), so bypass is off.
+    bypass = 0 if spice.corner()["temp"] < 0 else 1
+    return f"bypass={bypass} {spice.operating_point_options()}".strip()
+
+
 def dac_currents(folder, fine, name):
     """Control current in A at every coarse code, with the fine DAC at one code."""
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(None, fine, vdd), "VDD": str(vdd), "WAVE": wave,
-             "SWEEP_OPTIONS": spice.operating_point_options()}
+             "SWEEP_OPTIONS": sweep_options()}
     spice.run(BENCHES / "ring_dac_sweep.sp", folder, name, extra=extra)
     return measure_ring.read_sweep(folder / wave, COARSE_CODES)
 

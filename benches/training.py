@@ -61,7 +61,7 @@ def fine_currents(folder, coarse):
     vdd = spice.corner()["vdd"]
     sources = "\n".join(f"vc{k} c{k} 0 {vdd * ((coarse >> k) & 1)}" for k in range(8))
     extra = {"CODES": sources, "VDD": str(vdd), "TOP": str(FINE_SWEEP_TOP), "STEP": str(FINE_SWEEP_STEP),
-             "WAVE": "fine_currents.txt"}
+             "WAVE": "fine_currents.txt", "SWEEP_OPTIONS": rings.sweep_options()}
     spice.run(spice.ROOT / "benches/fine_currents.sp", folder, "fine_currents", extra=extra)
     currents = read_fine_sweep(Path(folder) / "fine_currents.txt")
     if np.any(np.diff(currents) <= 0):
