@@ -70,7 +70,7 @@ These come from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit
 
 ## Coarse code sweep at the cold corner
 
-The DC sweep of the control current over every coarse code (`benches/ring_dac_sweep.sp`) holds the ring and starts each code from the solution of the last one. At the fast corner (ff, 1.89 V, -40 °C) that Newton attempt fails at every code, and ngspice then tries a direct solution from a cold start, which fails too, before dynamic gmin stepping finds the point. It fails even when the code does not change. With every code repeated over three sweep points, all 123 points of codes 0 to 40 fell back to gmin stepping. At the typical and slow corners only one to five points of the 256 fall back. Which node keeps the Newton iterations from converging at -40 °C was not found.
+The DC sweep of the control current over every coarse code (`benches/ring_dac_sweep.sp`) holds the ring and starts each code from the solution of the last one. At the fast corner (ff, 1.89 V, -40 °C) that Newton attempt fails at every code, and ngspice then tries a direct solution from a cold start, which fails too, before dynamic gmin stepping finds the point. It fails even when the code does not change. With every code repeated over three sweep points, all 123 points of codes 0 to 40 fell back to gmin stepping. At the typical and slow corners only one to five points of the 256 fall back. The held slave ring keeps gmin stepping from finishing at some codes at -40 °C (section DC sweep at the fast corner).
 
 Below 0 °C the sweep now runs with `noopiter`, which skips the direct attempt and goes straight to gmin stepping. The currents at every code are the same to the last digit at the fast corner, and the sweep at fine code 256 takes 152 s of CPU instead of about 215 s. Above 0 °C the option is left out. At the typical corner it moved the currents by up to 1e-3 of a step at fine code 146, because there the direct attempt settles a few codes and gmin stepping lands them elsewhere within the tolerance.
 
@@ -549,7 +549,21 @@ The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 8 -
 
 ### DC sweep at the fast corner
 
-At the fast corner (ff, 1.89 V, -40 °C) the DC sweep of the coarse DAC into the held ring (`benches/ring_dac_sweep.sp`) settled 18 of its 256 codes on a point with 191.14 mA of control current, while its neighbours read 1.2 to 2.5 mA, so the ring curve was sized for 35 mA, its runs read too few edges, and the blocks bench stopped (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast`, commit 50ccaa2). The same codes or others failed with the coarse gate filter at 10, 30 and 100 kΩ and shorted (7, 9, 18 and 9 codes), with the direct Newton attempt allowed (18 codes) and without KLU (22 codes). Without `bypass` the sweep read plausible currents at six sampled codes, but a full check of that sweep did not end within 300 s of CPU, three times the sweep's 100 s. The cause was not found. The fast blocks row set, the fast plant case and the lane at fast are therefore not measured on the new ring.
+At the fast corner (ff, 1.89 V, -40 °C) the DC sweep of the coarse DAC into the held ring (`benches/ring_dac_sweep.sp`) settled 18 of its 256 codes on a point with 191.14 mA of control current, while its neighbours read 1.2 to 2.5 mA, so the ring curve was sized for 35 mA, its runs read too few edges, and the blocks bench stopped (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast`, commit 50ccaa2). The same codes or others failed with the coarse gate filter at 10, 30 and 100 kΩ and shorted (7, 9, 18 and 9 codes), with the direct Newton attempt allowed (18 codes) and without KLU (22 codes). Without `bypass` the sweep read plausible currents at six sampled codes, but a full check of that sweep did not end within 300 s of CPU, three times the sweep's 100 s.
+
+The false point is not a solution of the circuit. At code 7 the deck settled with `chip_ref` at 4 mV although 20 µA is forced into its diode, `ictl` at 27 mV, the lane bias's `enb` at 0.82 V with its input at 1.89 V and 1.79 A drawn from `vdd`, which is the circuit's solution with about 5 mS from every node to ground. The same point came out of a cold start (a sweep of a dummy source with the code held at 7), so neither the warm start nor the order of the codes sets it. With `set ngdebug` the point showed dynamic gmin stepping stalling at a gmin of 9.3e-5 S. ngspice then runs true gmin stepping, which lowers each device's own gmin, and under device bypass every device whose terminal voltages have not moved keeps its last stamp with the large gmin in it, so each of the eleven steps down to 1e-12 S was accepted without moving a node.
+
+The stall comes from the held slave ring. Its hold devices fight stage 0's keepers through a path from `vdd` through `xhold4`, `xinv_na`, `xkeep_nb` and `xhold0` (`ph0` at 0.10 V and `ph4` at 1.57 V at fast). With the pair replaced by a 16-unit control diode alone, gmin stepping finished at codes 7 and 16. Pinning the eight phases cleared code 7, but with bypass 14 codes still ended on the false point, and without bypass and without the pins dynamic gmin stepping failed at nearly every code and true gmin stepping then took about 3 s a code. The coarse sweep and the fine current sweep (`benches/fine_currents.sp`) now pin `ph0` to `ph3` at ground and `ph4` to `ph7` at `vdd` through sources, and `rings.sweep_options` turns device bypass off below 0 °C. No phase carries DC current into `ictl`, so the pins leave the control current as it was. Holding the master half on `vdd` instead of ground changed nothing (21 false codes).
+
+| coarse sweep at fine code 256 | CPU, s | codes on the false point | largest change in control current |
+|---|---|---|---|
+| fast, as before (bypass, `noopiter`) | 97 | 21 | |
+| fast, phases pinned, bypass | 79 | 14 | |
+| fast, phases pinned, no bypass | 111 | 0 | 3.6e-4 of a step at the codes that read right before |
+| typical, phases pinned, bypass | 6.2 against 8.6 | 0 | 6.5e-5 of a step, at code 0 |
+| slow, phases pinned, bypass | | 0 | 4.7e-5 of a step, at code 0 |
+
+These are ngspice runs (one thread, user CPU on a loaded machine) of the sweep decks that the blocks bench wrote at each corner, with the header and cells of the same run, edited by hand. With the fix every step of the fast sweep lies between 0.998 and 1.002 of the mean step.
 
 ### What is left
 
