@@ -557,7 +557,7 @@ The stall comes from the held slave ring. Its hold devices fight stage 0's keepe
 
 | coarse sweep at fine code 256 | CPU, s | codes on the false point | largest change in control current |
 |---|---|---|---|
-| fast, as before (bypass, `noopiter`) | 97 | 21 | |
+| fast, as before (bypass, `noopiter`) | 97 | 25 | |
 | fast, phases pinned, bypass | 79 | 14 | |
 | fast, phases pinned, no bypass | 111 | 0 | 3.6e-4 of a step at the codes that read right before |
 | typical, phases pinned, bypass | 6.2 against 8.6 | 0 | 6.5e-5 of a step, at code 0 |
