@@ -567,7 +567,7 @@ These are ngspice runs (one thread, user CPU on a loaded machine) of the sweep d
 
 ### What is left
 
-- The fast corner's DC sweep (section above) must settle on the right point before the blocks bench, `make plant-cases` and the lane can run there.
+- The fast corner's DC sweeps now settle at every code (section DC sweep at the fast corner), but the blocks bench at fast (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast10`, commit c068c3f) and `make plant-cases` at fast then stopped at the first ring curve run (`curve0`, 1.15 mA), whose last time point at 50.125 ns was written twice, although the stop lies half a largest step off the 10 ps grid. The fast blocks rows, the fast plant case and the lane at fast are still not measured on the new ring.
 - The group table reads 0.733 % against 0.5 %, and one match sample of eight misses 1.0 %. A longer control diode alone would help, but a diode whose unit differs from the tails' let the slave's code wander with the corner before (section Attempts of the mismatch of the tuning path).
 - The coarse step kick at the slow corner is 0.045 UI against 0.05 UI, from the carry step down.
 - `fast_hot_low` leaves the master at code 0 1.1 % under 490 MHz, and its slave sits at code 2.
