@@ -20,7 +20,7 @@ FINE_CODES = 512
 SKIP = 2
 PERIODS = 8
 # the lane's largest step, shared by every deck whose ring frequency feeds another
-LARGEST_STEP = 20e-12
+LARGEST_STEP = 10e-12
 ENABLE_AT = 0.5e-9
 CURVE_POINTS = 4
 # every code a search tries runs above this
@@ -85,9 +85,13 @@ def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
     return stop_time(ENABLE_AT + (skip + periods + 1) / (low * guess_hz))
 
 
+# control current of a typical ring near 500 mhz, only to size runs
+GUESS_CURRENT = 1.6e-3
+
+
 def _guess(current):
     """Rough frequency at a control current, only to size a run."""
-    return 500e6 * (current / 95e-6) ** 0.85
+    return 500e6 * (current / GUESS_CURRENT) ** 0.85
 
 
 # at ss, 1.71 V and -40 C the ring ran 25 to 30 % below _guess, and a curve run sized from it ended
@@ -133,13 +137,20 @@ def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKI
     return _figures(folder / wave, skip, periods)
 
 
+def sweep_options():
+    # below 0 c a point that gmin stepping cannot finish goes on to true gmin stepping, which under device bypass
+    # keeps every bypassed device's stamp from a large gmin and ends on a false point (191 mA at fast), so bypass is off.
+    bypass = 0 if spice.corner()["temp"] < 0 else 1
+    return f"bypass={bypass} {spice.operating_point_options()}".strip()
+
+
 def dac_currents(folder, fine, name):
     """Control current in A at every coarse code, with the fine DAC at one code."""
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(None, fine, vdd), "VDD": str(vdd), "WAVE": wave,
-             "SWEEP_OPTIONS": spice.operating_point_options()}
+             "SWEEP_OPTIONS": sweep_options()}
     spice.run(BENCHES / "ring_dac_sweep.sp", folder, name, extra=extra)
     return measure_ring.read_sweep(folder / wave, COARSE_CODES)
 

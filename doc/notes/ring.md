@@ -70,7 +70,7 @@ These come from `signoff sim signoff/lane.toml blocks --corner C -j 1` on commit
 
 ## Coarse code sweep at the cold corner
 
-The DC sweep of the control current over every coarse code (`benches/ring_dac_sweep.sp`) holds the ring and starts each code from the solution of the last one. At the fast corner (ff, 1.89 V, -40 °C) that Newton attempt fails at every code, and ngspice then tries a direct solution from a cold start, which fails too, before dynamic gmin stepping finds the point. It fails even when the code does not change. With every code repeated over three sweep points, all 123 points of codes 0 to 40 fell back to gmin stepping. At the typical and slow corners only one to five points of the 256 fall back. Which node keeps the Newton iterations from converging at -40 °C was not found.
+The DC sweep of the control current over every coarse code (`benches/ring_dac_sweep.sp`) holds the ring and starts each code from the solution of the last one. At the fast corner (ff, 1.89 V, -40 °C) that Newton attempt fails at every code, and ngspice then tries a direct solution from a cold start, which fails too, before dynamic gmin stepping finds the point. It fails even when the code does not change. With every code repeated over three sweep points, all 123 points of codes 0 to 40 fell back to gmin stepping. At the typical and slow corners only one to five points of the 256 fall back. The held slave ring keeps gmin stepping from finishing at some codes at -40 °C (section DC sweep at the fast corner).
 
 Below 0 °C the sweep now runs with `noopiter`, which skips the direct attempt and goes straight to gmin stepping. The currents at every code are the same to the last digit at the fast corner, and the sweep at fine code 256 takes 152 s of CPU instead of about 215 s. Above 0 °C the option is left out. At the typical corner it moved the currents by up to 1e-3 of a step at fine code 146, because there the direct attempt settles a few codes and gmin stepping lands them elsewhere within the tolerance.
 
@@ -459,11 +459,9 @@ The DNL bench (`signoff sim signoff/lane.toml dnl --corner typical --samples 2`)
 
 ngspice evaluates every device at every iteration, held or not, so the held half costs as much as a running ring. Side by side on the same machine, with the same time points and iterations, the ring noise transient took 128.3 s against 58.5 s (885 against 485 equations), the ring curve 6.1 s against 3.1 s, the slave's frequency run with both DACs 17.4 s against 17.0 s, and the lane's count deck 96.4 s against 93.7 s (10975 against 10575 equations). The blocks bench took 1037 s against 837 s for the run before the pair, of which about 100 s is the held half and the rest the load of the machine. The match and wake decks carried both rings before, and the DNL deck carries no ring, so their CPU is unchanged.
 
-## Ring scaled for its walk, not kept
+## Ring scaled for its walk
 
-A ring sized by its walk, with the drawn wiring as its estimate and a unit-matched tuning path, was built and run on a copy of the tree that is not kept. Its circuits are not in this tree, because the transistor lane on it missed the project's phase pull row at the typical corner (section Lane on the scaled ring). The commits named in this section are those of that copy and are not in this tree's history. What follows describes that ring as it was run.
-
-The scaled ring carries about 1.6 mA of control current at 500 MHz at typical, seventeen times the x1 ring's 95 µA, so that its walk over one word meets the project's 1.9 ps. Each stage's PMOS tail is 16 units of `pfet_01v8_lvt` (w = 24, l = 0.55) on `ictl`, and its NMOS tail 8 units of `nfet_01v8` (w = 28, l = 1) on one shared `vbn` a ring. The four stage bias branches are gone. In their place `ring_bias` (instance `xbias` of `ring`) copies the control current through 32 PMOS units (twice the control diode) into a diode of 16 NMOS units, so every NMOS tail carries the control current. The control diode is 16 PMOS units, the fine DAC's reference two (an eighth of the control current, as before) and both dump diodes are units of the same device. Idle is as before: `en` low opens `xswitch`, `xoff` grounds `vbn` and cuts the NMOS tails, and the PMOS tails, the control diode and both DACs keep conducting, so every gate node of the tuning path holds its voltage.
+The ring now carries about 1.6 mA of control current at 500 MHz at typical, seventeen times the x1 ring's 95 µA, so that its walk over one word meets the project's 1.9 ps. Each stage's PMOS tail is 16 units of `pfet_01v8_lvt` (w = 24, l = 0.55) on `ictl`, and its NMOS tail 8 units of `nfet_01v8` (w = 28, l = 1) on one shared `vbn` a ring. The four stage bias branches are gone. In their place `ring_bias` (instance `xbias` of `ring`) copies the control current through 32 PMOS units (twice the control diode) into a diode of 16 NMOS units, so every NMOS tail carries the control current. The control diode is 16 PMOS units, the fine DAC's reference two (an eighth of the control current, as before) and both dump diodes are units of the same device. Idle is as before: `en` low opens `xswitch`, `xoff` grounds `vbn` and cuts the NMOS tails, and the PMOS tails, the control diode and both DACs keep conducting, so every gate node of the tuning path holds its voltage.
 
 The inverters (PMOS 10 fingers of w = 12, NMOS 3 of w = 20), keepers, holds and dummies are sized so that the devices' own load with the drawn wiring sets the current that 500 MHz needs. The coarse DAC, the fine DAC and the `lane_bias` copies were scaled with the current at the x1 densities: coarse cells of w = 3.2 and l = 15 (twelve times the x1 W/L), fine cells of three w = 1.68, l = 6 devices in series, steering pairs and feedthrough dummies twelve times as wide, the fine DAC's and the coarse DAC's thermometer gate drivers four times the x1 size and the coarse DAC's binary and offset drivers at the x1 size, and each coarse reference fed by 24 units of w = 16, l = 4 in `lane_bias` (twelve times 20 µA). The coarse DAC has a 48-unit reference and a 225-unit offset, and its cells' gates sit behind 100 kΩ (`xfilter`).
 
@@ -567,9 +565,9 @@ The stall comes from the held slave ring. Its hold devices fight stage 0's keepe
 
 These are ngspice runs (one thread, user CPU on a loaded machine) of the sweep decks that the blocks bench wrote at each corner, with the header and cells of the same run, edited by hand. With the fix every step of the fast sweep lies between 0.998 and 1.002 of the mean step.
 
-### What was left on the copy
+### What is left
 
-- The fast corner's DC sweep (section above) must settle on the right point before the blocks bench, `make plant-cases` and the lane can run there.
+- The fast corner's DC sweeps now settle at every code (section DC sweep at the fast corner), but the blocks bench at fast (`signoff sim signoff/lane.toml blocks --corner fast -j 1 --out build/dev/blocks_fast10`, commit c068c3f) and `make plant-cases` at fast then stopped at the first ring curve run (`curve0`, 1.15 mA), whose last time point at 50.125 ns was written twice, although the stop lies half a largest step off the 10 ps grid. The fast blocks rows, the fast plant case and the lane at fast are still not measured on the new ring.
 - The group table reads 0.733 % against 0.5 %, and one match sample of eight misses 1.0 %. A longer control diode alone would help, but a diode whose unit differs from the tails' let the slave's code wander with the corner before (section Attempts of the mismatch of the tuning path).
 - The coarse step kick at the slow corner is 0.045 UI against 0.05 UI, from the carry step down.
 - `fast_hot_low` leaves the master at code 0 1.1 % under 490 MHz, and its slave sits at code 2.
