@@ -89,6 +89,33 @@ def worst_coupling(capacitors, totals):
     return worst
 
 
+def counterpart(net):
+    """The slave net drawn for a master net."""
+    if net in MASTER_PORTS:
+        return net[:-2] + "_s" if net.endswith("_m") else "ps" + net[2:]
+    if net.startswith("xmaster_"):
+        return "xslave_" + net[len("xmaster_"):]
+    raise ValueError(f"net {net} is not a net of the master")
+
+
+def mirror_pairs(totals):
+    """Every master net with its slave counterpart, as (master, slave, master farads, slave farads)."""
+    pairs = []
+    matched = set()
+    for net in sorted(totals):
+        if ring_of(net) != "master":
+            continue
+        other = counterpart(net)
+        if other not in totals:
+            raise ValueError(f"master net {net} has no slave counterpart {other}")
+        pairs.append((net, other, totals[net], totals[other]))
+        matched.add(other)
+    unmatched = [net for net in totals if ring_of(net) == "slave" and net not in matched]
+    if unmatched:
+        raise ValueError(f"slave nets without a master counterpart: {', '.join(sorted(unmatched))}")
+    return pairs
+
+
 def summary(path):
     capacitors = read_capacitors(path)
     totals = net_totals(capacitors)
@@ -96,8 +123,11 @@ def summary(path):
         if totals.get(net, 0.0) <= 0.0:
             raise ValueError(f"{path} gives no capacitance on {net}")
     ratio, first, second, value = worst_coupling(capacitors, totals)
+    pairs = mirror_pairs(totals)
+    widest = max(pairs, key=lambda pair: abs(pair[2] - pair[3]))
     figures = {
         "coupling_ppm": ratio * 1e6,
+        "mirror_diff_ff": abs(widest[2] - widest[3]) * 1e15,
         "ictl_m_ff": totals["ictl_m"] * 1e15,
         "ictl_s_ff": totals["ictl_s"] * 1e15,
     }
@@ -110,7 +140,7 @@ def summary(path):
         figures[f"phase_{ring}_spread_ff"] = max(phases) - min(phases)
         for k, phase in enumerate(phases):
             figures[f"{prefix}{k}_ff"] = phase
-    return figures, (first, second, value)
+    return figures, (first, second, value), pairs, widest[:2]
 
 
 def main(argv):
@@ -118,7 +148,12 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST", "")
     if not path:
         sys.exit("no netlist: give a path or set SIGNOFF_NETLIST")
-    figures, (first, second, value) = summary(path)
+    figures, (first, second, value), pairs, widest = summary(path)
+    print(f"{'master net':<28} {'slave net':<28} {'master fF':>10} {'slave fF':>10} {'difference':>10}")
+    for master, slave, master_farads, slave_farads in pairs:
+        print(f"{master:<28} {slave:<28} {master_farads * 1e15:10.3f} {slave_farads * 1e15:10.3f} "
+              f"{(master_farads - slave_farads) * 1e15:10.3f}")
+    print(f"largest mirror difference: {widest[0]} against {widest[1]}")
     if first is None:
         print("largest coupling: no capacitor joins the two rings")
     else:

@@ -30,7 +30,7 @@ def capacitor_lines_reversed(lines):
 
 
 def test_known_case():
-    figures, pair = coupling.summary(CASE)
+    figures, pair = coupling.summary(CASE)[:2]
     assert figures["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-6)
     assert set(pair[:2]) == {"xmaster_xstage1_vbn", "ictl_s"}
     assert figures["ictl_m_ff"] == pytest.approx(100.003, rel=1e-6)
@@ -69,7 +69,7 @@ def test_worst_is_the_larger_share_not_the_larger_capacitor(tmp_path):
     def larger_capacitor(lines):
         return [line.replace("Cw5 ps3 ictl_m 3e-18", "Cw5 ps3 ictl_m 9e-18") for line in lines]
 
-    figures, pair = coupling.summary(rewritten(tmp_path, larger_capacitor))
+    figures, pair = coupling.summary(rewritten(tmp_path, larger_capacitor))[:2]
     assert figures["coupling_ppm"] == pytest.approx(WORST_PPM, rel=1e-3)
     assert set(pair[:2]) == {"xmaster_xstage1_vbn", "ictl_s"}
 
@@ -119,3 +119,73 @@ def test_command_prints_figures():
     assert "largest coupling: xmaster_xstage1_vbn to ictl_s, 6.000 aF" in result.stdout
     assert "pm7_ff = 20\n" in result.stdout
     assert "cpu_s = " in result.stdout
+
+
+MIRROR = ROOT / "tests/cases/ring_pair_mirror.spice"
+
+
+def mirror_rewritten(tmp_path, edit):
+    path = tmp_path / "mirror.spice"
+    path.write_text("\n".join(edit(MIRROR.read_text().splitlines())) + "\n")
+    return path
+
+
+def test_mirror_known_case():
+    figures, _, pairs, widest = coupling.summary(MIRROR)
+    assert figures["mirror_diff_ff"] == pytest.approx(0.4, rel=1e-6)
+    assert widest == ("xmaster_xstage2_rail_p", "xslave_xstage2_rail_p")
+    assert len(pairs) == 20
+    by_master = {pair[0]: pair for pair in pairs}
+    assert by_master["ictl_m"][1] == "ictl_s"
+    assert by_master["pm5"][1] == "ps5"
+    assert by_master["vdd_m"][1] == "vdd_s"
+    assert (by_master["pm5"][2] - by_master["pm5"][3]) * 1e15 == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_mirror_worst_in_either_ring(tmp_path):
+    # the slave larger by 0.5 fF on ps5, then the master's and the slave's rail_p of stage 2 swapped
+    def slave_larger(lines):
+        return [line.replace("ps5 vss 12.8f", "ps5 vss 13.0f") for line in lines]
+
+    figures, _, _, widest = coupling.summary(mirror_rewritten(tmp_path, slave_larger))
+    assert figures["mirror_diff_ff"] == pytest.approx(0.5, rel=1e-6)
+    assert widest == ("pm5", "ps5")
+
+    def swapped(lines):
+        return [line.replace("xmaster_xstage2_rail_p vss 20.4f", "xmaster_xstage2_rail_p vss 20.0f")
+                .replace("xslave_xstage2_rail_p vss 20.0f", "xslave_xstage2_rail_p vss 20.4f") for line in lines]
+
+    figures, _, _, widest = coupling.summary(mirror_rewritten(tmp_path, swapped))
+    assert figures["mirror_diff_ff"] == pytest.approx(0.4, rel=1e-6)
+    assert widest == ("xmaster_xstage2_rail_p", "xslave_xstage2_rail_p")
+
+
+def test_mirror_counts_coupling_on_both_nets(tmp_path):
+    # 0.2 fF from the master's rail_n of stage 1 to vss and 0.2 fF more to en_b of its own ring
+    def extra(lines):
+        return lines[:-1] + ["Cx1 xmaster_xstage1_rail_n vss 0.2f", "Cx2 xmaster_xstage1_rail_n xmaster_en_b 0.2f", lines[-1]]
+
+    figures, _, _, widest = coupling.summary(mirror_rewritten(tmp_path, extra))
+    assert figures["mirror_diff_ff"] == pytest.approx(0.4, rel=1e-6)
+    pairs = {pair[0]: pair for pair in coupling.summary(mirror_rewritten(tmp_path, extra))[2]}
+    assert (pairs["xmaster_xstage1_rail_n"][2] - pairs["xmaster_xstage1_rail_n"][3]) * 1e15 == pytest.approx(0.4, rel=1e-6)
+    assert (pairs["xmaster_en_b"][2] - pairs["xmaster_en_b"][3]) * 1e15 == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if "xslave_xstage2_rail_p" not in line],
+    lambda lines: [line for line in lines if "xmaster_xstage3_rail_n" not in line],
+    lambda lines: [line for line in lines if " en_m vss" not in line],
+    lambda lines: [line.replace("xslave_en_b", "xslave_en_bar") for line in lines],
+])
+def test_net_without_counterpart_fails(tmp_path, edit):
+    with pytest.raises(ValueError):
+        coupling.summary(mirror_rewritten(tmp_path, edit))
+
+
+def test_command_names_the_widest_pair():
+    result = subprocess.run([sys.executable, str(ROOT / "layout/coupling.py"), str(MIRROR)],
+                            capture_output=True, text=True, check=True)
+    assert "mirror_diff_ff = 0.4\n" in result.stdout
+    assert "largest mirror difference: xmaster_xstage2_rail_p against xslave_xstage2_rail_p" in result.stdout
+    assert "pm5" in result.stdout and "-0.300" in result.stdout

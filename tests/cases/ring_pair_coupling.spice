@@ -28,4 +28,6 @@ Cw22 ps7 vss 3e-14
 Cw23 vdd_m vdd_s 1e-18
 Cw24 vdd_m vss 2e-13
 Cw25 vdd_s vss 2e-13
+Cw26 en_m vss 1e-14
+Cw27 xslave_xstage1_vbn vss 1.4e-14
 .ends ring_pair
