@@ -1,6 +1,31 @@
 # master and slave rings as one common-centroid cell, sky130 magic device generators
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl
 
+# device sizes of one ring, as type, w and l in um, and fingers (the schematic's m)
+# the control diode is drawn in four equal parts, one in each of its ring's tuning slots
+set sizes {
+    diode        {pfet_01v8_lvt 4 0.5 8}
+    bias_p       {pfet_01v8_lvt 4 0.5 4}
+    bias_switch  {pfet_01v8 2 0.15 1}
+    bias_n       {nfet_01v8 4 0.5 2}
+    bias_off     {nfet_01v8 1 0.15 1}
+    tail_p       {pfet_01v8_lvt 4 0.5 8}
+    tail_n       {nfet_01v8 4 0.5 4}
+    inv_p        {pfet_01v8 4 0.15 1}
+    inv_n        {nfet_01v8 2 0.15 1}
+    keep_p       {pfet_01v8 0.84 0.15 1}
+    keep_n       {nfet_01v8 0.42 0.15 1}
+    hold_p       {pfet_01v8 3 0.15 1}
+    hold_n       {nfet_01v8 1.5 0.15 1}
+    dummy_p      {pfet_01v8 3 0.15 1}
+    dummy_n      {nfet_01v8 1.5 0.15 1}
+    en_p         {pfet_01v8 2 0.15 1}
+    en_n         {nfet_01v8 1 0.15 1}
+    end_p        {pfet_01v8 4 0.15 1}
+    end_n        {nfet_01v8 2 0.15 1}
+    kick         {cap_mim_m3_1 1.3 1.3 1}
+}
+
 # every cell is written into build/layout, where magic names it by its file name
 # stale cells would be loaded and drawn over, so they go first
 file mkdir build/layout
@@ -335,13 +360,14 @@ proc pack_lanes {nets xs_of} {
 # {pack NET...} for nets that may share lanes), stripes (metal4 nets), stripe_first (nets whose stripes are placed
 # first), full (shield tracks across the whole block), stripe_at (a stripe's wanted x),
 # stripe_from (sd: a stripe stands over its net's source and drain terminals where it has any),
+# stripes_through (stripes from the bottom edge to the top, the same whichever way the level above leaves),
 # inner (drains in the gate channel, see place_inner), row_p and row_n (row heights), stripe_pitch, track_pitch
 proc block {name spec} {
     set ::current_block $name
     load $name -silent
     set margin 1.6
     set column_gap 0.6
-    set options [dict merge {row_p 5.5 row_n 5.5 stripe_pitch 1.8 track_pitch 0.7 stripe_from all stripe_first {} full {} stripe_at {}} $spec]
+    set options [dict merge {row_p 5.5 row_n 5.5 stripe_pitch 1.8 track_pitch 0.7 stripe_from all stripe_first {} full {} stripe_at {} stripes_through {}} $spec]
     set row_half_p [expr {[dict get $options row_p] / 2.0}]
     set row_half_n [expr {[dict get $options row_n] / 2.0}]
     set track_pitch [dict get $options track_pitch]
@@ -550,7 +576,7 @@ proc block {name spec} {
         foreach channel_name {nsd gate psd} {
             if {[dict exists $track_y $channel_name $net]} {lappend ys [dict get $track_y $channel_name $net]}
         }
-        if {[llength $ys] == 0} {
+        if {[llength $ys] == 0 || $net in [dict get $options stripes_through]} {
             set ys [list 0.17 [expr {$height - 0.17}]]
         }
         set ys [lsort -real $ys]
@@ -602,28 +628,49 @@ proc block {name spec} {
     return [dict create width $width height $height stripe_x $stripe_x row_p $y_p stripe_ends $stripe_ends tracks $tracks]
 }
 
+# a device of the table as {type w l fingers drain source gate ?outer?}, with its fingers divided by parts
+proc device {group drain source gate {outer ""} {parts 1}} {
+    lassign [dict get $::sizes $group] type w l fingers
+    if {$fingers % $parts != 0} {error "$group: $fingers fingers do not divide into $parts parts"}
+    set device [list $type $w $l [expr {$fingers / $parts}] $drain $source $gate]
+    if {$outer ne ""} {lappend device $outer}
+    return $device
+}
+
+proc widest {groups} {
+    set most 0
+    foreach group $groups {
+        set most [expr {max($most, [lindex [dict get $::sizes $group] 1])}]
+    }
+    return $most
+}
+
 # tuning path of one stage: two fingers of its ring's control diode, the stage's bias mirrors and switches, and its tails
 set tune_spec [dict create \
-    columns {
-        {{pfet_01v8_lvt 4 0.5 2 ictl vdd ictl} {nfet_01v8 4 0.5 2 vbn vss vbn}}
-        {{pfet_01v8_lvt 4 0.5 4 bias_d vdd ictl} {nfet_01v8 4 0.5 4 rail_n vss vbn}}
-        {{pfet_01v8_lvt 4 0.5 8 rail_p vdd ictl} {}}
-        {{pfet_01v8 2 0.15 1 vbn bias_d en_b} {nfet_01v8 1 0.15 1 vbn vss en_b}}
-    } \
+    columns [list \
+        [list [device diode ictl vdd ictl "" 4] [device bias_n vbn vss vbn]] \
+        [list [device bias_p bias_d vdd ictl] [device tail_n rail_n vss vbn]] \
+        [list [device tail_p rail_p vdd ictl] {}] \
+        [list [device bias_switch vbn bias_d en_b] [device bias_off vbn vss en_b]]] \
     psd {rail_p vbn bias_d ictl vdd vss} \
     gate {vbn en_b ictl} \
     nsd {vss vbn rail_n} \
     stripes {vss vdd en_b ictl vbn rail_p rail_n} \
+    stripes_through {vss vdd en_b ictl rail_p rail_n} \
+    row_p [expr {[widest {diode bias_p tail_p bias_switch}] + 1.5}] \
+    row_n [expr {[widest {bias_n tail_n bias_off}] + 1.5}] \
     full {vss}]
 
 # array end: shorted dummies on the tuning rows, at the same heights
 set end_spec [dict create \
-    columns {
-        {{pfet_01v8_lvt 4 0.5 2 vdd vdd vdd} {nfet_01v8 4 0.5 2 vss vss vss}}
-        {{pfet_01v8 4 0.15 1 vdd vdd vdd} {nfet_01v8 2 0.15 1 vss vss vss}}
-    } \
+    columns [list \
+        [list [device diode vdd vdd vdd "" 4] [device bias_n vss vss vss]] \
+        [list [device end_p vdd vdd vdd] [device end_n vss vss vss]]] \
     psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
-    stripes {vss vdd}]
+    stripes {vss vdd} \
+    stripes_through {vss vdd} \
+    row_p [dict get $tune_spec row_p] \
+    row_n [dict get $tune_spec row_n]]
 
 # phase-node devices of one stage, by column: inverters a and b, hold and dummy of out_n, keeper a,
 # dummy and hold of out_p, keeper b; stage 0 takes its inputs crossed
@@ -641,12 +688,12 @@ proc stage_columns {stage mirrored} {
     set rail_p rail_p$stage
     set rail_n rail_n$stage
     set columns [list \
-        [list "pfet_01v8 4 0.15 1 $out_n $rail_p $in_p" "nfet_01v8 2 0.15 1 $out_n $rail_n $in_p"] \
-        [list "pfet_01v8 4 0.15 1 $out_p $rail_p $in_n" "nfet_01v8 2 0.15 1 $out_p $rail_n $in_n"] \
-        [list "pfet_01v8 3 0.15 1 $out_n vdd en outer" "nfet_01v8 1.5 0.15 1 $out_n vss vss"] \
-        [list "pfet_01v8 0.84 0.15 1 $out_n $rail_p $out_p" "nfet_01v8 0.42 0.15 1 $out_n $rail_n $out_p"] \
-        [list "pfet_01v8 3 0.15 1 $out_p vdd vdd" "nfet_01v8 1.5 0.15 1 $out_p vss en_b outer"] \
-        [list "pfet_01v8 0.84 0.15 1 $out_p $rail_p $out_n" "nfet_01v8 0.42 0.15 1 $out_p $rail_n $out_n"]]
+        [list [device inv_p $out_n $rail_p $in_p] [device inv_n $out_n $rail_n $in_p]] \
+        [list [device inv_p $out_p $rail_p $in_n] [device inv_n $out_p $rail_n $in_n]] \
+        [list [device hold_p $out_n vdd en outer] [device dummy_n $out_n vss vss]] \
+        [list [device keep_p $out_n $rail_p $out_p] [device keep_n $out_n $rail_n $out_p]] \
+        [list [device dummy_p $out_p vdd vdd] [device hold_n $out_p vss en_b outer]] \
+        [list [device keep_p $out_p $rail_p $out_n] [device keep_n $out_p $rail_n $out_n]]]
     if {$mirrored} {
         return [lreverse $columns]
     }
@@ -656,7 +703,7 @@ proc stage_columns {stage mirrored} {
 # one ring's core: the four stages side by side in the order 0 1 3 2, the first two mirrored, which keeps every
 # phase's track within ten to fourteen columns; a tap column in the middle and the enable inverter at the end
 set core_columns [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
-    [list {{pfet_01v8 2 0.15 1 en_b vdd en outer} {nfet_01v8 1 0.15 1 en_b vss en outer}}]]
+    [list [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]
 set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
 set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
 set rails_n {rail_n0 rail_n1 rail_n2 rail_n3}
@@ -670,7 +717,8 @@ set core_spec [dict create \
     stripe_from sd \
     stripe_first [concat $phases en_b] \
     stripe_pitch 1.2 \
-    row_n 3.0 \
+    row_p [expr {[widest {inv_p keep_p hold_p dummy_p en_p}] + 1.5}] \
+    row_n [expr {[widest {inv_n keep_n hold_n dummy_n en_n}] + 1.0}] \
     full {vss}]
 
 set tune [block ring_tune $tune_spec]
@@ -680,7 +728,8 @@ set core [block ring_core $core_spec]
 # start charge cancel cap: bottom plate on metal3 with a metal4 tab at (1.32, 0), top plate contact at (-0.73, 0)
 load ring_kick -silent
 box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 1.3 l 1.3}]
+lassign [dict get $sizes kick] kick_type kick_w kick_l
+sky130::sky130_fd_pr__${kick_type}_draw [dict merge [sky130::sky130_fd_pr__${kick_type}_defaults] [list w $kick_w l $kick_l]]
 save ring_kick
 
 # top cell
@@ -736,14 +785,22 @@ set north_top [expr {$tune_h + $bus_depth}]
 set south_bottom [expr {-$bus_depth}]
 
 # metal4 drops onto a bus, kept for the check that no two nets' drops meet
+# each drop is also checked against the other ring's drops mirrored about the array's centre line, so a drop
+# that passes has the same neighbours in both rings
 set drops {}
-proc drop_clear {candidates} {
+proc drop_clear {candidates {clearance 0.7}} {
+    set mirrored {}
+    foreach drop $::drops {
+        lassign $drop other ox oy1 oy2
+        lappend mirrored $drop [list $other $ox [expr {$::tune_h - $oy2}] [expr {$::tune_h - $oy1}]]
+    }
+    set gap [expr {$clearance - 0.4}]
     foreach candidate $candidates {
         lassign $candidate net x y1 y2
-        foreach drop $::drops {
+        foreach drop $mirrored {
             lassign $drop other ox oy1 oy2
             if {$other eq $net} continue
-            if {abs($ox - $x) < 0.7 && $y1 < $oy2 + 0.3 && $oy1 < $y2 + 0.3} {return 0}
+            if {abs($ox - $x) < $clearance && $y1 < $oy2 + $gap && $oy1 < $y2 + $gap} {return 0}
         }
     }
     return 1
@@ -770,8 +827,13 @@ foreach entry $slot_origin {
     if {$slot eq "end"} {
         foreach net {vss vdd} {
             set sx [expr {$x0 + [dict get $end stripe_x $net]}]
-            drop_draw [list [drop_to $north_y $net $sx [lindex [dict get $end_ends $net] 1]]]
-            lappend bus_x(m,$net) $sx
+            if {$x0 == 0} {
+                drop_draw [list [drop_to $north_y $net $sx [lindex [dict get $end_ends $net] 1]]]
+                lappend bus_x(m,$net) $sx
+            } else {
+                drop_draw [list [drop_to $south_y $net $sx [lindex [dict get $end_ends $net] 0]]]
+                lappend bus_x(s,$net) $sx
+            }
         }
         continue
     }
@@ -792,7 +854,9 @@ foreach entry $slot_origin {
 }
 
 # cores, mirrored about the array's centre line, each over its own bus with its phase tracks on the cell's edge
-# the core slides along x from the centre until none of its drops meets one of the array's
+# both cores stand at one x, found by sliding from the centre until every drop of the core keeps the clearance
+# from the array's drops of either ring, since a neighbour that only one ring has would unbalance its wiring
+set core_clearance 1.5
 set core_w [dict get $core width]
 set core_h [dict get $core height]
 set core_gap 2.0
@@ -811,19 +875,20 @@ proc core_drops {ring core_x} {
     }
     return $candidates
 }
-proc slide {make centre} {
+proc slide {make centre clearance} {
     for {set step 0} {$step < 400} {incr step} {
         foreach sign {1 -1} {
             set x [expr {$centre + $sign * $step * 0.1}]
             set candidates [{*}$make $x]
-            if {[drop_clear $candidates]} {return [list $x $candidates]}
+            if {[drop_clear $candidates $clearance]} {return [list $x $candidates]}
         }
     }
     error "no place found for $make"
 }
 set core_origin {}
+set core_x [lindex [slide [list core_drops m] [expr {($array_w - $core_w) / 2.0}] $core_clearance] 0]
 foreach ring {m s} {
-    lassign [slide [list core_drops $ring] [expr {($array_w - $core_w) / 2.0}]] core_x candidates
+    set candidates [core_drops $ring $core_x]
     drop_draw $candidates
     foreach candidate $candidates {
         lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
@@ -850,10 +915,10 @@ proc cap_drops {ring cap_x} {
     }
     return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en [expr {$cap_x + 1.32}] $cap_y]]
 }
+set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - 3.0}] $core_clearance] 0]
+if {$cap_x > $core_x - 2.0} {error "kick cap overlaps its core"}
 foreach ring {m s} {
-    lassign [dict get $core_origin $ring] core_x core_y
-    lassign [slide [list cap_drops $ring] [expr {$core_x - 3.0}]] cap_x candidates
-    if {$cap_x > $core_x - 2.0} {error "kick cap of $ring overlaps its core"}
+    set candidates [cap_drops $ring $cap_x]
     drop_draw $candidates
     foreach candidate $candidates {
         lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
@@ -866,22 +931,22 @@ foreach ring {m s} {
     getcell ring_kick child 0 0 parent [u $cap_x] [u $cap_y]
 }
 
-# bus tracks, each spanning its own drops
+# bus tracks, each spanning its own net's drops in both rings, so that the two buses carry the same tracks
 foreach ring {m s} {
     if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
     foreach net $bus_nets {
         if {$net eq "vss"} {
-            set x1 0
-            set x2 $array_w
-        } elseif {[info exists bus_x($ring,$net)]} {
-            set xs [lsort -real $bus_x($ring,$net)]
-            set x1 [expr {[lindex $xs 0] - 0.3}]
-            set x2 [expr {[lindex $xs end] + 0.3}]
+            set xs [list 0.3 [expr {$array_w - 0.3}]]
+        } elseif {[info exists bus_x(m,$net)] && [info exists bus_x(s,$net)]} {
+            set xs [lsort -real [concat $bus_x(m,$net) $bus_x(s,$net)]]
         } else {
-            error "bus net $net of $ring has no drop"
+            error "bus net $net has no drop in one of the rings"
         }
+        set x1 [expr {[lindex $xs 0] - 0.3}]
+        set x2 [expr {[lindex $xs end] + 0.3}]
         set y [dict get $bus_y $net]
         rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+        dict set bus_ends $net $x1
     }
 }
 
@@ -909,8 +974,7 @@ set index 1
 foreach {ring suffix phase} {m _m pm s _s ps} {
     if {$ring eq "m"} {set bus_y $north_y} else {set bus_y $south_y}
     foreach net {ictl en} {
-        set x [lindex [lsort -real $bus_x($ring,$net)] 0]
-        port_label $net$suffix m3 [expr {$x - 0.27}] [dict get $bus_y $net] $index
+        port_label $net$suffix m3 [expr {[dict get $bus_ends $net] + 0.5}] [dict get $bus_y $net] $index
         incr index
     }
     # each phase's stripe runs on to the core's outer edge, where the port is
@@ -932,9 +996,9 @@ foreach {ring suffix phase} {m _m pm s _s ps} {
         incr index
     }
 }
-port_label vdd_m m3 [expr {[lindex [lsort -real $bus_x(m,vdd)] 0] - 0.27}] [dict get $north_y vdd] $index
+port_label vdd_m m3 [expr {[dict get $bus_ends vdd] + 0.5}] [dict get $north_y vdd] $index
 incr index
-port_label vdd_s m3 [expr {[lindex [lsort -real $bus_x(s,vdd)] 0] - 0.27}] [dict get $south_y vdd] $index
+port_label vdd_s m3 [expr {[dict get $bus_ends vdd] + 0.5}] [dict get $south_y vdd] $index
 incr index
 port_label vss m3 0.5 $north_vss $index
 
