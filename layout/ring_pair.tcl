@@ -672,6 +672,46 @@ set end_spec [dict create \
     row_p [dict get $tune_spec row_p] \
     row_n [dict get $tune_spec row_n]]
 
+# a column of the core as single-finger columns, one for each unit, with the nmos units in the first columns
+proc unit_columns {column} {
+    lassign $column pmos nmos
+    set count [expr {max([lindex $pmos 3], [lindex $nmos 3])}]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        set pair {}
+        foreach device [list $pmos $nmos] {
+            if {$device ne "" && $i < [lindex $device 3]} {
+                lappend pair [lreplace $device 3 3 1]
+            } else {
+                lappend pair {}
+            }
+        }
+        lappend columns $pair
+    }
+    return $columns
+}
+
+# tap columns wherever the columns since the last tap grow wider than the latch-up distance allows
+proc with_taps {columns} {
+    set result {}
+    set run 0
+    foreach column $columns {
+        if {$column eq "tap"} {
+            set run 0
+        } else {
+            lassign $column pmos nmos
+            set width [expr {max([device_width $pmos], [device_width $nmos]) + 0.6}]
+            if {$run + $width > 20.0} {
+                lappend result tap
+                set run 0
+            }
+            set run [expr {$run + $width}]
+        }
+        lappend result $column
+    }
+    return $result
+}
+
 # phase-node devices of one stage, by column: inverters a and b, hold and dummy of out_n, keeper a,
 # dummy and hold of out_p, keeper b; stage 0 takes its inputs crossed
 proc stage_columns {stage mirrored} {
@@ -694,6 +734,7 @@ proc stage_columns {stage mirrored} {
         [list [device keep_p $out_n $rail_p $out_p] [device keep_n $out_n $rail_n $out_p]] \
         [list [device dummy_p $out_p vdd vdd] [device hold_n $out_p vss en_b outer]] \
         [list [device keep_p $out_p $rail_p $out_n] [device keep_n $out_p $rail_n $out_n]]]
+    set columns [concat {*}[lmap column $columns {unit_columns $column}]]
     if {$mirrored} {
         return [lreverse $columns]
     }
@@ -702,8 +743,8 @@ proc stage_columns {stage mirrored} {
 
 # one ring's core: the four stages side by side in the order 0 1 3 2, the first two mirrored, which keeps every
 # phase's track within ten to fourteen columns; a tap column in the middle and the enable inverter at the end
-set core_columns [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
-    [list [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]
+set core_columns [with_taps [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
+    [unit_columns [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]]
 set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
 set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
 set rails_n {rail_n0 rail_n1 rail_n2 rail_n3}
