@@ -766,7 +766,8 @@ set tune [block ring_tune $tune_spec]
 set end [block ring_end $end_spec]
 set core [block ring_core $core_spec]
 
-# start charge cancel cap: bottom plate on metal3 with a metal4 tab at (1.32, 0), top plate contact at (-0.73, 0)
+# start charge cancel cap: bottom plate on metal3 with a metal4 tab at (w/2 + 0.67, 0), top plate contact at (-0.73, 0),
+# metal3 out to w/2 + 0.93 either side
 load ring_kick -silent
 box values 0 0 0 0
 lassign [dict get $sizes kick] kick_type kick_w kick_l
@@ -945,19 +946,22 @@ foreach ring {m s} {
 }
 
 # kick caps left of the cores, the top plate dropped onto ictl and the bottom plate onto en
+set cap_half_h [expr {$kick_l / 2.0 + 0.2}]
+set cap_reach [expr {$kick_w / 2.0 + 0.93}]
 proc cap_drops {ring cap_x} {
-    global north_y south_y north_top south_bottom core_gap
+    global north_y south_y north_top south_bottom core_gap cap_half_h kick_w
     if {$ring eq "m"} {
-        set cap_y [expr {$north_top + $core_gap + 0.85}]
+        set cap_y [expr {$north_top + $core_gap + $cap_half_h}]
         set bus_y $north_y
     } else {
-        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+        set cap_y [expr {$south_bottom - $core_gap - $cap_half_h}]
         set bus_y $south_y
     }
-    return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en [expr {$cap_x + 1.32}] $cap_y]]
+    set tab_x [expr {$cap_x + $kick_w / 2.0 + 0.67}]
+    return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en $tab_x $cap_y]]
 }
-set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - 3.0}] $core_clearance] 0]
-if {$cap_x > $core_x - 2.0} {error "kick cap overlaps its core"}
+set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - $cap_reach - 1.0}] $core_clearance] 0]
+if {$cap_x + $cap_reach > $core_x - 0.7} {error "kick cap overlaps its core"}
 foreach ring {m s} {
     set candidates [cap_drops $ring $cap_x]
     drop_draw $candidates
@@ -965,9 +969,9 @@ foreach ring {m s} {
         lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
     }
     if {$ring eq "m"} {
-        set cap_y [expr {$north_top + $core_gap + 0.85}]
+        set cap_y [expr {$north_top + $core_gap + $cap_half_h}]
     } else {
-        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+        set cap_y [expr {$south_bottom - $core_gap - $cap_half_h}]
     }
     getcell ring_kick child 0 0 parent [u $cap_x] [u $cap_y]
 }
