@@ -1,29 +1,30 @@
 # master and slave rings as one common-centroid cell, sky130 magic device generators
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl
 
-# device sizes of one ring, as type, w and l in um, and fingers (the schematic's m)
-# the control diode is drawn in four equal parts, one in each of its ring's tuning slots
+# device sizes of one ring, as type, w and l in um, fingers (the schematic's m), and the fingers joined into one
+# drawn finger where that is not 1 (netgen adds parallel widths back)
+# the control diode and the bias copy are drawn in four equal parts, one in each of the ring's tuning slots
 set sizes {
-    diode        {pfet_01v8_lvt 4 0.5 8}
-    bias_p       {pfet_01v8_lvt 4 0.5 4}
-    bias_switch  {pfet_01v8 2 0.15 1}
-    bias_n       {nfet_01v8 4 0.5 2}
-    bias_off     {nfet_01v8 1 0.15 1}
-    tail_p       {pfet_01v8_lvt 4 0.5 8}
-    tail_n       {nfet_01v8 4 0.5 4}
-    inv_p        {pfet_01v8 4 0.15 1}
-    inv_n        {nfet_01v8 2 0.15 1}
-    keep_p       {pfet_01v8 0.84 0.15 1}
-    keep_n       {nfet_01v8 0.42 0.15 1}
-    hold_p       {pfet_01v8 3 0.15 1}
-    hold_n       {nfet_01v8 1.5 0.15 1}
-    dummy_p      {pfet_01v8 3 0.15 1}
-    dummy_n      {nfet_01v8 1.5 0.15 1}
-    en_p         {pfet_01v8 2 0.15 1}
-    en_n         {nfet_01v8 1 0.15 1}
-    end_p        {pfet_01v8 4 0.15 1}
-    end_n        {nfet_01v8 2 0.15 1}
-    kick         {cap_mim_m3_1 1.3 1.3 1}
+    diode        {pfet_01v8_lvt 12 2.2 16 2}
+    copy         {pfet_01v8_lvt 12 2.2 16 2}
+    switch       {pfet_01v8 12 0.15 4}
+    diode_n      {nfet_01v8 14 1 8 2}
+    off          {nfet_01v8 4 0.15 1}
+    tail_p       {pfet_01v8_lvt 12 2.2 16 2}
+    tail_n       {nfet_01v8 14 1 8 2}
+    inv_p        {pfet_01v8 12 0.15 7}
+    inv_n        {nfet_01v8 14 0.15 3}
+    keep_p       {pfet_01v8 9 0.15 2}
+    keep_n       {nfet_01v8 9 0.15 1}
+    hold_p       {pfet_01v8 12 0.15 5}
+    hold_n       {nfet_01v8 16 0.15 2}
+    dummy_p      {pfet_01v8 12 0.15 5}
+    dummy_n      {nfet_01v8 16 0.15 2}
+    en_p         {pfet_01v8 12 0.15 2}
+    en_n         {nfet_01v8 12 0.15 1}
+    end_p        {pfet_01v8 12 0.15 1}
+    end_n        {nfet_01v8 4 0.15 1}
+    kick         {cap_mim_m3_1 4.5 4.5 1}
 }
 
 # every cell is written into build/layout, where magic names it by its file name
@@ -629,8 +630,18 @@ proc block {name spec} {
 }
 
 # a device of the table as {type w l fingers drain source gate ?outer?}, with its fingers divided by parts
+# a device of fewer fingers than parts is divided in width instead, which netgen merges back in parallel
 proc device {group drain source gate {outer ""} {parts 1}} {
-    lassign [dict get $::sizes $group] type w l fingers
+    lassign [dict get $::sizes $group] type w l fingers join
+    if {$join ne ""} {
+        if {$fingers % $join != 0} {error "$group: $fingers fingers do not join by $join"}
+        set w [expr {$w * $join}]
+        set fingers [expr {$fingers / $join}]
+    }
+    if {$fingers < $parts} {
+        set w [expr {$w * $fingers / double($parts)}]
+        set fingers $parts
+    }
     if {$fingers % $parts != 0} {error "$group: $fingers fingers do not divide into $parts parts"}
     set device [list $type $w $l [expr {$fingers / $parts}] $drain $source $gate]
     if {$outer ne ""} {lappend device $outer}
@@ -640,37 +651,12 @@ proc device {group drain source gate {outer ""} {parts 1}} {
 proc widest {groups} {
     set most 0
     foreach group $groups {
-        set most [expr {max($most, [lindex [dict get $::sizes $group] 1])}]
+        lassign [dict get $::sizes $group] type w l fingers join
+        if {$join eq ""} {set join 1}
+        set most [expr {max($most, $w * $join)}]
     }
     return $most
 }
-
-# tuning path of one stage: two fingers of its ring's control diode, the stage's bias mirrors and switches, and its tails
-set tune_spec [dict create \
-    columns [list \
-        [list [device diode ictl vdd ictl "" 4] [device bias_n vbn vss vbn]] \
-        [list [device bias_p bias_d vdd ictl] [device tail_n rail_n vss vbn]] \
-        [list [device tail_p rail_p vdd ictl] {}] \
-        [list [device bias_switch vbn bias_d en_b] [device bias_off vbn vss en_b]]] \
-    psd {rail_p vbn bias_d ictl vdd vss} \
-    gate {vbn en_b ictl} \
-    nsd {vss vbn rail_n} \
-    stripes {vss vdd en_b ictl vbn rail_p rail_n} \
-    stripes_through {vss vdd en_b ictl rail_p rail_n} \
-    row_p [expr {[widest {diode bias_p tail_p bias_switch}] + 1.5}] \
-    row_n [expr {[widest {bias_n tail_n bias_off}] + 1.5}] \
-    full {vss}]
-
-# array end: shorted dummies on the tuning rows, at the same heights
-set end_spec [dict create \
-    columns [list \
-        [list [device diode vdd vdd vdd "" 4] [device bias_n vss vss vss]] \
-        [list [device end_p vdd vdd vdd] [device end_n vss vss vss]]] \
-    psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
-    stripes {vss vdd} \
-    stripes_through {vss vdd} \
-    row_p [dict get $tune_spec row_p] \
-    row_n [dict get $tune_spec row_n]]
 
 # a column of the core as single-finger columns, one for each unit, with the nmos units in the first columns
 proc unit_columns {column} {
@@ -711,6 +697,66 @@ proc with_taps {columns} {
     }
     return $result
 }
+
+# a column wider than the limit split into columns of fewer fingers, so that taps can stand between them
+proc split_wide {columns limit} {
+    set result {}
+    foreach column $columns {
+        lassign $column pmos nmos
+        set width [expr {max([device_width $pmos], [device_width $nmos])}]
+        set pieces [expr {int(ceil($width / $limit))}]
+        if {$pieces < 2} {
+            lappend result $column
+            continue
+        }
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set pair {}
+            foreach device [list $pmos $nmos] {
+                if {$device eq ""} {
+                    lappend pair {}
+                    continue
+                }
+                set fingers [lindex $device 3]
+                set share [expr {($fingers * ($piece + 1)) / $pieces - ($fingers * $piece) / $pieces}]
+                if {$share == 0} {
+                    lappend pair {}
+                } else {
+                    lappend pair [lreplace $device 3 3 $share]
+                }
+            }
+            lappend result $pair
+        }
+    }
+    return $result
+}
+
+# tuning path of one stage: a quarter of its ring's control diode, bias copy, bias switch, nmos bias diode and
+# bias off switch, and the stage's own tails
+set tune_spec [dict create \
+    columns [with_taps [split_wide [list \
+        [list [device diode ictl vdd ictl "" 4] [device diode_n vbn vss vbn "" 4]] \
+        [list [device copy copy_d vdd ictl "" 4] [device tail_n rail_n vss vbn]] \
+        [list [device tail_p rail_p vdd ictl] {}] \
+        [list [device switch vbn copy_d en_b "" 4] [device off vbn vss en_b "" 4]]] 18.0]] \
+    psd {rail_p vbn copy_d ictl vdd vss} \
+    gate {vbn en_b ictl} \
+    nsd {vss vbn rail_n} \
+    stripes {vss vdd en_b ictl vbn copy_d rail_p rail_n} \
+    stripes_through {vss vdd en_b ictl vbn copy_d rail_p rail_n} \
+    row_p [expr {[widest {diode copy tail_p switch}] + 1.5}] \
+    row_n [expr {[widest {diode_n tail_n off}] + 1.5}] \
+    full {vss}]
+
+# array end: shorted dummies on the tuning rows, at the same heights
+set end_spec [dict create \
+    columns [list \
+        [list [device diode vdd vdd vdd "" 4] [device diode_n vss vss vss "" 2]] \
+        [list [device end_p vdd vdd vdd] [device end_n vss vss vss]]] \
+    psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
+    stripes {vss vdd} \
+    stripes_through {vss vdd} \
+    row_p [dict get $tune_spec row_p] \
+    row_n [dict get $tune_spec row_n]]
 
 # phase-node devices of one stage, by column: inverters a and b, hold and dummy of out_n, keeper a,
 # dummy and hold of out_p, keeper b; stage 0 takes its inputs crossed
@@ -782,7 +828,7 @@ set tune_h [dict get $tune height]
 set end_w [dict get $end width]
 
 # tuning array along x: end, stage groups m s s m m s s m, end
-set order {end {m 0} {s 0} {s 1} {m 1} {m 3} {s 3} {s 2} {m 2} end}
+set order {end {m 0} {s 3} {s 2} {m 1} {s 1} {m 2} {m 3} {s 0} end}
 set x 0
 set slot_origin {}
 set fence_x {}
@@ -807,7 +853,7 @@ set array_w $x
 
 # buses, master above the array and slave below, each with a vss shield track next to the array
 # ictl, which only the array takes, is nearest the array and en, which only the core takes, furthest
-set bus_nets [concat vss ictl vdd en_b $rails_p $rails_n en]
+set bus_nets [concat vss ictl vbn copy_d vdd en_b $rails_p $rails_n en]
 set bus_gap 3.0
 # ictl stands further from its neighbours, since its wiring loads the control node
 proc bus_pitch {net} {
@@ -881,7 +927,6 @@ foreach entry $slot_origin {
     }
     lassign $slot ring stage
     dict for {net sx_local} [dict get $tune stripe_x] {
-        if {$net eq "vbn"} continue
         set sx [expr {$x0 + $sx_local}]
         if {$net in {rail_p rail_n}} {set bus_net $net$stage} else {set bus_net $net}
         if {$ring eq "m"} {
