@@ -12,7 +12,7 @@ master ring <- coarse DAC + fine DAC (parked) -> replica buffers -> div8 -> FLL 
 
 ## Results
 
-Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure in the tables below comes from a drawn layout yet. The rings are drawn as one cell, whose DRC, LVS, extraction and two rows on the extracted cell are signed off by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
+Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure in the tables below comes from a drawn layout yet. The rings are drawn as one cell, whose DRC, LVS, extraction and rows on the extracted cell are signed off by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
 
 ### Transistor lane
 
@@ -132,20 +132,21 @@ The ring's walk and the tracking phase miss at every condition as at the locked 
 
 ### Ring pair layout
 
-The master and slave rings are drawn as one cell, `ring_pair`, by the Magic script `layout/ring_pair.tcl` from the kit's device generators. The tuning path of both rings (control diodes, stage mirrors and tails) forms one interleaved array in the slot order M0 S0 S1 M1 M3 S3 S2 M2 with dummies at its ends and vss fences between slots. Each ring's inverters, keepers, holds and enable devices form a compact core beside its own bus, the master's above the array and the slave's below. Each ring has its own supply and well taps, and the cell has one vss. `doc/notes/layout.md` has the floorplan and the failures met while drawing it.
+The master and slave rings are drawn as one cell, `ring_pair`, by the Magic script `layout/ring_pair.tcl` from the kit's device generators, with every device size in one table at the head of the script. The tuning path of both rings (control diodes, bias copies and tails) forms one interleaved array in the slot order M0 S3 S2 M1 S1 M2 M3 S0 with dummies at its ends and vss fences between slots. Each ring's inverters, keepers, holds and enable devices form a core beside its own bus, the master's above the array and the slave's below, at the same x. The two rings' routes are mirror images about the array's centre line. Each ring has its own supply and well taps, and the cell has one vss. `doc/notes/layout.md` has the floorplan and the failures met while drawing it.
 
 ![ring pair layout](doc/img/ring_pair_layout.png)
 
-`signoff run signoff/rings.toml` on commit e0eeacb ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched (152 devices, 23 ports), the cell is 19520 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
+The cell is drawn for the re-sized ring (about twelve times the first ring's current, one shared vbn a ring), from the ring branch's working sizes. `signoff run signoff/rings.toml` on commit c44b5e1 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 73880 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
 
-| figure | drawn pair | estimate in the schematic |
+| figure | drawn pair | limit |
 |---|---|---|
-| wiring of each phase inside the cell | 12.3 to 14.6 fF | none (10 fF from the cell to two clock buffers, kept at the level above) |
-| wiring of each ictl | 71.0 and 71.9 fF | 20 fF |
-| largest coupling from a master net to a slave net | 54.9 ppm of the net's wiring (row at most 100 ppm) | |
-| slave at 100 µA from an ideal sink, typical, slow, fast | 435.5, 429.7, 445.8 MHz | 830.9, 804.5, 862.8 MHz |
+| wiring of each phase inside the cell | 67.2 to 78.3 fF | |
+| wiring of each ictl | 279.8 and 279.7 fF | |
+| largest difference between a master net's wiring and its slave counterpart's | 0.339 fF (vdd) | at most 0.5 fF (project) |
+| largest coupling from a master net to a slave net | 18.5 ppm of the net's wiring | at most 100 ppm |
+| slave at 2.016 mA from an ideal sink with the lane's phase loads, slow | 660.6 MHz | at least 510 MHz |
 
-The ring was sized with no wiring inside its cell, and its frequency is steep in phase capacitance, so the drawn cell runs at about half the schematic's frequency at the same current. With the lane's loads the coarse range would no longer reach 500 MHz, so `signoff/lane.toml` does not take the drawn cell yet, and every figure in the tables above is still the schematic's (pending row `lane-extracted-rings`).
+The circuits of this branch carry the re-sized ring's schematic, and `signoff/lane.toml` does not take the drawn cell yet, so every figure in the tables above is still the first ring's schematic's (pending row `lane-extracted-rings`).
 
 ### Start sweep at the slow corner
 
@@ -175,10 +176,10 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 348 in all, 86 | the sign-off's fault runs |
 | fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2598 in all | the sign-off's fault runs |
 | unit tests and build | 1 | 3 min | about 110 | `make test` |
-| ring cell: DRC, LVS, extraction, its two rows and its fault | 1 + 3 corners | 2 min | 77 in all | `signoff run signoff/rings.toml` |
+| ring cell: DRC, LVS, extraction, its rows and its fault | 1 + 3 corners | 2 min | 71 in all | `signoff run signoff/rings.toml` |
 | `idle`, `flow` | | 4, 10 min | not built | |
 
-Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml` on commit 221fed4 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml -j 2` on commit c44b5e1 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
@@ -271,6 +272,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit 13d486e).
+The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit c44b5e1).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.

@@ -1,82 +1,112 @@
 # Ring pair layout
 
-The master and slave rings are drawn as one cell, `ring_pair`, by `layout/ring_pair.tcl`. The script places the kit's Magic device generators (`sky130::sky130_fd_pr__*_draw`), one device cell for each size and contact style, and draws every wire of the cell by hand-placed tracks. `make layout` writes `build/layout/ring_pair.gds`, and `make layout-png` draws `doc/img/ring_pair_layout.png` from it with the `klayout` module. The cell is signed off by `signoff run signoff/rings.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against `circuits/ring_pair.spice`, capacitance extraction, and two rows on the extracted cell).
+The master and slave rings are drawn as one cell, `ring_pair`, by `layout/ring_pair.tcl`. The script places the kit's Magic device generators (`sky130::sky130_fd_pr__*_draw`), one device cell for each size and contact style, and draws every wire of the cell by hand-placed tracks. `make layout` writes `build/layout/ring_pair.gds`, and `make layout-png` draws `doc/img/ring_pair_layout.png` from it with the `klayout` module. The cell is signed off by `signoff run signoff/rings.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against `circuits/ring_pair.spice`, capacitance extraction, and the rows on the extracted cell below).
+
+The cell is drawn for the re-sized ring, with about twelve times the first ring's current and one shared `vbn` a ring (`ring_bias`: `xcopy`, `xswitch`, `xdiode_n`, `xoff`) in place of the four stage bias branches. Its schematic was taken from the ring branch's working sizes before they were published, so the sizes table must follow that branch when it lands.
+
+## Device sizes
+
+The table `sizes` at the head of the script holds every device group of one ring as type, w, l and fingers, where fingers is the schematic's `m`. A re-sized schematic is a change of that table alone, as long as the netlist keeps its devices and nets. A fifth entry joins that many units into one drawn finger of that many times the width. Netgen adds the widths of parallel devices of the same length, so LVS still matches, and each extracted device is then one wide finger, which every bench that carries the extracted cell evaluates once. The long tuning devices are joined by two (`xdiode`, `xcopy`, `xtail_p` as fingers of 24 µm, `xdiode_n`, `xtail_n` as fingers of 28 µm). The generator alternates the gate contacts of a 0.15 µm device of several fingers between the two ends, so the phase devices are drawn as single-finger units, one column each. Row heights follow the widest device of each row. Joining by two took the re-sized cell from 112990 to 73880 µm² and each ictl from 336 to 280 fF.
 
 ## Floorplan
 
-The cell keeps the two kinds of device apart. The tuning path of both rings (control diode fingers, stage bias mirrors `xbias_p` and `xbias_n`, bias switches, `xbias_off` and the tails `xtail_p` and `xtail_n`) forms one interleaved array across the middle of the cell, because it sets the match between the rings. The phase-node devices of each ring (inverters, keepers, holds, phase dummies and the enable inverter) form one compact core, the master's above the array and the slave's below it, mirrored about the array's centre line. Between each core and the array runs that ring's bus, so the distance from a stage's tails to its inverters is carried by the stage's rail_p and rail_n wires, where extra capacitance does no harm, and the phases stay inside the core.
+The cell keeps the two kinds of device apart. The tuning path of both rings forms one interleaved array across the middle of the cell, because it sets the match between the rings. The phase-node devices of each ring (inverters, keepers, holds, phase dummies and the enable inverter) form one core, the master's above the array and the slave's below it. Between each core and the array runs that ring's bus.
+
+The two rings' routes are mirror images about the array's centre line, and both cores stand at the same x. Every net of the master then carries the wiring of its slave counterpart within the 0.5 fF of the project row `ring_mirror_wiring`, because a systematic 3 fF on the rails moves the slave 0.25 %, half the matching budget.
 
 ### Tuning array
 
-Eight slots stand in one row between two end cells, in the order end, M0, S0, S1, M1, M3, S3, S2, M2, end (M for the master, S for the slave, digit for the stage), so the centroid of each ring's slots is the centre of the array. Every slot is the same cell, `ring_tune`, which holds one stage's tuning devices and two of the eight fingers of its ring's control diode. The end cells carry shorted dummies on the same rows, which Netgen drops. A vss fence (a substrate tap with walls on metal1 to metal4, tied to both buses' shield tracks) stands between every two slots.
+Eight slots stand in one row between two end cells, in the order end, M0, S3, S2, M1, S1, M2, M3, S0, end (M for the master, S for the slave, digit for the stage). Each ring's slots have their centroid at the centre of the array, and each master slot stands where the array's mirror in x puts its slave counterpart, so each ring's slots see the same neighbours as the other ring's. Every slot is the same cell, `ring_tune`, which holds one stage's tails and a quarter of its ring's control diode, bias copy, bias switch, NMOS bias diode and off switch (the off switch as a quarter of its width). The end cells carry shorted dummies on the same rows, which Netgen drops. A vss fence (a substrate tap with walls on metal1 to metal4, tied to both buses' shield tracks) stands between every two slots. A column wider than 18 µm is split into narrower ones with a tap column between them, to keep every diffusion within the latch-up distance of a tap.
 
 | part of `ring_tune`, from the bottom | contents |
 |---|---|
 | NMOS source-drain channel | metal3 tracks vss, vbn, rail_n |
-| NMOS row | `xbias_n`, `xtail_n`, `xbias_off` |
+| NMOS row | `xdiode_n`, `xtail_n`, `xoff` |
 | gate channel | vbn, en_b, ictl |
-| PMOS row | diode fingers, `xbias_p`, `xtail_p`, bias switch |
-| PMOS source-drain channel | rail_p, vbn, bias_d, ictl, vdd, and a vss shield track on top |
+| PMOS row | `xdiode`, `xcopy`, `xtail_p` in two halves, `xswitch` |
+| PMOS source-drain channel | rail_p, vbn, copy_d, ictl, vdd, and a vss shield track on top |
 
-A slot's nets leave it only on metal4 stripes, and the level above drops each stripe onto its ring's bus: the master's slots and the end cells reach the upper bus and the slave's slots the lower one. The slot's rail_p and rail_n go to the bus tracks of its own stage.
+A slot's nets leave it only on metal4 stripes, each from the slot's bottom edge to its top edge, so the stripe is the same whether the level above takes it up to the master's bus or down to the slave's. The slot's rail_p and rail_n go to the bus tracks of its own stage.
 
 ### Buses
 
-From the array outward each bus carries a vss shield track, ictl, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. ictl, which only the array takes, is nearest the array, and en, which only the core and the start-charge cap take, is furthest. The script keeps a list of the metal4 drops onto each bus and stops with an error when two nets' drops meet. Each core slides along x from the array's centre until none of its drops meets one of the array's.
+From the array outward each bus carries a vss shield track, ictl, vbn, copy_d, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. Each bus track spans the drops of its net in both rings, so the two buses carry tracks of the same lengths. The left end cell drops onto the master's bus and the right one onto the slave's.
+
+The script keeps a list of the metal4 drops onto each bus and stops with an error when two nets' drops meet. Every check also takes the other ring's drops mirrored about the array's centre line. The cores and the kick caps are placed once for both rings, sliding from the centre until each of their drops stands at least 1.5 µm from every drop of either ring, so that no drop has a neighbour that its counterpart lacks.
 
 ### Core
 
-`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 1 mirrored, with a tap column between stages 1 and 3 and the enable inverter at the end. Each stage has six columns, each a PMOS over an NMOS with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. With this order every phase track spans 14 to 19 µm.
+`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 1 mirrored, with the enable inverter at the end. Each stage has six groups of columns, each column a PMOS unit over an NMOS unit with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. A group has as many columns as its larger device has units. A tap column stands between stages 1 and 3 and wherever the columns since the last tap grow wider than 20 µm.
 
 The drains of the phase devices face the gate channel between the rows. Each column's PMOS and NMOS drains are joined by one metal2 vertical through the channel, with a via onto the phase's metal3 track there. Each gate leaves its contact on metal1, runs 0.3 µm off the gate's centre to keep clear of the drain's metal2, and reaches its track through stacked vias. The sources face the outer channels. The holds and the enable inverter take their gates from the outer channels instead (en in the PMOS channel and en_b in the NMOS channel), so the gate channel carries only the phases and a short piece of en_b.
 
 | core channel, from the bottom | tracks |
 |---|---|
-| NMOS source-drain channel | vss, en, en_b, rail_n0, rail_n1 and rail_n3 on one lane, rail_n2 |
+| NMOS source-drain channel | vss, en, en_b, rail_n0 to rail_n3 packed on shared lanes |
 | gate channel | ph1; ph0, ph2 and en_b; ph3; ph4 and ph6; ph5; ph7 |
-| PMOS source-drain channel | rail_p0 to rail_p3 on one lane, vdd, en |
+| PMOS source-drain channel | rail_p0 to rail_p3 packed on shared lanes, vdd, en |
 
-The lanes of the gate channel are set by hand so that a stage's two outputs never lie on adjacent lanes. With the gate runs under their vias, that cut the coupling between a stage's two outputs from 4.4 to 4.8 fF (commit 2b15cbc) to 2.6 to 3.3 fF (commit 13d486e). Each phase's metal4 stripe runs from its lane to the core's outer edge, where the port is, so the clock buffers can abut there.
-
-Every device has one gate contact, on the side of its gate, and on devices 1.5 µm wide or more the generator's metal1 covers only a fifth of each source and drain contact, at the end where its via lands. On a 4 µm PMOS that takes the extracted drain-to-source capacitance from 0.66 to 0.35 fF.
+The lanes of the gate channel are set by hand so that a stage's two outputs never lie on adjacent lanes. Each phase's metal4 stripe runs from its lane to the core's outer edge, where the port is, so the clock buffers can abut there. Every device has one gate contact, on the side of its gate, and on devices 1.5 µm wide or more the generator's metal1 covers only a fifth of each source and drain contact, at the end where its via lands.
 
 Each ring's start-charge cap stands left of its core. Its top plate contact and its bottom plate's metal4 tab are dropped onto the bus's ictl and en tracks.
 
 ## Shields and supplies
 
-Each block has its own n-well, tied to its ring's vdd by n-taps at both row ends (and, in the core, in the tap column), with p-taps beside them on the NMOS row. The two rings' wires meet only across the array, where the vss fences, the slots' vss shield tracks and the buses' vss tracks stand between them. There is one vss net for both rings' substrate taps, and vdd_m and vdd_s are separate.
+Each block has its own n-well, tied to its ring's vdd by n-taps in its tap columns, with p-taps beside them on the NMOS row. The two rings' wires meet only across the array, where the vss fences, the slots' vss shield tracks and the buses' vss tracks stand between them. There is one vss net for both rings' substrate taps, and vdd_m and vdd_s are separate.
 
 | port | layer, place |
 |---|---|
-| ictl_m, en_m, vdd_m | metal3 tracks of the upper bus |
+| ictl_m, en_m, vdd_m | metal3 tracks of the upper bus, at their left ends |
 | pm0 to pm7 | metal4 at the top edge of the master core |
-| ictl_s, en_s, vdd_s | metal3 tracks of the lower bus |
+| ictl_s, en_s, vdd_s | metal3 tracks of the lower bus, at their left ends |
 | ps0 to ps7 | metal4 at the bottom edge of the slave core |
 | vss | metal3 shield track of the upper bus |
 
+## Rows
+
+| row | limit | where |
+|---|---|---|
+| `slave_top_frequency` | at least 510 MHz at slow | the extracted slave at the coarse DAC's top control current (parameter `ictl_top`, ideal sink) with the master held and 10 fF of wire and 4.5 fF of clock buffer input on each phase (`benches/ring_pair_freq.sp`) |
+| `ring_coupling` | at most 100 ppm | the largest master-to-slave capacitance as a share of the smaller net's wiring (`layout/coupling.py`) |
+| `ring_mirror_wiring` | at most 0.5 fF | the largest difference between a master net's wiring and its slave counterpart's, over every net (`layout/coupling.py`) |
+
+The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.016 mA, twelve times the first coarse DAC's top of 168 µA, until the re-sized coarse DAC gives its own top current.
+
 ## Figures
 
-The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` on commit 13d486e (extracted, capacitance only; the reader prints every phase from commit 3d113bd, on the same geometry). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The frequencies come from `signoff run signoff/rings.toml` on commit 221fed4 (same geometry), and the schematic's from `signoff sim signoff/rings.toml ring_pair_freq --corner typical,slow,fast --schematic` on the same commit.
+The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml` on commit c44b5e1 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
 
-| figure | split floorplan | first floorplan (commit e7f5e4a) | target |
+| figure | re-sized ring (commit c44b5e1) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
 |---|---|---|---|
-| size | 181.1 µm by 107.8 µm, 19520 µm² | 244.9 µm by 122.7 µm, 30052 µm² | |
-| ictl_m and ictl_s wiring | 71.0 and 71.9 fF | 105.6 and 104.4 fF | 60 fF |
-| phase wiring, ph0 to ph7 (both rings alike) | 12.29, 13.63, 12.59, 14.48, 12.48, 14.61, 12.47, 13.29 fF | 31.3 to 34.6 fF | 4 fF |
-| spread over a ring's eight phases | 2.32 fF | 3.3 fF (master), 3.0 fF (slave) | 1 fF |
-| largest coupling between the rings | 54.9 ppm (3.9 aF from ictl_m to vdd_s) | 46 ppm | 100 ppm |
-| slave free-running at 100 µA, typical, slow, fast | 435.5, 429.7, 445.8 MHz | 250.3, 250.5, 256.9 MHz | |
-| ratio to the schematic (830.9, 804.5, 862.8 MHz) | 0.524, 0.534, 0.517 | 0.30 | |
+| size | 369.4 µm by 200.0 µm, 73880 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
+| extracted devices | 492 | 290 | 290 |
+| phase wiring, ph0 to ph7 (both rings alike) | 69.79, 73.03, 68.87, 78.29, 67.20, 75.82, 67.75, 69.67 fF | 12.29 to 14.61 fF | 12.29 to 14.61 fF |
+| ictl_m and ictl_s wiring | 279.8 and 279.7 fF | 77.6 and 77.9 fF | 71.0 and 71.9 fF |
+| vbn wiring | 196.3 fF a ring | 13.9 fF a stage | 13.5 and 13.3 fF a stage |
+| rail_p and rail_n wiring, stages 0 to 3 | 105.8, 79.9, 88.8, 99.1 and 71.1, 47.1, 56.3, 64.0 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
+| largest master-to-slave wiring difference | 0.339 fF (vdd) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
+| largest coupling between the rings | 18.5 ppm | 58.6 ppm | 54.9 ppm |
+| extracted slave, typical, slow, fast | 761.9, 660.6, 880.1 MHz at 2.016 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
 
-The two rings' phases match exactly, since the slave core is the master core mirrored. The frequency row holds the extracted slave between 385 and 490 MHz at every corner, about 10 % either side of the three corners' figures, so a femtofarad or two more or less on every phase, or a stage that stops switching, leaves the band.
+The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. At the slow corner the extracted re-sized slave with the lane's phase loads reads 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run, on the cell of commit 63b04ca), so the coarse range's top must give at least about 1.19 mA at slow.
 
 ## What limits the phase load
 
-About 2.7 fF of each phase is in the generator's device cells themselves (the contacts, local interconnect and metal1 on each drain and gate), estimated by extracting the device cells alone in Magic. Extractions of copies of the core cell with parts erased put about 1 fF on each of a phase's three drain columns, whose metal2 vertical crosses all six lanes of the gate channel, and about 2 fF on its track. A copy of the script that labels each port on its lane, without the metal4 run to the core's edge, read 1.2 to 1.4 fF less on every phase. None of these copies is kept. The phases that hop between stages 1 and 2 and between stages 3 and 0 cross a whole intermediate stage, which is why ph1, ph3, ph5 and ph7 carry 0.7 to 2.3 fF more than the others. A single row of four stages always has two such hops. The 4 fF target needs stages drawn as abutting cells, with each stage's outputs next to the next stage's inputs on metal1, not the channel-routed blocks of this script.
+In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 14 inverter columns of the next stage, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 11 fF more. A single row of four stages always has two such hops. Fewer, wider units (for example even unit counts joined in pairs, which the table allows for long devices only) or the stages in two rows with each output beside the next stage's inputs would shorten them.
 
-Of ictl's 71 fF, about 28 fF are the 56 gate fingers of the control diode, the stage mirrors and the tails (about 0.5 fF a finger in the device cell alone), and about 5 fF the diode's drain contacts. The rest is each slot's gate track and stripe and the bus track, about 150 µm long because the master's slots span the array.
+For the first ring, about 2.7 fF of each phase was in the generator's device cells themselves, estimated by extracting the device cells alone in Magic, about 1 fF on each of a phase's three drain columns and about 2 fF on its track, and its 71 fF on ictl was about 28 fF of gate fingers and the rest the slots' stripes and a 150 µm bus track.
 
 ## Layout failures met
+
+**Rails unequal between the rings.** With the routes of commit 13d486e the stage rails differed between the rings (rail_p of the four stages 74.4 fF on the master and 81.1 fF on the slave, up to 3.4 fF in one stage, and 16.2 fF on vdd), because each bus track spanned only its own ring's drops, each core slid along x on its own, the end cells both dropped onto the master's bus, and a slot's stripe ended at its last track, so the slave's drop ran on through the slot. The stripes now run through the whole slot, each track spans both rings' drops, the cores and kick caps are placed once for both rings with 1.5 µm of clearance from either ring's drops, and the end cells take one ring each. That gave 0.303 fF at most (commit 9e153b8). Tracks across the whole array gave 0.242 fF but about 20 fF more on every rail, so they were not kept. A clearance of 2.0 µm found no place for the core.
+
+**Slave nets larger by a constant.** With the re-sized ring in the old slot order (M0 S0 S1 M1 M3 S3 S2 M2) every ring-level net of the slave read 0.33 to 0.45 fF more than the master's, about 0.08 fF on each of its couplings, because both end cells stood beside master slots. The order end, M0, S3, S2, M1, S1, M2, M3, S0, end puts each slave slot where the array's mirror in x puts its master counterpart and took the largest difference from 0.452 to 0.308 fF, with the stage 0 rails about 30 fF longer.
+
+**Latch-up distance in the tuning slots.** The re-sized tails (16 fingers of 12 µm at l = 2.2 µm, 40 µm wide) put diffusion more than 15 µm from a tap (LU.2, LU.3, 160 errors). Wide columns are now split with tap columns between them.
+
+**Shorted single-finger dummy left its gate open.** An end-cell NMOS dummy drawn as one joined finger of 28 µm took the generator's single-finger tie, whose metal2 missed the gate's via at that gate length, and LVS found two extra nets. The end dummies are drawn with two fingers.
+
+**Fault patch no longer applied.** The planted strap of the slave's stage 3 vdd stripe onto the master's bus was re-taken against the redrawn script at each change of its line numbers. It still fails LVS.
 
 **Phase wiring of the first floorplan.** The first floorplan put each stage's fourteen devices in one of eight interleaved slots, so every phase ran from its slot to a 110 µm bus track and back into two other slots. The phases carried 31 to 35 fF and each ictl 105 fF (commit e7f5e4a). About half of a phase was the bus track and the rest its three tracks and metal4 stripe inside each slot, 13 to 14 fF. At 100 µA the drawn slave ran at 250 MHz against 831 MHz for the schematic. The split floorplan keeps only the tuning path interleaved and puts every phase inside a compact core, which brought the phases to 12.3 to 14.6 fF and the slave to 435 MHz (commit 13d486e).
 
@@ -96,4 +126,4 @@ Of ictl's 71 fF, about 28 fF are the 56 gate fingers of the control diode, the s
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml`, with the planted fault's rerun of LVS, took 32 s of wall time and 77 s of user CPU on commit 221fed4 with the machine shared. Each corner's frequency deck reported 16.0 to 16.6 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 46 s of wall time and 71 s of user CPU on commit c44b5e1 with the machine shared. Each corner's frequency deck reported 7.96 to 10.17 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
