@@ -70,13 +70,13 @@ Each block has its own n-well, tied to its ring's vdd by n-taps in its tap colum
 | `ring_coupling` | at most 100 ppm | the largest master-to-slave capacitance as a share of the smaller net's wiring (`layout/coupling.py`) |
 | `ring_mirror_wiring` | at most 0.5 fF | the largest difference between a master net's wiring and its slave counterpart's, over every net (`layout/coupling.py`) |
 
-The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.016 mA, twelve times the first coarse DAC's top of 168 µA, until the re-sized coarse DAC gives its own top current.
+The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 1.63 mA, the ring branch's schematic estimate of the re-sized coarse DAC's top at ss, 1.71 V and -40 °C, until the retuned DAC gives its top current at the slow corner.
 
 ## Figures
 
-The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml` on commit c44b5e1 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
+The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit 7b3de81 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
 
-| figure | re-sized ring (commit c44b5e1) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
+| figure | re-sized ring (commit 7b3de81) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
 |---|---|---|---|
 | size | 369.4 µm by 200.0 µm, 73880 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
 | extracted devices | 492 | 290 | 290 |
@@ -86,9 +86,9 @@ The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.
 | rail_p and rail_n wiring, stages 0 to 3 | 105.8, 79.9, 88.8, 99.1 and 71.1, 47.1, 56.3, 64.0 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
 | largest master-to-slave wiring difference | 0.339 fF (vdd) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
 | largest coupling between the rings | 18.5 ppm | 58.6 ppm | 54.9 ppm |
-| extracted slave, typical, slow, fast | 761.9, 660.6, 880.1 MHz at 2.016 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
+| extracted slave, typical, slow, fast | 678.3, 605.8, 748.7 MHz at 1.63 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
 
-The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. At the slow corner the extracted re-sized slave with the lane's phase loads reads 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run, on the cell of commit 63b04ca), so the coarse range's top must give at least about 1.19 mA at slow.
+The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. At the slow corner the extracted re-sized slave with the lane's phase loads reads 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run, on the cell of commit 63b04ca, which commit 7b3de81 draws alike), so the coarse range's top must give at least about 1.19 mA at slow.
 
 ## What limits the phase load
 
@@ -126,4 +126,4 @@ For the first ring, about 2.7 fF of each phase was in the generator's device cel
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 46 s of wall time and 71 s of user CPU on commit c44b5e1 with the machine shared. Each corner's frequency deck reported 7.96 to 10.17 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 45 s of wall time and 70 s of user CPU on commit 7b3de81 with the machine shared. Each corner's frequency deck reported 7.22 to 8.87 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
