@@ -6,9 +6,9 @@
 # the control diode and the bias copy are drawn in four equal parts, one in each of the ring's tuning slots
 set sizes {
     diode        {pfet_01v8_lvt 12 2.2 16 2}
-    copy         {pfet_01v8_lvt 12 2.2 16 2}
-    switch       {pfet_01v8 12 0.15 4}
-    diode_n      {nfet_01v8 14 1 8 2}
+    copy         {pfet_01v8_lvt 12 2.2 32 2}
+    switch       {pfet_01v8 12 0.15 8 2}
+    diode_n      {nfet_01v8 14 1 16 2}
     off          {nfet_01v8 4 0.15 1}
     tail_p       {pfet_01v8_lvt 12 2.2 16 2}
     tail_n       {nfet_01v8 14 1 8 2}
