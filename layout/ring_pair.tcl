@@ -787,9 +787,9 @@ proc stage_columns {stage mirrored} {
     return $columns
 }
 
-# one ring's core: the four stages side by side in the order 0 1 3 2, the first two mirrored, which keeps every
-# phase's track within ten to fourteen columns; a tap column in the middle and the enable inverter at the end
-set core_columns [with_taps [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
+# one ring's core: the four stages side by side in the order 0 1 3 2, stages 0 and 3 mirrored so that every stage's
+# inverters face the stage that drives them; a tap column in the middle and the enable inverter at the end
+set core_columns [with_taps [concat [stage_columns 0 1] [stage_columns 1 0] tap [stage_columns 3 1] [stage_columns 2 0] \
     [unit_columns [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]]
 set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
 set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
