@@ -36,7 +36,7 @@ The script keeps a list of the metal4 drops onto each bus and stops with an erro
 
 ### Core
 
-`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 1 mirrored, with the enable inverter at the end. Each stage has six groups of columns, each column a PMOS unit over an NMOS unit with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. A group has as many columns as its larger device has units. A tap column stands between stages 1 and 3 and wherever the columns since the last tap grow wider than 20 µm.
+`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 3 mirrored so that every stage's inverters face the stage that drives them, with the enable inverter at the end. Stages 0 and 1 mirrored, as first drawn, left 67.2 to 78.3 fF on the phases against 61.7 to 75.5 fF now (extracted, commits 5d292d5 and 005fa33). Each stage has six groups of columns, each column a PMOS unit over an NMOS unit with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. A group has as many columns as its larger device has units. A tap column stands between stages 1 and 3 and wherever the columns since the last tap grow wider than 20 µm.
 
 The drains of the phase devices face the gate channel between the rows. Each column's PMOS and NMOS drains are joined by one metal2 vertical through the channel, with a via onto the phase's metal3 track there. Each gate leaves its contact on metal1, runs 0.3 µm off the gate's centre to keep clear of the drain's metal2, and reaches its track through stacked vias. The sources face the outer channels. The holds and the enable inverter take their gates from the outer channels instead (en in the PMOS channel and en_b in the NMOS channel), so the gate channel carries only the phases and a short piece of en_b.
 
@@ -74,27 +74,27 @@ The frequency row is judged at slow only, where the ring is slowest. `ictl_top` 
 
 ## Figures
 
-The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit 5d292d5 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
+The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit 005fa33 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
 
-| figure | re-sized ring (commit 5d292d5) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
+| figure | re-sized ring (commit 005fa33) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
 |---|---|---|---|
 | size | 408.2 µm by 200.0 µm, 81632 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
 | extracted devices | 520 | 290 | 290 |
-| phase wiring, ph0 to ph7 (both rings alike) | 69.79, 73.03, 68.87, 78.29, 67.20, 75.82, 67.75, 69.67 fF | 12.29 to 14.61 fF | 12.29 to 14.61 fF |
+| phase wiring, ph0 to ph7 (both rings alike) | 62.40, 67.51, 61.71, 72.84, 64.67, 75.48, 65.16, 68.97 fF | 12.29 to 14.61 fF | 12.29 to 14.61 fF |
 | ictl_m and ictl_s wiring | 311.5 and 311.3 fF | 77.6 and 77.9 fF | 71.0 and 71.9 fF |
 | vbn wiring | 224.2 fF a ring | 13.9 fF a stage | 13.5 and 13.3 fF a stage |
-| rail_p and rail_n wiring, stages 0 to 3 | 108.8, 80.4, 89.9, 101.3 and 74.8, 48.2, 58.2, 66.7 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
-| largest master-to-slave wiring difference | 0.388 fF (vdd) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
-| largest coupling between the rings | 39.1 ppm (ictl_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
-| extracted slave, typical, slow, fast | 689.8, 613.7, 760.3 MHz at 1.654 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
+| rail_p and rail_n wiring, stages 0 to 3 | 108.9, 81.1, 90.1, 101.2 and 75.0, 48.1, 58.3, 66.7 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
+| largest master-to-slave wiring difference | 0.395 fF (vdd) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
+| largest coupling between the rings | 39.0 ppm (ictl_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
+| extracted slave, typical, slow, fast | 697.3, 619.9, 760.6 MHz at 1.654 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
 
 The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. At the slow corner the extracted re-sized slave with the lane's phase loads reads 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run, on the cell of commit 63b04ca with the 1:1 bias branch and the same phases), so the coarse range's top must give at least about 1.2 mA at slow.
 
 ## What limits the phase load
 
-In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 14 inverter columns of the next stage, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 11 fF more. A single row of four stages always has two such hops. Fewer, wider units (for example even unit counts joined in pairs, which the table allows for long devices only) or the stages in two rows with each output beside the next stage's inputs would shorten them.
+In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 14 inverter columns of the next stage, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 14 fF more. A single row of four stages always has two such hops. Fewer, wider units (for example even unit counts joined in pairs, which the table allows for long devices only) or the stages in two rows with each output beside the next stage's inputs would shorten them.
 
-Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 69.8 fF on the master, 15.2 fF go to vdd_m, 13.2 fF to vss, 11.0 fF to its own stage's rail_p and 4.9 fF to its rail_n, 9.4 fF to ph3 (the input of the inverter that drives it) and 5.7 fF to ph4 (its complement), read from the extracted capacitors of commit 5d292d5. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 14 PMOS and 6 NMOS drains and 13 gates on ph0 that is about 40 fF, a little over half of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept.
+Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 62.4 fF on the master, 15.2 fF go to vdd_m, 13.5 fF to vss, 11.0 fF to its own stage's rail_p and 4.9 fF to its rail_n, 6.5 fF to ph3 (the input of the inverter that drives it) and 5.7 fF to ph4 (its complement), read from the extracted capacitors of commit 005fa33. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 14 PMOS and 6 NMOS drains and 13 gates on ph0 that is about 40 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept.
 
 For the first ring, about 2.7 fF of each phase was in the generator's device cells themselves, estimated by extracting the device cells alone in Magic, about 1 fF on each of a phase's three drain columns and about 2 fF on its track, and its 71 fF on ictl was about 28 fF of gate fingers and the rest the slots' stripes and a 150 µm bus track.
 
@@ -128,4 +128,4 @@ For the first ring, about 2.7 fF of each phase was in the generator's device cel
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 54 s of wall time and 86 s of user CPU on commit 5d292d5 with the machine shared. Each corner's frequency deck reported 8.66 to 9.9 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 61 s of wall time and 98 s of user CPU on commit 005fa33 with the machine shared. Each corner's frequency deck reported 11.85 to 15.45 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
