@@ -2,7 +2,7 @@
 
 The master and slave rings are drawn as one cell, `ring_pair`, by `layout/ring_pair.tcl`. The script places the kit's Magic device generators (`sky130::sky130_fd_pr__*_draw`), one device cell for each size and contact style, and draws every wire of the cell by hand-placed tracks. `make layout` writes `build/layout/ring_pair.gds`, and `make layout-png` draws `doc/img/ring_pair_layout.png` from it with the `klayout` module. The cell is signed off by `signoff run signoff/rings.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against `circuits/ring_pair.spice`, capacitance extraction, and the rows on the extracted cell below).
 
-The cell is drawn for the re-sized ring, with about twelve times the first ring's current and one shared `vbn` a ring (`ring_bias`: `xcopy`, `xswitch`, `xdiode_n`, `xoff`, at twice the control current) in place of the four stage bias branches. Its schematic was taken from the ring branch's working sizes before they were published, so the sizes table must follow that branch when it lands.
+The cell is drawn for the re-sized ring, with about twelve times the first ring's current and one shared `vbn` a ring (`ring_bias`: `xcopy`, `xswitch`, `xdiode_n`, `xoff`, at twice the control current) in place of the four stage bias branches. Its schematic was copied from the ring branch's working tree with the sizes that branch posted, before it committed them, so the sizes table must follow that branch when it lands.
 
 ## Device sizes
 
@@ -86,13 +86,13 @@ The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.
 | rail_p and rail_n wiring, stages 0 to 3 | 108.9, 81.1, 90.1, 101.2 and 75.0, 48.1, 58.3, 66.7 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
 | largest master-to-slave wiring difference | 0.395 fF (vdd) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
 | largest coupling between the rings | 39.0 ppm (ictl_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
-| extracted slave, typical, slow, fast | 697.3, 619.9, 760.6 MHz at 1.654 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz, as before |
+| extracted slave, typical, slow, fast | 697.3, 619.9, 760.6 MHz at 1.654 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz at 100 µA with 4.5 fF a phase |
 
 The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. At the slow corner the extracted re-sized slave with the lane's phase loads reads 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run, on the cell of commit 63b04ca with the 1:1 bias branch and the same phases), so the coarse range's top must give at least about 1.2 mA at slow.
 
 ## What limits the phase load
 
-In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 14 inverter columns of the next stage, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 14 fF more. A single row of four stages always has two such hops. Fewer, wider units (for example even unit counts joined in pairs, which the table allows for long devices only) or the stages in two rows with each output beside the next stage's inputs would shorten them.
+In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 7 columns of the next stage's inverter that it drives, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 14 fF more. A single row of four stages always has two such hops. Fewer, wider units (joined in the table, at the cost of taller rows) or the stages in two rows with each output beside the next stage's inputs would shorten them.
 
 Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 62.4 fF on the master, 15.2 fF go to vdd_m, 13.5 fF to vss, 11.0 fF to its own stage's rail_p and 4.9 fF to its rail_n, 6.5 fF to ph3 (the input of the inverter that drives it) and 5.7 fF to ph4 (its complement), read from the extracted capacitors of commit 005fa33. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 14 PMOS and 6 NMOS drains and 13 gates on ph0 that is about 40 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept.
 
