@@ -827,7 +827,8 @@ set tune_w [dict get $tune width]
 set tune_h [dict get $tune height]
 set end_w [dict get $end width]
 
-# tuning array along x: end, stage groups m s s m m s s m, end
+# tuning array along x: each slave slot stands where the mirror in x puts its master slot, so both rings' slots
+# have their centroid at the centre and see the same neighbours
 set order {end {m 0} {s 3} {s 2} {m 1} {s 1} {m 2} {m 3} {s 0} end}
 set x 0
 set slot_origin {}
@@ -852,7 +853,7 @@ foreach slot $order {
 set array_w $x
 
 # buses, master above the array and slave below, each with a vss shield track next to the array
-# ictl, which only the array takes, is nearest the array and en, which only the core takes, furthest
+# ictl, vbn and copy_d, which only the array takes, are nearest the array and en, which only the core takes, furthest
 set bus_nets [concat vss ictl vbn copy_d vdd en_b $rails_p $rails_n en]
 set bus_gap 3.0
 # ictl stands further from its neighbours, since its wiring loads the control node
