@@ -7,8 +7,7 @@ xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=16 mult=16 
 xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=8 mult=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * inverters
-* about twenty times the x1 inverters, so that with the drawn wiring the ring needs about 1.1 ma of control current for
-* 500 mhz, twelve times the x1 ring, which is what its walk over one word needs
+* twelve times the x1 inverters, so the devices' own load keeps the ring near 500 mhz at twelve times the current
 xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=7 mult=7 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinv_na out_n in_p rail_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=3 mult=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xinv_pb out_p in_n rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=7 mult=7 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -24,9 +23,8 @@ xkeep_nb out_p out_n rail_n vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.
 .subckt ring_bias ictl en_b vbn vdd vss
 
 * one copy of the control current into the shared nmos bias diode
-* the copy and the diode are units of the tails at 2:1, so every nmos tail carries the control current. at 1:1 the
-* shared node's own noise, common to the four tails, walked 1.0 ps over one word alone, and twice the branch current halves its power.
-* vbn carries only the gates of the diode and four tails (about 7 pf) and recharges in a few ns at restart.
+* the copy and the diode are units of the tails, so every nmos tail carries the control current.
+* vbn carries only the gates of the diode and four tails (about 5 pf) and recharges in a few ns at restart.
 xcopy copy_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=32 mult=32 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xswitch vbn en_b copy_d vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=8 mult=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdiode_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=16 mult=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -46,7 +44,7 @@ xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=16 mult=16 ad=
 
 * start charge cancel
 * the tails draw charge from ictl as their rails leave vdd at the start, and the fine dac reference then kept
-* the ring fast for several ns. the rising en returns about the same charge through this cap, twelve times the x1 area.
+* the ring fast for several ns. the rising en returns about the same charge through this cap.
 xkick ictl en sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * enable inverter
