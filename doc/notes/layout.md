@@ -94,7 +94,7 @@ The two rings' phases match exactly, since the slave core is the master core mir
 
 In the re-sized core a phase touches about 16 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 7 columns of the next stage's inverter that it drives, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 28 columns, which is why they carry up to 14 fF more. A single row of four stages always has two such hops. Fewer, wider units (joined in the table, at the cost of taller rows) or the stages in two rows with each output beside the next stage's inputs would shorten them.
 
-Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 62.4 fF on the master, 15.2 fF go to vdd_m, 13.5 fF to vss, 11.0 fF to its own stage's rail_p and 4.9 fF to its rail_n, 6.5 fF to ph3 (the input of the inverter that drives it) and 5.7 fF to ph4 (its complement), read from the extracted capacitors of commit 005fa33. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 14 PMOS and 6 NMOS drains and 13 gates on ph0 that is about 40 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept.
+Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 62.4 fF on the master, 15.2 fF go to vdd_m, 13.5 fF to vss, 11.0 fF to its own stage's rail_p and 4.9 fF to its rail_n, 6.5 fF to ph3 (the input of the inverter that drives it) and 5.7 fF to ph4 (its complement), read from the extracted capacitors of commit 005fa33. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 14 PMOS and 6 NMOS drains and 13 gates on ph0 that is about 40 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept. The eight half stages as one folded loop of inverters (a0, a3, b1, b2, a2, a1, b3, b0, each inverter facing its driver, phase lanes packed) read 67.1 to 90.5 fF and was not kept either, because each keeper's gate then lies in the other half of its stage, up to the whole core away (extracted, on a copy of commit 82128e5).
 
 For the first ring, about 2.7 fF of each phase was in the generator's device cells themselves, estimated by extracting the device cells alone in Magic, about 1 fF on each of a phase's three drain columns and about 2 fF on its track, and its 71 fF on ictl was about 28 fF of gate fingers and the rest the slots' stripes and a 150 µm bus track.
 
