@@ -2,32 +2,37 @@
 
 * starving sources
 * both tails are units of the control diode's and the bias diode's own geometry, 1:1, so every tail copies the
-* control current through matched devices. the unit area is set by the mismatch budget, not by the current.
-xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=8 mult=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* control current through matched devices at the same density.
+* the pmos unit is 0.55 um long because the gates on ictl set its settling after a coarse step. at l = 1.1 and 2.2 the
+* coarse step kick read 0.064 and 0.107 ui against the project's 0.05. it is 24 um wide so that the tails keep the rails
+* near the supply at the top of the coarse range, where the 12 um unit left the fine range at code 255 at 2.7 % at slow.
+xtail_p rail_p ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.55 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtail_n rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 m=8 mult=8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * inverters
-* twelve times the x1 inverters, so the devices' own load keeps the ring near 500 mhz at twelve times the current
-xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=7 mult=7 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xinv_na out_n in_p rail_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=3 mult=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xinv_pb out_p in_n rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=7 mult=7 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xinv_nb out_p in_n rail_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=3 mult=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* about 28 times the x1 inverters. with the drawn wiring the ring needs about 1.6 ma of control current for 500 mhz,
+* which holds its walk over one word near 1.3 ps at typical.
+xinv_pa out_n in_p rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xinv_na out_n in_p rail_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=3 mult=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinv_pb out_p in_n rail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xinv_nb out_p in_n rail_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 m=3 mult=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cross-coupled keepers
-xkeep_pa out_n out_p rail_p vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ a fifth of the inverter, enough to hold the pair complementary
-xkeep_na out_n out_p rail_n vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkeep_pb out_p out_n rail_p vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkeep_nb out_p out_n rail_n vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xkeep_pa out_n out_p rail_p vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 m=2 mult=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ a fifth of the inverter, enough to hold the pair complementary
+xkeep_na out_n out_p rail_n vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xkeep_pb out_p out_n rail_p vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 m=2 mult=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xkeep_nb out_p out_n rail_n vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 .ends ring_stage
 
 .subckt ring_bias ictl en_b vbn vdd vss
 
 * one copy of the control current into the shared nmos bias diode
-* the copy and the diode are units of the tails, so every nmos tail carries the control current.
-* vbn carries only the gates of the diode and four tails (about 5 pf) and recharges in a few ns at restart.
-xcopy copy_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=32 mult=32 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* the copy and the diode are units of the tails at 2:1, so every nmos tail carries the control current. at 1:1 the
+* shared node's own noise, common to the four tails, walked 1.0 ps over one word alone, and twice the branch current halves its power.
+* vbn carries only the gates of the diode and four tails (about 12 pf) and recharges in a few ns at restart.
+xcopy copy_d ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.55 m=32 mult=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xswitch vbn en_b copy_d vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=8 mult=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdiode_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 m=16 mult=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdiode_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 m=16 mult=16 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * idle
 * en_b high opens the copy and grounds vbn, which cuts every nmos tail. the pmos tails stay on ictl.
@@ -38,13 +43,14 @@ xoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 .subckt ring ictl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * control diode
-* 16 units of 26.4 um2 (422 um2) at a gm/id near 6 hold the diode's share of the ring mismatch near 0.3 %.
-* lvt keeps the control node high enough for the dac cells to stay in saturation at twelve times the x1 current.
-xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.2 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 with each stage tail
+* 16 units of 13.2 um2 (211 um2). the diode's share of the ring mismatch is the largest of the path, and a longer unit
+* would lower it only at the cost of the coarse step kick (see the stage tails).
+* lvt keeps the control node high enough for the dac cells to stay in saturation at the top of the coarse range.
+xdiode ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.55 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1:1 with each stage tail
 
 * start charge cancel
 * the tails draw charge from ictl as their rails leave vdd at the start, and the fine dac reference then kept
-* the ring fast for several ns. the rising en returns about the same charge through this cap.
+* the ring fast for several ns. the rising en returns about the same charge through this cap, twelve times the x1 area.
 xkick ictl en sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * enable inverter

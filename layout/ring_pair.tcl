@@ -5,17 +5,17 @@
 # drawn finger where that is not 1 (netgen adds parallel widths back)
 # the control diode and the bias copy are drawn in four equal parts, one in each of the ring's tuning slots
 set sizes {
-    diode        {pfet_01v8_lvt 12 2.2 16 2}
-    copy         {pfet_01v8_lvt 12 2.2 32 2}
+    diode        {pfet_01v8_lvt 24 0.55 16}
+    copy         {pfet_01v8_lvt 24 0.55 32}
     switch       {pfet_01v8 12 0.15 8 2}
-    diode_n      {nfet_01v8 14 1 16 2}
+    diode_n      {nfet_01v8 28 1 16}
     off          {nfet_01v8 4 0.15 1}
-    tail_p       {pfet_01v8_lvt 12 2.2 16 2}
-    tail_n       {nfet_01v8 14 1 8 2}
-    inv_p        {pfet_01v8 12 0.15 7}
-    inv_n        {nfet_01v8 14 0.15 3}
-    keep_p       {pfet_01v8 9 0.15 2}
-    keep_n       {nfet_01v8 9 0.15 1}
+    tail_p       {pfet_01v8_lvt 24 0.55 16}
+    tail_n       {nfet_01v8 28 1 8}
+    inv_p        {pfet_01v8 12 0.15 10}
+    inv_n        {nfet_01v8 20 0.15 3}
+    keep_p       {pfet_01v8 11 0.15 2}
+    keep_n       {nfet_01v8 11 0.15 1}
     hold_p       {pfet_01v8 12 0.15 5}
     hold_n       {nfet_01v8 16 0.15 2}
     dummy_p      {pfet_01v8 12 0.15 5}
@@ -963,9 +963,9 @@ proc core_drops {ring core_x} {
     }
     return $candidates
 }
-proc slide {make centre clearance} {
+proc slide {make centre clearance {signs {1 -1}}} {
     for {set step 0} {$step < 400} {incr step} {
-        foreach sign {1 -1} {
+        foreach sign $signs {
             set x [expr {$centre + $sign * $step * 0.1}]
             set candidates [{*}$make $x]
             if {[drop_clear $candidates $clearance]} {return [list $x $candidates]}
@@ -1006,7 +1006,7 @@ proc cap_drops {ring cap_x} {
     set tab_x [expr {$cap_x + $kick_w / 2.0 + 0.67}]
     return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en $tab_x $cap_y]]
 }
-set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - $cap_reach - 1.0}] $core_clearance] 0]
+set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - $cap_reach - 1.0}] $core_clearance -1] 0]
 if {$cap_x + $cap_reach > $core_x - 0.7} {error "kick cap overlaps its core"}
 foreach ring {m s} {
     set candidates [cap_drops $ring $cap_x]
