@@ -36,7 +36,7 @@ The script keeps a list of the metal4 drops onto each bus and stops with an erro
 
 ### Core
 
-`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 3 mirrored so that every stage's inverters face the stage that drives them, with the enable inverter at the end. Stages 0 and 1 mirrored, as first drawn, left 67.2 to 78.3 fF on the phases against 61.7 to 75.5 fF now (extracted, commits 5d292d5 and 005fa33). Each stage has six groups of columns, each column a PMOS unit over an NMOS unit with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. A group has as many columns as its larger device has units. A tap column stands between stages 1 and 3 and wherever the columns since the last tap grow wider than 20 µm.
+`ring_core` holds the four stages side by side in the order 0, 1, 3, 2, stages 0 and 3 mirrored so that every stage's inverters face the stage that drives them, with the enable inverter at the end. With the sizes of that time, stages 0 and 1 mirrored, as first drawn, left 67.2 to 78.3 fF on the phases against 61.7 to 75.5 fF with the present order (extracted, commits 5d292d5 and 005fa33). Each stage has six groups of columns, each column a PMOS unit over an NMOS unit with the same drain net: inverter a, inverter b, hold and dummy of out_n, keeper a, dummy and hold of out_p, keeper b. A group has as many columns as its larger device has units. A tap column stands between stages 1 and 3 and wherever the columns since the last tap grow wider than 20 µm.
 
 The drains of the phase devices face the gate channel between the rows. Each column's PMOS and NMOS drains are joined by one metal2 vertical through the channel, with a via onto the phase's metal3 track there. Each gate leaves its contact on metal1, runs 0.3 µm off the gate's centre to keep clear of the drain's metal2, and reaches its track through stacked vias. The sources face the outer channels. The holds and the enable inverter take their gates from the outer channels instead (en in the PMOS channel and en_b in the NMOS channel), so the gate channel carries only the phases and a short piece of en_b.
 
