@@ -5,13 +5,13 @@
 # drawn finger where that is not 1 (netgen adds parallel widths back)
 # the control diode and the bias copy are drawn in four equal parts, one in each of the ring's tuning slots
 set sizes {
-    diode        {pfet_01v8_lvt 24 0.55 16}
-    copy         {pfet_01v8_lvt 24 0.55 32}
+    diode        {pfet_01v8_lvt 24 0.55 16 2}
+    copy         {pfet_01v8_lvt 24 0.55 32 2}
     switch       {pfet_01v8 12 0.15 8 2}
-    diode_n      {nfet_01v8 28 1 16}
+    diode_n      {nfet_01v8 28 1 16 2}
     off          {nfet_01v8 4 0.15 1}
-    tail_p       {pfet_01v8_lvt 24 0.55 16}
-    tail_n       {nfet_01v8 28 1 8}
+    tail_p       {pfet_01v8_lvt 24 0.55 16 2}
+    tail_n       {nfet_01v8 28 1 8 2}
     inv_p        {pfet_01v8 12 0.15 10}
     inv_n        {nfet_01v8 20 0.15 3}
     keep_p       {pfet_01v8 11 0.15 2}
@@ -916,13 +916,8 @@ foreach entry $slot_origin {
     if {$slot eq "end"} {
         foreach net {vss vdd} {
             set sx [expr {$x0 + [dict get $end stripe_x $net]}]
-            if {$x0 == 0} {
-                drop_draw [list [drop_to $north_y $net $sx [lindex [dict get $end_ends $net] 1]]]
-                lappend bus_x(m,$net) $sx
-            } else {
-                drop_draw [list [drop_to $south_y $net $sx [lindex [dict get $end_ends $net] 0]]]
-                lappend bus_x(s,$net) $sx
-            }
+            drop_draw [list [drop_to $north_y vss $sx [lindex [dict get $end_ends $net] 1]]]
+            drop_draw [list [drop_to $south_y vss $sx [lindex [dict get $end_ends $net] 0]]]
         }
         continue
     }
