@@ -6,7 +6,7 @@ The cell is drawn for the re-sized ring, with about twelve times the first ring'
 
 ## Device sizes
 
-The table `sizes` at the head of the script holds every device group of one ring as type, w, l and fingers, where fingers is the schematic's `m`. A re-sized schematic is a change of that table alone, as long as the netlist keeps its devices and nets. A fifth entry joins that many units into one drawn finger of that many times the width. Netgen adds the widths of parallel devices of the same length, so LVS still matches, and each extracted device is then one wide finger, which every bench that carries the extracted cell evaluates once. `xswitch` is joined by two, because its two 0.15 µm units in a slot would otherwise be one device of two fingers. The long tuning units (24 µm by 0.55 µm and 28 µm by 1 µm) are drawn one unit a finger. The generator alternates the gate contacts of a 0.15 µm device of several fingers between the two ends, so the phase devices are drawn as single-finger units, one column each. Row heights follow the widest device of each row. With the earlier 12 µm by 2.2 µm unit, joining by two took the cell from 112990 to 73880 µm² and each ictl from 336 to 280 fF. With the present units it took the cell from 73349 to 56173 µm² and the extracted devices from 740 to 568, but vdd_m and vdd_s then differed by 0.647 fF (1.1 fF of it to vss), above the mirror row's 0.5 fF, so that version was not kept (extracted, on a copy of commit e8f2a3d).
+The table `sizes` at the head of the script holds every device group of one ring as type, w, l and fingers, where fingers is the schematic's `m`. A re-sized schematic is a change of that table alone, as long as the netlist keeps its devices and nets. A fifth entry joins that many units into one drawn finger of that many times the width. Netgen adds the widths of parallel devices of the same length, so LVS still matches, and each extracted device is then one wide finger, which every bench that carries the extracted cell evaluates once. The long tuning units are joined by two (`xdiode`, `xcopy` and `xtail_p` as fingers of 48 µm, `xdiode_n` and `xtail_n` as fingers of 56 µm), and so is `xswitch`, because its two 0.15 µm units in a slot would otherwise be one device of two fingers. The generator alternates the gate contacts of a 0.15 µm device of several fingers between the two ends, so the phase devices are drawn as single-finger units, one column each. Row heights follow the widest device of each row. With the earlier 12 µm by 2.2 µm unit, joining by two took the cell from 112990 to 73880 µm² and each ictl from 336 to 280 fF. With the present units it takes the cell from 73349 to 56173 µm² and the extracted devices from 740 to 568, and the frequency deck's analysis time from 15.5 to 16.9 s to 9.2 to 10.1 s (commits e8f2a3d and a7183d7).
 
 ## Floorplan
 
@@ -30,7 +30,7 @@ A slot's nets leave it only on metal4 stripes, each from the slot's bottom edge 
 
 ### Buses
 
-From the array outward each bus carries a vss shield track, ictl, vbn, copy_d, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. Each bus track spans the drops of its net in both rings, so the two buses carry tracks of the same lengths. The left end cell drops onto the master's bus and the right one onto the slave's.
+From the array outward each bus carries a vss shield track, ictl, vbn, copy_d, vdd, en_b, rail_p0 to rail_p3, rail_n0 to rail_n3 and en. ictl stands 2.4 µm from its neighbours and every other track 1.4 µm, because ictl's wiring loads the control node. Each bus track spans the drops of its net in both rings, so the two buses carry tracks of the same lengths. The end cells' dummies and wells are tied to vss, and both end cells drop onto both buses' vss tracks, so that neither ring's supply carries them.
 
 The script keeps a list of the metal4 drops onto each bus and stops with an error when two nets' drops meet. Every check also takes the other ring's drops mirrored about the array's centre line. The cores and the kick caps are placed once for both rings, sliding from the centre until each of their drops stands at least 1.5 µm from every drop of either ring, so that no drop has a neighbour that its counterpart lacks.
 
@@ -74,19 +74,19 @@ The frequency row is judged at slow only, where the ring is slowest. `ictl_top` 
 
 ## Figures
 
-The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit e8f2a3d (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
+The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit a7183d7 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
 
-| figure | re-sized ring (commit e8f2a3d) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
+| figure | re-sized ring (commit a7183d7) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
 |---|---|---|---|
-| size | 352.6 µm by 208.0 µm, 73349 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
-| extracted devices | 740 | 290 | 290 |
+| size | 216.1 µm by 260.0 µm, 56173 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
+| extracted devices | 568 | 290 | 290 |
 | phase wiring, ph0 to ph7 (both rings alike) | 75.80, 82.44, 76.17, 89.10, 79.67, 91.33, 79.09, 83.52 fF | 12.29 to 14.61 fF | 12.29 to 14.61 fF |
-| ictl_m and ictl_s wiring | 306.0 and 305.9 fF | 77.6 and 77.9 fF | 71.0 and 71.9 fF |
-| vbn wiring | 281.4 fF a ring | 13.9 fF a stage | 13.5 and 13.3 fF a stage |
-| rail_p and rail_n wiring, stages 0 to 3 | 128.1, 105.9, 111.9, 121.7 and 87.8, 66.5, 75.1, 81.8 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
-| largest master-to-slave wiring difference | 0.326 fF (rail_n of stage 3) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
-| largest coupling between the rings | 34.4 ppm (ictl_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
-| extracted slave, typical, slow, fast | 588.6, 580.9, 617.2 MHz at 2.090 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz at 100 µA with 4.5 fF a phase |
+| ictl_m and ictl_s wiring | 307.1 and 306.8 fF | 77.6 and 77.9 fF | 71.0 and 71.9 fF |
+| vbn wiring | 297.3 fF a ring | 13.9 fF a stage | 13.5 and 13.3 fF a stage |
+| rail_p and rail_n wiring, stages 0 to 3 | 126.2, 114.3, 118.6, 122.6 and 81.5, 70.6, 76.9, 78.4 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
+| largest master-to-slave wiring difference | 0.298 fF (rail_n of stage 0) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
+| largest coupling between the rings | 15.5 ppm (vdd_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
+| extracted slave, typical, slow, fast | 592.9, 585.8, 620.6 MHz at 2.090 mA with the lane's phase loads | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz at 100 µA with 4.5 fF a phase |
 
 The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. On the earlier cell of commit 63b04ca (12 µm by 2.2 µm units, 1:1 bias branch, phases 67.2 to 78.3 fF) the extracted slave at slow with the lane's phase loads read 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run).
 
@@ -94,7 +94,7 @@ The two rings' phases match exactly, since the slave core is the master core mir
 
 In the re-sized core a phase touches about 19 unit columns of its own stage (the drains of an inverter, five holds or dummies and a keeper, and the other keeper's gates) and the 10 columns of the next stage's inverter that it drives, each with a metal2 vertical through the gate channel, and its track spans those columns. The phases that hop over a whole stage (ph1, ph3, ph5 and ph7, from stage 1 to 2 and from 3 to 0) cross a further stage of about 34 columns, which is why they carry up to 15 fF more. A single row of four stages always has two such hops. Fewer, wider units (joined in the table, at the cost of taller rows) or the stages in two rows with each output beside the next stage's inputs would shorten them.
 
-Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 75.8 fF on the master, 16.1 fF go to vdd_m, 15.7 fF to vss, 15.2 fF to its own stage's rail_p and 6.7 fF to its rail_n, 9.0 fF to ph3 (the input of the inverter that drives it) and 5.8 fF to ph4 (its complement), read from the extracted capacitors of commit e8f2a3d. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 17 PMOS and 6 NMOS drains and 16 gates on ph0 (the NMOS inverter units now 20 µm wide, about 2.7 fF each by scaling) that is about 48 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept. The eight half stages as one folded loop of inverters (a0, a3, b1, b2, a2, a1, b3, b0, each inverter facing its driver, phase lanes packed) read 67.1 to 90.5 fF and was not kept either, because each keeper's gate then lies in the other half of its stage, up to the whole core away (extracted, on a copy of commit 82128e5).
+Most of a phase's wiring sits on the devices themselves rather than on its tracks. Of ph0's 75.8 fF on the master, 16.1 fF go to vdd_m, 15.7 fF to vss, 15.2 fF to its own stage's rail_p and 6.7 fF to its rail_n, 9.0 fF to ph3 (the input of the inverter that drives it) and 5.8 fF to ph4 (its complement), read from the extracted capacitors of commit e8f2a3d, whose phases commit a7183d7 repeats. The device cells alone, extracted in Magic, carry about 1.7 fF on the drain of a 12 µm PMOS unit (0.85 fF of it to its source) and 1.9 fF on that of a 14 µm NMOS unit, and about 0.4 fF on a gate. With 17 PMOS and 6 NMOS drains and 16 gates on ph0 (the NMOS inverter units now 20 µm wide, about 2.7 fF each by scaling) that is about 48 fF, about two thirds of its wiring, which grows with the width the ring puts on each phase. A redrawn channel would move only the rest. A core gate channel at 1.0 µm in place of 0.7 µm lane pitch read 67.2 to 76.3 fF against 67.2 to 78.3 fF (extracted, on a copy of commit 59b030f) and was not kept. The eight half stages as one folded loop of inverters (a0, a3, b1, b2, a2, a1, b3, b0, each inverter facing its driver, phase lanes packed) read 67.1 to 90.5 fF and was not kept either, because each keeper's gate then lies in the other half of its stage, up to the whole core away (extracted, on a copy of commit 82128e5).
 
 For the first ring, about 2.7 fF of each phase was in the generator's device cells themselves, estimated by extracting the device cells alone in Magic, about 1 fF on each of a phase's three drain columns and about 2 fF on its track, and its 71 fF on ictl was about 28 fF of gate fingers and the rest the slots' stripes and a 150 µm bus track.
 
@@ -103,6 +103,8 @@ For the first ring, about 2.7 fF of each phase was in the generator's device cel
 **Rails unequal between the rings.** With the routes of commit 13d486e the stage rails differed between the rings (rail_p of the four stages 74.4 fF on the master and 81.1 fF on the slave, up to 3.4 fF in one stage, and 16.2 fF on vdd), because each bus track spanned only its own ring's drops, each core slid along x on its own, the end cells both dropped onto the master's bus, and a slot's stripe ended at its last track, so the slave's drop ran on through the slot. The stripes now run through the whole slot, each track spans both rings' drops, the cores and kick caps are placed once for both rings with 1.5 µm of clearance from either ring's drops, and the end cells take one ring each. That gave 0.303 fF at most (commit 9e153b8). Tracks across the whole array gave 0.242 fF but about 20 fF more on every rail, so they were not kept. A clearance of 2.0 µm found no place for the core.
 
 **Slave nets larger by a constant.** With the re-sized ring in the old slot order (M0 S0 S1 M1 M3 S3 S2 M2) every ring-level net of the slave read 0.33 to 0.45 fF more than the master's, about 0.08 fF on each of its couplings, because both end cells stood beside master slots. The order end, M0, S3, S2, M1, S1, M2, M3, S0, end puts each slave slot where the array's mirror in x puts its master counterpart and took the largest difference from 0.452 to 0.308 fF, with the stage 0 rails about 30 fF longer.
+
+**Supply wiring unequal with joined units.** With the present units joined in pairs and the end cells on the two rings' supplies (left end on vdd_m, right end on vdd_s), vdd_m and vdd_s differed by 0.647 fF, 1.1 fF of it to vss, above the mirror row's 0.5 fF (extracted, on a copy of commit e8f2a3d). The end cells now carry their dummies and wells on vss and drop onto both buses, which brought the largest difference to 0.298 fF (commit a7183d7).
 
 **Latch-up distance in the tuning slots.** The re-sized tails (16 fingers of 12 µm at l = 2.2 µm, 40 µm wide) put diffusion more than 15 µm from a tap (LU.2, LU.3, 160 errors). Wide columns are now split with tap columns between them.
 
@@ -128,4 +130,4 @@ For the first ring, about 2.7 fF of each phase was in the generator's device cel
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 82 s of wall time and 129 s of user CPU on commit e8f2a3d with the machine shared. Each corner's frequency deck reported 15.5 to 16.86 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 67 s of wall time and 106 s of user CPU on commit a7183d7 with the machine shared. Each corner's frequency deck reported 9.23 to 10.09 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
