@@ -52,7 +52,7 @@ Each ring's start-charge cap stands left of its core. Its top plate contact and 
 
 ## Shields and supplies
 
-Each block has its own n-well, tied to its ring's vdd by n-taps in its tap columns, with p-taps beside them on the NMOS row. The two rings' wires meet only across the array, where the vss fences, the slots' vss shield tracks and the buses' vss tracks stand between them. There is one vss net for both rings' substrate taps, and vdd_m and vdd_s are separate.
+Each block has its own n-well, tied to its ring's vdd by n-taps in its tap columns, with p-taps beside them on the NMOS row. The end cells' wells are tied to vss. The two rings' wires meet only across the array, where the vss fences, the slots' vss shield tracks and the buses' vss tracks stand between them. There is one vss net for both rings' substrate taps, and vdd_m and vdd_s are separate.
 
 | port | layer, place |
 |---|---|
