@@ -1,6 +1,6 @@
 slave ring of the drawn pair free-running at the coarse dac's top control current, master held
 
-.param ictl_top=2.362m
+.param ictl_top=2.4585m
 
 vdd_m vdd_m 0 {vdd}
 vdd_s vdd_s 0 {vdd}
