@@ -251,9 +251,9 @@ The ring pair drawn as one cell, the rings' noise and matching attempts, and the
      - The rings configuration's frequency row followed the measurement (385 to 490 MHz round the split floorplan's figures), so it passed a cell 12 % slower and failed any redraw that brought the slave above 490 MHz at 100 µA.
      - a sign-off row that cannot fail for a real reason
      - One row from the requirement: the extracted slave with the lane's phase loads (10 fF of wire and 4.5 fF of clock buffer input on each phase) at the coarse DAC's top control current at the slow corner reaches at least 510 MHz.
-     - Row ``slave_top_frequency`` in ``signoff/rings.toml``, judged at slow. The first ring's drawn slave read 439.0 MHz at 168 µA (commit 94c9961) and missed. The re-sized ring's drawn slave reads 638.9 MHz at the re-sized coarse DAC's top of 2.362 mA (commit 5c4bfd3, extracted). The current is an ideal sink set from the deck's ``ictl_top``, which must follow the coarse DAC.
+     - Row ``slave_top_frequency`` in ``signoff/rings.toml``, judged at slow. The first ring's drawn slave read 439.0 MHz at 168 µA (commit 94c9961) and missed. The re-sized ring's drawn slave reads 656.5 MHz at the re-sized coarse DAC's top of 2.4585 mA (commit ee0a250, extracted). The current is an ideal sink set from the deck's ``ictl_top``, which must follow the coarse DAC.
    * - U5
      - The drawn rails differed between the rings (rail_p of the four stages 74.4 fF on the master and 81.1 fF on the slave, up to 3.4 fF in one stage), which runs the slave 0.245 % fast in every sample, half the matching budget, because the routes from the slots to the cores were not common-centroid and each core slid along x on its own.
      - uses half the matching budget systematically
      - The two rings' routes drawn as mirror images about the array's centre line, with both cores and kick caps at one x, every slot stripe through the whole slot, each bus track spanning both rings' drops, and the slots in the order M0 S3 S2 M1 S1 M2 M3 S0, which puts each slave slot where the array's mirror in x puts its master counterpart.
-     - ``layout/coupling.py`` prints every net of the master against its slave counterpart, with short tests, and the project row ``ring_mirror_wiring`` (at most 0.5 fF) in ``signoff/rings.toml``: 0.303 fF for the first ring (commit 9e153b8) and 0.298 fF for the re-sized ring (commit 5c4bfd3), both extracted (ring pair layout notes).
+     - ``layout/coupling.py`` prints every net of the master against its slave counterpart, with short tests, and the project row ``ring_mirror_wiring`` (at most 0.5 fF) in ``signoff/rings.toml``: 0.303 fF for the first ring (commit 9e153b8) and 0.298 fF for the re-sized ring (commit ee0a250), both extracted (ring pair layout notes).

@@ -136,7 +136,7 @@ The master and slave rings are drawn as one cell, `ring_pair`, by the Magic scri
 
 ![ring pair layout](doc/img/ring_pair_layout.png)
 
-The cell is drawn for the re-sized ring (about twelve times the first ring's current, one shared vbn a ring), from the ring branch's sizes of its commit 9b9220f. `signoff run signoff/rings.toml` on commit 5c4bfd3 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 56173 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
+The cell is drawn for the re-sized ring (about twelve times the first ring's current, one shared vbn a ring), from the ring branch's sizes of its commit 9b9220f. `signoff run signoff/rings.toml` on commit ee0a250 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 56173 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
 
 | figure | drawn pair | limit |
 |---|---|---|
@@ -144,7 +144,7 @@ The cell is drawn for the re-sized ring (about twelve times the first ring's cur
 | wiring of each ictl | 307.1 and 306.8 fF | |
 | largest difference between a master net's wiring and its slave counterpart's | 0.298 fF (rail_n of stage 0) | at most 0.5 fF (project) |
 | largest coupling from a master net to a slave net | 15.5 ppm of the net's wiring | at most 100 ppm |
-| slave at the coarse DAC's top (2.362 mA) from an ideal sink with the lane's phase loads, slow | 638.9 MHz | at least 510 MHz |
+| slave at the coarse DAC's top (2.4585 mA) from an ideal sink with the lane's phase loads, slow | 656.5 MHz | at least 510 MHz |
 
 The circuits of this branch carry the re-sized ring's schematic, and `signoff/lane.toml` does not take the drawn cell yet, so every figure in the tables above is still the first ring's schematic's (pending row `lane-extracted-rings`).
 
@@ -176,10 +176,10 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 | fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 348 in all, 86 | the sign-off's fault runs |
 | fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 2598 in all | the sign-off's fault runs |
 | unit tests and build | 1 | 3 min | about 110 | `make test` |
-| ring cell: DRC, LVS, extraction, its rows and its fault | 1 + 3 corners | 2 min | 126 in all | `signoff run signoff/rings.toml` |
+| ring cell: DRC, LVS, extraction, its rows and its fault | 1 + 3 corners | 2 min | 118 in all | `signoff run signoff/rings.toml` |
 | `idle`, `flow` | | 4, 10 min | not built | |
 
-Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml -j 2` on commit 5c4bfd3 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+Every figure but the ring cell's comes from the sign-off run of `.ci/run` on a clean clone of commit af60492 with HOME empty, on 8 cores. The ring cell's is the user CPU of `signoff run signoff/rings.toml -j 2` on commit ee0a250 with the machine shared. The sign-off's own sum was 12404 s (206.7 minutes) and the whole CI run took 68.5 minutes of wall time and 205.6 minutes of user CPU, against the architecture's 150 minutes and the 160 minutes that CI must stay under, so a 2-core machine would not finish it within CI's 120 minutes. The run on commit f829939, with the other run beside it for its last ten minutes, summed 11952 s, and the run on commit 7864a18 before the blocks bench's cuts 14013 s. The same bench reads up to 15 % apart between two runs on a shared machine, so the cuts (ring design notes, section CPU of the blocks bench) are measured by the time points they remove. The blocks bench runs six times in one CI (three corners and the fault's three reruns). The mismatch rows run at the typical corner only. Every bench but the logic bench is over its budget and stands in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-offset`, `cpu-dnl`), and the logic bench meets its 2 minutes with 109 and 116 s. The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
 
 ## Using it
 
@@ -272,6 +272,6 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
-The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit 5c4bfd3).
+The transistor and model eyes of each corner are `doc/img/eye_CORNER.png`, the fine code that the slave loop drove, with the presets, `doc/img/fine_CORNER.png`, both from the lane runs named under the lane results (schematic, model beside it), and the model's bathtub at the typical corner `doc/img/bathtub_typical.png`, from the typical blocks run (model, without the tracking dither that the eye width row includes). The channel's insertion loss is `doc/img/channel_loss.png` (channel model). The drawn ring pair is `doc/img/ring_pair_layout.png` (`make layout-png` on commit ee0a250).
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/notes/`.

@@ -70,13 +70,13 @@ Each block has its own n-well, tied to its ring's vdd by n-taps in its tap colum
 | `ring_coupling` | at most 100 ppm | the largest master-to-slave capacitance as a share of the smaller net's wiring (`layout/coupling.py`) |
 | `ring_mirror_wiring` | at most 0.5 fF | the largest difference between a master net's wiring and its slave counterpart's, over every net (`layout/coupling.py`) |
 
-The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.362 mA, the top of the re-sized coarse DAC (code 255, master parked at fine code 153, 50-unit reference, 225-unit offset) at the slow corner from the ring branch's schematic DC sweep on its commit 9b9220f. It must follow the coarse reference whenever that changes.
+The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.4585 mA, the top of the re-sized coarse DAC (code 255, master parked at fine code 153, 48-unit reference, 225-unit offset) at the slow corner from the ring branch's schematic DC sweep on its commit 50ccaa2. It must follow the coarse reference whenever that changes.
 
 ## Figures
 
-The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit 5c4bfd3 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
+The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.venv/bin/python layout/coupling.py build/extracted/ring_pair.spice` (extracted, capacitance only). The wiring capacitance of a net is the sum of every extracted capacitor on it, to ground and to other nets. The re-sized cell's figures are from `signoff run signoff/rings.toml -j 2` on commit ee0a250 (SIGNOFF PASS) and the extraction of the same script. The first ring's mirrored cell is commit 9e153b8, with its slave run at 100 µA and 4.5 fF a phase by the deck of that commit.
 
-| figure | re-sized ring (commit 5c4bfd3) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
+| figure | re-sized ring (commit ee0a250) | first ring, mirrored (commit 9e153b8) | first ring, split floorplan (commit 13d486e) |
 |---|---|---|---|
 | size | 216.1 µm by 260.0 µm, 56173 µm² | 19520 µm² | 181.1 µm by 107.8 µm, 19520 µm² |
 | extracted devices | 568 | 290 | 290 |
@@ -86,7 +86,7 @@ The capacitances come from `signoff extract signoff/rings.toml ring_pair` and `.
 | rail_p and rail_n wiring, stages 0 to 3 | 126.2, 114.3, 118.6, 122.6 and 81.5, 70.6, 76.9, 78.4 fF (master) | 20.3 to 24.1 and 15.1 to 21.6 fF | 15.9 to 21.3 and 12.8 to 21.0 fF |
 | largest master-to-slave wiring difference | 0.298 fF (rail_n of stage 0) | 0.303 fF (ictl) | 16.2 fF (vdd) and 3.4 fF (rail_n0), read on commit 53e3137 |
 | largest coupling between the rings | 15.5 ppm (vdd_s to the master's en_b) | 58.6 ppm | 54.9 ppm |
-| extracted slave, typical, slow, fast | 653.8, 638.9, 687.4 MHz at 2.362 mA with the lane's phase loads, and 592.9, 585.8, 620.6 MHz at 2.090 mA (commit a7183d7) | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz at 100 µA with 4.5 fF a phase |
+| extracted slave, typical, slow, fast | 674.6, 656.5, 710.6 MHz at 2.4585 mA with the lane's phase loads, and 592.9, 585.8, 620.6 MHz at 2.090 mA (commit a7183d7) | 443.9, 436.3, 454.3 MHz at 100 µA with 4.5 fF a phase | 435.5, 429.7, 445.8 MHz at 100 µA with 4.5 fF a phase |
 
 The two rings' phases match exactly, since the slave core is the master core mirrored. The stage 0 rails are the longest, because its slots stand at the array's ends. On the earlier cell of commit 63b04ca (12 µm by 2.2 µm units, 1:1 bias branch, phases 67.2 to 78.3 fF) the extracted slave at slow with the lane's phase loads read 512.4, 582.3, 658.7 and 700.8 MHz at 1.2, 1.5, 2.0 and 2.4 mA (`signoff sim signoff/rings.toml ring_pair_freq --corner slow -j 1` with `ictl_top` set for each run).
 
@@ -130,4 +130,4 @@ For the first ring, about 2.7 fF of each phase was in the generator's device cel
 
 ## Cost
 
-The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 79 s of wall time and 126 s of user CPU on commit 5c4bfd3 with the machine shared. Each corner's frequency deck reported 10.51 to 13.52 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
+The whole `signoff run signoff/rings.toml -j 2`, with the planted fault's rerun of LVS, took 75 s of wall time and 118 s of user CPU on commit ee0a250 with the machine shared. Each corner's frequency deck reported 8.66 to 13.49 s of analysis time in its `run.log` (row ring_pair_freq_cpu, printed by `layout/run_cpu.py`), and the coupling bench under 0.01 s.
