@@ -236,7 +236,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
 Review of the drawn ring pair
 -----------------------------
 
-The ring pair drawn as one cell, the rings' noise and matching attempts and the lane on the schematic rings were read by a circuit designer with no part in them, who also extracted the cell, ran copies of the ring with the extracted wiring lumped to ground, and took the logic through the kit's stock OpenROAD flow at the slow and fast corners.
+The ring pair drawn as one cell, the rings' noise and matching attempts, and the lane that still runs the schematic rings were read by a circuit designer with no part in them, with the drawn cell extracted and short transients of copies of the ring at typical. The rows below are those of the drawn cell. The ring's current, walk and matching (U1 to U3) are answered with the re-sized ring.
 
 .. list-table::
    :header-rows: 1
@@ -263,15 +263,15 @@ The ring pair drawn as one cell, the rings' noise and matching attempts and the 
      - The ring's current set by the walk row, about twelve times today's control current (about 7 mA a ring, about 20 pJ/bit for the lane).
      - Not covered yet. The ring sized by its walk read 1.30 and 1.42 ps at typical and slow, with the tracking phase at 0.117 and 0.122 UI and the eye width at 0.755 and 0.709 UI, on a copy that is not kept because the lane on it missed the phase pull row. ``ring_walk_word`` at every corner, with ``model_track_dither`` and ``eye_width`` printed with the new walk (pending ``ring_walk_word``).
    * - U4
-     - The rings configuration's frequency band was moved round each floorplan's figure, so its pass says nothing about whether the lane can use the cell.
+     - The rings configuration's frequency row followed the measurement (385 to 490 MHz round the split floorplan's figures), so it passed a cell 12 % slower and failed any redraw that brought the slave above 490 MHz at 100 µA.
      - a sign-off row that cannot fail for a real reason
-     - One row from the requirement: the extracted slave with the lane's phase loads at the coarse DAC's top control current reaches at least 510 MHz at the slow corner.
-     - Not covered yet. The row was built and met by the cell drawn for the ring sized by its walk (656.5 MHz at slow) on a copy that is not kept, and replaces the band in ``signoff/rings.toml`` with that cell (ring pair layout notes, section Scaled ring drawn, not kept).
+     - One row from the requirement: the extracted slave with the lane's phase loads (10 fF of wire and 4.5 fF of clock buffer input on each phase) at the coarse DAC's top control current at the slow corner reaches at least 510 MHz.
+     - Row ``slave_top_frequency`` in ``signoff/rings.toml``, judged at slow. The first ring's drawn slave read 439.0 MHz at 168 µA (commit 94c9961) and missed. The re-sized ring's drawn slave reads 656.5 MHz at the re-sized coarse DAC's top of 2.4585 mA (commit ee0a250, extracted). The current is an ideal sink set from the deck's ``ictl_top``, which must follow the coarse DAC.
    * - U5
-     - The two rings' routes are not mirrored, so the slave's rails carry up to 3.4 fF a stage more or less than the master's, which moves the slave 0.245 % fast in every sample, half the matching budget.
+     - The drawn rails differed between the rings (rail_p of the four stages 74.4 fF on the master and 81.1 fF on the slave, up to 3.4 fF in one stage), which runs the slave 0.245 % fast in every sample, half the matching budget, because the routes from the slots to the cores were not common-centroid and each core slid along x on its own.
      - uses half the matching budget systematically
-     - The two rings' routes drawn as mirror images, with both cores at the same x.
-     - Project row ``ring_mirror_wiring`` in ``signoff/rings.toml`` (at most 0.5 fF), from the coupling reader, which prints every master net beside its slave counterpart. The cell redrawn with both cores at one x reads 0.303 fF, on ``ictl`` (ring pair layout notes, section Mirrored routes).
+     - The two rings' routes drawn as mirror images about the array's centre line, with both cores and kick caps at one x, every slot stripe through the whole slot, each bus track spanning both rings' drops, and the slots in the order M0 S3 S2 M1 S1 M2 M3 S0, which puts each slave slot where the array's mirror in x puts its master counterpart.
+     - ``layout/coupling.py`` prints every net of the master against its slave counterpart, with short tests, and the project row ``ring_mirror_wiring`` (at most 0.5 fF) in ``signoff/rings.toml``: 0.303 fF for the first ring (commit 9e153b8) and 0.298 fF for the re-sized ring (commit ee0a250), both extracted (ring pair layout notes).
    * - U6
      - The logic misses setup by 11.2 ns at the slow corner through the stock flow, because the vote count and the filter form about 21 ns of adder chains in an 8 ns two-cycle budget, and synthesis merged the word clock's divider with a slot counter bit.
      - blocks the six flow rows

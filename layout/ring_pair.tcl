@@ -1,29 +1,30 @@
 # master and slave rings as one common-centroid cell, sky130 magic device generators
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl
 
-# device sizes of one ring, as type, w and l in um, and fingers (the schematic's m)
-# the control diode is drawn in four equal parts, one in each of its ring's tuning slots
+# device sizes of one ring, as type, w and l in um, fingers (the schematic's m), and the fingers joined into one
+# drawn finger where that is not 1 (netgen adds parallel widths back)
+# the control diode and the bias copy are drawn in four equal parts, one in each of the ring's tuning slots
 set sizes {
-    diode        {pfet_01v8_lvt 4 0.5 8}
-    bias_p       {pfet_01v8_lvt 4 0.5 4}
-    bias_switch  {pfet_01v8 2 0.15 1}
-    bias_n       {nfet_01v8 4 0.5 2}
-    bias_off     {nfet_01v8 1 0.15 1}
-    tail_p       {pfet_01v8_lvt 4 0.5 8}
-    tail_n       {nfet_01v8 4 0.5 4}
-    inv_p        {pfet_01v8 4 0.15 1}
-    inv_n        {nfet_01v8 2 0.15 1}
-    keep_p       {pfet_01v8 0.84 0.15 1}
-    keep_n       {nfet_01v8 0.42 0.15 1}
-    hold_p       {pfet_01v8 3 0.15 1}
-    hold_n       {nfet_01v8 1.5 0.15 1}
-    dummy_p      {pfet_01v8 3 0.15 1}
-    dummy_n      {nfet_01v8 1.5 0.15 1}
-    en_p         {pfet_01v8 2 0.15 1}
-    en_n         {nfet_01v8 1 0.15 1}
-    end_p        {pfet_01v8 4 0.15 1}
-    end_n        {nfet_01v8 2 0.15 1}
-    kick         {cap_mim_m3_1 1.3 1.3 1}
+    diode        {pfet_01v8_lvt 24 0.55 16 2}
+    copy         {pfet_01v8_lvt 24 0.55 32 2}
+    switch       {pfet_01v8 12 0.15 8 2}
+    diode_n      {nfet_01v8 28 1 16 2}
+    off          {nfet_01v8 4 0.15 1}
+    tail_p       {pfet_01v8_lvt 24 0.55 16 2}
+    tail_n       {nfet_01v8 28 1 8 2}
+    inv_p        {pfet_01v8 12 0.15 10}
+    inv_n        {nfet_01v8 20 0.15 3}
+    keep_p       {pfet_01v8 11 0.15 2}
+    keep_n       {nfet_01v8 11 0.15 1}
+    hold_p       {pfet_01v8 12 0.15 5}
+    hold_n       {nfet_01v8 16 0.15 2}
+    dummy_p      {pfet_01v8 12 0.15 5}
+    dummy_n      {nfet_01v8 16 0.15 2}
+    en_p         {pfet_01v8 12 0.15 2}
+    en_n         {nfet_01v8 12 0.15 1}
+    end_p        {pfet_01v8 12 0.15 1}
+    end_n        {nfet_01v8 4 0.15 1}
+    kick         {cap_mim_m3_1 4.5 4.5 1}
 }
 
 # every cell is written into build/layout, where magic names it by its file name
@@ -629,8 +630,18 @@ proc block {name spec} {
 }
 
 # a device of the table as {type w l fingers drain source gate ?outer?}, with its fingers divided by parts
+# a device of fewer fingers than parts is divided in width instead, which netgen merges back in parallel
 proc device {group drain source gate {outer ""} {parts 1}} {
-    lassign [dict get $::sizes $group] type w l fingers
+    lassign [dict get $::sizes $group] type w l fingers join
+    if {$join ne ""} {
+        if {$fingers % $join != 0} {error "$group: $fingers fingers do not join by $join"}
+        set w [expr {$w * $join}]
+        set fingers [expr {$fingers / $join}]
+    }
+    if {$fingers < $parts} {
+        set w [expr {$w * $fingers / double($parts)}]
+        set fingers $parts
+    }
     if {$fingers % $parts != 0} {error "$group: $fingers fingers do not divide into $parts parts"}
     set device [list $type $w $l [expr {$fingers / $parts}] $drain $source $gate]
     if {$outer ne ""} {lappend device $outer}
@@ -640,31 +651,106 @@ proc device {group drain source gate {outer ""} {parts 1}} {
 proc widest {groups} {
     set most 0
     foreach group $groups {
-        set most [expr {max($most, [lindex [dict get $::sizes $group] 1])}]
+        lassign [dict get $::sizes $group] type w l fingers join
+        if {$join eq ""} {set join 1}
+        set most [expr {max($most, $w * $join)}]
     }
     return $most
 }
 
-# tuning path of one stage: two fingers of its ring's control diode, the stage's bias mirrors and switches, and its tails
+# a column of the core as single-finger columns, one for each unit, with the nmos units in the first columns
+proc unit_columns {column} {
+    lassign $column pmos nmos
+    set count [expr {max([lindex $pmos 3], [lindex $nmos 3])}]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        set pair {}
+        foreach device [list $pmos $nmos] {
+            if {$device ne "" && $i < [lindex $device 3]} {
+                lappend pair [lreplace $device 3 3 1]
+            } else {
+                lappend pair {}
+            }
+        }
+        lappend columns $pair
+    }
+    return $columns
+}
+
+# tap columns wherever the columns since the last tap grow wider than the latch-up distance allows
+proc with_taps {columns} {
+    set result {}
+    set run 0
+    foreach column $columns {
+        if {$column eq "tap"} {
+            set run 0
+        } else {
+            lassign $column pmos nmos
+            set width [expr {max([device_width $pmos], [device_width $nmos]) + 0.6}]
+            if {$run + $width > 20.0} {
+                lappend result tap
+                set run 0
+            }
+            set run [expr {$run + $width}]
+        }
+        lappend result $column
+    }
+    return $result
+}
+
+# a column wider than the limit split into columns of fewer fingers, so that taps can stand between them
+proc split_wide {columns limit} {
+    set result {}
+    foreach column $columns {
+        lassign $column pmos nmos
+        set width [expr {max([device_width $pmos], [device_width $nmos])}]
+        set pieces [expr {int(ceil($width / $limit))}]
+        if {$pieces < 2} {
+            lappend result $column
+            continue
+        }
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set pair {}
+            foreach device [list $pmos $nmos] {
+                if {$device eq ""} {
+                    lappend pair {}
+                    continue
+                }
+                set fingers [lindex $device 3]
+                set share [expr {($fingers * ($piece + 1)) / $pieces - ($fingers * $piece) / $pieces}]
+                if {$share == 0} {
+                    lappend pair {}
+                } else {
+                    lappend pair [lreplace $device 3 3 $share]
+                }
+            }
+            lappend result $pair
+        }
+    }
+    return $result
+}
+
+# tuning path of one stage: a quarter of its ring's control diode, bias copy, bias switch, nmos bias diode and
+# bias off switch, and the stage's own tails
 set tune_spec [dict create \
-    columns [list \
-        [list [device diode ictl vdd ictl "" 4] [device bias_n vbn vss vbn]] \
-        [list [device bias_p bias_d vdd ictl] [device tail_n rail_n vss vbn]] \
+    columns [with_taps [split_wide [list \
+        [list [device diode ictl vdd ictl "" 4] [device diode_n vbn vss vbn "" 4]] \
+        [list [device copy copy_d vdd ictl "" 4] [device tail_n rail_n vss vbn]] \
         [list [device tail_p rail_p vdd ictl] {}] \
-        [list [device bias_switch vbn bias_d en_b] [device bias_off vbn vss en_b]]] \
-    psd {rail_p vbn bias_d ictl vdd vss} \
+        [list [device switch vbn copy_d en_b "" 4] [device off vbn vss en_b "" 4]]] 18.0]] \
+    psd {rail_p vbn copy_d ictl vdd vss} \
     gate {vbn en_b ictl} \
     nsd {vss vbn rail_n} \
-    stripes {vss vdd en_b ictl vbn rail_p rail_n} \
-    stripes_through {vss vdd en_b ictl rail_p rail_n} \
-    row_p [expr {[widest {diode bias_p tail_p bias_switch}] + 1.5}] \
-    row_n [expr {[widest {bias_n tail_n bias_off}] + 1.5}] \
+    stripes {vss vdd en_b ictl vbn copy_d rail_p rail_n} \
+    stripes_through {vss vdd en_b ictl vbn copy_d rail_p rail_n} \
+    row_p [expr {[widest {diode copy tail_p switch}] + 1.5}] \
+    row_n [expr {[widest {diode_n tail_n off}] + 1.5}] \
     full {vss}]
 
 # array end: shorted dummies on the tuning rows, at the same heights
 set end_spec [dict create \
     columns [list \
-        [list [device diode vdd vdd vdd "" 4] [device bias_n vss vss vss]] \
+        [list [device diode vdd vdd vdd "" 4] [device diode_n vss vss vss "" 2]] \
         [list [device end_p vdd vdd vdd] [device end_n vss vss vss]]] \
     psd [dict get $tune_spec psd] gate {vss none vdd} nsd [dict get $tune_spec nsd] full {vss} \
     stripes {vss vdd} \
@@ -694,16 +780,17 @@ proc stage_columns {stage mirrored} {
         [list [device keep_p $out_n $rail_p $out_p] [device keep_n $out_n $rail_n $out_p]] \
         [list [device dummy_p $out_p vdd vdd] [device hold_n $out_p vss en_b outer]] \
         [list [device keep_p $out_p $rail_p $out_n] [device keep_n $out_p $rail_n $out_n]]]
+    set columns [concat {*}[lmap column $columns {unit_columns $column}]]
     if {$mirrored} {
         return [lreverse $columns]
     }
     return $columns
 }
 
-# one ring's core: the four stages side by side in the order 0 1 3 2, the first two mirrored, which keeps every
-# phase's track within ten to fourteen columns; a tap column in the middle and the enable inverter at the end
-set core_columns [concat [stage_columns 0 1] [stage_columns 1 1] tap [stage_columns 3 0] [stage_columns 2 0] \
-    [list [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]
+# one ring's core: the four stages side by side in the order 0 1 3 2, stages 0 and 3 mirrored so that every stage's
+# inverters face the stage that drives them; a tap column in the middle and the enable inverter at the end
+set core_columns [with_taps [concat [stage_columns 0 1] [stage_columns 1 0] tap [stage_columns 3 1] [stage_columns 2 0] \
+    [unit_columns [list [device en_p en_b vdd en outer] [device en_n en_b vss en outer]]]]]
 set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
 set rails_p {rail_p0 rail_p1 rail_p2 rail_p3}
 set rails_n {rail_n0 rail_n1 rail_n2 rail_n3}
@@ -725,7 +812,8 @@ set tune [block ring_tune $tune_spec]
 set end [block ring_end $end_spec]
 set core [block ring_core $core_spec]
 
-# start charge cancel cap: bottom plate on metal3 with a metal4 tab at (1.32, 0), top plate contact at (-0.73, 0)
+# start charge cancel cap: bottom plate on metal3 with a metal4 tab at (w/2 + 0.67, 0), top plate contact at (-0.73, 0),
+# metal3 out to w/2 + 0.93 either side
 load ring_kick -silent
 box values 0 0 0 0
 lassign [dict get $sizes kick] kick_type kick_w kick_l
@@ -739,8 +827,9 @@ set tune_w [dict get $tune width]
 set tune_h [dict get $tune height]
 set end_w [dict get $end width]
 
-# tuning array along x: end, stage groups m s s m m s s m, end
-set order {end {m 0} {s 0} {s 1} {m 1} {m 3} {s 3} {s 2} {m 2} end}
+# tuning array along x: each slave slot stands where the mirror in x puts its master slot, so both rings' slots
+# have their centroid at the centre and see the same neighbours
+set order {end {m 0} {s 3} {s 2} {m 1} {s 1} {m 2} {m 3} {s 0} end}
 set x 0
 set slot_origin {}
 set fence_x {}
@@ -764,8 +853,8 @@ foreach slot $order {
 set array_w $x
 
 # buses, master above the array and slave below, each with a vss shield track next to the array
-# ictl, which only the array takes, is nearest the array and en, which only the core takes, furthest
-set bus_nets [concat vss ictl vdd en_b $rails_p $rails_n en]
+# ictl, vbn and copy_d, which only the array takes, are nearest the array and en, which only the core takes, furthest
+set bus_nets [concat vss ictl vbn copy_d vdd en_b $rails_p $rails_n en]
 set bus_gap 3.0
 # ictl stands further from its neighbours, since its wiring loads the control node
 proc bus_pitch {net} {
@@ -827,19 +916,13 @@ foreach entry $slot_origin {
     if {$slot eq "end"} {
         foreach net {vss vdd} {
             set sx [expr {$x0 + [dict get $end stripe_x $net]}]
-            if {$x0 == 0} {
-                drop_draw [list [drop_to $north_y $net $sx [lindex [dict get $end_ends $net] 1]]]
-                lappend bus_x(m,$net) $sx
-            } else {
-                drop_draw [list [drop_to $south_y $net $sx [lindex [dict get $end_ends $net] 0]]]
-                lappend bus_x(s,$net) $sx
-            }
+            drop_draw [list [drop_to $north_y vss $sx [lindex [dict get $end_ends $net] 1]]]
+            drop_draw [list [drop_to $south_y vss $sx [lindex [dict get $end_ends $net] 0]]]
         }
         continue
     }
     lassign $slot ring stage
     dict for {net sx_local} [dict get $tune stripe_x] {
-        if {$net eq "vbn"} continue
         set sx [expr {$x0 + $sx_local}]
         if {$net in {rail_p rail_n}} {set bus_net $net$stage} else {set bus_net $net}
         if {$ring eq "m"} {
@@ -875,9 +958,9 @@ proc core_drops {ring core_x} {
     }
     return $candidates
 }
-proc slide {make centre clearance} {
+proc slide {make centre clearance {signs {1 -1}}} {
     for {set step 0} {$step < 400} {incr step} {
-        foreach sign {1 -1} {
+        foreach sign $signs {
             set x [expr {$centre + $sign * $step * 0.1}]
             set candidates [{*}$make $x]
             if {[drop_clear $candidates $clearance]} {return [list $x $candidates]}
@@ -904,19 +987,22 @@ foreach ring {m s} {
 }
 
 # kick caps left of the cores, the top plate dropped onto ictl and the bottom plate onto en
+set cap_half_h [expr {$kick_l / 2.0 + 0.2}]
+set cap_reach [expr {$kick_w / 2.0 + 0.93}]
 proc cap_drops {ring cap_x} {
-    global north_y south_y north_top south_bottom core_gap
+    global north_y south_y north_top south_bottom core_gap cap_half_h kick_w
     if {$ring eq "m"} {
-        set cap_y [expr {$north_top + $core_gap + 0.85}]
+        set cap_y [expr {$north_top + $core_gap + $cap_half_h}]
         set bus_y $north_y
     } else {
-        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+        set cap_y [expr {$south_bottom - $core_gap - $cap_half_h}]
         set bus_y $south_y
     }
-    return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en [expr {$cap_x + 1.32}] $cap_y]]
+    set tab_x [expr {$cap_x + $kick_w / 2.0 + 0.67}]
+    return [list [drop_to $bus_y ictl [expr {$cap_x - 0.73}] $cap_y] [drop_to $bus_y en $tab_x $cap_y]]
 }
-set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - 3.0}] $core_clearance] 0]
-if {$cap_x > $core_x - 2.0} {error "kick cap overlaps its core"}
+set cap_x [lindex [slide [list cap_drops m] [expr {$core_x - $cap_reach - 1.0}] $core_clearance -1] 0]
+if {$cap_x + $cap_reach > $core_x - 0.7} {error "kick cap overlaps its core"}
 foreach ring {m s} {
     set candidates [cap_drops $ring $cap_x]
     drop_draw $candidates
@@ -924,9 +1010,9 @@ foreach ring {m s} {
         lappend bus_x($ring,[lindex $candidate 0]) [lindex $candidate 1]
     }
     if {$ring eq "m"} {
-        set cap_y [expr {$north_top + $core_gap + 0.85}]
+        set cap_y [expr {$north_top + $core_gap + $cap_half_h}]
     } else {
-        set cap_y [expr {$south_bottom - $core_gap - 0.85}]
+        set cap_y [expr {$south_bottom - $core_gap - $cap_half_h}]
     }
     getcell ring_kick child 0 0 parent [u $cap_x] [u $cap_y]
 }
