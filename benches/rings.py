@@ -68,12 +68,14 @@ def _load(buffers=False):
 
 
 def stop_time(seconds):
-    """A stop time half a largest step off the grid of largest steps.
+    """A stop time a quarter of a largest step off the grid of largest steps.
 
     ngspice 45 ended runs whose stop fell on that grid with a step too small or a repeated
-    last time point, because steps limited by the largest step land on it.
+    last time point, because steps limited by the largest step land on it. With a 10 ps step
+    the enable breakpoint at 0.55 ns also puts steps on the half-step points, so half a step
+    off the grid is not enough.
     """
-    return (np.floor(seconds / LARGEST_STEP) + 0.5) * LARGEST_STEP
+    return (np.floor(seconds / LARGEST_STEP) + 0.25) * LARGEST_STEP
 
 
 def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
