@@ -1,11 +1,12 @@
 """Period jitter and random walk of the slave ring from its own noise, at the slave's codes."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import nnls
 
-from benches import measure_ring, rings, spice
+from benches import measure_ring, rings, spice, wiring
 from benches.measure import MeasureError, read_wrdata
 
 BENCHES = Path(__file__).resolve().parent
@@ -40,7 +41,7 @@ REPLICA = "ring_stage_replica"
 BIAS = "ring_bias"
 BIAS_REPLICA = "ring_bias_replica"
 # the held ring grounds its vbn, so the shared bias node's noise comes from a replica branch
-BIAS_NODE = "xpair.xslave.vbn"
+BIAS_NET = "vbn"
 SPECTRA = ("control", "pull_up", "pull_down", "bias")
 
 # transient, settled once the slowest shaped source has reached its spread
@@ -173,7 +174,26 @@ def noise_run(folder, coarse, fine):
     }
 
 
-def sources(spectra):
+def slave_node(cells_text, net):
+    """The deck's name of a net inside the slave ring of the pair instance xpair.
+
+    The schematic pair keeps the slave's hierarchy (xpair.xslave.xstage0.rail_p). The extracted pair is
+    flat and names the same net by its path joined with underscores (xpair.xslave_xstage0_rail_p), so
+    the net must be one of the extracted subcircuit's nodes; a name that is not there would float in
+    the deck and stop its operating point.
+    """
+    if wiring.schematic_pair(cells_text):
+        return f"xpair.xslave.{net}"
+    flat = "xslave_" + net.replace(".", "_")
+    body = re.search(r"^\s*\.subckt\s+ring_pair\b(.*?)^\s*\.ends", cells_text, re.I | re.M | re.S)
+    if body is None:
+        raise MeasureError("the cell netlist defines no ring_pair")
+    if not re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", body.group(1)):
+        raise MeasureError(f"the extracted ring_pair has no net {flat}")
+    return f"xpair.{flat}"
+
+
+def sources(spectra, cells_text):
     """Noise sources of the whole ring: the control node, the shared nmos bias node, and each stage's rails
     on their own draws."""
     fits = {}
@@ -184,11 +204,11 @@ def sources(spectra):
             raise MeasureError(f"the fit of the {key} noise is {100 * worst:.0f} % off its spectrum")
         fits[key] = (white, amplitudes, worst)
     lines = source_lines("ctl", "ictl", *fits["control"][:2])
-    lines += source_lines("bias", BIAS_NODE, *fits["bias"][:2])
+    lines += source_lines("bias", slave_node(cells_text, BIAS_NET), *fits["bias"][:2])
     for k in range(STAGES):
         # the pull-up path's noise enters the pmos rail, the pull-down path's the nmos rail
-        lines += source_lines(f"up{k}", f"xpair.xslave.xstage{k}.rail_p", *fits["pull_up"][:2])
-        lines += source_lines(f"down{k}", f"xpair.xslave.xstage{k}.rail_n", *fits["pull_down"][:2])
+        lines += source_lines(f"up{k}", slave_node(cells_text, f"xstage{k}.rail_p"), *fits["pull_up"][:2])
+        lines += source_lines(f"down{k}", slave_node(cells_text, f"xstage{k}.rail_n"), *fits["pull_down"][:2])
     return lines, max(worst for _, _, worst in fits.values())
 
 
@@ -219,7 +239,7 @@ def measure(folder, coarse, fine=rings.FINE_MID):
     spice.prepare(folder)
     started = spice.cpu_seconds()
     current, spectra = noise_run(folder, coarse, fine)
-    lines, worst = sources(spectra)
+    lines, worst = sources(spectra, spice.cells_text(folder))
     edges, wave = jitter_run(folder, current, lines)
     settled = int(np.count_nonzero(edges < rings.ENABLE_AT + START + SETTLE))
     period_jitter, walk = measure_ring.jitter(edges, settled, WORD)

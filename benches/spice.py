@@ -184,7 +184,8 @@ def failures(log):
             if (ERROR.search(line) and "warning" not in line.lower()) or UNCONVERGED.search(line)]
 
 
-def _cells_text(folder):
+def cells_text(folder):
+    """The run folder's cell netlist, or nothing when it has none."""
     path = Path(folder) / "cells.spice"
     return path.read_text() if path.is_file() else ""
 
@@ -200,7 +201,7 @@ def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
         prepare(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = expand(text, extra)
-    text = wiring.expand(text, _cells_text(folder))
+    text = wiring.expand(text, cells_text(folder))
     path = folder / f"{name}.sp"
     path.write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")

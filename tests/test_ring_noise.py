@@ -213,11 +213,40 @@ def test_a_schematic_without_one_whole_stage_fails(garbled):
         ring_noise.replica_stage(garbled)
 
 
-def test_stage_sources_reach_the_slave_rails_by_their_schematic_path():
+SCHEMATIC_CELLS = ".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring_stage\n"
+EXTRACTED_NETS = ["xslave_vbn"] + [f"xslave_xstage{k}_rail_{rail}" for k in range(4) for rail in "pn"]
+
+
+def extracted_cells(nets=EXTRACTED_NETS):
+    devices = "\n".join(f"X{k} {net} ps0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1" for k, net in enumerate(nets))
+    return f".subckt ring_pair ictl_s ps0 vss\n{devices}\n.ends\n"
+
+
+def flat_spectra():
     frequency = np.geomspace(1e5, 2e10, 60)
     density = np.sqrt(4e-23 + 3e-21 / (1 + (frequency / ring_noise.POLES_HZ[0]) ** 2))
-    spectra = {key: (frequency, density) for key in ("control", "pull_up", "pull_down", "bias")}
-    lines, _ = ring_noise.sources(spectra)
+    return {key: (frequency, density) for key in ("control", "pull_up", "pull_down", "bias")}
+
+
+def test_stage_sources_reach_the_slave_rails_by_their_schematic_path():
+    lines, _ = ring_noise.sources(flat_spectra(), SCHEMATIC_CELLS)
     nodes = {line.split()[1] for line in lines if line.startswith("g")}
     expected = {"ictl", "xpair.xslave.vbn"} | {f"xpair.xslave.xstage{k}.rail_{rail}" for k in range(4) for rail in "pn"}
     assert nodes == expected
+
+
+def test_stage_sources_reach_the_slave_rails_of_the_extracted_pair_by_their_flat_names():
+    lines, _ = ring_noise.sources(flat_spectra(), extracted_cells())
+    nodes = {line.split()[1] for line in lines if line.startswith("g")}
+    assert nodes == {"ictl"} | {f"xpair.{net}" for net in EXTRACTED_NETS}
+
+
+@pytest.mark.parametrize("cells", [
+    extracted_cells(EXTRACTED_NETS[1:]),
+    extracted_cells([net.replace("xslave", "xmaster") for net in EXTRACTED_NETS]),
+    extracted_cells([net + "_x" for net in EXTRACTED_NETS]),
+    "",
+])
+def test_an_extracted_pair_without_a_slave_net_fails(cells):
+    with pytest.raises(MeasureError):
+        ring_noise.sources(flat_spectra(), cells)
