@@ -48,8 +48,8 @@ signoff: build layout
 
 check: test signoff
 
-# typical transistor lane, one run
-lane: build
+# typical transistor lane, one run, on the extracted ring pair
+lane: build layout
 	signoff sim signoff/lane.toml lane --corner typical
 
 # clock edges of the lane's count deck at both truncation tolerances, typical corner
@@ -59,7 +59,8 @@ lane-tolerance: build
 lane-behavioural: build
 	LANE_BEHAVIOURAL=1 $(PY) -m benches.lane
 
-blocks: build
+# every block bench and the model, on the extracted ring pair
+blocks: build layout
 	signoff sim signoff/lane.toml blocks --corner typical
 
 offset: build
