@@ -102,12 +102,11 @@ def integrated_noise(path, aperture_width):
 def ring_lane_run(folder, coarse, fine, name, guess_hz=500e6, low=0.9):
     """Ring with its eight clock buffers, at the lane deck's largest step, sized for a ring as slow as low times guess_hz."""
     deck = (BENCHES / "ring_freq.sp").read_text()
-    if f"tran 1p $STOP 0 {TMAX * 1e12:g}p" not in deck:
-        raise spice.SimulationError("ring deck does not run at the lane deck's largest step")
     vdd = spice.corner()["vdd"]
     stop = rings._stop(guess_hz, periods=PHASE_PERIODS, skip=PHASE_SKIP, low=low)
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(buffers=True),
-             "WAVE": f"{name}.txt", "STOP": f"{stop:.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "WAVE": f"{name}.txt", "STOP": f"{stop:.6g}", "LARGEST": f"{TMAX:g}",
+             "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(deck, folder, name, extra=extra)
     return rings._figures(folder / f"{name}.txt", skip=PHASE_SKIP, periods=PHASE_PERIODS)
 

@@ -137,7 +137,8 @@ def _run(folder, name, cells, coarse, fine):
     deck = deck.replace(".include cells.spice", f".include {name}_cells.spice")
     vdd = spice.corner()["vdd"]
     extra = {"CODES": rings._code_sources(coarse, fine, vdd), "LOAD": rings._load(), "WAVE": f"{name}.txt",
-             "STOP": f"{rings._stop(500e6):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "STOP": f"{rings._stop(500e6):.6g}", "LARGEST": f"{rings.LARGEST_STEP:g}",
+             "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(deck, folder, name, extra=extra)
     return rings._figures(folder / f"{name}.txt")["frequency"]
 

@@ -43,7 +43,7 @@ $LOAD
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $STOP 0 10p
+tran 1p $STOP 0 $LARGEST
 wrdata $WAVE v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vdd) v(ictl)
 .endc
 .end

@@ -67,7 +67,7 @@ def _load(buffers=False):
     return "\n".join(f"cload{k} ph{k} 0 {LOAD_FF}f" for k in range(8))
 
 
-def stop_time(seconds):
+def stop_time(seconds, step=LARGEST_STEP):
     """A stop time a quarter of a largest step off the grid of largest steps.
 
     ngspice 45 ended runs whose stop fell on that grid with a step too small or a repeated
@@ -75,16 +75,16 @@ def stop_time(seconds):
     the enable breakpoint at 0.55 ns also puts steps on the half-step points, so half a step
     off the grid is not enough.
     """
-    return (np.floor(seconds / LARGEST_STEP) + 0.25) * LARGEST_STEP
+    return (np.floor(seconds / step) + 0.25) * step
 
 
-def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9):
+def _stop(guess_hz, periods=PERIODS, skip=SKIP, low=0.9, step=LARGEST_STEP):
     """One period beyond the last edge read, for a ring that may run as slow as low times the guess.
 
     The last edge read lands less than half a period later than skip + periods periods after
     enable, because the first period is a few percent long.
     """
-    return stop_time(ENABLE_AT + (skip + periods + 1) / (low * guess_hz))
+    return stop_time(ENABLE_AT + (skip + periods + 1) / (low * guess_hz), step)
 
 
 # control current of a typical ring near 500 mhz, only to size runs
@@ -124,7 +124,8 @@ def _figures(path, skip=SKIP, periods=PERIODS):
     }
 
 
-def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKIP, periods=PERIODS, low=0.9):
+def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKIP, periods=PERIODS, low=0.9,
+             step=LARGEST_STEP):
     """One transient of the ring with both DACs at the given codes, measured over `periods` after `skip` edges.
 
     The run stops one period after the last edge read, for a ring as slow as low times guess_hz.
@@ -134,7 +135,8 @@ def ring_run(folder, coarse, fine, name, guess_hz=500e6, buffers=False, skip=SKI
     vdd = spice.corner()["vdd"]
     wave = f"{name}.txt"
     extra = {"CODES": _code_sources(coarse, fine, vdd), "LOAD": _load(buffers), "WAVE": wave,
-             "STOP": f"{_stop(guess_hz, periods, skip, low):.6g}", "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
+             "STOP": f"{_stop(guess_hz, periods, skip, low, step):.6g}", "LARGEST": f"{step:g}",
+             "ENABLE": "pwl(0 0 0.5n 0 0.55n {vdd})"}
     spice.run(BENCHES / "ring_freq.sp", folder, name, extra=extra)
     return _figures(folder / wave, skip, periods)
 
@@ -362,7 +364,7 @@ def start_repeat(folder, coarse=128, fine=FINE_MID):
         if k < len(stops):
             points += [f"{stops[k]:.5g} {{vdd}}", f"{stops[k] + 50e-12:.5g} 0"]
     extra = {"CODES": _code_sources(coarse, fine, vdd), "LOAD": _load(), "WAVE": "start.txt",
-             "STOP": "36n", "ENABLE": "pwl(" + " ".join(points) + ")"}
+             "STOP": "36n", "LARGEST": f"{LARGEST_STEP:g}", "ENABLE": "pwl(" + " ".join(points) + ")"}
     spice.run(BENCHES / "ring_freq.sp", folder, "start", extra=extra)
     wave = read_wrdata(folder / "start.txt", ["v(ph0)", "v(ph4)"])
     edges = measure_ring.phase_edges(wave, 0)

@@ -27,6 +27,10 @@ START_UI = 0.15
 # corner, because the lane counts its slave 24 to 30 ns after enable
 SETTLED_SKIP = 6
 SETTLED_PERIODS = 6
+# the settled runs set the model's absolute frequencies, so they run where the ring has converged in the
+# step. at the lane's 10 ps the ring alone reads 130 to 150 ppm below its 5 ps figure (550 ppm at 20 ps),
+# while the busier lane deck takes shorter steps between its largest and lands between the two.
+SETTLED_STEP = 5e-12
 
 RAMP_MARK = "* trimmed ramp"
 TEST_MODULE = "training_run"
@@ -138,7 +142,7 @@ def parameters(folder):
     # both rings with eight clock buffers on every phase, the slave at the code where the curve puts
     # the FLL and the master at the code nearest the FLL's aim once the buffers' load is known
     slave_coarse = nearest(master, MASTER_TARGET_HZ)
-    settled = dict(buffers=True, skip=SETTLED_SKIP, periods=SETTLED_PERIODS)
+    settled = dict(buffers=True, skip=SETTLED_SKIP, periods=SETTLED_PERIODS, step=SETTLED_STEP)
     slave_run = rings.ring_run(folder, slave_coarse, rings.FINE_MID, "slave_buffered",
                                guess_hz=slave[slave_coarse], **settled)["frequency"]
     master_coarse = nearest(master * slave_run / slave[slave_coarse], MASTER_TARGET_HZ)
