@@ -2,7 +2,7 @@
 
 import sys
 
-from benches import measure_ring, rings, spice
+from benches import measure_ring, rings, spice, wiring
 from benches.measure import MeasureError, read_wrdata
 
 DECK = spice.ROOT / "benches/match.sp"
@@ -57,6 +57,13 @@ def mismatch_percent(master_hz, slave_hz):
     return 100.0 * (master_hz / slave_hz - 1.0)
 
 
+def mismatch_figure(cells_text):
+    """The figure's name: the extracted pair's, or the schematic pair's where the run carries the schematic."""
+    if "ring_pair" not in cells_text:
+        raise MeasureError("the cell netlist defines no ring_pair")
+    return "mismatch_schematic_pct" if wiring.schematic_pair(cells_text) else "mismatch_pct"
+
+
 def main():
     folder = spice.run_dir()
     spice.prepare(folder)
@@ -84,7 +91,7 @@ def main():
     print(f"match_slave_mhz = {slave / 1e6:.4f}")
     difference = mismatch_percent(master, slave)
     print(f"match_difference_pct = {difference:.4f}")
-    print(f"mismatch_schematic_pct = {abs(difference):.4f}")
+    print(f"{mismatch_figure(spice.cells_text(folder))} = {abs(difference):.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

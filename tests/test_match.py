@@ -74,3 +74,19 @@ def test_run_is_too_short_for_a_ring_at_three_quarters_of_the_target():
     wave = {"time": time, "v(pm0)": 0.9 + 0.8 * phase, "v(pm4)": 0.9 - 0.8 * phase}
     with pytest.raises(MeasureError):
         match.ring_frequency(wave, "m", match.ENABLE_AT, stop)
+
+
+def test_the_extracted_pair_prints_the_figure_of_the_drawn_rings():
+    extracted = ".subckt ring_pair ictl_m en_m vss\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    assert match.mismatch_figure(extracted) == "mismatch_pct"
+
+
+def test_the_schematic_pair_prints_the_schematic_figure():
+    schematic = (".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring_stage\n"
+                 ".subckt ring_pair ictl_m en_m vss\nxmaster a b ring\n.ends ring_pair\n")
+    assert match.mismatch_figure(schematic) == "mismatch_schematic_pct"
+
+
+def test_a_cell_netlist_without_the_pair_fails():
+    with pytest.raises(MeasureError):
+        match.mismatch_figure(".subckt coarse_dac a b\n.ends\n")
