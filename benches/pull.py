@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure_pull, rings, spice
+from benches import measure_pull, rings, spice, wiring
 from benches.measure import MeasureError, read_wrdata
 
 DECK = spice.ROOT / "benches/pull.sp"
@@ -25,7 +25,7 @@ SEARCH_START = 20 / SLAVE_HZ
 SEARCH_STOP = 70 / SLAVE_HZ
 SEARCH_TRIES = 8
 SLAVE_TOLERANCE = 100e-6
-FIRST_CURRENT = 51.25e-6
+FIRST_CURRENT = rings.GUESS_CURRENT
 SECOND_STEP = 1.02
 # a resized ring can sit far from the first current, so one secant step moves the current by at most this factor
 LARGEST_JUMP = 4.0
@@ -94,7 +94,8 @@ def simulate(folder, name, master_a, slave_a, master_on, slave_on, stop, ideal=F
     """One transient of the pair; returns the wrdata path."""
     vdd = spice.corner()["vdd"]
     path, _ = netlist()
-    text = DECK.read_text()
+    # the wire estimates follow the pair that the deck includes, not the run folder's cells
+    text = wiring.expand(DECK.read_text(), path.read_text())
     if ideal:
         text = ideal_supply(text)
     wave = f"{name}.txt"

@@ -300,3 +300,25 @@ def test_search_without_a_ring_that_reaches_fails(monkeypatch):
     monkeypatch.setattr(pull, "alone", lambda folder, name, ring, current, slave_a: 300e6 * (current / 1e-3) ** 0.05)
     with pytest.raises(MeasureError):
         pull.search(None)
+
+
+def deck_for(monkeypatch, tmp_path, path, kind):
+    written = {}
+    monkeypatch.setattr(pull, "netlist", lambda: (path, kind))
+    monkeypatch.setattr(pull.spice, "run", lambda text, folder, name, extra=None: written.setdefault("deck", text))
+    pull.simulate(tmp_path, "deck", 1e-3, 1e-3, True, True, 10e-9)
+    return written["deck"]
+
+
+def test_the_schematic_pair_carries_its_wire_estimates(monkeypatch, tmp_path):
+    deck = deck_for(monkeypatch, tmp_path, pull.SCHEMATIC, "schematic")
+    assert "wire estimates inside the schematic ring pair" in deck
+    assert "$PAIR_WIRING" not in deck
+
+
+def test_the_extracted_pair_carries_no_second_wiring(monkeypatch, tmp_path):
+    extracted = tmp_path / "ring_pair.spice"
+    extracted.write_text(".subckt ring_pair ictl_m vss\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 a vss 1f\n.ends\n")
+    deck = deck_for(monkeypatch, tmp_path, extracted, "extracted")
+    assert "wire estimates" not in deck
+    assert "wiring of the extracted pair is in the cell" in deck
