@@ -35,10 +35,10 @@ LARGEST_JUMP = 4.0
 SETTLE = 50 / SLAVE_HZ
 WINDOW_BEATS = 1.05
 JOBS = 2
-# the ring decks' 20 ps largest step moved the slave by -13 ppm with the master on ideal supplies and by
-# +76 ppm on the package, and the master's edges steer the slave's time steps at the beat, so this bench runs
-# at 5 ps. none of its frequencies feeds another deck
-LARGEST_STEP = 5e-12
+# the lane's largest step. the master's edges steer the slave's time steps at the beat, which shifts the
+# slave's mean frequency, and the wander is judged with that shift taken out. at 5 ps the extracted pair's
+# runs would take about two hours of cpu
+LARGEST_STEP = rings.LARGEST_STEP
 
 PACKAGE_START = "* package and grid"
 PACKAGE_END = "* control currents"
@@ -86,8 +86,8 @@ def ideal_supply(text):
 
 
 def stop_time(seconds):
-    """Half a largest step off the grid of largest steps, as the ring decks stop."""
-    return (np.floor(seconds / LARGEST_STEP) + 0.5) * LARGEST_STEP
+    """Off the grid of largest steps, as the ring decks stop."""
+    return rings.stop_time(seconds, LARGEST_STEP)
 
 
 def simulate(folder, name, master_a, slave_a, master_on, slave_on, stop, ideal=False):
