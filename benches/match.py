@@ -7,9 +7,9 @@ from benches.measure import MeasureError, read_wrdata
 
 DECK = spice.ROOT / "benches/match.sp"
 
-# slave_coarse of the blocks bench at each corner (SIGNOFF_CORNER=NAME .venv/bin/python -m benches.blocks),
+# slave_coarse of the blocks bench on the extracted pair at each corner (signoff sim signoff/lane.toml blocks),
 # for the match, dnl and wake benches. a few codes either way move the control current by under 2 %
-SLAVE_COARSE = {"typical": 77, "slow": 77, "fast": 77}
+SLAVE_COARSE = {"typical": 95, "slow": 97, "fast": 78}
 TARGET_HZ = 500e6
 # a code table this far off no longer compares the rings where they run
 TARGET_TOLERANCE = 0.1
