@@ -13,6 +13,27 @@ The sign-off judges the lane at three corners: typical (tt, 1.8 V, 27 °C), slow
 
 The first four conditions have no skewed devices and never cross resistors against capacitors, so the last two were added.
 
+## Results on the ring sized by its walk
+
+`make -j4 crossed` ran on commit 353161e, whose ring is the one sized by its walk (ring design notes, section Ring scaled for its walk), with the drawn wiring as estimates on the schematic pair and the ring decks at the 10 ps largest step. `sf_hot_low` and `fs_cold_high` stopped on a deck edited while they ran and were rerun on commit a325e47 (`make -j2 build/crossed/sf_hot_low.log build/crossed/fs_cold_high.log`), whose blocks bench differs only in how the ring decks receive their step. The model runs on those block runs. The lane was not run at any crossed condition.
+
+| condition | coarse range, MHz | slave's coarse code | fine range at code 255, % | coarse step kick, UI | handover residual, ppm | ring walk a word, ps | tracking phase, UI pp | eye width, UI | trim range above code 32, mV | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `slow_cold` | 289.5 to 536.4 | 201 | +3.88 / -3.94 | 0.024 | 345 | 2.99 | 0.199 | 0.644 | +42.4 | 612 |
+| `fast_hot_low` | 484.6 to 853.9 | 2 | +5.14 / -4.81 | 0.043 | 351 | 1.31 | 0.112 | 0.764 | +59.1 | 558 |
+| `slow_passives_low` | 384.2 to 686.5 | 77 | +4.64 / -4.45 | 0.045 | 339 | 1.33 | 0.104 | 0.745 | +49.5 | 592 |
+| `fast_passives_high` | 394.2 to 748.7 | 62 | +6.51 / -5.85 | 0.040 | 356 | 1.44 | 0.154 | 0.688 | +58.8 | 936 |
+| `sf_hot_low` | 414.8 to 737.6 | 51 | +4.88 / -4.61 | 0.041 | 336 | 1.47 | 0.111 | 0.748 | +62.0 | 530 |
+| `fs_cold_high` | 359.3 to 691.4 | 93 | +6.55 / -5.90 | 0.033 | 375 | 1.20 | 0.120 | 0.763 | +44.3 | 633 |
+
+Every coarse, fine, step, kick, handover, wake and slip row of the blocks bench is met at every condition. The coarse range covers 500 MHz with 1.1 % to spare at the bottom (`fast_hot_low`, 484.6 MHz at code 0 against at most 490) and 5.2 % at the top (`slow_cold`, 536.4 MHz at code 255 against at least 510). Three rows miss:
+
+- The ring's walk at `slow_cold` is 2.99 ps a word against the project's 1.9 ps, and the tracking phase there 0.199 UI. At -40 °C on slow devices the slave runs at coarse code 201 with 2.2 mA, but its period jitter rises to 0.59 ps from 0.40 ps at typical on the same schematic (ring design notes), and the model's eye width is still 0.644 UI against the specification's 0.3. The walk is met at the other five conditions (1.20 to 1.47 ps), so this is listed as `crossed-ring-walk` in the pending list.
+- The tracking phase misses the project's 0.1 UI at every condition, as at the three locked corners (pending row `model_track_dither`).
+- The trim range above code 32 is +42.4 and +44.3 mV at the two cold conditions against the 48 mV budget, as before (pending row `crossed-sampler-trim`).
+
+The noise fit of the ring noise run came within its 35 % tolerance at every condition, with 35.0 % at `slow_passives_low` at its edge.
+
 ## Results with the wider coarse range
 
 The coarse DAC's reference went from 64 to 56 units and its offset from 170 to 186 units, with the fine reference at 490 units and the master parked at fine code 153 (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). The first runs of `slow_cold` and `fast_hot_low` on commit 7b924f7 ran to the end, and the four other conditions on the same commit (`make -j2` of their logs) showed one new miss: at `sf_hot_low` a coarse step down across the carry from 80 to 79 led an ideal step by 0.051 UI against the project's 0.05. The coarse DAC's dump diode now has six units in place of three (ring design notes, section Carry down at sf with the larger offset). All six conditions were then run again with `make -j3 build/crossed/NAME.log` on commit 6ae85a0, which holds that fix, the wider coarse range and the blocks bench's CPU cuts (schematic, the model on those block runs, machine loaded).
