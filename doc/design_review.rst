@@ -236,7 +236,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
 Review of the drawn ring pair
 -----------------------------
 
-The ring pair drawn as one cell, the rings' noise and matching attempts, and the lane that still runs the schematic rings were read by a circuit designer with no part in them, with the drawn cell extracted and short transients of copies of the ring at typical. The rows below are those of the drawn cell. The ring's current, walk and matching (U1 to U3) are answered with the re-sized ring.
+The ring pair drawn as one cell, the rings' noise and matching attempts, and the lane that then ran the schematic rings were read by a circuit designer with no part in them, with the drawn cell extracted and short transients of copies of the ring at typical. The ring's current, walk and matching (U1 to U3) are answered by the ring sized by its walk, which the lane now runs as the extracted pair.
 
 .. list-table::
    :header-rows: 1
@@ -251,22 +251,22 @@ The ring pair drawn as one cell, the rings' noise and matching attempts, and the
      - With its drawn phase wiring the unchanged slave needs about 185 µA for 500 MHz at typical, above the coarse DAC's top of about 168 µA, so the coarse range misses 500 MHz once the cell is extracted. Every ring device scaled by 3 is the least that covers the range at ``slow_cold`` and ``fast_hot_low``.
      - blocks step 3 of the order of work
      - The ring's current scaled by U3, with the drawn cell's wiring carried as the estimate on every phase and control node until the extracted cell replaces it.
-     - Not covered yet. A ring sized by its walk with the drawn wiring as its estimate met both coverage rows at typical and slow and at ``slow_cold`` and ``fast_hot_low`` on a copy that is not kept, and the lane on its extracted pair missed the phase pull row (ring design notes, section Ring scaled for its walk, not kept). ``coarse_covers_low`` and ``coarse_covers_high`` on the extracted pair at every corner, and ``make crossed`` on the new ring, once the lane takes the cell (pending ``lane-extracted-rings``).
+     - The coverage rows of the blocks bench on the extracted pair: the master at code 0 and 255 reads 362.3 / 678.2, 364.4 / 658.0 and 376.3 / 717.0 MHz at typical, slow and fast (``signoff sim signoff/lane.toml blocks --corner C -j 1``, commits 353161e and a325e47). ``make crossed`` on the new ring (schematic with the drawn wiring as estimates) covers 500 MHz at every crossed condition, with 484.6 MHz at code 0 at ``fast_hot_low`` and 536.4 MHz at code 255 at ``slow_cold`` (crossed conditions design notes).
    * - U2
      - The tuning path mismatches by 2.705 % one sigma by design (``make match-sigma``), with the control diode 2.34 % of it, against the 0.5 % that eight samples within 1.5 % need.
      - blocks ``ring_mismatch``
      - Control diode, tails and fine reference from one unit device at a gm/Id near 6 (a diode of about 420 µm²), ``lane_bias`` outputs of about 512 µm², one bias copy a ring into one small shared ``vbn`` in place of the stage bias branches, and two bench samples split group by group before a sizing is kept.
-     - Not covered yet. The ring sized by its walk read 0.733 % in its group table (each stage half a group of its own) and 0.68 % rms over eight match samples on a copy that is not kept. The control diode's length, which would bring the table to 0.5 %, is held by the coarse step kick row (ring design notes, section Ring scaled for its walk, not kept). ``make match-sigma`` at most 0.5 %, the schematic ``match`` bench within the project's 1.0 % and ``ring_mismatch`` on the extracted pair within 1.5 %, 8 samples each (pending ``ring_mismatch_schematic`` and ``ring_mismatch``).
+     - Partly covered. ``make match-sigma`` reads 0.733 % (each stage half a group of its own) against 0.5 %, because the control diode's length is held by the coarse step kick row (ring design notes, section Attempts). The ``match`` bench on the extracted pair at the slave's code 95 reads seven of eight samples within 1.0 % and sample 2 at 1.566 %, so ``ring_mismatch`` (1.5 %) and the project's ``ring_mismatch_project`` (1.0 %) miss in one sample (pending, ring design notes, section Mismatch on the extracted pair). The two samples were not split group by group.
    * - U3
      - The ring walks 7.6 ps rms a word against the loop's weak-word correction of 1.9 ps, so the tracking loop is slew-limited and the eye width at typical falls to 0.337 UI. A control-node filter would put its lag on every coarse step.
      - the tracking loop is slew-limited
      - The ring's current set by the walk row, about twelve times today's control current (about 7 mA a ring, about 20 pJ/bit for the lane).
-     - Not covered yet. The ring sized by its walk read 1.30 and 1.42 ps at typical and slow, with the tracking phase at 0.117 and 0.122 UI and the eye width at 0.755 and 0.709 UI, on a copy that is not kept because the lane on it missed the phase pull row. ``ring_walk_word`` at every corner, with ``model_track_dither`` and ``eye_width`` printed with the new walk (pending ``ring_walk_word``).
+     - ``ring_walk_word`` on the extracted pair: 1.63, 1.39 and 1.19 ps at typical, slow and fast, with ``model_track_dither`` at 0.127, 0.126 and 0.124 UI (still pending against the project's 0.1) and ``eye_width`` at 0.724, 0.705 and 0.759 UI (blocks bench, commits 353161e and a325e47). At ``slow_cold`` the walk is 2.99 ps (pending ``crossed-ring-walk``).
    * - U4
      - The rings configuration's frequency row followed the measurement (385 to 490 MHz round the split floorplan's figures), so it passed a cell 12 % slower and failed any redraw that brought the slave above 490 MHz at 100 µA.
      - a sign-off row that cannot fail for a real reason
      - One row from the requirement: the extracted slave with the lane's phase loads (10 fF of wire and 4.5 fF of clock buffer input on each phase) at the coarse DAC's top control current at the slow corner reaches at least 510 MHz.
-     - Row ``slave_top_frequency`` in ``signoff/rings.toml``, judged at slow. The first ring's drawn slave read 439.0 MHz at 168 µA (commit 94c9961) and missed. The re-sized ring's drawn slave reads 656.5 MHz at the re-sized coarse DAC's top of 2.4585 mA (commit ee0a250, extracted). The current is an ideal sink set from the deck's ``ictl_top``, which must follow the coarse DAC.
+     - Row ``slave_top_frequency`` in ``signoff/rings.toml``, judged at slow. The first ring's drawn slave read 439.0 MHz at 168 µA (commit 94c9961) and missed. The re-sized ring's drawn slave reads 656.5 MHz at the re-sized coarse DAC's top of 2.4585 mA (commit ee0a250, extracted). The current is an ideal sink set from the deck's ``ictl_top``, which must follow the coarse DAC. The lane's extracted blocks bench reads the master at code 255 at 658.0 MHz at slow, in line with it.
    * - U5
      - The drawn rails differed between the rings (rail_p of the four stages 74.4 fF on the master and 81.1 fF on the slave, up to 3.4 fF in one stage), which runs the slave 0.245 % fast in every sample, half the matching budget, because the routes from the slots to the cores were not common-centroid and each core slid along x on its own.
      - uses half the matching budget systematically

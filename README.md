@@ -12,7 +12,7 @@ master ring <- coarse DAC + fine DAC (parked) -> replica buffers -> div8 -> FLL 
 
 ## Results
 
-Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, or from the model with its parameters taken from block runs at the same corner ("model"). No figure in the tables below comes from a drawn layout yet. The rings are drawn as one cell, whose DRC, LVS, extraction and rows on the extracted cell are signed off by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the sign-off run of `.ci/run` on commit f829939, and the run on commit af60492, which differs from it only in the pending list, repeated every figure apart from the CPU.
+Every figure below comes from the transistor netlists in `circuits/` ("schematic": kit devices with junction areas and estimated wire loads) simulated in ngspice 45 on the kit's models, from the drawn ring pair extracted by the sign-off ("extracted rings": the pair of `layout/ring_pair.tcl` with its wiring capacitance, every other block schematic), or from the model with its parameters taken from block runs at the same corner ("model"). Every bench of `signoff/lane.toml` that carries the rings (blocks, lane and match) simulates the extracted pair. The rings' cell is signed off on its own by `signoff/rings.toml` (ring pair layout notes). Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 110 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). The sign-off run of `make check` repeats every bench. The tables below name the bench runs that made them, each `signoff sim` of one bench at one corner on a machine shared with up to eight runs.
 
 ### Transistor lane
 
@@ -70,65 +70,67 @@ A transient run proves no low error rate: the lane counts 254 bits after 256 bit
 
 ### Blocks and model
 
-Made by the sign-off run of `.ci/run` on a clean clone of commit f829939 (`signoff sim signoff/lane.toml blocks --corner CORNER -j 1` is the same bench alone), schematic. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
+Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 353161e at typical and fast and on commit a325e47 at slow, which differ only in how the ring decks receive their largest step. The rings are the extracted pair and every other block is schematic. The model figures come from the same runs, with its parameters taken from the block runs of that corner.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
-| master ring at coarse code 0 and 255, MHz | 362.7 / 692.9 | 369.4 / 649.8 | 367.9 / 735.6 | at most 490 / at least 510 | schematic |
-| largest and smallest coarse step, % | 0.437 / 0.152 | 0.398 / 0.123 | 0.452 / 0.164 | at most 1 / at least 0.1 | schematic |
-| phase error of a one-code coarse step in the running ring against an ideal step, worst of four, UI | 0.031 | 0.031 | 0.026 | project: at most 0.05 | schematic |
-| slave fine range above and below the coarse setting, % | +6.37 / -5.76 | +5.30 / -4.89 | +7.26 / -6.46 | at least 3 (project: 3.6) | schematic |
-| fine range with the coarse code at 255, % | +5.18 / -4.80 | +3.94 / -3.79 | +6.13 / -5.57 | project: at least 3.6 | schematic |
-| fine step, % per code | 0.0252 | 0.0210 | 0.0287 |  | schematic |
-| master parked below the slave at equal codes, % | -2.39 | -2.02 | -2.69 |  | schematic |
-| control current error 0.4 us after a 20 us idle, % | 0.0065 | 0.0000 | 0.0000 | project: at most 0.02 | schematic |
-| ring period jitter and walk over one word from its own noise, ps rms | 1.90, 7.60 | 1.69, 6.52 | 1.73, 5.73 | walk, project: at most 1.9 | schematic |
-| equaliser output common mode, V | 1.218 | 1.128 | 1.323 |  | schematic |
-| sampler aperture delay and width at that common mode, ps | 31.4 / 51.1 | 52.4 / 63.3 | 9.8 / 36.1 | width at slow, project: at most 75 | schematic |
+| master ring at coarse code 0 and 255, MHz | 362.3 / 678.2 | 364.4 / 658.0 | 376.3 / 717.0 | at most 490 / at least 510 | extracted rings |
+| largest and smallest coarse step, % | 0.379 / 0.161 | 0.375 / 0.140 | 0.385 / 0.172 | at most 1 / at least 0.1 | extracted rings |
+| phase error of a one-code coarse step in the running ring against an ideal step, worst of four, UI | 0.034 | 0.041 | 0.032 | project: at most 0.05 | extracted rings |
+| slave fine range above and below the coarse setting, % | +6.72 / -6.01 | +6.12 / -5.57 | +7.28 / -6.44 | at least 3 (project: 3.6) | extracted rings |
+| fine range with the coarse code at 255, % | +5.92 / -5.43 | +4.77 / -4.57 | +6.59 / -5.92 | project: at least 3.6 | extracted rings |
+| fine step, % per code | 0.0265 | 0.0242 | 0.0287 |  | extracted rings |
+| master parked below the slave at equal codes, % | -2.50 | -2.31 | -2.69 |  | extracted rings |
+| slave's coarse code and control current, µA | 95, 1700 | 97, 1699 | 78, 1620 |  | extracted rings |
+| control current error 0.4 us after a 20 us idle, % | 0.0003 | 0.0000 | 0.0000 | project: at most 0.02 | extracted rings |
+| ring period jitter and walk over one word from its own noise, ps rms | 0.42, 1.63 | 0.38, 1.39 | 0.39, 1.19 | walk, project: at most 1.9 | extracted rings |
+| ring figure of merit from its period jitter and power, dBc/Hz | 148.3 | 149.4 | 148.7 |  | extracted rings |
+| equaliser output common mode, V | 1.214 | 1.123 | 1.320 |  | schematic |
+| sampler aperture delay and width at that common mode, ps | 31.6 / 51.2 | 52.8 / 63.9 | 9.8 / 36.3 | width at slow, project: at most 75 | schematic |
 | sampler trim step (worst) and range, mV | 2.75, -72.1 to +52.7 | 2.62, -66.8 to +49.5 | 3.08, -79.6 to +58.8 |  | schematic |
-| CTLE gain at DC and at 1 GHz, dB | 0.58 / 13.98 | 1.77 / 14.92 | 0.06 / 12.05 |  | schematic |
+| CTLE gain at DC and at 1 GHz, dB | 0.62 / 14.00 | 1.94 / 14.93 | 0.08 / 12.05 |  | schematic |
 | slips tracking +300 and -300 ppm, in bits simulated | 0 in 1e6 | 0 in 1e6 | 0 in 1e6 | 0, at least 1e6 bits | model |
 | slips over coarse handovers, in handovers | 0 in 8 | 0 in 8 | 0 in 8 | 0, at least 4 | model |
-| handover residual, ppm | 350 | 351 | 354 | project: at most 400 | model |
-| tracking phase at every bit with the ring's noise, UI peak to peak and ps rms | 0.509, 26.0 | 0.426, 23.6 | 0.317, 19.0 | project: at most 0.1 UI | model |
-| phase 16 words after a start 0.15 UI off, UI | 0.036 | 0.016 | 0.068 | project: at most 0.1 | model |
-| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.068 to +0.073 | -0.066 to +0.071 | -0.071 to +0.076 |  | schematic |
-| eye width at 1e-12 (noise, period jitter), UI | 0.360 (2.0 mV, 1.90 ps rms) | 0.392 (2.1 mV, 1.69 ps rms) | 0.573 (1.9 mV, 1.73 ps rms) | stretch: at least 0.3 | model |
-| pattern eye with noise off, height mV and width UI | 564, 0.92 | 741, 0.89 | 432, 0.95 |  | model |
-| CPU of the blocks bench, s | 796 | 737 | 1039 | budget 240 |  |
+| handover residual, ppm | 348 | 340 | 347 | project: at most 400 | model |
+| tracking phase at every bit with the ring's noise, UI peak to peak and ps rms | 0.127, 11.2 | 0.126, 11.1 | 0.124, 11.4 | project: at most 0.1 UI | model |
+| phase 16 words after a start 0.15 UI off, UI | 0.043 | 0.023 | 0.064 | project: at most 0.1 | model |
+| fine DAC DNL of the sweep at the slave's code, no mismatch, LSB | -0.066 to +0.071 | -0.064 to +0.068 | -0.068 to +0.073 |  | extracted rings |
+| eye width at 1e-12 (noise, period jitter), UI | 0.724 (2.0 mV, 0.42 ps rms) | 0.705 (2.1 mV, 0.38 ps rms) | 0.759 (1.9 mV, 0.39 ps rms) | stretch: at least 0.3 | model |
+| pattern eye with noise off, height mV and width UI | 567, 0.92 | 754, 0.89 | 432, 0.95 |  | model |
+| CPU of the blocks bench, s | 1249 | 1199 | 1675 | budget 240 |  |
 
-The coarse DAC's reference has 56 units and its offset cell 186, so the master's range covers 500 MHz at every crossed condition as well as at the three corners (ring design notes, section Coarse range at ss, 1.71 V and -40 °C). Its dump diode has six units, so the dump node stays near `iout` at the slave's codes of 74 to 91.
+The ring carries about 1.7 mA of control current at 500 MHz, seventeen times the first ring's, so that its walk over one word meets the project's 1.9 ps (ring design notes, section Ring scaled for its walk). Each ring's run draws 10.9 to 11.2 mA with its lane bias and both DACs. The coarse DAC has a 48-unit reference and a 225-unit offset, so the master's range covers 500 MHz at every corner and every crossed condition. The wake, DNL and match benches run at the extracted slave's coarse codes (95, 97 and 78).
 
-The coarse step run steps the running ring (both DACs, the blocks' phase loads, fine code 256) by one code up and down at the carry boundary nearest the slave's code (79 to 80 at typical and fast, 95 to 96 at slow) and at the slave's own boundary, against runs held at each code, and reads the phase against an ideal frequency step over six periods. The worst case is the downward step across the carry at every corner. The model's handover adds the measured lead of the worse boundary in each direction to the ideal step.
+The coarse step run steps the running ring (both DACs, the blocks' phase loads, fine code 256) by one code up and down at the carry boundary nearest the slave's code and at the slave's own boundary, against runs held at each code, and reads the phase against an ideal frequency step over six periods. The model's handover adds the measured lead of the worse boundary in each direction to the ideal step.
 
-Every bench counts its CPU as its own process and its waited children. The sampler has a 12 µm input pair, a 20 µm tail and an inverter driving each trim bit inside the cell. The earlier sampler, with a 6 µm pair and the trim bits driven from outside, read 48.4 / 66.0, 78.6 / 98.1 and 21.0 / 43.4 ps at the same common modes, and its trim reached +92 to +118 mV above code 32 where the present one reaches +50 to +59 mV (sampler design notes).
+Every bench counts its CPU as its own process and its waited children. The sampler has a 12 µm input pair, a 20 µm tail and an inverter driving each trim bit inside the cell (sampler design notes).
 
-The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner: a `.noise` run of the held ring and of a replica stage sizes seeded `trrandom` sources at the control node and at each stage's rails, and a transient of several hundred periods gives the spread of the periods and of the phase's walk over 16 ns. The model's phase takes that walk at every bit, and the dither and the eye are read at every bit. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step, and differs from the blocks' 4.5 fF stand-in by -862, -3846 and +6236 ppm at the three corners.
+The noise is the CTLE's output noise from a `.noise` run of that corner, weighted by the sampler's aperture, plus a stated 1.5 mV rms for the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner: a `.noise` run of the held ring, of a replica stage and of a replica of the shared bias branch sizes seeded `trrandom` sources at the control node, the shared `vbn` and each stage's rails, and a transient of 300 periods gives the spread of the periods and of the phase's walk over 16 ns. The figure of merit takes that period jitter with the ring's own supply power in the same run. The model's phase takes the walk at every bit, and the dither and the eye are read at every bit. The loop's fine DAC is a DC sweep of the transistor fine DAC at the slave's coarse code (codes 127 to 384), with a stated cell mismatch of 1.7 % of a unit drawn on top and the 255 to 256 carry set 0.5 LSB low, so a fault in the DAC's wiring reaches the loop rows. The model's slave ring run carries its eight clock buffers at the lane's largest step.
 
 ### Mismatch benches, typical corner, 8 samples
 
 | figure | samples | limit | command |
 |---|---|---|---|
-| residual offset after trim, worst of 8 samplers, mV | 1.76 to 4.81 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` |
-| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.26 to -0.09 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8` |
-| master to slave frequency at equal codes, one ring at a time, % | 0.52, 2.11, 1.54, 2.03, 0.17, 1.12, 3.03, 1.59 | project: at most 1.0 | `signoff sim signoff/lane.toml match --corner typical --samples 8` |
+| residual offset after trim, worst of 8 samplers, mV | 1.76 to 4.81 | at most 10 | `signoff sim signoff/lane.toml offset --corner typical --samples 8` (sign-off run of `.ci/run` on commit f829939, schematic) |
+| fine DAC DNL over codes 128 to 384, most negative, LSB | -0.158 to -0.076 | project: at least -0.5 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` on commit c173e13, schematic |
+| master to slave frequency at equal codes, one ring at a time, % | -0.001, -1.566, -0.456, -0.381, +0.119, -0.498, -0.393, -0.959 | at most 1.5 (project: 1.0) | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` on commit c173e13, extracted rings |
 
-Every figure comes from the sign-off run of `.ci/run` on commit f829939 (schematic), with the DNL and match benches at the slave's coarse code 85. The specification's row on master-to-slave mismatch is judged on the extracted rings, which are not drawn yet. The eight match samples have a root mean square of 1.74 % and lie within 0.04 of the draws at code 141 before the wider coarse range, which fits the path's design sigma of about 2.7 % (`make match-sigma`, ring design notes). Six samples miss the project's 1.0 %. A unit-matched tuning path was built, read 1.44 % rms with five samples beyond 1.0 %, and was not kept (ring design notes, section Unit-matched path, tried and not kept).
+The DNL and match benches run at the extracted slave's coarse code 95. The eight match samples have a root mean square of 0.73 %, in line with the tuning path's design sigma of 0.733 % (`make match-sigma`), and sample 2 misses both the specification's 1.5 % and the project's 1.0 % (pending rows `ring_mismatch` and `ring_mismatch_project`). Without mismatch the extracted pair reads +0.013 %. The control diode is 0.634 % of the design sigma, and its unit's length, which would lower it, is held at 0.55 µm by the coarse step kick row (ring design notes, sections Attempts and Mismatch on the extracted pair).
 
 ### Crossed conditions
 
-The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j3` of the six logs of `make crossed` on commit 6ae85a0, schematic, the model on those block runs). Every coarse, fine, step kick, handover, wake and slip row is met at every condition. The figures below are the ones nearest a limit, with the earlier runs and the causes in `doc/notes/corners.md`.
+The blocks bench ran at six conditions that the specification's ranges allow beyond the locked corners (`make -j4 crossed` on commit 353161e, with `sf_hot_low` and `fs_cold_high` rerun on commit a325e47, schematic with the drawn wiring as estimates, the model on those block runs). Every coarse, fine, step kick, handover, wake and slip row is met at every condition. The figures below are the ones nearest a limit, with the earlier runs and the causes in `doc/notes/corners.md`.
 
 | condition | what it is | coarse range, MHz | fine range at code 255, % | coarse step kick, UI | failed or marginal figures |
 |---|---|---|---|---|---|
-| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | 266.9 to 524.8 | +4.09 / -4.08 | 0.025 | ring walk 4.51 ps a word, tracking phase 0.303 UI, trim range +42.4 mV above code 32, under the 48 mV budget |
-| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | 442.9 to 795.4 | +4.74 / -4.45 | 0.032 | ring walk 7.74 ps, tracking phase 0.492 UI |
-| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | 369.4 to 649.9 | +3.95 / -3.80 | 0.031 | ring walk 6.57 ps, tracking phase 0.396 UI, fine range at code 255 near the project's 3.6 % |
-| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | 367.9 to 735.6 | +6.12 / -5.56 | 0.026 | ring walk 5.73 ps, tracking phase 0.345 UI |
-| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | 374.9 to 686.7 | +4.51 / -4.27 | 0.031 | ring walk 5.73 ps, tracking phase 0.387 UI |
-| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | 358.2 to 705.6 | +5.79 / -5.29 | 0.029 | ring walk 5.42 ps, tracking phase 0.332 UI, trim range +44.3 mV above code 32 |
+| `slow_cold` | ss, 1.71 V, -40 °C, high R and C | 289.5 to 536.4 | +3.88 / -3.94 | 0.024 | ring walk 2.99 ps a word, tracking phase 0.199 UI, trim range +42.4 mV above code 32 against the 48 mV budget |
+| `fast_hot_low` | ff, 1.71 V, 110 °C, low R and C | 484.6 to 853.9 | +5.14 / -4.81 | 0.043 | master at code 0 1.1 % under 490 MHz, tracking phase 0.112 UI |
+| `slow_passives_low` | ss, 1.71 V, 110 °C, low R and C | 384.2 to 686.5 | +4.64 / -4.45 | 0.045 | tracking phase 0.104 UI |
+| `fast_passives_high` | ff, 1.89 V, -40 °C, high R and C | 394.2 to 748.7 | +6.51 / -5.85 | 0.040 | tracking phase 0.154 UI |
+| `sf_hot_low` | sf, 1.71 V, 110 °C, high R, low C | 414.8 to 737.6 | +4.88 / -4.61 | 0.041 | tracking phase 0.111 UI |
+| `fs_cold_high` | fs, 1.89 V, -40 °C, low R, high C | 359.3 to 691.4 | +6.55 / -5.90 | 0.033 | tracking phase 0.120 UI, trim range +44.3 mV above code 32 |
 
-The ring's walk and the tracking phase miss at every condition as at the locked corners, and stand in the pending list as the rows `ring_walk_word` and `model_track_dither`, with the trim range as `crossed-sampler-trim`. The handover residual is 337 to 359 ppm and the eye width at least 0.342 UI. The lane was not run at any crossed condition.
+The walk is met at five conditions (1.20 to 1.47 ps) and missed at `slow_cold` (pending row `crossed-ring-walk`). The tracking phase misses at every condition as at the locked corners (`model_track_dither`), and the trim range stands as `crossed-sampler-trim`. The handover residual is 336 to 375 ppm and the eye width at least 0.644 UI. The lane was not run at any crossed condition.
 
 ### Ring pair layout
 
@@ -136,7 +138,7 @@ The master and slave rings are drawn as one cell, `ring_pair`, by the Magic scri
 
 ![ring pair layout](doc/img/ring_pair_layout.png)
 
-The cell is drawn for the re-sized ring (about twelve times the first ring's current, one shared vbn a ring), from the ring branch's sizes of its commit 9b9220f. `signoff run signoff/rings.toml` on commit ee0a250 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 56173 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
+The cell is drawn for the ring sized by its walk (one shared `vbn` a ring), with the sizes of `circuits/ring_pair.spice` as of commit 9b9220f. `signoff run signoff/rings.toml` on commit ee0a250 ended in SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, LVS matched, the cell is 56173 µm², and the planted strap of a slave stripe on the master's supply fails LVS. The figures below are extracted (capacitance only), from that run and from `.venv/bin/python layout/coupling.py` on the netlist that `signoff extract signoff/rings.toml ring_pair` writes from the same script.
 
 | figure | drawn pair | limit |
 |---|---|---|
@@ -146,7 +148,7 @@ The cell is drawn for the re-sized ring (about twelve times the first ring's cur
 | largest coupling from a master net to a slave net | 15.5 ppm of the net's wiring | at most 100 ppm |
 | slave at the coarse DAC's top (2.4585 mA) from an ideal sink with the lane's phase loads, slow | 656.5 MHz | at least 510 MHz |
 
-The circuits of this branch carry the re-sized ring's schematic, and `signoff/lane.toml` does not take the drawn cell yet, so every figure in the tables above is still the first ring's schematic's (pending row `lane-extracted-rings`).
+`signoff/lane.toml` takes this cell through its `layout` key, so the blocks, lane and match benches above run the pair that the sign-off extracts (568 devices, every finger a device of its own, and 401 capacitors). `make layout` draws it, and `make lane` and `make blocks` draw it first.
 
 ### Start sweep at the slow corner
 

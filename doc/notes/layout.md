@@ -2,7 +2,7 @@
 
 The master and slave rings are drawn as one cell, `ring_pair`, by `layout/ring_pair.tcl`. The script places the kit's Magic device generators (`sky130::sky130_fd_pr__*_draw`), one device cell for each size and contact style, and draws every wire of the cell by hand-placed tracks. `make layout` writes `build/layout/ring_pair.gds`, and `make layout-png` draws `doc/img/ring_pair_layout.png` from it with the `klayout` module. The cell is signed off by `signoff run signoff/rings.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against `circuits/ring_pair.spice`, capacitance extraction, and the rows on the extracted cell below).
 
-The cell is drawn for the re-sized ring, with about twelve times the first ring's current and one shared `vbn` a ring (`ring_bias`: `xcopy`, `xswitch`, `xdiode_n`, `xoff`, at twice the control current) in place of the four stage bias branches. Its schematic is that of the ring branch's commit 9b9220f, and the sizes table must follow that branch whenever it changes a size.
+The cell is drawn for the re-sized ring, with about twelve times the first ring's current and one shared `vbn` a ring (`ring_bias`: `xcopy`, `xswitch`, `xdiode_n`, `xoff`, at twice the control current) in place of the four stage bias branches. Its schematic is `circuits/ring_pair.spice` as of commit 9b9220f, whose sizes the script's table holds, and the table must follow the schematic whenever a size changes.
 
 ## Device sizes
 
@@ -70,7 +70,7 @@ Each block has its own n-well, tied to its ring's vdd by n-taps in its tap colum
 | `ring_coupling` | at most 100 ppm | the largest master-to-slave capacitance as a share of the smaller net's wiring (`layout/coupling.py`) |
 | `ring_mirror_wiring` | at most 0.5 fF | the largest difference between a master net's wiring and its slave counterpart's, over every net (`layout/coupling.py`) |
 
-The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.4585 mA, the top of the re-sized coarse DAC (code 255, master parked at fine code 153, 48-unit reference, 225-unit offset) at the slow corner from the ring branch's schematic DC sweep on its commit 50ccaa2. It must follow the coarse reference whenever that changes.
+The frequency row is judged at slow only, where the ring is slowest. `ictl_top` is 2.4585 mA, the top of the re-sized coarse DAC (code 255, master parked at fine code 153, 48-unit reference, 225-unit offset) at the slow corner from the schematic DC sweep of commit 50ccaa2. It must follow the coarse reference whenever that changes.
 
 ## Figures
 
