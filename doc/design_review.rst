@@ -281,4 +281,4 @@ The ring pair drawn as one cell, the rings' noise and matching attempts, and the
      - Lesser points: the pulling run's wander is nearly all a static -14 ppm shift that the loop tracks; the pending row on the fine step ignored a recorded run; pending reasons named commits that never landed; each held ring passes about 160 µA through stage 0 in idle; the lane top ties ``vdd_m`` and ``vdd_s`` together; at the re-sized current, idle would hold about 2.6 mA in the tuning paths.
      - misleading figures and idle power
      - Wander judged after the mean frequency difference is taken out. The fine step row removed, since the ring design notes record its run (3.5 ns of lag 6 ns after the step, 7.9 ns at 70 ns). Reasons that named commits of copies that were not kept now say so. Idle current and the tuning path's hold in idle go with the idle work.
-     - The pending list (``run-fine-step`` removed, ``lane-extracted-rings`` reworded). ``make pull`` judges the wander after the mean shift is taken out (0.00059 UI at most on the schematic, ring pulling notes). The pulling run on the extracted pair and idle are not covered yet (pending ``run-ring-pull`` and ``bench-idle``).
+     - The pending list (``run-fine-step`` and ``lane-extracted-rings`` removed). ``make pull`` judges the wander after the mean shift is taken out: 0.00599 UI at most on the extracted pair of the ring sized by its walk, beside a removed shift of -263 to -302 ppm, in 2593 s of CPU (commit 188e763, ring pulling notes). Idle is not covered yet (pending ``bench-idle``).

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import spice
+from benches import spice, wiring
 from model import channel
 from model import eye as model_eye
 
@@ -85,6 +85,17 @@ def read_eye(path):
     return table
 
 
+def netlist_kind(run):
+    """What the lane run simulated: its rings extracted or every block schematic."""
+    cells = Path(run) / "cells.spice"
+    if not cells.is_file():
+        raise ValueError(f"{cells}: no such file")
+    text = cells.read_text()
+    if "ring_pair" not in text:
+        raise ValueError(f"{cells} defines no ring_pair")
+    return "schematic" if wiring.schematic_pair(text) else "extracted rings"
+
+
 def eye(output, run, corner=None):
     """Equaliser output folded on the data instants of the counted window, transistor lane and model side by side."""
     run = Path(run)
@@ -93,7 +104,7 @@ def eye(output, run, corner=None):
     model = read_eye(run / "eye_model.csv")
     figures = run_figures(run, ["eye_height_mv", "margin_ps", "eye_height_model_mv", "margin_model_ps"])
     figure, panels = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100, sharey=True)
-    rows = ((transistor, "transistor lane (schematic)", figures["eye_height_mv"], figures["margin_ps"]),
+    rows = ((transistor, f"transistor lane ({netlist_kind(run)})", figures["eye_height_mv"], figures["margin_ps"]),
             (model, "model, pulse response superposed", figures["eye_height_model_mv"], figures["margin_model_ps"]))
     for axes, (table, label, height, margin) in zip(panels, rows):
         axes.plot(table[:, 0], table[:, 1], ",", color="tab:blue", alpha=0.5)

@@ -9,8 +9,14 @@ from model import plots
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def lane_run(folder):
+EXTRACTED = ".subckt ring_pair ictl_m vss\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+SCHEMATIC = ".subckt ring_stage in a\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring_stage\n" \
+            ".subckt ring_pair ictl_m vss\nxmaster a b ring\n.ends ring_pair\n"
+
+
+def lane_run(folder, cells=EXTRACTED):
     shutil.copyfile(CASES / "lane_command.log", folder / "command.log")
+    (folder / "cells.spice").write_text(cells)
     phase = np.linspace(-500, 500, 200)
     for name in ("eye.csv", "eye_model.csv"):
         np.savetxt(folder / name, np.column_stack([phase, 300 * np.cos(phase / 320)]), fmt="%.2f", delimiter=",",
@@ -45,3 +51,19 @@ def test_eye_plot_fails_without_the_model_eye(tmp_path):
     (run / "eye_model.csv").unlink()
     assert plots.main(["eye", str(tmp_path / "eye.png"), "--run", str(run)]) == 1
     assert not (tmp_path / "eye.png").exists()
+
+
+def test_the_eye_names_what_the_lane_simulated(tmp_path):
+    assert plots.netlist_kind(lane_run(tmp_path)) == "extracted rings"
+    assert plots.netlist_kind(lane_run(tmp_path, SCHEMATIC)) == "schematic"
+
+
+@pytest.mark.parametrize("cells", [None, ".subckt coarse_dac a b\n.ends\n"])
+def test_an_eye_without_the_run_netlist_fails(tmp_path, cells):
+    run = lane_run(tmp_path)
+    if cells is None:
+        (run / "cells.spice").unlink()
+    else:
+        (run / "cells.spice").write_text(cells)
+    with pytest.raises(ValueError):
+        plots.netlist_kind(run)

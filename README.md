@@ -16,35 +16,35 @@ Every figure below comes from the transistor netlists in `circuits/` ("schematic
 
 ### Transistor lane
 
-Made by the sign-off run of `.ci/run` on a clean clone of commit f829939 (`signoff run signoff/lane.toml`, whose lane bench is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`). The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
+Made by `signoff sim signoff/lane.toml lane --corner CORNER -j 1` on commit a325e47 at typical and slow and on commit 340c51f at fast, which differ only in files that the lane does not read, with the rings as the extracted pair and every other block schematic. The lane trains itself first: its static codes are the codes that the lane logic settled on when it trained on the model at that corner. The model's figures beside the transistor figures superpose the front end's pulse response, weighted by the aperture the lane measured, on the data run's own bits, start and sampling instants, with noise off.
 
 | figure | typical | slow | fast | limit | kind |
 |---|---|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | schematic |
-| eye height at the sampler input, mVppd | 546 | 719 | 416 | at least 80 at slow | schematic |
-| eye height of the model on the same bits and instants, mVppd, and its error | 563, 3.1 % | 740, 2.9 % | 427, 2.5 % | error at most 20 % | model against schematic |
-| horizontal margin at the sampler input, early + late, ps | 213.0 + 222.0 | 191.5 + 245.0 | 224.5 + 219.0 |  | schematic |
-| margin of the model on the same bits and instants, early + late, ps | 226.5 + 207.5 | 209.5 + 231.0 | 239.0 + 207.0 |  | model |
-| margin error, early and late side, % | +6.34 / -6.53 | +9.40 / -5.71 | +6.46 / -5.48 | worse side at most 20 % | model against schematic |
-| eye centre of the model against the transistors, ps | -14.00 | -16.00 | -13.25 |  | model against schematic |
-| energy per bit, both rings and all buffers, pJ | 7.57 | 6.46 | 8.81 | at most 36 at typical | schematic |
-| of which the master path, from its own deck, pJ | 1.22 | 1.12 | 1.32 |  | schematic |
-| trained codes: master and slave coarse, fine preset, trims | 84, 84, 262, 33 | 88, 88, 277, 33 | 77, 77, 248, 33 |  | model |
-| slave counted in the lane deck at the first codes against the unscaled model, ppm | +6.1 | +1.8 | +24.7 | project: within 100 | schematic against model |
-| slave in the pre-run against the scaled model at the final codes, ppm | +0.0 | +0.0 | -23.6 | printed only | schematic against model |
-| slave in the pre-run against 500 MHz, ppm | -34 | +3 | -176 |  | schematic |
-| master in its real load, MHz | 487.23 | 487.81 | 487.39 | aim 487.5 | schematic |
-| equaliser common mode, V, and sampler aperture delay and width there, ps | 1.22, 31.4 / 51.1 | 1.13, 52.4 / 63.3 | 1.32, 9.8 / 36.1 |  | schematic |
-| phase of the edge samplers at start and end, UI | +0.148, -0.034 | -0.148, -0.054 | +0.140, -0.016 | end, project: within 0.1 | schematic |
-| phase that a frozen fine code would reach, UI | +0.163 | -0.150 | +0.213 |  | schematic |
-| phase pulled in, against a frozen fine code, UI | 0.115 | 0.094 | 0.124 | project: at least 0.08 | schematic |
-| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -3, +0, -1 | +0, +3, +0 |  | schematic |
-| mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | schematic |
-| CPU of the lane bench, s | 1546 | 1505 | 2003 | budget 900 |  |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 | 0, at least 254 bits | extracted rings |
+| eye height at the sampler input, mVppd | 547 | 729 | 418 | at least 80 at slow | extracted rings |
+| eye height of the model on the same bits and instants, mVppd, and its error | 565, 3.2 % | 752, 3.2 % | 427, 2.1 % | error at most 20 % | model against extracted rings |
+| horizontal margin at the sampler input, early + late, ps | 211.0 + 228.0 | 218.0 + 208.5 | 211.0 + 248.5 |  | extracted rings |
+| margin of the model on the same bits and instants, early + late, ps | 223.5 + 214.5 | 235.5 + 194.5 | 223.0 + 237.0 |  | model |
+| margin error, early and late side, % | +5.92 / -5.92 | +8.03 / -6.71 | +5.69 / -4.63 | worse side at most 20 % | model against extracted rings |
+| eye centre of the model against the transistors, ps | -13.00 | -15.75 | -11.75 |  | model against extracted rings |
+| energy per bit, both rings and all buffers, pJ | 26.16 | 23.76 | 28.38 | at most 36 at typical | extracted rings |
+| of which the master path, from its own deck, pJ | 10.22 | 9.49 | 10.79 |  | extracted rings |
+| trained codes: master and slave coarse, fine preset, trims | 95, 95, 252, 33 | 96, 96, 262, 33 | 79, 79, 248, 33 |  | model |
+| slave counted in the lane deck at the first codes against the unscaled model, ppm | -62.0 | +34.9 | -95.9 | project: within 100 | extracted rings against model |
+| slave in the pre-run against the scaled model at the final codes, ppm | +0.0 | +0.0 | +8.6 | printed only | extracted rings against model |
+| slave in the pre-run against 500 MHz, ppm | -25 | +49 | +44 |  | extracted rings |
+| master in its real load, MHz | 488.10 | 487.96 | 487.57 | aim 487.5 | extracted rings |
+| equaliser common mode, V, and sampler aperture delay and width there, ps | 1.21, 31.6 / 51.2 | 1.12, 52.6 / 63.8 | 1.32, 9.8 / 36.3 |  | schematic |
+| phase of the edge samplers at start and end, UI | +0.149, -0.032 | -0.145, +0.025 | +0.133, -0.027 | end, project: within 0.1 | extracted rings |
+| phase that a frozen fine code would reach, UI | +0.159 | -0.166 | +0.115 |  | extracted rings |
+| phase pulled in, against a frozen fine code, UI | 0.117 | 0.120 | 0.088 | project: at least 0.08 | extracted rings |
+| fine code travel from the preset, least, most and at the end | -1, +3, -1 | -3, +1, +1 | -1, +3, -1 |  | extracted rings |
+| mean differential input at the pad, mV | 3.1 | 3.4 | 2.8 | -20 to 20 | extracted rings |
+| CPU of the lane bench, s | 1695 | 1660 | 2033 | budget 900 |  |
 
-All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. Both margins are searched in 0.5 ps steps, and the agreement row takes the worse of the early and late errors, so the model's eye, which leads the transistor eye by 13 to 16 ps, cannot cancel its error on one side against the other. The count row compares the slave counted in the lane deck at the first trained codes with the model's slave at the same codes before any scaling, which checks the model's ring curves against the lane deck. The pre-run against the scaled model is zero whenever the retrained preset stays at the counted code, so it is printed and judges nothing.
+All eight trims come out equal at each corner because the lane runs without mismatch. Every sampling instant of the lane bench is a clock's mid-rail crossing plus the aperture delay that the sampler's aperture run measures at that corner, at the equaliser's output common mode of the lane's latency run, for the data start, the bit labels and height of the eye, the margin and the phase. Both margins are searched in 0.5 ps steps, and the agreement row takes the worse of the early and late errors, so the model's eye, which leads the transistor eye by 13 to 16 ps, cannot cancel its error on one side against the other. The count row compares the slave counted in the lane deck at the first trained codes with the model's slave at the same codes before any scaling, which checks the model's ring curves against the lane deck. The model's absolute frequencies come from settled ring runs at a 5 ps largest step, where the ring alone has converged to about 40 ppm, while the lane deck runs at 10 ps (ring design notes, section Count against the model). The pre-run against the scaled model is zero whenever the retrained preset stays at the counted code, so it is printed and judges nothing.
 
-The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. It meets the project's 0.08 UI at every corner. At fast the preset, rerun on the model scaled to the slave's count, moved one code down from the counted code, so the pre-run ran at the final codes and left the slave 176 ppm slow, a frozen code would drift from +0.140 to +0.213 UI, and the loop ended at -0.016 UI. On commit 90d687d, with the preset one code higher, the slave ran about 100 ppm fast, a frozen code would have drifted to +0.088 UI by itself, and only 0.002 UI was pulled in beyond that (training design notes), so the fast figure hangs on which side of the data the preset leaves the slave.
+The data start 0.15 UI early at typical and fast and 0.15 UI late at slow against the edge samplers' instants. The phase pulled in is the start phase error, or the error that a frozen fine code would reach by drift at the pre-run frequency if that is smaller, less the end phase error, so a frozen or inverted loop scores zero or less. It meets the project's 0.08 UI at every corner. At fast the preset, rerun on the model scaled to the slave's count, moved one code up from the counted code, so the pre-run ran at the final codes and left the slave 44 ppm fast. A frozen code would then have drifted from +0.133 to +0.115 UI, and the loop ended at -0.027 UI. At the 20 ps step that the lane used before, the same ring pulled in 0.038 UI at typical, because the data deck's slave crept faster than the count (ring design notes, section Lane at the 20 ps step).
 
 The static codes come from `benches/training.py`. It builds the word-level plant from ring, offset and sampler block runs at the corner, scales its rings to ring runs with the real clock buffers read after the ring has settled, and runs `lane_logic` on it under cocotb in Icarus through the FLL, the coarse feed-forward, the calibration and the fine preset. Because the preset's windows are far too long for the transistor lane, the lane deck counts the slave at the first trained codes, with the preset held on the fine DAC's pins from the operating point on, the plant's slave is scaled to that count, and the preset reruns on it through a relock that times out, with the FLL's code and the trims held (training design notes).
 
@@ -52,19 +52,19 @@ The lane deck runs without the master path. The master's coarse DAC is represent
 
 | CPU of the lane bench by deck, s | typical | slow | fast |
 |---|---|---|---|
-| plant parameters (ring sweeps and runs, offset deck, sampler) | 189 | 167 | 308 |
-| training on the model | 8 | 8 | 7 |
-| retraining on the scaled model | 17 | 11 | 13 |
-| channel and CTLE latency | 24 | 24 | 24 |
-| sampler aperture | 46 | 55 | 56 |
-| slave count at the first trained codes | 116 | 151 | 137 |
-| clock-only pre-run at the final codes | 0 | 0 | 131 |
-| master path | 48 | 47 | 51 |
-| data, 510 bits | 1087 | 1033 | 1269 |
-| front-end pulse run for the model's agreement | 10 | 9 | 7 |
-| total, the bench's own process included | 1546 | 1505 | 2003 |
+| plant parameters (ring sweeps and runs, offset deck, sampler) | 259 | 256 | 442 |
+| training on the model | 3 | 4 | 4 |
+| retraining on the scaled model | 8 | 8 | 6 |
+| channel and CTLE latency | 6 | 6 | 7 |
+| sampler aperture | 22 | 22 | 25 |
+| slave count at the first trained codes | 162 | 160 | 164 |
+| clock-only pre-run at the final codes | 0 | 0 | 178 |
+| master path | 52 | 51 | 62 |
+| data, 510 bits | 1179 | 1149 | 1141 |
+| front-end pulse run for the model's agreement | 4 | 4 | 4 |
+| total, the bench's own process included | 1695 | 1660 | 2033 |
 
-The CPU figures come from the same sign-off run, with the other benches beside them. The lane needs 1.7 to 2.2 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at 1.7 to 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs (commit f829939) and the typical blocks run of the same sign-off (`make plots LANE_RUNS="build/signoff/lane/spec/lane/typical build/signoff/lane/spec/lane/slow build/signoff/lane/spec/lane/fast" BLOCKS_RUN=build/signoff/lane/spec/blocks/typical` in the clone after `.ci/run`).
+The CPU figures come from the same runs, with the machine shared. The lane needs 1.8 to 2.3 times the 15 minutes of CPU a corner that the architecture budgets, most of it in the data deck at about 2.2 s of CPU per simulated bit. The cuts that were tried and what they moved are in `doc/notes/lane.md`. The eye, fine code and bathtub plots in `doc/img/` were drawn from these lane runs and the typical blocks run named under the blocks results (`make plots LANE_RUNS="..." BLOCKS_RUN=...` on the run folders of those commands).
 
 A transient run proves no low error rate: the lane counts 254 bits after 256 bits of acquisition, and ngspice's devices are silent in transient. Error rates come from the model, as estimates with the noise and jitter they assume.
 
@@ -99,7 +99,7 @@ Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 35
 | pattern eye with noise off, height mV and width UI | 567, 0.92 | 754, 0.89 | 432, 0.95 |  | model |
 | CPU of the blocks bench, s | 1249 | 1199 | 1675 | budget 240 |  |
 
-The ring carries about 1.7 mA of control current at 500 MHz, seventeen times the first ring's, so that its walk over one word meets the project's 1.9 ps (ring design notes, section Ring scaled for its walk). Each ring's run draws 10.9 to 11.2 mA with its lane bias and both DACs. The coarse DAC has a 48-unit reference and a 225-unit offset, so the master's range covers 500 MHz at every corner and every crossed condition. The wake, DNL and match benches run at the extracted slave's coarse codes (95, 97 and 78).
+The ring carries about 1.7 mA of control current at 500 MHz, seventeen times the first ring's, so that its walk over one word meets the project's 1.9 ps (ring design notes, section Ring scaled for its walk). Each ring's run draws 10.9 to 11.2 mA with its lane bias and both DACs. The coarse DAC has a 48-unit reference and a 225-unit offset, so the master's range covers 500 MHz at every corner and every crossed condition. The wake, DNL and match benches run at the extracted slave's coarse codes (95, 97 and 78) from commit c173e13 on, and the wake figures in the table above were read at code 77.
 
 The coarse step run steps the running ring (both DACs, the blocks' phase loads, fine code 256) by one code up and down at the carry boundary nearest the slave's code and at the slave's own boundary, against runs held at each code, and reads the phase against an ideal frequency step over six periods. The model's handover adds the measured lead of the worse boundary in each direction to the ideal step.
 
@@ -148,7 +148,7 @@ The cell is drawn for the ring sized by its walk (one shared `vbn` a ring), with
 | largest coupling from a master net to a slave net | 15.5 ppm of the net's wiring | at most 100 ppm |
 | slave at the coarse DAC's top (2.4585 mA) from an ideal sink with the lane's phase loads, slow | 656.5 MHz | at least 510 MHz |
 
-`signoff/lane.toml` takes this cell through its `layout` key, so the blocks, lane and match benches above run the pair that the sign-off extracts (568 devices, every finger a device of its own, and 401 capacitors). `make layout` draws it, and `make lane` and `make blocks` draw it first.
+`signoff/lane.toml` takes this cell through its `layout` key, so the blocks, lane and match benches above run the pair that the sign-off extracts (568 devices, every finger a device of its own, and 401 capacitors). `make layout` draws it, and `make lane` and `make blocks` draw it first. On both rings' shared package supply the running master moves the extracted slave by 0.00599 UI at most after the mean shift of -263 to -302 ppm is taken out, against 0.02 UI (`make pull` on commit 188e763, typical, ring pulling design notes).
 
 ### Start sweep at the slow corner
 
@@ -169,18 +169,18 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 
 | run | runs | budget each | measured each, s | command |
 |---|---|---|---|---|
-| `lane` | 3 corners | 15 min | 860.8, 785.8, 1090.6 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
-| `blocks`, every block and the model | 3 | 4 min | 428.4, 415.9, 533.8 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
+| `lane` | 3 corners | 15 min | 1695, 1660, 2033 | `signoff sim signoff/lane.toml lane --corner C -j 1` |
+| `blocks`, every block and the model | 3 | 4 min | 1249, 1199, 1675 | `signoff sim signoff/lane.toml blocks --corner C -j 1` |
 | `offset`, trim search at DC | 8 samples | 0.5 min | 14.2 to 16.6 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
-| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 7.4 to 16.0 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
-| `match`, one ring at a time | 8 samples | 0.5 min | 27.8 to 35.2 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
-| `logic` and the reset test | 1 | 2 min | 47.4 | `signoff sim signoff/lane.toml logic --corner typical` |
-| fault reruns: trim (`offset`), logic | 8, 1 | as their bench | 114 in all, 27 | the sign-off's fault runs |
-| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 1252 in all | the sign-off's fault runs |
-| ring cell: frequency deck at three corners | 3 | 2 min for the cell's checks | 12 in all | `signoff run signoff/rings.toml` |
+| `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 7.0 to 11.4 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
+| `match`, one ring at a time | 8 samples | 0.5 min | 35.4 to 52.4 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
+| `logic` and the reset test | 1 | 2 min | 43.4 | `signoff sim signoff/lane.toml logic --corner typical` |
+| fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 1138 at typical | the same bench on a copy with the fault's patch |
+| ring cell: frequency deck at three corners | 3 | 2 min for the cell's checks | 9.1 to 9.5 | `signoff run signoff/rings.toml -j 2` |
+| pulling run, outside the sign-off | 1 | 60 min | 2593 | `make pull` |
 | `idle`, `flow` | | 4, 10 min | not built | |
 
-Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 9065c1d with HOME empty, on an idle 8-core machine. The sign-off's own sum was 6010 s (100.2 minutes) for the lane and 12 s for the ring cell, and the whole CI run took 36 minutes of wall time and 99.4 minutes of user CPU, inside the architecture's 150 minutes. Beside other runs the same benches read about twice as much (the run on commit af60492 on a shared machine summed 12404 s), so CPU is compared as a ratio within one run. The blocks bench runs six times in one CI (three corners and the fault's three reruns), and the mismatch rows run at the typical corner only. The lane at fast, the blocks bench at every corner, five of eight match samples and one DNL sample are over their budgets and stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`, `cpu-dnl`). The DNL sweep runs without device bypass, which had settled on a false operating point at one crossed condition.
+The rings are the extracted pair in the lane, blocks and match benches. The lane and blocks figures come from the runs named under the lane and blocks results, the DNL and match figures from the runs named under the mismatch benches, the logic figure from the run named under the logic bench results, the fault's from `signoff sim signoff/lane.toml blocks --corner typical -j 1` on commit 4f316a9 with the fault's patch applied (3834 slips against none), the ring cell's from `signoff run signoff/rings.toml -j 2` on commit 4f316a9 (SIGNOFF PASS), and the offset figures from the sign-off run of `.ci/run` on commit 9065c1d, whose bench has no ring. Every run but the last shared the machine with up to eight runs, so these figures read higher than the same benches on an idle machine (the first ring's lane read 860.8, 785.8 and 1090.6 s in the sign-off run on commit 9065c1d on an idle 8-core machine, and about twice as much on a shared one). The lane, blocks and match benches stand in the pending list (`cpu-lane`, `cpu-blocks`, `cpu-match`), and so does `cpu-dnl` until a sign-off run shows every DNL sample within 15 s. Against the schematic first ring at 20 ps on a shared machine (1630, 1582 and 2139 s for the lane and 901, 831 and 1124 s for the blocks bench, commit af60492), the extracted pair's 568 devices, every finger a device of its own, and the 10 ps largest step of the ring decks and the lane left the lane within about 5 % and raised the blocks bench about 1.45 times. In one CI the blocks bench runs six times (three corners and the fault's three reruns), and the fault's reruns start once every bench of the configuration has ended, so the fast lane and the fast blocks rerun set the CI's wall time.
 
 ## Using it
 
@@ -237,23 +237,23 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases`, regenerated on commit 06b96a2 with the wider coarse range). The figures below are from the sign-off run of `.ci/run` on commit f829939, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 109 s of CPU.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases` on commit 340c51f, the schematic ring pair sized by its walk with the drawn wiring as estimates, whose slave sits about 20 codes lower than the extracted pair's). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 80aae89, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 43.4 s of CPU.
 
 | case | result |
 |---|---|
-| training, typical, slow and fast plants | FLL code the one nearest 487.5 MHz, slave coarse code fed forward, preset residual -82, -46 and -107 ppm, no slip, no PRBS error, no time-out and no preset miss |
-| lane's own start, 0.15 UI off | within +0.009 to +0.044 (typical), -0.056 to -0.008 (slow) and -0.067 to +0.014 UI (fast) over the 16 words after the lock count |
-| tracking +300 and -300 ppm | no slip, dither 0.076 and 0.069 UI peak to peak |
-| handover up at a 1 % boundary, slave step 100 ppm wider | integrator shift -684 sixteenths against the ideal -681.3, residual -95 ppm, no slip |
-| handovers down and up in turn | every shift within its window of the ideal, residuals -53, -74 and -98 ppm, no slip |
-| accepted FLL counts at a held code | window means within 0.003 of 400·f/8/f_ref at every corner |
-| RTL filter against `model/cdr_filter.py` | 74676 words, no difference |
-| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 104 ppm from the code before the loss |
+| training, typical, slow and fast plants | FLL code the one nearest 487.5 MHz (74, 82 and 58), slave coarse code fed forward, preset residual +102, -97 and -203 ppm, no slip, no PRBS error, no time-out and no preset miss |
+| lane's own start, 0.15 UI off | within -0.023 to +0.034 (typical), -0.030 to -0.004 (slow) and -0.044 to +0.012 UI (fast) over the 16 words after the lock count |
+| tracking +300 and -300 ppm | no slip, dither 0.071 and 0.068 UI peak to peak |
+| handover up at a 1 % boundary, slave step 100 ppm wider | integrator shift -640 sixteenths against the ideal -640.2, residual +14 ppm, no slip |
+| handovers down and up in turn | every shift within its window of the ideal, residuals -14 and +5 ppm on the way down, no slip |
+| accepted FLL counts at a held code | window means within 0.004 of 400·f/8/f_ref at every corner |
+| RTL filter against `model/cdr_filter.py` | 75188 words, no difference |
+| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 79 ppm from the code before the loss |
 | warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
-| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.041 to +0.028 UI |
-| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave -17 ppm |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.042 to +0.029 UI |
+| relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +269 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
-| window results crossing near the capturing edge | 130 captures resolved at random, FLL code unchanged |
+| window results crossing near the capturing edge | 122 captures resolved at random, FLL code unchanged |
 | missing reference | time-out flagged, training went on once the reference ran |
 | dead master (no master/8 clock) | FLL not locked, time-out bit 1, sequencer held in the FLL state |
 | preset that cannot reach its target (slave 10 % fast) | preset miss flagged, training went on |

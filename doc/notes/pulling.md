@@ -59,7 +59,20 @@ The 0.1 % offset gives the largest pull of the four and needs the one long windo
 | 1.0004 | 210 | 1.050 | 0.00005 | -13.19 | 0.00552 | 0.194 |
 | 2.5042 | 84 | 1.052 | 0.00003 | -12.07 | 0.00199 | 0.192 |
 
-The row is met at every offset, with 0.00059 UI at 0.1 % against 0.02 UI. The running master draws more current than the held one through the shared bond wires and `vss` grid, and the slave runs 12 to 14 ppm slower while it runs, less at the larger offsets where the master's current is smaller. The offsets in the runs are within 0.005 % of their nominal values, so the slave is neither locked nor pulled towards the master. The pair on ideal supplies read below 0.000005 UI and 0.005 ppm, so the figures are not the simulator's. The extracted pair, which carries the capacitance between the rings, was not run, because the drawn pair on this commit is the earlier ring, which the lane does not take (pending `lane-extracted-rings`).
+The row is met at every offset, with 0.00059 UI at 0.1 % against 0.02 UI. The running master draws more current than the held one through the shared bond wires and `vss` grid, and the slave runs 12 to 14 ppm slower while it runs, less at the larger offsets where the master's current is smaller. The offsets in the runs are within 0.005 % of their nominal values, so the slave is neither locked nor pulled towards the master. The pair on ideal supplies read below 0.000005 UI and 0.005 ppm, so the figures are not the simulator's. The extracted pair, which carries the capacitance between the rings, was not run on that commit, because the drawn pair then was the earlier ring (pending `lane-extracted-rings`).
+
+## Results on the extracted pair
+
+`make pull` on commit 188e763 (typical corner) extracted the drawn pair of the ring sized by its walk with `signoff extract signoff/rings.toml ring_pair` and ran it with its coupling capacitance, at the lane's 10 ps largest step. The slave ran at 1658.51 µA (499.9819 MHz alone, exponent 0.831), the master at the same current ran 173.5 ppm faster, and the master currents were 1656.17, 1652.17, 1638.22 and 1608.38 µA. The search took three runs from the ring's guess of 1.6 mA.
+
+| master below the slave, % (in the run) | window, ns | beats | wander as judged, UI | slave shift, ppm | wander with the shift, UI | slave supply ripple, mV |
+|---|---|---|---|---|---|---|
+| 0.1003 | 2100 | 1.053 | 0.00599 | -301.61 | 1.26212 | 4.316 |
+| 0.3003 | 700 | 1.051 | 0.00297 | -298.60 | 0.41704 | 4.314 |
+| 1.0020 | 210 | 1.052 | 0.00162 | -289.89 | 0.12110 | 4.301 |
+| 2.5079 | 84 | 1.053 | 0.00042 | -263.00 | 0.04319 | 4.304 |
+
+The row is met at every offset, with 0.00599 UI at 0.1 % against 0.02 UI, ten times the schematic first ring's figure but a third of the limit. The running master now draws about 11 mA through the shared bond wires and `vss` grid, against about 0.7 mA for the first ring, and the slave runs 263 to 302 ppm slower while it runs, which the loop tracks within its fine range of about 6 %. The pair on ideal supplies read 0.00006 UI and -0.08 ppm at 1 %, so the figures are not the simulator's. The bench took 2593 s of CPU (`cpu_s`) and 22 minutes of wall time, two runs at a time with the machine shared. At the 5 ps step of the schematic run it would have taken about two hours, by the search runs' time for 140 ns.
 
 ## Judged with the shift left in
 
@@ -69,7 +82,7 @@ The first version of the bench judged the raw wander against the held master ove
 
 The bench first ran at the 20 ps largest step of the ring decks (`make pull` on commit ef53e64, schematic, typical). Against the held master, the slave ran 76 to 79 ppm faster at every offset, and the wander read 0.332 to 0.345 UI, most of it a straight line. With each ring on its own ideal supply, where the schematic pair has no path between the rings, the slave still ran 12 to 13 ppm slower with the master running (0.053 to 0.059 UI of wander), because the master's edges change the time steps that the slave's waveform gets. The running master lowered the slave's mean supply by 47 µV, and a short run of the slave alone with the source 10 mV higher ran 2985 ppm faster, so the network's own share is about -14 ppm, of the other sign. A 250 ns window at the 1 % offset with a 5 ps largest step read -13.7 ppm and 0.00006 UI of detrended wander. Those two were single runs outside the bench. The step also moves the ring itself: at 51.25 µA the slave alone ran at 500.006 MHz with 20 ps and at 500.145 MHz with 5 ps.
 
-The bench runs at a 5 ps largest step, with the ring decks' tolerances. Taking the shift out would remove a constant error of the step, but the master's edges slide through the slave's period at the beat, so the step's error can follow the beat as a pull would. The 20 ps step was not tried again with the shift taken out. None of the bench's frequencies feeds another deck, so its step does not need to match theirs.
+The schematic run above used a 5 ps largest step, with the ring decks' tolerances, and the extracted pair runs at the lane's 10 ps (section Results on the extracted pair). Taking the shift out would remove a constant error of the step, but the master's edges slide through the slave's period at the beat, so the step's error can follow the beat as a pull would. The 20 ps step was not tried again with the shift taken out. None of the bench's frequencies feeds another deck, so its step does not need to match theirs.
 
 ## CPU
 

@@ -610,18 +610,18 @@ These runs are the settled runs of the lane benches above with only their larges
 
 | lane, extracted ring pair, 10 ps | typical | slow | fast |
 |---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | FAST_ERRORS |
-| eye height, mVppd | 546.8 | 728.9 | FAST_EYE |
-| model's eye height and worse margin error, % | 3.25, 5.92 | 3.16, 8.03 | FAST_AGREE |
-| trained codes, master and slave coarse, first fine | 95, 95, 252 | 96, 96, 262 | FAST_CODES |
-| slave counted at the first codes against the unscaled model, ppm (row at most 100) | -62.0 | +34.9 | FAST_COUNT |
-| phase at start and end, UI | +0.149, -0.032 | -0.145, +0.025 | FAST_PHASE |
-| phase pulled in, UI (row at least 0.08) | 0.117 | 0.121 | FAST_PULL |
-| fine code travel, least, most, end | -1, +3, -1 | -3, +1, +1 | FAST_TRAVEL |
-| energy per bit, pJ | 26.17 | 23.76 | FAST_ENERGY |
-| CPU of the lane bench, s (machine shared) | 1695 | 1660 | FAST_CPU |
+| PRBS7 errors in the bits compared | 0 in 254 | 0 in 254 | 0 in 254 |
+| eye height, mVppd | 546.8 | 728.9 | 418.0 |
+| model's eye height and worse margin error, % | 3.25, 5.92 | 3.16, 8.03 | 2.10, 5.69 |
+| trained codes, master and slave coarse, first fine | 95, 95, 252 | 96, 96, 262 | 79, 79, 248 |
+| slave counted at the first codes against the unscaled model, ppm (row at most 100) | -62.0 | +34.9 | -95.9 |
+| phase at start and end, UI | +0.149, -0.032 | -0.145, +0.025 | +0.133, -0.027 |
+| phase pulled in, UI (row at least 0.08) | 0.117 | 0.121 | 0.088 |
+| fine code travel, least, most, end | -1, +3, -1 | -3, +1, +1 | -1, +3, -1 |
+| energy per bit, pJ | 26.17 | 23.76 | 28.38 |
+| CPU of the lane bench, s (machine shared) | 1695 | 1660 | 2033 |
 
-These are `signoff sim signoff/lane.toml lane --corner C -j 1` on commit a325e47 at typical and slow and on commit 340c51f at fast. Every row of the lane is met at every corner. The fast lane on commit 353161e, with the settled runs still at 10 ps, read the same except the count (+61.8 ppm) and pulled in 0.088 UI.
+These are `signoff sim signoff/lane.toml lane --corner C -j 1` on commit a325e47 at typical and slow and on commit 340c51f at fast. Every row of the lane is met at every corner, the count at fast with 4 ppm to spare. At fast the preset, rerun on the model scaled to the count, moved one code up, so a clock-only pre-run at the final codes was added (178 s of CPU), and the data deck ran at code 249 as on commit 353161e, whose settled runs were still at 10 ps and whose count read +61.8 ppm. The energy is 23.8 to 28.4 pJ a bit against the specification's 36, of which the master path takes 9.5 to 10.8 pJ.
 
 ### Mismatch on the extracted pair
 

@@ -147,6 +147,7 @@ The row takes the smaller of the start error s and the frozen-code end s + d, le
 | sampler aperture taken at the equaliser's output common mode | f05b9f2 | 0.162 | 0.056 | 0.053 |
 | preset's final walk over 32768 reference cycles, removed | section Preset a step from the nearest code | 0.039 | 0.076 | 0.053 |
 | largest step of 10 ps in every ring deck, not kept | section Slave creep from the simulator's step | 0.104 | 0.120 | 0.064 |
+| the ring sized by its walk, extracted pair, 10 ps in every ring deck and the lane, settled runs at 5 ps | section Slave creep from the simulator's step | 0.117 | 0.120 | 0.088 |
 
 Every run is `signoff sim signoff/lane.toml lane --corner CORNER -j 1`, schematic, with the project row at 0.08 UI.
 
@@ -204,3 +205,4 @@ No circuit file changes, because no circuit path was found. The decks whose ring
 
 The data deck's figures are read from the edge clocks over 32-bit windows, as in section Phase pull at the fast corner, and the static figure is the pre-run plus the code's distance from the preset in fine steps of the blocks bench (252, 287 and 210 ppm at typical, fast and slow). At the 10 ps step the data deck runs within 21 ppm of the pre-run at the preset's code at every corner, against 16 to 41 ppm at 20 ps, and what is left one code under the preset is mostly the short dynamic step of the fine DAC (section Phase pull at the fast corner). The slow row is met at 10 ps (0.120 UI, against 0.094 UI at 20 ps on commit f829939), with the loop ending between codes 286 and 287. The fast row is missed. The preset left the slave 44.6 ppm fast, the code one step under ran 171 to 181 ppm slow, and the loop stayed on that code for the last five words and ended at -0.050 UI, the stall of section Why the row stays out of reach. At 20 ps the same tree met the fast row with 0.122 UI, because its preset left the slave 165 ppm slow and the start error counted. With the creep gone the data deck agrees with the count, but the fast row still hangs on which side of the data the preset leaves the slave. The step was not changed in the project, because at 10 ps the fast row is lost and the typical lane bench took 1228 s of CPU against 893 s, where its CPU row (at most 900 s) was met at 20 ps in the same hour.
 
+With the ring sized by its walk the 10 ps step is kept. At 20 ps that ring's lane on the extracted pair pulled in 0.038 UI at typical, with the loop stalled one code under its integral, and at 10 ps it pulled in 0.117, 0.120 and 0.088 UI at typical, slow and fast (`signoff sim signoff/lane.toml lane --corner C -j 1` on commits a325e47 and 340c51f, ring design notes, section Lane on the extracted pair). The lane's CPU at 10 ps, 1695 to 2033 s on a shared machine, is within about 5 % of the first ring's at 20 ps on a shared machine (1630 to 2139 s, commit af60492).
