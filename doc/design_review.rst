@@ -76,7 +76,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Kind ``models`` runs no DRC, LVS or extraction, so a drawn ring cell could pass with errors.
      - blocks the drawn-block requirement
      - A configuration of kind ``analog`` for the ring cell alone, and the lane on its extracted netlist.
-     - ``signoff run signoff/rings.toml`` runs DRC, LVS and extraction of the drawn pair and the row slave_free_running on its extracted netlist at three corners, and the planted strap of a slave stripe on the master's supply fails LVS. The lane does not take the extracted netlist yet, because the drawn wiring slows the ring below its coarse range (pending row lane-extracted-rings, README section Ring pair layout).
+     - ``signoff run signoff/rings.toml`` runs DRC, LVS and extraction of the drawn pair and the row ``slave_top_frequency`` on its extracted netlist, and the planted strap of a slave stripe on the master's supply fails LVS. ``signoff/lane.toml`` gives ``ring_pair`` its ``layout`` key, so the blocks, lane and match benches simulate the extracted pair (README section Ring pair layout).
    * - S1
      - The pre-run starts the data at lock, so 510 bits pass error-free even with a dead, shifted or inverted edge path.
      - blocks the tracking that the PRBS rows stand for
@@ -171,7 +171,7 @@ The plan changed after the first lane (sampling instant, fine DAC, idle referenc
      - With ``mult=`` set, the control diode, tails and ``lane_bias`` outputs give a master-to-slave sigma of 1.2 to 2.4 %, so the worst of 8 samples misses 1.5 % with probability 0.77 to 0.99.
      - blocks ``ring_mismatch``
      - Tuning path sized for 0.5 % sigma on the schematic first.
-     - Schematic ``match`` bench, 8 samples, project row ``ring_mismatch_schematic`` (at most 1.0 %). The ``lane_bias`` outputs were enlarged (0.18 % sigma each). Seven of eight samples read 0.17 to 0.94 %, and sample 6 reads 4.38 % through its control diode; seven sizings of the diode, the fine reference unit and the tails are recorded in the ring design notes, and without any diode mismatch the stages still give up to 1.46 %, so the row misses (pending).
+     - ``match`` bench, 8 samples, project row ``ring_mismatch_project`` (at most 1.0 %), on the extracted pair since it was drawn (U2 below). On the schematic first ring: the ``lane_bias`` outputs were enlarged (0.18 % sigma each). Seven of eight samples read 0.17 to 0.94 %, and sample 6 reads 4.38 % through its control diode; seven sizings of the diode, the fine reference unit and the tails are recorded in the ring design notes, and without any diode mismatch the stages still give up to 1.46 %, so the row misses (pending).
 
 Review of the lane that trains itself
 -------------------------------------
@@ -196,7 +196,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
      - The tuning path mismatches by about 2.2 % one sigma by design, with the control diode the largest share, so about half of all ring pairs miss the locked 1.5 %.
      - blocks ``ring_mismatch``
      - A path of unit-matched devices at a gm/Id of about 6 or less, decided from a table of each device group's share.
-     - ``make match-sigma`` prints the group table (2.69 % root sum on the present path, control diode 2.33 %). A unit-matched path was built and run (table 0.71 %, eight bench samples at 1.44 % rms with the worst at -2.83 %) and not kept, because the samples did not follow the table and the handover residual and the top fine range at slow would have been missed (ring design notes, section Unit-matched path, tried and not kept). Schematic ``match`` at 8 samples, project row ``ring_mismatch_schematic``, still missed (pending).
+     - ``make match-sigma`` prints the group table (2.69 % root sum on the present path, control diode 2.33 %). A unit-matched path was built and run (table 0.71 %, eight bench samples at 1.44 % rms with the worst at -2.83 %) and not kept, because the samples did not follow the table and the handover residual and the top fine range at slow would have been missed (ring design notes, section Unit-matched path, tried and not kept). ``match`` at 8 samples, project row ``ring_mismatch_project`` on the extracted pair, still missed in one sample (pending, U2 below).
    * - T3
      - At ss, 1.71 V and -40 °C the master reached only 473.8 MHz at coarse code 255 with the real buffers, so the lane cannot lock at a legal condition.
      - the lane cannot lock at a legal condition

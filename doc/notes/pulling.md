@@ -59,7 +59,7 @@ The 0.1 % offset gives the largest pull of the four and needs the one long windo
 | 1.0004 | 210 | 1.050 | 0.00005 | -13.19 | 0.00552 | 0.194 |
 | 2.5042 | 84 | 1.052 | 0.00003 | -12.07 | 0.00199 | 0.192 |
 
-The row is met at every offset, with 0.00059 UI at 0.1 % against 0.02 UI. The running master draws more current than the held one through the shared bond wires and `vss` grid, and the slave runs 12 to 14 ppm slower while it runs, less at the larger offsets where the master's current is smaller. The offsets in the runs are within 0.005 % of their nominal values, so the slave is neither locked nor pulled towards the master. The pair on ideal supplies read below 0.000005 UI and 0.005 ppm, so the figures are not the simulator's. The extracted pair, which carries the capacitance between the rings, was not run on that commit, because the drawn pair then was the earlier ring (pending `lane-extracted-rings`).
+The row is met at every offset, with 0.00059 UI at 0.1 % against 0.02 UI. The running master draws more current than the held one through the shared bond wires and `vss` grid, and the slave runs 12 to 14 ppm slower while it runs, less at the larger offsets where the master's current is smaller. The offsets in the runs are within 0.005 % of their nominal values, so the slave is neither locked nor pulled towards the master. The pair on ideal supplies read below 0.000005 UI and 0.005 ppm, so the figures are not the simulator's. The extracted pair, which carries the capacitance between the rings, was not run on that commit, because the drawn pair then was the earlier ring (section Results on the extracted pair).
 
 ## Results on the extracted pair
 
