@@ -47,13 +47,18 @@ def code_sources(name, code, width, vdd):
     return "\n".join(f"v{name}{k} {name}{k} 0 {vdd * ((code >> k) & 1)}" for k in range(width))
 
 
+def shunt_option(temperature):
+    """A shunt on every node for the cold corners, where the sweep's first point needs it to converge."""
+    return "rshunt=1e12" if temperature < 0 else ""
+
+
 def code_sweep(folder, coarse, name="dnl"):
     """Fine and control currents at every code from FIRST to LAST, at DC with the coarse DAC at `coarse`."""
     vdd = spice.corner()["vdd"]
     path = gray_path(FIRST, LAST)
     extra = {"COARSE": code_sources("c", coarse, 8, vdd), "VDD": str(vdd), "WAVE": f"{name}.txt",
              "PATH": ", ".join(f"{index},{code}" for index, code in enumerate(path)),
-             "LAST": str(len(path) - 1), "DIODE": control_diode()}
+             "LAST": str(len(path) - 1), "DIODE": control_diode(), "SHUNT": shunt_option(spice.corner()["temp"])}
     spice.run(DECK, folder, name, extra=extra)
     return read_code_sweep(folder / f"{name}.txt", list(range(FIRST, LAST + 1)), ["fine", "control"])
 

@@ -39,7 +39,9 @@ awarm [en] [en_digital] warm_bridge
 * no device bypass, because with it the sweep at fs, 1.89 v and -40 c settled on a false point 6e5 lsb away
 * the higher iteration limits let every point at -40 c converge from the last one. with the defaults one point at ff,
 * 1.89 v failed gmin and source stepping and kept an unconverged value 5.9 lsb off
-.option klu itl1=500 itl2=500 gminsteps=50 srcsteps=50
+* below 0 c the first point at some coarse codes (81 at ff, 1.89 v, -40 c) failed gmin and source stepping until
+* every node had a 1 tohm shunt, which moves the sweep at code 78 by under 0.01 lsb
+.option klu itl1=500 itl2=500 gminsteps=50 srcsteps=50 $SHUNT
 .control
 set wr_singlescale
 set wr_vecnames

@@ -258,3 +258,8 @@ With the ring's walk in the loop, the same check at typical on commit 61541e8 wi
 ### Fault check longer than the blocks reruns
 
 `signoff run signoff/lane.toml --only faults -j 2` runs a clean copy of the specification rows (`--only =spec` with an empty item list) beside the faults, and that run began with the lane bench, about 30 minutes of CPU a corner. It was stopped after 8 minutes of wall time, before any fault of the blocks bench had run, so the sign-off's fault check of this fault has not been seen to pass. The fault's own cost is three reruns of the blocks bench, 11 to 19 minutes of CPU each.
+
+## Fine sweep at the fast corner under the planted fault
+
+In the sign-off run of `.ci/run` on commit 20f64e2 the fine DAC fault's rerun of the blocks bench stopped at the fast corner in the model's fine sweep, whose first point failed gmin and source stepping ("trouble with node chip_ref"). The fault moved the blocks bench's slave to coarse code 81, and the same deck without the fault fails there as well, so the sweep's operating point was fragile at -40 °C and the fault only found it. Below 0 °C the sweep (`benches/dnl.sp`, shared by the DNL bench and the model) now puts a 1 TΩ shunt on every node (`rshunt=1e12`), which let both decks converge and moved the sweep at code 78 by under 0.01 LSB (ngspice on copies of the two decks of that run). Higher iteration limits, `gmin=1e-10`, `noopiter`, device bypass off and a tighter `abstol` did not converge.
+
