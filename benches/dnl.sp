@@ -41,7 +41,10 @@ awarm [en] [en_digital] warm_bridge
 * 1.89 v failed gmin and source stepping and kept an unconverged value 5.9 lsb off
 * below 0 c the first point at some coarse codes (81 at ff, 1.89 v, -40 c) failed gmin and source stepping until
 * every node had a 1 tohm shunt, which moves the sweep at code 78 by under 0.01 lsb
-.option klu itl1=500 itl2=500 gminsteps=50 srcsteps=50 $SHUNT
+* gmin and source stepping are the simulator's own adaptive ones. the fixed fifty-step ladders of both failed at about
+* ten points of the sweep at code 81 at ff, 1.89 v and -40 c, and the transient start that followed settled on false
+* points up to 400 lsb away. the adaptive ones converge at every point there and at code 78, with the same figures
+.option klu itl1=500 itl2=500 $SHUNT
 .control
 set wr_singlescale
 set wr_vecnames
