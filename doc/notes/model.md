@@ -261,5 +261,8 @@ With the ring's walk in the loop, the same check at typical on commit 61541e8 wi
 
 ## Fine sweep at the fast corner under the planted fault
 
-In the sign-off run of `.ci/run` on commit 20f64e2 the fine DAC fault's rerun of the blocks bench stopped at the fast corner in the model's fine sweep, whose first point failed gmin and source stepping ("trouble with node chip_ref"). The fault moved the blocks bench's slave to coarse code 81, and the same deck without the fault fails there as well, so the sweep's operating point was fragile at -40 °C and the fault only found it. Below 0 °C the sweep (`benches/dnl.sp`, shared by the DNL bench and the model) now puts a 1 TΩ shunt on every node (`rshunt=1e12`), which let both decks converge and moved the sweep at code 78 by under 0.01 LSB (ngspice on copies of the two decks of that run). Higher iteration limits, `gmin=1e-10`, `noopiter`, device bypass off and a tighter `abstol` did not converge.
+In the sign-off run of `.ci/run` on commit 20f64e2 the fine DAC fault's rerun of the blocks bench stopped at the fast corner in the model's fine sweep, whose first point failed gmin and source stepping ("trouble with node chip_ref"). The fault moved the blocks bench's slave to coarse code 81, and the same deck without the fault fails there as well, so the sweep's operating point was fragile at -40 °C and the fault only found it.
 
+First fix, which did not hold (commit a191a0a): below 0 °C the sweep (`benches/dnl.sp`, shared by the DNL bench and the model) put a 1 TΩ shunt on every node (`rshunt=1e12`). The first point then converged, but about ten later points of the faulty deck at code 81 (codes 158, 196 to 199, 211, 212, 239, 256, 286 and 287) still failed the fixed fifty-step gmin and source ladders, and the transient start that ngspice falls back to settled on false points up to 400 LSB away, which the bench rejects. With the ladders kept, higher iteration limits, `gmin=1e-10` and `gmin=1e-15`, `noopiter`, device bypass off, a tighter `abstol`, Sparse in place of KLU and shunts of 1 GΩ and 10 GΩ did not converge either, and a sweep of eight steps a code, with the code bits ramped between codes, had failed at 12 points when it was stopped halfway. A transient sweep that held each code for 0.2, 1 or 10 µs read the fault (-31.7 and +32.3 LSB at codes 256 and 288) but read up to 6 LSB off the DC sweep at the large carries of the good netlist at every hold, and cost 50 to 70 s a sweep.
+
+Fix (commit 18be8a6): the sweep keeps the shunt below 0 °C and the higher iteration limits, and drops the fixed ladders (`gminsteps=50 srcsteps=50`) for ngspice's adaptive gmin and source stepping. On copies of the run's decks (ngspice, fast corner, one thread) every point converged: the faulty deck at code 81 read -31.69 and +32.25 LSB, the good deck at code 81 read -0.0685 and +0.0731 LSB, and the good deck at code 78 read the same -0.0685 and +0.0732 LSB as with the ladders. The DNL bench's deck at typical read the same currents at every code with either option set, in 7.6 s against 9.2 s of CPU. `signoff sim signoff/lane.toml dnl` with eight samples on commit 18be8a6 read fine DNL from -0.1576 to -0.0762 LSB at typical (as before the change), -0.1400 to -0.0726 LSB at slow and -0.1792 to -0.0832 LSB at fast; its CPU readings there (10 to 55 s) were taken with four sign-off runs sharing the machine.
