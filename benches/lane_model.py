@@ -191,12 +191,17 @@ def measure(folder, blocks, step_curves):
     figures = {}
     started = spice.cpu_seconds()
     sampler_load = 8 * blocks["sampler_cin_ff"]
+    aperture = blocks["sampler_aperture_width_ps"] * 1e-12
+
+    # the model's four simulator runs need only the blocks' figures, so they run side by side
+    response, front_noise, ring, (codes, fine, control) = spice.parallel(
+        lambda: pulse_run(folder, sampler_load),
+        lambda: noise_run(folder, sampler_load, aperture),
+        lambda: ring_parameters(folder / "rings", blocks),
+        lambda: fine_sweep(folder / "fine", int(blocks["slave_coarse"])))
 
     # front end
-    aperture = blocks["sampler_aperture_width_ps"] * 1e-12
-    response = pulse_run(folder, sampler_load)
     seen = response.weighted(aperture)
-    front_noise = noise_run(folder, sampler_load, aperture)
     noise = float(np.hypot(front_noise, SAMPLER_NOISE))
     figures["model_pulse_peak_mv"] = seen.at(seen.peak_time) * 1e3
     figures["model_pulse_delay_ns"] = seen.peak_time * 1e9
@@ -209,7 +214,6 @@ def measure(folder, blocks, step_curves):
     figures["model_walk_word_ps_rms"] = blocks["ring_walk_word_ps"]
 
     # rings with their buffers
-    ring = ring_parameters(folder / "rings", blocks)
     figures["model_slave_mhz"] = ring["slave_hz"] / 1e6
     figures["model_load_error_ppm"] = ring["load_error"] * 1e6
     figures["model_fine_gain_ppm"] = ring["fine_gain"] * 1e6
@@ -233,7 +237,6 @@ def measure(folder, blocks, step_curves):
     figures["model_fll_search_us"] = master.search_s * 1e6
 
     # fine DAC steps from its own sweep, cell mismatch drawn on top
-    codes, fine, control = fine_sweep(folder / "fine", int(blocks["slave_coarse"]))
     values, _ = step_dnl(fine)
     (low, low_code), (high, _) = worst(codes[1:], values)
     figures["model_fine_dnl_min_lsb"] = low

@@ -237,16 +237,17 @@ def measure(folder, coarse, fine=rings.FINE_MID):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
-    started = spice.cpu_seconds()
-    current, spectra = noise_run(folder, coarse, fine)
-    lines, worst = sources(spectra, spice.cells_text(folder))
-    edges, wave = jitter_run(folder, current, lines)
-    settled = int(np.count_nonzero(edges < rings.ENABLE_AT + START + SETTLE))
-    period_jitter, walk = measure_ring.jitter(edges, settled, WORD)
-    frequency = (len(edges) - settled - 1) / (edges[-1] - edges[settled])
-    power = supply_power(wave, edges[settled], edges[-1], spice.corner()["vdd"])
-    figure_of_merit = measure_ring.figure_of_merit(period_jitter / AMPLITUDE, frequency, power)
-    voltage = spectra["control_voltage"]
+    # its own runs only, since the blocks bench runs other parts beside it
+    with spice.Ledger() as ledger:
+        current, spectra = noise_run(folder, coarse, fine)
+        lines, worst = sources(spectra, spice.cells_text(folder))
+        edges, wave = jitter_run(folder, current, lines)
+        settled = int(np.count_nonzero(edges < rings.ENABLE_AT + START + SETTLE))
+        period_jitter, walk = measure_ring.jitter(edges, settled, WORD)
+        frequency = (len(edges) - settled - 1) / (edges[-1] - edges[settled])
+        power = supply_power(wave, edges[settled], edges[-1], spice.corner()["vdd"])
+        figure_of_merit = measure_ring.figure_of_merit(period_jitter / AMPLITUDE, frequency, power)
+        voltage = spectra["control_voltage"]
     return {
         "ring_period_jitter_ps": period_jitter / AMPLITUDE * 1e12,
         "ring_walk_word_ps": walk / AMPLITUDE * 1e12,
@@ -256,5 +257,5 @@ def measure(folder, coarse, fine=rings.FINE_MID):
         "ring_control_noise_1mhz_nv": float(np.interp(6.0, np.log10(voltage[0]), voltage[1])) * 1e9,
         "ring_control_noise_10mhz_nv": float(np.interp(7.0, np.log10(voltage[0]), voltage[1])) * 1e9,
         "ring_noise_fit_error_pct": 100 * worst,
-        "ring_noise_cpu_s": spice.cpu_seconds() - started,
+        "ring_noise_cpu_s": ledger.seconds,
     }

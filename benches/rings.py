@@ -172,7 +172,7 @@ def curve(folder, currents):
         spice.run(BENCHES / "ring_curve.sp", folder, name, extra={"LOAD": _load(), "SWEEP": sweep})
         return _figures(folder / f"{name}.txt")["frequency"]
 
-    return np.array([one(index) for index in range(len(currents))])
+    return np.array(spice.parallel(*[lambda index=index: one(index) for index in range(len(currents))]))
 
 
 def code_frequencies(folder, fines):
@@ -184,7 +184,8 @@ def code_frequencies(folder, fines):
     log frequency against log current. Steps picked from this are then rerun by transient.
     Returns a dict of (frequencies, currents) keyed by fine code.
     """
-    currents = {fine: dac_currents(folder, fine, f"sweep_fine{fine}") for fine in fines}
+    swept = spice.parallel(*[lambda fine=fine: dac_currents(folder, fine, f"sweep_fine{fine}") for fine in fines])
+    currents = dict(zip(fines, swept))
     low = min(c.min() for c in currents.values()) * 0.99
     high = max(c.max() for c in currents.values()) * 1.01
     points = np.geomspace(low, high, CURVE_POINTS)
@@ -213,29 +214,34 @@ def measure(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
-    runs = {}
 
     models = code_frequencies(folder, (MASTER_FINE, FINE_MID))
 
-    # master, fine parked
+    # master, fine parked, at both ends and on both sides of the steps that the curve picks
     model, _ = models[MASTER_FINE]
     worst, worst_estimate = measure_ring.largest_step(model)
     least, least_estimate = measure_ring.smallest_step(model)
-    for code in (0, COARSE_CODES - 1):
-        runs[(code, MASTER_FINE)] = ring_run(folder, code, MASTER_FINE, f"coarse{code}_fine{MASTER_FINE}",
-                                             guess_hz=model[code], low=MODEL_LOW)
-    step_max = _confirm(runs, folder, MASTER_FINE, model, worst, worst_estimate, "largest")
-    step_min = _confirm(runs, folder, MASTER_FINE, model, least, least_estimate, "smallest")
+    codes = sorted({0, COARSE_CODES - 1, worst, worst + 1, least, least + 1})
 
     # slave, fine around the coarse code nearest 500 MHz at mid code
     slave_model, slave_currents = models[FINE_MID]
     slave_coarse = int(np.argmin(np.abs(slave_model - 500e6)))
     slave_hz = slave_model[slave_coarse]
-    centre = ring_run(folder, slave_coarse, FINE_MID, "slave_mid", guess_hz=slave_hz, low=MODEL_LOW)
-    up = ring_run(folder, slave_coarse, FINE_CODES - 1, "slave_up", guess_hz=slave_hz, low=MODEL_LOW)
-    down = ring_run(folder, slave_coarse, 0, "slave_down", guess_hz=slave_hz, low=FINE_BOTTOM_LOW * MODEL_LOW)
-    parked = ring_run(folder, slave_coarse, MASTER_FINE, "master_parked", guess_hz=model[slave_coarse],
-                      low=MODEL_LOW)
+
+    # every transient of this stage is known from the curve, so they run side by side
+    jobs = [lambda code=code: ring_run(folder, code, MASTER_FINE, f"coarse{code}_fine{MASTER_FINE}",
+                                       guess_hz=model[code], low=MODEL_LOW) for code in codes]
+    jobs += [lambda: ring_run(folder, slave_coarse, FINE_MID, "slave_mid", guess_hz=slave_hz, low=MODEL_LOW),
+             lambda: ring_run(folder, slave_coarse, FINE_CODES - 1, "slave_up", guess_hz=slave_hz, low=MODEL_LOW),
+             lambda: ring_run(folder, slave_coarse, 0, "slave_down", guess_hz=slave_hz,
+                              low=FINE_BOTTOM_LOW * MODEL_LOW),
+             lambda: ring_run(folder, slave_coarse, MASTER_FINE, "master_parked", guess_hz=model[slave_coarse],
+                              low=MODEL_LOW)]
+    done = spice.parallel(*jobs)
+    runs = {(code, MASTER_FINE): result for code, result in zip(codes, done)}
+    centre, up, down, parked = done[len(codes):]
+    step_max = _confirm(runs, folder, MASTER_FINE, model, worst, worst_estimate, "largest")
+    step_min = _confirm(runs, folder, MASTER_FINE, model, least, least_estimate, "smallest")
 
     return {
         "coarse_min_mhz": runs[(0, MASTER_FINE)]["frequency"] / 1e6,
@@ -295,7 +301,6 @@ def coarse_kick(folder, slave_coarse, fine=FINE_MID):
     spice.prepare(folder)
     vdd = spice.corner()["vdd"]
     stop = f"{stop_time(STEP_AT + (STEP_PERIODS + 1.5) / (0.95 * 500e6)):.6g}"
-    edges = {}
 
     def run(start, end):
         name = f"step{start}_{end}"
@@ -305,17 +310,18 @@ def coarse_kick(folder, slave_coarse, fine=FINE_MID):
         return measure_ring.phase_edges(read_wrdata(folder / f"{name}.txt", ["v(ph0)", "v(ph4)"]), 0)
 
     boundaries = step_boundaries(slave_coarse)
-    for code in sorted({c for pair in boundaries for c in pair}):
-        edges[(code, code)] = run(code, code)
+    cases = [(f"{boundary}_{direction}", start, end) for (low, high), boundary in zip(boundaries, ("carry", "slave"))
+             for start, end, direction in ((low, high, "up"), (high, low, "down"))]
+    # each code held and each step once, side by side; two boundaries may share a code or a step
+    pairs = sorted({(c, c) for pair in boundaries for c in pair} | {(start, end) for _, start, end in cases})
+    edges = dict(zip(pairs, spice.parallel(*[lambda pair=pair: run(*pair) for pair in pairs])))
     errors, curves = {}, {}
-    for (low, high), boundary in zip(boundaries, ("carry", "slave")):
-        for start, end, direction in ((low, high, "up"), (high, low, "down")):
-            stepped = run(start, end)
-            name = f"{boundary}_{direction}"
-            errors[name] = measure_ring.step_phase_error(stepped, edges[(start, start)], edges[(end, end)],
-                                                         STEP_AT, STEP_PERIODS, UNIT_INTERVAL)
-            later = stepped[stepped > STEP_AT][:STEP_PERIODS]
-            curves[name] = (later - STEP_AT, errors[name])
+    for name, start, end in cases:
+        stepped = edges[(start, end)]
+        errors[name] = measure_ring.step_phase_error(stepped, edges[(start, start)], edges[(end, end)],
+                                                     STEP_AT, STEP_PERIODS, UNIT_INTERVAL)
+        later = stepped[stepped > STEP_AT][:STEP_PERIODS]
+        curves[name] = (later - STEP_AT, errors[name])
     _, worst = measure_ring.worst_step(errors)
     figures = {"coarse_kick_ui": abs(worst), "coarse_kick_carry_code": boundaries[0][0],
                "coarse_kick_slave_code": boundaries[1][0]}

@@ -1,13 +1,17 @@
 """Run ngspice decks on the corner header and cell netlist that the sign-off hands a bench."""
 
+import contextvars
 import os
 import re
 import resource
 import shutil
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import wiring
@@ -30,6 +34,15 @@ ERROR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matr
                    r"could not find|unknown subckt|no such|too few|failed)", re.I)
 
 UNCONVERGED = re.compile(r"source stepping failed", re.I)
+
+# simulator runs that one bench keeps going at once, each on one thread in its own run folder or under its own
+# name; a count, so that a bench's figures never depend on the machine's speed
+SLOTS = 4
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+_slots = threading.BoundedSemaphore(SLOTS)
+_folders = threading.Lock()
+_counting = threading.Lock()
+_ledgers = contextvars.ContextVar("ledgers", default=())
 
 
 class SimulationError(RuntimeError):
@@ -75,6 +88,37 @@ def _child_cpu():
 def cpu_seconds():
     """CPU of this process and of every child it has waited for, user and system."""
     return time.process_time() + _child_cpu()
+
+
+class Ledger:
+    """CPU of one part of a bench while other parts run beside it.
+
+    Inside `with Ledger() as ledger:` every simulator run started from this thread, or from the
+    threads that parallel() starts from it, adds its own CPU; the thread's own CPU is added when
+    the block ends. `ledger.seconds` is their sum.
+    """
+
+    def __enter__(self):
+        self.runs = 0.0
+        self.own = 0.0
+        self._start = time.thread_time()
+        self._token = _ledgers.set(_ledgers.get() + (self,))
+        return self
+
+    def __exit__(self, *error):
+        _ledgers.reset(self._token)
+        self.own = time.thread_time() - self._start
+        return False
+
+    @property
+    def seconds(self):
+        return self.runs + self.own
+
+
+def _book(spent):
+    with _counting:
+        for ledger in _ledgers.get():
+            ledger.runs += spent
 
 
 def operating_point_options():
@@ -190,33 +234,68 @@ def cells_text(folder):
     return path.read_text() if path.is_file() else ""
 
 
-def run(deck, folder, name="run", extra=None, expect=(), timeout_s=None):
+def _execute(folder, deck_name):
+    """Run ngspice on one deck in the folder and return its exit code, output and its own CPU seconds.
+
+    The child is reaped with wait4, so that its CPU is its own even while other runs of the same
+    bench end beside it.
+    """
+    with _slots, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return (process.returncode, out.read().decode(errors="replace"), err.read().decode(errors="replace"),
+                usage.ru_utime + usage.ru_stime)
+
+
+def parallel(*jobs):
+    """Call each job (a function of no arguments) on a thread of its own and return their results in order.
+
+    The simulator runs inside them share the bench's SLOTS. Every job ends before the first error,
+    in the order of the jobs, is raised.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = [pool.submit(contextvars.copy_context().run, job) for job in jobs]
+    return [future.result() for future in futures]
+
+
+def _spiceinit(folder):
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    spare = folder / f".spiceinit.{threading.get_ident()}"
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
+
+
+def run(deck, folder, name="run", extra=None, expect=()):
     """Write a deck into the folder and run it in batch mode on one thread.
 
     Returns the figures printed as 'name = value'. Raises on any simulator error,
     a non-zero exit, or a figure in expect that was not printed or is not finite.
     """
     folder = Path(folder)
-    if not (folder / "header.spice").exists():
-        prepare(folder)
+    with _folders:
+        if not (folder / "header.spice").exists():
+            prepare(folder)
+        _spiceinit(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = expand(text, extra)
     text = wiring.expand(text, cells_text(folder))
     path = folder / f"{name}.sp"
     path.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    before = _child_cpu()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout_s)
-    spent = _child_cpu() - before
-    log = result.stdout + "\n" + result.stderr
+    returncode, stdout, stderr, spent = _execute(folder, path.name)
+    _book(spent)
+    log = stdout + "\n" + stderr
     (folder / f"{name}.log").write_text(log + f"\nrun_cpu_s {spent:.2f}\n")
     print(f"run_cpu_s {spent:7.1f} {path}", file=sys.stderr)
     bad = failures(log)
-    if result.returncode != 0 or bad:
+    if returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
-        raise SimulationError(f"{path} failed (exit {result.returncode}):\n{tail}")
-    figures = parse_figures(result.stdout)
+        raise SimulationError(f"{path} failed (exit {returncode}):\n{tail}")
+    figures = parse_figures(stdout)
     for key in expect:
         value = figures.get(key)
         if value is None or value != value or abs(value) == float("inf"):
