@@ -413,6 +413,12 @@ The match bench runs the master from its enable and then the slave, in one trans
 
 The held ring's devices cost as much a time point as the running ring's. A deck with one ring alone was not tried, because each sample must keep the mismatch draws of every device, and whether the draws survive the removal of the other ring's devices was not checked. Both rings running at once would halve the transient but let them pull each other through the shared bias block.
 
+### Runs side by side
+
+The blocks bench's CPU is mostly independent runs, so since commit 704b80f the bench starts them side by side, at most four ngspice processes at a time (`spice.SLOTS`, a count), each on one thread and in its own run folder or under its own deck name. The stages wait for the figures they need: first the front end with the aperture, the sampler, the rings and the clock path; inside the rings, the two coarse sweeps, then the curve's points, then every ring transient that the curve picks; then the coarse step run (its held codes and steps), the ring noise, the wake and the top code's runs; then the model's pulse, noise, buffered slave and fine sweep. Each run is reaped with `wait4`, so the CPU on its log's last line is its own while others end beside it, and the ring noise and model CPU figures count only their own runs (`spice.Ledger`). `tests/test_spice_parallel.py` holds the order of results, the error of a failing run among others, each run's own CPU (two equal runs side by side must not read twice their share) and the ledgers.
+
+At typical on the extracted pair (`signoff sim signoff/lane.toml blocks --corner typical` on commits 704b80f and d4a6a32, side by side on a machine with one other sign-off run) all 139 printed figures were the same digits in both runs except the CPU figures. The bench took 660 s of wall time against 1192 s, and 1270.8 s of CPU against 1175.3 s: four runs at once read about 8 % more CPU each, as runs beside other runs do on this machine. The ring noise run (372 s) is then the longest single run and sets the second stage.
+
 ## Ring pair cell
 
 Both rings are one cell, `ring_pair` in `circuits/ring_pair.spice`, which also defines `ring_stage` and `ring`. The master is `xmaster` on `vdd_m` and the slave `xslave` on `vdd_s`, and both share `vss`. A drawn cell carries no wire estimates, so every deck that instantiates the pair places them beside it, with the values that `ring` carried before: 20 fF on each control node (dacs to ring) and 10 fF on each phase (ring to two clock buffers). In the lane top both supplies are on `vdd`.
