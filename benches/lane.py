@@ -3,6 +3,7 @@ then PRBS7 through the channel."""
 
 import os
 import sys
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -81,16 +82,25 @@ def port_codes(codes):
 
 
 class Ledger:
-    """CPU of the child processes, booked against the stage that ran them."""
+    """CPU of the simulator runs booked against the stage that ran them, with the stage's own thread.
+
+    Stages may run side by side, so each counts only its own runs; the bench's Python between the
+    stages is in the total alone.
+    """
 
     def __init__(self):
-        self.start = self.mark = spice.cpu_seconds()
+        self.start = spice.cpu_seconds()
         self.stages = {}
 
+    @contextmanager
+    def stage(self, name):
+        with spice.Ledger() as own:
+            yield
+        self.stages[name] = self.stages.get(name, 0.0) + own.seconds
+
     def book(self, stage):
-        now = spice.cpu_seconds()
-        self.stages[stage] = self.stages.get(stage, 0.0) + now - self.mark
-        self.mark = now
+        if stage not in self.stages:
+            raise KeyError(f"no stage {stage!r} has run")
         return self.stages[stage]
 
     def total(self):
@@ -380,9 +390,11 @@ def lane_codes(folder, ledger):
         codes.update({f"t{group}{k}_": 32 for group in "de" for k in range(4)})
         return codes, None, {"fine": FINE_MID}
     sub = folder / "training"
-    model = training.parameters(sub)
+    with ledger.stage("parameters"):
+        model = training.parameters(sub)
     print(f"cpu_s_parameters = {ledger.book('parameters'):.1f}")
-    first = training.train(sub, model)
+    with ledger.stage("train"):
+        first = training.train(sub, model)
     print(f"cpu_s_train = {ledger.book('train'):.1f}")
     codes = {"cs": first["slave_coarse"], "cm": first["master_coarse"], "fm": rings.MASTER_FINE}
     for k in range(4):
@@ -461,7 +473,8 @@ def compare_tolerance():
     logic = cosim_logic(folder, first["fine"])
     runs = {}
     for name, tolerance in (("xtrtol7", TOLERANCE), ("trtol1", "")):
-        wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
+        with ledger.stage(name):
+            wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
         edges = [measure.crossings(wave["time"], wave[clock], vdd / 2, "rise") for clock in CLOCKS]
         runs[name] = edges, hz
         print(f"time_points_{name} = {wave['time'].size}")
@@ -486,8 +499,16 @@ def main():
     vdd = corner["vdd"]
     ledger = Ledger()
 
-    # codes from the logic trained on the model
-    codes, model, first = lane_codes(folder, ledger)
+    # codes from the logic trained on the model, and beside them the latency and the sampler's aperture,
+    # which need no code
+    def front_end():
+        with ledger.stage("latency"):
+            delay, common = latency(folder)
+        with ledger.stage("aperture"):
+            return (delay, common) + sampler_aperture(folder, common)
+
+    (codes, model, first), (delay, common, aperture_delay, aperture_width) = spice.parallel(
+        lambda: lane_codes(folder, ledger), front_end)
     print("# static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
     print(f"master_coarse = {codes['cm']}")
     print(f"slave_coarse = {codes['cs']}")
@@ -496,12 +517,10 @@ def main():
         print(f"trim_edge_{k} = {codes[f'te{k}_']}")
     print(f"slave_fine_first = {first['fine']}")
 
-    delay, common = latency(folder)
     print(f"latency_ns = {delay * 1e9:.4f}")
     print(f"equaliser_common_mode_v = {common:.4f}")
     print(f"cpu_s_latency = {ledger.book('latency'):.1f}")
 
-    aperture_delay, aperture_width = sampler_aperture(folder, common)
     print(f"sampler_aperture_delay_ps = {aperture_delay * 1e12:.2f}")
     print(f"sampler_aperture_width_ps = {aperture_width * 1e12:.2f}")
     print(f"cpu_s_aperture = {ledger.book('aperture'):.1f}")
@@ -510,7 +529,8 @@ def main():
     # the count is the pre-run deck itself, with its stop and periods, because the slave still creeps
     # by several hundred ppm in the first 20 ns after enable and a shorter count misreads it.
     logic = cosim_logic(folder, first["fine"])
-    _, edges, count_hz = prerun(folder, codes, logic(hold=True), "count")
+    with ledger.stage("count"):
+        _, edges, count_hz = prerun(folder, codes, logic(hold=True), "count")
     print(f"slave_count_mhz = {count_hz / 1e6:.4f}")
     print(f"cpu_s_count = {ledger.book('count'):.1f}")
     fine, slave_hz, model_hz = first["fine"], count_hz, None
@@ -520,7 +540,8 @@ def main():
         print(f"slave_count_model_mhz = {unscaled_hz / 1e6:.4f}")
         print(f"count_error_ppm = {count_error:.1f}")
         print(f"count_error_abs_ppm = {abs(count_error):.1f}")
-        again = training.retrain(folder / "training", model, count_hz, first)
+        with ledger.stage("retrain"):
+            again = training.retrain(folder / "training", model, count_hz, first)
         fine, model_hz = again["fine"], again["slave_hz"]
         print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
         print(f"cpu_s_retrain = {ledger.book('retrain'):.1f}")
@@ -530,11 +551,12 @@ def main():
     print(f"slave_fine_code = {fine}")
 
     # clock-only pre-run at the final codes, which is the count when the preset stayed
-    if fine != first["fine"]:
-        logic = cosim_logic(folder, fine)
-        _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")
-    else:
-        print("# the preset stayed at the counted code, so the count is the pre-run")
+    with ledger.stage("prerun"):
+        if fine != first["fine"]:
+            logic = cosim_logic(folder, fine)
+            _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")
+        else:
+            print("# the preset stayed at the counted code, so the count is the pre-run")
     print(f"slave_mhz = {slave_hz / 1e6:.4f}")
     print(f"slave_target_mhz = {SLAVE_TARGET_HZ / 1e6:.4f}")
     print(f"slave_error_ppm = {(slave_hz / SLAVE_TARGET_HZ - 1) * 1e6:.1f}")
@@ -544,13 +566,6 @@ def main():
         print(f"slave_prerun_mhz = {slave_hz / 1e6:.4f}")
         print(f"prerun_error_ppm = {training.count_error_ppm(slave_hz, model_hz):.1f}")
     print(f"cpu_s_prerun = {ledger.book('prerun'):.1f}")
-
-    # master path in its own deck
-    master_hz, master_current = master_run(folder, codes)
-    print(f"master_mhz = {master_hz / 1e6:.4f}")
-    print(f"master_offset_pct = {100 * (master_hz / slave_hz - 1):.3f}")
-    print(f"master_ma = {master_current * 1e3:.3f}")
-    print(f"cpu_s_master = {ledger.book('master'):.1f}")
 
     # data boundaries on the edge samplers' instants, shifted by the start offset
     offset_ui = START_OFFSET_UI.get(corner["name"], 0.0) + START_SHIFT_UI
@@ -565,7 +580,21 @@ def main():
     print(f"start_offset_ui = {offset_ui:.3f}")
 
     text = deck_text(codes, data_driver(sent, start), logic(hold=False, release=arrival), stop, SAVE_DATA)
-    spice.run(text, folder, "data")
+
+    def master():
+        with ledger.stage("master"):
+            return master_run(folder, codes)
+
+    def data():
+        with ledger.stage("data"):
+            spice.run(text, folder, "data")
+
+    # the master path in its own deck, beside the data run
+    (master_hz, master_current), _ = spice.parallel(master, data)
+    print(f"master_mhz = {master_hz / 1e6:.4f}")
+    print(f"master_offset_pct = {100 * (master_hz / slave_hz - 1):.3f}")
+    print(f"master_ma = {master_current * 1e3:.3f}")
+    print(f"cpu_s_master = {ledger.book('master'):.1f}")
     cpu_data = ledger.book("data")
     print(f"cpu_s_data = {cpu_data:.1f}")
 
@@ -600,7 +629,8 @@ def main():
     if BEHAVIOURAL:
         print("# no model agreement on the behavioural lane")
     else:
-        response, agreement = model_agreement(folder, aperture_width, sent, start, data_instants, bits_at)
+        with ledger.stage("pulse"):
+            response, agreement = model_agreement(folder, aperture_width, sent, start, data_instants, bits_at)
         height = measure.eye_height(values, bits_at)
         grid = np.arange(window[0], window[1], 5e-12)
         write_eye(folder / "eye_model.csv", grid, response.superpose(sent, start, grid), data_instants, window)

@@ -124,37 +124,47 @@ def parameters(folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice.prepare(folder)
 
-    # slave control current at every coarse code, and at every 32nd fine code where it runs near 500 MHz
-    slave_current = rings.dac_currents(folder, rings.FINE_MID, f"sweep_fine{rings.FINE_MID}")
-    low, high = slave_current.min() * CURVE_MARGIN[0], slave_current.max() * CURVE_MARGIN[1]
-    points = np.geomspace(low, high, rings.CURVE_POINTS)
-    curve = ring_curve(points, rings.curve(folder, points))
-    slave = curve(slave_current)
-    coarse = nearest(slave, SLAVE_TARGET_HZ)
-    fine_current = fine_currents(folder, coarse)
-    fine_hz = curve(fine_current)
-    fine_ratio = fine_hz / fine_hz[FINE_POINTS.index(rings.FINE_MID)]
+    def rings_part():
+        # slave control current at every coarse code, and at every 32nd fine code where it runs near 500 MHz
+        slave_current = rings.dac_currents(folder, rings.FINE_MID, f"sweep_fine{rings.FINE_MID}")
+        low, high = slave_current.min() * CURVE_MARGIN[0], slave_current.max() * CURVE_MARGIN[1]
+        points = np.geomspace(low, high, rings.CURVE_POINTS)
+        curve = ring_curve(points, rings.curve(folder, points))
+        slave = curve(slave_current)
+        coarse = nearest(slave, SLAVE_TARGET_HZ)
+        fine_current = fine_currents(folder, coarse)
+        fine_hz = curve(fine_current)
+        fine_ratio = fine_hz / fine_hz[FINE_POINTS.index(rings.FINE_MID)]
 
-    # the master's fine code takes the same share of the control current at every coarse code
-    share = np.interp(rings.MASTER_FINE, FINE_POINTS, fine_current) / fine_current[FINE_POINTS.index(rings.FINE_MID)]
-    master = curve(slave_current * share)
+        # the master's fine code takes the same share of the control current at every coarse code
+        middle = fine_current[FINE_POINTS.index(rings.FINE_MID)]
+        share = np.interp(rings.MASTER_FINE, FINE_POINTS, fine_current) / middle
+        master = curve(slave_current * share)
 
-    # both rings with eight clock buffers on every phase, the slave at the code where the curve puts
-    # the FLL and the master at the code nearest the FLL's aim once the buffers' load is known
-    slave_coarse = nearest(master, MASTER_TARGET_HZ)
-    settled = dict(buffers=True, skip=SETTLED_SKIP, periods=SETTLED_PERIODS, step=SETTLED_STEP)
-    slave_run = rings.ring_run(folder, slave_coarse, rings.FINE_MID, "slave_buffered",
-                               guess_hz=slave[slave_coarse], **settled)["frequency"]
-    master_coarse = nearest(master * slave_run / slave[slave_coarse], MASTER_TARGET_HZ)
-    master_run = rings.ring_run(folder, master_coarse, rings.MASTER_FINE, "master_buffered",
-                                guess_hz=master[master_coarse], **settled)["frequency"]
+        # both rings with eight clock buffers on every phase, the slave at the code where the curve puts
+        # the FLL and the master at the code nearest the FLL's aim once the buffers' load is known
+        slave_coarse = nearest(master, MASTER_TARGET_HZ)
+        settled = dict(buffers=True, skip=SETTLED_SKIP, periods=SETTLED_PERIODS, step=SETTLED_STEP)
+        slave_run = rings.ring_run(folder, slave_coarse, rings.FINE_MID, "slave_buffered",
+                                   guess_hz=slave[slave_coarse], **settled)["frequency"]
+        master_coarse = nearest(master * slave_run / slave[slave_coarse], MASTER_TARGET_HZ)
+        master_run = rings.ring_run(folder, master_coarse, rings.MASTER_FINE, "master_buffered",
+                                    guess_hz=master[master_coarse], **settled)["frequency"]
 
-    # samplers at zero differential, mismatch off as in the lane
-    search = spice.run(trim_search(offset.DECK.read_text()), folder, "offset",
-                       expect=[f"trim_code_{k}" for k in range(SAMPLERS)])
-    trims = [int(round(search[f"trim_code_{k}"])) for k in range(SAMPLERS)]
-    sampler = spice.run(spice.ROOT / "benches/sampler.sp", folder, "sampler", extra={"FULL": "0"},
-                        expect=TRIM_FIGURES)
+        return slave, master, fine_ratio, slave_coarse, slave_run, master_coarse, master_run
+
+    def samplers_part():
+        # samplers at zero differential, mismatch off as in the lane
+        search = spice.run(trim_search(offset.DECK.read_text()), folder, "offset",
+                           expect=[f"trim_code_{k}" for k in range(SAMPLERS)])
+        trims = [int(round(search[f"trim_code_{k}"])) for k in range(SAMPLERS)]
+        sampler = spice.run(spice.ROOT / "benches/sampler.sp", folder, "sampler", extra={"FULL": "0"},
+                            expect=TRIM_FIGURES)
+        return trims, sampler
+
+    # the rings and the samplers share no figure, so their runs go side by side
+    (slave, master, fine_ratio, slave_coarse, slave_run, master_coarse, master_run), (trims, sampler) = \
+        spice.parallel(rings_part, samplers_part)
     trim_low, trim_high = (sampler[name] for name in TRIM_FIGURES)
 
     return plant.check({

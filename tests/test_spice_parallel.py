@@ -120,3 +120,22 @@ def test_a_ledger_counts_its_own_runs_and_those_it_starts_side_by_side(tmp_path)
     assert ledgers["b"].runs == pytest.approx(short_run, abs=0.02)
     assert outer.runs == pytest.approx(long_run + short_run, abs=0.03)
     assert ledgers["a"].own >= 0.0 and outer.seconds >= outer.runs
+
+
+def test_the_lane_books_each_stage_its_own_runs_when_stages_overlap(tmp_path):
+    from benches import lane
+
+    a, b = _prepared(tmp_path / "a"), _prepared(tmp_path / "b")
+    ledger = lane.Ledger()
+
+    def stage(name, folder, stop):
+        with ledger.stage(name):
+            spice.run(BUSY_DECK, folder, "busy", extra={"STOP": stop})
+
+    spice.parallel(lambda: stage("data", a, "200n"), lambda: stage("master", b, "20n"))
+    assert ledger.book("data") == pytest.approx(_logged_cpu(a, "busy"), abs=0.05)
+    assert ledger.book("master") == pytest.approx(_logged_cpu(b, "busy"), abs=0.05)
+    assert ledger.book("data") > 5 * ledger.book("master")
+    assert ledger.total() >= ledger.book("data") + ledger.book("master") - 0.05
+    with pytest.raises(KeyError):
+        ledger.book("pulse")
