@@ -93,10 +93,21 @@ class Ledger:
         self.stages = {}
 
     @contextmanager
-    def stage(self, name):
-        with spice.Ledger() as own:
+    def stage(self, name, alone=False):
+        """Book the CPU of the block against the stage name.
+
+        A stage that runs alone books every child process it waited for, Icarus included; a stage
+        that may run beside another books its simulator runs and its own thread.
+        """
+        if alone:
+            before = spice.cpu_seconds()
             yield
-        self.stages[name] = self.stages.get(name, 0.0) + own.seconds
+            spent = spice.cpu_seconds() - before
+        else:
+            with spice.Ledger() as own:
+                yield
+            spent = own.seconds
+        self.stages[name] = self.stages.get(name, 0.0) + spent
 
     def book(self, stage):
         if stage not in self.stages:
@@ -382,25 +393,31 @@ def cosim_logic(folder, preset):
     return logic
 
 
-def lane_codes(folder, ledger):
+def plant_parameters(folder, ledger):
+    """The model's parameters from this corner's block runs, or None for the behavioural lane."""
+    if BEHAVIOURAL:
+        return None
+    with ledger.stage("parameters"):
+        model = training.parameters(folder / "training")
+    print(f"cpu_s_parameters = {ledger.book('parameters'):.1f}")
+    return model
+
+
+def lane_codes(folder, ledger, model):
     """Static codes and the first fine preset, fixed for the behavioural lane and otherwise found by the
-    training logic on this corner's model. Returns the codes, the model's parameters and the first training."""
+    training logic on this corner's model. Returns the codes and the first training."""
     if BEHAVIOURAL:
         codes = {"cs": 128, "cm": 128, "fm": 117}
         codes.update({f"t{group}{k}_": 32 for group in "de" for k in range(4)})
-        return codes, None, {"fine": FINE_MID}
-    sub = folder / "training"
-    with ledger.stage("parameters"):
-        model = training.parameters(sub)
-    print(f"cpu_s_parameters = {ledger.book('parameters'):.1f}")
-    with ledger.stage("train"):
-        first = training.train(sub, model)
+        return codes, {"fine": FINE_MID}
+    with ledger.stage("train", alone=True):
+        first = training.train(folder / "training", model)
     print(f"cpu_s_train = {ledger.book('train'):.1f}")
     codes = {"cs": first["slave_coarse"], "cm": first["master_coarse"], "fm": rings.MASTER_FINE}
     for k in range(4):
         codes[f"td{k}_"] = first["trims"][k]
         codes[f"te{k}_"] = first["trims"][4 + k]
-    return codes, model, first
+    return codes, first
 
 
 def sampler_aperture(folder, common):
@@ -469,11 +486,11 @@ def compare_tolerance():
     write_netlists(folder)
     vdd = spice.corner()["vdd"]
     ledger = Ledger()
-    codes, _, first = lane_codes(folder, ledger)
+    codes, first = lane_codes(folder, ledger, plant_parameters(folder, ledger))
     logic = cosim_logic(folder, first["fine"])
     runs = {}
     for name, tolerance in (("xtrtol7", TOLERANCE), ("trtol1", "")):
-        with ledger.stage(name):
+        with ledger.stage(name, alone=True):
             wave, _, hz = prerun(folder, codes, logic(hold=True), f"tolerance_{name}", tolerance)
         edges = [measure.crossings(wave["time"], wave[clock], vdd / 2, "rise") for clock in CLOCKS]
         runs[name] = edges, hz
@@ -499,16 +516,17 @@ def main():
     vdd = corner["vdd"]
     ledger = Ledger()
 
-    # codes from the logic trained on the model, and beside them the latency and the sampler's aperture,
-    # which need no code
+    # the model's parameters, and beside them the latency and the sampler's aperture, which need no code
     def front_end():
         with ledger.stage("latency"):
             delay, common = latency(folder)
         with ledger.stage("aperture"):
             return (delay, common) + sampler_aperture(folder, common)
 
-    (codes, model, first), (delay, common, aperture_delay, aperture_width) = spice.parallel(
-        lambda: lane_codes(folder, ledger), front_end)
+    model, (delay, common, aperture_delay, aperture_width) = spice.parallel(
+        lambda: plant_parameters(folder, ledger), front_end)
+    # codes from the logic trained on the model
+    codes, first = lane_codes(folder, ledger, model)
     print("# static codes " + " ".join(f"{name}={value}" for name, value in codes.items()))
     print(f"master_coarse = {codes['cm']}")
     print(f"slave_coarse = {codes['cs']}")
@@ -528,8 +546,8 @@ def main():
     # slave count at the first codes, then the preset again on the scaled model
     # the count is the pre-run deck itself, with its stop and periods, because the slave still creeps
     # by several hundred ppm in the first 20 ns after enable and a shorter count misreads it.
-    logic = cosim_logic(folder, first["fine"])
-    with ledger.stage("count"):
+    with ledger.stage("count", alone=True):
+        logic = cosim_logic(folder, first["fine"])
         _, edges, count_hz = prerun(folder, codes, logic(hold=True), "count")
     print(f"slave_count_mhz = {count_hz / 1e6:.4f}")
     print(f"cpu_s_count = {ledger.book('count'):.1f}")
@@ -540,7 +558,7 @@ def main():
         print(f"slave_count_model_mhz = {unscaled_hz / 1e6:.4f}")
         print(f"count_error_ppm = {count_error:.1f}")
         print(f"count_error_abs_ppm = {abs(count_error):.1f}")
-        with ledger.stage("retrain"):
+        with ledger.stage("retrain", alone=True):
             again = training.retrain(folder / "training", model, count_hz, first)
         fine, model_hz = again["fine"], again["slave_hz"]
         print(f"slave_scale_ppm = {(again['ratio'] - 1) * 1e6:.1f}")
@@ -551,7 +569,7 @@ def main():
     print(f"slave_fine_code = {fine}")
 
     # clock-only pre-run at the final codes, which is the count when the preset stayed
-    with ledger.stage("prerun"):
+    with ledger.stage("prerun", alone=True):
         if fine != first["fine"]:
             logic = cosim_logic(folder, fine)
             _, edges, slave_hz = prerun(folder, codes, logic(hold=True), "prerun")

@@ -139,3 +139,19 @@ def test_the_lane_books_each_stage_its_own_runs_when_stages_overlap(tmp_path):
     assert ledger.total() >= ledger.book("data") + ledger.book("master") - 0.05
     with pytest.raises(KeyError):
         ledger.book("pulse")
+
+
+def test_a_lane_stage_alone_books_its_other_child_processes():
+    import subprocess
+
+    from benches import lane
+
+    ledger = lane.Ledger()
+    busy = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+    with ledger.stage("train", alone=True):
+        subprocess.run(busy, check=True)
+    with ledger.stage("beside"):
+        subprocess.run(busy, check=True)
+    # Icarus and other tools are children that only a stage alone can count
+    assert ledger.book("train") == pytest.approx(0.3, abs=0.15)
+    assert ledger.book("beside") < 0.1
