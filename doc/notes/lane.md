@@ -104,6 +104,12 @@ The data run's length is fixed by the architecture's Verification section: 256 b
 
 The data deck carries 1323 transistors of the slave path (samplers 304, the two demuxes 316, the fine DAC 292 with its cells already lumped by `m=`, the clock buffers 176, the coarse DAC 75, the ring 74, the rest 86), and device evaluation takes two thirds of each time point. The cuts tried are the three attempts above. The remaining levers would change what the lane is, such as fewer bits than the architecture sets, a behavioural stand-in for a block of the slave path, or device bypass, which moved the slave by 1.1 %. The row therefore stays unmet with 1400 s at slow as its best figure (commit 5a0d39a), and its time-out stays at 60 minutes.
 
+### Stages side by side
+
+The lane bench's CPU stays where it is, but since commits c5de4e7 and 616dbc0 its wall time no longer adds every stage: the plant's block runs go beside the channel latency and the sampler aperture, inside the plant the offset and sampler decks go beside the ring sweeps and runs (whose curve points and coarse sweeps run side by side, as in the blocks bench), and the master path's deck goes beside the data deck. The training, the count, the retraining and the pre-run still run one after another, alone, since each needs the last, and they book every child process they wait for, Icarus included. Stages that run beside others book only their own simulator runs (`spice.Ledger`). The data deck, a single run, is still most of the wall time.
+
+At typical on the extracted pair, `signoff sim signoff/lane.toml lane --corner typical` on commit c5de4e7 printed every figure with the same digits as the serial lane of the sign-off run of `.ci/run` on commit aaca1b8, apart from the CPU figures, and took 1744 s of CPU against 1805 s; that run booked 0 s to the training and retraining, whose Icarus runs its stages did not count, which commit 616dbc0 mends. Its wall time (1890 s) is no measure, since it ran beside that sign-off run on a full machine.
+
 ## Agreement rows judged where they can fail
 
 The model's margin was compared with the transistor margin as the sum of its early and late sides, searched in 2 ps steps. A model eye that leads the transistor eye gains on its early side what it loses on its late side, so the sum hides a timing offset between the two. Recomputed in 2 ps steps from the data and pulse runs of the lanes below, the transistors give 214 + 216, 184 + 254 and 204 + 244 ps at typical, slow and fast, and the model 228 + 202, 202 + 240 and 218 + 232 ps, the same sums as the runs on commit 0169301. The sums therefore agreed to 0.0, 0.9 and 0.5 %, while the sides were off by +6.5 and -6.5 %, +9.8 and -5.5 % and +6.9 and -4.9 %.
