@@ -262,12 +262,10 @@ def parallel(*jobs):
 
 
 def _spiceinit(folder):
+    # written once a folder, under the folders' lock, so that no run of the folder reads it half written
     path = folder / ".spiceinit"
-    if path.is_file() and path.read_text() == SPICEINIT:
-        return
-    spare = folder / f".spiceinit.{threading.get_ident()}"
-    spare.write_text(SPICEINIT)
-    os.replace(spare, path)
+    if not (path.is_file() and path.read_text() == SPICEINIT):
+        path.write_text(SPICEINIT)
 
 
 def run(deck, folder, name="run", extra=None, expect=()):

@@ -99,7 +99,7 @@ Made by `signoff sim signoff/lane.toml blocks --corner CORNER -j 1` on commit 35
 | pattern eye with noise off, height mV and width UI | 567, 0.92 | 754, 0.89 | 432, 0.95 |  | model |
 | CPU of the blocks bench, s | 1249 | 1199 | 1675 | budget 240 |  |
 
-The sign-off run of `.ci/run` on a clean clone of commit aaca1b8 read 0.127, 0.126 and 0.123 UI of tracking phase and 0.724, 0.705 and 0.753 UI of eye width; at fast the model's fine sweep now converges by the simulator's adaptive gmin and source stepping (model design notes, section Fine sweep at the fast corner under the planted fault). Its blocks bench took 1289, 1296 and 1663 s of CPU, running four simulator runs at a time (ring design notes, section Runs side by side).
+The sign-off run of `.ci/run` on a clean clone of commit aaca1b8 read 0.127, 0.126 and 0.123 UI of tracking phase and 0.724, 0.705 and 0.753 UI of eye width (model, with the extracted rings' walk and jitter); at fast the model's fine sweep now converges by the simulator's adaptive gmin and source stepping (model design notes, section Fine sweep at the fast corner under the planted fault). Its blocks bench took 1289, 1296 and 1663 s of CPU, running four simulator runs at a time (ring design notes, section Runs side by side).
 
 The ring carries about 1.7 mA of control current at 500 MHz, seventeen times the first ring's, so that its walk over one word meets the project's 1.9 ps (ring design notes, section Ring scaled for its walk). Each ring's run draws 10.9 to 11.2 mA with its lane bias and both DACs. The coarse DAC has a 48-unit reference and a 225-unit offset, so the master's range covers 500 MHz at every corner and every crossed condition. The wake, DNL and match benches run at the extracted slave's coarse codes (95, 97 and 78) from commit c173e13 on, and the wake figures in the table above were read at code 77.
 
