@@ -15,6 +15,9 @@ REQUIRED = ("corner", "master_hz", "slave_hz", "fine_codes", "fine_ratio", "trim
 SLAVE_HZ = 500e6
 # share of a UI around a data crossing in which a sample reads at random
 JITTER_UI = 0.02
+# the sampler of each of a word's 64 idle draws, four bytes of 8 data then 8 edge decisions
+IDLE_SAMPLERS = np.tile(np.arange(16) % 4 + 4 * (np.arange(16) >= 8), 4)
+IDLE_BATCH = 256
 
 
 class PlantError(ValueError):
@@ -117,6 +120,9 @@ class Samplers:
         self.high = parameters["trim_high_mv"]
         self.noise_mv = noise_mv
         self.rng = np.random.default_rng(seed)
+        self.idle_noise = np.empty((0, 64))
+        self.idle_next = 0
+        self.idle_key = None
 
     def trim_mv(self, code):
         return self.low + code * (self.high - self.low) / 63
@@ -130,6 +136,27 @@ class Samplers:
         noisy = level[np.arange(16) % 4 + 4 * (np.arange(16) >= 8)] + self.rng.normal(0, self.noise_mv, 16)
         bits = (noisy > 0).astype(int)
         return int(np.dot(bits[:8], 1 << np.arange(8))), int(np.dot(bits[8:], 1 << np.arange(8)))
+
+    def idle_word(self, trims):
+        """Four bytes of idle_bytes at once, the same draws in the same order: a 32-bit word of
+        data and one of edges, bit k from sampler k % 4 (data) and 4 + k % 4 (edges). The draws
+        come IDLE_BATCH words ahead, and the words are decoded again whenever the trims change."""
+        key = tuple(trims)
+        if self.idle_next == len(self.idle_noise):
+            self.idle_noise = self.rng.normal(0, self.noise_mv, (IDLE_BATCH, 64))
+            self.idle_next = 0
+            self.idle_key = None
+        if key != self.idle_key:
+            level = self.residual(trims)[IDLE_SAMPLERS]
+            bits = (self.idle_noise[self.idle_next:] + level > 0).reshape(-1, 4, 2, 8)
+            packed = [np.packbits(bits[:, :, side, :].reshape(-1, 32), axis=1, bitorder="little")
+                      for side in (0, 1)]
+            self.idle_words = [[int(v) for v in words.view("<u4").ravel()] for words in packed]
+            self.idle_first = self.idle_next
+            self.idle_key = key
+        k = self.idle_next - self.idle_first
+        self.idle_next += 1
+        return self.idle_words[0][k], self.idle_words[1][k]
 
 
 class Data:

@@ -78,6 +78,24 @@ def test_samplers_read_offset_less_trim(typical):
     assert data != edges
 
 
+def test_idle_word_is_four_idle_bytes(typical):
+    one, other = plant.Samplers(typical, seed=6), plant.Samplers(typical, seed=6)
+    trims = [31] * 8
+    for word in range(600):
+        if word in (100, 257, 258, 511):
+            # trims that change inside a batch of draws, and on its edges
+            trims[word % 8] = (trims[word % 8] + 7) % 64
+        data = edges = 0
+        for byte in range(4):
+            d, e = one.idle_bytes(trims)
+            data |= d << (8 * byte)
+            edges |= e << (8 * byte)
+        assert other.idle_word(trims) == (data, edges), word
+    # bit k of a word comes from data sampler k % 4 and edge sampler 4 + k % 4
+    quiet = plant.Samplers(dict(typical, offsets_mv=[30, -30, 30, 30, -30, 30, -30, -30]), noise_mv=0.0)
+    assert quiet.idle_word([31] * 8) == (0xDDDDDDDD, 0x22222222)
+
+
 def test_data_sends_prbs7_at_the_eye_centre():
     data = plant.Data(seed=4)
     sent = prbs.bits(32)

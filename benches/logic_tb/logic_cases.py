@@ -6,6 +6,7 @@ import random
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, ReadWrite, RisingEdge, Timer
 
@@ -20,6 +21,8 @@ HANDOVER_WINDOW = 32768
 SILENT_WORDS = 62500
 FLL_WORDS = 8192
 ACQUIRE_WORDS = 1024
+# words of a silent partner's block, as tb_lane reads them
+BLOCK_WORDS = 256
 
 # sequencer states
 IDLE, REF_CHECK, FLL, FEED, CALIBRATE, PRESET, ACQUIRE, TRACK, RELOCK = range(9)
@@ -207,13 +210,38 @@ class Lane:
     # plant, one word at each fall of the word clock
     def idle_word(self):
         trims = int(self.dut.trim.value)
+        return self.samplers.idle_word([(trims >> (6 * k)) & 63 for k in range(8)])
+
+    def idle_block(self, trims):
+        """The silent partner's next BLOCK_WORDS words from the plant's idle mode, packed for the
+        testbench's block input: word k at bit 64 k, its data below its edges."""
         codes = [(trims >> (6 * k)) & 63 for k in range(8)]
-        data = edges = 0
-        for byte in range(4):
-            d, e = self.samplers.idle_bytes(codes)
-            data |= d << (8 * byte)
-            edges |= e << (8 * byte)
-        return data, edges
+        packed = np.empty(2 * BLOCK_WORDS, dtype="<u4")
+        for k in range(BLOCK_WORDS):
+            packed[2 * k], packed[2 * k + 1] = self.samplers.idle_word(codes)
+        return int.from_bytes(packed.tobytes(), "little")
+
+    async def silent(self):
+        """Idle mode a block at a time while the trained trims hold: the testbench reads one block
+        while the other is filled with the next draws, so the words are those of idle mode."""
+        dut = self.dut
+        trims = int(dut.trim.value)
+        dut.block_a.value = self.idle_block(trims)
+        dut.block_b.value = self.idle_block(trims)
+        dut.block_mode.value = 1
+        self.twin = None
+        while self.mode == "silent" and not self.stopped:
+            await First(dut.block_side.value_change, self.wake.wait())
+            if self.mode != "silent" or self.stopped:
+                break
+            if int(dut.trim.value) != trims:
+                raise RuntimeError("the trims changed while the partner was silent")
+            # the block that has just been read is filled again
+            finished = dut.block_a if int(dut.block_side.value) else dut.block_b
+            finished.value = self.idle_block(trims)
+        dut.block_mode.value = 0
+        # a word taken before the plant's next write is still the silent partner's
+        dut.next_data.value, dut.next_edges.value = self.idle_word()
 
     def data_word(self):
         slave = self.slave_hz()
@@ -225,6 +253,8 @@ class Lane:
         return data, edges
 
     def check_twin(self):
+        if self.twin is None and not self.twin_pending:
+            return
         dut = self.dut
         load = bool(int(dut.snap_load.value))
         created = False
@@ -248,13 +278,17 @@ class Lane:
         self.twin_words += 1
 
     async def drive(self):
+        next_data, next_edges, fall = self.dut.next_data, self.dut.next_edges, FallingEdge(self.dut.clk_word)
         while not self.stopped:
             if self.mode == "quiet":
-                self.dut.next_data.value, self.dut.next_edges.value = self.quiet_words
+                next_data.value, next_edges.value = self.quiet_words
                 self.twin = None
                 await self.wake.wait()
                 continue
-            await FallingEdge(self.dut.clk_word)
+            if self.mode == "silent":
+                await self.silent()
+                continue
+            await fall
             self.check_twin()
             if self.watch:
                 self.watch()
@@ -265,8 +299,8 @@ class Lane:
                 if self.ramp_words % 64 == 0:
                     self.retime.set()
             data, edges = self.idle_word() if self.mode == "idle" else self.data_word()
-            self.dut.next_data.value = data
-            self.dut.next_edges.value = edges
+            next_data.value = data
+            next_edges.value = edges
 
     def set_mode(self, mode, words=(0, 0)):
         self.mode = mode
@@ -282,6 +316,7 @@ class Lane:
         dut.reg_write_data.value = 0
         dut.next_data.value = 0
         dut.next_edges.value = 0
+        dut.block_mode.value = 0
         self._clock("clk250", even_fs(2 / self.rings.slave_hz(0, 256)))
         self.master_alive = master
         if master:
@@ -872,3 +907,79 @@ async def dead_master(dut):
            f"slips {slips} in {ACQUIRE_WORDS + 64} words, time-outs {timeouts:#04x}, state {status & 15}, "
            f"trained {bool(status & TRAINED_BIT)}, fine {int(dut.fine.value)}")
     await lane.stop()
+
+
+# The partner falls silent: zero differential at the pad, so each sampler decides on its residual
+# offset after its trained trim plus 1 mV rms of noise, a new draw every sample (the plant's idle
+# mode, which calibration uses). Before each silence the lane tracks PRBS7 at +300 ppm for 50 us;
+# after it PRBS7 returns at +300 or -300 ppm, from a phase 0.35 UI off.
+SILENCES = ((6250, 300.0), (6250, -300.0), (62500, 300.0), (62500, -300.0))
+TRACK_WORDS = 3125
+BACK_WORDS = 4096
+COUNT_WORDS = 3125
+
+
+async def silent_noisy(dut, corner):
+    lane = Lane(dut, corner, seed=13)
+    await lane.start()
+    trained = await lane.train(lane.parameters["start_ui"])
+    await lane.run_words(500)
+    state = dut.dut.state
+    frozen = dut.dut.filter.frozen
+    parts = []
+    ok = trained and await lane.state() == TRACK
+    for silent, ppm in SILENCES:
+        lane.data.ppm = lane.parameters["data_ppm"]
+        before_slips, _, _ = await lane.run_words(TRACK_WORDS)
+        before = int(dut.fine.value)
+        lane.set_mode("silent")
+        await lane.wait_words(silent)
+        held = int(dut.fine.value)
+        held_frozen = bool(int(frozen.value))
+
+        # data returns; the lane reports tracking again once the sequencer is in tracking and the
+        # filter is not frozen, judged a word at a time
+        lane.data.ppm = ppm
+        lane.data.lag = 0.35 if ppm > 0 else -0.35
+        lane.set_mode("data")
+        back = None
+        states = set()
+        for word in range(BACK_WORDS):
+            await FallingEdge(dut.clk_word)
+            states.add(int(state.value))
+            if int(state.value) == TRACK and not int(frozen.value):
+                back = word
+                break
+        if back is None:
+            ok = False
+            parts.append(f"{silent} words, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
+                         f"(frozen {held_frozen}), not tracking within {BACK_WORDS} words (states {sorted(states)})")
+            continue
+        lane.data.recentre()
+        await lane.write(CONTROL, PRBS_CLEAR)
+        slips, low, high = await lane.run_words(COUNT_WORDS)
+        errors = await lane.read(PRBS_ERRORS)
+        after = int(dut.fine.value)
+        left = int(state.value)
+        ok = ok and before_slips == 0 and slips == 0 and errors == 0
+        parts.append(f"{silent} words, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
+                     f"(frozen {held_frozen}), tracking {back} words after the return (states {sorted(states)}), "
+                     f"then over {COUNT_WORDS} words slips {slips}, prbs errors {errors}, lag {low:+.3f} to "
+                     f"{high:+.3f} UI, fine {after}, state {left}; slips {before_slips} in the {TRACK_WORDS} words before")
+    record(f"silent_noisy_{corner}", ok, f"{corner}: " + "; ".join(parts))
+    await lane.stop()
+
+
+@cocotb.test()
+async def silent_noisy_typical(dut):
+    await silent_noisy(dut, "typical")
+
+
+@cocotb.test()
+async def silent_noisy_slow(dut):
+    await silent_noisy(dut, "slow")
+
+
+@cocotb.test()
+async def silent_noisy_fast(dut):
+    await silent_noisy(dut, "fast")

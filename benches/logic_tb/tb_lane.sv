@@ -7,6 +7,12 @@ module tb_lane (
     input  logic        rst_n,
     input  logic [31:0] next_data,
     input  logic [31:0] next_edges,
+    // a silent partner's words come BLOCK_WORDS at a time, in two blocks read in turn, so the
+    // plant writes once a block and not once a word; word k is bits 64k up (data, then edges)
+    input  logic        block_mode,
+    input  logic [64*256-1:0] block_a,
+    input  logic [64*256-1:0] block_b,
+    output logic        block_side,
     input  logic        reg_write,
     input  logic [3:0]  reg_address,
     input  logic [15:0] reg_write_data,
@@ -31,6 +37,8 @@ module tb_lane (
     logic [7:0]  e = '0;
     logic [31:0] data_word = '0;
     logic [31:0] edge_word = '0;
+    logic [7:0]  block_word = '0;
+    initial block_side = 1'b0;
 
     lane_logic dut (.*);
 
@@ -39,8 +47,18 @@ module tb_lane (
     // are sampled at the same point, once the new word has reached the detector.
     always @(negedge clk250) begin
         if (dut.deser.slot == 2'd0) begin
-            data_word = next_data;
-            edge_word = next_edges;
+            if (block_mode) begin
+                data_word = block_side ? block_b[64 * block_word +: 32] : block_a[64 * block_word +: 32];
+                edge_word = block_side ? block_b[64 * block_word + 32 +: 32] : block_a[64 * block_word + 32 +: 32];
+                if (block_word == 8'd255)
+                    block_side <= !block_side;
+                block_word = block_word + 8'd1;
+            end else begin
+                data_word  = next_data;
+                edge_word  = next_edges;
+                block_word = '0;
+                block_side <= 1'b0;
+            end
             snap_early      <= dut.early;
             snap_late       <= dut.late;
             snap_load       <= dut.filter.load;
