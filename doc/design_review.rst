@@ -41,7 +41,7 @@ The plan of the lane was reviewed before design work began, by reviewers who too
      - Idle-line samples with legal residual offsets vote one way, the fine integrator runs to a rail in about 130 us and idle holds it, so relock from 5400 ppm misses 2 us.
      - blocks relock
      - Loss-of-lock detection freezes the loop and restores the value at lock, held through idle.
-     - Logic bench case with legal residual offsets and the partner silent for 1 ms (the guard freezes and holds the code within 54 ppm).
+     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms, and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner; on commit 4671b39 the noisy cases miss (the guard never froze, 140 to 994 slips after 100 us).
    * - R7
      - A ring that does not start or a missing reference freezes the sequencer and its time-outs, and the status cannot be read.
      - blocks time-outs

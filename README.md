@@ -250,8 +250,9 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | handovers down and up in turn | every shift within its window of the ideal, residuals -14 and +5 ppm on the way down, no slip |
 | accepted FLL counts at a held code | window means within 0.004 of 400·f/8/f_ref at every corner |
 | RTL filter against `model/cdr_filter.py` | 75188 words, no difference |
-| partner silent for 1 ms, residual offsets of 2 mV | guard frozen, held code 79 ppm from the code before the loss |
-| warm-up, loss and return | reacquired from 0.35 UI off, wake relock in 36 words |
+| partner silent for 1 ms as a fixed alternating line (data 0x55555555, edges 0xAAAAAAAA), which votes one way in every word | guard frozen, held code 79 ppm from the code before the loss |
+| warm-up, loss as the same fixed line, and return | reacquired from 0.35 UI off, wake relock in 36 words |
+| partner silent for 100 µs and for 1 ms with noisy decisions (each sampler on its residual offset after its trained trim plus 1 mV rms of noise, a new draw each sample: the plant's idle mode), data back at +300 and -300 ppm from 0.35 UI off, at every corner's plant (`silent_noisy_typical`, `_slow`, `_fast`) | missed at every corner on commit 4671b39: the lock guard never froze, the sequencer stayed in tracking, and after the first 100 µs the fine code had moved by -10 (fast), -14 (typical) and -43 codes (slow), with 140, 372 and 994 slips and 1440, 2241 and 3877 PRBS errors in the next 3125 words |
 | acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.042 to +0.029 UI |
 | relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +269 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
