@@ -305,5 +305,8 @@ def loop_figures(tracking, ramps, anchor, coarse):
     figures["model_handover_peak_ui"] = max(float(np.max(np.abs(run.bit_phase[settle:] - anchor)))
                                             for run in ramps)
     figures["model_loop_bits"] = sum(run.words for run in tracking + ramps) * cdr.BITS_PER_WORD
+    # the lock guard's strays and the words it held the filter frozen, which data never asks for
+    figures["model_strays"] = sum(run.strays for run in tracking + ramps)
+    figures["model_frozen_words"] = sum(run.frozen_words for run in tracking + ramps)
     return figures
 

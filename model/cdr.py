@@ -133,17 +133,19 @@ class Sampling:
 
 
 def votes(data, edges, last_data, last_edge):
-    """Alexander early and late counts of one word for each run.
+    """Alexander early and late counts of one word for each run, and its strays.
 
     data and edges are (runs, 32) decisions, edges[:, k] taken between data[:, k] and data[:, k + 1].
-    An edge sample equal to the bit before a transition means the clock is early.
+    An edge sample equal to the bit before a transition means the clock is early. A stray is an
+    edge sample between two equal bits that differs from them, which the filter's guard counts.
     """
     before = np.concatenate([last_data[:, None], data[:, :-1]], axis=1)
     between = np.concatenate([last_edge[:, None], edges[:, :-1]], axis=1)
     transition = before != data
     early = np.count_nonzero(transition & (between == before), axis=1)
     late = np.count_nonzero(transition & (between != before), axis=1)
-    return early, late
+    stray = np.count_nonzero(~transition & (between != before), axis=1)
+    return early, late, stray
 
 
 def lock_phase(sampling, spacing=0.0, points=512):
@@ -197,6 +199,9 @@ class Run:
     coarse: np.ndarray = None
     bit_phase: np.ndarray = None
     handovers: list = field(default_factory=list)
+    # strays the detector counted, and words that the filter's guard held frozen
+    strays: int = 0
+    frozen_words: int = 0
 
 
 @dataclass(frozen=True)
@@ -338,6 +343,8 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
 
     last_data = np.zeros(count, dtype=bool)
     last_edge = np.zeros(count, dtype=bool)
+    strays = np.zeros(count, dtype=int)
+    frozen_words = np.zeros(count, dtype=int)
     offset_in_word = np.arange(BITS_PER_WORD)
     started = [[] for _ in range(count)]
     lead = np.zeros(count)
@@ -369,7 +376,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         # samples and votes
         both = sampling(np.concatenate([bits + path, bits + path + 0.5 + spacing], axis=1)) > 0
         data, edges = both[:, :BITS_PER_WORD], both[:, BITS_PER_WORD:]
-        early, late = votes(data, edges, last_data, last_edge)
+        early, late, stray = votes(data, edges, last_data, last_edge)
         last_data, last_edge = data[:, -1], edges[:, -1]
 
         # master FLL, coarse low-pass and handover, once a window
@@ -401,7 +408,10 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
 
         # filters, then the ring rate that their codes will give
         for i in range(count):
-            fine[i] = filters[i].word(int(min(early[i], 63)), int(min(late[i], 63)), handover_steps=shifts[i])
+            fine[i] = filters[i].word(int(min(early[i], 63)), int(min(late[i], 63)), handover_steps=shifts[i],
+                                      stray=int(stray[i]))
+            strays[i] += int(stray[i])
+            frozen_words[i] += int(filters[i].frozen)
         decided[word] = ring_rates(word)
         phases[:, word] = phase
         fines[:, word] = fine
@@ -412,6 +422,8 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         run.bit_phase = bit_phases[i, :run.words * BITS_PER_WORD]
         run.fine = fines[i, :run.words]
         run.coarse = coarses[i, :run.words]
+        run.strays = int(strays[i])
+        run.frozen_words = int(frozen_words[i])
     return runs
 
 

@@ -20,6 +20,8 @@ class Gains:
     drift_limit: int = 16
     average_shift: int = 6
     delay_words: int = 256
+    noise_limit: int = 32
+    noise_top: int = 63
 
 
 class CdrFilter:
@@ -46,6 +48,7 @@ class CdrFilter:
         self.snapshot = 0
         self.reference = 0
         self.delay = 0
+        self.noise = 0
 
     @property
     def fine(self):
@@ -67,8 +70,10 @@ class CdrFilter:
         self.run_sign = 0
         self.delay = 0
 
-    def word(self, early, late, load=False, handover_steps=None, preset=None):
+    def word(self, early, late, load=False, handover_steps=None, preset=None, stray=0):
         """Apply one word's votes at a word clock and return the fine code after it.
+
+        stray counts the word's edge samples between equal bits that differ from them.
 
         handover_steps, in 2^-fraction fine steps, moves the integrator in the same word.
         preset is the value on the preset port, which a load takes.
@@ -78,8 +83,8 @@ class CdrFilter:
             if not 0 <= preset <= FINE_MAX:
                 raise ValueError(f"preset {preset} does not fit 9 bits")
             self.preset = preset
-        if not (0 <= early < 64 and 0 <= late < 64):
-            raise ValueError(f"vote counts must fit 6 bits: early {early}, late {late}")
+        if not (0 <= early < 64 and 0 <= late < 64 and 0 <= stray < 64):
+            raise ValueError(f"vote counts must fit 6 bits: early {early}, late {late}, stray {stray}")
         direction = (late > early) - (early > late)
         shift = 0 if handover_steps is None else int(handover_steps)
         if not -(1 << 12) <= shift < (1 << 12):
@@ -102,13 +107,16 @@ class CdrFilter:
             code = self._rounded(integral_next) + direction * proportional
         fine_next = min(max(code, 0), FINE_MAX)
 
-        # lock guard
+        # lock guard: strays add to a noise count that loses one a word
+        quiet = self.noise == 0
+        noise_next = min(max(self.noise + stray - 1, 0), g.noise_top)
         reversed_ = (self.run_sign > 0 and direction < 0) or (self.run_sign < 0 and direction > 0)
-        good = self.tracking and not self.frozen and self.run < g.good_run
+        good = self.tracking and not self.frozen and self.run < g.good_run and quiet
         drift = self.integral - self.reference
         limit = g.drift_limit << g.fraction
         trip = (self.tracking and not self.frozen
-                and (self.run >= g.run_limit or abs(drift) > limit))
+                and (self.run >= g.run_limit or abs(drift) > limit or self.noise >= g.noise_limit))
+        self.noise = noise_next
         restored = self._clamp(self.reference + shift)
         average_next = (self.average + shift * scale) & average_mask
         if good:
@@ -123,7 +131,7 @@ class CdrFilter:
             self.snapshot = self.integral
             self.reference = self.integral
             self._restart()
-        elif self.frozen and reversed_:
+        elif self.frozen and reversed_ and quiet:
             self.integral = restored
             self.fine_held = self._rounded(restored)
             self.average = average_next

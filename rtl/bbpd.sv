@@ -4,7 +4,8 @@ module bbpd (
     input  logic [31:0] data,
     input  logic [31:0] edges,
     output logic [5:0]  early,
-    output logic [5:0]  late
+    output logic [5:0]  late,
+    output logic [5:0]  stray
 );
 
     logic        last_data;
@@ -26,6 +27,11 @@ module bbpd (
     assign first_side = ~(samples ^ bits[31:0]);
     assign early      = 6'($countones(crossing & first_side));
     assign late       = 6'($countones(crossing & ~first_side));
+
+    // An edge sample between two equal bits that differs from them is a stray. Data keeps the
+    // line on one side between equal bits, so a locked loop sees none; a silent partner, whose
+    // samplers decide on their residual offsets and noise, gives a few in every word.
+    assign stray      = 6'($countones(~crossing & ~first_side));
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin

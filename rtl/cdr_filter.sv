@@ -14,12 +14,18 @@ module cdr_filter #(
     parameter int GOOD_RUN             = 16,
     parameter int DRIFT_LIMIT          = 16,
     parameter int AVERAGE_SHIFT        = 6,
-    parameter int DELAY_WORDS          = 256
+    parameter int DELAY_WORDS          = 256,
+    // Strays add to a noise count that loses one a word. Data gives none, so the count stays at
+    // zero while the loop is locked; a silent partner's residual offsets give 2.4 or more a word
+    // with every trim within half a step, so the count passes NOISE_LIMIT in about 25 words.
+    parameter int NOISE_LIMIT          = 32,
+    parameter int NOISE_TOP            = 63
 ) (
     input  logic        clk_word,
     input  logic        rst_n,
     input  logic [5:0]  early,
     input  logic [5:0]  late,
+    input  logic [5:0]  stray,
     input  logic [8:0]  fine_preset,
     input  logic        load,
     input  logic [7:0]  lock_count,
@@ -52,6 +58,8 @@ module cdr_filter #(
     logic [1:0]         first_sign;
     logic [1:0]         run_sign;
     logic [7:0]         run;
+    logic [5:0]         noise;
+    logic [5:0]         noise_next;
 
     int proportional_gain;
     int integral_gain;
@@ -61,8 +69,10 @@ module cdr_filter #(
     int sum;
     int code;
     int drift;
+    int noisy;
 
     logic reversed;
+    logic quiet;
     logic good;
     logic trip;
     logic release_hold;
@@ -123,13 +133,19 @@ module cdr_filter #(
     end
 
     // lock guard
+    // Votes that are noise lean as the residual offsets do without being one-sided, so a noisy
+    // line trips the guard by its strays. The saved value follows only quiet words, and a frozen
+    // loop is released only once the strays have gone.
     always_comb begin
-        reversed = (run_sign == 2'b01 && direction < 0) || (run_sign == 2'b11 && direction > 0);
-        good     = tracking && !frozen && int'(run) < GOOD_RUN;
-        drift    = int'(integral) - int'(reference);
-        trip     = tracking && !frozen
-                   && (int'(run) >= RUN_LIMIT || drift > (DRIFT_LIMIT << FRACTION)
-                       || -drift > (DRIFT_LIMIT << FRACTION));
+        noisy      = int'(noise) + int'(stray) - 1;
+        noise_next = noisy < 0 ? 6'd0 : noisy > NOISE_TOP ? 6'(NOISE_TOP) : 6'(noisy);
+        quiet      = noise == '0;
+        reversed   = (run_sign == 2'b01 && direction < 0) || (run_sign == 2'b11 && direction > 0);
+        good       = tracking && !frozen && int'(run) < GOOD_RUN && quiet;
+        drift      = int'(integral) - int'(reference);
+        trip       = tracking && !frozen
+                     && (int'(run) >= RUN_LIMIT || drift > (DRIFT_LIMIT << FRACTION)
+                         || -drift > (DRIFT_LIMIT << FRACTION) || int'(noise) >= NOISE_LIMIT);
         restored = clamp(int'(reference) + shift);
 
         // slow average, scaled by 2^AVERAGE_SHIFT
@@ -172,7 +188,7 @@ module cdr_filter #(
             run        <= '0;
             run_sign   <= 2'b00;
             delay      <= '0;
-        end else if (frozen && reversed) begin
+        end else if (frozen && reversed && quiet) begin
             // votes reversed, so reacquire from the restored value
             integral   <= restored;
             fine_held  <= rounded(restored);
@@ -233,6 +249,14 @@ module cdr_filter #(
                 snapshot  <= clamp(int'(snapshot) + shift);
             end
         end
+    end
+
+    // the noise count is the line's, not the loop's, so a load does not clear it
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n)
+            noise <= '0;
+        else
+            noise <= noise_next;
     end
 
     assign fine = loaded ? fine_held : fine_preset;

@@ -24,6 +24,7 @@ module lane_logic (
     logic [31:0] edges;
     logic [5:0]  early;
     logic [5:0]  late;
+    logic [5:0]  stray;
 
     logic        start;
     logic        relock;
@@ -110,7 +111,8 @@ module lane_logic (
         .data     (data),
         .edges    (edges),
         .early    (early),
-        .late     (late)
+        .late     (late),
+        .stray    (stray)
     );
 
     prbs_check prbs (
@@ -258,6 +260,7 @@ module lane_logic (
         .rst_n          (rst_word_n),
         .early          (early),
         .late           (late),
+        .stray          (stray),
         .fine_preset    (filter_preset),
         .load           (filter_load || filter_hold),
         .lock_count     (lock_count),

@@ -16,6 +16,7 @@ module slave_loop (
     logic [31:0] edges;
     logic [5:0]  early;
     logic [5:0]  late;
+    logic [5:0]  stray;
 
     // reset asserts at once and releases on clk250
     always_ff @(posedge clk250 or negedge rst_n) begin
@@ -43,7 +44,8 @@ module slave_loop (
         .data     (data),
         .edges    (edges),
         .early    (early),
-        .late     (late)
+        .late     (late),
+        .stray    (stray)
     );
 
     cdr_filter filter (
@@ -51,6 +53,7 @@ module slave_loop (
         .rst_n          (rst_sync_n),
         .early          (early),
         .late           (late),
+        .stray          (stray),
         .fine_preset    (fine_preset),
         .load           (1'b0),
         .lock_count     (lock_count),

@@ -48,17 +48,29 @@ def test_votes_early_and_late():
     data = np.array([[0, 0, 1, 1, 0, 0] + [0] * 26], dtype=bool)
     edges = data.copy()
     # edges after bit 1 and bit 3 sit on the transitions: equal to the bit before means early
-    early, late = cdr.votes(data, edges, np.array([False]), np.array([False]))
-    assert (early[0], late[0]) == (2, 0)
+    early, late, stray = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0], stray[0]) == (2, 0, 0)
     edges[0, 1], edges[0, 3] = True, False
-    early, late = cdr.votes(data, edges, np.array([False]), np.array([False]))
-    assert (early[0], late[0]) == (0, 2)
+    early, late, stray = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0], stray[0]) == (0, 2, 0)
+
+
+def test_votes_count_strays_between_equal_bits():
+    data = np.array([[0, 0, 1, 1, 0, 0] + [0] * 26], dtype=bool)
+    edges = data.copy()
+    # edges 0 and 2 sit between equal bits (0, 0 and 1, 1); each one that differs is a stray
+    edges[0, 0] = True
+    early, late, stray = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0], stray[0]) == (2, 0, 1)
+    edges[0, 2] = False
+    early, late, stray = cdr.votes(data, edges, np.array([False]), np.array([False]))
+    assert (early[0], late[0], stray[0]) == (2, 0, 2)
 
 
 def test_votes_use_the_previous_word():
     data = np.ones((1, 32), dtype=bool)
-    early, late = cdr.votes(data, data, np.array([False]), np.array([True]))
-    assert (early[0], late[0]) == (0, 1)
+    early, late, stray = cdr.votes(data, data, np.array([False]), np.array([True]))
+    assert (early[0], late[0], stray[0]) == (0, 1, 0)
 
 
 def test_samples_see_the_post_cursor_of_the_bit_before():

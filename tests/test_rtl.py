@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import logic_cosim, spice
+from model import cdr
 from model.cdr_filter import CdrFilter
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,12 +94,15 @@ def test_cosim_smoke(tmp_path):
 
 
 def filter_votes(seed, preset=301, lock_count=32):
-    """Votes of a crude closed loop through acquisition, handovers, signal loss, return and a load."""
+    """Votes of a crude closed loop through acquisition, handovers, signal loss, return and a load,
+    then a noisy silence whose votes lean one way with strays in every word, and wild votes."""
     rng = np.random.default_rng(seed)
     twin = CdrFilter(preset, lock_count)
     lag, ppm, rows = 0.3, 250.0, []
-    for word in range(2600):
+    for word in range(3200):
         silent = 1200 <= word < 1500
+        noisy = 2300 <= word < 2600
+        stray = int(rng.integers(2, 9)) if noisy else int(rng.random() < 0.05)
         if word in (500, 900):
             ppm += 150.0 if word == 500 else -300.0
         step = {500: 72, 900: -40, 1700: 23}.get(word)
@@ -106,15 +110,18 @@ def filter_votes(seed, preset=301, lock_count=32):
         new_preset = 200 if word >= 2000 else preset
         if silent:
             early, late = 32, 0
-        elif word >= 2300:
+        elif noisy:
+            late = int(rng.binomial(16, 0.6))
+            early = int(rng.binomial(16, 0.4))
+        elif word >= 2900:
             early, late = (int(v) for v in rng.integers(0, 40, 2) % 33)
         else:
             transitions = int(rng.integers(10, 20))
             share = min(max(0.5 + 4.0 * lag, 0.0), 1.0)
             late = int(rng.binomial(transitions, share))
             early = transitions - late
-        rows.append((early, late, int(load), int(step is not None), step or 0, new_preset))
-        twin.word(early, late, load=load, handover_steps=step, preset=new_preset)
+        rows.append((early, late, int(load), int(step is not None), step or 0, new_preset, stray))
+        twin.word(early, late, load=load, handover_steps=step, preset=new_preset, stray=stray)
         lag += ppm * 32e-6 - (twin.fine - (new_preset if word < 2000 else 200)) * 0.0058
         lag -= round(lag)
     return rows
@@ -138,9 +145,9 @@ def run_filter(folder, rows, preset=301, lock_count=32, source=ROOT / "rtl/cdr_f
 def twin_codes(rows, preset=301, lock_count=32):
     twin = CdrFilter(preset, lock_count)
     codes = [(twin.fine, int(twin.tracking), int(twin.frozen))]
-    for early, late, load, handover, steps, new_preset in rows:
+    for early, late, load, handover, steps, new_preset, stray in rows:
         twin.word(early, late, load=bool(load), handover_steps=steps if handover else None,
-                  preset=new_preset)
+                  preset=new_preset, stray=stray)
         codes.append((twin.fine, int(twin.tracking), int(twin.frozen)))
     return codes
 
@@ -155,6 +162,9 @@ def test_filter_twin_matches_rtl(tmp_path):
     # the sequence reaches tracking, freezes on the silent stretch and recovers
     states = {(t, f) for _, t, f in rtl}
     assert (1, 1) in states and (1, 0) in states and (0, 0) in states
+    # the noisy silence freezes the loop within 40 words and holds it to its end
+    noisy = [frozen for _, _, frozen in rtl[2301:2601]]
+    assert not noisy[0] and all(noisy[40:])
 
 
 def test_filter_twin_catches_changed_gain(tmp_path):
@@ -198,6 +208,72 @@ def test_twin_guard_restores_reference():
     assert twin.frozen
     assert abs(twin.integral - start) <= 16
     assert twin.word(0, 32) == twin.fine and not twin.frozen
+
+
+def test_twin_guard_freezes_on_strays():
+    twin = CdrFilter(300, lock_count=2)
+    for _ in range(300):
+        twin.word(10, 11)
+        twin.word(11, 10)
+    held = twin.integral
+    # a word with one stray adds nothing to the noise count, so data with a rare stray never trips
+    for _ in range(200):
+        twin.word(9, 10, stray=1)
+        twin.word(10, 9)
+    assert not twin.frozen and twin.noise == 0
+    # votes that alternate with 3 strays a word: the count gains 2 a word and trips at 32
+    for word in range(16):
+        twin.word(8, 9, stray=3)
+        assert not twin.frozen
+    twin.word(9, 8, stray=3)
+    assert twin.frozen and abs(twin.integral - held) <= 16
+    held = twin.integral
+    # strays hold the loop frozen through reversals; once they are gone, the count falls by
+    # one a word and the first reversal with the count at zero releases it at the held value
+    for _ in range(100):
+        twin.word(0, 9, stray=4)
+        twin.word(9, 0, stray=4)
+        assert twin.frozen and twin.integral == held
+    words = 0
+    while twin.frozen:
+        twin.word(*((0, 9) if words % 2 else (9, 0)))
+        words += 1
+    assert words == 64 and twin.integral == held
+
+
+def silent_votes(residual_mv, words, seed):
+    """Early, late and stray counts of a silent partner: each sampler decides on its residual offset
+    plus 1 mV rms of noise, as the logic bench plant's idle mode does."""
+    rng = np.random.default_rng(seed)
+    sampler = np.arange(32) % 4
+    last_data, last_edge = np.zeros(1, dtype=bool), np.zeros(1, dtype=bool)
+    for _ in range(words):
+        data = (residual_mv[sampler] + rng.normal(0.0, 1.0, 32) > 0)[None]
+        edges = (residual_mv[4 + sampler] + rng.normal(0.0, 1.0, 32) > 0)[None]
+        early, late, stray = cdr.votes(data, edges, last_data, last_edge)
+        last_data, last_edge = data[:, -1], edges[:, -1]
+        yield int(early[0]), int(late[0]), int(stray[0])
+
+
+def test_twin_guard_holds_a_silent_partner():
+    # residual offsets within +-1.6 mV, half the fast corner's trim step with some room for the
+    # calibration's rounding, in 40 draws: the guard freezes within 40 words and holds the
+    # value that it saved before the silence
+    rng = np.random.default_rng(11)
+    for draw in range(40):
+        twin = CdrFilter(256, lock_count=2)
+        for _ in range(400):
+            twin.word(10, 11)
+            twin.word(11, 10)
+        saved = twin.reference
+        frozen_at = None
+        for word, (early, late, stray) in enumerate(silent_votes(rng.uniform(-1.6, 1.6, 8), 400, draw)):
+            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63))
+            if twin.frozen and frozen_at is None:
+                frozen_at = word
+            if frozen_at is not None:
+                assert twin.frozen and twin.integral == saved, draw
+        assert frozen_at is not None and frozen_at < 40, draw
 
 
 def test_twin_refuses_bad_votes():

@@ -274,7 +274,8 @@ class Lane:
         self.twin.lock_count = int(dut.snap_lock_count.value)
         steps = dut.snap_steps.value.to_signed() if int(dut.snap_handover.value) else None
         self.twin.word(int(dut.snap_early.value), int(dut.snap_late.value), load=load,
-                       handover_steps=steps, preset=int(dut.snap_preset.value))
+                       handover_steps=steps, preset=int(dut.snap_preset.value),
+                       stray=int(dut.snap_stray.value))
         self.twin_words += 1
 
     async def drive(self):

@@ -25,6 +25,7 @@ module tb_lane (
     output logic        trained,
     output logic [5:0]  snap_early,
     output logic [5:0]  snap_late,
+    output logic [5:0]  snap_stray,
     output logic        snap_load,
     output logic [8:0]  snap_preset,
     output logic        snap_handover,
@@ -61,6 +62,7 @@ module tb_lane (
             end
             snap_early      <= dut.early;
             snap_late       <= dut.late;
+            snap_stray      <= dut.stray;
             snap_load       <= dut.filter.load;
             snap_preset     <= dut.filter.fine_preset;
             snap_handover   <= dut.filter.handover;

@@ -6,6 +6,7 @@ module tb_filter;
     logic        rst_n    = 1'b1;
     logic [5:0]  early    = '0;
     logic [5:0]  late     = '0;
+    logic [5:0]  stray    = '0;
     logic [8:0]  fine_preset = '0;
     logic        load     = 1'b0;
     logic [7:0]  lock_count = '0;
@@ -20,7 +21,7 @@ module tb_filter;
     integer votes;
     integer codes;
     integer fields;
-    integer e, l, ld, h, s, p, c;
+    integer e, l, ld, h, s, p, c, n;
     string  path;
 
     initial begin
@@ -44,11 +45,12 @@ module tb_filter;
         $fdisplay(codes, "%0d %0d %0d", fine, tracking, frozen);
 
         while (!$feof(votes)) begin
-            fields = $fscanf(votes, "%d %d %d %d %d %d\n", e, l, ld, h, s, p);
-            if (fields != 6)
+            fields = $fscanf(votes, "%d %d %d %d %d %d %d\n", e, l, ld, h, s, p, n);
+            if (fields != 7)
                 $fatal(1, "bad vote line");
             early = 6'(e);
             late = 6'(l);
+            stray = 6'(n);
             load = ld[0];
             handover = h[0];
             handover_steps = 13'(s);
