@@ -40,8 +40,8 @@ The plan of the lane was reviewed before design work began, by reviewers who too
    * - R6
      - Idle-line samples with legal residual offsets vote one way, the fine integrator runs to a rail in about 130 us and idle holds it, so relock from 5400 ppm misses 2 us.
      - blocks relock
-     - Loss-of-lock detection freezes the loop and restores the value at lock, held through idle.
-     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms, and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner; on commit 4671b39 the noisy cases miss (the guard never froze, 140 to 994 slips after 100 us).
+     - Loss-of-lock detection (one-sided runs, drift from the restore value, and strays: edge samples between two equal bits that differ from them) freezes the loop and restores the value at lock, held through idle.
+     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms (guard frozen, held code 79 ppm off), and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner: frozen within one code of the code before, then no slip and no PRBS error in 3125 words after the return (commit 8505457).
    * - R7
      - A ring that does not start or a missing reference freezes the sequencer and its time-outs, and the status cannot be read.
      - blocks time-outs
@@ -221,7 +221,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
      - The logic bench was blind to slips that break the loop: a reversed downward handover, an upward move divided by the lower count and a 401-cycle FLL window passed every case, and a reversed integrator passed 6 of 17.
      - planted slips of the kind a designer makes go unseen
      - A downward handover case, each handover's integrator shift judged against the ideal shift from the plant's rings, accepted FLL counts compared with 400·f/8/f_ref within 0.2, and the start case judged at tracking gain.
-     - ``make logic-slips`` runs the logic bench on copies with the four slips of ``tests/slips/``. Each is caught (``handover_down``, ``fll_counts``, ``handover_worst``, and 14 of 22 cases for the integrator), recorded in the RTL design notes. The upward division is caught by less than a sixteenth of a step in one case.
+     - ``make logic-slips`` runs the logic bench on copies with the five slips of ``tests/slips/``. Each is caught (``handover_down``, ``fll_counts``, ``handover_worst``, 19 of 25 cases for the integrator, and the three noisy silent cases for the stray input tied to zero, run on commit 8505457), recorded in the RTL design notes. The upward division is caught by less than a sixteenth of a step in one case.
    * - T8
      - The margin agreement summed the early and late margins, which cancels a consistent lead of the model, on a 2 ps search grid.
      - a timing offset between model and transistors cannot show

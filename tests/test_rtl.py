@@ -197,11 +197,17 @@ def test_twin_weak_votes_step_beside_integral():
     assert twin.word(20, 0) == 299
 
 
-def test_twin_guard_restores_reference():
-    twin = CdrFilter(300, lock_count=2)
-    for _ in range(20):
+def locked_twin(preset, pairs):
+    """A twin past its lock count, after pairs of balanced words."""
+    twin = CdrFilter(preset, lock_count=2)
+    for _ in range(pairs):
         twin.word(10, 11)
         twin.word(11, 10)
+    return twin
+
+
+def test_twin_guard_restores_reference():
+    twin = locked_twin(300, 20)
     start = twin.integral
     for _ in range(200):
         twin.word(32, 0)
@@ -211,10 +217,7 @@ def test_twin_guard_restores_reference():
 
 
 def test_twin_guard_freezes_on_strays():
-    twin = CdrFilter(300, lock_count=2)
-    for _ in range(300):
-        twin.word(10, 11)
-        twin.word(11, 10)
+    twin = locked_twin(300, 300)
     held = twin.integral
     # a word with one stray adds nothing to the noise count, so data with a rare stray never trips
     for _ in range(200):
@@ -261,10 +264,7 @@ def test_twin_guard_holds_a_silent_partner():
     # value that it saved before the silence
     rng = np.random.default_rng(11)
     for draw in range(40):
-        twin = CdrFilter(256, lock_count=2)
-        for _ in range(400):
-            twin.word(10, 11)
-            twin.word(11, 10)
+        twin = locked_twin(256, 400)
         saved = twin.reference
         frozen_at = None
         for word, (early, late, stray) in enumerate(silent_votes(rng.uniform(-1.6, 1.6, 8), 400, draw)):

@@ -176,7 +176,7 @@ The architecture budgets the CPU of every run of one CI, one thread each. Every 
 | `offset`, trim search at DC | 8 samples | 0.5 min | 14.2 to 16.6 | `signoff sim signoff/lane.toml offset --corner typical --samples 8 -j 1` |
 | `dnl`, fine DAC DNL at DC | 8 samples | 0.25 min | 7.0 to 11.4 | `signoff sim signoff/lane.toml dnl --corner typical --samples 8 -j 1` |
 | `match`, one ring at a time | 8 samples | 0.5 min | 35.4 to 52.4 | `signoff sim signoff/lane.toml match --corner typical --samples 8 -j 2` |
-| `logic` and the reset test | 1 | 2 min | 43.4 | `signoff sim signoff/lane.toml logic --corner typical` |
+| `logic` and the reset test | 1 | 2 min | 105.7 | `.venv/bin/python -m benches.logic` (on commit 8505457, with the silent cases of noisy decisions; 43.4 s before them) |
 | fault rerun: fine DAC cell on the wrong select (`blocks`) | 3 | as its bench | 1138 at typical | the same bench on a copy with the fault's patch |
 | ring cell: frequency deck at three corners | 3 | 2 min for the cell's checks | 9.1 to 9.5 | `signoff run signoff/rings.toml -j 2` |
 | pulling run, outside the sign-off | 1 | 60 min | 2593 | `make pull` |
@@ -195,7 +195,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with four deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make pull` runs both rings on one package supply and reads the slave's phase wander from the running master (ring pulling design notes), `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with five deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make pull` runs both rings on one package supply and reads the slave's phase wander from the running master (ring pulling design notes), `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 
@@ -228,8 +228,9 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 | calibration | 64 words (512 samples a sampler) a trial after 4 words of settling, 6-bit binary search, rail flag beyond 3/4 or 1/4 ones at a rail code |
 | slave filter, acquisition | 3 steps proportional, 1/4 step integral, integral held until the votes first reverse or 8 words pass |
 | slave filter, tracking | 1/16 step integral after the lock count; 1 step proportional on a word with 15 or more votes to spare, otherwise the code on that side of the integrator |
-| lock guard | freezes after 128 one-sided words or 16 steps of drift from its restore value, and reacquires when the votes reverse |
-| restore value | the integrator averaged over 64 words while lock is good, copied every 256 words through one delay stage, moved by every handover |
+| lock guard | freezes after 128 one-sided words, 16 steps of drift from its restore value, or a noise count of 32, and reacquires when the votes reverse with the noise count at zero |
+| noise count | gains a word's strays (edge samples between two equal bits that differ from them) less one, from 0 to 63; data gives none, a silent partner's residual offsets a few a word |
+| restore value | the integrator averaged over 64 words while lock is good (no one-sided run of 16 and a noise count of zero), copied every 256 words through one delay stage, moved by every handover |
 | acquisition and relock end | tracking gains, not frozen, 16 words free of PRBS errors (an all-zero word is not clean) and the fine code at least 4 codes from either rail; a relock has 256 words, or the preset reruns, and acquisition sets its time-out after 1024 words and stays |
 | frozen loop | a loop frozen in tracking that sees 16 clean words is relocked |
 
@@ -239,7 +240,7 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases` on commit 340c51f, the schematic ring pair sized by its walk with the drawn wiring as estimates, whose slave sits about 20 codes lower than the extracted pair's). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 80aae89, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 43.4 s of CPU.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases` on commit 340c51f, the schematic ring pair sized by its walk with the drawn wiring as estimates, whose slave sits about 20 codes lower than the extracted pair's). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 80aae89, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 43.4 s of CPU. The silent cases with noisy decisions were added later; their figures are from `.venv/bin/python -m benches.logic` on commit 8505457, which ran 25 cases with no failure, printed the 22 earlier cases' figures unchanged, and took 105.7 s of CPU beside a test run.
 
 | case | result |
 |---|---|
@@ -252,7 +253,7 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | RTL filter against `model/cdr_filter.py` | 75188 words, no difference |
 | partner silent for 1 ms as a fixed alternating line (data 0x55555555, edges 0xAAAAAAAA), which votes one way in every word | guard frozen, held code 79 ppm from the code before the loss |
 | warm-up, loss as the same fixed line, and return | reacquired from 0.35 UI off, wake relock in 36 words |
-| partner silent for 100 µs and for 1 ms with noisy decisions (each sampler on its residual offset after its trained trim plus 1 mV rms of noise, a new draw each sample: the plant's idle mode), data back at +300 and -300 ppm from 0.35 UI off, at every corner's plant (`silent_noisy_typical`, `_slow`, `_fast`) | missed at every corner on commit 4671b39: the lock guard never froze, the sequencer stayed in tracking, and after the first 100 µs the fine code had moved by -10 (fast), -14 (typical) and -43 codes (slow), with 140, 372 and 994 slips and 1440, 2241 and 3877 PRBS errors in the next 3125 words |
+| partner silent for 100 µs and for 1 ms with noisy decisions (each sampler on its residual offset after its trained trim plus 1 mV rms of noise, a new draw each sample: the plant's idle mode), data back at +300 and -300 ppm from 0.35 UI off, at every corner's plant (`silent_noisy_typical`, `_slow`, `_fast`) | guard frozen at the end of every silence with the fine code within one code of the code before it; tracking again 53 words (+300 ppm) and 61 words (-300 ppm) after the return, through a relock on clean words; then no slip and no PRBS error in 3125 words, lag within -0.047 to +0.046 UI |
 | acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.042 to +0.029 UI |
 | relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +269 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |

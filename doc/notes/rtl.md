@@ -109,7 +109,7 @@ The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock
 
 ## Slips of the loops
 
-`make logic-slips` copies the tracked tree once for each patch in `tests/slips/`, applies it, runs the logic bench on the copy and prints the cases that fail. Each patch is a deliberate test bug of the kind that a designer makes in the loops. The run on commit e3e437e gave the results below, with no slip missed, in 344.5 s of CPU for the four bench runs.
+`make logic-slips` copies the tracked tree once for each patch in `tests/slips/`, applies it, runs the logic bench on the copy and prints the cases that fail. Each patch is a deliberate test bug of the kind that a designer makes in the loops. The run on commit e3e437e gave the results below, with no slip missed, in 344.5 s of CPU for the four bench runs. The run on commit 8505457, with the silent cases of noisy decisions and a fifth slip, missed none in 520.6 s of CPU for five runs. The three other slips were caught by the same cases as in the table, and the integrator's sign by 19 of the 25 cases, the three new ones among them.
 
 | slip | patch | cases that catch it |
 |---|---|---|
@@ -117,9 +117,38 @@ The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock
 | upward move divided by the lower count | `upward_lower_count.patch` | `handover_worst` (shift -730 against -728.1 to -718.9 sixteenths) |
 | FLL window of 401 cycles | `fll_window_401.patch` | `fll_counts` (means 0.97 count above 400 f / 8 / f_ref at every corner) |
 | integrator's sign reversed | `integrator_sign_reversed.patch` | 14 of 22 cases, among them every training, tracking and handover case, `filter_twin` and `start_0p15_ui` |
+| the filter's stray input tied to zero | `strays_tied_off.patch` | `silent_noisy_typical`, `_slow` and `_fast` (run on commit 8505457) |
 
 The FLL slip and the upward division slip are each caught by one case only, the second by less than a sixteenth.
 
 ## Logic bench after these changes
 
 `signoff sim signoff/lane.toml logic --corner typical -j 1` on commit bd750e5 ran 22 cases with no failure and found no unknown output in the reset test, in 110.2 s of CPU on a machine shared with other runs (load average about 6). The same command on commit 410d451, before these changes, took 92.2 s for 17 cases on the same machine earlier the same day. The new cases cost about 11 s (`dead_master`) and 6 s (the downward handover in the typical sequence). With the swapped-votes fault (`tests/faults/bbpd_votes_swapped.patch`) applied to a copy of commit bd750e5, the bench failed 14 of its 22 cases.
+
+## Silent partner with noisy decisions
+
+A case of `lane_logic` in Icarus around a word-level plant at the fast corner (extracted ring pair, trained trims 34, 34, 33, 24, 32, 40, 24, 27) let the partner fall silent for 100 µs after 50 µs of tracking PRBS7 at +300 ppm, with every sampler deciding on its own residual threshold plus 1 mV rms of noise. The fine code went from 261 to 369 during the silence, the guard never froze, and after the data returned the sequencer stayed in tracking while the slave loop slipped 12603 times in 400000 bits, with 38969 PRBS errors.
+
+The logic bench had not shown it. Its silent cases, `silent_partner_1ms` and `warmup_loss_return`, drive a fixed alternating line (data 0x55555555, edges 0xAAAAAAAA), which votes one way in every word and trips the 128-word run limit at once. The plant's idle mode, with residual offsets and noise, was used only for calibration.
+
+**Cause.** Noisy decisions against unequal residual offsets give votes that lean one way without being one-sided. For an edge sampler between two data samplers, the mean vote is (2 p_edge - 1)(p_first - p_second), with p the probability that a sampler reads one. With residuals within a trim step, runs of one-sided words stay short, so the run limit does not fire, and the restore value follows the integrator's delayed average every 256 words, so the drift from it stays under 16 steps. The integrator walks about one code a microsecond, and the restore value walks behind it. When the data returns, the slave is far beyond the bang-bang loop's pull-in, and the votes alternate as the phase rotates, so the guard still sees no one-sided run.
+
+**Bench.** The cases `silent_noisy_typical`, `_slow` and `_fast` train on each corner's plant and run four silences in turn: 100 µs and 1 ms, each followed by data at +300 or -300 ppm from 0.35 UI off, after 50 µs of tracking at +300 ppm. The silent words are the plant's idle mode, which draws each sample afresh. From the word at which the sequencer is in tracking with the filter not frozen, each return counts slips and PRBS errors over 3125 words (100000 bits) and passes only with none. To keep the CPU in hand, the plant draws a word's 64 idle decisions at once, the same draws in the same order as before, and `tb_lane` reads the silent words from two blocks of 256 that the plant refills in turn. On commit 4671b39, before the repair, the bench missed all three cases (`.venv/bin/python -m benches.logic`, 25 cases, 3 failures). After the first 100 µs the fine code had moved by -10 (fast), -14 (typical) and -43 codes (slow), with 140, 372 and 994 slips and 1440, 2241 and 3877 PRBS errors in the next 3125 words. The later silences started from loops that were already slipping.
+
+**Repair.** The detector also counts strays: edge samples between two equal bits that differ from them. Data keeps the line on one side between two equal bits, so a locked loop sees none, while a silent partner gives several in every word. The filter keeps a noise count, which gains a word's strays less one and is held between 0 and 63, so a word with a single stray adds nothing. The guard trips once the count reaches 32. The restore value follows only words with a count of zero, and a frozen loop is released by reversed votes only with the count at zero. The count belongs to the line, not the loop, so a load does not clear it.
+
+The margin comes from the residual offsets that calibration leaves.
+- With every residual within ±1.6 mV (half the fast corner's trim step with room for the rounding), the twin filter froze within 40 words in each of 40 draws and held the value saved before the silence (`tests/test_rtl.py`, `test_twin_guard_holds_a_silent_partner`).
+- The same draws give at least 2.4 strays a word on average, so the count rises by at least 1.4 a word. The run limit covers patterns with fewer strays, whose votes are nearly one-sided.
+- A sampler more than a whole step off, such as one flagged at a trim rail, can leave too few strays and too little lean. That was not run in the bench.
+
+The same mend runs in the lane's co-simulated slave loop and in the lane model, which now passes each word's strays to the filter twin and prints `model_strays` and `model_frozen_words`.
+
+**After the repair** (commit 8505457, `.venv/bin/python -m benches.logic`), the bench passes all 25 cases and finds no unknown output bit in the reset test, in 105.7 s of CPU with a test run beside it.
+- At the end of every silence the loop was frozen, with its fine code within one code of the code before it (typical 289, slow 204, fast 306).
+- The sequencer relocked on the partner's clean words and reported tracking 53 words after a return at +300 ppm and 61 words after one at -300 ppm.
+- No slip and no PRBS error followed in 3125 words, with the lag within -0.047 and +0.046 UI.
+- The 22 earlier cases printed the same figures as before the repair, among them `silent_partner_1ms`, `warmup_loss_return` and both handover cases, so the restore value still follows warm-up and handovers (S3).
+- With the stray input of the lane's filter tied to zero (`tests/slips/strays_tied_off.patch`), the three noisy silent cases miss and every other case passes (`.venv/bin/python -m benches.logic_slips` on commit 8505457, the recipe of `make logic-slips`).
+
+The architecture's loss-of-lock guard now has three triggers: one-sided runs, drift and noise. The sequencer still has no test for lock in tracking besides the guard. A loop that slips for another reason stays in tracking until its guard trips.
