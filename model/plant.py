@@ -123,6 +123,8 @@ class Samplers:
         self.idle_noise = np.empty((0, 64))
         self.idle_next = 0
         self.idle_key = None
+        self.idle_words = ([], [])
+        self.idle_first = 0
 
     def trim_mv(self, code):
         return self.low + code * (self.high - self.low) / 63
@@ -130,17 +132,12 @@ class Samplers:
     def residual(self, trims):
         return np.array([self.offsets[k] - self.trim_mv(trims[k]) for k in range(8)])
 
-    def idle_bytes(self, trims):
-        """One clk250 byte of data and edge decisions with the pad at zero differential."""
-        level = self.residual(trims)
-        noisy = level[np.arange(16) % 4 + 4 * (np.arange(16) >= 8)] + self.rng.normal(0, self.noise_mv, 16)
-        bits = (noisy > 0).astype(int)
-        return int(np.dot(bits[:8], 1 << np.arange(8))), int(np.dot(bits[8:], 1 << np.arange(8)))
-
     def idle_word(self, trims):
-        """Four bytes of idle_bytes at once, the same draws in the same order: a 32-bit word of
-        data and one of edges, bit k from sampler k % 4 (data) and 4 + k % 4 (edges). The draws
-        come IDLE_BATCH words ahead, and the words are decoded again whenever the trims change."""
+        """One word of data and edge decisions with the pad at zero differential: a 32-bit word of
+        each, bit k from sampler k % 4 (data) and 4 + k % 4 (edges), every sample its residual
+        offset plus a new draw of noise. A word takes 64 draws, four clk250 bytes of 8 data and then
+        8 edge decisions. The draws come IDLE_BATCH words ahead, and the words are decoded again
+        whenever the trims change."""
         key = tuple(trims)
         if self.idle_next == len(self.idle_noise):
             self.idle_noise = self.rng.normal(0, self.noise_mv, (IDLE_BATCH, 64))

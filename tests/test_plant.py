@@ -70,27 +70,30 @@ def test_samplers_read_offset_less_trim(typical):
     assert samplers.trim_mv(0) == pytest.approx(typical["trim_low_mv"])
     assert samplers.trim_mv(63) == pytest.approx(typical["trim_high_mv"])
     middle = [31] * 8
-    data, edges = samplers.idle_bytes(middle)
+    data, edges = samplers.idle_word(middle)
     level = samplers.residual(middle)
     # data samplers 0 to 3 and edge samplers 4 to 7, each on every fourth bit
-    assert data == sum((1 << j) for j in range(8) if level[j % 4] > 0)
-    assert edges == sum((1 << j) for j in range(8) if level[4 + j % 4] > 0)
+    assert data == sum((1 << j) for j in range(32) if level[j % 4] > 0)
+    assert edges == sum((1 << j) for j in range(32) if level[4 + j % 4] > 0)
     assert data != edges
 
 
-def test_idle_word_is_four_idle_bytes(typical):
-    one, other = plant.Samplers(typical, seed=6), plant.Samplers(typical, seed=6)
+def test_idle_word_draws_a_byte_of_data_then_edges(typical):
+    # the draws of earlier runs: 16 a clk250 byte, 8 data decisions and then 8 edge decisions
+    samplers, draws = plant.Samplers(typical, seed=6), np.random.default_rng(6)
     trims = [31] * 8
     for word in range(600):
         if word in (100, 257, 258, 511):
             # trims that change inside a batch of draws, and on its edges
             trims[word % 8] = (trims[word % 8] + 7) % 64
+        level = samplers.residual(trims)
         data = edges = 0
         for byte in range(4):
-            d, e = one.idle_bytes(trims)
-            data |= d << (8 * byte)
-            edges |= e << (8 * byte)
-        assert other.idle_word(trims) == (data, edges), word
+            noise = draws.normal(0, samplers.noise_mv, 16)
+            for j in range(8):
+                data |= int(level[j % 4] + noise[j] > 0) << (8 * byte + j)
+                edges |= int(level[4 + j % 4] + noise[8 + j] > 0) << (8 * byte + j)
+        assert samplers.idle_word(trims) == (data, edges), word
     # bit k of a word comes from data sampler k % 4 and edge sampler 4 + k % 4
     quiet = plant.Samplers(dict(typical, offsets_mv=[30, -30, 30, 30, -30, 30, -30, -30]), noise_mv=0.0)
     assert quiet.idle_word([31] * 8) == (0xDDDDDDDD, 0x22222222)

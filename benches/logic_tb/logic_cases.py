@@ -208,14 +208,16 @@ class Lane:
             self.set_clocks()
 
     # plant, one word at each fall of the word clock
-    def idle_word(self):
+    def trim_codes(self):
         trims = int(self.dut.trim.value)
-        return self.samplers.idle_word([(trims >> (6 * k)) & 63 for k in range(8)])
+        return [(trims >> (6 * k)) & 63 for k in range(8)]
 
-    def idle_block(self, trims):
+    def idle_word(self):
+        return self.samplers.idle_word(self.trim_codes())
+
+    def idle_block(self, codes):
         """The silent partner's next BLOCK_WORDS words from the plant's idle mode, packed for the
         testbench's block input: word k at bit 64 k, its data below its edges."""
-        codes = [(trims >> (6 * k)) & 63 for k in range(8)]
         packed = np.empty(2 * BLOCK_WORDS, dtype="<u4")
         for k in range(BLOCK_WORDS):
             packed[2 * k], packed[2 * k + 1] = self.samplers.idle_word(codes)
@@ -225,20 +227,20 @@ class Lane:
         """Idle mode a block at a time while the trained trims hold: the testbench reads one block
         while the other is filled with the next draws, so the words are those of idle mode."""
         dut = self.dut
-        trims = int(dut.trim.value)
-        dut.block_a.value = self.idle_block(trims)
-        dut.block_b.value = self.idle_block(trims)
+        codes = self.trim_codes()
+        dut.block_a.value = self.idle_block(codes)
+        dut.block_b.value = self.idle_block(codes)
         dut.block_mode.value = 1
         self.twin = None
         while self.mode == "silent" and not self.stopped:
             await First(dut.block_side.value_change, self.wake.wait())
             if self.mode != "silent" or self.stopped:
                 break
-            if int(dut.trim.value) != trims:
+            if self.trim_codes() != codes:
                 raise RuntimeError("the trims changed while the partner was silent")
             # the block that has just been read is filled again
             finished = dut.block_a if int(dut.block_side.value) else dut.block_b
-            finished.value = self.idle_block(trims)
+            finished.value = self.idle_block(codes)
         dut.block_mode.value = 0
         # a word taken before the plant's next write is still the silent partner's
         dut.next_data.value, dut.next_edges.value = self.idle_word()
