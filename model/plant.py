@@ -132,6 +132,18 @@ class Samplers:
     def residual(self, trims):
         return np.array([self.offsets[k] - self.trim_mv(trims[k]) for k in range(8)])
 
+    def set_residuals(self, trims, residual_mv):
+        """Move the offsets so that at these trims each sampler sits on residual_mv, in the order of
+        residual(), for a silent partner's decisions. Idle words decoded before are dropped."""
+        try:
+            residual_mv = np.asarray(residual_mv, dtype=float)
+        except ValueError as error:
+            raise PlantError(f"residual offsets: {error}") from None
+        if residual_mv.shape != (8,) or not np.all(np.isfinite(residual_mv)):
+            raise PlantError(f"need 8 finite residual offsets, not {residual_mv!r}")
+        self.offsets = residual_mv + np.array([self.trim_mv(trims[k]) for k in range(8)])
+        self.idle_key = None
+
     def idle_word(self, trims):
         """One word of data and edge decisions with the pad at zero differential: a 32-bit word of
         each, bit k from sampler k % 4 (data) and 4 + k % 4 (edges), every sample its residual

@@ -78,6 +78,22 @@ def test_samplers_read_offset_less_trim(typical):
     assert data != edges
 
 
+def test_set_residuals_moves_the_idle_decisions(typical):
+    samplers = plant.Samplers(typical, noise_mv=0.0)
+    trims = [33, 34, 33, 25, 27, 40, 22, 32]
+    before = samplers.idle_word(trims)
+    residuals = [3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32]
+    samplers.set_residuals(trims, residuals)
+    assert samplers.residual(trims) == pytest.approx(residuals, abs=1e-12)
+    # the words decoded before are dropped: data 1010 from sampler 0 up, edges 2 and 3 at one
+    assert samplers.idle_word(trims) == (0x55555555, 0xCCCCCCCC) != before
+    samplers.set_residuals(trims, [-r for r in residuals])
+    assert samplers.idle_word(trims) == (0xAAAAAAAA, 0x33333333)
+    for bad in ([1.0] * 7, [1.0] * 7 + [float("nan")], "garbled"):
+        with pytest.raises(plant.PlantError):
+            samplers.set_residuals(trims, bad)
+
+
 def test_idle_word_draws_a_byte_of_data_then_edges(typical):
     # the draws of earlier runs: 16 a clk250 byte, 8 data decisions and then 8 edge decisions
     samplers, draws = plant.Samplers(typical, seed=6), np.random.default_rng(6)

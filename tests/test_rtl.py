@@ -276,6 +276,48 @@ def test_twin_guard_holds_a_silent_partner():
         assert frozen_at is not None and frozen_at < 40, draw
 
 
+# residual offsets of a silent partner in mV, as the logic bench's silent_offsets cases set them
+RESIDUALS = {
+    "a": (3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32),
+    "b": (4.63, -1.92, 4.08, -1.56, -0.37, 2.61, 0.69, -0.61),
+    "c": (10.0, -10.0, 10.0, -10.0, -0.3, -0.6, 10.0, 10.0),
+}
+
+
+def offset_draws(count, seed):
+    """The logic bench's three patterns, then residual offsets within the specification's 10 mV
+    worst of eight: draws at 1.9 mV rms a sampler (worst of eight about as the lane's figure on
+    transistors), and uniform within +-4.81 mV and within +-10 mV, a third each."""
+    rng = np.random.default_rng(seed)
+    draws = [np.array(pattern) for pattern in RESIDUALS.values()]
+    for k in range(count):
+        if k % 3 == 0:
+            draws.append(np.clip(rng.normal(0.0, 1.9, 8), -10.0, 10.0))
+        else:
+            draws.append(rng.uniform(-1.0, 1.0, 8) * (4.81 if k % 3 == 1 else 10.0))
+    return draws
+
+
+@pytest.mark.xfail(strict=True, reason="issue 32: residual offsets of a few mV walk the code past the guard")
+def test_twin_guard_holds_residual_offsets():
+    # a silent partner on residual offsets anywhere within the specification's 10 mV: the guard
+    # freezes within 70 words and holds the value that it saved before the silence to its end
+    walked = []
+    for draw, residual in enumerate(offset_draws(60, 32)):
+        twin = locked_twin(256, 400)
+        saved = twin.reference
+        frozen_at = None
+        for word, (early, late, stray) in enumerate(silent_votes(residual, 1500, 100 + draw)):
+            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63))
+            if twin.frozen and frozen_at is None:
+                frozen_at = word
+            if frozen_at is not None and not (twin.frozen and twin.integral == saved):
+                break
+        if frozen_at is None or frozen_at >= 70 or not twin.frozen or twin.integral != saved:
+            walked.append((draw, frozen_at, twin.fine - (saved >> 4)))
+    assert not walked, f"{len(walked)} of 63 draws not held (draw, word frozen, codes moved): {walked[:8]}"
+
+
 def test_twin_refuses_bad_votes():
     twin = CdrFilter(300)
     with pytest.raises(ValueError):

@@ -916,13 +916,27 @@ async def dead_master(dut):
 # offset after its trained trim plus 1 mV rms of noise, a new draw every sample (the plant's idle
 # mode, which calibration uses). Before each silence the lane tracks PRBS7 at +300 ppm for 50 us;
 # after it PRBS7 returns at +300 or -300 ppm, from a phase 0.35 UI off.
-SILENCES = ((6250, 300.0), (6250, -300.0), (62500, 300.0), (62500, -300.0))
+SILENCES = ((6250, 300.0, None), (6250, -300.0, None), (62500, 300.0, None), (62500, -300.0, None))
 TRACK_WORDS = 3125
 BACK_WORDS = 4096
 COUNT_WORDS = 3125
 
+# Residual offsets of a silent partner's samplers in mV, data samplers 0 to 3 then edge samplers
+# 0 to 3 (edge k between data k and k + 1), positive where the sampler leans to one. a and b are
+# draws at 1.9 mV rms a sampler, a spread whose worst of eight matches the lane's residual figure
+# on transistors; c sits on the specification's 10 mV, with the data samplers reading 1010 and the
+# two edge samplers that lean to one cancelling, so that the votes lean on the other two.
+RESIDUALS = {
+    "a": (3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32),
+    "b": (4.63, -1.92, 4.08, -1.56, -0.37, 2.61, 0.69, -0.61),
+    "c": (10.0, -10.0, 10.0, -10.0, -0.3, -0.6, 10.0, 10.0),
+}
+# every pattern for 100 us and 1 ms, and back at +300 and -300 ppm
+OFFSET_SILENCES = ((6250, 300.0, "a"), (62500, -300.0, "a"), (6250, -300.0, "b"), (62500, 300.0, "b"),
+                   (6250, 300.0, "c"), (62500, -300.0, "c"))
 
-async def silent_noisy(dut, corner):
+
+async def silent_partner(dut, corner, name, silences):
     lane = Lane(dut, corner, seed=13)
     await lane.start()
     trained = await lane.train(lane.parameters["start_ui"])
@@ -931,10 +945,13 @@ async def silent_noisy(dut, corner):
     frozen = dut.dut.filter.frozen
     parts = []
     ok = trained and await lane.state() == TRACK
-    for silent, ppm in SILENCES:
+    for silent, ppm, pattern in silences:
         lane.data.ppm = lane.parameters["data_ppm"]
         before_slips, _, _ = await lane.run_words(TRACK_WORDS)
         before = int(dut.fine.value)
+        heading = f"{silent} words" + (f" on residuals {pattern}" if pattern else "")
+        if pattern:
+            lane.samplers.set_residuals(lane.trim_codes(), RESIDUALS[pattern])
         lane.set_mode("silent")
         await lane.wait_words(silent)
         held = int(dut.fine.value)
@@ -955,7 +972,7 @@ async def silent_noisy(dut, corner):
                 break
         if back is None:
             ok = False
-            parts.append(f"{silent} words, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
+            parts.append(f"{heading}, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
                          f"(frozen {held_frozen}), not tracking within {BACK_WORDS} words (states {sorted(states)})")
             continue
         lane.data.recentre()
@@ -965,24 +982,41 @@ async def silent_noisy(dut, corner):
         after = int(dut.fine.value)
         left = int(state.value)
         ok = ok and before_slips == 0 and slips == 0 and errors == 0
-        parts.append(f"{silent} words, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
+        parts.append(f"{heading}, back at {ppm:+.0f} ppm: fine {before} before, {held} at the end "
                      f"(frozen {held_frozen}), tracking {back} words after the return (states {sorted(states)}), "
                      f"then over {COUNT_WORDS} words slips {slips}, prbs errors {errors}, lag {low:+.3f} to "
                      f"{high:+.3f} UI, fine {after}, state {left}; slips {before_slips} in the {TRACK_WORDS} words before")
-    record(f"silent_noisy_{corner}", ok, f"{corner}: " + "; ".join(parts))
+    record(f"{name}_{corner}", ok, f"{corner}: " + "; ".join(parts))
     await lane.stop()
 
 
 @cocotb.test()
 async def silent_noisy_typical(dut):
-    await silent_noisy(dut, "typical")
+    await silent_partner(dut, "typical", "silent_noisy", SILENCES)
 
 
 @cocotb.test()
 async def silent_noisy_slow(dut):
-    await silent_noisy(dut, "slow")
+    await silent_partner(dut, "slow", "silent_noisy", SILENCES)
 
 
 @cocotb.test()
 async def silent_noisy_fast(dut):
-    await silent_noisy(dut, "fast")
+    await silent_partner(dut, "fast", "silent_noisy", SILENCES)
+
+
+# The same with the silent partner's samplers on the residual offsets above, within the
+# specification's 10 mV worst of eight.
+@cocotb.test()
+async def silent_offsets_typical(dut):
+    await silent_partner(dut, "typical", "silent_offsets", OFFSET_SILENCES)
+
+
+@cocotb.test()
+async def silent_offsets_slow(dut):
+    await silent_partner(dut, "slow", "silent_offsets", OFFSET_SILENCES)
+
+
+@cocotb.test()
+async def silent_offsets_fast(dut):
+    await silent_partner(dut, "fast", "silent_offsets", OFFSET_SILENCES)
