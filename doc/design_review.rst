@@ -40,8 +40,8 @@ The plan of the lane was reviewed before design work began, by reviewers who too
    * - R6
      - Idle-line samples with legal residual offsets vote one way, the fine integrator runs to a rail in about 130 us and idle holds it, so relock from 5400 ppm misses 2 us.
      - blocks relock
-     - Loss-of-lock detection (one-sided runs, drift from the restore value, and strays: edge samples between two equal bits that differ from them) freezes the loop and restores the value at lock, held through idle.
-     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms (guard frozen, held code 79 ppm off), and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner: frozen within one code of the code before, then no slip and no PRBS error in 3125 words after the return (commit 8505457).
+     - Loss-of-lock detection (one-sided runs, drift from the restore value, and strays: edge samples between two equal bits that differ from them) freezes the loop and restores the value at lock, held through idle, only while every residual offset is within about half a trim step; with residual offsets of a few millivolts the guard does not hold the fine code and the lane slips after the partner returns.
+     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms (guard frozen, held code 79 ppm off), and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner: frozen within one code of the code before, then no slip and no PRBS error in 3125 words after the return (commit 8505457). ``silent_offsets_CORNER``, on residual offsets of 3.2 to 10 mV, misses at every corner: the code walks over 100 codes in 100 us and the loop slips (commit ad1c80b).
    * - R7
      - A ring that does not start or a missing reference freezes the sequencer and its time-outs, and the status cannot be read.
      - blocks time-outs

@@ -229,7 +229,7 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 | slave filter, acquisition | 3 steps proportional, 1/4 step integral, integral held until the votes first reverse or 8 words pass |
 | slave filter, tracking | 1/16 step integral after the lock count; 1 step proportional on a word with 15 or more votes to spare, otherwise the code on that side of the integrator |
 | lock guard | freezes after 128 one-sided words, 16 steps of drift from its restore value, or a noise count of 32, and reacquires when the votes reverse with the noise count at zero |
-| noise count | gains a word's strays (edge samples between two equal bits that differ from them) less one, from 0 to 63; data gives none, a silent partner's residual offsets a few a word |
+| noise count | gains a word's strays (edge samples between two equal bits that differ from them) less one, from 0 to 63; data gives none, and a silent partner gives a few a word only while every residual offset stays within about half a trim step: with residual offsets of a few millivolts, inside the residual figure above, it gives almost none, the guard does not hold the fine code, and the lane slips after the partner returns (`silent_offsets_CORNER` below) |
 | restore value | the integrator averaged over 64 words while lock is good (no one-sided run of 16 and a noise count of zero), copied every 256 words through one delay stage, moved by every handover |
 | acquisition and relock end | tracking gains, not frozen, 16 words free of PRBS errors (an all-zero word is not clean) and the fine code at least 4 codes from either rail; a relock has 256 words, or the preset reruns, and acquisition sets its time-out after 1024 words and stays |
 | frozen loop | a loop frozen in tracking that sees 16 clean words is relocked |
@@ -254,6 +254,7 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | partner silent for 1 ms as a fixed alternating line (data 0x55555555, edges 0xAAAAAAAA), which votes one way in every word | guard frozen, held code 79 ppm from the code before the loss |
 | warm-up, loss as the same fixed line, and return | reacquired from 0.35 UI off, wake relock in 36 words |
 | partner silent for 100 µs and for 1 ms with noisy decisions (each sampler on its residual offset after its trained trim plus 1 mV rms of noise, a new draw each sample: the plant's idle mode), data back at +300 and -300 ppm from 0.35 UI off, at every corner's plant (`silent_noisy_typical`, `_slow`, `_fast`) | guard frozen at the end of every silence with the fine code within one code of the code before it; tracking again 53 words (+300 ppm) and 61 words (-300 ppm) after the return, through a relock on clean words; then no slip and no PRBS error in 3125 words, lag within -0.047 to +0.046 UI |
+| partner silent for 100 µs and 1 ms on residual offsets of a few millivolts (patterns a and b, worst 3.23 and 4.63 mV, and c at the specification's 10 mV), data back at +300 and -300 ppm, at every corner's plant (`silent_offsets_typical`, `_slow`, `_fast`) | missed at every corner (`.venv/bin/python -m benches.logic` on commit ad1c80b, 28 cases, 3 failures): on pattern a the fine code walked from 289 to 167 (typical), 205 to 81 (slow) and 306 to 184 (fast) in 100 µs with the guard not frozen, and the sequencer stayed in tracking while the loop slipped 3190, 2915 and 3538 times in the next 3125 words |
 | acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.042 to +0.029 UI |
 | relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +269 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |

@@ -137,7 +137,7 @@ The logic bench had not shown it. Its silent cases, `silent_partner_1ms` and `wa
 
 **Repair.** The detector also counts strays: edge samples between two equal bits that differ from them. Data keeps the line on one side between two equal bits, so a locked loop sees none, while a silent partner gives several in every word. The filter keeps a noise count, which gains a word's strays less one and is held between 0 and 63, so a word with a single stray adds nothing. The guard trips once the count reaches 32. The restore value follows only words with a count of zero, and a frozen loop is released by reversed votes only with the count at zero. The count belongs to the line, not the loop, so a load does not clear it.
 
-The margin comes from the residual offsets that calibration leaves.
+The margin comes from the residual offsets that calibration leaves, and it does not cover the lane's own residual figure: transistors on the trained codes read 1.76 to 4.81 mV worst of eight (README), and the specification allows 10 mV. With residual offsets of a few millivolts the guard does not hold the fine code and the lane slips after the partner returns (section Silent partner on residual offsets of a few millivolts).
 - With every residual within ±1.6 mV (half the fast corner's trim step with room for the rounding), the twin filter froze within 40 words in each of 40 draws and held the value saved before the silence (`tests/test_rtl.py`, `test_twin_guard_holds_a_silent_partner`).
 - The same draws give at least 2.4 strays a word on average, so the count rises by at least 1.4 a word. The run limit covers patterns with fewer strays, whose votes are nearly one-sided.
 - A sampler more than a whole step off, such as one flagged at a trim rail, can leave too few strays and too little lean. That was not run in the bench.
@@ -152,3 +152,14 @@ The same mend runs in the lane's co-simulated slave loop and in the lane model, 
 - With the stray input of the lane's filter tied to zero (`tests/slips/strays_tied_off.patch`), the three noisy silent cases miss and every other case passes (`.venv/bin/python -m benches.logic_slips` on commit 8505457, the recipe of `make logic-slips`).
 
 The architecture's loss-of-lock guard now has three triggers: one-sided runs, drift and noise. The sequencer still has no test for lock in tracking besides the guard. A loop that slips for another reason stays in tracking until its guard trips.
+
+## Silent partner on residual offsets of a few millivolts
+
+The repair above holds the fine code for the logic bench's plant, whose residuals stay within half a trim step, but not for residuals of a few millivolts, which the README's residual figure (1.76 to 4.81 mV worst of eight on transistors) and the specification's 10 mV allow. A silent partner on such residuals walks the fine code by over 100 codes in 100 µs with the guard not frozen, and after the return the slave slips in every word while the sequencer stays in tracking (bench below).
+
+**Cause.** Strays need samplers that are noisy at the residual they sit on. With residuals of 2 to 5 mV against 1 mV rms, most samplers decide the same way on every sample, so strays are rare, while one or two samplers near their threshold still make the votes lean. Over 6250 silent words of the twin test's generator (votes of `model/cdr.py` on fresh draws each sample), pattern a below gives 0.06 strays a word, 16.7 early against 15.0 late votes a word and one-sided runs of at most 29 words; pattern b 0.60 strays, 14.0 against 16.7 votes and runs of at most 39 words; pattern c no strays, 16.8 against 15.2 votes and runs of at most 30 words. Those words count as quiet and good, so the restore value follows the walk, and neither the run limit nor the drift trip fires. After the return the slave is far beyond the bang-bang loop's pull-in, data gives no strays, the votes alternate as the phase rotates, and nothing in tracking tests lock.
+
+**Bench.** The cases `silent_offsets_typical`, `_slow` and `_fast` run the silent cases' sequence with the silent partner's samplers set to three patterns of residual offsets after the trained trims (`Samplers.set_residuals`), in mV, data samplers 0 to 3 then edge samplers 0 to 3: a (3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32, a draw at 1.9 mV rms a sampler, a spread whose worst of eight reads 1.9, 3.3 and 5.2 mV at 5, 50 and 95 % in 100000 draws against the README's 1.76 to 4.81 mV, worst 3.23 mV), b (4.63, -1.92, 4.08, -1.56, -0.37, 2.61, 0.69, -0.61 mV, a second such draw, worst 4.63 mV), and c at the specification's 10 mV (data samplers at +10, -10, +10, -10 mV, reading 1010, edge samplers at -0.3, -0.6, +10, +10 mV, so that the two edges that lean to one cancel and the votes lean on the other two). Each pattern is silent for 100 µs and for 1 ms, and between them the returns come at +300 and -300 ppm. The twin test `test_twin_guard_holds_residual_offsets` runs the three patterns and 60 draws within 10 mV (a third each at 1.9 mV rms, uniform within ±4.81 mV and uniform within ±10 mV) for 1500 silent words each.
+
+On commit ad1c80b, before a repair, `.venv/bin/python -m benches.logic` ran 28 cases with 3 failures, the three new ones, in 120.6 s of CPU beside another run. On pattern a the fine code walked from 289 to 167 (typical), 205 to 81 (slow) and 306 to 184 (fast) in the first 100 µs, with the guard not frozen, and in the next 3125 words the loop slipped 3190, 2915 and 3538 times with 9759, 10450 and 12546 PRBS errors, with the sequencer in tracking throughout. The later silences started from loops that were already slipping. The twin test held 56 of 63 draws: patterns a and c walked 32 and 34 codes in 1500 words, and pattern b and four other draws froze only after 128 to 560 words.
+
