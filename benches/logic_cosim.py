@@ -13,7 +13,7 @@ from benches import spice
 ROOT = spice.ROOT
 OBJECT = "lane_logic_cosim.vvp"
 SOURCES = ["benches/lane_logic_cosim.sv", "rtl/deser8to32.sv", "rtl/bbpd.sv",
-           "rtl/cdr_filter.sv", "rtl/slave_loop.sv"]
+           "rtl/data_balance.sv", "rtl/cdr_filter.sv", "rtl/slave_loop.sv"]
 PRESET = 301
 LOCK_COUNT = 32
 WORD_NS = 16.0

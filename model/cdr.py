@@ -6,6 +6,7 @@ import numpy as np
 
 from model import prbs
 from model.cdr_filter import CdrFilter
+from model.data_balance import DataBalance
 
 BITS_PER_WORD = 32
 FINE_CODES = 512
@@ -344,6 +345,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
     last_data = np.zeros(count, dtype=bool)
     last_edge = np.zeros(count, dtype=bool)
     strays = np.zeros(count, dtype=int)
+    balance = DataBalance(count)
     frozen_words = np.zeros(count, dtype=int)
     offset_in_word = np.arange(BITS_PER_WORD)
     started = [[] for _ in range(count)]
@@ -377,6 +379,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         both = sampling(np.concatenate([bits + path, bits + path + 0.5 + spacing], axis=1)) > 0
         data, edges = both[:, :BITS_PER_WORD], both[:, BITS_PER_WORD:]
         early, late, stray = votes(data, edges, last_data, last_edge)
+        unbalanced = balance.word(data)
         last_data, last_edge = data[:, -1], edges[:, -1]
 
         # master FLL, coarse low-pass and handover, once a window
@@ -409,7 +412,7 @@ def simulate(runs, sampling, slave, latency_bits, anchor, coarse=None, spacing=0
         # filters, then the ring rate that their codes will give
         for i in range(count):
             fine[i] = filters[i].word(int(min(early[i], 63)), int(min(late[i], 63)), handover_steps=shifts[i],
-                                      stray=int(stray[i]))
+                                      stray=int(stray[i]), unbalanced=bool(unbalanced[i]))
             strays[i] += int(stray[i])
             frozen_words[i] += int(filters[i].frozen)
         decided[word] = ring_rates(word)

@@ -70,10 +70,11 @@ class CdrFilter:
         self.run_sign = 0
         self.delay = 0
 
-    def word(self, early, late, load=False, handover_steps=None, preset=None, stray=0):
+    def word(self, early, late, load=False, handover_steps=None, preset=None, stray=0, unbalanced=False):
         """Apply one word's votes at a word clock and return the fine code after it.
 
-        stray counts the word's edge samples between equal bits that differ from them.
+        stray counts the word's edge samples between equal bits that differ from them, and
+        unbalanced is the flag of model/data_balance.py at the same clock.
 
         handover_steps, in 2^-fraction fine steps, moves the integrator in the same word.
         preset is the value on the preset port, which a load takes.
@@ -107,15 +108,17 @@ class CdrFilter:
             code = self._rounded(integral_next) + direction * proportional
         fine_next = min(max(code, 0), FINE_MAX)
 
-        # lock guard: strays add to a noise count that loses one a word
-        quiet = self.noise == 0
+        # lock guard: strays add to a noise count that loses one a word, and a data sampler that
+        # leans to one value sets the balance flag
+        quiet = self.noise == 0 and not unbalanced
         noise_next = min(max(self.noise + stray - 1, 0), g.noise_top)
         reversed_ = (self.run_sign > 0 and direction < 0) or (self.run_sign < 0 and direction > 0)
         good = self.tracking and not self.frozen and self.run < g.good_run and quiet
         drift = self.integral - self.reference
         limit = g.drift_limit << g.fraction
         trip = (self.tracking and not self.frozen
-                and (self.run >= g.run_limit or abs(drift) > limit or self.noise >= g.noise_limit))
+                and (self.run >= g.run_limit or abs(drift) > limit or self.noise >= g.noise_limit
+                     or unbalanced))
         self.noise = noise_next
         restored = self._clamp(self.reference + shift)
         average_next = (self.average + shift * scale) & average_mask

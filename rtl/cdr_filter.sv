@@ -26,6 +26,7 @@ module cdr_filter #(
     input  logic [5:0]  early,
     input  logic [5:0]  late,
     input  logic [5:0]  stray,
+    input  logic        unbalanced,
     input  logic [8:0]  fine_preset,
     input  logic        load,
     input  logic [7:0]  lock_count,
@@ -133,19 +134,21 @@ module cdr_filter #(
     end
 
     // lock guard
-    // Votes that are noise lean as the residual offsets do without being one-sided, so a noisy
-    // line trips the guard by its strays. The saved value follows only quiet words, and a frozen
-    // loop is released only once the strays have gone.
+    // Votes that are noise lean as the residual offsets do without being one-sided, so a silent
+    // line trips the guard: by its strays while its data samplers read both values, and by the
+    // balance flag once one of them leans to a value. The saved value follows only quiet words,
+    // and a frozen loop is released only once the line is quiet again.
     always_comb begin
         noisy      = int'(noise) + int'(stray) - 1;
         noise_next = noisy < 0 ? 6'd0 : noisy > NOISE_TOP ? 6'(NOISE_TOP) : 6'(noisy);
-        quiet      = noise == '0;
+        quiet      = noise == '0 && !unbalanced;
         reversed   = (run_sign == 2'b01 && direction < 0) || (run_sign == 2'b11 && direction > 0);
         good       = tracking && !frozen && int'(run) < GOOD_RUN && quiet;
         drift      = int'(integral) - int'(reference);
         trip       = tracking && !frozen
                      && (int'(run) >= RUN_LIMIT || drift > (DRIFT_LIMIT << FRACTION)
-                         || -drift > (DRIFT_LIMIT << FRACTION) || int'(noise) >= NOISE_LIMIT);
+                         || -drift > (DRIFT_LIMIT << FRACTION) || int'(noise) >= NOISE_LIMIT
+                         || unbalanced);
         restored = clamp(int'(reference) + shift);
 
         // slow average, scaled by 2^AVERAGE_SHIFT

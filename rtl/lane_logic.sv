@@ -25,6 +25,7 @@ module lane_logic (
     logic [5:0]  early;
     logic [5:0]  late;
     logic [5:0]  stray;
+    logic        unbalanced;
 
     logic        start;
     logic        relock;
@@ -113,6 +114,14 @@ module lane_logic (
         .early    (early),
         .late     (late),
         .stray    (stray)
+    );
+
+    data_balance balance (
+        .clk_word   (clk_word),
+        .rst_n      (rst_word_n),
+        .restart    (filter_load || filter_hold),
+        .data       (data),
+        .unbalanced (unbalanced)
     );
 
     prbs_check prbs (
@@ -261,6 +270,7 @@ module lane_logic (
         .early          (early),
         .late           (late),
         .stray          (stray),
+        .unbalanced     (unbalanced),
         .fine_preset    (filter_preset),
         .load           (filter_load || filter_hold),
         .lock_count     (lock_count),

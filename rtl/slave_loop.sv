@@ -17,6 +17,7 @@ module slave_loop (
     logic [5:0]  early;
     logic [5:0]  late;
     logic [5:0]  stray;
+    logic        unbalanced;
 
     // reset asserts at once and releases on clk250
     always_ff @(posedge clk250 or negedge rst_n) begin
@@ -48,12 +49,21 @@ module slave_loop (
         .stray    (stray)
     );
 
+    data_balance balance (
+        .clk_word   (clk_word),
+        .rst_n      (rst_sync_n),
+        .restart    (1'b0),
+        .data       (data),
+        .unbalanced (unbalanced)
+    );
+
     cdr_filter filter (
         .clk_word       (clk_word),
         .rst_n          (rst_sync_n),
         .early          (early),
         .late           (late),
         .stray          (stray),
+        .unbalanced     (unbalanced),
         .fine_preset    (fine_preset),
         .load           (1'b0),
         .lock_count     (lock_count),

@@ -126,3 +126,24 @@ def test_fll_counts_refused_without_a_long_run():
     assert not logic_cases.judge_counts([])[0]
     assert not logic_cases.judge_counts([("typical", [])])[0]
     assert not logic_cases.judge_counts([("typical", [fll_run(136, 389.5, windows=6)])])[0]
+
+
+def test_steady_line_holds_the_loop_with_balanced_samplers():
+    # every word votes once early and once late with no stray, and no block leans, as data at the
+    # locked phase; the idle line leans and votes one way
+    from model import cdr
+    from model.cdr_filter import CdrFilter
+    from model.data_balance import DataBalance, decisions
+
+    for line, steady in ((logic_cases.STEADY_LINE, True), (logic_cases.IDLE_LINE, False)):
+        data, edges = (decisions(word)[None] for word in line)
+        early, late, stray = cdr.votes(data, edges, data[:, -1], edges[:, -1])
+        balance, twin = DataBalance(), CdrFilter(300, lock_count=2)
+        flags = [balance.word(line[0]) for _ in range(200)]
+        for flag in flags:
+            twin.word(int(early[0]), int(late[0]), stray=int(stray[0]), unbalanced=flag)
+        if steady:
+            assert (early[0], late[0], stray[0]) == (1, 1, 0)
+            assert not any(flags) and not twin.frozen and twin.fine == 300
+        else:
+            assert early[0] != late[0] and all(flags[32:]) and twin.frozen

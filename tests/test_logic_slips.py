@@ -28,7 +28,7 @@ def test_bench_output_refused_when_garbled_short_or_empty():
 
 def test_every_slip_says_it_is_deliberate_and_applies(tmp_path):
     patches = sorted(logic_slips.SLIPS.glob("*.patch"))
-    assert len(patches) == 5
+    assert len(patches) == 6
     for patch in patches:
         assert patch.read_text().startswith("deliberate test bug: ")
         logic_slips.copy_tree(tmp_path / patch.stem)

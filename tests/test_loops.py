@@ -202,6 +202,8 @@ def test_loop_tracks_and_a_dead_loop_slips(offset):
     good = cdr.simulate([cdr.Run(offset, 0.1, 0.0, 600)], sampling, cdr.Slave(GAIN), 80, anchor)[0]
     assert cdr.count_slips(good.phase, anchor) == 0
     assert abs(good.phase[-1] - anchor) < 0.1
+    # data keeps every data sampler balanced and gives no run of strays, so the guard never freezes
+    assert good.frozen_words == 0
     # a ring that does not answer the fine code drifts 0.0096 UI a word
     dead = cdr.simulate([cdr.Run(offset, 0.1, 0.0, 600)], sampling, cdr.Slave(GAIN * 1e-9), 80, anchor)[0]
     assert cdr.count_slips(dead.phase, anchor) == 5

@@ -9,10 +9,11 @@ import pytest
 from benches import logic_cosim, spice
 from model import cdr
 from model.cdr_filter import CdrFilter
+from model.data_balance import DataBalance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-RTL = ["deser8to32.sv", "bbpd.sv", "cdr_filter.sv", "slave_loop.sv"]
+RTL = ["deser8to32.sv", "bbpd.sv", "data_balance.sv", "cdr_filter.sv", "slave_loop.sv"]
 TALLY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
@@ -95,14 +96,17 @@ def test_cosim_smoke(tmp_path):
 
 def filter_votes(seed, preset=301, lock_count=32):
     """Votes of a crude closed loop through acquisition, handovers, signal loss, return and a load,
-    then a noisy silence whose votes lean one way with strays in every word, and wild votes."""
+    then a noisy silence whose votes lean one way with strays in every word, a silence whose votes
+    lean with no strays and the balance flag set after a block, and wild votes."""
     rng = np.random.default_rng(seed)
     twin = CdrFilter(preset, lock_count)
     lag, ppm, rows = 0.3, 250.0, []
     for word in range(3200):
         silent = 1200 <= word < 1500
-        noisy = 2300 <= word < 2600
-        stray = int(rng.integers(2, 9)) if noisy else int(rng.random() < 0.05)
+        noisy = 2300 <= word < 2480
+        leaning = 2700 <= word < 2900
+        unbalanced = int(2732 <= word < 2900)
+        stray = int(rng.integers(2, 9)) if noisy else 0 if leaning else int(rng.random() < 0.05)
         if word in (500, 900):
             ppm += 150.0 if word == 500 else -300.0
         step = {500: 72, 900: -40, 1700: 23}.get(word)
@@ -110,7 +114,7 @@ def filter_votes(seed, preset=301, lock_count=32):
         new_preset = 200 if word >= 2000 else preset
         if silent:
             early, late = 32, 0
-        elif noisy:
+        elif noisy or leaning:
             late = int(rng.binomial(16, 0.6))
             early = int(rng.binomial(16, 0.4))
         elif word >= 2900:
@@ -120,8 +124,9 @@ def filter_votes(seed, preset=301, lock_count=32):
             share = min(max(0.5 + 4.0 * lag, 0.0), 1.0)
             late = int(rng.binomial(transitions, share))
             early = transitions - late
-        rows.append((early, late, int(load), int(step is not None), step or 0, new_preset, stray))
-        twin.word(early, late, load=load, handover_steps=step, preset=new_preset, stray=stray)
+        rows.append((early, late, int(load), int(step is not None), step or 0, new_preset, stray, unbalanced))
+        twin.word(early, late, load=load, handover_steps=step, preset=new_preset, stray=stray,
+                  unbalanced=bool(unbalanced))
         lag += ppm * 32e-6 - (twin.fine - (new_preset if word < 2000 else 200)) * 0.0058
         lag -= round(lag)
     return rows
@@ -145,9 +150,9 @@ def run_filter(folder, rows, preset=301, lock_count=32, source=ROOT / "rtl/cdr_f
 def twin_codes(rows, preset=301, lock_count=32):
     twin = CdrFilter(preset, lock_count)
     codes = [(twin.fine, int(twin.tracking), int(twin.frozen))]
-    for early, late, load, handover, steps, new_preset, stray in rows:
+    for early, late, load, handover, steps, new_preset, stray, unbalanced in rows:
         twin.word(early, late, load=bool(load), handover_steps=steps if handover else None,
-                  preset=new_preset, stray=stray)
+                  preset=new_preset, stray=stray, unbalanced=bool(unbalanced))
         codes.append((twin.fine, int(twin.tracking), int(twin.frozen)))
     return codes
 
@@ -163,8 +168,11 @@ def test_filter_twin_matches_rtl(tmp_path):
     states = {(t, f) for _, t, f in rtl}
     assert (1, 1) in states and (1, 0) in states and (0, 0) in states
     # the noisy silence freezes the loop within 40 words and holds it to its end
-    noisy = [frozen for _, _, frozen in rtl[2301:2601]]
+    noisy = [frozen for _, _, frozen in rtl[2301:2481]]
     assert not noisy[0] and all(noisy[40:])
+    # the leaning silence with no strays freezes at the word that sees the balance flag, and holds
+    leaning = [frozen for _, _, frozen in rtl[2700:2901]]
+    assert not any(leaning[:32]) and all(leaning[33:])
 
 
 def test_filter_twin_catches_changed_gain(tmp_path):
@@ -244,9 +252,13 @@ def test_twin_guard_freezes_on_strays():
     assert words == 64 and twin.integral == held
 
 
+# a word that gives every data sampler four ones in eight
+BALANCED = 0x0F0F0F0F
+
+
 def silent_votes(residual_mv, words, seed):
-    """Early, late and stray counts of a silent partner: each sampler decides on its residual offset
-    plus 1 mV rms of noise, as the logic bench plant's idle mode does."""
+    """Early, late and stray counts and the data decisions of a silent partner: each sampler decides
+    on its residual offset plus 1 mV rms of noise, as the logic bench plant's idle mode does."""
     rng = np.random.default_rng(seed)
     sampler = np.arange(32) % 4
     last_data, last_edge = np.zeros(1, dtype=bool), np.zeros(1, dtype=bool)
@@ -255,7 +267,7 @@ def silent_votes(residual_mv, words, seed):
         edges = (residual_mv[4 + sampler] + rng.normal(0.0, 1.0, 32) > 0)[None]
         early, late, stray = cdr.votes(data, edges, last_data, last_edge)
         last_data, last_edge = data[:, -1], edges[:, -1]
-        yield int(early[0]), int(late[0]), int(stray[0])
+        yield int(early[0]), int(late[0]), int(stray[0]), data
 
 
 def test_twin_guard_holds_a_silent_partner():
@@ -265,10 +277,11 @@ def test_twin_guard_holds_a_silent_partner():
     rng = np.random.default_rng(11)
     for draw in range(40):
         twin = locked_twin(256, 400)
+        balance = DataBalance()
         saved = twin.reference
         frozen_at = None
-        for word, (early, late, stray) in enumerate(silent_votes(rng.uniform(-1.6, 1.6, 8), 400, draw)):
-            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63))
+        for word, (early, late, stray, data) in enumerate(silent_votes(rng.uniform(-1.6, 1.6, 8), 400, draw)):
+            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63), unbalanced=bool(balance.word(data)[0]))
             if twin.frozen and frozen_at is None:
                 frozen_at = word
             if frozen_at is not None:
@@ -298,17 +311,20 @@ def offset_draws(count, seed):
     return draws
 
 
-@pytest.mark.xfail(strict=True, reason="issue 32: residual offsets of a few mV walk the code past the guard")
 def test_twin_guard_holds_residual_offsets():
     # a silent partner on residual offsets anywhere within the specification's 10 mV: the guard
-    # freezes within 70 words and holds the value that it saved before the silence to its end
+    # freezes within 70 words and holds the value that it saved before the silence to its end;
+    # the silence starts at every place in the balance flag's block in turn
     walked = []
     for draw, residual in enumerate(offset_draws(60, 32)):
         twin = locked_twin(256, 400)
+        balance = DataBalance()
+        for _ in range(draw % 32):
+            balance.word(BALANCED)
         saved = twin.reference
         frozen_at = None
-        for word, (early, late, stray) in enumerate(silent_votes(residual, 1500, 100 + draw)):
-            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63))
+        for word, (early, late, stray, data) in enumerate(silent_votes(residual, 1500, 100 + draw)):
+            twin.word(min(early, 63), min(late, 63), stray=min(stray, 63), unbalanced=bool(balance.word(data)[0]))
             if twin.frozen and frozen_at is None:
                 frozen_at = word
             if frozen_at is not None and not (twin.frozen and twin.integral == saved):
@@ -316,6 +332,84 @@ def test_twin_guard_holds_residual_offsets():
         if frozen_at is None or frozen_at >= 70 or not twin.frozen or twin.integral != saved:
             walked.append((draw, frozen_at, twin.fine - (saved >> 4)))
     assert not walked, f"{len(walked)} of 63 draws not held (draw, word frozen, codes moved): {walked[:8]}"
+
+
+def balance_block(counts):
+    """32 data words whose data sampler k reads one on its first counts[k] of 256 samples."""
+    words = []
+    for w in range(32):
+        word = 0
+        for k in range(4):
+            for j in range(8):
+                if 8 * w + j < counts[k]:
+                    word |= 1 << (4 * j + k)
+        words.append(word)
+    return words
+
+
+def run_balance(folder, words, restarts=()):
+    target = folder / "tb_balance.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_balance",
+                    str(ROOT / "tests/rtl/tb_balance.sv"), str(ROOT / "rtl/data_balance.sv")],
+                   check=True, capture_output=True, text=True)
+    (folder / "words.txt").write_text("".join(f"{word} {int(k in restarts)}\n" for k, word in enumerate(words)))
+    result = subprocess.run(["vvp", "-n", str(target), f"+words={folder / 'words.txt'}",
+                             f"+flags={folder / 'flags.txt'}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [bool(int(v)) for v in (folder / "flags.txt").read_text().split()]
+
+
+def twin_flags(words, restarts=()):
+    balance = DataBalance()
+    return [balance.word(word, restart=k in restarts) for k, word in enumerate(words)] + [bool(balance.unbalanced[0])]
+
+
+def test_balance_flags_a_leaning_sampler(tmp_path):
+    # each block's verdict, seen from the word after its last until the next block ends: a
+    # quarter and three quarters of 256 samples are still balanced, one sample beyond is not,
+    # on the first and the last sampler in both orders, and a block with half of every word at
+    # one but samplers 0 and 1 at one and at zero throughout is not balanced either
+    blocks = [((128, 128, 128, 128), False), ((64, 128, 128, 192), False), ((63, 128, 128, 192), True),
+              ((192, 128, 128, 64), False), ((193, 128, 128, 64), True), ((128, 128, 128, 128), False),
+              ((64, 128, 128, 193), True), ((192, 128, 128, 63), True), ((256, 0, 128, 128), True),
+              ((0, 0, 0, 0), True), ((100, 150, 120, 140), False)]
+    words = [word for counts, _ in blocks for word in balance_block(counts)]
+    flags = twin_flags(words)
+    assert flags[:33] == [False] * 33
+    for number, (counts, verdict) in enumerate(blocks):
+        held = flags[32 * number + 32: 32 * number + 64]
+        assert set(held) == {verdict}, (number, counts)
+    assert run_balance(tmp_path, words) == flags
+    # random words with stretches of a silent line, RTL against twin
+    rng = np.random.default_rng(32)
+    words = [int(v) for v in rng.integers(0, 1 << 32, 700, dtype=np.uint64)]
+    words[100:260] = [0x5A5A5A5A ^ int(v) for v in (rng.random((160, 32)) < 0.03) @ (1 << np.arange(32, dtype=np.uint64))]
+    words[400:480] = [0xFFFFFFFF] * 80
+    flags = twin_flags(words)
+    assert run_balance(tmp_path, words) == flags
+    assert any(flags) and not all(flags)
+
+
+def test_balance_restart_clears_the_flag_and_begins_a_block(tmp_path):
+    # a leaning block sets the flag; a restart 10 words into the next clears it at once, and the
+    # block after the restart word, leaning again, ends 32 words later
+    words = (balance_block((0, 128, 128, 128)) + balance_block((128,) * 4)[:11]
+             + balance_block((256, 128, 128, 128)))
+    flags = twin_flags(words, restarts={42})
+    assert flags[32:43] == [True] * 11
+    assert flags[43:75] == [False] * 32 and flags[75] is True
+    assert run_balance(tmp_path, words, restarts={42}) == flags
+
+
+def test_balance_twin_refuses_bad_words():
+    balance = DataBalance()
+    for bad in (1 << 32, -1, 1.5, "0"):
+        with pytest.raises(ValueError):
+            balance.word(bad)
+    with pytest.raises(ValueError):
+        DataBalance(2).word(np.zeros((1, 32), dtype=bool))
+    with pytest.raises(ValueError):
+        balance.word(np.zeros((1, 31), dtype=bool))
 
 
 def test_twin_refuses_bad_votes():

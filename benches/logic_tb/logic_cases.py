@@ -45,6 +45,10 @@ RELOCK_TIMEOUT_BIT = 1 << 5
 
 # idle line read through residual offsets of +-2 mV: data 1010, edges 0101
 IDLE_LINE = (0x55555555, 0xAAAAAAAA)
+# A fixed line that stands in for data at the locked phase: every data sampler reads one on half
+# of its samples, the edges between equal bits agree with them, and the two transitions of each
+# word vote once early and once late, so the loop holds its code.
+STEADY_LINE = (0x0000FFFF, 0x8000FFFF)
 
 
 def record(name, ok, detail):
@@ -277,7 +281,7 @@ class Lane:
         steps = dut.snap_steps.value.to_signed() if int(dut.snap_handover.value) else None
         self.twin.word(int(dut.snap_early.value), int(dut.snap_late.value), load=load,
                        handover_steps=steps, preset=int(dut.snap_preset.value),
-                       stray=int(dut.snap_stray.value))
+                       stray=int(dut.snap_stray.value), unbalanced=bool(int(dut.snap_unbalanced.value)))
         self.twin_words += 1
 
     async def drive(self):
@@ -660,8 +664,9 @@ async def typical_sequence(dut):
                     break
             lane.ramp = 0.0
 
-        # the partner is quiet while the master is counted, to save two windows of plant words
-        lane.set_mode("quiet", (0, 0))
+        # the partner sends the steady line while the master is counted, to save two windows of
+        # plant words
+        lane.set_mode("quiet", STEADY_LINE)
         await lane.wait_step(SCALE, 2 * HANDOVER_WINDOW + 2000)
         lane.set_mode("data")
         for _ in range(4):

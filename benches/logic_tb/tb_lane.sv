@@ -26,6 +26,7 @@ module tb_lane (
     output logic [5:0]  snap_early,
     output logic [5:0]  snap_late,
     output logic [5:0]  snap_stray,
+    output logic        snap_unbalanced,
     output logic        snap_load,
     output logic [8:0]  snap_preset,
     output logic        snap_handover,
@@ -63,6 +64,7 @@ module tb_lane (
             snap_early      <= dut.early;
             snap_late       <= dut.late;
             snap_stray      <= dut.stray;
+            snap_unbalanced <= dut.unbalanced;
             snap_load       <= dut.filter.load;
             snap_preset     <= dut.filter.fine_preset;
             snap_handover   <= dut.filter.handover;

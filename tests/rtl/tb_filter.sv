@@ -7,6 +7,7 @@ module tb_filter;
     logic [5:0]  early    = '0;
     logic [5:0]  late     = '0;
     logic [5:0]  stray    = '0;
+    logic        unbalanced = 1'b0;
     logic [8:0]  fine_preset = '0;
     logic        load     = 1'b0;
     logic [7:0]  lock_count = '0;
@@ -21,7 +22,7 @@ module tb_filter;
     integer votes;
     integer codes;
     integer fields;
-    integer e, l, ld, h, s, p, c, n;
+    integer e, l, ld, h, s, p, c, n, u;
     string  path;
 
     initial begin
@@ -45,12 +46,13 @@ module tb_filter;
         $fdisplay(codes, "%0d %0d %0d", fine, tracking, frozen);
 
         while (!$feof(votes)) begin
-            fields = $fscanf(votes, "%d %d %d %d %d %d %d\n", e, l, ld, h, s, p, n);
-            if (fields != 7)
+            fields = $fscanf(votes, "%d %d %d %d %d %d %d %d\n", e, l, ld, h, s, p, n, u);
+            if (fields != 8)
                 $fatal(1, "bad vote line");
             early = 6'(e);
             late = 6'(l);
             stray = 6'(n);
+            unbalanced = u[0];
             load = ld[0];
             handover = h[0];
             handover_steps = 13'(s);
