@@ -40,8 +40,8 @@ The plan of the lane was reviewed before design work began, by reviewers who too
    * - R6
      - Idle-line samples with legal residual offsets vote one way, the fine integrator runs to a rail in about 130 us and idle holds it, so relock from 5400 ppm misses 2 us.
      - blocks relock
-     - Loss-of-lock detection (one-sided runs, drift from the restore value, and strays: edge samples between two equal bits that differ from them) freezes the loop and restores the value at lock, held through idle, only while every residual offset is within about half a trim step; with residual offsets of a few millivolts the guard does not hold the fine code and the lane slips after the partner returns.
-     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms (guard frozen, held code 79 ppm off), and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner: frozen within one code of the code before, then no slip and no PRBS error in 3125 words after the return (commit 8505457). ``silent_offsets_CORNER``, on residual offsets of 3.2 to 10 mV, misses at every corner: the code walks over 100 codes in 100 us and the loop slips (commit ad1c80b).
+     - Loss-of-lock detection (one-sided runs, drift from the restore value, strays: edge samples between two equal bits that differ from them, and a data sampler that reads one value on over three quarters of a 32-word block) freezes the loop and restores the value at lock, held through idle.
+     - Logic bench: ``silent_partner_1ms`` drives a fixed alternating line for 1 ms (guard frozen, held code 79 ppm off), and ``silent_noisy_CORNER`` drives the plant's idle mode (residual offsets after the trained trims plus 1 mV rms) for 100 us and 1 ms at every corner: frozen within one code of the code before, then no slip and no PRBS error in 3125 words after the return (commit 8505457). ``silent_offsets_CORNER``, on residual offsets of 3.2 to 10 mV, walked over 100 codes and slipped after the return until the balance flag; now frozen within one code, no slip, no PRBS error (commits ad1c80b, d7f398e).
    * - R7
      - A ring that does not start or a missing reference freezes the sequencer and its time-outs, and the status cannot be read.
      - blocks time-outs
@@ -221,7 +221,7 @@ The lane that trains on the model and runs at three corners (schematic) was read
      - The logic bench was blind to slips that break the loop: a reversed downward handover, an upward move divided by the lower count and a 401-cycle FLL window passed every case, and a reversed integrator passed 6 of 17.
      - planted slips of the kind a designer makes go unseen
      - A downward handover case, each handover's integrator shift judged against the ideal shift from the plant's rings, accepted FLL counts compared with 400·f/8/f_ref within 0.2, and the start case judged at tracking gain.
-     - ``make logic-slips`` runs the logic bench on copies with the five slips of ``tests/slips/``. Each is caught (``handover_down``, ``fll_counts``, ``handover_worst``, 19 of 25 cases for the integrator, and the three noisy silent cases for the stray input tied to zero, run on commit 8505457), recorded in the RTL design notes. The upward division is caught by less than a sixteenth of a step in one case.
+     - ``make logic-slips`` runs the logic bench on copies with the six slips of ``tests/slips/``. Each is caught (``handover_down``, ``fll_counts``, ``handover_worst``, 22 of 28 cases for the integrator, ``silent_noisy_slow`` for the stray input tied to zero and the three silent cases on residual offsets for the balance input tied to zero, run on commit d7f398e), recorded in the RTL design notes. The upward division is caught by less than a sixteenth of a step in one case.
    * - T8
      - The margin agreement summed the early and late margins, which cancels a consistent lead of the model, on a 2 ps search grid.
      - a timing offset between model and transistors cannot show

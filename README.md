@@ -195,7 +195,7 @@ make lane
 make check
 ```
 
-`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with five deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make pull` runs both rings on one package supply and reads the slave's phase wander from the running master (ring pulling design notes), `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
+`make blocks` runs every block bench and the model at the typical corner, `make offset` the mismatch bench of the samplers, `make logic` the logic bench, `make training` the training of the logic on the model at the typical corner, and `make lane-behavioural` the lane with behavioural stand-ins for every block. `make match-sigma` prints each device group's share of the master-to-slave mismatch at the typical corner, `make logic-slips` runs the logic bench on copies with six deliberate loop slips and prints which cases catch each, `make crossed` runs the blocks bench at crossed conditions outside the sign-off (slow and cold, fast and hot at low supply, passives against transistors, and skewed devices with resistors against capacitors), `make start-sweep` the slow lane with its data start and fine preset moved, `make lane-tolerance` compares the clock edges of a lane deck at two truncation tolerances, `make pull` runs both rings on one package supply and reads the slave's phase wander from the running master (ring pulling design notes), `make plant-cases` regenerates the logic bench's plant parameters, `make channel` the channel netlist and `make plots` the plots in `doc/img/`.
 
 ## Lane logic
 
@@ -228,11 +228,13 @@ The registers are read and written on the word clock, with a 4-bit address and 1
 | calibration | 64 words (512 samples a sampler) a trial after 4 words of settling, 6-bit binary search, rail flag beyond 3/4 or 1/4 ones at a rail code |
 | slave filter, acquisition | 3 steps proportional, 1/4 step integral, integral held until the votes first reverse or 8 words pass |
 | slave filter, tracking | 1/16 step integral after the lock count; 1 step proportional on a word with 15 or more votes to spare, otherwise the code on that side of the integrator |
-| lock guard | freezes after 128 one-sided words, 16 steps of drift from its restore value, or a noise count of 32, and reacquires when the votes reverse with the noise count at zero |
-| noise count | gains a word's strays (edge samples between two equal bits that differ from them) less one, from 0 to 63; data gives none, and a silent partner gives a few a word only while every residual offset stays within about half a trim step: with residual offsets of a few millivolts, inside the residual figure above, it gives almost none, the guard does not hold the fine code, and the lane slips after the partner returns (`silent_offsets_CORNER` below) |
-| restore value | the integrator averaged over 64 words while lock is good (no one-sided run of 16 and a noise count of zero), copied every 256 words through one delay stage, moved by every handover |
+| lock guard | freezes after 128 one-sided words, 16 steps of drift from its restore value, a noise count of 32 or the balance flag, and reacquires when the votes reverse with the noise count at zero and the flag clear |
+| noise count | gains a word's strays (edge samples between two equal bits that differ from them) less one, from 0 to 63; data gives none, and a silent partner whose data samplers each read one on a quarter to three quarters of their samples gives at least two a word on average |
+| balance flag | each data sampler's ones over a block of 32 words (256 samples); set for the next block when a sampler reads one on fewer than 64 or more than 192, cleared by a block within that band and by every load of the filter; PRBS7 gives each data sampler 64 ones in 127, while a silent partner's sampler more than about 0.7 mV (0.7 of its noise rms) from its threshold leaves the band, so the flag and the noise count between them hold the fine code for any residual offset |
+| restore value | the integrator averaged over 64 words while lock is good (no one-sided run of 16, a noise count of zero and the balance flag clear), copied every 256 words through one delay stage, moved by every handover |
 | acquisition and relock end | tracking gains, not frozen, 16 words free of PRBS errors (an all-zero word is not clean) and the fine code at least 4 codes from either rail; a relock has 256 words, or the preset reruns, and acquisition sets its time-out after 1024 words and stays |
 | frozen loop | a loop frozen in tracking that sees 16 clean words is relocked |
+| data the loop holds on | a pattern that keeps a data sampler on one value for most of a block of 32 words, such as a repeated 1010 or 1100 or a long run of one value, sets the balance flag as a silent line does, and the loop holds its code until the data changes |
 
 The sequencer states are 0 idle, 1 reference check, 2 FLL, 3 feed-forward, 4 calibration, 5 preset, 6 acquisition, 7 tracking and 8 relock. Samplers 0 to 3 are the data samplers and 4 to 7 the edge samplers, and sampler k gives bits k, k + 4, k + 8 and so on of its 32-bit word.
 
@@ -240,7 +242,7 @@ The logic bench (`make logic`) closes the loops around the word-level plant in `
 
 ### Logic bench results
 
-The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases` on commit 340c51f, the schematic ring pair sized by its walk with the drawn wiring as estimates, whose slave sits about 20 codes lower than the extracted pair's). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 80aae89, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 43.4 s of CPU. The silent cases with noisy decisions were added later; their figures are from `.venv/bin/python -m benches.logic` on commit 8505457, which ran 25 cases with no failure, printed the 22 earlier cases' figures unchanged, and took 105.7 s of CPU beside a test run.
+The RTL ran in Icarus against the word-level plant, whose ring curves and trim ranges come from schematic block runs at each corner (`make plant-cases` on commit 340c51f, the schematic ring pair sized by its walk with the drawn wiring as estimates, whose slave sits about 20 codes lower than the extracted pair's). The figures below are from `signoff sim signoff/lane.toml logic --corner typical` on commit 80aae89, which ran 22 cases with no failure, found no unknown output bit in the reset test, and took 43.4 s of CPU. The silent cases with noisy decisions were added later; their figures are from `.venv/bin/python -m benches.logic` on commit 8505457, which ran 25 cases with no failure, printed the 22 earlier cases' figures unchanged, and took 105.7 s of CPU beside a test run. The silent cases on residual offsets and the balance flag came after them; the same command on commit d7f398e ran 28 cases with no failure and no unknown output bit in 141.5 s of CPU, and gave the figures of those cases and of the handover and 488 ppm rows below, while the other earlier cases printed the same figures as before it or moved by at most 0.008 UI of lag.
 
 | case | result |
 |---|---|
@@ -248,14 +250,14 @@ The RTL ran in Icarus against the word-level plant, whose ring curves and trim r
 | lane's own start, 0.15 UI off | within -0.023 to +0.034 (typical), -0.030 to -0.004 (slow) and -0.044 to +0.012 UI (fast) over the 16 words after the lock count |
 | tracking +300 and -300 ppm | no slip, dither 0.071 and 0.068 UI peak to peak |
 | handover up at a 1 % boundary, slave step 100 ppm wider | integrator shift -640 sixteenths against the ideal -640.2, residual +14 ppm, no slip |
-| handovers down and up in turn | every shift within its window of the ideal, residuals -14 and +5 ppm on the way down, no slip |
+| handovers down and up in turn | every shift within its window of the ideal, residuals -14 and +21 ppm on the way down, no slip |
 | accepted FLL counts at a held code | window means within 0.004 of 400·f/8/f_ref at every corner |
 | RTL filter against `model/cdr_filter.py` | 75188 words, no difference |
 | partner silent for 1 ms as a fixed alternating line (data 0x55555555, edges 0xAAAAAAAA), which votes one way in every word | guard frozen, held code 79 ppm from the code before the loss |
 | warm-up, loss as the same fixed line, and return | reacquired from 0.35 UI off, wake relock in 36 words |
 | partner silent for 100 µs and for 1 ms with noisy decisions (each sampler on its residual offset after its trained trim plus 1 mV rms of noise, a new draw each sample: the plant's idle mode), data back at +300 and -300 ppm from 0.35 UI off, at every corner's plant (`silent_noisy_typical`, `_slow`, `_fast`) | guard frozen at the end of every silence with the fine code within one code of the code before it; tracking again 53 words (+300 ppm) and 61 words (-300 ppm) after the return, through a relock on clean words; then no slip and no PRBS error in 3125 words, lag within -0.047 to +0.046 UI |
-| partner silent for 100 µs and 1 ms on residual offsets of a few millivolts (patterns a and b, worst 3.23 and 4.63 mV, and c at the specification's 10 mV), data back at +300 and -300 ppm, at every corner's plant (`silent_offsets_typical`, `_slow`, `_fast`) | missed at every corner (`.venv/bin/python -m benches.logic` on commit ad1c80b, 28 cases, 3 failures): on pattern a the fine code walked from 289 to 167 (typical), 205 to 81 (slow) and 306 to 184 (fast) in 100 µs with the guard not frozen, and the sequencer stayed in tracking while the loop slipped 3190, 2915 and 3538 times in the next 3125 words |
-| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.042 to +0.029 UI |
+| partner silent for 100 µs and 1 ms on residual offsets of a few millivolts (patterns a and b, worst 3.23 and 4.63 mV, and c at the specification's 10 mV), data back at +300 and -300 ppm, at every corner's plant (`silent_offsets_typical`, `_slow`, `_fast`) | guard frozen at the end of every silence with the fine code within one code of the code before it; tracking again 53 to 61 words after the return; then no slip and no PRBS error in 3125 words, lag within -0.075 to +0.046 UI (before the balance flag, on commit ad1c80b, the fine code walked by 122 to 124 codes in the first 100 µs and the loop slipped in every word after the return) |
+| acquisition from 488 ppm fast with data at -300 ppm | no slip from 0.15 UI on either side, last 128 words within -0.041 to +0.029 UI |
 | relock time-out after a 1 % change in idle | time-out flagged, preset rerun, tracking with no slip, slave +269 ppm |
 | calibration with one sampler 40 mV beyond its range | sampler 5 at trim 63 and flagged, training completed |
 | window results crossing near the capturing edge | 122 captures resolved at random, FLL code unchanged |

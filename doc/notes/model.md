@@ -6,7 +6,7 @@ The pulse response comes from a transistor run of the bench driver, the channel,
 
 The noise at the sampler input is the differential output noise of the same front end from a `.noise` run with the sparse solver (`benches/noise.sp`), weighted by the aperture's gaussian, plus a stated input noise of the sampler. The ring's period jitter and its random walk over one word come from the ring noise run of the same corner (ring design notes, section Noise of the running ring). Both are printed beside the eye.
 
-The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. The ring's phase takes a gaussian step at every bit on top of the fine code's rate, sized so that the walk over 32 bits is the measured walk over one word, and every figure of the phase path is read at every bit. Alexander votes go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and the fine DAC's own steps, which come from a DC sweep of the fine DAC at the slave's coarse code with cell mismatch drawn on top. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
+The word-level loop (`model/cdr.py`) samples PRBS7 through the pulse response at the phase of every bit, with the noise and jitter added, and gives 32 data and 32 edge decisions a word. The ring's phase takes a gaussian step at every bit on top of the fine code's rate, sized so that the walk over 32 bits is the measured walk over one word, and every figure of the phase path is read at every bit. Alexander votes, with the word's strays and the balance flag of `model/data_balance.py`, go into the bit-exact twin of the RTL filter (`model/cdr_filter.py`), and the fine code reaches the ring 3 words after the middle of the word that voted. The ring's rate follows the fine code through the measured fine step and the fine DAC's own steps, which come from a DC sweep of the fine DAC at the slave's coarse code with cell mismatch drawn on top. The master FLL, the coarse low-pass with hysteresis and the handover are modelled in the same loop for the temperature-ramp cases.
 
 The linear figures of both loops (`model/loops.py`) are printed beside the word-level results.
 

@@ -109,7 +109,7 @@ The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock
 
 ## Slips of the loops
 
-`make logic-slips` copies the tracked tree once for each patch in `tests/slips/`, applies it, runs the logic bench on the copy and prints the cases that fail. Each patch is a deliberate test bug of the kind that a designer makes in the loops. The run on commit e3e437e gave the results below, with no slip missed, in 344.5 s of CPU for the four bench runs. The run on commit 8505457, with the silent cases of noisy decisions and a fifth slip, missed none in 520.6 s of CPU for five runs. The three other slips were caught by the same cases as in the table, and the integrator's sign by 19 of the 25 cases, the three new ones among them.
+`make logic-slips` copies the tracked tree once for each patch in `tests/slips/`, applies it, runs the logic bench on the copy and prints the cases that fail. Each patch is a deliberate test bug of the kind that a designer makes in the loops. The run on commit e3e437e gave the results below, with no slip missed, in 344.5 s of CPU for the four bench runs. The run on commit 8505457, with the silent cases of noisy decisions and a fifth slip, missed none in 520.6 s of CPU for five runs. The three other slips were caught by the same cases as in the table, and the integrator's sign by 19 of the 25 cases, the three new ones among them. The run on commit d7f398e (`.venv/bin/python -m benches.logic_slips`, the recipe of `make logic-slips`), with the silent cases on residual offsets and a sixth slip, missed none in 858.8 s of CPU for six runs: the integrator's sign was caught by 22 of the 28 cases, and the stray input tied to zero by `silent_noisy_slow` alone, whose plant leaves every data sampler within the balance flag's band, so that only the strays see its silence (the fine code walked from 205 to 177 in 100 µs). At the typical and fast plants the balance flag now holds the noisy silences by itself.
 
 | slip | patch | cases that catch it |
 |---|---|---|
@@ -117,7 +117,8 @@ The start case (`start_0p15_ui`) was judged over words 12 to 16, which at a lock
 | upward move divided by the lower count | `upward_lower_count.patch` | `handover_worst` (shift -730 against -728.1 to -718.9 sixteenths) |
 | FLL window of 401 cycles | `fll_window_401.patch` | `fll_counts` (means 0.97 count above 400 f / 8 / f_ref at every corner) |
 | integrator's sign reversed | `integrator_sign_reversed.patch` | 14 of 22 cases, among them every training, tracking and handover case, `filter_twin` and `start_0p15_ui` |
-| the filter's stray input tied to zero | `strays_tied_off.patch` | `silent_noisy_typical`, `_slow` and `_fast` (run on commit 8505457) |
+| the filter's stray input tied to zero | `strays_tied_off.patch` | `silent_noisy_typical`, `_slow` and `_fast` (run on commit 8505457); `silent_noisy_slow` alone once the balance flag was added (run on commit d7f398e) |
+| the filter's balance input tied to zero | `balance_tied_off.patch` | `silent_offsets_typical`, `_slow` and `_fast` (run on commit d7f398e) |
 
 The FLL slip and the upward division slip are each caught by one case only, the second by less than a sixteenth.
 
@@ -137,10 +138,10 @@ The logic bench had not shown it. Its silent cases, `silent_partner_1ms` and `wa
 
 **Repair.** The detector also counts strays: edge samples between two equal bits that differ from them. Data keeps the line on one side between two equal bits, so a locked loop sees none, while a silent partner gives several in every word. The filter keeps a noise count, which gains a word's strays less one and is held between 0 and 63, so a word with a single stray adds nothing. The guard trips once the count reaches 32. The restore value follows only words with a count of zero, and a frozen loop is released by reversed votes only with the count at zero. The count belongs to the line, not the loop, so a load does not clear it.
 
-The margin comes from the residual offsets that calibration leaves, and it does not cover the lane's own residual figure: transistors on the trained codes read 1.76 to 4.81 mV worst of eight (README), and the specification allows 10 mV. With residual offsets of a few millivolts the guard does not hold the fine code and the lane slips after the partner returns (section Silent partner on residual offsets of a few millivolts).
+The noise count alone holds only residual offsets within about half a trim step, which the logic bench's calibration leaves, and not the lane's own residual figure: transistors on the trained codes read 1.76 to 4.81 mV worst of eight (README), and the specification allows 10 mV. With residual offsets of a few millivolts the count stayed low while the code walked, until the balance flag was added (section Silent partner on residual offsets of a few millivolts).
 - With every residual within ±1.6 mV (half the fast corner's trim step with room for the rounding), the twin filter froze within 40 words in each of 40 draws and held the value saved before the silence (`tests/test_rtl.py`, `test_twin_guard_holds_a_silent_partner`).
-- The same draws give at least 2.4 strays a word on average, so the count rises by at least 1.4 a word. The run limit covers patterns with fewer strays, whose votes are nearly one-sided.
-- A sampler more than a whole step off, such as one flagged at a trim rail, can leave too few strays and too little lean. That was not run in the bench.
+- The same draws give at least 2.4 strays a word on average, so the count rises by at least 1.4 a word.
+- Samplers further off give too few strays; the balance flag covers them.
 
 The same mend runs in the lane's co-simulated slave loop and in the lane model, which now passes each word's strays to the filter twin and prints `model_strays` and `model_frozen_words`.
 
@@ -162,4 +163,17 @@ The repair above holds the fine code for the logic bench's plant, whose residual
 **Bench.** The cases `silent_offsets_typical`, `_slow` and `_fast` run the silent cases' sequence with the silent partner's samplers set to three patterns of residual offsets after the trained trims (`Samplers.set_residuals`), in mV, data samplers 0 to 3 then edge samplers 0 to 3: a (3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32, a draw at 1.9 mV rms a sampler, a spread whose worst of eight reads 1.9, 3.3 and 5.2 mV at 5, 50 and 95 % in 100000 draws against the README's 1.76 to 4.81 mV, worst 3.23 mV), b (4.63, -1.92, 4.08, -1.56, -0.37, 2.61, 0.69, -0.61 mV, a second such draw, worst 4.63 mV), and c at the specification's 10 mV (data samplers at +10, -10, +10, -10 mV, reading 1010, edge samplers at -0.3, -0.6, +10, +10 mV, so that the two edges that lean to one cancel and the votes lean on the other two). Each pattern is silent for 100 µs and for 1 ms, and between them the returns come at +300 and -300 ppm. The twin test `test_twin_guard_holds_residual_offsets` runs the three patterns and 60 draws within 10 mV (a third each at 1.9 mV rms, uniform within ±4.81 mV and uniform within ±10 mV) for 1500 silent words each.
 
 On commit ad1c80b, before a repair, `.venv/bin/python -m benches.logic` ran 28 cases with 3 failures, the three new ones, in 120.6 s of CPU beside another run. On pattern a the fine code walked from 289 to 167 (typical), 205 to 81 (slow) and 306 to 184 (fast) in the first 100 µs, with the guard not frozen, and in the next 3125 words the loop slipped 3190, 2915 and 3538 times with 9759, 10450 and 12546 PRBS errors, with the sequencer in tracking throughout. The later silences started from loops that were already slipping. The twin test held 56 of 63 draws: patterns a and c walked 32 and 34 codes in 1500 words, and pattern b and four other draws froze only after 128 to 560 words.
+
+**Repair.** A data sampler that sits more than about 0.7 noise rms from its threshold reads the same value on over three quarters of its samples, which data never does: PRBS7 gives each data sampler an m-sequence of its own, 64 ones in 127, and random data leaves a block of 256 samples outside 64 to 192 ones with a chance of about 1e-15. `data_balance` counts each data sampler's ones over blocks of 32 words (256 samples) and sets its flag for the next block when one of them reads one on fewer than 64 or more than 192. The filter's guard trips on the flag, and a word counts as quiet, for the restore value and for the release of a frozen loop, only with the flag clear and the noise count at zero. When every data sampler stays within the band, an edge sampler between data samplers k and k + 1 is a stray with a chance of at least the lesser of P(both zero) and P(both one), at least 1/16, whatever the edge sampler's own residual, so the 32 edges of a word give at least two strays on average and the noise count gains at least one a word. The two flags overlap at the band's edge, so between them they hold every residual offset. Each load of the lane's filter restarts the block and clears the flag, so that the verdict on an idle line before an acquisition does not trip the acquisition that follows; the noise count is still not cleared by a load. The path from the word register in `deser8to32` through the balance counts into `data_balance` is launched on clk250 and captured on the word clock, the same two-cycle path as the votes'.
+
+A data pattern that keeps a data sampler on one value for most of a block, such as a repeated 1010 or 1100 or a long run of one value, sets the flag as a silent line does, and the loop holds its code until the data changes. The logic bench's `handover_down` case used to send fixed all-zero words while the master is counted, to save plant words; they now read as a silent line, and in an earlier form of the repair, without the restart on a load, they froze the loop on the ramp's lagging restore value and the case slipped 3 times. The case now sends a fixed line that stands in for data at the locked phase (data 0x0000FFFF, edges 0x8000FFFF: each data sampler half ones, one early and one late vote a word and no stray). That earlier form also widened `train_fast`'s lag from -0.042..+0.031 to -0.072..+0.080 UI, because the idle line's verdict held into the acquisition; the restart on a load removed both (`.venv/bin/python -m benches.logic`, 158.5 s with one failure, then 141.5 s with none).
+
+**After the repair** (commit d7f398e, `.venv/bin/python -m benches.logic`, 28 cases, no failure, no unknown output bit in the reset test, 141.5 s of CPU on an otherwise idle machine):
+- Every silence of `silent_offsets_typical`, `_slow` and `_fast` ended frozen, with the fine code within one code of the code before it (typical 289, slow 204, fast 306).
+- The sequencer reported tracking 53 to 61 words after each return, and no slip and no PRBS error followed in 3125 words, with the lag within -0.075 and +0.046 UI.
+- 24 earlier cases printed the same text as on commit ad1c80b. `warmup_loss_return`, `handover_down`, `preset_488_data_minus_300` and `relock_timeout_recovery` moved within their limits: lags by up to 0.008 UI and the second downward handover's residual from +5 to +21 ppm, because a frozen loop now waits for the sequencer's relock where reversed votes released it before.
+- `test_twin_guard_holds_residual_offsets` passes: 63 draws within 10 mV froze within 70 words and held the saved value for 1500 words. The test's own functions at 303 draws and 6250 words each, run once from a scratch script that is not kept, held every draw and froze by word 48 at the latest.
+- The loop latency is unchanged: the flag only trips the guard and gates the quiet words.
+
+The architecture's loss-of-lock guard now has four triggers: one-sided runs, drift, noise and balance. The sequencer still has no test for lock in tracking besides the guard.
 
