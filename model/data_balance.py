@@ -5,8 +5,6 @@ import numpy as np
 BLOCK_WORDS = 32
 LOW_ONES = 64
 HIGH_ONES = 192
-# data bit j comes from data sampler j % 4
-SAMPLER = np.arange(32) % 4
 
 
 def decisions(word):
@@ -38,7 +36,8 @@ class DataBalance:
         if data.shape != (len(self.ones), 32):
             raise ValueError(f"need {len(self.ones)} rows of 32 decisions, not {data.shape}")
         seen = self.unbalanced.copy()
-        total = self.ones + np.stack([np.count_nonzero(data[:, SAMPLER == k], axis=1) for k in range(4)], axis=1)
+        # bit 4 i + k of a word is sample i of data sampler k
+        total = self.ones + data.reshape(-1, 8, 4).sum(axis=1)
         if restart:
             self.unbalanced[:] = False
             self.ones[:] = 0
