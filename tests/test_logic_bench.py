@@ -4,6 +4,9 @@ import sys
 import pytest
 
 from benches import logic
+from model import cdr
+from model.cdr_filter import CdrFilter
+from model.data_balance import DataBalance, decisions
 
 CASES = logic.ROOT / "tests/cases"
 
@@ -131,10 +134,6 @@ def test_fll_counts_refused_without_a_long_run():
 def test_steady_line_holds_the_loop_with_balanced_samplers():
     # every word votes once early and once late with no stray, and no block leans, as data at the
     # locked phase; the idle line leans and votes one way
-    from model import cdr
-    from model.cdr_filter import CdrFilter
-    from model.data_balance import DataBalance, decisions
-
     for line, steady in ((logic_cases.STEADY_LINE, True), (logic_cases.IDLE_LINE, False)):
         data, edges = (decisions(word)[None] for word in line)
         early, late, stray = cdr.votes(data, edges, data[:, -1], edges[:, -1])

@@ -1,15 +1,20 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import logic_cosim, spice
+from benches import logic, logic_cosim, spice
 from model import cdr
 from model.cdr_filter import CdrFilter
 from model.data_balance import DataBalance
+
+# the logic bench's cases, for the residual offsets of their silent partners
+sys.path.insert(0, str(logic.HERE))
+import logic_cases  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -289,20 +294,12 @@ def test_twin_guard_holds_a_silent_partner():
         assert frozen_at is not None and frozen_at < 40, draw
 
 
-# residual offsets of a silent partner in mV, as the logic bench's silent_offsets cases set them
-RESIDUALS = {
-    "a": (3.12, -2.58, 3.23, -2.14, -0.22, -0.51, 2.49, 2.32),
-    "b": (4.63, -1.92, 4.08, -1.56, -0.37, 2.61, 0.69, -0.61),
-    "c": (10.0, -10.0, 10.0, -10.0, -0.3, -0.6, 10.0, 10.0),
-}
-
-
 def offset_draws(count, seed):
     """The logic bench's three patterns, then residual offsets within the specification's 10 mV
     worst of eight: draws at 1.9 mV rms a sampler (worst of eight about as the lane's figure on
     transistors), and uniform within +-4.81 mV and within +-10 mV, a third each."""
     rng = np.random.default_rng(seed)
-    draws = [np.array(pattern) for pattern in RESIDUALS.values()]
+    draws = [np.array(pattern) for pattern in logic_cases.RESIDUALS.values()]
     for k in range(count):
         if k % 3 == 0:
             draws.append(np.clip(rng.normal(0.0, 1.9, 8), -10.0, 10.0))
